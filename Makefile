@@ -1,0 +1,41 @@
+# CLAMON build and test
+PYTHON := .venv/bin/python
+XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
+CORNER ?= tt
+
+.PHONY: all netlists venv test signoff pending bench clean
+
+all: netlists
+
+# Netlist each leaf schematic
+build/cells/%.spice: cells/%.sch xschemrc $(wildcard sym/*.sym)
+	@mkdir -p build/cells $(HOME)/.xschem
+	$(XSCHEM) -o build/cells -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+netlists: $(NETLISTS)
+
+venv: .venv/bin/activate
+
+.venv/bin/activate: requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# Unit tests, then the whole sign-off
+test: netlists venv
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/clamon.toml
+
+# One bench at one corner while working, e.g. make bench BENCH=vco CORNER=ss
+bench: netlists venv
+	signoff sim signoff/clamon.toml $(BENCH) --corner $(CORNER)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

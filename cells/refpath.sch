@@ -1,0 +1,574 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Monitor reference path} -120 -260 0 0 0.4 0.4 {}
+C {iopin.sym} -300 -260 0 0 {name=p1 lab=ref}
+C {iopin.sym} -300 -240 0 0 {name=p2 lab=ph0}
+C {iopin.sym} -300 -220 0 0 {name=p3 lab=ph4}
+C {iopin.sym} -300 -200 0 0 {name=p4 lab=zero}
+C {iopin.sym} -300 -180 0 0 {name=p5 lab=ld0}
+C {iopin.sym} -300 -160 0 0 {name=p6 lab=ld1}
+C {iopin.sym} -300 -140 0 0 {name=p7 lab=clk}
+C {iopin.sym} -300 -120 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -300 -100 0 0 {name=p9 lab=vss}
+T {1 fin: static select} -140 -20 0 0 0.15 0.15 {}
+C {sym/pfet.sym} -100 60 0 0 {name=Npz model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} -80 30 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -80 90 0 0 {name=l2 lab=zb}
+C {lab_pin.sym} -120 60 0 0 {name=l3 lab=zero}
+C {lab_pin.sym} -80 60 0 0 {name=l4 lab=vdd}
+T {1 fin: static select} 120 -20 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 160 60 0 0 {name=Nnz model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 180 30 0 0 {name=l5 lab=zb}
+C {lab_pin.sym} 180 90 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} 140 60 0 0 {name=l7 lab=zero}
+C {lab_pin.sym} 180 60 0 0 {name=l8 lab=vss}
+T {1 fin: samples a level} 380 -20 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 420 60 0 0 {name=Nnr0 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 440 30 0 0 {name=l9 lab=zrn_0}
+C {lab_pin.sym} 440 90 0 0 {name=l10 lab=vss}
+C {lab_pin.sym} 400 60 0 0 {name=l11 lab=ref}
+C {lab_pin.sym} 440 60 0 0 {name=l12 lab=vss}
+T {1 fin: samples a level} 640 -20 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 680 60 0 0 {name=Nnr1 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 700 30 0 0 {name=l13 lab=zrn}
+C {lab_pin.sym} 700 90 0 0 {name=l14 lab=zrn_0}
+C {lab_pin.sym} 660 60 0 0 {name=l15 lab=zero}
+C {lab_pin.sym} 700 60 0 0 {name=l16 lab=vss}
+T {1 fin: samples a level} 900 -20 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 940 60 0 0 {name=Npr0 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 960 30 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 960 90 0 0 {name=l18 lab=zrn}
+C {lab_pin.sym} 920 60 0 0 {name=l19 lab=zero}
+C {lab_pin.sym} 960 60 0 0 {name=l20 lab=vdd}
+T {1 fin: samples a level} 1160 -20 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1200 60 0 0 {name=Npr1 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1220 30 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 1220 90 0 0 {name=l22 lab=zrn}
+C {lab_pin.sym} 1180 60 0 0 {name=l23 lab=ref}
+C {lab_pin.sym} 1220 60 0 0 {name=l24 lab=vdd}
+T {1+1 fins: light load on the ring} -140 220 0 0 0.15 0.15 {}
+C {sym/pfet.sym} -100 300 0 0 {name=Npc1 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} -80 270 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} -80 330 0 0 {name=l26 lab=ck4b}
+C {lab_pin.sym} -120 300 0 0 {name=l27 lab=ph4}
+C {lab_pin.sym} -80 300 0 0 {name=l28 lab=vdd}
+T {1+1 fins: light load on the ring} 120 220 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 160 300 0 0 {name=Nnc1 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 180 270 0 0 {name=l29 lab=ck4b}
+C {lab_pin.sym} 180 330 0 0 {name=l30 lab=vss}
+C {lab_pin.sym} 140 300 0 0 {name=l31 lab=ph4}
+C {lab_pin.sym} 180 300 0 0 {name=l32 lab=vss}
+T {2+2 fins: clocks two flip-flops} 380 220 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 420 300 0 0 {name=Npc2 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 440 270 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 440 330 0 0 {name=l34 lab=ck4}
+C {lab_pin.sym} 400 300 0 0 {name=l35 lab=ck4b}
+C {lab_pin.sym} 440 300 0 0 {name=l36 lab=vdd}
+T {2+2 fins: clocks two flip-flops} 640 220 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 680 300 0 0 {name=Nnc2 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 700 270 0 0 {name=l37 lab=ck4}
+C {lab_pin.sym} 700 330 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 660 300 0 0 {name=l39 lab=ck4b}
+C {lab_pin.sym} 700 300 0 0 {name=l40 lab=vss}
+T {1 fin: state only} 900 220 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 940 300 0 0 {name=Npf1 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 960 270 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 960 330 0 0 {name=l42 lab=fn1}
+C {lab_pin.sym} 920 300 0 0 {name=l43 lab=zrn}
+C {lab_pin.sym} 960 300 0 0 {name=l44 lab=vdd}
+T {1 fin: state only} 1160 220 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1200 300 0 0 {name=Npf2 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1220 270 0 0 {name=l45 lab=fn1}
+C {lab_pin.sym} 1220 330 0 0 {name=l46 lab=fx}
+C {lab_pin.sym} 1180 300 0 0 {name=l47 lab=ck4}
+C {lab_pin.sym} 1220 300 0 0 {name=l48 lab=vdd}
+T {1 fin: state only} -140 460 0 0 0.15 0.15 {}
+C {sym/nfet.sym} -100 540 0 0 {name=Nnf1 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} -80 510 0 0 {name=l49 lab=fx}
+C {lab_pin.sym} -80 570 0 0 {name=l50 lab=vss}
+C {lab_pin.sym} -120 540 0 0 {name=l51 lab=zrn}
+C {lab_pin.sym} -80 540 0 0 {name=l52 lab=vss}
+T {1 fin: state only} 120 460 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 160 540 0 0 {name=Npf3 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 180 510 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} 180 570 0 0 {name=l54 lab=fy}
+C {lab_pin.sym} 140 540 0 0 {name=l55 lab=ck4}
+C {lab_pin.sym} 180 540 0 0 {name=l56 lab=vdd}
+T {1 fin: state only} 380 460 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 420 540 0 0 {name=Nnf2 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 440 510 0 0 {name=l57 lab=fy}
+C {lab_pin.sym} 440 570 0 0 {name=l58 lab=fn2}
+C {lab_pin.sym} 400 540 0 0 {name=l59 lab=fx}
+C {lab_pin.sym} 440 540 0 0 {name=l60 lab=vss}
+T {1 fin: state only} 640 460 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 680 540 0 0 {name=Nnf3 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 700 510 0 0 {name=l61 lab=fn2}
+C {lab_pin.sym} 700 570 0 0 {name=l62 lab=vss}
+C {lab_pin.sym} 660 540 0 0 {name=l63 lab=ck4}
+C {lab_pin.sym} 700 540 0 0 {name=l64 lab=vss}
+T {1 fin: state only} 900 460 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 940 540 0 0 {name=Npf4 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 960 510 0 0 {name=l65 lab=vdd}
+C {lab_pin.sym} 960 570 0 0 {name=l66 lab=o1}
+C {lab_pin.sym} 920 540 0 0 {name=l67 lab=fy}
+C {lab_pin.sym} 960 540 0 0 {name=l68 lab=vdd}
+T {1 fin: state only} 1160 460 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1200 540 0 0 {name=Nnf4 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1220 510 0 0 {name=l69 lab=o1}
+C {lab_pin.sym} 1220 570 0 0 {name=l70 lab=fn3}
+C {lab_pin.sym} 1180 540 0 0 {name=l71 lab=ck4}
+C {lab_pin.sym} 1220 540 0 0 {name=l72 lab=vss}
+T {1 fin: state only} -140 700 0 0 0.15 0.15 {}
+C {sym/nfet.sym} -100 780 0 0 {name=Nnf5 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} -80 750 0 0 {name=l73 lab=fn3}
+C {lab_pin.sym} -80 810 0 0 {name=l74 lab=vss}
+C {lab_pin.sym} -120 780 0 0 {name=l75 lab=fy}
+C {lab_pin.sym} -80 780 0 0 {name=l76 lab=vss}
+T {1 fin: state only} 120 700 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 160 780 0 0 {name=Npg1 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 180 750 0 0 {name=l77 lab=vdd}
+C {lab_pin.sym} 180 810 0 0 {name=l78 lab=gn1}
+C {lab_pin.sym} 140 780 0 0 {name=l79 lab=o1}
+C {lab_pin.sym} 180 780 0 0 {name=l80 lab=vdd}
+T {1 fin: state only} 380 700 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 420 780 0 0 {name=Npg2 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 440 750 0 0 {name=l81 lab=gn1}
+C {lab_pin.sym} 440 810 0 0 {name=l82 lab=gx}
+C {lab_pin.sym} 400 780 0 0 {name=l83 lab=ck4}
+C {lab_pin.sym} 440 780 0 0 {name=l84 lab=vdd}
+T {1 fin: state only} 640 700 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 680 780 0 0 {name=Nng1 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 700 750 0 0 {name=l85 lab=gx}
+C {lab_pin.sym} 700 810 0 0 {name=l86 lab=vss}
+C {lab_pin.sym} 660 780 0 0 {name=l87 lab=o1}
+C {lab_pin.sym} 700 780 0 0 {name=l88 lab=vss}
+T {1 fin: state only} 900 700 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 940 780 0 0 {name=Npg3 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 960 750 0 0 {name=l89 lab=vdd}
+C {lab_pin.sym} 960 810 0 0 {name=l90 lab=gy}
+C {lab_pin.sym} 920 780 0 0 {name=l91 lab=ck4}
+C {lab_pin.sym} 960 780 0 0 {name=l92 lab=vdd}
+T {1 fin: state only} 1160 700 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1200 780 0 0 {name=Nng2 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1220 750 0 0 {name=l93 lab=gy}
+C {lab_pin.sym} 1220 810 0 0 {name=l94 lab=gn2}
+C {lab_pin.sym} 1180 780 0 0 {name=l95 lab=gx}
+C {lab_pin.sym} 1220 780 0 0 {name=l96 lab=vss}
+T {1 fin: state only} -140 940 0 0 0.15 0.15 {}
+C {sym/nfet.sym} -100 1020 0 0 {name=Nng3 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} -80 990 0 0 {name=l97 lab=gn2}
+C {lab_pin.sym} -80 1050 0 0 {name=l98 lab=vss}
+C {lab_pin.sym} -120 1020 0 0 {name=l99 lab=ck4}
+C {lab_pin.sym} -80 1020 0 0 {name=l100 lab=vss}
+T {1 fin: state only} 120 940 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 160 1020 0 0 {name=Npg4 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 180 990 0 0 {name=l101 lab=vdd}
+C {lab_pin.sym} 180 1050 0 0 {name=l102 lab=o2}
+C {lab_pin.sym} 140 1020 0 0 {name=l103 lab=gy}
+C {lab_pin.sym} 180 1020 0 0 {name=l104 lab=vdd}
+T {1 fin: state only} 380 940 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 420 1020 0 0 {name=Nng4 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 440 990 0 0 {name=l105 lab=o2}
+C {lab_pin.sym} 440 1050 0 0 {name=l106 lab=gn3}
+C {lab_pin.sym} 400 1020 0 0 {name=l107 lab=ck4}
+C {lab_pin.sym} 440 1020 0 0 {name=l108 lab=vss}
+T {1 fin: state only} 640 940 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 680 1020 0 0 {name=Nng5 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 700 990 0 0 {name=l109 lab=gn3}
+C {lab_pin.sym} 700 1050 0 0 {name=l110 lab=vss}
+C {lab_pin.sym} 660 1020 0 0 {name=l111 lab=gy}
+C {lab_pin.sym} 700 1020 0 0 {name=l112 lab=vss}
+T {2 fins: same gate as the ref leg} 900 940 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 940 1020 0 0 {name=Nnb0 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 960 990 0 0 {name=l113 lab=b_0}
+C {lab_pin.sym} 960 1050 0 0 {name=l114 lab=vss}
+C {lab_pin.sym} 920 1020 0 0 {name=l115 lab=ph0}
+C {lab_pin.sym} 960 1020 0 0 {name=l116 lab=vss}
+T {2 fins: same gate as the ref leg} 1160 940 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1200 1020 0 0 {name=Nnb1 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1220 990 0 0 {name=l117 lab=b_1}
+C {lab_pin.sym} 1220 1050 0 0 {name=l118 lab=b_0}
+C {lab_pin.sym} 1180 1020 0 0 {name=l119 lab=o2}
+C {lab_pin.sym} 1220 1020 0 0 {name=l120 lab=vss}
+T {2 fins: same gate as the ref leg} -140 1180 0 0 0.15 0.15 {}
+C {sym/nfet.sym} -100 1260 0 0 {name=Nnb2 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} -80 1230 0 0 {name=l121 lab=b}
+C {lab_pin.sym} -80 1290 0 0 {name=l122 lab=b_1}
+C {lab_pin.sym} -120 1260 0 0 {name=l123 lab=o1}
+C {lab_pin.sym} -80 1260 0 0 {name=l124 lab=vss}
+T {2 fins: same gate as the ref leg} 120 1180 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 160 1260 0 0 {name=Npb0 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 180 1230 0 0 {name=l125 lab=vdd}
+C {lab_pin.sym} 180 1290 0 0 {name=l126 lab=b}
+C {lab_pin.sym} 140 1260 0 0 {name=l127 lab=o1}
+C {lab_pin.sym} 180 1260 0 0 {name=l128 lab=vdd}
+T {2 fins: same gate as the ref leg} 380 1180 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 420 1260 0 0 {name=Npb1 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 440 1230 0 0 {name=l129 lab=vdd}
+C {lab_pin.sym} 440 1290 0 0 {name=l130 lab=b}
+C {lab_pin.sym} 400 1260 0 0 {name=l131 lab=o2}
+C {lab_pin.sym} 440 1260 0 0 {name=l132 lab=vdd}
+T {2 fins: same gate as the ref leg} 640 1180 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 680 1260 0 0 {name=Npb2 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 700 1230 0 0 {name=l133 lab=vdd}
+C {lab_pin.sym} 700 1290 0 0 {name=l134 lab=b}
+C {lab_pin.sym} 660 1260 0 0 {name=l135 lab=ph0}
+C {lab_pin.sym} 700 1260 0 0 {name=l136 lab=vdd}
+T {2 fins: same gate as the ph0 leg} 900 1180 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 940 1260 0 0 {name=Nna0 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 960 1230 0 0 {name=l137 lab=a_0}
+C {lab_pin.sym} 960 1290 0 0 {name=l138 lab=vss}
+C {lab_pin.sym} 920 1260 0 0 {name=l139 lab=ref}
+C {lab_pin.sym} 960 1260 0 0 {name=l140 lab=vss}
+T {2 fins: same gate as the ph0 leg} 1160 1180 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1200 1260 0 0 {name=Nna1 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1220 1230 0 0 {name=l141 lab=a_1}
+C {lab_pin.sym} 1220 1290 0 0 {name=l142 lab=a_0}
+C {lab_pin.sym} 1180 1260 0 0 {name=l143 lab=zb}
+C {lab_pin.sym} 1220 1260 0 0 {name=l144 lab=vss}
+T {2 fins: same gate as the ph0 leg} -140 1420 0 0 0.15 0.15 {}
+C {sym/nfet.sym} -100 1500 0 0 {name=Nna2 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} -80 1470 0 0 {name=l145 lab=a}
+C {lab_pin.sym} -80 1530 0 0 {name=l146 lab=a_1}
+C {lab_pin.sym} -120 1500 0 0 {name=l147 lab=zb}
+C {lab_pin.sym} -80 1500 0 0 {name=l148 lab=vss}
+T {2 fins: same gate as the ph0 leg} 120 1420 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 160 1500 0 0 {name=Npa0 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 180 1470 0 0 {name=l149 lab=vdd}
+C {lab_pin.sym} 180 1530 0 0 {name=l150 lab=a}
+C {lab_pin.sym} 140 1500 0 0 {name=l151 lab=zb}
+C {lab_pin.sym} 180 1500 0 0 {name=l152 lab=vdd}
+T {2 fins: same gate as the ph0 leg} 380 1420 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 420 1500 0 0 {name=Npa1 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 440 1470 0 0 {name=l153 lab=vdd}
+C {lab_pin.sym} 440 1530 0 0 {name=l154 lab=a}
+C {lab_pin.sym} 400 1500 0 0 {name=l155 lab=zb}
+C {lab_pin.sym} 440 1500 0 0 {name=l156 lab=vdd}
+T {2 fins: same gate as the ph0 leg} 640 1420 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 680 1500 0 0 {name=Npa2 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 700 1470 0 0 {name=l157 lab=vdd}
+C {lab_pin.sym} 700 1530 0 0 {name=l158 lab=a}
+C {lab_pin.sym} 660 1500 0 0 {name=l159 lab=ref}
+C {lab_pin.sym} 700 1500 0 0 {name=l160 lab=vdd}
+T {4 fins: drives the replica buffer} 900 1420 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 940 1500 0 0 {name=Nnm0 model=nmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 960 1470 0 0 {name=l161 lab=mux_0}
+C {lab_pin.sym} 960 1530 0 0 {name=l162 lab=vss}
+C {lab_pin.sym} 920 1500 0 0 {name=l163 lab=b}
+C {lab_pin.sym} 960 1500 0 0 {name=l164 lab=vss}
+T {4 fins: drives the replica buffer} 1160 1420 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1200 1500 0 0 {name=Nnm1 model=nmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 1220 1470 0 0 {name=l165 lab=mux}
+C {lab_pin.sym} 1220 1530 0 0 {name=l166 lab=mux_0}
+C {lab_pin.sym} 1180 1500 0 0 {name=l167 lab=a}
+C {lab_pin.sym} 1220 1500 0 0 {name=l168 lab=vss}
+T {4 fins: drives the replica buffer} -140 1660 0 0 0.15 0.15 {}
+C {sym/pfet.sym} -100 1740 0 0 {name=Npm0 model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} -80 1710 0 0 {name=l169 lab=vdd}
+C {lab_pin.sym} -80 1770 0 0 {name=l170 lab=mux}
+C {lab_pin.sym} -120 1740 0 0 {name=l171 lab=a}
+C {lab_pin.sym} -80 1740 0 0 {name=l172 lab=vdd}
+T {4 fins: drives the replica buffer} 120 1660 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 160 1740 0 0 {name=Npm1 model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 180 1710 0 0 {name=l173 lab=vdd}
+C {lab_pin.sym} 180 1770 0 0 {name=l174 lab=mux}
+C {lab_pin.sym} 140 1740 0 0 {name=l175 lab=b}
+C {lab_pin.sym} 180 1740 0 0 {name=l176 lab=vdd}
+T {replica of the phase buffer} 380 1660 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 420 1740 0 0 {name=Npq1 model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 440 1710 0 0 {name=l177 lab=vdd}
+C {lab_pin.sym} 440 1770 0 0 {name=l178 lab=rmid}
+C {lab_pin.sym} 400 1740 0 0 {name=l179 lab=mux}
+C {lab_pin.sym} 440 1740 0 0 {name=l180 lab=vdd}
+T {replica of the phase buffer} 640 1660 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 680 1740 0 0 {name=Nnq1 model=nmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 700 1710 0 0 {name=l181 lab=rmid}
+C {lab_pin.sym} 700 1770 0 0 {name=l182 lab=vss}
+C {lab_pin.sym} 660 1740 0 0 {name=l183 lab=mux}
+C {lab_pin.sym} 700 1740 0 0 {name=l184 lab=vss}
+T {replica of the phase buffer} 900 1660 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 940 1740 0 0 {name=Npq2 model=pmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 960 1710 0 0 {name=l185 lab=vdd}
+C {lab_pin.sym} 960 1770 0 0 {name=l186 lab=rout}
+C {lab_pin.sym} 920 1740 0 0 {name=l187 lab=rmid}
+C {lab_pin.sym} 960 1740 0 0 {name=l188 lab=vdd}
+T {replica of the phase buffer} 1160 1660 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1200 1740 0 0 {name=Nnq2 model=nmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 1220 1710 0 0 {name=l189 lab=rout}
+C {lab_pin.sym} 1220 1770 0 0 {name=l190 lab=vss}
+C {lab_pin.sym} 1180 1740 0 0 {name=l191 lab=rmid}
+C {lab_pin.sym} 1220 1740 0 0 {name=l192 lab=vss}
+T {dummy: the rest of a buffer's fan-out} -140 1900 0 0 0.15 0.15 {}
+C {sym/pfet.sym} -100 1980 0 0 {name=Npd model=pmos_rvt l=20n nfin=12}
+C {lab_pin.sym} -80 1950 0 0 {name=l193 lab=vdd}
+C {lab_pin.sym} -80 2010 0 0 {name=l194 lab=rdum}
+C {lab_pin.sym} -120 1980 0 0 {name=l195 lab=rout}
+C {lab_pin.sym} -80 1980 0 0 {name=l196 lab=vdd}
+T {dummy: the rest of a buffer's fan-out} 120 1900 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 160 1980 0 0 {name=Nnd model=nmos_rvt l=20n nfin=12}
+C {lab_pin.sym} 180 1950 0 0 {name=l197 lab=rdum}
+C {lab_pin.sym} 180 2010 0 0 {name=l198 lab=vss}
+C {lab_pin.sym} 140 1980 0 0 {name=l199 lab=rout}
+C {lab_pin.sym} 180 1980 0 0 {name=l200 lab=vss}
+T {replica of a weight-4 interpolator} 380 1900 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 420 1980 0 0 {name=Nps model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 440 1950 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} 440 2010 0 0 {name=l202 lab=rsum}
+C {lab_pin.sym} 400 1980 0 0 {name=l203 lab=rout}
+C {lab_pin.sym} 440 1980 0 0 {name=l204 lab=vdd}
+T {replica of a weight-4 interpolator} 640 1900 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 680 1980 0 0 {name=Nns model=nmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 700 1950 0 0 {name=l205 lab=rsum}
+C {lab_pin.sym} 700 2010 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} 660 1980 0 0 {name=l207 lab=rout}
+C {lab_pin.sym} 700 1980 0 0 {name=l208 lab=vss}
+T {fixed edge load} 900 1900 0 0 0.15 0.15 {}
+C {capa.sym} 940 1980 0 0 {name=Cf value=\{3f*cap_scale\} m=1}
+C {lab_pin.sym} 940 1950 0 0 {name=l209 lab=rsum}
+C {lab_pin.sym} 940 2010 0 0 {name=l210 lab=vss}
+T {as in the interpolator} 1160 1900 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1200 1980 0 0 {name=Nla model=nmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 1220 1950 0 0 {name=l211 lab=rsum}
+C {lab_pin.sym} 1220 2010 0 0 {name=l212 lab=rka}
+C {lab_pin.sym} 1180 1980 0 0 {name=l213 lab=ld0}
+C {lab_pin.sym} 1220 1980 0 0 {name=l214 lab=vss}
+T {ld0 load} -140 2140 0 0 0.15 0.15 {}
+C {capa.sym} -100 2220 0 0 {name=Cla value=\{3f*cap_scale\} m=1}
+C {lab_pin.sym} -100 2190 0 0 {name=l215 lab=rka}
+C {lab_pin.sym} -100 2250 0 0 {name=l216 lab=vss}
+T {as in the interpolator} 120 2140 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 160 2220 0 0 {name=Nlb model=nmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 180 2190 0 0 {name=l217 lab=rsum}
+C {lab_pin.sym} 180 2250 0 0 {name=l218 lab=rkb}
+C {lab_pin.sym} 140 2220 0 0 {name=l219 lab=ld1}
+C {lab_pin.sym} 180 2220 0 0 {name=l220 lab=vss}
+T {ld1 load} 380 2140 0 0 0.15 0.15 {}
+C {capa.sym} 420 2220 0 0 {name=Clb value=\{6f*cap_scale\} m=1}
+C {lab_pin.sym} 420 2190 0 0 {name=l221 lab=rkb}
+C {lab_pin.sym} 420 2250 0 0 {name=l222 lab=vss}
+T {2+2 fins: loads like two arbiter inputs} 640 2140 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 680 2220 0 0 {name=Npy model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 700 2190 0 0 {name=l223 lab=vdd}
+C {lab_pin.sym} 700 2250 0 0 {name=l224 lab=ev}
+C {lab_pin.sym} 660 2220 0 0 {name=l225 lab=rsum}
+C {lab_pin.sym} 700 2220 0 0 {name=l226 lab=vdd}
+T {2+2 fins: loads like two arbiter inputs} 900 2140 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 940 2220 0 0 {name=Nny model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 960 2190 0 0 {name=l227 lab=ev}
+C {lab_pin.sym} 960 2250 0 0 {name=l228 lab=vss}
+C {lab_pin.sym} 920 2220 0 0 {name=l229 lab=rsum}
+C {lab_pin.sym} 960 2220 0 0 {name=l230 lab=vss}
+T {reset pulse width} 1160 2140 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1200 2220 0 0 {name=Npe1 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1220 2190 0 0 {name=l231 lab=vdd}
+C {lab_pin.sym} 1220 2250 0 0 {name=l232 lab=e1}
+C {lab_pin.sym} 1180 2220 0 0 {name=l233 lab=ev}
+C {lab_pin.sym} 1220 2220 0 0 {name=l234 lab=vdd}
+T {reset pulse width} -140 2380 0 0 0.15 0.15 {}
+C {sym/nfet.sym} -100 2460 0 0 {name=Nne1 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} -80 2430 0 0 {name=l235 lab=e1}
+C {lab_pin.sym} -80 2490 0 0 {name=l236 lab=vss}
+C {lab_pin.sym} -120 2460 0 0 {name=l237 lab=ev}
+C {lab_pin.sym} -80 2460 0 0 {name=l238 lab=vss}
+T {reset pulse width} 120 2380 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 160 2460 0 0 {name=Npe2 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 180 2430 0 0 {name=l239 lab=vdd}
+C {lab_pin.sym} 180 2490 0 0 {name=l240 lab=e2}
+C {lab_pin.sym} 140 2460 0 0 {name=l241 lab=e1}
+C {lab_pin.sym} 180 2460 0 0 {name=l242 lab=vdd}
+T {reset pulse width} 380 2380 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 420 2460 0 0 {name=Nne2 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 440 2430 0 0 {name=l243 lab=e2}
+C {lab_pin.sym} 440 2490 0 0 {name=l244 lab=vss}
+C {lab_pin.sym} 400 2460 0 0 {name=l245 lab=e1}
+C {lab_pin.sym} 440 2460 0 0 {name=l246 lab=vss}
+T {reset pulse width} 640 2380 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 680 2460 0 0 {name=Npe3 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 700 2430 0 0 {name=l247 lab=vdd}
+C {lab_pin.sym} 700 2490 0 0 {name=l248 lab=e3}
+C {lab_pin.sym} 660 2460 0 0 {name=l249 lab=e2}
+C {lab_pin.sym} 700 2460 0 0 {name=l250 lab=vdd}
+T {reset pulse width} 900 2380 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 940 2460 0 0 {name=Nne3 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 960 2430 0 0 {name=l251 lab=e3}
+C {lab_pin.sym} 960 2490 0 0 {name=l252 lab=vss}
+C {lab_pin.sym} 920 2460 0 0 {name=l253 lab=e2}
+C {lab_pin.sym} 960 2460 0 0 {name=l254 lab=vss}
+T {sets the reset pulse width} 1160 2380 0 0 0.15 0.15 {}
+C {capa.sym} 1200 2460 0 0 {name=Ce1 value=\{1f*cap_scale\} m=1}
+C {lab_pin.sym} 1200 2430 0 0 {name=l255 lab=e1}
+C {lab_pin.sym} 1200 2490 0 0 {name=l256 lab=vss}
+T {sets the reset pulse width} -140 2620 0 0 0.15 0.15 {}
+C {capa.sym} -100 2700 0 0 {name=Ce2 value=\{1f*cap_scale\} m=1}
+C {lab_pin.sym} -100 2670 0 0 {name=l257 lab=e2}
+C {lab_pin.sym} -100 2730 0 0 {name=l258 lab=vss}
+T {2 fins: drives the pre-driver} 120 2620 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 160 2700 0 0 {name=Nnp0 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 180 2670 0 0 {name=l259 lab=pn_0}
+C {lab_pin.sym} 180 2730 0 0 {name=l260 lab=vss}
+C {lab_pin.sym} 140 2700 0 0 {name=l261 lab=e3}
+C {lab_pin.sym} 180 2700 0 0 {name=l262 lab=vss}
+T {2 fins: drives the pre-driver} 380 2620 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 420 2700 0 0 {name=Nnp1 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 440 2670 0 0 {name=l263 lab=pn}
+C {lab_pin.sym} 440 2730 0 0 {name=l264 lab=pn_0}
+C {lab_pin.sym} 400 2700 0 0 {name=l265 lab=ev}
+C {lab_pin.sym} 440 2700 0 0 {name=l266 lab=vss}
+T {2 fins: drives the pre-driver} 640 2620 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 680 2700 0 0 {name=Npp0 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 700 2670 0 0 {name=l267 lab=vdd}
+C {lab_pin.sym} 700 2730 0 0 {name=l268 lab=pn}
+C {lab_pin.sym} 660 2700 0 0 {name=l269 lab=ev}
+C {lab_pin.sym} 700 2700 0 0 {name=l270 lab=vdd}
+T {2 fins: drives the pre-driver} 900 2620 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 940 2700 0 0 {name=Npp1 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 960 2670 0 0 {name=l271 lab=vdd}
+C {lab_pin.sym} 960 2730 0 0 {name=l272 lab=pn}
+C {lab_pin.sym} 920 2700 0 0 {name=l273 lab=e3}
+C {lab_pin.sym} 960 2700 0 0 {name=l274 lab=vdd}
+T {4+4 fins: fan-out of 4} 1160 2620 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1200 2700 0 0 {name=Npk1 model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 1220 2670 0 0 {name=l275 lab=vdd}
+C {lab_pin.sym} 1220 2730 0 0 {name=l276 lab=ckb}
+C {lab_pin.sym} 1180 2700 0 0 {name=l277 lab=pn}
+C {lab_pin.sym} 1220 2700 0 0 {name=l278 lab=vdd}
+T {4+4 fins: fan-out of 4} -140 2860 0 0 0.15 0.15 {}
+C {sym/nfet.sym} -100 2940 0 0 {name=Nnk1 model=nmos_rvt l=20n nfin=4}
+C {lab_pin.sym} -80 2910 0 0 {name=l279 lab=ckb}
+C {lab_pin.sym} -80 2970 0 0 {name=l280 lab=vss}
+C {lab_pin.sym} -120 2940 0 0 {name=l281 lab=pn}
+C {lab_pin.sym} -80 2940 0 0 {name=l282 lab=vss}
+T {16+16 fins: 32 arbiter clocks} 120 2860 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 160 2940 0 0 {name=Npk2 model=pmos_rvt l=20n nfin=16}
+C {lab_pin.sym} 180 2910 0 0 {name=l283 lab=vdd}
+C {lab_pin.sym} 180 2970 0 0 {name=l284 lab=clk}
+C {lab_pin.sym} 140 2940 0 0 {name=l285 lab=ckb}
+C {lab_pin.sym} 180 2940 0 0 {name=l286 lab=vdd}
+T {16+16 fins: 32 arbiter clocks} 380 2860 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 420 2940 0 0 {name=Nnk2 model=nmos_rvt l=20n nfin=16}
+C {lab_pin.sym} 440 2910 0 0 {name=l287 lab=clk}
+C {lab_pin.sym} 440 2970 0 0 {name=l288 lab=vss}
+C {lab_pin.sym} 400 2940 0 0 {name=l289 lab=ckb}
+C {lab_pin.sym} 440 2940 0 0 {name=l290 lab=vss}
+T {wire load} 640 2860 0 0 0.15 0.15 {}
+C {capa.sym} 680 2940 0 0 {name=Cw1 value=\{cwire\} m=1}
+C {lab_pin.sym} 680 2910 0 0 {name=l291 lab=zrn_0}
+C {lab_pin.sym} 680 2970 0 0 {name=l292 lab=vss}
+C {capa.sym} 940 2940 0 0 {name=Cw2 value=\{cwire\} m=1}
+C {lab_pin.sym} 940 2910 0 0 {name=l293 lab=fn1}
+C {lab_pin.sym} 940 2970 0 0 {name=l294 lab=vss}
+C {capa.sym} 1200 2940 0 0 {name=Cw3 value=\{cwire\} m=1}
+C {lab_pin.sym} 1200 2910 0 0 {name=l295 lab=fx}
+C {lab_pin.sym} 1200 2970 0 0 {name=l296 lab=vss}
+C {capa.sym} -100 3180 0 0 {name=Cw4 value=\{cwire\} m=1}
+C {lab_pin.sym} -100 3150 0 0 {name=l297 lab=fy}
+C {lab_pin.sym} -100 3210 0 0 {name=l298 lab=vss}
+C {capa.sym} 160 3180 0 0 {name=Cw5 value=\{cwire\} m=1}
+C {lab_pin.sym} 160 3150 0 0 {name=l299 lab=fn2}
+C {lab_pin.sym} 160 3210 0 0 {name=l300 lab=vss}
+C {capa.sym} 420 3180 0 0 {name=Cw6 value=\{cwire\} m=1}
+C {lab_pin.sym} 420 3150 0 0 {name=l301 lab=fn3}
+C {lab_pin.sym} 420 3210 0 0 {name=l302 lab=vss}
+C {capa.sym} 680 3180 0 0 {name=Cw7 value=\{cwire\} m=1}
+C {lab_pin.sym} 680 3150 0 0 {name=l303 lab=gn1}
+C {lab_pin.sym} 680 3210 0 0 {name=l304 lab=vss}
+C {capa.sym} 940 3180 0 0 {name=Cw8 value=\{cwire\} m=1}
+C {lab_pin.sym} 940 3150 0 0 {name=l305 lab=gx}
+C {lab_pin.sym} 940 3210 0 0 {name=l306 lab=vss}
+C {capa.sym} 1200 3180 0 0 {name=Cw9 value=\{cwire\} m=1}
+C {lab_pin.sym} 1200 3150 0 0 {name=l307 lab=gy}
+C {lab_pin.sym} 1200 3210 0 0 {name=l308 lab=vss}
+C {capa.sym} -100 3420 0 0 {name=Cw10 value=\{cwire\} m=1}
+C {lab_pin.sym} -100 3390 0 0 {name=l309 lab=gn2}
+C {lab_pin.sym} -100 3450 0 0 {name=l310 lab=vss}
+C {capa.sym} 160 3420 0 0 {name=Cw11 value=\{cwire\} m=1}
+C {lab_pin.sym} 160 3390 0 0 {name=l311 lab=gn3}
+C {lab_pin.sym} 160 3450 0 0 {name=l312 lab=vss}
+C {capa.sym} 420 3420 0 0 {name=Cw12 value=\{cwire\} m=1}
+C {lab_pin.sym} 420 3390 0 0 {name=l313 lab=b_0}
+C {lab_pin.sym} 420 3450 0 0 {name=l314 lab=vss}
+C {capa.sym} 680 3420 0 0 {name=Cw13 value=\{cwire\} m=1}
+C {lab_pin.sym} 680 3390 0 0 {name=l315 lab=b_1}
+C {lab_pin.sym} 680 3450 0 0 {name=l316 lab=vss}
+C {capa.sym} 940 3420 0 0 {name=Cw14 value=\{cwire\} m=1}
+C {lab_pin.sym} 940 3390 0 0 {name=l317 lab=a_0}
+C {lab_pin.sym} 940 3450 0 0 {name=l318 lab=vss}
+C {capa.sym} 1200 3420 0 0 {name=Cw15 value=\{cwire\} m=1}
+C {lab_pin.sym} 1200 3390 0 0 {name=l319 lab=a_1}
+C {lab_pin.sym} 1200 3450 0 0 {name=l320 lab=vss}
+C {capa.sym} -100 3660 0 0 {name=Cw16 value=\{cwire\} m=1}
+C {lab_pin.sym} -100 3630 0 0 {name=l321 lab=mux_0}
+C {lab_pin.sym} -100 3690 0 0 {name=l322 lab=vss}
+C {capa.sym} 160 3660 0 0 {name=Cw17 value=\{cwire\} m=1}
+C {lab_pin.sym} 160 3630 0 0 {name=l323 lab=pn_0}
+C {lab_pin.sym} 160 3690 0 0 {name=l324 lab=vss}
+C {capa.sym} 420 3660 0 0 {name=Cw18 value=\{cwire\} m=1}
+C {lab_pin.sym} 420 3630 0 0 {name=l325 lab=zb}
+C {lab_pin.sym} 420 3690 0 0 {name=l326 lab=vss}
+C {capa.sym} 680 3660 0 0 {name=Cw19 value=\{cwire\} m=1}
+C {lab_pin.sym} 680 3630 0 0 {name=l327 lab=zrn}
+C {lab_pin.sym} 680 3690 0 0 {name=l328 lab=vss}
+C {capa.sym} 940 3660 0 0 {name=Cw20 value=\{cwire\} m=1}
+C {lab_pin.sym} 940 3630 0 0 {name=l329 lab=ck4b}
+C {lab_pin.sym} 940 3690 0 0 {name=l330 lab=vss}
+C {capa.sym} 1200 3660 0 0 {name=Cw21 value=\{cwire\} m=1}
+C {lab_pin.sym} 1200 3630 0 0 {name=l331 lab=ck4}
+C {lab_pin.sym} 1200 3690 0 0 {name=l332 lab=vss}
+C {capa.sym} -100 3900 0 0 {name=Cw22 value=\{cwire\} m=1}
+C {lab_pin.sym} -100 3870 0 0 {name=l333 lab=o1}
+C {lab_pin.sym} -100 3930 0 0 {name=l334 lab=vss}
+C {capa.sym} 160 3900 0 0 {name=Cw23 value=\{cwire\} m=1}
+C {lab_pin.sym} 160 3870 0 0 {name=l335 lab=o2}
+C {lab_pin.sym} 160 3930 0 0 {name=l336 lab=vss}
+C {capa.sym} 420 3900 0 0 {name=Cw24 value=\{cwire\} m=1}
+C {lab_pin.sym} 420 3870 0 0 {name=l337 lab=b}
+C {lab_pin.sym} 420 3930 0 0 {name=l338 lab=vss}
+C {capa.sym} 680 3900 0 0 {name=Cw25 value=\{cwire\} m=1}
+C {lab_pin.sym} 680 3870 0 0 {name=l339 lab=a}
+C {lab_pin.sym} 680 3930 0 0 {name=l340 lab=vss}
+C {capa.sym} 940 3900 0 0 {name=Cw26 value=\{cwire\} m=1}
+C {lab_pin.sym} 940 3870 0 0 {name=l341 lab=mux}
+C {lab_pin.sym} 940 3930 0 0 {name=l342 lab=vss}
+C {capa.sym} 1200 3900 0 0 {name=Cw27 value=\{cwire\} m=1}
+C {lab_pin.sym} 1200 3870 0 0 {name=l343 lab=rmid}
+C {lab_pin.sym} 1200 3930 0 0 {name=l344 lab=vss}
+C {capa.sym} -100 4140 0 0 {name=Cw28 value=\{cwire\} m=1}
+C {lab_pin.sym} -100 4110 0 0 {name=l345 lab=rout}
+C {lab_pin.sym} -100 4170 0 0 {name=l346 lab=vss}
+C {capa.sym} 160 4140 0 0 {name=Cw29 value=\{cwire\} m=1}
+C {lab_pin.sym} 160 4110 0 0 {name=l347 lab=rdum}
+C {lab_pin.sym} 160 4170 0 0 {name=l348 lab=vss}
+C {capa.sym} 420 4140 0 0 {name=Cw30 value=\{cwire\} m=1}
+C {lab_pin.sym} 420 4110 0 0 {name=l349 lab=rsum}
+C {lab_pin.sym} 420 4170 0 0 {name=l350 lab=vss}
+C {capa.sym} 680 4140 0 0 {name=Cw31 value=\{cwire\} m=1}
+C {lab_pin.sym} 680 4110 0 0 {name=l351 lab=rka}
+C {lab_pin.sym} 680 4170 0 0 {name=l352 lab=vss}
+C {capa.sym} 940 4140 0 0 {name=Cw32 value=\{cwire\} m=1}
+C {lab_pin.sym} 940 4110 0 0 {name=l353 lab=rkb}
+C {lab_pin.sym} 940 4170 0 0 {name=l354 lab=vss}
+C {capa.sym} 1200 4140 0 0 {name=Cw33 value=\{cwire\} m=1}
+C {lab_pin.sym} 1200 4110 0 0 {name=l355 lab=ev}
+C {lab_pin.sym} 1200 4170 0 0 {name=l356 lab=vss}
+C {capa.sym} -100 4380 0 0 {name=Cw34 value=\{cwire\} m=1}
+C {lab_pin.sym} -100 4350 0 0 {name=l357 lab=e1}
+C {lab_pin.sym} -100 4410 0 0 {name=l358 lab=vss}
+C {capa.sym} 160 4380 0 0 {name=Cw35 value=\{cwire\} m=1}
+C {lab_pin.sym} 160 4350 0 0 {name=l359 lab=e2}
+C {lab_pin.sym} 160 4410 0 0 {name=l360 lab=vss}
+C {capa.sym} 420 4380 0 0 {name=Cw36 value=\{cwire\} m=1}
+C {lab_pin.sym} 420 4350 0 0 {name=l361 lab=e3}
+C {lab_pin.sym} 420 4410 0 0 {name=l362 lab=vss}
+C {capa.sym} 680 4380 0 0 {name=Cw37 value=\{cwire\} m=1}
+C {lab_pin.sym} 680 4350 0 0 {name=l363 lab=pn}
+C {lab_pin.sym} 680 4410 0 0 {name=l364 lab=vss}
+C {capa.sym} 940 4380 0 0 {name=Cw38 value=\{cwire\} m=1}
+C {lab_pin.sym} 940 4350 0 0 {name=l365 lab=ckb}
+C {lab_pin.sym} 940 4410 0 0 {name=l366 lab=vss}
+C {capa.sym} 1200 4380 0 0 {name=Cw39 value=\{cwire\} m=1}
+C {lab_pin.sym} 1200 4350 0 0 {name=l367 lab=clk}
+C {lab_pin.sym} 1200 4410 0 0 {name=l368 lab=vss}

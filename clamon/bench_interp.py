@@ -1,0 +1,159 @@
+"""Interpolator and arbiter bench"""
+import math
+import os
+
+import numpy as np
+
+from clamon import monitor, ngspice
+from clamon.measure import crossings
+
+EDGE_SHARE = 0.25
+REF_EDGE = 18e-12
+DELAYS_LSB = (3.3, 10.1, 17.6, 29.2)
+STEP_PERIOD = 3
+
+
+def output_frequency():
+    text = os.environ.get("SIGNOFF_FOUT_GHZ")
+    if text is None:
+        raise SystemExit("SIGNOFF_FOUT_GHZ is not set")
+    try:
+        value = float(text)
+    except ValueError:
+        raise SystemExit(f"SIGNOFF_FOUT_GHZ is not a number: {text!r}") from None
+    if not math.isfinite(value) or not 2.0 <= value <= 6.0:
+        raise SystemExit(f"SIGNOFF_FOUT_GHZ out of range: {text!r}")
+    return value * 1e9
+
+
+def pwl(points):
+    return " ".join(f"{t:.6g} {v}" for t, v in points)
+
+
+def schedule(f_out):
+    """Reference edges: one zero-mode cycle, then one cycle for each known delay."""
+    period = 1 / f_out
+    lsb = period / monitor.PHASES
+    start = 0.3e-9
+    slots = []
+    t = start + (STEP_PERIOD + 1) * period
+    slots.append(("zero", t + 0.1 * period, t + 3.0 * period))
+    t += 4.0 * period
+    for delay in DELAYS_LSB:
+        edge = t + delay * lsb
+        slots.append((delay, edge, t + 2.0 * period - 10e-12))
+        t += 2.0 * period
+    return start, slots, t
+
+
+def deck(corner, f_out, load):
+    period = 1 / f_out
+    rise = EDGE_SHARE * period / 0.8
+    start, slots, stop = schedule(f_out)
+    vdd = corner.vdd
+    lines = ["Vdd vdd 0 {vdd}"]
+
+    # Ring phases, 50% rising crossing of ph(i) at start + i T/8
+    for i in range(8):
+        delay = start + i * period / 8 - rise / 2
+        lines.append(f"Vph{i} phs{i} 0 PULSE(0 {vdd} {delay:.6g} {rise:.6g} {rise:.6g} {period / 2 - rise:.6g} {period:.6g})")
+        lines.append(f"Rph{i} phs{i} ph{i} 1k")
+
+    # Reference through an inverter like the reference buffer
+    ref_points, zero_points = [(0, vdd)], [(0, 0)]
+    for kind, edge, end in slots:
+        ref_points += [(edge - REF_EDGE / 2, vdd), (edge + REF_EDGE / 2, 0),
+                       (end - REF_EDGE / 2, 0), (end + REF_EDGE / 2, vdd)]
+        if kind == "zero":
+            zero_points += [(edge - 0.1 * period, 0), (edge - 0.1 * period + REF_EDGE, vdd),
+                            (end + 2 * REF_EDGE, vdd), (end + 3 * REF_EDGE, 0)]
+    lines.append(f"Vrs rs 0 PWL({pwl(ref_points)})")
+    lines.append("Rrs rs refin 1k")
+    lines.append("Nrp ref refin vdd vdd pmos_rvt l=20n nfin=4")
+    lines.append("Nrn ref refin 0 0 nmos_rvt l=20n nfin=4")
+    lines.append("Cref ref 0 {cwire}")
+    lines.append(f"Vzs zs 0 PWL({pwl(zero_points)})")
+    lines.append("Rzs zs zero 1k")
+
+    # Load setting from the logic
+    for bit in range(2):
+        level = vdd if (load >> bit) & 1 else 0
+        lines.append(f"Vld{bit} lds{bit} 0 {level}")
+        lines.append(f"Rld{bit} lds{bit} ld{bit} 1k")
+
+    # Monitor, each output loaded by a logic input
+    outputs = " ".join(f"m{k}" for k in range(monitor.PHASES))
+    lines.append(f"Xmon ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ref zero ld0 ld1 {outputs} vdd 0 monitor")
+    for k in range(monitor.PHASES):
+        lines.append(f"Nlp{k} mb{k} m{k} vdd vdd pmos_rvt l=20n nfin=1")
+        lines.append(f"Nln{k} mb{k} m{k} 0 0 nmos_rvt l=20n nfin=1")
+
+    vectors = ["v(ref)", "v(ph0)", "v(xmon.aclk)"]
+    vectors += [f"v(xmon.p{k})" for k in range(monitor.PHASES)]
+    vectors += [f"v(m{k})" for k in range(monitor.PHASES)]
+    lines += [
+        ".options method=trap",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1p {stop:.6g} 0 1p",
+        "wrdata interp.dat " + " ".join(vectors),
+        ".endc",
+    ]
+    return "\n".join(lines), start, slots, stop
+
+
+def run(corner):
+    f_out = output_frequency()
+    period = 1 / f_out
+    n = round(f_out / monitor.REFERENCE_HZ)
+    load = monitor.load_setting(n)
+    ngspice.progress(f"interp: {corner.name}, {f_out / 1e9:g} GHz, N {n}, load setting {load}")
+
+    body, start, slots, stop = deck(corner, f_out, load)
+    _, table = ngspice.run(corner, "interp", body, levels=("monitor",), stop=stop, data="interp.dat")
+    time = table["time"]
+    half = corner.vdd / 2
+
+    # Decision instants and fine steps in an idle period
+    window = start + STEP_PERIOD * period - period / 2
+    phase = [table[f"v(xmon.p{k})"] for k in range(monitor.PHASES)]
+    differences = [phase[k] - phase[k + 16] for k in range(16)]
+    instants = monitor.decision_instants(time, differences, window, f_out)
+    steps = monitor.fine_steps(instants, f_out)
+    ngspice.progress("interp: steps " + " ".join(f"{s:.2f}" for s in steps))
+
+    # Edge at the arbiter inputs
+    edges = [monitor.edge_time(time, wave, 0.1 * corner.vdd, 0.9 * corner.vdd, window, rising)
+             for wave in phase for rising in (True, False)]
+    slew = float(np.mean(edges))
+
+    # Arbiter readings
+    ref_edges = crossings(time, table["v(ref)"], half)
+    ph0_edges = crossings(time, table["v(ph0)"], half)
+    zero = None
+    errors = []
+    for kind, edge, end in slots:
+        index = np.searchsorted(time, end)
+        bits = [int(table[f"v(m{k})"][index] > half) for k in range(monitor.PHASES)]
+        code = monitor.decode(bits)
+        if kind == "zero":
+            zero = code
+            ngspice.progress(f"interp: zero code {code}")
+            continue
+        measured = ref_edges[np.argmin(abs(ref_edges - edge))]
+        earlier = ph0_edges[ph0_edges <= measured]
+        delay = measured - earlier[-1]
+        reading = monitor.subtract_zero(code, zero)
+        error = monitor.error_lsb(reading, delay, f_out)
+        ngspice.progress(f"interp: delay {delay * 32 * f_out:.2f} LSB, code {code}, reading {reading}, "
+                         f"error {error:+.2f} LSB")
+        errors.append(abs(error))
+
+    return {
+        "step_min_ratio": float(steps.min()),
+        "step_max_ratio": float(steps.max()),
+        "slew_ps": slew * 1e12,
+        "ld": float(load),
+        "code_error_lsb": float(max(errors)),
+    }

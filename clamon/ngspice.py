@@ -1,0 +1,69 @@
+"""ngspice runs for the benches"""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from clamon import ROOT
+
+WIRE_LOAD = "0.15f"
+ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|"
+                   r"timestep too small|no such command|^undefined parameter|unable to open|"
+                   r"too (few|many) parameters for subcircuit|could not find a valid modelname", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def deck(corner, title, body, levels=(), cwire=WIRE_LOAD):
+    """Deck text: the corner's header and cells, the hand-written levels, then the body."""
+    lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}", f".param cwire={cwire}"]
+    lines += [f".include {ROOT / 'spice' / (level + '.spice')}" for level in levels]
+    return "\n".join(lines) + "\n" + body.strip("\n") + "\n.end\n"
+
+
+def run(corner, name, body, levels=(), stop=None, data=None, cwire=WIRE_LOAD, timeout=None):
+    """Run one deck in the corner's folder and return its log.
+
+    stop: the transient's end time, checked against the last time in the data file, because ngspice
+    can abort a transient and still exit 0. data: the file that the deck's wrdata writes.
+    """
+    folder = Path(corner.folder)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck(corner, name, body, levels, cwire))
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                              timeout=timeout)
+    text = log.read_text(errors="replace")
+    found = ERROR.search(text)
+    if done.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise SimulationError(f"{name}: ngspice failed ({reason}); see {log}")
+    if data is not None:
+        table = read_table(folder / data)
+        if stop is not None and table["time"][-1] < stop * (1 - 1e-6):
+            raise SimulationError(f"{name}: transient stopped at {table['time'][-1]:.4g} s of {stop:.4g} s; see {log}")
+        return text, table
+    return text
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no data file {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        values = np.loadtxt(handle, ndmin=2)
+    if not names or values.size == 0 or values.shape[1] != len(names):
+        raise SimulationError(f"garbled data file {path}")
+    return {name.lower(): values[:, index] for index, name in enumerate(names)}
+
+
+def progress(message):
+    """Progress line for the bench log; never 'name = value', which signoff reads as a figure."""
+    print(message.replace("=", ":"), file=sys.stderr, flush=True)

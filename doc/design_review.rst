@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who had only the requirements and the plan. They worked concrete cases through it and reported only faults that they could show with a failing case. A second reading of the plan against the requirements added cases S1 to S5. Each row gives the failing case, its severity, the fix that the design carries (or the reason for none) and the test or run that covers it. A row whose test or run is not built yet stands in ``signoff/pending`` under the key given.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Gain trim at N = 20 with the presets 19.51 and 20.49 output cycles a reference cycle apart. Monitor differences of 15 and 16 LSB unwrap about zero to +15 and -16, the sum loses whole cycles and D reads 1.31 instead of 0.98.
+     - Breaks bandwidth and phase margin
+     - Each difference is unwrapped about the advance that the count predicts. A spread over 2 LSB marks the measurement bad and it is repeated once.
+     - Logic bench known-answer cases at N = 10, 15 and 20 with advances of 0.47 to 0.51 cycle, a quantised monitor and a 0.5 LSB INL pattern. Not built yet (``logic``).
+   * - R2
+     - Band 0 at ff with cap_scale 0.8 and N = 10 starts near 2.9 GHz when the bands are planned at 1.85 to 7.0 GHz, so the band search ends in cal_fail.
+     - Breaks range_low
+     - The bands are sized from the starved ring measured at ff (band 0 at 0.15 V) and ss (band 15 at VDD - 0.15 V).
+     - Bench ``vco`` at tt, ss and ff (rows range_low, range_high). The crossing of fast and hot at low supply with cap_scale 0.8 is run outside CI.
+   * - R3
+     - Binary-weighted band capacitors give 5% steps at the slow end and 15 to 19% at the fast end, so bands 13 to 15 leave gaps.
+     - Breaks band_overlap
+     - Thermometer-decoded elements that grow with the code give constant steps. Each band covers at least 20%, and a degenerated V-to-I holds the gain within 15% over the window.
+     - Bench ``vco`` prints every adjacent overlap and each band's reach either side of V_mid (row band_overlap).
+   * - R4
+     - The ten-cycle transistor run starts at a fitted control voltage. A 0.1% frequency residue moves the response by half of a 30 ps step, and counting ring edges between reference edges miscounts an edge near the reference.
+     - Breaks model_agreement, lock_count, lock_correction
+     - The control voltage is found on the loaded transistor ring and divider until the residue is under 0.03%, the residue and starting phase are printed, the step is 100 ps, ring cycles are counted per divided-clock period and monitor readings compared modulo 32 LSB.
+     - Bench ``loop`` (row loop_start), tests of the cycle count with a ring edge 5 ps either side of the divided edge, and tests of the correction measurement. The agreement test with a 0.1% offset comes with the model (``model``).
+   * - R5
+     - N = 20 at ss with band 15 topping out at 0.99 N f_ref. Nothing detects the missing reach, acquisition drives the control to a rail, and STATUS shows neither lock nor cal_fail.
+     - Breaks function
+     - Reach is checked at the end bands by extrapolating the V_lo or V_hi reading, acquisition times out after 512 cycles with one retry, and a clamped trim is flagged.
+     - Logic bench cases for a band that can't reach, a lock at 0.48 V at ss and a trim that clamps. Not built yet (``logic``).
+   * - R6
+     - One interpolator edge for every frequency either breaks the fine step (edge too short at 2.5 GHz) or turns each sensing device's 15 mV into 3 ps or more at ss and 5 GHz.
+     - Breaks dnl or fine_step
+     - The summing-node load is switched by the logic, full-drive phase buffers feed the interpolators and each arbiter senses a phase against its complement.
+     - Bench ``interp`` at 2.5 and 5.0 GHz prints the steps and the slew at the arbiter inputs. The mismatch bench is not built yet (``interp_mismatch``).
+   * - R7
+     - The replica delay omits the reference fan-out to 32 arbiters, which leaves 5 to 7 LSB of offset that a fixed correction can't remove across corners.
+     - Breaks monitor_accuracy
+     - A zero mux steers one gated ph0 edge into the reference path, and the stored reading is subtracted modulo 32.
+     - Bench ``loop`` prints raw and corrected readings against the delay that ngspice measures. Tests of the zero subtraction's sign and wrap.
+   * - R8
+     - Run as one bench, the 40 ns transistor loop and a 2 us settling run at 1 ps steps would overrun any time limit.
+     - Breaks every loop row
+     - Separate ``settle`` and ``loop`` benches. The settling run replaces ring and divider by one fitted phase integrator.
+     - Each bench's CPU time at tt is recorded in the README.
+   * - R9
+     - Static phase error at ss reaches 24 ps from a 55 ps reset overlap, a 25% pump deficit and leakage.
+     - Breaks static_phase_error at ss
+     - A replica branch held at vctrl keeps up and down within 10%, the reset delay tracks the pump, and control-node leakage stays under 50 nA.
+     - Bench ``pump`` prints the up and down currents at both ends of the window and the reset width. Row static_phase_error from bench ``settle``.
+   * - R10
+     - A planted pump fault of a doubled trim MSB shows only where the chosen code is 8 or more.
+     - Weakens a planted fault
+     - Plant a pump unit mirror with twice its fins instead, which moves bandwidth_high at every corner.
+     - The pump fault entry. Not built yet (``fault-pump-mirror``).
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - N = 20 calibrated at -40 C and 0.735 V leaves f(V_mid) up to 7.4% below target. After the die warms to 125 C and the supply falls to 0.665 V, the band has too little tuning left, the control leaves its window and the recalibration stops the fabric clock.
+     - Breaks function in the field
+     - Each band must cover the search error plus the full temperature and supply drift at fixed process, or the ring bias must compensate temperature. Not fixed in this cut.
+     - A ring run with band and control frozen at one extreme of temperature and supply and the target checked at the other. Not built yet (``case-drift``).
+   * - S2
+     - Pump and preset mirrors with 0.15 V of headroom move by about 20% for a 15 mV offset. Up against down differs by 28% at one sigma, worth 13 ps of static error over the reset overlap, and the pump-to-preset ratio moves the bandwidth.
+     - Breaks static_phase_error and bandwidth
+     - Stacked or degenerated current sources in the pump and presets, and fixed-seed mismatch runs of pump, bias and presets held to the static-error and bandwidth limits.
+     - Mismatch runs of pump, bias and presets. Not built yet (``case-pump-mismatch``).
+   * - S3
+     - The model measures ring gain only at the three presets, about V_mid -+ 0.05 V, while the lock point can sit 0.15 V from V_mid. If the gain there is 0.6 of the measured value, the true crossover is 5.1 MHz and the model still reports 8.5 MHz.
+     - Breaks bandwidth_low and phase_margin
+     - The model characterises every band across the whole window and computes bandwidth and phase margin from the local slope at each N's lock voltage.
+     - Bench ``model``. Not built yet (``model``).
+   * - S4
+     - A ring phase 1.5 LSB late spreads to about 0.4 LSB of DNL, which passes, yet it spreads the gain-trim differences by 3 LSB. The trim rejects a valid measurement twice, and the outcome is undefined.
+     - Breaks function
+     - The spread limit must exceed what the permitted monitor nonlinearity can cause, a second bad measurement must end in a defined state (cal_fail or the sum, which telescopes), and the logic bench needs a mismatched monitor.
+     - Logic bench case with a mismatched monitor. Not built yet (``logic``).
+   * - S5
+     - An interpolator load chosen from N alone can't hold the edge within 1.2 to 1.5 phase spacings over the 1.9:1 corner spread, and frequencies between 2.5 and 5.0 GHz are never simulated.
+     - Breaks fine_step and dnl between the tested frequencies
+     - Choose the load from N and the found band, which together show the corner's speed, with enough settings for the whole spread, and check the fine step and DNL at every N.
+     - Bench ``interp`` at every N. Not built yet (``case-interp-load``).
