@@ -14,6 +14,11 @@ Bphase vss phase I = 1n*(({a0} + {a1}*v(vc,vss) + {a2}*v(vc,vss)*v(vc,vss))/{ndi
 * The tanh gain gives a 10 to 90% edge of length rise at f_ref.
 Bedge edge vss V = 0.5*v(vdd,vss)*(1 + tanh({2.197/(6.283185307*fref*rise)}*sin(6.283185307*(v(phase,vss)
 + + {fref}*time + {phase0} - {delay}*({a0} + {a1}*v(vc,vss) + {a2}*v(vc,vss)*v(vc,vss))/{ndiv}))))
+
+* keep short steps on every edge
+* The solver's truncation error is judged on capacitor charge, and the detector input holds too little to
+* shorten the step on an edge. Cstep charges with the edge, so every edge is taken in short steps.
+Cstep edge vss 1p
 Rout edge fb {rout}
 Cwire fb vss {cwire}
 .ends

@@ -99,136 +99,62 @@ C {lab_pin.sym} 180 510 0 0 {name=l53 lab=s3}
 C {lab_pin.sym} 180 570 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} 140 540 0 0 {name=l55 lab=b}
 C {lab_pin.sym} 180 540 0 0 {name=l56 lab=vss}
-T {fixed edge load} 380 460 0 0 0.15 0.15 {}
-C {capa.sym} 420 540 0 0 {name=Cf0 value=\{3f*cap_scale\} m=1}
+T {summing node load} 380 460 0 0 0.15 0.15 {}
+C {capa.sym} 420 540 0 0 {name=Cf0 value=\{1f*cap_scale\} m=1}
 C {lab_pin.sym} 420 510 0 0 {name=l57 lab=s0}
 C {lab_pin.sym} 420 570 0 0 {name=l58 lab=vss}
-T {4 fins slvt: low series R at mid-rail} 640 460 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 680 540 0 0 {name=Nl0a model=nmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 700 510 0 0 {name=l59 lab=s0}
-C {lab_pin.sym} 700 570 0 0 {name=l60 lab=k0a}
-C {lab_pin.sym} 660 540 0 0 {name=l61 lab=ld0}
-C {lab_pin.sym} 700 540 0 0 {name=l62 lab=vss}
-T {ld0 load} 900 460 0 0 0.15 0.15 {}
-C {capa.sym} 940 540 0 0 {name=Cl0a value=\{3f*cap_scale\} m=1}
-C {lab_pin.sym} 940 510 0 0 {name=l63 lab=k0a}
-C {lab_pin.sym} 940 570 0 0 {name=l64 lab=vss}
-T {4 fins slvt: low series R at mid-rail} 1160 460 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 1200 540 0 0 {name=Nl0b model=nmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 1220 510 0 0 {name=l65 lab=s0}
-C {lab_pin.sym} 1220 570 0 0 {name=l66 lab=k0b}
-C {lab_pin.sym} 1180 540 0 0 {name=l67 lab=ld1}
-C {lab_pin.sym} 1220 540 0 0 {name=l68 lab=vss}
-T {ld1 load} -140 700 0 0 0.15 0.15 {}
-C {capa.sym} -100 780 0 0 {name=Cl0b value=\{6f*cap_scale\} m=1}
-C {lab_pin.sym} -100 750 0 0 {name=l69 lab=k0b}
-C {lab_pin.sym} -100 810 0 0 {name=l70 lab=vss}
-T {fixed edge load} 120 700 0 0 0.15 0.15 {}
-C {capa.sym} 160 780 0 0 {name=Cf1 value=\{3f*cap_scale\} m=1}
-C {lab_pin.sym} 160 750 0 0 {name=l71 lab=s1}
-C {lab_pin.sym} 160 810 0 0 {name=l72 lab=vss}
-T {4 fins slvt: low series R at mid-rail} 380 700 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 420 780 0 0 {name=Nl1a model=nmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 440 750 0 0 {name=l73 lab=s1}
-C {lab_pin.sym} 440 810 0 0 {name=l74 lab=k1a}
-C {lab_pin.sym} 400 780 0 0 {name=l75 lab=ld0}
-C {lab_pin.sym} 440 780 0 0 {name=l76 lab=vss}
-T {ld0 load} 640 700 0 0 0.15 0.15 {}
-C {capa.sym} 680 780 0 0 {name=Cl1a value=\{3f*cap_scale\} m=1}
-C {lab_pin.sym} 680 750 0 0 {name=l77 lab=k1a}
-C {lab_pin.sym} 680 810 0 0 {name=l78 lab=vss}
-T {4 fins slvt: low series R at mid-rail} 900 700 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 940 780 0 0 {name=Nl1b model=nmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 960 750 0 0 {name=l79 lab=s1}
-C {lab_pin.sym} 960 810 0 0 {name=l80 lab=k1b}
-C {lab_pin.sym} 920 780 0 0 {name=l81 lab=ld1}
-C {lab_pin.sym} 960 780 0 0 {name=l82 lab=vss}
-T {ld1 load} 1160 700 0 0 0.15 0.15 {}
-C {capa.sym} 1200 780 0 0 {name=Cl1b value=\{6f*cap_scale\} m=1}
-C {lab_pin.sym} 1200 750 0 0 {name=l83 lab=k1b}
-C {lab_pin.sym} 1200 810 0 0 {name=l84 lab=vss}
-T {fixed edge load} -140 940 0 0 0.15 0.15 {}
-C {capa.sym} -100 1020 0 0 {name=Cf2 value=\{3f*cap_scale\} m=1}
-C {lab_pin.sym} -100 990 0 0 {name=l85 lab=s2}
-C {lab_pin.sym} -100 1050 0 0 {name=l86 lab=vss}
-T {4 fins slvt: low series R at mid-rail} 120 940 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 160 1020 0 0 {name=Nl2a model=nmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 180 990 0 0 {name=l87 lab=s2}
-C {lab_pin.sym} 180 1050 0 0 {name=l88 lab=k2a}
-C {lab_pin.sym} 140 1020 0 0 {name=l89 lab=ld0}
-C {lab_pin.sym} 180 1020 0 0 {name=l90 lab=vss}
-T {ld0 load} 380 940 0 0 0.15 0.15 {}
-C {capa.sym} 420 1020 0 0 {name=Cl2a value=\{3f*cap_scale\} m=1}
-C {lab_pin.sym} 420 990 0 0 {name=l91 lab=k2a}
-C {lab_pin.sym} 420 1050 0 0 {name=l92 lab=vss}
-T {4 fins slvt: low series R at mid-rail} 640 940 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 680 1020 0 0 {name=Nl2b model=nmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 700 990 0 0 {name=l93 lab=s2}
-C {lab_pin.sym} 700 1050 0 0 {name=l94 lab=k2b}
-C {lab_pin.sym} 660 1020 0 0 {name=l95 lab=ld1}
-C {lab_pin.sym} 700 1020 0 0 {name=l96 lab=vss}
-T {ld1 load} 900 940 0 0 0.15 0.15 {}
-C {capa.sym} 940 1020 0 0 {name=Cl2b value=\{6f*cap_scale\} m=1}
-C {lab_pin.sym} 940 990 0 0 {name=l97 lab=k2b}
-C {lab_pin.sym} 940 1050 0 0 {name=l98 lab=vss}
-T {fixed edge load} 1160 940 0 0 0.15 0.15 {}
-C {capa.sym} 1200 1020 0 0 {name=Cf3 value=\{3f*cap_scale\} m=1}
-C {lab_pin.sym} 1200 990 0 0 {name=l99 lab=s3}
-C {lab_pin.sym} 1200 1050 0 0 {name=l100 lab=vss}
-T {4 fins slvt: low series R at mid-rail} -140 1180 0 0 0.15 0.15 {}
-C {sym/nfet.sym} -100 1260 0 0 {name=Nl3a model=nmos_slvt l=20n nfin=4}
-C {lab_pin.sym} -80 1230 0 0 {name=l101 lab=s3}
-C {lab_pin.sym} -80 1290 0 0 {name=l102 lab=k3a}
-C {lab_pin.sym} -120 1260 0 0 {name=l103 lab=ld0}
-C {lab_pin.sym} -80 1260 0 0 {name=l104 lab=vss}
-T {ld0 load} 120 1180 0 0 0.15 0.15 {}
-C {capa.sym} 160 1260 0 0 {name=Cl3a value=\{3f*cap_scale\} m=1}
-C {lab_pin.sym} 160 1230 0 0 {name=l105 lab=k3a}
-C {lab_pin.sym} 160 1290 0 0 {name=l106 lab=vss}
-T {4 fins slvt: low series R at mid-rail} 380 1180 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 420 1260 0 0 {name=Nl3b model=nmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 440 1230 0 0 {name=l107 lab=s3}
-C {lab_pin.sym} 440 1290 0 0 {name=l108 lab=k3b}
-C {lab_pin.sym} 400 1260 0 0 {name=l109 lab=ld1}
-C {lab_pin.sym} 440 1260 0 0 {name=l110 lab=vss}
-T {ld1 load} 640 1180 0 0 0.15 0.15 {}
-C {capa.sym} 680 1260 0 0 {name=Cl3b value=\{6f*cap_scale\} m=1}
-C {lab_pin.sym} 680 1230 0 0 {name=l111 lab=k3b}
-C {lab_pin.sym} 680 1290 0 0 {name=l112 lab=vss}
-T {wire load} 900 1180 0 0 0.15 0.15 {}
-C {capa.sym} 940 1260 0 0 {name=Cw1 value=\{cwire\} m=1}
-C {lab_pin.sym} 940 1230 0 0 {name=l113 lab=s0}
-C {lab_pin.sym} 940 1290 0 0 {name=l114 lab=vss}
-C {capa.sym} 1200 1260 0 0 {name=Cw2 value=\{cwire\} m=1}
-C {lab_pin.sym} 1200 1230 0 0 {name=l115 lab=s1}
-C {lab_pin.sym} 1200 1290 0 0 {name=l116 lab=vss}
-C {capa.sym} -100 1500 0 0 {name=Cw3 value=\{cwire\} m=1}
-C {lab_pin.sym} -100 1470 0 0 {name=l117 lab=s2}
-C {lab_pin.sym} -100 1530 0 0 {name=l118 lab=vss}
-C {capa.sym} 160 1500 0 0 {name=Cw4 value=\{cwire\} m=1}
-C {lab_pin.sym} 160 1470 0 0 {name=l119 lab=s3}
-C {lab_pin.sym} 160 1530 0 0 {name=l120 lab=vss}
-C {capa.sym} 420 1500 0 0 {name=Cw5 value=\{cwire\} m=1}
-C {lab_pin.sym} 420 1470 0 0 {name=l121 lab=k0a}
-C {lab_pin.sym} 420 1530 0 0 {name=l122 lab=vss}
-C {capa.sym} 680 1500 0 0 {name=Cw6 value=\{cwire\} m=1}
-C {lab_pin.sym} 680 1470 0 0 {name=l123 lab=k0b}
-C {lab_pin.sym} 680 1530 0 0 {name=l124 lab=vss}
-C {capa.sym} 940 1500 0 0 {name=Cw7 value=\{cwire\} m=1}
-C {lab_pin.sym} 940 1470 0 0 {name=l125 lab=k1a}
-C {lab_pin.sym} 940 1530 0 0 {name=l126 lab=vss}
-C {capa.sym} 1200 1500 0 0 {name=Cw8 value=\{cwire\} m=1}
-C {lab_pin.sym} 1200 1470 0 0 {name=l127 lab=k1b}
-C {lab_pin.sym} 1200 1530 0 0 {name=l128 lab=vss}
-C {capa.sym} -100 1740 0 0 {name=Cw9 value=\{cwire\} m=1}
-C {lab_pin.sym} -100 1710 0 0 {name=l129 lab=k2a}
-C {lab_pin.sym} -100 1770 0 0 {name=l130 lab=vss}
-C {capa.sym} 160 1740 0 0 {name=Cw10 value=\{cwire\} m=1}
-C {lab_pin.sym} 160 1710 0 0 {name=l131 lab=k2b}
-C {lab_pin.sym} 160 1770 0 0 {name=l132 lab=vss}
-C {capa.sym} 420 1740 0 0 {name=Cw11 value=\{cwire\} m=1}
-C {lab_pin.sym} 420 1710 0 0 {name=l133 lab=k3a}
-C {lab_pin.sym} 420 1770 0 0 {name=l134 lab=vss}
-C {capa.sym} 680 1740 0 0 {name=Cw12 value=\{cwire\} m=1}
-C {lab_pin.sym} 680 1710 0 0 {name=l135 lab=k3b}
-C {lab_pin.sym} 680 1770 0 0 {name=l136 lab=vss}
+T {summing node load, trimmed for even steps at ff} 640 460 0 0 0.15 0.15 {}
+C {capa.sym} 680 540 0 0 {name=Cf1 value=\{(1f+0.1f)*cap_scale\} m=1}
+C {lab_pin.sym} 680 510 0 0 {name=l59 lab=s1}
+C {lab_pin.sym} 680 570 0 0 {name=l60 lab=vss}
+T {summing node load, trimmed for even steps at ff} 900 460 0 0 0.15 0.15 {}
+C {capa.sym} 940 540 0 0 {name=Cf2 value=\{(1f+0.05f)*cap_scale\} m=1}
+C {lab_pin.sym} 940 510 0 0 {name=l61 lab=s2}
+C {lab_pin.sym} 940 570 0 0 {name=l62 lab=vss}
+T {summing node load} 1160 460 0 0 0.15 0.15 {}
+C {capa.sym} 1200 540 0 0 {name=Cf3 value=\{1f*cap_scale\} m=1}
+C {lab_pin.sym} 1200 510 0 0 {name=l63 lab=s3}
+C {lab_pin.sym} 1200 570 0 0 {name=l64 lab=vss}
+T {slows the phase edge to overlap the next phase at N 18 to 20} -140 700 0 0 0.15 0.15 {}
+C {capa.sym} -100 780 0 0 {name=Cb value=\{8f*cap_scale\} m=1}
+C {lab_pin.sym} -100 750 0 0 {name=l65 lab=a}
+C {lab_pin.sym} -100 810 0 0 {name=l66 lab=vss}
+T {ld0 share of the phase edge} 120 700 0 0 0.15 0.15 {}
+C {capa.sym} 160 780 0 0 {name=Cba value=\{3f*cap_scale\} m=1}
+C {lab_pin.sym} 160 750 0 0 {name=l67 lab=a}
+C {lab_pin.sym} 160 810 0 0 {name=l68 lab=ka}
+T {2 fins: bottom plate at vss, so it conducts on both edges} 380 700 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 420 780 0 0 {name=Nla model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 440 750 0 0 {name=l69 lab=ka}
+C {lab_pin.sym} 440 810 0 0 {name=l70 lab=vss}
+C {lab_pin.sym} 400 780 0 0 {name=l71 lab=ld0}
+C {lab_pin.sym} 440 780 0 0 {name=l72 lab=vss}
+T {ld1 share of the phase edge} 640 700 0 0 0.15 0.15 {}
+C {capa.sym} 680 780 0 0 {name=Cbb value=\{6.5f*cap_scale\} m=1}
+C {lab_pin.sym} 680 750 0 0 {name=l73 lab=a}
+C {lab_pin.sym} 680 810 0 0 {name=l74 lab=kb}
+T {2 fins: bottom plate at vss, so it conducts on both edges} 900 700 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 940 780 0 0 {name=Nlb model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 960 750 0 0 {name=l75 lab=kb}
+C {lab_pin.sym} 960 810 0 0 {name=l76 lab=vss}
+C {lab_pin.sym} 920 780 0 0 {name=l77 lab=ld1}
+C {lab_pin.sym} 960 780 0 0 {name=l78 lab=vss}
+T {wire load} 1160 700 0 0 0.15 0.15 {}
+C {capa.sym} 1200 780 0 0 {name=Cw1 value=\{cwire\} m=1}
+C {lab_pin.sym} 1200 750 0 0 {name=l79 lab=s0}
+C {lab_pin.sym} 1200 810 0 0 {name=l80 lab=vss}
+C {capa.sym} -100 1020 0 0 {name=Cw2 value=\{cwire\} m=1}
+C {lab_pin.sym} -100 990 0 0 {name=l81 lab=s1}
+C {lab_pin.sym} -100 1050 0 0 {name=l82 lab=vss}
+C {capa.sym} 160 1020 0 0 {name=Cw3 value=\{cwire\} m=1}
+C {lab_pin.sym} 160 990 0 0 {name=l83 lab=s2}
+C {lab_pin.sym} 160 1050 0 0 {name=l84 lab=vss}
+C {capa.sym} 420 1020 0 0 {name=Cw4 value=\{cwire\} m=1}
+C {lab_pin.sym} 420 990 0 0 {name=l85 lab=s3}
+C {lab_pin.sym} 420 1050 0 0 {name=l86 lab=vss}
+C {capa.sym} 680 1020 0 0 {name=Cw5 value=\{cwire\} m=1}
+C {lab_pin.sym} 680 990 0 0 {name=l87 lab=ka}
+C {lab_pin.sym} 680 1050 0 0 {name=l88 lab=vss}
+C {capa.sym} 940 1020 0 0 {name=Cw6 value=\{cwire\} m=1}
+C {lab_pin.sym} 940 990 0 0 {name=l89 lab=kb}
+C {lab_pin.sym} 940 1050 0 0 {name=l90 lab=vss}

@@ -41,13 +41,13 @@ C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=o3}
 C {lab_pin.sym} 1520 30 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 1480 0 0 0 {name=l23 lab=o2}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=vss}
-T {28 fins: 20 fF spine with 15 ps edges} -60 190 0 0 0.15 0.15 {}
+T {28 fins: drives the 20 fF spine} -60 190 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 0 300 0 0 {name=NPo4 model=pmos_lvt l=20n nfin=28}
 C {lab_pin.sym} 20 270 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 20 330 0 0 {name=l26 lab=out}
 C {lab_pin.sym} -20 300 0 0 {name=l27 lab=o3}
 C {lab_pin.sym} 20 300 0 0 {name=l28 lab=vdd}
-T {28 fins: 20 fF spine with 15 ps edges} 240 190 0 0 0.15 0.15 {}
+T {28 fins: drives the 20 fF spine} 240 190 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 300 300 0 0 {name=NNo4 model=nmos_lvt l=20n nfin=28}
 C {lab_pin.sym} 320 270 0 0 {name=l29 lab=out}
 C {lab_pin.sym} 320 330 0 0 {name=l30 lab=vss}

@@ -21,14 +21,14 @@ C {lab_pin.sym} 180 30 0 0 {name=l5 lab=mid}
 C {lab_pin.sym} 180 90 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 140 60 0 0 {name=l7 lab=in}
 C {lab_pin.sym} 180 60 0 0 {name=l8 lab=vss}
-T {8+8 fins: drives 16+16 interpolator fins} 380 -20 0 0 0.15 0.15 {}
-C {sym/pfet.sym} 420 60 0 0 {name=Np2 model=pmos_rvt l=20n nfin=8}
+T {4+4 fins: edge set mostly by the bus load in interp} 380 -20 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 420 60 0 0 {name=Np2 model=pmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 440 30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 440 90 0 0 {name=l10 lab=out}
 C {lab_pin.sym} 400 60 0 0 {name=l11 lab=mid}
 C {lab_pin.sym} 440 60 0 0 {name=l12 lab=vdd}
-T {8+8 fins: drives 16+16 interpolator fins} 640 -20 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 680 60 0 0 {name=Nn2 model=nmos_rvt l=20n nfin=8}
+T {4+4 fins: edge set mostly by the bus load in interp} 640 -20 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 680 60 0 0 {name=Nn2 model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 700 30 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 700 90 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 660 60 0 0 {name=l15 lab=mid}

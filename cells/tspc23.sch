@@ -6,34 +6,34 @@ S {}
 E {}
 T {TSPC 2/3 divider cell} -200 -420 0 0 0.4 0.4 {}
 T {TSPC 2/3 cell: A' = NOR(A, B.modin.p), B' = A, modout' = modin.A} -200 -470 0 0 0.2 0.2 {}
-T {3 fins: top of a 3-high pull-up, half a period to charge xa} -60 -110 0 0 0.15 0.15 {}
+T {3 fins: clock gate next to xa, so no charge sharing onto xa} -60 -110 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 0 0 0 0 {name=NPa1 model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 20 30 0 0 {name=l2 lab=a1}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=a2}
+C {lab_pin.sym} 20 30 0 0 {name=l2 lab=xa}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=clk}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 T {3 fins: 3-high pull-up of the self loop} 240 -110 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 300 0 0 0 {name=NPa2 model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=a1}
-C {lab_pin.sym} 320 30 0 0 {name=l6 lab=a2}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 320 30 0 0 {name=l6 lab=a1}
 C {lab_pin.sym} 280 0 0 0 {name=l7 lab=a}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vdd}
 T {2 fins: one of three parallel legs} 540 -110 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 600 0 0 0 {name=NPa3 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=a2}
-C {lab_pin.sym} 620 30 0 0 {name=l10 lab=xa}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=a1}
+C {lab_pin.sym} 620 30 0 0 {name=l10 lab=a2}
 C {lab_pin.sym} 580 0 0 0 {name=l11 lab=b}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
 T {2 fins: one of three parallel legs} 840 -110 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 900 0 0 0 {name=NPa4 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=a2}
-C {lab_pin.sym} 920 30 0 0 {name=l14 lab=xa}
+C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=a1}
+C {lab_pin.sym} 920 30 0 0 {name=l14 lab=a2}
 C {lab_pin.sym} 880 0 0 0 {name=l15 lab=modin}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vdd}
 T {2 fins: static leg, on when p is low} 1140 -110 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 1200 0 0 0 {name=NPa5 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=a2}
-C {lab_pin.sym} 1220 30 0 0 {name=l18 lab=xa}
+C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=a1}
+C {lab_pin.sym} 1220 30 0 0 {name=l18 lab=a2}
 C {lab_pin.sym} 1180 0 0 0 {name=l19 lab=p}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vdd}
 T {2 fins: self-loop pull-down, the fast path} 1440 -110 0 0 0.15 0.15 {}
@@ -42,22 +42,22 @@ C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=xa}
 C {lab_pin.sym} 1520 30 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 1480 0 0 0 {name=l23 lab=a}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=vss}
-T {2 fins: swallow stack, one period to act} -60 190 0 0 0.15 0.15 {}
+T {2 fins: B at the foot, so its edge does not kick xa} -60 190 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 0 300 0 0 {name=NNa2 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 270 0 0 {name=l25 lab=xa}
-C {lab_pin.sym} 20 330 0 0 {name=l26 lab=a3}
+C {lab_pin.sym} 20 270 0 0 {name=l25 lab=a4}
+C {lab_pin.sym} 20 330 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} -20 300 0 0 {name=l27 lab=b}
 C {lab_pin.sym} 20 300 0 0 {name=l28 lab=vss}
-T {2 fins: swallow stack} 240 190 0 0 0.15 0.15 {}
+T {2 fins: swallow stack, one period to act} 240 190 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 300 300 0 0 {name=NNa3 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 320 270 0 0 {name=l29 lab=a3}
 C {lab_pin.sym} 320 330 0 0 {name=l30 lab=a4}
 C {lab_pin.sym} 280 300 0 0 {name=l31 lab=modin}
 C {lab_pin.sym} 320 300 0 0 {name=l32 lab=vss}
-T {2 fins: swallow stack, static gate} 540 190 0 0 0.15 0.15 {}
+T {2 fins: static gate next to xa} 540 190 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 600 300 0 0 {name=NNa4 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 620 270 0 0 {name=l33 lab=a4}
-C {lab_pin.sym} 620 330 0 0 {name=l34 lab=vss}
+C {lab_pin.sym} 620 270 0 0 {name=l33 lab=xa}
+C {lab_pin.sym} 620 330 0 0 {name=l34 lab=a3}
 C {lab_pin.sym} 580 300 0 0 {name=l35 lab=p}
 C {lab_pin.sym} 620 300 0 0 {name=l36 lab=vss}
 T {2 fins: precharge of ya} 840 190 0 0 0.15 0.15 {}
@@ -96,28 +96,28 @@ C {lab_pin.sym} 620 570 0 0 {name=l57 lab=a6}
 C {lab_pin.sym} 620 630 0 0 {name=l58 lab=vss}
 C {lab_pin.sym} 580 600 0 0 {name=l59 lab=clk}
 C {lab_pin.sym} 620 600 0 0 {name=l60 lab=vss}
-T {4 fins: fout clocks the next cell (26 fins)} 840 490 0 0 0.15 0.15 {}
+T {4 fins: fout clocks the next cell and feeds B and M (34 fins)} 840 490 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 900 600 0 0 {name=NPa8 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 920 570 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 920 630 0 0 {name=l62 lab=fout}
 C {lab_pin.sym} 880 600 0 0 {name=l63 lab=a}
 C {lab_pin.sym} 920 600 0 0 {name=l64 lab=vdd}
-T {4 fins: fout clocks the next cell (26 fins)} 1140 490 0 0 0.15 0.15 {}
+T {4 fins: fout clocks the next cell and feeds B and M (34 fins)} 1140 490 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 1200 600 0 0 {name=NNa9 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1220 570 0 0 {name=l65 lab=fout}
 C {lab_pin.sym} 1220 630 0 0 {name=l66 lab=vss}
 C {lab_pin.sym} 1180 600 0 0 {name=l67 lab=a}
 C {lab_pin.sym} 1220 600 0 0 {name=l68 lab=vss}
-T {2 fins: clocked pull-up} 1440 490 0 0 0.15 0.15 {}
+T {2 fins: clock gate next to xb} 1440 490 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 1500 600 0 0 {name=NPb1 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1520 570 0 0 {name=l69 lab=vdd}
-C {lab_pin.sym} 1520 630 0 0 {name=l70 lab=b1}
+C {lab_pin.sym} 1520 570 0 0 {name=l69 lab=b1}
+C {lab_pin.sym} 1520 630 0 0 {name=l70 lab=xb}
 C {lab_pin.sym} 1480 600 0 0 {name=l71 lab=clk}
 C {lab_pin.sym} 1520 600 0 0 {name=l72 lab=vdd}
 T {2 fins: D = fout} -60 790 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 0 900 0 0 {name=NPb2 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 870 0 0 {name=l73 lab=b1}
-C {lab_pin.sym} 20 930 0 0 {name=l74 lab=xb}
+C {lab_pin.sym} 20 870 0 0 {name=l73 lab=vdd}
+C {lab_pin.sym} 20 930 0 0 {name=l74 lab=b1}
 C {lab_pin.sym} -20 900 0 0 {name=l75 lab=fout}
 C {lab_pin.sym} 20 900 0 0 {name=l76 lab=vdd}
 T {2 fins: D = fout} 240 790 0 0 0.15 0.15 {}
@@ -162,22 +162,22 @@ C {lab_pin.sym} 320 1170 0 0 {name=l101 lab=b3}
 C {lab_pin.sym} 320 1230 0 0 {name=l102 lab=vss}
 C {lab_pin.sym} 280 1200 0 0 {name=l103 lab=clk}
 C {lab_pin.sym} 320 1200 0 0 {name=l104 lab=vss}
-T {2 fins: top of a 3-high pull-up} 540 1090 0 0 0.15 0.15 {}
+T {2 fins: clock gate next to xm} 540 1090 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 600 1200 0 0 {name=NPm1 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 620 1170 0 0 {name=l105 lab=vdd}
-C {lab_pin.sym} 620 1230 0 0 {name=l106 lab=m1}
+C {lab_pin.sym} 620 1170 0 0 {name=l105 lab=m2}
+C {lab_pin.sym} 620 1230 0 0 {name=l106 lab=xm}
 C {lab_pin.sym} 580 1200 0 0 {name=l107 lab=clk}
 C {lab_pin.sym} 620 1200 0 0 {name=l108 lab=vdd}
 T {2 fins: 3-high pull-up} 840 1090 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 900 1200 0 0 {name=NPm2 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 920 1170 0 0 {name=l109 lab=m1}
-C {lab_pin.sym} 920 1230 0 0 {name=l110 lab=m2}
+C {lab_pin.sym} 920 1170 0 0 {name=l109 lab=vdd}
+C {lab_pin.sym} 920 1230 0 0 {name=l110 lab=m1}
 C {lab_pin.sym} 880 1200 0 0 {name=l111 lab=modin_b}
 C {lab_pin.sym} 920 1200 0 0 {name=l112 lab=vdd}
 T {2 fins: 3-high pull-up} 1140 1090 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 1200 1200 0 0 {name=NPm3 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1220 1170 0 0 {name=l113 lab=m2}
-C {lab_pin.sym} 1220 1230 0 0 {name=l114 lab=xm}
+C {lab_pin.sym} 1220 1170 0 0 {name=l113 lab=m1}
+C {lab_pin.sym} 1220 1230 0 0 {name=l114 lab=m2}
 C {lab_pin.sym} 1180 1200 0 0 {name=l115 lab=fout}
 C {lab_pin.sym} 1220 1200 0 0 {name=l116 lab=vdd}
 T {2 fins: pull-down leg} 1440 1090 0 0 0.15 0.15 {}

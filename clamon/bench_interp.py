@@ -36,13 +36,16 @@ def schedule(f_out):
     lsb = period / monitor.PHASES
     start = 0.3e-9
     slots = []
+
+    # Keep the reference low for most of a period before each edge, because the replica bus edge
+    # in refpath takes most of a period at ss and a shorter low time is swallowed there.
     t = start + (STEP_PERIOD + 1) * period
-    slots.append(("zero", t + 0.1 * period, t + 3.0 * period))
-    t += 4.0 * period
+    slots.append(("zero", t + 0.1 * period, t + 4.5 * period, t + 4.5 * period))
+    t += 5.0 * period
     for delay in DELAYS_LSB:
         edge = t + delay * lsb
-        slots.append((delay, edge, t + 2.0 * period - 10e-12))
-        t += 2.0 * period
+        slots.append((delay, edge, edge + 1.2 * period, t + 3.0 * period - 10e-12))
+        t += 3.0 * period
     return start, slots, t
 
 
@@ -61,12 +64,12 @@ def deck(corner, f_out, load):
 
     # Reference through an inverter like the reference buffer
     ref_points, zero_points = [(0, vdd)], [(0, 0)]
-    for kind, edge, end in slots:
+    for kind, edge, fall, _ in slots:
         ref_points += [(edge - REF_EDGE / 2, vdd), (edge + REF_EDGE / 2, 0),
-                       (end - REF_EDGE / 2, 0), (end + REF_EDGE / 2, vdd)]
+                       (fall - REF_EDGE / 2, 0), (fall + REF_EDGE / 2, vdd)]
         if kind == "zero":
             zero_points += [(edge - 0.1 * period, 0), (edge - 0.1 * period + REF_EDGE, vdd),
-                            (end + 2 * REF_EDGE, vdd), (end + 3 * REF_EDGE, 0)]
+                            (fall + 2 * REF_EDGE, vdd), (fall + 3 * REF_EDGE, 0)]
     lines.append(f"Vrs rs 0 PWL({pwl(ref_points)})")
     lines.append("Rrs rs refin 1k")
     lines.append("Nrp ref refin vdd vdd pmos_rvt l=20n nfin=4")
@@ -91,12 +94,15 @@ def deck(corner, f_out, load):
     vectors = ["v(ref)", "v(ph0)", "v(xmon.aclk)"]
     vectors += [f"v(xmon.p{k})" for k in range(monitor.PHASES)]
     vectors += [f"v(m{k})" for k in range(monitor.PHASES)]
+
+    # Start from zero with uic, because the arbiter latches and the dynamic flip-flops leave the
+    # operating point undetermined; the phases run four periods before anything is read.
     lines += [
         ".options method=trap",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 1p {stop:.6g} 0 1p",
+        f"tran 1p {stop:.6g} 0 1p uic",
         "wrdata interp.dat " + " ".join(vectors),
         ".endc",
     ]
@@ -133,8 +139,8 @@ def run(corner):
     ph0_edges = crossings(time, table["v(ph0)"], half)
     zero = None
     errors = []
-    for kind, edge, end in slots:
-        index = np.searchsorted(time, end)
+    for kind, edge, _, read in slots:
+        index = np.searchsorted(time, read)
         bits = [int(table[f"v(m{k})"][index] > half) for k in range(monitor.PHASES)]
         code = monitor.decode(bits)
         if kind == "zero":

@@ -1,13 +1,13 @@
 """Whole-loop transistor run"""
-import time
-
 import numpy as np
 
 from clamon import ngspice
 from clamon.count import count_error, cycles_per_period
 from clamon.measure import crossings
-from clamon.monitor import decode, error_lsb, subtract_zero
-from clamon.response import correction, phase_errors
+from clamon.model import Loop, agreement, phase_response
+from clamon.monitor import decode, error_lsb, load_setting, subtract_zero
+from clamon.response import correction
+from clamon.settle import choose_band, phase_errors
 
 N = 20
 F_REF = 250e6
@@ -16,9 +16,12 @@ TRIM = 8
 STEP = 100e-12
 ZERO_CYCLES = 2
 STEP_CYCLES = 10
-START_TOLERANCE = 2e-4
-SEARCH_RUNS = 7
-SEARCH_STOP = 5e-9
+START_TOLERANCE = 2.5e-4
+SEARCH_RUNS = 6
+CHECK_RUNS = 3
+SEARCH_STOP = 2.5e-9
+CHECK_STOP = 5e-9
+FIRST_EDGE = 2.5e-9
 EDGE = 20e-12
 LEVELS = ("ring", "divider", "monitor", "clamon")
 MONITOR_BITS = [f"m{index}" for index in range(32)]
@@ -33,64 +36,38 @@ def band_bits(band):
     return [1 if element > band else 0 for element in range(1, 16)]
 
 
-def controls(corner, band, pfd_en, zero):
-    """Static logic inputs of the IP, each through the logic's output resistance."""
-    levels = {"en": 1, "sel0": 0, "sel1": 0, "ld0": 0, "ld1": 0}
+def logic_inputs(corner, band):
+    """Static logic levels of the IP, each through the logic's output resistance."""
+    load = load_setting(N)
+    levels = {"en": 1, "sel0": 0, "sel1": 0, "ld0": load & 1, "ld1": load >> 1}
     levels |= {f"t{index}": bit for index, bit in enumerate(bits(TRIM, 4))}
     levels |= {f"n{index}": bit for index, bit in enumerate(bits(N, 5))}
     levels |= {f"c{index + 1}": bit for index, bit in enumerate(band_bits(band))}
     lines = []
     for name, level in levels.items():
-        lines.append(f"V{name} {name}_src 0 {corner.vdd * level}")
-        lines.append(f"R{name} {name}_src {name} 1k")
-    lines.append(f"Vpfd_en pfd_en_src 0 {pfd_en}")
-    lines.append("Rpfd_en pfd_en_src pfd_en 1k")
-    lines.append(f"Vzero zero_src 0 {zero}")
-    lines.append("Rzero zero_src zero 1k")
+        lines += [f"V{name} {name}_src 0 {corner.vdd * level}", f"R{name} {name}_src {name} 1k"]
     return "\n".join(lines)
 
 
-def pwl_edges(times, vdd, high_first=False):
-    """PWL text of a square wave that toggles at the given times with real edges."""
-    points = ["0 0"] if not high_first else [f"0 {vdd}"]
-    level = 1 if not high_first else 0
-    for instant in times:
-        points.append(f"{instant:.6e} {vdd * (1 - level)}")
-        points.append(f"{instant + EDGE:.6e} {vdd * level}")
-        level = 1 - level
+def square(rising, vdd):
+    """PWL of a 50% square wave with real edges, rising at the given times."""
+    points = ["0 0"]
+    for edge in rising:
+        for instant, level in ((edge, 0), (edge + EDGE, vdd), (edge + T_REF / 2, vdd), (edge + T_REF / 2 + EDGE, 0)):
+            points.append(f"{instant:.6e} {level}")
     return "pwl(" + " ".join(points) + ")"
 
 
-def reference_toggles(rising):
-    """Rising edges at the given times with a 50% duty cycle."""
-    toggles = []
-    for edge in rising:
-        toggles += [edge, edge + T_REF / 2]
-    return toggles
+def window(vdd, start, stop, inverted=False):
+    """PWL of a logic level that is high from start to stop, or low there if inverted."""
+    low, high = (vdd, 0) if inverted else (0, vdd)
+    return f"pwl(0 {low} {start:.6e} {low} {start + EDGE:.6e} {high} {stop:.6e} {high} {stop + EDGE:.6e} {low})"
 
 
-def step_source(vdd, low_until, high_until):
-    """A logic level that is high between two times."""
-    return (f"pwl(0 0 {low_until:.6e} 0 {low_until + EDGE:.6e} {vdd} "
-            f"{high_until:.6e} {vdd} {high_until + EDGE:.6e} 0)")
-
-
-def deck(corner, band, vc, stop, reference, pfd_en, zero, probes):
+def transient(stop, probes):
     return f"""
-Vdd vdd 0 {{vdd}}
-Vref ref_src 0 {reference}
-Rref ref_src ref_in 1k
-{controls(corner, band, pfd_en, zero)}
-Xip ref_in en pfd_en sel0 sel1 t0 t1 t2 t3 n0 n1 n2 n3 n4
-+ c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 ld0 ld1 zero
-+ clk_out div_clk ref_clk {' '.join(MONITOR_BITS)} vdd 0 clamon
-Cspine clk_out 0 20f
-Cspine_wire clk_out 0 {{cwire}}
-Cref_clk ref_clk 0 2f
-.ic v(xip.vctrl)={vc:.6f} v(xip.xfilter.mid)={vc:.6f} v(xip.vc)={vc:.6f}
-.ic {ring_kick(corner)}
 .options method=trap
-.tran 1p {stop:.6e} uic
+.tran 1p {stop:.6e} 0 1p uic
 .control
 run
 set wr_singlescale
@@ -100,150 +77,242 @@ wrdata loop.txt {' '.join(probes)}
 """
 
 
-def ring_kick(corner):
-    return f"v(xip.ph0)=0 v(xip.ph4)={corner.vdd}"
+def reduced_deck(corner, band, vc, stop):
+    """Ring, phase buffers, divider and output buffer: the search deck."""
+    phases = " ".join(f"ph{index}" for index in range(8))
+    enables = " ".join(f"c{index}" for index in range(1, 16))
+    buffers = "\n".join(f"Xpb{index} ph{index} pb{index} vdd 0 phbuf" for index in range(8))
+    return f"""
+Vdd vdd 0 {{vdd}}
+Vvc vc_src 0 {vc:.6f}
+Rvc vc_src vc 1k
+Cvc vc 0 1p
+{logic_inputs(corner, band)}
+Xring vc {enables} {phases} clk vdd 0 ring
+{buffers}
+Xdivider clk n0 n1 n2 n3 n4 div_clk vdd 0 divider
+Xoutbuf clk clk_out vdd 0 outbuf
+Cspine clk_out 0 20f
+.ic v(vc)={vc:.6f} v(ph0)=0 v(ph4)={corner.vdd}
+""" + transient(stop, ["v(ph0)"])
 
 
-def free_run(corner, band, vc, name):
-    """Loop open, monitor and divider running: the ring frequency and divider edges at vc."""
-    reference = pwl_edges(reference_toggles(np.arange(1e-9, SEARCH_STOP, T_REF)), corner.vdd)
-    body = deck(corner, band, vc, SEARCH_STOP, reference, 0, 0,
-                ["v(xip.ph0)", "v(xip.div_clk)", "v(xip.ref)", "v(ref_in)"])
-    _, table = ngspice.run(corner, name, body, levels=LEVELS, stop=SEARCH_STOP, data="loop.txt")
-    ph0 = crossings(table["time"], table["v(xip.ph0)"], corner.vdd / 2)
-    settled = ph0[ph0 > 1.5e-9]
-    if settled.size < 5:
-        raise ngspice.SimulationError(f"{name}: ring made {settled.size} edges after 1.5 ns")
-    frequency = (settled.size - 1) / (settled[-1] - settled[0])
-    divided = crossings(table["time"], table["v(xip.div_clk)"], corner.vdd / 2)
-    reference_in = crossings(table["time"], table["v(ref_in)"], corner.vdd / 2)
-    reference_out = crossings(table["time"], table["v(xip.ref)"], corner.vdd / 2)
-    buffer_delay = float(np.median(reference_out[:reference_in.size] - reference_in[:reference_out.size]))
-    return frequency, divided, buffer_delay
+def full_deck(corner, band, vc, stop, reference, pfd_en, zero, probes, settled=""):
+    """The whole IP at N = 20 with its spine load."""
+    return f"""
+Vdd vdd 0 {{vdd}}
+Vref ref_src 0 {reference}
+Rref ref_src ref_in 1k
+Vpfd_en pfd_en_src 0 {pfd_en}
+Rpfd_en pfd_en_src pfd_en 1k
+Vzero zero_src 0 {zero}
+Rzero zero_src zero 1k
+{logic_inputs(corner, band)}
+Xip ref_in en pfd_en sel0 sel1 t0 t1 t2 t3 n0 n1 n2 n3 n4
++ c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 ld0 ld1 zero
++ clk_out div_clk ref_clk {' '.join(MONITOR_BITS)} vdd 0 clamon
+Cspine clk_out 0 20f
+Cspine_wire clk_out 0 {{cwire}}
+Cref_clk ref_clk 0 2f
+.ic v(xip.vctrl)={vc:.6f} v(xip.xfilter.vz)={vc:.6f} v(xip.vc)={vc:.6f}
+.ic v(xip.ph0)=0 v(xip.ph4)={corner.vdd}
+{settled}
+""" + transient(stop, probes)
 
 
-def find_control(corner, band, vdd):
-    """Regula falsi on vc until the free-running ring is within START_TOLERANCE of N f_ref."""
-    target = N * F_REF
-    points = []
-    vc = vdd / 2
-    for attempt in range(SEARCH_RUNS):
-        frequency, divided, buffer_delay = free_run(corner, band, vc, f"search{attempt}")
-        error = frequency / target - 1
-        ngspice.progress(f"loop: vc {vc:.5f} V gives {frequency / 1e9:.5f} GHz ({error * 1e6:+.0f} ppm)")
-        points.append((vc, frequency))
-        if abs(error) < START_TOLERANCE:
-            return vc, frequency, divided, buffer_delay, points
-        vc = next_control(points, target, vdd)
-    raise ngspice.SimulationError(f"no control voltage within {START_TOLERANCE * 1e6:.0f} ppm in {SEARCH_RUNS} runs")
+def ring_frequency(time, ph0, vdd, settle):
+    edges = crossings(time, ph0, vdd / 2)
+    edges = edges[edges > settle]
+    if edges.size < 5:
+        raise ngspice.SimulationError(f"the ring made {edges.size} edges after {settle * 1e9:.1f} ns")
+    return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def next_control(points, target, vdd):
-    """Next trial from the two closest points, bracketed where a bracket exists."""
+def reduced_frequency(corner, band, vc, name):
+    body = reduced_deck(corner, band, vc, SEARCH_STOP)
+    _, table = ngspice.run(corner, name, body, levels=("ring", "divider"), stop=SEARCH_STOP, data="loop.txt")
+    return ring_frequency(table["time"], table["v(ph0)"], corner.vdd, 0.8e-9)
+
+
+def full_free_run(corner, band, vc, name, settled):
+    """Whole IP with the detector held off: ring frequency, divided edges and the reference buffer delay."""
+    reference = square(np.arange(1e-9, CHECK_STOP, T_REF), corner.vdd)
+    body = full_deck(corner, band, vc, CHECK_STOP, reference, 0, 0,
+                     ["v(xip.ph0)", "v(div_clk)", "v(xip.ref)", "v(ref_in)"], settled)
+    _, table = ngspice.run(corner, name, body, levels=LEVELS, stop=CHECK_STOP, data="loop.txt")
+    t = table["time"]
+    frequency = ring_frequency(t, table["v(xip.ph0)"], corner.vdd, 1.5e-9)
+    divided = crossings(t, table["v(div_clk)"], corner.vdd / 2)
+    driven = crossings(t, table["v(ref_in)"], corner.vdd / 2)
+    buffered = crossings(t, table["v(xip.ref)"], corner.vdd / 2)
+    count = min(driven.size, buffered.size)
+    if count == 0 or divided.size == 0:
+        raise ngspice.SimulationError(f"{name}: no reference or divided edge")
+    return frequency, divided, float(np.median(buffered[:count] - driven[:count]))
+
+
+def secant(points, target, vdd):
+    """Next control voltage from the two points closest to the target frequency."""
     if len(points) == 1:
         vc, frequency = points[0]
-        return vc + 0.05 if frequency < target else vc - 0.05
-    ordered = sorted(points, key=lambda point: abs(point[1] - target))[:2]
-    (v0, f0), (v1, f1) = ordered
+        return vc + (0.04 if frequency < target else -0.04)
+    (v0, f0), (v1, f1) = sorted(points, key=lambda point: abs(point[1] - target))[:2]
     if f1 == f0:
-        raise ngspice.SimulationError("ring frequency does not move with vc")
-    trial = v0 + (target - f0) * (v1 - v0) / (f1 - f0)
-    return float(np.clip(trial, 0.1, vdd - 0.1))
+        raise ngspice.SimulationError("the ring frequency does not move with vc")
+    return float(np.clip(v0 + (target - f0) * (v1 - v0) / (f1 - f0), 0.1, vdd - 0.1))
 
 
-def search_band(corner):
-    """Band whose free-running frequency at mid-window lies closest to N f_ref."""
+def find_control(corner, band):
+    """Search vc on the reduced deck, then correct it on the whole IP until it starts within tolerance."""
     target = N * F_REF
-    low, high = 0, 15
-    found = {}
-    for _ in range(5):
-        band = (low + high) // 2
-        frequency, _, _ = free_run(corner, band, corner.vdd / 2, f"band{band}")
-        found[band] = frequency
-        ngspice.progress(f"loop: band {band} at mid-window makes {frequency / 1e9:.3f} GHz")
-        if frequency < target:
-            low = band + 1
-        else:
-            high = band
-        if low >= high:
+    points = []
+    vc = corner.vdd / 2
+    for attempt in range(SEARCH_RUNS):
+        frequency = reduced_frequency(corner, band, vc, f"search{attempt}")
+        points.append((vc, frequency))
+        ngspice.progress(f"loop: search vc {vc:.5f} V, {frequency / 1e9:.5f} GHz")
+        if abs(frequency / target - 1) < START_TOLERANCE / 4:
             break
-    if low not in found:
-        found[low], _, _ = free_run(corner, low, corner.vdd / 2, f"band{low}")
-    candidates = [band for band in (low - 1, low) if band in found]
-    return min(candidates, key=lambda band: abs(found[band] - target))
+        vc = secant(points, target, corner.vdd)
+    (v0, f0), (v1, f1) = sorted(points, key=lambda point: abs(point[1] - target))[:2]
+    kvco = (f1 - f0) / (v1 - v0)
+
+    # Correct for the loads that the reduced deck lacks
+    for attempt in range(CHECK_RUNS):
+        icp, settled = pump_state(corner, vc)
+        frequency, divided, buffer_delay = full_free_run(corner, band, vc, f"check{attempt}", settled)
+        error = frequency / target - 1
+        ngspice.progress(f"loop: whole IP at vc {vc:.5f} V, {frequency / 1e9:.5f} GHz ({error * 1e6:+.0f} ppm)")
+        if abs(error) < START_TOLERANCE:
+            return vc, frequency, kvco, divided, buffer_delay, icp, settled
+        vc -= (frequency - target) / kvco
+    raise ngspice.SimulationError(f"the whole IP did not start within {START_TOLERANCE * 1e6:.0f} ppm")
+
+
+def pump_state(corner, vc):
+    """Bias, presets and pump settled from zero at vc, then pulsed up and down.
+
+    Returns the mean of the up and down currents and .ic lines that start the whole IP with these
+    blocks settled, because the pump's replica amplifier takes about 30 ns to settle from zero.
+    """
+    idle, pulse = 40e-9, 10e-9
+    trims = "\n".join(f"Vt{index} t{index} 0 {corner.vdd * bit}" for index, bit in enumerate(bits(TRIM, 4)))
+    switches = {"up": (idle, idle + pulse), "dn": (idle + pulse, idle + 2 * pulse)}
+    drives = "\n".join(f"V{name}{suffix} {name}{suffix}_src 0 {window(corner.vdd, *times, inverted=bool(suffix))}\n"
+                        f"R{name}{suffix} {name}{suffix}_src {name}{suffix} 1k"
+                        for name, times in switches.items() for suffix in ("", "b"))
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Ven en_src 0 {{vdd}}
+Ren en_src en 1k
+Vsel sel 0 0
+{trims}
+{drives}
+Vctrl vctrl 0 {vc:.6f}
+Xbias en ib_cp ib_pre vdd 0 bias
+Xcp up upb dn dnb t0 t1 t2 t3 ib_cp vctrl vdd 0 cp
+Xpresets ib_pre sel sel vctrl vc vdd 0 presets
+.options method=gear rshunt=1e11
+.tran 10p {idle + 2 * pulse:.6e} 0 10p uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata pump.txt all
+.endc
+"""
+    _, table = ngspice.run(corner, "pump", body, stop=idle + 2 * pulse, data="pump.txt")
+    t = table["time"]
+    current = table["vctrl#branch"]
+    up_current = float(np.mean(current[(t > idle + pulse - 2e-9) & (t < idle + pulse)]))
+    down_current = -float(np.mean(current[(t > idle + 2 * pulse - 2e-9) & (t < idle + 2 * pulse)]))
+    ngspice.progress(f"loop: pump up {up_current * 1e6:.2f} uA, down {down_current * 1e6:.2f} uA at {vc:.4f} V")
+    if not (up_current > 0 and down_current > 0):
+        raise ngspice.SimulationError("pump: up or down current has the wrong sign")
+    settled = int(np.searchsorted(t, idle - 0.1e-9))
+    conditions = [f"v(xip.{name})={table[name][settled]:.6f}" for name in table
+                  if name.split(".")[0] in ("xbias", "xcp", "xpresets", "ib_cp", "ib_pre") and "#" not in name]
+    lines = [".ic " + " ".join(conditions[index:index + 6]) for index in range(0, len(conditions), 6)]
+    return (up_current + down_current) / 2, "\n".join(lines)
 
 
 def run(corner):
-    started = time.process_time()
-    band = search_band(corner)
-    vc, frequency, divided, buffer_delay, points = find_control(corner, band, corner.vdd)
-    start_error = frequency / (N * F_REF) - 1
+    band, _ = choose_band(lambda band: reduced_frequency(corner, band, corner.vdd / 2, f"band{band}"), N * F_REF)
+    ngspice.progress(f"loop: band {band}")
+    vc, frequency, kvco, divided, buffer_delay, icp, settled = find_control(corner, band)
 
     # Align the first reference edge with a predicted divided edge
     period = N / frequency
-    first = divided[divided > 1.0e-9][0]
-    while first < 3e-9:
+    first = divided[-1]
+    while first > FIRST_EDGE + period:
+        first -= period
+    while first < FIRST_EDGE:
         first += period
     cycles = ZERO_CYCLES + STEP_CYCLES + 1
     rising = first - buffer_delay + np.arange(cycles) * T_REF
     rising[ZERO_CYCLES:] += STEP
     stop = rising[-1] + 1e-9
-    reference = pwl_edges(reference_toggles(rising), corner.vdd)
-    pfd_en = step_source(corner.vdd, first - 2e-9, stop + 1e-9)
-    zero = step_source(corner.vdd, first - 2e-9, rising[ZERO_CYCLES] - 1e-9)
-    probes = ["v(xip.ref)", "v(xip.div_clk)", "v(xip.ph0)", "v(xip.vctrl)", "i(vdd)"]
+    probes = ["v(xip.ref)", "v(div_clk)", "v(xip.ph0)", "v(xip.vctrl)", "i(vdd)"]
     probes += [f"v({bit})" for bit in MONITOR_BITS]
-    body = deck(corner, band, vc, stop, reference, pfd_en, zero, probes)
-    ngspice.progress(f"loop: whole transistor run, band {band}, vc {vc:.5f} V, {stop * 1e9:.1f} ns")
+    body = full_deck(corner, band, vc, stop, square(rising, corner.vdd),
+                     window(corner.vdd, first - 1.5e-9, stop + 1e-9),
+                     window(corner.vdd, first - 1.5e-9, rising[ZERO_CYCLES] - 1e-9), probes, settled)
+    ngspice.progress(f"loop: whole transistor run of {stop * 1e9:.1f} ns")
     _, table = ngspice.run(corner, "loop", body, levels=LEVELS, stop=stop, data="loop.txt")
     t = table["time"]
     half = corner.vdd / 2
     reference_edges = crossings(t, table["v(xip.ref)"], half)
-    divided_edges = crossings(t, table["v(xip.div_clk)"], half)
+    reference_edges = reference_edges[reference_edges > first - T_REF / 2][:cycles]
+    divided_edges = crossings(t, table["v(div_clk)"], half)
     ph0_edges = crossings(t, table["v(xip.ph0)"], half)
+    if reference_edges.size != cycles:
+        raise ngspice.SimulationError(f"expected {cycles} reference edges, found {reference_edges.size}")
 
-    # Count ring cycles in each divided-clock period after the first aligned edge
-    counted = divided_edges[divided_edges > first - 0.5 * T_REF]
-    counts = cycles_per_period(ph0_edges, counted)
+    # Count ring cycles in each divided-clock period
+    counts = cycles_per_period(ph0_edges, divided_edges[divided_edges > first - T_REF / 2])
     ngspice.progress(f"loop: ring cycles per divided period {list(counts)}")
 
-    # Phase error at the detector, before and after the step
-    errors = phase_errors(reference_edges[reference_edges > first - T_REF / 2], divided_edges)
+    # Phase error at the detector inputs
+    errors = phase_errors(reference_edges, divided_edges)
     ngspice.progress("loop: phase error by cycle (ps) " + " ".join(f"{value * 1e12:.1f}" for value in errors))
-    after_step = errors[ZERO_CYCLES:ZERO_CYCLES + STEP_CYCLES + 1]
+    after_step = errors[ZERO_CYCLES:]
+
+    # Model from this corner's pump, ring gain and start
+    loop = Loop(icp=icp, kvco=kvco, n=N, f_ref=F_REF, r=5e3 * corner.res_scale,
+                c1=17e-12 * corner.cap_scale, c2=0.57e-12 * corner.cap_scale)
+    predicted = phase_response(loop, errors[0], cycles, residue=frequency - N * F_REF, steps={ZERO_CYCLES: STEP})
+    ngspice.progress("loop: model phase error (ps) " + " ".join(f"{value * 1e12:.1f}" for value in predicted))
 
     # Monitor readings in the middle of each reference cycle
     readings = []
-    for edge in reference_edges[reference_edges > first - T_REF / 2][:cycles]:
+    for edge in reference_edges:
         index = np.searchsorted(t, edge + T_REF / 2)
         readings.append(decode([int(table[f"v({bit})"][index] > half) for bit in MONITOR_BITS]))
     zero_code = readings[ZERO_CYCLES - 1]
-    ngspice.progress(f"loop: raw monitor readings {readings}, zero reading {zero_code}")
     monitor_errors = []
-    for edge, reading in zip(reference_edges[reference_edges > first - T_REF / 2][ZERO_CYCLES:cycles],
-                             readings[ZERO_CYCLES:]):
+    for edge, reading in zip(reference_edges[ZERO_CYCLES:], readings[ZERO_CYCLES:]):
         previous = ph0_edges[ph0_edges <= edge]
         if previous.size == 0:
             raise ngspice.SimulationError("no ph0 edge before a reference edge")
-        corrected = subtract_zero(reading, zero_code)
-        monitor_errors.append(error_lsb(corrected, edge - previous[-1], frequency))
+        monitor_errors.append(error_lsb(subtract_zero(reading, zero_code), edge - previous[-1], frequency))
+    ngspice.progress(f"loop: raw monitor readings {readings}, zero reading {zero_code}")
     ngspice.progress("loop: monitor error by cycle (LSB) " + " ".join(f"{value:+.2f}" for value in monitor_errors))
 
     # Supply power over the cycles after the step
-    window = (t >= rising[ZERO_CYCLES]) & (t <= rising[-1])
-    power = -np.trapezoid(table["i(vdd)"][window], t[window]) / (t[window][-1] - t[window][0]) * corner.vdd
-    ngspice.progress(f"loop: CPU {time.process_time() - started:.0f} s in this process")
+    inside = (t >= rising[ZERO_CYCLES]) & (t <= rising[-1])
+    power = -np.trapezoid(table["i(vdd)"][inside], t[inside]) / (t[inside][-1] - t[inside][0]) * corner.vdd
 
     return {
-        "start_error_ppm": abs(start_error) * 1e6,
+        "start_error_ppm": abs(frequency / (N * F_REF) - 1) * 1e6,
         "count_error": float(count_error(counts, N)),
         "correction_ps": correction(after_step) * 1e12,
-        "start_phase_ps": errors[0] * 1e12,
-        "step_error_ps": after_step[0] * 1e12,
-        "end_error_ps": after_step[-1] * 1e12,
+        "agreement_pct": agreement(predicted[ZERO_CYCLES:], after_step, STEP),
         "power_mw": power * 1e3,
         "monitor_error_lsb": float(np.max(np.abs(monitor_errors))),
+        "start_phase_ps": errors[0] * 1e12,
         "monitor_zero_code": float(zero_code),
+        "icp_ua": icp * 1e6,
+        "kvco_ghz_per_v": kvco / 1e9,
         "band": float(band),
         "vc_v": vc,
     }

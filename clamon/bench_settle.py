@@ -1,5 +1,5 @@
 """Settling run with a behavioural ring and divider"""
-import numpy as np
+from pathlib import Path
 
 from clamon import ROOT, ngspice, settle
 from clamon.measure import crossings
@@ -11,9 +11,17 @@ TRIM = 8
 BANDS = 16
 FIT_STEP = 0.15
 PHASE_STEP = 200e-12
-REF_DELAY = 1e-9
+REF_DELAY = 2e-9
+ENABLE = 1e-9
+CLOSE = 1.5e-9
 STOP = 1e-6
+MAX_STEP = 10e-12
 LAST = 20
+STEP = 2e-12
+CYCLES = 6
+BAND_STEP = 1.116
+START_UP = 0.8e-9
+FIRST_RUN = 3.5e-9
 
 
 def _bits(value, width):
@@ -32,16 +40,72 @@ def _ring_deck(corner, band, vc, stop, step):
     controls = " ".join(f"c{element}" for element in range(1, BANDS))
     lines.append(f"Xring vc {controls} {phases} clk vdd vss ring")
 
-    # load each phase with a 4-fin inverter
-    for k in range(8):
-        lines += [f"Nlp{k} pl{k} ph{k} vdd vdd pmos_rvt l=20n nfin=4",
-                  f"Nln{k} pl{k} ph{k} vss vss nmos_rvt l=20n nfin=4",
-                  f"Cl{k} pl{k} vss {{cwire}}"]
+    # load each phase with its monitor buffer
+    lines += [f"Xphbuf{k} ph{k} pb{k} vdd vss phbuf" for k in range(8)]
 
     # output buffer on clk into the spine
     lines += ["Xoutbuf clk clk_out vdd vss outbuf", "Cspine clk_out vss 20f"]
 
-    # divider on clk, set to N = 20, loaded like the detector input
+    # divider input stage as the clk load
+    # Only div_logic sees clk, so it is an exact replica of the divider's load, and it costs a tenth of the
+    # whole divider in each band run. The divider itself runs on its own for its delay.
+    lines += [f"Vn4 n4 0 {vdd * _bits(DIVIDE, 5)[4]}",
+              "Xload clk n4 vss vdd load_clk1 load_mod3 load_mod3b load_div vdd vss div_logic"]
+
+    # start from opposite phases and skip the operating point
+    # The ring has no stable operating point to find, so the run starts from initial conditions (uic) with
+    # ph0 low and ph4 high.
+    lines.append(f".ic v(ph0)=0 v(ph4)={vdd}")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {step:.4g} {stop:.4g} 0 {step:.4g} uic",
+              "wrdata ring.dat v(clk)", ".endc"]
+    return "\n".join(lines)
+
+
+def _ring_run(corner, band, vc, stop, name):
+    # rerun once at half the step if the solver's step collapses
+    for step in (STEP, STEP / 2):
+        try:
+            _, table = ngspice.run(corner, name if step == STEP else f"{name}_half",
+                                   _ring_deck(corner, band, vc, stop, step), levels=("ring",), stop=stop,
+                                   data="ring.dat")
+            return table
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or step < STEP:
+                raise
+            ngspice.progress(f"{name} collapsed at {step * 1e12:.1f} ps steps, rerunning at half")
+
+
+def _ring_frequency(corner, band, vc, stop, name):
+    # run once more, half as long again, if the guess was too short
+    stop = float(f"{stop:.4g}")
+    for attempt in range(2):
+        table = _ring_run(corner, band, vc, stop, name)
+        edges = crossings(table["time"], table["v(clk)"], corner.vdd / 2)
+        if edges.size >= CYCLES + 2:
+            break
+        ngspice.progress(f"{name}: {edges.size} rising edges in {stop * 1e9:.2f} ns")
+        stop = float(f"{1.5 * stop:.4g}")
+    else:
+        raise ngspice.SimulationError(f"{name}: ring made {edges.size} rising edges, fewer than {CYCLES + 2}")
+    edges = edges[-(CYCLES + 1):]
+    frequency = CYCLES / (edges[-1] - edges[0])
+    ngspice.progress(f"band {band} at {vc:.4f} V: {frequency / 1e9:.4f} GHz")
+    return frequency
+
+
+def _divider_deck(corner, stop):
+    vdd = corner.vdd
+    period = 1 / TARGET
+    lines = [".options method=trap",
+             f"Vdd vdd 0 {vdd}", "Vss vss 0 0",
+             f"Vclk clk_src 0 PULSE(0 {vdd} 50p 15p 15p {period / 2 - 15e-12:.6g} {period:.6g})",
+             "Rclk clk_src clk_in 1k",
+             "Nip clk clk_in vdd vdd pmos_rvt l=20n nfin=4",
+             "Nin clk clk_in vss vss nmos_rvt l=20n nfin=4",
+             "Cclk clk vss {cwire}"]
+
+    # divide by 20 into a detector-sized load
     ratio = _bits(DIVIDE, 5)
     for bit in range(5):
         lines.append(f"Vn{bit} n{bit} 0 {vdd * ratio[bit]}")
@@ -49,62 +113,75 @@ def _ring_deck(corner, band, vc, stop, step):
               "Nfp fbl div_clk vdd vdd pmos_rvt l=20n nfin=4",
               "Nfn fbl div_clk vss vss nmos_rvt l=20n nfin=4",
               "Cfl fbl vss {cwire}"]
-
-    # kick the ring out of its balanced operating point
-    lines.append(f".ic v(ph0)=0 v(ph4)={vdd}")
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-              "wrdata ring.dat v(clk) v(div_clk)", ".endc"]
+              f"tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g} uic",
+              "wrdata divider.dat v(clk) v(div_clk)", ".endc"]
     return "\n".join(lines)
 
 
-def _ring(corner, band, vc, stop, step, name):
-    _, table = ngspice.run(corner, name, _ring_deck(corner, band, vc, stop, step), levels=("ring", "divider"),
-                           stop=stop, data="ring.dat")
-    return table
-
-
-def _last_frequency(table, level, cycles=6):
-    edges = crossings(table["time"], table["v(clk)"], level)
-    if edges.size < cycles + 2:
-        raise ngspice.SimulationError(f"ring made {edges.size} edges, fewer than {cycles + 2}")
-    edges = edges[-(cycles + 1):]
-    return cycles / (edges[-1] - edges[0])
+def _divider_delay(corner):
+    stop = 9e-9
+    _, table = ngspice.run(corner, "divider", _divider_deck(corner, stop), levels=("divider",),
+                           stop=stop, data="divider.dat")
+    level = corner.vdd / 2
+    clk = crossings(table["time"], table["v(clk)"], level)
+    divided = crossings(table["time"], table["v(div_clk)"], level)
+    if divided.size < 1:
+        raise ngspice.SimulationError(f"divider made no rising edge in {stop * 1e9:.0f} ns")
+    delay = settle.last_delay(clk, divided)
+    ngspice.progress(f"divider delay {delay * 1e12:.2f} ps at {TARGET / 1e9:.1f} GHz")
+    return delay
 
 
 def _fit(corner):
-    vdd = corner.vdd
-    middle = vdd / 2
+    middle = corner.vdd / 2
+    found = {}
 
     # find the band nearest the target at mid control
+    # Each run lasts the start-up and seven cycles of the frequency that the band steps predict.
     def band_frequency(band):
-        table = _ring(corner, band, middle, 3e-9, 2e-12, f"ring_band{band}")
-        frequency = _last_frequency(table, middle)
-        ngspice.progress(f"band {band} at {middle:.4f} V: {frequency / 1e9:.4f} GHz")
-        return frequency
+        if found:
+            nearest = min(found, key=lambda known: abs(known - band))
+            guess = found[nearest] * BAND_STEP ** (band - nearest)
+            stop = START_UP + 7 / (0.75 * guess)
+        else:
+            stop = FIRST_RUN
+        found[band] = _ring_frequency(corner, band, middle, stop, f"ring_band{band}")
+        return found[band]
 
-    band, _ = settle.choose_band(band_frequency, TARGET, BANDS)
+    band, f_middle = settle.choose_band(band_frequency, TARGET, BANDS)
 
-    # fit f(vc) in that band, and take the divider delay from the long middle run
+    # fit f(vc) in that band
     voltages = [middle - FIT_STEP, middle, middle + FIT_STEP]
     frequencies = []
-    delay = None
     for index, vc in enumerate(voltages):
-        stop = 10e-9 if vc == middle else 3e-9
-        table = _ring(corner, band, vc, stop, 1e-12, f"ring_fit{index}")
-        frequencies.append(_last_frequency(table, middle))
-        ngspice.progress(f"band {band} at {vc:.4f} V: {frequencies[-1] / 1e9:.4f} GHz")
         if vc == middle:
-            clk = crossings(table["time"], table["v(clk)"], middle)
-            divided = crossings(table["time"], table["v(div_clk)"], middle)
-            if divided.size < 2:
-                raise ngspice.SimulationError(f"divider made {divided.size} rising edges in {stop * 1e9:.0f} ns")
-            delay = settle.last_delay(clk, divided)
-            ngspice.progress(f"divider delay {delay * 1e12:.2f} ps")
-    return band, settle.fit_quadratic(voltages, frequencies), delay
+            frequencies.append(f_middle)
+            continue
+        guess = f_middle * (0.6 if vc < middle else 1.0)
+        frequencies.append(_ring_frequency(corner, band, vc, START_UP + 7 / guess, f"ring_fit{index}"))
+    return band, settle.fit_quadratic(voltages, frequencies), _divider_delay(corner)
 
 
-def _settle_deck(corner, band, coefficients, delay):
+def _subckt_nodes(netlist, name):
+    """Internal nodes of one subcircuit in a netlist."""
+    ports, nodes, inside = [], set(), False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and words[1] == name:
+            ports, inside = words[2:], True
+        elif inside and words[0].lower() == ".ends":
+            break
+        elif inside and words[0][0].upper() in "RC":
+            nodes.update(words[1:3])
+    if not inside:
+        raise ngspice.SimulationError(f"no subcircuit {name} in {netlist}")
+    return sorted(nodes - set(ports) - {"0"})
+
+
+def _settle_deck(corner, coefficients, delay, max_step):
     vdd = corner.vdd
     a0, a1, a2 = coefficients
     fdiv = (a0 + a1 * vdd / 2 + a2 * (vdd / 2) ** 2) / DIVIDE
@@ -124,15 +201,16 @@ def _settle_deck(corner, band, coefficients, delay):
              "Crl rcl vss {cwire}"]
 
     # bias on from the start, detector enabled after its flip-flops are cleared
-    lines += [f"Ven en_src 0 PWL(0 0 200p 0 220p {vdd})", "Ren en_src en 1k",
+    lines += [f"Ven en_src 0 PWL(0 0 {ENABLE:.4g} 0 {ENABLE + 20e-12:.4g} {vdd})", "Ren en_src en 1k",
               f"Vbias_en bias_en_src 0 {vdd}", "Rbias_en bias_en_src bias_en 1k"]
 
-    # presets precharge vctrl and vc to V_mid, then close the loop
+    # presets hold vc at V_mid, then close the loop
     lines += ["Vsel0 sel0_src 0 0", "Rsel0 sel0_src sel0 1k",
-              f"Vsel1 sel1_src 0 PWL(0 {vdd} 300p {vdd} 320p 0)", "Rsel1 sel1_src sel1 1k"]
+              f"Vsel1 sel1_src 0 PWL(0 {vdd} {CLOSE:.4g} {vdd} {CLOSE + 20e-12:.4g} 0)", "Rsel1 sel1_src sel1 1k"]
     for bit in range(4):
         lines += [f"Vt{bit} t{bit}_src 0 {vdd * trim[bit]}", f"Rt{bit} t{bit}_src t{bit} 1k"]
 
+    # loop, with the ring's own V-to-I stage as the load on vc
     lines += ["Xpfd ref fb up upb dn dnb en vdd vss pfd",
               "Xcp up upb dn dnb t0 t1 t2 t3 ib_cp vctrl vdd vss cp",
               "Xfilter vctrl vss filter",
@@ -141,12 +219,33 @@ def _settle_deck(corner, band, coefficients, delay):
               f"Xvco vc fb phase vdd vss settle_vcodiv a0={a0:.9g} a1={a1:.9g} a2={a2:.9g} ndiv={DIVIDE} "
               f"fref={F_REF:.6g} phase0={phase0:.9f} delay={delay:.6g}",
               f".include {ROOT / 'benches' / 'settle_vcodiv.spice'}",
-              ".ic v(phase)=0"]
+              "Xvtoi vc vbp vbn vdd vss ring_vtoi"]
+
+    # start with the filter charged to V_mid and skip the operating point
+    # The detector's flip-flops have no unique operating point, so the run starts from initial conditions (uic).
+    # Precharging C1 through the presets would take some 40 ns, so every filter node starts at V_mid.
+    held = ["vctrl", "vc"] + [f"xfilter.{node}" for node in _subckt_nodes(corner.netlist, "filter")]
+    lines.append(".ic v(phase)=0 " + " ".join(f"v({node})={vdd / 2:.6g}" for node in held))
 
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {STOP:.4g} 0 10p",
+              f"tran 1p {STOP:.4g} 0 {max_step:.4g} uic",
               "wrdata settle.dat v(ref) v(fb) v(vc) v(vctrl) v(phase)", ".endc"]
     return "\n".join(lines)
+
+
+def _settle(corner, coefficients, delay):
+    # rerun once at half the step if the solver's step collapses
+    # BSIM-CMG decks here can collapse at one step size and run at a smaller one.
+    for max_step in (MAX_STEP, MAX_STEP / 2):
+        try:
+            name = "settle" if max_step == MAX_STEP else "settle_half"
+            _, table = ngspice.run(corner, name, _settle_deck(corner, coefficients, delay, max_step),
+                                   stop=STOP, data="settle.dat")
+            return table
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or max_step < MAX_STEP:
+                raise
+            ngspice.progress(f"settling run collapsed at {max_step * 1e12:.0f} ps steps, rerunning at half")
 
 
 def run(corner):
@@ -154,8 +253,7 @@ def run(corner):
     a0, a1, a2 = coefficients
 
     ngspice.progress(f"settling run, band {band}, {STOP * 1e6:.0f} us")
-    _, table = ngspice.run(corner, "settle", _settle_deck(corner, band, coefficients, delay),
-                           stop=STOP, data="settle.dat")
+    table = _settle(corner, coefficients, delay)
     time = table["time"]
     level = corner.vdd / 2
     errors = settle.phase_errors(crossings(time, table["v(ref)"], level), crossings(time, table["v(fb)"], level))
@@ -165,8 +263,7 @@ def run(corner):
 
     # ripple over the last cycles through the gain at the settled control
     start = time[-1] - LAST / F_REF
-    window = time >= start
-    settled = float(np.mean(table["v(vc)"][window]))
+    settled = settle.average(time, table["v(vc)"], start, time[-1])
     kvco = a1 + 2 * a2 * settled
     ripple = settle.amplitude(time, table["v(vc)"], F_REF, start, LAST)
     figures["spur_dbc"] = settle.spur_dbc(ripple, kvco, F_REF)

@@ -10,7 +10,7 @@ PHASES = 32
 REFERENCE_HZ = 250e6
 
 # Summing-node load (ld1:ld0) for each divider ratio N
-LOAD_SETTING = {10: 3, 11: 3, 12: 3, 13: 2, 14: 2, 15: 2, 16: 1, 17: 1, 18: 0, 19: 0, 20: 0}
+LOAD_SETTING = {10: 3, 11: 3, 12: 2, 13: 2, 14: 2, 15: 1, 16: 1, 17: 1, 18: 0, 19: 0, 20: 0}
 
 
 def _code(value, name):

@@ -40,19 +40,31 @@ def settling(errors, last=20):
     }
 
 
-def amplitude(time, voltage, frequency, start, cycles):
-    """Fourier amplitude at frequency over whole cycles from start, on a uniform resampling."""
+def _waveform(time, voltage, start, stop):
     time = np.asarray(time, float)
     voltage = np.asarray(voltage, float)
     if time.ndim != 1 or time.shape != voltage.shape or time.size < 2:
         raise ValueError("time and voltage must be equal 1-D arrays of two or more points")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))) or np.any(np.diff(time) < 0):
         raise ValueError("waveform has non-finite values or time runs backwards")
+    if not stop > start or start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise ValueError("window lies outside the waveform")
+    return time, voltage
+
+
+def average(time, voltage, start, stop):
+    """Time average of a waveform sampled at uneven steps, over start to stop."""
+    time, voltage = _waveform(time, voltage, start, stop)
+    grid = np.linspace(start, stop, 4097)
+    samples = np.interp(grid, time, voltage)
+    return float(np.mean((samples[1:] + samples[:-1]) / 2))
+
+
+def amplitude(time, voltage, frequency, start, cycles):
+    """Fourier amplitude at frequency over whole cycles from start, on a uniform resampling."""
     if frequency <= 0 or cycles < 1:
         raise ValueError("frequency and cycles must be positive")
-    stop = start + cycles / frequency
-    if start < time[0] or stop > time[-1] * (1 + 1e-9):
-        raise ValueError("window lies outside the waveform")
+    time, voltage = _waveform(time, voltage, start, start + cycles / frequency)
 
     # Resample at 64 points a cycle; the window holds whole cycles, so there is no leakage
     count = int(cycles) * 64

@@ -43,7 +43,7 @@ First review
    * - R6
      - One interpolator edge for every frequency either breaks the fine step (edge too short at 2.5 GHz) or turns each sensing device's 15 mV into 3 ps or more at ss and 5 GHz.
      - Breaks dnl or fine_step
-     - The summing-node load is switched by the logic, full-drive phase buffers feed the interpolators and each arbiter senses a phase against its complement.
+     - The switched load is placed on the phase bus that feeds the interpolators, not on their summing nodes, because loaded summing nodes made the weighted pairs contend (steps of 0.49 to 1.61 at tt and 5 GHz). The logic selects it from N, full-drive phase buffers feed the interpolators and each arbiter senses a phase against its complement. The arbiter-input edge is 0.65 to 1.5 phase spacings over the corners, wider than planned, so the DNL risk at ss stays open until the mismatch bench runs.
      - Bench ``interp`` at 2.5 and 5.0 GHz prints the steps and the slew at the arbiter inputs. The mismatch bench is not built yet (``interp_mismatch``).
    * - R7
      - The replica delay omits the reference fan-out to 32 arbiters, which leaves 5 to 7 LSB of offset that a fixed correction can't remove across corners.

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from clamon.count import count_error, cycles_per_period
+from clamon.count import count_error, cycles_per_period, edge_delay, miscounted, window_mean
 
 PERIOD = 200e-12
 DELAY = 37e-12
@@ -69,3 +69,42 @@ def test_bad_input_fails():
         count_error([20, math.nan], 20)
     with pytest.raises(ValueError):
         count_error([20], 0)
+
+
+def test_miscounted():
+    assert miscounted([20, 21, 20], 20, 2) == 1
+    assert miscounted([19, 20, 22], 20, 3) == 2
+    assert miscounted([20], 20, 2) == 1
+    assert miscounted([], 20, 2) == 2
+    with pytest.raises(ValueError):
+        miscounted([20], 20, 0)
+
+
+def test_edge_delay():
+    clock = np.arange(100) * PERIOD
+    assert edge_delay(clock, divided(clock, 20)) == pytest.approx(DELAY, abs=1e-15)
+
+    # a delay past half a period still goes to the edge before
+    late = clock[3::20] + 150e-12
+    assert edge_delay(clock, late) == pytest.approx(150e-12, abs=1e-15)
+    with pytest.raises(ValueError):
+        edge_delay(clock + 1e-9, [0.5e-9, 4.5e-9])
+    with pytest.raises(ValueError):
+        edge_delay(clock, [])
+
+
+def test_window_mean():
+    time = np.linspace(0, 4e-9, 4001)
+    square = np.where((time % 1e-9) < 0.25e-9, 1.0, 0.0)
+    assert window_mean(time, square, 0, 4e-9) == pytest.approx(0.25, abs=0.01)
+    ramp = time / 4e-9
+    assert window_mean(time, ramp, 1e-9, 3e-9) == pytest.approx(0.5, abs=1e-6)
+    assert window_mean(time, -ramp, 0.5e-9, 1e-9) == pytest.approx(-0.1875, abs=1e-6)
+    with pytest.raises(ValueError):
+        window_mean(time, ramp[:-1], 0, 1e-9)
+    with pytest.raises(ValueError):
+        window_mean(time, np.where(time > 2e-9, math.nan, ramp), 0, 3e-9)
+    with pytest.raises(ValueError):
+        window_mean(time, ramp, 1e-9, 5e-9)
+    with pytest.raises(ValueError):
+        window_mean(time[::-1], ramp, 1e-9, 2e-9)

@@ -1,0 +1,156 @@
+"""Pump and detector bench
+
+The pump's ibias is fed by a 10 uA current source ramped with the supply, standing in for the bias
+cell's ib_cp output until that cell is in the library. Every run starts from zero with uic, because
+the operating point of the replica loop fails to converge at ff.
+"""
+from clamon import ngspice
+from clamon.pump import average, charge, mismatch_pct, overlap, transfer
+
+TRIM = 8
+BIAS = 10e-6
+RAMP = 0.5e-9
+SETTLE = 30e-9
+HOLD = 40e-9
+AVERAGE = 2e-9
+PERIOD = 4e-9
+EDGE = 15e-12
+OFFSETS_PS = (0, 10, -10, 30, -30)
+STATES = {"up": (1, 0), "dn": (0, 1), "off": (0, 0)}
+
+
+def trim_pins(vdd_net="vdd"):
+    return " ".join(vdd_net if TRIM >> bit & 1 else "vss" for bit in range(4))
+
+
+def supplies(corner):
+    vdd = corner.vdd
+    return (f"Vdd vdd 0 pwl(0 0 {RAMP} {vdd})\nVss vss 0 0\n"
+            f"Ibias_ref ibr vss pwl(0 0 {RAMP} {BIAS})\n")
+
+
+def static_run(corner):
+    # Step vctrl from mid to the top and then the bottom of the window
+    vdd = corner.vdd
+    levels = {"mid": vdd / 2, "hi": vdd - 0.15, "lo": 0.15}
+    points = ["0 0", f"{RAMP} {levels['mid']}"]
+    ends = {}
+    t = SETTLE
+    for name in ("mid", "hi", "lo"):
+        if name != "mid":
+            points += [f"{t:.4e} {points[-1].split()[1]}", f"{t + 0.2e-9:.4e} {levels[name]}"]
+            t += HOLD
+        ends[name] = t
+    body = supplies(corner) + f"Vx vx 0 pwl({' '.join(points)})\n"
+
+    # one pump per switch state, each with its own bias feed and ammeter
+    for state, (up, dn) in STATES.items():
+        logic = {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn}
+        for pin, high in logic.items():
+            body += f"V{pin}_{state} {pin}s_{state} 0 pwl(0 0 {RAMP} {vdd * high})\n"
+            body += f"R{pin}_{state} {pin}s_{state} {pin}_{state} 1k\n"
+        body += f"Ib_{state} ib_{state} vss pwl(0 0 {RAMP} {BIAS})\n"
+        body += f"Vm_{state} vx vc_{state} 0\n"
+        body += (f"Xcp_{state} up_{state} upb_{state} dn_{state} dnb_{state} {trim_pins()} "
+                 f"ib_{state} vc_{state} vdd vss cp\n")
+    # Run with the replica settling before each window's last 2 ns
+    stop = ends["lo"]
+    body += f"""
+.control
+set num_threads=1
+tran 5p {stop:.4e} 0 5p uic
+set wr_singlescale
+set wr_vecnames
+wrdata static.txt i(Vm_up) i(Vm_dn) i(Vm_off)
+.endc
+"""
+    ngspice.progress(f"pump {corner.name}: static currents at trim {TRIM}")
+    _, table = ngspice.run(corner, "pump_static", body, stop=stop, data="static.txt")
+    time = table["time"]
+    # Average each state's current at the end of each level
+    figures = {}
+    ups, dns, leaks = [], [], []
+    for name in ("lo", "mid", "hi"):
+        start, end = ends[name] - AVERAGE, ends[name]
+        # Ammeter current runs from vx into the pump, so the up current reads negative
+        i_up = -average(time, table["i(vm_up)"], start, end)
+        i_dn = average(time, table["i(vm_dn)"], start, end)
+        i_off = average(time, table["i(vm_off)"], start, end)
+        figures[f"i_up_{name}_ua"] = i_up * 1e6
+        figures[f"i_dn_{name}_ua"] = i_dn * 1e6
+        ups.append(i_up)
+        dns.append(i_dn)
+        if name != "mid":
+            leaks.append(abs(i_off))
+    figures["mismatch_max_pct"] = mismatch_pct(ups, dns)
+    figures["leak_na"] = max(leaks) * 1e9
+    return figures
+
+
+def edges(vdd, start, offsets):
+    ref = ["0 0"]
+    fb = ["0 0"]
+    for index, offset in enumerate(offsets):
+        t_ref = start + index * PERIOD
+        for points, t in ((ref, t_ref), (fb, t_ref + offset * 1e-12)):
+            points += [f"{t:.5e} 0", f"{t + EDGE:.5e} {vdd}", f"{t + PERIOD / 2:.5e} {vdd}",
+                       f"{t + PERIOD / 2 + EDGE:.5e} 0"]
+    return " ".join(ref), " ".join(fb)
+
+
+def detector_run(corner):
+    # Drive ref and fb through refbuf, one offset a reference cycle, into the pump and filter
+    vdd = corner.vdd
+    ref, fb = edges(vdd, SETTLE, OFFSETS_PS)
+    stop = SETTLE + len(OFFSETS_PS) * PERIOD
+    body = supplies(corner) + f"""
+Vref refs 0 pwl({ref})
+Vfb fbs 0 pwl({fb})
+Rref refs ref_in 1k
+Rfb fbs fb_in 1k
+Xref ref_in ref ref_clk vdd vss refbuf
+Xfb fb_in fb fb_clk vdd vss refbuf
+Ven ens 0 pwl(0 0 5n 0 5.02n {vdd})
+Ren ens en 1k
+Xpfd ref fb up upb dn dnb en vdd vss pfd
+Xcp up upb dn dnb {trim_pins()} ibr vc vdd vss cp
+Vm vc vctrl 0
+Xfilter vctrl vss filter
+.ic v(vctrl)={vdd / 2} v(xfilter.vz)={vdd / 2}
+
+.control
+set num_threads=1
+tran 1p {stop:.4e} 0 1p uic
+set wr_singlescale
+set wr_vecnames
+wrdata detector.txt v(up) v(dn) i(Vm)
+.endc
+"""
+    ngspice.progress(f"pump {corner.name}: detector with offsets {OFFSETS_PS} ps")
+    _, table = ngspice.run(corner, "pump_detector", body, levels=(), stop=stop, data="detector.txt")
+    time = table["time"]
+
+    # Window each cycle from 1 ns before its reference edge
+    charges = {}
+    figures = {}
+    for index, offset in enumerate(OFFSETS_PS):
+        start = SETTLE + index * PERIOD - 1e-9
+        end = start + PERIOD
+        charges[offset] = charge(time, table["i(vm)"], start, end)
+        if offset == 0:
+            figures["reset_ps"] = overlap(time, table["v(up)"], table["v(dn)"], vdd / 2, start, end) * 1e12
+    for offset in OFFSETS_PS:
+        side = "zero" if offset == 0 else ("lead" if offset > 0 else "lag") + str(abs(offset))
+        figures[f"q_{side}_fc"] = charges[offset] * 1e15
+    # Check the transfer for a dead zone and its sign
+    ratio, sign = transfer(charges)
+    figures["charge_ratio_10_30"] = ratio
+    figures["sign_ok"] = sign
+    figures["gain_ua"] = (charges[30] - charges[-30]) / 60e-12 * 1e6
+    return figures
+
+
+def run(corner):
+    figures = static_run(corner)
+    figures.update(detector_run(corner))
+    return figures

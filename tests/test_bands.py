@@ -1,0 +1,145 @@
+"""Band coverage measurement"""
+import numpy as np
+import pytest
+
+from clamon import bands
+
+
+def test_limits_take_each_band_extremes():
+    table = [[2.0, 2.2, 2.5], [2.6, 2.4, 3.0]]
+    lows, highs = bands.limits(table)
+    assert lows == pytest.approx([2.0, 2.4])
+    assert highs == pytest.approx([2.5, 3.0])
+
+
+def test_limits_reject_missing_point():
+    with pytest.raises(ValueError):
+        bands.limits([[2.0, np.nan, 2.5], [2.6, 2.8, 3.0]])
+    with pytest.raises(ValueError):
+        bands.limits([[2.0, 0.0, 2.5]])
+    with pytest.raises(ValueError):
+        bands.limits([2.0, 2.5])
+
+
+def test_overlap_known_answer():
+    # Bands 1.0-1.2 and 1.1-1.3 share 1.1-1.2, whose middle is 1.15
+    overlap = bands.overlaps([1.0, 1.1], [1.2, 1.3])
+    assert overlap == pytest.approx([100 * 0.1 / 1.15])
+
+
+def test_overlap_gap_is_negative():
+    overlap = bands.overlaps([1.0, 1.3], [1.2, 1.5])
+    assert overlap == pytest.approx([-100 * 0.1 / 1.25])
+
+
+def test_overlap_same_in_either_band_order():
+    # A band that falls below its neighbour gives the same overlap as the usual order
+    rising = bands.overlaps([1.0, 1.1], [1.2, 1.3])
+    falling = bands.overlaps([1.1, 1.0], [1.3, 1.2])
+    assert falling == pytest.approx(rising)
+
+
+def test_overlap_worst_found_in_both_orders():
+    lows = np.array([1.0, 1.1, 1.3])
+    highs = np.array([1.2, 1.32, 1.6])
+    forward = bands.overlaps(lows, highs)
+    assert forward.argmin() == 1
+    assert forward.min() == pytest.approx(100 * 0.02 / 1.31)
+    backward = bands.overlaps(lows[::-1], highs[::-1])
+    assert backward.argmin() == 0
+    assert backward.min() == pytest.approx(forward.min())
+
+
+def test_overlap_rejects_garbled_bands():
+    with pytest.raises(ValueError):
+        bands.overlaps([1.0], [1.2])
+    with pytest.raises(ValueError):
+        bands.overlaps([1.0, 1.1], [1.2])
+    with pytest.raises(ValueError):
+        bands.overlaps([1.3, 1.1], [1.2, 1.3])
+    with pytest.raises(ValueError):
+        bands.overlaps([1.0, np.inf], [1.2, 1.3])
+
+
+def test_reach_known_answer_and_sign():
+    low, high = bands.reaches([0.9, 1.8], [1.0, 2.0], [1.2, 2.1])
+    assert low == pytest.approx([10.0, 10.0])
+    assert high == pytest.approx([20.0, 5.0])
+
+
+def test_reach_rejects_missing_mid():
+    with pytest.raises(ValueError):
+        bands.reaches([0.9], [np.nan], [1.2])
+    with pytest.raises(ValueError):
+        bands.reaches([0.9, 1.0], [1.0], [1.2, 1.3])
+
+
+def test_gain_spread_of_straight_and_bent_curves():
+    controls = [0.15, 0.35, 0.55]
+    assert bands.gain_spread(controls, [4.0, 5.0, 6.0]) == pytest.approx(0.0)
+    # Segment gains 3 and 7 against an average of 5
+    assert bands.gain_spread(controls, [4.0, 4.6, 6.0]) == pytest.approx(40.0)
+    assert bands.gain_spread(controls, [4.0, 5.4, 6.0]) == pytest.approx(40.0)
+
+
+def test_gain_spread_rejects_falling_band():
+    with pytest.raises(ValueError):
+        bands.gain_spread([0.15, 0.35, 0.55], [6.0, 5.0, 4.0])
+    with pytest.raises(ValueError):
+        bands.gain_spread([0.35, 0.15, 0.55], [4.0, 5.0, 6.0])
+
+
+def test_operating_point_interpolates_gain_and_power():
+    controls = [0.15, 0.25, 0.35]
+    found = bands.operating_point(controls, [4.0e9, 4.5e9, 5.5e9], 5.0e9, extra=[1.0, 2.0, 4.0])
+    control, gain, power = found
+    assert control == pytest.approx(0.30)
+    assert gain == pytest.approx(1.0e10)
+    assert power == pytest.approx(3.0)
+
+
+def test_operating_point_out_of_band():
+    assert bands.operating_point([0.15, 0.35], [3.0e9, 4.0e9], 5.0e9) is None
+    with pytest.raises(ValueError):
+        bands.operating_point([0.15, 0.35], [3.0e9], 5.0e9)
+
+
+def square(frequency, stop, delay=0.0, step=1e-12):
+    time = np.arange(0, stop, step)
+    phase = ((time - delay) * frequency) % 1.0
+    return time, np.where((phase < 0.5) & (time >= delay), 0.7, 0.0)
+
+
+def test_cycles_known_frequency_and_current():
+    time, voltage = square(3e9, 4e-9)
+    current = np.full(time.size, 1e-3)
+    frequency, mean = bands.cycles(time, voltage, current, 0.35, 2, 6)
+    assert frequency == pytest.approx(3e9, rel=1e-3)
+    assert mean == pytest.approx(1e-3, rel=1e-6)
+
+
+def test_cycles_skip_start_up_edges():
+    # A slow first cycle must not enter the figure
+    slow_time, slow = square(1.5e9, 1e-9)
+    time, voltage = square(3e9, 4e-9, delay=1e-9)
+    time = np.concatenate([slow_time, time[time >= 1e-9]])
+    voltage = np.concatenate([slow, voltage[-(time.size - slow.size):]])
+    frequency, _ = bands.cycles(time, voltage, np.zeros(time.size), 0.35, 2, 6)
+    assert frequency == pytest.approx(3e9, rel=1e-3)
+
+
+def test_cycles_current_sign_is_kept():
+    time, voltage = square(3e9, 4e-9)
+    _, mean = bands.cycles(time, voltage, np.full(time.size, -2e-3), 0.35, 2, 6)
+    assert mean == pytest.approx(-2e-3, rel=1e-6)
+
+
+def test_cycles_too_short_or_garbled():
+    time, voltage = square(3e9, 2e-9)
+    assert bands.cycles(time, voltage, np.zeros(time.size), 0.35, 2, 6) is None
+    with pytest.raises(ValueError):
+        bands.cycles(time, voltage[:-1], np.zeros(time.size), 0.35, 2, 6)
+    voltage = voltage.copy()
+    voltage[10] = np.nan
+    with pytest.raises(ValueError):
+        bands.cycles(time, voltage, np.zeros(time.size), 0.35, 2, 6)

@@ -1,0 +1,191 @@
+"""Monitor reading tests"""
+import numpy as np
+import pytest
+
+from clamon import monitor
+
+F_OUT = 5e9
+LSB = 1 / (32 * F_OUT)
+
+
+def sampled(instant_lsb):
+    """Ideal arbiter outputs for a sampling edge at instant_lsb after phase 0 rises."""
+    return [1 if (instant_lsb - k) % 32 < 16 else 0 for k in range(32)]
+
+
+# Known-answer codes
+@pytest.mark.parametrize("instant, code", [(0.5, 0), (3.3, 3), (10.1, 10), (17.6, 17), (29.2, 29), (31.9, 31)])
+def test_decode_known_answer(instant, code):
+    print(f"decode: sampling edge at {instant} LSB")
+    assert monitor.decode(sampled(instant)) == code
+
+
+def test_decode_reads_the_end_of_the_run():
+    # Ones at 4..19 means phases 4 to 19 are up, so phase 19 rose last
+    bits = [1 if 4 <= k <= 19 else 0 for k in range(32)]
+    assert monitor.decode(bits) == 19
+    assert monitor.decode([1 - bit for bit in bits]) == 3
+
+
+def test_decode_wraps():
+    bits = [1 if k >= 28 or k <= 11 else 0 for k in range(32)]
+    assert monitor.decode(bits) == 11
+
+
+def test_decode_removes_single_bubbles():
+    bits = sampled(20.5)
+    bits[12] = 0
+    bits[27] = 1
+    assert monitor.decode(bits) == 20
+
+
+def test_decode_accepts_a_run_one_longer_or_shorter():
+    bits = sampled(9.5)
+    assert monitor.decode(bits[:25] + [1] + bits[26:]) == 9
+    bits[9] = 0
+    bits[8] = 0
+    assert monitor.decode(bits) == 7
+
+
+@pytest.mark.parametrize("bits", [
+    [0] * 32, [1] * 32, [1, 0] * 16, [1] * 4 + [0] * 4 + [1] * 12 + [0] * 12,
+])
+def test_decode_rejects_other_patterns(bits):
+    with pytest.raises(ValueError):
+        monitor.decode(bits)
+
+
+@pytest.mark.parametrize("bits", [None, "1" * 16 + "0" * 16, sampled(3.5)[:31], sampled(3.5) + [0],
+                                  sampled(3.5)[:31] + [2], sampled(3.5)[:31] + [0.5], sampled(3.5)[:31] + [True]])
+def test_decode_rejects_garbled_input(bits):
+    with pytest.raises(ValueError):
+        monitor.decode(bits)
+
+
+# Zero subtraction
+def test_subtract_zero_sign_and_wrap():
+    assert monitor.subtract_zero(20, 7) == 13
+    assert monitor.subtract_zero(7, 20) == 19
+    assert monitor.subtract_zero(3, 30) == 5
+    assert monitor.subtract_zero(12, 12) == 0
+
+
+@pytest.mark.parametrize("code, zero", [(32, 0), (-1, 0), (0, 32), (1.0, 0), (None, 0), (True, 0)])
+def test_subtract_zero_rejects_garbled_codes(code, zero):
+    with pytest.raises(ValueError):
+        monitor.subtract_zero(code, zero)
+
+
+# Time conversion
+def test_to_time_scales_with_frequency():
+    assert monitor.to_time(8, 5e9) == pytest.approx(50e-12)
+    assert monitor.to_time(8, 2.5e9) == pytest.approx(100e-12)
+    assert monitor.to_time(1, 5e9) == pytest.approx(6.25e-12)
+
+
+@pytest.mark.parametrize("f_out", [0, -5e9, float("nan"), float("inf"), None, "5e9"])
+def test_to_time_rejects_bad_frequency(f_out):
+    with pytest.raises(ValueError):
+        monitor.to_time(3, f_out)
+
+
+def test_error_lsb_sign_and_wrap():
+    assert monitor.error_lsb(10, 9.5 * LSB, F_OUT) == pytest.approx(0.5)
+    assert monitor.error_lsb(9, 9.5 * LSB, F_OUT) == pytest.approx(-0.5)
+    assert monitor.error_lsb(0, 31.5 * LSB, F_OUT) == pytest.approx(0.5)
+    assert monitor.error_lsb(31, 0.5 * LSB, F_OUT) == pytest.approx(-1.5)
+    assert monitor.error_lsb(3, 3 * LSB + 1 / F_OUT, F_OUT) == pytest.approx(0)
+    assert monitor.error_lsb(6, 3 * 2 * LSB, F_OUT / 2) == pytest.approx(3)
+
+
+@pytest.mark.parametrize("expected", [None, float("nan"), "1e-12"])
+def test_error_lsb_rejects_bad_time(expected):
+    with pytest.raises(ValueError):
+        monitor.error_lsb(3, expected, F_OUT)
+
+
+def test_round_trip_through_zero():
+    # Path offset of 7.4 LSB, reference 17.6 LSB after phase 0
+    zero = monitor.decode(sampled(7.4))
+    code = monitor.decode(sampled(7.4 + 17.6))
+    reading = monitor.subtract_zero(code, zero)
+    assert reading == 18
+    assert abs(monitor.error_lsb(reading, 17.6 * LSB, F_OUT)) <= 1
+
+
+# Load setting
+def test_load_setting_slows_edges_at_low_ratios():
+    assert monitor.load_setting(20) == 0
+    assert monitor.load_setting(10) == 3
+    settings = [monitor.load_setting(n) for n in range(10, 21)]
+    assert settings == sorted(settings, reverse=True)
+
+
+@pytest.mark.parametrize("n", [9, 21, 15.0, None, True])
+def test_load_setting_rejects_other_ratios(n):
+    with pytest.raises(ValueError):
+        monitor.load_setting(n)
+
+
+# Decision instants and steps
+def phase_waves(f_out, offsets_lsb, points=4000):
+    """Ideal differences v(k) - v(k+16) with phase k rising at its offset, over two periods."""
+    period = 1 / f_out
+    time = np.linspace(0, 2 * period, points)
+    waves = []
+    for k in range(16):
+        angle = 2 * np.pi * (time / period - offsets_lsb[k] / 32)
+        waves.append(np.sin(angle))
+    return time, waves
+
+
+def test_instants_and_steps_of_uniform_phases():
+    time, waves = phase_waves(F_OUT, np.arange(16, dtype=float))
+    instants = monitor.decision_instants(time, waves, 0.1 / F_OUT, F_OUT)
+    steps = monitor.fine_steps(instants, F_OUT)
+    print(f"steps from {steps.min():.4f} to {steps.max():.4f}")
+    assert np.allclose(steps, 1, atol=0.01)
+
+
+def test_steps_find_a_short_and_a_long_step():
+    offsets = np.arange(16, dtype=float)
+    offsets[5] += 0.3
+    time, waves = phase_waves(F_OUT, offsets)
+    steps = monitor.fine_steps(monitor.decision_instants(time, waves, 0.1 / F_OUT, F_OUT), F_OUT)
+    assert steps[4] == pytest.approx(1.3, abs=0.01) and steps[5] == pytest.approx(0.7, abs=0.01)
+    assert steps[20] == pytest.approx(1.3, abs=0.01) and steps[21] == pytest.approx(0.7, abs=0.01)
+
+
+def test_steps_at_half_frequency_stay_in_lsb():
+    time, waves = phase_waves(F_OUT / 2, np.arange(16, dtype=float))
+    steps = monitor.fine_steps(monitor.decision_instants(time, waves, 0.1 * 2 / F_OUT, F_OUT / 2), F_OUT / 2)
+    assert np.allclose(steps, 1, atol=0.01)
+
+
+def test_swapped_phases_show_as_a_wrapped_step():
+    offsets = np.arange(16, dtype=float)
+    offsets[[6, 7]] = offsets[[7, 6]]
+    time, waves = phase_waves(F_OUT, offsets)
+    steps = monitor.fine_steps(monitor.decision_instants(time, waves, 0.1 / F_OUT, F_OUT), F_OUT)
+    assert steps.max() > 30 and steps.min() == pytest.approx(1, abs=0.01)
+
+
+def test_instants_reject_bad_input():
+    time, waves = phase_waves(F_OUT, np.arange(16, dtype=float))
+    with pytest.raises(ValueError):
+        monitor.decision_instants(time, waves[:15], 0.1 / F_OUT, F_OUT)
+    with pytest.raises(ValueError):
+        monitor.decision_instants(time, waves, 1.5 / F_OUT, F_OUT)
+    with pytest.raises(ValueError):
+        monitor.decision_instants(time, [np.ones_like(time)] + waves[1:], 0.1 / F_OUT, F_OUT)
+    with pytest.raises(ValueError):
+        monitor.fine_steps(np.arange(31.0), F_OUT)
+
+
+def test_edge_time_of_a_ramp():
+    time = np.linspace(0, 200e-12, 2001)
+    ramp = np.clip((time - 50e-12) / 100e-12, 0, 1) * 0.7
+    assert monitor.edge_time(time, ramp, 0.07, 0.63, 0) == pytest.approx(80e-12, rel=1e-3)
+    assert monitor.edge_time(time, 0.7 - ramp, 0.07, 0.63, 0, rising=False) == pytest.approx(80e-12, rel=1e-3)
+    with pytest.raises(ValueError):
+        monitor.edge_time(time, ramp, 0.07, 0.63, 160e-12)
