@@ -2,6 +2,7 @@
 import numpy as np
 
 from clamon import ngspice
+from clamon.blocks import EDGE, TRIM, bits, pump_state, window
 from clamon.count import count_error, cycles_per_period
 from clamon.measure import crossings
 from clamon.model import Loop, agreement, phase_response
@@ -12,7 +13,6 @@ from clamon.settle import choose_band, phase_errors
 N = 20
 F_REF = 250e6
 T_REF = 1 / F_REF
-TRIM = 8
 STEP = 100e-12
 ZERO_CYCLES = 2
 STEP_CYCLES = 10
@@ -22,13 +22,8 @@ CHECK_RUNS = 3
 SEARCH_STOP = 2.5e-9
 CHECK_STOP = 5e-9
 FIRST_EDGE = 2.5e-9
-EDGE = 20e-12
 LEVELS = ("ring", "divider", "monitor", "clamon")
 MONITOR_BITS = [f"m{index}" for index in range(32)]
-
-
-def bits(value, width):
-    return [(value >> index) & 1 for index in range(width)]
 
 
 def band_bits(band):
@@ -56,12 +51,6 @@ def square(rising, vdd):
         for instant, level in ((edge, 0), (edge + EDGE, vdd), (edge + T_REF / 2, vdd), (edge + T_REF / 2 + EDGE, 0)):
             points.append(f"{instant:.6e} {level}")
     return "pwl(" + " ".join(points) + ")"
-
-
-def window(vdd, start, stop, inverted=False):
-    """PWL of a logic level that is high from start to stop, or low there if inverted."""
-    low, high = (vdd, 0) if inverted else (0, vdd)
-    return f"pwl(0 {low} {start:.6e} {low} {start + EDGE:.6e} {high} {stop:.6e} {high} {stop + EDGE:.6e} {low})"
 
 
 def transient(stop, probes):
@@ -187,53 +176,6 @@ def find_control(corner, band):
             return vc, frequency, kvco, divided, buffer_delay, icp, settled
         vc -= (frequency - target) / kvco
     raise ngspice.SimulationError(f"the whole IP did not start within {START_TOLERANCE * 1e6:.0f} ppm")
-
-
-def pump_state(corner, vc):
-    """Bias, presets and pump settled from zero at vc, then pulsed up and down.
-
-    Returns the mean of the up and down currents and .ic lines that start the whole IP with these
-    blocks settled, because the pump's replica amplifier takes about 30 ns to settle from zero.
-    """
-    idle, pulse = 40e-9, 10e-9
-    trims = "\n".join(f"Vt{index} t{index} 0 {corner.vdd * bit}" for index, bit in enumerate(bits(TRIM, 4)))
-    switches = {"up": (idle, idle + pulse), "dn": (idle + pulse, idle + 2 * pulse)}
-    drives = "\n".join(f"V{name}{suffix} {name}{suffix}_src 0 {window(corner.vdd, *times, inverted=bool(suffix))}\n"
-                        f"R{name}{suffix} {name}{suffix}_src {name}{suffix} 1k"
-                        for name, times in switches.items() for suffix in ("", "b"))
-    body = f"""
-Vdd vdd 0 {{vdd}}
-Ven en_src 0 {{vdd}}
-Ren en_src en 1k
-Vsel sel 0 0
-{trims}
-{drives}
-Vctrl vctrl 0 {vc:.6f}
-Xbias en ib_cp ib_pre vdd 0 bias
-Xcp up upb dn dnb t0 t1 t2 t3 ib_cp vctrl vdd 0 cp
-Xpresets ib_pre sel sel vctrl vc vdd 0 presets
-.options method=gear rshunt=1e11
-.tran 10p {idle + 2 * pulse:.6e} 0 10p uic
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata pump.txt all
-.endc
-"""
-    _, table = ngspice.run(corner, "pump", body, stop=idle + 2 * pulse, data="pump.txt")
-    t = table["time"]
-    current = table["vctrl#branch"]
-    up_current = float(np.mean(current[(t > idle + pulse - 2e-9) & (t < idle + pulse)]))
-    down_current = -float(np.mean(current[(t > idle + 2 * pulse - 2e-9) & (t < idle + 2 * pulse)]))
-    ngspice.progress(f"loop: pump up {up_current * 1e6:.2f} uA, down {down_current * 1e6:.2f} uA at {vc:.4f} V")
-    if not (up_current > 0 and down_current > 0):
-        raise ngspice.SimulationError("pump: up or down current has the wrong sign")
-    settled = int(np.searchsorted(t, idle - 0.1e-9))
-    conditions = [f"v(xip.{name})={table[name][settled]:.6f}" for name in table
-                  if name.split(".")[0] in ("xbias", "xcp", "xpresets", "ib_cp", "ib_pre") and "#" not in name]
-    lines = [".ic " + " ".join(conditions[index:index + 6]) for index in range(0, len(conditions), 6)]
-    return (up_current + down_current) / 2, "\n".join(lines)
 
 
 def run(corner):

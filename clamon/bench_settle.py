@@ -2,12 +2,13 @@
 from pathlib import Path
 
 from clamon import ROOT, ngspice, settle
+from clamon.blocks import TRIM, pump_state
 from clamon.measure import crossings
+from clamon.model import Loop, agreement, phase_response
 
 TARGET = 5e9
 F_REF = 250e6
 DIVIDE = 20
-TRIM = 8
 BANDS = 16
 FIT_STEP = 0.15
 PHASE_STEP = 200e-12
@@ -273,4 +274,14 @@ def run(corner):
     figures["ripple_uv"] = ripple * 1e6
     figures["divider_delay_ps"] = delay * 1e12
     figures["f_mid_ghz"] = (a0 + a1 * level + a2 * level ** 2) / 1e9
+
+    # Compare with the sampled model from this corner's pump current and ring fit
+    icp, _ = pump_state(corner, level)
+    loop = Loop(icp=icp, kvco=a1 + a2 * (level + settled), n=DIVIDE, f_ref=F_REF, r=5e3 * corner.res_scale,
+                c1=17e-12 * corner.cap_scale, c2=0.57e-12 * corner.cap_scale)
+    predicted = phase_response(loop, errors[0], errors.size, residue=figures["f_mid_ghz"] * 1e9 - DIVIDE * F_REF)
+    for cycle in range(0, errors.size, 25):
+        ngspice.progress(f"cycle {cycle}: model {predicted[cycle] * 1e12:.2f} ps, run {errors[cycle] * 1e12:.2f} ps")
+    figures["agreement_pct"] = agreement(predicted, errors, errors[0])
+    figures["icp_ua"] = icp * 1e6
     return figures

@@ -98,13 +98,13 @@ def point(table, vdd, stop):
     return frequency, current * vdd
 
 
-def sweep_band(corner, band, settings, guesses, start_bias):
-    """Frequency and ring power of one band at each control voltage.
+def sweep_band(corner, band, settings, guesses, start_bias, step=MAX_STEP):
+    """Frequency and ring power of one band at each control voltage, and the step that worked.
 
     guesses: the lowest frequency expected at each control voltage, which sizes each transient.
     """
     name = f"vco_band{band:02d}"
-    stretch, step = 1.0, MAX_STEP
+    stretch = 1.0
     for attempt in range(4):
         stops = [np.ceil((START + (SKIP + CYCLES + 2.5) * stretch / guess) / 1e-12) * 1e-12 for guess in guesses]
         for index in range(len(settings)):
@@ -113,7 +113,7 @@ def sweep_band(corner, band, settings, guesses, start_bias):
             ngspice.run(corner, name, body(corner, band, settings, stops, step, start_bias), levels=("ring",))
         except ngspice.SimulationError as error:
             # Halve the step once when Newton stalls, a hazard of these models at the fast corner
-            if "timestep too small" not in str(error).lower() or step < MAX_STEP:
+            if "timestep too small" not in str(error).lower() or step < MAX_STEP * 0.99:
                 raise
             ngspice.progress(f"band {band}: timestep collapsed, rerunning at {step / 2 * 1e12:.2f} ps")
             step /= 2
@@ -121,7 +121,7 @@ def sweep_band(corner, band, settings, guesses, start_bias):
         results = [point(ngspice.read_table(corner.folder / f"point{index}.txt"), corner.vdd, stop)
                    for index, stop in enumerate(stops)]
         if all(result is not None for result in results):
-            return np.array(results)
+            return np.array(results), step
         ngspice.progress(f"band {band}: too few cycles, running longer")
         stretch *= 1.6
     raise ngspice.SimulationError(f"band {band} did not make {CYCLES} cycles; see {corner.folder / name}.log")
@@ -133,12 +133,13 @@ def run(corner):
     frequency = np.zeros((BANDS, settings.size))
     power = np.zeros((BANDS, settings.size))
 
-    # Sweep from the fastest band down, sizing each run from the two bands above
+    # Sweep from the fastest band down, sizing each run from the two bands above and keeping a halved step
     guesses = np.full(settings.size, FIRST_GUESS)
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     start_bias = bias(corner, settings)
+    step = MAX_STEP
     for band in reversed(range(BANDS)):
-        results = sweep_band(corner, band, settings, guesses, start_bias)
+        results, step = sweep_band(corner, band, settings, guesses, start_bias, step)
         frequency[band], power[band] = results[:, 0], results[:, 1]
         ratio = frequency[band + 1] / frequency[band] if band < BANDS - 1 else np.full(settings.size, BAND_STEP)
         guesses = 0.97 * frequency[band] / ratio

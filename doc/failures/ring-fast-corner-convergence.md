@@ -10,4 +10,8 @@ There were two causes. The balanced operating point of a four-stage ring with cr
 
 ## Fix
 
-The tap is one 4-fin inverter on every phase, and clk is the inverted tap of ph4, so it has the polarity of ph0. Each bench point starts from a running state with uic: ph0 to ph3 low, ph4 to ph7 high, vc at its set value (alterparam on the .ic, then reset) and the bias nodes near their values. When a band's transient still collapses, the bench reruns that band once at half the step.
+The tap is one 4-fin inverter on every phase, and clk is the inverted tap of ph4, so it has the polarity of ph0. Each bench point starts from a running state with uic: ph0 to ph3 low, ph4 to ph7 high, vc at its set value (alterparam on the .ic, then reset) and the bias nodes near their values. When a band's transient still collapses, the bench reruns that band at half the step and keeps the halved step for the bands below it.
+
+## Still open
+
+At ff every band still collapses at 4 ps and runs at 2 ps. The first full ff run measured bands 15 to 10 in 9 minutes, so the corner would take about 25 minutes, over the bench's 20. The ff run was stopped there, and band 0 was measured alone with the bench's own sweep at 2 ps. Finding the device that loses convergence at 4 ps, or a cheaper start, is needed before the ff row can be closed.
