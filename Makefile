@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 CORNER ?= tt
 
-.PHONY: all netlists venv test signoff pending bench clean
+.PHONY: all netlists venv test pending bench plots clean
 
 all: netlists
 
@@ -39,3 +39,11 @@ pending:
 
 clean:
 	rm -rf build
+
+# Datasheet plots from the last bench runs at tt (make bench BENCH=vco, settle and loop first)
+RUNS := build/signoff
+plots: venv
+	@mkdir -p doc/plots
+	$(PYTHON) -m clamon.plots tuning $(RUNS)/clamon.sim.vco/spec/vco/tt/tuning.csv doc/plots/tuning_tt.png --title "Ring bands at tt (bench vco, schematic)"
+	$(PYTHON) -m clamon.plots response $(RUNS)/clamon.sim.settle/spec/settle/tt/response.csv doc/plots/settle_tt.png --title "Settling run at tt (bench settle, behavioural ring and divider)"
+	$(PYTHON) -m clamon.plots response $(RUNS)/clamon.sim.loop/spec/loop/tt/response.csv doc/plots/loop_step_tt.png --title "100 ps step at tt (bench loop, transistors)"

@@ -20,8 +20,8 @@ START_TOLERANCE = 2.5e-4
 SEARCH_RUNS = 6
 CHECK_RUNS = 3
 SEARCH_STOP = 2.5e-9
-CHECK_STOP = 5e-9
-FIRST_EDGE = 2.5e-9
+CHECK_STOP = 3.5e-9
+PHASE_STOP = 11.5e-9
 LEVELS = ("ring", "divider", "monitor", "clamon")
 MONITOR_BITS = [f"m{index}" for index in range(32)]
 
@@ -123,21 +123,34 @@ def reduced_frequency(corner, band, vc, name):
     return ring_frequency(table["time"], table["v(ph0)"], corner.vdd, 0.8e-9)
 
 
-def full_free_run(corner, band, vc, name, settled):
+def full_free_run(corner, band, vc, name, settled, stop):
     """Whole IP with the detector held off: ring frequency, divided edges and the reference buffer delay."""
-    reference = square(np.arange(1e-9, CHECK_STOP, T_REF), corner.vdd)
-    body = full_deck(corner, band, vc, CHECK_STOP, reference, 0, 0,
+    reference = square(np.arange(1e-9, stop, T_REF), corner.vdd)
+    body = full_deck(corner, band, vc, stop, reference, 0, 0,
                      ["v(xip.ph0)", "v(div_clk)", "v(xip.ref)", "v(ref_in)"], settled)
-    _, table = ngspice.run(corner, name, body, levels=LEVELS, stop=CHECK_STOP, data="loop.txt")
+    _, table = ngspice.run(corner, name, body, levels=LEVELS, stop=stop, data="loop.txt")
     t = table["time"]
     frequency = ring_frequency(t, table["v(xip.ph0)"], corner.vdd, 1.5e-9)
     divided = crossings(t, table["v(div_clk)"], corner.vdd / 2)
     driven = crossings(t, table["v(ref_in)"], corner.vdd / 2)
     buffered = crossings(t, table["v(xip.ref)"], corner.vdd / 2)
     count = min(driven.size, buffered.size)
-    if count == 0 or divided.size == 0:
-        raise ngspice.SimulationError(f"{name}: no reference or divided edge")
+    if count == 0:
+        raise ngspice.SimulationError(f"{name}: no reference edge")
     return frequency, divided, float(np.median(buffered[:count] - driven[:count]))
+
+
+def steady_edge(divided, frequency, after):
+    """Last divided edge of a run, checked to follow the one before by one full period.
+
+    The divider starts from an arbitrary state, so its first output after start-up can come early
+    (a glitch at t = 0) or late (up to about 1.6 N ring cycles).
+    """
+    period = N / frequency
+    steady = divided[divided > after]
+    if steady.size < 2 or abs(steady[-1] - steady[-2] - period) > 0.01 * period:
+        raise ngspice.SimulationError(f"no two steady divided edges after {after * 1e9:.1f} ns: {divided * 1e9}")
+    return steady[-1]
 
 
 def secant(points, target, vdd):
@@ -169,11 +182,11 @@ def find_control(corner, band):
     # Correct for the loads that the reduced deck lacks
     for attempt in range(CHECK_RUNS):
         icp, settled = pump_state(corner, vc)
-        frequency, divided, buffer_delay = full_free_run(corner, band, vc, f"check{attempt}", settled)
+        frequency, _, _ = full_free_run(corner, band, vc, f"check{attempt}", settled, CHECK_STOP)
         error = frequency / target - 1
         ngspice.progress(f"loop: whole IP at vc {vc:.5f} V, {frequency / 1e9:.5f} GHz ({error * 1e6:+.0f} ppm)")
         if abs(error) < START_TOLERANCE:
-            return vc, frequency, kvco, divided, buffer_delay, icp, settled
+            return vc, kvco, icp, settled
         vc -= (frequency - target) / kvco
     raise ngspice.SimulationError(f"the whole IP did not start within {START_TOLERANCE * 1e6:.0f} ppm")
 
@@ -181,28 +194,44 @@ def find_control(corner, band):
 def run(corner):
     band, _ = choose_band(lambda band: reduced_frequency(corner, band, corner.vdd / 2, f"band{band}"), N * F_REF)
     ngspice.progress(f"loop: band {band}")
-    vc, frequency, kvco, divided, buffer_delay, icp, settled = find_control(corner, band)
+    vc, kvco, icp, settled = find_control(corner, band)
 
-    # Align the first reference edge with a predicted divided edge
+    # Find the steady divided edges of the free-running IP
+    frequency, divided, buffer_delay = full_free_run(corner, band, vc, "phase", settled, PHASE_STOP)
+    ngspice.progress(f"loop: free run {frequency / 1e9:.5f} GHz, divided edges (ns) {np.round(divided * 1e9, 3)}")
+    last = steady_edge(divided, frequency, 2e-9)
+
+    # Align the first reference edge with a predicted divided edge after the free-run window
     period = N / frequency
-    first = divided[-1]
-    while first > FIRST_EDGE + period:
-        first -= period
-    while first < FIRST_EDGE:
-        first += period
+    first = last + np.ceil((PHASE_STOP - last) / period) * period
     cycles = ZERO_CYCLES + STEP_CYCLES + 1
     rising = first - buffer_delay + np.arange(cycles) * T_REF
     rising[ZERO_CYCLES:] += STEP
-    stop = rising[-1] + 1e-9
+    stop = rising[-1] + 0.5 * T_REF + 0.5e-9
     probes = ["v(xip.ref)", "v(div_clk)", "v(xip.ph0)", "v(xip.vctrl)", "i(vdd)"]
     probes += [f"v({bit})" for bit in MONITOR_BITS]
     body = full_deck(corner, band, vc, stop, square(rising, corner.vdd),
                      window(corner.vdd, first - 1.5e-9, stop + 1e-9),
                      window(corner.vdd, first - 1.5e-9, rising[ZERO_CYCLES] - 1e-9), probes, settled)
-    ngspice.progress(f"loop: whole transistor run of {stop * 1e9:.1f} ns")
+    ngspice.progress(f"loop: whole transistor run of {stop * 1e9:.1f} ns, first aligned edge {first * 1e9:.3f} ns")
     _, table = ngspice.run(corner, "loop", body, levels=LEVELS, stop=stop, data="loop.txt")
+    loop = Loop(icp=icp, kvco=kvco, n=N, f_ref=F_REF, r=5e3 * corner.res_scale,
+                c1=17e-12 * corner.cap_scale, c2=0.57e-12 * corner.cap_scale)
+    figures = analyse(table, corner.vdd, first, rising, frequency, loop, corner.folder)
+    return figures | {
+        "start_error_ppm": abs(frequency / (N * F_REF) - 1) * 1e6,
+        "icp_ua": icp * 1e6,
+        "kvco_ghz_per_v": kvco / 1e9,
+        "band": float(band),
+        "vc_v": vc,
+    }
+
+
+def analyse(table, vdd, first, rising, frequency, loop, folder):
+    """Figures of the whole transistor run: count, correction, model agreement, monitor and power."""
+    cycles = rising.size
     t = table["time"]
-    half = corner.vdd / 2
+    half = vdd / 2
     reference_edges = crossings(t, table["v(xip.ref)"], half)
     reference_edges = reference_edges[reference_edges > first - T_REF / 2][:cycles]
     divided_edges = crossings(t, table["v(div_clk)"], half)
@@ -214,21 +243,21 @@ def run(corner):
     counts = cycles_per_period(ph0_edges, divided_edges[divided_edges > first - T_REF / 2])
     ngspice.progress(f"loop: ring cycles per divided period {list(counts)}")
 
-    # Phase error at the detector inputs
+    # Phase error at the detector inputs, against the model from the same start
     errors = phase_errors(reference_edges, divided_edges)
-    ngspice.progress("loop: phase error by cycle (ps) " + " ".join(f"{value * 1e12:.1f}" for value in errors))
     after_step = errors[ZERO_CYCLES:]
-
-    # Model from this corner's pump, ring gain and start
-    loop = Loop(icp=icp, kvco=kvco, n=N, f_ref=F_REF, r=5e3 * corner.res_scale,
-                c1=17e-12 * corner.cap_scale, c2=0.57e-12 * corner.cap_scale)
     predicted = phase_response(loop, errors[0], cycles, residue=frequency - N * F_REF, steps={ZERO_CYCLES: STEP})
+    ngspice.progress("loop: phase error by cycle (ps) " + " ".join(f"{value * 1e12:.1f}" for value in errors))
     ngspice.progress("loop: model phase error (ps) " + " ".join(f"{value * 1e12:.1f}" for value in predicted))
+    np.savetxt(folder / "response.csv", np.column_stack([np.arange(cycles), errors, predicted]),
+               delimiter=",", header="cycle,run_s,model_s", comments="", fmt="%.6g")
 
     # Monitor readings in the middle of each reference cycle
     readings = []
     for edge in reference_edges:
         index = np.searchsorted(t, edge + T_REF / 2)
+        if index >= t.size:
+            raise ngspice.SimulationError("the run ends before the last monitor reading")
         readings.append(decode([int(table[f"v({bit})"][index] > half) for bit in MONITOR_BITS]))
     zero_code = readings[ZERO_CYCLES - 1]
     monitor_errors = []
@@ -242,10 +271,9 @@ def run(corner):
 
     # Supply power over the cycles after the step
     inside = (t >= rising[ZERO_CYCLES]) & (t <= rising[-1])
-    power = -np.trapezoid(table["i(vdd)"][inside], t[inside]) / (t[inside][-1] - t[inside][0]) * corner.vdd
+    power = -np.trapezoid(table["i(vdd)"][inside], t[inside]) / (t[inside][-1] - t[inside][0]) * vdd
 
     return {
-        "start_error_ppm": abs(frequency / (N * F_REF) - 1) * 1e6,
         "count_error": float(count_error(counts, N)),
         "correction_ps": correction(after_step) * 1e12,
         "agreement_pct": agreement(predicted[ZERO_CYCLES:], after_step, STEP),
@@ -253,8 +281,4 @@ def run(corner):
         "monitor_error_lsb": float(np.max(np.abs(monitor_errors))),
         "start_phase_ps": errors[0] * 1e12,
         "monitor_zero_code": float(zero_code),
-        "icp_ua": icp * 1e6,
-        "kvco_ghz_per_v": kvco / 1e9,
-        "band": float(band),
-        "vc_v": vc,
     }

@@ -1,6 +1,8 @@
 """Settling run with a behavioural ring and divider"""
 from pathlib import Path
 
+import numpy as np
+
 from clamon import ROOT, ngspice, settle
 from clamon.blocks import TRIM, pump_state
 from clamon.measure import crossings
@@ -182,7 +184,7 @@ def _subckt_nodes(netlist, name):
     return sorted(nodes - set(ports) - {"0"})
 
 
-def _settle_deck(corner, coefficients, delay, max_step):
+def _settle_deck(corner, coefficients, delay, max_step, initial):
     vdd = corner.vdd
     a0, a1, a2 = coefficients
     fdiv = (a0 + a1 * vdd / 2 + a2 * (vdd / 2) ** 2) / DIVIDE
@@ -227,6 +229,7 @@ def _settle_deck(corner, coefficients, delay, max_step):
     # Precharging C1 through the presets would take some 40 ns, so every filter node starts at V_mid.
     held = ["vctrl", "vc"] + [f"xfilter.{node}" for node in _subckt_nodes(corner.netlist, "filter")]
     lines.append(".ic v(phase)=0 " + " ".join(f"v({node})={vdd / 2:.6g}" for node in held))
+    lines.append(initial)
 
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 1p {STOP:.4g} 0 {max_step:.4g} uic",
@@ -234,27 +237,29 @@ def _settle_deck(corner, coefficients, delay, max_step):
     return "\n".join(lines)
 
 
-def _settle(corner, coefficients, delay):
-    # rerun once at half the step if the solver's step collapses
+def _settle(corner, coefficients, delay, initial):
+    # rerun at half and then a quarter of the step if the solver's step collapses
     # BSIM-CMG decks here can collapse at one step size and run at a smaller one.
-    for max_step in (MAX_STEP, MAX_STEP / 2):
+    steps = (MAX_STEP, MAX_STEP / 2, MAX_STEP / 4)
+    for attempt, max_step in enumerate(steps):
         try:
-            name = "settle" if max_step == MAX_STEP else "settle_half"
-            _, table = ngspice.run(corner, name, _settle_deck(corner, coefficients, delay, max_step),
+            name = ("settle", "settle_half", "settle_quarter")[attempt]
+            _, table = ngspice.run(corner, name, _settle_deck(corner, coefficients, delay, max_step, initial),
                                    stop=STOP, data="settle.dat")
             return table
         except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or max_step < MAX_STEP:
+            if "timestep too small" not in str(error).lower() or attempt == len(steps) - 1:
                 raise
-            ngspice.progress(f"settling run collapsed at {max_step * 1e12:.0f} ps steps, rerunning at half")
+            ngspice.progress(f"settling run collapsed at {max_step * 1e12:.1f} ps steps, rerunning at half")
 
 
 def run(corner):
     band, coefficients, delay = _fit(corner)
     a0, a1, a2 = coefficients
 
+    icp, initial = pump_state(corner, corner.vdd / 2, prefix="")
     ngspice.progress(f"settling run, band {band}, {STOP * 1e6:.0f} us")
-    table = _settle(corner, coefficients, delay)
+    table = _settle(corner, coefficients, delay, initial)
     time = table["time"]
     level = corner.vdd / 2
     errors = settle.phase_errors(crossings(time, table["v(ref)"], level), crossings(time, table["v(fb)"], level))
@@ -276,12 +281,13 @@ def run(corner):
     figures["f_mid_ghz"] = (a0 + a1 * level + a2 * level ** 2) / 1e9
 
     # Compare with the sampled model from this corner's pump current and ring fit
-    icp, _ = pump_state(corner, level)
     loop = Loop(icp=icp, kvco=a1 + a2 * (level + settled), n=DIVIDE, f_ref=F_REF, r=5e3 * corner.res_scale,
                 c1=17e-12 * corner.cap_scale, c2=0.57e-12 * corner.cap_scale)
     predicted = phase_response(loop, errors[0], errors.size, residue=figures["f_mid_ghz"] * 1e9 - DIVIDE * F_REF)
     for cycle in range(0, errors.size, 25):
         ngspice.progress(f"cycle {cycle}: model {predicted[cycle] * 1e12:.2f} ps, run {errors[cycle] * 1e12:.2f} ps")
     figures["agreement_pct"] = agreement(predicted, errors, errors[0])
+    np.savetxt(corner.folder / "response.csv", np.column_stack([np.arange(errors.size), errors, predicted]),
+               delimiter=",", header="cycle,run_s,model_s", comments="", fmt="%.6g")
     figures["icp_ua"] = icp * 1e6
     return figures

@@ -145,6 +145,11 @@ def run(corner):
         guesses = 0.97 * frequency[band] / ratio
         ngspice.progress(f"band {band:2d}: " + " ".join(f"{value / 1e9:6.3f}" for value in frequency[band]) + " GHz")
 
+    # Keep the tuning table for the datasheet plot
+    header = "band," + ",".join(f"f_at_{value:.4f}V_hz" for value in settings)
+    rows = np.column_stack([np.arange(BANDS), frequency])
+    np.savetxt(corner.folder / "tuning.csv", rows, delimiter=",", header=header, comments="", fmt="%.6g")
+
     # Coverage, overlap and reach
     lows, highs = bands.limits(frequency)
     overlap = bands.overlaps(lows, highs)

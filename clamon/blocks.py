@@ -17,11 +17,12 @@ def window(vdd, start, stop, inverted=False):
     return f"pwl(0 {low} {start:.6e} {low} {start + EDGE:.6e} {high} {stop:.6e} {high} {stop + EDGE:.6e} {low})"
 
 
-def pump_state(corner, vc):
+def pump_state(corner, vc, prefix="xip."):
     """Bias, presets and pump settled from zero at vc, then pulsed up and down.
 
-    Returns the mean of the up and down currents and .ic lines that start the whole IP with these
-    blocks settled, because the pump's replica amplifier takes about 30 ns to settle from zero.
+    Returns the mean of the up and down currents and .ic lines that start a deck with these blocks
+    settled, because the pump's replica amplifier takes about 30 ns to settle from zero. prefix is the
+    hierarchical path of the blocks' parent in that deck.
     """
     idle, pulse = 40e-9, 10e-9
     trims = "\n".join(f"Vt{index} t{index} 0 {corner.vdd * bit}" for index, bit in enumerate(bits(TRIM, 4)))
@@ -58,7 +59,7 @@ wrdata pump.txt all
     if not (up_current > 0 and down_current > 0):
         raise ngspice.SimulationError("pump: up or down current has the wrong sign")
     settled = int(np.searchsorted(t, idle - 0.1e-9))
-    conditions = [f"v(xip.{name})={table[name][settled]:.6f}" for name in table
+    conditions = [f"v({prefix}{name})={table[name][settled]:.6f}" for name in table
                   if name.split(".")[0] in ("xbias", "xcp", "xpresets", "ib_cp", "ib_pre") and "#" not in name]
     lines = [".ic " + " ".join(conditions[index:index + 6]) for index in range(0, len(conditions), 6)]
     return (up_current + down_current) / 2, "\n".join(lines)

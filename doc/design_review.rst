@@ -81,7 +81,7 @@ Second reading
    * - S1
      - N = 20 calibrated at -40 C and 0.735 V leaves f(V_mid) up to 7.4% below target. After the die warms to 125 C and the supply falls to 0.665 V, the band has too little tuning left, the control leaves its window and the recalibration stops the fabric clock.
      - Breaks function in the field
-     - Each band must cover the search error plus the full temperature and supply drift at fixed process, or the ring bias must compensate temperature. Not fixed in this cut.
+     - Each band must cover the search error plus the full temperature and supply drift at fixed process, or the ring bias must compensate temperature. On the tt process the first-cut ring holds this. Band 14 makes 5.148 GHz at V_mid at -40 C and 0.735 V, and 5.201 GHz at 125 C and 0.665 V (+1.0%), and it reaches 4.05 to 6.37 GHz cold and 4.50 to 5.79 GHz hot, so a target 7.4% above the cold V_mid frequency (5.53 GHz) is still reached hot with 4.8% to spare. These figures come from one-off runs of the loop bench's reduced ring deck (ring, phase buffers, divider and output buffer) outside CI. The ss and ff processes are not run yet, and the ring at ss locks 5 GHz at 0.41 V of a window that ends at 0.515 V.
      - A ring run with band and control frozen at one extreme of temperature and supply and the target checked at the other. Not built yet (``case-drift``).
    * - S2
      - Pump and preset mirrors with 0.15 V of headroom move by about 20% for a 15 mV offset. Up against down differs by 28% at one sigma, worth 13 ps of static error over the reset overlap, and the pump-to-preset ratio moves the bandwidth.

@@ -1,0 +1,67 @@
+"""Datasheet plots from bench run folders"""
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def read_csv(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"plots: no file {path}")
+    with open(path) as handle:
+        names = handle.readline().strip().split(",")
+    values = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    if values.shape[1] != len(names):
+        raise SystemExit(f"plots: garbled table {path}")
+    return names, values
+
+
+def tuning(path, output, title):
+    names, values = read_csv(path)
+    controls = [float(name.split("_")[2].rstrip("V")) for name in names[1:]]
+    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=110)
+    for row in values:
+        axes.plot(controls, row[1:] / 1e9, color=plt.cm.viridis(row[0] / 15), linewidth=1)
+    axes.axhspan(2.5, 5.0, color="0.9", zorder=0)
+    axes.set_xlabel("vc (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
+def response(path, output, title):
+    _, values = read_csv(path)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=110)
+    axes.plot(values[:, 0], values[:, 1] * 1e12, "o-", markersize=3, linewidth=1, label="ngspice")
+    axes.plot(values[:, 0], values[:, 2] * 1e12, "--", linewidth=1, label="sampled model")
+    axes.set_xlabel("reference cycle")
+    axes.set_ylabel("phase error (ps)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Draw a datasheet plot from a bench table")
+    parser.add_argument("kind", choices=("tuning", "response"))
+    parser.add_argument("table")
+    parser.add_argument("output")
+    parser.add_argument("--title", default="")
+    arguments = parser.parse_args(argv)
+    {"tuning": tuning, "response": response}[arguments.kind](arguments.table, arguments.output, arguments.title)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
