@@ -229,6 +229,10 @@ def _settle_deck(corner, coefficients, delay, max_step, initial):
     # Precharging C1 through the presets would take some 40 ns, so every filter node starts at V_mid.
     held = ["vctrl", "vc"] + [f"xfilter.{node}" for node in _subckt_nodes(corner.netlist, "filter")]
     lines.append(".ic v(phase)=0 " + " ".join(f"v({node})={vdd / 2:.6g}" for node in held))
+
+    # Give the supply its initial value too, because uic otherwise starts every capacitor to vdd
+    # (the pump amplifier's compensation) as if vdd were 0 V and kicks its far node above the rail.
+    lines.append(f".ic v(vdd)={vdd:.6g}")
     lines.append(initial)
 
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
