@@ -1,16 +1,7 @@
 """Cycle counts per divided-clock period"""
 import numpy as np
 
-
-def _edges(values, name):
-    edges = np.asarray(values, float)
-    if edges.ndim != 1:
-        raise ValueError(f"{name} must be a 1-D list of times")
-    if not np.all(np.isfinite(edges)):
-        raise ValueError(f"{name} has non-finite times")
-    if np.any(np.diff(edges) <= 0):
-        raise ValueError(f"{name} are not strictly increasing")
-    return edges
+from clamon.measure import edge_times as _edges
 
 
 def cycles_per_period(clock_edges, divided_edges):

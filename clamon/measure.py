@@ -26,3 +26,15 @@ def frequency(time, voltage, level, skip=1):
     if edges.size < 2:
         raise ValueError("fewer than two rising edges to measure a frequency")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def edge_times(values, name):
+    """Edge times as a 1-D float array, finite and strictly increasing (an empty list passes)."""
+    edges = np.asarray(values, float)
+    if edges.ndim != 1:
+        raise ValueError(f"{name} must be a 1-D list of times")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError(f"{name} has non-finite times")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name} are not strictly increasing")
+    return edges

@@ -3,15 +3,13 @@ import math
 
 import numpy as np
 
+from clamon.measure import edge_times
+
 
 def _edges(values, name):
-    edges = np.asarray(values, float)
-    if edges.ndim != 1 or edges.size == 0:
+    edges = edge_times(values, name)
+    if edges.size == 0:
         raise ValueError(f"{name}: no edges")
-    if not np.all(np.isfinite(edges)):
-        raise ValueError(f"{name}: non-finite edge time")
-    if np.any(np.diff(edges) <= 0):
-        raise ValueError(f"{name}: edge times must rise strictly")
     return edges
 
 
