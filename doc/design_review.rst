@@ -34,7 +34,7 @@ First review
      - The ten-cycle transistor run starts at a fitted control voltage. A 0.1% frequency residue moves the response by half of a 30 ps step, and counting ring edges between reference edges miscounts an edge near the reference.
      - Breaks model_agreement, lock_count, lock_correction
      - The control voltage is found on the loaded transistor ring and divider until the residue is under 0.03%, the residue and starting phase are printed, the step is 100 ps, ring cycles are counted per divided-clock period and monitor readings compared modulo 32 LSB.
-     - Bench ``loop`` (row loop_start), tests of the cycle count with a ring edge 5 ps either side of the divided edge, and tests of the correction measurement. The agreement test with a 0.1% offset comes with the model (``model``).
+     - Bench ``loop`` (row loop_start, 14.7 to 89.3 ppm over the corners), tests of the cycle count with a ring edge 5 ps either side of the divided edge, tests of the correction measurement, and a test of the model agreement with a 30 ps step and a 0.1% offset, with and without the offset term.
    * - R5
      - N = 20 at ss with band 15 topping out at 0.99 N f_ref. Nothing detects the missing reach, acquisition drives the control to a rail, and STATUS shows neither lock nor cal_fail.
      - Breaks function
@@ -59,7 +59,7 @@ First review
      - Static phase error at ss reaches 24 ps from a 55 ps reset overlap, a 25% pump deficit and leakage.
      - Breaks static_phase_error at ss
      - A replica branch held at vctrl keeps up and down within 10%, the reset delay tracks the pump, and control-node leakage stays under 50 nA.
-     - Bench ``pump`` prints the up and down currents at both ends of the window and the reset width. Row static_phase_error from bench ``settle``.
+     - Bench ``pump`` prints the up and down currents at both ends of the window (7.4% apart at ss) and the reset width, which is 63 ps at ss and still open (``pump-reset-ss``). Row static_phase_error from bench ``settle`` (6.6 ps at ss).
    * - R10
      - A planted pump fault of a doubled trim MSB shows only where the chosen code is 8 or more.
      - Weakens a planted fault

@@ -13,7 +13,49 @@ ref_in ─► refbuf ─┬─► PFD ─► CP (4-bit trim) ─► filter (R + 
 
 ## Results
 
-RESULTS_TABLE
+The loop locks on transistors at all three corners. Every row below comes from `signoff run` or `signoff sim` of the schematic netlists (transistors, ideal R and C), and each names its bench. The settling run has a behavioural ring and divider fitted at its corner, and the transistor run has every block on transistors, monitor included, at N = 20. Corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, −40 °C, passives −20%).
+
+| Row | Limit | tt | ss | ff | Bench and run |
+|---|---|---|---|---|---|
+| range_low | ≤ 2.5 GHz | 1.663 | 1.293 | 2.244 | vco, transistor ring |
+| range_high | ≥ 5.0 GHz | 6.421 | 5.268 | 7.763 | vco, transistor ring |
+| band_overlap | ≥ 5% | 29.4 | 16.9 | 39.4 | vco, transistor ring |
+| fine_step_low (2.5 / 5.0 GHz) | ≥ 0.8 | 0.930 / 0.928 | 0.909 / 0.880 | 0.900 / 0.843 | interp, transistor monitor |
+| fine_step_high (2.5 / 5.0 GHz) | ≤ 1.2 | 1.075 / 1.089 | 1.138 / 1.107 | 1.142 / 1.127 | interp, transistor monitor |
+| lock_start, lock_typical_start | ≥ 100 ps | 195.0 | 192.9 | 196.3 | settle, settling run |
+| lock_held, lock_typical_held | ≤ 25 ps | 3.83 | 6.67 | 2.60 | settle, settling run |
+| static_phase_error | ≤ 20 ps | 3.83 | 6.63 | 2.60 | settle, settling run |
+| reference_spur | ≤ −35 dBc | −77.0 | −85.1 | −89.2 | settle, settling run |
+| model_agreement_settling | ≤ 20% | 5.9 | 9.8 | 2.1 | settle, settling run against the model |
+| lock_count, lock_typical_count | 0 | 0 | 0 | 0 | loop, transistor run |
+| lock_correction, lock_typical_correction | ≥ 5 ps | 116.1 | 122.7 | 117.1 | loop, transistor run |
+| model_agreement | ≤ 20% | 9.7 | 11.0 | 8.1 | loop, transistor run against the model |
+| loop_start | ≤ 300 ppm | 14.7 | 89.3 | 23.2 | loop, transistor run |
+| monitor_accuracy | ≤ 2 LSB | 0.63 | 1.90 | 0.95 | loop, transistor run |
+| power | ≤ 20 mW | 1.27 | | | loop, transistor run |
+| lock_time, bandwidth_low, bandwidth_high, phase_margin | | not built | | | model bench and logic |
+| jitter | ≤ 4 ps | not built | | | jitter estimate |
+| dnl | ≤ 0.75 LSB at ss | not built | | | interpolator mismatch bench |
+| logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | | not built | | | logic |
+
+The rows that are not built, the parts still missing and the first-cut budgets that miss the plan are listed in `signoff/pending`. The gain of the ring is 5.3 GHz/V at 5 GHz at tt, about twice the plan, so at trim code 8 the continuous-time model with the loop bench's tt figures (Icp 84.4 µA, 5.44 GHz/V) puts the crossover at 17 MHz with 67° of margin, above the 12 MHz limit, until the gain trim exists. The plots below are made by `make plots` from the runs named in their titles.
+
+![Ring bands at tt](doc/plots/tuning_tt.png)
+![Settling run at tt](doc/plots/settle_tt.png)
+![Phase step at tt](doc/plots/loop_step_tt.png)
+
+### Bench times
+
+Wall times of one corner in a whole `signoff run` on 8 cores (each bench runs one ngspice at a time, and signoff runs corners side by side):
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| vco | 13.2 min | 15.4 min | 18.4 min |
+| interp (2.5 / 5.0 GHz) | 3.4 / 1.8 min | 3.5 / 1.9 min | 3.2 / 1.8 min |
+| settle | 15.8 min | 16.0 min | about 30 min |
+| loop | 61.4 min | 60.2 min | 61.9 min |
+
+The whole `.ci/run` took about 85 minutes, well over the 30 minutes that CI aims at, because the transistor run alone takes an hour a corner. The divider, pump and bias benches have no rows yet and are run by hand with `make bench` (at tt they took 350 s, 203 s and 19 s of CPU).
 
 ## Sign-off
 

@@ -65,4 +65,4 @@ In zero mode the reference path is fed by the first ph0 edge that follows the re
 
 ## Loop figures
 
-The filter and pump follow the plan: Icp of about 85 µA at trim code 8, R = 5 kΩ, C1 = 17 pF and C2 = 0.57 pF. With a ring gain of 2.5 GHz/V at 5 GHz this gives a crossover near 8.5 MHz and about 69° of phase margin in the continuous-time approximation. `clamon/model.py` holds the sampled model that the loop and settling benches compare with their runs. It takes each reference edge's pump charge as an impulse into the shunt node, propagates the filter exactly over one reference period and adds the ring cycles that the control voltage and the starting frequency residue give.
+The filter and pump follow the plan: Icp of about 85 µA at trim code 8, R = 5 kΩ, C1 = 17 pF and C2 = 0.57 pF. The plan assumed a ring gain of 2.5 GHz/V at 5 GHz, which gives a crossover near 8.5 MHz. The first-cut ring has 5.44 GHz/V there (bench loop, tt), so the crossover is 17 MHz with 67° of margin in the continuous-time approximation until the gain trim lowers the pump current. `clamon/model.py` holds the sampled model that the loop and settling benches compare with their runs. It takes each reference edge's pump charge as an impulse into the shunt node, propagates the filter exactly over one reference period and adds the ring cycles that the control voltage and the starting frequency residue give.
