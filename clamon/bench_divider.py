@@ -1,8 +1,6 @@
 """Divider bench"""
 import resource
 
-import numpy as np
-
 from clamon import ngspice
 from clamon.count import count_error, cycles_per_period, edge_delay, miscounted, window_mean
 from clamon.measure import crossings
