@@ -1,6 +1,7 @@
 """Bench entry point: python -m clamon MODE"""
 import importlib
 import math
+import resource
 import sys
 
 from clamon.corner import from_environment
@@ -14,6 +15,12 @@ def main(argv):
         return 2
     module = importlib.import_module(f"clamon.bench_{argv[1]}")
     figures = module.run(from_environment())
+
+    # Report the CPU time of the simulators this bench started, and of the script itself
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    figures["sim_cpu_min"] = (children.ru_utime + children.ru_stime) / 60
+    figures["script_cpu_min"] = (own.ru_utime + own.ru_stime) / 60
 
     # Print figures for signoff, and fail on any that is not a number
     bad = []
