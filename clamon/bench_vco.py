@@ -127,15 +127,13 @@ def sweep_band(corner, band, settings, guesses, start_bias, step=MAX_STEP):
     raise ngspice.SimulationError(f"band {band} did not make {CYCLES} cycles; see {corner.folder / name}.log")
 
 
-def run(corner):
-    settings = controls(corner.vdd)
-    middle = 2
+def sweep(corner, settings):
+    """Frequency (Hz) and ring power (W) of every band at each control voltage, one row a band."""
     frequency = np.zeros((BANDS, settings.size))
     power = np.zeros((BANDS, settings.size))
 
     # Sweep from the fastest band down, sizing each run from the two bands above and keeping a halved step
     guesses = np.full(settings.size, FIRST_GUESS)
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     start_bias = bias(corner, settings)
     step = MAX_STEP
     for band in reversed(range(BANDS)):
@@ -144,6 +142,14 @@ def run(corner):
         ratio = frequency[band + 1] / frequency[band] if band < BANDS - 1 else np.full(settings.size, BAND_STEP)
         guesses = 0.97 * frequency[band] / ratio
         ngspice.progress(f"band {band:2d}: " + " ".join(f"{value / 1e9:6.3f}" for value in frequency[band]) + " GHz")
+    return frequency, power
+
+
+def run(corner):
+    settings = controls(corner.vdd)
+    middle = 2
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    frequency, power = sweep(corner, settings)
 
     # Keep the tuning table for the datasheet plot
     header = "band," + ",".join(f"f_at_{value:.4f}V_hz" for value in settings)
