@@ -1,0 +1,141 @@
+// Band search on the divided-clock count
+module band_search #(
+    parameter int SETTLE = 4,
+    parameter int TARGET = 64
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       go,
+    input  logic       count_done,
+    input  logic [7:0] count,
+    output logic       count_start,
+    output logic [3:0] band,
+    output logic       done
+);
+
+    localparam logic [1:0] IDLE = 2'd0, SETTLING = 2'd1, COUNTING = 2'd2;
+
+    logic [1:0] state;
+    logic [2:0] timer;
+    logic [3:0] accepted;
+    logic [3:0] trial;
+    logic [2:0] step;
+    logic       neighbour;
+    logic [7:0] count_low;
+    logic       low_known;
+    logic [7:0] count_high;
+    logic [8:0] error_low;
+    logic [8:0] error_high;
+
+    // Distance of each count from the target
+    function automatic logic [8:0] distance(input logic [7:0] value);
+        return (value >= 8'(TARGET)) ? 9'(value) - 9'(TARGET) : 9'(TARGET) - 9'(value);
+    endfunction
+
+    assign error_low = distance(count_low);
+    assign error_high = distance(count_high);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= IDLE;
+            timer <= '0;
+            accepted <= '0;
+            trial <= 4'd8;
+            step <= '0;
+            neighbour <= 1'b0;
+            count_low <= '0;
+            low_known <= 1'b0;
+            count_high <= '0;
+            band <= 4'd8;
+            count_start <= 1'b0;
+            done <= 1'b0;
+        end else begin
+            count_start <= 1'b0;
+            done <= 1'b0;
+            case (state)
+                IDLE: begin
+                    if (go) begin
+                        accepted <= '0;
+                        trial <= 4'd8;
+                        band <= 4'd8;
+                        step <= 3'd3;
+                        neighbour <= 1'b0;
+                        low_known <= 1'b0;
+                        timer <= '0;
+                        state <= SETTLING;
+                    end
+                end
+
+                // Let the ring settle in the new band
+                SETTLING: begin
+                    timer <= timer + 3'd1;
+                    if (timer == 3'(SETTLE - 1)) begin
+                        count_start <= 1'b1;
+                        state <= COUNTING;
+                    end
+                end
+
+                COUNTING: begin
+                    if (count_done) begin
+                        if (neighbour) begin
+                            // Keep the closer of the final band and its neighbour
+                            if (trial == accepted)
+                                band <= (error_low <= distance(count)) ? accepted : accepted + 4'd1;
+                            else
+                                band <= (distance(count) <= error_high) ? accepted : trial;
+                            done <= 1'b1;
+                            state <= IDLE;
+                        end else begin
+                            // Keep the trial bit while the band is still slow
+                            if (count < 8'(TARGET)) begin
+                                accepted <= trial;
+                                count_low <= count;
+                                low_known <= 1'b1;
+                            end else begin
+                                count_high <= count;
+                            end
+
+                            if (step != 3'd0) begin
+                                trial <= ((count < 8'(TARGET)) ? trial : accepted) | (4'd1 << (step - 3'd1));
+                                band <= ((count < 8'(TARGET)) ? trial : accepted) | (4'd1 << (step - 3'd1));
+                                step <= step - 3'd1;
+                                timer <= '0;
+                                state <= SETTLING;
+                            end else if (count < 8'(TARGET)) begin
+                                // Final trial kept: count the band above unless this is the top band
+                                if (trial == 4'd15) begin
+                                    band <= 4'd15;
+                                    done <= 1'b1;
+                                    state <= IDLE;
+                                end else begin
+                                    trial <= trial;
+                                    band <= trial + 4'd1;
+                                    neighbour <= 1'b1;
+                                    count_low <= count;
+                                    accepted <= trial;
+                                    timer <= '0;
+                                    state <= SETTLING;
+                                end
+                            end else if (low_known) begin
+                                // Final trial dropped: both counts are known
+                                band <= (error_low <= distance(count)) ? accepted : trial;
+                                done <= 1'b1;
+                                state <= IDLE;
+                            end else begin
+                                // Nothing kept: count band 0
+                                band <= accepted;
+                                trial <= trial;
+                                neighbour <= 1'b1;
+                                timer <= '0;
+                                state <= SETTLING;
+                            end
+                        end
+                    end
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule

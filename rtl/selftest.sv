@@ -1,0 +1,80 @@
+// Self-test of count, lock and monitored phase
+module selftest #(
+    parameter int TARGET = 64,
+    parameter int DURATION = 1024,
+    parameter int PHASE_WINDOW = 2
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       locked,
+    input  logic       count_start,
+    input  logic       count_done,
+    input  logic [7:0] count,
+    input  logic [4:0] reading,
+    input  logic       reading_valid,
+    input  logic [4:0] phase,
+    output logic       running,
+    output logic [3:0] result
+);
+
+    logic [10:0] timer;
+    logic        armed;
+    logic        count_seen;
+    logic        count_pass;
+    logic        phase_pass;
+    logic [4:0]  offset;
+    logic [4:0]  distance;
+
+    assign offset = reading - phase;
+    assign distance = offset[4] ? 5'd0 - offset : offset;
+
+    // result: done, count pass, lock pass, phase pass
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            running <= 1'b0;
+            timer <= '0;
+            armed <= 1'b0;
+            count_seen <= 1'b0;
+            count_pass <= 1'b0;
+            phase_pass <= 1'b0;
+            result <= '0;
+        end else if (!running) begin
+            if (start) begin
+                if (locked) begin
+                    running <= 1'b1;
+                    timer <= '0;
+                    armed <= 1'b0;
+                    count_seen <= 1'b0;
+                    count_pass <= 1'b0;
+                    phase_pass <= 1'b1;
+                    result <= '0;
+                end else begin
+                    result <= 4'b0001;
+                end
+            end
+        end else begin
+            timer <= timer + 11'd1;
+
+            // Check the first window that starts after the self-test for an exact count
+            if (count_start)
+                armed <= 1'b1;
+            if (armed && count_done && !count_seen) begin
+                count_seen <= 1'b1;
+                count_pass <= (count == 8'(TARGET));
+            end
+
+            // Check every reading against the locked phase
+            if (!reading_valid || distance > 5'(PHASE_WINDOW))
+                phase_pass <= 1'b0;
+
+            // Finish after the hold time, or at once if lock is lost
+            if (!locked || timer == 11'(DURATION - 1)) begin
+                running <= 1'b0;
+                result <= {phase_pass && reading_valid && distance <= 5'(PHASE_WINDOW), locked,
+                           count_seen && count_pass, 1'b1};
+            end
+        end
+    end
+
+endmodule
