@@ -6,7 +6,10 @@ import sys
 
 from clamon.corner import from_environment
 
-MODES = ("vco", "interp", "settle", "loop", "divider", "pump", "bias")
+MODES = ("vco", "interp", "settle", "loop", "divider", "pump", "bias", "logic")
+
+# Benches that no corner bears on
+NO_CORNER = ("logic",)
 
 
 def main(argv):
@@ -14,7 +17,7 @@ def main(argv):
         print(f"usage: python -m clamon {{{','.join(MODES)}}}", file=sys.stderr)
         return 2
     module = importlib.import_module(f"clamon.bench_{argv[1]}")
-    figures = module.run(from_environment())
+    figures = module.run(None if argv[1] in NO_CORNER else from_environment())
 
     # Report the CPU time of the simulators this bench started, and of the script itself
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,6 +1,8 @@
 """Phase monitor readings"""
+import json
 import math
 import numbers
+from pathlib import Path
 
 import numpy as np
 
@@ -126,3 +128,17 @@ def edge_time(time, voltage, low, high, start, rising=True):
     if end.size == 0:
         raise ValueError("edge does not finish")
     return end[0] - begin[0]
+
+
+def known_answer_cases(path):
+    """Decoder cases (name, bits, zero, code, reading) from the shared file; code None means garbled."""
+    data = json.loads(Path(path).read_text())
+    cases = []
+    for case in data["cases"]:
+        bits = [int(bit) for bit in case["bits"]]
+        if len(bits) != PHASES:
+            raise ValueError(f"case {case['name']!r} has {len(bits)} bits")
+        cases.append((case["name"], bits, case["zero"], case["code"], case["reading"]))
+    if not cases:
+        raise ValueError(f"no decoder cases in {path}")
+    return cases

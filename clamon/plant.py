@@ -23,9 +23,11 @@ class PlantError(RuntimeError):
 class Options:
     """Monitor and ring deviations for the bench's cases.
 
-    monitor: "ideal" (quantised), "inl" (0.5 LSB sinusoidal pattern) or "late_phase" (ring phase
-    late_phase late by late_lsb). ring_scale scales the whole ring table, gain_scale the tuning about
-    V_mid. path_offset_lsb is the reference path's offset as the zero mode reads it.
+    monitor: "ideal" (quantised), "inl" (0.5 LSB sinusoidal pattern), "late_phase" (ring phase
+    late_phase late by late_lsb) or "garbled" (every eighth word all ones). ring_scale scales the whole ring table, gain_scale the tuning about
+    V_mid, pump_scale both pump currents. path_offset_lsb is the reference path's offset as the zero
+    mode reads it. mix sets the ratio of a division in progress at a change of N, between the old (0)
+    and the new N (1).
     """
     monitor: str = "ideal"
     late_phase: int = 3
@@ -33,17 +35,19 @@ class Options:
     inl_lsb: float = 0.5
     ring_scale: float = 1.0
     gain_scale: float = 1.0
+    pump_scale: float = 1.0
     path_offset_lsb: float = 7.4
     mix: float = 0.5
     start_phase: float = 0.3
 
     def __post_init__(self):
-        if self.monitor not in ("ideal", "inl", "late_phase"):
+        if self.monitor not in ("ideal", "inl", "late_phase", "garbled"):
             raise PlantError(f"unknown monitor option {self.monitor!r}")
         if not 0 <= self.late_phase < 8:
             raise PlantError("late_phase must be a ring phase 0 to 7")
-        if not (self.ring_scale > 0 and self.gain_scale > 0 and 0 <= self.mix <= 1):
-            raise PlantError("ring_scale and gain_scale must be positive, mix within 0 to 1")
+        if not (self.ring_scale > 0 and self.gain_scale > 0 and self.pump_scale >= 0 and 0 <= self.mix <= 1):
+            raise PlantError("ring_scale and gain_scale must be positive, pump_scale not negative, "
+                             "mix within 0 to 1")
 
 
 def thresholds(options):
@@ -134,6 +138,7 @@ class Plant:
         self.extra = []
         self.mixed = []
         self.running = False
+        self.words = 0
         self.log = []
 
     def frequency(self, band, vc):
@@ -148,6 +153,11 @@ class Plant:
             middle = self.figures.frequency(band, self.figures.v_mid)
             frequency = middle + self.options.gain_scale * (frequency - middle)
         return frequency * self.options.ring_scale
+
+    def kick(self, volts):
+        """Step vctrl and the series capacitor, as a disturbance on the control node would."""
+        self.vctrl += volts
+        self.v1 += volts
 
     def add_pulse(self, time):
         """Add one divided pulse on the logic's div_clk alone, as a glitch would."""
@@ -240,7 +250,7 @@ class Plant:
                 events.sort(key=lambda event: (event[0], event[1] != "ref"))
                 up, down = self._detector(events, begin, end)
                 current_up, current_down = figures.pump(int(outputs.trim), self.vctrl)
-                charge = current_up * up - current_down * down
+                charge = (current_up * up - current_down * down) * self.options.pump_scale
             else:
                 self.pending = [edge for edge in self.pending if edge >= end]
 
@@ -265,6 +275,9 @@ class Plant:
         position %= PHASES
         bits = arbiter_bits(position, self.edges)
         result.mon = sum(bit << k for k, bit in enumerate(bits))
+        self.words += 1
+        if self.options.monitor == "garbled" and self.words % 8 == 0:
+            result.mon = (1 << PHASES) - 1
         result.reading = position
         self.log.append((start, band, vc, self.vctrl, frequency))
         return result

@@ -50,6 +50,7 @@ module clamon_logic (
     logic        state_fail;
     logic        acquire_timeout;
 
+    logic        count_clear;
     logic        count_start;
     logic        count_busy;
     logic        count_done;
@@ -113,11 +114,13 @@ module clamon_logic (
         .locked(state_locked), .cal_fail(state_fail), .acquire_timeout
     );
 
+    // Drop a window left over from an earlier step before the next step starts one
+    assign count_clear = (state == 4'd0) || (state == 4'd1) || (state == 4'd5) || (state == 4'd8);
     assign count_start = band_count_start | trim_count_start | lock_count_start;
 
     freq_count u_freq_count (
         .ref_clk, .rst_n(rst_sync_n), .div_clk,
-        .start(count_start), .busy(count_busy), .done(count_done), .count
+        .clear(count_clear), .start(count_start), .busy(count_busy), .done(count_done), .count
     );
 
     mon_decode u_mon_decode (
@@ -145,7 +148,7 @@ module clamon_logic (
 
     selftest u_selftest (
         .clk(ref_clk), .rst_n(rst_sync_n), .start(selftest_start), .locked(state_locked),
-        .count_start(lock_count_start), .count_done, .count, .reading, .reading_valid, .phase,
+        .count_start(lock_count_start), .count_done, .count, .reading, .reading_valid,
         .running(selftest_running), .result(selftest_result)
     );
 

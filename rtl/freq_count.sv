@@ -5,6 +5,7 @@ module freq_count #(
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       div_clk,
+    input  logic       clear,
     input  logic       start,
     output logic       busy,
     output logic       done,
@@ -70,7 +71,9 @@ module freq_count #(
             timer <= '0;
         end else begin
             done <= 1'b0;
-            if (!busy && start) begin
+            if (clear) begin
+                busy <= 1'b0;
+            end else if (!busy && start) begin
                 busy <= 1'b1;
                 base <= synced;
                 timer <= 7'd1;

@@ -63,9 +63,12 @@ module lock_detect #(
                     run <= '0;
                 end
 
+                // Hold the phase at lock, which the loop may have moved slightly during the run
                 if (count_done && count_good && run == 6'(HOLD)) begin
                     locked <= 1'b1;
                     misses <= '0;
+                    if (reading_valid)
+                        phase <= reading;
                 end
             end else begin
                 // Count readings far from the locked phase

@@ -13,7 +13,6 @@ module selftest #(
     input  logic [7:0] count,
     input  logic [4:0] reading,
     input  logic       reading_valid,
-    input  logic [4:0] phase,
     output logic       running,
     output logic [3:0] result
 );
@@ -23,6 +22,7 @@ module selftest #(
     logic        count_seen;
     logic        count_pass;
     logic        phase_pass;
+    logic [4:0]  phase;
     logic [4:0]  offset;
     logic [4:0]  distance;
 
@@ -47,7 +47,8 @@ module selftest #(
                     armed <= 1'b0;
                     count_seen <= 1'b0;
                     count_pass <= 1'b0;
-                    phase_pass <= 1'b1;
+                    phase_pass <= reading_valid;
+                    phase <= reading;
                     result <= '0;
                 end else begin
                     result <= 4'b0001;
@@ -64,7 +65,7 @@ module selftest #(
                 count_pass <= (count == 8'(TARGET));
             end
 
-            // Check every reading against the locked phase
+            // Check every reading against the first one
             if (!reading_valid || distance > 5'(PHASE_WINDOW))
                 phase_pass <= 1'b0;
 

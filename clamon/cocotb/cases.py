@@ -1,0 +1,351 @@
+"""Self-checking cases of the logic around the plant"""
+import json
+import os
+from dataclasses import replace
+from pathlib import Path
+
+import cocotb
+
+from clamon import figures as block_figures
+from clamon.cocotb.harness import (BAND, CTRL, COUNT, GAIN, SELFTEST, STATUS, TRIM, Harness, ctrl_word)
+from clamon.plant import Options, Plant
+
+LOCK_LIMIT_S = 4e-6
+CALIBRATION_CYCLES = 1500
+GAIN_Q12 = 1692
+
+# STATUS bits
+LOCKED, CAL_FAIL, BUSY, BAD_WRITE, OUT_OF_REACH, CLAMPED, GAIN_BAD, ACQUIRE_TIMEOUT, LOST = (1 << k for k in range(9))
+
+
+def typical():
+    return block_figures.load(os.environ["CLAMON_FIGURES"])
+
+
+def record(name, passed, **details):
+    """Append the case's outcome for the bench's listing."""
+    line = {"case": name, "passed": bool(passed), **details}
+    with open(os.environ["CLAMON_RESULTS"], "a") as stream:
+        stream.write(json.dumps(line) + "\n")
+
+
+def check(name, problems, **details):
+    record(name, not problems, problems=problems, **details)
+    assert not problems, f"{name}: {'; '.join(problems)}"
+
+
+async def start(dut, options=Options(), block=None, n=20, **fields):
+    harness = Harness(dut, Plant(block or typical(), options))
+    await harness.reset()
+    await harness.write(CTRL, ctrl_word(enable=1, n=n, **fields))
+    harness.enabled = harness.plant.time - harness.plant.period
+    return harness
+
+
+def locked(harness):
+    return bool(int(harness.dut.locked.value))
+
+
+def failed(harness):
+    return bool(int(harness.dut.cal_fail.value))
+
+
+async def lock(harness, cycles=CALIBRATION_CYCLES):
+    await harness.run(cycles, until=lambda h: locked(h) or failed(h))
+    return locked(harness)
+
+
+def ratio_error(harness, n):
+    """Ring frequency at the last period against N f_ref."""
+    frequency = harness.plant.log[-1][4]
+    return frequency / (n * harness.plant.figures.f_ref) - 1
+
+
+def closest_bands(block, n):
+    """Bands whose V_mid frequency lies within one count (1/64) of the best band's error."""
+    target = n * block.f_ref
+    errors = [abs(block.frequency(band, block.v_mid) / target - 1) for band in range(16)]
+    best = min(errors)
+    return [band for band, error in enumerate(errors) if error <= best + 1 / 64]
+
+
+async def cold_start_case(dut, n):
+    name = f"lock_n{n}"
+    dut._log.info("%s: cold start at N = %d", name, n)
+    harness = await start(dut, n=n)
+    problems = []
+    if not await lock(harness):
+        problems.append("no lock")
+    lock_time = harness.plant.time - harness.plant.period - harness.enabled
+    if lock_time > LOCK_LIMIT_S:
+        problems.append(f"lock after {lock_time * 1e6:.2f} us")
+    await harness.run(64)
+    if not locked(harness):
+        problems.append("lock not held for 64 cycles")
+    error = ratio_error(harness, n)
+    if abs(error) > 0.005:
+        problems.append(f"ring {error * 100:+.2f}% from N f_ref")
+    band = await harness.read(BAND)
+    if band not in closest_bands(harness.plant.figures, n):
+        problems.append(f"band {band} is not among the closest {closest_bands(harness.plant.figures, n)}")
+    check(name, problems, lock_time_us=lock_time * 1e6, band=band, trim=int(dut.trim.value),
+          ring_error_pct=error * 100, states=harness.summary())
+
+
+@cocotb.test()
+async def lock_n10(dut):
+    await cold_start_case(dut, 10)
+
+
+@cocotb.test()
+async def lock_n15(dut):
+    await cold_start_case(dut, 15)
+
+
+@cocotb.test()
+async def lock_n20(dut):
+    await cold_start_case(dut, 20)
+
+
+def trim_case_figures(block, n, low_fraction, high_fraction):
+    """Figures whose band nearest N f_ref runs a known number of cycles per reference cycle at each preset."""
+    band = min(range(16), key=lambda b: abs(block.frequency(b, block.v_mid) - n * block.f_ref))
+    low = (n - 1 + low_fraction) * block.f_ref
+    high = (n + (0 if n < 15 else 1) + high_fraction) * block.f_ref
+    slope = (high - low) / (block.v_hi - block.v_lo)
+    row = tuple(low + slope * (v - block.v_lo) for v in block.controls)
+    ring = tuple(row if b == band else block.ring_hz[b] for b in range(16))
+    return replace(block, ring_hz=ring, source=block.source + "; one band replaced for a trim case"), band, \
+        (high - low) / block.f_ref
+
+
+async def trim_case(dut, n, low_fraction, high_fraction, monitor):
+    name = f"trim_n{n}_{monitor}"
+    block, band, expected = trim_case_figures(typical(), n, low_fraction, high_fraction)
+    dut._log.info("%s: advance %.2f and %.2f of a cycle at the presets, D = %.4f", name, low_fraction,
+                  high_fraction, expected)
+    harness = Harness(dut, Plant(block, Options(monitor=monitor)))
+    await harness.reset()
+    await harness.write(BAND, band)
+    await harness.write(CTRL, ctrl_word(enable=1, n=n, band_override=1))
+    problems = []
+    if not await harness.run(600, until=lambda h: h.state() in ("precharge", "fail")):
+        problems.append(f"trim did not finish, state {harness.state()}")
+    gain = await harness.read(GAIN) / 2048
+    trim = await harness.read(TRIM)
+    error = gain / expected - 1
+    if abs(error) > 0.005:
+        problems.append(f"D {gain:.4f} against {expected:.4f}")
+    wanted = GAIN_Q12 / 4096 * n / expected
+    if abs(wanted - round(wanted)) < 0.45 and trim != round(wanted):
+        problems.append(f"trim {trim} against {wanted:.2f}")
+    if int(dut.u_gain_trim.retried.value):
+        problems.append("measurement refused once")
+    check(name, problems, d=gain, d_expected=expected, d_error_pct=error * 100, trim=trim, trim_wanted=wanted)
+
+
+@cocotb.test()
+async def trim_n10_ideal(dut):
+    await trim_case(dut, 10, 0.47, 0.51, "ideal")
+
+
+@cocotb.test()
+async def trim_n10_inl(dut):
+    await trim_case(dut, 10, 0.47, 0.51, "inl")
+
+
+@cocotb.test()
+async def trim_n15_ideal(dut):
+    await trim_case(dut, 15, 0.51, 0.47, "ideal")
+
+
+@cocotb.test()
+async def trim_n15_inl(dut):
+    await trim_case(dut, 15, 0.51, 0.47, "inl")
+
+
+@cocotb.test()
+async def trim_n20_ideal(dut):
+    await trim_case(dut, 20, 0.49, 0.50, "ideal")
+
+
+@cocotb.test()
+async def trim_n20_inl(dut):
+    await trim_case(dut, 20, 0.49, 0.50, "inl")
+
+
+async def failing_case(dut, name, options, flag, n=20, cycles=CALIBRATION_CYCLES):
+    harness = await start(dut, options, n=n)
+    problems = []
+    ever_locked = False
+    for _ in range(cycles):
+        await harness.cycle()
+        ever_locked |= locked(harness)
+        if failed(harness):
+            break
+    status = await harness.read(STATUS)
+    if not failed(harness):
+        problems.append(f"no cal_fail within {cycles} cycles")
+    if ever_locked:
+        problems.append("false lock")
+    if not status & flag:
+        problems.append(f"STATUS {status:#06x} lacks flag {flag:#06x}")
+    check(name, problems, cycles=harness.cycle_index, status=status, states=harness.summary())
+
+
+@cocotb.test()
+async def end_band_short(dut):
+    # Band 15 tops out at 0.99 N f_ref at the window's edge
+    block = typical()
+    scale = 0.99 * 20 * block.f_ref / block.frequency(15, 0.55)
+    dut._log.info("end_band_short: ring table scaled by %.4f", scale)
+    await failing_case(dut, "end_band_short", Options(ring_scale=scale), OUT_OF_REACH)
+
+
+@cocotb.test()
+async def trim_clamps(dut):
+    # A ring gain that asks for trim 20
+    await failing_case(dut, "trim_clamps", Options(gain_scale=3.75 / 20), CLAMPED)
+
+
+@cocotb.test()
+async def monitor_garbled(dut):
+    # Two bad gain measurements end in cal_fail with the gain flag
+    await failing_case(dut, "monitor_garbled", Options(monitor="garbled"), GAIN_BAD)
+
+
+@cocotb.test()
+async def acquire_timeout(dut):
+    # A dead pump never locks: two time-outs, then cal_fail
+    await failing_case(dut, "acquire_timeout", Options(pump_scale=0.0), ACQUIRE_TIMEOUT, cycles=2500)
+
+
+@cocotb.test()
+async def late_phase(dut):
+    name = "late_phase"
+    dut._log.info("%s: ring phase 3 late by 1.5 LSB", name)
+    harness = await start(dut, Options(monitor="late_phase"), n=20)
+    problems = []
+    if not await lock(harness):
+        problems.append("no lock")
+    if int(dut.u_gain_trim.retried.value):
+        problems.append("gain measurement refused")
+    spread = int(dut.u_gain_trim.highest.value.to_signed()) - int(dut.u_gain_trim.lowest.value.to_signed())
+    check(name, problems, spread_lsb=spread, trim=int(dut.trim.value), states=harness.summary())
+
+
+@cocotb.test()
+async def loss_and_relock(dut):
+    name = "loss_and_relock"
+    harness = await start(dut, n=20)
+    problems = []
+    if not await lock(harness):
+        problems.append("no first lock")
+    await harness.run(32)
+
+    # Disturb the control node
+    harness.plant.kick(-0.15)
+    if not await harness.run(200, until=lambda h: not locked(h)):
+        problems.append("loss not detected")
+    status = await harness.read(STATUS)
+    if not status & LOST:
+        problems.append(f"STATUS {status:#06x} lacks the loss flag")
+    if not await lock(harness):
+        problems.append("no relock")
+    searches = sum(1 for state in harness.summary() if state["state"] == "band")
+    if searches != 2:
+        problems.append(f"{searches} band searches")
+    check(name, problems, states=harness.summary())
+
+
+@cocotb.test()
+async def n_write_locked(dut):
+    name = "n_write_locked"
+    harness = await start(dut, n=15)
+    problems = []
+    if not await lock(harness):
+        problems.append("no lock at N = 15")
+    await harness.run(16)
+    change = harness.plant.time
+    await harness.write(CTRL, ctrl_word(enable=1, n=20))
+    if not await harness.run(8, until=lambda h: not locked(h)):
+        problems.append("no restart after the write of N")
+    if not await lock(harness):
+        problems.append("no lock at N = 20")
+    await harness.run(16)
+    error = ratio_error(harness, 20)
+    if abs(error) > 0.005:
+        problems.append(f"ring {error * 100:+.2f}% from 20 f_ref")
+
+    # No count window may start before the mixed division and its synchroniser delay have passed
+    mixed = [entry for entry in harness.plant.mixed if len(entry) == 6]
+    if len(mixed) != 1:
+        problems.append(f"{len(mixed)} mixed divisions seen")
+    else:
+        clear = mixed[0][5] + 3 * harness.plant.period
+        early = [time for time in harness.window_starts if change <= time < clear]
+        if early:
+            problems.append(f"count windows start at {early} s, before {clear} s")
+    check(name, problems, states=harness.summary(), ring_error_pct=error * 100)
+
+
+@cocotb.test()
+async def bad_write(dut):
+    name = "bad_write"
+    harness = await start(dut, n=20)
+    problems = []
+    if not await lock(harness):
+        problems.append("no lock")
+    starts = len([state for state in harness.summary() if state["state"] == "start"])
+
+    # Refuse N out of range, unknown addresses and read-only registers
+    for address, data in ((CTRL, ctrl_word(n=9)), (CTRL, ctrl_word(n=21)), (12, 1), (COUNT, 3), (TRIM, 0)):
+        await harness.write(STATUS, BAD_WRITE)
+        await harness.write(address, data)
+        status = await harness.read(STATUS)
+        if not status & BAD_WRITE:
+            problems.append(f"write of {data:#06x} to {address} not flagged")
+    await harness.run(64)
+    if int(dut.div_n.value) != 20 or int(dut.trim.value) == 0:
+        problems.append(f"configuration changed: N = {int(dut.div_n.value)}")
+    if not locked(harness):
+        problems.append("lock dropped")
+    if len([state for state in harness.summary() if state["state"] == "start"]) != starts:
+        problems.append("calibration restarted")
+
+    # Clear the flag
+    await harness.write(STATUS, BAD_WRITE)
+    if await harness.read(STATUS) & BAD_WRITE:
+        problems.append("flag not cleared")
+    check(name, problems)
+
+
+async def selftest_case(dut, name, extra_pulse, expected):
+    harness = await start(dut, n=20)
+    problems = []
+    if not await lock(harness):
+        problems.append("no lock")
+    await harness.run(16)
+    await harness.write(CTRL, ctrl_word(enable=1, n=20, selftest=1))
+
+    # Add one glitch pulse on div_clk inside the window that the self-test checks
+    if extra_pulse:
+        if await harness.run(80, until=lambda h: int(h.dut.u_selftest.armed.value)):
+            harness.plant.add_pulse(harness.plant.time + 1.5e-9)
+        else:
+            problems.append("self-test window not seen")
+    await harness.run(1100, until=lambda h: not int(h.dut.u_selftest.running.value))
+    result = await harness.read(SELFTEST)
+    if result != expected:
+        problems.append(f"SELFTEST {result:#07b} against {expected:#07b}")
+    check(name, problems, selftest=result)
+
+
+@cocotb.test()
+async def selftest_pass(dut):
+    await selftest_case(dut, "selftest_pass", False, 0b01111)
+
+
+@cocotb.test()
+async def selftest_count_fail(dut):
+    await selftest_case(dut, "selftest_count_fail", True, 0b01101)
