@@ -26,11 +26,15 @@ module band_search #(
     logic [7:0] count_high;
     logic [8:0] error_low;
     logic [8:0] error_high;
+    logic       slow;
 
     // Distance of each count from the target
     function automatic logic [8:0] distance(input logic [7:0] value);
         return (value >= 8'(TARGET)) ? 9'(value) - 9'(TARGET) : 9'(TARGET) - 9'(value);
     endfunction
+
+    // A band below the target is kept and the search steps up from it
+    assign slow = count < 8'(TARGET);
 
     assign error_low = distance(count_low);
     assign error_high = distance(count_high);
@@ -87,7 +91,7 @@ module band_search #(
                             state <= IDLE;
                         end else begin
                             // Keep the trial bit while the band is still slow
-                            if (count < 8'(TARGET)) begin
+                            if (slow) begin
                                 accepted <= trial;
                                 count_low <= count;
                                 low_known <= 1'b1;
@@ -96,12 +100,12 @@ module band_search #(
                             end
 
                             if (step != 3'd0) begin
-                                trial <= ((count < 8'(TARGET)) ? trial : accepted) | (4'd1 << (step - 3'd1));
-                                band <= ((count < 8'(TARGET)) ? trial : accepted) | (4'd1 << (step - 3'd1));
+                                trial <= (slow ? trial : accepted) | (4'd1 << (step - 3'd1));
+                                band <= (slow ? trial : accepted) | (4'd1 << (step - 3'd1));
                                 step <= step - 3'd1;
                                 timer <= '0;
                                 state <= SETTLING;
-                            end else if (count < 8'(TARGET)) begin
+                            end else if (slow) begin
                                 // Final trial kept: count the band above unless this is the top band
                                 if (trial == 4'd15) begin
                                     band <= 4'd15;
