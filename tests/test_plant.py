@@ -1,0 +1,139 @@
+"""Plant tests"""
+import math
+
+import pytest
+
+from clamon import monitor, planned
+from clamon.plant import LOOP, V_HI, V_LO, V_MID, Options, Outputs, Plant, PlantError, band_of, thresholds
+
+BLOCK = planned.typical()
+
+
+def enables(band):
+    return sum(1 << (i - 1) for i in range(band + 1, 16))
+
+
+def outputs(band=8, ctl_sel=V_MID, pfd_en=0, trim=4, n=20, bias_en=1, zero=0):
+    return Outputs(bias_en=bias_en, pfd_en=pfd_en, ctl_sel=ctl_sel, trim=trim, div_n=n, band_en=enables(band),
+                   zero=zero)
+
+
+def run(plant, settings, periods):
+    edges = []
+    for _ in range(periods):
+        edges.extend(plant.advance(settings).edges)
+    return edges
+
+
+def test_band_from_enables():
+    print("plant: thermometer band enables")
+    assert band_of(enables(0)) == 0
+    assert band_of(enables(8)) == 8
+    assert band_of(enables(15)) == 15
+    assert band_of((1 << 15) - 1) == 0
+    with pytest.raises(PlantError):
+        band_of(0b000000000000101)
+
+
+@pytest.mark.parametrize("band, preset, voltage", [(14, V_MID, 0.350), (3, V_LO, 0.298), (9, V_HI, 0.400)])
+def test_divided_edges_follow_the_ring(band, preset, voltage):
+    print(f"plant: divided edges in band {band} at {voltage} V")
+    plant = Plant(BLOCK)
+    n = 15
+    edges = run(plant, outputs(band=band, ctl_sel=preset, n=n), 256)
+    expected = 256 / BLOCK.f_ref * BLOCK.frequency(band, voltage) / n
+    assert abs(len(edges) - expected) <= 1
+    spacing = (edges[-1] - edges[0]) / (len(edges) - 1)
+    assert spacing == pytest.approx(n / BLOCK.frequency(band, voltage), rel=1e-6)
+
+
+def test_nothing_runs_before_bias():
+    plant = Plant(BLOCK)
+    assert run(plant, outputs(bias_en=0), 16) == []
+    assert plant.vctrl == 0.0
+
+
+def test_precharge_reaches_v_mid_in_its_time():
+    print("plant: precharge from 0 V")
+    plant = Plant(BLOCK)
+    periods = math.ceil(BLOCK.precharge_s * BLOCK.f_ref)
+    run(plant, outputs(), periods // 2)
+    assert BLOCK.v_mid - plant.vctrl > 5e-3
+    run(plant, outputs(), periods - periods // 2)
+    assert abs(BLOCK.v_mid - plant.vctrl) <= 5e-3
+
+
+@pytest.mark.parametrize("band, direction", [(13, 1), (15, -1)])
+def test_pump_pulls_toward_the_target(band, direction):
+    # Band 13 runs slow at N = 20 and V_mid, so the reference leads and the pump charges vctrl
+    print(f"plant: detector sign in band {band}")
+    plant = Plant(BLOCK)
+    run(plant, outputs(band=band), 150)
+    start = plant.vctrl
+    run(plant, outputs(band=band, ctl_sel=LOOP, pfd_en=1), 6)
+    assert (plant.vctrl - start) * direction > 5e-3
+
+
+def test_dead_pump_leaves_vctrl():
+    plant = Plant(BLOCK, Options(pump_scale=0.0))
+    run(plant, outputs(band=13), 150)
+    start = plant.vctrl
+    run(plant, outputs(band=13, ctl_sel=LOOP, pfd_en=1), 6)
+    assert plant.vctrl == pytest.approx(start, abs=1e-4)
+
+
+def test_monitor_reads_the_ring_phase():
+    print("plant: monitor word against the ring phase")
+    plant = Plant(BLOCK)
+    for _ in range(20):
+        result = plant.advance(outputs())
+        expected = math.floor((32 * (plant.phase % 1.0) + 7.4) % 32)
+        assert monitor.decode([(result.mon >> k) & 1 for k in range(32)]) == expected
+    result = plant.advance(outputs(zero=1))
+    assert monitor.decode([(result.mon >> k) & 1 for k in range(32)]) == 7
+
+
+def test_late_phase_moves_its_codes():
+    edges = thresholds(Options(monitor="late_phase", late_phase=3, late_lsb=1.5))
+    assert edges[12] == pytest.approx(13.5)
+    assert edges[11] == pytest.approx(12.125)
+    assert edges[16] == pytest.approx(16.0)
+    inl = thresholds(Options(monitor="inl"))
+    assert max(abs(inl - range(32))) == pytest.approx(0.5)
+
+
+def test_change_of_n_mixes_one_division():
+    print("plant: change of N from 10 to 20")
+    plant = Plant(BLOCK)
+    run(plant, outputs(band=3, n=10), 20)
+    edges = run(plant, outputs(band=3, n=20), 40)
+    (_, old, new, last, end, *_), = plant.mixed
+    assert (old, new) == (10, 20)
+    assert end - last == 15
+    spacings = [b - a for a, b in zip(edges[1:], edges[2:])]
+    assert spacings[-1] == pytest.approx(20 / BLOCK.frequency(3, BLOCK.v_mid), rel=1e-6)
+
+
+def test_extra_pulse_reaches_the_logic_alone():
+    plant = Plant(BLOCK)
+    run(plant, outputs(), 4)
+    plant.add_pulse(plant.time + 1e-9)
+    with_pulse = plant.advance(outputs()).edges
+    clean = Plant(BLOCK)
+    run(clean, outputs(), 4)
+    assert len(with_pulse) == len(clean.advance(outputs()).edges) + 1
+    assert plant.pending == clean.pending
+
+
+def test_bad_inputs_fail():
+    with pytest.raises(PlantError):
+        Options(monitor="perfect")
+    with pytest.raises(PlantError):
+        Options(gain_scale=0)
+    plant = Plant(BLOCK)
+    with pytest.raises(PlantError):
+        plant.advance(outputs(ctl_sel=LOOP, pfd_en=1, trim=0))
+    with pytest.raises(PlantError):
+        plant.advance(outputs(n=9))
+    with pytest.raises(PlantError):
+        Plant("blocks_tt.json")
