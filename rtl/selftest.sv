@@ -34,6 +34,7 @@ module selftest #(
         if (!rst_n) begin
             running <= 1'b0;
             timer <= '0;
+            phase <= '0;
             armed <= 1'b0;
             count_seen <= 1'b0;
             count_pass <= 1'b0;
