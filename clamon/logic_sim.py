@@ -1,4 +1,5 @@
 """Icarus runs of the logic through cocotb"""
+import fcntl
 import json
 import sys
 from pathlib import Path
@@ -32,8 +33,13 @@ def build(folder, top=TOP):
     """Compile the RTL with Icarus into folder/build; returns the runner."""
     runner = get_runner("icarus")
     build_dir = Path(folder) / f"build_{top}"
-    runner.build(sources=sources(), hdl_toplevel=top, build_dir=build_dir, timescale=("1ps", "1ps"),
-                 log_file=build_dir / "build.log")
+    build_dir.mkdir(parents=True, exist_ok=True)
+
+    # Serialise builds into one folder, because runs at several N may share it
+    with open(build_dir / "build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        runner.build(sources=sources(), hdl_toplevel=top, build_dir=build_dir, timescale=("1ps", "1ps"),
+                     log_file=build_dir / "build.log")
     return runner
 
 
