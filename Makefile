@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 CORNER ?= tt
 
-.PHONY: all netlists venv test pending bench plots clean
+.PHONY: all netlists venv test pending bench plots clean logic logic-synth blocks-tt
 
 all: netlists
 
@@ -47,3 +47,17 @@ plots: venv
 	$(PYTHON) -m clamon.plots tuning $(RUNS)/clamon.sim.vco/spec/vco/tt/tuning.csv doc/plots/tuning_tt.png --title "Ring bands at tt (bench vco, schematic)"
 	$(PYTHON) -m clamon.plots response $(RUNS)/clamon.sim.settle/spec/settle/tt/response.csv doc/plots/settle_tt.png --title "Settling run at tt (bench settle, behavioural ring and divider)"
 	$(PYTHON) -m clamon.plots response $(RUNS)/clamon.sim.loop/spec/loop/tt/response.csv doc/plots/loop_step_tt.png --title "100 ps step at tt (bench loop, transistors)"
+
+# Logic bench outside signoff, into build/logic
+logic: venv
+	$(PYTHON) -m clamon logic
+
+# Read and synthesise the RTL with Yosys's generic cells, and print the cell count
+logic-synth:
+	@mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -p "read_slang rtl/*.sv --top clamon_logic; synth -top clamon_logic; tee -o build/logic/synth_stat.txt stat"
+	@grep -E "cells$$" build/logic/synth_stat.txt
+
+# Typical block figures for the logic bench until the model bench writes measured ones
+blocks-tt: venv
+	$(PYTHON) -m clamon.planned tests/cases/blocks_tt.json
