@@ -134,7 +134,7 @@ module clamon_logic (
     );
 
     gain_trim u_gain_trim (
-        .clk(ref_clk), .rst_n(rst_sync_n), .go(trim_go), .n, .band,
+        .clk(ref_clk), .rst_n(rst_sync_n), .clear(state == 4'd1), .go(trim_go), .n, .band,
         .count_done, .count, .reading, .reading_valid,
         .count_start(trim_count_start), .preset(trim_preset), .done(trim_done),
         .trim(trim_result), .gain, .clamped(trim_clamped), .bad(trim_bad), .out_of_reach

@@ -1,6 +1,6 @@
 // Ring gain measurement and pump trim
 module gain_trim #(
-    parameter int SETTLE = 4,
+    parameter int SETTLE = 6,
     parameter int WINDOW = 64,
     parameter int SPREAD_LIMIT = 5,
     parameter int GAIN_Q12 = 1692,
@@ -9,6 +9,7 @@ module gain_trim #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        clear,
     input  logic        go,
     input  logic [4:0]  n,
     input  logic [3:0]  band,
@@ -100,6 +101,11 @@ module gain_trim #(
         end else begin
             count_start <= 1'b0;
             done <= 1'b0;
+            if (clear) begin
+                clamped <= 1'b0;
+                bad <= 1'b0;
+                out_of_reach <= 1'b0;
+            end
             case (state)
                 IDLE: begin
                     if (go) begin
@@ -113,7 +119,8 @@ module gain_trim #(
                     end
                 end
 
-                // Settle at the preset, then start the count and the readings together
+                // Settle at the preset, then start the count and the readings together. A new preset
+                // reaches the decoded reading four cycles after it is set, so six leave two to spare.
                 SETTLING: begin
                     timer <= timer + 3'd1;
                     if (timer == 3'(SETTLE - 1)) begin

@@ -43,7 +43,7 @@ You start the IP by writing CTRL with `enable` set and N. The same sequence runs
 | start | 10 | 0 | 16 |
 | band | 10 | 0 | 4 or 5 windows of 4 + 64 |
 | zero | 10 | 0 | 8, with `zero` asserted |
-| trim | 01, then 11 | 0 | 2 windows of 4 + 64, and up to 16 for the division |
+| trim | 01, then 11 | 0 | 2 windows of 6 + 64, and up to 16 for the division |
 | precharge | 10 | 0 | until `ctl_sel` has been off 00 for 160 cycles |
 | acquire | 00 | 1 | until lock, at most 512 |
 | locked | 00 | 1 | until loss of lock |
@@ -63,7 +63,7 @@ The ring runs at V_mid. Each step waits 4 cycles and counts divided edges over 6
 
 ### Gain trim
 
-At V_lo and then at V_hi the trim waits 4 cycles, counts divided edges for 64 cycles (count C) and sums the 64 successive differences of the monitor readings over the same cycles. Each difference is unwrapped into the 32 codes centred on the first difference of the window, so every difference lands on the same branch even when the advance sits near half a cycle. The count then sets the whole cycles. With E = 32·N·C, the ring frequency in units of f_ref/2048 is
+At V_lo and then at V_hi the trim waits 6 cycles, counts divided edges for 64 cycles (count C) and sums the 64 successive differences of the monitor readings over the same cycles. Each difference is unwrapped into the 32 codes centred on the first difference of the window, so every difference lands on the same branch even when the advance sits near half a cycle. The count then sets the whole cycles. With E = 32·N·C, the ring frequency in units of f_ref/2048 is
 
 F = E + ((S − E) wrapped into −1024 to 1023),
 
@@ -142,16 +142,16 @@ Cold start from `run_calibration` at every N with the planned tt figures (logic 
 
 | N | Band | Trim | D | Lock time (µs) | vctrl at lock (V) |
 |---|---|---|---|---|---|
-| 10 | 3 | 4 | 1.132 | 2.37 | 0.325 |
-| 11 | 4 | 4 | 1.203 | 2.37 | 0.357 |
-| 12 | 6 | 4 | 1.358 | 2.91 | 0.326 |
-| 13 | 7 | 4 | 1.443 | 2.37 | 0.343 |
-| 14 | 8 | 4 | 1.533 | 2.65 | 0.356 |
-| 15 | 9 | 4 | 1.629 | 2.38 | 0.364 |
-| 16 | 10 | 4 | 1.731 | 2.37 | 0.367 |
-| 17 | 11 | 4 | 1.839 | 2.38 | 0.367 |
-| 18 | 12 | 4 | 1.954 | 2.37 | 0.364 |
-| 19 | 13 | 4 | 2.076 | 2.37 | 0.358 |
-| 20 | 14 | 4 | 2.206 | 2.65 | 0.349 |
+| 10 | 3 | 4 | 1.132 | 2.38 | 0.325 |
+| 11 | 4 | 4 | 1.203 | 2.38 | 0.357 |
+| 12 | 6 | 4 | 1.358 | 2.66 | 0.326 |
+| 13 | 7 | 4 | 1.443 | 2.38 | 0.343 |
+| 14 | 8 | 4 | 1.533 | 2.66 | 0.356 |
+| 15 | 9 | 4 | 1.629 | 2.40 | 0.364 |
+| 16 | 10 | 4 | 1.731 | 2.65 | 0.367 |
+| 17 | 11 | 4 | 1.839 | 2.40 | 0.367 |
+| 18 | 12 | 4 | 1.954 | 2.65 | 0.364 |
+| 19 | 13 | 4 | 2.076 | 2.12 | 0.358 |
+| 20 | 14 | 4 | 2.206 | 2.66 | 0.349 |
 
-Yosys (`make logic-synth`) reads the RTL with `read_slang` and maps it to 4066 generic cells, 463 of them flip-flops, with no latch. The stock flow on asap7 has not been run on it yet.
+Yosys (`make logic-synth`) reads the RTL with `read_slang` and maps it to 4044 generic cells, 463 of them flip-flops, with no latch. The stock flow on asap7 has not been run on it yet.
