@@ -79,8 +79,15 @@ def run_calibration(figures, n, folder, cycles=CALIBRATION_CYCLES, **options):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Write the case for the test module
+    # Hold the case's files while it runs, since two calls at one corner and N would share them
     tag = f"calibration_{figures.corner}_n{n}"
+    with open(folder / f"{tag}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return _calibrate(figures, n, folder, tag, cycles, options)
+
+
+def _calibrate(figures, n, folder, tag, cycles, options):
+    # Write the case for the test module
     figures_path = folder / f"{tag}_figures.json"
     block_figures.save(figures, figures_path)
     result_path = folder / f"{tag}.json"

@@ -56,89 +56,91 @@ module band_search #(
         end else begin
             count_start <= 1'b0;
             done <= 1'b0;
-            case (state)
-                IDLE: begin
-                    if (go) begin
-                        accepted <= '0;
-                        trial <= 4'd8;
-                        band <= 4'd8;
-                        step <= 3'd3;
-                        neighbour <= 1'b0;
-                        low_known <= 1'b0;
-                        timer <= '0;
-                        state <= SETTLING;
+
+            // Start over on go, also from a search cut short by a restart
+            if (go) begin
+                accepted <= '0;
+                trial <= 4'd8;
+                band <= 4'd8;
+                step <= 3'd3;
+                neighbour <= 1'b0;
+                low_known <= 1'b0;
+                timer <= '0;
+                state <= SETTLING;
+            end else begin
+                case (state)
+                    // Let the ring settle in the new band
+                    SETTLING: begin
+                        timer <= timer + 3'd1;
+                        if (timer == 3'(SETTLE - 1)) begin
+                            count_start <= 1'b1;
+                            state <= COUNTING;
+                        end
                     end
-                end
 
-                // Let the ring settle in the new band
-                SETTLING: begin
-                    timer <= timer + 3'd1;
-                    if (timer == 3'(SETTLE - 1)) begin
-                        count_start <= 1'b1;
-                        state <= COUNTING;
-                    end
-                end
-
-                COUNTING: begin
-                    if (count_done) begin
-                        if (neighbour) begin
-                            // Keep the closer of the final band and its neighbour
-                            if (trial == accepted)
-                                band <= (error_low <= distance(count)) ? accepted : accepted + 4'd1;
-                            else
-                                band <= (distance(count) <= error_high) ? accepted : trial;
-                            done <= 1'b1;
-                            state <= IDLE;
-                        end else begin
-                            // Keep the trial bit while the band is still slow
-                            if (slow) begin
-                                accepted <= trial;
-                                count_low <= count;
-                                low_known <= 1'b1;
-                            end else begin
-                                count_high <= count;
-                            end
-
-                            if (step != 3'd0) begin
-                                trial <= (slow ? trial : accepted) | (4'd1 << (step - 3'd1));
-                                band <= (slow ? trial : accepted) | (4'd1 << (step - 3'd1));
-                                step <= step - 3'd1;
-                                timer <= '0;
-                                state <= SETTLING;
-                            end else if (slow) begin
-                                // Final trial kept: count the band above unless this is the top band
-                                if (trial == 4'd15) begin
-                                    band <= 4'd15;
-                                    done <= 1'b1;
-                                    state <= IDLE;
-                                end else begin
-                                    trial <= trial;
-                                    band <= trial + 4'd1;
-                                    neighbour <= 1'b1;
-                                    count_low <= count;
-                                    accepted <= trial;
-                                    timer <= '0;
-                                    state <= SETTLING;
-                                end
-                            end else if (low_known) begin
-                                // Final trial dropped: both counts are known
-                                band <= (error_low <= distance(count)) ? accepted : trial;
+                    COUNTING: begin
+                        if (count_done) begin
+                            if (neighbour) begin
+                                // Keep the closer of the final band and its neighbour
+                                if (trial == accepted)
+                                    band <= (error_low <= distance(count)) ? accepted : accepted + 4'd1;
+                                else
+                                    band <= (distance(count) <= error_high) ? accepted : trial;
                                 done <= 1'b1;
                                 state <= IDLE;
                             end else begin
-                                // Nothing kept: count band 0
-                                band <= accepted;
-                                trial <= trial;
-                                neighbour <= 1'b1;
-                                timer <= '0;
-                                state <= SETTLING;
+                                // Keep the trial bit while the band is still slow
+                                if (slow) begin
+                                    accepted <= trial;
+                                    count_low <= count;
+                                    low_known <= 1'b1;
+                                end else begin
+                                    count_high <= count;
+                                end
+
+                                if (step != 3'd0) begin
+                                    trial <= (slow ? trial : accepted) | (4'd1 << (step - 3'd1));
+                                    band <= (slow ? trial : accepted) | (4'd1 << (step - 3'd1));
+                                    step <= step - 3'd1;
+                                    timer <= '0;
+                                    state <= SETTLING;
+                                end else if (slow) begin
+                                    // Final trial kept: count the band above unless this is the top band
+                                    if (trial == 4'd15) begin
+                                        band <= 4'd15;
+                                        done <= 1'b1;
+                                        state <= IDLE;
+                                    end else begin
+                                        trial <= trial;
+                                        band <= trial + 4'd1;
+                                        neighbour <= 1'b1;
+                                        count_low <= count;
+                                        accepted <= trial;
+                                        timer <= '0;
+                                        state <= SETTLING;
+                                    end
+                                end else if (low_known) begin
+                                    // Final trial dropped: both counts are known
+                                    band <= (error_low <= distance(count)) ? accepted : trial;
+                                    done <= 1'b1;
+                                    state <= IDLE;
+                                end else begin
+                                    // Nothing kept: count band 0
+                                    band <= accepted;
+                                    trial <= trial;
+                                    neighbour <= 1'b1;
+                                    timer <= '0;
+                                    state <= SETTLING;
+                                end
                             end
                         end
                     end
-                end
 
-                default: state <= IDLE;
-            endcase
+                    IDLE: ;
+
+                    default: state <= IDLE;
+                endcase
+            end
         end
     end
 

@@ -106,117 +106,119 @@ module gain_trim #(
                 bad <= 1'b0;
                 out_of_reach <= 1'b0;
             end
-            case (state)
-                IDLE: begin
-                    if (go) begin
-                        preset <= V_LO;
-                        retried <= 1'b0;
-                        clamped <= 1'b0;
-                        bad <= 1'b0;
-                        out_of_reach <= 1'b0;
-                        timer <= '0;
-                        state <= SETTLING;
-                    end
-                end
 
-                // Settle at the preset, then start the count and the readings together. A new preset
-                // reaches the decoded reading four cycles after it is set, so six leave two to spare.
-                SETTLING: begin
-                    timer <= timer + 3'd1;
-                    if (timer == 3'(SETTLE - 1)) begin
-                        count_start <= 1'b1;
-                        previous <= reading;
-                        invalid <= !reading_valid;
-                        steps <= '0;
-                        total <= '0;
-                        lowest <= 8'sd127;
-                        highest <= -8'sd128;
-                        state <= MEASURING;
-                    end
-                end
-
-                // Sum successive monitor differences
-                MEASURING: begin
-                    previous <= reading;
-                    if (steps == 7'd0)
-                        first_step <= difference;
-                    total <= total + 16'(unwrapped);
-                    if (unwrapped < lowest)
-                        lowest <= unwrapped;
-                    if (unwrapped > highest)
-                        highest <= unwrapped;
-                    if (!reading_valid)
-                        invalid <= 1'b1;
-                    steps <= steps + 7'd1;
-                    if (steps == 7'(WINDOW - 1))
-                        state <= WAITING;
-                end
-
-                // Combine with the count; repeat a bad measurement once
-                WAITING: begin
-                    if (count_done) begin
-                        timer <= '0;
-                        if (invalid || (highest - lowest > 8'(SPREAD_LIMIT))) begin
-                            if (retried) begin
-                                bad <= 1'b1;
-                                state <= FINISHING;
-                            end else begin
-                                retried <= 1'b1;
-                                state <= SETTLING;
-                            end
-                        end else if (preset == V_LO) begin
-                            low <= measured;
-                            preset <= V_HI;
-                            state <= SETTLING;
-                        end else begin
-                            high <= measured;
-                            span <= 19'(measured) - 19'(low);
-                            state <= DIVIDING;
-                            quotient <= '0;
+            // Start over on go, also from a measurement cut short by a restart
+            if (go) begin
+                preset <= V_LO;
+                retried <= 1'b0;
+                clamped <= 1'b0;
+                bad <= 1'b0;
+                out_of_reach <= 1'b0;
+                timer <= '0;
+                state <= SETTLING;
+            end else begin
+                case (state)
+                    // Settle at the preset, then start the count and the readings together. A new preset
+                    // reaches the decoded reading four cycles after it is set, so six leave two to spare.
+                    SETTLING: begin
+                        timer <= timer + 3'd1;
+                        if (timer == 3'(SETTLE - 1)) begin
+                            count_start <= 1'b1;
+                            previous <= reading;
+                            invalid <= !reading_valid;
+                            steps <= '0;
+                            total <= '0;
+                            lowest <= 8'sd127;
+                            highest <= -8'sd128;
+                            state <= MEASURING;
                         end
                     end
-                end
 
-                // Divide G*N + D by 2D by repeated subtraction, which rounds G*N/D
-                DIVIDING: begin
-                    if (timer == 3'd0) begin
-                        timer <= 3'd1;
-                        gain <= (span > 19'sd65535) ? 16'hffff : (span < 0) ? 16'd0 : 16'(span);
-                        remainder <= 19'(GAIN_Q12) * 19'(n) + 19'(span);
-                        divisor <= 19'(span) << 1;
-                        if ((band == 4'd15 && reach_high < signed'(28'(target)))
-                                || (band == 4'd0 && reach_low > signed'(28'(target))))
-                            out_of_reach <= 1'b1;
-                        if (span <= 0) begin
-                            clamped <= 1'b1;
-                            trim <= 4'd15;
+                    // Sum successive monitor differences
+                    MEASURING: begin
+                        previous <= reading;
+                        if (steps == 7'd0)
+                            first_step <= difference;
+                        total <= total + 16'(unwrapped);
+                        if (unwrapped < lowest)
+                            lowest <= unwrapped;
+                        if (unwrapped > highest)
+                            highest <= unwrapped;
+                        if (!reading_valid)
+                            invalid <= 1'b1;
+                        steps <= steps + 7'd1;
+                        if (steps == 7'(WINDOW - 1))
+                            state <= WAITING;
+                    end
+
+                    // Combine with the count; repeat a bad measurement once
+                    WAITING: begin
+                        if (count_done) begin
+                            timer <= '0;
+                            if (invalid || (highest - lowest > 8'(SPREAD_LIMIT))) begin
+                                if (retried) begin
+                                    bad <= 1'b1;
+                                    state <= FINISHING;
+                                end else begin
+                                    retried <= 1'b1;
+                                    state <= SETTLING;
+                                end
+                            end else if (preset == V_LO) begin
+                                low <= measured;
+                                preset <= V_HI;
+                                state <= SETTLING;
+                            end else begin
+                                high <= measured;
+                                span <= 19'(measured) - 19'(low);
+                                state <= DIVIDING;
+                                quotient <= '0;
+                            end
+                        end
+                    end
+
+                    // Divide G*N + D by 2D by repeated subtraction, which rounds G*N/D
+                    DIVIDING: begin
+                        if (timer == 3'd0) begin
+                            timer <= 3'd1;
+                            gain <= (span > 19'sd65535) ? 16'hffff : (span < 0) ? 16'd0 : 16'(span);
+                            remainder <= 19'(GAIN_Q12) * 19'(n) + 19'(span);
+                            divisor <= 19'(span) << 1;
+                            if ((band == 4'd15 && reach_high < signed'(28'(target)))
+                                    || (band == 4'd0 && reach_low > signed'(28'(target))))
+                                out_of_reach <= 1'b1;
+                            if (span <= 0) begin
+                                clamped <= 1'b1;
+                                trim <= 4'd15;
+                                state <= FINISHING;
+                            end
+                        end else if (remainder >= divisor && quotient != 5'd16) begin
+                            remainder <= remainder - divisor;
+                            quotient <= quotient + 5'd1;
+                        end else begin
+                            if (quotient == 5'd0) begin
+                                trim <= 4'd1;
+                                clamped <= 1'b1;
+                            end else if (quotient > 5'd15) begin
+                                trim <= 4'd15;
+                                clamped <= 1'b1;
+                            end else begin
+                                trim <= quotient[3:0];
+                            end
                             state <= FINISHING;
                         end
-                    end else if (remainder >= divisor && quotient != 5'd16) begin
-                        remainder <= remainder - divisor;
-                        quotient <= quotient + 5'd1;
-                    end else begin
-                        if (quotient == 5'd0) begin
-                            trim <= 4'd1;
-                            clamped <= 1'b1;
-                        end else if (quotient > 5'd15) begin
-                            trim <= 4'd15;
-                            clamped <= 1'b1;
-                        end else begin
-                            trim <= quotient[3:0];
-                        end
-                        state <= FINISHING;
                     end
-                end
 
-                FINISHING: begin
-                    done <= 1'b1;
-                    preset <= V_LO;
-                    state <= IDLE;
-                end
+                    FINISHING: begin
+                        done <= 1'b1;
+                        preset <= V_LO;
+                        state <= IDLE;
+                    end
 
-                default: state <= IDLE;
-            endcase
+                    IDLE: ;
+
+                    default: state <= IDLE;
+                endcase
+            end
         end
     end
 

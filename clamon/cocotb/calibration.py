@@ -37,6 +37,7 @@ async def cold_start(dut):
         "band": int(dut.u_regs.band.value),
         "trim": int(dut.trim.value),
         "gain": int(dut.u_gain_trim.gain.value) / 2048,
+        "gain_repeated": bool(int(dut.u_gain_trim.retried.value)),
         "v_lock": plant.vctrl if locked else None,
         "zero_code": int(dut.u_mon_decode.zero_code.value),
         "status": int(dut.u_regs.status.value),

@@ -290,6 +290,27 @@ async def n_write_locked(dut):
 
 
 @cocotb.test()
+async def n_write_calibrating(dut):
+    name = "n_write_calibrating"
+    harness = await start(dut, n=20)
+    problems = []
+
+    # Cut the band search and then the trim short with new values of N
+    for step, n in (("band", 15), ("trim", 18)):
+        if not await harness.run(CALIBRATION_CYCLES, until=lambda h: h.state() == step):
+            problems.append(f"no {step} state")
+        await harness.run(40)
+        await harness.write(CTRL, ctrl_word(enable=1, n=n))
+    if not await lock(harness):
+        problems.append("no lock at N = 18")
+    await harness.run(16)
+    error = ratio_error(harness, 18)
+    if abs(error) > 0.005:
+        problems.append(f"ring {error * 100:+.2f}% from 18 f_ref")
+    check(name, problems, states=harness.summary(), ring_error_pct=error * 100)
+
+
+@cocotb.test()
 async def bad_write(dut):
     name = "bad_write"
     harness = await start(dut, n=20)
