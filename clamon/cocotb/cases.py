@@ -2,7 +2,6 @@
 import json
 import os
 from dataclasses import replace
-from pathlib import Path
 
 import cocotb
 

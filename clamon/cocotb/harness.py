@@ -42,7 +42,7 @@ class Harness:
         self.states = []
         self.outputs = None
         self.window_starts = []
-        self.watch = []
+        self.enabled = None
 
     async def reset(self, cycles=4):
         dut = self.dut
@@ -99,8 +99,6 @@ class Harness:
         self.states[-1][2] += 1
         if int(dut.u_freq_count.start.value) and not int(dut.u_freq_count.busy.value):
             self.window_starts.append(self.plant.time)
-        for watcher in self.watch:
-            watcher(self)
 
         # Step the plant over this period, whatever the logic drives while the reset holds
         if int(dut.rst_n.value):

@@ -130,13 +130,14 @@ You run the bench with `signoff sim signoff/clamon.toml logic --corner tt`, or w
 | `late_phase` | One ring phase 1.5 LSB late: lock, no repeated measurement |
 | `loss_and_relock` | vctrl stepped by −0.15 V while locked: loss flag, second band search, relock |
 | `n_write_locked` | N from 15 to 20 while locked: relock at 20, no count window over the mixed division |
+| `n_write_calibrating` | N written during the band search and again during the trim: lock at the last N |
 | `bad_write` | N = 9 and 21, unknown address, read-only register, TRIM 0: each flagged, lock and N kept |
 | `selftest_pass`, `selftest_count_fail` | SELFTEST 0b01111, and 0b01101 with one extra pulse on `div_clk` in the checked window |
 | `decoder_known_answers` | `mon_decode` against `tests/cases/monitor_decode.json` |
 
 ## Results
 
-Bench `logic` at tt with the planned figures (logic around the plant): 0 failed cases and 0 unknown outputs, at 0.32 CPU-minutes of simulation. The planted fault `tests/faults/band_search_direction.patch` makes 10 cases fail.
+Bench `logic` at tt with the planned figures (logic around the plant): 0 failed cases and 0 unknown outputs, at 0.31 CPU-minutes of simulation. The planted fault `tests/faults/band_search_direction.patch` makes 11 cases fail.
 
 Cold start from `run_calibration` at every N with the planned tt figures (logic around the plant):
 
@@ -154,4 +155,4 @@ Cold start from `run_calibration` at every N with the planned tt figures (logic 
 | 19 | 13 | 4 | 2.076 | 2.12 | 0.358 |
 | 20 | 14 | 4 | 2.206 | 2.66 | 0.349 |
 
-Yosys (`make logic-synth`) reads the RTL with `read_slang` and maps it to 4044 generic cells, 463 of them flip-flops, with no latch. The stock flow on asap7 has not been run on it yet.
+Yosys (`make logic-synth`) reads the RTL with `read_slang` and maps it to 4040 generic cells, 461 of them flip-flops, with no latch. The stock flow on asap7 has not been run on it yet.
