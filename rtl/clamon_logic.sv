@@ -46,6 +46,8 @@ module clamon_logic (
     logic        band_go;
     logic        trim_go;
     logic        lock_enable;
+    logic        starting;
+    logic        calibrating;
     logic        state_locked;
     logic        state_fail;
     logic        acquire_timeout;
@@ -110,12 +112,11 @@ module clamon_logic (
         .enable, .restart, .band_override, .trim_override, .band_done, .trim_done, .trim_preset,
         .trim_clamped, .trim_bad, .out_of_reach, .locked_now(lock_flag), .lost,
         .state, .bias_en(next_bias_en), .pfd_en(next_pfd_en), .ctl_sel(next_ctl_sel),
-        .zero(next_zero), .zero_store, .band_go, .trim_go, .lock_enable,
+        .zero(next_zero), .zero_store, .band_go, .trim_go, .lock_enable, .starting, .count_clear,
+        .calibrating,
         .locked(state_locked), .cal_fail(state_fail), .acquire_timeout
     );
 
-    // Drop a window left over from an earlier step before the next step starts one
-    assign count_clear = (state == 4'd0) || (state == 4'd1) || (state == 4'd5) || (state == 4'd8);
     assign count_start = band_count_start | trim_count_start | lock_count_start;
 
     freq_count u_freq_count (
@@ -134,7 +135,7 @@ module clamon_logic (
     );
 
     gain_trim u_gain_trim (
-        .clk(ref_clk), .rst_n(rst_sync_n), .clear(state == 4'd1), .go(trim_go), .n, .band,
+        .clk(ref_clk), .rst_n(rst_sync_n), .clear(starting), .go(trim_go), .n, .band,
         .count_done, .count, .reading, .reading_valid,
         .count_start(trim_count_start), .preset(trim_preset), .done(trim_done),
         .trim(trim_result), .gain, .clamped(trim_clamped), .bad(trim_bad), .out_of_reach
@@ -162,7 +163,7 @@ module clamon_logic (
 
     // Status word
     assign status = {3'd0, state, lost_flag, acquire_timeout, trim_bad, trim_clamped, out_of_reach,
-                     bad_write, state != 4'd0 && !state_locked && !state_fail, state_fail, state_locked};
+                     bad_write, calibrating, state_fail, state_locked};
 
     // Register every pin of the IP
     always_ff @(posedge ref_clk or negedge rst_sync_n) begin

@@ -28,6 +28,9 @@ module ctrl #(
     output logic       band_go,
     output logic       trim_go,
     output logic       lock_enable,
+    output logic       starting,
+    output logic       count_clear,
+    output logic       calibrating,
     output logic       locked,
     output logic       cal_fail,
     output logic       acquire_timeout
@@ -50,6 +53,11 @@ module ctrl #(
         lock_enable = pfd_en;
         locked = (state == LOCKED);
         cal_fail = (state == FAIL);
+        starting = (state == START);
+        calibrating = bias_en && !locked && !cal_fail;
+
+        // Drop a count window left over from an earlier step before the next step starts one
+        count_clear = !bias_en || starting || (state == PRECHARGE) || cal_fail;
     end
 
     // Count precharge cycles since the loop last drove vctrl
