@@ -1,4 +1,6 @@
 """Icarus runs of the logic"""
+import math
+
 import pytest
 
 from clamon import bench_logic, logic_sim, planned
@@ -54,3 +56,19 @@ def test_results_list_each_case(tmp_path):
     assert bench_logic.testcases(results) == [("a", True), ("b", False)]
     assert "lock_n20" in bench_logic.expected_cases()
     assert "end_band_short" in bench_logic.expected_cases()
+
+
+def test_reset_test_counts_unknown_outputs(tmp_path, monkeypatch):
+    print("bench_logic: Icarus reset test")
+    assert bench_logic.reset_test(tmp_path) == 0
+
+    # A bench that leaves an output undriven reports it
+    undriven = tmp_path / "undriven_tb.sv"
+    undriven.write_text(bench_logic.RESET_BENCH.read_text().replace(".*", ".*, .locked()"))
+    monkeypatch.setattr(bench_logic, "RESET_BENCH", undriven)
+    assert bench_logic.reset_test(tmp_path) == 1
+
+
+def test_reset_test_that_cannot_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench_logic, "RESET_BENCH", tmp_path / "missing_tb.sv")
+    assert math.isnan(bench_logic.reset_test(tmp_path))

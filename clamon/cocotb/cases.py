@@ -203,8 +203,12 @@ async def end_band_short(dut):
 
 @cocotb.test()
 async def trim_clamps(dut):
-    # A ring gain that asks for trim 20
-    await failing_case(dut, "trim_clamps", Options(gain_scale=3.75 / 20), CLAMPED)
+    # A ring gain that asks for trim 20 in the band that N = 20 finds
+    block = typical()
+    gain = (block.frequency(14, block.v_hi) - block.frequency(14, block.v_lo)) / block.f_ref
+    scale = GAIN_Q12 / 4096 * 20 / gain / 20
+    dut._log.info("trim_clamps: tuning scaled by %.4f", scale)
+    await failing_case(dut, "trim_clamps", Options(gain_scale=scale), CLAMPED)
 
 
 @cocotb.test()
