@@ -28,7 +28,7 @@ module band_search #(
     logic [8:0] error_high;
     logic       slow;
 
-    // Distance of each count from the target
+    // Measure how far a count lies from the target
     function automatic logic [8:0] distance(input logic [7:0] value);
         return (value >= 8'(TARGET)) ? 9'(value) - 9'(TARGET) : 9'(TARGET) - 9'(value);
     endfunction

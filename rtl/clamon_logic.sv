@@ -161,7 +161,7 @@ module clamon_logic (
 
     mon_load u_mon_load (.n, .band, .load(table_load));
 
-    // Status word
+    // Collect the status word
     assign status = {3'd0, state, lost_flag, acquire_timeout, trim_bad, trim_clamped, out_of_reach,
                      bad_write, calibrating, state_fail, state_locked};
 

@@ -62,7 +62,7 @@ module gain_trim #(
     assign unwrapped = (steps == 7'd0) ? 8'(difference)
                      : 8'(first_step) + 8'(signed'(5'(difference - first_step)));
 
-    // Whole cycles from the count, fraction from the summed differences (1/2048 cycle units)
+    // Take whole cycles from the count and the fraction from the differences (1/2048 cycle units)
     assign predicted = 18'(n) * 18'(count) * 18'd32;
     assign residue = 11'(total) - 11'(predicted);
     assign measured = predicted + 18'(signed'(residue));

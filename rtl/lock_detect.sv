@@ -26,7 +26,7 @@ module lock_detect #(
     logic [4:0] distance;
     logic       count_good;
 
-    // Phase distance from the held reading, modulo 32
+    // Compare each reading with the held one, modulo 32
     assign offset = reading - phase;
     assign distance = offset[4] ? 5'd0 - offset : offset;
     assign count_good = (count >= 8'(TARGET - 1)) && (count <= 8'(TARGET + 1));

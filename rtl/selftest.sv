@@ -29,7 +29,7 @@ module selftest #(
     assign offset = reading - phase;
     assign distance = offset[4] ? 5'd0 - offset : offset;
 
-    // result: done, count pass, lock pass, phase pass
+    // Report done, count pass, lock pass and phase pass in result
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             running <= 1'b0;

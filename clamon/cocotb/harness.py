@@ -100,7 +100,7 @@ class Harness:
         if int(dut.u_freq_count.start.value) and not int(dut.u_freq_count.busy.value):
             self.window_starts.append(self.plant.time)
 
-        # Step the plant over this period, whatever the logic drives while the reset holds
+        # Step the plant, with the IP held off while the reset is asserted
         if int(dut.rst_n.value):
             result = self.plant.advance(outputs)
         else:
