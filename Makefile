@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 CORNER ?= tt
 
-.PHONY: all netlists venv test pending bench plots clean logic logic-synth blocks-tt
+.PHONY: all netlists venv test pending bench plots clean logic logic-synth logic-lint blocks-tt
 
 all: netlists
 
@@ -57,6 +57,10 @@ logic-synth:
 	@mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -p "read_slang rtl/*.sv --top clamon_logic; synth -top clamon_logic; tee -o build/logic/synth_stat.txt stat"
 	@grep -E "cells$$" build/logic/synth_stat.txt
+
+# Lint the RTL with every Verilator warning
+logic-lint:
+	verilator --lint-only -Wall --top-module clamon_logic rtl/*.sv
 
 # Typical block figures for the logic bench until the model bench writes measured ones
 blocks-tt: venv

@@ -78,7 +78,6 @@ module clamon_logic (
 
     logic        lock_flag;
     logic        lost;
-    logic [4:0]  phase;
     logic        selftest_running;
     logic [3:0]  selftest_result;
 
@@ -144,7 +143,7 @@ module clamon_logic (
     lock_detect u_lock_detect (
         .clk(ref_clk), .rst_n(rst_sync_n), .enable(lock_enable),
         .count_done, .count, .reading, .reading_valid,
-        .count_start(lock_count_start), .locked(lock_flag), .lost, .phase
+        .count_start(lock_count_start), .locked(lock_flag), .lost
     );
 
     selftest u_selftest (

@@ -56,9 +56,8 @@ module freq_count #(
 
     // Convert back to binary
     always_comb begin
-        synced[7] = sync_second[7];
-        for (int i = 6; i >= 0; i--)
-            synced[i] = synced[i + 1] ^ sync_second[i];
+        for (int i = 0; i < 8; i++)
+            synced[i] = ^(sync_second >> i);
     end
 
     // Take the difference over one window

@@ -15,10 +15,10 @@ module lock_detect #(
     input  logic       reading_valid,
     output logic       count_start,
     output logic       locked,
-    output logic       lost,
-    output logic [4:0] phase
+    output logic       lost
 );
 
+    logic [4:0] phase;
     logic       first;
     logic [5:0] run;
     logic [2:0] misses;

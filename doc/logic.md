@@ -155,4 +155,4 @@ Cold start from `run_calibration` at every N with the planned tt figures (logic 
 | 19 | 13 | 4 | 2.076 | 2.12 | 0.358 |
 | 20 | 14 | 4 | 2.206 | 2.66 | 0.349 |
 
-Yosys (`make logic-synth`) reads the RTL with `read_slang` and maps it to 4040 generic cells, 461 of them flip-flops, with no latch. The stock flow on asap7 has not been run on it yet.
+Yosys (`make logic-synth`) reads the RTL with `read_slang` and maps it to 4060 generic cells, 461 of them flip-flops, with no latch. Verilator lints it with `-Wall` and no warning (`make logic-lint`). The stock flow on asap7 has not been run on it yet.
