@@ -49,7 +49,7 @@ You start the IP by writing CTRL with `enable` set and N. The same sequence runs
 | locked | 00 | 1 | until loss of lock |
 | fail | 10 | 0 | until restart |
 
-The start state covers the bias start and the divider's change of N. The divider's cells read N at their own swallow decisions, so the divided period in progress at a write of N has no defined length. The slowest ring in the tables runs at 1.66 GHz, so at N = 20 a divided period lasts at most 12 ns (three reference cycles). The first count window starts 21 cycles after the write and its synchronised start value was taken 2 cycles earlier, which leaves more than five divided periods between the write and the first counted edge. The bench checks this on every count window after a write of N.
+The start state covers the bias start and the divider's change of N. The divider's cells read N at their own swallow decisions, so the divided period in progress at a write of N has no defined length. The slowest band of the tt figures runs at 1.66 GHz, so at N = 20 a divided period lasts at most 12 ns (three reference cycles). The first count window starts 21 cycles after the write and its synchronised start value was taken 2 cycles earlier, which leaves more than six such periods, or three at half that ring speed, between the write and the first counted edge. Case `n_write_locked` of the bench checks every count window after its write of N against the mixed division in the plant.
 
 The precharge state only waits on a retry or on an unusually short calibration, because V_mid is applied from the start state on. The 160 cycles (640 ns) cover the 432 ns that the bias bench gives at tt and the 618 ns at ss.
 
