@@ -15,6 +15,7 @@ TOP = "clamon_logic"
 MODULES = ("band_decode", "mon_load", "mon_decode", "freq_count", "band_search", "gain_trim", "lock_detect",
            "selftest", "regs", "ctrl", "clamon_logic")
 CALIBRATION_CYCLES = 4000
+HOLD_CYCLES = 128
 
 
 class SimulationError(RuntimeError):
@@ -68,8 +69,9 @@ def test(runner, folder, module, top=TOP, environment=None, name="results"):
 def run_calibration(figures, n, folder, cycles=CALIBRATION_CYCLES, **options):
     """Cold start at divider ratio n around the plant; returns lock time, band, trim and the states.
 
-    options go to clamon.plant.Options. lock_time_s and v_lock are None when the loop did not lock
-    (cal_fail, or neither within `cycles`).
+    options go to clamon.plant.Options. lock_time_s is the time from the enable write to the rise of
+    `locked`, and held says that lock then held for HOLD_CYCLES. lock_time_s and v_lock are None when
+    the loop did not lock (cal_fail, or neither within `cycles`).
     """
     if not isinstance(figures, block_figures.BlockFigures):
         raise SimulationError("run_calibration needs BlockFigures")
@@ -93,7 +95,7 @@ def _calibrate(figures, n, folder, tag, cycles, options):
     result_path = folder / f"{tag}.json"
     if result_path.exists():
         result_path.unlink()
-    case = {"figures": str(figures_path), "n": n, "cycles": int(cycles), "options": options,
+    case = {"figures": str(figures_path), "n": n, "cycles": int(cycles), "hold": HOLD_CYCLES, "options": options,
             "result": str(result_path)}
     case_path = folder / f"{tag}_case.json"
     case_path.write_text(json.dumps(case, indent=1) + "\n")

@@ -11,7 +11,7 @@ BLOCK = planned.typical()
 def test_cold_start_locks_at_n20(tmp_path):
     print("logic_sim: cold start at N = 20 around the typical plant")
     result = logic_sim.run_calibration(BLOCK, 20, tmp_path)
-    assert result["locked"] and not result["cal_fail"]
+    assert result["locked"] and result["held"] and not result["cal_fail"]
     assert result["band"] == 14
     assert result["trim"] == 4
     assert result["gain"] == pytest.approx((BLOCK.frequency(14, BLOCK.v_hi) - BLOCK.frequency(14, BLOCK.v_lo))
@@ -21,6 +21,7 @@ def test_cold_start_locks_at_n20(tmp_path):
     names = [state["state"] for state in result["states"]]
     assert names == ["idle", "start", "band", "zero", "trim", "precharge", "acquire", "locked"]
     assert sum(state["cycles"] for state in result["states"]) == result["cycles"]
+    assert result["states"][-1]["cycles"] > logic_sim.HOLD_CYCLES
 
 
 def test_short_end_band_fails_calibration(tmp_path):

@@ -25,6 +25,14 @@ async def cold_start(dut):
                                 or int(dut.cal_fail.value))
     locked = bool(int(dut.locked.value))
     failed = bool(int(dut.cal_fail.value))
+    lock_time = plant.time - plant.period - enabled
+    v_lock = plant.vctrl
+
+    # Check that the lock holds
+    held = False
+    if locked:
+        dropped = await harness.run(case["hold"], until=lambda h: not int(dut.locked.value))
+        held = not dropped
     dut._log.info("N = %d: %s after %d cycles", case["n"], "locked" if locked else "cal_fail" if failed
                   else "neither locked nor failed", harness.cycle_index)
 
@@ -33,12 +41,14 @@ async def cold_start(dut):
         "locked": locked,
         "cal_fail": failed,
         "settled": bool(settled),
-        "lock_time_s": (plant.time - plant.period - enabled) if locked else None,
+        "lock_time_s": lock_time if locked else None,
+        "held": held,
         "band": int(dut.u_regs.band.value),
+        "count": int(dut.u_freq_count.count.value),
         "trim": int(dut.trim.value),
         "gain": int(dut.u_gain_trim.gain.value) / 2048,
         "gain_repeated": bool(int(dut.u_gain_trim.retried.value)),
-        "v_lock": plant.vctrl if locked else None,
+        "v_lock": v_lock if locked else None,
         "zero_code": int(dut.u_mon_decode.zero_code.value),
         "status": int(dut.u_regs.status.value),
         "states": harness.summary(),
