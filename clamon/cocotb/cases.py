@@ -234,7 +234,16 @@ async def late_phase(dut):
     if int(dut.u_gain_trim.retried.value):
         problems.append("gain measurement refused")
     spread = int(dut.u_gain_trim.highest.value.to_signed()) - int(dut.u_gain_trim.lowest.value.to_signed())
-    check(name, problems, spread_lsb=spread, trim=int(dut.trim.value), states=harness.summary())
+
+    # The late phase moves single readings, not the summed advance
+    block = harness.plant.figures
+    band = await harness.read(BAND)
+    expected = (block.frequency(band, block.v_hi) - block.frequency(band, block.v_lo)) / block.f_ref
+    gain = await harness.read(GAIN) / 2048
+    if abs(gain / expected - 1) > 0.005:
+        problems.append(f"D {gain:.4f} against {expected:.4f}")
+    check(name, problems, spread_lsb=spread, d=gain, d_expected=expected, trim=int(dut.trim.value),
+          states=harness.summary())
 
 
 @cocotb.test()

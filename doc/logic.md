@@ -127,7 +127,7 @@ You run the bench with `signoff sim signoff/clamon.toml logic --corner tt`, or w
 | `trim_clamps` | Gain that asks for trim 20: fail with the clamp flag |
 | `monitor_garbled` | Every eighth word garbled: two bad measurements, fail with the gain flag |
 | `acquire_timeout` | Dead pump: two time-outs, fail with the acquisition flag, never a lock |
-| `late_phase` | One ring phase 1.5 LSB late: lock, no repeated measurement |
+| `late_phase` | One ring phase 1.5 LSB late: lock, no repeated measurement, D within 0.5% |
 | `loss_and_relock` | vctrl stepped by −0.15 V while locked: loss flag, second band search, relock |
 | `n_write_locked` | N from 15 to 20 while locked: relock at 20, no count window over the mixed division |
 | `n_write_calibrating` | N written during the band search and again during the trim: lock at the last N |
