@@ -111,11 +111,8 @@ module band_search #(
                                         done <= 1'b1;
                                         state <= IDLE;
                                     end else begin
-                                        trial <= trial;
                                         band <= trial + 4'd1;
                                         neighbour <= 1'b1;
-                                        count_low <= count;
-                                        accepted <= trial;
                                         timer <= '0;
                                         state <= SETTLING;
                                     end
@@ -127,7 +124,6 @@ module band_search #(
                                 end else begin
                                     // Nothing kept: count band 0
                                     band <= accepted;
-                                    trial <= trial;
                                     neighbour <= 1'b1;
                                     timer <= '0;
                                     state <= SETTLING;
