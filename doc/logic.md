@@ -137,7 +137,7 @@ You run the bench with `signoff sim signoff/clamon.toml logic --corner tt`, or w
 
 ## Results
 
-Bench `logic` at tt with the planned figures (logic around the plant): 0 failed cases and 0 unknown outputs, at 0.31 CPU-minutes of simulation. The planted fault `tests/faults/band_search_direction.patch` makes 11 cases fail.
+Bench `logic` at tt with the planned figures (logic around the plant): 0 failed cases and 0 unknown outputs, at about 0.3 CPU-minutes of simulation (sim_cpu_min 0.27 to 0.32 over the runs made). The planted fault `tests/faults/band_search_direction.patch` makes 11 cases fail.
 
 Cold start from `run_calibration` at every N with the planned tt figures (logic around the plant):
 
