@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 CORNER ?= tt
 
-.PHONY: all netlists venv test pending bench plots clean
+.PHONY: all netlists venv test pending bench plots clean crossings
 
 all: netlists
 
@@ -47,3 +47,27 @@ plots: venv
 	$(PYTHON) -m clamon.plots tuning $(RUNS)/clamon.sim.vco/spec/vco/tt/tuning.csv doc/plots/tuning_tt.png --title "Ring bands at tt (bench vco, schematic)"
 	$(PYTHON) -m clamon.plots response $(RUNS)/clamon.sim.settle/spec/settle/tt/response.csv doc/plots/settle_tt.png --title "Settling run at tt (bench settle, behavioural ring and divider)"
 	$(PYTHON) -m clamon.plots response $(RUNS)/clamon.sim.loop/spec/loop/tt/response.csv doc/plots/loop_step_tt.png --title "100 ps step at tt (bench loop, transistors)"
+
+# Corner crossings, outside CI: each block's shortest bench once at each crossing (about 80 CPU-minutes).
+# Run two side by side with make -j2 crossings. A run whose printout exists is not repeated, so remove
+# build/crossings to start again. A failed run keeps its printout and fails the target at the end.
+CROSSING_BENCHES := vco interp divider pump bias
+CROSSINGS := ss_cold ff_hot ff_rc_high ss_rc_low
+ss_cold := --corner ss --at temp=-40
+ff_hot := --corner ff --at temp=125 --at vdd=0.665
+ff_rc_high := --corner ff --at res_scale=1.2 --at cap_scale=1.2
+ss_rc_low := --corner ss --at res_scale=0.8 --at cap_scale=0.8
+CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(crossing).txt))
+
+crossings: $(CROSSING_RUNS)
+	@failed=$$(grep -L '^exit 0$$' $^); \
+	if [ -n "$$failed" ]; then echo "crossing runs that failed or missed a row:" $$failed; exit 1; fi; \
+	echo "all $(words $^) crossing runs finished"
+
+# Keep the printout and exit code of one bench at one crossing
+build/crossings/%.txt: | netlists venv
+	@mkdir -p build/crossings
+	@echo "crossing run $*"
+	@signoff sim signoff/clamon.toml $(firstword $(subst ., ,$*)) $($(lastword $(subst ., ,$*))) -j 1 \
+	  --out build/crossings/$* > $@.part 2>&1; \
+	echo "exit $$?" >> $@.part; mv $@.part $@
