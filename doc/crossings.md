@@ -1,0 +1,128 @@
+# Corner crossings
+
+The three sign-off corners pair the slow process with the hot end and low supply, and the fast process with the cold end and high supply, and move the ideal resistors and capacitors with the transistors. The specification's ranges allow other pairings, and a block can fail at one of those while passing all three corners. Each block's shortest bench is therefore run once, outside CI, at four crossings.
+
+| Crossing | Process | VDD | Temperature | res_scale, cap_scale | signoff options |
+|---|---|---|---|---|---|
+| ss_cold | ss | 0.665 V | −40 °C | 1.2 | `--corner ss --at temp=-40` |
+| ff_hot | ff | 0.665 V | 125 °C | 0.8 | `--corner ff --at temp=125 --at vdd=0.665` |
+| ff_rc_high | ff | 0.735 V | −40 °C | 1.2 | `--corner ff --at res_scale=1.2 --at cap_scale=1.2` |
+| ss_rc_low | ss | 0.665 V | 125 °C | 0.8 | `--corner ss --at res_scale=0.8 --at cap_scale=0.8` |
+
+The benches are vco (ring), interp (monitor), divider, pump (detector and pump) and bias (bias and presets). Every run is on the schematic netlists (transistors, ideal R and C).
+
+## Running the crossings
+
+```
+make -j2 crossings
+```
+
+This runs the 20 bench and crossing pairs, two side by side, and writes the printout of each to `build/crossings/BENCH.CROSSING.txt`, with the exit code of `signoff sim` on its last line. Each run's decks and logs stay in `build/crossings/BENCH.CROSSING/`. A pair whose printout exists is not run again, so remove `build/crossings` to start over. The target fails at the end if any run failed or missed a row. The whole set took 88 CPU-minutes here, half of it in the four vco runs (7 to 20 CPU-minutes each), and about 70 minutes of wall time with two runs side by side.
+
+## Results
+
+Every figure below is from the run named by its bench and crossing, on the schematic. A row is the specification's limit, and a budget is the plan's figure for a bench that has no row yet. Figures in bold miss their row or budget.
+
+### vco
+
+| Figure | Row or budget | ss_cold | ff_hot | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|
+| fmin_ghz | range_low, at most 2.5 GHz | 1.093 | **2.544** | 1.108 | 2.140 |
+| fmax_ghz | range_high, at least 5.0 GHz | 5.373 | 7.094 | 5.701 | 6.127 |
+| overlap_min_pct | band_overlap, at least 5% | 30.5 | 19.3 | 49.5 | 11.6 |
+| gain_spread_max_pct | plan, within 15% | **39.4** | **27.9** | **28.0** | **35.0** |
+| kvco_ghz_per_v at 5 GHz | plan, about 2.5 GHz/V | **4.76** | **4.02** | **6.62** | 2.60 |
+| ring_power_mw at 5 GHz | plan, 3 mW | **0.36** | **0.58** | **0.60** | **0.45** |
+| sim_cpu_min | | 11.9 | 6.8 | 19.5 | 7.1 |
+
+The ring misses range_low at ff_hot, where band 0 can't go below 2.544 GHz (see the drift results below). The gain spread, the gain at 5 GHz and the ring power miss the plan at the crossings as they do at the sign-off corners (signoff/pending, ring-gain-spread and ring-power, and the gain trim for the gain).
+
+### interp
+
+Each cell gives 2.5 GHz / 5.0 GHz, with the load that N sets (ld 3 at N = 10, ld 0 at N = 20).
+
+| Figure | Row or budget | ss_cold | ff_hot | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|
+| step_min_ratio | fine_step_low, at least 0.8 | 0.801 / 0.833 | 0.903 / 0.948 | 0.941 / 0.873 | 0.945 / 0.932 |
+| step_max_ratio | fine_step_high, at most 1.2 | **1.325 / 1.250** | 1.056 / 1.045 | 1.058 / 1.106 | 1.075 / 1.043 |
+| slew_ps | plan, 1.2 to 1.5 phase spacings (60 to 75 ps / 30 to 37.5 ps) | **44.2 / 29.5** | **31.1 / 20.2** | **28.7 / 18.8** | **41.3 / 28.2** |
+| code_error_lsb | | 1.14 / 0.40 | 0.53 / 0.63 | 0.55 / 0.34 | 0.59 / 0.59 |
+| sim_cpu_min | | 2.87 / 1.63 | 2.97 / 1.53 | 2.74 / 1.44 | 2.71 / 1.42 |
+
+The monitor misses fine_step_high at ss_cold at both frequencies. The edge at the arbiter inputs is shorter than planned at every crossing (0.57 to 1.18 phase spacings), as at the sign-off corners (signoff/pending, monitor-edge), and at ff_hot and ff_rc_high the steps pass with the shortest edges, so the edge alone does not decide the steps.
+
+### divider
+
+The bench divides at 5 GHz and at a fixed top frequency for the corner's name (7.5 GHz for ss and 12 GHz for ff), at N = 8, 10, 15, 20 and 31, and at 2.5 GHz with N = 10. The plan asks the first cell to toggle at 1.2 times the ring's highest frequency at the same crossing, which is taken from the vco run above.
+
+| Figure | Row or budget | ss_cold | ff_hot | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|
+| count_errors | plan, none | 0 | 0 | 0 | 0 |
+| fmax_ok_ghz | plan, 1.2 × fmax_ghz | 7.5 (6.45 asked) | 12 (8.51 asked) | 12 (6.84 asked) | 7.5 (7.35 asked) |
+| delay_ps at 5 GHz, N = 20 | | 31.1 | 27.1 | 21.5 | 36.0 |
+| power_mw at 5 GHz, N = 20 | plan, 2 mW | 0.016 | 0.025 | 0.026 | 0.019 |
+| sim_cpu_min | | 4.07 | 3.75 | 4.70 | 3.66 |
+
+### pump
+
+The pump bench feeds the pump's bias input from an ideal 10 µA source, not from the bias cell, so its currents do not follow the bias spread shown under bias.
+
+| Figure | Row or budget | ss_cold | ff_hot | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|
+| i_up_mid_ua, i_dn_mid_ua (trim 8) | plan, about 85 µA | 79.7, 79.8 | 86.2, 86.1 | 87.2, 87.2 | 77.4, 77.6 |
+| mismatch_max_pct over the window | plan, within 10% | 2.46 | 0.09 | 1.02 | 7.36 |
+| reset_ps | plan, 30 to 45 ps | **53.9** | 44.4 | 33.2 | **63.0** |
+| charge_ratio_10_30 | 0.333 without a dead zone | 0.334 | 0.335 | 0.333 | 0.335 |
+| sign_ok | 1 | 1 | 1 | 1 | 1 |
+| leak_na | plan, below 50 nA | 0.01 | 0.38 | 0.04 | 0.23 |
+| sim_cpu_min | | 2.28 | 2.18 | 2.17 | 2.06 |
+
+### bias
+
+| Figure | Row or budget | ss_cold | ff_hot | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|
+| ib_ua | design, 10 µA (10.1 to 10.8 at the corners) | 6.50 | 15.89 | 5.89 (levels run) | 13.75 |
+| v_mid | VDD/2 | 0.3324 | 0.3326 | **not printed** | 0.3335 |
+| v_step_mv (V_hi − V_lo) | | 77.8 | 124.6 | **not printed** | 104.0 |
+| leak_na | plan, below 50 nA | 0.11 | 10.7 | **not printed** | 6.93 |
+| startup_ns | | 0.36 | 0.21 | **not printed** | 0.23 |
+| precharge_ns | plan, 100 ns | **618** | **273** | **not run** | **286** |
+| sim_cpu_min | | 0.22 | 0.22 | (failed) | 0.18 |
+
+The bias cell starts and holds its levels at 0.665 V at both −40 °C and 125 °C, as the plan asks. The run at ff_rc_high stopped in its restart check on a numerical artefact of the bench and printed no figures (see below), so only I_b from its levels run is given. I_b spreads from 5.89 µA at ff_rc_high to 15.89 µA at ff_hot (2.7 : 1), and V_hi − V_lo with it. The gain trim cancels I_b in the loop gain, so the spread moves the chosen trim code instead, on top of the ring's gain spread, and the model bench must show that the code stays within 1 to 15 at these crossings too.
+
+## Drift of a frozen band
+
+The band search runs once, at start-up, at whatever temperature and supply the die has then, and the loop must then hold lock while both drift to the other end of their ranges. The drift bench (`clamon/bench_drift.py` with the decks `benches/drift.spice` and `benches/drift_bias.spice`) checks that on the ring with its loads, as bench vco builds it, and runs in CI at every corner under the project's row drift_reach.
+
+The bench keeps the corner's process and passives and sets the temperature and supply of each extreme in its own deck, after the corner's header: cold is −40 °C and 0.735 V, hot is 125 °C and 0.665 V. Every ring run fails unless its log reports the extreme's temperature (ngspice's "Doing analysis at TEMP" line) and its data show the extreme's supply on the ring. For N = 20 and N = 10 the bench then does this in both directions:
+
+1. It searches the bands at one extreme with the ring at V_mid (VDD/2), as the logic's band search does, and closes on the two adjacent bands whose frequencies hold the target N × 250 MHz.
+2. Every band within half the band step and one count of the counter (1/64 of the target) of the target can be chosen, so one or both of them are kept.
+3. It runs each kept band at the other extreme at both edges of the control window (0.15 V and VDD − 0.15 V). The margin is the smaller of f_top/target − 1 and 1 − f_bottom/target, in percent.
+
+drift.margin_pct is the smallest margin over both directions, both N and every kept band, and drift_reach requires it to be at least 0.
+
+| Process | N = 20, chosen cold | N = 20, chosen hot | N = 10, chosen cold | N = 10, chosen hot | drift.margin_pct | sim_cpu_min |
+|---|---|---|---|---|---|---|
+| tt | bands 13, 14: 8.87% | bands 13, 14: 18.92% | band 3: 11.93% | bands 2, 3: 15.81% | 8.87 | 2.07 |
+| ss | band 15: 5.29% | band 15: 18.13% | band 7: 11.70% | band 7: 19.74% | 5.29 | 1.92 |
+| ff | band 10: 11.72% | bands 9, 10: 17.52% | band 0: −1.74% | band 0: 10.24% | −1.74 | 2.63 |
+
+Each entry gives the bands the search can end on and the smallest margin among them (bench drift, schematic). At tt the tightest case is band 13 chosen cold, which reaches 5.444 GHz hot at 0.515 V. At ss the ring's top band at V_mid stays below 5 GHz at both extremes (4.787 GHz cold, 4.731 GHz hot), so the search ends on band 15, which reaches 5.264 GHz hot. At ff the row fails at N = 10 (see below). The ring moves little between the extremes at V_mid (band 13 at tt makes 4.833 GHz cold and 4.887 GHz hot), but the window narrows hot from both ends, because the V-to-I runs faster hot at low control.
+
+A corner takes 19 to 23 ring runs of 2 to 5 ns with 4 ps steps (2 ps at ff), which is 1.9 to 2.7 CPU-minutes, or about 7 CPU-minutes of CI for the three corners.
+
+## What failed
+
+Two rows fail at a crossing and one bench stops, and none of them is mended yet.
+
+| Run | Failure | Figure | Note | Kept as |
+|---|---|---|---|---|
+| vco at ff_hot | range_low missed | 2.544 GHz against at most 2.5 GHz | doc/failures/ring-range-fast-hot.md | row drift_reach at ff (−1.74%), listed in signoff/pending |
+| interp at ss_cold | fine_step_high missed | 1.325 at 2.5 GHz and 1.250 at 5 GHz against at most 1.2 | doc/failures/monitor-edge-slow-cold.md | signoff/pending, crossing-monitor-cold |
+| bias at ff_rc_high | restart check stopped the bench | I_b alternates 5.50 and 6.27 µA around 5.889 µA from step to step | doc/failures/bias-restart-trap-ringing.md | signoff/pending, crossing-bias-restart |
+
+The slowest band's failure at ff_hot is kept in CI by the drift row, which checks the same ring at the ff process, 125 °C and 0.665 V for 2.6 CPU-minutes. The monitor's failure has no row, because a row would rerun the interp bench at the ss process and −40 °C in CI for about 4.5 CPU-minutes, and it would fail until the monitor is mended. Add it (fine_step_high with `at = { fout_ghz = [2.5, 5.0], temp = -40 }` at ss) with the mend. The bias failure is in the bench and not in the cell, because the bias nodes sit at their operating point and the same deck with gear settles in 0.11 ns.
+
+The plan budgets missed at the crossings are missed at the sign-off corners too and are listed in signoff/pending: the detector reset (53.9 ps at ss_cold and 63.0 ps at ss_rc_low against 45 ps), the precharge time, the ring's gain spread and the monitor's edge.

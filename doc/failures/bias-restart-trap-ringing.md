@@ -1,0 +1,13 @@
+# Bias restart check fails on trap ringing at ff with +20% passives
+
+## What failed
+
+The bias bench at the ff process with −40 °C, 0.735 V and res_scale = cap_scale = 1.2 (schematic) stopped in its restart check with "waveform has not settled by the end of the record". It printed no figures. Started from the forced zero-current state (vbn at 0 V, vbp at VDD, en high), I_b was still outside 5% of its operating point of 5.889 µA at the end of the 15 ns record.
+
+## Cause
+
+The bias cell does restart. vbn, vbp and the start-up node st reach their operating-point values (0.340 V, 0.461 V and 0.100 V) within 1 ns and hold them to seven digits. The metered current alternates from one time step to the next around the operating point, 5.50 and 6.27 µA with the bench's 5 ps steps and 4.93 and 6.85 µA with 50 ps steps over 300 ns, which is the undamped ringing of the trapezoidal rule on a stiff node. The ramp start of the same run settles to 5.889 µA without ringing.
+
+## Fix
+
+Not mended yet. Run the restart decks with gear, as the precharge deck already does (bias-precharge-trap.md). The zero-start deck of this run, rerun by hand with gear and nothing else changed, settled within 5% in 0.11 ns and held 5.889 µA. The bias cell needs no change. Until the bench is changed the case is listed in signoff/pending.
