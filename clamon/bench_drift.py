@@ -11,6 +11,8 @@ from clamon import ROOT, bands, ngspice
 REFERENCE = 250e6
 DIVIDES = (20, 10)
 BANDS = 16
+
+# Guess the next band from the spacing of the first-cut bands (bench vco), not the planned 11.6%
 BAND_STEP = 1.085
 COUNT = 1 / 64
 WINDOW_EDGE = 0.15

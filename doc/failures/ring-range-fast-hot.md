@@ -10,6 +10,6 @@ The ring runs faster hot than cold at the bottom of the window. The V-to-I input
 
 ## Fix
 
-Not mended yet, because the ring's cells belong to the oscillator work. The proposed change raises the first band element (Ce1 in band_cap) from 1.671 fF to about 3.6 fF. Element 1 is switched in for band 0 alone, so no other band moves. Band 0 now sits 6% below band 1, and about 12% would put it 5% under 2.5 GHz at ff, 125 °C and 0.665 V. A V-to-I that stays in strong inversion at 0.15 V would remove the cause instead, but it changes every band's gain.
+Not mended yet. The proposed change raises the first band element (Ce1 in band_cap) from 1.671 fF to about 3.6 fF. Element 1 is switched in for band 0 alone, so no other band moves. Band 0 now sits 6% below band 1, and about 12% would put it 5% under 2.5 GHz at ff, 125 °C and 0.665 V. A V-to-I that stays in strong inversion at 0.15 V would remove the cause instead, but it changes every band's gain.
 
 After the change the vco bench (band overlap at every corner) and the drift bench at ff must be run again. Until then the row is listed in signoff/pending.
