@@ -1,4 +1,5 @@
 """Settling run with a behavioural ring and divider"""
+import re
 from pathlib import Path
 
 import numpy as np
@@ -15,16 +16,39 @@ BANDS = 16
 FIT_STEP = 0.15
 PHASE_STEP = 200e-12
 REF_DELAY = 2e-9
+EDGE = 15e-12
 ENABLE = 1e-9
 CLOSE = 1.5e-9
-STOP = 1e-6
-MAX_STEP = 10e-12
 LAST = 20
+SETTLED = 1e-12
+LONGEST = 750
+SETTLE_STEPS = (40e-12, 5e-12, 2.5e-12)
+PACED_START = 2.6e-9
 STEP = 2e-12
-CYCLES = 6
+CYCLES = 4
 BAND_STEP = 1.116
 START_UP = 0.8e-9
-FIRST_RUN = 3.5e-9
+FIRST_RUN = 3e-9
+DIVIDER_STOP = 9e-9
+PLACEHOLDER = re.compile(r"@([A-Z0-9_]+)@")
+
+
+def fill(name, values, folder=ROOT / "benches"):
+    """Text of the deck folder/name with each @NAME@ replaced by values[NAME].
+
+    Every placeholder must have a value and every value a placeholder, so that a renamed node or a stale
+    value fails here rather than in ngspice.
+    """
+    text = (Path(folder) / name).read_text()
+    wanted = set(PLACEHOLDER.findall(text))
+    if wanted != set(values):
+        missing = ", ".join(sorted(wanted - set(values))) or "none"
+        unused = ", ".join(sorted(set(values) - wanted)) or "none"
+        raise ValueError(f"{name}: no value for {missing}; no placeholder for {unused}")
+    text = PLACEHOLDER.sub(lambda match: str(values[match.group(1)]), text)
+    if "@" in text:
+        raise ValueError(f"{name}: malformed placeholder left after filling")
+    return text
 
 
 def _bits(value, width):
@@ -33,36 +57,12 @@ def _bits(value, width):
 
 def _ring_deck(corner, band, vc, stop, step):
     vdd = corner.vdd
-    lines = [".options method=trap",
-             f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vvc vc 0 {vc}"]
+    values = {"VDD": f"{vdd:.6g}", "VC": f"{vc:.6g}", "N4": f"{vdd * _bits(DIVIDE, 5)[4]:.6g}",
+              "STEP": f"{step:.4g}", "STOP": f"{stop:.4g}"}
 
-    # select the band elements
-    for element in range(1, BANDS):
-        lines.append(f"Vc{element} c{element} 0 {vdd if element > band else 0}")
-    phases = " ".join(f"ph{k}" for k in range(8))
-    controls = " ".join(f"c{element}" for element in range(1, BANDS))
-    lines.append(f"Xring vc {controls} {phases} clk vdd vss ring")
-
-    # load each phase with its monitor buffer
-    lines += [f"Xphbuf{k} ph{k} pb{k} vdd vss phbuf" for k in range(8)]
-
-    # output buffer on clk into the spine
-    lines += ["Xoutbuf clk clk_out vdd vss outbuf", "Cspine clk_out vss 20f"]
-
-    # divider input stage as the clk load
-    # Only div_logic sees clk, so it is an exact replica of the divider's load, and it costs a tenth of the
-    # whole divider in each band run. The divider itself runs on its own for its delay.
-    lines += [f"Vn4 n4 0 {vdd * _bits(DIVIDE, 5)[4]}",
-              "Xload clk n4 vss vdd load_clk1 load_mod3 load_mod3b load_div vdd vss div_logic"]
-
-    # start from opposite phases and skip the operating point
-    # The ring has no stable operating point to find, so the run starts from initial conditions (uic) with
-    # ph0 low and ph4 high.
-    lines.append(f".ic v(ph0)=0 v(ph4)={vdd}")
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {step:.4g} {stop:.4g} 0 {step:.4g} uic",
-              "wrdata ring.dat v(clk)", ".endc"]
-    return "\n".join(lines)
+    # switch off the band elements above the band
+    values.update({f"C{element}": f"{vdd if element > band else 0:.6g}" for element in range(1, BANDS)})
+    return fill("settle_ring.spice", values)
 
 
 def _ring_run(corner, band, vc, stop, name):
@@ -97,40 +97,27 @@ def _ring_frequency(corner, band, vc, stop, name):
     return frequency
 
 
-def _divider_deck(corner, stop):
-    vdd = corner.vdd
-    period = 1 / TARGET
-    lines = [".options method=trap",
-             f"Vdd vdd 0 {vdd}", "Vss vss 0 0",
-             f"Vclk clk_src 0 PULSE(0 {vdd} 50p 15p 15p {period / 2 - 15e-12:.6g} {period:.6g})",
-             "Rclk clk_src clk_in 1k",
-             "Nip clk clk_in vdd vdd pmos_rvt l=20n nfin=4",
-             "Nin clk clk_in vss vss nmos_rvt l=20n nfin=4",
-             "Cclk clk vss {cwire}"]
-
-    # divide by 20 into a detector-sized load
-    ratio = _bits(DIVIDE, 5)
-    for bit in range(5):
-        lines.append(f"Vn{bit} n{bit} 0 {vdd * ratio[bit]}")
-    lines += ["Xdiv clk n0 n1 n2 n3 n4 div_clk vdd vss divider",
-              "Nfp fbl div_clk vdd vdd pmos_rvt l=20n nfin=4",
-              "Nfn fbl div_clk vss vss nmos_rvt l=20n nfin=4",
-              "Cfl fbl vss {cwire}"]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g} uic",
-              "wrdata divider.dat v(clk) v(div_clk)", ".endc"]
-    return "\n".join(lines)
+def _ring_stop(guess):
+    # start-up and two more cycles than are measured, at 80% of the guessed frequency
+    return START_UP + (CYCLES + 2) / (0.8 * guess)
 
 
 def _divider_delay(corner):
-    stop = 9e-9
-    _, table = ngspice.run(corner, "divider", _divider_deck(corner, stop), levels=("divider",),
-                           stop=stop, data="divider.dat")
-    level = corner.vdd / 2
+    vdd = corner.vdd
+    period = 1 / TARGET
+    ratio = _bits(DIVIDE, 5)
+    values = {"VDD": f"{vdd:.6g}", "HIGH": f"{period / 2 - EDGE:.6g}", "PERIOD": f"{period:.6g}",
+              "STEP": f"{STEP:.4g}", "STOP": f"{DIVIDER_STOP:.4g}"}
+    values.update({f"N{bit}": f"{vdd * ratio[bit]:.6g}" for bit in range(5)})
+    _, table = ngspice.run(corner, "divider", fill("settle_divider.spice", values), levels=("divider",),
+                           stop=DIVIDER_STOP, data="divider.dat")
+
+    # measure at the last divided edge, clear of the start-up
+    level = vdd / 2
     clk = crossings(table["time"], table["v(clk)"], level)
     divided = crossings(table["time"], table["v(div_clk)"], level)
     if divided.size < 1:
-        raise ngspice.SimulationError(f"divider made no rising edge in {stop * 1e9:.0f} ns")
+        raise ngspice.SimulationError(f"divider made no rising edge in {DIVIDER_STOP * 1e9:.0f} ns")
     delay = settle.last_delay(clk, divided)
     ngspice.progress(f"divider delay {delay * 1e12:.2f} ps at {TARGET / 1e9:.1f} GHz")
     return delay
@@ -141,12 +128,11 @@ def _fit(corner):
     found = {}
 
     # find the band nearest the target at mid control
-    # Each run lasts the start-up and seven cycles of the frequency that the band steps predict.
+    # Each run after the first is sized from the frequency that the band steps predict.
     def band_frequency(band):
         if found:
             nearest = min(found, key=lambda known: abs(known - band))
-            guess = found[nearest] * BAND_STEP ** (band - nearest)
-            stop = START_UP + 7 / (0.75 * guess)
+            stop = _ring_stop(found[nearest] * BAND_STEP ** (band - nearest))
         else:
             stop = FIRST_RUN
         found[band] = _ring_frequency(corner, band, middle, stop, f"ring_band{band}")
@@ -161,8 +147,8 @@ def _fit(corner):
         if vc == middle:
             frequencies.append(f_middle)
             continue
-        guess = f_middle * (0.6 if vc < middle else 1.0)
-        frequencies.append(_ring_frequency(corner, band, vc, START_UP + 7 / guess, f"ring_fit{index}"))
+        guess = f_middle * (0.75 if vc < middle else 1.0)
+        frequencies.append(_ring_frequency(corner, band, vc, _ring_stop(guess), f"ring_fit{index}"))
     return band, settle.fit_quadratic(voltages, frequencies), _divider_delay(corner)
 
 
@@ -184,7 +170,29 @@ def _subckt_nodes(netlist, name):
     return sorted(nodes - set(ports) - {"0"})
 
 
-def _settle_deck(corner, coefficients, delay, max_step, initial):
+def _loop(corner, icp, coefficients, vc):
+    _, a1, a2 = coefficients
+    return Loop(icp=icp, kvco=a1 + a2 * (corner.vdd / 2 + vc), n=DIVIDE, f_ref=F_REF, r=5e3 * corner.res_scale,
+                c1=17e-12 * corner.cap_scale, c2=0.57e-12 * corner.cap_scale)
+
+
+def _residue(corner, coefficients):
+    a0, a1, a2 = coefficients
+    middle = corner.vdd / 2
+    return a0 + a1 * middle + a2 * middle ** 2 - DIVIDE * F_REF
+
+
+def run_cycles(corner, icp, coefficients):
+    """Reference cycles of the settling run: until the model has settled within SETTLED, then LAST more."""
+    predicted = phase_response(_loop(corner, icp, coefficients, corner.vdd / 2), PHASE_STEP, LONGEST,
+                               residue=_residue(corner, coefficients))
+    settled = settle.settled_cycle(predicted, SETTLED)
+    if settled > LONGEST - LAST:
+        raise ngspice.SimulationError(f"the model does not settle within {SETTLED * 1e12:g} ps in {LONGEST} cycles")
+    return settled + LAST
+
+
+def _settle_deck(corner, coefficients, delay, step, stop, initial):
     vdd = corner.vdd
     a0, a1, a2 = coefficients
     fdiv = (a0 + a1 * vdd / 2 + a2 * (vdd / 2) ** 2) / DIVIDE
@@ -192,102 +200,87 @@ def _settle_deck(corner, coefficients, delay, max_step, initial):
     # first feedback edge lands PHASE_STEP after the first reference edge
     phase0 = (-fdiv * (REF_DELAY + PHASE_STEP - delay)) % 1.0
     trim = _bits(TRIM, 4)
-    edge = "15p"
-    lines = [".options method=trap",
-             f"Vdd vdd 0 {vdd}", "Vss vss 0 0",
-             f"Vref ref_src 0 PULSE(0 {vdd} {REF_DELAY - 15e-12:.6g} {edge} {edge} {0.5 / F_REF - 15e-12:.6g} "
-             f"{1 / F_REF:.6g})",
-             "Rref ref_src ref_in 1k",
-             "Xrefbuf ref_in ref ref_clk vdd vss refbuf",
-             "Nrp rcl ref_clk vdd vdd pmos_rvt l=20n nfin=2",
-             "Nrn rcl ref_clk vss vss nmos_rvt l=20n nfin=2",
-             "Crl rcl vss {cwire}"]
-
-    # bias on from the start, detector enabled after its flip-flops are cleared
-    lines += [f"Ven en_src 0 PWL(0 0 {ENABLE:.4g} 0 {ENABLE + 20e-12:.4g} {vdd})", "Ren en_src en 1k",
-              f"Vbias_en bias_en_src 0 {vdd}", "Rbias_en bias_en_src bias_en 1k"]
-
-    # presets hold vc at V_mid, then close the loop
-    lines += ["Vsel0 sel0_src 0 0", "Rsel0 sel0_src sel0 1k",
-              f"Vsel1 sel1_src 0 PWL(0 {vdd} {CLOSE:.4g} {vdd} {CLOSE + 20e-12:.4g} 0)", "Rsel1 sel1_src sel1 1k"]
-    for bit in range(4):
-        lines += [f"Vt{bit} t{bit}_src 0 {vdd * trim[bit]}", f"Rt{bit} t{bit}_src t{bit} 1k"]
-
-    # loop, with the ring's own V-to-I stage as the load on vc
-    lines += ["Xpfd ref fb up upb dn dnb en vdd vss pfd",
-              "Xcp up upb dn dnb t0 t1 t2 t3 ib_cp vctrl vdd vss cp",
-              "Xfilter vctrl vss filter",
-              "Xbias bias_en ib_cp ib_pre vdd vss bias",
-              "Xpresets ib_pre sel0 sel1 vctrl vc vdd vss presets",
-              f"Xvco vc fb phase vdd vss settle_vcodiv a0={a0:.9g} a1={a1:.9g} a2={a2:.9g} ndiv={DIVIDE} "
-              f"fref={F_REF:.6g} phase0={phase0:.9f} delay={delay:.6g}",
-              f".include {ROOT / 'benches' / 'settle_vcodiv.spice'}",
-              "Xvtoi vc vbp vbn vdd vss ring_vtoi"]
-
-    # start with the filter charged to V_mid and skip the operating point
-    # The detector's flip-flops have no unique operating point, so the run starts from initial conditions (uic).
-    # Precharging C1 through the presets would take some 40 ns, so every filter node starts at V_mid.
     held = ["vctrl", "vc"] + [f"xfilter.{node}" for node in _subckt_nodes(corner.netlist, "filter")]
-    lines.append(".ic v(phase)=0 " + " ".join(f"v({node})={vdd / 2:.6g}" for node in held))
+    values = {
+        "VDD": f"{vdd:.6g}",
+        "REF_START": f"{REF_DELAY - EDGE:.6g}", "REF_HIGH": f"{0.5 / F_REF - EDGE:.6g}", "REF_PERIOD": f"{1 / F_REF:.6g}",
+        "ENABLE": f"{ENABLE:.4g}", "ENABLE_END": f"{ENABLE + 20e-12:.4g}",
+        "CLOSE": f"{CLOSE:.4g}", "CLOSE_END": f"{CLOSE + 20e-12:.4g}",
+        "VCODIV": str(ROOT / "benches" / "settle_vcodiv.spice"),
+        "A0": f"{a0:.9g}", "A1": f"{a1:.9g}", "A2": f"{a2:.9g}", "NDIV": str(DIVIDE), "FREF": f"{F_REF:.6g}",
+        "PHASE0": f"{phase0:.9f}", "DELAY": f"{delay:.6g}",
+        "REF_END": f"{REF_DELAY:.6g}", "PACE_START": f"{PACED_START:.4g}",
+        "HELD": " ".join(f"v({node})={vdd / 2:.6g}" for node in held),
+        "PUMP_STATE": initial,
+        "STEP": f"{step:.4g}", "STOP": f"{stop:.6g}",
+    }
+    values.update({f"T{bit}": f"{vdd * trim[bit]:.6g}" for bit in range(4)})
+    return fill("settle.spice", values)
 
-    # Give the supply its initial value too, because uic otherwise starts every capacitor to vdd
-    # (the pump amplifier's compensation) as if vdd were 0 V and kicks its far node above the rail.
-    lines.append(f".ic v(vdd)={vdd:.6g}")
-    lines.append(initial)
 
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {STOP:.4g} 0 {max_step:.4g} uic",
-              "wrdata settle.dat v(ref) v(fb) v(vc) v(vctrl) v(phase)", ".endc"]
-    return "\n".join(lines)
-
-
-def _settle(corner, coefficients, delay, initial):
-    # rerun at half and then a quarter of the step if the solver's step collapses
-    # BSIM-CMG decks here can collapse at one step size and run at a smaller one.
-    steps = (MAX_STEP, MAX_STEP / 2, MAX_STEP / 4)
-    for attempt, max_step in enumerate(steps):
+def _settle(corner, coefficients, delay, stop, initial):
+    # rerun at short fixed steps if the solver's step collapses
+    # The first run takes long steps between edges and relies on the pacer near them, so a collapse there
+    # falls back to the short steps that every corner has run at.
+    for attempt, step in enumerate(SETTLE_STEPS):
+        name = "settle" if attempt == 0 else f"settle_{step * 1e12:g}ps"
         try:
-            name = ("settle", "settle_half", "settle_quarter")[attempt]
-            _, table = ngspice.run(corner, name, _settle_deck(corner, coefficients, delay, max_step, initial),
-                                   stop=STOP, data="settle.dat")
+            _, table = ngspice.run(corner, name, _settle_deck(corner, coefficients, delay, step, stop, initial),
+                                   stop=stop, data="settle.dat")
             return table
         except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(steps) - 1:
+            if "timestep too small" not in str(error).lower() or attempt == len(SETTLE_STEPS) - 1:
                 raise
-            ngspice.progress(f"settling run collapsed at {max_step * 1e12:.1f} ps steps, rerunning at half")
+            ngspice.progress(f"settling run collapsed at {step * 1e12:g} ps steps, rerunning at "
+                             f"{SETTLE_STEPS[attempt + 1] * 1e12:g} ps")
 
 
 def run(corner):
     band, coefficients, delay = _fit(corner)
     a0, a1, a2 = coefficients
-
-    icp, initial = pump_state(corner, corner.vdd / 2, prefix="")
-    ngspice.progress(f"settling run, band {band}, {STOP * 1e6:.0f} us")
-    table = _settle(corner, coefficients, delay, initial)
-    time = table["time"]
     level = corner.vdd / 2
-    errors = settle.phase_errors(crossings(time, table["v(ref)"], level), crossings(time, table["v(fb)"], level))
+
+    # run until the model has settled, then the held cycles
+    icp, initial = pump_state(corner, level, prefix="")
+    cycles = run_cycles(corner, icp, coefficients)
+
+    # run once more, half as long again, if the run itself had not settled before its held cycles
+    for attempt in range(2):
+        stop = REF_DELAY + (cycles - 0.5) / F_REF
+        ngspice.progress(f"settling run, band {band}, {cycles} cycles, {stop * 1e9:.1f} ns")
+        table = _settle(corner, coefficients, delay, stop, initial)
+        time = table["time"]
+        errors = settle.phase_errors(crossings(time, table["v(ref)"], level),
+                                     crossings(time, table["v(fb)"], level))
+        settled = settle.settled_cycle(errors, SETTLED, np.mean(errors[-LAST:]))
+        ngspice.progress(f"run within {SETTLED * 1e12:g} ps of its held mean from cycle {settled} of {errors.size}")
+        if settled <= errors.size - LAST:
+            break
+        cycles = int(1.5 * cycles)
+    else:
+        raise ngspice.SimulationError(f"settling run had not settled {LAST} cycles before its end")
     for cycle in range(0, errors.size, 25):
         ngspice.progress(f"cycle {cycle}: phase error {errors[cycle] * 1e12:.2f} ps")
     figures = settle.settling(errors, LAST)
+    figures["cycles"] = float(errors.size)
+    figures["settled_cycle"] = float(settled)
 
     # ripple over the last cycles through the gain at the settled control
     start = time[-1] - LAST / F_REF
-    settled = settle.average(time, table["v(vc)"], start, time[-1])
-    kvco = a1 + 2 * a2 * settled
+    vc_settled = settle.average(time, table["v(vc)"], start, time[-1])
+    kvco = a1 + 2 * a2 * vc_settled
     ripple = settle.amplitude(time, table["v(vc)"], F_REF, start, LAST)
     figures["spur_dbc"] = settle.spur_dbc(ripple, kvco, F_REF)
     figures["kvco_ghz_per_v"] = kvco / 1e9
     figures["band"] = float(band)
-    figures["vc_settled_v"] = settled
+    figures["vc_settled_v"] = vc_settled
     figures["ripple_uv"] = ripple * 1e6
     figures["divider_delay_ps"] = delay * 1e12
     figures["f_mid_ghz"] = (a0 + a1 * level + a2 * level ** 2) / 1e9
 
-    # Compare with the sampled model from this corner's pump current and ring fit
-    loop = Loop(icp=icp, kvco=a1 + a2 * (level + settled), n=DIVIDE, f_ref=F_REF, r=5e3 * corner.res_scale,
-                c1=17e-12 * corner.cap_scale, c2=0.57e-12 * corner.cap_scale)
-    predicted = phase_response(loop, errors[0], errors.size, residue=figures["f_mid_ghz"] * 1e9 - DIVIDE * F_REF)
+    # compare with the sampled model from this corner's pump current and ring fit
+    predicted = phase_response(_loop(corner, icp, coefficients, vc_settled), errors[0], errors.size,
+                               residue=_residue(corner, coefficients))
     for cycle in range(0, errors.size, 25):
         ngspice.progress(f"cycle {cycle}: model {predicted[cycle] * 1e12:.2f} ps, run {errors[cycle] * 1e12:.2f} ps")
     figures["agreement_pct"] = agreement(predicted, errors, errors[0])

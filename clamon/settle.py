@@ -123,3 +123,14 @@ def last_delay(clk_edges, out_edges):
     if earlier.size == 0:
         raise ValueError("no clock edge before the last output edge")
     return out[-1] - earlier[-1]
+
+
+def settled_cycle(errors, tolerance, reference=0.0):
+    """First cycle from which every later error lies within tolerance of reference; the count if the last does not."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ValueError("need a non-empty 1-D sequence of finite phase errors")
+    if not (tolerance > 0 and math.isfinite(tolerance) and math.isfinite(reference)):
+        raise ValueError("tolerance must be positive and the reference finite")
+    outside = np.flatnonzero(np.abs(errors - reference) > tolerance)
+    return int(outside[-1] + 1) if outside.size else 0

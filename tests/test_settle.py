@@ -168,3 +168,29 @@ def test_divider_delay_without_clock_fails():
         settle.last_delay([5e-9], [1e-9])
     with pytest.raises(ValueError):
         settle.last_delay([1e-9], [])
+
+
+# settled cycle
+def test_settled_cycle_of_geometric_decay():
+    # 200 ps shrinking by 0.9 a cycle is within 1 ps from cycle 51 (0.9 ** 51 = 1/214)
+    decay = 200e-12 * 0.9 ** np.arange(120)
+    assert settle.settled_cycle(decay, 1e-12) == 51
+    assert settle.settled_cycle(decay * (-1) ** np.arange(120), 1e-12) == 51
+    assert settle.settled_cycle(decay + 5e-12, 1e-12, 5e-12) == 51
+    assert settle.settled_cycle(decay + 5e-12, 1e-12) == 120
+    assert settle.settled_cycle(np.full(30, 0.5e-12), 1e-12) == 0
+
+
+def test_settled_cycle_takes_the_last_excursion():
+    errors = np.zeros(60)
+    errors[[10, 40]] = [3e-12, -3e-12]
+    assert settle.settled_cycle(errors, 1e-12) == 41
+    errors[[10, 40]] = [-3e-12, 3e-12]
+    assert settle.settled_cycle(errors, 1e-12) == 41
+
+
+@pytest.mark.parametrize("errors, tolerance", [([], 1e-12), ([1e-12, math.nan], 1e-12), ([[1e-12]], 1e-12),
+                                               ([1e-12, 0.0], 0.0), ([1e-12, 0.0], -1e-12)])
+def test_settled_cycle_rejects_garbled(errors, tolerance):
+    with pytest.raises(ValueError):
+        settle.settled_cycle(errors, tolerance)

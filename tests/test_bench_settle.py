@@ -1,0 +1,77 @@
+"""Settling bench deck and run-length tests"""
+from pathlib import Path
+
+import pytest
+
+from clamon import bench_settle, ngspice
+from clamon.corner import Corner
+
+# ring fit and pump current of bench settle at tt
+COEFFICIENTS = (3.36869497e9, 5.13729551e9, -1.34103858e8)
+ICP = 84.777e-6
+
+
+def _corner(tmp_path, vdd=0.7, scale=1.0):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt filter vctrl vss\nR1 vctrl vz 5k\nC1 vz vss 17p\nC2 vctrl vss 0.57p\n.ends filter\n")
+    return Corner("tt", "tt", vdd, 25, scale, scale, Path("header.spice"), netlist, tmp_path)
+
+
+# placeholders
+def test_fill_replaces_every_placeholder(tmp_path):
+    (tmp_path / "deck.spice").write_text("* deck\nVdd vdd 0 @VDD@\n.ic v(a)=@VDD@ v(b)=@LEVEL_2@\n")
+    text = bench_settle.fill("deck.spice", {"VDD": "0.7", "LEVEL_2": "0.35"}, tmp_path)
+    assert text == "* deck\nVdd vdd 0 0.7\n.ic v(a)=0.7 v(b)=0.35\n"
+
+
+@pytest.mark.parametrize("values", [{"VDD": "0.7"}, {"VDD": "0.7", "LEVEL_2": "0.35", "STOP": "1n"}, {}])
+def test_fill_fails_on_missing_or_unused_value(tmp_path, values):
+    (tmp_path / "deck.spice").write_text("Vdd vdd 0 @VDD@\nVa a 0 @LEVEL_2@\n")
+    with pytest.raises(ValueError):
+        bench_settle.fill("deck.spice", values, tmp_path)
+
+
+def test_fill_fails_on_malformed_placeholder(tmp_path):
+    (tmp_path / "deck.spice").write_text("Vdd vdd 0 @VDD@\nVa a 0 @level@\n")
+    with pytest.raises(ValueError):
+        bench_settle.fill("deck.spice", {"VDD": "0.7"}, tmp_path)
+
+
+def test_fill_fails_on_missing_deck(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        bench_settle.fill("none.spice", {}, tmp_path)
+
+
+# bench decks
+def test_ring_deck_selects_the_band(tmp_path):
+    lines = bench_settle._ring_deck(_corner(tmp_path), 14, 0.35, 2e-9, 2e-12).splitlines()
+    assert "Vc14 c14 0 0" in lines
+    assert "Vc15 c15 0 0.7" in lines
+    assert "Vvc vc 0 0.35" in lines
+    assert "tran 2e-12 2e-09 0 2e-12 uic" in lines
+
+
+def test_settle_deck_holds_the_filter_and_ends_at_stop(tmp_path):
+    text = bench_settle._settle_deck(_corner(tmp_path), COEFFICIENTS, 27.5e-12, 40e-12, 534e-9, ".ic v(xcp.a1)=0.41")
+    assert ".ic v(phase)=0 v(vctrl)=0.35 v(vc)=0.35 v(xfilter.vz)=0.35" in text
+    assert "tran 1p 5.34e-07 0 4e-11 uic" in text
+    assert ".ic v(xcp.a1)=0.41" in text
+    assert "+ delay=2.75e-11 tref=2e-09 tstart=2.6e-09" in text
+    assert "Vt3 t3_src 0 0.7" in text and "Vt0 t0_src 0 0\n" in text
+
+
+# run length
+def test_run_length_follows_the_loop_speed(tmp_path):
+    corner = _corner(tmp_path)
+    cycles = bench_settle.run_cycles(corner, ICP, COEFFICIENTS)
+    slower = bench_settle.run_cycles(_corner(tmp_path, scale=1.2), ICP, COEFFICIENTS)
+    print(f"run length {cycles} cycles at tt, {slower} with the filter's R and C 20% larger")
+
+    # the filter zero sets the slow tail, so 1.44 times R C1 takes about 1.4 times as long to settle
+    assert 100 + bench_settle.LAST < cycles < 150 + bench_settle.LAST
+    assert 1.25 < (slower - bench_settle.LAST) / (cycles - bench_settle.LAST) < 1.6
+
+
+def test_run_length_fails_when_the_model_never_settles(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        bench_settle.run_cycles(_corner(tmp_path), ICP / 1000, COEFFICIENTS)
