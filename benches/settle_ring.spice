@@ -6,7 +6,7 @@ Vdd vdd 0 @VDD@
 Vss vss 0 0
 Vvc vc 0 @VC@
 
-* band elements, on where the thermometer code is low
+* band capacitor enables, set for every element above the band
 Vc1 c1 0 @C1@
 Vc2 c2 0 @C2@
 Vc3 c3 0 @C3@

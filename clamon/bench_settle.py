@@ -1,5 +1,6 @@
 """Settling run with a behavioural ring and divider"""
 import re
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -26,10 +27,12 @@ SETTLE_STEPS = (40e-12, 5e-12, 2.5e-12)
 PACED_START = 2.6e-9
 STEP = 2e-12
 CYCLES = 4
-BAND_STEP = 1.116
-START_UP = 0.8e-9
+BAND_STEP = 1.0665
+FIRST_BAND = 7
+START_UP = 0.5e-9
 FIRST_RUN = 3e-9
-DIVIDER_STOP = 9e-9
+DIVIDER_STOP = 7.2e-9
+DIVIDER_START = 1e-9
 PLACEHOLDER = re.compile(r"@([A-Z0-9_]+)@")
 
 
@@ -51,6 +54,11 @@ def fill(name, values, folder=ROOT / "benches"):
     return text
 
 
+def _simulator_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def _bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
@@ -60,7 +68,7 @@ def _ring_deck(corner, band, vc, stop, step):
     values = {"VDD": f"{vdd:.6g}", "VC": f"{vc:.6g}", "N4": f"{vdd * _bits(DIVIDE, 5)[4]:.6g}",
               "STEP": f"{step:.4g}", "STOP": f"{stop:.4g}"}
 
-    # switch off the band elements above the band
+    # enable the capacitor elements above the band
     values.update({f"C{element}": f"{vdd if element > band else 0:.6g}" for element in range(1, BANDS)})
     return fill("settle_ring.spice", values)
 
@@ -113,11 +121,14 @@ def _divider_delay(corner):
                            stop=DIVIDER_STOP, data="divider.dat")
 
     # measure at the last divided edge, clear of the start-up
+    # From rest the divider's first full count ends at 6.8 ns at every corner. The edge that the start
+    # leaves near 0 ns must not be taken for it.
     level = vdd / 2
     clk = crossings(table["time"], table["v(clk)"], level)
     divided = crossings(table["time"], table["v(div_clk)"], level)
-    if divided.size < 1:
-        raise ngspice.SimulationError(f"divider made no rising edge in {DIVIDER_STOP * 1e9:.0f} ns")
+    if divided.size < 1 or divided[-1] < DIVIDER_START:
+        raise ngspice.SimulationError(f"divider made no rising edge between {DIVIDER_START * 1e9:g} and "
+                                      f"{DIVIDER_STOP * 1e9:g} ns")
     delay = settle.last_delay(clk, divided)
     ngspice.progress(f"divider delay {delay * 1e12:.2f} ps at {TARGET / 1e9:.1f} GHz")
     return delay
@@ -138,7 +149,7 @@ def _fit(corner):
         found[band] = _ring_frequency(corner, band, middle, stop, f"ring_band{band}")
         return found[band]
 
-    band, f_middle = settle.choose_band(band_frequency, TARGET, BANDS)
+    band, f_middle = settle.find_band(band_frequency, TARGET, BANDS, FIRST_BAND, BAND_STEP)
 
     # fit f(vc) in that band
     voltages = [middle - FIT_STEP, middle, middle + FIT_STEP]
@@ -236,12 +247,18 @@ def _settle(corner, coefficients, delay, stop, initial):
 
 
 def run(corner):
+    # fit the ring and divider, then settle the pump, reporting each stage's simulator time
+    started = _simulator_seconds()
     band, coefficients, delay = _fit(corner)
+    fitted = _simulator_seconds()
+    ngspice.progress(f"ring and divider fits: {fitted - started:.1f} s of simulator CPU")
     a0, a1, a2 = coefficients
     level = corner.vdd / 2
+    icp, initial = pump_state(corner, level, prefix="")
+    pumped = _simulator_seconds()
+    ngspice.progress(f"pump start: {pumped - fitted:.1f} s of simulator CPU")
 
     # run until the model has settled, then the held cycles
-    icp, initial = pump_state(corner, level, prefix="")
     cycles = run_cycles(corner, icp, coefficients)
 
     # run once more, half as long again, if the run itself had not settled before its held cycles
@@ -259,6 +276,7 @@ def run(corner):
         cycles = int(1.5 * cycles)
     else:
         raise ngspice.SimulationError(f"settling run had not settled {LAST} cycles before its end")
+    ngspice.progress(f"settling run: {_simulator_seconds() - pumped:.1f} s of simulator CPU")
     for cycle in range(0, errors.size, 25):
         ngspice.progress(f"cycle {cycle}: phase error {errors[cycle] * 1e12:.2f} ps")
     figures = settle.settling(errors, LAST)

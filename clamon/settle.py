@@ -134,3 +134,46 @@ def settled_cycle(errors, tolerance, reference=0.0):
         raise ValueError("tolerance must be positive and the reference finite")
     outside = np.flatnonzero(np.abs(errors - reference) > tolerance)
     return int(outside[-1] + 1) if outside.size else 0
+
+
+def find_band(measure, target, bands=16, start=7, step=1.07):
+    """Band whose frequency is closest to target, measured outward from start; higher bands are faster.
+
+    Each next band is predicted from the nearest measured one, through the mean ratio per band of those
+    measured (step until two are known), and kept strictly between the bands that bracket the target.
+    """
+    if not 0 <= start < bands or not step > 1:
+        raise ValueError("start must be a band and step above 1")
+    seen = {}
+
+    def frequency(band):
+        if band not in seen:
+            value = float(measure(band))
+            if not math.isfinite(value) or value <= 0:
+                raise ValueError(f"band {band}: no frequency")
+            seen[band] = value
+        return seen[band]
+
+    band = start
+    for _ in range(bands):
+        frequency(band)
+        below = [known for known in seen if seen[known] < target]
+        above = [known for known in seen if seen[known] >= target]
+        low = max(below) if below else -1
+        high = min(above) if above else bands
+
+        # stop once the target is bracketed by neighbours or lies beyond an end band
+        if high - low == 1:
+            best = min((known for known in (low, high) if known in seen), key=lambda known: abs(seen[known] - target))
+            return best, seen[best]
+
+        # predict from the nearest measured band
+        known = sorted(seen)
+        if len(known) > 1 and seen[known[-1]] > seen[known[0]]:
+            ratio = (seen[known[-1]] / seen[known[0]]) ** (1 / (known[-1] - known[0]))
+        else:
+            ratio = step
+        nearest = min(seen, key=lambda known: abs(math.log(seen[known] / target)))
+        guess = round(nearest + math.log(target / seen[nearest]) / math.log(ratio))
+        band = min(max(guess, low + 1), high - 1)
+    raise ValueError(f"no band found for {target:.4g} Hz in {bands} measurements")
