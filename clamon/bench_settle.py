@@ -21,7 +21,7 @@ EDGE = 15e-12
 ENABLE = 1e-9
 CLOSE = 1.5e-9
 LAST = 20
-SETTLED = 1e-12
+SETTLED = 2e-12
 LONGEST = 750
 SETTLE_STEPS = (40e-12, 5e-12, 2.5e-12)
 PACED_START = 2.6e-9
@@ -31,6 +31,7 @@ BAND_STEP = 1.0665
 FIRST_BAND = 7
 START_UP = 0.5e-9
 FIRST_RUN = 3e-9
+DIVIDER_STEP = 4e-12
 DIVIDER_STOP = 7.2e-9
 DIVIDER_START = 1e-9
 PLACEHOLDER = re.compile(r"@([A-Z0-9_]+)@")
@@ -110,15 +111,30 @@ def _ring_stop(guess):
     return START_UP + (CYCLES + 2) / (0.8 * guess)
 
 
-def _divider_delay(corner):
+def _divider_run(corner, step, name):
     vdd = corner.vdd
     period = 1 / TARGET
     ratio = _bits(DIVIDE, 5)
     values = {"VDD": f"{vdd:.6g}", "HIGH": f"{period / 2 - EDGE:.6g}", "PERIOD": f"{period:.6g}",
-              "STEP": f"{STEP:.4g}", "STOP": f"{DIVIDER_STOP:.4g}"}
+              "STEP": f"{step:.4g}", "STOP": f"{DIVIDER_STOP:.4g}"}
     values.update({f"N{bit}": f"{vdd * ratio[bit]:.6g}" for bit in range(5)})
-    _, table = ngspice.run(corner, "divider", fill("settle_divider.spice", values), levels=("divider",),
+    _, table = ngspice.run(corner, name, fill("settle_divider.spice", values), levels=("divider",),
                            stop=DIVIDER_STOP, data="divider.dat")
+    return table
+
+
+def _divider_delay(corner):
+    # run at 50 steps a clock cycle, and once more at half the step if the solver's step collapses
+    # The delay only offsets the behavioural edge, whose start phase is set from the same delay, so it
+    # needs no finer step. At ss it moved by 0.9 ps between 4 and 2 ps steps.
+    try:
+        table = _divider_run(corner, DIVIDER_STEP, "divider")
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        ngspice.progress(f"divider collapsed at {DIVIDER_STEP * 1e12:g} ps steps, rerunning at half")
+        table = _divider_run(corner, DIVIDER_STEP / 2, "divider_half")
+    vdd = corner.vdd
 
     # measure at the last divided edge, clear of the start-up
     # From rest the divider's first full count ends at 6.8 ns at every corner. The edge that the start

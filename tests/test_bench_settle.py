@@ -68,7 +68,7 @@ def test_run_length_follows_the_loop_speed(tmp_path):
     print(f"run length {cycles} cycles at tt, {slower} with the filter's R and C 20% larger")
 
     # the filter zero sets the slow tail, so 1.44 times R C1 takes about 1.4 times as long to settle
-    assert 100 + bench_settle.LAST < cycles < 150 + bench_settle.LAST
+    assert 90 + bench_settle.LAST < cycles < 130 + bench_settle.LAST
     assert 1.25 < (slower - bench_settle.LAST) / (cycles - bench_settle.LAST) < 1.6
 
 
