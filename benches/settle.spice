@@ -50,7 +50,7 @@ Xvco vc fb phase vdd vss settle_vcodiv a0=@A0@ a1=@A1@ a2=@A2@ ndiv=@NDIV@ fref=
 * A failed Newton step never recovers in these decks (see doc/failures/settle-step-collapse.md), so a step
 * must never be long where a block switches.
 Xpacer vc phase vss settle_pacer a0=@A0@ a1=@A1@ a2=@A2@ ndiv=@NDIV@ fref=@FREF@ phase0=@PHASE0@
-+ delay=@DELAY@ tref=@REF_END@ tstart=@PACE_START@
++ delay=@DELAY@ tref=@REF_END@ tstart=@PACE_START@ fine=@FINE@ coarse=@COARSE@
 
 * start with the filter charged to V_mid and skip the operating point
 * The detector's flip-flops have no unique operating point, so the run starts from initial conditions.

@@ -23,7 +23,8 @@ CLOSE = 1.5e-9
 LAST = 20
 SETTLED = 2e-12
 LONGEST = 750
-SETTLE_STEPS = (40e-12, 5e-12, 2.5e-12)
+SETTLE_RUNS = (("settle", 40e-12, 40e9, 12e9), ("settle_fine", 30e-12, 50e9, 15e9),
+               ("settle_5ps", 5e-12, 40e9, 12e9), ("settle_2.5ps", 2.5e-12, 40e9, 12e9))
 PACED_START = 2.6e-9
 STEP = 2e-12
 CYCLES = 4
@@ -219,7 +220,7 @@ def run_cycles(corner, icp, coefficients):
     return settled + LAST
 
 
-def _settle_deck(corner, coefficients, delay, step, stop, initial):
+def _settle_deck(corner, coefficients, delay, step, stop, initial, pace=(40e9, 12e9)):
     vdd = corner.vdd
     a0, a1, a2 = coefficients
     fdiv = (a0 + a1 * vdd / 2 + a2 * (vdd / 2) ** 2) / DIVIDE
@@ -237,6 +238,7 @@ def _settle_deck(corner, coefficients, delay, step, stop, initial):
         "A0": f"{a0:.9g}", "A1": f"{a1:.9g}", "A2": f"{a2:.9g}", "NDIV": str(DIVIDE), "FREF": f"{F_REF:.6g}",
         "PHASE0": f"{phase0:.9f}", "DELAY": f"{delay:.6g}",
         "REF_END": f"{REF_DELAY:.6g}", "PACE_START": f"{PACED_START:.4g}",
+        "FINE": f"{pace[0]:.4g}", "COARSE": f"{pace[1]:.4g}",
         "HELD": " ".join(f"v({node})={vdd / 2:.6g}" for node in held),
         "PUMP_STATE": initial,
         "STEP": f"{step:.4g}", "STOP": f"{stop:.6g}",
@@ -246,20 +248,19 @@ def _settle_deck(corner, coefficients, delay, step, stop, initial):
 
 
 def _settle(corner, coefficients, delay, stop, initial):
-    # rerun at short fixed steps if the solver's step collapses
-    # The first run takes long steps between edges and relies on the pacer near them, so a collapse there
-    # falls back to the short steps that every corner has run at.
-    for attempt, step in enumerate(SETTLE_STEPS):
-        name = "settle" if attempt == 0 else f"settle_{step * 1e12:g}ps"
+    # rerun with a finer pacer and then at short fixed steps if the solver's step collapses
+    # A collapse depends on where the steps fall on an edge, so a second paced run with other step sizes can
+    # complete (at ff one did where the first collapsed at 52 ns). The fixed steps come last, because they
+    # cost about two and four times as much.
+    for attempt, (name, step, fine, coarse) in enumerate(SETTLE_RUNS):
         try:
-            _, table = ngspice.run(corner, name, _settle_deck(corner, coefficients, delay, step, stop, initial),
-                                   stop=stop, data="settle.dat")
+            deck = _settle_deck(corner, coefficients, delay, step, stop, initial, (fine, coarse))
+            _, table = ngspice.run(corner, name, deck, stop=stop, data="settle.dat")
             return table
         except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(SETTLE_STEPS) - 1:
+            if "timestep too small" not in str(error).lower() or attempt == len(SETTLE_RUNS) - 1:
                 raise
-            ngspice.progress(f"settling run collapsed at {step * 1e12:g} ps steps, rerunning at "
-                             f"{SETTLE_STEPS[attempt + 1] * 1e12:g} ps")
+            ngspice.progress(f"{name} collapsed, rerunning as {SETTLE_RUNS[attempt + 1][0]}")
 
 
 def run(corner):

@@ -56,7 +56,7 @@ def test_settle_deck_holds_the_filter_and_ends_at_stop(tmp_path):
     assert ".ic v(phase)=0 v(vctrl)=0.35 v(vc)=0.35 v(xfilter.vz)=0.35" in text
     assert "tran 1p 5.34e-07 0 4e-11 uic" in text
     assert ".ic v(xcp.a1)=0.41" in text
-    assert "+ delay=2.75e-11 tref=2e-09 tstart=2.6e-09" in text
+    assert "+ delay=2.75e-11 tref=2e-09 tstart=2.6e-09 fine=4e+10 coarse=1.2e+10" in text
     assert "Vt3 t3_src 0 0.7" in text and "Vt0 t0_src 0 0\n" in text
 
 

@@ -6,8 +6,8 @@ The settling run of bench settle at tt (transistor refbuf, pfd, cp, filter, bias
 divider) stopped with "Timestep too small ... trouble with node ref_in" a few picoseconds after an edge. At a 10 ps
 maximum step it stopped at 2.007 ns, just after the first reference edge. At 20 ps it stopped at 1.031 ns, 11 ps
 after the detector enable, and at 50 ps at 0.23 ns, during the start from initial conditions. A 7 ps maximum step
-ran 100 ns in one deck and stopped at 176 ns in the same deck with its lines reordered. A 5 ps step has run at
-every corner, but it costs about 0.59 s of CPU per simulated ns, so a whole settling run took 5 to 8 minutes.
+ran 100 ns in one deck, stopped at 176 ns in the same deck with its lines reordered, and ran 808 ns at ss. A 5 ps
+step ran the whole 1 µs at tt but costs about 0.59 s of CPU per simulated ns, so a settling run took 5 to 10 minutes.
 
 ## Cause
 
@@ -27,13 +27,18 @@ predict from their saved states, so the retry starts from a solution that cannot
 
 A step must never be long where a block switches, and it may be long between edges. The settling deck instances
 settle_pacer (in benches/settle_vcodiv.spice) beside the behavioural divider. It connects to nothing in the loop.
-Two sine pairs on their own 1 pF capacitors hold the truncation-error control to 4 to 5 ps steps within about
-150 ps of every reference and feedback edge (both directions), and to about 12 ps out to 300 ps, and the maximum
-step is 40 ps. The feedback windows follow the divider's own phase, so they stay on the edges while the loop
-settles. The first 2.6 ns (start, enable, loop closing and the first reference edge) are paced throughout.
+Two sine pairs on their own 1 pF capacitors drive the truncation-error control. A 40 GHz pair holds the step to
+about 3 ps within 150 ps of every reference and feedback edge (both directions), a 12 GHz pair holds it to about
+10 ps out to 300 ps, and the maximum step is 40 ps. The feedback windows follow the divider's own phase, so they
+stay on the edges while the loop settles. The first 2.6 ns (start, enable, loop closing and the first reference
+edge) are paced throughout. The coarse window must start before the fine one, because a 40 ps step would alias
+the fine sine and miss the edge. A single 30 GHz pair with a 20 ps maximum step did so and collapsed at 84 ns.
 
-In a 100 ns run at tt the pacer took 8,700 time points against 20,400 at a fixed 5 ps step and 35 s of CPU
-against 59 s, and every phase error stayed within 0.72 ps of the 5 ps run. The fine window must start before
-the coarse steps would alias the fine sine, which is why two levels are used. A single 30 GHz pair with a
-20 ps maximum step missed an edge and collapsed at 84 ns. If the paced run collapses, the bench reruns at a
-fixed 5 ps and then 2.5 ps step, and keeps every log.
+The fine step had to be shorter than the 5 ps that had served. At ff the first reference edge collapsed both the
+30 GHz pacer (about 4.5 ps steps) and a fixed 5 ps step at 2.006 ns, and ran at a fixed 4 ps step and with the
+40 GHz pacer. Windows cut to 60 ps before and 150 ps after each edge collapsed at 24 ns at ff and 31 ns at ss,
+so the blocks still switch outside that span.
+
+With the pacer the settling run takes about 330 time points a reference cycle once the edges coincide, against
+800 at a fixed 5 ps step. If the paced run collapses, the bench reruns at a fixed 5 ps and then 2.5 ps step,
+and keeps every log.
