@@ -40,5 +40,14 @@ The fine step had to be shorter than the 5 ps that had served. At ff the first r
 so the blocks still switch outside that span.
 
 With the pacer the settling run takes about 330 time points a reference cycle once the edges coincide, against
-800 at a fixed 5 ps step. If the paced run collapses, the bench reruns at a fixed 5 ps and then 2.5 ps step,
-and keeps every log.
+800 at a fixed 5 ps step. The pacer makes a collapse less likely, not impossible. Of the first seven whole paced
+runs at the three corners, one collapsed, at ff at 52 ns, 4 ps after a falling reference edge, while an earlier
+ff run with fits that differed in the fifth digit had run through. The same deck ran its first 100 ns, past that
+edge, with a finer pacer (50 and 15 GHz, 30 ps maximum step). If the paced run collapses,
+the bench therefore reruns with that finer pacer, then at a fixed 5 ps and 2.5 ps step, and keeps every log.
+
+## Still open
+
+The collapse itself is not cured, and at ff the ring runs of the same bench still collapse at 2 ps and rerun at
+1 ps, and the divider collapses at 4 ps and reruns at 2 ps. A rerun at fixed steps costs the settling run two to
+four times its paced time.
