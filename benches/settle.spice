@@ -47,8 +47,8 @@ Xvco vc fb phase vdd vss settle_vcodiv a0=@A0@ a1=@A1@ a2=@A2@ ndiv=@NDIV@ fref=
 + delay=@DELAY@
 
 * short steps near every edge, long steps between them
-* A failed Newton step never recovers in these decks (see doc/failures/settle-step-collapse.md), so a step
-* must never be long where a block switches.
+* No run of this deck has recovered from a failed Newton step (doc/failures/settle-step-collapse.md), so a
+* step must not be long where a block switches.
 Xpacer vc phase vss settle_pacer a0=@A0@ a1=@A1@ a2=@A2@ ndiv=@NDIV@ fref=@FREF@ phase0=@PHASE0@
 + delay=@DELAY@ tref=@REF_END@ tstart=@PACE_START@ fine=@FINE@ coarse=@COARSE@
 
