@@ -100,3 +100,43 @@ def cycles(time, voltage, current, level, skip, count):
     window = (time >= edges[0]) & (time <= edges[-1])
     mean = np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
     return count / (edges[-1] - edges[0]), mean
+
+
+def segments(time, voltages, current, level, bounds, skips, count):
+    """Frequency and mean current of each time segment of one run, one row a segment.
+
+    voltages: one waveform or several phases of one oscillator, one row a phase. In each segment every phase
+    drops its first skips rising edges, and the phase whose next edge comes first is measured over count whole
+    cycles. bounds: the segment edges in time, one more than the segments. A segment that holds too few edges
+    gets a row of NaN, so that the caller can run it longer.
+    """
+    voltages = np.atleast_2d(np.asarray(voltages, float))
+    if voltages.ndim != 2:
+        raise ValueError("voltages must be one waveform or one row a phase")
+    time, current = _check(time, current)
+    for voltage in voltages:
+        _check(time, voltage)
+    bounds = measure.edge_times(bounds, "segment bounds")
+    skips = np.broadcast_to(np.asarray(skips), (bounds.size - 1,))
+    if bounds.size < 2 or count < 1 or np.any(skips < 0):
+        raise ValueError("need one segment or more, skips of zero or more and a count of one or more")
+    slack = 1e-6 * (time[-1] - time[0])
+    if bounds[0] < time[0] - slack or bounds[-1] > time[-1] + slack:
+        raise ValueError("segments run outside the waveform")
+
+    # Integrate the current once, then read it at the edges
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    edges = [measure.crossings(time, voltage, level) for voltage in voltages]
+    results = np.full((bounds.size - 1, 2), np.nan)
+    for index, (start, stop) in enumerate(zip(bounds[:-1], bounds[1:])):
+        best = None
+        for phase in edges:
+            inside = phase[(phase >= start) & (phase < stop)][int(skips[index]):]
+            if inside.size >= count + 1 and (best is None or inside[0] < best[0]):
+                best = inside[:count + 1]
+        if best is None:
+            continue
+        first, last = best[0], best[-1]
+        results[index, 0] = count / (last - first)
+        results[index, 1] = (np.interp(last, time, charge) - np.interp(first, time, charge)) / (last - first)
+    return results

@@ -3,16 +3,20 @@ import resource
 
 import numpy as np
 
-from clamon import bands, ngspice
+from clamon import ROOT, bands, ngspice
 
 BANDS = 16
 TARGET = 5.0e9
-CYCLES = 6
-SKIP = 2
+PHASES = 8
+CYCLES = 1
+SETTLE = 0.3
+START_SKIP = 4
+MARGIN = 0.3
 MAX_STEP = 4e-12
 START = 0.1e-9
 FIRST_GUESS = 3.8e9
-BAND_STEP = 1.0665
+BAND_STEP = 1.08
+DECK = ROOT / "benches" / "vco.spice"
 
 
 def controls(vdd):
@@ -22,126 +26,121 @@ def controls(vdd):
 
 def bias(corner, settings):
     """Bias node voltages of the V-to-I alone at each control voltage, to start the ring runs settled."""
-    spacing = settings[1] - settings[0]
+    low, high = min(settings), max(settings)
     body = f"""
 vdd vdd 0 {corner.vdd}
-vset vc 0 {settings[0]:.4f}
+vset vc 0 {low:.4f}
 Xvtoi vc vbp vbn vdd 0 ring_vtoi
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vset {settings[0]:.6f} {settings[-1] + spacing / 10:.6f} {spacing:.6f}
-wrdata bias.txt v(vbp) v(vbn)
+dc vset {low - 0.01:.4f} {high + 0.01:.4f} 0.005
+wrdata bias.txt v(vc) v(vbp) v(vbn)
 .endc
 """
     ngspice.run(corner, "vco_bias", body)
     table = ngspice.read_table(corner.folder / "bias.txt")
-    if table["v(vbp)"].size != len(settings):
-        raise ngspice.SimulationError(f"V-to-I sweep gave {table['v(vbp)'].size} points, not {len(settings)}")
-    return list(zip(table["v(vbp)"], table["v(vbn)"]))
+    if table["v(vc)"].size < 3 or table["v(vc)"][-1] < high:
+        raise ngspice.SimulationError(f"V-to-I sweep stopped at {table['v(vc)'][-1]:.3f} V of {high:.3f} V")
+    return [(np.interp(value, table["v(vc)"], table["v(vbp)"]), np.interp(value, table["v(vc)"], table["v(vbn)"]))
+            for value in settings]
 
 
-def body(corner, band, settings, stops, step, start_bias):
-    vdd = corner.vdd
-    enables = "\n".join(f"vband{i} c{i} 0 {vdd if i > band else 0}" for i in range(1, BANDS))
-    phases = " ".join(f"ph{k}" for k in range(8))
-    start = " ".join(f"v(ph{k})={0 if k < 4 else vdd}" for k in range(8))
-    start += " v(xring.vbp)={pstart} v(xring.vbn)={nstart} "
-    start += " ".join(f"v(xring.xs{stage}.h{side})={vdd - 0.05:.3f} v(xring.xs{stage}.f{side})=0.05"
-                      for stage in range(4) for side in "pn")
-    loads = "\n".join(f"Xphbuf{k} ph{k} mon{k} vdd 0 phbuf\nCmon{k} mon{k} 0 2f" for k in range(8))
-    runs = "\n".join(f"alterparam vstart={value:.4f}\nalterparam pstart={bias[0]:.4f}\n"
-                     f"alterparam nstart={bias[1]:.4f}\nreset\nalter vset dc={value:.4f}\n"
-                     f"tran 1p {stop:.6g} 0 {step:.3g} uic\n"
-                     f"wrdata point{index}.txt v(ph0) i(vring)\ndestroy all"
-                     for index, (value, stop, bias) in enumerate(zip(settings, stops, start_bias)))
-    return f"""
-.options method=trap klu reltol=2e-3
-vdd vdd 0 {vdd}
-vring vring 0 {vdd}
-vset vset 0 {vdd / 2}
-Rset vset vc 1k
-Cset vc 0 1p
-{enables}
+def schedule(guesses):
+    """End time of each band's segment, band 0 first, from the lowest frequency expected in each band.
 
-* ring on its own supply
-Xring vc {' '.join(f'c{i}' for i in range(1, BANDS))} {phases} clk vring 0 ring
-
-* loads: monitor phase buffers, output buffer and the divider's input cell
-{loads}
-Xoutbuf clk clk_out vdd 0 outbuf
-Cspine clk_out 0 {{20f*cap_scale}}
-Xdivin clk 0 0 0 clk1 mod3 mod3_b div_clk vdd 0 div_logic
-Cdiv clk1 0 1f
-
-* start every point from a running state, because the balanced operating point fails to converge at ff
-.param vstart={vdd / 2} pstart={start_bias[0][0]:.4f} nstart={start_bias[0][1]:.4f}
-.ic v(vc)={{vstart}} {start}
-
-.control
-set wr_singlescale
-set wr_vecnames
-{runs}
-.endc
-"""
-
-
-def point(table, vdd, stop):
-    time_axis = table["time"]
-    if time_axis[-1] < stop * (1 - 1e-6):
-        raise ngspice.SimulationError(f"transient stopped at {time_axis[-1]:.4g} s of {stop:.4g} s")
-    found = bands.cycles(time_axis, table["v(ph0)"], -table["i(vring)"], vdd / 2, SKIP, CYCLES)
-    if found is None:
-        return None
-    frequency, current = found
-    return frequency, current * vdd
-
-
-def sweep_band(corner, band, settings, guesses, start_bias, step=MAX_STEP):
-    """Frequency and ring power of one band at each control voltage, and the step that worked.
-
-    guesses: the lowest frequency expected at each control voltage, which sizes each transient.
+    The fastest band comes first in the run and also carries the start-up.
     """
-    name = f"vco_band{band:02d}"
-    stretch = 1.0
-    for attempt in range(4):
-        stops = [np.ceil((START + (SKIP + CYCLES + 2.5) * stretch / guess) / 1e-12) * 1e-12 for guess in guesses]
-        for index in range(len(settings)):
-            (corner.folder / f"point{index}.txt").unlink(missing_ok=True)
-        try:
-            ngspice.run(corner, name, body(corner, band, settings, stops, step, start_bias), levels=("ring",))
-        except ngspice.SimulationError as error:
-            # Halve the step once when Newton stalls, a hazard of these models at the fast corner
-            if "timestep too small" not in str(error).lower() or step < MAX_STEP * 0.99:
-                raise
-            ngspice.progress(f"band {band}: timestep collapsed, rerunning at {step / 2 * 1e12:.2f} ps")
-            step /= 2
-            continue
-        results = [point(ngspice.read_table(corner.folder / f"point{index}.txt"), corner.vdd, stop)
-                   for index, stop in enumerate(stops)]
-        if all(result is not None for result in results):
-            return np.array(results), step
-        ngspice.progress(f"band {band}: too few cycles, running longer")
-        stretch *= 1.6
-    raise ngspice.SimulationError(f"band {band} did not make {CYCLES} cycles; see {corner.folder / name}.log")
+    ends = np.zeros(BANDS)
+    time = START + (START_SKIP + 1 + CYCLES + MARGIN) / guesses[-1]
+    ends[-1] = np.ceil(time / 1e-12) * 1e-12
+    for band in reversed(range(BANDS - 1)):
+        time += (SETTLE + 1 / PHASES + CYCLES + MARGIN) / guesses[band]
+        ends[band] = np.ceil(time / 1e-12) * 1e-12
+    return ends
 
 
-def sweep(corner, settings):
+def commands(index, setting, start_bias, ends, step):
+    lines = [f"alterparam vstart={setting:.4f}", f"alterparam pstart={start_bias[0]:.4f}",
+             f"alterparam nstart={start_bias[1]:.4f}"]
+    lines += [f"alterparam end{band}={ends[band] * 1e12:.0f}p" for band in range(1, BANDS)]
+    phases = " ".join(f"v(ph{phase})" for phase in range(PHASES))
+    lines += ["reset", f"tran 1p {ends[0] * 1e12:.0f}p 0 {step:.3g} uic",
+              f"wrdata run{index}.txt {phases} v(vc) i(vring)", "destroy all"]
+    return "\n".join(lines)
+
+
+def measure_run(table, corner, setting, ends, guesses):
+    """Frequency and ring power of each band in one run, one row a band, NaN where a band ran short."""
+    time_axis = table["time"]
+    if time_axis[-1] < ends[0] * (1 - 1e-6):
+        raise ngspice.SimulationError(f"transient stopped at {time_axis[-1]:.4g} s of {ends[0]:.4g} s")
+    held = np.mean(table["v(vc)"])
+    if abs(held - setting) > 1e-3:
+        raise ngspice.SimulationError(f"vc sat at {held:.4f} V, not {setting:.4f} V")
+
+    # Measure band 15 after its start-up and every other band once its elements have switched
+    starts = np.concatenate([time_axis[:1], ends[:0:-1] + SETTLE / guesses[-2::-1]])
+    bounds = np.column_stack([starts, ends[::-1]])
+    skips = [START_SKIP] + [0] * (BANDS - 1)
+    phases = np.array([table[f"v(ph{phase})"] for phase in range(PHASES)])
+    found = np.array([bands.segments(time_axis, phases, -table["i(vring)"], corner.vdd / 2, bound, skip, CYCLES)[0]
+                      for bound, skip in zip(bounds, skips)])
+    return found[::-1, 0], found[::-1, 1] * corner.vdd
+
+
+def sweep_points(corner, name, settings, start_bias, guesses, step):
+    """Frequency and power of every band at a few control voltages, in one ngspice session."""
+    schedules = [schedule(guess) for guess in guesses]
+    runs = "\n".join(commands(index, setting, bias_point, ends, step)
+                     for index, (setting, bias_point, ends) in enumerate(zip(settings, start_bias, schedules)))
+    for index in range(len(settings)):
+        (corner.folder / f"run{index}.txt").unlink(missing_ok=True)
+    text = DECK.read_text()
+    if text.count("${runs}") != 1:
+        raise ngspice.SimulationError(f"{DECK} must hold one ${{runs}} field")
+    ngspice.run(corner, name, text.replace("${runs}", runs), levels=("ring",))
+    results = [measure_run(ngspice.read_table(corner.folder / f"run{index}.txt"), corner, setting, ends, guess)
+               for index, (setting, ends, guess) in enumerate(zip(settings, schedules, guesses))]
+    return np.array([result[0] for result in results]), np.array([result[1] for result in results])
+
+
+def sweep(corner, settings, step=MAX_STEP):
     """Frequency (Hz) and ring power (W) of every band at each control voltage, one row a band."""
+    settings = np.asarray(settings, float)
+    order = np.argsort(settings)
     frequency = np.zeros((BANDS, settings.size))
     power = np.zeros((BANDS, settings.size))
+    start_bias = bias(corner, settings[order])
 
-    # Sweep from the fastest band down, sizing each run from the two bands above and keeping a halved step
-    guesses = np.full(settings.size, FIRST_GUESS)
-    start_bias = bias(corner, settings)
-    step = MAX_STEP
-    for band in reversed(range(BANDS)):
-        results, step = sweep_band(corner, band, settings, guesses, start_bias, step)
-        frequency[band], power[band] = results[:, 0], results[:, 1]
-        ratio = frequency[band + 1] / frequency[band] if band < BANDS - 1 else np.full(settings.size, BAND_STEP)
-        guesses = 0.97 * frequency[band] / ratio
-        ngspice.progress(f"band {band:2d}: " + " ".join(f"{value / 1e9:6.3f}" for value in frequency[band]) + " GHz")
+    # Sweep the control upwards, sizing each run from the one below, because frequency rises with vc
+    guesses = FIRST_GUESS / BAND_STEP ** np.arange(BANDS - 1, -1, -1)
+    for rank, column in enumerate(order):
+        for attempt in range(4):
+            try:
+                found, watts = sweep_points(corner, f"vco_run{rank}", [settings[column]], [start_bias[rank]],
+                                            [guesses], step)
+            except ngspice.SimulationError as error:
+                # Halve the step once when Newton stalls, a hazard of these models at the fast corner
+                if "timestep too small" not in str(error).lower() or step < MAX_STEP * 0.99:
+                    raise
+                step /= 2
+                ngspice.progress(f"vc {settings[column]:.3f} V: timestep collapsed, rerunning at "
+                                 f"{step * 1e12:.2f} ps")
+                continue
+            short = np.isnan(found[0])
+            if not short.any():
+                break
+            ngspice.progress(f"vc {settings[column]:.3f} V: bands {np.flatnonzero(short)} too short, running longer")
+            guesses = np.where(short, guesses / 1.6, guesses)
+        else:
+            raise ngspice.SimulationError(f"vc {settings[column]:.3f} V did not make {CYCLES} cycles in every band")
+        frequency[:, column], power[:, column] = found[0], watts[0]
+        guesses = 0.98 * found[0]
+        ngspice.progress(f"vc {settings[column]:.3f} V: " + " ".join(f"{value / 1e9:.3f}" for value in found[0])
+                         + " GHz")
     return frequency, power
 
 

@@ -143,3 +143,67 @@ def test_cycles_too_short_or_garbled():
     voltage[10] = np.nan
     with pytest.raises(ValueError):
         bands.cycles(time, voltage, np.zeros(time.size), 0.35, 2, 6)
+
+
+def stepped(frequencies, lengths, step=0.5e-12):
+    # Square wave that changes frequency at each segment bound, phase continuous
+    time = np.arange(0, sum(lengths) + step / 2, step)
+    bounds = np.concatenate([[0.0], np.cumsum(lengths)])
+    rate = np.array(frequencies)[np.clip(np.searchsorted(bounds, time, side="right") - 1, 0, len(lengths) - 1)]
+    phase = np.cumsum(rate) * step
+    return time, np.where(phase % 1.0 < 0.5, 0.7, 0.0), bounds
+
+
+def test_segments_known_frequencies_and_currents():
+    time, voltage, bounds = stepped([3e9, 2e9], [2e-9, 3e-9])
+    current = np.where(time < 2e-9, 1e-3, 2e-3)
+    found = bands.segments(time, voltage, current, 0.35, bounds, [1, 1], 2)
+    assert found[:, 0] == pytest.approx([3e9, 2e9], rel=2e-3)
+    assert found[:, 1] == pytest.approx([1e-3, 2e-3], rel=1e-6)
+
+
+def test_segments_mean_over_whole_cycles():
+    # A ripple at the ring frequency averages out only over whole cycles
+    time, voltage, bounds = stepped([2e9], [4e-9])
+    current = 1e-3 + 0.5e-3 * np.sin(2 * np.pi * 2e9 * time + 0.3)
+    found = bands.segments(time, voltage, current, 0.35, bounds, [0], 3)
+    assert found[0, 1] == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_segments_skip_slow_start():
+    time, voltage, bounds = stepped([1e9, 3e9], [1.2e-9, 2.8e-9])
+    found = bands.segments(time, voltage, np.zeros(time.size), 0.35, [0.0, 4e-9], [2], 4)
+    assert found[0, 0] == pytest.approx(3e9, rel=2e-3)
+    found = bands.segments(time, voltage, np.zeros(time.size), 0.35, [0.0, 4e-9], [0], 4)
+    assert found[0, 0] < 2.9e9
+
+
+def test_segments_sign_and_order_kept():
+    time, voltage, bounds = stepped([2e9, 3e9], [3e-9, 2e-9])
+    found = bands.segments(time, voltage, np.full(time.size, -1e-3), 0.35, bounds, 1, 2)
+    assert found[:, 0] == pytest.approx([2e9, 3e9], rel=2e-3)
+    assert found[:, 1] == pytest.approx([-1e-3, -1e-3], rel=1e-6)
+
+
+def test_segments_short_segment_is_nan():
+    time, voltage, bounds = stepped([3e9, 2e9], [2e-9, 1e-9])
+    found = bands.segments(time, voltage, np.zeros(time.size), 0.35, bounds, [1, 1], 2)
+    assert np.isfinite(found[0]).all()
+    assert np.isnan(found[1]).all()
+
+
+def test_segments_reject_garbled_input():
+    time, voltage, bounds = stepped([3e9, 2e9], [2e-9, 3e-9])
+    current = np.zeros(time.size)
+    with pytest.raises(ValueError):
+        bands.segments(time, voltage, current, 0.35, [0.0, 3e-9, 2e-9], 1, 2)
+    with pytest.raises(ValueError):
+        bands.segments(time, voltage, current, 0.35, [0.0, 6e-9], 1, 2)
+    with pytest.raises(ValueError):
+        bands.segments(time, voltage[:-1], current, 0.35, bounds, 1, 2)
+    with pytest.raises(ValueError):
+        bands.segments(time, voltage, current, 0.35, bounds, [1, -1], 2)
+    voltage = voltage.copy()
+    voltage[100] = np.nan
+    with pytest.raises(ValueError):
+        bands.segments(time, voltage, current, 0.35, bounds, 1, 2)
