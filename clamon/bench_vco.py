@@ -1,4 +1,5 @@
 """Ring oscillator bench"""
+import re
 import resource
 
 import numpy as np
@@ -91,6 +92,21 @@ def measure_run(table, corner, setting, ends, guesses):
     return found[::-1, 0], found[::-1, 1] * corner.vdd
 
 
+def ended_at_stop(log, stops):
+    """True when the only faults in a log are aborts on the last step of each run.
+
+    ngspice can report a timestep too small on the very last point of a transient, after it has reached
+    its stop time, and then abort with its data complete. The tables are still checked for their stop time.
+    """
+    aborts = [float(value) for value in re.findall(r"timestep too small; time = ([-+.\deE]+)", log, re.I)]
+    if not aborts or not all(any(abs(time - stop) <= 1e-6 * stop for stop in stops) for time in aborts):
+        return False
+    rest = re.sub(r"^.*(timestep too small; time =|tran simulation\(s\) aborted|no simulations run).*$", "", log,
+                  flags=re.I | re.M)
+    rest = re.sub(r"^error: incomplete or empty netlist\s*\n\s*or no \".plot\".*$", "", rest, flags=re.I | re.M)
+    return ngspice.ERROR.search(rest) is None
+
+
 def sweep_points(corner, name, settings, start_bias, guesses, step):
     """Frequency and power of every band at a few control voltages, in one ngspice session."""
     schedules = [schedule(guess) for guess in guesses]
@@ -101,7 +117,11 @@ def sweep_points(corner, name, settings, start_bias, guesses, step):
     text = DECK.read_text()
     if text.count("${runs}") != 1:
         raise ngspice.SimulationError(f"{DECK} must hold one ${{runs}} field")
-    ngspice.run(corner, name, text.replace("${runs}", runs), levels=("ring",))
+    try:
+        ngspice.run(corner, name, text.replace("${runs}", runs), levels=("ring",))
+    except ngspice.SimulationError:
+        if not ended_at_stop((corner.folder / f"{name}.log").read_text(errors="replace"), [ends[0] for ends in schedules]):
+            raise
     results = [measure_run(ngspice.read_table(corner.folder / f"run{index}.txt"), corner, setting, ends, guess)
                for index, (setting, ends, guess) in enumerate(zip(settings, schedules, guesses))]
     return np.array([result[0] for result in results]), np.array([result[1] for result in results])
