@@ -10,9 +10,10 @@ BANDS = 16
 TARGET = 5.0e9
 PHASES = 8
 CYCLES = 1
-SETTLE = 0.3
+SETTLE = 0.15
 START_SKIP = 4
-MARGIN = 0.3
+STARTUP = 7.5
+MARGIN = 0.15
 MAX_STEP = 4e-12
 START = 0.1e-9
 FIRST_GUESS = 3.8e9
@@ -55,7 +56,7 @@ def schedule(guesses):
     The fastest band comes first in the run and also carries the start-up.
     """
     ends = np.zeros(BANDS)
-    time = START + (START_SKIP + 1 + CYCLES + MARGIN) / guesses[-1]
+    time = START + (STARTUP + CYCLES + MARGIN) / guesses[-1]
     ends[-1] = np.ceil(time / 1e-12) * 1e-12
     for band in reversed(range(BANDS - 1)):
         time += (SETTLE + 1 / PHASES + CYCLES + MARGIN) / guesses[band]
@@ -146,6 +147,8 @@ def sweep(corner, settings, step=MAX_STEP):
                 # Halve the step once when Newton stalls, a hazard of these models at the fast corner
                 if "timestep too small" not in str(error).lower() or step < MAX_STEP * 0.99:
                     raise
+                log = corner.folder / f"vco_run{rank}.log"
+                log.replace(log.with_name(f"vco_run{rank}_collapsed.log"))
                 step /= 2
                 ngspice.progress(f"vc {settings[column]:.3f} V: timestep collapsed, rerunning at "
                                  f"{step * 1e12:.2f} ps")
