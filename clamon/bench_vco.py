@@ -64,13 +64,12 @@ def schedule(guesses):
     return ends
 
 
-def commands(index, setting, start_bias, ends, step):
+def commands(setting, start_bias, ends, step):
     lines = [f"alterparam vstart={setting:.4f}", f"alterparam pstart={start_bias[0]:.4f}",
              f"alterparam nstart={start_bias[1]:.4f}"]
     lines += [f"alterparam end{band}={ends[band] * 1e12:.0f}p" for band in range(1, BANDS)]
     phases = " ".join(f"v(ph{phase})" for phase in range(PHASES))
-    lines += ["reset", f"tran 1p {ends[0] * 1e12:.0f}p 0 {step:.3g} uic",
-              f"wrdata run{index}.txt {phases} v(vc) i(vring)", "destroy all"]
+    lines += ["reset", f"tran 1p {ends[0] * 1e12:.0f}p 0 {step:.3g} uic", f"wrdata run.txt {phases} v(vc) i(vring)"]
     return "\n".join(lines)
 
 
@@ -108,24 +107,19 @@ def ended_at_stop(log, stops):
     return ngspice.ERROR.search(rest) is None
 
 
-def sweep_points(corner, name, settings, start_bias, guesses, step):
-    """Frequency and power of every band at a few control voltages, in one ngspice session."""
-    schedules = [schedule(guess) for guess in guesses]
-    runs = "\n".join(commands(index, setting, bias_point, ends, step)
-                     for index, (setting, bias_point, ends) in enumerate(zip(settings, start_bias, schedules)))
-    for index in range(len(settings)):
-        (corner.folder / f"run{index}.txt").unlink(missing_ok=True)
+def sweep_point(corner, name, setting, start_bias, guesses, step):
+    """Frequency and ring power of every band at one control voltage, from one run."""
+    ends = schedule(guesses)
     text = DECK.read_text()
     if text.count("${runs}") != 1:
         raise ngspice.SimulationError(f"{DECK} must hold one ${{runs}} field")
+    (corner.folder / "run.txt").unlink(missing_ok=True)
     try:
-        ngspice.run(corner, name, text.replace("${runs}", runs), levels=("ring",))
+        ngspice.run(corner, name, text.replace("${runs}", commands(setting, start_bias, ends, step)), levels=("ring",))
     except ngspice.SimulationError:
-        if not ended_at_stop((corner.folder / f"{name}.log").read_text(errors="replace"), [ends[0] for ends in schedules]):
+        if not ended_at_stop((corner.folder / f"{name}.log").read_text(errors="replace"), [ends[0]]):
             raise
-    results = [measure_run(ngspice.read_table(corner.folder / f"run{index}.txt"), corner, setting, ends, guess)
-               for index, (setting, ends, guess) in enumerate(zip(settings, schedules, guesses))]
-    return np.array([result[0] for result in results]), np.array([result[1] for result in results])
+    return measure_run(ngspice.read_table(corner.folder / "run.txt"), corner, setting, ends, guesses)
 
 
 def sweep(corner, settings, step=MAX_STEP):
@@ -138,31 +132,32 @@ def sweep(corner, settings, step=MAX_STEP):
 
     # Sweep the control upwards, sizing each run from the one below, because frequency rises with vc
     guesses = FIRST_GUESS / BAND_STEP ** np.arange(BANDS - 1, -1, -1)
+    halved = False
     for rank, column in enumerate(order):
+        name = f"vco_run{rank}"
         for attempt in range(4):
             try:
-                found, watts = sweep_points(corner, f"vco_run{rank}", [settings[column]], [start_bias[rank]],
-                                            [guesses], step)
+                found, watts = sweep_point(corner, name, settings[column], start_bias[rank], guesses, step)
             except ngspice.SimulationError as error:
                 # Halve the step once when Newton stalls, a hazard of these models at the fast corner
-                if "timestep too small" not in str(error).lower() or step < MAX_STEP * 0.99:
+                if "timestep too small" not in str(error).lower() or halved:
                     raise
-                log = corner.folder / f"vco_run{rank}.log"
-                log.replace(log.with_name(f"vco_run{rank}_collapsed.log"))
-                step /= 2
+                log = corner.folder / f"{name}.log"
+                log.replace(log.with_name(f"{name}_collapsed.log"))
+                step, halved = step / 2, True
                 ngspice.progress(f"vc {settings[column]:.3f} V: timestep collapsed, rerunning at "
                                  f"{step * 1e12:.2f} ps")
                 continue
-            short = np.isnan(found[0])
+            short = np.isnan(found)
             if not short.any():
                 break
             ngspice.progress(f"vc {settings[column]:.3f} V: bands {np.flatnonzero(short)} too short, running longer")
             guesses = np.where(short, guesses / 1.6, guesses)
         else:
             raise ngspice.SimulationError(f"vc {settings[column]:.3f} V did not make {CYCLES} cycles in every band")
-        frequency[:, column], power[:, column] = found[0], watts[0]
-        guesses = 0.98 * found[0]
-        ngspice.progress(f"vc {settings[column]:.3f} V: " + " ".join(f"{value / 1e9:.3f}" for value in found[0])
+        frequency[:, column], power[:, column] = found, watts
+        guesses = 0.98 * found
+        ngspice.progress(f"vc {settings[column]:.3f} V: " + " ".join(f"{value / 1e9:.3f}" for value in found)
                          + " GHz")
     return frequency, power
 
