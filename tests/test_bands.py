@@ -207,3 +207,21 @@ def test_segments_reject_garbled_input():
     voltage[100] = np.nan
     with pytest.raises(ValueError):
         bands.segments(time, voltage, current, 0.35, bounds, 1, 2)
+
+
+def test_segments_take_earliest_phase():
+    # At 2 GHz the early phase rises at 0.5 ns and the late one, a quarter period behind, at 0.25 ns
+    time, early, bounds = stepped([2e9], [3e-9])
+    late = np.roll(early, int(round(0.25e-9 / 0.5e-12)))
+    current = np.where(time < 0.6e-9, 1e-3, 3e-3)
+    for phases in ([early, late], [late, early]):
+        found = bands.segments(time, phases, current, 0.35, [0.2e-9, 3e-9], 0, 1)
+        assert found[0, 0] == pytest.approx(2e9, rel=2e-3)
+        # The window 0.25 to 0.75 ns holds 0.35 ns at 1 mA and 0.15 ns at 3 mA
+        assert found[0, 1] == pytest.approx(1.6e-3, rel=1e-2)
+
+
+def test_segments_reject_phases_of_other_length():
+    time, voltage, bounds = stepped([2e9], [3e-9])
+    with pytest.raises(ValueError):
+        bands.segments(time, [voltage, voltage[:-1]], np.zeros(time.size), 0.35, bounds, 0, 1)

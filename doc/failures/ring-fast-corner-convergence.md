@@ -10,8 +10,8 @@ There were two causes. The balanced operating point of a four-stage ring with cr
 
 ## Fix
 
-The tap is one 4-fin inverter on every phase, and clk is the inverted tap of ph4, so it has the polarity of ph0. Each bench point starts from a running state with uic: ph0 to ph3 low, ph4 to ph7 high, vc at its set value (alterparam on the .ic, then reset) and the bias nodes near their values. When a band's transient still collapses, the bench reruns that band at half the step and keeps the halved step for the bands below it.
+The tap is one 4-fin inverter on every phase, and clk is the inverted tap of ph4, so it has the polarity of ph0. Each run starts from a running state with uic: ph0 to ph3 low, ph4 to ph7 high, vc at its set value (alterparam on the .ic, then reset) and the bias nodes near their values. When a run still collapses, the bench reruns it at half the step and keeps the halved step for the control voltages above it. The log of the collapsed run is kept beside the rerun's as vco_runN_collapsed.log.
 
 ## Still open
 
-At ff every band still collapses at 4 ps and runs at 2 ps. The first full ff run measured bands 15 to 10 in 9 minutes, so the corner would take about 25 minutes, over the bench's 20. The ff run was stopped there, and band 0 was measured alone with the bench's own sweep at 2 ps. Finding the device that loses convergence at 4 ps, or a cheaper start, is needed before the ff row can be closed.
+At ff the 4 ps step still collapses. With the band-stepping sweep the run at vc = 0.259 V stopped at 0.485 ns, reporting node vc, so four of the five ff runs are at 2 ps and the corner costs about 2.2 CPU-minutes against 1.4 at tt. The collapse is not a Newton iteration limit. On that run, itl4 = 40, vntol = 1e-5, rshunt = 1e12 and the sparse solver in place of KLU left it at exactly 0.485 ns, and reltol = 1e-3, xmu = 0.4, trtol = 3, a 10 fF filter capacitor and a 3.9 ps step each moved it to between 0.37 ns and 1.31 ns. Only the halved step ran through. The device that loses convergence has not been found.
