@@ -10,6 +10,6 @@ From the uic start (ph0 to ph3 low, ph4 to ph7 high) the ring needs about 1.3 pe
 
 ## Fix
 
-Each control voltage is one run that starts in band 15 and switches the bands down to 0, so the start-up is paid once a run. Band 15 is measured after four rising edges of each phase, and its segment is sized for 7.5 periods of start-up and one measured cycle. Every other band is measured over the first whole cycle of the earliest phase that rises 0.15 periods after its elements switch.
+Each control voltage is one run that starts in band 15 and switches the bands down to 0, so the start-up is paid once a run. Band 15 is measured after four rising edges of each phase, and its segment is sized for 7.5 periods of start-up and one measured cycle. Every other band is measured over the first whole cycle of the earliest phase that rises 0.25 periods after its elements switch.
 
 Note that the sweep of one transient a point measured cycles 3 to 8 and read band 15 about 0.15% low at ss because of the slow periods above. The band-stepping sweep reads it 0.12% to 0.16% higher, which is the start-up error and not a change of the ring.
