@@ -156,7 +156,15 @@ def sweep(corner, settings, step=MAX_STEP):
         else:
             raise ngspice.SimulationError(f"vc {settings[column]:.3f} V did not make {CYCLES} cycles in every band")
         frequency[:, column], power[:, column] = found, watts
-        guesses = 0.98 * found
+
+        # Size the next run from this one, raised by the rise since the run below
+        # A segment holds its cycle with a guess up to 13% high, so the rise is capped at 10%.
+        guesses = found
+        if 0 < rank < len(order) - 1:
+            below, above = settings[order[rank - 1]], settings[order[rank + 1]]
+            if settings[column] > below:
+                rise = np.clip(found / frequency[:, order[rank - 1]], 1.0, 1.1)
+                guesses = found * np.minimum(rise ** ((above - settings[column]) / (settings[column] - below)), 1.1)
         ngspice.progress(f"vc {settings[column]:.3f} V: " + " ".join(f"{value / 1e9:.3f}" for value in found)
                          + " GHz")
     return frequency, power
