@@ -122,6 +122,17 @@ def sweep_point(corner, name, setting, start_bias, guesses, step):
     return measure_run(ngspice.read_table(corner.folder / "run.txt"), corner, setting, ends, guesses)
 
 
+def next_guesses(found, below, setting_below, setting, setting_above):
+    """Lowest frequency expected in each band at the next control voltage, from the two runs below it.
+
+    A segment still holds its cycle with a guess up to 13% high, so the rise is capped at 10%.
+    """
+    if setting <= setting_below:
+        return np.asarray(found, float)
+    rise = np.clip(np.asarray(found, float) / below, 1.0, 1.1)
+    return found * np.minimum(rise ** ((setting_above - setting) / (setting - setting_below)), 1.1)
+
+
 def sweep(corner, settings, step=MAX_STEP):
     """Frequency (Hz) and ring power (W) of every band at each control voltage, one row a band."""
     settings = np.asarray(settings, float)
@@ -157,14 +168,11 @@ def sweep(corner, settings, step=MAX_STEP):
             raise ngspice.SimulationError(f"vc {settings[column]:.3f} V did not make {CYCLES} cycles in every band")
         frequency[:, column], power[:, column] = found, watts
 
-        # Size the next run from this one, raised by the rise since the run below
-        # A segment holds its cycle with a guess up to 13% high, so the rise is capped at 10%.
-        guesses = found
         if 0 < rank < len(order) - 1:
-            below, above = settings[order[rank - 1]], settings[order[rank + 1]]
-            if settings[column] > below:
-                rise = np.clip(found / frequency[:, order[rank - 1]], 1.0, 1.1)
-                guesses = found * np.minimum(rise ** ((above - settings[column]) / (settings[column] - below)), 1.1)
+            guesses = next_guesses(found, frequency[:, order[rank - 1]], settings[order[rank - 1]],
+                                   settings[column], settings[order[rank + 1]])
+        else:
+            guesses = found
         ngspice.progress(f"vc {settings[column]:.3f} V: " + " ".join(f"{value / 1e9:.3f}" for value in found)
                          + " GHz")
     return frequency, power

@@ -56,3 +56,18 @@ def test_schedule_leaves_room_for_start_up():
     guesses = np.full(16, 4e9)
     ends = bench_vco.schedule(guesses)
     assert ends[15] * 4e9 > ends[14] * 4e9 - ends[15] * 4e9 + 3
+
+
+def test_next_guesses_follow_the_rise():
+    print("equal spacing repeats the last rise, double spacing squares it")
+    found = np.array([2e9, 4e9])
+    below = found / 1.03
+    assert bench_vco.next_guesses(found, below, 0.1, 0.2, 0.3) == pytest.approx(found * 1.03)
+    assert bench_vco.next_guesses(found, below, 0.1, 0.2, 0.4) == pytest.approx(found * 1.03 ** 2)
+
+
+def test_next_guesses_never_fall_or_jump():
+    print("a falling band keeps its frequency, a steep one is capped at 10%")
+    found = np.array([2e9, 4e9])
+    assert bench_vco.next_guesses(found, np.array([2.1e9, 3.0e9]), 0.1, 0.2, 0.3) == pytest.approx([2e9, 4.4e9])
+    assert bench_vco.next_guesses(found, np.array([1.9e9, 3.8e9]), 0.2, 0.2, 0.3) == pytest.approx(found)
