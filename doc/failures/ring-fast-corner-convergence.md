@@ -14,4 +14,4 @@ The tap is one 4-fin inverter on every phase, and clk is the inverted tap of ph4
 
 ## Still open
 
-At ff the 4 ps step still collapses. With the band-stepping sweep the run at vc = 0.259 V stopped at 0.485 ns, reporting node vc, so four of the five ff runs are at 2 ps and the corner costs about 2.2 CPU-minutes against 1.4 at tt. The collapse is not a Newton iteration limit. On that run, itl4 = 40, vntol = 1e-5, rshunt = 1e12 and the sparse solver in place of KLU left it at exactly 0.485 ns, and reltol = 1e-3, xmu = 0.4, trtol = 3, a 10 fF filter capacitor and a 3.9 ps step each moved it to between 0.37 ns and 1.31 ns. Only the halved step ran through. A step sized for 40 steps a cycle of each run's fastest band (4 ps down to 3.5 ps at ff) collapsed in every run above vc = 0.15 V, while 3 ps ran through at 0.259 V and 0.585 V and read band 15 0.03% and 0.14% lower than 2 ps. The device that loses convergence has not been found.
+At ff the 4 ps step still collapses. With the band-stepping sweep the run at vc = 0.259 V stopped at 0.485 ns, reporting node vc, so four of the five ff runs are at 2 ps and the corner costs about 2 CPU-minutes against 1.4 at tt. The collapse is not a Newton iteration limit. On that run, itl4 = 40, vntol = 1e-5, rshunt = 1e12 and the sparse solver in place of KLU left it at exactly 0.485 ns, and reltol = 1e-3, xmu = 0.4, trtol = 3, a 10 fF filter capacitor and a 3.9 ps step each moved it to between 0.37 ns and 1.31 ns. Only the halved step ran through. A step sized for 40 steps a cycle of each run's fastest band (4 ps down to 3.5 ps at ff) collapsed in every run above vc = 0.15 V, while 3 ps ran through at 0.259 V and 0.585 V and read band 15 0.03% and 0.14% lower than 2 ps. The device that loses convergence has not been found.
