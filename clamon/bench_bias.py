@@ -145,7 +145,8 @@ def restart(corner, target):
         body += "Xbias en ib_cp ib_pre vdd vss bias\n" + PUMP_LOAD
         body += "Xpre ib_pre sel0 sel1 vctrl vc vdd vss presets\n" + FILTER.format(tag="") + RING_INPUT.format(tag="")
         body += wrdata(f"{name}.txt", ["i(Vmeter)"]).replace("{analysis}", f"tran 5p {stop} 0 5p")
-        body += ".options method=trap\n"
+        # Use gear here, because trap rings from step to step on the metered current at ff with +20% passives
+        body += ".options method=gear\n"
         _, table = ngspice.run(corner, name, body, stop=stop, data=f"{name}.txt")
         times[name] = settling_time(table["time"], table["i(vmeter)"], target, SETTLE_BAND * target, start) * 1e9
     return times

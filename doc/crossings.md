@@ -81,15 +81,15 @@ The pump bench feeds the pump's bias input from an ideal 10 µA source, not from
 
 | Figure | Row or budget | ss_cold | ff_hot | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|
-| ib_ua | design, 10 µA (10.1 to 10.8 at the corners) | 6.50 | 15.89 | 5.89 (levels run) | 13.75 |
-| v_mid | VDD/2 | 0.3324 | 0.3326 | **not printed** | 0.3335 |
-| v_step_mv (V_hi − V_lo) | | 77.8 | 124.6 | **not printed** | 104.0 |
-| leak_na | plan, below 50 nA | 0.11 | 10.7 | **not printed** | 6.93 |
-| startup_ns | | 0.36 | 0.21 | **not printed** | 0.23 |
-| precharge_ns | plan, 100 ns | **618** | **273** | **not run** | **286** |
-| sim_cpu_min | | 0.22 | 0.22 | (failed) | 0.18 |
+| ib_ua | design, 10 µA (10.1 to 10.8 at the corners) | 6.50 | 15.89 | 5.89 | 13.75 |
+| v_mid | VDD/2 | 0.3324 | 0.3326 | 0.3665 | 0.3335 |
+| v_step_mv (V_hi − V_lo) | | 77.8 | 124.6 | 74.3 | 104.0 |
+| leak_na | plan, below 50 nA | 0.11 | 10.7 | 0.18 | 6.93 |
+| startup_ns | | 0.36 | 0.21 | 0.20 | 0.23 |
+| precharge_ns | plan, 100 ns | **618** | **273** | **614** | **286** |
+| sim_cpu_min | | 0.22 | 0.22 | 0.19 | 0.18 |
 
-The bias cell starts and holds its levels at 0.665 V at both −40 °C and 125 °C, as the plan asks. The run at ff_rc_high stopped in its restart check on a numerical artefact of the bench and printed no figures (see below), so only I_b from its levels run is given. I_b spreads from 5.89 µA at ff_rc_high to 15.89 µA at ff_hot (2.7 : 1), and V_hi − V_lo with it. The gain trim cancels I_b in the loop gain, so the spread moves the chosen trim code instead, on top of the ring's gain spread, and the model bench must show that the code stays within 1 to 15 at these crossings too.
+The bias cell starts and holds its levels at 0.665 V at both −40 °C and 125 °C, as the plan asks. The ff_rc_high column is from a rerun after the restart decks were moved to gear (see below). I_b spreads from 5.89 µA at ff_rc_high to 15.89 µA at ff_hot (2.7 : 1), and V_hi − V_lo with it. The gain trim cancels I_b in the loop gain, so the spread moves the chosen trim code instead, on top of the ring's gain spread, and the model bench must show that the code stays within 1 to 15 at these crossings too.
 
 ## Drift of a frozen band
 
@@ -115,14 +115,14 @@ A corner takes 19 to 23 ring runs of 2 to 5 ns with 4 ps steps (2 ps at ff), whi
 
 ## What failed
 
-Two rows fail at a crossing and one bench stops, and none of them is mended yet.
+Two rows fail at a crossing and are not mended yet. The bias bench also stopped at one crossing, and that is mended.
 
 | Run | Failure | Figure | Note | Kept as |
 |---|---|---|---|---|
 | vco at ff_hot | range_low missed | 2.544 GHz against at most 2.5 GHz | doc/failures/ring-range-fast-hot.md | row drift_reach at ff (−1.74%), listed in signoff/pending |
 | interp at ss_cold | fine_step_high missed | 1.325 at 2.5 GHz and 1.250 at 5 GHz against at most 1.2 | doc/failures/monitor-edge-slow-cold.md | signoff/pending, crossing-monitor-cold |
-| bias at ff_rc_high | restart check stopped the bench | I_b alternates 5.50 and 6.27 µA around 5.889 µA from step to step | doc/failures/bias-restart-trap-ringing.md | signoff/pending, crossing-bias-restart |
+| bias at ff_rc_high | restart check stopped the bench | I_b alternated 5.50 and 6.27 µA around 5.889 µA from step to step with trap | doc/failures/bias-restart-trap-ringing.md | mended, the restart decks use gear |
 
-The slowest band's failure at ff_hot is kept in CI by the drift row, which checks the same ring at the ff process, 125 °C and 0.665 V for 2.6 CPU-minutes. The monitor's failure has no row, because a row would rerun the interp bench at the ss process and −40 °C in CI for about 4.5 CPU-minutes, and it would fail until the monitor is mended. Add it (fine_step_high with `at = { fout_ghz = [2.5, 5.0], temp = -40 }` at ss) with the mend. The bias failure is in the bench and not in the cell, because the bias nodes sit at their operating point and the same deck with gear settles in 0.11 ns.
+The slowest band's failure at ff_hot is kept in CI by the drift row, which checks the same ring at the ff process, 125 °C and 0.665 V for 2.6 CPU-minutes. The monitor's failure has no row, because a row would rerun the interp bench at the ss process and −40 °C in CI for about 4.5 CPU-minutes, and it would fail until the monitor is mended. Add it (fine_step_high with `at = { fout_ghz = [2.5, 5.0], temp = -40 }` at ss) with the mend. The bias failure was in the bench and not in the cell, because the bias nodes sat at their operating point. With the restart decks on gear, I_b settles in 0.04 ns after the supply ramp and 0.11 ns from the zero-current state at ff_rc_high.
 
 The plan budgets missed at the crossings are missed at the sign-off corners too and are listed in signoff/pending: the detector reset (53.9 ps at ss_cold and 63.0 ps at ss_rc_low against 45 ps), the precharge time, the ring's gain spread and the monitor's edge.

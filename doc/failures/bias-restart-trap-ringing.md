@@ -10,4 +10,11 @@ The bias cell does restart. vbn, vbp and the start-up node st reach their operat
 
 ## Fix
 
-Not mended yet. Run the restart decks with gear, as the precharge deck already does (bias-precharge-trap.md). The zero-start deck of this run, rerun by hand with gear and nothing else changed, settled within 5% in 0.11 ns and held 5.889 µA. The bias cell needs no change. Until the bench is changed the case is listed in signoff/pending.
+The two restart decks (supply ramp and zero start) now use gear, as the precharge deck does (bias-precharge-trap.md). The bias cell is unchanged. With gear, I_b settles within 5% of its operating point and holds it to the end of the record in both decks:
+
+| Run (bench bias, schematic) | I_b | Ramp start | Zero start | sim_cpu_min of the run |
+|---|---|---|---|---|
+| ff, −40 °C, 0.735 V, res_scale = cap_scale = 1.2 | 5.889 µA | 0.04 ns | 0.11 ns | 0.19 |
+| tt | 10.18 µA | 0.00 ns | 0.15 ns | 0.20 |
+
+The ramp start is timed from the end of the 1 ns supply ramp, so 0.00 ns means I_b was already within 5% when the ramp ended. The start-up deck, which times I_b from en rising, still uses trap and settled in 0.20 ns at ff with +20% passives and 0.27 ns at tt.
