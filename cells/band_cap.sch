@@ -22,10 +22,11 @@ C {iopin.sym} -300 -100 0 0 {name=p14 lab=c13}
 C {iopin.sym} -300 -80 0 0 {name=p15 lab=c14}
 C {iopin.sym} -300 -60 0 0 {name=p16 lab=c15}
 C {iopin.sym} -300 -40 0 0 {name=p17 lab=vss}
-C {capa.sym} 0 0 0 0 {name=Ce1 value=\{1.671f*cap_scale\} m=1}
+C {capa.sym} 0 0 0 0 {name=Ce1 value=\{3.300f*cap_scale\} m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=x}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=b1}
-T {element 1: on in bands below 1, 6.7% step} -40 50 0 0 0.15 0.15 {}
+T {element 1: on in band 0 only, 12 to 15% step, sized between
+range_low at ff, 125 C, 0.665 V and band overlap at ss, 125 C, -20% RC} -40 50 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 260 0 0 0 {name=Ns1 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 280 -30 0 0 {name=l3 lab=b1}
 C {lab_pin.sym} 240 0 0 0 {name=l4 lab=c1}

@@ -27,15 +27,15 @@ Every figure below is from the run named by its bench and crossing, on the schem
 
 | Figure | Row or budget | ss_cold | ff_hot | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|
-| fmin_ghz | range_low, at most 2.5 GHz | 1.093 | **2.544** | 1.108 | 2.140 |
-| fmax_ghz | range_high, at least 5.0 GHz | 5.373 | 7.094 | 5.701 | 6.127 |
-| overlap_min_pct | band_overlap, at least 5% | 30.5 | 19.3 | 49.5 | 11.6 |
-| gain_spread_max_pct | plan, within 15% | **39.4** | **27.9** | **28.0** | **35.0** |
-| kvco_ghz_per_v at 5 GHz | plan, about 2.5 GHz/V | **4.76** | **4.02** | **6.62** | 2.60 |
+| fmin_ghz | range_low, at most 2.5 GHz | 1.020 | 2.406 | 1.037 | 2.018 |
+| fmax_ghz | range_high, at least 5.0 GHz | 5.373 | 7.089 | 5.698 | 6.122 |
+| overlap_min_pct | band_overlap, at least 5% | 26.0 | 14.1 | 44.2 | 5.9 |
+| gain_spread_max_pct | plan, within 15% | **39.5** | **27.9** | **28.2** | **35.4** |
+| kvco_ghz_per_v at 5 GHz | plan, about 2.5 GHz/V | **4.76** | **4.02** | **6.61** | 2.59 |
 | ring_power_mw at 5 GHz | plan, 3 mW | **0.36** | **0.58** | **0.60** | **0.45** |
-| sim_cpu_min | | 11.9 | 6.8 | 19.5 | 7.1 |
+| sim_cpu_min | | 2.10 | 1.22 | 2.92 | 1.27 |
 
-The ring misses range_low at ff_hot, where band 0 can't go below 2.544 GHz (see the drift results below). The gain spread, the gain at 5 GHz and the ring power miss the plan at the crossings as they do at the sign-off corners (signoff/pending, ring-gain-spread and ring-power, and the gain trim for the gain).
+These runs are with Ce1 at 3.300 fF. With the earlier Ce1 of 1.671 fF band 0 could not go below 2.544 GHz at ff_hot, which missed range_low (see the drift results below). The larger element moves band 0 alone and costs overlap between band 0 and band 1, which is now the smallest overlap at every crossing, and the tightest at ss_rc_low. The gain spread, the gain at 5 GHz and the ring power miss the plan at the crossings as they do at the sign-off corners (signoff/pending, ring-gain-spread and ring-power, and the gain trim for the gain).
 
 ### interp
 
@@ -105,24 +105,24 @@ drift.margin_pct is the smallest margin over both directions, both N and every k
 
 | Process | N = 20, chosen cold | N = 20, chosen hot | N = 10, chosen cold | N = 10, chosen hot | drift.margin_pct | sim_cpu_min |
 |---|---|---|---|---|---|---|
-| tt | bands 13, 14: 8.87% | bands 13, 14: 18.92% | band 3: 11.93% | bands 2, 3: 15.81% | 8.87 | 2.07 |
-| ss | band 15: 5.29% | band 15: 18.13% | band 7: 11.70% | band 7: 19.74% | 5.29 | 1.92 |
-| ff | band 10: 11.72% | bands 9, 10: 17.52% | band 0: −1.74% | band 0: 10.24% | −1.74 | 2.63 |
+| tt | bands 13, 14: 8.80% | bands 13, 14: 18.99% | band 3: 11.96% | bands 2, 3: 15.76% | 8.80 | 2.19 |
+| ss | band 15: 5.23% | band 15: 18.04% | band 7: 11.73% | band 7: 19.78% | 5.23 | 1.52 |
+| ff | band 10: 11.79% | bands 9, 10: 17.43% | band 0: 3.76% | band 0: 15.29% | 3.76 | 2.43 |
 
-Each entry gives the bands the search can end on and the smallest margin among them (bench drift, schematic). At tt the tightest case is band 13 chosen cold, which reaches 5.444 GHz hot at 0.515 V. At ss the ring's top band at V_mid stays below 5 GHz at both extremes (4.787 GHz cold, 4.731 GHz hot), so the search ends on band 15, which reaches 5.264 GHz hot. At ff the row fails at N = 10 (see below). The ring moves little between the extremes at V_mid (band 13 at tt makes 4.833 GHz cold and 4.887 GHz hot), but the window narrows hot from both ends, because the V-to-I runs faster hot at low control.
+Each entry gives the bands the search can end on and the smallest margin among them (bench drift, schematic). At tt the tightest case is band 13 chosen cold, which reaches 5.440 GHz hot at 0.515 V. At ss the ring's top band at V_mid stays below 5 GHz at both extremes (4.783 GHz cold, 4.728 GHz hot), so the search ends on band 15, which reaches 5.262 GHz hot. At ff the tightest case is band 0 chosen cold for N = 10, whose hot window starts at 2.406 GHz, 3.76% under the target. The ring moves little between the extremes at V_mid (band 13 at tt makes 4.830 GHz cold and 4.884 GHz hot), but the window narrows hot from both ends, because the V-to-I runs faster hot at low control. Band 0 failed this row at ff (−1.74%) until its element Ce1 was raised (see below).
 
-A corner takes 19 to 23 ring runs of 2 to 5 ns with 4 ps steps (2 ps at ff), which is 1.9 to 2.7 CPU-minutes, or about 7 CPU-minutes of CI for the three corners.
+A corner takes 15 to 23 ring runs of 2 to 5 ns with 4 ps steps (2 ps at ff), which is 1.5 to 2.4 CPU-minutes, or about 6 CPU-minutes of CI for the three corners.
 
 ## What failed
 
-Two rows fail at a crossing and are not mended yet. The bias bench also stopped at one crossing, and that is mended.
+Two rows failed at a crossing and one bench stopped. The ring and the bias bench are mended, and the monitor is not.
 
 | Run | Failure | Figure | Note | Kept as |
 |---|---|---|---|---|
-| vco at ff_hot | range_low missed | 2.544 GHz against at most 2.5 GHz | doc/failures/ring-range-fast-hot.md | row drift_reach at ff (−1.74%), listed in signoff/pending |
+| vco at ff_hot | range_low missed | 2.544 GHz against at most 2.5 GHz with Ce1 at 1.671 fF | doc/failures/ring-range-fast-hot.md | mended with Ce1 at 3.300 fF (2.406 GHz), kept by row drift_reach at ff (3.76%) |
 | interp at ss_cold | fine_step_high missed | 1.325 at 2.5 GHz and 1.250 at 5 GHz against at most 1.2 | doc/failures/monitor-edge-slow-cold.md | signoff/pending, crossing-monitor-cold |
 | bias at ff_rc_high | restart check stopped the bench | I_b alternated 5.50 and 6.27 µA around 5.889 µA from step to step with trap | doc/failures/bias-restart-trap-ringing.md | mended, the restart decks use gear |
 
-The slowest band's failure at ff_hot is kept in CI by the drift row, which checks the same ring at the ff process, 125 °C and 0.665 V for 2.6 CPU-minutes. The monitor's failure has no row, because a row would rerun the interp bench at the ss process and −40 °C in CI for about 4.5 CPU-minutes, and it would fail until the monitor is mended. Add it (fine_step_high with `at = { fout_ghz = [2.5, 5.0], temp = -40 }` at ss) with the mend. The bias failure was in the bench and not in the cell, because the bias nodes sat at their operating point. With the restart decks on gear, I_b settles in 0.04 ns after the supply ramp and 0.11 ns from the zero-current state at ff_rc_high.
+The slowest band's case at ff_hot stays in CI through the drift row, which checks the same ring at the ff process, 125 °C and 0.665 V for 2.4 CPU-minutes. Ce1 is sized between that case and band 0's overlap with band 1 at ss_rc_low, which reads 5.9% against at least 5%. A Ce1 of 3.710 fF gave 2.376 GHz at ff_hot but only 4.69% of overlap at ss_rc_low, so raise Ce1 no further without rerunning vco at ss_rc_low. The monitor's failure has no row, because a row would rerun the interp bench at the ss process and −40 °C in CI for about 4.5 CPU-minutes, and it would fail until the monitor is mended. Add it (fine_step_high with `at = { fout_ghz = [2.5, 5.0], temp = -40 }` at ss) with the mend. The bias failure was in the bench and not in the cell, because the bias nodes sat at their operating point. With the restart decks on gear, I_b settles in 0.04 ns after the supply ramp and 0.11 ns from the zero-current state at ff_rc_high.
 
 The plan budgets missed at the crossings are missed at the sign-off corners too and are listed in signoff/pending: the detector reset (53.9 ps at ss_cold and 63.0 ps at ss_rc_low against 45 ps), the precharge time, the ring's gain spread and the monitor's edge.
