@@ -47,3 +47,12 @@ plots: venv
 	$(PYTHON) -m clamon.plots tuning $(RUNS)/clamon.sim.vco/spec/vco/tt/tuning.csv doc/plots/tuning_tt.png --title "Ring bands at tt (bench vco, schematic)"
 	$(PYTHON) -m clamon.plots response $(RUNS)/clamon.sim.settle/spec/settle/tt/response.csv doc/plots/settle_tt.png --title "Settling run at tt (bench settle, behavioural ring and divider)"
 	$(PYTHON) -m clamon.plots response $(RUNS)/clamon.sim.loop/spec/loop/tt/response.csv doc/plots/loop_step_tt.png --title "100 ps step at tt (bench loop, transistors)"
+
+# Measured tt block figures for the logic bench, from the model bench's run at tt
+# The run's rows may fail; the figures are taken whenever the measurement itself finished.
+TT_RUN := $(RUNS)/clamon.sim.model/spec/model/tt
+.PHONY: tt-figures
+tt-figures: netlists venv
+	rm -f $(TT_RUN)/figures.json
+	-signoff sim signoff/clamon.toml model --corner tt
+	$(PYTHON) -m clamon.bench_model export $(TT_RUN) tests/cases/blocks_tt.json

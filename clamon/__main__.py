@@ -6,7 +6,7 @@ import sys
 
 from clamon.corner import from_environment
 
-MODES = ("vco", "interp", "settle", "loop", "divider", "pump", "bias")
+MODES = ("vco", "interp", "settle", "loop", "divider", "pump", "bias", "model")
 
 
 def main(argv):

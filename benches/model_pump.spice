@@ -1,0 +1,59 @@
+* Pump currents by trim code over the control window
+
+* Two pumps, one with up held on and one with down held on, each fed by its own bias cell. Both
+* outputs sit on the swept control node through their own ammeters, and the presets stay on that
+* node in loop mode with the ring's V-to-I as their load, as in the IP.
+
+.options rshunt=1e11
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vctrl vx vss {{v_start}}
+
+* bias on, presets in loop mode
+Ven en_src vss {vdd}
+Ren en_src en 1k
+Vsel sel_src vss 0
+Rsel sel_src sel 1k
+
+* trim bits through 1 kOhm
+Vt0 t0_src vss 0
+Vt1 t1_src vss 0
+Vt2 t2_src vss 0
+Vt3 t3_src vss 0
+Rt0 t0_src t0 1k
+Rt1 t1_src t1 1k
+Rt2 t2_src t2 1k
+Rt3 t3_src t3 1k
+
+* switch states held: up on in pump a, down on in pump b
+Vhigh high_src vss {vdd}
+Vlow low_src vss 0
+Rupa high_src upa 1k
+Rupba low_src upba 1k
+Rdna low_src dna 1k
+Rdnba high_src dnba 1k
+Rupb low_src upb 1k
+Rupbb high_src upbb 1k
+Rdnb high_src dnb 1k
+Rdnbb low_src dnbb 1k
+
+* up pump
+Xbiasa en ib_cpa ib_prea vdd vss bias
+Vmeta vx vca 0
+Xcpa upa upba dna dnba t0 t1 t2 t3 ib_cpa vca vdd vss cp
+Xprea ib_prea sel sel vca vcra vdd vss presets
+Xvtoia vcra vbpa vbna vdd vss ring_vtoi
+
+* down pump
+Xbiasb en ib_cpb ib_preb vdd vss bias
+Vmetb vx vcb 0
+Xcpb upb upbb dnb dnbb t0 t1 t2 t3 ib_cpb vcb vdd vss cp
+Xpreb ib_preb sel sel vcb vcrb vdd vss presets
+Xvtoib vcrb vbpb vbnb vdd vss ring_vtoi
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{{sweeps}}
+.endc

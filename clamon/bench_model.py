@@ -1,0 +1,203 @@
+"""Loop model bench"""
+import re
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from clamon import ROOT, bench_bias, bench_vco, ngspice
+from clamon.bench_settle import _divider_delay
+from clamon.figures import CODES, BlockFigures, load, save
+from clamon.model import Loop, crossover
+
+F_REF = 250e6
+DIVIDES = tuple(range(10, 21))
+POINTS = 7
+WINDOW_EDGE = 0.15
+PUMP_DECK = ROOT / "benches" / "model_pump.spice"
+
+# Figures printed for an N whose calibration fails, each on the failing side of its row
+FAILED = {"lock_time_us": 1000.0, "bw_min_mhz": 0.0, "bw_max_mhz": 1000.0, "pm_min_deg": 0.0}
+
+
+def controls(vdd):
+    """Control grid of the ring and pump tables, the whole window in equal steps."""
+    return np.linspace(WINDOW_EDGE, vdd - WINDOW_EDGE, POINTS)
+
+
+def fill(template, **values):
+    """Deck text with every {{name}} replaced; a placeholder without a value fails."""
+    text = Path(template).read_text()
+    names = set(re.findall(r"\{\{(\w+)\}\}", text))
+    missing = names - set(values)
+    if missing:
+        raise KeyError(f"{template}: no value for {', '.join(sorted(missing))}")
+    return re.sub(r"\{\{(\w+)\}\}", lambda match: str(values[match.group(1)]), text)
+
+
+def _relative(folder):
+    folder = Path(folder).resolve()
+    return str(folder.relative_to(ROOT)) if folder.is_relative_to(ROOT) else str(folder)
+
+
+def trim_bits(code):
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+def pump_table(corner, settings):
+    """Up and down pump currents (A), one row a trim code and one column a control voltage."""
+    spacing = settings[1] - settings[0]
+    sweeps = []
+    for code in CODES:
+        sweeps += [f"alter vt{bit} dc={corner.vdd * value}" for bit, value in enumerate(trim_bits(code))]
+        sweeps += [f"dc vctrl {settings[0]:.9f} {settings[-1] + spacing / 10:.9f} {spacing:.9f}",
+                   f"wrdata pump_code{code:02d}.txt v(vx) i(vmeta) i(vmetb)"]
+    body = fill(PUMP_DECK, v_start=f"{settings[0]:.6f}", sweeps="\n".join(sweeps))
+    ngspice.run(corner, "model_pump", body)
+    return read_pump(corner.folder, settings)
+
+
+def read_pump(folder, settings):
+    """Pump tables from the sweep's files, one a code; a missing, short or wrong-signed file fails."""
+    up = np.zeros((len(CODES), settings.size))
+    down = np.zeros((len(CODES), settings.size))
+    for row, code in enumerate(CODES):
+        table = ngspice.read_table(Path(folder) / f"pump_code{code:02d}.txt")
+        if not {"v(vx)", "i(vmeta)", "i(vmetb)"} <= set(table):
+            raise ngspice.SimulationError(f"pump sweep at code {code} lacks a column")
+        if table["v(vx)"].size != settings.size or np.max(np.abs(table["v(vx)"] - settings)) > 1e-6:
+            raise ngspice.SimulationError(f"pump sweep at code {code} missed the control grid")
+
+        # Ammeters read current into the pumps, so the up pump's reads negative
+        up[row] = -table["i(vmeta)"]
+        down[row] = table["i(vmetb)"]
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise ngspice.SimulationError("pump sweep: an up or down current has the wrong sign")
+    return up, down
+
+
+def measure(corner):
+    """Block figures of the corner from its own runs."""
+    settings = controls(corner.vdd)
+    grid = " ".join(f"{value:.3f}" for value in settings)
+
+    ngspice.progress(f"model {corner.name}: pump currents, codes 1 to 15 at {grid} V")
+    up, down = pump_table(corner, settings)
+    for code in (1, 4, 8, 15):
+        ngspice.progress(f"code {code:2d}: up " + " ".join(f"{value * 1e6:6.1f}" for value in up[code - 1])
+                         + " uA, down " + " ".join(f"{value * 1e6:6.1f}" for value in down[code - 1]) + " uA")
+
+    ngspice.progress(f"model {corner.name}: presets, bias start and precharge")
+    levels = bench_bias.levels(corner)
+    start_ns = bench_bias.startup(corner, levels["ib_ua"] * 1e-6)
+    precharge_ns = bench_bias.precharge(corner, levels["v_mid"])
+    ngspice.progress(f"presets {levels['v_lo']:.4f} {levels['v_mid']:.4f} {levels['v_hi']:.4f} V, "
+                     f"bias start {start_ns:.1f} ns, precharge {precharge_ns:.1f} ns")
+
+    ngspice.progress(f"model {corner.name}: divider delay")
+    delay = _divider_delay(corner)
+
+    ngspice.progress(f"model {corner.name}: ring, 16 bands at {grid} V")
+    ring, _ = bench_vco.sweep(corner, settings)
+
+    return BlockFigures(
+        source=f"bench model at {corner.name}, schematic netlists, run folder {_relative(corner.folder)}",
+        corner=corner.name, vdd=corner.vdd, f_ref=F_REF,
+        r=5e3 * corner.res_scale, c1=17e-12 * corner.cap_scale, c2=0.57e-12 * corner.cap_scale,
+        controls=tuple(settings), ring_hz=tuple(map(tuple, ring)),
+        pump_up=tuple(map(tuple, up)), pump_down=tuple(map(tuple, down)),
+        v_lo=levels["v_lo"], v_mid=levels["v_mid"], v_hi=levels["v_hi"],
+        precharge_s=(start_ns + precharge_ns) * 1e-9, divider_delay_s=delay)
+
+
+def loop_at(figures, n, band, trim, v_lock):
+    """Crossover (Hz) and margins (degrees) at one N from the local ring slope and the pump at lock.
+
+    The sampled detector is taken as a delay of half a reference period, exp(-s T/2), which keeps the
+    crossover and lowers the continuous-time margin by 180 f_c / f_ref degrees.
+    """
+    kvco = figures.slope(band, v_lock)
+    icp = float(np.mean(figures.pump(int(trim), v_lock)))
+    loop = Loop(icp=icp, kvco=kvco, n=n, f_ref=figures.f_ref, r=figures.r, c1=figures.c1, c2=figures.c2)
+    unity, margin = crossover(loop)
+    return {"kvco": kvco, "icp": icp, "unity": float(unity), "margin_ct": float(margin),
+            "margin": float(margin) - 180 * unity / figures.f_ref}
+
+
+def calibrate_all(figures, folder, calibrate, divides=DIVIDES):
+    """Cold start at every N through `calibrate`, and the loop at each lock point, one row an N."""
+    rows = []
+    for n in divides:
+        result = calibrate(figures, n, Path(folder) / f"n{n:02d}")
+        row = {"n": n, "band": result["band"], "trim": result["trim"], "v_lock": result["v_lock"],
+               "cal_fail": bool(result["cal_fail"]), "lock_time": result["lock_time_s"]}
+        locked = not row["cal_fail"] and row["lock_time"] is not None and np.isfinite(row["lock_time"])
+        row["locked"] = locked
+        if locked:
+            row.update(loop_at(figures, n, row["band"], row["trim"], row["v_lock"]))
+            ngspice.progress(f"N {n:2d}: band {row['band']:2d}, trim {row['trim']:2d}, "
+                             f"vc {row['v_lock']:.4f} V, Kvco {row['kvco'] / 1e9:.3f} GHz/V, "
+                             f"Icp {row['icp'] * 1e6:.1f} uA, crossover {row['unity'] / 1e6:.2f} MHz, "
+                             f"margin {row['margin']:.1f} deg ({row['margin_ct']:.1f} without the sampling "
+                             f"delay), lock {row['lock_time'] * 1e6:.3f} us")
+        else:
+            ngspice.progress(f"N {n:2d}: no lock (cal_fail {int(row['cal_fail'])}), band {row['band']}, "
+                             f"trim {row['trim']}")
+        rows.append(row)
+    return rows
+
+
+def summarise(rows):
+    """Worst lock time, bandwidth extremes and worst margin over the rows; a failed N fails every row."""
+    if not rows:
+        raise ValueError("no N was run")
+    locked = [row for row in rows if row["locked"]]
+    figures = dict(FAILED)
+    if len(locked) == len(rows):
+        figures = {"lock_time_us": max(row["lock_time"] for row in rows) * 1e6,
+                   "bw_min_mhz": min(row["unity"] for row in rows) / 1e6,
+                   "bw_max_mhz": max(row["unity"] for row in rows) / 1e6,
+                   "pm_min_deg": min(row["margin"] for row in rows)}
+    figures["failed_n"] = float(len(rows) - len(locked))
+    return figures
+
+
+def write_rows(rows, path):
+    header = "n,band,trim,v_lock_v,kvco_ghz_per_v,icp_ua,crossover_mhz,margin_deg,margin_ct_deg,lock_time_us,cal_fail"
+    lines = [header]
+    for row in rows:
+        if row["locked"]:
+            lines.append(f"{row['n']},{row['band']},{row['trim']},{row['v_lock']:.4f},{row['kvco'] / 1e9:.4f},"
+                         f"{row['icp'] * 1e6:.2f},{row['unity'] / 1e6:.3f},{row['margin']:.2f},"
+                         f"{row['margin_ct']:.2f},{row['lock_time'] * 1e6:.4f},{int(row['cal_fail'])}")
+        else:
+            lines.append(f"{row['n']},{row['band']},{row['trim']},,,,,,,,{int(row['cal_fail'])}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run(corner):
+    figures = measure(corner)
+    save(figures, corner.folder / "figures.json")
+    ngspice.progress(f"model {corner.name}: block figures in {corner.folder / 'figures.json'}")
+
+    # Import the logic runner here, so the block figures are kept even where it fails
+    from clamon import logic_sim
+    rows = calibrate_all(figures, corner.folder, logic_sim.run_calibration)
+    write_rows(rows, corner.folder / "model.csv")
+    return summarise(rows)
+
+
+def export(folder, path):
+    """Copy a run's block figures to a test case, naming the run in its source."""
+    folder = Path(folder)
+    found = load(folder / "figures.json")
+    source = f"{found.source}; copied by make tt-figures (clamon.bench_model export), do not edit"
+    save(replace(found, source=source), path)
+    ngspice.progress(f"block figures of {found.corner} written to {path}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4 or sys.argv[1] != "export":
+        sys.exit("usage: python -m clamon.bench_model export RUN_FOLDER JSON")
+    export(sys.argv[2], sys.argv[3])
