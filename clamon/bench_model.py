@@ -126,10 +126,13 @@ def loop_at(figures, n, band, trim, v_lock):
 
 
 def calibrate_all(figures, folder, calibrate, divides=DIVIDES):
-    """Cold start at every N through `calibrate`, and the loop at each lock point, one row an N."""
+    """Cold start at every N through `calibrate`, and the loop at each lock point, one row an N.
+
+    Every N runs in the one folder, so the RTL is compiled once.
+    """
     rows = []
     for n in divides:
-        result = calibrate(figures, n, Path(folder) / f"n{n:02d}")
+        result = calibrate(figures, n, folder)
         row = {"n": n, "band": result["band"], "trim": result["trim"], "v_lock": result["v_lock"],
                "cal_fail": bool(result["cal_fail"]), "lock_time": result["lock_time_s"]}
         locked = not row["cal_fail"] and row["lock_time"] is not None and np.isfinite(row["lock_time"])
@@ -183,7 +186,7 @@ def run(corner):
 
     # Import the logic runner here, so the block figures are kept even where it fails
     from clamon import logic_sim
-    rows = calibrate_all(figures, corner.folder, logic_sim.run_calibration)
+    rows = calibrate_all(figures, corner.folder / "logic", logic_sim.run_calibration)
     write_rows(rows, corner.folder / "model.csv")
     return summarise(rows)
 
