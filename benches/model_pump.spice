@@ -1,13 +1,15 @@
 * Pump currents by trim code over the control window
 
 * Two pumps, one with up held on and one with down held on, each fed by its own bias cell. Both
-* outputs sit on the swept control node through their own ammeters, and the presets stay on that
+* outputs sit on the stepped control node through their own ammeters, and the presets stay on that
 * node in loop mode with the ring's V-to-I as their load, as in the IP.
 
-.options rshunt=1e11
+* Step the control and the trim code in one transient from zero, because the operating point of the
+* pump's replica loop does not converge at ff, so a DC sweep fails there.
+.options rshunt=1e11 method=gear
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vctrl vx vss {{v_start}}
+Vctrl vx vss pwl({{control}})
 
 * bias on, presets in loop mode
 Ven en_src vss {vdd}
@@ -16,10 +18,10 @@ Vsel sel_src vss 0
 Rsel sel_src sel 1k
 
 * trim bits through 1 kOhm
-Vt0 t0_src vss 0
-Vt1 t1_src vss 0
-Vt2 t2_src vss 0
-Vt3 t3_src vss 0
+Vt0 t0_src vss pwl({{trim0}})
+Vt1 t1_src vss pwl({{trim1}})
+Vt2 t2_src vss pwl({{trim2}})
+Vt3 t3_src vss pwl({{trim3}})
 Rt0 t0_src t0 1k
 Rt1 t1_src t1 1k
 Rt2 t2_src t2 1k
@@ -55,5 +57,6 @@ Xvtoib vcrb vbpb vbnb vdd vss ring_vtoi
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-{{sweeps}}
+tran {{step}} {{stop}} 0 {{step}} uic
+wrdata pump.txt v(vx) i(vmeta) i(vmetb)
 .endc

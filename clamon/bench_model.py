@@ -10,12 +10,21 @@ from clamon import ROOT, bench_bias, bench_vco, ngspice
 from clamon.bench_settle import _divider_delay
 from clamon.figures import CODES, BlockFigures, load, save
 from clamon.model import Loop, crossover
+from clamon.settle import average
 
 F_REF = 250e6
 DIVIDES = tuple(range(10, 21))
 POINTS = 7
 WINDOW_EDGE = 0.15
 PUMP_DECK = ROOT / "benches" / "model_pump.spice"
+PUMP_START = 30e-9
+PUMP_CODE_HOLD = 16e-9
+PUMP_LEVEL_HOLD = 8e-9
+PUMP_AVERAGE = 2e-9
+PUMP_SETTLED = 0.02
+PUMP_RAMP = 0.2e-9
+PUMP_EDGE = 20e-12
+PUMP_STEP = 100e-12
 
 # Figures printed for an N whose calibration fails, each on the failing side of its row
 FAILED = {"lock_time_us": 1000.0, "bw_min_mhz": 0.0, "bw_max_mhz": 1000.0, "pm_min_deg": 0.0}
@@ -45,35 +54,68 @@ def trim_bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
+def pump_schedule(settings):
+    """Hold windows of the pump run: (code, control index, start, end), with the control zig-zagging."""
+    windows = []
+    time = 0.0
+    for rank, code in enumerate(CODES):
+        order = range(settings.size) if rank % 2 == 0 else range(settings.size - 1, -1, -1)
+        for position, index in enumerate(order):
+            hold = PUMP_START if not windows else PUMP_CODE_HOLD if position == 0 else PUMP_LEVEL_HOLD
+            windows.append((code, index, time, time + hold))
+            time += hold
+    return windows
+
+
+def pump_sources(settings, vdd, windows):
+    """PWL texts of the control and of each trim bit for the hold windows."""
+    control = [f"0 {settings[windows[0][1]]:.6f}"]
+    bits = [[f"0 {vdd * value}"] for value in trim_bits(windows[0][0])]
+    for (code, index, start, _), (previous, before, _, _) in zip(windows[1:], windows[:-1]):
+        if index != before:
+            control += [f"{start:.6e} {settings[before]:.6f}", f"{start + PUMP_RAMP:.6e} {settings[index]:.6f}"]
+        for bit, (new, old) in enumerate(zip(trim_bits(code), trim_bits(previous))):
+            if new != old:
+                bits[bit] += [f"{start:.6e} {vdd * old}", f"{start + PUMP_EDGE:.6e} {vdd * new}"]
+    return " ".join(control), [" ".join(points) for points in bits]
+
+
 def pump_table(corner, settings):
     """Up and down pump currents (A), one row a trim code and one column a control voltage."""
-    spacing = settings[1] - settings[0]
-    sweeps = []
-    for code in CODES:
-        sweeps += [f"alter vt{bit} dc={corner.vdd * value}" for bit, value in enumerate(trim_bits(code))]
-        sweeps += [f"dc vctrl {settings[0]:.9f} {settings[-1] + spacing / 10:.9f} {spacing:.9f}",
-                   f"wrdata pump_code{code:02d}.txt v(vx) i(vmeta) i(vmetb)"]
-    body = fill(PUMP_DECK, v_start=f"{settings[0]:.6f}", sweeps="\n".join(sweeps))
-    ngspice.run(corner, "model_pump", body)
-    return read_pump(corner.folder, settings)
+    windows = pump_schedule(settings)
+    stop = windows[-1][3]
+    control, bits = pump_sources(settings, corner.vdd, windows)
+    body = fill(PUMP_DECK, control=control, trim0=bits[0], trim1=bits[1], trim2=bits[2], trim3=bits[3],
+                step=f"{PUMP_STEP:.3g}", stop=f"{stop:.6e}")
+    _, table = ngspice.run(corner, "model_pump", body, stop=stop, data="pump.txt")
+    return read_pump(table, settings, windows)
 
 
-def read_pump(folder, settings):
-    """Pump tables from the sweep's files, one a code; a missing, short or wrong-signed file fails."""
-    up = np.zeros((len(CODES), settings.size))
-    down = np.zeros((len(CODES), settings.size))
-    for row, code in enumerate(CODES):
-        table = ngspice.read_table(Path(folder) / f"pump_code{code:02d}.txt")
-        if not {"v(vx)", "i(vmeta)", "i(vmetb)"} <= set(table):
-            raise ngspice.SimulationError(f"pump sweep at code {code} lacks a column")
-        if table["v(vx)"].size != settings.size or np.max(np.abs(table["v(vx)"] - settings)) > 1e-6:
-            raise ngspice.SimulationError(f"pump sweep at code {code} missed the control grid")
-
-        # Ammeters read current into the pumps, so the up pump's reads negative
-        up[row] = -table["i(vmeta)"]
-        down[row] = table["i(vmetb)"]
-    if np.any(up <= 0) or np.any(down <= 0):
-        raise ngspice.SimulationError("pump sweep: an up or down current has the wrong sign")
+def read_pump(table, settings, windows):
+    """Pump tables from the run's last nanosecond of each hold; a missing column, a wrong sign or a
+    current still moving fails."""
+    if not {"time", "v(vx)", "i(vmeta)", "i(vmetb)"} <= set(table):
+        raise ngspice.SimulationError("pump run lacks a column")
+    up = np.full((len(CODES), settings.size), np.nan)
+    down = np.full((len(CODES), settings.size), np.nan)
+    for code, index, start, end in windows:
+        found = {}
+        for name, sign in (("i(vmeta)", -1), ("i(vmetb)", 1)):
+            # Ammeters read current into the pumps, so the up pump's reads negative
+            last = sign * average(table["time"], table[name], end - PUMP_AVERAGE, end)
+            before = sign * average(table["time"], table[name], end - 2 * PUMP_AVERAGE, end - PUMP_AVERAGE)
+            if not last > 0:
+                raise ngspice.SimulationError(f"pump run: code {code} at {settings[index]:.3f} V has the wrong sign")
+            if abs(last - before) > PUMP_SETTLED * last:
+                raise ngspice.SimulationError(f"pump run: code {code} at {settings[index]:.3f} V still moves "
+                                              f"({before * 1e6:.2f} to {last * 1e6:.2f} uA)")
+            found[name] = last
+        held = average(table["time"], table["v(vx)"], end - PUMP_AVERAGE, end)
+        if abs(held - settings[index]) > 1e-4:
+            raise ngspice.SimulationError(f"pump run: control at {held:.4f} V, not {settings[index]:.4f} V")
+        up[code - 1, index], down[code - 1, index] = found["i(vmeta)"], found["i(vmetb)"]
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise ngspice.SimulationError("pump run: a code or control voltage was not measured")
     return up, down
 
 

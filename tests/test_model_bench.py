@@ -10,13 +10,18 @@ from test_figures import example
 SETTINGS = np.linspace(0.15, 0.55, 7)
 
 
-def write_pump(folder, scale=1.0, settings=SETTINGS, columns="v(vx) i(vmeta) i(vmetb)"):
-    for code in range(1, 16):
-        up = 10e-6 * code * (1 + 0.1 * (settings - 0.35)) * scale
-        down = 10e-6 * code * (1 - 0.1 * (settings - 0.35))
-        rows = np.column_stack([settings, settings, -up, down])
-        header = "v-sweep " + columns
-        np.savetxt(folder / f"pump_code{code:02d}.txt", rows, header=header, comments="")
+def pump_run(scale=1.0, drift=0.0, offset=0.0, settings=SETTINGS):
+    """Stepped pump run with up = 10 uA x code x scale and down = 10 uA x code, flat in each hold."""
+    windows = bench_model.pump_schedule(settings)
+    time, control, meter_a, meter_b = [], [], [], []
+    for code, index, start, end in windows:
+        grid = np.linspace(start, end, 41)[1:]
+        time += list(grid)
+        control += [settings[index] + offset] * grid.size
+        meter_a += list(-10e-6 * code * scale * (1 + settings[index] - 0.35) * (1 + drift * (grid - end) / 1e-9))
+        meter_b += [10e-6 * code] * grid.size
+    return {"time": np.array(time), "v(vx)": np.array(control), "i(vmeta)": np.array(meter_a),
+            "i(vmetb)": np.array(meter_b)}
 
 
 def fixed_results(table):
@@ -37,33 +42,51 @@ def test_fill_replaces_and_fails_on_a_missing_value(tmp_path):
 
 
 def test_pump_deck_has_only_known_placeholders():
-    text = bench_model.fill(bench_model.PUMP_DECK, v_start="0.15", sweeps="")
+    control, bits = bench_model.pump_sources(SETTINGS, 0.7, bench_model.pump_schedule(SETTINGS))
+    text = bench_model.fill(bench_model.PUMP_DECK, control=control, trim0=bits[0], trim1=bits[1],
+                            trim2=bits[2], trim3=bits[3], step="100p", stop="1u")
     assert "{{" not in text and "Xcpa" in text and "Xcpb" in text
 
 
-def test_pump_tables_signs_and_codes(tmp_path):
-    print("pump tables from known sweep files")
-    write_pump(tmp_path, scale=2.0)
-    up, down = bench_model.read_pump(tmp_path, SETTINGS)
+def test_pump_schedule_visits_every_code_and_control_once():
+    windows = bench_model.pump_schedule(SETTINGS)
+    assert sorted((code, index) for code, index, _, _ in windows) == [(c, i) for c in range(1, 16) for i in range(7)]
+    assert all(end > start for _, _, start, end in windows)
+    assert all(a[3] == b[2] for a, b in zip(windows, windows[1:]))
+
+
+def test_pump_sources_step_the_bits_of_each_code():
+    windows = bench_model.pump_schedule(SETTINGS)
+    control, bits = bench_model.pump_sources(SETTINGS, 0.7, windows)
+    # Bit 3 rises once, at the start of code 8, and never falls
+    rises = [float(value) for value in bits[3].split()]
+    start = next(start for code, _, start, _ in windows if code == 8)
+    assert rises == pytest.approx([0, 0, start, 0, start + 20e-12, 0.7])
+    assert control.split()[1] == f"{SETTINGS[0]:.6f}"
+
+
+def test_pump_tables_signs_and_codes():
+    print("pump tables from a known stepped run")
+    up, down = bench_model.read_pump(pump_run(scale=2.0), SETTINGS, bench_model.pump_schedule(SETTINGS))
     assert up.shape == (15, 7)
     assert up[7, 3] == pytest.approx(160e-6)
     assert down[7, 3] == pytest.approx(80e-6)
-    assert down[14, -1] == pytest.approx(150e-6 * 0.98)
-    assert up[0, 0] < up[0, -1] and down[0, 0] > down[0, -1]
+    assert up[14, -1] == pytest.approx(300e-6 * 1.2)
+    assert up[0, 0] < up[0, -1] and down[0, 0] == down[0, -1]
 
 
-def test_pump_tables_missing_or_garbled_fail(tmp_path):
-    with pytest.raises(ngspice.SimulationError):
-        bench_model.read_pump(tmp_path, SETTINGS)
-    write_pump(tmp_path, settings=SETTINGS[:-1])
-    with pytest.raises(ngspice.SimulationError, match="grid"):
-        bench_model.read_pump(tmp_path, SETTINGS)
-    write_pump(tmp_path, columns="v(vx) i(vmeta) i(other)")
-    with pytest.raises(ngspice.SimulationError, match="column"):
-        bench_model.read_pump(tmp_path, SETTINGS)
-    write_pump(tmp_path, scale=-1.0)
+def test_pump_tables_garbled_or_unsettled_fail():
+    windows = bench_model.pump_schedule(SETTINGS)
+    with pytest.raises(ngspice.SimulationError, match="still moves"):
+        bench_model.read_pump(pump_run(drift=0.05), SETTINGS, windows)
+    with pytest.raises(ngspice.SimulationError, match="control"):
+        bench_model.read_pump(pump_run(offset=0.01), SETTINGS, windows)
     with pytest.raises(ngspice.SimulationError, match="sign"):
-        bench_model.read_pump(tmp_path, SETTINGS)
+        bench_model.read_pump(pump_run(scale=-1.0), SETTINGS, windows)
+    table = pump_run()
+    del table["i(vmetb)"]
+    with pytest.raises(ngspice.SimulationError, match="column"):
+        bench_model.read_pump(table, SETTINGS, windows)
 
 
 def test_loop_at_lock_uses_local_slope_and_mean_pump():
