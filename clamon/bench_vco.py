@@ -1,4 +1,5 @@
 """Ring oscillator bench"""
+import re
 import resource
 
 import numpy as np
@@ -9,9 +10,10 @@ BANDS = 16
 TARGET = 5.0e9
 PHASES = 8
 CYCLES = 1
-SETTLE = 0.3
+SETTLE = 0.15
 START_SKIP = 4
-MARGIN = 0.3
+STARTUP = 7.5
+MARGIN = 0.15
 MAX_STEP = 4e-12
 START = 0.1e-9
 FIRST_GUESS = 3.8e9
@@ -54,7 +56,7 @@ def schedule(guesses):
     The fastest band comes first in the run and also carries the start-up.
     """
     ends = np.zeros(BANDS)
-    time = START + (START_SKIP + 1 + CYCLES + MARGIN) / guesses[-1]
+    time = START + (STARTUP + CYCLES + MARGIN) / guesses[-1]
     ends[-1] = np.ceil(time / 1e-12) * 1e-12
     for band in reversed(range(BANDS - 1)):
         time += (SETTLE + 1 / PHASES + CYCLES + MARGIN) / guesses[band]
@@ -62,13 +64,12 @@ def schedule(guesses):
     return ends
 
 
-def commands(index, setting, start_bias, ends, step):
+def commands(setting, start_bias, ends, step):
     lines = [f"alterparam vstart={setting:.4f}", f"alterparam pstart={start_bias[0]:.4f}",
              f"alterparam nstart={start_bias[1]:.4f}"]
     lines += [f"alterparam end{band}={ends[band] * 1e12:.0f}p" for band in range(1, BANDS)]
     phases = " ".join(f"v(ph{phase})" for phase in range(PHASES))
-    lines += ["reset", f"tran 1p {ends[0] * 1e12:.0f}p 0 {step:.3g} uic",
-              f"wrdata run{index}.txt {phases} v(vc) i(vring)", "destroy all"]
+    lines += ["reset", f"tran 1p {ends[0] * 1e12:.0f}p 0 {step:.3g} uic", f"wrdata run.txt {phases} v(vc) i(vring)"]
     return "\n".join(lines)
 
 
@@ -91,20 +92,34 @@ def measure_run(table, corner, setting, ends, guesses):
     return found[::-1, 0], found[::-1, 1] * corner.vdd
 
 
-def sweep_points(corner, name, settings, start_bias, guesses, step):
-    """Frequency and power of every band at a few control voltages, in one ngspice session."""
-    schedules = [schedule(guess) for guess in guesses]
-    runs = "\n".join(commands(index, setting, bias_point, ends, step)
-                     for index, (setting, bias_point, ends) in enumerate(zip(settings, start_bias, schedules)))
-    for index in range(len(settings)):
-        (corner.folder / f"run{index}.txt").unlink(missing_ok=True)
+def ended_at_stop(log, stops):
+    """True when the only faults in a log are aborts on the last step of each run.
+
+    ngspice can report a timestep too small on the very last point of a transient, after it has reached
+    its stop time, and then abort with its data complete. The tables are still checked for their stop time.
+    """
+    aborts = [float(value) for value in re.findall(r"timestep too small; time = ([-+.\deE]+)", log, re.I)]
+    if not aborts or not all(any(abs(time - stop) <= 1e-6 * stop for stop in stops) for time in aborts):
+        return False
+    rest = re.sub(r"^.*(timestep too small; time =|tran simulation\(s\) aborted|no simulations run).*$", "", log,
+                  flags=re.I | re.M)
+    rest = re.sub(r"^error: incomplete or empty netlist\s*\n\s*or no \".plot\".*$", "", rest, flags=re.I | re.M)
+    return ngspice.ERROR.search(rest) is None
+
+
+def sweep_point(corner, name, setting, start_bias, guesses, step):
+    """Frequency and ring power of every band at one control voltage, from one run."""
+    ends = schedule(guesses)
     text = DECK.read_text()
     if text.count("${runs}") != 1:
         raise ngspice.SimulationError(f"{DECK} must hold one ${{runs}} field")
-    ngspice.run(corner, name, text.replace("${runs}", runs), levels=("ring",))
-    results = [measure_run(ngspice.read_table(corner.folder / f"run{index}.txt"), corner, setting, ends, guess)
-               for index, (setting, ends, guess) in enumerate(zip(settings, schedules, guesses))]
-    return np.array([result[0] for result in results]), np.array([result[1] for result in results])
+    (corner.folder / "run.txt").unlink(missing_ok=True)
+    try:
+        ngspice.run(corner, name, text.replace("${runs}", commands(setting, start_bias, ends, step)), levels=("ring",))
+    except ngspice.SimulationError:
+        if not ended_at_stop((corner.folder / f"{name}.log").read_text(errors="replace"), [ends[0]]):
+            raise
+    return measure_run(ngspice.read_table(corner.folder / "run.txt"), corner, setting, ends, guesses)
 
 
 def sweep(corner, settings, step=MAX_STEP):
@@ -117,29 +132,32 @@ def sweep(corner, settings, step=MAX_STEP):
 
     # Sweep the control upwards, sizing each run from the one below, because frequency rises with vc
     guesses = FIRST_GUESS / BAND_STEP ** np.arange(BANDS - 1, -1, -1)
+    halved = False
     for rank, column in enumerate(order):
+        name = f"vco_run{rank}"
         for attempt in range(4):
             try:
-                found, watts = sweep_points(corner, f"vco_run{rank}", [settings[column]], [start_bias[rank]],
-                                            [guesses], step)
+                found, watts = sweep_point(corner, name, settings[column], start_bias[rank], guesses, step)
             except ngspice.SimulationError as error:
                 # Halve the step once when Newton stalls, a hazard of these models at the fast corner
-                if "timestep too small" not in str(error).lower() or step < MAX_STEP * 0.99:
+                if "timestep too small" not in str(error).lower() or halved:
                     raise
-                step /= 2
+                log = corner.folder / f"{name}.log"
+                log.replace(log.with_name(f"{name}_collapsed.log"))
+                step, halved = step / 2, True
                 ngspice.progress(f"vc {settings[column]:.3f} V: timestep collapsed, rerunning at "
                                  f"{step * 1e12:.2f} ps")
                 continue
-            short = np.isnan(found[0])
+            short = np.isnan(found)
             if not short.any():
                 break
             ngspice.progress(f"vc {settings[column]:.3f} V: bands {np.flatnonzero(short)} too short, running longer")
             guesses = np.where(short, guesses / 1.6, guesses)
         else:
             raise ngspice.SimulationError(f"vc {settings[column]:.3f} V did not make {CYCLES} cycles in every band")
-        frequency[:, column], power[:, column] = found[0], watts[0]
-        guesses = 0.98 * found[0]
-        ngspice.progress(f"vc {settings[column]:.3f} V: " + " ".join(f"{value / 1e9:.3f}" for value in found[0])
+        frequency[:, column], power[:, column] = found, watts
+        guesses = 0.98 * found
+        ngspice.progress(f"vc {settings[column]:.3f} V: " + " ".join(f"{value / 1e9:.3f}" for value in found)
                          + " GHz")
     return frequency, power
 
