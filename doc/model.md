@@ -1,0 +1,113 @@
+# Loop model
+
+The model bench (`python -m clamon model`, bench `model` of signoff/clamon.toml) judges the loop's cold start, bandwidth and phase margin at each corner. It first measures the blocks on transistors at its own corner, through the corner's header and the schematic netlists, and collects them in a `clamon.figures.BlockFigures`. It then runs the RTL sequencer in Icarus through cocotb around the sampled plant of those figures (`clamon.logic_sim.run_calibration`), one cold start for every N from 10 to 20. The loop at each N's lock point gives that N's crossover and phase margin.
+
+## Block figures
+
+Every figure is measured at the bench's own corner. None is read from another bench's run.
+
+| Figure | Measurement |
+|---|---|
+| Pump up and down currents, trim 1 to 15 | One transient that steps the trim code and vctrl over the control grid (benches/model_pump.spice), averaged over the last 2 ns of each hold. One pump has up held on and one has down held on, each with its own bias cell, and the presets stay on vctrl in loop mode with the ring's V-to-I as their load. A DC sweep fails at ff (doc/failures/model-pump-sweep.md). |
+| Ring frequency, 16 bands | `bench_vco.sweep` over the control grid, with the ring's phase buffers, output buffer and divider input cell as loads |
+| Control grid | 7 points in equal steps from 0.15 V to VDD − 0.15 V |
+| V_lo, V_mid, V_hi | `bench_bias.levels`, a DC sweep of the four select codes |
+| Precharge time | bias start (`bench_bias.startup`) plus the precharge of vctrl from either rail to within 5 mV of V_mid (`bench_bias.precharge`) |
+| Divider delay | ring edge to divided edge at 5 GHz and N = 20 (`bench_settle._divider_delay`) |
+| Filter | R = 5 kΩ × res_scale, C1 = 17 pF × cap_scale, C2 = 0.57 pF × cap_scale, ideal |
+
+A run that fails, stops short or misses the control grid raises, and `BlockFigures` refuses a table of the wrong shape, a value that is not finite, a current or frequency that is not positive and presets out of order. The bench then exits non-zero and every row of the bench fails. The figures are kept in the run folder as figures.json, before the logic runs.
+
+## Loop at lock
+
+For each N the sequencer returns the found band, the trim code and the plant's vctrl at lock (v_lock). The ring gain Kvco is the local slope of that band's table at v_lock (`BlockFigures.slope`), not a gain read near V_mid, because the lock point can sit 0.15 V away from V_mid. Icp is the mean of the up and down currents at the chosen code and v_lock. The crossover and phase margin come from `clamon.model.crossover`, the continuous-time open loop Icp·Z(s)·Kvco/(N·s).
+
+The sampling delay is included. The sampled detector is taken as a delay of half a reference period, exp(−sT/2), which leaves the crossover f_c unchanged and lowers the margin by 180·f_c/f_ref degrees (6.5° at 9 MHz). The printed margin (`pm_min_deg`) has the delay in it, and each N's progress line also gives the margin without it.
+
+## Figures
+
+| Figure | Meaning | Row |
+|---|---|---|
+| `model.lock_time_us` | cold start to the locked flag, precharge, band search and trim included, worst N | lock_time, at most 4.0 µs |
+| `model.bw_min_mhz` | lowest crossover after trim over N = 10 to 20 | bandwidth_low, at least 6 MHz |
+| `model.bw_max_mhz` | highest crossover after trim over N = 10 to 20 | bandwidth_high, at most 12 MHz |
+| `model.pm_min_deg` | lowest phase margin after trim over N = 10 to 20, sampling delay included | phase_margin, at least 55° |
+| `model.failed_n` | number of N that did not lock | none |
+
+An N whose calibration ends in cal_fail, or that does not lock, has no loop to judge. It is never skipped. The bench then prints lock_time_us = 1000, bw_min_mhz = 0, bw_max_mhz = 1000 and pm_min_deg = 0, so every row fails, and the progress line names the N.
+
+The run folder also holds model.csv, one line per N, and the logic's own logs under logic/.
+
+## Results
+
+Each table below is one run of bench model (`signoff sim signoff/clamon.toml model --corner CORNER`) on the schematic netlists. Kvco is the local slope at the lock point and Icp the mean of up and down there. The margin includes the sampling delay. The lock time is the sequencer's, from enable to the locked flag, on the sampled plant.
+
+| Corner | lock_time_us | bw_min_mhz | bw_max_mhz | pm_min_deg | Precharge (ns) | Divider delay (ps) | sim_cpu_min |
+|---|---|---|---|---|---|---|---|
+| tt | 2.648 | 8.98 | 9.33 | 62.8 | 432.8 | 27.5 | 3.96 |
+| ss | 2.912 | 7.56 | 9.09 | 62.5 | 618.3 | 36.0 | 4.23 |
+| ff | 2.648 | 7.46 | 9.88 | 58.5 | 278.6 | 21.9 | 4.79 |
+
+Every row is met at the three corners. The precharge time includes the bias start (0.2 to 0.3 ns).
+
+### tt (bench model, schematic)
+
+| N | Band | Trim | vc at lock (V) | Kvco (GHz/V) | Icp (µA) | Crossover (MHz) | Margin (°) | Lock (µs) |
+|---|---|---|---|---|---|---|---|---|
+| 10 | 3 | 4 | 0.351 | 2.68 | 44.2 | 9.18 | 62.8 | 2.10 |
+| 11 | 4 | 4 | 0.376 | 2.87 | 44.3 | 8.98 | 62.9 | 2.37 |
+| 12 | 6 | 4 | 0.331 | 3.28 | 44.0 | 9.33 | 62.8 | 2.65 |
+| 13 | 7 | 4 | 0.343 | 3.51 | 44.1 | 9.26 | 62.8 | 2.63 |
+| 14 | 8 | 4 | 0.350 | 3.73 | 44.2 | 9.15 | 62.8 | 2.65 |
+| 15 | 9 | 4 | 0.352 | 3.97 | 44.2 | 9.09 | 62.9 | 2.37 |
+| 16 | 10 | 4 | 0.351 | 4.23 | 44.2 | 9.07 | 62.9 | 2.65 |
+| 17 | 11 | 4 | 0.348 | 4.51 | 44.2 | 9.11 | 62.9 | 2.37 |
+| 18 | 12 | 4 | 0.341 | 4.80 | 44.1 | 9.14 | 62.8 | 2.65 |
+| 19 | 13 | 4 | 0.333 | 5.08 | 44.1 | 9.15 | 62.8 | 2.37 |
+| 20 | 14 | 4 | 0.323 | 5.39 | 44.0 | 9.21 | 62.8 | 2.65 |
+
+### ss (bench model, schematic)
+
+| N | Band | Trim | vc at lock (V) | Kvco (GHz/V) | Icp (µA) | Crossover (MHz) | Margin (°) | Lock (µs) |
+|---|---|---|---|---|---|---|---|---|
+| 10 | 7 | 4 | 0.310 | 2.06 | 42.9 | 8.11 | 63.6 | 2.37 |
+| 11 | 8 | 4 | 0.333 | 2.21 | 43.1 | 7.95 | 63.8 | 2.91 |
+| 12 | 9 | 4 | 0.344 | 2.32 | 43.2 | 7.67 | 64.0 | 2.38 |
+| 13 | 10 | 4 | 0.346 | 2.53 | 43.2 | 7.73 | 64.0 | 2.37 |
+| 14 | 11 | 4 | 0.342 | 2.69 | 43.2 | 7.65 | 64.0 | 2.37 |
+| 15 | 12 | 4 | 0.330 | 2.98 | 43.1 | 7.88 | 63.8 | 2.65 |
+| 16 | 13 | 4 | 0.313 | 3.23 | 42.9 | 7.95 | 63.8 | 2.63 |
+| 17 | 14 | 4 | 0.292 | 3.49 | 42.7 | 8.04 | 63.7 | 2.91 |
+| 18 | 14 | 5 | 0.364 | 3.38 | 53.0 | 9.08 | 62.5 | 2.64 |
+| 19 | 15 | 5 | 0.335 | 3.59 | 52.8 | 9.09 | 62.5 | 2.37 |
+| 20 | 15 | 5 | 0.406 | 3.08 | 53.3 | 7.55 | 64.1 | 2.64 |
+
+### ff (bench model, schematic)
+
+| N | Band | Trim | vc at lock (V) | Kvco (GHz/V) | Icp (µA) | Crossover (MHz) | Margin (°) | Lock (µs) |
+|---|---|---|---|---|---|---|---|---|
+| 10 | 0 | 3 | 0.261 | 3.20 | 35.3 | 7.46 | 58.5 | 2.64 |
+| 11 | 0 | 4 | 0.334 | 3.58 | 47.5 | 9.88 | 60.1 | 2.65 |
+| 12 | 1 | 4 | 0.355 | 3.80 | 47.7 | 9.68 | 60.1 | 2.65 |
+| 13 | 2 | 4 | 0.372 | 4.05 | 47.8 | 9.54 | 60.0 | 2.38 |
+| 14 | 3 | 4 | 0.385 | 4.29 | 47.9 | 9.42 | 60.0 | 2.65 |
+| 15 | 5 | 4 | 0.349 | 4.77 | 47.6 | 9.69 | 60.1 | 2.37 |
+| 16 | 6 | 4 | 0.356 | 5.04 | 47.7 | 9.62 | 60.1 | 2.65 |
+| 17 | 7 | 4 | 0.361 | 5.31 | 47.8 | 9.56 | 60.0 | 2.37 |
+| 18 | 8 | 4 | 0.364 | 5.60 | 47.8 | 9.52 | 60.0 | 2.65 |
+| 19 | 9 | 4 | 0.366 | 5.88 | 47.8 | 9.48 | 60.0 | 2.37 |
+| 20 | 10 | 4 | 0.366 | 6.17 | 47.8 | 9.46 | 60.0 | 2.65 |
+
+### Margins
+
+The gain trim's code sits at 3 to 5, where one code step moves the crossover by 20 to 33%. The crossover therefore stays within 7.5 to 9.9 MHz, but a code one step low or high is not far from a limit. Computed with the model from each run's figures at the same lock points, one code low gives 6.95 MHz at tt (N = 11), 5.94 MHz at ss (N = 14) and 5.35 MHz with a 54.1° margin at ff (N = 10). One code high gives 12.04 MHz at ff (N = 11). The trim formula round(G·N/D) with G = 1692/4096, applied to each run's figures, gives the sequencer's code at every N and corner.
+
+Half the pump unit with twice G puts the code at 7 to 10. Computed the same way, the crossover then spans 7.99 to 8.90 MHz at tt, 6.48 to 7.76 MHz at ss and 8.28 to 9.27 MHz at ff, with the lowest margin 59.3° at ff. That narrows the spread at tt and ff but lowers the ss minimum, so the model gives no reason to change the pump unit while every row is met.
+
+## Cost
+
+A run costs 4.0 to 4.8 CPU-minutes of simulators (sim_cpu_min above), against a budget of 8 a corner. Measured separately at tt, the stepped pump run takes 1.1 CPU-minutes and each Icarus run 4 to 5 CPU-seconds. The ring sweep, the presets, the precharge and the divider take the rest. The script itself takes under 0.1 CPU-minute.
+
+## Block figures for the logic bench
+
+`make tt-figures` runs the model bench at tt through `signoff sim` and copies its block figures to tests/cases/blocks_tt.json with `python -m clamon.bench_model export`. The file's source field names the run and the generator. The copy is made whenever the measurement finished, even where a row of that run fails.
