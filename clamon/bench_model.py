@@ -85,19 +85,30 @@ def pump_table(corner, settings):
     windows = pump_schedule(settings)
     stop = windows[-1][3]
     control, bits = pump_sources(settings, corner.vdd, windows)
-    body = fill(PUMP_DECK, control=control, trim0=bits[0], trim1=bits[1], trim2=bits[2], trim3=bits[3],
-                step=f"{PUMP_STEP:.3g}", stop=f"{stop:.6e}")
-    _, table = ngspice.run(corner, "model_pump", body, stop=stop, data="pump.txt")
+
+    # Rerun at half and then a quarter of the step if the solver's step collapses
+    # BSIM-CMG decks here can collapse at one step size and run at a smaller one (seen at a code edge).
+    for attempt, step in enumerate((PUMP_STEP, PUMP_STEP / 2, PUMP_STEP / 4)):
+        body = fill(PUMP_DECK, control=control, trim0=bits[0], trim1=bits[1], trim2=bits[2], trim3=bits[3],
+                    step=f"{step:.3g}", stop=f"{stop:.6e}")
+        try:
+            _, table = ngspice.run(corner, f"model_pump{'' if attempt == 0 else attempt}", body, stop=stop,
+                                   data="pump.txt")
+            break
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt == 2:
+                raise
+            ngspice.progress(f"pump run collapsed at {step * 1e12:.0f} ps steps, rerunning at half")
     return read_pump(table, settings, windows)
 
 
 def read_pump(table, settings, windows):
-    """Pump tables from the run's last nanosecond of each hold; a missing column, a wrong sign or a
-    current still moving fails."""
+    """Pump tables from the end of each hold; a missing column, a wrong sign or a current still moving fails."""
     if not {"time", "v(vx)", "i(vmeta)", "i(vmetb)"} <= set(table):
         raise ngspice.SimulationError("pump run lacks a column")
     up = np.full((len(CODES), settings.size), np.nan)
     down = np.full((len(CODES), settings.size), np.nan)
+    # Average each hold's last 2 ns and compare with the 2 ns before
     for code, index, start, end in windows:
         found = {}
         for name, sign in (("i(vmeta)", -1), ("i(vmetb)", 1)):
@@ -124,12 +135,14 @@ def measure(corner):
     settings = controls(corner.vdd)
     grid = " ".join(f"{value:.3f}" for value in settings)
 
+    # Measure the pump table
     ngspice.progress(f"model {corner.name}: pump currents, codes 1 to 15 at {grid} V")
     up, down = pump_table(corner, settings)
     for code in (1, 4, 8, 15):
         ngspice.progress(f"code {code:2d}: up " + " ".join(f"{value * 1e6:6.1f}" for value in up[code - 1])
                          + " uA, down " + " ".join(f"{value * 1e6:6.1f}" for value in down[code - 1]) + " uA")
 
+    # Measure presets and the cold-start precharge
     ngspice.progress(f"model {corner.name}: presets, bias start and precharge")
     levels = bench_bias.levels(corner)
     start_ns = bench_bias.startup(corner, levels["ib_ua"] * 1e-6)
@@ -137,6 +150,7 @@ def measure(corner):
     ngspice.progress(f"presets {levels['v_lo']:.4f} {levels['v_mid']:.4f} {levels['v_hi']:.4f} V, "
                      f"bias start {start_ns:.1f} ns, precharge {precharge_ns:.1f} ns")
 
+    # Measure divider delay and ring table
     ngspice.progress(f"model {corner.name}: divider delay")
     delay = _divider_delay(corner)
 

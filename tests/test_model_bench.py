@@ -160,3 +160,27 @@ def test_stand_in_trim_sits_where_the_plan_puts_it(tmp_path):
     # Example ring: band 15 is 2.5 GHz at V_mid with 5 GHz/V, so D = 0.1 V x 5 GHz/V / 250 MHz = 2
     result = stand_in.calibrate(example(), 10, tmp_path)
     assert result["band"] == 15 and result["trim"] == round(0.413 * 10 / 2.0)
+
+
+def test_pump_run_retries_a_collapsed_step_and_stops_after_three(monkeypatch, tmp_path):
+    from clamon.corner import Corner
+    corner = Corner("tt", "tt", 0.7, 25, 1, 1, tmp_path / "h", tmp_path / "n", tmp_path)
+    steps = []
+
+    def collapsing(corner, name, body, stop=None, data=None):
+        steps.append(float(body.split("\ntran ")[1].split()[0]))
+        if len(steps) < 2:
+            raise ngspice.SimulationError(f"{name}: ngspice failed (Timestep too small)")
+        return "", pump_run()
+    monkeypatch.setattr(ngspice, "run", collapsing)
+    up, _ = bench_model.pump_table(corner, SETTINGS)
+    assert steps == [100e-12, 50e-12] and up[3, 3] == pytest.approx(40e-6)
+
+    def always(corner, name, body, stop=None, data=None):
+        steps.append(name)
+        raise ngspice.SimulationError(f"{name}: ngspice failed (Timestep too small)")
+    monkeypatch.setattr(ngspice, "run", always)
+    steps.clear()
+    with pytest.raises(ngspice.SimulationError):
+        bench_model.pump_table(corner, SETTINGS)
+    assert len(steps) == 3
