@@ -104,6 +104,16 @@ The gain trim's code sits at 3 to 5, where one code step moves the crossover by 
 
 Half the pump unit with twice G puts the code at 7 to 10. Computed the same way, the crossover then spans 7.99 to 8.90 MHz at tt, 6.48 to 7.76 MHz at ss and 8.28 to 9.27 MHz at ff, with the lowest margin 59.3° at ff. That narrows the spread at tt and ff but lowers the ss minimum, so the model gives no reason to change the pump unit while every row is met.
 
+## Planted fault
+
+The [[fault]] entry tests/faults/pump_mirror_fins.patch gives every leg of the pump's trim mirror twice its fins, 20 a unit of trim weight in place of 10. The gain trim reads only the ring, so it keeps its code, and the pump current nearly doubles (84.8 µA in place of 44.2 µA at code 4 and V_mid, tt). Run by hand on a patched copy of the project with `make netlists` and bench model, it fails bandwidth_high at each corner run.
+
+| Corner | bw_max_mhz with the fault | Run |
+|---|---|---|
+| tt | 17.12 | bench model, final version (the pump run collapsed once at 100 ps and ran at 50 ps) |
+| ss | 14.66 | bench model, final version |
+| ff | 18.32 | bench model, stepped pump table with 16 and 8 ns holds |
+
 ## Cost
 
 A run costs 4.0 to 4.8 CPU-minutes of simulators (sim_cpu_min above), against a budget of 8 a corner. Measured separately at tt, the stepped pump run takes 1.1 CPU-minutes and each Icarus run 4 to 5 CPU-seconds. The ring sweep, the presets, the precharge and the divider take the rest. The script itself takes under 0.1 CPU-minute.
