@@ -1,4 +1,5 @@
 """Icarus runs of the logic through cocotb"""
+import fcntl
 import json
 import sys
 from pathlib import Path
@@ -14,6 +15,7 @@ TOP = "clamon_logic"
 MODULES = ("band_decode", "mon_load", "mon_decode", "freq_count", "band_search", "gain_trim", "lock_detect",
            "selftest", "regs", "ctrl", "clamon_logic")
 CALIBRATION_CYCLES = 4000
+HOLD_CYCLES = 128
 
 
 class SimulationError(RuntimeError):
@@ -32,8 +34,13 @@ def build(folder, top=TOP):
     """Compile the RTL with Icarus into folder/build; returns the runner."""
     runner = get_runner("icarus")
     build_dir = Path(folder) / f"build_{top}"
-    runner.build(sources=sources(), hdl_toplevel=top, build_dir=build_dir, timescale=("1ps", "1ps"),
-                 log_file=build_dir / "build.log")
+    build_dir.mkdir(parents=True, exist_ok=True)
+
+    # Serialise builds into one folder, because runs at several N may share it
+    with open(build_dir / "build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        runner.build(sources=sources(), hdl_toplevel=top, build_dir=build_dir, timescale=("1ps", "1ps"),
+                     log_file=build_dir / "build.log")
     return runner
 
 
@@ -62,8 +69,9 @@ def test(runner, folder, module, top=TOP, environment=None, name="results"):
 def run_calibration(figures, n, folder, cycles=CALIBRATION_CYCLES, **options):
     """Cold start at divider ratio n around the plant; returns lock time, band, trim and the states.
 
-    options go to clamon.plant.Options. lock_time_s and v_lock are None when the loop did not lock
-    (cal_fail, or neither within `cycles`).
+    options go to clamon.plant.Options. lock_time_s is the time from the enable write to the rise of
+    `locked`, and held says that lock then held for HOLD_CYCLES. lock_time_s and v_lock are None when
+    the loop did not lock (cal_fail, or neither within `cycles`).
     """
     if not isinstance(figures, block_figures.BlockFigures):
         raise SimulationError("run_calibration needs BlockFigures")
@@ -73,14 +81,21 @@ def run_calibration(figures, n, folder, cycles=CALIBRATION_CYCLES, **options):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Write the case for the test module
+    # Hold the case's files while it runs, since two calls at one corner and N would share them
     tag = f"calibration_{figures.corner}_n{n}"
+    with open(folder / f"{tag}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return _calibrate(figures, n, folder, tag, cycles, options)
+
+
+def _calibrate(figures, n, folder, tag, cycles, options):
+    # Write the case for the test module
     figures_path = folder / f"{tag}_figures.json"
     block_figures.save(figures, figures_path)
     result_path = folder / f"{tag}.json"
     if result_path.exists():
         result_path.unlink()
-    case = {"figures": str(figures_path), "n": n, "cycles": int(cycles), "options": options,
+    case = {"figures": str(figures_path), "n": n, "cycles": int(cycles), "hold": HOLD_CYCLES, "options": options,
             "result": str(result_path)}
     case_path = folder / f"{tag}_case.json"
     case_path.write_text(json.dumps(case, indent=1) + "\n")

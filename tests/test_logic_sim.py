@@ -1,4 +1,6 @@
 """Icarus runs of the logic"""
+import math
+
 import pytest
 
 from clamon import bench_logic, logic_sim, planned
@@ -9,7 +11,7 @@ BLOCK = planned.typical()
 def test_cold_start_locks_at_n20(tmp_path):
     print("logic_sim: cold start at N = 20 around the typical plant")
     result = logic_sim.run_calibration(BLOCK, 20, tmp_path)
-    assert result["locked"] and not result["cal_fail"]
+    assert result["locked"] and result["held"] and not result["cal_fail"]
     assert result["band"] == 14
     assert result["trim"] == 4
     assert result["gain"] == pytest.approx((BLOCK.frequency(14, BLOCK.v_hi) - BLOCK.frequency(14, BLOCK.v_lo))
@@ -19,6 +21,7 @@ def test_cold_start_locks_at_n20(tmp_path):
     names = [state["state"] for state in result["states"]]
     assert names == ["idle", "start", "band", "zero", "trim", "precharge", "acquire", "locked"]
     assert sum(state["cycles"] for state in result["states"]) == result["cycles"]
+    assert result["states"][-1]["cycles"] > logic_sim.HOLD_CYCLES
 
 
 def test_short_end_band_fails_calibration(tmp_path):
@@ -54,3 +57,19 @@ def test_results_list_each_case(tmp_path):
     assert bench_logic.testcases(results) == [("a", True), ("b", False)]
     assert "lock_n20" in bench_logic.expected_cases()
     assert "end_band_short" in bench_logic.expected_cases()
+
+
+def test_reset_test_counts_unknown_outputs(tmp_path, monkeypatch):
+    print("bench_logic: Icarus reset test")
+    assert bench_logic.reset_test(tmp_path) == 0
+
+    # A bench that leaves an output undriven reports it
+    undriven = tmp_path / "undriven_tb.sv"
+    undriven.write_text(bench_logic.RESET_BENCH.read_text().replace(".*", ".*, .locked()"))
+    monkeypatch.setattr(bench_logic, "RESET_BENCH", undriven)
+    assert bench_logic.reset_test(tmp_path) == 1
+
+
+def test_reset_test_that_cannot_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench_logic, "RESET_BENCH", tmp_path / "missing_tb.sv")
+    assert math.isnan(bench_logic.reset_test(tmp_path))

@@ -2,7 +2,6 @@
 import json
 import os
 from dataclasses import replace
-from pathlib import Path
 
 import cocotb
 
@@ -204,8 +203,12 @@ async def end_band_short(dut):
 
 @cocotb.test()
 async def trim_clamps(dut):
-    # A ring gain that asks for trim 20
-    await failing_case(dut, "trim_clamps", Options(gain_scale=3.75 / 20), CLAMPED)
+    # A ring gain that asks for trim 20 in the band that N = 20 finds
+    block = typical()
+    gain = (block.frequency(14, block.v_hi) - block.frequency(14, block.v_lo)) / block.f_ref
+    scale = GAIN_Q12 / 4096 * 20 / gain / 20
+    dut._log.info("trim_clamps: tuning scaled by %.4f", scale)
+    await failing_case(dut, "trim_clamps", Options(gain_scale=scale), CLAMPED)
 
 
 @cocotb.test()
@@ -231,7 +234,16 @@ async def late_phase(dut):
     if int(dut.u_gain_trim.retried.value):
         problems.append("gain measurement refused")
     spread = int(dut.u_gain_trim.highest.value.to_signed()) - int(dut.u_gain_trim.lowest.value.to_signed())
-    check(name, problems, spread_lsb=spread, trim=int(dut.trim.value), states=harness.summary())
+
+    # The late phase moves single readings, not the summed advance
+    block = harness.plant.figures
+    band = await harness.read(BAND)
+    expected = (block.frequency(band, block.v_hi) - block.frequency(band, block.v_lo)) / block.f_ref
+    gain = await harness.read(GAIN) / 2048
+    if abs(gain / expected - 1) > 0.005:
+        problems.append(f"D {gain:.4f} against {expected:.4f}")
+    check(name, problems, spread_lsb=spread, d=gain, d_expected=expected, trim=int(dut.trim.value),
+          states=harness.summary())
 
 
 @cocotb.test()
@@ -286,6 +298,27 @@ async def n_write_locked(dut):
         early = [time for time in harness.window_starts if change <= time < clear]
         if early:
             problems.append(f"count windows start at {early} s, before {clear} s")
+    check(name, problems, states=harness.summary(), ring_error_pct=error * 100)
+
+
+@cocotb.test()
+async def n_write_calibrating(dut):
+    name = "n_write_calibrating"
+    harness = await start(dut, n=20)
+    problems = []
+
+    # Cut the band search and then the trim short with new values of N
+    for step, n in (("band", 15), ("trim", 18)):
+        if not await harness.run(CALIBRATION_CYCLES, until=lambda h: h.state() == step):
+            problems.append(f"no {step} state")
+        await harness.run(40)
+        await harness.write(CTRL, ctrl_word(enable=1, n=n))
+    if not await lock(harness):
+        problems.append("no lock at N = 18")
+    await harness.run(16)
+    error = ratio_error(harness, 18)
+    if abs(error) > 0.005:
+        problems.append(f"ring {error * 100:+.2f}% from 18 f_ref")
     check(name, problems, states=harness.summary(), ring_error_pct=error * 100)
 
 
