@@ -44,9 +44,9 @@ Each table below is one run of bench model (`signoff sim signoff/clamon.toml mod
 
 | Corner | lock_time_us | bw_min_mhz | bw_max_mhz | pm_min_deg | Precharge (ns) | Divider delay (ps) | sim_cpu_min |
 |---|---|---|---|---|---|---|---|
-| tt | 2.648 | 8.98 | 9.33 | 62.8 | 432.8 | 27.5 | 3.96 |
-| ss | 2.912 | 7.56 | 9.09 | 62.5 | 618.3 | 36.0 | 4.23 |
-| ff | 2.648 | 7.46 | 9.88 | 58.5 | 278.6 | 21.9 | 4.79 |
+| tt | 2.664 | 8.72 | 9.34 | 62.7 | 432.8 | 27.5 | 3.97 |
+| ss | 2.928 | 7.56 | 9.09 | 62.5 | 618.3 | 36.0 | 4.14 |
+| ff | 2.664 | 7.45 | 9.89 | 58.5 | 278.6 | 21.9 | 4.84 |
 
 Every row is met at the three corners. The precharge time includes the bias start (0.2 to 0.3 ns).
 
@@ -54,55 +54,55 @@ Every row is met at the three corners. The precharge time includes the bias star
 
 | N | Band | Trim | vc at lock (V) | Kvco (GHz/V) | Icp (µA) | Crossover (MHz) | Margin (°) | Lock (µs) |
 |---|---|---|---|---|---|---|---|---|
-| 10 | 3 | 4 | 0.351 | 2.68 | 44.2 | 9.18 | 62.8 | 2.10 |
-| 11 | 4 | 4 | 0.376 | 2.87 | 44.3 | 8.98 | 62.9 | 2.37 |
-| 12 | 6 | 4 | 0.331 | 3.28 | 44.0 | 9.33 | 62.8 | 2.65 |
-| 13 | 7 | 4 | 0.343 | 3.51 | 44.1 | 9.26 | 62.8 | 2.63 |
-| 14 | 8 | 4 | 0.350 | 3.73 | 44.2 | 9.15 | 62.8 | 2.65 |
-| 15 | 9 | 4 | 0.352 | 3.97 | 44.2 | 9.09 | 62.9 | 2.37 |
-| 16 | 10 | 4 | 0.351 | 4.23 | 44.2 | 9.07 | 62.9 | 2.65 |
-| 17 | 11 | 4 | 0.348 | 4.51 | 44.2 | 9.11 | 62.9 | 2.37 |
-| 18 | 12 | 4 | 0.341 | 4.80 | 44.1 | 9.14 | 62.8 | 2.65 |
-| 19 | 13 | 4 | 0.333 | 5.08 | 44.1 | 9.15 | 62.8 | 2.37 |
-| 20 | 14 | 4 | 0.323 | 5.39 | 44.0 | 9.21 | 62.8 | 2.65 |
+| 10 | 3 | 4 | 0.351 | 2.67 | 44.2 | 9.18 | 62.8 | 2.12 |
+| 11 | 4 | 4 | 0.376 | 2.87 | 44.3 | 8.97 | 62.9 | 2.38 |
+| 12 | 6 | 4 | 0.331 | 3.28 | 44.0 | 9.34 | 62.8 | 2.66 |
+| 13 | 7 | 4 | 0.343 | 3.50 | 44.1 | 9.24 | 62.8 | 2.38 |
+| 14 | 8 | 4 | 0.349 | 3.74 | 44.2 | 9.16 | 62.8 | 2.66 |
+| 15 | 9 | 4 | 0.352 | 3.96 | 44.2 | 9.07 | 62.9 | 2.65 |
+| 16 | 10 | 4 | 0.351 | 4.23 | 44.2 | 9.08 | 62.9 | 2.66 |
+| 17 | 11 | 4 | 0.348 | 4.51 | 44.2 | 9.11 | 62.9 | 2.38 |
+| 18 | 12 | 4 | 0.341 | 4.80 | 44.1 | 9.14 | 62.9 | 2.66 |
+| 19 | 13 | 4 | 0.333 | 5.09 | 44.1 | 9.17 | 62.8 | 2.38 |
+| 20 | 13 | 4 | 0.382 | 5.06 | 44.3 | 8.72 | 63.0 | 2.66 |
 
 ### ss (bench model, schematic)
 
 | N | Band | Trim | vc at lock (V) | Kvco (GHz/V) | Icp (µA) | Crossover (MHz) | Margin (°) | Lock (µs) |
 |---|---|---|---|---|---|---|---|---|
-| 10 | 7 | 4 | 0.310 | 2.06 | 42.9 | 8.11 | 63.6 | 2.37 |
-| 11 | 8 | 4 | 0.333 | 2.21 | 43.1 | 7.95 | 63.8 | 2.91 |
-| 12 | 9 | 4 | 0.344 | 2.32 | 43.2 | 7.67 | 64.0 | 2.38 |
-| 13 | 10 | 4 | 0.346 | 2.53 | 43.2 | 7.73 | 64.0 | 2.37 |
-| 14 | 11 | 4 | 0.342 | 2.69 | 43.2 | 7.65 | 64.0 | 2.37 |
-| 15 | 12 | 4 | 0.330 | 2.98 | 43.1 | 7.88 | 63.8 | 2.65 |
-| 16 | 13 | 4 | 0.313 | 3.23 | 42.9 | 7.95 | 63.8 | 2.63 |
-| 17 | 14 | 4 | 0.292 | 3.49 | 42.7 | 8.04 | 63.7 | 2.91 |
-| 18 | 14 | 5 | 0.364 | 3.38 | 53.0 | 9.08 | 62.5 | 2.64 |
-| 19 | 15 | 5 | 0.335 | 3.59 | 52.8 | 9.09 | 62.5 | 2.37 |
-| 20 | 15 | 5 | 0.406 | 3.08 | 53.3 | 7.55 | 64.1 | 2.64 |
+| 10 | 7 | 4 | 0.311 | 2.05 | 42.9 | 8.06 | 63.7 | 2.65 |
+| 11 | 8 | 4 | 0.332 | 2.21 | 43.1 | 7.96 | 63.8 | 2.93 |
+| 12 | 9 | 4 | 0.344 | 2.32 | 43.2 | 7.69 | 64.0 | 2.66 |
+| 13 | 10 | 4 | 0.347 | 2.50 | 43.2 | 7.65 | 64.0 | 2.65 |
+| 14 | 11 | 4 | 0.341 | 2.69 | 43.2 | 7.64 | 64.0 | 2.38 |
+| 15 | 12 | 4 | 0.330 | 2.99 | 43.1 | 7.89 | 63.8 | 2.93 |
+| 16 | 13 | 4 | 0.313 | 3.21 | 42.9 | 7.92 | 63.8 | 2.65 |
+| 17 | 14 | 4 | 0.292 | 3.47 | 42.7 | 7.99 | 63.7 | 2.93 |
+| 18 | 14 | 5 | 0.365 | 3.35 | 53.0 | 9.00 | 62.6 | 2.65 |
+| 19 | 15 | 5 | 0.335 | 3.59 | 52.8 | 9.09 | 62.5 | 2.65 |
+| 20 | 15 | 5 | 0.406 | 3.08 | 53.3 | 7.55 | 64.1 | 2.65 |
 
 ### ff (bench model, schematic)
 
 | N | Band | Trim | vc at lock (V) | Kvco (GHz/V) | Icp (µA) | Crossover (MHz) | Margin (°) | Lock (µs) |
 |---|---|---|---|---|---|---|---|---|
-| 10 | 0 | 3 | 0.261 | 3.20 | 35.3 | 7.46 | 58.5 | 2.64 |
-| 11 | 0 | 4 | 0.334 | 3.58 | 47.5 | 9.88 | 60.1 | 2.65 |
-| 12 | 1 | 4 | 0.355 | 3.80 | 47.7 | 9.68 | 60.1 | 2.65 |
-| 13 | 2 | 4 | 0.372 | 4.05 | 47.8 | 9.54 | 60.0 | 2.38 |
-| 14 | 3 | 4 | 0.385 | 4.29 | 47.9 | 9.42 | 60.0 | 2.65 |
-| 15 | 5 | 4 | 0.349 | 4.77 | 47.6 | 9.69 | 60.1 | 2.37 |
-| 16 | 6 | 4 | 0.356 | 5.04 | 47.7 | 9.62 | 60.1 | 2.65 |
-| 17 | 7 | 4 | 0.361 | 5.31 | 47.8 | 9.56 | 60.0 | 2.37 |
-| 18 | 8 | 4 | 0.364 | 5.60 | 47.8 | 9.52 | 60.0 | 2.65 |
-| 19 | 9 | 4 | 0.366 | 5.88 | 47.8 | 9.48 | 60.0 | 2.37 |
-| 20 | 10 | 4 | 0.366 | 6.17 | 47.8 | 9.46 | 60.0 | 2.65 |
+| 10 | 0 | 3 | 0.261 | 3.20 | 35.3 | 7.45 | 58.5 | 2.66 |
+| 11 | 0 | 4 | 0.334 | 3.59 | 47.5 | 9.89 | 60.1 | 2.66 |
+| 12 | 1 | 4 | 0.355 | 3.80 | 47.7 | 9.68 | 60.1 | 2.66 |
+| 13 | 2 | 4 | 0.372 | 4.06 | 47.8 | 9.57 | 60.0 | 2.66 |
+| 14 | 3 | 4 | 0.385 | 4.29 | 47.9 | 9.42 | 60.0 | 2.66 |
+| 15 | 5 | 4 | 0.349 | 4.77 | 47.6 | 9.70 | 60.1 | 2.38 |
+| 16 | 6 | 4 | 0.356 | 5.04 | 47.7 | 9.62 | 60.1 | 2.66 |
+| 17 | 7 | 4 | 0.361 | 5.31 | 47.8 | 9.55 | 60.0 | 2.38 |
+| 18 | 8 | 4 | 0.364 | 5.59 | 47.8 | 9.52 | 60.0 | 2.66 |
+| 19 | 9 | 4 | 0.366 | 5.88 | 47.8 | 9.48 | 60.0 | 2.38 |
+| 20 | 10 | 4 | 0.366 | 6.18 | 47.8 | 9.47 | 60.0 | 2.66 |
 
 ### Margins
 
-The gain trim's code sits at 3 to 5, where one code step moves the crossover by 20 to 33%. The crossover therefore stays within 7.5 to 9.9 MHz, but a code one step low or high is not far from a limit. Computed with the model from each run's figures at the same lock points, one code low gives 6.95 MHz at tt (N = 11), 5.94 MHz at ss (N = 14) and 5.35 MHz with a 54.1° margin at ff (N = 10). One code high gives 12.04 MHz at ff (N = 11). The trim formula round(G·N/D) with G = 1692/4096, applied to each run's figures, gives the sequencer's code at every N and corner.
+The gain trim's code sits at 3 to 5, where one code step moves the crossover by 20 to 33%. The crossover therefore stays within 7.4 to 9.9 MHz, but a code one step low or high is not far from a limit. Computed with the model from each run's figures at the same lock points, one code low gives 6.75 MHz at tt (N = 20), 5.94 MHz at ss (N = 14) and 5.34 MHz with a 54.1° margin at ff (N = 10). One code high gives 12.06 MHz at ff (N = 11). The trim formula round(G·N/D) with G = 1692/4096, applied to each run's figures, gives the sequencer's code at every N and corner.
 
-Half the pump unit with twice G puts the code at 7 to 10. Computed the same way, the crossover then spans 7.99 to 8.90 MHz at tt, 6.48 to 7.76 MHz at ss and 8.28 to 9.27 MHz at ff, with the lowest margin 59.3° at ff. That narrows the spread at tt and ff but lowers the ss minimum, so the model gives no reason to change the pump unit while every row is met.
+Half the pump unit with twice G puts the code at 7 to 10. Computed the same way, the crossover then spans 8.00 to 8.88 MHz at tt, 6.48 to 7.71 MHz at ss and 8.28 to 9.28 MHz at ff, with the lowest margin 59.3° at ff. That narrows the spread at tt and ff but lowers the ss minimum, so the model gives no reason to change the pump unit while every row is met.
 
 ## Planted fault
 
@@ -110,13 +110,13 @@ The [[fault]] entry tests/faults/pump_mirror_fins.patch gives every leg of the p
 
 | Corner | bw_max_mhz with the fault | Run |
 |---|---|---|
-| tt | 17.12 | bench model, final version (the pump run collapsed once at 100 ps and ran at 50 ps) |
-| ss | 14.66 | bench model, final version |
+| tt | 17.12 | bench model, final pump holds, the pump run collapsed once at 100 ps and ran at 50 ps |
+| ss | 14.66 | bench model, final pump holds, no collapse |
 | ff | 18.32 | bench model, stepped pump table with 16 and 8 ns holds |
 
 ## Cost
 
-A run costs 4.0 to 4.8 CPU-minutes of simulators (sim_cpu_min above), against a budget of 8 a corner. Measured separately at tt, the stepped pump run takes 1.1 CPU-minutes and each Icarus run 4 to 5 CPU-seconds. The ring sweep, the presets, the precharge and the divider take the rest. The script itself takes under 0.1 CPU-minute.
+A run costs 4.0 to 4.9 CPU-minutes of simulators (sim_cpu_min above), against a budget of 8 a corner. Measured separately at tt, the stepped pump run takes 1.1 CPU-minutes and each Icarus run 4 to 5 CPU-seconds. The ring sweep, the presets, the precharge and the divider take the rest. The script itself takes under 0.1 CPU-minute.
 
 ## Block figures for the logic bench
 
