@@ -89,3 +89,13 @@ build/crossings/%.txt: | netlists venv
 	@signoff sim signoff/clamon.toml $(firstword $(subst ., ,$*)) $($(lastword $(subst ., ,$*))) -j 1 \
 	  --out build/crossings/$* > $@.part 2>&1; \
 	echo "exit $$?" >> $@.part; mv $@.part $@
+
+# Measured tt block figures, from the model bench's run at tt, to set beside the planned ones
+# that the logic bench takes from clamon/planned.py
+# The run's rows may fail; the figures are taken whenever the measurement itself finished.
+TT_RUN := $(RUNS)/clamon.sim.model/spec/model/tt
+.PHONY: tt-figures
+tt-figures: netlists venv
+	rm -f $(TT_RUN)/figures.json
+	-signoff sim signoff/clamon.toml model --corner tt
+	$(PYTHON) -m clamon.bench_model export $(TT_RUN) build/blocks_tt_measured.json

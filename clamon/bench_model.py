@@ -1,0 +1,262 @@
+"""Loop model bench"""
+import re
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from clamon import ROOT, bench_bias, bench_vco, ngspice
+from clamon.bench_settle import _divider_delay
+from clamon.figures import CODES, BlockFigures, load, save
+from clamon.model import Loop, crossover
+from clamon.settle import average
+
+F_REF = 250e6
+DIVIDES = tuple(range(10, 21))
+POINTS = 7
+WINDOW_EDGE = 0.15
+PUMP_DECK = ROOT / "benches" / "model_pump.spice"
+PUMP_START = 30e-9
+PUMP_CODE_HOLD = 24e-9
+PUMP_LEVEL_HOLD = 14e-9
+PUMP_AVERAGE = 2e-9
+PUMP_SETTLED = 0.02
+PUMP_RAMP = 0.2e-9
+PUMP_EDGE = 20e-12
+PUMP_STEP = 100e-12
+
+# Figures printed for an N whose calibration fails, each on the failing side of its row
+FAILED = {"lock_time_us": 1000.0, "bw_min_mhz": 0.0, "bw_max_mhz": 1000.0, "pm_min_deg": 0.0}
+
+
+def controls(vdd):
+    """Control grid of the ring and pump tables, the whole window in equal steps."""
+    return np.linspace(WINDOW_EDGE, vdd - WINDOW_EDGE, POINTS)
+
+
+def fill(template, **values):
+    """Deck text with every {{name}} replaced; a placeholder without a value fails."""
+    text = Path(template).read_text()
+    names = set(re.findall(r"\{\{(\w+)\}\}", text))
+    missing = names - set(values)
+    if missing:
+        raise KeyError(f"{template}: no value for {', '.join(sorted(missing))}")
+    return re.sub(r"\{\{(\w+)\}\}", lambda match: str(values[match.group(1)]), text)
+
+
+def _relative(folder):
+    folder = Path(folder).resolve()
+    return str(folder.relative_to(ROOT)) if folder.is_relative_to(ROOT) else str(folder)
+
+
+def trim_bits(code):
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+def pump_schedule(settings):
+    """Hold windows of the pump run: (code, control index, start, end), with the control zig-zagging."""
+    windows = []
+    time = 0.0
+    for rank, code in enumerate(CODES):
+        order = range(settings.size) if rank % 2 == 0 else range(settings.size - 1, -1, -1)
+        for position, index in enumerate(order):
+            hold = PUMP_START if not windows else PUMP_CODE_HOLD if position == 0 else PUMP_LEVEL_HOLD
+            windows.append((code, index, time, time + hold))
+            time += hold
+    return windows
+
+
+def pump_sources(settings, vdd, windows):
+    """PWL texts of the control and of each trim bit for the hold windows."""
+    control = [f"0 {settings[windows[0][1]]:.6f}"]
+    bits = [[f"0 {vdd * value}"] for value in trim_bits(windows[0][0])]
+    for (code, index, start, _), (previous, before, _, _) in zip(windows[1:], windows[:-1]):
+        if index != before:
+            control += [f"{start:.6e} {settings[before]:.6f}", f"{start + PUMP_RAMP:.6e} {settings[index]:.6f}"]
+        for bit, (new, old) in enumerate(zip(trim_bits(code), trim_bits(previous))):
+            if new != old:
+                bits[bit] += [f"{start:.6e} {vdd * old}", f"{start + PUMP_EDGE:.6e} {vdd * new}"]
+    return " ".join(control), [" ".join(points) for points in bits]
+
+
+def pump_table(corner, settings):
+    """Up and down pump currents (A), one row a trim code and one column a control voltage."""
+    windows = pump_schedule(settings)
+    stop = windows[-1][3]
+    control, bits = pump_sources(settings, corner.vdd, windows)
+
+    # Rerun at half and then a quarter of the step if the solver's step collapses
+    # BSIM-CMG decks here can collapse at one step size and run at a smaller one (seen at a code edge).
+    for attempt, step in enumerate((PUMP_STEP, PUMP_STEP / 2, PUMP_STEP / 4)):
+        body = fill(PUMP_DECK, control=control, trim0=bits[0], trim1=bits[1], trim2=bits[2], trim3=bits[3],
+                    step=f"{step:.3g}", stop=f"{stop:.6e}")
+        try:
+            _, table = ngspice.run(corner, f"model_pump{'' if attempt == 0 else attempt}", body, stop=stop,
+                                   data="pump.txt")
+            break
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt == 2:
+                raise
+            ngspice.progress(f"pump run collapsed at {step * 1e12:.0f} ps steps, rerunning at half")
+    return read_pump(table, settings, windows)
+
+
+def read_pump(table, settings, windows):
+    """Pump tables from the end of each hold; a missing column, a wrong sign or a current still moving fails."""
+    if not {"time", "v(vx)", "i(vmeta)", "i(vmetb)"} <= set(table):
+        raise ngspice.SimulationError("pump run lacks a column")
+    up = np.full((len(CODES), settings.size), np.nan)
+    down = np.full((len(CODES), settings.size), np.nan)
+    # Average each hold's last 2 ns and compare with the 2 ns before
+    for code, index, start, end in windows:
+        found = {}
+        for name, sign in (("i(vmeta)", -1), ("i(vmetb)", 1)):
+            # Ammeters read current into the pumps, so the up pump's reads negative
+            last = sign * average(table["time"], table[name], end - PUMP_AVERAGE, end)
+            before = sign * average(table["time"], table[name], end - 2 * PUMP_AVERAGE, end - PUMP_AVERAGE)
+            if not last > 0:
+                raise ngspice.SimulationError(f"pump run: code {code} at {settings[index]:.3f} V has the wrong sign")
+            if abs(last - before) > PUMP_SETTLED * last:
+                raise ngspice.SimulationError(f"pump run: code {code} at {settings[index]:.3f} V still moves "
+                                              f"({before * 1e6:.2f} to {last * 1e6:.2f} uA)")
+            found[name] = last
+        held = average(table["time"], table["v(vx)"], end - PUMP_AVERAGE, end)
+        if abs(held - settings[index]) > 1e-4:
+            raise ngspice.SimulationError(f"pump run: control at {held:.4f} V, not {settings[index]:.4f} V")
+        up[code - 1, index], down[code - 1, index] = found["i(vmeta)"], found["i(vmetb)"]
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise ngspice.SimulationError("pump run: a code or control voltage was not measured")
+    return up, down
+
+
+def measure(corner):
+    """Block figures of the corner from its own runs."""
+    settings = controls(corner.vdd)
+    grid = " ".join(f"{value:.3f}" for value in settings)
+
+    # Measure the pump table
+    ngspice.progress(f"model {corner.name}: pump currents, codes 1 to 15 at {grid} V")
+    up, down = pump_table(corner, settings)
+    for code in (1, 4, 8, 15):
+        ngspice.progress(f"code {code:2d}: up " + " ".join(f"{value * 1e6:6.1f}" for value in up[code - 1])
+                         + " uA, down " + " ".join(f"{value * 1e6:6.1f}" for value in down[code - 1]) + " uA")
+
+    # Measure presets and the cold-start precharge
+    ngspice.progress(f"model {corner.name}: presets, bias start and precharge")
+    levels = bench_bias.levels(corner)
+    start_ns = bench_bias.startup(corner, levels["ib_ua"] * 1e-6)
+    precharge_ns = bench_bias.precharge(corner, levels["v_mid"])
+    ngspice.progress(f"presets {levels['v_lo']:.4f} {levels['v_mid']:.4f} {levels['v_hi']:.4f} V, "
+                     f"bias start {start_ns:.1f} ns, precharge {precharge_ns:.1f} ns")
+
+    # Measure divider delay and ring table
+    ngspice.progress(f"model {corner.name}: divider delay")
+    delay = _divider_delay(corner)
+
+    ngspice.progress(f"model {corner.name}: ring, 16 bands at {grid} V")
+    ring, _ = bench_vco.sweep(corner, settings)
+
+    return BlockFigures(
+        source=f"bench model at {corner.name}, schematic netlists, run folder {_relative(corner.folder)}",
+        corner=corner.name, vdd=corner.vdd, f_ref=F_REF,
+        r=5e3 * corner.res_scale, c1=17e-12 * corner.cap_scale, c2=0.57e-12 * corner.cap_scale,
+        controls=tuple(settings), ring_hz=tuple(map(tuple, ring)),
+        pump_up=tuple(map(tuple, up)), pump_down=tuple(map(tuple, down)),
+        v_lo=levels["v_lo"], v_mid=levels["v_mid"], v_hi=levels["v_hi"],
+        precharge_s=(start_ns + precharge_ns) * 1e-9, divider_delay_s=delay)
+
+
+def loop_at(figures, n, band, trim, v_lock):
+    """Crossover (Hz) and margins (degrees) at one N from the local ring slope and the pump at lock.
+
+    The sampled detector is taken as a delay of half a reference period, exp(-s T/2), which keeps the
+    crossover and lowers the continuous-time margin by 180 f_c / f_ref degrees.
+    """
+    kvco = figures.slope(band, v_lock)
+    icp = float(np.mean(figures.pump(int(trim), v_lock)))
+    loop = Loop(icp=icp, kvco=kvco, n=n, f_ref=figures.f_ref, r=figures.r, c1=figures.c1, c2=figures.c2)
+    unity, margin = crossover(loop)
+    return {"kvco": kvco, "icp": icp, "unity": float(unity), "margin_ct": float(margin),
+            "margin": float(margin) - 180 * unity / figures.f_ref}
+
+
+def calibrate_all(figures, folder, calibrate, divides=DIVIDES):
+    """Cold start at every N through `calibrate`, and the loop at each lock point, one row an N.
+
+    Every N runs in the one folder, so the RTL is compiled once.
+    """
+    rows = []
+    for n in divides:
+        result = calibrate(figures, n, folder)
+        row = {"n": n, "band": result["band"], "trim": result["trim"], "v_lock": result["v_lock"],
+               "cal_fail": bool(result["cal_fail"]), "lock_time": result["lock_time_s"]}
+        locked = not row["cal_fail"] and row["lock_time"] is not None and np.isfinite(row["lock_time"])
+        row["locked"] = locked
+        if locked:
+            row.update(loop_at(figures, n, row["band"], row["trim"], row["v_lock"]))
+            ngspice.progress(f"N {n:2d}: band {row['band']:2d}, trim {row['trim']:2d}, "
+                             f"vc {row['v_lock']:.4f} V, Kvco {row['kvco'] / 1e9:.3f} GHz/V, "
+                             f"Icp {row['icp'] * 1e6:.1f} uA, crossover {row['unity'] / 1e6:.2f} MHz, "
+                             f"margin {row['margin']:.1f} deg ({row['margin_ct']:.1f} without the sampling "
+                             f"delay), lock {row['lock_time'] * 1e6:.3f} us")
+        else:
+            ngspice.progress(f"N {n:2d}: no lock (cal_fail {int(row['cal_fail'])}), band {row['band']}, "
+                             f"trim {row['trim']}")
+        rows.append(row)
+    return rows
+
+
+def summarise(rows):
+    """Worst lock time, bandwidth extremes and worst margin over the rows; a failed N fails every row."""
+    if not rows:
+        raise ValueError("no N was run")
+    locked = [row for row in rows if row["locked"]]
+    figures = dict(FAILED)
+    if len(locked) == len(rows):
+        figures = {"lock_time_us": max(row["lock_time"] for row in rows) * 1e6,
+                   "bw_min_mhz": min(row["unity"] for row in rows) / 1e6,
+                   "bw_max_mhz": max(row["unity"] for row in rows) / 1e6,
+                   "pm_min_deg": min(row["margin"] for row in rows)}
+    figures["failed_n"] = float(len(rows) - len(locked))
+    return figures
+
+
+def write_rows(rows, path):
+    header = "n,band,trim,v_lock_v,kvco_ghz_per_v,icp_ua,crossover_mhz,margin_deg,margin_ct_deg,lock_time_us,cal_fail"
+    lines = [header]
+    for row in rows:
+        if row["locked"]:
+            lines.append(f"{row['n']},{row['band']},{row['trim']},{row['v_lock']:.4f},{row['kvco'] / 1e9:.4f},"
+                         f"{row['icp'] * 1e6:.2f},{row['unity'] / 1e6:.3f},{row['margin']:.2f},"
+                         f"{row['margin_ct']:.2f},{row['lock_time'] * 1e6:.4f},{int(row['cal_fail'])}")
+        else:
+            lines.append(f"{row['n']},{row['band']},{row['trim']},,,,,,,,{int(row['cal_fail'])}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run(corner):
+    figures = measure(corner)
+    save(figures, corner.folder / "figures.json")
+    ngspice.progress(f"model {corner.name}: block figures in {corner.folder / 'figures.json'}")
+
+    # Import the logic runner here, so the block figures are kept even where it fails
+    from clamon import logic_sim
+    rows = calibrate_all(figures, corner.folder / "logic", logic_sim.run_calibration)
+    write_rows(rows, corner.folder / "model.csv")
+    return summarise(rows)
+
+
+def export(folder, path):
+    """Copy a run's block figures to a test case, naming the run in its source."""
+    folder = Path(folder)
+    found = load(folder / "figures.json")
+    source = f"{found.source}; copied by make tt-figures (clamon.bench_model export), do not edit"
+    save(replace(found, source=source), path)
+    ngspice.progress(f"block figures of {found.corner} written to {path}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4 or sys.argv[1] != "export":
+        sys.exit("usage: python -m clamon.bench_model export RUN_FOLDER JSON")
+    export(sys.argv[2], sys.argv[3])

@@ -1,0 +1,123 @@
+# Loop model
+
+The model bench (`python -m clamon model`, bench `model` of signoff/clamon.toml) judges the loop's cold start, bandwidth and phase margin at each corner. It first measures the blocks on transistors at its own corner, through the corner's header and the schematic netlists, and collects them in a `clamon.figures.BlockFigures`. It then runs the RTL sequencer in Icarus through cocotb around the sampled plant of those figures (`clamon.logic_sim.run_calibration`), one cold start for every N from 10 to 20. The loop at each N's lock point gives that N's crossover and phase margin.
+
+## Block figures
+
+Every figure is measured at the bench's own corner. None is read from another bench's run.
+
+| Figure | Measurement |
+|---|---|
+| Pump up and down currents, trim 1 to 15 | One transient that steps the trim code and vctrl over the control grid (benches/model_pump.spice), averaged over the last 2 ns of each hold. One pump has up held on and one has down held on, each with its own bias cell, and the presets stay on vctrl in loop mode with the ring's V-to-I as their load. A DC sweep fails at ff (doc/failures/model-pump-sweep.md). |
+| Ring frequency, 16 bands | `bench_vco.sweep` over the control grid, with the ring's phase buffers, output buffer and divider input cell as loads |
+| Control grid | 7 points in equal steps from 0.15 V to VDD − 0.15 V |
+| V_lo, V_mid, V_hi | `bench_bias.levels`, a DC sweep of the four select codes |
+| Precharge time | bias start (`bench_bias.startup`) plus the precharge of vctrl from either rail to within 5 mV of V_mid (`bench_bias.precharge`) |
+| Divider delay | ring edge to divided edge at 5 GHz and N = 20 (`bench_settle._divider_delay`) |
+| Filter | R = 5 kΩ × res_scale, C1 = 17 pF × cap_scale, C2 = 0.57 pF × cap_scale, ideal |
+
+A run that fails, stops short or misses the control grid raises, and `BlockFigures` refuses a table of the wrong shape, a value that is not finite, a current or frequency that is not positive and presets out of order. The bench then exits non-zero and every row of the bench fails. The figures are kept in the run folder as figures.json, before the logic runs.
+
+## Loop at lock
+
+For each N the sequencer returns the found band, the trim code and the plant's vctrl at lock (v_lock). The ring gain Kvco is the local slope of that band's table at v_lock (`BlockFigures.slope`), not a gain read near V_mid, because the lock point can sit 0.15 V away from V_mid. Icp is the mean of the up and down currents at the chosen code and v_lock. The crossover and phase margin come from `clamon.model.crossover`, the continuous-time open loop Icp·Z(s)·Kvco/(N·s).
+
+The sampling delay is included. The sampled detector is taken as a delay of half a reference period, exp(−sT/2), which leaves the crossover f_c unchanged and lowers the margin by 180·f_c/f_ref degrees (6.5° at 9 MHz). The printed margin (`pm_min_deg`) has the delay in it, and each N's progress line also gives the margin without it.
+
+## Figures
+
+| Figure | Meaning | Row |
+|---|---|---|
+| `model.lock_time_us` | cold start to the locked flag, precharge, band search and trim included, worst N | lock_time, at most 4.0 µs |
+| `model.bw_min_mhz` | lowest crossover after trim over N = 10 to 20 | bandwidth_low, at least 6 MHz |
+| `model.bw_max_mhz` | highest crossover after trim over N = 10 to 20 | bandwidth_high, at most 12 MHz |
+| `model.pm_min_deg` | lowest phase margin after trim over N = 10 to 20, sampling delay included | phase_margin, at least 55° |
+| `model.failed_n` | number of N that did not lock | none |
+
+An N whose calibration ends in cal_fail, or that does not lock, has no loop to judge. It is never skipped. The bench then prints lock_time_us = 1000, bw_min_mhz = 0, bw_max_mhz = 1000 and pm_min_deg = 0, so every row fails, and the progress line names the N.
+
+The run folder also holds model.csv, one line per N, and the logic's own logs under logic/.
+
+## Results
+
+Each table below is one run of bench model (`signoff sim signoff/clamon.toml model --corner CORNER`) on the schematic netlists. Kvco is the local slope at the lock point and Icp the mean of up and down there. The margin includes the sampling delay. The lock time is the sequencer's, from enable to the locked flag, on the sampled plant.
+
+| Corner | lock_time_us | bw_min_mhz | bw_max_mhz | pm_min_deg | Precharge (ns) | Divider delay (ps) | sim_cpu_min |
+|---|---|---|---|---|---|---|---|
+| tt | 2.664 | 8.72 | 9.34 | 62.7 | 432.8 | 27.5 | 3.97 |
+| ss | 2.928 | 7.56 | 9.09 | 62.5 | 618.3 | 36.0 | 4.14 |
+| ff | 2.664 | 7.45 | 9.89 | 58.5 | 278.6 | 21.9 | 4.84 |
+
+Every row is met at the three corners. The precharge time includes the bias start (0.2 to 0.3 ns).
+
+### tt (bench model, schematic)
+
+| N | Band | Trim | vc at lock (V) | Kvco (GHz/V) | Icp (µA) | Crossover (MHz) | Margin (°) | Lock (µs) |
+|---|---|---|---|---|---|---|---|---|
+| 10 | 3 | 4 | 0.351 | 2.67 | 44.2 | 9.18 | 62.8 | 2.12 |
+| 11 | 4 | 4 | 0.376 | 2.87 | 44.3 | 8.97 | 62.9 | 2.38 |
+| 12 | 6 | 4 | 0.331 | 3.28 | 44.0 | 9.34 | 62.8 | 2.66 |
+| 13 | 7 | 4 | 0.343 | 3.50 | 44.1 | 9.24 | 62.8 | 2.38 |
+| 14 | 8 | 4 | 0.349 | 3.74 | 44.2 | 9.16 | 62.8 | 2.66 |
+| 15 | 9 | 4 | 0.352 | 3.96 | 44.2 | 9.07 | 62.9 | 2.65 |
+| 16 | 10 | 4 | 0.351 | 4.23 | 44.2 | 9.08 | 62.9 | 2.66 |
+| 17 | 11 | 4 | 0.348 | 4.51 | 44.2 | 9.11 | 62.9 | 2.38 |
+| 18 | 12 | 4 | 0.341 | 4.80 | 44.1 | 9.14 | 62.9 | 2.66 |
+| 19 | 13 | 4 | 0.333 | 5.09 | 44.1 | 9.17 | 62.8 | 2.38 |
+| 20 | 13 | 4 | 0.382 | 5.06 | 44.3 | 8.72 | 63.0 | 2.66 |
+
+### ss (bench model, schematic)
+
+| N | Band | Trim | vc at lock (V) | Kvco (GHz/V) | Icp (µA) | Crossover (MHz) | Margin (°) | Lock (µs) |
+|---|---|---|---|---|---|---|---|---|
+| 10 | 7 | 4 | 0.311 | 2.05 | 42.9 | 8.06 | 63.7 | 2.65 |
+| 11 | 8 | 4 | 0.332 | 2.21 | 43.1 | 7.96 | 63.8 | 2.93 |
+| 12 | 9 | 4 | 0.344 | 2.32 | 43.2 | 7.69 | 64.0 | 2.66 |
+| 13 | 10 | 4 | 0.347 | 2.50 | 43.2 | 7.65 | 64.0 | 2.65 |
+| 14 | 11 | 4 | 0.341 | 2.69 | 43.2 | 7.64 | 64.0 | 2.38 |
+| 15 | 12 | 4 | 0.330 | 2.99 | 43.1 | 7.89 | 63.8 | 2.93 |
+| 16 | 13 | 4 | 0.313 | 3.21 | 42.9 | 7.92 | 63.8 | 2.65 |
+| 17 | 14 | 4 | 0.292 | 3.47 | 42.7 | 7.99 | 63.7 | 2.93 |
+| 18 | 14 | 5 | 0.365 | 3.35 | 53.0 | 9.00 | 62.6 | 2.65 |
+| 19 | 15 | 5 | 0.335 | 3.59 | 52.8 | 9.09 | 62.5 | 2.65 |
+| 20 | 15 | 5 | 0.406 | 3.08 | 53.3 | 7.55 | 64.1 | 2.65 |
+
+### ff (bench model, schematic)
+
+| N | Band | Trim | vc at lock (V) | Kvco (GHz/V) | Icp (µA) | Crossover (MHz) | Margin (°) | Lock (µs) |
+|---|---|---|---|---|---|---|---|---|
+| 10 | 0 | 3 | 0.261 | 3.20 | 35.3 | 7.45 | 58.5 | 2.66 |
+| 11 | 0 | 4 | 0.334 | 3.59 | 47.5 | 9.89 | 60.1 | 2.66 |
+| 12 | 1 | 4 | 0.355 | 3.80 | 47.7 | 9.68 | 60.1 | 2.66 |
+| 13 | 2 | 4 | 0.372 | 4.06 | 47.8 | 9.57 | 60.0 | 2.66 |
+| 14 | 3 | 4 | 0.385 | 4.29 | 47.9 | 9.42 | 60.0 | 2.66 |
+| 15 | 5 | 4 | 0.349 | 4.77 | 47.6 | 9.70 | 60.1 | 2.38 |
+| 16 | 6 | 4 | 0.356 | 5.04 | 47.7 | 9.62 | 60.1 | 2.66 |
+| 17 | 7 | 4 | 0.361 | 5.31 | 47.8 | 9.55 | 60.0 | 2.38 |
+| 18 | 8 | 4 | 0.364 | 5.59 | 47.8 | 9.52 | 60.0 | 2.66 |
+| 19 | 9 | 4 | 0.366 | 5.88 | 47.8 | 9.48 | 60.0 | 2.38 |
+| 20 | 10 | 4 | 0.366 | 6.18 | 47.8 | 9.47 | 60.0 | 2.66 |
+
+### Margins
+
+The gain trim's code sits at 3 to 5, where one code step moves the crossover by 20 to 33%. The crossover therefore stays within 7.4 to 9.9 MHz, but a code one step low or high is not far from a limit. Computed with the model from each run's figures at the same lock points, one code low gives 6.75 MHz at tt (N = 20), 5.94 MHz at ss (N = 14) and 5.34 MHz with a 54.1° margin at ff (N = 10). One code high gives 12.06 MHz at ff (N = 11). The trim formula round(G·N/D) with G = 1692/4096, applied to each run's figures, gives the sequencer's code at every N and corner.
+
+Half the pump unit with twice G puts the code at 7 to 10. Computed the same way, the crossover then spans 8.00 to 8.88 MHz at tt, 6.48 to 7.71 MHz at ss and 8.28 to 9.28 MHz at ff, with the lowest margin 59.3° at ff. That narrows the spread at tt and ff but lowers the ss minimum, so the model gives no reason to change the pump unit while every row is met.
+
+## Planted fault
+
+The [[fault]] entry tests/faults/pump_mirror_fins.patch gives every leg of the pump's trim mirror twice its fins, 20 a unit of trim weight in place of 10. The gain trim reads only the ring, so it keeps its code, and the pump current nearly doubles (84.8 µA in place of 44.2 µA at code 4 and V_mid, tt). Run by hand on a patched copy of the project with `make netlists` and bench model, it fails bandwidth_high at each corner run.
+
+| Corner | bw_max_mhz with the fault | Run |
+|---|---|---|
+| tt | 17.12 | bench model, final pump holds, the pump run collapsed once at 100 ps and ran at 50 ps |
+| ss | 14.66 | bench model, final pump holds, no collapse |
+| ff | 18.32 | bench model, stepped pump table with 16 and 8 ns holds |
+
+## Cost
+
+A run costs 4.0 to 4.9 CPU-minutes of simulators (sim_cpu_min above), against a budget of 8 a corner. Measured separately at tt, the stepped pump run takes 1.1 CPU-minutes and each Icarus run 4 to 5 CPU-seconds. The ring sweep, the presets, the precharge and the divider take the rest. The script itself takes under 0.1 CPU-minute.
+
+## Block figures for the logic bench
+
+`make tt-figures` runs the model bench at tt through `signoff sim` and copies its block figures to tests/cases/blocks_tt.json with `python -m clamon.bench_model export`. The file's source field names the run and the generator. The copy is made whenever the measurement finished, even where a row of that run fails.
