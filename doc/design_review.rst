@@ -19,7 +19,7 @@ First review
      - Gain trim at N = 20 with the presets 19.51 and 20.49 output cycles a reference cycle apart. Monitor differences of 15 and 16 LSB unwrap about zero to +15 and -16, the sum loses whole cycles and D reads 1.31 instead of 0.98.
      - Breaks bandwidth and phase margin
      - Each difference is unwrapped about the advance that the count predicts. A spread over 2 LSB marks the measurement bad and it is repeated once.
-     - Logic bench known-answer cases at N = 10, 15 and 20 with advances of 0.47 to 0.51 cycle, a quantised monitor and a 0.5 LSB INL pattern. Not built yet (``logic``).
+     - Bench ``logic`` (row logic_bench), cases ``trim_n10_ideal`` to ``trim_n20_inl``: N = 10, 15 and 20 with preset advances of 0.47 to 0.51 cycle on both sides, a quantised monitor and a 0.5 LSB INL pattern, D within 0.5% (within 0.05% in the runs made). The differences are unwrapped about the first difference of each window and the count sets the whole cycles (doc/logic.md, Gain trim).
    * - R2
      - Band 0 at ff with cap_scale 0.8 and N = 10 starts near 2.9 GHz when the bands are planned at 1.85 to 7.0 GHz, so the band search ends in cal_fail.
      - Breaks range_low
@@ -39,7 +39,7 @@ First review
      - N = 20 at ss with band 15 topping out at 0.99 N f_ref. Nothing detects the missing reach, acquisition drives the control to a rail, and STATUS shows neither lock nor cal_fail.
      - Breaks function
      - Reach is checked at the end bands by extrapolating the V_lo or V_hi reading, acquisition times out after 512 cycles with one retry, and a clamped trim is flagged.
-     - Logic bench cases for a band that can't reach, a lock at 0.48 V at ss and a trim that clamps. Not built yet (``logic``).
+     - Bench ``logic`` (row logic_bench), cases ``end_band_short`` (band 15 tops out at 0.99 N f_ref, cal_fail with the reach flag), ``trim_clamps`` (D asks for trim 20, cal_fail with the clamp flag) and ``acquire_timeout`` (two time-outs, cal_fail). Bench ``model`` locks every N from 10 to 20 at tt, ss and ff, where the ss ring locks N = 20 in band 15.
    * - R6
      - One interpolator edge for every frequency either breaks the fine step (edge too short at 2.5 GHz) or turns each sensing device's 15 mV into 3 ps or more at ss and 5 GHz.
      - Breaks dnl or fine_step
@@ -54,7 +54,7 @@ First review
      - Run as one bench, the 40 ns transistor loop and a 2 us settling run at 1 ps steps would overrun any time limit.
      - Breaks every loop row
      - Separate ``settle`` and ``loop`` benches. The settling run replaces ring and divider by one fitted phase integrator.
-     - Each bench's CPU time at tt is recorded in the README.
+     - Every bench prints its simulators' CPU minutes (``sim_cpu_min``), and the README gives them for each bench and corner from the CI run.
    * - R9
      - Static phase error at ss reaches 24 ps from a 55 ps reset overlap, a 25% pump deficit and leakage.
      - Breaks static_phase_error at ss
@@ -64,7 +64,7 @@ First review
      - A planted pump fault of a doubled trim MSB shows only where the chosen code is 8 or more.
      - Weakens a planted fault
      - Plant a pump unit mirror with twice its fins instead, which moves bandwidth_high at every corner.
-     - The pump fault entry. Not built yet (``fault-pump-mirror``).
+     - The ``[[fault]]`` entry ``tests/faults/pump_mirror_fins.patch`` (every leg of the trim mirror at twice its fins), caught by bandwidth_high in bench ``model``: 17.1 MHz at tt and 14.7 MHz at ss against 12 MHz, in runs on patched copies.
 
 Second reading
 --------------
@@ -82,7 +82,7 @@ Second reading
      - N = 20 calibrated at -40 C and 0.735 V leaves f(V_mid) up to 7.4% below target. After the die warms to 125 C and the supply falls to 0.665 V, the band has too little tuning left, the control leaves its window and the recalibration stops the fabric clock.
      - Breaks function in the field
      - Each band must cover the search error plus the full temperature and supply drift at fixed process, or the ring bias must compensate temperature. On the tt process the first-cut ring holds this. Band 14 makes 5.148 GHz at V_mid at -40 C and 0.735 V, and 5.201 GHz at 125 C and 0.665 V (+1.0%), and it reaches 4.05 to 6.37 GHz cold and 4.50 to 5.79 GHz hot, so a target 7.4% above the cold V_mid frequency (5.53 GHz) is still reached hot with 4.8% to spare. These figures come from one-off runs of the loop bench's reduced ring deck (ring, phase buffers, divider and output buffer) outside CI. The ss and ff processes are not run yet, and the ring at ss locks 5 GHz at 0.41 V of a window that ends at 0.515 V.
-     - A ring run with band and control frozen at one extreme of temperature and supply and the target checked at the other. Not built yet (``case-drift``).
+     - Bench ``drift`` and the project's row drift_reach (margin at least 0%) at tt, ss and ff, for N = 10 and 20 in both directions. It first read −1.74% at ff, where band 0 chosen cold still made 2.544 GHz at 0.15 V hot and at low supply. Band 0's element was enlarged (doc/failures/ring-range-fast-hot.md), and the row now reads 8.80, 5.23 and 3.76% at tt, ss and ff.
    * - S2
      - Pump and preset mirrors with 0.15 V of headroom move by about 20% for a 15 mV offset. Up against down differs by 28% at one sigma, worth 13 ps of static error over the reset overlap, and the pump-to-preset ratio moves the bandwidth.
      - Breaks static_phase_error and bandwidth
@@ -92,14 +92,43 @@ Second reading
      - The model measures ring gain only at the three presets, about V_mid -+ 0.05 V, while the lock point can sit 0.15 V from V_mid. If the gain there is 0.6 of the measured value, the true crossover is 5.1 MHz and the model still reports 8.5 MHz.
      - Breaks bandwidth_low and phase_margin
      - The model characterises every band across the whole window and computes bandwidth and phase margin from the local slope at each N's lock voltage.
-     - Bench ``model``. Not built yet (``model``).
+     - Bench ``model`` characterises the 16 bands at seven control voltages across the window and prints, for every N, the band, trim code, lock voltage, local Kvco, crossover and margin (doc/model.md). Rows bandwidth_low, bandwidth_high and phase_margin.
    * - S4
      - A ring phase 1.5 LSB late spreads to about 0.4 LSB of DNL, which passes, yet it spreads the gain-trim differences by 3 LSB. The trim rejects a valid measurement twice, and the outcome is undefined.
      - Breaks function
      - The spread limit must exceed what the permitted monitor nonlinearity can cause, a second bad measurement must end in a defined state (cal_fail or the sum, which telescopes), and the logic bench needs a mismatched monitor.
-     - Logic bench case with a mismatched monitor. Not built yet (``logic``).
+     - Bench ``logic``, case ``late_phase``: one ring phase 1.5 LSB late spreads the differences by 3 codes against a limit of 5, the measurement is accepted and D stays within 0.03%. A second bad measurement ends in the fail state with the gain flag set (case ``monitor_garbled``).
    * - S5
      - An interpolator load chosen from N alone can't hold the edge within 1.2 to 1.5 phase spacings over the 1.9:1 corner spread, and frequencies between 2.5 and 5.0 GHz are never simulated.
      - Breaks fine_step and dnl between the tested frequencies
      - Choose the load from N and the found band, which together show the corner's speed, with enough settings for the whole spread, and check the fine step and DNL at every N.
      - Bench ``interp`` at every N. Not built yet (``case-interp-load``).
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - Id
+     - Case
+     - Severity
+     - Repair
+     - Covered by
+   * - L1
+     - A clean-clone CI took 49 minutes on 8 cores and 176 CPU-minutes, the transistor run 36 to 43 minutes a corner, because it repeated whole-IP free runs at 1 ps steps.
+     - Stops every later landing
+     - A budget of 20 CPU-minutes for any bench at one corner and 150 for the whole sign-off. The transistor run starts its divider in a known state, so one short whole-IP check places the reference edges of the main run, and it runs at 2.5 ps with KLU. The ring sweep walks the 16 bands in one transient for each control voltage, and the settling run ends once the model says it has settled and paces its steps near the edges.
+     - Every bench prints ``sim_cpu_min``. The README's bench-time table gives each bench and corner from the CI run.
+   * - L2
+     - The ring's gain is about twice the plan's, so the trim code sits near 4, where one code step is 25%.
+     - Threatens bandwidth_low and bandwidth_high
+     - None needed. The model bench puts the crossover at 7.45 to 9.89 MHz over every N and corner, with codes 3 to 5. Halving the pump unit would narrow the spread at ff but lower the ss minimum to 6.5 MHz, so the unit stays.
+     - Bench ``model``, a line per N with band, code and crossover (rows bandwidth_low, bandwidth_high, phase_margin).
+   * - L3
+     - The precharge to V_mid takes 432 to 618 ns against the planned 100 ns.
+     - Threatens lock_time
+     - None needed. V_mid is applied from the start of calibration, so the precharge runs under the band search. The model counts the measured precharge, and the worst lock time is 2.93 µs at ss against 4 µs.
+     - Bench ``model`` (row lock_time).
+
