@@ -1,8 +1,8 @@
 """Whole-loop transistor run"""
 import numpy as np
 
-from clamon import ngspice
-from clamon.blocks import EDGE, TRIM, bits, pump_state, window
+from clamon import ROOT, ngspice
+from clamon.blocks import EDGE, TRIM, bits, fill, first_steady_edge, pump_state, window
 from clamon.count import count_error, cycles_per_period
 from clamon.measure import crossings
 from clamon.model import Loop, agreement, phase_response
@@ -17,13 +17,40 @@ STEP = 100e-12
 ZERO_CYCLES = 2
 STEP_CYCLES = 10
 START_TOLERANCE = 2.5e-4
+START_PHASE_LIMIT = 25e-12
 SEARCH_RUNS = 6
 CHECK_RUNS = 3
 SEARCH_STOP = 2.5e-9
-CHECK_STOP = 3.5e-9
-PHASE_STOP = 11.5e-9
+CHECK_STOP = 6.5e-9
+ENABLE_LEAD = 1.5e-9
 LEVELS = ("ring", "divider", "monitor", "clamon")
+SEARCH_DECK = ROOT / "benches" / "loop_search.spice"
+WHOLE_DECK = ROOT / "benches" / "loop.spice"
 MONITOR_BITS = [f"m{index}" for index in range(32)]
+
+# One maximum step for every run
+# The ring frequency moves by some 300 ppm between 1 and 2 ps steps, so the search, the check and
+# the main run must share a step for the start to hold within START_TOLERANCE.
+TIME_STEP = 2e-12
+
+# Divider start state, nodes high (all other divider nodes start low)
+# These are the levels of a running divider at N = 20, read from a reduced-deck run at tt with the clock
+# low, eight clock cycles before its output rises, and rounded to the rails. Starting there gives the
+# first divided edge about 2 ns into a run, with no glitch at t = 0.
+DIVIDER_HIGH = """f2 f4 m1_b m2_b m3_b m4 mod3 xlogic.clk_b
+xcell1.a xcell1.a6 xcell1.b1 xcell1.b2 xcell1.xb xcell1.ya xcell1.yb xcell1.ym
+xcell2.a1 xcell2.a2 xcell2.a5 xcell2.b xcell2.b3 xcell2.xa xcell2.ya xcell2.yb xcell2.ym
+xcell3.a xcell3.a1 xcell3.a2 xcell3.b1 xcell3.m1 xcell3.m2 xcell3.yb xcell3.ym
+xcell4.a1 xcell4.a2 xcell4.a5 xcell4.b xcell4.b3 xcell4.m1 xcell4.m4 xcell4.xa xcell4.ya xcell4.yb
+xcell4.ym""".split()
+DIVIDER_LOW = """clk1 f1 f3 m1 m2 m3 m4_b mod3_b xlogic.e1 xlogic.n4_b
+xcell1.a1 xcell1.a2 xcell1.a3 xcell1.a4 xcell1.a5 xcell1.b xcell1.b3 xcell1.m1 xcell1.m2 xcell1.m3
+xcell1.m4 xcell1.xa xcell1.xm
+xcell2.a xcell2.a3 xcell2.a4 xcell2.a6 xcell2.b1 xcell2.b2 xcell2.m1 xcell2.m2 xcell2.m3 xcell2.m4
+xcell2.xb xcell2.xm
+xcell3.a3 xcell3.a4 xcell3.a5 xcell3.a6 xcell3.b xcell3.b2 xcell3.b3 xcell3.m3 xcell3.m4 xcell3.xa
+xcell3.xb xcell3.xm xcell3.ya
+xcell4.a xcell4.a3 xcell4.a4 xcell4.a6 xcell4.b1 xcell4.b2 xcell4.m2 xcell4.m3 xcell4.xb xcell4.xm""".split()
 
 
 def band_bits(band):
@@ -31,17 +58,25 @@ def band_bits(band):
     return [1 if element > band else 0 for element in range(1, 16)]
 
 
-def logic_inputs(corner, band):
-    """Static logic levels of the IP, each through the logic's output resistance."""
+def static_levels(corner, band):
+    """Placeholder values of the logic's static outputs."""
     load = load_setting(N)
-    levels = {"en": 1, "sel0": 0, "sel1": 0, "ld0": load & 1, "ld1": load >> 1}
-    levels |= {f"t{index}": bit for index, bit in enumerate(bits(TRIM, 4))}
-    levels |= {f"n{index}": bit for index, bit in enumerate(bits(N, 5))}
-    levels |= {f"c{index + 1}": bit for index, bit in enumerate(band_bits(band))}
-    lines = []
-    for name, level in levels.items():
-        lines += [f"V{name} {name}_src 0 {corner.vdd * level}", f"R{name} {name}_src {name} 1k"]
-    return "\n".join(lines)
+    levels = {"EN": 1, "SEL0": 0, "SEL1": 0, "LD0": load & 1, "LD1": load >> 1}
+    levels |= {f"T{index}": bit for index, bit in enumerate(bits(TRIM, 4))}
+    levels |= {f"N{index}": bit for index, bit in enumerate(bits(N, 5))}
+    levels |= {f"C{index + 1}": bit for index, bit in enumerate(band_bits(band))}
+    return {name: f"{corner.vdd * level:.6g}" for name, level in levels.items()}
+
+
+def divider_start(vdd, prefix):
+    """.ic lines that start the divider in its known state."""
+    conditions = [f"v({prefix}{node})={vdd:.6g}" for node in DIVIDER_HIGH]
+    conditions += [f"v({prefix}{node})=0" for node in DIVIDER_LOW]
+    return "\n".join(".ic " + " ".join(conditions[index:index + 6]) for index in range(0, len(conditions), 6))
+
+
+def transient(stop, probes):
+    return {"STEP": f"{TIME_STEP:.6g}", "STOP": f"{stop:.6e}", "PROBES": " ".join(probes)}
 
 
 def square(rising, vdd):
@@ -53,60 +88,18 @@ def square(rising, vdd):
     return "pwl(" + " ".join(points) + ")"
 
 
-def transient(stop, probes):
-    return f"""
-.options method=trap
-.tran 1p {stop:.6e} 0 1p uic
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt {' '.join(probes)}
-.endc
-"""
+def search_deck(corner, band, vc, stop):
+    values = static_levels(corner, band)
+    values = {name: value for name, value in values.items() if name[0] in "CN"}
+    values |= {"VC": f"{vc:.6f}", "VDD": f"{corner.vdd:.6g}", "START": divider_start(corner.vdd, "xdivider.")}
+    return fill(SEARCH_DECK, values | transient(stop, ["v(ph0)"]))
 
 
-def reduced_deck(corner, band, vc, stop):
-    """Ring, phase buffers, divider and output buffer: the search deck."""
-    phases = " ".join(f"ph{index}" for index in range(8))
-    enables = " ".join(f"c{index}" for index in range(1, 16))
-    buffers = "\n".join(f"Xpb{index} ph{index} pb{index} vdd 0 phbuf" for index in range(8))
-    return f"""
-Vdd vdd 0 {{vdd}}
-Vvc vc_src 0 {vc:.6f}
-Rvc vc_src vc 1k
-Cvc vc 0 1p
-{logic_inputs(corner, band)}
-Xring vc {enables} {phases} clk vdd 0 ring
-{buffers}
-Xdivider clk n0 n1 n2 n3 n4 div_clk vdd 0 divider
-Xoutbuf clk clk_out vdd 0 outbuf
-Cspine clk_out 0 20f
-.ic v(vc)={vc:.6f} v(ph0)=0 v(ph4)={corner.vdd}
-""" + transient(stop, ["v(ph0)"])
-
-
-def full_deck(corner, band, vc, stop, reference, pfd_en, zero, probes, settled=""):
-    """The whole IP at N = 20 with its spine load."""
-    return f"""
-Vdd vdd 0 {{vdd}}
-Vref ref_src 0 {reference}
-Rref ref_src ref_in 1k
-Vpfd_en pfd_en_src 0 {pfd_en}
-Rpfd_en pfd_en_src pfd_en 1k
-Vzero zero_src 0 {zero}
-Rzero zero_src zero 1k
-{logic_inputs(corner, band)}
-Xip ref_in en pfd_en sel0 sel1 t0 t1 t2 t3 n0 n1 n2 n3 n4
-+ c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 ld0 ld1 zero
-+ clk_out div_clk ref_clk {' '.join(MONITOR_BITS)} vdd 0 clamon
-Cspine clk_out 0 20f
-Cspine_wire clk_out 0 {{cwire}}
-Cref_clk ref_clk 0 2f
-.ic v(xip.vctrl)={vc:.6f} v(xip.xfilter.vz)={vc:.6f} v(xip.vc)={vc:.6f}
-.ic v(xip.ph0)=0 v(xip.ph4)={corner.vdd}
-{settled}
-""" + transient(stop, probes)
+def whole_deck(corner, band, vc, stop, reference, pfd_en, zero, probes, settled):
+    values = static_levels(corner, band)
+    values |= {"VC": f"{vc:.6f}", "VDD": f"{corner.vdd:.6g}", "REFERENCE": reference, "PFD_EN": pfd_en,
+               "ZERO": zero, "START": divider_start(corner.vdd, "xip.xdivider."), "SETTLED": settled}
+    return fill(WHOLE_DECK, values | transient(stop, probes))
 
 
 def ring_frequency(time, ph0, vdd, settle):
@@ -118,17 +111,17 @@ def ring_frequency(time, ph0, vdd, settle):
 
 
 def reduced_frequency(corner, band, vc, name):
-    body = reduced_deck(corner, band, vc, SEARCH_STOP)
+    body = search_deck(corner, band, vc, SEARCH_STOP)
     _, table = ngspice.run(corner, name, body, levels=("ring", "divider"), stop=SEARCH_STOP, data="loop.txt")
     return ring_frequency(table["time"], table["v(ph0)"], corner.vdd, 0.8e-9)
 
 
-def full_free_run(corner, band, vc, name, settled, stop):
-    """Whole IP with the detector held off: ring frequency, divided edges and the reference buffer delay."""
-    reference = square(np.arange(1e-9, stop, T_REF), corner.vdd)
-    body = full_deck(corner, band, vc, stop, reference, 0, 0,
-                     ["v(xip.ph0)", "v(div_clk)", "v(xip.ref)", "v(ref_in)"], settled)
-    _, table = ngspice.run(corner, name, body, levels=LEVELS, stop=stop, data="loop.txt")
+def check_run(corner, band, vc, name, settled):
+    """Whole IP with the detector held off: ring frequency, first steady divided edge, reference buffer delay."""
+    reference = square(np.arange(1e-9, CHECK_STOP, T_REF), corner.vdd)
+    body = whole_deck(corner, band, vc, CHECK_STOP, reference, 0, 0,
+                      ["v(xip.ph0)", "v(div_clk)", "v(xip.ref)", "v(ref_in)"], settled)
+    _, table = ngspice.run(corner, name, body, levels=LEVELS, stop=CHECK_STOP, data="loop.txt")
     t = table["time"]
     frequency = ring_frequency(t, table["v(xip.ph0)"], corner.vdd, 1.5e-9)
     divided = crossings(t, table["v(div_clk)"], corner.vdd / 2)
@@ -137,20 +130,11 @@ def full_free_run(corner, band, vc, name, settled, stop):
     count = min(driven.size, buffered.size)
     if count == 0:
         raise ngspice.SimulationError(f"{name}: no reference edge")
-    return frequency, divided, float(np.median(buffered[:count] - driven[:count]))
-
-
-def steady_edge(divided, frequency, after):
-    """Last divided edge of a run, checked to follow the one before by one full period.
-
-    The divider starts from an arbitrary state, so its first output after start-up can come early
-    (a glitch at t = 0) or late (up to about 1.6 N ring cycles).
-    """
-    period = N / frequency
-    steady = divided[divided > after]
-    if steady.size < 2 or abs(steady[-1] - steady[-2] - period) > 0.01 * period:
-        raise ngspice.SimulationError(f"no two steady divided edges after {after * 1e9:.1f} ns: {divided * 1e9}")
-    return steady[-1]
+    try:
+        first = first_steady_edge(divided, N / frequency, 0.5e-9)
+    except ValueError as error:
+        raise ngspice.SimulationError(f"{name}: {error}") from None
+    return frequency, first, float(np.median(buffered[:count] - driven[:count]))
 
 
 def secant(points, target, vdd):
@@ -180,39 +164,41 @@ def find_control(corner, band):
     kvco = (f1 - f0) / (v1 - v0)
 
     # Correct for the loads that the reduced deck lacks
+    # The first correction uses the reduced deck's gain, and later ones the secant of the whole-IP runs.
+    checks = []
     for attempt in range(CHECK_RUNS):
         icp, settled = pump_state(corner, vc)
-        frequency, _, _ = full_free_run(corner, band, vc, f"check{attempt}", settled, CHECK_STOP)
+        frequency, first, buffer_delay = check_run(corner, band, vc, f"check{attempt}", settled)
+        checks.append((vc, frequency))
         error = frequency / target - 1
-        ngspice.progress(f"loop: whole IP at vc {vc:.5f} V, {frequency / 1e9:.5f} GHz ({error * 1e6:+.0f} ppm)")
+        ngspice.progress(f"loop: whole IP at vc {vc:.5f} V, {frequency / 1e9:.5f} GHz ({error * 1e6:+.0f} ppm), "
+                         f"first divided edge {first * 1e9:.4f} ns")
         if abs(error) < START_TOLERANCE:
-            return vc, kvco, icp, settled
-        vc -= (frequency - target) / kvco
+            return vc, kvco, icp, settled, frequency, first, buffer_delay
+        vc = vc - (frequency - target) / kvco if len(checks) == 1 else secant(checks, target, corner.vdd)
     raise ngspice.SimulationError(f"the whole IP did not start within {START_TOLERANCE * 1e6:.0f} ppm")
 
 
 def run(corner):
     band, _ = choose_band(lambda band: reduced_frequency(corner, band, corner.vdd / 2, f"band{band}"), N * F_REF)
     ngspice.progress(f"loop: band {band}")
-    vc, kvco, icp, settled = find_control(corner, band)
+    vc, kvco, icp, settled, frequency, divided, buffer_delay = find_control(corner, band)
 
-    # Find the steady divided edges of the free-running IP
-    frequency, divided, buffer_delay = full_free_run(corner, band, vc, "phase", settled, PHASE_STOP)
-    ngspice.progress(f"loop: free run {frequency / 1e9:.5f} GHz, divided edges (ns) {np.round(divided * 1e9, 3)}")
-    last = steady_edge(divided, frequency, 2e-9)
-
-    # Align the first reference edge with a predicted divided edge after the free-run window
+    # Align the first reference edge with the check run's first divided edge
+    # The main run starts from the same state as the check, so its divided edges match the check's until
+    # the detector acts. The detector is enabled ENABLE_LEAD before the first reference edge, so an
+    # edge too early for that is moved on by whole periods.
     period = N / frequency
-    first = last + np.ceil((PHASE_STOP - last) / period) * period
+    first = divided + np.ceil(max(0.0, ENABLE_LEAD + EDGE - divided) / period) * period
     cycles = ZERO_CYCLES + STEP_CYCLES + 1
     rising = first - buffer_delay + np.arange(cycles) * T_REF
     rising[ZERO_CYCLES:] += STEP
     stop = rising[-1] + 0.5 * T_REF + 0.5e-9
     probes = ["v(xip.ref)", "v(div_clk)", "v(xip.ph0)", "v(xip.vctrl)", "i(vdd)"]
     probes += [f"v({bit})" for bit in MONITOR_BITS]
-    body = full_deck(corner, band, vc, stop, square(rising, corner.vdd),
-                     window(corner.vdd, first - 1.5e-9, stop + 1e-9),
-                     window(corner.vdd, first - 1.5e-9, rising[ZERO_CYCLES] - 1e-9), probes, settled)
+    body = whole_deck(corner, band, vc, stop, square(rising, corner.vdd),
+                      window(corner.vdd, first - ENABLE_LEAD, stop + 1e-9),
+                      window(corner.vdd, first - ENABLE_LEAD, rising[ZERO_CYCLES] - 1e-9), probes, settled)
     ngspice.progress(f"loop: whole transistor run of {stop * 1e9:.1f} ns, first aligned edge {first * 1e9:.3f} ns")
     _, table = ngspice.run(corner, "loop", body, levels=LEVELS, stop=stop, data="loop.txt")
     loop = Loop(icp=icp, kvco=kvco, n=N, f_ref=F_REF, r=5e3 * corner.res_scale,
@@ -245,6 +231,9 @@ def analyse(table, vdd, first, rising, frequency, loop, folder):
 
     # Phase error at the detector inputs, against the model from the same start
     errors = phase_errors(reference_edges, divided_edges)
+    if abs(errors[0]) > START_PHASE_LIMIT:
+        raise ngspice.SimulationError(f"the run starts {errors[0] * 1e12:.1f} ps out of phase, so the divided edge "
+                                      "was not where the check run put it")
     after_step = errors[ZERO_CYCLES:]
     predicted = phase_response(loop, errors[0], cycles, residue=frequency - N * F_REF, steps={ZERO_CYCLES: STEP})
     ngspice.progress("loop: phase error by cycle (ps) " + " ".join(f"{value * 1e12:.1f}" for value in errors))

@@ -1,7 +1,11 @@
 """Block characterisation shared by the loop benches"""
+import re
+from pathlib import Path
+
 import numpy as np
 
 from clamon import ngspice
+from clamon.measure import edge_times
 
 TRIM = 8
 EDGE = 20e-12
@@ -63,3 +67,35 @@ wrdata pump.txt all
                   if name.split(".")[0] in ("xbias", "xcp", "xpresets", "ib_cp", "ib_pre") and "#" not in name]
     lines = [".ic " + " ".join(conditions[index:index + 6]) for index in range(0, len(conditions), 6)]
     return (up_current + down_current) / 2, "\n".join(lines)
+
+
+def fill(path, values):
+    """Deck text of a bench file with each @NAME@ replaced by values[NAME].
+
+    Every placeholder in the file must have a value and every value a placeholder, so that a renamed
+    node or a stale key fails here rather than as a silently unconnected source.
+    """
+    text = Path(path).read_text()
+    found = set(re.findall(r"@([A-Z][A-Z0-9_]*)@", text))
+    missing = sorted(found - set(values))
+    unused = sorted(set(values) - found)
+    if missing or unused:
+        raise ValueError(f"{Path(path).name}: no value for {missing}, no placeholder for {unused}")
+    text = re.sub(r"@([A-Z][A-Z0-9_]*)@", lambda match: str(values[match.group(1)]), text)
+    if "@" in text:
+        raise ValueError(f"{Path(path).name}: malformed placeholder left after filling")
+    return text
+
+
+def first_steady_edge(edges, period, after):
+    """First divided edge after a time that the next edge follows by one period, within 1%."""
+    edges = edge_times(edges, "divided edges")
+    if not (period > 0 and np.isfinite(period)):
+        raise ValueError(f"period must be positive, not {period!r}")
+    edges = edges[edges > after]
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} divided edges after {after * 1e9:.2f} ns, need two")
+    if abs(edges[1] - edges[0] - period) > 0.01 * period:
+        raise ValueError(f"divided edges {edges[0] * 1e9:.4f} and {edges[1] * 1e9:.4f} ns are not one period "
+                         f"({period * 1e9:.4f} ns) apart")
+    return float(edges[0])

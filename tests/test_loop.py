@@ -1,0 +1,124 @@
+"""Loop bench helpers"""
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from clamon import ROOT
+from clamon.bench_loop import DIVIDER_HIGH, DIVIDER_LOW, divider_start, search_deck, whole_deck
+from clamon.blocks import fill, first_steady_edge
+from clamon.corner import Corner
+
+PERIOD = 4e-9
+
+
+def deck(tmp_path, text):
+    path = tmp_path / "bench.spice"
+    path.write_text(text)
+    return path
+
+
+def test_fill_replaces_every_placeholder(tmp_path):
+    path = deck(tmp_path, "* title\nVvc vc 0 @VC@\nRload vc 0 @LOAD@\n.tran @STEP@ @STOP@\n")
+    text = fill(path, {"VC": "0.35", "LOAD": "1k", "STEP": "2p", "STOP": "6n"})
+    assert text == "* title\nVvc vc 0 0.35\nRload vc 0 1k\n.tran 2p 6n\n"
+
+
+def test_fill_repeats_a_placeholder(tmp_path):
+    path = deck(tmp_path, ".ic v(a)=@VC@ v(b)=@VC@\n")
+    assert fill(path, {"VC": 0.4}) == ".ic v(a)=0.4 v(b)=0.4\n"
+
+
+def test_fill_fails_on_a_missing_value(tmp_path):
+    path = deck(tmp_path, "Vvc vc 0 @VC@\n.tran @STEP@ 1n\n")
+    with pytest.raises(ValueError, match="STEP"):
+        fill(path, {"VC": "0.35"})
+
+
+def test_fill_fails_on_an_unused_value(tmp_path):
+    path = deck(tmp_path, "Vvc vc 0 @VC@\n")
+    with pytest.raises(ValueError, match="STOP"):
+        fill(path, {"VC": "0.35", "STOP": "1n"})
+
+
+def test_fill_fails_on_a_garbled_placeholder(tmp_path):
+    path = deck(tmp_path, "Vvc vc 0 @VC@\nRload vc 0 @load\n")
+    with pytest.raises(ValueError, match="malformed"):
+        fill(path, {"VC": "0.35"})
+
+
+def test_fill_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        fill(tmp_path / "none.spice", {})
+
+
+def test_first_steady_edge_known_answer():
+    edges = np.array([1.966, 1.966 + 4.0, 1.966 + 8.0]) * 1e-9
+    assert first_steady_edge(edges, PERIOD, 0.5e-9) == pytest.approx(1.966e-9)
+
+
+def test_first_steady_edge_skips_a_start_glitch():
+    edges = np.array([0.002, 6.43, 10.43]) * 1e-9
+    assert first_steady_edge(edges, PERIOD, 0.5e-9) == pytest.approx(6.43e-9)
+
+
+def test_first_steady_edge_rejects_twice_the_period():
+    edges = np.array([2.0, 6.0]) * 1e-9
+    with pytest.raises(ValueError, match="not one period"):
+        first_steady_edge(edges, 2 * PERIOD, 0.5e-9)
+    with pytest.raises(ValueError, match="not one period"):
+        first_steady_edge(edges, PERIOD / 2, 0.5e-9)
+
+
+def test_first_steady_edge_rejects_a_late_or_early_second_edge():
+    # 1% of a period is 40 ps
+    assert first_steady_edge(np.array([2.0, 6.039]) * 1e-9, PERIOD, 0.5e-9) == pytest.approx(2e-9)
+    for second in (6.041, 5.959):
+        with pytest.raises(ValueError):
+            first_steady_edge(np.array([2.0, second]) * 1e-9, PERIOD, 0.5e-9)
+
+
+def test_first_steady_edge_rejects_bad_input():
+    with pytest.raises(ValueError, match="need two"):
+        first_steady_edge(np.array([2e-9]), PERIOD, 0.5e-9)
+    with pytest.raises(ValueError, match="need two"):
+        first_steady_edge(np.array([0.1e-9, 2e-9]), PERIOD, 0.5e-9)
+    with pytest.raises(ValueError):
+        first_steady_edge(np.array([6e-9, 2e-9]), PERIOD, 0.5e-9)
+    with pytest.raises(ValueError):
+        first_steady_edge(np.array([2e-9, np.nan]), PERIOD, 0.5e-9)
+    with pytest.raises(ValueError):
+        first_steady_edge(np.array([2e-9, 6e-9]), -PERIOD, 0.5e-9)
+
+
+def test_divider_start_sets_each_node_once():
+    conditions = []
+    for line in divider_start(0.7, "xip.xdivider.").splitlines():
+        assert line.startswith(".ic ")
+        conditions += line.split()[1:]
+    levels = dict(condition.split("=") for condition in conditions)
+    assert len(levels) == len(conditions) == len(DIVIDER_HIGH) + len(DIVIDER_LOW)
+    assert levels["v(xip.xdivider.f2)"] == "0.7" and levels["v(xip.xdivider.f1)"] == "0"
+    assert sorted(levels.values()).count("0.7") == len(DIVIDER_HIGH)
+
+
+def test_divider_start_names_divider_nodes():
+    # Every node must exist in its cell, because a condition on an unknown node does nothing
+    words = {cell: set((ROOT / "build" / "cells" / f"{cell}.spice").read_text().split())
+             for cell in ("tspc23", "div_logic")}
+    words["divider"] = set((ROOT / "spice" / "divider.spice").read_text().split())
+    for node in DIVIDER_HIGH + DIVIDER_LOW:
+        instance, _, name = node.rpartition(".")
+        cell = {"": "divider", "xlogic": "div_logic"}.get(instance, "tspc23")
+        assert name in words[cell], node
+
+
+def test_decks_fill_completely():
+    corner = Corner("tt", "", 0.7, 25, 1, 1, Path("header.spice"), Path("cells.spice"), Path("."))
+    search = search_deck(corner, 14, 0.35, 2.5e-9)
+    assert "Vc14 c14_src 0 0\n" in search and "Vc15 c15_src 0 0.7\n" in search
+    assert "Vn2 n2_src 0 0.7\n" in search and "Vn0 n0_src 0 0\n" in search
+    whole = whole_deck(corner, 14, 0.35, 6.5e-9, "pwl(0 0 1n 0.7)", 0, 0, ["v(div_clk)"], ".ic v(xip.vz)=0.35")
+    assert ".tran 2e-12 6.500000e-09 0 2e-12 uic" in whole
+    assert "Vt3 t3_src 0 0.7\n" in whole and "Vt0 t0_src 0 0\n" in whole
+    assert "@" not in search + whole
