@@ -1,4 +1,4 @@
-* Whole-loop bench: ring, phase buffers, divider and output buffer
+* Whole-loop bench: ring, phase buffers, divider and output buffer with their loads
 
 * supply and control voltage
 Vdd vdd 0 {vdd}
@@ -47,6 +47,10 @@ Vn3 n3_src 0 @N3@
 Rn3 n3_src n3 1k
 Vn4 n4_src 0 @N4@
 Rn4 n4_src n4 1k
+Vld0 ld0_src 0 @LD0@
+Rld0 ld0_src ld0 1k
+Vld1 ld1_src 0 @LD1@
+Rld1 ld1_src ld1 1k
 
 * ring with its phase buffers, divider and output buffer into the spine
 Xring vc c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
@@ -60,6 +64,20 @@ Xpb5 ph5 pb5 vdd 0 phbuf
 Xpb6 ph6 pb6 vdd 0 phbuf
 Xpb7 ph7 pb7 vdd 0 phbuf
 Xdivider clk n0 n1 n2 n3 n4 div_clk vdd 0 divider
+
+* the monitor's first stages as the phase loads, with the reference held low
+* Unloaded phase buffers also make the step collapse at ff with a 2.5 ps maximum step.
+Xin0 pb0 pb1 p16 p17 p18 p19 ld0 ld1 vdd 0 interp
+Xin1 pb1 pb2 p20 p21 p22 p23 ld0 ld1 vdd 0 interp
+Xin2 pb2 pb3 p24 p25 p26 p27 ld0 ld1 vdd 0 interp
+Xin3 pb3 pb4 p28 p29 p30 p31 ld0 ld1 vdd 0 interp
+Xin4 pb4 pb5 p0 p1 p2 p3 ld0 ld1 vdd 0 interp
+Xin5 pb5 pb6 p4 p5 p6 p7 ld0 ld1 vdd 0 interp
+Xin6 pb6 pb7 p8 p9 p10 p11 ld0 ld1 vdd 0 interp
+Xin7 pb7 pb0 p12 p13 p14 p15 ld0 ld1 vdd 0 interp
+Xrefpath ref ph0 ph4 zero ld0 ld1 aclk vdd 0 refpath
+Rref ref 0 1k
+Rzero zero 0 1k
 Xoutbuf clk clk_out vdd 0 outbuf
 Cspine clk_out 0 20f
 

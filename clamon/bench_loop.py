@@ -2,7 +2,7 @@
 import numpy as np
 
 from clamon import ROOT, ngspice
-from clamon.blocks import EDGE, TRIM, bits, fill, first_steady_edge, pump_state, window
+from clamon.blocks import EDGE, TRIM, bits, edge_frequency, fill, first_steady_edge, pump_state, window
 from clamon.count import count_error, cycles_per_period
 from clamon.measure import crossings
 from clamon.model import Loop, agreement, phase_response
@@ -21,17 +21,18 @@ START_PHASE_LIMIT = 25e-12
 SEARCH_RUNS = 6
 CHECK_RUNS = 3
 SEARCH_STOP = 2.5e-9
-CHECK_STOP = 6.5e-9
+CHECK_STOP = 3e-9
+CHECK_SETTLE = 1e-9
 ENABLE_LEAD = 1.5e-9
 LEVELS = ("ring", "divider", "monitor", "clamon")
 SEARCH_DECK = ROOT / "benches" / "loop_search.spice"
 WHOLE_DECK = ROOT / "benches" / "loop.spice"
 MONITOR_BITS = [f"m{index}" for index in range(32)]
 
-# One maximum step for every run
+# One maximum step for every run, 80 steps a ring cycle at N * F_REF
 # The ring frequency moves by some 300 ppm between 1 and 2 ps steps, so the search, the check and
 # the main run must share a step for the start to hold within START_TOLERANCE.
-TIME_STEP = 2e-12
+TIME_STEP = 1 / (80 * N * F_REF)
 
 # Divider start state, nodes high (all other divider nodes start low)
 # These are the levels of a running divider at N = 20, read from a reduced-deck run at tt with the clock
@@ -90,7 +91,7 @@ def square(rising, vdd):
 
 def search_deck(corner, band, vc, stop):
     values = static_levels(corner, band)
-    values = {name: value for name, value in values.items() if name[0] in "CN"}
+    values = {name: value for name, value in values.items() if name[0] in "CNL"}
     values |= {"VC": f"{vc:.6f}", "VDD": f"{corner.vdd:.6g}", "START": divider_start(corner.vdd, "xdivider.")}
     return fill(SEARCH_DECK, values | transient(stop, ["v(ph0)"]))
 
@@ -107,7 +108,7 @@ def ring_frequency(time, ph0, vdd, settle):
     edges = edges[edges > settle]
     if edges.size < 5:
         raise ngspice.SimulationError(f"the ring made {edges.size} edges after {settle * 1e9:.1f} ns")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    return edge_frequency(edges)
 
 
 def reduced_frequency(corner, band, vc, name):
@@ -117,24 +118,23 @@ def reduced_frequency(corner, band, vc, name):
 
 
 def check_run(corner, band, vc, name, settled):
-    """Whole IP with the detector held off: ring frequency, first steady divided edge, reference buffer delay."""
+    """Whole IP with the detector held off: ring frequency, first divided edge, reference buffer delay."""
     reference = square(np.arange(1e-9, CHECK_STOP, T_REF), corner.vdd)
     body = whole_deck(corner, band, vc, CHECK_STOP, reference, 0, 0,
                       ["v(xip.ph0)", "v(div_clk)", "v(xip.ref)", "v(ref_in)"], settled)
     _, table = ngspice.run(corner, name, body, levels=LEVELS, stop=CHECK_STOP, data="loop.txt")
     t = table["time"]
-    frequency = ring_frequency(t, table["v(xip.ph0)"], corner.vdd, 1.5e-9)
+    frequency = ring_frequency(t, table["v(xip.ph0)"], corner.vdd, CHECK_SETTLE)
     divided = crossings(t, table["v(div_clk)"], corner.vdd / 2)
+    divided = divided[divided > 0.5e-9]
     driven = crossings(t, table["v(ref_in)"], corner.vdd / 2)
     buffered = crossings(t, table["v(xip.ref)"], corner.vdd / 2)
     count = min(driven.size, buffered.size)
     if count == 0:
         raise ngspice.SimulationError(f"{name}: no reference edge")
-    try:
-        first = first_steady_edge(divided, N / frequency, 0.5e-9)
-    except ValueError as error:
-        raise ngspice.SimulationError(f"{name}: {error}") from None
-    return frequency, first, float(np.median(buffered[:count] - driven[:count]))
+    if divided.size == 0:
+        raise ngspice.SimulationError(f"{name}: no divided edge from the known divider start")
+    return frequency, float(divided[0]), float(np.median(buffered[:count] - driven[:count]))
 
 
 def secant(points, target, vdd):
@@ -148,11 +148,11 @@ def secant(points, target, vdd):
     return float(np.clip(v0 + (target - f0) * (v1 - v0) / (f1 - f0), 0.1, vdd - 0.1))
 
 
-def find_control(corner, band):
-    """Search vc on the reduced deck, then correct it on the whole IP until it starts within tolerance."""
+def find_control(corner, band, middle):
+    """Search vc on the reduced deck from the band's frequency at vdd/2, then correct it on the whole IP."""
     target = N * F_REF
-    points = []
-    vc = corner.vdd / 2
+    points = [(corner.vdd / 2, middle)]
+    vc = secant(points, target, corner.vdd)
     for attempt in range(SEARCH_RUNS):
         frequency = reduced_frequency(corner, band, vc, f"search{attempt}")
         points.append((vc, frequency))
@@ -180,20 +180,21 @@ def find_control(corner, band):
 
 
 def run(corner):
-    band, _ = choose_band(lambda band: reduced_frequency(corner, band, corner.vdd / 2, f"band{band}"), N * F_REF)
-    ngspice.progress(f"loop: band {band}")
-    vc, kvco, icp, settled, frequency, divided, buffer_delay = find_control(corner, band)
+    band, middle = choose_band(lambda band: reduced_frequency(corner, band, corner.vdd / 2, f"band{band}"), N * F_REF)
+    ngspice.progress(f"loop: band {band}, {middle / 1e9:.5f} GHz at vdd/2")
+    vc, kvco, icp, settled, frequency, divided, buffer_delay = find_control(corner, band, middle)
 
     # Align the first reference edge with the check run's first divided edge
     # The main run starts from the same state as the check, so its divided edges match the check's until
     # the detector acts. The detector is enabled ENABLE_LEAD before the first reference edge, so an
-    # edge too early for that is moved on by whole periods.
+    # edge too early for that is moved on by whole periods. The main run itself shows that this edge is
+    # steady (the next follows one period later) and where it fell.
     period = N / frequency
     first = divided + np.ceil(max(0.0, ENABLE_LEAD + EDGE - divided) / period) * period
     cycles = ZERO_CYCLES + STEP_CYCLES + 1
     rising = first - buffer_delay + np.arange(cycles) * T_REF
     rising[ZERO_CYCLES:] += STEP
-    stop = rising[-1] + 0.5 * T_REF + 0.5e-9
+    stop = rising[-1] + 0.5 * T_REF + 0.1e-9
     probes = ["v(xip.ref)", "v(div_clk)", "v(xip.ph0)", "v(xip.vctrl)", "i(vdd)"]
     probes += [f"v({bit})" for bit in MONITOR_BITS]
     body = whole_deck(corner, band, vc, stop, square(rising, corner.vdd),
@@ -224,6 +225,10 @@ def analyse(table, vdd, first, rising, frequency, loop, folder):
     ph0_edges = crossings(t, table["v(xip.ph0)"], half)
     if reference_edges.size != cycles:
         raise ngspice.SimulationError(f"expected {cycles} reference edges, found {reference_edges.size}")
+    try:
+        first_steady_edge(divided_edges, N / frequency, first - T_REF / 2)
+    except ValueError as error:
+        raise ngspice.SimulationError(f"the aligned divided edge is not steady: {error}") from None
 
     # Count ring cycles in each divided-clock period
     counts = cycles_per_period(ph0_edges, divided_edges[divided_edges > first - T_REF / 2])

@@ -99,3 +99,16 @@ def first_steady_edge(edges, period, after):
         raise ValueError(f"divided edges {edges[0] * 1e9:.4f} and {edges[1] * 1e9:.4f} ns are not one period "
                          f"({period * 1e9:.4f} ns) apart")
     return float(edges[0])
+
+
+def edge_frequency(edges):
+    """Frequency of a run of rising edges, one a cycle, from the least-squares slope of edge time on index.
+
+    The fit weighs every edge, so the interpolation error of a single crossing on the time grid counts
+    less than in the span from first to last edge.
+    """
+    edges = edge_times(edges, "edges")
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} edges, need three or more")
+    slope = np.polyfit(np.arange(edges.size), edges, 1)[0]
+    return float(1 / slope)

@@ -6,7 +6,7 @@ import pytest
 
 from clamon import ROOT
 from clamon.bench_loop import DIVIDER_HIGH, DIVIDER_LOW, divider_start, search_deck, whole_deck
-from clamon.blocks import fill, first_steady_edge
+from clamon.blocks import edge_frequency, fill, first_steady_edge
 from clamon.corner import Corner
 
 PERIOD = 4e-9
@@ -119,6 +119,31 @@ def test_decks_fill_completely():
     assert "Vc14 c14_src 0 0\n" in search and "Vc15 c15_src 0 0.7\n" in search
     assert "Vn2 n2_src 0 0.7\n" in search and "Vn0 n0_src 0 0\n" in search
     whole = whole_deck(corner, 14, 0.35, 6.5e-9, "pwl(0 0 1n 0.7)", 0, 0, ["v(div_clk)"], ".ic v(xip.vz)=0.35")
-    assert ".tran 2e-12 6.500000e-09 0 2e-12 uic" in whole
+    assert ".tran 2.5e-12 6.500000e-09 0 2.5e-12 uic" in whole
     assert "Vt3 t3_src 0 0.7\n" in whole and "Vt0 t0_src 0 0\n" in whole
     assert "@" not in search + whole
+
+
+def test_edge_frequency_known_answer():
+    edges = 1e-9 + np.arange(12) * 200e-12
+    assert edge_frequency(edges) == pytest.approx(5e9, rel=1e-9)
+    assert edge_frequency(1e-9 + np.arange(12) * 400e-12) == pytest.approx(2.5e9, rel=1e-9)
+
+
+def test_edge_frequency_averages_crossing_errors():
+    # Alternating 0.2 ps errors put the first-to-last span 182 ppm out, the fit 42 ppm
+    edges = 1e-9 + np.arange(12) * 200e-12 + 0.2e-12 * (-1) ** np.arange(12)
+    span = (edges.size - 1) / (edges[-1] - edges[0])
+    assert abs(span / 5e9 - 1) > 150e-6
+    assert abs(edge_frequency(edges) / 5e9 - 1) < 50e-6
+
+
+def test_edge_frequency_rejects_bad_input():
+    with pytest.raises(ValueError, match="three"):
+        edge_frequency([1e-9, 1.2e-9])
+    with pytest.raises(ValueError):
+        edge_frequency([1e-9, 1.4e-9, 1.2e-9])
+    with pytest.raises(ValueError):
+        edge_frequency([1e-9, np.inf, 1.4e-9])
+    with pytest.raises(ValueError):
+        edge_frequency([[1e-9, 1.2e-9, 1.4e-9]])

@@ -11,3 +11,5 @@ The reference edges were placed on the last divided edge of a 5 ns free run of t
 ## Fix
 
 The free run that fixes the phase now lasts 11.5 ns, and only a divided edge that follows the one before it by exactly one period (within 1%) is accepted, or the bench fails. The whole run ends half a reference cycle and 0.5 ns after the last reference edge, and a reading past the end of the data fails the bench.
+
+The known divider start of loop-run-time.md later replaced the 11.5 ns free run, and the one-period test of the aligned divided edge moved into the main run.
