@@ -29,10 +29,12 @@ SEARCH_DECK = ROOT / "benches" / "loop_search.spice"
 WHOLE_DECK = ROOT / "benches" / "loop.spice"
 MONITOR_BITS = [f"m{index}" for index in range(32)]
 
-# One maximum step for every run, 80 steps a ring cycle at N * F_REF
-# The ring frequency moves by some 300 ppm between 1 and 2 ps steps, so the search, the check and
-# the main run must share a step for the start to hold within START_TOLERANCE.
-TIME_STEP = 1 / (80 * N * F_REF)
+# Maximum steps: 2 ps on the search deck, 80 steps a ring cycle on the whole IP, 2 ps if that collapses
+# The ring frequency moves by some 300 ppm between 1 and 2 ps steps, so the check runs and the main run
+# share one step for the start to hold within START_TOLERANCE. The search deck only seeds the checks, and
+# at ff it can collapse at 2.5 ps.
+SEARCH_STEP = 2e-12
+WHOLE_STEPS = (1 / (80 * N * F_REF), 2e-12)
 
 # Divider start state, nodes high (all other divider nodes start low)
 # These are the levels of a running divider at N = 20, read from a reduced-deck run at tt with the clock
@@ -76,8 +78,8 @@ def divider_start(vdd, prefix):
     return "\n".join(".ic " + " ".join(conditions[index:index + 6]) for index in range(0, len(conditions), 6))
 
 
-def transient(stop, probes):
-    return {"STEP": f"{TIME_STEP:.6g}", "STOP": f"{stop:.6e}", "PROBES": " ".join(probes)}
+def transient(stop, probes, step):
+    return {"STEP": f"{step:.6g}", "STOP": f"{stop:.6e}", "PROBES": " ".join(probes)}
 
 
 def square(rising, vdd):
@@ -93,14 +95,14 @@ def search_deck(corner, band, vc, stop):
     values = static_levels(corner, band)
     values = {name: value for name, value in values.items() if name[0] in "CNL"}
     values |= {"VC": f"{vc:.6f}", "VDD": f"{corner.vdd:.6g}", "START": divider_start(corner.vdd, "xdivider.")}
-    return fill(SEARCH_DECK, values | transient(stop, ["v(ph0)"]))
+    return fill(SEARCH_DECK, values | transient(stop, ["v(ph0)"], SEARCH_STEP))
 
 
-def whole_deck(corner, band, vc, stop, reference, pfd_en, zero, probes, settled):
+def whole_deck(corner, band, vc, stop, step, reference, pfd_en, zero, probes, settled):
     values = static_levels(corner, band)
     values |= {"VC": f"{vc:.6f}", "VDD": f"{corner.vdd:.6g}", "REFERENCE": reference, "PFD_EN": pfd_en,
                "ZERO": zero, "START": divider_start(corner.vdd, "xip.xdivider."), "SETTLED": settled}
-    return fill(WHOLE_DECK, values | transient(stop, probes))
+    return fill(WHOLE_DECK, values | transient(stop, probes, step))
 
 
 def ring_frequency(time, ph0, vdd, settle):
@@ -117,10 +119,10 @@ def reduced_frequency(corner, band, vc, name):
     return ring_frequency(table["time"], table["v(ph0)"], corner.vdd, 0.8e-9)
 
 
-def check_run(corner, band, vc, name, settled):
+def check_run(corner, band, vc, step, name, settled):
     """Whole IP with the detector held off: ring frequency, first divided edge, reference buffer delay."""
     reference = square(np.arange(1e-9, CHECK_STOP, T_REF), corner.vdd)
-    body = whole_deck(corner, band, vc, CHECK_STOP, reference, 0, 0,
+    body = whole_deck(corner, band, vc, CHECK_STOP, step, reference, 0, 0,
                       ["v(xip.ph0)", "v(div_clk)", "v(xip.ref)", "v(ref_in)"], settled)
     _, table = ngspice.run(corner, name, body, levels=LEVELS, stop=CHECK_STOP, data="loop.txt")
     t = table["time"]
@@ -148,8 +150,8 @@ def secant(points, target, vdd):
     return float(np.clip(v0 + (target - f0) * (v1 - v0) / (f1 - f0), 0.1, vdd - 0.1))
 
 
-def find_control(corner, band, middle):
-    """Search vc on the reduced deck from the band's frequency at vdd/2, then correct it on the whole IP."""
+def search_control(corner, band, middle):
+    """Control voltage and ring gain from the reduced deck, searched from the band's frequency at vdd/2."""
     target = N * F_REF
     points = [(corner.vdd / 2, middle)]
     vc = secant(points, target, corner.vdd)
@@ -161,20 +163,25 @@ def find_control(corner, band, middle):
             break
         vc = secant(points, target, corner.vdd)
     (v0, f0), (v1, f1) = sorted(points, key=lambda point: abs(point[1] - target))[:2]
-    kvco = (f1 - f0) / (v1 - v0)
+    return vc, (f1 - f0) / (v1 - v0)
 
-    # Correct for the loads that the reduced deck lacks
-    # The first correction uses the reduced deck's gain, and later ones the secant of the whole-IP runs.
+
+def start_control(corner, band, vc, kvco, step, suffix):
+    """Correct vc on the whole IP until it starts within tolerance.
+
+    The first correction uses the reduced deck's gain, and later ones the secant of the whole-IP runs.
+    """
+    target = N * F_REF
     checks = []
     for attempt in range(CHECK_RUNS):
         icp, settled = pump_state(corner, vc)
-        frequency, first, buffer_delay = check_run(corner, band, vc, f"check{attempt}", settled)
+        frequency, first, buffer_delay = check_run(corner, band, vc, step, f"check{attempt}{suffix}", settled)
         checks.append((vc, frequency))
         error = frequency / target - 1
         ngspice.progress(f"loop: whole IP at vc {vc:.5f} V, {frequency / 1e9:.5f} GHz ({error * 1e6:+.0f} ppm), "
                          f"first divided edge {first * 1e9:.4f} ns")
         if abs(error) < START_TOLERANCE:
-            return vc, kvco, icp, settled, frequency, first, buffer_delay
+            return vc, icp, settled, frequency, first, buffer_delay
         vc = vc - (frequency - target) / kvco if len(checks) == 1 else secant(checks, target, corner.vdd)
     raise ngspice.SimulationError(f"the whole IP did not start within {START_TOLERANCE * 1e6:.0f} ppm")
 
@@ -182,7 +189,21 @@ def find_control(corner, band, middle):
 def run(corner):
     band, middle = choose_band(lambda band: reduced_frequency(corner, band, corner.vdd / 2, f"band{band}"), N * F_REF)
     ngspice.progress(f"loop: band {band}, {middle / 1e9:.5f} GHz at vdd/2")
-    vc, kvco, icp, settled, frequency, divided, buffer_delay = find_control(corner, band, middle)
+    vc, kvco = search_control(corner, band, middle)
+
+    # Run the checks and the main run at one step, all again at the finer step if one collapses
+    for index, step in enumerate(WHOLE_STEPS):
+        try:
+            return whole_runs(corner, band, vc, kvco, step, "" if index == 0 else "_fine")
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or index == len(WHOLE_STEPS) - 1:
+                raise
+            ngspice.progress(f"loop: whole IP collapsed at {step * 1e12:.2f} ps, checks and main run again at "
+                             f"{WHOLE_STEPS[index + 1] * 1e12:.2f} ps")
+
+
+def whole_runs(corner, band, vc, kvco, step, suffix):
+    vc, icp, settled, frequency, divided, buffer_delay = start_control(corner, band, vc, kvco, step, suffix)
 
     # Align the first reference edge with the check run's first divided edge
     # The main run starts from the same state as the check, so its divided edges match the check's until
@@ -197,11 +218,11 @@ def run(corner):
     stop = rising[-1] + 0.5 * T_REF + 0.1e-9
     probes = ["v(xip.ref)", "v(div_clk)", "v(xip.ph0)", "v(xip.vctrl)", "i(vdd)"]
     probes += [f"v({bit})" for bit in MONITOR_BITS]
-    body = whole_deck(corner, band, vc, stop, square(rising, corner.vdd),
+    body = whole_deck(corner, band, vc, stop, step, square(rising, corner.vdd),
                       window(corner.vdd, first - ENABLE_LEAD, stop + 1e-9),
                       window(corner.vdd, first - ENABLE_LEAD, rising[ZERO_CYCLES] - 1e-9), probes, settled)
     ngspice.progress(f"loop: whole transistor run of {stop * 1e9:.1f} ns, first aligned edge {first * 1e9:.3f} ns")
-    _, table = ngspice.run(corner, "loop", body, levels=LEVELS, stop=stop, data="loop.txt")
+    _, table = ngspice.run(corner, f"loop{suffix}", body, levels=LEVELS, stop=stop, data="loop.txt")
     loop = Loop(icp=icp, kvco=kvco, n=N, f_ref=F_REF, r=5e3 * corner.res_scale,
                 c1=17e-12 * corner.cap_scale, c2=0.57e-12 * corner.cap_scale)
     figures = analyse(table, corner.vdd, first, rising, frequency, loop, corner.folder)
@@ -211,6 +232,7 @@ def run(corner):
         "kvco_ghz_per_v": kvco / 1e9,
         "band": float(band),
         "vc_v": vc,
+        "step_ps": step * 1e12,
     }
 
 

@@ -116,9 +116,10 @@ def test_divider_start_names_divider_nodes():
 def test_decks_fill_completely():
     corner = Corner("tt", "", 0.7, 25, 1, 1, Path("header.spice"), Path("cells.spice"), Path("."))
     search = search_deck(corner, 14, 0.35, 2.5e-9)
+    assert ".tran 2e-12 2.500000e-09 0 2e-12 uic" in search
     assert "Vc14 c14_src 0 0\n" in search and "Vc15 c15_src 0 0.7\n" in search
     assert "Vn2 n2_src 0 0.7\n" in search and "Vn0 n0_src 0 0\n" in search
-    whole = whole_deck(corner, 14, 0.35, 6.5e-9, "pwl(0 0 1n 0.7)", 0, 0, ["v(div_clk)"], ".ic v(xip.vz)=0.35")
+    whole = whole_deck(corner, 14, 0.35, 6.5e-9, 2.5e-12, "pwl(0 0 1n 0.7)", 0, 0, ["v(div_clk)"], ".ic v(xip.vz)=0.35")
     assert ".tran 2.5e-12 6.500000e-09 0 2.5e-12 uic" in whole
     assert "Vt3 t3_src 0 0.7\n" in whole and "Vt0 t0_src 0 0\n" in whole
     assert "@" not in search + whole
