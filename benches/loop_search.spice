@@ -66,7 +66,7 @@ Xpb7 ph7 pb7 vdd 0 phbuf
 Xdivider clk n0 n1 n2 n3 n4 div_clk vdd 0 divider
 
 * the monitor's first stages as the phase loads, with the reference held low
-* Unloaded phase buffers also make the step collapse at ff with a 2.5 ps maximum step.
+* Without them the ring runs about 0.4% faster than in the IP.
 Xin0 pb0 pb1 p16 p17 p18 p19 ld0 ld1 vdd 0 interp
 Xin1 pb1 pb2 p20 p21 p22 p23 ld0 ld1 vdd 0 interp
 Xin2 pb2 pb3 p24 p25 p26 p27 ld0 ld1 vdd 0 interp

@@ -17,6 +17,7 @@ STEP = 100e-12
 ZERO_CYCLES = 2
 STEP_CYCLES = 10
 START_TOLERANCE = 2.5e-4
+SEARCH_OFFSET = 5.5e-4
 START_PHASE_LIMIT = 25e-12
 SEARCH_RUNS = 6
 CHECK_RUNS = 3
@@ -39,7 +40,7 @@ WHOLE_STEPS = (1 / (80 * N * F_REF), 2e-12)
 # Divider start state, nodes high (all other divider nodes start low)
 # These are the levels of a running divider at N = 20, read from a reduced-deck run at tt with the clock
 # low, eight clock cycles before its output rises, and rounded to the rails. Starting there gives the
-# first divided edge about 2 ns into a run, with no glitch at t = 0.
+# first divided edge 1.6 to 2 ns into a run, with no glitch at t = 0.
 DIVIDER_HIGH = """f2 f4 m1_b m2_b m3_b m4 mod3 xlogic.clk_b
 xcell1.a xcell1.a6 xcell1.b1 xcell1.b2 xcell1.xb xcell1.ya xcell1.yb xcell1.ym
 xcell2.a1 xcell2.a2 xcell2.a5 xcell2.b xcell2.b3 xcell2.xa xcell2.ya xcell2.yb xcell2.ym
@@ -151,8 +152,12 @@ def secant(points, target, vdd):
 
 
 def search_control(corner, band, middle):
-    """Control voltage and ring gain from the reduced deck, searched from the band's frequency at vdd/2."""
-    target = N * F_REF
+    """Control voltage and ring gain from the reduced deck, searched from the band's frequency at vdd/2.
+
+    The search aims SEARCH_OFFSET above the target, because the whole IP at its step ran 0.048 to 0.063%
+    slower than the search deck at 2 ps (tt, ss and ff), so the first check usually starts within tolerance.
+    """
+    target = N * F_REF * (1 + SEARCH_OFFSET)
     points = [(corner.vdd / 2, middle)]
     vc = secant(points, target, corner.vdd)
     for attempt in range(SEARCH_RUNS):
