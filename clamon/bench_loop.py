@@ -30,12 +30,13 @@ SEARCH_DECK = ROOT / "benches" / "loop_search.spice"
 WHOLE_DECK = ROOT / "benches" / "loop.spice"
 MONITOR_BITS = [f"m{index}" for index in range(32)]
 
-# Maximum steps: 2 ps on the search deck, 80 steps a ring cycle on the whole IP, 2 ps if that collapses
+# Maximum steps: 2 ps on the search deck, 66 steps a ring cycle on the whole IP, then 80 and 2 ps if
+# a whole-IP step collapses
 # The ring frequency moves by some 300 ppm between 1 and 2 ps steps, so the check runs and the main run
 # share one step for the start to hold within START_TOLERANCE. The search deck only seeds the checks, and
 # at ff it can collapse at 2.5 ps.
 SEARCH_STEP = 2e-12
-WHOLE_STEPS = (1 / (80 * N * F_REF), 2e-12)
+WHOLE_STEPS = (1 / (66 * N * F_REF), 1 / (80 * N * F_REF), 2e-12)
 
 # Divider start state, nodes high (all other divider nodes start low)
 # These are the levels of a running divider at N = 20, read from a reduced-deck run at tt with the clock
@@ -154,8 +155,8 @@ def secant(points, target, vdd):
 def search_control(corner, band, middle):
     """Control voltage and ring gain from the reduced deck, searched from the band's frequency at vdd/2.
 
-    The search aims SEARCH_OFFSET above the target, because the whole IP at its step ran 0.048 to 0.063%
-    slower than the search deck at 2 ps (tt, ss and ff), so the first check usually starts within tolerance.
+    The search aims SEARCH_OFFSET above the target, because the whole IP ran 0.048 to 0.063% slower than
+    the search deck at 2 ps (tt, ss and ff, whole IP at 2.5 ps) and 0.072 to 0.106% slower at 3 ps.
     """
     target = N * F_REF * (1 + SEARCH_OFFSET)
     points = [(corner.vdd / 2, middle)]
@@ -199,7 +200,7 @@ def run(corner):
     # Run the checks and the main run at one step, all again at the finer step if one collapses
     for index, step in enumerate(WHOLE_STEPS):
         try:
-            return whole_runs(corner, band, vc, kvco, step, "" if index == 0 else "_fine")
+            return whole_runs(corner, band, vc, kvco, step, "" if index == 0 else f"_step{index}")
         except ngspice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or index == len(WHOLE_STEPS) - 1:
                 raise

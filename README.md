@@ -28,10 +28,10 @@ The loop locks on transistors at all three corners. Every row below comes from `
 | reference_spur | ≤ −35 dBc | −77.0 | −85.1 | −89.2 | settle, settling run |
 | model_agreement_settling | ≤ 20% | 5.9 | 9.8 | 2.1 | settle, settling run against the model |
 | lock_count, lock_typical_count | 0 | 0 | 0 | 0 | loop, transistor run |
-| lock_correction, lock_typical_correction | ≥ 5 ps | 115.8 | 122.5 | 117.1 | loop, transistor run |
-| model_agreement | ≤ 20% | 8.7 | 11.5 | 6.9 | loop, transistor run against the model |
-| loop_start | ≤ 300 ppm | 3.9 | 77.6 | 65.9 | loop, transistor run |
-| monitor_accuracy | ≤ 2 LSB | 0.67 | 1.74 | 0.82 | loop, transistor run |
+| lock_correction, lock_typical_correction | ≥ 5 ps | 116.1 | 122.1 | 116.1 | loop, transistor run |
+| model_agreement | ≤ 20% | 8.8 | 11.4 | 7.2 | loop, transistor run against the model |
+| loop_start | ≤ 300 ppm | 2.5 | 5.4 | 170.2 | loop, transistor run |
+| monitor_accuracy | ≤ 2 LSB | 0.50 | 1.80 | 0.69 | loop, transistor run |
 | power | ≤ 20 mW | 1.27 | | | loop, transistor run |
 | lock_time, bandwidth_low, bandwidth_high, phase_margin | | not built | | | model bench and logic |
 | jitter | ≤ 4 ps | not built | | | jitter estimate |
@@ -55,7 +55,7 @@ Wall times of one corner in a whole `signoff run` on 8 cores (each bench runs on
 | settle | 15.8 min | 16.0 min | about 30 min |
 | loop | 61.4 min | 60.2 min | 61.9 min |
 
-The whole `.ci/run` took about 85 minutes, well over the 30 minutes that CI aims at, because the transistor run alone took an hour a corner. Bench loop now takes 17.8, 18.5 and 18.4 CPU-minutes of simulation at tt, ss and ff (`signoff sim` of bench loop, the three corners side by side), within the 20 CPU-minutes that any bench may take at one corner; its whole `signoff run` times above are not remeasured. The divider, pump and bias benches have no rows yet and are run by hand with `make bench` (at tt they took 350 s, 203 s and 19 s of CPU).
+The whole `.ci/run` took about 85 minutes, well over the 30 minutes that CI aims at, because the transistor run alone took an hour a corner. Bench loop now takes 15.4, 16.1 and 15.2 CPU-minutes of simulation at tt, ss and ff (`signoff sim` of bench loop, the three corners side by side), within the 20 CPU-minutes that any bench may take at one corner; its whole `signoff run` times above are not remeasured. The divider, pump and bias benches have no rows yet and are run by hand with `make bench` (at tt they took 350 s, 203 s and 19 s of CPU).
 
 ## Sign-off
 
