@@ -13,32 +13,38 @@ ref_in ─► refbuf ─┬─► PFD ─► CP (4-bit trim) ─► filter (R + 
 
 ## Results
 
-The loop locks on transistors at all three corners. Every row below comes from `signoff run` or `signoff sim` of the schematic netlists (transistors, ideal R and C), and each names its bench. The settling run has a behavioural ring and divider fitted at its corner, and the transistor run has every block on transistors, monitor included, at N = 20. Corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, −40 °C, passives −20%).
+The loop locks on transistors at all three corners, and the calibration logic locks every N from 10 to 20 around the sampled model at each corner. Every row below comes from `signoff sim` of the schematic netlists (transistors, ideal R and C), and each names its bench. The settling run has a behavioural ring and divider fitted at its corner, the transistor run has every block on transistors, monitor included, at N = 20, and the model bench runs the RTL sequencer in Icarus around a sampled plant of the blocks measured at its corner. Corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, −40 °C, passives −20%).
 
 | Row | Limit | tt | ss | ff | Bench and run |
 |---|---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 1.663 | 1.293 | 2.244 | vco, transistor ring |
-| range_high | ≥ 5.0 GHz | 6.421 | 5.268 | 7.763 | vco, transistor ring |
-| band_overlap | ≥ 5% | 29.4 | 16.9 | 39.4 | vco, transistor ring |
+| range_low | ≤ 2.5 GHz | 1.561 | 1.210 | 2.118 | vco, transistor ring |
+| range_high | ≥ 5.0 GHz | 6.424 | 5.276 | 7.763 | vco, transistor ring |
+| band_overlap | ≥ 5% | 23.9 | 11.4 | 34.2 | vco, transistor ring |
 | fine_step_low (2.5 / 5.0 GHz) | ≥ 0.8 | 0.930 / 0.928 | 0.909 / 0.880 | 0.900 / 0.843 | interp, transistor monitor |
 | fine_step_high (2.5 / 5.0 GHz) | ≤ 1.2 | 1.075 / 1.089 | 1.138 / 1.107 | 1.142 / 1.127 | interp, transistor monitor |
-| lock_start, lock_typical_start | ≥ 100 ps | 195.0 | 192.9 | 196.3 | settle, settling run |
-| lock_held, lock_typical_held | ≤ 25 ps | 3.83 | 6.67 | 2.60 | settle, settling run |
-| static_phase_error | ≤ 20 ps | 3.83 | 6.63 | 2.60 | settle, settling run |
-| reference_spur | ≤ −35 dBc | −77.0 | −85.1 | −89.2 | settle, settling run |
-| model_agreement_settling | ≤ 20% | 5.9 | 9.8 | 2.1 | settle, settling run against the model |
+| lock_time | ≤ 4 µs | 2.66 | 2.93 | 2.66 | model, RTL around the sampled plant |
+| bandwidth_low | ≥ 6 MHz | 8.72 | 7.56 | 7.45 | model, every N after trim |
+| bandwidth_high | ≤ 12 MHz | 9.34 | 9.09 | 9.89 | model, every N after trim |
+| phase_margin | ≥ 55° | 62.7 | 62.5 | 58.5 | model, every N after trim, sampling delay included |
+| lock_start, lock_typical_start | ≥ 100 ps | 195.2 | 192.9 | 196.3 | settle, settling run |
+| lock_held, lock_typical_held | ≤ 25 ps | 3.58 | 8.29 | 2.59 | settle, settling run |
+| static_phase_error | ≤ 20 ps | 3.05 | 7.77 | 1.89 | settle, settling run |
+| reference_spur | ≤ −35 dBc | −65.2 | −69.8 | −63.3 | settle, settling run |
+| model_agreement_settling | ≤ 20% | 6.2 | 9.7 | 2.1 | settle, settling run against the model |
 | lock_count, lock_typical_count | 0 | 0 | 0 | 0 | loop, transistor run |
 | lock_correction, lock_typical_correction | ≥ 5 ps | 116.1 | 122.1 | 116.1 | loop, transistor run |
 | model_agreement | ≤ 20% | 8.8 | 11.4 | 7.2 | loop, transistor run against the model |
 | loop_start | ≤ 300 ppm | 2.5 | 5.4 | 170.2 | loop, transistor run |
 | monitor_accuracy | ≤ 2 LSB | 0.50 | 1.80 | 0.69 | loop, transistor run |
 | power | ≤ 20 mW | 1.27 | | | loop, transistor run |
-| lock_time, bandwidth_low, bandwidth_high, phase_margin | | not built | | | model bench and logic |
+| logic_bench | 0 failures | 0 | | | logic, cocotb on Icarus around the plant |
+| logic_reset | 0 unknown | 0 | | | logic, Icarus reset test |
+| drift_reach (the project's row) | ≥ 0% | 8.80 | 5.23 | 3.76 | drift, transistor ring at both extremes |
 | jitter | ≤ 4 ps | not built | | | jitter estimate |
 | dnl | ≤ 0.75 LSB at ss | not built | | | interpolator mismatch bench |
-| logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | | not built | | | logic |
+| flow_routing, flow_setup, flow_hold | | not built | | | stock flow of the logic |
 
-The rows that are not built, the parts still missing and the first-cut budgets that miss the plan are listed in `signoff/pending`. The gain of the ring is 5.3 GHz/V at 5 GHz at tt, about twice the plan, so at trim code 8 the continuous-time model with the loop bench's tt figures (Icp 84.4 µA, 5.44 GHz/V) puts the crossover at 17 MHz with 67° of margin, above the 12 MHz limit, until the gain trim exists. The plots below are made by `make plots` from the runs named in their titles.
+The rows that are not built, the parts still missing and the first-cut budgets that miss the plan are listed in `signoff/pending`. The ring's gain is about twice the plan's, so the gain trim sets code 3 to 5, and doc/model.md gives band, code, lock voltage, crossover and margin for every N at each corner. The settling run now ends once the model says the loop has settled (120 to 183 reference cycles), so its spur is read closer to the end of the transient than before and sits near −65 dBc. Outside CI, `make crossings` runs each block's shortest bench at the crossings of process, temperature, supply and passives (doc/crossings.md). Two figures fail there: the monitor's fine step at slow process and −40 °C, and the detector reset width against the plan, both listed in `signoff/pending`. The plots below are made by `make plots` from the runs named in their titles.
 
 ![Ring bands at tt](doc/plots/tuning_tt.png)
 ![Settling run at tt](doc/plots/settle_tt.png)
@@ -46,16 +52,18 @@ The rows that are not built, the parts still missing and the first-cut budgets t
 
 ### Bench times
 
-Wall times of one corner in a whole `signoff run` on 8 cores (each bench runs one ngspice at a time, and signoff runs corners side by side):
+Simulator CPU minutes of one corner (`sim_cpu_min`, which every bench prints), from `signoff sim` runs of each bench on a machine shared with other runs:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 13.2 min | 15.4 min | 18.4 min |
-| interp (2.5 / 5.0 GHz) | 3.4 / 1.8 min | 3.5 / 1.9 min | 3.2 / 1.8 min |
-| settle | 15.8 min | 16.0 min | about 30 min |
-| loop | 61.4 min | 60.2 min | 61.9 min |
+| vco | 1.4 | 1.5 | 2.0 |
+| settle | 3.6 | 5.7 | 4.1 |
+| loop | 15.4 | 16.1 | 15.2 |
+| model | 4.0 | 4.1 | 4.8 |
+| drift | 2.2 | 1.5 | 2.4 |
+| logic | 0.3 | | |
 
-The whole `.ci/run` took about 85 minutes, well over the 30 minutes that CI aims at, because the transistor run alone took an hour a corner. Bench loop now takes 15.4, 16.1 and 15.2 CPU-minutes of simulation at tt, ss and ff (`signoff sim` of bench loop, the three corners side by side), within the 20 CPU-minutes that any bench may take at one corner; its whole `signoff run` times above are not remeasured. The divider, pump and bias benches have no rows yet and are run by hand with `make bench` (at tt they took 350 s, 203 s and 19 s of CPU).
+Any bench may take at most 20 CPU-minutes at one corner and the whole `signoff run` at most 150, because a CI machine may have only 2 cores. The pump fault reruns bench model at every corner. The divider, pump and bias benches have no rows yet and are run by hand with `make bench`.
 
 ## Sign-off
 
@@ -63,7 +71,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Getting started
 
-The machine must have ngspice, xschem, `signoff` and the ASAP7 kit under `$PDK_ROOT`. Set up the Python environment and the netlists, then run the main job, the whole transistor loop at the typical corner:
+The machine must have ngspice, xschem, Icarus Verilog, `signoff` and the ASAP7 kit under `$PDK_ROOT`. Set up the Python environment and the netlists, then run the main job, the whole transistor loop at the typical corner:
 
 ```
 make venv netlists
@@ -76,7 +84,7 @@ Run the unit tests and the whole sign-off (this is what CI runs, through `.ci/ru
 make test
 ```
 
-`make bench BENCH=NAME CORNER=ss` runs any one bench at one corner, and its deck, log and waveforms stay in `build/signoff/clamon.sim.NAME/`.
+`make bench BENCH=NAME CORNER=ss` runs any one bench at one corner, and its deck, log and waveforms stay in `build/signoff/clamon.sim.NAME/`. `make logic` runs the logic bench outside signoff, `make logic-synth` reads and synthesises the RTL with Yosys, and `make crossings` runs the corner crossings (about 80 CPU-minutes, outside CI).
 
 ## Layout of the sources
 
@@ -85,9 +93,10 @@ make test
 | `cells/` | Leaf cells as xschem schematics, with the reason for each size beside the device |
 | `sym/` | Device symbols that write BSIM-CMG instances |
 | `spice/` | Hand-written levels above the leaf cells: ring, divider, monitor and the whole IP |
-| `clamon/` | Benches, measurements and the sampled loop model (`python -m clamon BENCH`) |
-| `benches/` | Bench-only behavioural stand-ins |
-| `tests/` | Unit tests of the measurement code and the model |
+| `rtl/` | Calibration logic in SystemVerilog (doc/logic.md) |
+| `clamon/` | Benches, measurements, the sampled loop model, the plant that the logic runs against and its cocotb tests (`python -m clamon BENCH`) |
+| `benches/` | Bench decks that the scripts fill, and bench-only behavioural stand-ins |
+| `tests/` | Unit tests of the measurement code, the model and the plant, known-answer cases, the logic's reset test and the planted faults |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review, design notes and the record of design failures |
 
