@@ -10,4 +10,4 @@ A transient with uic takes each capacitor's initial voltage from the initial con
 
 ## Fix
 
-The settling deck gives vdd its own initial condition. The whole-loop run is not changed in this cut, because its detector is enabled only after 11.5 ns of free running, by which time the amplifier has recovered (bias, presets and pump settle from zero within 10 ns in the pump start-up run at tt).
+The settling deck gives vdd its own initial condition. The whole-loop run's decks (benches/loop.spice and benches/loop_search.spice) do the same, because that run no longer free-runs for 11.5 ns before its detector acts: its first reference edge now comes about 2 ns after the start.
