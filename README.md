@@ -13,29 +13,29 @@ ref_in ─► refbuf ─┬─► PFD ─► CP (4-bit trim) ─► filter (R + 
 
 ## Results
 
-The loop locks on transistors at all three corners, and the calibration logic locks every N from 10 to 20 around the sampled model at each corner. Every row below comes from `signoff sim` of the schematic netlists (transistors, ideal R and C), and each names its bench. The settling run has a behavioural ring and divider fitted at its corner, the transistor run has every block on transistors, monitor included, at N = 20, and the model bench runs the RTL sequencer in Icarus around a sampled plant of the blocks measured at its corner. Corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, −40 °C, passives −20%).
+The loop locks on transistors at all three corners, and the calibration logic locks every N from 10 to 20 around the sampled model at each corner. Every figure below comes from the CI run of the whole `signoff run` on the schematic netlists (transistors, ideal R and C), and each row names its bench. The settling run has a behavioural ring and divider fitted at its corner, the transistor run has every block on transistors, monitor included, at N = 20, and the model bench runs the RTL sequencer in Icarus around a sampled plant of the blocks measured at its corner. Corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, −40 °C, passives −20%).
 
 | Row | Limit | tt | ss | ff | Bench and run |
 |---|---|---|---|---|---|
 | range_low | ≤ 2.5 GHz | 1.561 | 1.210 | 2.118 | vco, transistor ring |
-| range_high | ≥ 5.0 GHz | 6.424 | 5.276 | 7.763 | vco, transistor ring |
+| range_high | ≥ 5.0 GHz | 6.418 | 5.274 | 7.756 | vco, transistor ring |
 | band_overlap | ≥ 5% | 23.9 | 11.4 | 34.2 | vco, transistor ring |
 | fine_step_low (2.5 / 5.0 GHz) | ≥ 0.8 | 0.930 / 0.928 | 0.909 / 0.880 | 0.900 / 0.843 | interp, transistor monitor |
 | fine_step_high (2.5 / 5.0 GHz) | ≤ 1.2 | 1.075 / 1.089 | 1.138 / 1.107 | 1.142 / 1.127 | interp, transistor monitor |
-| lock_time | ≤ 4 µs | 2.66 | 2.93 | 2.66 | model, RTL around the sampled plant |
-| bandwidth_low | ≥ 6 MHz | 8.72 | 7.56 | 7.45 | model, every N after trim |
-| bandwidth_high | ≤ 12 MHz | 9.34 | 9.09 | 9.89 | model, every N after trim |
-| phase_margin | ≥ 55° | 62.7 | 62.5 | 58.5 | model, every N after trim, sampling delay included |
+| lock_time | ≤ 4 µs | 2.66 | 3.19 | 2.66 | model, RTL around the sampled plant |
+| bandwidth_low | ≥ 6 MHz | 8.96 | 7.57 | 7.98 | model, every N after trim |
+| bandwidth_high | ≤ 12 MHz | 9.34 | 9.08 | 9.69 | model, every N after trim |
+| phase_margin | ≥ 55° | 62.7 | 62.5 | 59.1 | model, every N after trim, sampling delay included |
 | lock_start, lock_typical_start | ≥ 100 ps | 195.2 | 192.9 | 196.3 | settle, settling run |
-| lock_held, lock_typical_held | ≤ 25 ps | 3.58 | 8.29 | 2.59 | settle, settling run |
-| static_phase_error | ≤ 20 ps | 3.05 | 7.77 | 1.89 | settle, settling run |
-| reference_spur | ≤ −35 dBc | −65.2 | −69.8 | −63.3 | settle, settling run |
-| model_agreement_settling | ≤ 20% | 6.2 | 9.7 | 2.1 | settle, settling run against the model |
+| lock_held, lock_typical_held | ≤ 25 ps | 3.55 | 8.34 | 2.58 | settle, settling run |
+| static_phase_error | ≤ 20 ps | 3.02 | 7.80 | 1.90 | settle, settling run |
+| reference_spur | ≤ −35 dBc | −65.0 | −69.7 | −63.5 | settle, settling run |
+| model_agreement_settling | ≤ 20% | 6.0 | 10.0 | 2.0 | settle, settling run against the model |
 | lock_count, lock_typical_count | 0 | 0 | 0 | 0 | loop, transistor run |
-| lock_correction, lock_typical_correction | ≥ 5 ps | 116.1 | 122.1 | 116.1 | loop, transistor run |
-| model_agreement | ≤ 20% | 8.8 | 11.4 | 7.2 | loop, transistor run against the model |
-| loop_start | ≤ 300 ppm | 2.5 | 5.4 | 170.2 | loop, transistor run |
-| monitor_accuracy | ≤ 2 LSB | 0.50 | 1.80 | 0.69 | loop, transistor run |
+| lock_correction, lock_typical_correction | ≥ 5 ps | 116.1 | 122.3 | 116.1 | loop, transistor run |
+| model_agreement | ≤ 20% | 8.9 | 11.8 | 7.2 | loop, transistor run against the model |
+| loop_start | ≤ 300 ppm | 0.1 | 4.3 | 167.3 | loop, transistor run |
+| monitor_accuracy | ≤ 2 LSB | 0.51 | 1.84 | 0.70 | loop, transistor run |
 | power | ≤ 20 mW | 1.27 | | | loop, transistor run |
 | logic_bench | 0 failures | 0 | | | logic, cocotb on Icarus around the plant |
 | logic_reset | 0 unknown | 0 | | | logic, Icarus reset test |
@@ -52,18 +52,21 @@ The rows that are not built, the parts still missing and the first-cut budgets t
 
 ### Bench times
 
-Simulator CPU minutes of one corner (`sim_cpu_min`, which every bench prints), from `signoff sim` runs of each bench on a machine shared with other runs:
+Simulator CPU minutes of one corner (`sim_cpu_min`, which every bench prints) in the CI run of a clean clone on 8 cores:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 1.4 | 1.5 | 2.0 |
-| settle | 3.6 | 5.7 | 4.1 |
-| loop | 15.4 | 16.1 | 15.2 |
-| model | 4.0 | 4.1 | 4.8 |
-| drift | 2.2 | 1.5 | 2.4 |
+| vco | 1.8 | 2.1 | 2.6 |
+| interp (2.5 / 5.0 GHz) | 2.4 / 1.4 | 2.6 / 1.5 | 2.8 / 1.8 |
+| settle | 4.3 | 5.5 | 3.6 |
+| loop | 15.9 | 16.4 | 15.9 |
+| model | 4.0 | 4.2 | 4.7 |
+| drift | 2.2 | 1.3 | 2.6 |
 | logic | 0.3 | | |
+| fault pump_mirror_fins (bench model) | 4.3 | 3.5 | 4.3 |
+| fault band_search_direction (bench logic) | 0.4 | | |
 
-Any bench may take at most 20 CPU-minutes at one corner and the whole `signoff run` at most 150, because a CI machine may have only 2 cores. The pump fault reruns bench model at every corner. The divider, pump and bias benches have no rows yet and are run by hand with `make bench`.
+The whole `signoff run` took 112 CPU-minutes of simulation and 24 minutes of wall time (spec 1194 s, faults 265 s), and the whole `.ci/run` 25 minutes. Any bench may take at most 20 CPU-minutes at one corner and the whole `signoff run` at most 150, because a CI machine may have only 2 cores. The divider, pump and bias benches have no rows yet and are run by hand with `make bench`.
 
 ## Sign-off
 

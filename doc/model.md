@@ -40,84 +40,84 @@ The run folder also holds model.csv, one line per N, and the logic's own logs un
 
 ## Results
 
-Each table below is one run of bench model (`signoff sim signoff/clamon.toml model --corner CORNER`) on the schematic netlists. Kvco is the local slope at the lock point and Icp the mean of up and down there. The margin includes the sampling delay. The lock time is the sequencer's, from enable to the locked flag, on the sampled plant.
+The figures below come from the CI run of the whole sign-off (`signoff run`, bench model at each corner, schematic netlists). Kvco is the local slope at the lock point and Icp the mean of up and down there. The margin includes the sampling delay. The lock time is the sequencer's, from enable to the locked flag, on the sampled plant.
 
 | Corner | lock_time_us | bw_min_mhz | bw_max_mhz | pm_min_deg | Precharge (ns) | Divider delay (ps) | sim_cpu_min |
 |---|---|---|---|---|---|---|---|
-| tt | 2.664 | 8.72 | 9.34 | 62.7 | 432.8 | 27.5 | 3.97 |
-| ss | 2.928 | 7.56 | 9.09 | 62.5 | 618.3 | 36.0 | 4.14 |
-| ff | 2.664 | 7.45 | 9.89 | 58.5 | 278.6 | 21.9 | 4.84 |
+| tt | 2.664 | 8.96 | 9.34 | 62.7 | 432.5 | 28.7 | 3.95 |
+| ss | 3.192 | 7.57 | 9.08 | 62.5 | 618.0 | 36.9 | 4.15 |
+| ff | 2.664 | 7.98 | 9.69 | 59.1 | 278.4 | 21.9 | 4.73 |
 
 Every row is met at the three corners. The precharge time includes the bias start (0.2 to 0.3 ns).
 
-### tt (bench model, schematic)
+### tt (bench model, schematic, CI run)
 
 | N | Band | Trim | vc at lock (V) | Kvco (GHz/V) | Icp (µA) | Crossover (MHz) | Margin (°) | Lock (µs) |
 |---|---|---|---|---|---|---|---|---|
-| 10 | 3 | 4 | 0.351 | 2.67 | 44.2 | 9.18 | 62.8 | 2.12 |
-| 11 | 4 | 4 | 0.376 | 2.87 | 44.3 | 8.97 | 62.9 | 2.38 |
-| 12 | 6 | 4 | 0.331 | 3.28 | 44.0 | 9.34 | 62.8 | 2.66 |
-| 13 | 7 | 4 | 0.343 | 3.50 | 44.1 | 9.24 | 62.8 | 2.38 |
-| 14 | 8 | 4 | 0.349 | 3.74 | 44.2 | 9.16 | 62.8 | 2.66 |
-| 15 | 9 | 4 | 0.352 | 3.96 | 44.2 | 9.07 | 62.9 | 2.65 |
-| 16 | 10 | 4 | 0.351 | 4.23 | 44.2 | 9.08 | 62.9 | 2.66 |
-| 17 | 11 | 4 | 0.348 | 4.51 | 44.2 | 9.11 | 62.9 | 2.38 |
-| 18 | 12 | 4 | 0.341 | 4.80 | 44.1 | 9.14 | 62.9 | 2.66 |
-| 19 | 13 | 4 | 0.333 | 5.09 | 44.1 | 9.17 | 62.8 | 2.38 |
-| 20 | 13 | 4 | 0.382 | 5.06 | 44.3 | 8.72 | 63.0 | 2.66 |
+| 10 | 3 | 4 | 0.351 | 2.68 | 44.2 | 9.18 | 62.8 | 2.38 |
+| 11 | 4 | 4 | 0.377 | 2.86 | 44.3 | 8.96 | 62.9 | 2.65 |
+| 12 | 6 | 4 | 0.331 | 3.28 | 44.1 | 9.34 | 62.8 | 2.66 |
+| 13 | 7 | 4 | 0.343 | 3.50 | 44.1 | 9.22 | 62.8 | 2.38 |
+| 14 | 8 | 4 | 0.350 | 3.72 | 44.2 | 9.12 | 62.9 | 2.38 |
+| 15 | 9 | 4 | 0.353 | 3.97 | 44.2 | 9.08 | 62.9 | 2.38 |
+| 16 | 10 | 4 | 0.352 | 4.23 | 44.2 | 9.07 | 62.9 | 2.66 |
+| 17 | 11 | 4 | 0.348 | 4.51 | 44.2 | 9.10 | 62.9 | 2.38 |
+| 18 | 12 | 4 | 0.342 | 4.79 | 44.1 | 9.13 | 62.9 | 2.66 |
+| 19 | 13 | 4 | 0.334 | 5.09 | 44.1 | 9.16 | 62.8 | 2.38 |
+| 20 | 14 | 4 | 0.324 | 5.39 | 44.0 | 9.20 | 62.8 | 2.66 |
 
-### ss (bench model, schematic)
+### ss (bench model, schematic, CI run)
 
 | N | Band | Trim | vc at lock (V) | Kvco (GHz/V) | Icp (µA) | Crossover (MHz) | Margin (°) | Lock (µs) |
 |---|---|---|---|---|---|---|---|---|
 | 10 | 7 | 4 | 0.311 | 2.05 | 42.9 | 8.06 | 63.7 | 2.65 |
-| 11 | 8 | 4 | 0.332 | 2.21 | 43.1 | 7.96 | 63.8 | 2.93 |
-| 12 | 9 | 4 | 0.344 | 2.32 | 43.2 | 7.69 | 64.0 | 2.66 |
-| 13 | 10 | 4 | 0.347 | 2.50 | 43.2 | 7.65 | 64.0 | 2.65 |
-| 14 | 11 | 4 | 0.341 | 2.69 | 43.2 | 7.64 | 64.0 | 2.38 |
-| 15 | 12 | 4 | 0.330 | 2.99 | 43.1 | 7.89 | 63.8 | 2.93 |
-| 16 | 13 | 4 | 0.313 | 3.21 | 42.9 | 7.92 | 63.8 | 2.65 |
-| 17 | 14 | 4 | 0.292 | 3.47 | 42.7 | 7.99 | 63.7 | 2.93 |
-| 18 | 14 | 5 | 0.365 | 3.35 | 53.0 | 9.00 | 62.6 | 2.65 |
-| 19 | 15 | 5 | 0.335 | 3.59 | 52.8 | 9.09 | 62.5 | 2.65 |
-| 20 | 15 | 5 | 0.406 | 3.08 | 53.3 | 7.55 | 64.1 | 2.65 |
+| 11 | 8 | 4 | 0.333 | 2.14 | 43.1 | 7.72 | 64.0 | 2.65 |
+| 12 | 9 | 4 | 0.345 | 2.32 | 43.2 | 7.69 | 64.0 | 2.93 |
+| 13 | 10 | 4 | 0.347 | 2.50 | 43.2 | 7.63 | 64.0 | 2.38 |
+| 14 | 11 | 4 | 0.342 | 2.69 | 43.2 | 7.64 | 64.0 | 2.65 |
+| 15 | 12 | 4 | 0.330 | 2.99 | 43.1 | 7.88 | 63.8 | 2.66 |
+| 16 | 13 | 4 | 0.314 | 3.22 | 42.9 | 7.92 | 63.8 | 2.65 |
+| 17 | 14 | 4 | 0.293 | 3.46 | 42.7 | 7.97 | 63.7 | 3.19 |
+| 18 | 14 | 5 | 0.366 | 3.35 | 53.1 | 9.01 | 62.6 | 2.65 |
+| 19 | 15 | 5 | 0.336 | 3.59 | 52.8 | 9.08 | 62.5 | 2.65 |
+| 20 | 15 | 5 | 0.407 | 3.08 | 53.3 | 7.57 | 64.1 | 2.92 |
 
-### ff (bench model, schematic)
+### ff (bench model, schematic, CI run)
 
 | N | Band | Trim | vc at lock (V) | Kvco (GHz/V) | Icp (µA) | Crossover (MHz) | Margin (°) | Lock (µs) |
 |---|---|---|---|---|---|---|---|---|
-| 10 | 0 | 3 | 0.261 | 3.20 | 35.3 | 7.45 | 58.5 | 2.66 |
-| 11 | 0 | 4 | 0.334 | 3.59 | 47.5 | 9.89 | 60.1 | 2.66 |
-| 12 | 1 | 4 | 0.355 | 3.80 | 47.7 | 9.68 | 60.1 | 2.66 |
-| 13 | 2 | 4 | 0.372 | 4.06 | 47.8 | 9.57 | 60.0 | 2.66 |
-| 14 | 3 | 4 | 0.385 | 4.29 | 47.9 | 9.42 | 60.0 | 2.66 |
-| 15 | 5 | 4 | 0.349 | 4.77 | 47.6 | 9.70 | 60.1 | 2.38 |
-| 16 | 6 | 4 | 0.356 | 5.04 | 47.7 | 9.62 | 60.1 | 2.66 |
-| 17 | 7 | 4 | 0.361 | 5.31 | 47.8 | 9.55 | 60.0 | 2.38 |
-| 18 | 8 | 4 | 0.364 | 5.59 | 47.8 | 9.52 | 60.0 | 2.66 |
-| 19 | 9 | 4 | 0.366 | 5.88 | 47.8 | 9.48 | 60.0 | 2.38 |
-| 20 | 10 | 4 | 0.366 | 6.18 | 47.8 | 9.47 | 60.0 | 2.66 |
+| 10 | 0 | 3 | 0.305 | 3.41 | 35.8 | 7.99 | 59.1 | 2.66 |
+| 11 | 0 | 4 | 0.378 | 3.44 | 47.9 | 9.59 | 60.1 | 2.66 |
+| 12 | 1 | 4 | 0.355 | 3.80 | 47.7 | 9.67 | 60.1 | 2.66 |
+| 13 | 2 | 4 | 0.372 | 4.06 | 47.8 | 9.56 | 60.0 | 2.66 |
+| 14 | 3 | 4 | 0.385 | 4.29 | 47.9 | 9.41 | 60.0 | 2.66 |
+| 15 | 5 | 4 | 0.349 | 4.77 | 47.6 | 9.69 | 60.1 | 2.38 |
+| 16 | 6 | 4 | 0.356 | 5.03 | 47.7 | 9.61 | 60.1 | 2.66 |
+| 17 | 7 | 4 | 0.362 | 5.31 | 47.8 | 9.55 | 60.0 | 2.38 |
+| 18 | 8 | 4 | 0.365 | 5.59 | 47.8 | 9.51 | 60.0 | 2.66 |
+| 19 | 9 | 4 | 0.367 | 5.88 | 47.8 | 9.48 | 60.0 | 2.38 |
+| 20 | 10 | 4 | 0.367 | 6.17 | 47.8 | 9.46 | 60.0 | 2.66 |
 
 ### Margins
 
-The gain trim's code sits at 3 to 5, where one code step moves the crossover by 20 to 33%. The crossover therefore stays within 7.4 to 9.9 MHz, but a code one step low or high is not far from a limit. Computed with the model from each run's figures at the same lock points, one code low gives 6.75 MHz at tt (N = 20), 5.94 MHz at ss (N = 14) and 5.34 MHz with a 54.1° margin at ff (N = 10). One code high gives 12.06 MHz at ff (N = 11). The trim formula round(G·N/D) with G = 1692/4096, applied to each run's figures, gives the sequencer's code at every N and corner.
+The gain trim's code sits at 3 to 5, where one code step moves the crossover by 20 to 33%. The crossover therefore stays within 7.4 to 9.9 MHz, but a code one step low or high is not far from a limit. Computed with the model from the figures of the bench's development runs at each corner (made before band 0's element was enlarged, which moved the ff lock points of N = 10 and 11, both in band 0), one code low gives 6.75 MHz at tt (N = 20), 5.94 MHz at ss (N = 14) and 5.34 MHz with a 54.1° margin at ff (N = 10). One code high gives 12.06 MHz at ff (N = 11). The trim formula round(G·N/D) with G = 1692/4096, applied to each run's figures, gives the sequencer's code at every N and corner.
 
 Half the pump unit with twice G puts the code at 7 to 10. Computed the same way, the crossover then spans 8.00 to 8.88 MHz at tt, 6.48 to 7.71 MHz at ss and 8.28 to 9.28 MHz at ff, with the lowest margin 59.3° at ff. That narrows the spread at tt and ff but lowers the ss minimum, so the model gives no reason to change the pump unit while every row is met.
 
 ## Planted fault
 
-The [[fault]] entry tests/faults/pump_mirror_fins.patch gives every leg of the pump's trim mirror twice its fins, 20 a unit of trim weight in place of 10. The gain trim reads only the ring, so it keeps its code, and the pump current nearly doubles (84.8 µA in place of 44.2 µA at code 4 and V_mid, tt). Run by hand on a patched copy of the project with `make netlists` and bench model, it fails bandwidth_high at each corner run.
+The [[fault]] entry tests/faults/pump_mirror_fins.patch gives every leg of the pump's trim mirror twice its fins, 20 a unit of trim weight in place of 10. The gain trim reads only the ring, so it keeps its code, and the pump current nearly doubles (84.8 µA in place of 44.2 µA at code 4 and V_mid, tt). signoff plants it in a copy of the project, rebuilds the netlists and reruns bench model at every corner, and bandwidth_high fails at each.
 
 | Corner | bw_max_mhz with the fault | Run |
 |---|---|---|
-| tt | 17.12 | bench model, final pump holds, the pump run collapsed once at 100 ps and ran at 50 ps |
-| ss | 14.66 | bench model, final pump holds, no collapse |
-| ff | 18.32 | bench model, stepped pump table with 16 and 8 ns holds |
+| tt | 17.14 | the CI run's faults check, bench model on the patched copy |
+| ss | 14.57 | the CI run's faults check, bench model on the patched copy |
+| ff | 17.97 | the CI run's faults check, bench model on the patched copy |
 
 ## Cost
 
-A run costs 4.0 to 4.9 CPU-minutes of simulators (sim_cpu_min above), against a budget of 8 a corner. Measured separately at tt, the stepped pump run takes 1.1 CPU-minutes and each Icarus run 4 to 5 CPU-seconds. The ring sweep, the presets, the precharge and the divider take the rest. The script itself takes under 0.1 CPU-minute.
+A run costs 4.0 to 4.7 CPU-minutes of simulators in the CI run (sim_cpu_min above), against a budget of 8 a corner. Measured separately at tt, the stepped pump run takes 1.1 CPU-minutes and each Icarus run 4 to 5 CPU-seconds. The ring sweep, the presets, the precharge and the divider take the rest. The script itself takes under 0.1 CPU-minute.
 
 ## Block figures for the logic bench
 
-`make tt-figures` runs the model bench at tt through `signoff sim` and copies its block figures to tests/cases/blocks_tt.json with `python -m clamon.bench_model export`. The file's source field names the run and the generator. The copy is made whenever the measurement finished, even where a row of that run fails.
+The logic bench runs on the planned tt figures of tests/cases/blocks_tt.json, which clamon/planned.py writes. `make tt-figures` runs the model bench at tt through `signoff sim` and writes its measured block figures to build/blocks_tt_measured.json with `python -m clamon.bench_model export`, so that you can set the two side by side. The copy is made whenever the measurement finished, even where a row of that run fails.
