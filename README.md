@@ -44,7 +44,7 @@ The loop locks on transistors at all three corners, and the calibration logic lo
 | dnl | ≤ 0.75 LSB at ss | not built | | | interpolator mismatch bench |
 | flow_routing, flow_setup, flow_hold | | not built | | | stock flow of the logic |
 
-The rows that are not built, the parts still missing and the first-cut budgets that miss the plan are listed in `signoff/pending`. The ring's gain is about twice the plan's, so the gain trim sets code 3 to 5, and doc/model.md gives band, code, lock voltage, crossover and margin for every N at each corner. The settling run now ends once the model says the loop has settled (120 to 183 reference cycles), so its spur is read closer to the end of the transient than before and sits near −65 dBc. Outside CI, `make crossings` runs each block's shortest bench at the crossings of process, temperature, supply and passives (doc/crossings.md). Two figures fail there: the monitor's fine step at slow process and −40 °C, and the detector reset width against the plan, both listed in `signoff/pending`. The plots below are made by `make plots` from the runs named in their titles.
+The rows that are not built, the parts still missing and the first-cut budgets that miss the plan are listed in `signoff/pending`. The ring's gain is about twice the plan's, so the gain trim sets code 3 to 5, and doc/model.md gives band, code, lock voltage, crossover and margin for every N at each corner. The settling run now ends once the model says the loop has settled (120 to 183 reference cycles), so its spur is read closer to the end of the transient than before and sits near −65 dBc. Outside CI, `make crossings` runs each block's shortest bench at the crossings of process, temperature, supply and passives (doc/crossings.md). Two figures fail there: the monitor's fine step at slow process and −40 °C, and the detector reset width against the plan, both listed in `signoff/pending`. The plots below come from the CI run named above, drawn by `clamon.plots` (`make plots` draws them from your own `make bench` runs).
 
 ![Ring bands at tt](doc/plots/tuning_tt.png)
 ![Settling run at tt](doc/plots/settle_tt.png)
