@@ -92,8 +92,8 @@ def fit_quadratic(voltages, frequencies):
     return a0, a1, a2
 
 
-def choose_band(measure, target, bands=16):
-    """Band whose frequency is closest to target, by bisection on measure(band); higher bands are faster."""
+def _remembered(measure):
+    """measure(band) called once a band, each result checked; returns the lookup and what it has seen."""
     seen = {}
 
     def frequency(band):
@@ -103,6 +103,13 @@ def choose_band(measure, target, bands=16):
                 raise ValueError(f"band {band}: no frequency")
             seen[band] = value
         return seen[band]
+
+    return frequency, seen
+
+
+def choose_band(measure, target, bands=16):
+    """Band whose frequency is closest to target, by bisection on measure(band); higher bands are faster."""
+    frequency, seen = _remembered(measure)
 
     low, high = 0, bands - 1
     while high - low > 1:
@@ -144,15 +151,7 @@ def find_band(measure, target, bands=16, start=7, step=1.07):
     """
     if not 0 <= start < bands or not step > 1:
         raise ValueError("start must be a band and step above 1")
-    seen = {}
-
-    def frequency(band):
-        if band not in seen:
-            value = float(measure(band))
-            if not math.isfinite(value) or value <= 0:
-                raise ValueError(f"band {band}: no frequency")
-            seen[band] = value
-        return seen[band]
+    frequency, seen = _remembered(measure)
 
     band = start
     for _ in range(bands):
