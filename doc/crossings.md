@@ -17,7 +17,7 @@ The benches are vco (ring), interp (monitor), divider, pump (detector and pump) 
 make -j2 crossings
 ```
 
-This runs the 20 bench and crossing pairs, two side by side, and writes the printout of each to `build/crossings/BENCH.CROSSING.txt`, with the exit code of `signoff sim` on its last line. Each run's decks and logs stay in `build/crossings/BENCH.CROSSING/`. A pair whose printout exists is not run again, so remove `build/crossings` to start over. The target fails at the end if any run failed or missed a row. The whole set took 88 CPU-minutes here, half of it in the four vco runs (7 to 20 CPU-minutes each), and about 70 minutes of wall time with two runs side by side.
+This runs the 20 bench and crossing pairs, two side by side, and writes the printout of each to `build/crossings/BENCH.CROSSING.txt`, with the exit code of `signoff sim` on its last line. Each run's decks and logs stay in `build/crossings/BENCH.CROSSING/`. A pair whose printout exists is not run again, so remove `build/crossings` to start over. The target fails at the end if any run failed or missed a row. The whole set took 88 CPU-minutes here, half of it in the four vco runs of the earlier ring sweep (7 to 20 CPU-minutes each), and about 70 minutes of wall time with two runs side by side. With the current sweep a vco run at a crossing takes 1.2 to 2.9 CPU-minutes.
 
 ## Results
 
