@@ -2,8 +2,8 @@
 
 * The corner's header sets its own temperature and supply, so this deck sets the extreme's after it.
 * Fields that begin with a dollar sign are filled by clamon/bench_drift.py before the run.
-.temp $temp
-.param supply=$supply band=$band control=$control pstart=$pstart nstart=$nstart
+.temp @TEMP@
+.param supply=@SUPPLY@ band=@BAND@ control=@CONTROL@ pstart=@PSTART@ nstart=@NSTART@
 .options method=trap klu reltol=2e-3
 
 * supplies and control input
@@ -67,6 +67,6 @@ Cdiv clk1 0 1f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p $stop 0 $step uic
-wrdata $data v(ph0) i(vring) v(vring)
+tran 1p @STOP@ 0 @STEP@ uic
+wrdata @DATA@ v(ph0) i(vring) v(vring)
 .endc

@@ -9,7 +9,7 @@
 .options rshunt=1e11 method=gear
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vctrl vx vss pwl({{control}})
+Vctrl vx vss pwl(@CONTROL@)
 
 * bias on, presets in loop mode
 Ven en_src vss {vdd}
@@ -18,10 +18,10 @@ Vsel sel_src vss 0
 Rsel sel_src sel 1k
 
 * trim bits through 1 kOhm
-Vt0 t0_src vss pwl({{trim0}})
-Vt1 t1_src vss pwl({{trim1}})
-Vt2 t2_src vss pwl({{trim2}})
-Vt3 t3_src vss pwl({{trim3}})
+Vt0 t0_src vss pwl(@TRIM0@)
+Vt1 t1_src vss pwl(@TRIM1@)
+Vt2 t2_src vss pwl(@TRIM2@)
+Vt3 t3_src vss pwl(@TRIM3@)
 Rt0 t0_src t0 1k
 Rt1 t1_src t1 1k
 Rt2 t2_src t2 1k
@@ -57,6 +57,6 @@ Xvtoib vcrb vbpb vbnb vdd vss ring_vtoi
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran {{step}} {{stop}} 0 {{step}} uic
+tran @STEP@ @STOP@ 0 @STEP@ uic
 wrdata pump.txt v(vx) i(vmeta) i(vmetb)
 .endc

@@ -74,5 +74,5 @@ Cdiv clk1 0 1f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-${runs}
+@RUNS@
 .endc

@@ -2,7 +2,6 @@
 import math
 import re
 from dataclasses import dataclass
-from string import Template
 
 import numpy as np
 
@@ -103,10 +102,6 @@ def reach_margin(target, frequency, upward):
     return 100 * (frequency / target - 1) if upward else 100 * (1 - frequency / target)
 
 
-def fill(name, **fields):
-    return Template((ROOT / "benches" / name).read_text()).substitute(fields)
-
-
 def check_conditions(text, table, extreme, name):
     """Fail unless the run was at the extreme's temperature and supply, not the corner's."""
     temps = [float(value) for value in ANALYSIS_TEMP.findall(text)]
@@ -125,8 +120,9 @@ def bias(corner, extreme):
     name = f"drift_{extreme.name}_bias"
     data = f"{name}.txt"
     (corner.folder / data).unlink(missing_ok=True)
-    body = fill("drift_bias.spice", temp=extreme.temp, supply=extreme.supply, first=f"{controls[0]:.6f}",
-                last=f"{controls[-1] + spacing / 10:.6f}", spacing=f"{spacing:.6f}", data=data)
+    body = ngspice.fill(ROOT / "benches" / "drift_bias.spice",
+                        {"TEMP": extreme.temp, "SUPPLY": extreme.supply, "FIRST": f"{controls[0]:.6f}",
+                         "LAST": f"{controls[-1] + spacing / 10:.6f}", "SPACING": f"{spacing:.6f}", "DATA": data})
     text = ngspice.run(corner, name, body)
     check_conditions(text, None, extreme, name)
     table = ngspice.read_table(corner.folder / data)
@@ -163,9 +159,10 @@ class Ring:
             # Size the run for the settling edges and the counted cycles at 80% of the expected frequency
             stop = math.ceil((START + (SKIP + CYCLES + 2.5) * stretch / (0.8 * expected)) / 1e-12) * 1e-12
             (self.corner.folder / data).unlink(missing_ok=True)
-            body = fill("drift.spice", temp=extreme.temp, supply=extreme.supply, band=band,
-                        control=f"{control:.6f}", pstart=f"{pstart:.4f}", nstart=f"{nstart:.4f}",
-                        stop=f"{stop:.6g}", step=f"{self.step:.3g}", data=data)
+            body = ngspice.fill(ROOT / "benches" / "drift.spice",
+                                {"TEMP": extreme.temp, "SUPPLY": extreme.supply, "BAND": band,
+                                 "CONTROL": f"{control:.6f}", "PSTART": f"{pstart:.4f}", "NSTART": f"{nstart:.4f}",
+                                 "STOP": f"{stop:.6g}", "STEP": f"{self.step:.3g}", "DATA": data})
             try:
                 text, table = ngspice.run(self.corner, name, body, levels=("ring",), stop=stop, data=data)
             except ngspice.SimulationError as error:

@@ -2,7 +2,7 @@
 import numpy as np
 
 from clamon import ROOT, ngspice
-from clamon.blocks import EDGE, TRIM, bits, edge_frequency, fill, first_steady_edge, pump_state, window
+from clamon.blocks import EDGE, TRIM, bits, edge_frequency, first_steady_edge, pump_state, window
 from clamon.count import count_error, cycles_per_period
 from clamon.measure import crossings
 from clamon.model import Loop, agreement, phase_response
@@ -97,14 +97,14 @@ def search_deck(corner, band, vc, stop):
     values = static_levels(corner, band)
     values = {name: value for name, value in values.items() if name[0] in "CNL"}
     values |= {"VC": f"{vc:.6f}", "VDD": f"{corner.vdd:.6g}", "START": divider_start(corner.vdd, "xdivider.")}
-    return fill(SEARCH_DECK, values | transient(stop, ["v(ph0)"], SEARCH_STEP))
+    return ngspice.fill(SEARCH_DECK, values | transient(stop, ["v(ph0)"], SEARCH_STEP))
 
 
 def whole_deck(corner, band, vc, stop, step, reference, pfd_en, zero, probes, settled):
     values = static_levels(corner, band)
     values |= {"VC": f"{vc:.6f}", "VDD": f"{corner.vdd:.6g}", "REFERENCE": reference, "PFD_EN": pfd_en,
                "ZERO": zero, "START": divider_start(corner.vdd, "xip.xdivider."), "SETTLED": settled}
-    return fill(WHOLE_DECK, values | transient(stop, probes, step))
+    return ngspice.fill(WHOLE_DECK, values | transient(stop, probes, step))
 
 
 def ring_frequency(time, ph0, vdd, settle):

@@ -1,5 +1,4 @@
 """Loop model bench"""
-import re
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -33,16 +32,6 @@ FAILED = {"lock_time_us": 1000.0, "bw_min_mhz": 0.0, "bw_max_mhz": 1000.0, "pm_m
 def controls(vdd):
     """Control grid of the ring and pump tables, the whole window in equal steps."""
     return np.linspace(WINDOW_EDGE, vdd - WINDOW_EDGE, POINTS)
-
-
-def fill(template, **values):
-    """Deck text with every {{name}} replaced; a placeholder without a value fails."""
-    text = Path(template).read_text()
-    names = set(re.findall(r"\{\{(\w+)\}\}", text))
-    missing = names - set(values)
-    if missing:
-        raise KeyError(f"{template}: no value for {', '.join(sorted(missing))}")
-    return re.sub(r"\{\{(\w+)\}\}", lambda match: str(values[match.group(1)]), text)
 
 
 def _relative(folder):
@@ -89,8 +78,8 @@ def pump_table(corner, settings):
     # Rerun at half and then a quarter of the step if the solver's step collapses
     # BSIM-CMG decks here can collapse at one step size and run at a smaller one (seen at a code edge).
     for attempt, step in enumerate((PUMP_STEP, PUMP_STEP / 2, PUMP_STEP / 4)):
-        body = fill(PUMP_DECK, control=control, trim0=bits[0], trim1=bits[1], trim2=bits[2], trim3=bits[3],
-                    step=f"{step:.3g}", stop=f"{stop:.6e}")
+        body = ngspice.fill(PUMP_DECK, {"CONTROL": control, "TRIM0": bits[0], "TRIM1": bits[1], "TRIM2": bits[2],
+                                        "TRIM3": bits[3], "STEP": f"{step:.3g}", "STOP": f"{stop:.6e}"})
         try:
             _, table = ngspice.run(corner, f"model_pump{'' if attempt == 0 else attempt}", body, stop=stop,
                                    data="pump.txt")

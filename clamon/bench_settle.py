@@ -1,5 +1,4 @@
 """Settling run with a behavioural ring and divider"""
-import re
 import resource
 from pathlib import Path
 
@@ -35,25 +34,7 @@ FIRST_RUN = 3e-9
 DIVIDER_STEP = 4e-12
 DIVIDER_STOP = 7.2e-9
 DIVIDER_START = 1e-9
-PLACEHOLDER = re.compile(r"@([A-Z0-9_]+)@")
-
-
-def fill(name, values, folder=ROOT / "benches"):
-    """Text of the deck folder/name with each @NAME@ replaced by values[NAME].
-
-    Every placeholder must have a value and every value a placeholder, so that a renamed node or a stale
-    value fails here rather than in ngspice.
-    """
-    text = (Path(folder) / name).read_text()
-    wanted = set(PLACEHOLDER.findall(text))
-    if wanted != set(values):
-        missing = ", ".join(sorted(wanted - set(values))) or "none"
-        unused = ", ".join(sorted(set(values) - wanted)) or "none"
-        raise ValueError(f"{name}: no value for {missing}; no placeholder for {unused}")
-    text = PLACEHOLDER.sub(lambda match: str(values[match.group(1)]), text)
-    if "@" in text:
-        raise ValueError(f"{name}: malformed placeholder left after filling")
-    return text
+DECKS = ROOT / "benches"
 
 
 def _simulator_seconds():
@@ -72,7 +53,7 @@ def _ring_deck(corner, band, vc, stop, step):
 
     # enable the capacitor elements above the band
     values.update({f"C{element}": f"{vdd if element > band else 0:.6g}" for element in range(1, BANDS)})
-    return fill("settle_ring.spice", values)
+    return ngspice.fill(DECKS / "settle_ring.spice", values)
 
 
 def _ring_run(corner, band, vc, stop, name):
@@ -119,7 +100,7 @@ def _divider_run(corner, step, name):
     values = {"VDD": f"{vdd:.6g}", "HIGH": f"{period / 2 - EDGE:.6g}", "PERIOD": f"{period:.6g}",
               "STEP": f"{step:.4g}", "STOP": f"{DIVIDER_STOP:.4g}"}
     values.update({f"N{bit}": f"{vdd * ratio[bit]:.6g}" for bit in range(5)})
-    _, table = ngspice.run(corner, name, fill("settle_divider.spice", values), levels=("divider",),
+    _, table = ngspice.run(corner, name, ngspice.fill(DECKS / "settle_divider.spice", values), levels=("divider",),
                            stop=DIVIDER_STOP, data="divider.dat")
     return table
 
@@ -244,7 +225,7 @@ def _settle_deck(corner, coefficients, delay, step, stop, initial, pace=(40e9, 1
         "STEP": f"{step:.4g}", "STOP": f"{stop:.6g}",
     }
     values.update({f"T{bit}": f"{vdd * trim[bit]:.6g}" for bit in range(4)})
-    return fill("settle.spice", values)
+    return ngspice.fill(DECKS / "settle.spice", values)
 
 
 def _settle(corner, coefficients, delay, stop, initial):

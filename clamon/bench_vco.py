@@ -110,12 +110,9 @@ def ended_at_stop(log, stops):
 def sweep_point(corner, name, setting, start_bias, guesses, step):
     """Frequency and ring power of every band at one control voltage, from one run."""
     ends = schedule(guesses)
-    text = DECK.read_text()
-    if text.count("${runs}") != 1:
-        raise ngspice.SimulationError(f"{DECK} must hold one ${{runs}} field")
     (corner.folder / "run.txt").unlink(missing_ok=True)
     try:
-        ngspice.run(corner, name, text.replace("${runs}", commands(setting, start_bias, ends, step)), levels=("ring",))
+        ngspice.run(corner, name, ngspice.fill(DECK, {"RUNS": commands(setting, start_bias, ends, step)}), levels=("ring",))
     except ngspice.SimulationError:
         if not ended_at_stop((corner.folder / f"{name}.log").read_text(errors="replace"), [ends[0]]):
             raise

@@ -1,7 +1,4 @@
 """Block characterisation shared by the loop benches"""
-import re
-from pathlib import Path
-
 import numpy as np
 
 from clamon import ngspice
@@ -67,24 +64,6 @@ wrdata pump.txt all
                   if name.split(".")[0] in ("xbias", "xcp", "xpresets", "ib_cp", "ib_pre") and "#" not in name]
     lines = [".ic " + " ".join(conditions[index:index + 6]) for index in range(0, len(conditions), 6)]
     return (up_current + down_current) / 2, "\n".join(lines)
-
-
-def fill(path, values):
-    """Deck text of a bench file with each @NAME@ replaced by values[NAME].
-
-    Every placeholder in the file must have a value and every value a placeholder, so that a renamed
-    node or a stale key fails here rather than as a silently unconnected source.
-    """
-    text = Path(path).read_text()
-    found = set(re.findall(r"@([A-Z][A-Z0-9_]*)@", text))
-    missing = sorted(found - set(values))
-    unused = sorted(set(values) - found)
-    if missing or unused:
-        raise ValueError(f"{Path(path).name}: no value for {missing}, no placeholder for {unused}")
-    text = re.sub(r"@([A-Z][A-Z0-9_]*)@", lambda match: str(values[match.group(1)]), text)
-    if "@" in text:
-        raise ValueError(f"{Path(path).name}: malformed placeholder left after filling")
-    return text
 
 
 def first_steady_edge(edges, period, after):

@@ -9,6 +9,7 @@ import numpy as np
 from clamon import ROOT
 
 WIRE_LOAD = "0.15f"
+PLACEHOLDER = re.compile(r"@([A-Z][A-Z0-9_]*)@")
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|"
                    r"timestep too small|no such command|^undefined parameter|unable to open|"
                    r"too (few|many) parameters for subcircuit|could not find a valid modelname", re.I | re.M)
@@ -16,6 +17,24 @@ ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interru
 
 class SimulationError(RuntimeError):
     pass
+
+
+def fill(path, values):
+    """Deck text of a bench file with each @NAME@ replaced by values[NAME].
+
+    Every placeholder in the file must have a value and every value a placeholder, so that a renamed
+    node or a stale key fails here rather than as a silently unconnected source.
+    """
+    text = Path(path).read_text()
+    found = set(PLACEHOLDER.findall(text))
+    missing = sorted(found - set(values))
+    unused = sorted(set(values) - found)
+    if missing or unused:
+        raise ValueError(f"{Path(path).name}: no value for {missing}, no placeholder for {unused}")
+    text = PLACEHOLDER.sub(lambda match: str(values[match.group(1)]), text)
+    if "@" in text:
+        raise ValueError(f"{Path(path).name}: malformed placeholder left after filling")
+    return text
 
 
 def deck(corner, title, body, levels=(), cwire=WIRE_LOAD):

@@ -17,31 +17,6 @@ def _corner(tmp_path, vdd=0.7, scale=1.0):
     return Corner("tt", "tt", vdd, 25, scale, scale, Path("header.spice"), netlist, tmp_path)
 
 
-# placeholders
-def test_fill_replaces_every_placeholder(tmp_path):
-    (tmp_path / "deck.spice").write_text("* deck\nVdd vdd 0 @VDD@\n.ic v(a)=@VDD@ v(b)=@LEVEL_2@\n")
-    text = bench_settle.fill("deck.spice", {"VDD": "0.7", "LEVEL_2": "0.35"}, tmp_path)
-    assert text == "* deck\nVdd vdd 0 0.7\n.ic v(a)=0.7 v(b)=0.35\n"
-
-
-@pytest.mark.parametrize("values", [{"VDD": "0.7"}, {"VDD": "0.7", "LEVEL_2": "0.35", "STOP": "1n"}, {}])
-def test_fill_fails_on_missing_or_unused_value(tmp_path, values):
-    (tmp_path / "deck.spice").write_text("Vdd vdd 0 @VDD@\nVa a 0 @LEVEL_2@\n")
-    with pytest.raises(ValueError):
-        bench_settle.fill("deck.spice", values, tmp_path)
-
-
-def test_fill_fails_on_malformed_placeholder(tmp_path):
-    (tmp_path / "deck.spice").write_text("Vdd vdd 0 @VDD@\nVa a 0 @level@\n")
-    with pytest.raises(ValueError):
-        bench_settle.fill("deck.spice", {"VDD": "0.7"}, tmp_path)
-
-
-def test_fill_fails_on_missing_deck(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        bench_settle.fill("none.spice", {}, tmp_path)
-
-
 # bench decks
 def test_ring_deck_selects_the_band(tmp_path):
     lines = bench_settle._ring_deck(_corner(tmp_path), 14, 0.35, 2e-9, 2e-12).splitlines()

@@ -2,6 +2,7 @@
 import numpy as np
 import pytest
 
+from clamon import ROOT, ngspice
 from clamon import bench_drift as drift
 from clamon.ngspice import SimulationError
 
@@ -130,10 +131,10 @@ def test_conditions_read_from_the_log():
 
 
 def test_decks_fill_every_field():
-    fields = dict(temp=-40.0, supply=0.735, band=3, control="0.3675", pstart="0.3", nstart="0.3",
-                  stop="2e-09", step="4e-12", data="ring.txt")
-    deck = drift.fill("drift.spice", **fields)
-    assert "$" not in deck and ".temp -40.0" in deck
-    fields.pop("band")
-    with pytest.raises(KeyError):
-        drift.fill("drift.spice", **fields)
+    fields = {"TEMP": -40.0, "SUPPLY": 0.735, "BAND": 3, "CONTROL": "0.3675", "PSTART": "0.3", "NSTART": "0.3",
+              "STOP": "2e-09", "STEP": "4e-12", "DATA": "ring.txt"}
+    deck = ngspice.fill(ROOT / "benches" / "drift.spice", fields)
+    assert ".temp -40.0" in deck and "wrdata ring.txt" in deck
+    fields.pop("BAND")
+    with pytest.raises(ValueError, match="BAND"):
+        ngspice.fill(ROOT / "benches" / "drift.spice", fields)

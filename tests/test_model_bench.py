@@ -32,20 +32,11 @@ def fixed_results(table):
     return calibrate
 
 
-def test_fill_replaces_and_fails_on_a_missing_value(tmp_path):
-    deck = tmp_path / "deck.spice"
-    deck.write_text("* title\nVdd vdd 0 {vdd}\nV1 a 0 {{level}}\n{{lines}}\n")
-    text = bench_model.fill(deck, level="0.35", lines="dc v1 0 1 0.1")
-    assert "V1 a 0 0.35" in text and "{vdd}" in text and "dc v1 0 1 0.1" in text
-    with pytest.raises(KeyError, match="lines"):
-        bench_model.fill(deck, level="0.35")
-
-
 def test_pump_deck_has_only_known_placeholders():
     control, bits = bench_model.pump_sources(SETTINGS, 0.7, bench_model.pump_schedule(SETTINGS))
-    text = bench_model.fill(bench_model.PUMP_DECK, control=control, trim0=bits[0], trim1=bits[1],
-                            trim2=bits[2], trim3=bits[3], step="100p", stop="1u")
-    assert "{{" not in text and "Xcpa" in text and "Xcpb" in text
+    text = ngspice.fill(bench_model.PUMP_DECK, {"CONTROL": control, "TRIM0": bits[0], "TRIM1": bits[1],
+                                                "TRIM2": bits[2], "TRIM3": bits[3], "STEP": "100p", "STOP": "1u"})
+    assert "Xcpa" in text and "Xcpb" in text and "tran 100p 1u 0 100p uic" in text
 
 
 def test_pump_schedule_visits_every_code_and_control_once():
