@@ -1,7 +1,7 @@
 * Ring with a frozen band at one temperature and supply
 
 * The corner's header sets its own temperature and supply, so this deck sets the extreme's after it.
-* Fields that begin with a dollar sign are filled by clamon/bench_drift.py before the run.
+* Placeholders are filled by clamon/bench_drift.py before the run.
 .temp @TEMP@
 .param supply=@SUPPLY@ band=@BAND@ control=@CONTROL@ pstart=@PSTART@ nstart=@NSTART@
 .options method=trap klu reltol=2e-3

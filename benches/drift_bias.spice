@@ -1,6 +1,6 @@
 * V-to-I bias of the ring at one temperature and supply
 
-* Fields that begin with a dollar sign are filled by clamon/bench_drift.py before the run.
+* Placeholders are filled by clamon/bench_drift.py before the run.
 .temp @TEMP@
 vdd vdd 0 @SUPPLY@
 vset vc 0 @FIRST@
