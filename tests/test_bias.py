@@ -1,8 +1,12 @@
 """Bias bench measurements"""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from clamon import bench_bias, ngspice
 from clamon.bench_bias import first_edge, largest_magnitude, settling_time
+from clamon.corner import Corner
 
 
 def exponential(tau, start=1e-9, stop=2e-6, points=20001, final=0.35, initial=0.0):
@@ -96,3 +100,36 @@ def test_first_edge_missing_fails():
     time = np.linspace(0, 10e-9, 101)
     with pytest.raises(ValueError):
         first_edge(time, np.zeros(101), 0.35)
+
+
+# bench decks
+class Captured(Exception):
+    pass
+
+
+@pytest.fixture
+def bodies(monkeypatch):
+    found = {}
+
+    def run(corner, name, body, **options):
+        found[name] = body
+        raise Captured
+
+    monkeypatch.setattr(ngspice, "run", run)
+    return found
+
+
+def test_decks_fill_for_every_run(bodies):
+    corner = Corner("tt", "tt", 0.7, 25, 1, 1, Path("header.spice"), Path("cells.spice"), Path("."))
+    for measure in (bench_bias.levels, bench_bias.follow):
+        with pytest.raises(Captured):
+            measure(corner)
+    for measure in (bench_bias.startup, bench_bias.restart, bench_bias.precharge):
+        with pytest.raises(Captured):
+            measure(corner, 1e-5)
+    assert "dc Vsel0 0 0.7 0.7 Vsel1 0 0.7 0.7\n" in bodies["levels"]
+    assert "dc Vctrl 0.15 0.5499999999999999 0.19999999999999996\n" in bodies["follow"]
+    assert "tran 5p 1.5e-08 0 5p\n" in bodies["startup"] and "Ven en_src vss pulse(" in bodies["startup"]
+    assert "Vdd vdd 0 pwl(0 0 1n {vdd})\n" in bodies["ramp"] and "wrdata ramp.txt i(Vmeter)\n" in bodies["ramp"]
+    assert "tran 100p 1.5e-06 0 1n\n" in bodies["precharge"]
+    assert all("set num_threads=1\n" in body for body in bodies.values())
