@@ -33,10 +33,8 @@ Xpre ib_pre sel0 sel1 vctrl vc vdd vss presets
 * vctrl held by a source at three levels
 Vctrl vctrl vss 0
 
-* replica of the ring's degenerated V-to-I input on vc
-Nvi vi vc vs vss nmos_lvt l=20n nfin=4
-Rvi vs vss {2k*res_scale}
-Npvi vi vi vdd vdd pmos_lvt l=20n nfin=4
+* the ring's V-to-I stage as the load on vc
+Xvtoi vc vbp vbn vdd vss ring_vtoi
 
 .control
 set num_threads=1

@@ -27,13 +27,9 @@ Rsel1a sel1a_src sel1a_in 1k
 Nsel1ap sel1a sel1a_in vdd vdd pmos_rvt l=20n nfin=2
 Nsel1an sel1a sel1a_in vss vss nmos_rvt l=20n nfin=2
 Xprea ib_a sel0a sel1a vctrla vca vdd vss presets
-Rfilta vctrla fza {5k*res_scale}
-Cfza fza vss {17p*cap_scale}
-Cfpa vctrla vss {0.57p*cap_scale}
-Nvia via vca vsa vss nmos_lvt l=20n nfin=4
-Rvia vsa vss {2k*res_scale}
-Npvia via via vdd vdd pmos_lvt l=20n nfin=4
-.ic v(vctrla)=0 v(fza)=0
+Xfiltera vctrla vss filter
+Xvtoia vca vbpa vbna vdd vss ring_vtoi
+.ic v(vctrla)=0 v(xfiltera.vz)=0
 
 * copy b goes from code 00 to 01, starting at VDD
 Vsel0b sel0b_src vss pulse({vdd} 0 1n 20p 20p 1 2)
@@ -45,13 +41,9 @@ Rsel1b sel1b_src sel1b_in 1k
 Nsel1bp sel1b sel1b_in vdd vdd pmos_rvt l=20n nfin=2
 Nsel1bn sel1b sel1b_in vss vss nmos_rvt l=20n nfin=2
 Xpreb ib_b sel0b sel1b vctrlb vcb vdd vss presets
-Rfiltb vctrlb fzb {5k*res_scale}
-Cfzb fzb vss {17p*cap_scale}
-Cfpb vctrlb vss {0.57p*cap_scale}
-Nvib vib vcb vsb vss nmos_lvt l=20n nfin=4
-Rvib vsb vss {2k*res_scale}
-Npvib vib vib vdd vdd pmos_lvt l=20n nfin=4
-.ic v(vctrlb)={vdd} v(fzb)={vdd}
+Xfilterb vctrlb vss filter
+Xvtoib vcb vbpb vbnb vdd vss ring_vtoi
+.ic v(vctrlb)={vdd} v(xfilterb.vz)={vdd}
 
 .control
 set num_threads=1

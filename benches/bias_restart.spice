@@ -34,15 +34,11 @@ Vmeter dl ib_cp 0
 * presets
 Xpre ib_pre sel0 sel1 vctrl vc vdd vss presets
 
-* loop filter stand-in (series R into C1, shunt C2)
-Rfilt vctrl fz {5k*res_scale}
-Cfz fz vss {17p*cap_scale}
-Cfp vctrl vss {0.57p*cap_scale}
+* loop filter
+Xfilter vctrl vss filter
 
-* replica of the ring's degenerated V-to-I input on vc
-Nvi vi vc vs vss nmos_lvt l=20n nfin=4
-Rvi vs vss {2k*res_scale}
-Npvi vi vi vdd vdd pmos_lvt l=20n nfin=4
+* the ring's V-to-I stage as the load on vc
+Xvtoi vc vbp vbn vdd vss ring_vtoi
 
 .control
 set num_threads=1

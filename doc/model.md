@@ -11,8 +11,8 @@ Every figure is measured at the bench's own corner. None is read from another be
 | Pump up and down currents, trim 1 to 15 | One transient that steps the trim code and vctrl over the control grid (benches/model_pump.spice), averaged over the last 2 ns of each hold. One pump has up held on and one has down held on, each with its own bias cell, and the presets stay on vctrl in loop mode with the ring's V-to-I as their load. A DC sweep fails at ff (doc/failures/model-pump-sweep.md). |
 | Ring frequency, 16 bands | `bench_vco.sweep` over the control grid, with the ring's phase buffers, output buffer and divider input cell as loads |
 | Control grid | 7 points in equal steps from 0.15 V to VDD − 0.15 V |
-| V_lo, V_mid, V_hi | `bench_bias.levels`, a DC sweep of the four select codes |
-| Precharge time | bias start (`bench_bias.startup`) plus the precharge of vctrl from either rail to within 5 mV of V_mid (`bench_bias.precharge`) |
+| V_lo, V_mid, V_hi | `bench_bias.levels` (benches/bias_levels.spice), a DC sweep of the four select codes |
+| Precharge time | bias start (`bench_bias.startup`, benches/bias_startup.spice) plus the precharge of vctrl from either rail to within 5 mV of V_mid (`bench_bias.precharge`, benches/bias_precharge.spice), with the filter cell on vctrl and the ring's V-to-I cell on vc |
 | Divider delay | ring edge to divided edge at 5 GHz and N = 20 (`bench_settle._divider_delay`) |
 | Filter | R = 5 kΩ × res_scale, C1 = 17 pF × cap_scale, C2 = 0.57 pF × cap_scale, ideal |
 
