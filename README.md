@@ -56,17 +56,17 @@ Simulator CPU minutes of one corner (`sim_cpu_min`, which every bench prints) in
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 1.8 | 2.1 | 2.6 |
-| interp (2.5 / 5.0 GHz) | 2.4 / 1.4 | 2.6 / 1.5 | 2.8 / 1.8 |
-| settle | 4.3 | 5.5 | 3.6 |
-| loop | 15.9 | 16.4 | 15.9 |
-| model | 4.0 | 4.2 | 4.7 |
-| drift | 2.2 | 1.3 | 2.6 |
+| vco | 1.3 | 1.4 | 2.0 |
+| interp (2.5 / 5.0 GHz) | 2.2 / 1.2 | 2.6 / 1.3 | 2.6 / 1.5 |
+| settle | 3.3 | 5.3 | 3.3 |
+| loop | 13.9 | 15.3 | 15.1 |
+| model | 3.2 | 3.4 | 4.1 |
+| drift | 2.2 | 1.4 | 2.4 |
 | logic | 0.3 | | |
-| fault pump_mirror_fins (bench model) | 4.3 | 3.5 | 4.3 |
-| fault band_search_direction (bench logic) | 0.4 | | |
+| fault pump_mirror_fins (bench model) | 5.1 | 4.3 | 5.2 |
+| fault band_search_direction (bench logic) | 0.5 | | |
 
-The whole `signoff run` took 112 CPU-minutes of simulation and 24 minutes of wall time (spec 1194 s, faults 265 s), and the whole `.ci/run` 25 minutes. Any bench may take at most 20 CPU-minutes at one corner and the whole `signoff run` at most 150, because a CI machine may have only 2 cores. The divider, pump and bias benches have no rows yet and are run by hand with `make bench`.
+The whole `signoff run` took 104 CPU-minutes of simulation and 24 minutes of wall time (spec 1106 s, faults 318 s), and the whole `.ci/run` 25 minutes. Any bench may take at most 20 CPU-minutes at one corner and the whole `signoff run` at most 150, because a CI machine may have only 2 cores. The divider, pump and bias benches have no rows yet and are run by hand with `make bench`.
 
 ## Sign-off
 

@@ -44,9 +44,9 @@ The figures below come from the CI run of the whole sign-off (`signoff run`, ben
 
 | Corner | lock_time_us | bw_min_mhz | bw_max_mhz | pm_min_deg | Precharge (ns) | Divider delay (ps) | sim_cpu_min |
 |---|---|---|---|---|---|---|---|
-| tt | 2.664 | 8.96 | 9.34 | 62.7 | 432.5 | 28.7 | 3.95 |
-| ss | 3.192 | 7.57 | 9.08 | 62.5 | 618.0 | 36.9 | 4.15 |
-| ff | 2.664 | 7.98 | 9.69 | 59.1 | 278.4 | 21.9 | 4.73 |
+| tt | 2.664 | 8.96 | 9.34 | 62.7 | 432.5 | 28.7 | 3.22 |
+| ss | 3.192 | 7.57 | 9.08 | 62.5 | 618.0 | 36.9 | 3.39 |
+| ff | 2.664 | 7.98 | 9.69 | 59.1 | 278.4 | 21.9 | 4.14 |
 
 Every row is met at the three corners. The precharge time includes the bias start (0.2 to 0.3 ns).
 
@@ -116,7 +116,7 @@ The [[fault]] entry tests/faults/pump_mirror_fins.patch gives every leg of the p
 
 ## Cost
 
-A run costs 4.0 to 4.7 CPU-minutes of simulators in the CI run (sim_cpu_min above), against a budget of 8 a corner. Measured separately at tt, the stepped pump run takes 1.1 CPU-minutes and each Icarus run 4 to 5 CPU-seconds. The ring sweep, the presets, the precharge and the divider take the rest. The script itself takes under 0.1 CPU-minute.
+A run costs 3.2 to 4.1 CPU-minutes of simulators in the CI run (sim_cpu_min above), against a budget of 8 a corner. Measured separately at tt, the stepped pump run takes 1.1 CPU-minutes and each Icarus run 4 to 5 CPU-seconds. The ring sweep, the presets, the precharge and the divider take the rest. The script itself takes under 0.1 CPU-minute.
 
 ## Block figures for the logic bench
 
