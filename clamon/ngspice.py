@@ -37,14 +37,23 @@ def fill(path, values):
     return text
 
 
-def deck(corner, title, body, levels=(), cwire=WIRE_LOAD):
-    """Deck text: the corner's header and cells, the hand-written levels, then the body."""
-    lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}", f".param cwire={cwire}"]
+def deck(corner, title, body, levels=(), cwire=WIRE_LOAD, seed=None):
+    """Deck text: the corner's header and cells, the hand-written levels, then the body.
+
+    seed: the random seed of agauss draws (mismatch). It is written ahead of the header, because the
+    header sets a seed too and ngspice keeps the first one it reads.
+    """
+    lines = [f"* {title}"]
+    if seed is not None:
+        if not isinstance(seed, int) or seed < 1:
+            raise ValueError(f"seed must be a positive integer, not {seed!r}")
+        lines.append(f".option seed={seed}")
+    lines += [f".include {corner.header}", f".include {corner.netlist}", f".param cwire={cwire}"]
     lines += [f".include {ROOT / 'spice' / (level + '.spice')}" for level in levels]
     return "\n".join(lines) + "\n" + body.strip("\n") + "\n.end\n"
 
 
-def run(corner, name, body, levels=(), stop=None, data=None, cwire=WIRE_LOAD, timeout=None):
+def run(corner, name, body, levels=(), stop=None, data=None, cwire=WIRE_LOAD, timeout=None, seed=None):
     """Run one deck in the corner's folder and return its log.
 
     stop: the transient's end time, checked against the last time in the data file, because ngspice
@@ -53,7 +62,7 @@ def run(corner, name, body, levels=(), stop=None, data=None, cwire=WIRE_LOAD, ti
     folder = Path(corner.folder)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    path.write_text(deck(corner, name, body, levels, cwire))
+    path.write_text(deck(corner, name, body, levels, cwire, seed))
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
                               timeout=timeout)
