@@ -99,3 +99,9 @@ tt-figures: netlists venv
 	rm -f $(TT_RUN)/figures.json
 	-signoff sim signoff/clamon.toml model --corner tt
 	$(PYTHON) -m clamon.bench_model export $(TT_RUN) build/blocks_tt_measured.json
+
+# Phase noise by source at tt from the last jitter bench run (make bench BENCH=jitter CORNER=tt first)
+.PHONY: jitter-plot
+jitter-plot: venv
+	@mkdir -p doc/plots
+	$(PYTHON) -m clamon.plots phase_noise $(RUNS)/clamon.sim.jitter/spec/jitter/tt/phase_noise.csv doc/plots/phase_noise_tt.png --title "Phase noise at 5 GHz, tt: estimate from simulated ISF and device noise (bench jitter, schematic)"

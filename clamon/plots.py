@@ -53,14 +53,34 @@ def response(path, output, title):
     print(f"plots: wrote {output}")
 
 
+def phase_noise(path, output, title):
+    names, values = read_csv(path)
+    if names[0] != "frequency_hz" or names[-1] != "total_dbc_hz":
+        raise SystemExit(f"plots: {path} is not a phase-noise table")
+    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=110)
+    for index, name in enumerate(names[1:-1], start=1):
+        axes.semilogx(values[:, 0], values[:, index], linewidth=1, label=name.removesuffix("_dbc_hz"))
+    axes.semilogx(values[:, 0], values[:, -1], color="k", linewidth=1.8, label="total")
+    axes.axvspan(1e6, 100e6, color="0.92", zorder=0)
+    axes.set_ylim(max(values[:, -1].min() - 60, -200), values[:, -1].max() + 10)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(title, fontsize=8)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Draw a datasheet plot from a bench table")
-    parser.add_argument("kind", choices=("tuning", "response"))
+    parser.add_argument("kind", choices=("tuning", "response", "phase_noise"))
     parser.add_argument("table")
     parser.add_argument("output")
     parser.add_argument("--title", default="")
     arguments = parser.parse_args(argv)
-    {"tuning": tuning, "response": response}[arguments.kind](arguments.table, arguments.output, arguments.title)
+    {"tuning": tuning, "response": response, "phase_noise": phase_noise}[arguments.kind](arguments.table, arguments.output, arguments.title)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,248 @@
+"""Phase noise and jitter estimate"""
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+
+def _finite(values, name, dimensions=1):
+    array = np.asarray(values, float)
+    if array.ndim != dimensions or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty {dimensions}-D array")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _frequencies(frequencies):
+    frequencies = _finite(frequencies, "frequencies")
+    if frequencies.size < 2 or frequencies[0] <= 0 or np.any(np.diff(frequencies) <= 0):
+        raise ValueError("frequencies must be positive and rising")
+    return frequencies
+
+
+def kick_shifts(series, kicks, guard, drift_order=3):
+    """Delay (s) that each kick adds to every later edge, and the rms fit residual (s).
+
+    series: one array of crossing times for each edge series (a phase and a direction), each holding
+    every crossing in order, so that consecutive crossings are one cycle apart. Each edge is modelled as
+    the series' own offset, a common period times its count, a slow drift in time, and the sum of the
+    shifts of the kicks before it. Edges within guard after a kick are left out, because the kicked cycle
+    is still moving. A window between kicks that keeps no edge fails.
+    """
+    kicks = _finite(kicks, "kicks")
+    if np.any(np.diff(kicks) <= 0):
+        raise ValueError("kick times must rise")
+    if not guard >= 0:
+        raise ValueError("guard must be zero or more")
+    series = [_finite(edges, "edge series") for edges in series]
+    if not series:
+        raise ValueError("no edge series")
+
+    # Collect usable edges and their regressors
+    rows, times = [], []
+    for index, edges in enumerate(series):
+        if np.any(np.diff(edges) <= 0):
+            raise ValueError("an edge series does not rise")
+        for count, time in enumerate(edges):
+            before = kicks[kicks < time]
+            if before.size and time - before[-1] < guard:
+                continue
+            rows.append((index, count, before.size))
+            times.append(time)
+    times = np.array(times)
+    if times.size == 0:
+        raise ValueError("no edge outside the guard")
+    windows = np.array([row[2] for row in rows])
+    missing = sorted(set(range(kicks.size + 1)) - set(windows.tolist()))
+    if missing:
+        raise ValueError(f"no usable edge after kicks {[value - 1 for value in missing]}")
+
+    # Fit offsets, period, drift and the steps by least squares
+    centre = (times.min() + times.max()) / 2
+    span = max(times.max() - times.min(), 1e-15)
+    columns = len(series) + 1 + drift_order - 1 + kicks.size
+    matrix = np.zeros((times.size, columns))
+    for row, ((index, count, window), time) in enumerate(zip(rows, times)):
+        matrix[row, index] = 1.0
+        matrix[row, len(series)] = count
+        for power in range(2, drift_order + 1):
+            matrix[row, len(series) + power - 1] = ((time - centre) / span) ** power
+        matrix[row, columns - kicks.size:columns - kicks.size + window] = 1.0
+    solution, _, rank, _ = np.linalg.lstsq(matrix, times - centre, rcond=None)
+    if rank < columns:
+        raise ValueError("edges do not determine every kick")
+    residual = times - centre - matrix @ solution
+    return solution[columns - kicks.size:], float(np.sqrt(np.mean(residual ** 2)))
+
+
+def kick_phases(kicks, reference_edges, period):
+    """Position of each kick in the cycle (0 to 1), after the last reference edge before it."""
+    kicks = _finite(kicks, "kicks")
+    reference_edges = _finite(reference_edges, "reference edges")
+    if not period > 0:
+        raise ValueError("period must be positive")
+    index = np.searchsorted(reference_edges, kicks) - 1
+    if np.any(index < 0):
+        raise ValueError("a kick comes before the first reference edge")
+    return ((kicks - reference_edges[index]) / period) % 1.0
+
+
+def periodic_resample(phases, values, grid):
+    """Values sampled at phases (0 to 1) of a cycle, interpolated onto grid phases as a periodic function."""
+    phases = _finite(phases, "phases")
+    values = _finite(values, "values")
+    grid = _finite(grid, "grid")
+    if phases.shape != values.shape or phases.size < 2:
+        raise ValueError("need two or more phases, one value each")
+    if np.any((phases < 0) | (phases >= 1)) or np.any((grid < 0) | (grid >= 1)):
+        raise ValueError("phases must lie in [0, 1)")
+    order = np.argsort(phases)
+    if np.any(np.diff(phases[order]) == 0):
+        raise ValueError("two samples share one phase")
+    return np.interp(grid, phases[order], values[order], period=1.0)
+
+
+def rate_psd(sensitivity, psd, white=-1):
+    """Single-sided PSD (1/Hz) of the edge-delay rate that one cyclostationary noise current causes.
+
+    sensitivity: delay per injected charge (s/C) at K equally spaced instants of the cycle. psd: the
+    noise current's single-sided PSD (A^2/Hz) at those instants, one row an instant and one column a
+    frequency. The noise is taken as one stationary process scaled by the square root of its PSD at each
+    instant. Its part near the offset frequency is weighted by the cycle's mean of the effective
+    sensitivity. The parts near every harmonic take the rest of the mean square, at the PSD of column
+    `white`, which must lie where the noise is white.
+    """
+    sensitivity = _finite(sensitivity, "sensitivity")
+    psd = _finite(psd, "psd", 2)
+    if psd.shape[0] != sensitivity.size:
+        raise ValueError("psd needs one row for each instant of the sensitivity")
+    if np.any(psd < 0):
+        raise ValueError("a noise PSD is negative")
+    effective = sensitivity[:, None] * np.sqrt(psd)
+    near = np.mean(effective, axis=0) ** 2
+    white_mean = np.mean(effective[:, white])
+    harmonics = np.mean(effective[:, white] ** 2) - white_mean ** 2
+    return near + max(harmonics, 0.0)
+
+
+def gated_psd(psd_on, psd_off, duty, white=-1):
+    """Mean PSD of a noise current that has psd_on during a share duty of each cycle and psd_off otherwise.
+
+    The switched part is gated by a pulse train, so near the offset it is scaled by duty squared, and the
+    pulse train's harmonics fold its white level (column `white`) down with duty minus duty squared.
+    """
+    psd_on = _finite(psd_on, "psd_on")
+    psd_off = _finite(psd_off, "psd_off")
+    if psd_on.shape != psd_off.shape:
+        raise ValueError("on and off PSDs differ in length")
+    if not 0 < duty <= 1:
+        raise ValueError("duty must lie in (0, 1]")
+    switched = np.clip(psd_on - psd_off, 0, None)
+    return psd_off + duty ** 2 * switched + (duty - duty ** 2) * switched[white]
+
+
+def free_phase_psd(frequencies, rate, carrier):
+    """Single-sided phase PSD (rad^2/Hz) of a free-running oscillator from its delay-rate PSD (1/Hz)."""
+    frequencies = _frequencies(frequencies)
+    rate = _finite(rate, "rate")
+    if rate.shape != frequencies.shape or not carrier > 0:
+        raise ValueError("need one rate value per frequency and a positive carrier")
+    return rate * (carrier / frequencies) ** 2
+
+
+def filter_impedance(frequencies, r, c1, c2):
+    """Impedance (ohm) of the series R and C1 with the shunt C2."""
+    s = 2j * np.pi * _frequencies(frequencies)
+    series = r + 1 / (s * c1)
+    shunt = 1 / (s * c2)
+    return series * shunt / (series + shunt)
+
+
+def open_loop(loop, frequencies, sampled=True):
+    """Open-loop gain Icp Z(s) Kvco / (N s), with the detector's half-period sampling delay if sampled."""
+    frequencies = _frequencies(frequencies)
+    s = 2j * np.pi * frequencies
+    gain = loop.icp * filter_impedance(frequencies, loop.r, loop.c1, loop.c2) * loop.kvco / (loop.n * s)
+    if sampled:
+        gain = gain * np.exp(-s / (2 * loop.f_ref))
+    return gain
+
+
+def oscillator_transfer(loop, frequencies, sampled=True):
+    """Power transfer of the oscillator's own phase noise to the output, |1 / (1 + G)|^2 (high-pass)."""
+    return np.abs(1 / (1 + open_loop(loop, frequencies, sampled))) ** 2
+
+
+def control_transfer(loop, frequencies, sampled=True):
+    """Power transfer (rad^2/V^2) of a noise voltage on the oscillator's control to the output phase."""
+    frequencies = _frequencies(frequencies)
+    free = 2 * np.pi * loop.kvco / (2j * np.pi * frequencies)
+    return np.abs(free / (1 + open_loop(loop, frequencies, sampled))) ** 2
+
+
+def current_transfer(loop, frequencies, sampled=True):
+    """Power transfer (rad^2/A^2) of a noise current into the filter node to the output phase (low-pass)."""
+    impedance = filter_impedance(frequencies, loop.r, loop.c1, loop.c2)
+    return np.abs(impedance) ** 2 * control_transfer(loop, frequencies, sampled)
+
+
+def resistor_psd(resistance, temperature_c):
+    """Thermal noise voltage PSD (V^2/Hz) of an ideal resistor."""
+    if not resistance > 0 or not temperature_c > -273.15:
+        raise ValueError("need a positive resistance and a temperature above absolute zero")
+    return 4 * BOLTZMANN * (temperature_c + 273.15) * resistance
+
+
+def integrate(frequencies, psd, low, high):
+    """Integral of a PSD from low to high, interpolated log-log between the given frequencies."""
+    frequencies = _frequencies(frequencies)
+    psd = _finite(psd, "psd")
+    if psd.shape != frequencies.shape or np.any(psd <= 0):
+        raise ValueError("need one positive PSD value per frequency")
+    if not frequencies[0] <= low < high <= frequencies[-1]:
+        raise ValueError(f"band {low:g} to {high:g} Hz lies outside {frequencies[0]:g} to {frequencies[-1]:g} Hz")
+
+    # Integrate each log-log segment exactly as a power law
+    grid = np.unique(np.concatenate([[low, high], frequencies[(frequencies > low) & (frequencies < high)]]))
+    values = np.exp(np.interp(np.log(grid), np.log(frequencies), np.log(psd)))
+    total = 0.0
+    for f0, f1, s0, s1 in zip(grid[:-1], grid[1:], values[:-1], values[1:]):
+        slope = np.log(s1 / s0) / np.log(f1 / f0)
+        if abs(slope + 1) < 1e-9:
+            total += s0 * f0 * np.log(f1 / f0)
+        else:
+            total += s0 * f0 / (slope + 1) * ((f1 / f0) ** (slope + 1) - 1)
+    return total
+
+
+def rms_jitter(frequencies, phase_psd, carrier, low, high):
+    """Rms jitter (s) from a single-sided phase PSD (rad^2/Hz) integrated from low to high."""
+    if not carrier > 0:
+        raise ValueError("carrier must be positive")
+    return np.sqrt(integrate(frequencies, phase_psd, low, high)) / (2 * np.pi * carrier)
+
+
+def phase_noise_dbc(phase_psd):
+    """Single-sideband phase noise L(f) (dBc/Hz) from a single-sided phase PSD (rad^2/Hz)."""
+    phase_psd = _finite(phase_psd, "phase PSD")
+    if np.any(phase_psd <= 0):
+        raise ValueError("phase PSD must be positive")
+    return 10 * np.log10(phase_psd / 2)
+
+
+def figure_of_merit(jitter, power):
+    """Jitter-power figure of merit (dB), 10 log10((jitter / 1 s)^2 (power / 1 mW))."""
+    if not jitter > 0 or not power > 0:
+        raise ValueError("jitter and power must be positive")
+    return 10 * np.log10(jitter ** 2 * power / 1e-3)
+
+
+def worst(values):
+    """Name and value of the largest of named figures; a missing or non-finite figure fails."""
+    if not values:
+        raise ValueError("no figures to pick the worst from")
+    for name, value in values.items():
+        if not np.isfinite(value):
+            raise ValueError(f"{name} is not a finite number")
+    name = max(values, key=values.get)
+    return name, values[name]

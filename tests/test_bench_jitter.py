@@ -1,0 +1,118 @@
+"""Jitter bench: calibration replica, kick schedule and device bookkeeping"""
+import numpy as np
+import pytest
+
+from clamon import bench_jitter
+
+# Ring at V_mid over the 16 bands (bench jitter, tt, schematic)
+AT_MID_TT = np.array([1.910, 2.176, 2.331, 2.496, 2.672, 2.860, 3.060, 3.272, 3.498, 3.737, 3.989, 4.256, 4.536,
+                      4.830, 5.137, 5.459]) * 1e9
+
+
+def search(frequencies, n=20):
+    return bench_jitter.band_search(lambda band: bench_jitter.divided_count(frequencies[band], n))
+
+
+def test_band_search_finds_the_nearest_band():
+    print("band search replica on the tt ring")
+    assert search(AT_MID_TT) == 14
+    assert search(AT_MID_TT, n=10) == 3
+    # Band 13 made 5.0 GHz exactly, so it wins over band 14
+    table = AT_MID_TT.copy()
+    table[13] = 5.0e9
+    assert search(table) == 13
+
+
+def test_band_search_ends():
+    assert search(np.full(16, 3e9) * np.linspace(1, 1.1, 16)) == 15
+    assert search(np.full(16, 7e9) * np.linspace(1, 1.1, 16)) == 0
+
+
+def test_divided_count():
+    assert bench_jitter.divided_count(5.0e9, 20) == 64
+    assert bench_jitter.divided_count(4.99e9, 20) == 63
+    assert bench_jitter.divided_count(2.5e9, 10) == 64
+    with pytest.raises(ValueError):
+        bench_jitter.divided_count(0.0, 20)
+
+
+def test_trim_code_known_answers():
+    print("gain trim replica")
+    assert bench_jitter.trim_code(4.8638e9, 5.4132e9, 20) == (4, False)
+    # Half the gain doubles the code
+    assert bench_jitter.trim_code(5.0e9, 5.275e9, 20) == (8, False)
+    assert bench_jitter.trim_code(5.0e9, 5.55e9, 20) == (4, False)
+
+
+def test_trim_code_clamps():
+    assert bench_jitter.trim_code(5.0e9, 5.0e9, 20) == (15, True)
+    assert bench_jitter.trim_code(5.2e9, 5.0e9, 20) == (15, True)
+    assert bench_jitter.trim_code(5.0e9, 5.05e9, 20) == (15, True)
+    assert bench_jitter.trim_code(3.0e9, 8.0e9, 10) == (1, True)
+
+
+def test_lock_voltage():
+    controls = [0.30, 0.35, 0.40]
+    voltage, slope = bench_jitter.lock_voltage(controls, [4.85e9, 5.1e9, 5.35e9])
+    assert voltage == pytest.approx(0.33, abs=1e-9)
+    assert slope == pytest.approx(5e9, rel=1e-6)
+    curved = [5e9 + 4e9 * (v - 0.33) + 20e9 * (v - 0.33) ** 2 for v in controls]
+    voltage, slope = bench_jitter.lock_voltage(controls, curved)
+    assert voltage == pytest.approx(0.33, abs=1e-9)
+    assert slope == pytest.approx(4e9, rel=1e-6)
+    with pytest.raises(ValueError):
+        bench_jitter.lock_voltage(controls, [4.0e9, 4.0e9, 4.0e9])
+    with pytest.raises(ValueError):
+        bench_jitter.lock_voltage([0.40, 0.35, 0.30], [4.85e9, 5.1e9, 5.35e9])
+
+
+def test_kick_schedule_covers_the_cycle_for_each_node():
+    period = 200e-12
+    times, nodes = bench_jitter.kick_schedule(1e-9, period)
+    assert times.size == 3 * bench_jitter.KICKS_PER_NODE
+    assert np.all(np.diff(times) > period)
+    for node in range(3):
+        phases = ((times[nodes == node] - 1e-9) / period) % 1
+        grid = np.round(phases * bench_jitter.KICKS_PER_NODE) % bench_jitter.KICKS_PER_NODE
+        assert np.unique(grid).size == bench_jitter.KICKS_PER_NODE
+
+
+def test_kick_pwl_carries_the_charge():
+    text = bench_jitter.kick_pwl(np.array([1e-9]), 2e-9)
+    values = np.array(text.split(), float).reshape(-1, 2)
+    assert np.trapezoid(values[:, 1], values[:, 0]) == pytest.approx(bench_jitter.KICK_CHARGE, rel=1e-6)
+
+
+def test_ring_devices_and_the_noisy_ones(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\nNx a b b b nmos_lvt l=20n nfin=2\n.ends\n"
+                       ".subckt ring_stage ip in op on tp tn vbp vbn vdd vss\n"
+                       "Nphp hp vbp vdd vdd pmos_slvt l=20n nfin=24\n"
+                       "Npip op ip hp vdd pmos_lvt l=20n nfin=24\n"
+                       "Nptp tp op vdd vdd pmos_rvt l=20n nfin=4\n"
+                       "Cw1 op vss {cwire} m=1\n.ends\n")
+    devices = bench_jitter.ring_devices(netlist)
+    assert [device[0] for device in devices] == ["Nphp", "Npip", "Nptp"]
+    assert devices[0][1] == ["hp", "vbp", "vdd", "vdd"]
+    kept, left = bench_jitter.noisy_devices(devices, {"op", "hp", "fp"})
+    assert [device[0] for device in kept] == ["Nphp", "Npip"]
+    assert left == ["Nptp"]
+    empty = tmp_path / "empty.spice"
+    empty.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(ValueError):
+        bench_jitter.ring_devices(empty)
+
+
+def test_device_sensitivity_is_source_minus_drain():
+    isf = {"op": np.array([1.0, 2.0]), "hp": np.array([0.5, 0.25])}
+    assert np.allclose(bench_jitter.device_sensitivity(["op", "ip", "hp", "vdd"], isf, 2), [-0.5, -1.75])
+    assert np.allclose(bench_jitter.device_sensitivity(["hp", "vbp", "vdd", "vdd"], isf, 2), [-0.5, -0.25])
+    with pytest.raises(ValueError):
+        bench_jitter.device_sensitivity(["fp", "vbn", "vss", "vss"], isf, 2)
+
+
+def test_printed_values():
+    log = "noise\nup_current = 4.287529e-05\nother line = x\n"
+    assert bench_jitter.printed(log, "up_current") == pytest.approx(4.287529e-05)
+    with pytest.raises(Exception):
+        bench_jitter.printed(log, "down_current")
