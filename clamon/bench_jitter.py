@@ -27,7 +27,7 @@ FREQUENCY_CYCLES = 6
 QUIET_CYCLES = 3
 KICKS_PER_NODE = 20
 KICK_SPACING = 1.5 + 1 / 60
-KICK_CHARGE = 0.5e-15
+KICK_CHARGE = 0.25e-15
 KICK_WIDTH = 2e-12
 KICK_GUARD = 0.5
 LOCK_TOLERANCE = 0.01
@@ -178,7 +178,8 @@ def edge_series(table, vdd, start):
 
 def sensitivities(table, vdd, start, kick_times, kick_nodes, period):
     """ISF of each kicked node (s/C) on a grid of KICKS_PER_NODE phases after a ph0 rising edge."""
-    shifts, residual = noise.kick_shifts(edge_series(table, vdd, start), kick_times, KICK_GUARD * period)
+    shifts, residual = noise.kick_shifts(edge_series(table, vdd, start), kick_times, period, KICK_GUARD * period,
+                                         lead=KICK_WIDTH)
     reference = crossings(table["time"], table["v(ph0)"], vdd / 2)
     phases = noise.kick_phases(kick_times, reference, period)
     grid = np.arange(KICKS_PER_NODE) / KICKS_PER_NODE
@@ -297,6 +298,7 @@ def control_analyses(vdd):
         "alter vup = 0", f"alter vupb = {vdd}", f"alter vdn = {vdd}", "alter vdnb = 0", "op",
         "let down_current = i(vsense)", "print down_current",
         "alter vdn = 0", f"alter vdnb = {vdd}", "op", "let off_power = -i(vdd) * v(vdd)", "print off_power",
+        "let off_current = i(vsense)", "print off_current",
         f"noise v(isc) vlock {sweep}", "destroy", "wrdata control_off.txt onoise_spectrum inoise_spectrum",
         f"noise v(probe) vlock {sweep}", "destroy", "wrdata control_probe.txt onoise_spectrum inoise_spectrum",
         f"alter vup = {vdd}", "alter vupb = 0", f"alter vdn = {vdd}", "alter vdnb = 0",
@@ -323,7 +325,7 @@ def control_noise(corner, code, v_lock, tails, weights):
     on, _ = read_spectrum(corner.folder / "control_on.txt")
     probe, referred = read_spectrum(corner.folder / "control_probe.txt")
     return {"up": printed(log, "up_current"), "down": printed(log, "down_current"),
-            "power": printed(log, "off_power"), "off": off ** 2, "on": on ** 2,
+            "power": printed(log, "off_power"), "leakage": printed(log, "off_current"), "off": off ** 2, "on": on ** 2,
             "probe_gain": probe[0] / referred[0], "referred": referred ** 2}
 
 
@@ -351,8 +353,6 @@ def overlap(corner, code, v_lock):
 
 
 def run(corner):
-    figures = {}
-
     # Find the band, trim and lock voltage that calibration reaches at N = 20
     levels = bench_bias.levels(corner)
     v_lo, v_mid, v_hi = levels["v_lo"], levels["v_mid"], levels["v_hi"]
@@ -373,7 +373,7 @@ def run(corner):
 
     # Kick the ring at lock, once more at a corrected voltage if it runs off 5 GHz
     period = 1 / CARRIER
-    for attempt in range(2):
+    for _ in range(2):
         lock_bias = bench_vco.bias(corner, [v_lock])[0]
         quiet = STARTUP_CYCLES * period
         first = quiet + QUIET_CYCLES * period
@@ -395,11 +395,12 @@ def run(corner):
     else:
         raise ngspice.SimulationError(f"ring at {carrier / 1e9:.4f} GHz after correction, not within "
                                       f"{LOCK_TOLERANCE:.0%} of 5 GHz")
-    return estimate(corner, figures, band, code, v_lock, kvco, carrier, table, times, nodes, quiet, first)
+    return estimate(corner, band, code, v_lock, kvco, carrier, table, times, nodes, quiet, first)
 
 
-def estimate(corner, figures, band, code, v_lock, kvco, carrier, table, times, nodes, quiet, first):
+def estimate(corner, band, code, v_lock, kvco, carrier, table, times, nodes, quiet, first):
     """Phase noise by source and the jitter figures, from the kick run at lock."""
+    figures = {}
     period = 1 / carrier
     window = (table["time"] >= quiet) & (table["time"] <= first)
     ring_power = float(np.trapezoid(-table["i(vring)"][window], table["time"][window])
@@ -463,7 +464,7 @@ def estimate(corner, figures, band, code, v_lock, kvco, carrier, table, times, n
     output["pump_bias"] = noise.gated_psd(control["on"], control["off"], duty) - control["off"]
     output["pump_bias"] = np.clip(output["pump_bias"], 0, None) * low_pass
     output["filter"] = resistor * low_pass
-    output["presets_leakage"] = np.clip(control["off"] - resistor, 0, None) * low_pass
+    output["pump_off_presets"] = np.clip(control["off"] - resistor, 0, None) * low_pass
     total = sum(output.values())
 
     # Integrate and report
@@ -498,6 +499,7 @@ def estimate(corner, figures, band, code, v_lock, kvco, carrier, table, times, n
         "kvco_isf_ghz_per_v": kvco_isf / 1e9,
         "icp_ua": icp * 1e6,
         "overlap_ps": width * 1e12,
+        "leak_na": control["leakage"] * 1e9,
         "isf_residual_fs": residual * 1e15,
     })
     return figures

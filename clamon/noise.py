@@ -1,7 +1,10 @@
 """Phase noise and jitter estimate"""
 import numpy as np
 
+from clamon.model import phase_response
+
 BOLTZMANN = 1.380649e-23
+RESPONSE_CYCLES = 4000
 
 
 def _finite(values, name, dimensions=1):
@@ -15,43 +18,48 @@ def _finite(values, name, dimensions=1):
 
 def _frequencies(frequencies):
     frequencies = _finite(frequencies, "frequencies")
-    if frequencies.size < 2 or frequencies[0] <= 0 or np.any(np.diff(frequencies) <= 0):
+    if frequencies[0] <= 0 or np.any(np.diff(frequencies) <= 0):
         raise ValueError("frequencies must be positive and rising")
     return frequencies
 
 
-def kick_shifts(series, kicks, guard, drift_order=3):
+def kick_shifts(series, kicks, period, guard, lead=0.0, drift_order=3):
     """Delay (s) that each kick adds to every later edge, and the rms fit residual (s).
 
-    series: one array of crossing times for each edge series (a phase and a direction), each holding
-    every crossing in order, so that consecutive crossings are one cycle apart. Each edge is modelled as
-    the series' own offset, a common period times its count, a slow drift in time, and the sum of the
-    shifts of the kicks before it. Edges within guard after a kick are left out, because the kicked cycle
-    is still moving. A window between kicks that keeps no edge fails.
+    series: one array of crossing times for each edge series (a phase and a direction), in order. Each edge
+    is modelled as the series' own offset, a common period times its cycle count, a slow drift in time, and
+    the sum of the shifts of the kicks before it. Edges from lead before a kick to guard after it are left
+    out, because the kicked cycle is still moving and a large kick can add a glitch there. Cycle counts
+    follow the gaps between the edges that are kept, in units of the period given. A window between kicks
+    that keeps no edge fails.
     """
     kicks = _finite(kicks, "kicks")
     if np.any(np.diff(kicks) <= 0):
         raise ValueError("kick times must rise")
-    if not guard >= 0:
-        raise ValueError("guard must be zero or more")
+    if not guard >= 0 or not lead >= 0 or not period > 0:
+        raise ValueError("guard and lead must be zero or more and the period positive")
     series = [_finite(edges, "edge series") for edges in series]
     if not series:
         raise ValueError("no edge series")
 
-    # Collect usable edges and their regressors
+    # Collect usable edges, counting cycles across the gaps
     rows, times = [], []
     for index, edges in enumerate(series):
         if np.any(np.diff(edges) <= 0):
             raise ValueError("an edge series does not rise")
-        for count, time in enumerate(edges):
-            before = kicks[kicks < time]
-            if before.size and time - before[-1] < guard:
-                continue
-            rows.append((index, count, before.size))
+        offsets = edges[:, None] - kicks[None, :]
+        kept = edges[~np.any((offsets >= -lead) & (offsets < guard), axis=1)]
+        if kept.size < 2:
+            raise ValueError("an edge series keeps fewer than two edges")
+        gaps = np.diff(kept)
+        cycles = np.round(gaps / period)
+        if np.any(cycles < 1) or np.any(np.abs(gaps / np.maximum(cycles, 1) / period - 1) > 0.25):
+            raise ValueError("an edge series has a gap that is not a whole number of cycles")
+        counts = np.concatenate([[0], np.cumsum(cycles)])
+        for count, time in zip(counts, kept):
+            rows.append((index, count, int(np.sum(kicks < time))))
             times.append(time)
     times = np.array(times)
-    if times.size == 0:
-        raise ValueError("no edge outside the guard")
     windows = np.array([row[2] for row in rows])
     missing = sorted(set(range(kicks.size + 1)) - set(windows.tolist()))
     if missing:
@@ -168,22 +176,40 @@ def open_loop(loop, frequencies, sampled=True):
     return gain
 
 
-def oscillator_transfer(loop, frequencies, sampled=True):
-    """Power transfer of the oscillator's own phase noise to the output, |1 / (1 + G)|^2 (high-pass)."""
-    return np.abs(1 / (1 + open_loop(loop, frequencies, sampled))) ** 2
+def error_transfer(loop, frequencies, cycles=RESPONSE_CYCLES):
+    """Power transfer |E / Phi|^2 of a phase disturbance to the phase error, from the sampled model.
+
+    The response of clamon.model.phase_response to a reference step, differenced and transformed at the
+    reference edges, gives the sampled loop's transfer up to half the reference frequency. Above that the
+    transform folds back, so the continuous-time 1 / (1 + G) is used there, where the loop hardly acts.
+    """
+    frequencies = _frequencies(frequencies)
+    step = 1e-12
+    errors = -phase_response(loop, 0.0, cycles, steps={0: step}) / step
+    if abs(errors[-1]) > 1e-6:
+        raise ValueError(f"the sampled loop has not settled after {cycles} cycles")
+    impulse = np.diff(np.concatenate([[0.0], errors]))
+    delays = np.arange(cycles) / loop.f_ref
+    sampled = np.abs(np.exp(-2j * np.pi * np.outer(frequencies, delays)) @ impulse) ** 2
+    continuous = np.abs(1 / (1 + open_loop(loop, frequencies, sampled=False))) ** 2
+    return np.where(frequencies <= loop.f_ref / 2, sampled, continuous)
 
 
-def control_transfer(loop, frequencies, sampled=True):
+def oscillator_transfer(loop, frequencies):
+    """Power transfer of the oscillator's own phase noise to the output (high-pass)."""
+    return error_transfer(loop, frequencies)
+
+
+def control_transfer(loop, frequencies):
     """Power transfer (rad^2/V^2) of a noise voltage on the oscillator's control to the output phase."""
     frequencies = _frequencies(frequencies)
-    free = 2 * np.pi * loop.kvco / (2j * np.pi * frequencies)
-    return np.abs(free / (1 + open_loop(loop, frequencies, sampled))) ** 2
+    return (loop.kvco / frequencies) ** 2 * error_transfer(loop, frequencies)
 
 
-def current_transfer(loop, frequencies, sampled=True):
+def current_transfer(loop, frequencies):
     """Power transfer (rad^2/A^2) of a noise current into the filter node to the output phase (low-pass)."""
     impedance = filter_impedance(frequencies, loop.r, loop.c1, loop.c2)
-    return np.abs(impedance) ** 2 * control_transfer(loop, frequencies, sampled)
+    return np.abs(impedance) ** 2 * control_transfer(loop, frequencies)
 
 
 def resistor_psd(resistance, temperature_c):
@@ -197,8 +223,8 @@ def integrate(frequencies, psd, low, high):
     """Integral of a PSD from low to high, interpolated log-log between the given frequencies."""
     frequencies = _frequencies(frequencies)
     psd = _finite(psd, "psd")
-    if psd.shape != frequencies.shape or np.any(psd <= 0):
-        raise ValueError("need one positive PSD value per frequency")
+    if frequencies.size < 2 or psd.shape != frequencies.shape or np.any(psd <= 0):
+        raise ValueError("need two or more frequencies and one positive PSD value each")
     if not frequencies[0] <= low < high <= frequencies[-1]:
         raise ValueError(f"band {low:g} to {high:g} Hz lies outside {frequencies[0]:g} to {frequencies[-1]:g} Hz")
 

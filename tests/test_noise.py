@@ -25,7 +25,7 @@ def test_kick_shifts_recovers_each_step_and_its_sign():
     print("kick shifts from synthetic edges")
     kicks = 1e-9 + 200e-12 * (5 + 1.5 * np.arange(12)) + 31e-12
     shifts = np.linspace(-0.3e-12, 0.5e-12, 12)
-    found, residual = noise.kick_shifts(synthetic_edges(shifts, kicks), kicks, guard=100e-12)
+    found, residual = noise.kick_shifts(synthetic_edges(shifts, kicks), kicks, 200e-12, guard=100e-12)
     assert np.allclose(found, shifts, atol=1e-15)
     assert residual < 1e-16
 
@@ -33,7 +33,7 @@ def test_kick_shifts_recovers_each_step_and_its_sign():
 def test_kick_shifts_follows_a_slow_drift():
     kicks = 1e-9 + 200e-12 * (5 + 1.5 * np.arange(12)) + 31e-12
     shifts = np.full(12, 0.2e-12)
-    found, _ = noise.kick_shifts(synthetic_edges(shifts, kicks, drift=0.05e-12), kicks, guard=100e-12)
+    found, _ = noise.kick_shifts(synthetic_edges(shifts, kicks, drift=0.05e-12), kicks, 200e-12, guard=100e-12)
     assert np.allclose(found, shifts, atol=1e-15)
 
 
@@ -42,24 +42,37 @@ def test_kick_shifts_leaves_out_edges_in_the_guard():
     series = synthetic_edges([0.4e-12], kicks)
     # A kicked cycle still moving: the edge just after the kick is off by 1 ps
     series[0] = np.where((series[0] > 3e-9) & (series[0] < 3.05e-9), series[0] + 1e-12, series[0])
-    found, _ = noise.kick_shifts(series, kicks, guard=100e-12)
+    found, _ = noise.kick_shifts(series, kicks, 200e-12, guard=100e-12)
     assert found[0] == pytest.approx(0.4e-12, abs=1e-16)
+
+
+def test_kick_shifts_ignores_a_glitch_at_a_kick():
+    kicks = 1e-9 + 200e-12 * (5 + 1.5 * np.arange(12)) + 31e-12
+    shifts = np.linspace(-0.3e-12, 0.5e-12, 12)
+    series = synthetic_edges(shifts, kicks)
+    # A large kick pulls a node across the threshold and back: two extra crossings around the kick
+    series[0] = np.sort(np.concatenate([series[0], [kicks[4] - 0.5e-12]]))
+    series[1] = np.sort(np.concatenate([series[1], [kicks[4] + 0.5e-12]]))
+    found, _ = noise.kick_shifts(series, kicks, 200e-12, guard=100e-12, lead=2e-12)
+    assert np.allclose(found, shifts, atol=1e-15)
+    with pytest.raises(ValueError):
+        noise.kick_shifts(series, kicks, 200e-12, guard=100e-12, lead=0.0)
 
 
 def test_kick_shifts_fails_on_a_window_without_edges():
     kicks = np.array([3e-9, 3.01e-9])
     with pytest.raises(ValueError, match="no usable edge"):
-        noise.kick_shifts(synthetic_edges([0.1e-12, 0.1e-12], kicks), kicks, guard=100e-12)
+        noise.kick_shifts(synthetic_edges([0.1e-12, 0.1e-12], kicks), kicks, 200e-12, guard=100e-12)
 
 
 def test_kick_shifts_fails_on_garbled_input():
     kicks = np.array([3e-9])
     with pytest.raises(ValueError):
-        noise.kick_shifts([np.array([1e-9, np.nan, 2e-9])], kicks, guard=0)
+        noise.kick_shifts([np.array([1e-9, np.nan, 2e-9])], kicks, 200e-12, guard=0)
     with pytest.raises(ValueError):
-        noise.kick_shifts([np.array([2e-9, 1e-9])], kicks, guard=0)
+        noise.kick_shifts([np.array([2e-9, 1e-9])], kicks, 200e-12, guard=0)
     with pytest.raises(ValueError):
-        noise.kick_shifts([], kicks, guard=0)
+        noise.kick_shifts([], kicks, 200e-12, guard=0)
 
 
 def test_kick_phases_and_periodic_resample():
@@ -127,6 +140,20 @@ def test_open_loop_matches_the_model_crossover():
     assert 180 + np.degrees(np.angle(gain[0])) == pytest.approx(margin, abs=0.1)
     sampled = noise.open_loop(LOOP, np.array([unity, 2 * unity]))
     assert np.degrees(np.angle(gain[0] / sampled[0])) == pytest.approx(180 * unity / LOOP.f_ref, rel=1e-6)
+
+
+def test_sampled_error_transfer_against_the_continuous_loop():
+    print("sampled model's error transfer against 1 / (1 + G)")
+    low = np.array([1e5, 1e6, 2e6])
+    sampled = noise.error_transfer(LOOP, low)
+    continuous = np.abs(1 / (1 + noise.open_loop(LOOP, low, sampled=False))) ** 2
+    assert np.allclose(sampled, continuous, rtol=0.03)
+    # Near the crossover the sampled loop peaks more than the continuous one and less than with a half-period delay
+    unity, _ = crossover(LOOP)
+    near = np.array([2 * unity])
+    plain = np.abs(1 / (1 + noise.open_loop(LOOP, near, sampled=False))) ** 2
+    delayed = np.abs(1 / (1 + noise.open_loop(LOOP, near))) ** 2
+    assert plain[0] < noise.error_transfer(LOOP, near)[0] < delayed[0]
 
 
 def test_transfers_high_and_low_pass():
