@@ -1,8 +1,9 @@
 * Control-path noise at lock
 
 * The detector's outputs are held as DC levels through 1 kOhm, so the pump sits in one switch state for
-* each analysis. The pump's replica amplifier has no operating point that Newton iteration finds at ff,
-* so each operating point comes from a 10 ns transient from the initial conditions (optran).
+* each analysis. With one switch on, the pump's replica amplifier has no operating point that Newton
+* iteration finds at ff, so those points are the end of a 20 ns transient from the initial conditions
+* (optran), as the analyses in the control section set.
 * vctrl is held at the lock voltage by a source whose current is the short-circuit noise of
 * everything on the node (pump, filter resistor, presets), read through a noiseless current-sensing source.
 * The ring's V-to-I drives the head and foot devices of its eight half-stages, held at their mean drain

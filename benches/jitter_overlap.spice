@@ -3,7 +3,7 @@
 * Reference and feedback rise together through 1 kOhm with 15 ps edges, so both pump switches conduct
 * for the reset overlap alone. The first pair of edges sets the detector's state and the second is
 * measured. The pump drives the filter, with the presets in loop mode and the ring's V-to-I on vc. The
-* operating point comes from a 10 ns transient (optran), because Newton iteration finds none at ff.
+* operating point falls back to a 10 ns transient (optran) where Newton iteration finds none, as at ff.
 .options method=trap rshunt=1e11
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -43,7 +43,7 @@ Xvtoi vc vbp vbn vdd vss ring_vtoi
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-optran 0 0 0 10p 10n 0
+optran 1 1 1 10p 10n 0
 tran 1p @STOP@ 0 1p
 wrdata @DATA@ v(up) v(dn) v(vctrl)
 .endc

@@ -289,14 +289,19 @@ def device_sensitivity(nets, isf, size):
 def control_analyses(vdd):
     """Control-deck commands: pump currents at lock, then the noise analyses with the pump off and on.
 
-    Each noise analysis leaves its integrated-noise plot current, and destroying it brings back the spectra.
+    Newton iteration finds no operating point with one switch on at ff, so those two come from a 20 ns
+    transient (optran 0 0 0). Such a point reads a current of its own into vctrl (1.1 uA at tt, in
+    opposite directions for up and down), which the mean of the two cancels. The noise analyses try
+    Newton iteration first and fall back on the transient. Each noise analysis leaves its
+    integrated-noise plot current, and destroying it brings back the spectra.
     """
     sweep = f"dec 10 {FREQUENCIES[0]:g} {FREQUENCIES[-1]:g}"
     return "\n".join([
-        "optran 0 0 0 10p 10n 0",
+        "optran 0 0 0 10p 20n 0",
         f"alter vup = {vdd}", "alter vupb = 0", "op", "let up_current = -i(vsense)", "print up_current",
         "alter vup = 0", f"alter vupb = {vdd}", f"alter vdn = {vdd}", "alter vdnb = 0", "op",
         "let down_current = i(vsense)", "print down_current",
+        "optran 1 1 1 10p 20n 0",
         "alter vdn = 0", f"alter vdnb = {vdd}", "op", "let off_power = -i(vdd) * v(vdd)", "print off_power",
         "let off_current = i(vsense)", "print off_current",
         f"noise v(isc) vlock {sweep}", "destroy", "wrdata control_off.txt onoise_spectrum inoise_spectrum",

@@ -1,6 +1,7 @@
 """Datasheet plots from bench run folders"""
 import argparse
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -65,9 +66,9 @@ def phase_noise(path, output, title):
     axes.set_ylim(max(values[:, -1].min() - 60, -200), values[:, -1].max() + 10)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(title, fontsize=8)
+    axes.set_title("\n".join(textwrap.wrap(title, 60)), fontsize=8)
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
+    axes.legend(fontsize=6, ncol=2, loc="lower left")
     figure.tight_layout()
     figure.savefig(output)
     print(f"plots: wrote {output}")
