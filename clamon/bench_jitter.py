@@ -14,6 +14,11 @@ BANDS = 16
 BAND_LOW, BAND_HIGH = 1e6, 100e6
 FREQUENCIES = np.logspace(4, 9, 51)
 
+# The control deck's grid runs on to 100 GHz at 40 points a decade, so that the pump's gated noise folds
+# from every harmonic and its resonance near 1.3 GHz is resolved
+CONTROL_FREQUENCIES = np.logspace(4, 11, 281)
+ANALYSIS = slice(0, 201, 4)
+
 # Band search and gain trim as the calibration logic does them
 COUNT_WINDOW = 64
 GAIN_Q12 = 1692
@@ -249,12 +254,12 @@ def fixtures(devices, points):
     return "\n".join(lines), "\n".join(analyses)
 
 
-def read_spectrum(path):
-    """Frequencies, output noise and input-referred noise of one wrdata'd noise analysis."""
+def read_spectrum(path, grid=FREQUENCIES):
+    """Output noise and input-referred noise of one wrdata'd noise analysis on the given grid."""
     table = ngspice.read_table(path)
     if not {"frequency", "onoise_spectrum", "inoise_spectrum"} <= set(table):
         raise ngspice.SimulationError(f"{path} lacks a noise column")
-    if table["frequency"].size != FREQUENCIES.size or not np.allclose(table["frequency"], FREQUENCIES, rtol=1e-6):
+    if table["frequency"].size != grid.size or not np.allclose(table["frequency"], grid, rtol=1e-6):
         raise ngspice.SimulationError(f"{path} is not on the analysis grid")
     return table["onoise_spectrum"], table["inoise_spectrum"]
 
@@ -295,7 +300,7 @@ def control_analyses(vdd):
     Newton iteration first and fall back on the transient. Each noise analysis leaves its
     integrated-noise plot current, and destroying it brings back the spectra.
     """
-    sweep = f"dec 10 {FREQUENCIES[0]:g} {FREQUENCIES[-1]:g}"
+    sweep = f"dec 40 {CONTROL_FREQUENCIES[0]:g} {CONTROL_FREQUENCIES[-1]:g}"
     return "\n".join([
         "optran 0 0 0 10p 20n 0",
         f"alter vup = {vdd}", "alter vupb = 0", "op", "let up_current = -i(vsense)", "print up_current",
@@ -326,9 +331,9 @@ def control_noise(corner, code, v_lock, tails, weights):
               "ANALYSES": control_analyses(corner.vdd)}
     values.update(trim_levels(code, corner.vdd))
     log = ngspice.run(corner, "jitter_control", ngspice.fill(DECKS / "jitter_control.spice", values))
-    off, _ = read_spectrum(corner.folder / "control_off.txt")
-    on, _ = read_spectrum(corner.folder / "control_on.txt")
-    probe, referred = read_spectrum(corner.folder / "control_probe.txt")
+    off, _ = read_spectrum(corner.folder / "control_off.txt", CONTROL_FREQUENCIES)
+    on, _ = read_spectrum(corner.folder / "control_on.txt", CONTROL_FREQUENCIES)
+    probe, referred = read_spectrum(corner.folder / "control_probe.txt", CONTROL_FREQUENCIES)
     return {"up": printed(log, "up_current"), "down": printed(log, "down_current"),
             "power": printed(log, "off_power"), "leakage": printed(log, "off_current"), "off": off ** 2, "on": on ** 2,
             "probe_gain": probe[0] / referred[0], "referred": referred ** 2}
@@ -435,7 +440,7 @@ def estimate(corner, band, code, v_lock, kvco, carrier, table, times, nodes, qui
         elif nets[1] == "vbn":
             weight_n += HALVES * float(np.mean(sensitivity * gm))
 
-    # Control path at lock, with the tails that load the V-to-I
+    # Measure the control path at lock, with the ring tails as the V-to-I's load
     tail_lines = []
     for name, nets, rest in devices:
         if nets[1] in ("vbp", "vbn"):
@@ -460,16 +465,19 @@ def estimate(corner, band, code, v_lock, kvco, carrier, table, times, nodes, qui
     high_pass = noise.oscillator_transfer(loop, FREQUENCIES)
     low_pass = noise.current_transfer(loop, FREQUENCIES)
     resistor = noise.resistor_psd(loop.r, corner.temp) / np.abs(loop.r + 1 / (2j * np.pi * FREQUENCIES * loop.c1)) ** 2
+    gated = noise.gated_psd(CONTROL_FREQUENCIES, control["on"], control["off"], duty, F_REF) - control["off"]
+    analysis = ANALYSIS
+    if not np.allclose(CONTROL_FREQUENCIES[analysis], FREQUENCIES, rtol=1e-9):
+        raise ValueError("the control grid does not start with the analysis grid")
     sources = {
         "ring_tail": sum(rates[name] for name, nets, _ in devices if nets[1] in ("vbp", "vbn")),
         "ring_switch": sum(rates[name] for name, nets, _ in devices if nets[1] not in ("vbp", "vbn")),
-        "vtoi": np.abs(control["probe_gain"]) ** 2 * control["referred"],
+        "vtoi": np.abs(control["probe_gain"]) ** 2 * control["referred"][analysis],
     }
     output = {name: noise.free_phase_psd(FREQUENCIES, rate, carrier) * high_pass for name, rate in sources.items()}
-    output["pump_bias"] = noise.gated_psd(control["on"], control["off"], duty) - control["off"]
-    output["pump_bias"] = np.clip(output["pump_bias"], 0, None) * low_pass
+    output["pump_bias"] = np.clip(gated[analysis], 0, None) * low_pass
     output["filter"] = resistor * low_pass
-    output["pump_off_presets"] = np.clip(control["off"] - resistor, 0, None) * low_pass
+    output["pump_off_presets"] = np.clip(control["off"][analysis] - resistor, 0, None) * low_pass
     total = sum(output.values())
 
     # Integrate and report

@@ -133,20 +133,31 @@ def rate_psd(sensitivity, psd, white=-1):
     return near + max(harmonics, 0.0)
 
 
-def gated_psd(psd_on, psd_off, duty, white=-1):
-    """Mean PSD of a noise current that has psd_on during a share duty of each cycle and psd_off otherwise.
+def gated_psd(frequencies, psd_on, psd_off, duty, rate):
+    """Mean PSD near each offset of a noise current that has psd_on during a share duty of each cycle.
 
-    The switched part is gated by a pulse train, so near the offset it is scaled by duty squared, and the
-    pulse train's harmonics fold its white level (column `white`) down with duty minus duty squared.
+    The switched part (psd_on minus psd_off) is gated by a train of rectangular pulses at the given rate,
+    whose harmonic n has the power duty^2 sinc^2(n duty). Near the offset it is scaled by duty squared,
+    and every harmonic folds the switched PSD at n times the rate down onto the offset. Harmonics above
+    the last frequency take the PSD there, with the power that the pulse train has left.
     """
+    frequencies = _frequencies(frequencies)
     psd_on = _finite(psd_on, "psd_on")
     psd_off = _finite(psd_off, "psd_off")
-    if psd_on.shape != psd_off.shape:
-        raise ValueError("on and off PSDs differ in length")
-    if not 0 < duty <= 1:
-        raise ValueError("duty must lie in (0, 1]")
+    if psd_on.shape != frequencies.shape or psd_off.shape != frequencies.shape:
+        raise ValueError("need one on and one off PSD value per frequency")
+    if not 0 < duty < 1 or not rate > 0:
+        raise ValueError("duty must lie in (0, 1) and the rate must be positive")
     switched = np.clip(psd_on - psd_off, 0, None)
-    return psd_off + duty ** 2 * switched + (duty - duty ** 2) * switched[white]
+
+    # Fold the harmonics that the grid covers, then the rest at its top
+    harmonics = np.arange(1, int(frequencies[-1] // rate) + 1)
+    weights = 2 * duty ** 2 * np.sinc(harmonics * duty) ** 2
+    if harmonics.size and harmonics[0] * rate < frequencies[0]:
+        raise ValueError("the grid starts above the first harmonic")
+    folded = float(weights @ np.interp(np.log(harmonics * rate), np.log(frequencies), switched)) if harmonics.size else 0.0
+    left = max(duty - duty ** 2 - float(weights.sum()), 0.0)
+    return psd_off + duty ** 2 * switched + folded + left * switched[-1]
 
 
 def free_phase_psd(frequencies, rate, carrier):

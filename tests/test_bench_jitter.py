@@ -116,3 +116,25 @@ def test_printed_values():
     assert bench_jitter.printed(log, "up_current") == pytest.approx(4.287529e-05)
     with pytest.raises(Exception):
         bench_jitter.printed(log, "down_current")
+
+
+def test_read_spectrum_fails_on_missing_garbled_or_off_grid_files(tmp_path):
+    good = tmp_path / "good.txt"
+    rows = "\n".join(f"{f:.6e} 1e-12 1e-9" for f in bench_jitter.FREQUENCIES)
+    good.write_text("frequency onoise_spectrum inoise_spectrum\n" + rows + "\n")
+    output, referred = bench_jitter.read_spectrum(good)
+    assert output.size == bench_jitter.FREQUENCIES.size and referred[0] == pytest.approx(1e-9)
+    with pytest.raises(Exception):
+        bench_jitter.read_spectrum(tmp_path / "missing.txt")
+    short = tmp_path / "short.txt"
+    short.write_text("frequency onoise_spectrum inoise_spectrum\n" + rows.split("\n", 1)[1] + "\n")
+    with pytest.raises(Exception, match="grid"):
+        bench_jitter.read_spectrum(short)
+    renamed = tmp_path / "renamed.txt"
+    renamed.write_text("frequency onoise inoise\n" + rows + "\n")
+    with pytest.raises(Exception, match="column"):
+        bench_jitter.read_spectrum(renamed)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("frequency onoise_spectrum inoise_spectrum\n1e4 1e-12\n")
+    with pytest.raises(Exception):
+        bench_jitter.read_spectrum(garbled)

@@ -121,16 +121,41 @@ def test_rate_psd_agrees_with_a_random_walk():
     assert np.var(delay) == pytest.approx(expected, rel=0.15)
 
 
-def test_gated_psd():
-    on = np.array([1e-20, 2e-21])
-    off = np.array([1e-23, 1e-23])
-    gated = noise.gated_psd(on, off, 0.1)
-    assert gated[1] == pytest.approx(1e-23 + 0.1 * (2e-21 - 1e-23))
-    assert gated[0] == pytest.approx(1e-23 + 0.01 * (1e-20 - 1e-23) + 0.09 * (2e-21 - 1e-23))
+def test_gated_psd_white_and_flicker():
+    print("gated pump noise against Parseval's share of the pulse train")
+    grid = np.logspace(4, 11, 71)
+    off = np.full(grid.size, 1e-26)
+    white = np.full(grid.size, 1e-22)
+    gated = noise.gated_psd(grid, off + white, off, 0.0125, 250e6)
+    # A white switched part comes through with the duty itself
+    assert np.allclose(gated, 1e-26 + 0.0125 * 1e-22, rtol=1e-9)
+    flicker = 1e-22 * 1e6 / grid
+    gated = noise.gated_psd(grid, off + white + flicker, off, 0.0125, 250e6)
+    # Near the offset the flicker part is scaled by the duty squared
+    assert gated[0] - gated[-1] == pytest.approx(0.0125 ** 2 * (flicker[0] - flicker[-1]), rel=0.02)
+
+
+def test_gated_psd_folds_a_rising_spectrum():
+    grid = np.logspace(4, 11, 71)
+    off = np.zeros(grid.size)
+    rising = np.where(grid > 5e9, 1e-21, 1e-22)
+    gated = noise.gated_psd(grid, rising, off, 0.0125, 250e6)[0]
+    harmonics = np.arange(1, 401)
+    weights = 2 * 0.0125 ** 2 * np.sinc(harmonics * 0.0125) ** 2
+    levels = np.interp(np.log(harmonics * 250e6), np.log(grid), rising)
+    expected = 0.0125 ** 2 * 1e-22 + weights @ levels + (0.0125 - 0.0125 ** 2 - weights.sum()) * 1e-21
+    assert gated == pytest.approx(expected, rel=1e-9)
+    assert gated > 2 * 0.0125 * 1e-22
+
+
+def test_gated_psd_fails_on_garbled_input():
+    grid = np.logspace(4, 11, 71)
     with pytest.raises(ValueError):
-        noise.gated_psd(on, off, 0)
+        noise.gated_psd(grid, np.ones(70), np.ones(71), 0.1, 250e6)
     with pytest.raises(ValueError):
-        noise.gated_psd(on, off[:1], 0.1)
+        noise.gated_psd(grid, np.ones(71), np.ones(71), 0.0, 250e6)
+    with pytest.raises(ValueError):
+        noise.gated_psd(grid[50:], np.ones(21), np.ones(21), 0.1, 250e6)
 
 
 def test_open_loop_matches_the_model_crossover():

@@ -56,7 +56,7 @@ with the ISF and gm of the ph0 half's starving devices at each instant. The cont
 
 The control deck holds the pump, the bias cell, the filter cell, the presets in loop mode and the ring's V-to-I at the lock voltage and trim code, with the V-to-I loaded by the eight head and eight foot devices of the ring. vctrl is held at the lock voltage through a current-sensing source, so `.noise` gives the short-circuit noise current of everything on the node, once with the pump's switches off and once with both on. The noise analyses run at operating points from Newton iteration. The two points with one switch on, which give the up and down currents, have none that Newton iteration finds at ff, so they come from a 20 ns transient (`optran`), as doc/failures/jitter-noise-operating-point.md describes.
 
-The tristate pump conducts into vctrl only during the reset overlap of each reference cycle. benches/jitter_overlap.spice measures the overlap with the detector, pump, filter, presets and V-to-I, the reference and feedback rising together through 1 kΩ with 15 ps edges, from up and dn above VDD/2. The pump's switched noise is gated with the duty d = overlap × f_ref, so near the offset it is scaled by d², and the gate's harmonics fold its white level down by d − d² (`noise.gated_psd`). The bias cell's noise reaches vctrl through the pump's currents and is part of that term. The filter resistor's share of the off-state current is its thermal noise 4kTR through R and C1, and the rest is the presets and the pump's off state.
+The tristate pump conducts into vctrl only during the reset overlap of each reference cycle. benches/jitter_overlap.spice measures the overlap with the detector, pump, filter, presets and V-to-I, the reference and feedback rising together through 1 kΩ with 15 ps edges, from up and dn above VDD/2. The pump's switched noise, the on-state PSD less the off-state one, is gated by a train of pulses of duty d = overlap × f_ref (`noise.gated_psd`). Near the offset it is scaled by d², and harmonic n of the pulse train, with the power d²·sinc²(n·d), folds the switched PSD at n·f_ref down onto the offset. For a white PSD the fold adds up to d − d². The control deck's noise analyses therefore run from 10 kHz to 100 GHz at 40 points a decade. The pump's switched current noise is flat at 7.7·10⁻²³ A²/Hz from 3 to 100 MHz at tt, but peaks 39 times higher near 1.33 GHz and falls to about a quarter of the flat level above 20 GHz, so the fold has to follow the spectrum. An earlier version of the bench took the PSD at 1 GHz as the white level for every harmonic and gave 1.24 ps for the pump and bias at tt, against 0.73 ps with the fold. The bias cell's noise reaches vctrl through the pump's currents and is part of that term. The filter resistor's share of the off-state current is its thermal noise 4kTR through R and C1, and the rest is the presets and the pump's off state.
 
 ## Loop
 
@@ -70,25 +70,25 @@ Every figure below is an estimate from simulated sensitivities and device noise,
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `jitter.rms_ps`, 1 to 100 MHz (row jitter, at most 4 ps) | 3.66 | 3.37 | 2.78 |
+| `jitter.rms_ps`, 1 to 100 MHz (row jitter, at most 4 ps) | 3.52 | 3.32 | 2.83 |
 | ring starving devices (Nphp, Nnfp), ps | 1.69 | 1.85 | 1.36 |
 | ring switches and keepers, ps | 1.07 | 1.12 | 0.68 |
 | V-to-I, with the presets' loop-mode switch, ps | 2.74 | 2.42 | 2.19 |
-| pump and bias, gated, ps | 1.24 | 0.73 | 0.54 |
+| pump and bias, gated, ps | 0.73 | 0.45 | 0.73 |
 | filter resistor, ps | 0.63 | 0.53 | 0.58 |
 | presets and pump off, ps | 0.001 | 0.003 | 0.001 |
-| L(1 MHz), dBc/Hz | −96.8 | −96.0 | −102.3 |
-| `jitter.fom_db` | −230.2 | −231.6 | −231.2 |
+| L(1 MHz), dBc/Hz | −97.6 | −96.3 | −101.8 |
+| `jitter.fom_db` | −230.5 | −231.7 | −231.1 |
 | `jitter.fom_power_mw` | 0.712 | 0.614 | 0.981 |
 | ring power (kick run), mW | 0.487 | 0.389 | 0.710 |
 | Icp at lock, µA | 44.0 | 53.1 | 47.9 |
 | reset overlap, ps | 49.2 | 69.7 | 35.9 |
 | vctrl leakage with the pump off, nA | 0.08 | 0.39 | 0.09 |
-| `sim_cpu_min` | 2.97 | 2.63 | 3.54 |
+| `sim_cpu_min` | 2.85 | 2.61 | 3.16 |
 
-The row jitter is met at every corner, and the worst corner is tt at 3.66 ps. The stretch row (at most 3 ps) is met at ff only. It is printed and gates nothing.
+The row jitter is met at every corner, and the worst corner is tt at 3.52 ps. The stretch row (at most 3 ps) is met at ff only. It is printed and gates nothing.
 
-The figure of merit is 10·log10((σ_t/1 s)²·(P/1 mW)), with P the ring's power and the control path's power as this bench measures them. The ring's power is the mean supply power of the ring, its V-to-I and its band switches over the quiet cycles of the kick run. The control path's power is the supply power of the pump, bias cell and presets at the control deck's operating point with the pump off. The divider, buffers and monitor are not in P, so the figure is not the whole IP's. The loop bench's whole-IP power (1.27 mW at tt in the README) would give −227.7 dB at tt.
+The figure of merit is 10·log10((σ_t/1 s)²·(P/1 mW)), with P the ring's power and the control path's power as this bench measures them. The ring's power is the mean supply power of the ring, its V-to-I and its band switches over the quiet cycles of the kick run. The control path's power is the supply power of the pump, bias cell and presets at the control deck's operating point with the pump off. The divider, buffers and monitor are not in P, so the figure is not the whole IP's. The loop bench's whole-IP power (1.27 mW at tt in the README) would give −228.0 dB at tt.
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
@@ -96,13 +96,13 @@ The plot is drawn by `make jitter-plot` from the tt run's phase_noise.csv (bench
 
 ### What dominates
 
-The V-to-I is the largest source at every corner, 56% of the jitter power at tt. The ring's starving devices come next (21% at tt), then the pump and bias (11%), the ring's switches and keepers (9%) and the filter resistor (3%). The ring's own devices and the V-to-I are inside the loop's oscillator, so their noise is high-passed and peaks at 4 to 5 MHz, below the 9 MHz crossover and inside the integration band. The pump and bias noise is low-passed and flat below the crossover, and the filter resistor's, which the series C1 blocks at low offsets, peaks near 5 MHz.
+The V-to-I is the largest source at every corner, 60% of the jitter power at tt. The ring's starving devices come next (23% at tt), then the ring's switches and keepers (9%), the pump and bias (4%) and the filter resistor (3%). The ring's own devices and the V-to-I are inside the loop's oscillator, so their noise is high-passed and peaks at 4 to 5 MHz, below the 9 MHz crossover and inside the integration band. The pump and bias noise is low-passed and flat below the crossover, and the filter resistor's, which the series C1 blocks at low offsets, peaks near 5 MHz.
 
-Within the V-to-I, `.noise` with a per-device summary of the probe at tt (10 kHz to 1 GHz) puts the diode-connected devices Npd and Nnd and the mirror Npm first, then the resistors R0 and Ra, then the presets' loop-mode transmission gate and the input device Nin.
+Within the V-to-I, a `.noise` run of the probe with a per-device summary, made once outside the bench on the tt control deck (10 kHz to 1 GHz), puts the diode-connected devices Npd and Nnd and the mirror Npm first, then the resistors R0 and Ra, then the presets' loop-mode transmission gate and the input device Nin.
 
 ### Levers
 
-The row is met with the ring as it is, so the ring was not changed. The ring and its V-to-I run on 0.49 mW at tt against the plan's 3 mW. To meet the 3 ps stretch at tt, the oscillator's share (11.5 ps² of 13.4 ps²) would have to fall to 7.1 ps², about 1.6 times less noise power. If the ring and the V-to-I were scaled in width and current together at a fixed frequency, their noise power would fall in proportion to their current, so about 1.6 times the current (0.8 mW at tt) would reach 3 ps. This is an estimate from the figures above and was not simulated.
+The row is met with the ring as it is, so the ring was not changed. The ring and its V-to-I run on 0.49 mW at tt against the plan's 3 mW. To meet the 3 ps stretch at tt, the oscillator's share (11.5 ps² of 12.4 ps²) would have to fall to 8.1 ps², about 1.4 times less noise power. If the ring and the V-to-I were scaled in width and current together at a fixed frequency, their noise power would fall in proportion to their current, so about 1.4 times the current (0.7 mW at tt) would reach 3 ps. This is an estimate from the figures above and was not simulated.
 
 ## Checks of the method
 
@@ -118,9 +118,9 @@ The kick charge and the time step were checked at tt with the kick run alone, ki
 | 0.125 fC, 1 ps | −0.014 | −0.197 | 0.338 | 0.96, 1.09, 1.00 | 4.0 |
 | 0.5 fC, 0.5 ps | 0.019 | −0.168 | 0.313 | 0.97, 1.04, 0.98 | 4.1 |
 
-The head node's mean still moves by 7% from 0.25 to 0.125 fC, and the time step moves the means by about 6%, so the flicker part of the starving devices' share carries an error of that order. With the bench's other steps unchanged, the jitter at tt was 3.62 ps with 0.5 fC kicks and 3.68 ps with 0.25 fC. The 1 fC run first failed, because a kick near a crossing added an edge (doc/failures/jitter-kick-glitch.md).
+The head node's mean still moves by 7% from 0.25 to 0.125 fC, and the time step moves the means by about 6%, so the flicker part of the starving devices' share carries an error of that order. In the earlier version of the bench that folded the pump's noise from its 1 GHz level, with its other steps unchanged, the jitter at tt was 3.62 ps with 0.5 fC kicks and 3.68 ps with 0.25 fC. The 1 fC run first failed, because a kick near a crossing added an edge (doc/failures/jitter-kick-glitch.md).
 
-At tt the sampled model's error transfer |E/Φ| peaks at 1.155 near 30 MHz, where the continuous-time loop peaks at 1.121, and the continuous-time loop with a half-period delay at 1.255 near 24 MHz (tests/test_noise.py checks that order). With the delayed continuous-time loop in place of the sampled model, a first run at ss with 0.5 fC kicks gave 3.52 ps, against 3.33 ps with the sampled model and the same kicks.
+At tt the sampled model's error transfer |E/Φ| peaks at 1.155 near 30 MHz, where the continuous-time loop peaks at 1.121, and the continuous-time loop with a half-period delay at 1.255 near 24 MHz (tests/test_noise.py checks that order). In that earlier version, with 0.5 fC kicks, the delayed continuous-time loop in place of the sampled model gave 3.52 ps at ss, against 3.33 ps with the sampled model.
 
 Not included: the reference's own noise, the detector's timing noise, the divider, the output buffer, the monitor's phase buffers, the band switches, the tap inverters and supply noise. The V-to-I's noise enters through the cycle's mean of ISF times gm alone, so its white noise near the ring's harmonics is left out. The ring's eight half-stages are taken as equal, although only stage 0's ph4 tap drives the output buffer.
 
@@ -128,4 +128,4 @@ The unit tests (tests/test_noise.py, tests/test_bench_jitter.py) hold the measur
 
 ## Cost
 
-The bench takes 2.6 to 3.5 CPU-minutes of simulation a corner (`sim_cpu_min` above), against a target of 6. In the tt run, which ran beside one other bench, the kick run (20.5 ns at 1 ps) took 109 s of wall time, the ring at V_mid in every band 35 s, the runs at V_lo and V_hi 14 s, and the fixtures (120 noise analyses in one session), the control deck and the overlap run 20 s together. The three corners add about 9 CPU-minutes to the whole sign-off.
+The bench takes 2.6 to 3.2 CPU-minutes of simulation a corner (`sim_cpu_min` above), against a target of 6. In a tt run of the bench, beside one other bench, the kick run (20.5 ns at 1 ps) took 109 s of wall time, the ring at V_mid in every band 35 s, the runs at V_lo and V_hi 14 s, and the fixtures (120 noise analyses in one session), the control deck and the overlap run 20 s together. The three corners add about 9 CPU-minutes to the whole sign-off.
