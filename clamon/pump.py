@@ -89,3 +89,31 @@ def transfer(charges):
     ratio = (q[10] - q[-10]) / span30
     ordered = q[-30] < q[-10] < q[0] < q[10] < q[30]
     return float(ratio), 1.0 if ordered else 0.0
+
+
+def static_error(q_zero, q_lead, q_lag, offset):
+    """Static phase error (s) and the up and down currents (A) from the charges of three cycles.
+
+    q_zero, q_lead and q_lag are the net charges into vctrl over one reference cycle with fb aligned
+    to ref, fb late by offset (ref leading) and fb early by offset. The error is the phase, ref leading
+    positive, at which the cycle's net charge is zero, with the mean of the up and down currents as the
+    detector's gain.
+    """
+    values = np.asarray([q_zero, q_lead, q_lag, offset], float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("charges and offset must be finite")
+    if not offset > 0:
+        raise ValueError(f"offset must be positive, not {offset!r}")
+    up = (q_lead - q_zero) / offset
+    down = (q_zero - q_lag) / offset
+    if not (up > 0 and down > 0):
+        raise ValueError(f"charge does not rise with the phase: up {up:.3g} A, down {down:.3g} A")
+    return float(-2 * q_zero / (up + down)), float(up), float(down)
+
+
+def extremes(values):
+    """Lowest and highest of a non-empty list of finite numbers."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("no finite values to pick the extremes from")
+    return float(values.min()), float(values.max())
