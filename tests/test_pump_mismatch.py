@@ -50,10 +50,10 @@ def test_grid_has_corners_around_every_edge():
     levels = [float(value) for value in values[1::2]]
     assert np.all(np.diff(times) > 0)
     assert set(levels[1:]) == {0.0, 1e-3}
-    for edge in (30e-9, 34e-9, 34.03e-9, 38e-9, 37.97e-9):
+    for edge in (30e-9, 32e-9, 34e-9, 34.03e-9, 38e-9, 37.97e-9):
         near = times[np.abs(times - edge) <= bench.GRID]
         assert near.size >= 2, edge
-    quiet = times[(times > 32e-9) & (times < 33e-9)]
+    quiet = times[(times > 32.5e-9) & (times < 33.5e-9)]
     assert quiet.size == 0
 
 
@@ -61,14 +61,29 @@ def corner(tmp_path, vdd=0.7):
     return Corner("tt", "tt", vdd, 25.0, 1.0, 1.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
 
 
-def test_deck_fills_every_placeholder(tmp_path):
-    text, stop = bench.deck(corner(tmp_path), 3)
+def test_deck_gives_each_copy_its_trim(tmp_path):
+    text, stop = bench.deck(corner(tmp_path), [4, 4, 5])
     assert stop == pytest.approx(bench.SETTLE + 3 * bench.PERIOD)
-    assert "X3 refs fbs ens trims vdd vss pump_copy" in text
+    assert "X1 refs fbs ens vss vss on vss vdd vss pump_copy" in text
+    assert "X3 refs fbs ens on vss on vss vdd vss pump_copy" in text
     assert "X4 " not in text
     assert "i(v.x3.vm)" in text
-    # Trim 4 turns on bit 2 alone
-    assert "Xcp up upb dn dnb low low high low ib_cp out vdd vss cp" in text
+    _, short = bench.deck(corner(tmp_path), [4], stop=8e-9)
+    assert short == 8e-9
+    with pytest.raises(ValueError):
+        bench.deck(corner(tmp_path), [4, 16])
+
+
+def test_trim_follows_the_preset_span():
+    assert bench.trim_for(0.1, 0.1, 4.0) == 4
+    assert bench.trim_for(0.1, 0.1, 4.6) == 5
+    assert bench.trim_for(0.05, 0.1, 4.0) == 8
+    assert bench.trim_for(0.2, 0.1, 4.0) == 2
+    assert bench.trim_for(0.4, 0.1, 4.0) == 1
+    assert bench.trim_for(0.025, 0.1, 4.0) is None
+    assert bench.trim_for(1.0, 0.1, 4.0) is None
+    with pytest.raises(ValueError):
+        bench.trim_for(0.0, 0.1, 4.0)
 
 
 def copies_table(charges, spans):
@@ -91,13 +106,14 @@ def test_measure_reads_each_copy():
     # Copy 1: 50 and 40 uA with 0.5 fC short; copy 2: 20 uA both ways, 0.2 fC over, half the preset span
     charges = [(-0.5e-15, -0.5e-15 + 1.5e-15, -0.5e-15 - 1.2e-15),
                (0.2e-15, 0.2e-15 + 0.6e-15, 0.2e-15 - 0.6e-15)]
-    rows = bench.measure(copies_table(charges, (0.1, 0.05)), 2, 1.0)
+    rows = bench.measure(copies_table(charges, (0.1, 0.05)), [4, 5], 1.0)
     assert rows[0]["error"] == pytest.approx(11.11e-12, rel=2e-3)
     assert rows[1]["error"] == pytest.approx(-10e-12, rel=2e-3)
     assert rows[0]["preset"] == pytest.approx(10e-6, rel=1e-3)
     assert rows[1]["preset"] == pytest.approx(5e-6, rel=1e-3)
-    assert rows[0]["ratio"] == pytest.approx(4.5, rel=2e-3)
-    assert rows[1]["ratio"] == pytest.approx(4.0, rel=2e-3)
+    # Mean pump current a trim step over the preset current
+    assert rows[0]["ratio"] == pytest.approx(45 / 4 / 10, rel=2e-3)
+    assert rows[1]["ratio"] == pytest.approx(20 / 5 / 5, rel=2e-3)
 
 
 def test_measure_fails_on_a_missing_column_or_a_flat_preset():
@@ -105,8 +121,12 @@ def test_measure_fails_on_a_missing_column_or_a_flat_preset():
     table = copies_table(charges, (0.1,))
     del table["v(x1.xpresets.vlo)"]
     with pytest.raises(ngspice.SimulationError, match="no column"):
-        bench.measure(table, 1, 1.0)
+        bench.measure(table, [4], 1.0)
     with pytest.raises(ngspice.SimulationError, match="V_hi"):
-        bench.measure(copies_table(charges, (0.0,)), 1, 1.0)
+        bench.measure(copies_table(charges, (0.0,)), [4], 1.0)
     with pytest.raises(ValueError, match="rise"):
-        bench.measure(copies_table([(0.0, -1.5e-15, 1.5e-15)], (0.1,)), 1, 1.0)
+        bench.measure(copies_table([(0.0, -1.5e-15, 1.5e-15)], (0.1,)), [4], 1.0)
+    table = copies_table(charges, (0.1,))
+    table["v(x1.xpresets.vhi)"] = table["v(x1.xpresets.vhi)"] + 0.05 * table["time"] / table["time"][-1]
+    with pytest.raises(ngspice.SimulationError, match="still moves"):
+        bench.measure(table, [4], 1.0)
