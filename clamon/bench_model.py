@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from clamon import ROOT, bench_bias, bench_vco, ngspice
+from clamon import ROOT, bench_bias, bench_vco, loop_mismatch, mismatch, ngspice
 from clamon.bench_settle import _divider_delay
 from clamon.figures import CODES, BlockFigures, load, save
 from clamon.model import Loop, crossover
@@ -24,6 +24,10 @@ PUMP_SETTLED = 0.02
 PUMP_RAMP = 0.2e-9
 PUMP_EDGE = 20e-12
 PUMP_STEP = 100e-12
+
+MISMATCH_CELLS = ("cp", "bias", "presets")
+MISMATCH_COPIES = 20
+MISMATCH_SEED = 1
 
 # Figures printed for an N whose calibration fails, each on the failing side of its row
 FAILED = {"lock_time_us": 1000.0, "bw_min_mhz": 0.0, "bw_max_mhz": 1000.0, "pm_min_deg": 0.0}
@@ -156,14 +160,16 @@ def measure(corner):
         precharge_s=(start_ns + precharge_ns) * 1e-9, divider_delay_s=delay)
 
 
-def loop_at(figures, n, band, trim, v_lock):
+def loop_at(figures, n, band, trim, v_lock, icp=None):
     """Crossover (Hz) and margins (degrees) at one N from the local ring slope and the pump at lock.
 
+    icp: the pump current (A) in place of the mean of the table's up and down currents at trim and v_lock.
     The sampled detector is taken as a delay of half a reference period, exp(-s T/2), which keeps the
     crossover and lowers the continuous-time margin by 180 f_c / f_ref degrees.
     """
     kvco = figures.slope(band, v_lock)
-    icp = float(np.mean(figures.pump(int(trim), v_lock)))
+    if icp is None:
+        icp = float(np.mean(figures.pump(int(trim), v_lock)))
     loop = Loop(icp=icp, kvco=kvco, n=n, f_ref=figures.f_ref, r=figures.r, c1=figures.c1, c2=figures.c2)
     unity, margin = crossover(loop)
     return {"kvco": kvco, "icp": icp, "unity": float(unity), "margin_ct": float(margin),
@@ -179,7 +185,7 @@ def calibrate_all(figures, folder, calibrate, divides=DIVIDES):
     for n in divides:
         result = calibrate(figures, n, folder)
         row = {"n": n, "band": result["band"], "trim": result["trim"], "v_lock": result["v_lock"],
-               "cal_fail": bool(result["cal_fail"]), "lock_time": result["lock_time_s"]}
+               "cal_fail": bool(result["cal_fail"]), "lock_time": result["lock_time_s"], "gain": result.get("gain")}
         locked = not row["cal_fail"] and row["lock_time"] is not None and np.isfinite(row["lock_time"])
         row["locked"] = locked
         if locked:
@@ -233,7 +239,45 @@ def run(corner):
     from clamon import logic_sim
     rows = calibrate_all(figures, corner.folder / "logic", logic_sim.run_calibration)
     write_rows(rows, corner.folder / "model.csv")
-    return summarise(rows)
+    summary = summarise(rows)
+    summary.update(mismatch_spread(corner, figures, rows))
+    return summary
+
+
+def mismatch_spread(corner, figures, rows):
+    """Crossover and margin at every N over the pump and preset mismatch copies."""
+    ngspice.progress(f"model {corner.name}: pump legs and presets, seed-free copy")
+    free = loop_mismatch.measure(corner, 1, "legs_free")[0]
+    ngspice.progress(f"model {corner.name}: pump legs and presets, {MISMATCH_COPIES} copies with "
+                     f"{mismatch.SIGMA_V * 1e3:.0f} mV on every device of {', '.join(MISMATCH_CELLS)}, "
+                     f"seed {MISMATCH_SEED}")
+    seeded, _ = mismatch.seeded(corner, MISMATCH_SEED, MISMATCH_CELLS)
+    copies = loop_mismatch.measure(seeded, MISMATCH_COPIES, "legs_copies", seed=MISMATCH_SEED)
+    if not all(row["locked"] for row in rows):
+        ngspice.progress("an N did not lock without mismatch, so the mismatch figures fail too")
+        return dict(loop_mismatch.FAILED, clamped_copies=0.0)
+
+    results = loop_mismatch.spread(figures, rows, free, copies, loop_at, loop_mismatch.gain_q12())
+    for index in range(1, len(copies) + 1):
+        own = [result for result in results if result["copy"] == index]
+        trims = sorted({result["trim"] for result in own}, key=lambda trim: (trim is None, trim))
+        crossings = [result["unity"] / 1e6 for result in own if result["trim"] is not None]
+        span = f"{min(crossings):.2f} to {max(crossings):.2f} MHz" if crossings else "none"
+        ngspice.progress(f"copy {index:2d}: preset span {100 * (own[0]['ratio'] - 1):+5.1f}% (N 10), "
+                         f"trims {trims}, crossover {span}")
+    write_spread(results, corner.folder / "model_mismatch.csv")
+    return loop_mismatch.summarise(results, len(rows) * len(copies))
+
+
+def write_spread(results, path):
+    lines = ["n,copy,trim,ratio,crossover_mhz,margin_deg"]
+    for result in results:
+        if result["trim"] is None:
+            lines.append(f"{result['n']},{result['copy']},,{result['ratio']:.5f},,")
+        else:
+            lines.append(f"{result['n']},{result['copy']},{result['trim']},{result['ratio']:.5f},"
+                         f"{result['unity'] / 1e6:.3f},{result['margin']:.2f}")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def export(folder, path):
