@@ -37,7 +37,7 @@ C {lab_pin.sym} 260 160 0 0 {name=l20 lab=vss}
 T {lvt, 2 fins: reference device, vbn 0.40 V} 180 90 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 240 320 0 0 {name=Nn1b model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 260 290 0 0 {name=l21 lab=n1}
-C {lab_pin.sym} 260 350 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} 260 350 0 0 {name=l22 lab=n1r}
 C {lab_pin.sym} 220 320 0 0 {name=l23 lab=vbn}
 C {lab_pin.sym} 260 320 0 0 {name=l24 lab=vss}
 T {stacked: 40 nm channel} 180 250 0 0 0.15 0.15 {}
@@ -65,10 +65,10 @@ C {lab_pin.sym} 500 350 0 0 {name=l38 lab=rs}
 C {lab_pin.sym} 460 320 0 0 {name=l39 lab=vbn}
 C {lab_pin.sym} 500 320 0 0 {name=l40 lab=vss}
 T {stacked as Nn1} 420 250 0 0 0.15 0.15 {}
-C {res.sym} 560 480 0 0 {name=R1 value=\{9.5k*res_scale\} m=1}
+C {res.sym} 560 480 0 0 {name=R1 value=\{7k*res_scale\} m=1}
 C {lab_pin.sym} 560 450 0 0 {name=l41 lab=rs}
-C {lab_pin.sym} 560 510 0 0 {name=l42 lab=vss}
-T {9.5k: I_b 10 uA at tt} 520 410 0 0 0.15 0.15 {}
+C {lab_pin.sym} 560 510 0 0 {name=l42 lab=r1b}
+T {7k: I_b 11 uA at tt with Rd1 and Rd2} 520 410 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 720 160 0 0 {name=Nnoff model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 740 130 0 0 {name=l43 lab=vbn}
 C {lab_pin.sym} 740 190 0 0 {name=l44 lab=vss}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 1460 160 0 0 {name=l82 lab=vss}
 T {copies Nn1 1:1, sinks I_b} 1380 90 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 1440 320 0 0 {name=Nocb model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1460 290 0 0 {name=l83 lab=oc}
-C {lab_pin.sym} 1460 350 0 0 {name=l84 lab=vss}
+C {lab_pin.sym} 1460 350 0 0 {name=l84 lab=ocr}
 C {lab_pin.sym} 1420 320 0 0 {name=l85 lab=vbn}
 C {lab_pin.sym} 1460 320 0 0 {name=l86 lab=vss}
 T {stacked as Nn1} 1380 250 0 0 0.15 0.15 {}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 1700 160 0 0 {name=l90 lab=vss}
 T {copies Nn1 1:1, sinks I_b} 1620 90 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 1680 320 0 0 {name=Nopb model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1700 290 0 0 {name=l91 lab=op}
-C {lab_pin.sym} 1700 350 0 0 {name=l92 lab=vss}
+C {lab_pin.sym} 1700 350 0 0 {name=l92 lab=opr}
 C {lab_pin.sym} 1660 320 0 0 {name=l93 lab=vbn}
 C {lab_pin.sym} 1700 320 0 0 {name=l94 lab=vss}
 T {stacked as Nn1} 1620 250 0 0 0.15 0.15 {}
@@ -201,3 +201,31 @@ C {iopin.sym} -200 -360 0 0 {name=p2 lab=ib_cp}
 C {iopin.sym} -200 -340 0 0 {name=p3 lab=ib_pre}
 C {iopin.sym} -200 -320 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 -300 0 0 {name=p5 lab=vss}
+C {res.sym} 0 1000 0 0 {name=Rd1 value=\{10k*res_scale\} m=1}
+C {lab_pin.sym} 0 970 0 0 {name=l127 lab=n1r}
+C {lab_pin.sym} 0 1030 0 0 {name=l128 lab=vss}
+T {10k: degenerates the reference diode and its two copies} -40 930 0 0 0.15 0.15 {}
+C {res.sym} 300 1000 0 0 {name=Rd2 value=\{10k*res_scale\} m=1}
+C {lab_pin.sym} 300 970 0 0 {name=l129 lab=r1b}
+C {lab_pin.sym} 300 1030 0 0 {name=l130 lab=vss}
+T {10k: matches Rd1 under Nn2, so I_b stays set by R1} 260 930 0 0 0.15 0.15 {}
+C {res.sym} 600 1000 0 0 {name=Rdc value=\{10k*res_scale\} m=1}
+C {lab_pin.sym} 600 970 0 0 {name=l131 lab=ocr}
+C {lab_pin.sym} 600 1030 0 0 {name=l132 lab=vss}
+T {10k: as Rd1, ib_cp copy} 560 930 0 0 0.15 0.15 {}
+C {res.sym} 900 1000 0 0 {name=Rdp value=\{10k*res_scale\} m=1}
+C {lab_pin.sym} 900 970 0 0 {name=l133 lab=opr}
+C {lab_pin.sym} 900 1030 0 0 {name=l134 lab=vss}
+T {10k: as Rd1, ib_pre copy} 860 930 0 0 0.15 0.15 {}
+C {capa.sym} 0 1400 0 0 {name=Cw17 value=\{cwire\} m=1}
+C {lab_pin.sym} 0 1370 0 0 {name=l135 lab=n1r}
+C {lab_pin.sym} 0 1430 0 0 {name=l136 lab=vss}
+C {capa.sym} 160 1400 0 0 {name=Cw18 value=\{cwire\} m=1}
+C {lab_pin.sym} 160 1370 0 0 {name=l137 lab=r1b}
+C {lab_pin.sym} 160 1430 0 0 {name=l138 lab=vss}
+C {capa.sym} 320 1400 0 0 {name=Cw19 value=\{cwire\} m=1}
+C {lab_pin.sym} 320 1370 0 0 {name=l139 lab=ocr}
+C {lab_pin.sym} 320 1430 0 0 {name=l140 lab=vss}
+C {capa.sym} 480 1400 0 0 {name=Cw20 value=\{cwire\} m=1}
+C {lab_pin.sym} 480 1370 0 0 {name=l141 lab=opr}
+C {lab_pin.sym} 480 1430 0 0 {name=l142 lab=vss}

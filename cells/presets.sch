@@ -66,7 +66,7 @@ C {lab_pin.sym} 940 160 0 0 {name=l39 lab=preb}
 C {lab_pin.sym} 980 160 0 0 {name=l40 lab=vss}
 T {2 fins: drives the 16-fin precharge gate} 900 90 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 0 560 0 0 {name=Npda model=pmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 20 530 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 20 530 0 0 {name=l41 lab=pdr}
 C {lab_pin.sym} 20 590 0 0 {name=l42 lab=pd}
 C {lab_pin.sym} -20 560 0 0 {name=l43 lab=ibias}
 C {lab_pin.sym} 20 560 0 0 {name=l44 lab=vdd}
@@ -78,7 +78,7 @@ C {lab_pin.sym} -20 720 0 0 {name=l47 lab=ibias}
 C {lab_pin.sym} 20 720 0 0 {name=l48 lab=vdd}
 T {stacked: 40 nm channel} -60 650 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 240 560 0 0 {name=Npha model=pmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 260 530 0 0 {name=l49 lab=vdd}
+C {lab_pin.sym} 260 530 0 0 {name=l49 lab=phr}
 C {lab_pin.sym} 260 590 0 0 {name=l50 lab=ph}
 C {lab_pin.sym} 220 560 0 0 {name=l51 lab=ibias}
 C {lab_pin.sym} 260 560 0 0 {name=l52 lab=vdd}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 220 720 0 0 {name=l55 lab=ibias}
 C {lab_pin.sym} 260 720 0 0 {name=l56 lab=vdd}
 T {stacked as the diode} 180 650 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 480 560 0 0 {name=Npma model=pmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 500 530 0 0 {name=l57 lab=vdd}
+C {lab_pin.sym} 500 530 0 0 {name=l57 lab=pmr}
 C {lab_pin.sym} 500 590 0 0 {name=l58 lab=pm}
 C {lab_pin.sym} 460 560 0 0 {name=l59 lab=ibias}
 C {lab_pin.sym} 500 560 0 0 {name=l60 lab=vdd}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 500 880 0 0 {name=l68 lab=vss}
 T {slvt, 2 fins: Vgs 0.34 V keeps the sink saturated at vlo} 420 810 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 480 1040 0 0 {name=Nndb model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 500 1010 0 0 {name=l69 lab=nn}
-C {lab_pin.sym} 500 1070 0 0 {name=l70 lab=vss}
+C {lab_pin.sym} 500 1070 0 0 {name=l70 lab=nnr}
 C {lab_pin.sym} 460 1040 0 0 {name=l71 lab=nd}
 C {lab_pin.sym} 500 1040 0 0 {name=l72 lab=vss}
 T {stacked: 40 nm channel} 420 970 0 0 0.15 0.15 {}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 740 880 0 0 {name=l76 lab=vss}
 T {sinks I_b 1:1 from vlo} 660 810 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 720 1040 0 0 {name=Nnlb model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 740 1010 0 0 {name=l77 lab=nl}
-C {lab_pin.sym} 740 1070 0 0 {name=l78 lab=vss}
+C {lab_pin.sym} 740 1070 0 0 {name=l78 lab=nlr}
 C {lab_pin.sym} 700 1040 0 0 {name=l79 lab=nd}
 C {lab_pin.sym} 740 1040 0 0 {name=l80 lab=vss}
 T {stacked as the diode} 660 970 0 0 0.15 0.15 {}
@@ -287,3 +287,38 @@ C {iopin.sym} -200 -320 0 0 {name=p4 lab=vctrl}
 C {iopin.sym} -200 -300 0 0 {name=p5 lab=vc}
 C {iopin.sym} -200 -280 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -200 -260 0 0 {name=p7 lab=vss}
+C {res.sym} 0 1600 0 0 {name=Rpd value=\{10k*res_scale\} m=1}
+C {lab_pin.sym} 0 1570 0 0 {name=l181 lab=vdd}
+C {lab_pin.sym} 0 1630 0 0 {name=l182 lab=pdr}
+T {10k: 0.1 V at I_b, degenerates the preset diode} -40 1530 0 0 0.15 0.15 {}
+C {res.sym} 300 1600 0 0 {name=Rph value=\{10k*res_scale\} m=1}
+C {lab_pin.sym} 300 1570 0 0 {name=l183 lab=vdd}
+C {lab_pin.sym} 300 1630 0 0 {name=l184 lab=phr}
+T {10k: as Rpd, V_hi source} 260 1530 0 0 0.15 0.15 {}
+C {res.sym} 600 1600 0 0 {name=Rpm value=\{10k*res_scale\} m=1}
+C {lab_pin.sym} 600 1570 0 0 {name=l185 lab=vdd}
+C {lab_pin.sym} 600 1630 0 0 {name=l186 lab=pmr}
+T {10k: as Rpd, V_lo mirror feed} 560 1530 0 0 0.15 0.15 {}
+C {res.sym} 900 1600 0 0 {name=Rnd value=\{10k*res_scale\} m=1}
+C {lab_pin.sym} 900 1570 0 0 {name=l187 lab=nnr}
+C {lab_pin.sym} 900 1630 0 0 {name=l188 lab=vss}
+T {10k: degenerates the V_lo mirror diode} 860 1530 0 0 0.15 0.15 {}
+C {res.sym} 1200 1600 0 0 {name=Rnl value=\{10k*res_scale\} m=1}
+C {lab_pin.sym} 1200 1570 0 0 {name=l189 lab=nlr}
+C {lab_pin.sym} 1200 1630 0 0 {name=l190 lab=vss}
+T {10k: as Rnd, V_lo sink} 1160 1530 0 0 0.15 0.15 {}
+C {capa.sym} 0 2000 0 0 {name=Cw19 value=\{cwire\} m=1}
+C {lab_pin.sym} 0 1970 0 0 {name=l191 lab=pdr}
+C {lab_pin.sym} 0 2030 0 0 {name=l192 lab=vss}
+C {capa.sym} 160 2000 0 0 {name=Cw20 value=\{cwire\} m=1}
+C {lab_pin.sym} 160 1970 0 0 {name=l193 lab=phr}
+C {lab_pin.sym} 160 2030 0 0 {name=l194 lab=vss}
+C {capa.sym} 320 2000 0 0 {name=Cw21 value=\{cwire\} m=1}
+C {lab_pin.sym} 320 1970 0 0 {name=l195 lab=pmr}
+C {lab_pin.sym} 320 2030 0 0 {name=l196 lab=vss}
+C {capa.sym} 480 2000 0 0 {name=Cw22 value=\{cwire\} m=1}
+C {lab_pin.sym} 480 1970 0 0 {name=l197 lab=nnr}
+C {lab_pin.sym} 480 2030 0 0 {name=l198 lab=vss}
+C {capa.sym} 640 2000 0 0 {name=Cw23 value=\{cwire\} m=1}
+C {lab_pin.sym} 640 1970 0 0 {name=l199 lab=nlr}
+C {lab_pin.sym} 640 2030 0 0 {name=l200 lab=vss}
