@@ -20,11 +20,18 @@ Xpresets ib_pre low low out vc vdd vss presets
 Xvtoi vc vbp vbn vdd vss ring_vtoi
 .ends
 
-* Start from zero with uic, because the operating point of the pump's replica loop does not converge at ff
-.options rshunt=1e11 method=trap
-Vdd vdd 0 {vdd}
+* Start from zero with uic and a supply ramp, because the operating point of the pump's replica loop
+* does not converge at ff
+.options rshunt=1e11 method=gear
+Vdd vdd 0 pwl(0 0 @RAMP@ {vdd})
 Vss vss 0 0
 Vx vx vss @CONTROL@
+
+* short steps over the ramp and after each switching instant, long steps while the currents hold
+* A source with a corner every step forces the solver's time points, because a long step that lands on
+* a switching instant of 20 copies does not converge.
+Vgrid grid 0 pwl(@GRID@)
+Rgrid grid 0 1k
 
 * up and then down held on at each trim leg in turn
 Vup ups 0 pwl(@UP@)

@@ -9,13 +9,19 @@ from clamon.settle import average
 DECK = ROOT / "benches" / "model_pump_mismatch.spice"
 GAIN_TRIM = ROOT / "rtl" / "gain_trim.sv"
 LEGS = (1, 2, 4, 8)
+CODES = (8, 4, 2, 3)
 START = 30e-9
 UP_HOLD = 20e-9
 DOWN_HOLD = 6e-9
 AVERAGE = 2e-9
 SETTLED = 0.02
-STEP = 50e-12
+STEP = 100e-12
 EDGE = 20e-12
+RAMP = 0.5e-9
+GRID = 25e-12
+GRID_AFTER = 0.5e-9
+START_GRID = 50e-12
+START_GRID_END = 8e-9
 SPAN_UNIT = 2048
 
 # Figures printed when a copy's trim clamps or an N has no lock, each on the failing side of its row
@@ -31,14 +37,18 @@ def gain_q12(path=GAIN_TRIM):
 
 
 def schedule():
-    """Hold windows (leg, state, start, end): up and then down held on at each trim leg in turn."""
+    """Hold windows (code, state, start, end): up and then down held on at each code of CODES in turn.
+
+    The smallest leg is taken as code 3 less code 2, because at code 1 the replica loop of a copy with a
+    low bias current still rings after 20 ns (copy 6 at tt, 2.4 to 3.2 uA).
+    """
     windows = []
     time = 0.0
-    for leg in LEGS:
+    for code in CODES:
         hold = START if not windows else UP_HOLD
-        windows.append((leg, "up", time, time + hold))
+        windows.append((code, "up", time, time + hold))
         time += hold
-        windows.append((leg, "down", time, time + DOWN_HOLD))
+        windows.append((code, "down", time, time + DOWN_HOLD))
         time += DOWN_HOLD
     return windows
 
@@ -59,8 +69,21 @@ def sources(vdd, windows):
     texts = {"UP": _pwl(up, windows, vdd), "UPB": _pwl([1 - value for value in up], windows, vdd),
              "DN": _pwl(down, windows, vdd), "DNB": _pwl([1 - value for value in down], windows, vdd)}
     for bit in range(4):
-        texts[f"TRIM{bit}"] = _pwl([(leg >> bit) & 1 for leg, _, _, _ in windows], windows, vdd)
+        texts[f"TRIM{bit}"] = _pwl([(code >> bit) & 1 for code, _, _, _ in windows], windows, vdd)
     return texts
+
+
+def grid(windows):
+    """PWL text with a corner every GRID after each window's start and every START_GRID over the start-up.
+
+    Alternate corners are 1 mV high, so each is a corner of the waveform. The start-up needs its own
+    stretch, because a run at ff lost its step at 4.3 ns.
+    """
+    times = list(np.arange(START_GRID, START_GRID_END, START_GRID))
+    for _, _, start, _ in windows:
+        times += list(np.arange(start + GRID, start + GRID_AFTER, GRID))
+    times = np.unique(np.round(np.asarray(times) / 1e-15) * 1e-15)
+    return " ".join(["0 0"] + [f"{t:.6e} {1e-3 * (index % 2):g}" for index, t in enumerate(times)])
 
 
 def deck(vdd, control, count, step=STEP):
@@ -70,14 +93,16 @@ def deck(vdd, control, count, step=STEP):
     copies = [f"X{index} ups upbs dns dnbs t0s t1s t2s t3s vx vdd vss pump_legs" for index in range(1, count + 1)]
     vectors = [f"i(v.x{index}.vm) v(x{index}.xpresets.vlo) v(x{index}.xpresets.vhi)" for index in range(1, count + 1)]
     values = {"CONTROL": f"{control:.6f}", "COPIES": "\n".join(copies), "VECTORS": " ".join(vectors),
-              "STEP": f"{step:.3g}", "STOP": f"{stop:.6e}", **sources(vdd, windows)}
+              "STEP": f"{step:.3g}", "STOP": f"{stop:.6e}", "RAMP": f"{RAMP:.3g}", "GRID": grid(windows),
+              **sources(vdd, windows)}
     return ngspice.fill(DECK, values), stop
 
 
 def read(table, count, windows):
     """Per copy: up and down currents (A) of each leg, and V_lo and V_hi at the end of the run.
 
-    A missing column, a current of the wrong sign or one still moving by more than 2% fails.
+    A missing column, a current of the wrong sign or one still moving by more than 2% fails, as does a
+    code 3 that gives no more than code 2.
     """
     rows = []
     time = table.get("time")
@@ -86,17 +111,22 @@ def read(table, count, windows):
         if time is None or any(name not in table for name in names):
             raise ngspice.SimulationError(f"pump legs: copy {index} lacks a column")
         currents = {"up": {}, "down": {}}
-        for leg, state, _, end in windows:
+        for code, state, _, end in windows:
             # The ammeter reads current into the pump, so the up current reads negative
             sign = -1 if state == "up" else 1
             last = sign * average(time, table[names[0]], end - AVERAGE, end)
             before = sign * average(time, table[names[0]], end - 2 * AVERAGE, end - AVERAGE)
             if not last > 0:
-                raise ngspice.SimulationError(f"pump legs: copy {index}, leg {leg} {state} has the wrong sign")
+                raise ngspice.SimulationError(f"pump legs: copy {index}, code {code} {state} has the wrong sign")
             if abs(last - before) > SETTLED * last:
-                raise ngspice.SimulationError(f"pump legs: copy {index}, leg {leg} {state} still moves "
+                raise ngspice.SimulationError(f"pump legs: copy {index}, code {code} {state} still moves "
                                               f"({before * 1e6:.2f} to {last * 1e6:.2f} uA)")
-            currents[state][leg] = last
+            currents[state][code] = last
+        for state in currents:
+            smallest = currents[state].pop(3) - currents[state][2]
+            if not smallest > 0:
+                raise ngspice.SimulationError(f"pump legs: copy {index}, code 3 {state} gives no more than code 2")
+            currents[state][1] = smallest
         end = windows[-1][3]
         v_lo = average(time, table[names[1]], end - AVERAGE, end)
         v_hi = average(time, table[names[2]], end - AVERAGE, end)
