@@ -1,0 +1,13 @@
+# Pump charge with the detector inputs aligned
+
+## What failed
+
+The seed-free pump delivers −0.37 fC in a reference cycle with ref and fb aligned, 8.3 ps of static error at code 4 (44 µA) at tt, and after the mirrors were degenerated −0.50 fC, 11.1 ps at tt and 12.4 ps at ss at the trimmed current (bench pump_mismatch, seed-free copy, schematic). That leaves 8 to 9 ps of the 20 ps limit for mismatch.
+
+## Cause
+
+The charge lies within the 170 ps around the edges, none of it in the rest of the cycle, so it is switching charge and not leakage. The dn switch conducts before the up switch and for longer. Smaller dump switches, which bring the idle source nodes to their switched levels, changed the error by less than 1 ps, so charge sharing on the source nodes is not the cause. Three times the drive on up and upb made it worse (18.8 ps at tt), and a weaker upb pass gate or three times the drive on dn and dnb made it 2 to 3 ps better.
+
+## Status
+
+Open. The detector's output stages set the balance, and any change there moves the reset width as well (pump-reset-ss in signoff/pending), so it was left as it is.

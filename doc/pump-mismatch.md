@@ -1,0 +1,117 @@
+# Pump under mismatch
+
+The detector, pump, bias and presets decide two figures that device offsets move. An up current unequal to the down current turns the reset overlap into a static phase error, and the ratio of the pump unit to the preset current sets the crossover after trim, because the gain trim holds G·(I_unit/I_pre)·(R/R_rep) constant and not the mirrors behind it. Every device of pfd, cp, bias and presets carries a threshold offset of 15 mV sigma in these runs, drawn by `clamon.mismatch`. The reference buffers, the filter and the ring's V-to-I stage that load the blocks carry none.
+
+## Benches
+
+### pump_mismatch
+
+Bench `pump_mismatch` (`python -m clamon pump_mismatch`, deck benches/pump_mismatch.spice) runs 20 copies of detector, pump, bias and presets in one ngspice session with seed 1, so copy k is the k-th draw of that session. Each copy has its own reference buffers on ref and fb through 1 kΩ, the filter cell on vctrl, and the presets in loop mode with the V-to-I stage on vc, as in the IP. vctrl starts at VDD/2 and the filter holds it there within a few millivolts.
+
+Each copy runs at the trim code that the gain trim would choose for it. Without mismatch the trim sets the code whose current is nearest 44 µA, the pump current at lock in the model bench at tt. The ring carries no offsets, so with mismatch the trim code follows 1/(V_hi − V_lo). A short run of the same deck, which draws the same offsets, gives each copy's preset span, and the copy's code is round(c_free·span_free/span), where c_free is the seed-free code before rounding. A code outside 1 to 15 is a clamp, which the logic flags. The bench then runs that copy at 15 or 1 and prints the number of clamps.
+
+After 30 ns of start-up, ref and fb arrive together, then fb 30 ps late and then 30 ps early, one reference cycle each. The charge into vctrl over each cycle (from 1 ns before the reference edge, 4 ns long) gives:
+
+| Figure | Meaning |
+|---|---|
+| `pump_mismatch.static_error_ps` | largest magnitude over the copies of −2·q0/(I_up + I_dn), with I_up = (q_lead − q0)/30 ps and I_dn = (q0 − q_lag)/30 ps |
+| `pump_mismatch.static_error_free_ps` | the same for the seed-free copy |
+| `pump_mismatch.updown_max_pct` | largest \|I_up − I_dn\| over their mean |
+| `pump_mismatch.ratio_low_pct`, `ratio_high_pct` | lowest and highest (I_up + I_dn)/2/trim over (V_hi − V_lo)/(10 kΩ·res_scale), against the seed-free copy |
+| `pump_mismatch.trim_clamped` | copies whose trim clamps |
+
+The static error is the phase at which the cycle's net charge is zero, leakage and switching charge included. The ratio leaves out the rounding of the trim, which the model bench includes.
+
+The deck holds the solver to short steps only around the edges. A source with a corner every 5 ps from 10 ps before to 150 ps after each rising edge (60 ps after each falling edge) and every 20 ps over the supply ramp sets the time points, and the maximum step elsewhere is 50 ps. On the seed-free copy at tt this moved the static error by 0.08 ps against a run at a fixed 1 ps step (8.32 and 8.24 ps). Gear integration is used, because a run at ss lost its step on a falling edge with trap and with gear before the falling edges were added to the grid.
+
+### Model bench
+
+The model bench measures the same cells at its own corner, because no bench reads another's results (deck benches/model_pump_mismatch.spice, `clamon.loop_mismatch`). Twenty copies of bias, pump and presets, again with seed 1, sit on vctrl held at VDD/2 through an ammeter each. Each trim leg (codes 1, 2, 4 and 8) is turned on in turn with up held on for 20 ns and then down for 6 ns, and V_lo and V_hi are read from the presets. A seed-free copy runs alone in the same deck.
+
+For each N the band and lock point are those of the seed-free calibration, because the ring has no offsets. A copy's trim code comes from the ring gain that the logic measured without mismatch, scaled by the copy's preset span in ring frequency, through the logic's own arithmetic (G·N + D divided by 2D, with G read from rtl/gain_trim.sv). The bench fails if that arithmetic does not give the logic's own code without mismatch. The copy's pump current is the seed-free table at that code and lock point, scaled by the copy's current over the seed-free current summed over the legs that the code turns on, up and down apart.
+
+| Figure | Row |
+|---|---|
+| `model.bw_min_mismatch_mhz` | bandwidth_low_mismatch, at least 6 MHz |
+| `model.bw_max_mismatch_mhz` | bandwidth_high_mismatch, at most 12 MHz |
+| `model.pm_min_mismatch_deg` | phase_margin_mismatch, at least 55° |
+| `model.clamped_copies` | none; a clamp prints 0 MHz, 1000 MHz and 0° |
+
+The run folder keeps model_mismatch.csv, one line per N and copy.
+
+## Circuit
+
+The mirrors that set up against down and the pump-to-preset ratio are degenerated with the kit's ideal resistors, which carry no offset and scale with res_scale on both sides of each mirror.
+
+| Cell | Mirror | Degeneration |
+|---|---|---|
+| cp | reference diode and trim legs | 5 kΩ under the diode and 4.5 kΩ/weight under each leg, 50 mV at I_b |
+| cp | pump diode, down source | 2 kΩ each, about 90 mV at 44 µA |
+| cp | up source | 2 kΩ, with 8 kΩ under the quarter-size replica pmos |
+| cp | replica nmos | 8 kΩ, a quarter of the current |
+| presets | preset diode, V_hi source, V_lo mirror | 10 kΩ each, 0.1 V at I_b |
+| bias | reference diode Nn1 and the ib_cp and ib_pre copies | 10 kΩ each, with 10 kΩ added under R1 so that R1 still sets I_b |
+
+R1 is 7 kΩ, which brings I_b back to about 10 µA at tt with the added resistors (10.1 µA preset current in the seed-free copy of bench pump_mismatch, 7.5 µA at ss).
+
+## Attempts
+
+Every figure below comes from 20 copies with seed 1 on the schematic netlists (transistors, ideal R and C). The runs marked harness ran the bench's own functions on scratch netlists through a small script, not through `signoff sim`.
+
+| Attempt | Circuit | Run | static_error_ps | updown_max_pct | ratio low / high (%) | CPU (min) |
+|---|---|---|---|---|---|---|
+| 0 | first cut, trim 4 for every copy | tt, signoff sim | 29.2 | 47.1 | −30.8 / +213 | 3.6 |
+| 0 | first cut, each copy's trim | tt, harness | 38.7 | 63.7 | −26.8 / +168 | 4.0 |
+| 1 | bias copies, presets and trim legs at 0.1 V, pump sources at 1 kΩ, trim 4 | tt, harness | 28.2 | 36.6 | −25.1 / +122 | 3.4 |
+| 2 | as 1, pump sources at 2 kΩ, each copy's trim | tt, harness | 23.8 | 29.3 | −21.8 / +88.0 | 4.2 |
+| 2 | as above | ss, harness | 28.1 | 25.1 | −15.8 / +41.3 | 4.1 |
+| 2b | as 2, pump sources at 4 kΩ | tt, harness | 19.1 | 18.5 | −18.6 / +42.9 | 4.2 |
+| 2b | as above | ss, harness | 22.6 | 15.8 | −14.8 / +22.0 | 4.1 |
+| 3 | the circuit above | tt, harness | 22.2 | 26.7 | −22.5 / +47.2 | 3.8 |
+| 3 | the circuit above | ss, harness | 18.5 | 11.5 | −15.3 / +17.8 | 3.8 |
+
+Attempt 2b matched best but gave only 36 µA at code 8 and 22 against 29 µA (up against down) at code 4 at the top of the window at ss, so the trim lost its upper codes. Attempt 3 takes 2 kΩ in the pump and halves the legs' degeneration to leave the legs headroom, and moves R1 to bring I_b back to 11 µA.
+
+## Results
+
+The circuit of attempt 3 at the three corners, 20 copies with seed 1 on the schematic netlists. The pump_mismatch figures at tt and ss come from the harness runs in the table above, and those at ff from `signoff sim`. The model figures come from `signoff sim` of bench model at each corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| pump_mismatch.static_error_ps | 22.2 | 18.5 | 22.8 |
+| pump_mismatch.static_error_free_ps | 11.1 | 12.4 | 9.0 |
+| pump_mismatch.updown_max_pct | 26.7 | 11.5 | 39.6 |
+| pump_mismatch.ratio_low_pct / ratio_high_pct | −22.5 / +47.2 | −15.3 / +17.8 | −29.0 / +105.6 |
+| pump_mismatch.trim_clamped | 2 | 0 | 2 |
+| pump_mismatch CPU (min) | 3.8 | 3.8 | 4.2 |
+| model.bw_min_mismatch_mhz | 3.80 | 5.09 | clamp (3.52 over the other copies) |
+| model.bw_max_mismatch_mhz | 11.28 | 9.87 | clamp (13.04 over the other copies) |
+| model.pm_min_mismatch_deg | 57.3 | 61.6 | clamp (45.5 over the other copies) |
+| model.clamped_copies | 0 | 0 | 10 (copy 2, at 10 of 11 N) |
+| model.bw_min_mhz / bw_max_mhz, without mismatch | 8.75 / 9.40 | 6.66 / 8.47 | 8.60 / 9.42 |
+| model.pm_min_deg / lock_time_us, without mismatch | 62.7 / 2.93 | 63.2 / 2.94 | 59.6 / 2.66 |
+| model sim_cpu_min | 6.12 | 6.33 | 7.75 |
+
+The static error meets the 20 ps limit at ss only, and the bandwidth under mismatch misses its low limit at every corner. The rows stay in signoff/pending with these figures. Every copy that ends below 6 MHz or clamps has a preset span at least 55% below the seed-free one, which is a low I_b, so its trim code lands at 8 or more, where the degenerated pump gives much less than its code (code 15 gives 55 µA against 51 µA at code 8 at ss). The first cut's model bench was not run with mismatch. Its pump_mismatch run puts the pump unit to preset ratio at +168% for one copy at tt, which would more than double that copy's crossover.
+
+The degeneration also lowers the seed-free minimum crossover at ss from 7.57 MHz (the first cut's CI run) to 6.66 MHz at N = 20, because I_b is lower there (7.5 µA) and the trim's code 6 falls in the compressed range. The row bandwidth_low still holds.
+
+## Findings
+
+The constant-gm core moves I_b far more than any mirror. With 15 mV on one device at a time the linear sum of the core's eight devices gives 51% sigma at tt, 28% at ss and 65% at ff for the first cut (DC operating points of 24 bias cells, each with one device offset), because the voltage across R1 is about 0.1 V and the core devices sit in moderate inversion. With the attempt-3 resistors it is 30%, 13% and 55%. The trim restores the pump current for any I_b, but a copy whose I_b falls to a third needs a code above 15, and the pump's upper codes are compressed by the degeneration, so such a copy clamps (doc/failures/bias-core-mismatch.md). Variants with a 1-fin reference diode reached 5 to 10% sigma, but there Nn2 leaves saturation and R1 no longer sets the current, so they were not taken.
+
+Within the pump of attempt 3 the output mirrors still set up against down. One device at a time at +15 mV (57 pumps each in an up-held and a down-held copy, code 2 at 23 µA, vctrl at VDD/2, tt, a 30 ns transient run by a script outside the benches) gives these largest shares, and a linear sum over the pump of 20.7% sigma for up against down and 17.7% for the pump against the presets:
+
+| Device | Up (%) | Down (%) | Role |
+|---|---|---|---|
+| Nnu1, Nnu2 | | +8.7, +6.5 | down source |
+| Nnr1, Nnr2 | +8.7, +6.5 | | replica nmos |
+| Npu2, Npu1 | +8.2, +5.6 | | up source |
+| Npr2, Npr1 | −7.9, −5.6 | | replica pmos |
+| Nnd1, Nnd2 | −8.1, −6.3 | −8.1, −6.3 | pump diode, moves both and the ratio |
+| Npl1b, Npl1a | +6.4, +4.1 | +6.4, +4.1 | trim leg of code 2 |
+| Npb2, Npb1 | −5.4, −3.7 | −5.4, −3.7 | reference diode |
+
+The amplifier, the switches and the always-on replica devices each move either current by less than 0.25%. At the trimmed current of about 44 µA the degeneration drop is twice that at code 2, so these shares are the larger end. A further halving needs about 0.2 V of degeneration, which attempt 2b showed the window and the upper trim codes can't spare at 0.665 V.
+
+The seed-free copy already has 11 to 12 ps of static error at the trimmed current (doc/failures/pump-zero-offset-charge.md). It comes from the switching, not from leakage: the net charge of the aligned cycle lies within the 170 ps around the edges.
