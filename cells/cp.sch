@@ -153,7 +153,7 @@ T {32 fins: stacked diode} -100 950 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 0 1040 0 0 {name=Nnd2 model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 20 1010 0 0 {name=l97 lab=nm}
 C {lab_pin.sym} -20 1040 0 0 {name=l98 lab=nd}
-C {lab_pin.sym} 20 1070 0 0 {name=l99 lab=ndr}
+C {lab_pin.sym} 20 1070 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 20 1040 0 0 {name=l100 lab=vss}
 T {32 fins lvt: 1:1 copy of the reference diode} 200 950 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 300 1040 0 0 {name=Nnu1 model=nmos_lvt l=20n nfin=32}
@@ -165,7 +165,7 @@ T {32 fins: stacked for matching} 500 950 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 600 1040 0 0 {name=Nnu2 model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 620 1010 0 0 {name=l105 lab=sn}
 C {lab_pin.sym} 580 1040 0 0 {name=l106 lab=nd}
-C {lab_pin.sym} 620 1070 0 0 {name=l107 lab=nur}
+C {lab_pin.sym} 620 1070 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 620 1040 0 0 {name=l108 lab=vss}
 T {8 fins: passes 80 uA from vctrl down to 0.15 V} 800 950 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 900 1040 0 0 {name=Nnsw1 model=nmos_rvt l=20n nfin=8}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 1220 1070 0 0 {name=l115 lab=sd}
 C {lab_pin.sym} 1220 1040 0 0 {name=l116 lab=vss}
 T {32 fins lvt: delivers 80 uA with 0.15 V headroom at ss} 1400 950 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 1500 1040 0 0 {name=Npu1 model=pmos_lvt l=20n nfin=32}
-C {lab_pin.sym} 1520 1010 0 0 {name=l117 lab=pur}
+C {lab_pin.sym} 1520 1010 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} 1480 1040 0 0 {name=l118 lab=vp}
 C {lab_pin.sym} 1520 1070 0 0 {name=l119 lab=pu}
 C {lab_pin.sym} 1520 1040 0 0 {name=l120 lab=vdd}
@@ -205,7 +205,7 @@ C {lab_pin.sym} 620 1330 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 620 1300 0 0 {name=l132 lab=vdd}
 T {8 fins: 1/4 replica of the up unit} 800 1210 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 900 1300 0 0 {name=Npr1 model=pmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 920 1270 0 0 {name=l133 lab=prr}
+C {lab_pin.sym} 920 1270 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 880 1300 0 0 {name=l134 lab=vp}
 C {lab_pin.sym} 920 1330 0 0 {name=l135 lab=rpu}
 C {lab_pin.sym} 920 1300 0 0 {name=l136 lab=vdd}
@@ -237,7 +237,7 @@ T {8 fins: replica stack} 500 1470 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 600 1560 0 0 {name=Nnr2 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 620 1530 0 0 {name=l153 lab=rsn}
 C {lab_pin.sym} 580 1560 0 0 {name=l154 lab=nd}
-C {lab_pin.sym} 620 1590 0 0 {name=l155 lab=nrr}
+C {lab_pin.sym} 620 1590 0 0 {name=l155 lab=vss}
 C {lab_pin.sym} 620 1560 0 0 {name=l156 lab=vss}
 T {2 fins slvt: input works down to 0.15 V} 800 1470 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 900 1560 0 0 {name=Nna1 model=nmos_slvt l=20n nfin=2}
@@ -489,53 +489,18 @@ C {res.sym} 1200 4000 0 0 {name=Rpl3 value=\{562.5*res_scale\} m=1}
 C {lab_pin.sym} 1200 3970 0 0 {name=l309 lab=vdd}
 C {lab_pin.sym} 1200 4030 0 0 {name=l310 lab=plr3}
 T {562.5: leg weight 8, the diode's 50 mV} 1160 3930 0 0 0.15 0.15 {}
-C {res.sym} 1500 4000 0 0 {name=Rnd value=\{2k*res_scale\} m=1}
-C {lab_pin.sym} 1500 3970 0 0 {name=l311 lab=ndr}
-C {lab_pin.sym} 1500 4030 0 0 {name=l312 lab=vss}
-T {2k: degenerates the pump diode, as Rnu} 1460 3930 0 0 0.15 0.15 {}
-C {res.sym} 1800 4000 0 0 {name=Rnu value=\{2k*res_scale\} m=1}
-C {lab_pin.sym} 1800 3970 0 0 {name=l313 lab=nur}
-C {lab_pin.sym} 1800 4030 0 0 {name=l314 lab=vss}
-T {2k: down source degeneration} 1760 3930 0 0 0.15 0.15 {}
-C {res.sym} 2100 4000 0 0 {name=Rnr value=\{8k*res_scale\} m=1}
-C {lab_pin.sym} 2100 3970 0 0 {name=l315 lab=nrr}
-C {lab_pin.sym} 2100 4030 0 0 {name=l316 lab=vss}
-T {8k: replica at a quarter of the current} 2060 3930 0 0 0.15 0.15 {}
-C {res.sym} 2400 4000 0 0 {name=Rpu value=\{2k*res_scale\} m=1}
-C {lab_pin.sym} 2400 3970 0 0 {name=l317 lab=vdd}
-C {lab_pin.sym} 2400 4030 0 0 {name=l318 lab=pur}
-T {2k: up source degeneration} 2360 3930 0 0 0.15 0.15 {}
-C {res.sym} 2700 4000 0 0 {name=Rpr value=\{8k*res_scale\} m=1}
-C {lab_pin.sym} 2700 3970 0 0 {name=l319 lab=vdd}
-C {lab_pin.sym} 2700 4030 0 0 {name=l320 lab=prr}
-T {8k: replica at a quarter of the current} 2660 3930 0 0 0.15 0.15 {}
 C {capa.sym} 0 4400 0 0 {name=Cw36 value=\{cwire\} m=1}
-C {lab_pin.sym} 0 4370 0 0 {name=l321 lab=pbr}
-C {lab_pin.sym} 0 4430 0 0 {name=l322 lab=vss}
+C {lab_pin.sym} 0 4370 0 0 {name=l311 lab=pbr}
+C {lab_pin.sym} 0 4430 0 0 {name=l312 lab=vss}
 C {capa.sym} 160 4400 0 0 {name=Cw37 value=\{cwire\} m=1}
-C {lab_pin.sym} 160 4370 0 0 {name=l323 lab=plr0}
-C {lab_pin.sym} 160 4430 0 0 {name=l324 lab=vss}
+C {lab_pin.sym} 160 4370 0 0 {name=l313 lab=plr0}
+C {lab_pin.sym} 160 4430 0 0 {name=l314 lab=vss}
 C {capa.sym} 320 4400 0 0 {name=Cw38 value=\{cwire\} m=1}
-C {lab_pin.sym} 320 4370 0 0 {name=l325 lab=plr1}
-C {lab_pin.sym} 320 4430 0 0 {name=l326 lab=vss}
+C {lab_pin.sym} 320 4370 0 0 {name=l315 lab=plr1}
+C {lab_pin.sym} 320 4430 0 0 {name=l316 lab=vss}
 C {capa.sym} 480 4400 0 0 {name=Cw39 value=\{cwire\} m=1}
-C {lab_pin.sym} 480 4370 0 0 {name=l327 lab=plr2}
-C {lab_pin.sym} 480 4430 0 0 {name=l328 lab=vss}
+C {lab_pin.sym} 480 4370 0 0 {name=l317 lab=plr2}
+C {lab_pin.sym} 480 4430 0 0 {name=l318 lab=vss}
 C {capa.sym} 640 4400 0 0 {name=Cw40 value=\{cwire\} m=1}
-C {lab_pin.sym} 640 4370 0 0 {name=l329 lab=plr3}
-C {lab_pin.sym} 640 4430 0 0 {name=l330 lab=vss}
-C {capa.sym} 800 4400 0 0 {name=Cw41 value=\{cwire\} m=1}
-C {lab_pin.sym} 800 4370 0 0 {name=l331 lab=ndr}
-C {lab_pin.sym} 800 4430 0 0 {name=l332 lab=vss}
-C {capa.sym} 960 4400 0 0 {name=Cw42 value=\{cwire\} m=1}
-C {lab_pin.sym} 960 4370 0 0 {name=l333 lab=nur}
-C {lab_pin.sym} 960 4430 0 0 {name=l334 lab=vss}
-C {capa.sym} 1120 4400 0 0 {name=Cw43 value=\{cwire\} m=1}
-C {lab_pin.sym} 1120 4370 0 0 {name=l335 lab=nrr}
-C {lab_pin.sym} 1120 4430 0 0 {name=l336 lab=vss}
-C {capa.sym} 1280 4400 0 0 {name=Cw44 value=\{cwire\} m=1}
-C {lab_pin.sym} 1280 4370 0 0 {name=l337 lab=pur}
-C {lab_pin.sym} 1280 4430 0 0 {name=l338 lab=vss}
-C {capa.sym} 1440 4400 0 0 {name=Cw45 value=\{cwire\} m=1}
-C {lab_pin.sym} 1440 4370 0 0 {name=l339 lab=prr}
-C {lab_pin.sym} 1440 4430 0 0 {name=l340 lab=vss}
+C {lab_pin.sym} 640 4370 0 0 {name=l319 lab=plr3}
+C {lab_pin.sym} 640 4430 0 0 {name=l320 lab=vss}
