@@ -132,9 +132,10 @@ def run(corner):
     ngspice.progress(f"pump_mismatch {corner.name}: seed-free copy, trim {TRIM}")
     free = copies_run(corner, [TRIM], "pump_free")[0]
     code_free = TARGET / ((free["up"] + free["down"]) / 2 / TRIM)
-    if round(code_free) != TRIM:
-        ngspice.progress(f"seed-free copy again at trim {round(code_free)}, nearest {TARGET * 1e6:.0f} uA")
-        free = copies_run(corner, [trim_for(1.0, 1.0, code_free)], "pump_free_trim")[0]
+    code = trim_for(1.0, 1.0, code_free)
+    if code != TRIM:
+        ngspice.progress(f"seed-free copy again at trim {code}, nearest {TARGET * 1e6:.0f} uA")
+        free = copies_run(corner, [code], "pump_free_trim")[0]
     ngspice.progress(f"free: trim {free['trim']}, up {free['up'] * 1e6:.2f} uA, down {free['down'] * 1e6:.2f} uA, "
                      f"static error {free['error'] * 1e12:+.2f} ps, preset {free['preset'] * 1e6:.3f} uA")
 
