@@ -40,7 +40,7 @@ The run folder also holds model.csv, one line per N, and the logic's own logs un
 
 ## Results
 
-The figures below come from the CI run of the whole sign-off (`signoff run`, bench model at each corner, schematic netlists). Kvco is the local slope at the lock point and Icp the mean of up and down there. The margin includes the sampling delay. The lock time is the sequencer's, from enable to the locked flag, on the sampled plant.
+The figures below come from the CI run of the whole sign-off (`signoff run`, bench model at each corner, schematic netlists), made before the bias, trim legs and presets were degenerated (doc/pump-mismatch.md gives the later runs). Kvco is the local slope at the lock point and Icp the mean of up and down there. The margin includes the sampling delay. The lock time is the sequencer's, from enable to the locked flag, on the sampled plant.
 
 | Corner | lock_time_us | bw_min_mhz | bw_max_mhz | pm_min_deg | Precharge (ns) | Divider delay (ps) | sim_cpu_min |
 |---|---|---|---|---|---|---|---|
@@ -104,15 +104,19 @@ The gain trim's code sits at 3 to 5, where one code step moves the crossover by 
 
 Half the pump unit with twice G puts the code at 7 to 10. Computed the same way, the crossover then spans 8.00 to 8.88 MHz at tt, 6.48 to 7.71 MHz at ss and 8.28 to 9.28 MHz at ff, with the lowest margin 59.3° at ff. That narrows the spread at tt and ff but lowers the ss minimum, so the model gives no reason to change the pump unit while every row is met.
 
+## Mismatch
+
+The bench also measures 20 mismatch copies of bias, pump and presets at its corner and prints the crossover and margin over every N and copy, after the trim each copy's presets give (`model.bw_min_mismatch_mhz`, `model.bw_max_mismatch_mhz`, `model.pm_min_mismatch_deg`, `model.clamped_copies`). doc/pump-mismatch.md describes the measurement and gives its figures. It adds 1.5 to 3 CPU-minutes a corner, so a run now takes 6.5 to 9.2 CPU-minutes (sim_cpu_min at tt, ss and ff in doc/pump-mismatch.md).
+
 ## Planted fault
 
-The [[fault]] entry tests/faults/pump_mirror_fins.patch gives every leg of the pump's trim mirror twice its fins, 20 a unit of trim weight in place of 10. The gain trim reads only the ring, so it keeps its code, and the pump current nearly doubles (84.8 µA in place of 44.2 µA at code 4 and V_mid, tt). signoff plants it in a copy of the project, rebuilds the netlists and reruns bench model at every corner, and bandwidth_high fails at each.
+The [[fault]] entry tests/faults/pump_mirror_fins.patch draws every leg of the pump's trim mirror at twice its weight: its three devices get twice their fins, 20 a unit of trim weight in place of 10, and its degeneration resistor half its value. The gain trim reads only the ring, so it keeps its code, and the pump current at code 4 rises 1.9 times (87.3 against 45.4 µA at V_mid, tt). signoff plants it in a copy of the project, rebuilds the netlists and reruns bench model at every corner, and bandwidth_high fails at each.
 
 | Corner | bw_max_mhz with the fault | Run |
 |---|---|---|
-| tt | 17.14 | the CI run's faults check, bench model on the patched copy |
-| ss | 14.57 | the CI run's faults check, bench model on the patched copy |
-| ff | 17.97 | the CI run's faults check, bench model on the patched copy |
+| tt | 17.60 | `signoff sim` of bench model on a patched copy |
+| ss | 15.11 | `signoff sim` of bench model on a patched copy |
+| ff | @FAULT_FF@ | `signoff sim` of bench model on a patched copy |
 
 ## Cost
 

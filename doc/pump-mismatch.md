@@ -41,18 +41,17 @@ The run folder keeps model_mismatch.csv, one line per N and copy.
 
 ## Circuit
 
-The mirrors that set up against down and the pump-to-preset ratio are degenerated with the kit's ideal resistors, which carry no offset and scale with res_scale on both sides of each mirror.
+The mirrors that set the pump-to-preset ratio are degenerated with the kit's ideal resistors, which carry no offset and scale with res_scale on both sides of each mirror.
 
 | Cell | Mirror | Degeneration |
 |---|---|---|
 | cp | reference diode and trim legs | 5 kΩ under the diode and 4.5 kΩ/weight under each leg, 50 mV at I_b |
-| cp | pump diode, down source | 2 kΩ each, about 90 mV at 44 µA |
-| cp | up source | 2 kΩ, with 8 kΩ under the quarter-size replica pmos |
-| cp | replica nmos | 8 kΩ, a quarter of the current |
 | presets | preset diode, V_hi source, V_lo mirror | 10 kΩ each, 0.1 V at I_b |
 | bias | reference diode Nn1 and the ib_cp and ib_pre copies | 10 kΩ each, with 10 kΩ added under R1 so that R1 still sets I_b |
 
-R1 is 7 kΩ, which brings I_b back to about 10 µA at tt with the added resistors (10.1 µA preset current in the seed-free copy of bench pump_mismatch, 7.5 µA at ss).
+R1 is 7 kΩ, which brings I_b back to about 10 µA at tt with the added resistors (7.5 µA at ss).
+
+The pump's own sources (the pump diode, the down source, the up source and both halves of the replica) are not degenerated. With 2 kΩ under each (attempt 3) up against down matched to 11.5% at ss, but the drops left the upper trim codes no headroom: at ss code 12 gave only 1.20 times code 6 (56 against 46 µA), so a copy with a low I_b could not reach its current, and the planted pump fault, which doubles every trim leg, raised the crossover at ss to 9.99 MHz only and was no longer caught. Without that degeneration code 12 gives 1.70 times code 6 at ss (doc/failures/pump-degeneration-headroom.md).
 
 ## Attempts
 
@@ -67,40 +66,41 @@ Every figure below comes from 20 copies with seed 1 on the schematic netlists (t
 | 2 | as above | ss, harness | 28.1 | 25.1 | −15.8 / +41.3 | 4.1 |
 | 2b | as 2, pump sources at 4 kΩ | tt, harness | 19.1 | 18.5 | −18.6 / +42.9 | 4.2 |
 | 2b | as above | ss, harness | 22.6 | 15.8 | −14.8 / +22.0 | 4.1 |
-| 3 | the circuit above | tt, harness | 22.2 | 26.7 | −22.5 / +47.2 | 3.8 |
-| 3 | the circuit above | ss, harness | 18.5 | 11.5 | −15.3 / +17.8 | 3.8 |
+| 3 | bias as 1 with R1 at 7 kΩ, legs at 50 mV, pump sources at 2 kΩ | tt, harness | 22.2 | 26.7 | −22.5 / +47.2 | 3.8 |
+| 3 | as above | ss, harness | 18.5 | 11.5 | −15.3 / +17.8 | 3.8 |
+| 3 | as above | ff, signoff sim | 22.8 | 39.6 | −29.0 / +105.6 | 4.2 |
+| final | as 3 without the pump sources' degeneration | tt, signoff sim | 36.8 | 61.0 | −30.4 / +78.5 | 4.0 |
+| final | as above | ss, signoff sim | 28.9 | 35.3 | −18.7 / +42.3 | 3.8 |
+| final | as above | ff, signoff sim | 37.8 | 84.0 | −46.0 / +128.6 | 4.5 |
 
-Attempt 2b matched best but gave only 36 µA at code 8 and 22 against 29 µA (up against down) at code 4 at the top of the window at ss, so the trim lost its upper codes. Attempt 3 takes 2 kΩ in the pump and halves the legs' degeneration to leave the legs headroom, and moves R1 to bring I_b back to 11 µA.
+Attempt 2b matched best but gave only 36 µA at code 8 and 22 against 29 µA (up against down) at code 4 at the top of the window at ss, so the trim lost its upper codes. Attempt 3 takes 2 kΩ in the pump and halves the legs' degeneration to leave the legs headroom, and moves R1 to bring I_b back to 10 µA. Its model bench gave 3.80, 5.09 MHz and a clamp as the lowest crossover at tt, ss and ff, and its pump could not carry the planted fault at ss (see Circuit), so the final circuit drops the pump sources' degeneration and keeps the rest.
 
 ## Results
 
-The circuit of attempt 3 at the three corners, 20 copies with seed 1 on the schematic netlists. The pump_mismatch figures at tt and ss come from the harness runs in the table above, and those at ff from `signoff sim`. The model figures come from `signoff sim` of bench model at each corner.
+The final circuit at the three corners, 20 copies with seed 1 on the schematic netlists, each figure from `signoff sim` of its bench.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| pump_mismatch.static_error_ps | 22.2 | 18.5 | 22.8 |
-| pump_mismatch.static_error_free_ps | 11.1 | 12.4 | 9.0 |
-| pump_mismatch.updown_max_pct | 26.7 | 11.5 | 39.6 |
-| pump_mismatch.ratio_low_pct / ratio_high_pct | −22.5 / +47.2 | −15.3 / +17.8 | −29.0 / +105.6 |
+| pump_mismatch.static_error_ps | 36.8 | 28.9 | 37.8 |
+| pump_mismatch.static_error_free_ps | 8.4 | 8.2 | 8.2 |
+| pump_mismatch.updown_max_pct | 61.0 | 35.3 | 84.0 |
+| pump_mismatch.ratio_low_pct / ratio_high_pct | −30.4 / +78.5 | −18.7 / +42.3 | −46.0 / +128.6 |
 | pump_mismatch.trim_clamped | 2 | 0 | 2 |
-| pump_mismatch CPU (min) | 3.8 | 3.8 | 4.2 |
-| model.bw_min_mismatch_mhz | 3.80 | 5.09 | clamp (3.52 over the other copies) |
-| model.bw_max_mismatch_mhz | 11.28 | 9.87 | clamp (13.04 over the other copies) |
-| model.pm_min_mismatch_deg | 57.3 | 61.6 | clamp (45.5 over the other copies) |
-| model.clamped_copies | 0 | 0 | 10 (copy 2, at 10 of 11 N) |
-| model.bw_min_mhz / bw_max_mhz, without mismatch | 8.75 / 9.40 | 6.66 / 8.47 | 8.60 / 9.42 |
-| model.pm_min_deg / lock_time_us, without mismatch | 62.7 / 2.93 | 63.2 / 2.94 | 59.6 / 2.66 |
-| model sim_cpu_min | 6.12 | 6.33 | 7.75 |
+| pump_mismatch sim_cpu_min | 3.98 | 3.81 | 4.50 |
+| model.bw_min_mismatch_mhz / bw_max_mismatch_mhz | 4.14 / 12.88 | 4.24 / 12.20 | clamp (3.64 / 15.85 over the other copies) |
+| model.pm_min_mismatch_deg | 58.6 | 58.2 | clamp (46.3 over the other copies) |
+| model.clamped_copies | 0 | 0 | 10 (copy 2, at N = 11 to 20) |
+| model.bw_min_mhz / bw_max_mhz, without mismatch | 8.93 / 9.58 | 7.31 / 9.41 | 8.76 / 9.54 |
+| model.pm_min_deg / lock_time_us, without mismatch | 62.6 / 2.66 | 62.1 / 2.94 | 59.7 / 2.66 |
+| model sim_cpu_min | 6.46 | 6.73 | 9.20 |
 
-The static error meets the 20 ps limit at ss only, and the bandwidth under mismatch misses its low limit at every corner. The rows stay in signoff/pending with these figures. Every copy that ends below 6 MHz or clamps has a preset span at least 55% below the seed-free one, which is a low I_b, so its trim code lands at 8 or more, where the degenerated pump gives much less than its code (code 15 gives 55 µA against 51 µA at code 8 at ss). The first cut's model bench was not run with mismatch. Its pump_mismatch run puts the pump unit to preset ratio at +168% for one copy at tt, which would more than double that copy's crossover.
-
-The degeneration also lowers the seed-free minimum crossover at ss from 7.57 MHz (the first cut's CI run) to 6.66 MHz at N = 20, because I_b is lower there (7.5 µA) and the trim's code 6 falls in the compressed range. The row bandwidth_low still holds.
+The static error and the bandwidth under mismatch miss their rows, which stay in signoff/pending with these figures. The pump's own sources set up against down, as in the first cut, so the static error is barely better than the first cut's 38.7 ps at tt. The degenerated bias copies, presets and trim legs narrow the pump-to-preset ratio from −27% to +168% to the figures above. At tt the two copies that fall below 6 MHz have preset spans within 11% of the seed-free one, so the pump's own mirrors set their ratio, while the copies with a low I_b (spans 55 to 72% below) stay within the limits at trim codes 8 to 15.
 
 ## Findings
 
-The constant-gm core moves I_b far more than any mirror. With 15 mV on one device at a time the linear sum of the core's eight devices gives 51% sigma at tt, 28% at ss and 65% at ff for the first cut (DC operating points of 24 bias cells, each with one device offset), because the voltage across R1 is about 0.1 V and the core devices sit in moderate inversion. With the attempt-3 resistors it is 30%, 13% and 55%. The trim restores the pump current for any I_b, but a copy whose I_b falls to a third needs a code above 15, and the pump's upper codes are compressed by the degeneration, so such a copy clamps (doc/failures/bias-core-mismatch.md). Variants with a 1-fin reference diode reached 5 to 10% sigma, but there Nn2 leaves saturation and R1 no longer sets the current, so they were not taken.
+The constant-gm core moves I_b far more than any mirror. With 15 mV on one device at a time the linear sum of the core's eight devices gives 51% sigma at tt, 28% at ss and 65% at ff for the first cut (DC operating points of 24 bias cells, each with one device offset), because the voltage across R1 is about 0.1 V and the core devices sit in moderate inversion. With the resistors of the final circuit it is 30%, 13% and 55%. The trim restores the pump current for any I_b, but a copy whose I_b falls to a third needs a code above 15 and clamps, as 2 of 20 copies do at tt and at ff in bench pump_mismatch (doc/failures/bias-core-mismatch.md). Variants with a 1-fin reference diode reached 5 to 10% sigma, but there Nn2 leaves saturation and R1 no longer sets the current, so they were not taken.
 
-Within the pump of attempt 3 the output mirrors still set up against down. One device at a time at +15 mV (57 pumps each in an up-held and a down-held copy, code 2 at 23 µA, vctrl at VDD/2, tt, a 30 ns transient run by a script outside the benches) gives these largest shares, and a linear sum over the pump of 20.7% sigma for up against down and 17.7% for the pump against the presets:
+The pump's own mirrors set up against down. One device at a time at +15 mV (the pump of attempt 3 with 2 kΩ under its sources, 57 pumps each in an up-held and a down-held copy, code 2 at 23 µA, vctrl at VDD/2, tt, a 30 ns transient run by a script outside the benches) gives these largest shares, and a linear sum over the pump of 20.7% sigma for up against down and 17.7% for the pump against the presets:
 
 | Device | Up (%) | Down (%) | Role |
 |---|---|---|---|
@@ -112,6 +112,6 @@ Within the pump of attempt 3 the output mirrors still set up against down. One d
 | Npl1b, Npl1a | +6.4, +4.1 | +6.4, +4.1 | trim leg of code 2 |
 | Npb2, Npb1 | −5.4, −3.7 | −5.4, −3.7 | reference diode |
 
-The amplifier, the switches and the always-on replica devices each move either current by less than 0.25%. At the trimmed current of about 44 µA the degeneration drop is twice that at code 2, so these shares are the larger end. A further halving needs about 0.2 V of degeneration, which attempt 2b showed the window and the upper trim codes can't spare at 0.665 V.
+The amplifier, the switches and the always-on replica devices each move either current by less than 0.25%. At the trimmed current of about 44 µA the degeneration drop is twice that at code 2, so these shares are the larger end, and the final pump, which has no degeneration there, has larger ones. The pump's sources need a tenth of a volt or more of degeneration to match, which the window and the upper trim codes can't spare at 0.665 V with this topology (doc/failures/pump-degeneration-headroom.md).
 
-The seed-free copy already has 11 to 12 ps of static error at the trimmed current (doc/failures/pump-zero-offset-charge.md). It comes from the switching, not from leakage: the net charge of the aligned cycle lies within the 170 ps around the edges.
+The seed-free copy already has 8 to 9 ps of static error at the trimmed current in the final circuit, and had 11 to 12 ps in attempt 3 (doc/failures/pump-zero-offset-charge.md). It comes from the switching, not from leakage: the net charge of the aligned cycle lies within the 170 ps around the edges.

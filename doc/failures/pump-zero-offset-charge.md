@@ -2,7 +2,7 @@
 
 ## What failed
 
-The seed-free pump delivers −0.37 fC in a reference cycle with ref and fb aligned, 8.3 ps of static error at code 4 (44 µA) at tt, and after the mirrors were degenerated −0.50 fC, 11.1 ps at tt and 12.4 ps at ss at the trimmed current (bench pump_mismatch, seed-free copy, schematic). That leaves 8 to 9 ps of the 20 ps limit for mismatch.
+The seed-free pump delivers −0.37 fC in a reference cycle with ref and fb aligned, 8.3 ps of static error at code 4 (44 µA) at tt, and after the mirrors were degenerated −0.50 fC, 11.1 ps at tt and 12.4 ps at ss at the trimmed current (bench pump_mismatch, seed-free copy, schematic). That leaves 8 to 9 ps of the 20 ps limit for mismatch. The final circuit, with the pump's own sources undegenerated, has 8.2 to 8.4 ps at the three corners.
 
 ## Cause
 
