@@ -116,7 +116,7 @@ The [[fault]] entry tests/faults/pump_mirror_fins.patch draws every leg of the p
 |---|---|---|
 | tt | 17.60 | `signoff sim` of bench model on a patched copy |
 | ss | 15.11 | `signoff sim` of bench model on a patched copy |
-| ff | @FAULT_FF@ | `signoff sim` of bench model on a patched copy |
+| ff | 17.79 | `signoff sim` of bench model on a patched copy |
 
 ## Cost
 

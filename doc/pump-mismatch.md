@@ -26,7 +26,7 @@ The deck holds the solver to short steps only around the edges. A source with a 
 
 ### Model bench
 
-The model bench measures the same cells at its own corner, because no bench reads another's results (deck benches/model_pump_mismatch.spice, `clamon.loop_mismatch`). Twenty copies of bias, pump and presets, again with seed 1, sit on vctrl held at VDD/2 through an ammeter each. Each trim leg (codes 1, 2, 4 and 8) is turned on in turn with up held on for 20 ns and then down for 6 ns, and V_lo and V_hi are read from the presets. A seed-free copy runs alone in the same deck.
+The model bench measures the same cells at its own corner, because no bench reads another's results (deck benches/model_pump_mismatch.spice, `clamon.loop_mismatch`). Twenty copies of bias, pump and presets, again with seed 1, sit on vctrl held at VDD/2 through an ammeter each. Codes 8, 4, 2 and 3 are set in turn, each with up held on for 20 ns (30 ns for the first, after the supply ramp) and then down for 6 ns, and V_lo and V_hi are read from the presets. The smallest leg is code 3 less code 2, because at code 1 the replica loop of a copy with a low I_b still rings after 20 ns. A current that moves by more than 2% over its last 4 ns fails the run. The deck forces short steps over the start-up and after each change and allows 100 ps elsewhere. A seed-free copy runs alone in the same deck.
 
 For each N the band and lock point are those of the seed-free calibration, because the ring has no offsets. A copy's trim code comes from the ring gain that the logic measured without mismatch, scaled by the copy's preset span in ring frequency, through the logic's own arithmetic (G·N + D divided by 2D, with G read from rtl/gain_trim.sv). The bench fails if that arithmetic does not give the logic's own code without mismatch. The copy's pump current is the seed-free table at that code and lock point, scaled by the copy's current over the seed-free current summed over the legs that the code turns on, up and down apart.
 
@@ -93,6 +93,10 @@ The final circuit at the three corners, 20 copies with seed 1 on the schematic n
 | model.bw_min_mhz / bw_max_mhz, without mismatch | 8.93 / 9.58 | 7.31 / 9.41 | 8.76 / 9.54 |
 | model.pm_min_deg / lock_time_us, without mismatch | 62.6 / 2.66 | 62.1 / 2.94 | 59.7 / 2.66 |
 | model sim_cpu_min | 6.46 | 6.73 | 9.20 |
+
+The fault tests/faults/pump_mirror_fins.patch, planted in a copy with the final circuit, gives bw_max_mhz of 17.60, 15.11 and 17.79 MHz at tt, ss and ff (bench model, `signoff sim` on the patched copy), so bandwidth_high still catches it at every corner.
+
+Bench settle, rerun without mismatch on the final circuit, gives @SETTLE@.
 
 The static error and the bandwidth under mismatch miss their rows, which stay in signoff/pending with these figures. The pump's own sources set up against down, as in the first cut, so the static error is barely better than the first cut's 38.7 ps at tt. The degenerated bias copies, presets and trim legs narrow the pump-to-preset ratio from −27% to +168% to the figures above. At tt the two copies that fall below 6 MHz have preset spans within 11% of the seed-free one, so the pump's own mirrors set their ratio, while the copies with a low I_b (spans 55 to 72% below) stay within the limits at trim codes 8 to 15.
 
