@@ -49,7 +49,7 @@ The mirrors that set the pump-to-preset ratio are degenerated with the kit's ide
 | presets | preset diode, V_hi source, V_lo mirror | 10 kΩ each, 0.1 V at I_b |
 | bias | reference diode Nn1 and the ib_cp and ib_pre copies | 10 kΩ each, with 10 kΩ added under R1 so that R1 still sets I_b |
 
-R1 is 7 kΩ, which brings I_b back to about 10 µA at tt with the added resistors (7.5 µA at ss).
+R1 is 7 kΩ, which brings I_b back to 10.9 µA at tt with the added resistors. Bench bias gives 10.9, 8.4 and 13.7 µA at tt, ss and ff (10.2, 10.1 and 10.8 µA for the first cut), so I_b now follows the corner's resistors more, which the trim absorbs, and the presets step by 100.6, 90.4 and 104.1 mV.
 
 The pump's own sources (the pump diode, the down source, the up source and both halves of the replica) are not degenerated. With 2 kΩ under each (attempt 3) up against down matched to 11.5% at ss, but the drops left the upper trim codes no headroom: at ss code 12 gave only 1.20 times code 6 (56 against 46 µA), so a copy with a low I_b could not reach its current, and the planted pump fault, which doubles every trim leg, raised the crossover at ss to 9.99 MHz only and was no longer caught. Without that degeneration code 12 gives 1.70 times code 6 at ss (doc/failures/pump-degeneration-headroom.md).
 
