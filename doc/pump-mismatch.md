@@ -96,7 +96,7 @@ The final circuit at the three corners, 20 copies with seed 1 on the schematic n
 
 The fault tests/faults/pump_mirror_fins.patch, planted in a copy with the final circuit, gives bw_max_mhz of 17.60, 15.11 and 17.79 MHz at tt, ss and ff (bench model, `signoff sim` on the patched copy), so bandwidth_high still catches it at every corner.
 
-Bench settle, rerun without mismatch on the final circuit (`signoff sim`, code 8), meets every row: static_phase_error 3.08, 7.11 and 1.48 ps, lock held within 3.62, 7.64 and 1.95 ps, spur −64.8, −71.6 and −61.2 dBc and agreement 5.6, 9.0 and 1.6% at tt, ss and ff, in 3.55, 7.29 and 2.98 CPU-minutes. The first cut's CI run gave 3.02, 7.80 and 1.90 ps of static error.
+Bench settle, rerun without mismatch on the final circuit (`signoff sim`, code 8), meets every row: static_phase_error 3.08, 7.11 and 1.48 ps, lock held within 3.62, 7.64 and 1.95 ps, spur −64.8, −71.6 and −61.2 dBc and agreement 5.6, 9.0 and 1.6% at tt, ss and ff, in 3.55, 7.29 and 2.98 CPU-minutes. The first cut's CI run gave 3.02, 7.80 and 1.90 ps of static error. Bench pump (code 8 from a 10 µA bias source, no mismatch) keeps up within 1.1, 7.3 and 1.0% of down over the window and the reset width at 45.0, 63.0 and 33.2 ps at tt, ss and ff, the same widths as before, in 2.1, 2.3 and 2.3 CPU-minutes.
 
 The static error and the bandwidth under mismatch miss their rows, which stay in signoff/pending with these figures. The pump's own sources set up against down, as in the first cut, so the static error is barely better than the first cut's 38.7 ps at tt. The degenerated bias copies, presets and trim legs narrow the pump-to-preset ratio from −27% to +168% to the figures above. At tt the two copies that fall below 6 MHz have preset spans within 11% of the seed-free one, so the pump's own mirrors set their ratio, while the copies with a low I_b (spans 55 to 72% below) stay within the limits at trim codes 8 to 15.
 
