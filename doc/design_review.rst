@@ -87,7 +87,7 @@ Second reading
      - Pump and preset mirrors with 0.15 V of headroom move by about 20% for a 15 mV offset. Up against down differs by 28% at one sigma, worth 13 ps of static error over the reset overlap, and the pump-to-preset ratio moves the bandwidth.
      - Breaks static_phase_error and bandwidth
      - Stacked or degenerated current sources in the pump and presets, and fixed-seed mismatch runs of pump, bias and presets held to the static-error and bandwidth limits.
-     - Mismatch runs of pump, bias and presets. Not built yet (``case-pump-mismatch``).
+     - Bench ``pump_mismatch`` (20 copies of detector, pump, bias and presets in one session, each at the trim the logic would give it) and the model bench's 20 copies of pump, bias and presets, with the project's rows static_error_mismatch, bandwidth_low_mismatch, bandwidth_high_mismatch and phase_margin_mismatch (doc/pump-mismatch.md). The trim legs, presets and bias copies are degenerated with ideal resistors. The rows still miss and stand in ``signoff/pending`` after three recorded attempts: the worst static error is 36.8, 28.9 and 37.8 ps at tt, ss and ff, because the pump's own up and down sources could not be degenerated without losing the upper trim codes at ss, and the lowest crossover is 4.14 and 4.24 MHz at tt and ss with one copy clamping its trim at ff, because the constant-gm core moves I_b by 30 to 55% sigma.
    * - S3
      - The model measures ring gain only at the three presets, about V_mid -+ 0.05 V, while the lock point can sit 0.15 V from V_mid. If the gain there is 0.6 of the measured value, the true crossover is 5.1 MHz and the model still reports 8.5 MHz.
      - Breaks bandwidth_low and phase_margin
@@ -132,3 +132,8 @@ Review of the first landing
      - None needed. V_mid is applied from the start of calibration, so the precharge runs under the band search. The model counts the measured precharge, and the worst lock time is 2.93 µs at ss against 4 µs.
      - Bench ``model`` (row lock_time).
 
+   * - L6
+     - With 15 mV on every device of detector, pump, bias and presets, six seeds at ss gave up against down of 56 against 91 uA, a static error from the zero-offset charge of up to 26.6 ps and a pump gain moving by -37% to +11%.
+     - Breaks static_phase_error and bandwidth under mismatch
+     - Degenerated trim legs, presets mirrors and bias copies with the kit's ideal resistors (doc/pump-mismatch.md). Degenerating the pump's own up and down sources brought up against down from 61% to 27% at tt but left the upper trim codes no headroom at ss, so it was taken out. Not repaired: the worst static error over 20 copies is 36.8, 28.9 and 37.8 ps at tt, ss and ff. The constant-gm core is the larger cause for the bandwidth, and its repair needs more than the 0.1 V across R1 that 0.665 V leaves, or a wider trim.
+     - Bench ``pump_mismatch`` and the model bench's mismatch copies (rows static_error_mismatch, bandwidth_low_mismatch, bandwidth_high_mismatch, phase_margin_mismatch), listed in ``signoff/pending`` with these figures after three recorded attempts.
