@@ -6,7 +6,7 @@ import sys
 
 from clamon.corner import from_environment
 
-MODES = ("vco", "interp", "settle", "loop", "divider", "pump", "bias", "logic", "drift", "model")
+MODES = ("vco", "interp", "settle", "loop", "divider", "pump", "bias", "logic", "drift", "model", "interp_mismatch")
 
 # Benches that no corner bears on
 NO_CORNER = ("logic",)

@@ -142,3 +142,93 @@ def known_answer_cases(path):
     if not cases:
         raise ValueError(f"no decoder cases in {path}")
     return cases
+
+
+def crossing_in_period(time, wave, level, start, period, rising=True):
+    """The one crossing of level in [start, start + period), as time after start."""
+    time = np.asarray(time, float)
+    if time.size < 2 or not time[0] <= start or time[-1] < start + period:
+        raise ValueError("the waveform does not cover one whole period from start")
+    if not math.isfinite(level):
+        raise ValueError(f"level must be finite, not {level!r}")
+    found = crossings(time, wave, level, rising)
+    found = found[(found >= start) & (found < start + period)]
+    if found.size != 1:
+        direction = "rising" if rising else "falling"
+        raise ValueError(f"{found.size} {direction} crossings of {level:.4g} in one period")
+    return float(found[0] - start)
+
+
+def bisect(low, high, above):
+    """Next bracket of each arbiter offset: above[k] says the arbiter read high at the bracket's middle.
+
+    An arbiter reads high when its differential input exceeds its offset, so a high reading at the
+    middle puts the offset below it.
+    """
+    low = np.asarray(low, float)
+    high = np.asarray(high, float)
+    above = np.asarray(above)
+    if low.shape != high.shape or above.shape != low.shape or low.ndim != 1:
+        raise ValueError("bracket ends and readings must be equal 1-D arrays")
+    if above.dtype != bool:
+        raise ValueError("readings must be booleans")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high)) and np.all(low < high)):
+        raise ValueError("every bracket must be finite with low < high")
+    middle = (low + high) / 2
+    return np.where(above, low, middle), np.where(above, middle, high)
+
+
+def code_widths(on, off, period):
+    """Width of each code in LSB, from the instants at which each arbiter output turns on and off.
+
+    on[k] and off[k] are times modulo period. Output k is high for sampling instants from on[k] up to
+    off[k], across the period's end if need be. Every stretch between two consecutive instants is decoded
+    as the logic would decode it, so bubbles, swapped transitions and missing codes count as they read.
+    Returns the widths and the share of the period, in LSB, that decodes to no code.
+    """
+    period = _frequency(period)
+    on = np.asarray(on, float)
+    off = np.asarray(off, float)
+    if on.shape != (PHASES,) or off.shape != (PHASES,):
+        raise ValueError(f"expected {PHASES} turn-on and {PHASES} turn-off instants")
+    for name, values in (("turn-on", on), ("turn-off", off)):
+        if not np.all(np.isfinite(values)) or np.any(values < 0) or np.any(values >= period):
+            raise ValueError(f"{name} instants must be finite and within one period")
+
+    # Decode each stretch between consecutive instants at its middle
+    events = np.unique(np.concatenate([on, off]))
+    ends = np.append(events[1:], events[0] + period)
+    widths = np.zeros(PHASES)
+    garbled = 0.0
+    for begin, end in zip(events, ends):
+        middle = ((begin + end) / 2) % period
+        high = np.where(on < off, (on <= middle) & (middle < off), (middle >= on) | (middle < off))
+        try:
+            widths[decode([int(bit) for bit in high])] += end - begin
+        except ValueError:
+            garbled += end - begin
+    scale = PHASES / period
+    return widths * scale, garbled * scale
+
+
+def linearity(widths):
+    """DNL and INL of each code in LSB from the code widths in LSB.
+
+    INL is taken at the lower edge of each code, from code 0 on, about its mean, because the
+    32 codes span exactly one output period and only the offset is free.
+    """
+    widths = np.asarray(widths, float)
+    if widths.shape != (PHASES,) or not np.all(np.isfinite(widths)) or np.any(widths < 0):
+        raise ValueError(f"expected {PHASES} finite, non-negative code widths")
+    dnl = widths - 1
+    edges = np.concatenate([[0.0], np.cumsum(widths)[:-1]]) - np.arange(PHASES)
+    return dnl, edges - edges.mean()
+
+
+def worst(values):
+    """The value of largest magnitude, with its index."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("expected a non-empty 1-D array of finite values")
+    index = int(np.argmax(np.abs(values)))
+    return float(values[index]), index

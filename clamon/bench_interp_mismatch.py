@@ -1,0 +1,164 @@
+"""Interpolator mismatch bench"""
+import numpy as np
+
+from clamon import ROOT, mismatch, monitor, ngspice
+from clamon.bench_interp import EDGE_SHARE, output_frequency
+
+CORNER = "ss"
+SEEDS = range(1, 21)
+EDGE_CELLS = ("phbuf", "interp", "refpath")
+ARBITER_CELLS = ("arbiter",)
+EDGE_DECK = ROOT / "benches" / "interp_edges.spice"
+OFFSET_DECK = ROOT / "benches" / "interp_offsets.spice"
+
+# Arbiter j senses p(a) against p(b), and its output is bit j of the code
+ARBITERS = [(k, (k + 16) % monitor.PHASES) for k in range(monitor.PHASES)]
+
+BRACKET = 0.25
+BISECTIONS = 7
+OFFSET_STEP = 2e-12
+
+# Periods after the first edges before the one that is read, because the floating bottom plates of the
+# switched bus loads charge over about three periods from a zero start
+SETTLE = 3.0
+READS = (150e-12, 315e-12)
+
+
+def edges(corner, seed, f_out, load):
+    """Interpolated phases over one settled period of a run with offsets on the edge cells."""
+    period = 1 / f_out
+    rise = EDGE_SHARE * period / 0.8
+    start = rise / 2 + 20e-12
+    stop = start + (SETTLE + 1) * period + 20e-12
+    values = {
+        "SUPPLY": corner.vdd, "PERIOD": f"{period:.6g}", "RISE": f"{rise:.6g}", "START": f"{start:.6g}",
+        "LOAD0": corner.vdd if load & 1 else 0, "LOAD1": corner.vdd if load & 2 else 0,
+        "STEP": f"{period / monitor.PHASES / 8:.4g}", "STOP": f"{stop:.6g}", "DATA": "edges.dat",
+    }
+    body = ngspice.fill(EDGE_DECK, values)
+    _, table = ngspice.run(corner, f"edges_{seed}", body, levels=("monitor",), stop=stop, data="edges.dat",
+                           seed=seed)
+    return table, start + SETTLE * period
+
+
+def crossings_of(table, window, period):
+    """Zero crossings of each arbiter's input difference and their common levels, rising then falling."""
+    time = table["time"]
+    found = []
+    for a, b in ARBITERS:
+        plus, minus = table[f"v(xmon.p{a})"], table[f"v(xmon.p{b})"]
+        pair = []
+        for rising in (True, False):
+            instant = window + monitor.crossing_in_period(time, plus - minus, 0.0, window, period, rising)
+            level = (np.interp(instant, time, plus) + np.interp(instant, time, minus)) / 2
+            pair.append((instant, level))
+        found.append(pair)
+    return found
+
+
+def offsets(corner, seed, levels):
+    """Differential input at which each arbiter turns, at its turn-on and its turn-off common level."""
+    count = len(ARBITERS)
+    low = np.full(2 * count, -BRACKET)
+    high = np.full(2 * count, BRACKET)
+    for step in range(BISECTIONS):
+        middle = (low + high) / 2
+        lines = []
+        for j in range(count):
+            lines.append(f".param on_cm{j}={levels[j][0]:.5f} on_diff{j}={middle[j]:.5f} "
+                         f"off_cm{j}={levels[j][1]:.5f} off_diff{j}={middle[count + j]:.5f}")
+        values = {"SUPPLY": corner.vdd, "LEVELS": "\n".join(lines), "STEP": f"{OFFSET_STEP:.3g}",
+                  "DATA": "offsets.dat"}
+        body = ngspice.fill(OFFSET_DECK, values)
+        _, table = ngspice.run(corner, f"offsets_{seed}_{step}", body, stop=READS[-1], data="offsets.dat",
+                               seed=seed)
+        above = []
+        for read in READS:
+            above += [np.interp(read, table["time"], table[f"v(m{j})"]) > corner.vdd / 2 for j in range(count)]
+        low, high = monitor.bisect(low, high, np.array(above))
+    middle = (low + high) / 2
+    return middle[:count], middle[count:]
+
+
+def transfer(table, window, period, on_levels, off_levels):
+    """Turn-on and turn-off instant of each output bit, each arbiter deciding at its own levels."""
+    time = table["time"]
+    on = np.empty(monitor.PHASES)
+    off = np.empty(monitor.PHASES)
+    for j, (a, b) in enumerate(ARBITERS):
+        difference = table[f"v(xmon.p{a})"] - table[f"v(xmon.p{b})"]
+        on[j] = monitor.crossing_in_period(time, difference, on_levels[j], window, period, True)
+        off[j] = monitor.crossing_in_period(time, difference, off_levels[j], window, period, False)
+    return on, off
+
+
+def slew(table, found, vdd):
+    """Mean 10-90% time of a straight edge with the slope that each input has where its arbiter decides.
+
+    Half the slope of the input difference at its crossing stands for each input's slope, because some
+    interpolated nodes stop short of 10% of the supply at 5 GHz and a 10-90% time can't be read there.
+    """
+    time = table["time"]
+    slopes = []
+    for (a, b), pair in zip(ARBITERS, found):
+        derivative = np.gradient(table[f"v(xmon.p{a})"] - table[f"v(xmon.p{b})"], time)
+        slopes += [abs(np.interp(instant, time, derivative)) / 2 for instant, _ in pair]
+    return float(np.mean(0.8 * vdd / np.array(slopes)))
+
+
+def run(corner):
+    f_out = output_frequency()
+    if corner.name != CORNER:
+        raise SystemExit(f"interp_mismatch: the DNL rows are held at {CORNER} only, not at {corner.name}")
+    period = 1 / f_out
+    n = round(f_out / monitor.REFERENCE_HZ)
+    load = monitor.load_setting(n)
+    ngspice.progress(f"interp_mismatch: {corner.name}, {f_out / 1e9:g} GHz, N {n}, load setting {load}, "
+                     f"seeds {SEEDS[0]} to {SEEDS[-1]}")
+
+    # Offsets on the edge cells in one netlist and on the arbiters in another
+    edge_corner, counts = mismatch.seeded(corner, SEEDS[0], EDGE_CELLS, name="edges")
+    arbiter_corner, arbiter_counts = mismatch.seeded(corner, SEEDS[0], ARBITER_CELLS, name="arbiters")
+    counts = {cell: counts[cell] for cell in EDGE_CELLS}
+    counts.update({cell: arbiter_counts[cell] for cell in ARBITER_CELLS})
+    ngspice.progress("interp_mismatch: devices with offsets " +
+                     " ".join(f"{cell} {counts[cell]}" for cell in EDGE_CELLS + ARBITER_CELLS))
+
+    dnl_worst, inl_worst, alone_worst, slews, missing = 0.0, 0.0, 0.0, [], 0
+    for seed in SEEDS:
+        table, window = edges(edge_corner, seed, f_out, load)
+
+        # Decision instants at the inputs alone, then with each arbiter's offsets
+        found = crossings_of(table, window, period)
+        slews.append(slew(table, found, corner.vdd))
+        alone = monitor.linearity(monitor.code_widths(*transfer(table, window, period, np.zeros(len(ARBITERS)), np.zeros(len(ARBITERS))),
+                                                      period)[0])[0]
+        levels = [(pair[0][1], pair[1][1]) for pair in found]
+        on_offsets, off_offsets = offsets(arbiter_corner, seed, levels)
+        widths, garbled = monitor.code_widths(*transfer(table, window, period, on_offsets, off_offsets), period)
+        dnl, inl = monitor.linearity(widths)
+
+        worst_dnl, code = monitor.worst(dnl)
+        worst_inl, inl_code = monitor.worst(inl)
+        worst_alone, _ = monitor.worst(alone)
+        missing += int(np.sum(widths == 0))
+        ngspice.progress(f"interp_mismatch: seed {seed}: DNL {worst_dnl:+.3f} LSB at code {code}, "
+                         f"INL {worst_inl:+.3f} LSB at code {inl_code}, inputs alone {worst_alone:+.3f} LSB, "
+                         f"offsets {1e3 * np.std(np.concatenate([on_offsets, off_offsets])):.1f} mV rms, "
+                         f"slew {slews[-1] * 1e12:.1f} ps, undecoded {garbled:.3f} LSB")
+        ngspice.progress("interp_mismatch: seed {}: steps {}".format(seed, " ".join(f"{w:.2f}" for w in widths)))
+        dnl_worst = max(dnl_worst, abs(worst_dnl))
+        inl_worst = max(inl_worst, abs(worst_inl))
+        alone_worst = max(alone_worst, abs(worst_alone))
+
+    ngspice.progress(f"interp_mismatch: slew at the arbiter inputs {np.mean(slews) * 1e12:.1f} ps mean, "
+                     f"{1e12 * min(slews):.1f} to {1e12 * max(slews):.1f} ps, "
+                     f"{np.mean(slews) * 8 * f_out:.2f} phase spacings")
+    return {
+        "dnl_lsb": dnl_worst,
+        "inl_lsb": inl_worst,
+        "dnl_inputs_lsb": alone_worst,
+        "missing_codes": float(missing),
+        "slew_ps": float(np.mean(slews)) * 1e12,
+        "ld": float(load),
+    }

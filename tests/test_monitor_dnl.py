@@ -1,0 +1,177 @@
+"""Monitor DNL and INL tests"""
+import numpy as np
+import pytest
+
+from clamon import monitor
+
+F_OUT = 5e9
+PERIOD = 1 / F_OUT
+LSB = PERIOD / 32
+
+
+def ideal(shift_lsb=0.0):
+    """Turn-on and turn-off instants of an ideal monitor, every code one LSB wide."""
+    on = (np.arange(32) + 0.5 + shift_lsb) * LSB % PERIOD
+    off = (np.arange(32) + 16.5 + shift_lsb) * LSB % PERIOD
+    return on, off
+
+
+def moved(moves):
+    """Ideal instants with some turn-on instants moved, in LSB."""
+    on, off = ideal()
+    for bit, lsb in moves.items():
+        on[bit] = (on[bit] + lsb * LSB) % PERIOD
+    return on, off
+
+
+# Code widths and DNL
+def test_ideal_monitor_has_no_dnl_or_inl():
+    print("dnl: ideal monitor")
+    widths, garbled = monitor.code_widths(*ideal(), PERIOD)
+    dnl, inl = monitor.linearity(widths)
+    assert garbled == 0
+    assert np.allclose(widths, 1, atol=1e-9)
+    assert np.allclose(dnl, 0, atol=1e-9) and np.allclose(inl, 0, atol=1e-9)
+
+
+def test_common_shift_moves_no_code():
+    widths, _ = monitor.code_widths(*ideal(0.37), PERIOD)
+    assert np.allclose(widths, 1, atol=1e-9)
+
+
+@pytest.mark.parametrize("lsb", [0.25, 0.5, -0.3])
+def test_late_turn_on_widens_the_code_below(lsb):
+    print(f"dnl: bit 5 turns on {lsb} LSB late")
+    widths, _ = monitor.code_widths(*moved({5: lsb}), PERIOD)
+    dnl, _ = monitor.linearity(widths)
+    assert dnl[4] == pytest.approx(lsb, abs=1e-9)
+    assert dnl[5] == pytest.approx(-lsb, abs=1e-9)
+    assert np.allclose(np.delete(dnl, [4, 5]), 0, atol=1e-9)
+
+
+def test_frequency_sets_the_lsb():
+    on, off = moved({9: 0.5})
+    widths, _ = monitor.code_widths(on * 2, off * 2, 2 * PERIOD)
+    assert monitor.linearity(widths)[0][8] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_turn_on_past_two_others_misses_a_code():
+    # Bit 12 turns on after bits 13 and 14, and the bubble filter reads code 12 until bit 14 is up
+    print("dnl: bit 12 turns on 2.2 LSB late")
+    widths, _ = monitor.code_widths(*moved({12: 2.2}), PERIOD)
+    dnl, _ = monitor.linearity(widths)
+    assert widths[13] == 0
+    assert dnl[13] == -1
+    assert dnl[11] == pytest.approx(1.0, abs=1e-9)
+    assert dnl[12] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_turn_off_moves_no_code_of_a_clean_run():
+    on, off = ideal()
+    off[3] = (off[3] + 0.4 * LSB) % PERIOD
+    widths, _ = monitor.code_widths(on, off, PERIOD)
+    assert np.allclose(widths, 1, atol=1e-9)
+
+
+def test_swapped_turn_on_and_turn_off_is_caught():
+    on, off = ideal()
+    on[7], off[7] = off[7], on[7]
+    widths, garbled = monitor.code_widths(on, off, PERIOD)
+    dnl, _ = monitor.linearity(widths)
+    assert garbled > 0 or np.max(np.abs(dnl)) >= 1
+
+
+def test_inl_is_each_lower_edge_against_its_place():
+    widths, _ = monitor.code_widths(*moved({10: 0.5, 20: -0.5}), PERIOD)
+    _, inl = monitor.linearity(widths)
+    expected = np.zeros(32)
+    expected[10] = 0.5
+    expected[20] = -0.5
+    assert np.allclose(inl, expected, atol=1e-9)
+
+
+@pytest.mark.parametrize("moves, value, index", [
+    ({5: 0.3, 20: -0.6}, 0.6, 20),
+    ({5: -0.6, 20: 0.3}, 0.6, 5),
+    ({5: 0.6, 20: -0.3}, 0.6, 4),
+])
+def test_worst_picks_the_largest_magnitude_in_either_order(moves, value, index):
+    widths, _ = monitor.code_widths(*moved(moves), PERIOD)
+    worst, code = monitor.worst(monitor.linearity(widths)[0])
+    assert abs(worst) == pytest.approx(value, abs=1e-9)
+    assert code == index
+
+
+@pytest.mark.parametrize("on, off", [
+    (ideal()[0][:31], ideal()[1]),
+    (ideal()[0], np.append(ideal()[1][:31], np.nan)),
+    (ideal()[0], np.append(ideal()[1][:31], PERIOD)),
+    (np.append(ideal()[0][:31], -1e-12), ideal()[1]),
+    (None, ideal()[1]),
+])
+def test_code_widths_reject_garbled_instants(on, off):
+    with pytest.raises((ValueError, TypeError)):
+        monitor.code_widths(on, off, PERIOD)
+
+
+@pytest.mark.parametrize("widths", [np.ones(31), np.append(np.ones(31), np.nan), np.append(np.ones(31), -0.1),
+                                    np.ones((2, 16))])
+def test_linearity_rejects_garbled_widths(widths):
+    with pytest.raises(ValueError):
+        monitor.linearity(widths)
+
+
+def test_worst_rejects_an_empty_list():
+    with pytest.raises(ValueError):
+        monitor.worst([])
+
+
+# Decision instants
+def triangle(peak):
+    """Difference wave rising from -peak to peak over the first half of each period and falling back."""
+    time = np.linspace(0, 2 * PERIOD, 4001)
+    phase = time % PERIOD
+    slope = 4 * peak / PERIOD
+    wave = np.where(phase < PERIOD / 2, -peak + slope * phase, peak - slope * (phase - PERIOD / 2))
+    return time, wave, slope
+
+
+@pytest.mark.parametrize("offset", [0.02, -0.03])
+def test_offset_moves_rising_and_falling_crossings_apart(offset):
+    time, wave, slope = triangle(0.6)
+    print(f"instant: rising and falling crossings of a {offset * 1e3:g} mV offset")
+    late = monitor.crossing_in_period(time, wave, offset, PERIOD / 2, PERIOD, True)
+    early = monitor.crossing_in_period(time, wave, offset, PERIOD / 2, PERIOD, False)
+    assert late == pytest.approx(0.75 * PERIOD + offset / slope, abs=1e-15)
+    assert early == pytest.approx(0.25 * PERIOD - offset / slope, abs=1e-15)
+
+
+def test_instant_needs_exactly_one_crossing():
+    time, wave, _ = triangle(0.6)
+    with pytest.raises(ValueError, match="0 rising"):
+        monitor.crossing_in_period(time, wave, 0.7, 0, PERIOD, True)
+    with pytest.raises(ValueError, match="whole period"):
+        monitor.crossing_in_period(time, wave, 0.0, 1.5 * PERIOD, PERIOD, True)
+    with pytest.raises(ValueError):
+        monitor.crossing_in_period(time, wave, float("nan"), 0, PERIOD, True)
+
+
+# Bisection of the arbiter offsets
+def test_bisection_closes_on_each_offset():
+    offsets = np.array([0.031, -0.12, 0.0004, 0.2])
+    low, high = np.full(4, -0.25), np.full(4, 0.25)
+    for _ in range(12):
+        middle = (low + high) / 2
+        low, high = monitor.bisect(low, high, middle > offsets)
+    assert np.all((low <= offsets) & (offsets <= high))
+    assert np.all(high - low == pytest.approx(0.5 / 2 ** 12))
+
+
+def test_bisection_rejects_garbled_readings():
+    low, high = np.full(2, -0.25), np.full(2, 0.25)
+    with pytest.raises(ValueError):
+        monitor.bisect(low, high, np.array([1.0, 0.0]))
+    with pytest.raises(ValueError):
+        monitor.bisect(low, high, np.array([True]))
+    with pytest.raises(ValueError):
+        monitor.bisect(high, low, np.array([True, False]))
