@@ -11,16 +11,16 @@ ARBITER_CELLS = ("arbiter",)
 EDGE_DECK = ROOT / "benches" / "interp_edges.spice"
 OFFSET_DECK = ROOT / "benches" / "interp_offsets.spice"
 
-# Arbiter j senses p(a) against p(b), and its output is bit j of the code
-ARBITERS = [(k, (k + 16) % monitor.PHASES) for k in range(monitor.PHASES)]
+# Arbiter j senses p(j) against p(j + 16); its output m is bit j of the code and its output mb bit j + 16
+ARBITERS = [(k, k + 16) for k in range(monitor.PHASES // 2)]
 
 BRACKET = 0.25
 BISECTIONS = 7
 OFFSET_STEP = 2e-12
 
-# Periods after the first edges before the one that is read, because the floating bottom plates of the
-# switched bus loads charge over about three periods from a zero start
-SETTLE = 3.0
+# Periods after the first edges before the one that is read, because the interpolator nodes and the
+# floating bottom plates of the switched bus loads settle over about 0.4 ns from a zero start
+SETTLE = 2.0
 READS = (150e-12, 315e-12)
 
 
@@ -81,29 +81,30 @@ def offsets(corner, seed, levels):
 
 
 def transfer(table, window, period, on_levels, off_levels):
-    """Turn-on and turn-off instant of each output bit, each arbiter deciding at its own levels."""
+    """Turn-on and turn-off instant of each output bit, each arbiter deciding at its own levels.
+
+    Bit j turns on where p(j) - p(j + 16) rises through the arbiter's turn-on level and off where it
+    falls through its turn-off level, and bit j + 16 is its complement.
+    """
     time = table["time"]
+    half = monitor.PHASES // 2
     on = np.empty(monitor.PHASES)
     off = np.empty(monitor.PHASES)
     for j, (a, b) in enumerate(ARBITERS):
         difference = table[f"v(xmon.p{a})"] - table[f"v(xmon.p{b})"]
-        on[j] = monitor.crossing_in_period(time, difference, on_levels[j], window, period, True)
-        off[j] = monitor.crossing_in_period(time, difference, off_levels[j], window, period, False)
+        on[j] = off[j + half] = monitor.crossing_in_period(time, difference, on_levels[j], window, period, True)
+        off[j] = on[j + half] = monitor.crossing_in_period(time, difference, off_levels[j], window, period, False)
     return on, off
 
 
 def slew(table, found, vdd):
-    """Mean 10-90% time of a straight edge with the slope that each input has where its arbiter decides.
-
-    Half the slope of the input difference at its crossing stands for each input's slope, because some
-    interpolated nodes stop short of 10% of the supply at 5 GHz and a 10-90% time can't be read there.
-    """
+    """Mean 10-90% time at the arbiter inputs, from the slope where each arbiter decides."""
     time = table["time"]
-    slopes = []
+    edges = []
     for (a, b), pair in zip(ARBITERS, found):
-        derivative = np.gradient(table[f"v(xmon.p{a})"] - table[f"v(xmon.p{b})"], time)
-        slopes += [abs(np.interp(instant, time, derivative)) / 2 for instant, _ in pair]
-    return float(np.mean(0.8 * vdd / np.array(slopes)))
+        difference = table[f"v(xmon.p{a})"] - table[f"v(xmon.p{b})"]
+        edges += [monitor.crossing_slew(time, difference, instant, vdd) for instant, _ in pair]
+    return float(np.mean(edges))
 
 
 def run(corner):

@@ -232,3 +232,20 @@ def worst(values):
         raise ValueError("expected a non-empty 1-D array of finite values")
     index = int(np.argmax(np.abs(values)))
     return float(values[index]), index
+
+
+def crossing_slew(time, difference, instant, vdd):
+    """10-90% time of a straight edge with half the slope that a difference has at one of its crossings.
+
+    Each input of an arbiter moves at half the slope of their difference where they cross, and that
+    slope is what turns an offset into time. A 10-90% time read off each node would need the node to
+    reach both levels, which a resistive interpolator's nodes do not do at 5 GHz.
+    """
+    time = np.asarray(time, float)
+    difference = np.asarray(difference, float)
+    if time.shape != difference.shape or time.size < 3 or not time[0] < instant < time[-1]:
+        raise ValueError("the difference does not cover the crossing")
+    slope = abs(np.interp(instant, time, np.gradient(difference, time))) / 2
+    if not math.isfinite(slope) or slope <= 0 or not vdd > 0:
+        raise ValueError("no slope at the crossing")
+    return 0.8 * vdd / slope

@@ -175,3 +175,25 @@ def test_bisection_rejects_garbled_readings():
         monitor.bisect(low, high, np.array([True]))
     with pytest.raises(ValueError):
         monitor.bisect(high, low, np.array([True, False]))
+
+
+# Edge at the arbiter inputs
+def test_crossing_slew_reads_half_the_difference_slope():
+    time, wave, slope = triangle(0.6)
+    print("slew: straight difference of known slope")
+    rising = monitor.crossing_slew(time, wave, 0.25 * PERIOD, 0.7)
+    falling = monitor.crossing_slew(time, wave, 0.75 * PERIOD, 0.7)
+    assert rising == pytest.approx(0.8 * 0.7 / (slope / 2), rel=1e-3)
+    assert falling == pytest.approx(rising, rel=1e-3)
+    steeper = monitor.crossing_slew(time, 2 * wave, 0.25 * PERIOD, 0.7)
+    assert steeper == pytest.approx(rising / 2, rel=1e-3)
+
+
+def test_crossing_slew_rejects_a_flat_or_short_wave():
+    time, wave, _ = triangle(0.6)
+    with pytest.raises(ValueError):
+        monitor.crossing_slew(time, np.zeros_like(wave), 0.25 * PERIOD, 0.7)
+    with pytest.raises(ValueError):
+        monitor.crossing_slew(time, wave, 3 * PERIOD, 0.7)
+    with pytest.raises(ValueError):
+        monitor.crossing_slew(time[:10], wave, 0.25 * PERIOD, 0.7)
