@@ -99,3 +99,25 @@ tt-figures: netlists venv
 	rm -f $(TT_RUN)/figures.json
 	-signoff sim signoff/clamon.toml model --corner tt
 	$(PYTHON) -m clamon.bench_model export $(TT_RUN) build/blocks_tt_measured.json
+
+# Fine steps at every N from 10 to 20 at the three corners, outside CI (about 60 CPU-minutes). Run
+# three side by side with make -j3 interp-sweep. Each run keeps its printout, with the exit code of
+# signoff sim on its last line, in build/interp-sweep/CORNER.N.txt; a printout that exists is not rerun.
+SWEEP_N := 10 11 12 13 14 15 16 17 18 19 20
+SWEEP_CORNERS := tt ss ff
+SWEEP_RUNS := $(foreach corner,$(SWEEP_CORNERS),$(foreach n,$(SWEEP_N),build/interp-sweep/$(corner).$(n).txt))
+
+.PHONY: interp-sweep
+interp-sweep: $(SWEEP_RUNS)
+	@failed=$$(grep -L '^exit 0$$' $^); \
+	if [ -n "$$failed" ]; then echo "sweep runs that failed or missed a row:" $$failed; exit 1; fi; \
+	echo "all $(words $^) sweep runs finished"
+
+# Keep the printout and exit code of bench interp at one corner and N (f_out = N x 250 MHz)
+build/interp-sweep/%.txt: | netlists venv
+	@mkdir -p build/interp-sweep
+	@echo "sweep run $*"
+	@corner=$(firstword $(subst ., ,$*)); n=$(lastword $(subst ., ,$*)); \
+	signoff sim signoff/clamon.toml interp --corner $$corner --at fout_ghz=$$(awk "BEGIN {print $$n * 0.25}") -j 1 \
+	  --out build/interp-sweep/$* > $@.part 2>&1; \
+	echo "exit $$?" >> $@.part; mv $@.part $@

@@ -130,8 +130,8 @@ def run(corner):
     ngspice.progress("interp: steps " + " ".join(f"{s:.2f}" for s in steps))
 
     # Edge at the arbiter inputs
-    edges = [monitor.crossing_slew(time, differences[k % 16], window + instants[k], corner.vdd)
-             for k in range(monitor.PHASES)]
+    edges = [monitor.edge_time(time, wave, 0.1 * corner.vdd, 0.9 * corner.vdd, window, rising)
+             for wave in phase for rising in (True, False)]
     slew = float(np.mean(edges))
 
     # Arbiter readings

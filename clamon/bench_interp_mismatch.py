@@ -11,17 +11,20 @@ ARBITER_CELLS = ("arbiter",)
 EDGE_DECK = ROOT / "benches" / "interp_edges.spice"
 OFFSET_DECK = ROOT / "benches" / "interp_offsets.spice"
 
-# Arbiter j senses p(j) against p(j + 16); its output m is bit j of the code and its output mb bit j + 16
-ARBITERS = [(k, k + 16) for k in range(monitor.PHASES // 2)]
+# Arbiter j senses p(a) against p(b), and its output is bit j of the code
+ARBITERS = [(k, (k + 16) % monitor.PHASES) for k in range(monitor.PHASES)]
 
 BRACKET = 0.25
-BISECTIONS = 7
+BISECTIONS = 6
 OFFSET_STEP = 2e-12
 
-# Periods after the first edges before the one that is read, because the interpolator nodes and the
-# floating bottom plates of the switched bus loads settle over about 0.4 ns from a zero start
-SETTLE = 2.0
-READS = (150e-12, 315e-12)
+# Periods after the first edges before the one that is read, because the monitor takes about three
+# periods to reach its running state from a zero start (a bus capacitor whose switch is off floats)
+SETTLE = 3
+READS = (120e-12, 255e-12)
+
+# Largest step of the edge deck, a quarter LSB, which moved no crossing by more than 0.07 ps against an eighth
+STEPS_PER_LSB = 4
 
 
 def edges(corner, seed, f_out, load):
@@ -29,11 +32,11 @@ def edges(corner, seed, f_out, load):
     period = 1 / f_out
     rise = EDGE_SHARE * period / 0.8
     start = rise / 2 + 20e-12
-    stop = start + (SETTLE + 1) * period + 20e-12
+    stop = start + (SETTLE + 1.25) * period
     values = {
         "SUPPLY": corner.vdd, "PERIOD": f"{period:.6g}", "RISE": f"{rise:.6g}", "START": f"{start:.6g}",
         "LOAD0": corner.vdd if load & 1 else 0, "LOAD1": corner.vdd if load & 2 else 0,
-        "STEP": f"{period / monitor.PHASES / 8:.4g}", "STOP": f"{stop:.6g}", "DATA": "edges.dat",
+        "STEP": f"{period / monitor.PHASES / STEPS_PER_LSB:.4g}", "STOP": f"{stop:.6g}", "DATA": "edges.dat",
     }
     body = ngspice.fill(EDGE_DECK, values)
     _, table = ngspice.run(corner, f"edges_{seed}", body, levels=("monitor",), stop=stop, data="edges.dat",
@@ -80,31 +83,31 @@ def offsets(corner, seed, levels):
     return middle[:count], middle[count:]
 
 
-def transfer(table, window, period, on_levels, off_levels):
+def transfer(table, found, window, period, on_levels, off_levels):
     """Turn-on and turn-off instant of each output bit, each arbiter deciding at its own levels.
 
-    Bit j turns on where p(j) - p(j + 16) rises through the arbiter's turn-on level and off where it
-    falls through its turn-off level, and bit j + 16 is its complement.
+    Each instant is the crossing of the arbiter's level nearest its zero crossing, taken modulo the
+    period, so a crossing that falls just past the window's end is still found.
     """
     time = table["time"]
-    half = monitor.PHASES // 2
     on = np.empty(monitor.PHASES)
     off = np.empty(monitor.PHASES)
-    for j, (a, b) in enumerate(ARBITERS):
+    for j, ((a, b), pair) in enumerate(zip(ARBITERS, found)):
         difference = table[f"v(xmon.p{a})"] - table[f"v(xmon.p{b})"]
-        on[j] = off[j + half] = monitor.crossing_in_period(time, difference, on_levels[j], window, period, True)
-        off[j] = on[j + half] = monitor.crossing_in_period(time, difference, off_levels[j], window, period, False)
-    return on, off
+        (rise, _), (fall, _) = pair
+        on[j] = monitor.crossing_near(time, difference, on_levels[j], rise, period / 4, True)
+        off[j] = monitor.crossing_near(time, difference, off_levels[j], fall, period / 4, False)
+    return np.mod(on - window, period), np.mod(off - window, period)
 
 
 def slew(table, found, vdd):
     """Mean 10-90% time at the arbiter inputs, from the slope where each arbiter decides."""
     time = table["time"]
-    edges = []
+    durations = []
     for (a, b), pair in zip(ARBITERS, found):
         difference = table[f"v(xmon.p{a})"] - table[f"v(xmon.p{b})"]
-        edges += [monitor.crossing_slew(time, difference, instant, vdd) for instant, _ in pair]
-    return float(np.mean(edges))
+        durations += [monitor.crossing_slew(time, difference, instant, vdd) for instant, _ in pair]
+    return float(np.mean(durations))
 
 
 def run(corner):
@@ -132,11 +135,13 @@ def run(corner):
         # Decision instants at the inputs alone, then with each arbiter's offsets
         found = crossings_of(table, window, period)
         slews.append(slew(table, found, corner.vdd))
-        alone = monitor.linearity(monitor.code_widths(*transfer(table, window, period, np.zeros(len(ARBITERS)), np.zeros(len(ARBITERS))),
-                                                      period)[0])[0]
+        zeros = np.zeros(len(ARBITERS))
+        alone_widths, _ = monitor.code_widths(*transfer(table, found, window, period, zeros, zeros), period)
+        alone = monitor.linearity(alone_widths)[0]
         levels = [(pair[0][1], pair[1][1]) for pair in found]
         on_offsets, off_offsets = offsets(arbiter_corner, seed, levels)
-        widths, garbled = monitor.code_widths(*transfer(table, window, period, on_offsets, off_offsets), period)
+        on, off = transfer(table, found, window, period, on_offsets, off_offsets)
+        widths, garbled = monitor.code_widths(on, off, period)
         dnl, inl = monitor.linearity(widths)
 
         worst_dnl, code = monitor.worst(dnl)

@@ -249,3 +249,15 @@ def crossing_slew(time, difference, instant, vdd):
     if not math.isfinite(slope) or slope <= 0 or not vdd > 0:
         raise ValueError("no slope at the crossing")
     return 0.8 * vdd / slope
+
+
+def crossing_near(time, wave, level, instant, reach, rising=True):
+    """The crossing of level nearest to instant, which must lie within reach of it."""
+    if not (math.isfinite(level) and math.isfinite(instant) and reach > 0):
+        raise ValueError("level, instant and reach must be finite, reach positive")
+    found = crossings(time, wave, level, rising)
+    found = found[abs(found - instant) <= reach]
+    if found.size == 0:
+        direction = "rising" if rising else "falling"
+        raise ValueError(f"no {direction} crossing of {level:.4g} within {reach:.3g} s of {instant:.4g} s")
+    return float(found[np.argmin(abs(found - instant))])

@@ -197,3 +197,20 @@ def test_crossing_slew_rejects_a_flat_or_short_wave():
         monitor.crossing_slew(time, wave, 3 * PERIOD, 0.7)
     with pytest.raises(ValueError):
         monitor.crossing_slew(time[:10], wave, 0.25 * PERIOD, 0.7)
+
+
+def test_crossing_near_takes_the_nearest_one_past_a_window_edge():
+    time, wave, slope = triangle(0.6)
+    print("near: offset crossing just after the zero crossing")
+    found = monitor.crossing_near(time, wave, 0.05, 1.25 * PERIOD, PERIOD / 4, True)
+    assert found == pytest.approx(1.25 * PERIOD + 0.05 / slope, abs=1e-15)
+    falling = monitor.crossing_near(time, wave, 0.05, 0.75 * PERIOD, PERIOD / 4, False)
+    assert falling == pytest.approx(0.75 * PERIOD - 0.05 / slope, abs=1e-15)
+
+
+def test_crossing_near_fails_out_of_reach():
+    time, wave, _ = triangle(0.6)
+    with pytest.raises(ValueError, match="no rising"):
+        monitor.crossing_near(time, wave, 0.7, 0.25 * PERIOD, PERIOD / 4, True)
+    with pytest.raises(ValueError):
+        monitor.crossing_near(time, wave, 0.0, 0.25 * PERIOD, 0.0, True)
