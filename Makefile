@@ -100,7 +100,7 @@ tt-figures: netlists venv
 	-signoff sim signoff/clamon.toml model --corner tt
 	$(PYTHON) -m clamon.bench_model export $(TT_RUN) build/blocks_tt_measured.json
 
-# Fine steps at every N from 10 to 20 at the three corners, outside CI (about 60 CPU-minutes). Run
+# Fine steps at every N from 10 to 20 at the three corners, outside CI (about 80 CPU-minutes). Run
 # three side by side with make -j3 interp-sweep. Each run keeps its printout, with the exit code of
 # signoff sim on its last line, in build/interp-sweep/CORNER.N.txt; a printout that exists is not rerun.
 SWEEP_N := 10 11 12 13 14 15 16 17 18 19 20

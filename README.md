@@ -87,7 +87,7 @@ Run the unit tests and the whole sign-off (this is what CI runs, through `.ci/ru
 make test
 ```
 
-`make bench BENCH=NAME CORNER=ss` runs any one bench at one corner, and its deck, log and waveforms stay in `build/signoff/clamon.sim.NAME/`. `make logic` runs the logic bench outside signoff, `make logic-synth` reads and synthesises the RTL with Yosys, and `make crossings` runs the corner crossings (about 80 CPU-minutes, outside CI). `make -j3 interp-sweep` runs bench interp at every N from 10 to 20 at the three corners (about 60 CPU-minutes, outside CI), and doc/monitor.md describes the monitor under mismatch and its bench, interp_mismatch.
+`make bench BENCH=NAME CORNER=ss` runs any one bench at one corner, and its deck, log and waveforms stay in `build/signoff/clamon.sim.NAME/`. `make logic` runs the logic bench outside signoff, `make logic-synth` reads and synthesises the RTL with Yosys, and `make crossings` runs the corner crossings (about 80 CPU-minutes, outside CI). `make -j3 interp-sweep` runs bench interp at every N from 10 to 20 at the three corners (about 80 CPU-minutes, outside CI), and doc/monitor.md describes the monitor under mismatch and its bench, interp_mismatch.
 
 ## Layout of the sources
 

@@ -10,4 +10,4 @@ A passive node is the weighted sum of two bus edges, which only interpolates whi
 
 ## Fix
 
-Not mended. The ratio of bus edge to phase spacing depends to first order on the band alone, so a load chosen from the band with a range of about 3.5 : 1 in steps of at most 1.45 : 1 would hold it. That needs a third load bit. The first cut stays the product.
+Not mended. The ratio of bus edge to phase spacing depends to first order on the band alone, so a load chosen from the band with a range of about 3.5 : 1 in steps of at most 1.47 : 1 would hold it. That needs a third load bit. The first cut stays the product.
