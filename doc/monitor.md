@@ -66,13 +66,23 @@ Attempt 1 misses the fine step rows outside ss with the load chosen from N.
 
 A passive interpolator sums the two bus edges, so a node only has a clean crossing while both buses are in transition together. Below about 1.7 phase spacings the step between the 3:1 and 2:2 nodes grows to 1.5 to 2.1 LSB, which fits a node whose two buses are no longer in transition together. The bus edge follows the transistors and the capacitor spread, 1.5 : 1 between ss and ff at one load, and the four load settings span 2.3 : 1 between ld 0 and ld 3, which does not reach ff at 2.5 GHz.
 
+Attempt 3 keeps attempt 1's circuit and adds a fixed capacitor on every phase bus (ideal, times cap_scale), chosen by hand for each corner and frequency as a load from the band would be. Edge decks without mismatch then give these fine steps.
+
+| Corner | 2.5 GHz load | Steps 2.5 GHz | 5.0 GHz load | Steps 5.0 GHz |
+|---|---|---|---|---|
+| ss | ld 3 (6.7 fF) | 0.88 to 1.18 (1.99 spacings) | ld 0 | 0.88 to 1.12 (1.77) |
+| tt | 12 fF | 0.88 to 1.09 (1.85) | ld 1 (2.2 fF) | 0.85 to 1.19 (1.71) |
+| ff | 26 fF | 0.86 to 1.09 (1.93) | 9 fF | 0.87 to 1.12 (1.83) |
+
+Every point meets ±20%, and the ss loads are those of attempt 1, so its DNL figures stand for attempt 3. At ff the steps need about 1.8 spacings (6 fF gave 0.80 to 1.16 at 1.66), a little more than at tt. The ff run at 2.5 GHz stopped on a time step at 1.56 ps and ran at 1.33 ps. The loads span 0 to 26 fF, against 0 to 6.7 fF in the two load bits.
+
 Attempt 2 keeps the first-cut interpolators and takes the arbiters of attempt 1. The first-cut summing nodes cross at 0.50 to 0.56 V at ss (attempt 1's at about 0.32 V), the arbiter offsets grow to 40 to 99 mV rms a seed, and the DNL is no better than the first cut's over the same seeds. The high crossing level points to the latch and not the input pair deciding there. The run was stopped after ten seeds at each frequency to free the machine.
 
 ## Whether 0.75 LSB is in reach
 
 Attempt 1 meets 0.75 LSB at ss by 0.015 LSB at 2.5 GHz and 0.043 LSB at 5 GHz, so the row can be met with a passive interpolator and one arbiter for each phase pair. Its figure is 0.45 to 0.74 LSB a seed, and 0.18 to 0.49 LSB of it comes from the fine-step pattern and the phase buffers, which the input crossings alone show. The rest is the 21 mV of the arbiter's input pair over an edge of 1.8 to 2 phase spacings. Neither term can shrink much, because the edge can't be shorter than about 1.7 spacings without breaking the steps, and no device size lowers the input pair's offset. The stretch figure of 0.5 LSB is therefore out of reach in this architecture.
 
-Attempt 1 can't be the product while the load follows N alone, because it breaks the fine steps at tt and ff. To first order the ring's band fixes the ratio of the bus edge to the phase spacing. At the band that the search finds, the ring runs at N × 250 MHz, so the phase spacing and the bus edge both scale with the transistors' speed, and the ratio depends on the band alone. With the bands that bench drift records for N = 20 (15 at ss, 13 or 14 at tt, 10 at ff, doc/crossings.md) and N = 10 (7, 2 or 3, 0), the runs above put the fall at about 8% a band. Holding 1.7 to 2.5 spacings over 16 bands takes a load range of about 3.5 : 1 in steps of at most 1.47 : 1, which two binary-weighted load bits can't give. A third load bit (a new IP port, ld2, and a wider table in rtl/mon_load.sv chosen from the band) and a run of bench interp at every N and corner would be needed before attempt 1 can land. Until then the product keeps the first cut and the row stays in signoff/pending with attempt 1's figure.
+Attempt 1 can't be the product while the load follows N alone, because it breaks the fine steps at tt and ff. Attempt 3 shows that a load chosen for the corner mends them. To first order the ring's band fixes the ratio of the bus edge to the phase spacing. At the band that the search finds, the ring runs at N × 250 MHz, so the phase spacing and the bus edge both scale with the transistors' speed, and the ratio depends on the band alone. With the bands that bench drift records for N = 20 (15 at ss, 13 or 14 at tt, 10 at ff, doc/crossings.md) and N = 10 (7, 2 or 3, 0), the runs above put the fall at about 8% a band. Holding 1.7 to 2.5 spacings over 16 bands takes a load range of about 3.5 : 1 in steps of at most 1.47 : 1, which two binary-weighted load bits can't give. A third load bit (a new IP port, ld2, switched capacitors up to about 26 fF, and a table in rtl/mon_load.sv chosen from the band), a band search in bench interp so that it loads the monitor as the logic would, and a run of bench interp at every N and corner would be needed before attempt 1 can land. The specification's row is therefore in reach, at a margin of 0.015 LSB over these 20 seeds. Until then the product keeps the first cut and the row stays in signoff/pending with attempt 1's figure.
 
 ## Load setting over N
 

@@ -10,4 +10,4 @@ A passive node is the weighted sum of two bus edges, which only interpolates whi
 
 ## Fix
 
-Not mended. The ratio of bus edge to phase spacing depends to first order on the band alone, so a load chosen from the band with a range of about 3.5 : 1 in steps of at most 1.47 : 1 would hold it. That needs a third load bit. The first cut stays the product.
+Not mended. The ratio of bus edge to phase spacing depends to first order on the band alone, so a load chosen from the band with a range of about 3.5 : 1 in steps of at most 1.47 : 1 would hold it. With a bus capacitor chosen by hand for each corner (up to 26 fF at ff and 2.5 GHz) every corner met ±20% at both frequencies (doc/monitor.md, attempt 3), so a third load bit chosen from the band would mend it. The first cut stays the product until that is built.
