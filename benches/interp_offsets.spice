@@ -10,7 +10,6 @@
 Vdd vdd 0 {supply}
 
 * arbiter clock through the driver sizes of refpath, low (reset) until each decision
-* Start from zero, because the operating point of the latches takes hundreds of iterations.
 Vck cks 0 PWL(0 0 40p 0 45p {supply} 125p {supply} 130p 0 175p 0 180p {supply})
 Rck cks pn 1k
 Nkp1 ckb pn vdd vdd pmos_rvt l=20n nfin=8
@@ -246,6 +245,7 @@ Xar31 pa31 pb31 clk m31 vdd 0 arbiter
 Nlp31 mb31 m31 vdd vdd pmos_rvt l=20n nfin=1
 Nln31 mb31 m31 0 0 nmos_rvt l=20n nfin=1
 
+* start from zero, because the operating point of the latches takes hundreds of iterations
 .control
 set num_threads=1
 set wr_singlescale

@@ -19,7 +19,8 @@ BISECTIONS = 6
 OFFSET_STEP = 2e-12
 
 # Periods after the first edges before the one that is read, because the monitor takes about three
-# periods to reach its running state from a zero start (a bus capacitor whose switch is off floats)
+# periods to reach its running state from a zero start (a bus capacitor whose switch is off floats).
+# Two periods left one seed with a double crossing and moved the DNL of another by 0.08 LSB.
 SETTLE = 3
 READS = (120e-12, 255e-12)
 

@@ -22,8 +22,8 @@ Bench interp_mismatch (`python -m clamon interp_mismatch`, clamon/bench_interp_m
 
 The decision instant of each code is found in two decks per seed.
 
-1. benches/interp_edges.spice runs the monitor with offsets on phbuf, interp and refpath. The ring phases come from pulse sources through 1 kΩ with 10-90% edges of a quarter period, every output carries a logic input, and the reference stays low so the arbiters only load the summing nodes. The monitor needs about three periods from a zero start to reach its running state, so the fourth period is read. For each arbiter the bench finds where its input difference crosses zero on the rising and on the falling side, and the common level of the two inputs there.
-2. benches/interp_offsets.spice holds the 32 arbiters with their own offsets. Each arbiter's inputs are held at the common level of its rising crossing with a differential input d, the clock fires, the inputs move to the falling crossing's level and the clock fires again. Six bisection steps on d from ±0.25 V, for all arbiters at once, give each arbiter's offset at both crossings to 8 mV.
+1. benches/interp_edges.spice runs the monitor with offsets on phbuf, interp and refpath. The ring phases come from pulse sources through 1 kΩ with 10-90% edges of a quarter period, every output carries a logic input, and the reference stays low so the arbiters only load the summing nodes. The monitor needs about three periods from a zero start to reach its running state, so the fourth period is read. With two periods one seed gave a double crossing at 2.5 GHz and the DNL at 5.0 GHz moved by 0.08 LSB. For each arbiter the bench finds where its input difference crosses zero on the rising and on the falling side, and the common level of the two inputs there.
+2. benches/interp_offsets.spice holds the 32 arbiters with their own offsets. Each arbiter's inputs are held at the common level of its rising crossing with a differential input d, the clock fires, the inputs move to the falling crossing's level and the clock fires again. Six bisection steps on d from ±0.25 V, for all arbiters at once, give each arbiter's offset at both crossings within 4 mV.
 3. An arbiter output turns on where its input difference rises through the rising-crossing offset and off where it falls through the falling-crossing offset, each taken as the crossing nearest the zero crossing, so that one just past the end of the period is still found. Every stretch between those 64 instants is decoded with the same bubble filter and run search as the logic (`clamon.monitor.decode`), which gives each code's width in the period.
 
 DNL is each width in LSB minus one. INL is each code's lower edge against its place, about the mean, because the 32 codes span exactly one period. The bench prints each seed's worst DNL and INL as progress lines, with the DNL of the input crossings alone (zero offsets, which is the figure of review case L5), the rms of the arbiter offsets and the code widths.
@@ -42,7 +42,7 @@ Run it with `signoff sim signoff/clamon.toml interp_mismatch`. The measurement c
 
 ## Attempts
 
-Every figure below is from bench interp_mismatch at ss on the schematic netlists, 20 seeds at each frequency, unless a line says otherwise. Attempts 0 to 2 ran with seven bisection steps (4 mV) and a longer offset deck. The bench now takes six steps and a largest step of a quarter LSB in the edge deck, which reads the first cut at 2.213 LSB at 2.5 GHz and 1.917 LSB at 5.0 GHz, with an INL of 1.741 and 1.872 LSB, in 9.0 and 8.8 CPU-minutes of simulation. That is 17.9 CPU-minutes at ss for both frequencies, within the 20 that one bench may take at one corner. Fine steps without mismatch come from the same edge deck without offsets at each corner (written 2.5 / 5.0 GHz).
+Every figure below is from bench interp_mismatch at ss on the schematic netlists, 20 seeds at each frequency, unless a line says otherwise. Attempts 0 to 2 ran with seven bisection steps (within 2 mV), an eighth of an LSB as the largest step of the edge deck and a longer offset deck. The bench now takes six steps and a quarter LSB, which reads the first cut at 2.213 LSB at 2.5 GHz and 1.917 LSB at 5.0 GHz, with an INL of 1.741 and 1.872 LSB, in 9.0 and 8.8 CPU-minutes of simulation. That is 17.9 CPU-minutes at ss for both frequencies, within the 20 that one bench may take at one corner. Fine steps without mismatch come from the same edge deck without offsets at each corner (written 2.5 / 5.0 GHz).
 
 | Attempt | Circuit | DNL 2.5 / 5.0 GHz | INL | Inputs alone | Arbiter offsets (rms a seed) | Slew | sim_cpu_min |
 |---|---|---|---|---|---|---|---|
@@ -121,4 +121,4 @@ The four known delays of bench interp at ss read −0.29 to +0.41 LSB off at 5 G
 
 ## Fault
 
-tests/faults/interp_weights.patch gives every interpolator's 3:1 pair the weights of its 1:3 pair (1 fin from the leading bus, 3 from the next). Phase 4i + 1 then rises with phase 4i + 3, after 4i + 2, and bench interp reads steps of 3.0 and 30.9 LSB (a step of −1.1 LSB taken around the period) at tt, so it fails fine_step_high. fine_step_low still passes (1.03), because the backward step wraps. The fault entry in signoff/clamon.toml names fine_step_high.
+tests/faults/interp_weights.patch gives every interpolator's 3:1 pair the weights of its 1:3 pair (1 fin from the leading bus, 3 from the next). Phase 4i + 1 then rises with phase 4i + 3, after 4i + 2, and bench interp reads steps of 3.0 and 30.9 LSB (a step of −1.1 LSB taken around the period), so it fails fine_step_high at tt (2.5 and 5.0 GHz), ss and ff (5.0 GHz), each run on a patched copy of the project. fine_step_low still passes (1.03), because the backward step wraps. The fault entry in signoff/clamon.toml names fine_step_high.
