@@ -121,3 +121,9 @@ build/interp-sweep/%.txt: | netlists venv
 	signoff sim signoff/clamon.toml interp --corner $$corner --at fout_ghz=$$(awk "BEGIN {print $$n * 0.25}") -j 1 \
 	  --out build/interp-sweep/$* > $@.part 2>&1; \
 	echo "exit $$?" >> $@.part; mv $@.part $@
+
+# Phase noise by source at tt from the last jitter bench run (make bench BENCH=jitter CORNER=tt first)
+.PHONY: jitter-plot
+jitter-plot: venv
+	@mkdir -p doc/plots
+	$(PYTHON) -m clamon.plots phase_noise $(RUNS)/clamon.sim.jitter/spec/jitter/tt/phase_noise.csv doc/plots/phase_noise_tt.png --title "Phase noise at 5 GHz, tt: estimate from simulated ISF and device noise (bench jitter, schematic)"
