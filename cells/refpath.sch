@@ -11,9 +11,10 @@ C {iopin.sym} -300 -220 0 0 {name=p3 lab=ph4}
 C {iopin.sym} -300 -200 0 0 {name=p4 lab=zero}
 C {iopin.sym} -300 -180 0 0 {name=p5 lab=ld0}
 C {iopin.sym} -300 -160 0 0 {name=p6 lab=ld1}
-C {iopin.sym} -300 -140 0 0 {name=p7 lab=clk}
-C {iopin.sym} -300 -120 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -300 -100 0 0 {name=p9 lab=vss}
+C {iopin.sym} -300 -140 0 0 {name=p7 lab=ld2}
+C {iopin.sym} -300 -120 0 0 {name=p8 lab=clk}
+C {iopin.sym} -300 -100 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -300 -80 0 0 {name=p10 lab=vss}
 T {1 fin: samples a level} -140 -20 0 0 0.15 0.15 {}
 C {sym/nfet.sym} -100 60 0 0 {name=Nnr0 model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} -80 30 0 0 {name=l1 lab=zrn_0}
@@ -343,36 +344,36 @@ C {capa.sym} -100 2220 0 0 {name=Cb value=\{8f*cap_scale\} m=1}
 C {lab_pin.sym} -100 2190 0 0 {name=l217 lab=rout}
 C {lab_pin.sym} -100 2250 0 0 {name=l218 lab=vss}
 T {as the phase bus load} 120 2140 0 0 0.15 0.15 {}
-C {capa.sym} 160 2220 0 0 {name=Cba value=\{3f*cap_scale\} m=1}
+C {capa.sym} 160 2220 0 0 {name=Cba value=\{3.7f*cap_scale\} m=1}
 C {lab_pin.sym} 160 2190 0 0 {name=l219 lab=rout}
 C {lab_pin.sym} 160 2250 0 0 {name=l220 lab=rka}
 T {as in the interpolator} 380 2140 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 420 2220 0 0 {name=Nla model=nmos_rvt l=20n nfin=2}
+C {sym/nfet.sym} 420 2220 0 0 {name=Nla model=nmos_rvt l=20n nfin=6}
 C {lab_pin.sym} 440 2190 0 0 {name=l221 lab=rka}
 C {lab_pin.sym} 440 2250 0 0 {name=l222 lab=vss}
 C {lab_pin.sym} 400 2220 0 0 {name=l223 lab=ld0}
 C {lab_pin.sym} 440 2220 0 0 {name=l224 lab=vss}
 T {as the phase bus load} 640 2140 0 0 0.15 0.15 {}
-C {capa.sym} 680 2220 0 0 {name=Cbb value=\{6.5f*cap_scale\} m=1}
+C {capa.sym} 680 2220 0 0 {name=Cbb value=\{7.4f*cap_scale\} m=1}
 C {lab_pin.sym} 680 2190 0 0 {name=l225 lab=rout}
 C {lab_pin.sym} 680 2250 0 0 {name=l226 lab=rkb}
 T {as in the interpolator} 900 2140 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 940 2220 0 0 {name=Nlb model=nmos_rvt l=20n nfin=2}
+C {sym/nfet.sym} 940 2220 0 0 {name=Nlb model=nmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 960 2190 0 0 {name=l227 lab=rkb}
 C {lab_pin.sym} 960 2250 0 0 {name=l228 lab=vss}
 C {lab_pin.sym} 920 2220 0 0 {name=l229 lab=ld1}
 C {lab_pin.sym} 960 2220 0 0 {name=l230 lab=vss}
-T {replica of a weight-4 interpolator} 1160 2140 0 0 0.15 0.15 {}
+T {senses the replica node at mid-rail like an arbiter input} 1160 2140 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 1200 2220 0 0 {name=Nps model=pmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 1220 2190 0 0 {name=l231 lab=vdd}
 C {lab_pin.sym} 1220 2250 0 0 {name=l232 lab=rsum}
-C {lab_pin.sym} 1180 2220 0 0 {name=l233 lab=rout}
+C {lab_pin.sym} 1180 2220 0 0 {name=l233 lab=rnode}
 C {lab_pin.sym} 1220 2220 0 0 {name=l234 lab=vdd}
-T {replica of a weight-4 interpolator} -140 2380 0 0 0.15 0.15 {}
+T {senses the replica node at mid-rail like an arbiter input} -140 2380 0 0 0.15 0.15 {}
 C {sym/nfet.sym} -100 2460 0 0 {name=Nns model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} -80 2430 0 0 {name=l235 lab=rsum}
 C {lab_pin.sym} -80 2490 0 0 {name=l236 lab=vss}
-C {lab_pin.sym} -120 2460 0 0 {name=l237 lab=rout}
+C {lab_pin.sym} -120 2460 0 0 {name=l237 lab=rnode}
 C {lab_pin.sym} -80 2460 0 0 {name=l238 lab=vss}
 T {summing node load} 120 2380 0 0 0.15 0.15 {}
 C {capa.sym} 160 2460 0 0 {name=Cf value=\{1f*cap_scale\} m=1}
@@ -606,3 +607,25 @@ C {lab_pin.sym} 1200 4650 0 0 {name=l388 lab=vss}
 C {capa.sym} -100 4860 0 0 {name=Cw41 value=\{cwire\} m=1}
 C {lab_pin.sym} -100 4830 0 0 {name=l389 lab=clk}
 C {lab_pin.sym} -100 4890 0 0 {name=l390 lab=vss}
+T {replica of a weight-4 interpolator node} 2160 5540 0 0 0.15 0.15 {}
+C {res.sym} 2200 5620 0 0 {name=Rrep value=\{25k*res_scale\} m=1}
+C {lab_pin.sym} 2200 5590 0 0 {name=l901 lab=rout}
+C {lab_pin.sym} 2200 5650 0 0 {name=l902 lab=rnode}
+T {wire load} 2420 5540 0 0 0.15 0.15 {}
+C {capa.sym} 2460 5620 0 0 {name=Cw42 value=\{cwire\} m=1}
+C {lab_pin.sym} 2460 5590 0 0 {name=l903 lab=rnode}
+C {lab_pin.sym} 2460 5650 0 0 {name=l904 lab=vss}
+T {replica of a weight-4 interpolator node} 2680 5540 0 0 0.15 0.15 {}
+C {capa.sym} 2720 5620 0 0 {name=Crep value=\{4f*cap_scale\} m=1}
+C {lab_pin.sym} 2720 5590 0 0 {name=l905 lab=rout}
+C {lab_pin.sym} 2720 5650 0 0 {name=l906 lab=rnode}
+T {as the phase bus load} 2940 5540 0 0 0.15 0.15 {}
+C {capa.sym} 2980 5620 0 0 {name=Cbc value=\{14.8f*cap_scale\} m=1}
+C {lab_pin.sym} 2980 5590 0 0 {name=l907 lab=rout}
+C {lab_pin.sym} 2980 5650 0 0 {name=l908 lab=rkc}
+T {as in the interpolator} 3200 5540 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 3240 5620 0 0 {name=Nlc model=nmos_rvt l=20n nfin=24}
+C {lab_pin.sym} 3260 5590 0 0 {name=l909 lab=rkc}
+C {lab_pin.sym} 3260 5650 0 0 {name=l910 lab=vss}
+C {lab_pin.sym} 3220 5620 0 0 {name=l911 lab=ld2}
+C {lab_pin.sym} 3260 5620 0 0 {name=l912 lab=vss}

@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from clamon import monitor, ngspice
+from clamon import bench_bias, bench_jitter, bench_vco, monitor, ngspice
 from clamon.measure import crossings
 
 EDGE_SHARE = 0.25
@@ -79,14 +79,14 @@ def deck(corner, f_out, load):
     lines.append("Rzs zs zero 1k")
 
     # Load setting from the logic
-    for bit in range(2):
+    for bit in range(3):
         level = vdd if (load >> bit) & 1 else 0
         lines.append(f"Vld{bit} lds{bit} 0 {level}")
         lines.append(f"Rld{bit} lds{bit} ld{bit} 1k")
 
     # Monitor, each output loaded by a logic input
     outputs = " ".join(f"m{k}" for k in range(monitor.PHASES))
-    lines.append(f"Xmon ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ref zero ld0 ld1 {outputs} vdd 0 monitor")
+    lines.append(f"Xmon ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ref zero ld0 ld1 ld2 {outputs} vdd 0 monitor")
     for k in range(monitor.PHASES):
         lines.append(f"Nlp{k} mb{k} m{k} vdd vdd pmos_rvt l=20n nfin=1")
         lines.append(f"Nln{k} mb{k} m{k} 0 0 nmos_rvt l=20n nfin=1")
@@ -109,12 +109,30 @@ def deck(corner, f_out, load):
     return "\n".join(lines), start, slots, stop
 
 
+def searched_band(corner, n):
+    """Band that the band search reaches at this corner for divider ratio n, from the ring at V_mid."""
+    v_mid = bench_bias.levels(corner)["v_mid"]
+    at_mid, _ = bench_vco.sweep(corner, np.array([v_mid]))
+    at_mid = at_mid[:, 0]
+    band = bench_jitter.band_search(lambda trial: bench_jitter.divided_count(at_mid[trial], n))
+    ngspice.progress(f"band search at V_mid {v_mid:.4f} V: band {band} of "
+                     + " ".join(f"{value / 1e9:.3f}" for value in at_mid) + " GHz")
+    return band
+
+
+def load_from_logic(corner, f_out):
+    """Divider ratio, searched band and the load setting that the logic takes from them."""
+    n = round(f_out / monitor.REFERENCE_HZ)
+    band = searched_band(corner, n)
+    load = monitor.load_setting(band, n)
+    return n, band, load
+
+
 def run(corner):
     f_out = output_frequency()
     period = 1 / f_out
-    n = round(f_out / monitor.REFERENCE_HZ)
-    load = monitor.load_setting(n)
-    ngspice.progress(f"interp: {corner.name}, {f_out / 1e9:g} GHz, N {n}, load setting {load}")
+    n, band, load = load_from_logic(corner, f_out)
+    ngspice.progress(f"interp: {corner.name}, {f_out / 1e9:g} GHz, N {n}, band {band}, load setting {load}")
 
     body, start, slots, stop = deck(corner, f_out, load)
     _, table = ngspice.run(corner, "interp", body, levels=("monitor",), stop=stop, data="interp.dat")
@@ -130,8 +148,8 @@ def run(corner):
     ngspice.progress("interp: steps " + " ".join(f"{s:.2f}" for s in steps))
 
     # Edge at the arbiter inputs
-    edges = [monitor.edge_time(time, wave, 0.1 * corner.vdd, 0.9 * corner.vdd, window, rising)
-             for wave in phase for rising in (True, False)]
+    edges = [monitor.crossing_slew(time, differences[k % 16], window + instants[k], corner.vdd)
+             for k in range(monitor.PHASES)]
     slew = float(np.mean(edges))
 
     # Arbiter readings
@@ -161,5 +179,6 @@ def run(corner):
         "step_max_ratio": float(steps.max()),
         "slew_ps": slew * 1e12,
         "ld": float(load),
+        "band": float(band),
         "code_error_lsb": float(max(errors)),
     }

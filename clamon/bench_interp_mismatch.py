@@ -2,7 +2,7 @@
 import numpy as np
 
 from clamon import ROOT, mismatch, monitor, ngspice
-from clamon.bench_interp import EDGE_SHARE, output_frequency
+from clamon.bench_interp import EDGE_SHARE, load_from_logic, output_frequency
 
 CORNER = "ss"
 SEEDS = range(1, 21)
@@ -11,8 +11,8 @@ ARBITER_CELLS = ("arbiter",)
 EDGE_DECK = ROOT / "benches" / "interp_edges.spice"
 OFFSET_DECK = ROOT / "benches" / "interp_offsets.spice"
 
-# Arbiter j senses p(a) against p(b), and its output is bit j of the code
-ARBITERS = [(k, (k + 16) % monitor.PHASES) for k in range(monitor.PHASES)]
+# Arbiter j senses p(j) against p(j + 16); its output m is bit j of the code and its output mb bit j + 16
+ARBITERS = [(k, k + 16) for k in range(monitor.PHASES // 2)]
 
 BRACKET = 0.25
 BISECTIONS = 6
@@ -22,7 +22,7 @@ OFFSET_STEP = 2e-12
 # periods to reach its running state from a zero start (a bus capacitor whose switch is off floats).
 # Two periods left one seed with a double crossing and moved the DNL of another by 0.08 LSB.
 SETTLE = 3
-READS = (120e-12, 255e-12)
+READS = (150e-12, 315e-12)
 
 # Largest step of the edge deck, a quarter LSB, which moved no crossing by more than 0.07 ps against an eighth
 STEPS_PER_LSB = 4
@@ -37,6 +37,7 @@ def edges(corner, seed, f_out, load):
     values = {
         "SUPPLY": corner.vdd, "PERIOD": f"{period:.6g}", "RISE": f"{rise:.6g}", "START": f"{start:.6g}",
         "LOAD0": corner.vdd if load & 1 else 0, "LOAD1": corner.vdd if load & 2 else 0,
+        "LOAD2": corner.vdd if load & 4 else 0,
         "STEP": f"{period / monitor.PHASES / STEPS_PER_LSB:.4g}", "STOP": f"{stop:.6g}", "DATA": "edges.dat",
     }
     body = ngspice.fill(EDGE_DECK, values)
@@ -87,17 +88,19 @@ def offsets(corner, seed, levels):
 def transfer(table, found, window, period, on_levels, off_levels):
     """Turn-on and turn-off instant of each output bit, each arbiter deciding at its own levels.
 
-    Each instant is the crossing of the arbiter's level nearest its zero crossing, taken modulo the
-    period, so a crossing that falls just past the window's end is still found.
+    Bit j turns on where p(j) - p(j + 16) rises through the arbiter's turn-on level and off where it
+    falls through its turn-off level, and bit j + 16 is its complement. Each instant is the crossing
+    nearest the zero crossing, taken modulo the period, so one just past the window's end is still found.
     """
     time = table["time"]
+    half = monitor.PHASES // 2
     on = np.empty(monitor.PHASES)
     off = np.empty(monitor.PHASES)
     for j, ((a, b), pair) in enumerate(zip(ARBITERS, found)):
         difference = table[f"v(xmon.p{a})"] - table[f"v(xmon.p{b})"]
         (rise, _), (fall, _) = pair
-        on[j] = monitor.crossing_near(time, difference, on_levels[j], rise, period / 4, True)
-        off[j] = monitor.crossing_near(time, difference, off_levels[j], fall, period / 4, False)
+        on[j] = off[j + half] = monitor.crossing_near(time, difference, on_levels[j], rise, period / 4, True)
+        off[j] = on[j + half] = monitor.crossing_near(time, difference, off_levels[j], fall, period / 4, False)
     return np.mod(on - window, period), np.mod(off - window, period)
 
 
@@ -116,9 +119,8 @@ def run(corner):
     if corner.name != CORNER:
         raise SystemExit(f"interp_mismatch: the DNL rows are held at {CORNER} only, not at {corner.name}")
     period = 1 / f_out
-    n = round(f_out / monitor.REFERENCE_HZ)
-    load = monitor.load_setting(n)
-    ngspice.progress(f"interp_mismatch: {corner.name}, {f_out / 1e9:g} GHz, N {n}, load setting {load}, "
+    n, band, load = load_from_logic(corner, f_out)
+    ngspice.progress(f"interp_mismatch: {corner.name}, {f_out / 1e9:g} GHz, N {n}, band {band}, load setting {load}, "
                      f"seeds {SEEDS[0]} to {SEEDS[-1]}")
 
     # Offsets on the edge cells in one netlist and on the arbiters in another

@@ -65,8 +65,8 @@ def band_bits(band):
 
 def static_levels(corner, band):
     """Placeholder values of the logic's static outputs."""
-    load = load_setting(N)
-    levels = {"EN": 1, "SEL0": 0, "SEL1": 0, "LD0": load & 1, "LD1": load >> 1}
+    load = load_setting(band, N)
+    levels = {"EN": 1, "SEL0": 0, "SEL1": 0, "LD0": load & 1, "LD1": (load >> 1) & 1, "LD2": load >> 2}
     levels |= {f"T{index}": bit for index, bit in enumerate(bits(TRIM, 4))}
     levels |= {f"N{index}": bit for index, bit in enumerate(bits(N, 5))}
     levels |= {f"C{index + 1}": bit for index, bit in enumerate(band_bits(band))}

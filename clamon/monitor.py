@@ -11,8 +11,11 @@ from clamon.measure import crossings
 PHASES = 32
 REFERENCE_HZ = 250e6
 
-# Summing-node load (ld1:ld0) for each divider ratio N
-LOAD_SETTING = {10: 3, 11: 3, 12: 2, 13: 2, 14: 2, 15: 1, 16: 1, 17: 1, 18: 0, 19: 0, 20: 0}
+BANDS = 16
+
+# Phase-bus load (ld2:ld0) against 2 band + 10 - N, the least index of each setting from 7 down to 0.
+# A band lower than N asks for marks a fast corner, whose phase buffers need more load.
+LOAD_STEPS = (None, 2, 4, 5, 8, 11, 14, 20)
 
 
 def _code(value, name):
@@ -27,11 +30,13 @@ def _frequency(f_out):
     return float(f_out)
 
 
-def load_setting(n):
-    """ld1:ld0 for divider ratio n, slower summed edges at lower output frequencies."""
-    if isinstance(n, bool) or not isinstance(n, numbers.Integral) or n not in LOAD_SETTING:
-        raise ValueError(f"divider ratio must be an integer from 10 to 20, not {n!r}")
-    return LOAD_SETTING[n]
+def load_setting(band, n):
+    """ld2:ld0 that rtl/mon_load.sv sets for the searched band and divider ratio n."""
+    for value, name, low, high in ((band, "band", 0, BANDS - 1), (n, "divider ratio", 10, 20)):
+        if isinstance(value, bool) or not isinstance(value, numbers.Integral) or not low <= value <= high:
+            raise ValueError(f"{name} must be an integer from {low} to {high}, not {value!r}")
+    index = 2 * band + 10 - n
+    return 7 - sum(1 for least in LOAD_STEPS[1:] if index >= least)
 
 
 def decode(bits):

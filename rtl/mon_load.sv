@@ -2,22 +2,31 @@
 module mon_load (
     input  logic [4:0] n,
     input  logic [3:0] band,
-    output logic [1:0] load
+    output logic [2:0] load
 );
 
-    // Choose the load from N alone for now; band is kept as an input for a later table
-    always_comb begin
-        if (n >= 5'd18)
-            load = 2'd0;
-        else if (n >= 5'd15)
-            load = 2'd1;
-        else if (n >= 5'd12)
-            load = 2'd2;
-        else
-            load = 2'd3;
-    end
+    // Rank the corner by 2 band + 10 - N, low where a fast corner reaches N in a low band
+    logic signed [6:0] index;
+    assign index = $signed({2'b00, band, 1'b0}) + 7'sd10 - $signed({2'b00, n});
 
-    logic unused_band;
-    assign unused_band = ^band;
+    // Look up the load, more capacitance at lower index
+    always_comb begin
+        if (index >= 7'sd20)
+            load = 3'd0;
+        else if (index >= 7'sd14)
+            load = 3'd1;
+        else if (index >= 7'sd11)
+            load = 3'd2;
+        else if (index >= 7'sd8)
+            load = 3'd3;
+        else if (index >= 7'sd5)
+            load = 3'd4;
+        else if (index >= 7'sd4)
+            load = 3'd5;
+        else if (index >= 7'sd2)
+            load = 3'd6;
+        else
+            load = 3'd7;
+    end
 
 endmodule

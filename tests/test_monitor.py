@@ -114,17 +114,30 @@ def test_round_trip_through_zero():
 
 
 # Load setting
-def test_load_setting_slows_edges_at_low_ratios():
-    assert monitor.load_setting(20) == 0
-    assert monitor.load_setting(10) == 3
-    settings = [monitor.load_setting(n) for n in range(10, 21)]
-    assert settings == sorted(settings, reverse=True)
+def test_load_setting_at_the_searched_bands():
+    print("load: bands that the search reaches at N = 10 and 20")
+    assert monitor.load_setting(0, 10) == 7
+    assert monitor.load_setting(3, 10) == 4
+    assert monitor.load_setting(7, 10) == 1
+    assert monitor.load_setting(10, 20) == 3
+    assert monitor.load_setting(14, 20) == 1
+    assert monitor.load_setting(15, 20) == 0
 
 
-@pytest.mark.parametrize("n", [9, 21, 15.0, None, True])
-def test_load_setting_rejects_other_ratios(n):
+def test_load_setting_falls_with_band_and_rises_with_n():
+    for n in range(10, 21):
+        settings = [monitor.load_setting(band, n) for band in range(16)]
+        assert settings == sorted(settings, reverse=True)
+        assert set(settings) <= set(range(8))
+    for band in range(16):
+        settings = [monitor.load_setting(band, n) for n in range(10, 21)]
+        assert settings == sorted(settings)
+
+
+@pytest.mark.parametrize("band, n", [(0, 9), (0, 21), (-1, 10), (16, 10), (3.0, 10), (3, 15.0), (None, 10), (True, 10)])
+def test_load_setting_rejects_other_inputs(band, n):
     with pytest.raises(ValueError):
-        monitor.load_setting(n)
+        monitor.load_setting(band, n)
 
 
 # Decision instants and steps

@@ -214,3 +214,58 @@ def test_crossing_near_fails_out_of_reach():
         monitor.crossing_near(time, wave, 0.7, 0.25 * PERIOD, PERIOD / 4, True)
     with pytest.raises(ValueError):
         monitor.crossing_near(time, wave, 0.0, 0.25 * PERIOD, 0.0, True)
+
+
+# Output instants of the 16 arbiters
+def phase_table(vdd=0.7):
+    """Phases p0 to p31 as triangles from 0 to vdd, phase k delayed by k LSB, over three periods."""
+    time = np.linspace(0, 3 * PERIOD, 24001)
+    table = {"time": time}
+    for k in range(32):
+        phase = (time - k * LSB) % PERIOD
+        table[f"v(xmon.p{k})"] = np.where(phase < PERIOD / 2, 2 * vdd * phase / PERIOD,
+                                          2 * vdd * (PERIOD - phase) / PERIOD)
+    return table
+
+
+def test_arbiter_outputs_of_ideal_phases_give_equal_codes():
+    from clamon import bench_interp_mismatch as bench
+    table = phase_table()
+    window = PERIOD
+    print("transfer: ideal phases, zero offsets")
+    found = bench.crossings_of(table, window, PERIOD)
+    zeros = np.zeros(len(bench.ARBITERS))
+    on, off = bench.transfer(table, found, window, PERIOD, zeros, zeros)
+    widths, garbled = monitor.code_widths(on, off, PERIOD)
+    dnl, _ = monitor.linearity(widths)
+    assert np.max(np.abs(dnl)) < 0.01
+    assert garbled == 0
+
+
+def test_arbiter_offset_moves_its_bit_and_the_complement():
+    from clamon import bench_interp_mismatch as bench
+    table = phase_table()
+    window = PERIOD
+    found = bench.crossings_of(table, window, PERIOD)
+    zeros = np.zeros(len(bench.ARBITERS))
+    on0, off0 = bench.transfer(table, found, window, PERIOD, zeros, zeros)
+    levels = zeros.copy()
+    levels[3] = 0.05
+    print("transfer: 50 mV turn-on offset on arbiter 3")
+    on, off = bench.transfer(table, found, window, PERIOD, levels, zeros)
+    shift = 0.05 / (4 * 0.7 / PERIOD)
+    assert on[3] - on0[3] == pytest.approx(shift, rel=0.02)
+    assert off[19] - off0[19] == pytest.approx(shift, rel=0.02)
+    others = [bit for bit in range(32) if bit != 3]
+    assert np.allclose(on[others], on0[others], atol=1e-15)
+    assert np.allclose(np.delete(off, 19), np.delete(off0, 19), atol=1e-15)
+
+
+def test_arbiter_level_out_of_reach_fails():
+    from clamon import bench_interp_mismatch as bench
+    table = phase_table()
+    found = bench.crossings_of(table, PERIOD, PERIOD)
+    levels = np.zeros(len(bench.ARBITERS))
+    levels[0] = 0.9
+    with pytest.raises(ValueError):
+        bench.transfer(table, found, PERIOD, PERIOD, levels, np.zeros(len(bench.ARBITERS)))

@@ -6,6 +6,7 @@ from dataclasses import replace
 import cocotb
 
 from clamon import figures as block_figures
+from clamon.monitor import load_setting
 from clamon.cocotb.harness import (BAND, CTRL, COUNT, GAIN, SELFTEST, STATUS, TRIM, Harness, ctrl_word)
 from clamon.plant import Options, Plant
 
@@ -87,8 +88,11 @@ async def cold_start_case(dut, n):
     band = await harness.read(BAND)
     if band not in closest_bands(harness.plant.figures, n):
         problems.append(f"band {band} is not among the closest {closest_bands(harness.plant.figures, n)}")
+    load = int(dut.mon_load.value)
+    if load != load_setting(band, n):
+        problems.append(f"monitor load {load} at band {band}, not {load_setting(band, n)}")
     check(name, problems, lock_time_us=lock_time * 1e6, band=band, trim=int(dut.trim.value),
-          ring_error_pct=error * 100, states=harness.summary())
+          mon_load=load, ring_error_pct=error * 100, states=harness.summary())
 
 
 @cocotb.test()
@@ -323,6 +327,34 @@ async def n_write_calibrating(dut):
 
 
 @cocotb.test()
+async def load_table(dut):
+    name = "load_table"
+    harness = await start(dut, n=20)
+    problems = []
+
+    # Step the band override over every band and read the table at two ratios
+    for n in (10, 20):
+        for band in range(16):
+            await harness.write(BAND, band)
+            await harness.write(CTRL, ctrl_word(enable=1, n=n, band_override=1))
+            await harness.run(2)
+            load = int(dut.mon_load.value)
+            if load != load_setting(band, n):
+                problems.append(f"N {n}, band {band}: load {load}, table {load_setting(band, n)}")
+
+    # Override the load with each three-bit value and read it back
+    for value in (5, 2):
+        await harness.write(CTRL, ctrl_word(enable=1, n=20, load_override=1, load=value))
+        await harness.run(2)
+        if int(dut.mon_load.value) != value:
+            problems.append(f"override {value}: load {int(dut.mon_load.value)}")
+        readback = await harness.read(CTRL)
+        if readback >> 11 & 7 != value or not readback >> 10 & 1:
+            problems.append(f"override {value}: CTRL reads {readback:#06x}")
+    check(name, problems)
+
+
+@cocotb.test()
 async def bad_write(dut):
     name = "bad_write"
     harness = await start(dut, n=20)
@@ -332,7 +364,8 @@ async def bad_write(dut):
     starts = len([state for state in harness.summary() if state["state"] == "start"])
 
     # Refuse N out of range, unknown addresses and read-only registers
-    for address, data in ((CTRL, ctrl_word(n=9)), (CTRL, ctrl_word(n=21)), (12, 1), (COUNT, 3), (TRIM, 0)):
+    for address, data in ((CTRL, ctrl_word(n=9)), (CTRL, ctrl_word(n=21)), (CTRL, ctrl_word(n=20) | 1 << 14),
+                          (12, 1), (COUNT, 3), (TRIM, 0)):
         await harness.write(STATUS, BAD_WRITE)
         await harness.write(address, data)
         status = await harness.read(STATUS)

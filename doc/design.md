@@ -21,7 +21,7 @@ Calibration uses the other preset codes. While `sel` is not `00`, `vc` is driven
 | `t0` to `t3` | in | Pump trim, Icp = trim × I_b, binary, 1 to 15 |
 | `n0` to `n4` | in | Divider ratio N, binary, 8 to 31 (10 to 20 used) |
 | `c1` to `c15` | in | Band capacitor enables, thermometer; band b sets every c_i with i > b |
-| `ld0`, `ld1` | in | Monitor phase-bus load, from N (table below) |
+| `ld0` to `ld2` | in | Monitor phase-bus load, binary, from the band and N (doc/monitor.md) |
 | `zero` | in | Monitor zero mode |
 | `clk_out` | out | Output clock into the 20 fF spine |
 | `div_clk` | out | Divided clock, also the detector's feedback |
@@ -31,14 +31,7 @@ Calibration uses the other preset codes. While `sel` is not `00`, `vc` is driven
 
 The 4-to-15 band decoder belongs to the logic, so the IP takes the thermometer enables directly. Band 0 has every capacitor element connected and is the slowest band.
 
-The monitor's phase-bus load follows N.
-
-| N | ld1:ld0 |
-|---|---|
-| 18 to 20 | 0 |
-| 15 to 17 | 1 |
-| 12 to 14 | 2 |
-| 10 to 11 | 3 |
+The monitor's phase-bus load (`ld2:ld0`, 3.7 fF a step on every bus) is looked up from the band that the band search found and from N, as doc/monitor.md describes.
 
 ## Blocks
 
@@ -53,7 +46,7 @@ The monitor's phase-bus load follows N.
 | Ring | ring_stage, ring_vtoi, band_cap | 188 | Four pseudo-differential current-starved stages with cross-coupled keepers, 15 thermometer capacitor elements on each phase |
 | Divider | tspc23, div_logic | 170 | Four TSPC 2/3 cells with range extension |
 | Output buffer | outbuf | 8 | Four tapered inverters into the spine |
-| Monitor | phbuf, interp, arbiter, refpath | 586 | Phase buffers, weighted-pair interpolators, 32 sense-latch arbiters, reference path with zero mux |
+| Monitor | phbuf, interp, arbiter, refpath | 339 | Phase buffers, capacitive interpolators, 16 sense-latch arbiters with an output on each latch side, reference path with zero mux |
 
 The monitor's switched load sits on the phase bus that feeds the interpolators and not on their summing nodes. Loading the summing nodes made the weighted pairs contend, which gave fine steps of 0.49 to 1.61 LSB (bench `interp`, tt, 5 GHz, an earlier schematic).
 

@@ -13,7 +13,7 @@ The logic in `rtl/` starts the IP, picks the ring band, measures the ring's gain
 | `selftest` | Count, lock and phase check on request |
 | `regs` | Register bus |
 | `band_decode` | 4-to-15 thermometer band enables |
-| `mon_load` | Monitor load from N |
+| `mon_load` | Monitor load from the band and N |
 
 ## Ports
 
@@ -30,7 +30,7 @@ The logic in `rtl/` starts the IP, picks the ring band, measures the ring's gain
 | `trim[3:0]` | out | Pump trim, 1 to 15 |
 | `div_n[4:0]` | out | Divider ratio, 10 to 20 |
 | `band_en[15:1]` | out | Band enables c1 to c15 |
-| `mon_load[1:0]` | out | IP pins `ld1:ld0` |
+| `mon_load[2:0]` | out | IP pins `ld2:ld0` |
 | `zero` | out | Monitor zero mode |
 | `locked`, `cal_fail` | out | Status flags |
 
@@ -89,13 +89,13 @@ You start the self-test by writing CTRL with the `selftest` bit set and N unchan
 
 ### Bad writes
 
-A write of N outside 10 to 20, a CTRL write with bits 15:13 set, a BAND write above 15, a TRIM write of 0 or above 15, a write to a read-only register and a write to an unknown address are refused. Each sets the bad-write flag in STATUS, and the running configuration and calibration carry on.
+A write of N outside 10 to 20, a CTRL write with bits 15:14 set, a BAND write above 15, a TRIM write of 0 or above 15, a write to a read-only register and a write to an unknown address are refused. Each sets the bad-write flag in STATUS, and the running configuration and calibration carry on.
 
 ## Registers
 
 | Address | Name | Access | Bits |
 |---|---|---|---|
-| 0 | CTRL | read, write | 0 `enable`, 5:1 N, 6 `restart` (reads 0), 7 `selftest` (reads 0), 8 band override, 9 trim override, 10 load override, 12:11 load value |
+| 0 | CTRL | read, write | 0 `enable`, 5:1 N, 6 `restart` (reads 0), 7 `selftest` (reads 0), 8 band override, 9 trim override, 10 load override, 13:11 load value |
 | 1 | STATUS | read, write 1 to clear bits 3 and 8 | 0 locked, 1 cal_fail, 2 calibrating, 3 bad write, 4 end band out of reach, 5 trim clamped, 6 gain measurement bad twice, 7 acquisition timed out twice, 8 lock lost, 12:9 state |
 | 2 | BAND | read, write | 3:0 band in use; a write sets the override value |
 | 3 | TRIM | read, write | 3:0 trim in use; a write sets the override value |
@@ -107,7 +107,7 @@ A write of N outside 10 to 20, a CTRL write with bits 15:13 set, a BAND write ab
 
 The state codes are 0 idle, 1 start, 2 band, 3 zero, 4 trim, 5 precharge, 6 acquire, 7 locked and 8 fail. Flags 4 to 7 are cleared when the next calibration starts.
 
-`mon_load` follows N (18 to 20: 0, 15 to 17: 1, 12 to 14: 2, 10 and 11: 3). The module already takes the band as an input, so that the load can later be chosen from N and the band together.
+`mon_load` is looked up from the index 2 × band + 10 − N, which is low where a fast corner reaches N in a low band and so needs more bus load. The setting is 7 up to an index of 1, then 6 from 2, 5 from 4, 4 from 5, 3 from 8, 2 from 11, 1 from 14 and 0 from 20. `clamon.monitor.load_setting` mirrors the table for the benches, and the logic bench's cases check the RTL against it.
 
 ## Plant and bench
 
@@ -121,7 +121,7 @@ You run the bench with `signoff sim signoff/clamon.toml logic --corner tt`, or w
 
 | Case | Checks |
 |---|---|
-| `lock_n10`, `lock_n15`, `lock_n20` | Lock within 4 µs, held 64 cycles, ring within 0.5% of N·f_ref, band among the closest |
+| `lock_n10`, `lock_n15`, `lock_n20` | Lock within 4 µs, held 64 cycles, ring within 0.5% of N·f_ref, band among the closest, `mon_load` from the table |
 | `trim_n{10,15,20}_{ideal,inl}` | Advance of 0.47 to 0.51 of a cycle a reference cycle at both presets, D within 0.5%, trim, no repeated measurement |
 | `end_band_short` | Band 15 tops out at 0.99·N·f_ref: fail with the reach flag, no lock |
 | `trim_clamps` | Gain that asks for trim 20: fail with the clamp flag |
@@ -131,7 +131,8 @@ You run the bench with `signoff sim signoff/clamon.toml logic --corner tt`, or w
 | `loss_and_relock` | vctrl stepped by −0.15 V while locked: loss flag, second band search, relock |
 | `n_write_locked` | N from 15 to 20 while locked: relock at 20, no count window over the mixed division |
 | `n_write_calibrating` | N written during the band search and again during the trim: lock at the last N |
-| `bad_write` | N = 9 and 21, unknown address, read-only register, TRIM 0: each flagged, lock and N kept |
+| `load_table` | Band override stepped over every band at N = 10 and 20: `mon_load` equals `clamon.monitor.load_setting`; load overrides 5 and 2 reach the pins and read back from CTRL |
+| `bad_write` | N = 9 and 21, CTRL bit 14, unknown address, read-only register, TRIM 0: each flagged, lock and N kept |
 | `selftest_pass`, `selftest_count_fail` | SELFTEST 0b01111, and 0b01101 with one extra pulse on `div_clk` in the checked window |
 | `decoder_known_answers` | `mon_decode` against `tests/cases/monitor_decode.json` |
 
