@@ -10,4 +10,4 @@ A passive node is the weighted sum of two bus edges, which only interpolates whi
 
 ## Fix
 
-Not mended. The ratio of bus edge to phase spacing depends to first order on the band alone, so a load chosen from the band with a range of about 3.5 : 1 in steps of at most 1.47 : 1 would hold it. With a bus capacitor chosen by hand for each corner (up to 26 fF at ff and 2.5 GHz) every corner met ±20% at both frequencies (doc/monitor.md, attempt 3), so a third load bit chosen from the band would mend it. The first cut stays the product until that is built.
+A third load bit (ld2) gives eight bus loads from 0 to 25.9 fF in steps of 3.7 fF, and rtl/mon_load.sv picks the setting from the searched band and N (doc/monitor.md). The band alone is not enough, because at one band the fast corner still needs more load than the slow one. The index 2 × band + 10 − N separates the corners, and with the table on that index bench interp keeps every step within 0.858 to 1.186 LSB at tt, ss and ff at 2.5 and 5.0 GHz.
