@@ -428,11 +428,11 @@ C {lab_pin.sym} 700 2730 0 0 {name=l270 lab=vss}
 C {lab_pin.sym} 660 2700 0 0 {name=l271 lab=e2}
 C {lab_pin.sym} 700 2700 0 0 {name=l272 lab=vss}
 T {sets the reset pulse width} 900 2620 0 0 0.15 0.15 {}
-C {capa.sym} 940 2700 0 0 {name=Ce1 value=\{0.8f*cap_scale\} m=1}
+C {capa.sym} 940 2700 0 0 {name=Ce1 value=\{0.3f*cap_scale\} m=1}
 C {lab_pin.sym} 940 2670 0 0 {name=l273 lab=e1}
 C {lab_pin.sym} 940 2730 0 0 {name=l274 lab=vss}
 T {sets the reset pulse width} 1160 2620 0 0 0.15 0.15 {}
-C {capa.sym} 1200 2700 0 0 {name=Ce2 value=\{0.8f*cap_scale\} m=1}
+C {capa.sym} 1200 2700 0 0 {name=Ce2 value=\{0.3f*cap_scale\} m=1}
 C {lab_pin.sym} 1200 2670 0 0 {name=l275 lab=e2}
 C {lab_pin.sym} 1200 2730 0 0 {name=l276 lab=vss}
 T {4 fins: drives the pre-driver} -140 2860 0 0 0.15 0.15 {}

@@ -51,21 +51,41 @@ The bands come from the search on the ring frequencies at V_mid that bench inter
 
 ## Fine steps
 
-Bench interp (schematic, no mismatch) gives these fine steps over 1/(32 f_out) and bus edges.
+Bench interp (schematic, no mismatch) gives these fine steps over 1/(32 f_out) and bus edges. The 2.5 and 5.0 GHz runs are those of the final refpath, and the 3.75 GHz runs came before its reset-pulse change, which does not move the summing nodes.
 
 | Corner | f_out | Band | Setting | Steps | Edge (phase spacings) | sim_cpu_min |
 |---|---|---|---|---|---|---|
-| tt | 2.5 GHz | 3 | 4 | 0.891 to 1.059 | 2.12 | 2.20 |
+| tt | 2.5 GHz | 3 | 4 | 0.891 to 1.059 | 2.12 | 1.85 |
 | tt | 3.75 GHz | 9 | 2 | 0.928 to 1.036 | 2.03 | 2.06 |
-| tt | 5.0 GHz | 14 | 1 | 0.945 to 1.073 | 1.91 | 1.05 |
-| ss | 2.5 GHz | 7 | 1 | 0.879 to 1.186 | 1.73 | 1.75 |
+| tt | 5.0 GHz | 14 | 1 | 0.945 to 1.073 | 1.91 | 1.21 |
+| ss | 2.5 GHz | 7 | 1 | 0.879 to 1.186 | 1.73 | 1.95 |
 | ss | 3.75 GHz | 12 | 1 | 0.949 to 1.073 | 2.21 | 2.08 |
-| ss | 5.0 GHz | 15 | 0 | 0.928 to 1.125 | 1.81 | 1.06 |
-| ff | 2.5 GHz | 0 | 7 | 0.858 to 1.092 | 1.93 | 2.06 |
+| ss | 5.0 GHz | 15 | 0 | 0.928 to 1.125 | 1.81 | 1.20 |
+| ff | 2.5 GHz | 0 | 7 | 0.858 to 1.092 | 1.93 | 2.28 |
 | ff | 3.75 GHz | 5 | 4 | 0.873 to 1.084 | 1.94 | 2.23 |
-| ff | 5.0 GHz | 10 | 3 | 0.895 to 1.056 | 2.06 | 1.99 |
+| ff | 5.0 GHz | 10 | 3 | 0.895 to 1.056 | 2.06 | 1.57 |
 
-The tightest point is ss at 2.5 GHz, 0.014 under the upper limit. Setting 2 there gave 0.921 to 1.052 at 2.2 spacings, but a DNL of 0.794 LSB on seed 1 of bench interp_mismatch, against 0.670 with setting 1, so the table takes the shorter edge. The project rows fine_step_load_low and fine_step_load_high hold N = 15 (3.75 GHz), where ff moves from setting 6 to setting 4 and so has the shortest edge of setting 4.
+The tightest point is ss at 2.5 GHz, 0.014 under the upper limit. Setting 2 there gave 0.921 to 1.052 at 2.2 spacings, but a DNL of 0.794 LSB on seed 1 of bench interp_mismatch, against 0.670 with setting 1, so the table takes the shorter edge. The project rows fine_step_load_low and fine_step_load_high hold N = 16 (4.0 GHz), where ss moves from setting 1 to 0 and tt from 2 to 1, so both run the shortest edge of their new setting. These are the tightest points of the sweep below.
+
+## Fine steps over N
+
+`make -j3 interp-sweep` runs bench interp at every N and at tt, ss and ff, and keeps each printout in build/interp-sweep. The table gives the band, the setting, the smallest and largest fine step over 1/(32 f_out), and the bus edge in phase spacings (bench interp, schematic, no mismatch). The 33 runs took 68.4 CPU-minutes of simulation, eight of them the runs of the fine-step table above.
+
+| N | f_out (GHz) | tt | ss | ff |
+|---|---|---|---|---|
+| 10 | 2.50 | 3 / 4: 0.891 to 1.059 (2.12) | 7 / 1: 0.879 to 1.186 (1.73) | 0 / 7: 0.858 to 1.092 (1.93) |
+| 11 | 2.75 | 4 / 4: 0.869 to 1.063 (2.30) | 8 / 1: 0.915 to 1.146 (1.80) | 0 / 7: 0.868 to 1.072 (2.08) |
+| 12 | 3.00 | 6 / 3: 0.910 to 1.053 (2.08) | 9 / 1: 0.946 to 1.087 (1.91) | 1 / 7: 0.864 to 1.067 (2.24) |
+| 13 | 3.25 | 7 / 2: 0.894 to 1.102 (1.82) | 10 / 1: 0.966 to 1.034 (2.01) | 2 / 7: 0.861 to 1.066 (2.40) |
+| 14 | 3.50 | 8 / 2: 0.917 to 1.055 (1.93) | 11 / 1: 0.971 to 1.055 (2.11) | 3 / 6: 0.862 to 1.066 (2.32) |
+| 15 | 3.75 | 9 / 2: 0.928 to 1.036 (2.03) | 12 / 1: 0.949 to 1.073 (2.21) | 5 / 4: 0.873 to 1.084 (1.94) |
+| 16 | 4.00 | 10 / 1: 0.868 to 1.175 (1.70) | 13 / 0: 0.839 to 1.202 (1.70) | 6 / 4: 0.883 to 1.061 (2.04) |
+| 17 | 4.25 | 11 / 1: 0.891 to 1.163 (1.74) | 14 / 0: 0.863 to 1.138 (1.73) | 7 / 4: 0.882 to 1.063 (2.13) |
+| 18 | 4.50 | 12 / 1: 0.912 to 1.137 (1.79) | 14 / 0: 0.885 to 1.125 (1.76) | 8 / 3: 0.877 to 1.091 (1.91) |
+| 19 | 4.75 | 13 / 1: 0.931 to 1.106 (1.85) | 15 / 0: 0.907 to 1.131 (1.79) | 9 / 3: 0.890 to 1.066 (1.99) |
+| 20 | 5.00 | 14 / 1: 0.945 to 1.073 (1.91) | 15 / 0: 0.928 to 1.125 (1.81) | 10 / 3: 0.895 to 1.056 (2.06) |
+
+Every run but one meets ±20%. At ss and N = 16 (4.0 GHz, band 13, setting 0) the largest step is 1.202, 0.002 over the limit, at an edge of 1.70 spacings. The index of that point is 20, the same as at ss and N = 20, where setting 1 would lengthen the edge and cost DNL, so the table was left as it is and signoff/pending lists the point. The sweep ran before the reset-pulse change of doc/failures/monitor-zero-pulse.md, which moves the arbiter clock but not the summing nodes, so its fine steps stand and its code readings are not quoted here.
 
 ## Measuring the DNL
 
@@ -146,7 +166,7 @@ Attempt 4 is the product. It replaces the two load bits by three binary ones of 
 
 | Bench | Runs | sim_cpu_min |
 |---|---|---|
-| interp | one corner and frequency, band search included (about 0.5 of it) | 1.0 to 2.3 |
+| interp | one corner and frequency, band search included (about 0.5 of it) | 1.2 to 2.3 |
 | interp_mismatch | ss, 2.5 and 5.0 GHz together | 11.5 |
 
 ## Fault
