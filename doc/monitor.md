@@ -160,7 +160,25 @@ Attempt 4 is the product. It replaces the two load bits by three binary ones of 
 
 ## Monitor accuracy in the loop
 
-@LOOP@
+Bench loop runs the whole IP on transistors at N = 20 and compares each monitor reading, less the zero reading, with the delay from the ring phase to the reference edge in the same run (row monitor_accuracy, at most 2 LSB). It loads the monitor with the setting of the band it runs in.
+
+| Corner | Band | Setting | monitor_error_lsb | Errors by cycle | sim_cpu_min |
+|---|---|---|---|---|---|
+| ss | 15 | 0 | 0.46 | −0.46 to +0.37 | 12.7 |
+@LOOPROWS@
+
+The first cut read 1.84 LSB at ss. The landed monitor first read 3.54 LSB there, 2.3 to 3.5 LSB high in every cycle, because the zero-mode arbiter clock was cut short (doc/failures/monitor-zero-pulse.md). With the shorter reset pulse, bench interp at ss and 5.0 GHz reads the four known delays −0.19 to +0.71 LSB off.
+
+The terms below make up the error at ss and 5 GHz.
+
+| Term | Size | Source |
+|---|---|---|
+| Quantisation | up to ±1 LSB | The reading and the stored zero are each the floor of a sampling instant, so their difference can be off by nearly one code either way. |
+| Nonlinearity | 0.15 LSB peak to peak (0.19 at 2.5 GHz) | INL of the decision instants of bench interp at ss, no mismatch |
+| Zero residue | 0.35 LSB | the 2.2 ps between the zero-mode and normal arbiter clocks in a deck of bench interp at ss and 5.0 GHz |
+| Mismatch | INL up to 0.56 LSB | bench interp_mismatch at ss, which bench loop does not include |
+
+Adding the INL of 0.56 LSB under mismatch to the loop's 0.46 LSB gives 1.02 LSB at ss. That sum is an estimate, because no run has both.
 
 ## CPU time
 

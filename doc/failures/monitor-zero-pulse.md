@@ -10,4 +10,4 @@ The arbiters decide on the rising edge of their clock, which ends a self-timed r
 
 ## Fix
 
-The two capacitors of the reset delay chain went from 0.8 fF to 0.3 fF, so the reset pulse ends before the zero-mode pulse does. In a deck of the interp bench at ss and 5.0 GHz the zero-mode and normal clock delays then differ by 2.2 ps, and bench interp there reads the known delays −0.19 to +0.71 LSB off. The latch precharge under the shorter pulse was not probed on its own, and benches interp and loop, which read the arbiters after every reset, stand for it. The note on the arbiter reset pulse (monitor-reset-pulse.md) gives the lower limit of the pulse, set by the clock driver. A zero-mode pulse stretched to a full period would remove the margin question altogether.
+The two capacitors of the reset delay chain went from 0.8 fF to 0.3 fF, so the reset pulse ends before the zero-mode pulse does. In a deck of the interp bench at ss and 5.0 GHz the zero-mode and normal clock delays then differ by 2.2 ps, and bench interp there reads the known delays −0.19 to +0.71 LSB off. Bench loop at ss then reads the monitor within 0.46 LSB (transistor run, N = 20). The latch precharge under the shorter pulse was not probed on its own, and benches interp and loop, which read the arbiters after every reset, stand for it. The note on the arbiter reset pulse (monitor-reset-pulse.md) gives the lower limit of the pulse, set by the clock driver. A zero-mode pulse stretched to a full period would remove the margin question altogether.
