@@ -6,7 +6,7 @@ refpath delays the reference like a phase reaching an arbiter. Its replica bus c
 
 ## Bus load
 
-A passive node is the weighted sum of two bus edges, so it only splits the phase spacing evenly while both buses are in transition together. The fine steps stay within ±20% while the bus edge lasts about 1.7 to 2.2 phase spacings (a phase spacing is 1/(8 f_out)), and the first step of each group of four grows when the edge is shorter. A longer edge costs DNL under mismatch, because the arbiter offset turns into time over the edge. The bus load is therefore switched, and the logic sets it from the band and N.
+A passive node is the weighted sum of two bus edges, so it only splits the phase spacing evenly while both buses are in transition together. The fine steps stay within ±20% while the bus edge lasts about 1.7 to 2.4 phase spacings (a phase spacing is 1/(8 f_out)), and the first step of each group of four grows when the edge is shorter. A longer edge costs DNL under mismatch, because the arbiter offset turns into time over the edge. The bus load is therefore switched, and the logic sets it from the band and N.
 
 | Pin | Capacitor on every phase bus | Switch |
 |---|---|---|
@@ -65,7 +65,9 @@ Bench interp (schematic, no mismatch) gives these fine steps over 1/(32 f_out) a
 | ff | 3.75 GHz | 5 | 4 | 0.873 to 1.084 | 1.94 | 2.23 |
 | ff | 5.0 GHz | 10 | 3 | 0.895 to 1.056 | 2.06 | 1.57 |
 
-The tightest point is ss at 2.5 GHz, 0.014 under the upper limit. Setting 2 there gave 0.921 to 1.052 at 2.2 spacings, but a DNL of 0.794 LSB on seed 1 of bench interp_mismatch, against 0.670 with setting 1, so the table takes the shorter edge. The project rows fine_step_load_low and fine_step_load_high hold N = 16 (4.0 GHz), where ss moves from setting 1 to 0 and tt from 2 to 1, so both run the shortest edge of their new setting. These are the tightest points of the sweep below.
+At ss and −40 °C (0.665 V, passives +20%, the ss_cold crossing of `make crossings`) bench interp gives 0.843 to 1.116 at 2.5 GHz (band 8, setting 1, 1.63 spacings) and 0.888 to 1.127 at 5.0 GHz (band 15, setting 0, 1.70 spacings), in 1.80 and 1.22 CPU-minutes. The first cut had steps up to 1.325 and 1.250 there.
+
+The tightest point of this table is ss at 2.5 GHz, 0.014 under the upper limit. Setting 2 there gave 0.921 to 1.052 at 2.2 spacings, but a DNL of 0.794 LSB on seed 1 of bench interp_mismatch, against 0.670 with setting 1, so the table takes the shorter edge. The project rows fine_step_load_low and fine_step_load_high hold N = 16 (4.0 GHz), where ss moves from setting 1 to 0 and tt from 2 to 1, so both run the shortest edge of their new setting. These are the tightest points of the sweep below.
 
 ## Fine steps over N
 
@@ -165,9 +167,10 @@ Bench loop runs the whole IP on transistors at N = 20 and compares each monitor 
 | Corner | Band | Setting | monitor_error_lsb | Errors by cycle | sim_cpu_min |
 |---|---|---|---|---|---|
 | ss | 15 | 0 | 0.46 | −0.46 to +0.37 | 12.7 |
-@LOOPROWS@
+| tt | 14 | 1 | 0.52 | −0.31 to +0.52 | 12.2 |
+| ff | 10 | 3 | 0.87 | −0.31 to +0.87 | 12.4 |
 
-The first cut read 1.84 LSB at ss. The landed monitor first read 3.54 LSB there, 2.3 to 3.5 LSB high in every cycle, because the zero-mode arbiter clock was cut short (doc/failures/monitor-zero-pulse.md). With the shorter reset pulse, bench interp at ss and 5.0 GHz reads the four known delays −0.19 to +0.71 LSB off.
+Every lock row of bench loop is met at the three corners as well. The first cut read 0.51, 1.84 and 0.70 LSB at tt, ss and ff. The landed monitor first read 3.54 LSB at ss, 2.3 to 3.5 LSB high in every cycle, because the zero-mode arbiter clock was cut short (doc/failures/monitor-zero-pulse.md). With the shorter reset pulse, bench interp at ss and 5.0 GHz reads the four known delays −0.19 to +0.71 LSB off.
 
 The terms below make up the error at ss and 5 GHz.
 
@@ -186,6 +189,8 @@ Adding the INL of 0.56 LSB under mismatch to the loop's 0.46 LSB gives 1.02 LSB 
 |---|---|---|
 | interp | one corner and frequency, band search included (about 0.5 of it) | 1.2 to 2.3 |
 | interp_mismatch | ss, 2.5 and 5.0 GHz together | 11.5 |
+| loop | one corner, N = 20 | 12.2 to 12.7 |
+| logic | cases around the plant, tt | 0.32 |
 
 ## Fault
 

@@ -10,4 +10,4 @@ Not run down yet. At 2.5 GHz the steps repeat 0.83, 0.80, 1.04 and 1.32 LSB in e
 
 ## Fix
 
-Not mended yet. Run the interp bench at this crossing with every load setting at both frequencies first, which shows whether any load holds the steps. If one does, the load can't follow N alone, because at the ss process band 15 holds 5 GHz both cold and hot, so the found band does not tell the two apart either. The load could then be picked during the band search, where the ring runs unlocked and the sampled phase sweeps every code, so that the count of each code over a window gives the fine steps directly (a code-density test). Until then the case is listed in signoff/pending.
+Mended by the capacitive interpolator with its load chosen from the band and N (doc/monitor.md). At this crossing bench interp now gives 0.843 to 1.116 at 2.5 GHz (band 8, setting 1) and 0.888 to 1.127 at 5.0 GHz (band 15, setting 0). The cause in the first cut's weighted pairs was not run down further, because those pairs are gone.
