@@ -1,6 +1,6 @@
 # CLAMON design
 
-CLAMON multiplies a 250 MHz reference by N = 10 to 20 with a charge-pump PLL around a four-stage ring oscillator. The tristate detector drives one charge pump into a series-RC filter with a shunt capacitor, and the filter voltage tunes the ring through a degenerated V-to-I stage. A 4-bit band code picks one of 16 ring bands. The ring's eight phases feed a phase monitor whose 32 arbiters read the ring phase at each reference edge, and a divided-clock counter in the logic measures the frequency.
+CLAMON multiplies a 250 MHz reference by N = 10 to 20 with a charge-pump PLL around a four-stage ring oscillator. The tristate detector drives one charge pump into a series-RC filter with a shunt capacitor, and the filter voltage tunes the ring through a degenerated V-to-I stage. A 4-bit band code picks one of 16 ring bands. The ring's eight phases feed a phase monitor whose 16 arbiters read the ring phase into 32 codes at each reference edge, and a divided-clock counter in the logic measures the frequency.
 
 This page describes the transistor design as it stands in the first cut. Figures quoted here name their bench and corner, and come from schematic transistor runs unless they say otherwise.
 
@@ -52,7 +52,7 @@ The monitor's switched load sits on the phase bus that feeds the interpolators a
 
 ## Monitor readings
 
-Interpolated phase k rises at k/32 of the output period after ph0. Arbiter k is high while phase k leads its complement k + 16 at the sampling edge, so the outputs form one circular run of ones. The reading is the index of the last one of that run, which is the floor of the sampling instant in LSB after ph0. Single bubbles are removed by a majority of three neighbours before the run is found. One LSB is 1/(32 f_out), 6.25 ps at 5 GHz.
+Interpolated phase k rises at k/32 of the output period after ph0. Output m(k) is high while phase k leads its complement k + 16 (modulo 32) at the sampling edge, and one arbiter serves both m(k) and m(k + 16), so the outputs form one circular run of ones. The reading is the index of the last one of that run, which is the floor of the sampling instant in LSB after ph0. Single bubbles are removed by a majority of three neighbours before the run is found. One LSB is 1/(32 f_out), 6.25 ps at 5 GHz.
 
 In zero mode the reference path is fed by the first ph0 edge that follows the reference edge (gated through ph4), so the reading is the path's own offset. The logic stores it and subtracts it modulo 32 from every later reading. `clamon/monitor.py` holds the decoding, the zero subtraction and the conversion to time.
 
