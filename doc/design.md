@@ -1,6 +1,6 @@
 # CLAMON design
 
-CLAMON multiplies a 250 MHz reference by N = 10 to 20 with a charge-pump PLL around a four-stage ring oscillator. The tristate detector drives one charge pump into a series-RC filter with a shunt capacitor, and the filter voltage tunes the ring through a degenerated V-to-I stage. A 4-bit band code picks one of 16 ring bands. The ring's eight phases feed a phase monitor whose 32 arbiters read the ring phase at each reference edge, and a divided-clock counter in the logic measures the frequency.
+CLAMON multiplies a 250 MHz reference by N = 10 to 20 with a charge-pump PLL around a four-stage ring oscillator. The tristate detector drives one charge pump into a series-RC filter with a shunt capacitor, and the filter voltage tunes the ring through a degenerated V-to-I stage. A 4-bit band code picks one of 16 ring bands. The ring's eight phases feed a phase monitor whose 16 arbiters read the ring phase into 32 codes at each reference edge, and a divided-clock counter in the logic measures the frequency.
 
 This page describes the transistor design as it stands in the first cut. Figures quoted here name their bench and corner, and come from schematic transistor runs unless they say otherwise.
 
@@ -21,7 +21,7 @@ Calibration uses the other preset codes. While `sel` is not `00`, `vc` is driven
 | `t0` to `t3` | in | Pump trim, Icp = trim × I_b, binary, 1 to 15 |
 | `n0` to `n4` | in | Divider ratio N, binary, 8 to 31 (10 to 20 used) |
 | `c1` to `c15` | in | Band capacitor enables, thermometer; band b sets every c_i with i > b |
-| `ld0`, `ld1` | in | Monitor phase-bus load, from N (table below) |
+| `ld0` to `ld2` | in | Monitor phase-bus load, binary, from the band and N (doc/monitor.md) |
 | `zero` | in | Monitor zero mode |
 | `clk_out` | out | Output clock into the 20 fF spine |
 | `div_clk` | out | Divided clock, also the detector's feedback |
@@ -31,14 +31,7 @@ Calibration uses the other preset codes. While `sel` is not `00`, `vc` is driven
 
 The 4-to-15 band decoder belongs to the logic, so the IP takes the thermometer enables directly. Band 0 has every capacitor element connected and is the slowest band.
 
-The monitor's phase-bus load follows N.
-
-| N | ld1:ld0 |
-|---|---|
-| 18 to 20 | 0 |
-| 15 to 17 | 1 |
-| 12 to 14 | 2 |
-| 10 to 11 | 3 |
+The monitor's phase-bus load (`ld2:ld0`, 3.7 fF a step on every bus) is looked up from the band that the band search found and from N, as doc/monitor.md describes.
 
 ## Blocks
 
@@ -53,13 +46,13 @@ The monitor's phase-bus load follows N.
 | Ring | ring_stage, ring_vtoi, band_cap | 188 | Four pseudo-differential current-starved stages with cross-coupled keepers, 15 thermometer capacitor elements on each phase |
 | Divider | tspc23, div_logic | 170 | Four TSPC 2/3 cells with range extension |
 | Output buffer | outbuf | 8 | Four tapered inverters into the spine |
-| Monitor | phbuf, interp, arbiter, refpath | 586 | Phase buffers, weighted-pair interpolators, 32 sense-latch arbiters, reference path with zero mux |
+| Monitor | phbuf, interp, arbiter, refpath | 339 | Phase buffers, capacitive interpolators, 16 sense-latch arbiters with an output on each latch side, reference path with zero mux |
 
 The monitor's switched load sits on the phase bus that feeds the interpolators and not on their summing nodes. Loading the summing nodes made the weighted pairs contend, which gave fine steps of 0.49 to 1.61 LSB (bench `interp`, tt, 5 GHz, an earlier schematic).
 
 ## Monitor readings
 
-Interpolated phase k rises at k/32 of the output period after ph0. Arbiter k is high while phase k leads its complement k + 16 at the sampling edge, so the outputs form one circular run of ones. The reading is the index of the last one of that run, which is the floor of the sampling instant in LSB after ph0. Single bubbles are removed by a majority of three neighbours before the run is found. One LSB is 1/(32 f_out), 6.25 ps at 5 GHz.
+Interpolated phase k rises at k/32 of the output period after ph0. Output m(k) is high while phase k leads its complement k + 16 (modulo 32) at the sampling edge, and one arbiter serves both m(k) and m(k + 16), so the outputs form one circular run of ones. The reading is the index of the last one of that run, which is the floor of the sampling instant in LSB after ph0. Single bubbles are removed by a majority of three neighbours before the run is found. One LSB is 1/(32 f_out), 6.25 ps at 5 GHz.
 
 In zero mode the reference path is fed by the first ph0 edge that follows the reference edge (gated through ph4), so the reading is the path's own offset. The logic stores it and subtracts it modulo 32 from every later reading. `clamon/monitor.py` holds the decoding, the zero subtraction and the conversion to time.
 
