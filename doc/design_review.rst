@@ -43,8 +43,8 @@ First review
    * - R6
      - One interpolator edge for every frequency either breaks the fine step (edge too short at 2.5 GHz) or turns each sensing device's 15 mV into 3 ps or more at ss and 5 GHz.
      - Breaks dnl or fine_step
-     - The switched load is placed on the phase bus that feeds the interpolators, not on their summing nodes, because loaded summing nodes made the weighted pairs contend (steps of 0.49 to 1.61 at tt and 5 GHz). The logic selects it from N, full-drive phase buffers feed the interpolators and each arbiter senses a phase against its complement. The arbiter-input edge is 0.65 to 1.5 phase spacings over the corners, wider than planned, so the DNL risk at ss stays open until the mismatch bench runs.
-     - Bench ``interp`` at 2.5 and 5.0 GHz prints the steps and the slew at the arbiter inputs. The mismatch bench is not built yet (``interp_mismatch``).
+     - The first cut's weighted inverter pairs missed the DNL row under mismatch (2.21 and 1.92 LSB at ss), so the monitor was redesigned (doc/monitor.md). Each summing node is now a divider of the kit's ideal capacitors and resistors between two phase buses, so the phase buffer in front of it is its only active device. Sixteen arbiters each sense a node against its complement and drive two codes, so each code edge carries one arbiter's offset. The bus load is switched in eight settings (ld2 to ld0) that the logic chooses from the found band and N, which keeps the bus edge at 1.6 to 2.2 phase spacings.
+     - Bench ``interp`` at 2.5 and 5.0 GHz at tt, ss and ff prints the steps and the bus edge (rows fine_step_low, fine_step_high). Bench ``interp_mismatch`` at ss prints the largest DNL over 20 seeds with every arbiter offset, 0.677 and 0.683 LSB at 2.5 and 5.0 GHz (row dnl met; dnl_stretch at 0.5 LSB is missed).
    * - R7
      - The replica delay omits the reference fan-out to 32 arbiters, which leaves 5 to 7 LSB of offset that a fixed correction can't remove across corners.
      - Breaks monitor_accuracy
@@ -102,7 +102,7 @@ Second reading
      - An interpolator load chosen from N alone can't hold the edge within 1.2 to 1.5 phase spacings over the 1.9:1 corner spread, and frequencies between 2.5 and 5.0 GHz are never simulated.
      - Breaks fine_step and dnl between the tested frequencies
      - Choose the load from N and the found band, which together show the corner's speed, with enough settings for the whole spread, and check the fine step and DNL at every N.
-     - Bench ``interp`` at every N. Not built yet (``case-interp-load``).
+     - The load table of rtl/mon_load.sv looks the setting up from 2 band + 10 - N, and benches interp and interp_mismatch run the band search before they load the monitor. ``make interp-sweep`` runs bench interp at every N from 10 to 20 at tt, ss and ff (doc/monitor.md): 32 of 33 runs meet 20%, and ss at N = 16 reads 1.202. Rows fine_step_load_low and fine_step_load_high hold N = 16, where ss and tt change setting, and the high row stands in ``signoff/pending`` with that figure.
 
 Review of the first landing
 ---------------------------
@@ -132,6 +132,16 @@ Review of the first landing
      - None needed. V_mid is applied from the start of calibration, so the precharge runs under the band search. The model counts the measured precharge, and the worst lock time is 2.93 µs at ss against 4 µs.
      - Bench ``model`` (row lock_time).
 
+   * - L4
+     - The monitor read within 1.90 of 2 LSB at ss without mismatch, before the wire-load study doubles the ring's and the interpolator's loads.
+     - Threatens monitor_accuracy
+     - The error at ss is up to 1 LSB of quantisation between the reading and the stored zero, 0.15 LSB of nonlinearity, 0.35 LSB of zero residue and, under mismatch, up to 0.56 LSB of INL (doc/monitor.md). The redesigned monitor reads within 0.52, 0.46 and 0.87 LSB at tt, ss and ff.
+     - Bench ``loop`` (row monitor_accuracy). The mismatch term comes from bench ``interp_mismatch``, because bench loop runs without mismatch.
+   * - L5
+     - With 15 mV on every monitor device, six seeds at ss gave a largest DNL of 0.68 to 1.21 LSB at 5.0 GHz and 0.53 to 0.99 LSB at 2.5 GHz from the decision instants alone, and one missing code.
+     - Breaks dnl
+     - The capacitive interpolator and the 16 arbiters of R6, with the bus load chosen from the band and N. Over 20 seeds with the arbiters' offsets the first cut read 2.21 and 1.92 LSB, the landed monitor 0.677 and 0.683 LSB.
+     - Bench ``interp_mismatch`` at ss and 2.5 and 5.0 GHz (rows dnl and dnl_stretch).
    * - L6
      - With 15 mV on every device of detector, pump, bias and presets, six seeds at ss gave up against down of 56 against 91 uA, a static error from the zero-offset charge of up to 26.6 ps and a pump gain moving by -37% to +11%.
      - Breaks static_phase_error and bandwidth under mismatch

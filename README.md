@@ -6,7 +6,7 @@ CLAMON is an integer-N clock generator IP for the fabric clock of a network-on-c
 ref_in ─► refbuf ─┬─► PFD ─► CP (4-bit trim) ─► filter (R + C1, C2) ─► presets / control mux ─► ring (4 stages, 16 bands) ─┬─► outbuf ─► clk_out (20 fF spine)
                   │    ▲                                                                                                    ├─► divider (TSPC 2/3 chain) ─► div_clk
                   │    └──────────────────────────────────── fb = div_clk ◄─────────────────────────────────────────────────┤
-                  ├─► monitor reference path (zero mux, replica delay, fan-out) ─► 32 arbiters ◄── interpolators ◄──────────┘ ph[7:0]
+                  ├─► monitor reference path (zero mux, replica delay, fan-out) ─► 16 arbiters ◄── passive interpolators ◄──┘ ph[7:0]
                   └─► ref_clk ─► logic (sequencer, band search, gain trim, lock detect, self-test, registers)
                      bias (constant-gm) ─► CP, presets
 ```
@@ -44,7 +44,7 @@ The loop locks on transistors at all three corners, and the calibration logic lo
 | dnl | ≤ 0.75 LSB at ss | not built | | | interpolator mismatch bench |
 | flow_routing, flow_setup, flow_hold | | not built | | | stock flow of the logic |
 
-The rows that are not built, the parts still missing and the first-cut budgets that miss the plan are listed in `signoff/pending`. The ring's gain is about twice the plan's, so the gain trim sets code 3 to 5, and doc/model.md gives band, code, lock voltage, crossover and margin for every N at each corner. The settling run now ends once the model says the loop has settled (120 to 183 reference cycles), so its spur is read closer to the end of the transient than before and sits near −65 dBc. Outside CI, `make crossings` runs each block's shortest bench at the crossings of process, temperature, supply and passives (doc/crossings.md). Two figures fail there: the monitor's fine step at slow process and −40 °C, and the detector reset width against the plan, both listed in `signoff/pending`. The plots below come from the CI run named above, drawn by `clamon.plots` (`make plots` draws them from your own `make bench` runs).
+The rows that are not built, the parts still missing and the first-cut budgets that miss the plan are listed in `signoff/pending`. The ring's gain is about twice the plan's, so the gain trim sets code 3 to 5, and doc/model.md gives band, code, lock voltage, crossover and margin for every N at each corner. The settling run now ends once the model says the loop has settled (120 to 183 reference cycles), so its spur is read closer to the end of the transient than before and sits near −65 dBc. Outside CI, `make crossings` runs each block's shortest bench at the crossings of process, temperature, supply and passives (doc/crossings.md). The detector reset width misses the plan there and is listed in `signoff/pending`. The first-cut monitor's fine step failed at slow process and −40 °C, and the redesigned monitor meets it there and keeps it as rows fine_step_cold_low and fine_step_cold_high. The plots below come from the CI run named above, drawn by `clamon.plots` (`make plots` draws them from your own `make bench` runs).
 
 ![Ring bands at tt](doc/plots/tuning_tt.png)
 ![Settling run at tt](doc/plots/settle_tt.png)
@@ -87,7 +87,7 @@ Run the unit tests and the whole sign-off (this is what CI runs, through `.ci/ru
 make test
 ```
 
-`make bench BENCH=NAME CORNER=ss` runs any one bench at one corner, and its deck, log and waveforms stay in `build/signoff/clamon.sim.NAME/`. `make logic` runs the logic bench outside signoff, `make logic-synth` reads and synthesises the RTL with Yosys, and `make crossings` runs the corner crossings (about 80 CPU-minutes, outside CI). `make -j3 interp-sweep` runs bench interp at every N from 10 to 20 at the three corners (about 80 CPU-minutes, outside CI), and doc/monitor.md describes the monitor under mismatch and its bench, interp_mismatch.
+`make bench BENCH=NAME CORNER=ss` runs any one bench at one corner, and its deck, log and waveforms stay in `build/signoff/clamon.sim.NAME/`. `make logic` runs the logic bench outside signoff, `make logic-synth` reads and synthesises the RTL with Yosys, and `make crossings` runs the corner crossings (about 80 CPU-minutes, outside CI). `make -j3 interp-sweep` runs bench interp at every N from 10 to 20 at the three corners (about 70 CPU-minutes, outside CI), and doc/monitor.md describes the monitor under mismatch and its bench, interp_mismatch.
 
 ## Layout of the sources
 

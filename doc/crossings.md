@@ -49,7 +49,9 @@ Each cell gives 2.5 GHz / 5.0 GHz, with the load that N sets (ld 3 at N = 10, ld
 | code_error_lsb | | 1.14 / 0.40 | 0.53 / 0.63 | 0.55 / 0.34 | 0.59 / 0.59 |
 | sim_cpu_min | | 2.87 / 1.63 | 2.97 / 1.53 | 2.74 / 1.44 | 2.71 / 1.42 |
 
-The monitor misses fine_step_high at ss_cold at both frequencies. The edge at the arbiter inputs is shorter than planned at every crossing (0.57 to 1.18 phase spacings), as at the sign-off corners (signoff/pending, monitor-edge), and at ff_hot and ff_rc_high the steps pass with the shortest edges, so the edge alone does not decide the steps.
+These figures are the first-cut monitor's. It misses fine_step_high at ss_cold at both frequencies. The edge at the arbiter inputs is shorter than planned at every crossing (0.57 to 1.18 phase spacings), as at the sign-off corners (signoff/pending, monitor-edge), and at ff_hot and ff_rc_high the steps pass with the shortest edges, so the edge alone does not decide the steps.
+
+The monitor was then redesigned for mismatch (doc/monitor.md), with a capacitive interpolator and a bus load that the logic chooses from the band and N. Rerun at ss_cold, it gives fine steps of 0.843 to 1.116 at 2.5 GHz and 0.888 to 1.127 at 5.0 GHz (bench interp, schematic, load from the band that the search finds), so that case is mended, and the rows fine_step_cold_low and fine_step_cold_high keep it in CI. The redesigned monitor has not been rerun at ff_hot, ff_rc_high and ss_rc_low.
 
 ### divider
 
@@ -115,14 +117,14 @@ A corner takes 15 to 23 ring runs of 2 to 5 ns with 4 ps steps (2 ps at ff), whi
 
 ## What failed
 
-Two rows failed at a crossing and one bench stopped. The ring and the bias bench are mended, and the monitor is not.
+Two rows failed at a crossing and one bench stopped. All three are mended.
 
 | Run | Failure | Figure | Note | Kept as |
 |---|---|---|---|---|
 | vco at ff_hot | range_low missed | 2.544 GHz against at most 2.5 GHz with Ce1 at 1.671 fF | doc/failures/ring-range-fast-hot.md | mended with Ce1 at 3.300 fF (2.406 GHz), kept by row drift_reach at ff (3.76%) |
-| interp at ss_cold | fine_step_high missed | 1.325 at 2.5 GHz and 1.250 at 5 GHz against at most 1.2 | doc/failures/monitor-edge-slow-cold.md | signoff/pending, crossing-monitor-cold |
+| interp at ss_cold | fine_step_high missed | 1.325 at 2.5 GHz and 1.250 at 5 GHz against at most 1.2 | doc/failures/monitor-edge-slow-cold.md | mended by the redesigned monitor (1.116 and 1.127), kept by rows fine_step_cold_low and fine_step_cold_high |
 | bias at ff_rc_high | restart check stopped the bench | I_b alternated 5.50 and 6.27 µA around 5.889 µA from step to step with trap | doc/failures/bias-restart-trap-ringing.md | mended, the restart decks use gear |
 
-The slowest band's case at ff_hot stays in CI through the drift row, which checks the same ring at the ff process, 125 °C and 0.665 V for 2.4 CPU-minutes. Ce1 is sized between that case and band 0's overlap with band 1 at ss_rc_low, which reads 5.9% against at least 5%. A Ce1 of 3.710 fF gave 2.376 GHz at ff_hot but only 4.69% of overlap at ss_rc_low, so raise Ce1 no further without rerunning vco at ss_rc_low. The monitor's failure has no row, because a row would rerun the interp bench at the ss process and −40 °C in CI for about 4.5 CPU-minutes, and it would fail until the monitor is mended. Add it (fine_step_high with `at = { fout_ghz = [2.5, 5.0], temp = -40 }` at ss) with the mend. The bias failure was in the bench and not in the cell, because the bias nodes sat at their operating point. With the restart decks on gear, I_b settles in 0.04 ns after the supply ramp and 0.11 ns from the zero-current state at ff_rc_high.
+The slowest band's case at ff_hot stays in CI through the drift row, which checks the same ring at the ff process, 125 °C and 0.665 V for 2.4 CPU-minutes. Ce1 is sized between that case and band 0's overlap with band 1 at ss_rc_low, which reads 5.9% against at least 5%. A Ce1 of 3.710 fF gave 2.376 GHz at ff_hot but only 4.69% of overlap at ss_rc_low, so raise Ce1 no further without rerunning vco at ss_rc_low. The monitor's case reruns bench interp at the ss corner and −40 °C in CI (`at = { fout_ghz = [2.5, 5.0], temp = -40 }`). The bias failure was in the bench and not in the cell, because the bias nodes sat at their operating point. With the restart decks on gear, I_b settles in 0.04 ns after the supply ramp and 0.11 ns from the zero-current state at ff_rc_high.
 
 The plan budgets missed at the crossings are missed at the sign-off corners too and are listed in signoff/pending: the detector reset (53.9 ps at ss_cold and 63.0 ps at ss_rc_low against 45 ps), the precharge time, the ring's gain spread and the monitor's edge.
