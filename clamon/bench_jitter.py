@@ -150,7 +150,14 @@ def measure_frequency(corner, name, band, vc, start_bias, guess):
     """Ring frequency at one band and control voltage, at the ring bench's 4 ps step."""
     start = STARTUP_CYCLES / guess
     stop = start + (FREQUENCY_CYCLES + 0.5) / guess
-    table = ring_run(corner, name, band, vc, start_bias, stop, FREQUENCY_STEP)
+    try:
+        table = ring_run(corner, name, band, vc, start_bias, stop, FREQUENCY_STEP)
+    except ngspice.SimulationError as error:
+        # Halve the step once when Newton stalls, a hazard of these models at the fast corner
+        if "timestep too small" not in str(error).lower():
+            raise
+        ngspice.progress(f"jitter: {name} timestep collapsed, rerunning at {FREQUENCY_STEP * 1e12 / 2:.2f} ps")
+        table = ring_run(corner, name, band, vc, start_bias, stop, FREQUENCY_STEP / 2)
     return ring_frequency(table, corner.vdd, start)
 
 
