@@ -64,7 +64,7 @@ First review
      - A planted pump fault of a doubled trim MSB shows only where the chosen code is 8 or more.
      - Weakens a planted fault
      - Plant a pump unit mirror with twice its fins instead, which moves bandwidth_high at every corner.
-     - The ``[[fault]]`` entry ``tests/faults/pump_mirror_fins.patch`` (every leg of the trim mirror at twice its fins), caught by bandwidth_high in bench ``model``: 17.1 MHz at tt and 14.7 MHz at ss against 12 MHz, in runs on patched copies.
+     - The ``[[fault]]`` entry ``tests/faults/pump_mirror_fins.patch`` (every leg of the trim mirror at twice its fins and weight), caught in bench ``model`` at every corner: 17.6, 15.1 and 17.8 MHz at tt, ss and ff against 12 MHz, in runs on patched copies. In CI it reruns the typical-corner copy of the row (bandwidth_high_typical) to keep the sign-off within its CPU budget.
 
 Second reading
 --------------

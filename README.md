@@ -20,35 +20,49 @@ The loop locks on transistors at all three corners, and the calibration logic lo
 | range_low | ≤ 2.5 GHz | 1.561 | 1.210 | 2.118 | vco, transistor ring |
 | range_high | ≥ 5.0 GHz | 6.418 | 5.274 | 7.756 | vco, transistor ring |
 | band_overlap | ≥ 5% | 23.9 | 11.4 | 34.2 | vco, transistor ring |
-| fine_step_low (2.5 / 5.0 GHz) | ≥ 0.8 | 0.930 / 0.928 | 0.909 / 0.880 | 0.900 / 0.843 | interp, transistor monitor |
-| fine_step_high (2.5 / 5.0 GHz) | ≤ 1.2 | 1.075 / 1.089 | 1.138 / 1.107 | 1.142 / 1.127 | interp, transistor monitor |
-| lock_time | ≤ 4 µs | 2.66 | 3.19 | 2.66 | model, RTL around the sampled plant |
-| bandwidth_low | ≥ 6 MHz | 8.96 | 7.57 | 7.98 | model, every N after trim |
-| bandwidth_high | ≤ 12 MHz | 9.34 | 9.08 | 9.69 | model, every N after trim |
-| phase_margin | ≥ 55° | 62.7 | 62.5 | 59.1 | model, every N after trim, sampling delay included |
-| lock_start, lock_typical_start | ≥ 100 ps | 195.2 | 192.9 | 196.3 | settle, settling run |
-| lock_held, lock_typical_held | ≤ 25 ps | 3.55 | 8.34 | 2.58 | settle, settling run |
-| static_phase_error | ≤ 20 ps | 3.02 | 7.80 | 1.90 | settle, settling run |
-| reference_spur | ≤ −35 dBc | −65.0 | −69.7 | −63.5 | settle, settling run |
-| model_agreement_settling | ≤ 20% | 6.0 | 10.0 | 2.0 | settle, settling run against the model |
+| fine_step_low (2.5 / 5.0 GHz) | ≥ 0.8 | 0.891 / 0.945 | 0.879 / 0.928 | 0.858 / 0.895 | interp, transistor monitor |
+| fine_step_high (2.5 / 5.0 GHz) | ≤ 1.2 | 1.059 / 1.073 | 1.186 / 1.125 | 1.092 / 1.056 | interp, transistor monitor |
+| dnl (2.5 / 5.0 GHz) | ≤ 0.75 LSB at ss |  | 0.677 / 0.682 |  | interp_mismatch, transistor monitor, 20 mismatch seeds |
+| dnl_stretch (stretch, gates nothing) | ≤ 0.5 LSB at ss |  | missed |  | interp_mismatch |
+| lock_time | ≤ 4 µs | 2.66 | 2.94 | 2.66 | model, RTL around the sampled plant |
+| bandwidth_low | ≥ 6 MHz | 8.93 | 7.31 | 8.76 | model, every N after trim |
+| bandwidth_high | ≤ 12 MHz | 9.58 | 9.41 | 9.54 | model, every N after trim |
+| phase_margin | ≥ 55° | 62.6 | 62.1 | 59.7 | model, every N after trim, sampling delay included |
+| jitter | ≤ 4 ps | 3.38 | 3.32 | 2.90 | jitter, estimate from simulated ISF and device noise through the model |
+| jitter_stretch (stretch, gates nothing) | ≤ 3 ps | missed | missed | met | jitter, estimate |
+| lock_start, lock_typical_start | ≥ 100 ps | 194.1 | 192.3 | 194.2 | settle, settling run |
+| lock_held, lock_typical_held | ≤ 25 ps | 3.62 | 7.64 | 1.95 | settle, settling run |
+| static_phase_error | ≤ 20 ps | 3.08 | 7.11 | 1.48 | settle, settling run |
+| reference_spur | ≤ −35 dBc | −64.8 | −71.6 | −61.2 | settle, settling run |
+| model_agreement_settling | ≤ 20% | 5.6 | 9.0 | 1.6 | settle, settling run against the model |
 | lock_count, lock_typical_count | 0 | 0 | 0 | 0 | loop, transistor run |
-| lock_correction, lock_typical_correction | ≥ 5 ps | 116.1 | 122.3 | 116.1 | loop, transistor run |
-| model_agreement | ≤ 20% | 8.9 | 11.8 | 7.2 | loop, transistor run against the model |
-| loop_start | ≤ 300 ppm | 0.1 | 4.3 | 167.3 | loop, transistor run |
-| monitor_accuracy | ≤ 2 LSB | 0.51 | 1.84 | 0.70 | loop, transistor run |
-| power | ≤ 20 mW | 1.27 | | | loop, transistor run |
-| logic_bench | 0 failures | 0 | | | logic, cocotb on Icarus around the plant |
-| logic_reset | 0 unknown | 0 | | | logic, Icarus reset test |
-| drift_reach (the project's row) | ≥ 0% | 8.80 | 5.23 | 3.76 | drift, transistor ring at both extremes |
-| jitter | ≤ 4 ps | not built | | | jitter estimate |
-| dnl | ≤ 0.75 LSB at ss | not built | | | interpolator mismatch bench |
-| flow_routing, flow_setup, flow_hold | | not built | | | stock flow of the logic |
+| lock_correction, lock_typical_correction | ≥ 5 ps | 115.4 | 121.7 | 111.5 | loop, transistor run |
+| model_agreement | ≤ 20% | 8.9 | 10.8 | 7.2 | loop, transistor run against the model |
+| loop_start | ≤ 300 ppm | 0.9 | 6.9 | 170.3 | loop, transistor run |
+| monitor_accuracy | ≤ 2 LSB | 0.52 | 0.56 | 0.72 | loop, transistor run |
+| power | ≤ 20 mW | 1.10 |  |  | loop, transistor run |
+| logic_bench | 0 failures | 0 |  |  | logic, cocotb on Icarus around the plant |
+| logic_reset | 0 unknown | 0 |  |  | logic, Icarus reset test |
+| flow_routing, flow_setup, flow_hold |  | not built |  |  | stock flow of the logic |
 
-The rows that are not built, the parts still missing and the first-cut budgets that miss the plan are listed in `signoff/pending`. The ring's gain is about twice the plan's, so the gain trim sets code 3 to 5, and doc/model.md gives band, code, lock voltage, crossover and margin for every N at each corner. The settling run now ends once the model says the loop has settled (120 to 183 reference cycles), so its spur is read closer to the end of the transient than before and sits near −65 dBc. Outside CI, `make crossings` runs each block's shortest bench at the crossings of process, temperature, supply and passives (doc/crossings.md). The detector reset width misses the plan there and is listed in `signoff/pending`. The first-cut monitor's fine step failed at slow process and −40 °C, and the redesigned monitor meets it there and keeps it as rows fine_step_cold_low and fine_step_cold_high. The plots below come from the CI run named above, drawn by `clamon.plots` (`make plots` draws them from your own `make bench` runs).
+The project's own rows hold the drift of a chosen band, the fine step where the monitor's load setting changes and at the slow and cold crossing, and the pump, bias and presets under mismatch. A clamp is a mismatch copy whose gain trim needs a code outside 1 to 15, which the logic flags as a calibration failure.
+
+| Row | Limit | tt | ss | ff | Bench and run |
+|---|---|---|---|---|---|
+| drift_reach | ≥ 0% | 8.80 | 5.23 | 3.76 | drift, transistor ring at both extremes |
+| fine_step_load_low / high at 4.0 GHz | ≥ 0.8 / ≤ 1.2 | 0.868 / 1.175 | 0.839 / 1.202 | 0.883 / 1.061 | interp, where the load setting changes |
+| fine_step_cold_low / high (2.5 / 5.0 GHz) | ≥ 0.8 / ≤ 1.2 |  | 0.843 / 1.116 at 2.5 GHz, 0.888 / 1.127 at 5.0 GHz |  | interp at ss and −40 °C |
+| static_error_mismatch | ≤ 20 ps | 36.8 | 28.9 | 37.8 | pump_mismatch, 20 mismatch copies |
+| bandwidth_low_mismatch | ≥ 6 MHz | 4.14 | 4.24 | clamp | model, 20 mismatch copies of pump, bias and presets |
+| bandwidth_high_mismatch | ≤ 12 MHz | 12.88 | 12.20 | clamp | model, 20 mismatch copies |
+| phase_margin_mismatch | ≥ 55° | 58.6 | 58.2 | clamp | model, 20 mismatch copies |
+
+The rows that are not built or not met, the parts still missing and the first-cut budgets that miss the plan are listed in `signoff/pending`. Under mismatch (15 mV sigma on every device, fixed seeds), the redesigned monitor meets the DNL row (doc/monitor.md), while the pump's static error and the loop's bandwidth under pump, bias and presets mismatch miss the project's rows after three recorded attempts (doc/pump-mismatch.md). The jitter is an estimate from the ring's simulated impulse sensitivity and device noise through the sampled model (doc/jitter.md), because ngspice has no periodic noise analysis and its devices are silent in transient. The ring's gain is about twice the plan's, so the gain trim sets code 3 to 5, and doc/model.md gives band, code, lock voltage, crossover and margin for every N at each corner. The settling run now ends once the model says the loop has settled (120 to 183 reference cycles), so its spur is read closer to the end of the transient than before and sits near −65 dBc. Outside CI, `make crossings` runs each block's shortest bench at the crossings of process, temperature, supply and passives (doc/crossings.md). The detector reset width misses the plan there and is listed in `signoff/pending`. The first-cut monitor's fine step failed at slow process and −40 °C, and the redesigned monitor meets it there and keeps it as rows fine_step_cold_low and fine_step_cold_high. The plots below come from the CI run named above, drawn by `clamon.plots` (`make plots` draws them from your own `make bench` runs).
 
 ![Ring bands at tt](doc/plots/tuning_tt.png)
 ![Settling run at tt](doc/plots/settle_tt.png)
 ![Phase step at tt](doc/plots/loop_step_tt.png)
+![Phase noise by source at tt, an estimate](doc/plots/phase_noise_tt.png)
 
 ### Bench times
 
