@@ -13,7 +13,7 @@ ref_in ─► refbuf ─┬─► PFD ─► CP (4-bit trim) ─► filter (R + 
 
 ## Results
 
-The loop locks on transistors at all three corners, and the calibration logic locks every N from 10 to 20 around the sampled model at each corner. Every figure below comes from the CI run of the whole `signoff run` on the schematic netlists (transistors, ideal R and C), and each row names its bench. The settling run has a behavioural ring and divider fitted at its corner, the transistor run has every block on transistors, monitor included, at N = 20, and the model bench runs the RTL sequencer in Icarus around a sampled plant of the blocks measured at its corner. Corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, −40 °C, passives −20%).
+The loop locks on transistors at all three corners, and the calibration logic locks every N from 10 to 20 around the sampled model at each corner. Every figure below comes from the CI run of the whole `signoff run` (clean clone of 071b821) on the schematic netlists (transistors, ideal R and C), and each row names its bench. The settling run has a behavioural ring and divider fitted at its corner, the transistor run has every block on transistors, monitor included, at N = 20, and the model bench runs the RTL sequencer in Icarus around a sampled plant of the blocks measured at its corner. Corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, −40 °C, passives −20%).
 
 | Row | Limit | tt | ss | ff | Bench and run |
 |---|---|---|---|---|---|
@@ -66,21 +66,26 @@ The rows that are not built or not met, the parts still missing and the first-cu
 
 ### Bench times
 
-Simulator CPU minutes of one corner (`sim_cpu_min`, which every bench prints) in the CI run of a clean clone on 8 cores:
+Simulator CPU minutes of one corner (`sim_cpu_min`, which every bench prints) in the CI run of a clean clone of 071b821 on 8 cores:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 1.3 | 1.4 | 2.0 |
-| interp (2.5 / 5.0 GHz) | 2.2 / 1.2 | 2.6 / 1.3 | 2.6 / 1.5 |
-| settle | 3.3 | 5.3 | 3.3 |
-| loop | 13.9 | 15.3 | 15.1 |
-| model | 3.2 | 3.4 | 4.1 |
-| drift | 2.2 | 1.4 | 2.4 |
-| logic | 0.3 | | |
-| fault pump_mirror_fins (bench model) | 5.1 | 4.3 | 5.2 |
-| fault band_search_direction (bench logic) | 0.5 | | |
+| vco | 2.2 | 2.4 | 3.3 |
+| interp (2.5 / 4.0 / 5.0 GHz) | 1.7 / 1.8 / 1.1 | 1.9 / 1.8 / 1.6 | 2.9 / 2.2 / 2.1 |
+| interp at −40 °C (2.5 / 5.0 GHz) |  | 2.0 / 1.4 |  |
+| interp_mismatch (2.5 / 5.0 GHz) |  | 6.3 / 6.0 |  |
+| settle | 4.2 | 8.1 | 3.4 |
+| loop | 13.3 | 13.2 | 12.8 |
+| model | 7.9 | 7.8 | 10.7 |
+| jitter | 4.1 | 3.9 | 4.4 |
+| pump_mismatch | 4.3 | 4.3 | 4.7 |
+| drift | 2.4 | 1.4 | 2.7 |
+| logic | 0.3 |  |  |
+| fault band_search_direction (bench logic) | 0.5 |  |  |
+| fault interp_weights (bench interp at ss, −40 °C, 2.5 / 5.0 GHz) |  | 2.2 / 1.5 |  |
+| fault pump_mirror_fins (bench model) | 7.2 |  |  |
 
-The whole `signoff run` took 104 CPU-minutes of simulation and 24 minutes of wall time (spec 1106 s, faults 318 s), and the whole `.ci/run` 25 minutes. Any bench may take at most 20 CPU-minutes at one corner and the whole `signoff run` at most 150, because a CI machine may have only 2 cores. The divider, pump and bias benches have no rows yet and are run by hand with `make bench`.
+The whole `signoff run` took 166 CPU-minutes of simulation (spec 155, faults 11) and 28 minutes of wall time (spec 1221 s, faults 441 s), and the whole `.ci/run` 29 minutes. The same benches took up to 20% more CPU time in an earlier CI run of the same figures, so the CPU times carry that spread. Any bench may take at most 20 CPU-minutes at one corner and the whole `signoff run` at most 200, because a CI machine may have only 2 cores. The interp and pump faults rerun the ss cold row and the typical-corner copy of bandwidth_high, which keeps the faults at 11 CPU-minutes. The divider, pump and bias benches have no rows yet and are run by hand with `make bench`.
 
 ## Sign-off
 

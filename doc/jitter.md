@@ -86,7 +86,9 @@ Every figure below is an estimate from simulated sensitivities and device noise,
 | vctrl leakage with the pump off, nA | 0.08 | 0.39 | 0.09 |
 | `sim_cpu_min` | 2.85 | 2.61 | 3.16 |
 
-The row jitter is met at every corner, and the worst corner is tt at 3.52 ps. The stretch row (at most 3 ps) is met at ff only. It is printed and gates nothing.
+The table above was made before the pump, bias and presets were degenerated against mismatch (doc/pump-mismatch.md). The CI run of the merged design, with the redesigned monitor as well, gives 3.38, 3.32 and 2.90 ps at tt, ss and ff (bench jitter, schematic, estimate), with the pump and bias share at 0.45, 0.29 and 0.54 ps and the figure of merit at −230.8, −231.8 and −230.8 dB. At ff its V_hi ring run now reruns at a 2 ps step (doc/failures/jitter-fast-corner-step.md).
+
+The row jitter is met at every corner, and the worst corner is tt at 3.38 ps in that CI run. The stretch row (at most 3 ps) is met at ff only. It is printed and gates nothing.
 
 The figure of merit is 10·log10((σ_t/1 s)²·(P/1 mW)), with P the ring's power and the control path's power as this bench measures them. The ring's power is the mean supply power of the ring, its V-to-I and its band switches over the quiet cycles of the kick run. The control path's power is the supply power of the pump, bias cell and presets at the control deck's operating point with the pump off. The divider, buffers and monitor are not in P, so the figure is not the whole IP's. The loop bench's whole-IP power (1.27 mW at tt in the README) would give −228.0 dB at tt.
 
