@@ -85,7 +85,7 @@ Simulator CPU minutes of one corner (`sim_cpu_min`, which every bench prints) in
 | fault interp_weights (bench interp at ss, −40 °C, 2.5 / 5.0 GHz) |  | 2.2 / 1.5 |  |
 | fault pump_mirror_fins (bench model) | 7.2 |  |  |
 
-The whole `signoff run` took 166 CPU-minutes of simulation (spec 155, faults 11) and 28 minutes of wall time (spec 1221 s, faults 441 s), and the whole `.ci/run` 29 minutes. The same benches took up to 20% more CPU time in an earlier CI run of the same figures, so the CPU times carry that spread. Any bench may take at most 20 CPU-minutes at one corner and the whole `signoff run` at most 200, because a CI machine may have only 2 cores. The interp and pump faults rerun the ss cold row and the typical-corner copy of bandwidth_high, which keeps the faults at 11 CPU-minutes. The divider, pump and bias benches have no rows yet and are run by hand with `make bench`.
+The whole `signoff run` took 166 CPU-minutes of simulation (spec 155, faults 11) and 28 minutes of wall time (spec 1221 s, faults 441 s), and the whole `.ci/run` 29 minutes. In an earlier CI run with identical figures the same benches took up to 30% more CPU time, so these times carry that spread. Any bench may take at most 20 CPU-minutes at one corner and the whole `signoff run` at most 200, because a CI machine may have only 2 cores. The interp and pump faults rerun the ss cold row and the typical-corner copy of bandwidth_high, which keeps the faults at 11 CPU-minutes. The divider, pump and bias benches have no rows yet and are run by hand with `make bench`.
 
 ## Sign-off
 
