@@ -127,3 +127,17 @@ build/interp-sweep/%.txt: | netlists venv
 jitter-plot: venv
 	@mkdir -p doc/plots
 	$(PYTHON) -m clamon.plots phase_noise $(RUNS)/clamon.sim.jitter/spec/jitter/tt/phase_noise.csv doc/plots/phase_noise_tt.png --title "Phase noise at 5 GHz, tt: estimate from simulated ISF and device noise (bench jitter, schematic)"
+
+# Block diagram of the datasheet
+.PHONY: diagram
+diagram: venv
+	@mkdir -p doc/plots
+	$(PYTHON) -m clamon.diagram doc/plots/block_diagram.png
+
+# Results tables of doc/datasheet.md from the values of a whole signoff run, e.g.
+# make datasheet VALUES=build/signoff/clamon/spec/values.csv SOURCE="the CI run of commit 071b821"
+# It fails on a row with no figure that signoff/pending does not list.
+VALUES ?= build/signoff/clamon/spec/values.csv
+.PHONY: datasheet
+datasheet: venv
+	$(PYTHON) -m clamon.datasheet $(VALUES) --source "$(SOURCE)"
