@@ -1,0 +1,382 @@
+# CLAMON clock generator datasheet
+
+CLAMON is an integer-N clock generator for the fabric clock of a network-on-chip switch die. It multiplies a 250 MHz reference by N = 10 to 20, so you get 2.5 to 5.0 GHz in 250 MHz steps. A tristate phase-frequency detector drives a charge pump with a 4-bit current trim into a series-RC filter with a shunt capacitor, and the filter voltage tunes a four-stage pseudo-differential current-starved ring oscillator with 16 capacitor bands. A chain of TSPC 2/3 cells divides the ring's output back to the reference, and an inverter buffer drives the 20 fF clock spine.
+
+The ring's eight phases also feed a phase monitor, a time-to-digital converter whose capacitive interpolators and 16 arbiters read the ring phase into 32 codes at each reference edge. One code is 1/(32·f_out), 6.25 ps at 5 GHz. The calibration logic uses the monitor and a counter on the divided clock to pick the band, to measure the ring's gain and to set the pump current so that the loop bandwidth depends on ratios and not on process. The same readings give you the lock flags, a frequency count, a phase reading and a self-test.
+
+The IP is delivered as two parts that you connect together: the analog macro (`clamon` in spice/clamon.spice, with its leaf cells as xschem schematics) and the calibration logic (`clamon_logic` in rtl/, synthesisable SystemVerilog). Everything is designed on the ASAP7 predictive FinFET models at 0.7 V. ASAP7 has no analog layout, so every figure in this datasheet is pre-layout.
+
+## Block diagram
+
+![CLAMON block diagram](plots/block_diagram.png)
+
+The diagram is drawn by `make diagram`. The logic runs on `ref_clk`, which the macro's reference buffer makes from `ref_in`, except for a Gray counter on `div_clk`. Every pin that the logic drives into the macro comes straight from a flip-flop.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply `vdd` | 0.7 V ± 5% (0.665 to 0.735 V) |
+| Temperature | −40 to 125 °C |
+| Process | ASAP7 predictive models, tt, ss and ff cards |
+| Resistors and capacitors | ideal, ±20% over corners |
+| Reference `ref_in` | 250 MHz square wave, rail to rail |
+| Divider ratio N | 10 to 20 |
+| Output `clk_out` | N × 250 MHz, 2.5 to 5.0 GHz |
+| Output load | 20 fF spine plus its wire load |
+| Wire load in the schematics | 0.15 fF on every local net |
+| Device mismatch | 15 mV sigma threshold offset on every device |
+
+The benches drive `ref_in` through 1 kΩ with 20 ps edges and load `clk_out` with the 20 fF spine and its wire load. The sign-off corners are these:
+
+| Corner | Process | VDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 0.700 V | 25 °C | nominal |
+| ss | ss | 0.665 V | 125 °C | +20% |
+| ff | ff | 0.735 V | −40 °C | −20% |
+
+## Analog macro ports
+
+The subcircuit `clamon` in spice/clamon.spice has these ports. Every multi-bit input is binary with bit 0 as its least significant bit, except the band enables.
+
+| Port | Direction | Connect to | Function |
+|---|---|---|---|
+| `ref_in` | in | reference source | 250 MHz reference |
+| `en` | in | logic `bias_en` | Bias enable, active high |
+| `pfd_en` | in | logic `pfd_en` | Detector enable, low holds both detector flip-flops reset |
+| `sel0`, `sel1` | in | logic `ctl_sel[0]`, `ctl_sel[1]` | Control mux: 00 loop, 01 V_lo, 10 V_mid, 11 V_hi |
+| `t0` to `t3` | in | logic `trim[3:0]` | Pump trim code, 1 to 15 |
+| `n0` to `n4` | in | logic `div_n[4:0]` | Divider ratio N, 10 to 20 in use |
+| `c1` to `c15` | in | logic `band_en[15:1]` | Band capacitor enables, thermometer code. Band b asserts every c_i with i > b, so band 0 is the slowest. |
+| `ld0` to `ld2` | in | logic `mon_load[2:0]` | Monitor phase-bus load, 3.7, 7.4 and 14.8 fF on every phase bus |
+| `zero` | in | logic `zero` | Monitor zero mode |
+| `clk_out` | out | clock spine | Output clock |
+| `div_clk` | out | logic `div_clk` | Divided clock, also the detector's feedback |
+| `ref_clk` | out | logic `ref_clk` | Buffered reference, the logic's clock |
+| `m0` to `m31` | out | logic `mon[31:0]` | Arbiter outputs, a circular thermometer code |
+| `vdd`, `vss` | supply | | 0.7 V supply and ground |
+
+## Logic ports
+
+The module `clamon_logic` in rtl/clamon_logic.sv has these ports. You connect the register bus and the reset, and wire the rest to the macro as the table above shows.
+
+| Port | Direction | Function |
+|---|---|---|
+| `ref_clk` | in | Clock, from the macro's `ref_clk` |
+| `rst_n` | in | Reset, active low, asserted asynchronously and released through two flip-flops on `ref_clk` |
+| `div_clk` | in | Divided clock, from the macro |
+| `mon[31:0]` | in | Arbiter outputs, from the macro's `m0` to `m31` |
+| `bus_sel`, `bus_wr`, `bus_addr[3:0]`, `bus_wdata[15:0]` | in | Register bus, sampled on the rising edge of `ref_clk` |
+| `bus_rdata[15:0]` | out | Read data |
+| `bias_en`, `pfd_en`, `ctl_sel[1:0]`, `trim[3:0]`, `div_n[4:0]`, `band_en[15:1]`, `mon_load[2:0]`, `zero` | out | Macro controls |
+| `locked` | out | Loop locked, the same as STATUS bit 0 |
+| `cal_fail` | out | Calibration failed, the same as STATUS bit 1 |
+
+The logic's clock comes out of the macro, so `ref_in` must run for the reset to be released and for any register access. Your register bus must be synchronous to `ref_clk`. A write takes effect on the rising edge at which `bus_sel` and `bus_wr` are high. A read is registered on the rising edge at which `bus_sel` is high and `bus_wr` is low, so `bus_rdata` is valid from that edge on and holds until the next read.
+
+After reset the logic drives the macro with the bias off, the detector off, the ring on V_mid (`ctl_sel` = 10), trim 4, N = 20, band 0 and monitor load 0. One cycle after the reset is released the band enables follow BAND, which reads 8 until the first band search.
+
+## Registers
+
+| Address | Name | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0 | CTRL | read, write | 0x0028 | Enable, N, restart, self-test start and the overrides |
+| 1 | STATUS | read, write 1 to clear bits 3 and 8 | 0x0000 | Flags and sequencer state |
+| 2 | BAND | read, write | 0x0008 | Band in use, and the band override value on a write |
+| 3 | TRIM | read, write | 0x0004 | Trim code in use, and the trim override value on a write |
+| 4 | COUNT | read | 0x0000 | Divided-clock edges over the last 64-cycle window |
+| 5 | PHASE | read | 0x0000 | Last monitor reading minus ZERO |
+| 6 | ZERO | read | 0x0000 | Stored zero code |
+| 7 | GAIN | read | 0x0000 | Ring gain D from the last trim |
+| 8 | SELFTEST | read | 0x0000 | Self-test results |
+
+Addresses 9 to 15 read 0. A refused write (see Refused writes below) sets STATUS bit 3 and changes nothing else.
+
+### CTRL (address 0)
+
+| Bits | Name | Function |
+|---|---|---|
+| 0 | `enable` | 1 runs the IP and starts the calibration, 0 turns the bias off and returns the sequencer to idle |
+| 5:1 | N | Divider ratio, 10 to 20. A write that changes N restarts the calibration. |
+| 6 | `restart` | Write 1 to restart the calibration. Reads 0. |
+| 7 | `selftest` | Write 1 to start the self-test. Reads 0. |
+| 8 | band override | 1 uses BAND's written value and skips the band search |
+| 9 | trim override | 1 uses TRIM's written value and skips the gain trim and the reach check |
+| 10 | load override | 1 drives `mon_load` from bits 13:11 in place of the load table |
+| 13:11 | load value | Monitor load setting under the load override |
+| 15:14 | | Must be 0 |
+
+Every CTRL write carries every field. A write with N outside 10 to 20, or with bit 14 or 15 set, is refused as a whole. For example, 0x0029 enables the IP at N = 20, 0x0015 at N = 10, 0x0069 restarts it at N = 20 and 0x00A9 starts the self-test at N = 20.
+
+### STATUS (address 1)
+
+| Bits | Name | Function |
+|---|---|---|
+| 0 | locked | The loop is locked |
+| 1 | cal_fail | The calibration failed, and bits 4 to 7 give the cause |
+| 2 | calibrating | Enabled and neither locked nor failed |
+| 3 | bad write | A write was refused. Write 1 to clear. |
+| 4 | out of reach | The end band can't reach N·f_ref inside the control window |
+| 5 | trim clamped | The trim asked for a code outside 1 to 15 |
+| 6 | gain bad | The gain measurement was bad twice |
+| 7 | acquisition timed out | Acquisition timed out twice |
+| 8 | lock lost | Sticky loss-of-lock flag. Write 1 to clear. |
+| 12:9 | state | 0 idle, 1 start, 2 band, 3 zero, 4 trim, 5 precharge, 6 acquire, 7 locked, 8 fail |
+| 15:13 | | Read 0 |
+
+Bits 4 to 7 are cleared when the next calibration starts. A write of 1 to bit 8 does not clear it in the cycle in which a new loss of lock is detected.
+
+### BAND, TRIM, COUNT, PHASE, ZERO and GAIN
+
+| Register | Bits | Function |
+|---|---|---|
+| BAND | 3:0 | Reads the band in use (the search result, or the override value under the band override). A write of 0 to 15 sets the override value, and bits 15:4 must be 0. |
+| TRIM | 3:0 | Reads the trim code in use. A write of 1 to 15 sets the override value. A write of 0, or with bits 15:4 set, is refused. |
+| COUNT | 7:0 | Divided-clock edges over the last 64 reference cycles, 64 in lock. f_out = COUNT × N × f_ref / 64. |
+| PHASE | 4:0 | Delay from the ring's phase 0 to the reference edge, modulo one output period, in codes of 1/(32·f_out), less the path offset in ZERO |
+| ZERO | 4:0 | The monitor's own path offset, stored during calibration |
+| GAIN | 15:0 | D = (f(V_hi) − f(V_lo)) / f_ref in units of 1/2048, from the last gain trim |
+
+### SELFTEST (address 8)
+
+| Bits | Name | Function |
+|---|---|---|
+| 0 | done | The last self-test has finished |
+| 1 | count pass | The first count window after the request counted exactly 64 |
+| 2 | lock pass | Lock held through the whole test |
+| 3 | phase pass | Every reading stayed valid and within ±2 codes of the first one |
+| 4 | running | The self-test is running |
+
+A passed self-test reads 0x000F.
+
+### Refused writes
+
+These writes are refused and set STATUS bit 3: a CTRL write with N outside 10 to 20 or with bits 15:14 set, a BAND write above 15, a TRIM write of 0 or above 15, and a write to COUNT, PHASE, ZERO, GAIN, SELFTEST or addresses 9 to 15. The running configuration and the calibration carry on.
+
+## Start-up and calibration
+
+To start the IP:
+
+1. Apply the supply and run `ref_in`.
+2. Release `rst_n`. The logic leaves reset two `ref_clk` cycles later.
+3. Write CTRL with `enable` set and N (0x0029 for N = 20).
+4. Wait for `locked` or STATUS bit 0. If `cal_fail` is asserted instead, read STATUS bits 4 to 7 for the cause.
+
+The sequencer then runs the steps below. The same sequence runs again after a write that changes N, a write of `restart`, or a loss of lock.
+
+| State | `ctl_sel` | Detector | Length in reference cycles | What happens |
+|---|---|---|---|---|
+| start | 10 (V_mid) | off | 16 | The bias starts and the divider takes the new N |
+| band | 10 | off | 4 or 5 windows of 4 + 64 | Binary search of the band at V_mid on the divided-clock count |
+| zero | 10 | off | 8 | The monitor reads its own path offset, which is stored in ZERO |
+| trim | 01, then 11 | off | 2 windows of 6 + 64, and up to 16 | The ring's gain is measured between V_lo and V_hi and the trim code is set |
+| precharge | 10 | off | until the loop has been off for 160 | vctrl settles at V_mid |
+| acquire | 00 (loop) | on | until lock, at most 512 | The loop closes |
+| locked | 00 | on | until loss of lock | |
+| fail | 10 | off | until restart | `cal_fail` is asserted |
+
+The band search counts divided-clock edges over 64 reference cycles against a target of 64. It tries each bit of the band from the top and keeps a band that counts low, then compares the band found with the one above it and uses the one whose count lies closer to 64.
+
+The gain trim counts for 64 cycles at V_lo and at V_hi and sums the monitor's successive readings over the same cycles, which gives the ring frequency at each preset to 1/2048 of f_ref. Their difference D goes to GAIN. The logic then sets trim = round(G·N/D), with G fixed in the RTL. Because V_hi − V_lo and the pump unit both come from the same bias current, and the presets' resistor is of the same kind as the filter's, the crossover that follows does not depend on the ring's gain, N, the bias current or the resistor spread. A measurement whose readings spread by more than 5 codes, or that holds an invalid word, is repeated once.
+
+When the band found is 0 or 15, the trim's readings are also extrapolated to the edge of the control window (0.15 V to VDD − 0.15 V). If band 15 can't reach N·f_ref there, or band 0 can't get down to it, the calibration fails with the out-of-reach flag.
+
+The worst-case time from the enable to the locked flag is the lock_time row under Results.
+
+### Overrides
+
+The overrides let you bypass a calibration step, for example to bring up a die by hand. Write the value to BAND or TRIM first, then set the override bit in CTRL. A band override skips the band search, and a trim override skips the gain trim and the reach check. Both take effect on the next cycle, so a band written while locked can lose the lock and start a recalibration with the override in force. The load override drives the monitor's phase-bus load from CTRL bits 13:11 in place of the table that the logic looks up from the band and N. Changing it moves the monitor's fine steps, so use it for characterisation only.
+
+## Lock and loss of lock
+
+In the acquire state the count windows run back to back and the monitor is read every reference cycle. Lock is declared at the end of a window that counted 64 ± 1 while 32 readings in a row have stayed within ±2 codes of a held reading, compared modulo 32. The held phase is then taken from the current reading, and `locked` is asserted.
+
+Once locked, any of these is a loss of lock: four readings in a row more than 4 codes from the held phase (an invalid monitor word counts as one), or a window whose count is off 64 by more than 1. A loss deasserts `locked`, sets the sticky STATUS bit 8 and restarts the calibration from the start state.
+
+Acquisition has 512 reference cycles. After a first time-out vctrl is precharged again and acquisition is retried once.
+
+## Calibration failure
+
+The calibration ends in the fail state, with `cal_fail` asserted, in any of these cases:
+
+| Cause | STATUS bit | State of the IP |
+|---|---|---|
+| The end band can't reach the target in the control window | 4 | Band 0 or 15 and the measured trim in use |
+| The trim asked for a code of 0 or above 15 | 5 | Trim clamped to 1 or 15 |
+| The gain measurement was bad twice | 6 | TRIM keeps its earlier value |
+| Acquisition timed out twice | 7 | Band and trim as calibrated |
+
+In the fail state the bias stays on, the detector is off and the ring runs at V_mid. The IP stays there until you write `restart`, write a new N, or clear `enable`. A failure at the same N and conditions will normally repeat, so read the flags, BAND, TRIM and GAIN first.
+
+## Self-test
+
+The self-test checks the frequency, the lock and the monitored phase while the IP is locked. To run it, write CTRL with `selftest` set, `enable` set and the N in use (0x00A9 at N = 20). A write that changes N would restart the calibration and end the test.
+
+The test lasts 1024 reference cycles (4.1 µs). SELFTEST bit 4 is set while it runs, and bits 3:0 hold the result when it ends. It checks that the first count window that starts after the request counts exactly 64, that lock holds throughout, and that every monitor reading stays valid and within ±2 codes of the first one. A loss of lock ends the test at once with the lock bit clear. A request while the IP is not locked returns at once with only the done bit set (0x0001).
+
+## Monitor readings
+
+Interpolated phase k rises k/32 of an output period after ring phase 0. Arbiter k compares phase k with its complement k + 16 at the reference edge and drives `m(k)` and `m(k + 16)` from the two sides of its latch, so the 32 outputs form one circular run of ones. The logic removes single bubbles by a majority of three neighbours and takes the index of the last one of the run as the reading, which is the floor of the reference edge's delay after phase 0 in codes. A word with more than one run, or with fewer than 12 or more than 20 ones, is invalid.
+
+During the zero state the macro steers one gated phase-0 edge into the reference path, so the reading is the path's own offset. The logic stores it in ZERO and subtracts it modulo 32 from every later reading. To convert PHASE to time, multiply it by 1/(32·N·f_ref). At N = 20 one code is 6.25 ps. The monitor_accuracy row under Results gives the largest difference between PHASE and the delay that the simulator measures in the whole-loop transistor run.
+
+The phase-bus load is looked up from the index 2 × band + 10 − N, which is low where a fast corner reaches N in a low band:
+
+| Index | 1 or less | 2 to 3 | 4 | 5 to 7 | 8 to 10 | 11 to 13 | 14 to 19 | 20 or more |
+|---|---|---|---|---|---|---|---|---|
+| `mon_load` | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 |
+
+## Results
+
+Every row of the specification is held at the three corners unless its row names fewer. Each figure names its bench and the kind of run that produced it:
+
+| Run | What it is |
+|---|---|
+| transistor schematic | ngspice on the schematic netlists: ASAP7 transistors, ideal resistors and capacitors scaled by the corner, 0.15 fF of wire load on every local net, no layout |
+| settling run | Bench settle: transistor detector, pump, bias and presets with the filter, and a behavioural ring and divider fitted to their benches at the same corner, over 1 µs from at least 100 ps of phase error |
+| sampled model | Bench model: the RTL sequencer in Icarus, closed through cocotb around the sampled loop model, whose block figures are measured on the transistor schematic at the same corner |
+| estimate | Bench jitter: phase noise from the ring's simulated impulse sensitivity and the devices' `.noise`, through the sampled model. ngspice devices are silent in transient, so this is not a measurement of random jitter. |
+| RTL in Icarus | Bench logic: the self-checking cocotb cases around a plant of the blocks, and a reset test |
+| stock flow | Bench flow: the logic through the kit's stock OpenROAD flow on asap7 |
+
+The whole-loop transistor run (bench loop) has every block on transistors, the monitor included, at N = 20. It starts in lock at a control voltage found on the loaded ring, applies a 100 ps phase step and runs ten reference cycles. The settling run stands in for a full settling transient on transistors, which would take hours of CPU time a corner.
+
+A cell with two figures gives them in the order the Row column names. An empty cell is a corner that the row does not cover. A row marked pending is listed in signoff/pending, and a row without a figure shows its pending reason in place of the figure.
+
+### Rows of the specification
+
+<!-- datasheet:spec-rows begin -->
+Figures from the CI run of a clean clone of commit 071b821, whole signoff run on the schematic netlists.
+
+| Row | Measured | Limit | tt | ss | ff | Run | Status |
+|---|---|---|---|---|---|---|---|
+| `range_low` | lowest frequency of the lowest band over the control window | ≤ 2.5 GHz | 1.561 | 1.210 | 2.118 | vco, transistor schematic | met |
+| `range_high` | highest frequency of the highest band over the control window | ≥ 5 GHz | 6.418 | 5.274 | 7.756 | vco, transistor schematic | met |
+| `band_overlap` | least overlap of adjacent bands, as a share of the frequency where they meet | ≥ 5% | 23.86 | 11.39 | 34.21 | vco, transistor schematic | met |
+| `lock_time` | cold start to held lock, band search and trim included, worst N | ≤ 4 µs | 2.664 | 2.936 | 2.660 | model, sampled model | met |
+| `bandwidth_low` | lowest open-loop unity-gain frequency after trim, over N = 10 to 20 | ≥ 6 MHz | 8.933 | 7.311 | 8.760 | model, sampled model | met |
+| `bandwidth_high` | highest open-loop unity-gain frequency after trim, over N = 10 to 20 | ≤ 12 MHz | 9.583 | 9.408 | 9.539 | model, sampled model | met |
+| `phase_margin` | lowest phase margin after trim, over N = 10 to 20 | ≥ 55° | 62.62 | 62.15 | 59.68 | model, sampled model | met |
+| `jitter` | integrated 1 to 100 MHz at 5 GHz, from the ring's impulse sensitivity and the pump and bias noise through the model | ≤ 4 ps | 3.379 | 3.321 | 2.904 | jitter, estimate | met |
+| `jitter_stretch` | stretch goal for the integrated jitter | ≤ 3 ps | 3.379 | 3.321 | 2.904 | jitter, estimate | stretch, missed |
+| `power` | supply power of the whole transistor loop at 5 GHz | ≤ 20 mW | 1.096 |  |  | loop, transistor schematic | met |
+| `reference_spur` | sideband at the reference offset from the 5 GHz carrier, from the settled control ripple through the fitted gain | ≤ −35 dBc | −64.80 | −71.63 | −61.16 | settle, settling run | met |
+| `static_phase_error` | magnitude of the untrimmed static phase error at the detector inputs, settled | ≤ 20 ps | 3.076 | 7.108 | 1.483 | settle, settling run | met |
+| `monitor_accuracy` | largest difference, modulo one output period, between the monitor reading and the reference-to-phase-0 delay that ngspice measures | ≤ 2 LSB | 0.5155 | 0.5569 | 0.7188 | loop, transistor schematic | met |
+| `loop_start` | frequency error of the transistor run at its start, which the model is given | ≤ 300 ppm | 0.8894 | 6.914 | 170.3 | loop, transistor schematic | met |
+| `lock_typical_start` | phase error at the start of the settling run | ≥ 100 ps | 194.1 |  |  | settle, settling run | met |
+| `lock_typical_held` | largest phase error over the last 20 reference cycles of the settling run | ≤ 25 ps | 3.621 |  |  | settle, settling run | met |
+| `lock_typical_count` | largest difference between N and the output cycles counted in a divided-clock period of the transistor run | ≤ 0 | 0 |  |  | loop, transistor schematic | met |
+| `lock_typical_correction` | phase error removed toward zero over the ten reference cycles after the phase step of the transistor run | ≥ 5 ps | 115.4 |  |  | loop, transistor schematic | met |
+| `lock_start` | phase error at the start of the settling run | ≥ 100 ps | 194.1 | 192.3 | 194.2 | settle, settling run | met |
+| `lock_held` | largest phase error over the last 20 reference cycles of the settling run | ≤ 25 ps | 3.621 | 7.643 | 1.946 | settle, settling run | met |
+| `lock_count` | largest difference between N and the output cycles counted in a divided-clock period of the transistor run | ≤ 0 | 0 | 0 | 0 | loop, transistor schematic | met |
+| `lock_correction` | phase error removed toward zero over the ten reference cycles after the phase step of the transistor run | ≥ 5 ps | 115.4 | 121.7 | 111.5 | loop, transistor schematic | met |
+| `model_agreement` | largest difference of model and transistor phase error over the ten cycles after the phase step, as a share of the step | ≤ 20% | 8.949 | 10.83 | 7.154 | loop, transistor schematic | met |
+| `model_agreement_settling` | largest difference of model and settling-run phase error over the whole run, as a share of the starting error | ≤ 20% | 5.551 | 9.038 | 1.621 | settle, settling run | met |
+| `fine_step_low` (2.5 GHz / 5.0 GHz) | smallest fine step over 1/(32 f_out), no mismatch | ≥ 0.8 | 0.8914 / 0.9449 | 0.8787 / 0.9277 | 0.8583 / 0.8953 | interp, transistor schematic | met |
+| `fine_step_high` (2.5 GHz / 5.0 GHz) | largest fine step over 1/(32 f_out), no mismatch | ≤ 1.2 | 1.059 / 1.073 | 1.186 / 1.125 | 1.092 / 1.056 | interp, transistor schematic | met |
+| `dnl` (2.5 GHz / 5.0 GHz) | largest DNL magnitude over the fixed mismatch seeds, before any correction | ≤ 0.75 LSB |  | 0.6767 / 0.6824 |  | interp_mismatch, transistor schematic, mismatch seeds | met |
+| `dnl_stretch` (2.5 GHz / 5.0 GHz) | stretch goal for the DNL | ≤ 0.5 LSB |  | 0.6767 / 0.6824 |  | interp_mismatch, transistor schematic, mismatch seeds | stretch, missed |
+| `logic_bench` | failed cases of the self-checking logic bench, the calibration-failure case included | ≤ 0 | 0 |  |  | logic, RTL in Icarus | met |
+| `logic_reset` | outputs left unknown after reset in the Icarus reset test | ≤ 0 | 0 |  |  | logic, RTL in Icarus | met |
+| `flow_routing` | routing and antenna violations of the logic's stock flow | ≤ 0 | the logic and its stock-flow script are not built yet |  |  | flow, stock flow | not measured, pending |
+| `flow_setup` | worst setup slack at the slow and fast corners with a 5% derate | ≥ 0 ns | the logic and its stock-flow script are not built yet |  |  | flow, stock flow | not measured, pending |
+| `flow_hold` | worst hold slack at the slow and fast corners with a 5% derate | ≥ 0 ns | the logic and its stock-flow script are not built yet |  |  | flow, stock flow | not measured, pending |
+<!-- datasheet:spec-rows end -->
+
+### Rows of the project
+
+These rows add the drift of a band chosen at one temperature and supply extreme and held at the other, the fine steps where the monitor's load setting changes and at the slow and cold crossing, and the detector, pump, bias and presets under mismatch. A mismatch copy whose gain trim would need a code outside 1 to 15 is a clamp, which the logic reports as a calibration failure, and the model bench prints it as 0 MHz, 1000 MHz and 0°.
+
+<!-- datasheet:own-rows begin -->
+Figures from the CI run of a clean clone of commit 071b821, whole signoff run on the schematic netlists.
+
+| Row | Measured | Limit | tt | ss | ff | Run | Status |
+|---|---|---|---|---|---|---|---|
+| `drift_reach` | least reach margin of a band chosen at one temperature and supply extreme and held at the other, N = 10 and 20 | ≥ 0% | 8.799 | 5.229 | 3.757 | drift, transistor schematic | met |
+| `bandwidth_high_typical` | highest crossover after trim over N = 10 to 20 at the typical corner | ≤ 12 MHz | 9.583 |  |  | model, sampled model | met |
+| `static_error_mismatch` | largest untrimmed static phase error over 20 mismatch copies of detector, pump, bias and presets, at mid-window with each copy's own trim | ≤ 20 ps | 36.81 | 28.87 | 37.77 | pump_mismatch, transistor schematic, mismatch copies | missed, pending |
+| `bandwidth_low_mismatch` | lowest crossover after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets | ≥ 6 MHz | 4.135 | 4.236 | 0 | model, sampled model | missed, pending |
+| `bandwidth_high_mismatch` | highest crossover after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets | ≤ 12 MHz | 12.88 | 12.20 | 1000 | model, sampled model | missed, pending |
+| `phase_margin_mismatch` | lowest phase margin after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets, sampling delay included | ≥ 55° | 58.56 | 58.20 | 0 | model, sampled model | missed, pending |
+| `fine_step_load_low` (4.0 GHz) | smallest fine step over 1/(32 f_out) at N = 16, where the load setting changes at ss and tt, no mismatch | ≥ 0.8 | 0.8678 | 0.8392 | 0.8835 | interp, transistor schematic | met |
+| `fine_step_load_high` (4.0 GHz) | largest fine step over 1/(32 f_out) at N = 16, where the load setting changes at ss and tt, no mismatch | ≤ 1.2 | 1.175 | 1.202 | 1.061 | interp, transistor schematic | missed, pending |
+| `fine_step_cold_low` (2.5 GHz / 5.0 GHz, −40 °C) | smallest fine step over 1/(32 f_out) at ss, -40 C, 0.665 V, no mismatch | ≥ 0.8 |  | 0.8428 / 0.8879 |  | interp, transistor schematic | met |
+| `fine_step_cold_high` (2.5 GHz / 5.0 GHz, −40 °C) | largest fine step over 1/(32 f_out) at ss, -40 C, 0.665 V, no mismatch | ≤ 1.2 |  | 1.116 / 1.127 |  | interp, transistor schematic | met |
+<!-- datasheet:own-rows end -->
+
+You regenerate both tables from the values of a whole `signoff run` with `make datasheet VALUES=build/signoff/clamon/spec/values.csv SOURCE="..."`, where SOURCE names the run. The command fails on a row that has no figure unless signoff/pending lists it, on a row that misses its limit without being listed, and on a listed row that is met everywhere.
+
+### Plots
+
+![Ring bands at tt](plots/tuning_tt.png)
+
+Frequency of every band over the control voltage at tt (bench vco, transistor schematic). The shaded band is the 2.5 to 5.0 GHz output range.
+
+![Fine steps at tt](plots/fine_steps_tt.png)
+
+Monitor fine steps at tt (bench interp, transistor schematic).
+
+![Settling run at tt](plots/settle_tt.png)
+
+Phase error of the settling run at tt against the sampled model (bench settle, settling run).
+
+![Phase step at tt](plots/loop_step_tt.png)
+
+Response to a 100 ps phase step at tt against the sampled model (bench loop, transistor schematic).
+
+![Phase noise by source at tt](plots/phase_noise_tt.png)
+
+Phase noise at 5 GHz by source at tt (bench jitter, estimate from the simulated impulse sensitivity and device noise).
+
+![Routed logic](plots/routed_logic.png)
+
+The calibration logic after the kit's stock OpenROAD flow on asap7 (bench flow).
+
+## Wire-load study
+
+The specification asks how each margin moves when the wire loads double on the fine interpolator and the ring. The study and its figures are in doc/wire_load_study.md, and they are not summarised in this datasheet yet.
+
+## Corner crossings
+
+The sign-off corners pair the slow process with the hot end and the low supply, and the fast process with the cold end and the high supply. Each block's shortest bench was also run once, outside CI, at four other pairings that the specification's ranges allow: ss at −40 °C, ff at 125 °C and 0.665 V, ff with +20% resistors and capacitors, and ss with −20%. doc/crossings.md gives every figure.
+
+Two rows failed at a crossing and both were mended. Band 0 could not get below 2.5 GHz at ff, 125 °C and 0.665 V until its capacitor element was enlarged, and the row drift_reach now keeps that case in CI. The first-cut monitor's fine steps missed ±20% at ss and −40 °C, and the redesigned monitor meets them there, kept by the rows fine_step_cold_low and fine_step_cold_high. The redesigned monitor has not been rerun at the other three crossings. The detector's reset overlap (53.9 ps at ss and −40 °C, 63.0 ps at ss with −20% passives) and the precharge time miss the plan's budgets at the crossings. No row covers either, and the sequencer's precharge of 160 cycles (640 ns) covers the longest precharge measured (618 ns).
+
+## Unmet figures
+
+These are the figures that CLAMON does not meet, as listed in signoff/pending. No row of the specification is out of reach in the locked limits.
+
+In the run that the Results tables come from, every row of the specification that the benches measure is met at every corner. The logic's stock-flow rows (flow_routing, flow_setup and flow_hold) have no figure yet, because the flow script and its bench are not in place.
+
+Both stretch goals are missed. The jitter estimate is under 3 ps at ff only, and the DNL stays above 0.5 LSB at ss. The DNL comes from the fine-step pattern and the arbiters' input offsets over the phase-bus edge, which can't be made shorter without breaking the fine steps, so 0.5 LSB is not expected in this architecture.
+
+Four of the project's own rows are missed under mismatch of the detector, pump, bias and presets. The pump's up and down currents differ by enough to exceed 20 ps of static phase error on some copies, and the ratio of the pump unit to the preset current moves the bandwidth after trim outside 6 to 12 MHz. At ff one copy in 20 needs a trim code outside 1 to 15, which the logic reports as `cal_fail` with the clamp flag. The same rows are met without mismatch. Three attempts to mend this are recorded in doc/pump-mismatch.md. The largest fine step at ss and N = 16 (4.0 GHz) is just over 1.2 (row fine_step_load_high), because the load table gives that point the setting of ss at N = 20, where more load would cost DNL.
+
+The plan's budgets that the blocks miss are listed too. None of them is a row, and the rows that depend on them are met: the detector's reset overlap at ss, the pump's up-to-down match and the bias core under mismatch, the ring's gain spread and power, the monitor's bus edge, the jitter budget, and the 2 fF phase-bus stand-in of the ring benches.
+
+<!-- datasheet:pending begin -->
+| Item | Status |
+|---|---|
+| row `flow_routing` | the logic and its stock-flow script are not built yet |
+| row `flow_setup` | the logic and its stock-flow script are not built yet |
+| row `flow_hold` | the logic and its stock-flow script are not built yet |
+| row `static_error_mismatch` | 36.8 ps at tt, 28.9 ps at ss and 37.8 ps at ff over 20 mismatch copies (bench pump_mismatch, schematic); the pump's own sources set up against down, because degenerating them took the headroom of the upper trim codes (18.5 to 22.8 ps with them), three attempts recorded in doc/pump-mismatch.md |
+| row `bandwidth_low_mismatch` | 4.14 MHz at tt and 4.24 MHz at ss over 20 mismatch copies of pump, bias and presets, and at ff one copy clamps its trim at N = 11 to 20 and the others reach down to 3.64 MHz (bench model, schematic); the pump-to-preset ratio still moves by -30% to +79% at tt, three attempts recorded in doc/pump-mismatch.md |
+| row `bandwidth_high_mismatch` | 12.88 MHz at tt and 12.20 MHz at ss over 20 mismatch copies of pump, bias and presets, and at ff one copy clamps its trim and the others reach 15.85 MHz (bench model, schematic) |
+| row `phase_margin_mismatch` | at ff one of 20 mismatch copies clamps its trim at N = 11 to 20, and the others reach down to 46.3 deg (bench model, schematic); 58.6 deg at tt and 58.2 deg at ss |
+| row `fine_step_load_high` | largest fine step 1.202 at ss, N = 16 (4.0 GHz, band 13, load setting 0) against at most 1.2, 0.868 to 1.175 at tt and 0.883 to 1.061 at ff (bench interp, schematic, make interp-sweep); the load index 2 band + 10 - N gives ss at N = 20 the same setting, where more load would cost DNL |
+| `wire_load_study` | margins with the wire load doubled on the fine interpolator and the ring |
+| `datasheet` | doc/datasheet.md carries the figures of the CI run of 071b821, not of the final run, and no wire-load study figures |
+| `fault-sdc-units` | planted SDC period written in ns on the ps kit, caught by flow_setup |
+| `block-rows` | the divider, pump and bias benches print figures but have no rows of the project's own yet, so signoff run does not run them; the pump under mismatch has rows through bench pump_mismatch and the model bench |
+| `pump-reset-ss` | detector reset overlap 63.0 ps at ss against the planned 45 ps (bench pump, schematic); 33.2 ps at ff; 53.9 ps at ss, -40 C and 63.0 ps at ss with -20% passives (crossings) |
+| `pump-mismatch-budget` | up against down reaches 61% at tt, 35% at ss and 84% at ff over 20 mismatch copies, against the planned 10%; 2 kOhm of degeneration in the pump's sources brought it to 27%, 12% and 40% but left the upper trim codes no headroom at ss (bench pump_mismatch, schematic) |
+| `bias-core-mismatch` | the constant-gm core moves I_b by 30% sigma at tt, 13% at ss and 55% at ff under 15 mV per device (one device at a time, linear sum), so copies with a low I_b need trim codes above 15 or in the pump's compressed range (doc/failures/bias-core-mismatch.md) |
+| `ring-gain-spread` | ring gain spread over the window 16.7% at tt and 24.5% at ss against the planned 15% (bench vco, schematic); 27.9 to 39.5% at the four crossings; the model takes the local slope at each lock voltage, so the bandwidth rows hold |
+| `ring-power` | ring power 0.49 mW at 5 GHz at tt against the planned 3 mW (bench vco, schematic; 0.487 mW in bench jitter's kick run); the jitter estimate still meets 4 ps at every corner with it (3.38 ps at tt, 3.32 at ss, 2.90 at ff in the CI run, bench jitter, schematic, estimate), and the 3 ps stretch at ff only |
+| `monitor-edge` | arbiter-input edge 1.73 to 2.21 phase spacings at tt, ss and ff at 2.5, 3.75 and 5.0 GHz, 1.63 and 1.70 at ss, -40 C, against the planned 1.2 to 1.5 (bench interp, schematic); the capacitive interpolator needs about 1.6 or more for its fine steps, which stay within 0.843 to 1.186 over these runs |
+| `jitter-budget` | ring and V-to-I share of the jitter 3.29 ps at tt (3.26 at ss, 2.79 at ff) against the planned 1 ps, total 3.38 ps at tt in the CI run against the planned 2 ps; pump, filter and bias 0.77 ps against 1.5 ps (bench jitter, schematic, estimate from simulated ISF and device noise); the row's 4 ps is met |
+| `ring-bench-bus-load` | the ring decks of benches vco, drift, settle and jitter load each phase buffer with a 2 fF stand-in, while the monitor's phase bus now carries about 16 fF of interpolator capacitance and up to 25.9 fF of switched load; the phase buffer isolates the ring, and the whole-IP run of bench loop has the real bus |
+<!-- datasheet:pending end -->
