@@ -27,7 +27,7 @@ The diagram is drawn by `make diagram`. The logic runs on `ref_clk`, which the m
 | Wire load in the schematics | 0.15 fF on every local net |
 | Device mismatch | 15 mV sigma threshold offset on every device |
 
-The benches drive `ref_in` through 1 kΩ with 20 ps edges and load `clk_out` with the 20 fF spine and its wire load. The sign-off corners are these:
+The whole-loop bench drives `ref_in` through 1 kΩ with 20 ps edges and loads `clk_out` with the 20 fF spine and its wire load. The sign-off corners are these:
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -177,7 +177,7 @@ The sequencer then runs the steps below. The same sequence runs again after a wr
 
 The band search counts divided-clock edges over 64 reference cycles against a target of 64. It tries each bit of the band from the top and keeps a band that counts low, then compares the band found with the one above it and uses the one whose count lies closer to 64.
 
-The gain trim counts for 64 cycles at V_lo and at V_hi and sums the monitor's successive readings over the same cycles, which gives the ring frequency at each preset to 1/2048 of f_ref. Their difference D goes to GAIN. The logic then sets trim = round(G·N/D), with G fixed in the RTL. Because V_hi − V_lo and the pump unit both come from the same bias current, and the presets' resistor is of the same kind as the filter's, the crossover that follows does not depend on the ring's gain, N, the bias current or the resistor spread. A measurement whose readings spread by more than 5 codes, or that holds an invalid word, is repeated once.
+The gain trim counts for 64 cycles at V_lo and at V_hi and sums the differences of successive monitor readings over the same cycles, which gives the ring frequency at each preset to 1/2048 of f_ref. Their difference D goes to GAIN. The logic then sets trim = round(G·N/D), with G fixed in the RTL. Because V_hi − V_lo and the pump unit both come from the same bias current, and the presets' resistor is of the same kind as the filter's, the crossover that follows does not depend on the ring's gain, N, the bias current or the resistor spread. A measurement whose differences spread by more than 5 codes, or that holds an invalid word, is repeated once.
 
 When the band found is 0 or 15, the trim's readings are also extrapolated to the edge of the control window (0.15 V to VDD − 0.15 V). If band 15 can't reach N·f_ref there, or band 0 can't get down to it, the calibration fails with the out-of-reach flag.
 
