@@ -90,7 +90,7 @@ The table above was made before the pump, bias and presets were degenerated agai
 
 The row jitter is met at every corner, and the worst corner is tt at 3.38 ps in that CI run. The stretch row (at most 3 ps) is met at ff only. It is printed and gates nothing.
 
-The figure of merit is 10·log10((σ_t/1 s)²·(P/1 mW)), with P the ring's power and the control path's power as this bench measures them. The ring's power is the mean supply power of the ring, its V-to-I and its band switches over the quiet cycles of the kick run. The control path's power is the supply power of the pump, bias cell and presets at the control deck's operating point with the pump off. The divider, buffers and monitor are not in P, so the figure is not the whole IP's. The loop bench's whole-IP power (1.27 mW at tt in the README) would give −228.0 dB at tt.
+The figure of merit is 10·log10((σ_t/1 s)²·(P/1 mW)), with P the ring's power and the control path's power as this bench measures them. The ring's power is the mean supply power of the ring, its V-to-I and its band switches over the quiet cycles of the kick run. The control path's power is the supply power of the pump, bias cell and presets at the control deck's operating point with the pump off. The divider, buffers and monitor are not in P, so the figure is not the whole IP's. The loop bench's whole-IP power (1.10 mW at tt in the CI run of 071b821) would give −229.0 dB at tt.
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
