@@ -11,6 +11,12 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vctrl vx vss pwl(@CONTROL@)
 
+* short steps after each code change
+* A source with a corner at each forced point sets the solver's time points, because the run at ff lost its
+* step 0.5 ns after the change from code 1 to 2 at a 100 ps maximum step.
+Vgrid grid 0 pwl(@GRID@)
+Rgrid grid 0 1k
+
 * bias on, presets in loop mode
 Ven en_src vss {vdd}
 Ren en_src en 1k

@@ -23,7 +23,9 @@ PUMP_AVERAGE = 2e-9
 PUMP_SETTLED = 0.02
 PUMP_RAMP = 0.2e-9
 PUMP_EDGE = 20e-12
-PUMP_STEP = 100e-12
+PUMP_STEP = 400e-12
+PUMP_GRID = 50e-12
+PUMP_GRID_AFTER = 1e-9
 
 MISMATCH_CELLS = ("cp", "bias", "presets")
 MISMATCH_COPIES = 20
@@ -73,17 +75,30 @@ def pump_sources(settings, vdd, windows):
     return " ".join(control), [" ".join(points) for points in bits]
 
 
+def pump_grid(windows):
+    """PWL text with a corner every PUMP_GRID over the first PUMP_GRID_AFTER of each code.
+
+    Alternate corners are 1 mV high, so each is a corner of the waveform and a forced time point.
+    """
+    starts = [start for (code, _, start, _), (previous, _, _, _) in zip(windows[1:], windows[:-1]) if code != previous]
+    times = np.concatenate([start + np.arange(1, round(PUMP_GRID_AFTER / PUMP_GRID) + 1) * PUMP_GRID
+                            for start in starts])
+    times = np.unique(np.round(times / 1e-15) * 1e-15)
+    return " ".join(["0 0"] + [f"{t:.6e} {1e-3 * (index % 2):g}" for index, t in enumerate(times)])
+
+
 def pump_table(corner, settings):
     """Up and down pump currents (A), one row a trim code and one column a control voltage."""
     windows = pump_schedule(settings)
     stop = windows[-1][3]
     control, bits = pump_sources(settings, corner.vdd, windows)
+    grid = pump_grid(windows)
 
     # Rerun at half and then a quarter of the step if the solver's step collapses
     # BSIM-CMG decks here can collapse at one step size and run at a smaller one (seen at a code edge).
     for attempt, step in enumerate((PUMP_STEP, PUMP_STEP / 2, PUMP_STEP / 4)):
         body = ngspice.fill(PUMP_DECK, {"CONTROL": control, "TRIM0": bits[0], "TRIM1": bits[1], "TRIM2": bits[2],
-                                        "TRIM3": bits[3], "STEP": f"{step:.3g}", "STOP": f"{stop:.6e}"})
+                                        "TRIM3": bits[3], "GRID": grid, "STEP": f"{step:.3g}", "STOP": f"{stop:.6e}"})
         try:
             _, table = ngspice.run(corner, f"model_pump{'' if attempt == 0 else attempt}", body, stop=stop,
                                    data="pump.txt")

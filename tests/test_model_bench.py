@@ -34,9 +34,35 @@ def fixed_results(table):
 
 def test_pump_deck_has_only_known_placeholders():
     control, bits = bench_model.pump_sources(SETTINGS, 0.7, bench_model.pump_schedule(SETTINGS))
+    grid = bench_model.pump_grid(bench_model.pump_schedule(SETTINGS))
     text = ngspice.fill(bench_model.PUMP_DECK, {"CONTROL": control, "TRIM0": bits[0], "TRIM1": bits[1],
-                                                "TRIM2": bits[2], "TRIM3": bits[3], "STEP": "100p", "STOP": "1u"})
-    assert "Xcpa" in text and "Xcpb" in text and "tran 100p 1u 0 100p uic" in text
+                                                "TRIM2": bits[2], "TRIM3": bits[3], "GRID": grid,
+                                                "STEP": "400p", "STOP": "1u"})
+    assert "Xcpa" in text and "Xcpb" in text and "tran 400p 1u 0 400p uic" in text
+    assert f"Vgrid grid 0 pwl({grid})" in text
+
+
+def test_pump_grid_forces_steps_after_each_code_change_only():
+    print("forced time points of the pump run")
+    windows = bench_model.pump_schedule(SETTINGS)
+    values = [float(value) for value in bench_model.pump_grid(windows).split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(times) > 0)
+    assert set(levels[1:]) == {0.0, 1e-3}
+    changes = [start for (code, _, start, _), (previous, _, _, _) in zip(windows[1:], windows[:-1])
+               if code != previous]
+    assert len(changes) == 14
+    count = round(bench_model.PUMP_GRID_AFTER / bench_model.PUMP_GRID)
+    for start in changes:
+        inside = times[(times > start) & (times <= start + bench_model.PUMP_GRID_AFTER * 1.001)]
+        assert inside.size == count
+        assert inside[0] == pytest.approx(start + bench_model.PUMP_GRID)
+    # Nothing is forced over the first code or after a control step within a code
+    assert times.size == 1 + 14 * count
+    assert np.all(times[1:] > windows[0][3])
+    level_steps = [start for (code, _, start, _), (previous, _, _, _) in zip(windows[1:], windows[:-1])
+                   if code == previous]
+    assert not any(np.any((times > start) & (times < start + 2e-9)) for start in level_steps)
 
 
 def test_pump_schedule_visits_every_code_and_control_once():
@@ -165,7 +191,7 @@ def test_pump_run_retries_a_collapsed_step_and_stops_after_three(monkeypatch, tm
         return "", pump_run()
     monkeypatch.setattr(ngspice, "run", collapsing)
     up, _ = bench_model.pump_table(corner, SETTINGS)
-    assert steps == [100e-12, 50e-12] and up[3, 3] == pytest.approx(40e-6)
+    assert steps == [400e-12, 200e-12] and up[3, 3] == pytest.approx(40e-6)
 
     def always(corner, name, body, stop=None, data=None):
         steps.append(name)
