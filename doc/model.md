@@ -106,7 +106,7 @@ Half the pump unit with twice G puts the code at 7 to 10. Computed the same way,
 
 ## Mismatch
 
-The bench also measures 20 mismatch copies of bias, pump and presets at its corner and prints the crossover and margin over every N and copy, after the trim each copy's presets give (`model.bw_min_mismatch_mhz`, `model.bw_max_mismatch_mhz`, `model.pm_min_mismatch_deg`, `model.clamped_copies`). doc/pump-mismatch.md describes the measurement and gives its figures. It adds 1.5 to 3 CPU-minutes a corner, so a run now takes 6.5 to 9.2 CPU-minutes (sim_cpu_min at tt, ss and ff in doc/pump-mismatch.md).
+The bench also measures 20 mismatch copies of bias, pump and presets at its corner and prints the crossover and margin over every N and copy, after the trim each copy's presets give (`model.bw_min_mismatch_mhz`, `model.bw_max_mismatch_mhz`, `model.pm_min_mismatch_deg`, `model.clamped_copies`). doc/pump-mismatch.md describes the measurement and gives its figures. Its 20-copy legs run takes 2.5 to 4.5 CPU-minutes a corner (see Cost below).
 
 ## Planted fault
 
@@ -120,7 +120,21 @@ The [[fault]] entry tests/faults/pump_mirror_fins.patch draws every leg of the p
 
 ## Cost
 
-A run costs 3.2 to 4.1 CPU-minutes of simulators in the CI run (sim_cpu_min above), against a budget of 8 a corner. Measured separately at tt, the stepped pump run takes 1.1 CPU-minutes and each Icarus run 4 to 5 CPU-seconds. The ring sweep, the presets, the precharge and the divider take the rest. The script itself takes under 0.1 CPU-minute.
+The table gives the wall time of each part of a run at tt and ff on this machine with few other jobs (file times in the run folder of `signoff sim` of bench model), where wall time is close to CPU time. The pump row is the CPU time of the stepped pump run alone, before and after its change to a 400 ps maximum step with forced points after each code change (`clamon.bench_model.pump_table` at the bench's corner header, run outside signoff).
+
+| Part | tt | ff |
+|---|---|---|
+| Stepped pump run, 100 ps step | 59 s | 133 s (collapsed, rerun at 50 ps) |
+| Stepped pump run, 400 ps step and forced points | 23 s | 22 s |
+| Presets, bias start, precharge, divider | 16 s | 25 s |
+| Ring sweep (7 runs of `bench_vco.sweep`) | 114 s | 248 s |
+| Icarus runs, N = 10 to 20 | 34 s | 57 s |
+| Legs run, seed-free copy | 4 s | 11 s |
+| Legs run, 20 copies | 154 s | 263 s |
+
+Every figure of the bench and every N's and copy's progress line stayed the same with the new pump run at tt, ss and ff. sim_cpu_min was 6.33, 5.95 and 11.80 at tt, ss and ff before the change and 6.87, 6.72 and 6.97 after it, but the later runs shared the machine with up to 12 other jobs, which stretched the unchanged parts: the 20-copy legs run took 184 s at tt and 259 s at ss against 154 and 136 s, and the ring sweep at ff 171 s against 248 s. Compare the parts, not the totals.
+
+The legs run of 20 copies costs 63 to 107 ms of CPU a time point, and about 750 of its 2450 points fall in the first 8 ns, where its forced points hold the step short. Sparser forced points collapsed at ff (doc/failures/model-legs-step.md). At ff the ring sweep reruns its first control point at 2 ps and the divider run its step at 2 ps.
 
 ## Block figures for the logic bench
 

@@ -51,3 +51,5 @@ the bench therefore reruns with that finer pacer, then at a fixed 5 ps and 2.5 p
 The collapse itself is not cured, and at ff the ring runs of the same bench still collapse at 2 ps and rerun at
 1 ps, and the divider collapses at 4 ps and reruns at 2 ps. A rerun at fixed steps costs the settling run two to
 four times its paced time.
+
+At ss the paced run collapses at 46.8 ns ("trouble with node ref_in"), so every run at ss is the finer pacer's from zero. In `signoff sim` of bench settle at ss, the settling run took 381.5 of the bench's 425.6 CPU-seconds: about 22 in the collapsed paced run and 360 in the 740 ns run with the finer pacer (0.49 CPU-s a simulated ns). The ring and divider fits took 34.4 and the pump start 9.7. The run at ss lasts 185 reference cycles, the point where the sampled model has settled within 2 ps plus the 20 held cycles. Its figures come from the finer pacer's run, so pacing that avoids the collapse changes the run they come from, which was not tried.
