@@ -106,7 +106,7 @@ Half the pump unit with twice G puts the code at 7 to 10. Computed the same way,
 
 ## Mismatch
 
-The bench also measures 20 mismatch copies of bias, pump and presets at its corner and prints the crossover and margin over every N and copy, after the trim each copy's presets give (`model.bw_min_mismatch_mhz`, `model.bw_max_mismatch_mhz`, `model.pm_min_mismatch_deg`, `model.clamped_copies`). doc/pump-mismatch.md describes the measurement and gives its figures. Its 20-copy legs run takes 2.5 to 4.5 CPU-minutes a corner (see Cost below).
+The bench also measures 20 mismatch copies of bias, pump and presets at its corner and prints the crossover and margin over every N and copy, after the trim each copy's presets give (`model.bw_min_mismatch_mhz`, `model.bw_max_mismatch_mhz`, `model.pm_min_mismatch_deg`, `model.clamped_copies`). doc/pump-mismatch.md describes the measurement and gives its figures. Its 20-copy legs run takes 2.3 to 4.4 CPU-minutes a corner (see Cost below).
 
 ## Planted fault
 
