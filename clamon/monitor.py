@@ -17,6 +17,10 @@ BANDS = 16
 # A band lower than N asks for marks a fast corner, whose phase buffers need more load.
 LOAD_STEPS = (None, 2, 4, 5, 8, 11, 14, 20)
 
+# Lowest band that may run with no load. Below it the index reaches setting 0 only at the slow corner
+# at 4.0 GHz or less, where the bare bus edge is too short, so setting 1 is kept there.
+UNLOADED_BAND = 14
+
 
 def _code(value, name):
     if isinstance(value, bool) or not isinstance(value, numbers.Integral) or not 0 <= value < PHASES:
@@ -36,7 +40,10 @@ def load_setting(band, n):
         if isinstance(value, bool) or not isinstance(value, numbers.Integral) or not low <= value <= high:
             raise ValueError(f"{name} must be an integer from {low} to {high}, not {value!r}")
     index = 2 * band + 10 - n
-    return 7 - sum(1 for least in LOAD_STEPS[1:] if index >= least)
+    setting = 7 - sum(1 for least in LOAD_STEPS[1:] if index >= least)
+    if band < UNLOADED_BAND:
+        setting = max(setting, 1)
+    return setting
 
 
 def decode(bits):

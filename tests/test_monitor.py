@@ -1,8 +1,14 @@
 """Monitor reading tests"""
+import re
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from clamon import monitor
+
+ROOT = Path(__file__).resolve().parent.parent
 
 F_OUT = 5e9
 LSB = 1 / (32 * F_OUT)
@@ -124,6 +130,17 @@ def test_load_setting_at_the_searched_bands():
     assert monitor.load_setting(15, 20) == 0
 
 
+def test_load_setting_around_4ghz():
+    print("load: ss reaches N = 16 in band 13 and N = 17 to 20 in bands 14 and 15")
+    assert monitor.load_setting(13, 16) == 1
+    assert monitor.load_setting(12, 15) == 1
+    assert monitor.load_setting(14, 17) == 0
+    assert monitor.load_setting(14, 18) == 0
+    assert monitor.load_setting(15, 19) == 0
+    assert monitor.load_setting(10, 16) == 1
+    assert monitor.load_setting(6, 16) == 4
+
+
 def test_load_setting_falls_with_band_and_rises_with_n():
     for n in range(10, 21):
         settings = [monitor.load_setting(band, n) for band in range(16)]
@@ -132,6 +149,42 @@ def test_load_setting_falls_with_band_and_rises_with_n():
     for band in range(16):
         settings = [monitor.load_setting(band, n) for n in range(10, 21)]
         assert settings == sorted(settings)
+
+
+def rtl_table(folder, source=ROOT / "rtl" / "mon_load.sv"):
+    """Setting of rtl/mon_load.sv at every band and ratio from an Icarus run, as {(band, n): load}."""
+    binary = folder / "mon_load_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(source), str(ROOT / "tests" / "logic" / "mon_load_tb.sv")],
+                   check=True, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)
+    if "mon_load_tb: done" not in run.stdout:
+        raise RuntimeError("mon_load_tb did not finish")
+    found = re.findall(r"^band (\d+) n (\d+) load (\d+)$", run.stdout, re.MULTILINE)
+    return {(int(band), int(n)): int(load) for band, n, load in found}
+
+
+def test_rtl_load_table_equals_load_setting(tmp_path):
+    print("load: rtl/mon_load.sv in Icarus at every band and ratio")
+    table = rtl_table(tmp_path)
+    assert len(table) == 16 * 11
+    for (band, n), load in table.items():
+        assert load == monitor.load_setting(band, n), f"band {band}, N {n}"
+
+
+def test_rtl_load_table_check_sees_a_changed_band_limit(tmp_path):
+    source = tmp_path / "mon_load.sv"
+    text = (ROOT / "rtl" / "mon_load.sv").read_text()
+    source.write_text(text.replace("band >= 4'd14", "band >= 4'd13"))
+    table = rtl_table(tmp_path, source)
+    wrong = [key for key, load in table.items() if load != monitor.load_setting(*key)]
+    assert (13, 16) in wrong
+
+
+def test_rtl_load_table_that_cannot_compile_fails(tmp_path):
+    source = tmp_path / "mon_load.sv"
+    source.write_text((ROOT / "rtl" / "mon_load.sv").read_text().replace("endmodule", ""))
+    with pytest.raises(subprocess.CalledProcessError):
+        rtl_table(tmp_path, source)
 
 
 @pytest.mark.parametrize("band, n", [(0, 9), (0, 21), (-1, 10), (16, 10), (3.0, 10), (3, 15.0), (None, 10), (True, 10)])

@@ -332,8 +332,8 @@ async def load_table(dut):
     harness = await start(dut, n=20)
     problems = []
 
-    # Step the band override over every band and read the table at two ratios
-    for n in (10, 20):
+    # Step the band override over every band and read the table at three ratios
+    for n in (10, 16, 20):
         for band in range(16):
             await harness.write(BAND, band)
             await harness.write(CTRL, ctrl_word(enable=1, n=n, band_override=1))
