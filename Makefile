@@ -47,6 +47,8 @@ plots: venv
 	$(PYTHON) -m clamon.plots tuning $(RUNS)/clamon.sim.vco/spec/vco/tt/tuning.csv doc/plots/tuning_tt.png --title "Ring bands at tt (bench vco, schematic)"
 	$(PYTHON) -m clamon.plots response $(RUNS)/clamon.sim.settle/spec/settle/tt/response.csv doc/plots/settle_tt.png --title "Settling run at tt (bench settle, behavioural ring and divider)"
 	$(PYTHON) -m clamon.plots response $(RUNS)/clamon.sim.loop/spec/loop/tt/response.csv doc/plots/loop_step_tt.png --title "100 ps step at tt (bench loop, transistors)"
+# Fine steps of every code at tt, from make bench BENCH=interp CORNER=tt
+	$(MAKE) --no-print-directory fine-steps-plot
 
 # Logic bench outside signoff, into build/logic
 logic: venv
@@ -127,3 +129,12 @@ build/interp-sweep/%.txt: | netlists venv
 jitter-plot: venv
 	@mkdir -p doc/plots
 	$(PYTHON) -m clamon.plots phase_noise $(RUNS)/clamon.sim.jitter/spec/jitter/tt/phase_noise.csv doc/plots/phase_noise_tt.png --title "Phase noise at 5 GHz, tt: estimate from simulated ISF and device noise (bench jitter, schematic)"
+
+# Fine steps of every code at tt from the last interp run (make bench BENCH=interp CORNER=tt first)
+INTERP_TT := $(RUNS)/clamon.sim.interp/spec/interp/tt
+.PHONY: fine-steps-plot
+fine-steps-plot: venv
+	@mkdir -p doc/plots
+	$(PYTHON) -m clamon.plots fine_steps $(INTERP_TT)_fout_ghz_2.5/steps.csv $(INTERP_TT)_fout_ghz_5.0/steps.csv \
+	  doc/plots/fine_steps_tt.png --label "2.5 GHz, N = 10" --label "5.0 GHz, N = 20" \
+	  --title "Fine steps at tt (bench interp, schematic, no mismatch)"

@@ -128,6 +128,12 @@ def load_from_logic(corner, f_out):
     return n, band, load
 
 
+def write_steps(path, instants, steps):
+    """Table of each code's decision instant in the idle period and its step over 1/(32 f_out)."""
+    rows = np.column_stack([np.arange(monitor.PHASES), np.asarray(instants) * 1e12, steps])
+    np.savetxt(path, rows, delimiter=",", header="code,instant_ps,step_ratio", comments="", fmt="%.6g")
+
+
 def run(corner):
     f_out = output_frequency()
     period = 1 / f_out
@@ -146,6 +152,9 @@ def run(corner):
     instants = monitor.decision_instants(time, differences, window, f_out)
     steps = monitor.fine_steps(instants, f_out)
     ngspice.progress("interp: steps " + " ".join(f"{s:.2f}" for s in steps))
+
+    # Keep the steps of every code for the fine-step plot
+    write_steps(corner.folder / "steps.csv", instants, steps)
 
     # Edge at the arbiter inputs
     edges = [monitor.crossing_slew(time, differences[k % 16], window + instants[k], corner.vdd)

@@ -10,6 +10,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+PHASES = 32
+
+# Rows fine_step_low and fine_step_high
+STEP_LIMITS = (0.8, 1.2)
+
 
 def read_csv(path):
     path = Path(path)
@@ -74,14 +79,49 @@ def phase_noise(path, output, title):
     print(f"plots: wrote {output}")
 
 
+def fine_steps(paths, labels, output, title):
+    if len(paths) != len(labels):
+        raise SystemExit(f"plots: {len(paths)} step tables but {len(labels)} labels")
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=110)
+    for path, label in zip(paths, labels):
+        names, values = read_csv(path)
+        if names != ["code", "instant_ps", "step_ratio"] or values.shape[0] != PHASES:
+            raise SystemExit(f"plots: {path} is not a table of {PHASES} fine steps")
+        if not np.all(np.isfinite(values)) or not np.array_equal(values[:, 0], np.arange(PHASES)):
+            raise SystemExit(f"plots: garbled fine steps in {path}")
+        axes.plot(values[:, 0], values[:, 2], "o-", markersize=3, linewidth=1, label=label)
+
+    # Shade the limits of the fine-step rows
+    low, high = STEP_LIMITS
+    axes.axhspan(low, high, color="0.92", zorder=0)
+    axes.set_ylim(min(low - 0.05, axes.get_ylim()[0]), max(high + 0.05, axes.get_ylim()[1]))
+    axes.set_xticks(range(0, PHASES + 1, 4))
+    axes.set_xlabel("code")
+    axes.set_ylabel("step over 1/(32 f_out)")
+    axes.set_title("\n".join(textwrap.wrap(title, 60)), fontsize=8)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Draw a datasheet plot from a bench table")
-    parser.add_argument("kind", choices=("tuning", "response", "phase_noise"))
-    parser.add_argument("table")
-    parser.add_argument("output")
+    parser.add_argument("kind", choices=("tuning", "response", "phase_noise", "fine_steps"))
+    parser.add_argument("files", nargs="+", metavar="file", help="the bench table (several for fine_steps), then the PNG")
     parser.add_argument("--title", default="")
+    parser.add_argument("--label", action="append", default=[], help="name of each fine-step table, in order")
     arguments = parser.parse_args(argv)
-    {"tuning": tuning, "response": response, "phase_noise": phase_noise}[arguments.kind](arguments.table, arguments.output, arguments.title)
+    if len(arguments.files) < 2:
+        parser.error("give a table and the output PNG")
+    tables, output = arguments.files[:-1], arguments.files[-1]
+    if arguments.kind == "fine_steps":
+        fine_steps(tables, arguments.label, output, arguments.title)
+        return
+    if len(tables) != 1:
+        parser.error(f"{arguments.kind} takes one table")
+    {"tuning": tuning, "response": response, "phase_noise": phase_noise}[arguments.kind](tables[0], output, arguments.title)
 
 
 if __name__ == "__main__":
