@@ -33,7 +33,8 @@ def edges(corner, seed, f_out, load):
     period = 1 / f_out
     rise = EDGE_SHARE * period / 0.8
     start = rise / 2 + 20e-12
-    stop = start + (SETTLE + 1.25) * period
+    # Round the end time as the deck writes it, so the end-of-run check holds at any f_out
+    stop = float(f"{start + (SETTLE + 1.25) * period:.6g}")
     values = {
         "SUPPLY": corner.vdd, "PERIOD": f"{period:.6g}", "RISE": f"{rise:.6g}", "START": f"{start:.6g}",
         "LOAD0": corner.vdd if load & 1 else 0, "LOAD1": corner.vdd if load & 2 else 0,

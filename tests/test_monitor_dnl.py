@@ -269,3 +269,22 @@ def test_arbiter_level_out_of_reach_fails():
     levels[0] = 0.9
     with pytest.raises(ValueError):
         bench.transfer(table, found, PERIOD, PERIOD, levels, np.zeros(len(bench.ARBITERS)))
+
+
+@pytest.mark.parametrize("f_out", [2.5e9, 4.0e9, 4.25e9, 5.0e9])
+def test_edge_deck_end_time_matches_the_check(monkeypatch, f_out):
+    from clamon import bench_interp_mismatch as bench
+    from clamon import ngspice
+    seen = {}
+
+    def fake_run(corner, name, body, stop=None, **options):
+        seen["body"], seen["stop"] = body, stop
+        return "", {"time": np.array([0.0, stop])}
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    corner = type("Corner", (), {"vdd": 0.665})()
+    print(f"edges: end time of the edge deck at {f_out / 1e9:g} GHz")
+    bench.edges(corner, 1, f_out, 1)
+    written = [line.split() for line in seen["body"].splitlines() if line.startswith("tran ")]
+    assert len(written) == 1
+    assert float(written[0][2]) == seen["stop"]
