@@ -120,11 +120,29 @@ def searched_band(corner, n):
     return band
 
 
+def forced_setting(text):
+    """Load setting from --at load_setting=S, which replaces the table's in a load study."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise SystemExit(f"SIGNOFF_LOAD_SETTING is not a number: {text!r}") from None
+    if not value.is_integer() or not 0 <= value <= 7:
+        raise SystemExit(f"SIGNOFF_LOAD_SETTING must be a setting from 0 to 7, not {text!r}")
+    return int(value)
+
+
 def load_from_logic(corner, f_out):
     """Divider ratio, searched band and the load setting that the logic takes from them."""
     n = round(f_out / monitor.REFERENCE_HZ)
     band = searched_band(corner, n)
     load = monitor.load_setting(band, n)
+
+    # Take a forced setting for a load study, and say so
+    text = os.environ.get("SIGNOFF_LOAD_SETTING")
+    if text is not None:
+        forced = forced_setting(text)
+        ngspice.progress(f"load setting forced to {forced} in place of the table's {load}")
+        load = forced
     return n, band, load
 
 

@@ -17,9 +17,11 @@ BANDS = 16
 # A band lower than N asks for marks a fast corner, whose phase buffers need more load.
 LOAD_STEPS = (None, 2, 4, 5, 8, 11, 14, 20)
 
-# Lowest band that may run with no load. Below it the index reaches setting 0 only at the slow corner
-# at 4.0 GHz or less, where the bare bus edge is too short, so setting 1 is kept there.
+# Setting 0 needs band 14 or above and an index of at most 21. Below band 14 the index reaches 20 only at
+# ss at 4.0 GHz or less, and above 21 only where the ring is slower than at ss and 125 C, which happens at
+# -40 C, where the phase buffers are fast. The bare bus edge is too short at both, so setting 1 is kept.
 UNLOADED_BAND = 14
+UNLOADED_INDEX_MAX = 21
 
 
 def _code(value, name):
@@ -41,7 +43,7 @@ def load_setting(band, n):
             raise ValueError(f"{name} must be an integer from {low} to {high}, not {value!r}")
     index = 2 * band + 10 - n
     setting = 7 - sum(1 for least in LOAD_STEPS[1:] if index >= least)
-    if band < UNLOADED_BAND:
+    if band < UNLOADED_BAND or index > UNLOADED_INDEX_MAX:
         setting = max(setting, 1)
     return setting
 

@@ -9,10 +9,11 @@ module mon_load (
     logic signed [6:0] index;
     assign index = $signed({2'b00, band, 1'b0}) + 7'sd10 - $signed({2'b00, n});
 
-    // Look up the load, more capacitance at lower index. Setting 0 also needs band 14 or above,
-    // because below it the index reaches 20 only at the slow corner at 4.0 GHz or less.
+    // Look up the load, more capacitance at lower index. Setting 0 also needs band 14 or above and
+    // an index of at most 21, because below band 14 the index reaches 20 only at ss at 4.0 GHz or
+    // less, and above 21 only with the slow ring and fast phase buffers of -40 C.
     always_comb begin
-        if (index >= 7'sd20 && band >= 4'd14)
+        if (index >= 7'sd20 && index <= 7'sd21 && band >= 4'd14)
             load = 3'd0;
         else if (index >= 7'sd14)
             load = 3'd1;

@@ -141,14 +141,33 @@ def test_load_setting_around_4ghz():
     assert monitor.load_setting(6, 16) == 4
 
 
+def test_load_setting_at_ss_and_minus_40():
+    print("load: ss at -40 C reaches N = 14 to 20 in bands 12, 13, 14 and 15")
+    assert monitor.load_setting(12, 14) == 1
+    assert monitor.load_setting(13, 15) == 1
+    assert monitor.load_setting(14, 16) == 1
+    assert monitor.load_setting(15, 17) == 1
+    assert monitor.load_setting(15, 18) == 1
+    assert monitor.load_setting(15, 19) == 0
+    assert monitor.load_setting(15, 20) == 0
+
+
 def test_load_setting_falls_with_band_and_rises_with_n():
+    # Up to index 21, the slowest that a hot corner reaches
     for n in range(10, 21):
-        settings = [monitor.load_setting(band, n) for band in range(16)]
+        settings = [monitor.load_setting(band, n) for band in range(16) if 2 * band + 10 - n <= 21]
         assert settings == sorted(settings, reverse=True)
         assert set(settings) <= set(range(8))
     for band in range(16):
-        settings = [monitor.load_setting(band, n) for n in range(10, 21)]
+        settings = [monitor.load_setting(band, n) for n in range(10, 21) if 2 * band + 10 - n <= 21]
         assert settings == sorted(settings)
+
+
+def test_load_setting_above_index_21_is_1():
+    print("load: bands that only -40 C reaches for their N")
+    slow = [(band, n) for band in range(16) for n in range(10, 21) if 2 * band + 10 - n > 21]
+    assert (14, 16) in slow and (15, 18) in slow
+    assert all(monitor.load_setting(band, n) == 1 for band, n in slow)
 
 
 def rtl_table(folder, source=ROOT / "rtl" / "mon_load.sv"):
@@ -171,13 +190,16 @@ def test_rtl_load_table_equals_load_setting(tmp_path):
         assert load == monitor.load_setting(band, n), f"band {band}, N {n}"
 
 
-def test_rtl_load_table_check_sees_a_changed_band_limit(tmp_path):
+@pytest.mark.parametrize("old, new, point", [("band >= 4'd14", "band >= 4'd13", (13, 16)),
+                                             ("index <= 7'sd21", "index <= 7'sd22", (14, 16))])
+def test_rtl_load_table_check_sees_a_changed_limit(tmp_path, old, new, point):
     source = tmp_path / "mon_load.sv"
     text = (ROOT / "rtl" / "mon_load.sv").read_text()
-    source.write_text(text.replace("band >= 4'd14", "band >= 4'd13"))
+    assert old in text
+    source.write_text(text.replace(old, new))
     table = rtl_table(tmp_path, source)
     wrong = [key for key, load in table.items() if load != monitor.load_setting(*key)]
-    assert (13, 16) in wrong
+    assert point in wrong
 
 
 def test_rtl_load_table_that_cannot_compile_fails(tmp_path):
@@ -255,3 +277,22 @@ def test_edge_time_of_a_ramp():
     assert monitor.edge_time(time, 0.7 - ramp, 0.07, 0.63, 0, rising=False) == pytest.approx(80e-12, rel=1e-3)
     with pytest.raises(ValueError):
         monitor.edge_time(time, ramp, 0.07, 0.63, 160e-12)
+
+
+# Load setting forced for a study
+@pytest.mark.parametrize("text, setting", [("0", 0), ("1.0", 1), ("7", 7)])
+def test_forced_load_setting(monkeypatch, text, setting):
+    from clamon import bench_interp
+    monkeypatch.setattr(bench_interp, "searched_band", lambda corner, n: 13)
+    monkeypatch.delenv("SIGNOFF_LOAD_SETTING", raising=False)
+    assert bench_interp.load_from_logic(None, 4.0e9) == (16, 13, 1)
+    monkeypatch.setenv("SIGNOFF_LOAD_SETTING", text)
+    print(f"load: setting forced with {text!r}")
+    assert bench_interp.load_from_logic(None, 4.0e9) == (16, 13, setting)
+
+
+@pytest.mark.parametrize("text", ["8", "-1", "0.5", "one", ""])
+def test_forced_load_setting_rejects_other_values(text):
+    from clamon import bench_interp
+    with pytest.raises(SystemExit):
+        bench_interp.forced_setting(text)
