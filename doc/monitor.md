@@ -16,58 +16,67 @@ A passive node is the weighted sum of two bus edges, so it only splits the phase
 
 Each capacitor has its top plate on the bus and its bottom plate grounded by an n-channel switch, so the switch sees the full supply on both edges (doc/failures/monitor-load-switch.md). The switches are wide enough that their resistance does not bend the bus edge (doc/failures/monitor-load-switch-size.md).
 
-To first order the band fixes the ratio of bus edge to phase spacing, because the phase buffers and the ring both follow the transistors' speed. The runs below show that the fast corner still needs more load than the slow one at the same band, so rtl/mon_load.sv looks the setting up from the index 2 × band + 10 − N. A band that is low for its N marks a fast corner.
+To first order the band fixes the ratio of bus edge to phase spacing, because the phase buffers and the ring both follow the transistors' speed. The runs below show that the fast corner still needs more load than the slow one at the same band, so rtl/mon_load.sv looks the setting up from the index 2 × band + 10 − N. A band that is low for its N marks a fast corner. Setting 0 also needs band 14 or above and an index of at most 21. Below band 14 the index reaches 20 only at ss at 4.0 GHz or less, and above 21 only at −40 °C, where the ring is slow and the phase buffers are fast. The bare bus edge is too short at both (doc/failures/monitor-load-index-4ghz.md, doc/failures/monitor-load-cold.md).
 
-| Index | Setting `ld2:ld0` | Bus load |
-|---|---|---|
-| 1 or less | 7 | 25.9 fF |
-| 2 to 3 | 6 | 22.2 fF |
-| 4 | 5 | 18.5 fF |
-| 5 to 7 | 4 | 14.8 fF |
-| 8 to 10 | 3 | 11.1 fF |
-| 11 to 13 | 2 | 7.4 fF |
-| 14 to 19 | 1 | 3.7 fF |
-| 20 or more | 0 | none |
+| Index | Band | Setting `ld2:ld0` | Bus load |
+|---|---|---|---|
+| 1 or less | any | 7 | 25.9 fF |
+| 2 to 3 | any | 6 | 22.2 fF |
+| 4 | any | 5 | 18.5 fF |
+| 5 to 7 | any | 4 | 14.8 fF |
+| 8 to 10 | any | 3 | 11.1 fF |
+| 11 to 13 | any | 2 | 7.4 fF |
+| 14 to 19 | any | 1 | 3.7 fF |
+| 20 to 21 | 13 or less | 1 | 3.7 fF |
+| 20 to 21 | 14 or more | 0 | none |
+| 22 or more | any | 1 | 3.7 fF |
 
-`clamon.monitor.load_setting` mirrors the table for the benches. Bench interp and bench interp_mismatch run the band search first, as bench jitter does (the ring in every band at V_mid from one bench_vco sweep, then the search of rtl/band_search.sv on the counts), and load the monitor with the table's setting for that band and N. Bench loop takes the setting from the band it runs in.
+`clamon.monitor.load_setting` mirrors the table for the benches, and tests/test_monitor.py runs rtl/mon_load.sv in Icarus at every band and N against it. Bench interp and bench interp_mismatch run the band search first, as bench jitter does (the ring in every band at V_mid from one bench_vco sweep, then the search of rtl/band_search.sv on the counts), and load the monitor with the table's setting for that band and N. Bench loop takes the setting from the band it runs in.
 
 The bands that the search reaches, and the settings they give, are these.
 
-| N | tt band / setting | ss band / setting | ff band / setting |
-|---|---|---|---|
-| 10 | 3 / 4 | 7 / 1 | 0 / 7 |
-| 11 | 4 / 4 | 8 / 1 | 0 / 7 |
-| 12 | 6 / 3 | 9 / 1 | 1 / 7 |
-| 13 | 7 / 2 | 10 / 1 | 2 / 7 |
-| 14 | 8 / 2 | 11 / 1 | 3 / 6 |
-| 15 | 9 / 2 | 12 / 1 | 5 / 4 |
-| 16 | 10 / 1 | 13 / 0 | 6 / 4 |
-| 17 | 11 / 1 | 14 / 0 | 7 / 4 |
-| 18 | 12 / 1 | 14 / 0 | 8 / 3 |
-| 19 | 13 / 1 | 15 / 0 | 9 / 3 |
-| 20 | 14 / 1 | 15 / 0 | 10 / 3 |
+| N | tt band / setting | ss band / setting | ff band / setting | ss, −40 °C, band / setting |
+|---|---|---|---|---|
+| 10 | 3 / 4 | 7 / 1 | 0 / 7 | 8 / 1 |
+| 11 | 4 / 4 | 8 / 1 | 0 / 7 | 9 / 1 |
+| 12 | 6 / 3 | 9 / 1 | 1 / 7 | 10 / 1 |
+| 13 | 7 / 2 | 10 / 1 | 2 / 7 | 11 / 1 |
+| 14 | 8 / 2 | 11 / 1 | 3 / 6 | 12 / 1 |
+| 15 | 9 / 2 | 12 / 1 | 5 / 4 | 13 / 1 |
+| 16 | 10 / 1 | 13 / 1 | 6 / 4 | 14 / 1 |
+| 17 | 11 / 1 | 14 / 0 | 7 / 4 | 15 / 1 |
+| 18 | 12 / 1 | 14 / 0 | 8 / 3 | 15 / 1 |
+| 19 | 13 / 1 | 15 / 0 | 9 / 3 | 15 / 0 |
+| 20 | 14 / 1 | 15 / 0 | 10 / 3 | 15 / 0 |
 
-The bands come from the search on the ring frequencies at V_mid that bench interp printed at each corner (V_mid 0.3497 V at tt, 0.3327 V at ss, 0.3669 V at ff).
+The bands come from the search on the ring frequencies at V_mid that bench interp printed at each corner (V_mid 0.3497 V at tt, 0.3327 V at ss, 0.3669 V at ff). The runs of the load-table attempts below printed V_mid 0.3511 V at tt, 0.3339 V at ss and 0.3681 V at ff, and the search on their frequencies gives the same bands at every N. The bands at ss and −40 °C come from the search on the frequencies of the run at 4.0 GHz there (V_mid 0.3332 V), and the runs at 2.5, 3.5 to 4.75 and 5.0 GHz found the same.
 
 ## Fine steps
 
-Bench interp (schematic, no mismatch) gives these fine steps over 1/(32 f_out) and bus edges. The 2.5 and 5.0 GHz runs are those of the final refpath, and the 3.75 GHz runs came before its reset-pulse change, which does not move the summing nodes.
+Bench interp (schematic, no mismatch) gives these fine steps over 1/(32 f_out) and bus edges. The 2.5 and 5.0 GHz runs are those of the final refpath, and the 3.75 GHz runs came before its reset-pulse change, which does not move the summing nodes. The 4.0 GHz runs (rows fine_step_load_low and fine_step_load_high) ran with attempt 1 of the load table below, which gives every point of this table the setting of the present table, and with it the tt runs at 2.5 and 5.0 GHz gave the figures of the table again.
 
 | Corner | f_out | Band | Setting | Steps | Edge (phase spacings) | sim_cpu_min |
 |---|---|---|---|---|---|---|
 | tt | 2.5 GHz | 3 | 4 | 0.891 to 1.059 | 2.12 | 1.85 |
 | tt | 3.75 GHz | 9 | 2 | 0.928 to 1.036 | 2.03 | 2.06 |
 | tt | 5.0 GHz | 14 | 1 | 0.945 to 1.073 | 1.91 | 1.21 |
+| tt | 4.0 GHz | 10 | 1 | 0.868 to 1.175 | 1.70 | 1.48 |
 | ss | 2.5 GHz | 7 | 1 | 0.879 to 1.186 | 1.73 | 1.95 |
 | ss | 3.75 GHz | 12 | 1 | 0.949 to 1.073 | 2.21 | 2.08 |
+| ss | 4.0 GHz | 13 | 1 | 0.940 to 1.088 | 2.30 | 1.67 |
 | ss | 5.0 GHz | 15 | 0 | 0.928 to 1.125 | 1.81 | 1.20 |
 | ff | 2.5 GHz | 0 | 7 | 0.858 to 1.092 | 1.93 | 2.28 |
 | ff | 3.75 GHz | 5 | 4 | 0.873 to 1.084 | 1.94 | 2.23 |
+| ff | 4.0 GHz | 6 | 4 | 0.883 to 1.061 | 2.04 | 1.99 |
 | ff | 5.0 GHz | 10 | 3 | 0.895 to 1.056 | 2.06 | 1.57 |
 
 At ss and −40 °C (0.665 V, passives +20%, the ss_cold crossing of `make crossings`) bench interp gives 0.843 to 1.116 at 2.5 GHz (band 8, setting 1, 1.63 spacings) and 0.888 to 1.127 at 5.0 GHz (band 15, setting 0, 1.70 spacings), in 1.80 and 1.22 CPU-minutes. The first cut had steps up to 1.325 and 1.250 there.
 
-The tightest point of this table is ss at 2.5 GHz, 0.014 under the upper limit. Setting 2 there gave 0.921 to 1.052 at 2.2 spacings, but a DNL of 0.794 LSB on seed 1 of bench interp_mismatch, against 0.670 with setting 1, so the table takes the shorter edge. The project rows fine_step_load_low and fine_step_load_high hold N = 16 (4.0 GHz), where ss moves from setting 1 to 0 and tt from 2 to 1, so both run the shortest edge of their new setting. These are the tightest points of the sweep below.
+The tightest point of this table is tt at 4.0 GHz, 0.025 under the upper limit, and then ss at 2.5 GHz, 0.014 under it. Setting 2 at ss and 2.5 GHz gave 0.921 to 1.052 at 2.2 spacings, but a DNL of 0.794 LSB on seed 1 of bench interp_mismatch, against 0.670 with setting 1, so the table takes the shorter edge. The project rows fine_step_load_low and fine_step_load_high hold N = 16 (4.0 GHz), where tt moves from setting 2 to 1 and runs the shortest edge of its new setting. At ss the table moves from setting 1 to 0 between N = 16 and 17, so ss runs the longest edge of setting 1 at N = 16.
+
+The plot below shows the step of every code at tt, from the runs of this table. Draw it with `make fine-steps-plot` after `make bench BENCH=interp CORNER=tt`, which writes each run's steps to steps.csv in its run folder.
+
+![Fine steps at tt](plots/fine_steps_tt.png)
 
 ## Fine steps over N
 
@@ -81,13 +90,79 @@ The tightest point of this table is ss at 2.5 GHz, 0.014 under the upper limit. 
 | 13 | 3.25 | 7 / 2: 0.894 to 1.102 (1.82) | 10 / 1: 0.966 to 1.034 (2.01) | 2 / 7: 0.861 to 1.066 (2.40) |
 | 14 | 3.50 | 8 / 2: 0.917 to 1.055 (1.93) | 11 / 1: 0.971 to 1.055 (2.11) | 3 / 6: 0.862 to 1.066 (2.32) |
 | 15 | 3.75 | 9 / 2: 0.928 to 1.036 (2.03) | 12 / 1: 0.949 to 1.073 (2.21) | 5 / 4: 0.873 to 1.084 (1.94) |
-| 16 | 4.00 | 10 / 1: 0.868 to 1.175 (1.70) | 13 / 0: 0.839 to 1.202 (1.70) | 6 / 4: 0.883 to 1.061 (2.04) |
+| 16 | 4.00 | 10 / 1: 0.868 to 1.175 (1.70) | 13 / 1: 0.940 to 1.088 (2.30) | 6 / 4: 0.883 to 1.061 (2.04) |
 | 17 | 4.25 | 11 / 1: 0.891 to 1.163 (1.74) | 14 / 0: 0.863 to 1.138 (1.73) | 7 / 4: 0.882 to 1.063 (2.13) |
 | 18 | 4.50 | 12 / 1: 0.912 to 1.137 (1.79) | 14 / 0: 0.885 to 1.125 (1.76) | 8 / 3: 0.877 to 1.091 (1.91) |
 | 19 | 4.75 | 13 / 1: 0.931 to 1.106 (1.85) | 15 / 0: 0.907 to 1.131 (1.79) | 9 / 3: 0.890 to 1.066 (1.99) |
 | 20 | 5.00 | 14 / 1: 0.945 to 1.073 (1.91) | 15 / 0: 0.928 to 1.125 (1.81) | 10 / 3: 0.895 to 1.056 (2.06) |
 
-Every run but one meets ±20%. At ss and N = 16 (4.0 GHz, band 13, setting 0) the largest step is 1.202, 0.002 over the limit, at an edge of 1.70 spacings. The index of that point is 20, the same as at ss and N = 20, where setting 1 would lengthen the edge and cost DNL, so the table was left as it is and signoff/pending lists the point. The sweep ran before the reset-pulse change of doc/failures/monitor-zero-pulse.md, which moves the arbiter clock but not the summing nodes, so its fine steps stand and its code readings are not quoted here.
+Every run meets ±20%. The sweep first ran with setting 0 at ss and N = 16 (band 13), where the largest step was 1.202, 0.002 over the limit, at an edge of 1.70 spacings. The table now keeps setting 1 there (next section), and the ss entry at N = 16 is the run with that setting. No other setting of the table changed, and the other 32 entries were not rerun. The sweep ran before the reset-pulse change of doc/failures/monitor-zero-pulse.md, which moves the arbiter clock but not the summing nodes, so its fine steps stand and its code readings are not quoted here.
+
+## Load table at 4.0 GHz and at −40 °C
+
+The first table gave setting 0 to every ss point from N = 16 to 20, because above 4.0 GHz the search at ss moves up one band for every two steps of N (bands 13, 14, 14, 15 and 15), so the index stays at 20 or 21. Without load the bus edge grows with f_out, so N = 16 had the shortest edge, 1.70 spacings, and a step of 1.202 (doc/failures/monitor-load-index-4ghz.md). Setting 1 at the same index would have lengthened the edge at N = 20 as well, where row dnl is held.
+
+The first change, attempt 1 below, gives setting 0 only from band 14. Of the points that the search reaches at tt, ss and ff, only ss at N = 16 changes, from setting 0 to 1. A linear index with other weights was considered and not run. An index a × band − c × N keeps every reached point's setting and separates ss at N = 16 from N = 18 and 20 only for 2 < a/c < 7/3 (for example 9 × band − 4 × N), with one step of margin, and it moves 25 of the 176 band and N pairs against 16 for the band limit.
+
+| Run (bench interp, schematic) | Band | Setting | Steps | Edge (spacings) | sim_cpu_min |
+|---|---|---|---|---|---|
+| ss, 4.0 GHz | 13 | 1 | 0.940 to 1.088 | 2.30 | 1.67 |
+| tt, 4.0 GHz | 10 | 1 | 0.868 to 1.175 | 1.70 | 1.48 |
+| ff, 4.0 GHz | 6 | 4 | 0.883 to 1.061 | 2.04 | 1.99 |
+| ss, −40 °C, 2.5 GHz (row fine_step_cold) | 8 | 1 | 0.843 to 1.116 | 1.63 | 3.07 |
+| ss, −40 °C, 5.0 GHz (row fine_step_cold) | 15 | 0 | 0.888 to 1.127 | 1.70 | 2.10 |
+
+Rows fine_step_load_low and fine_step_load_high are met at the three corners, the largest step at ss by 0.112. The settings at 2.5 and 5.0 GHz did not change at any corner or at −40 °C, so the DNL results below stand and bench interp_mismatch was not rerun there. The logic bench passes with the table (`signoff sim signoff/clamon.toml logic`, 0 failures, 0.25 CPU-minutes), and its load-table case now also reads N = 16.
+
+The DNL at 4.0 GHz was run to see what the longer edge costs, although row dnl holds only 2.5 and 5.0 GHz. Setting 0 was forced with `--at load_setting=0`, which benches interp and interp_mismatch take in place of the table's setting.
+
+| Bench interp_mismatch, ss, 4.0 GHz, 20 seeds | Setting 1 (the table) | Setting 0 (forced) |
+|---|---|---|
+| DNL | 0.846 LSB | 0.828 LSB |
+| INL | 0.735 LSB | 0.542 LSB |
+| DNL of the input crossings alone | 0.247 LSB | 0.617 LSB |
+| Slew at the arbiter inputs | 72.1 ps (2.31 spacings) | 53.0 ps (1.70 spacings) |
+| Missing codes | 0 | 0 |
+| sim_cpu_min | 6.02 | 5.26 |
+
+Both settings miss 0.75 LSB at 4.0 GHz, setting 0 through its uneven steps and setting 1 through its longer edge, so setting 1 costs 0.018 LSB there. A load between the two (about half of ld0's 3.7 fF) would put the edge near 2.0 spacings, between the two causes, but the load bits have no such step. No row holds the DNL at 4.0 GHz, and signoff/pending lists it.
+
+### At −40 °C
+
+The band search reads the ring, which is slower at −40 °C than at the hot end of its corner (band 14 at 4.0 GHz at ss and −40 °C, against 13 at 125 °C), while the phase buffers are faster there. The index then marks a slower corner than the buffers are and gives too little load. With attempt 1, bench interp at −40 °C (schematic, no mismatch) gave these steps.
+
+| Corner | f_out | Band | Setting | Steps | Edge (spacings) | sim_cpu_min |
+|---|---|---|---|---|---|---|
+| ss | 3.5 GHz | 12 | 1 | 0.955 to 1.067 | 1.85 | 3.06 |
+| ss | 3.75 GHz | 13 | 1 | 0.972 to 1.043 | 1.94 | 3.04 |
+| ss | 4.0 GHz | 14 | 0 | 0.807 to 1.358 | 1.55 | 1.64 |
+| ss | 4.25 GHz | 15 | 0 | 0.829 to 1.293 | 1.59 | 2.25 |
+| ss | 4.5 GHz | 15 | 0 | 0.849 to 1.232 | 1.63 | 2.91 |
+| ss | 4.75 GHz | 15 | 0 | 0.870 to 1.177 | 1.67 | 2.12 |
+| tt | 2.5 GHz | 4 | 3 | 0.853 to 1.138 | 1.69 | 1.91 |
+| tt | 3.0 GHz | 6 | 3 | 0.908 to 1.045 | 1.95 | 1.68 |
+| tt | 3.5 GHz | 9 | 1 | 0.793 to 1.247 | 1.58 | 2.22 |
+| tt | 4.0 GHz | 11 | 1 | 0.845 to 1.148 | 1.67 | 1.55 |
+| tt | 5.0 GHz | 14 | 1 | 0.927 to 1.118 | 1.80 | 1.36 |
+
+The first table had given these points the same settings, and also setting 0 at ss at 3.5 and 3.75 GHz, which attempt 1 mends. Rows fine_step_cold_low and fine_step_cold_high hold only 2.5 and 5.0 GHz at ss, where the steps pass (doc/failures/monitor-load-cold.md).
+
+At ss and −40 °C the search reaches index 22 and 23 from 4.0 to 4.5 GHz (bands 14, 15 and 15 at N = 16, 17 and 18), which no corner at its own temperature reaches, since ss at 125 °C has the slowest ring and stops at 21. Attempt 2 therefore keeps setting 1 above index 21, and it changes no other point of tt, ss or ff. The runs below are bench interp at ss and −40 °C with setting 1, forced with `--at load_setting=1` before the table took it, and at 4.0 GHz again through the table.
+
+| f_out | Band | Setting | Steps | Edge (spacings) | sim_cpu_min |
+|---|---|---|---|---|---|
+| 4.0 GHz | 14 | 1 (forced) | 0.959 to 1.059 | 2.03 | 1.46 |
+| 4.25 GHz | 15 | 1 (forced) | 0.934 to 1.073 | 2.10 | 1.24 |
+| 4.5 GHz | 15 | 1 (forced) | 0.927 to 1.085 | 2.17 | 1.75 |
+| 4.0 GHz | 14 | 1 (table) | 0.959 to 1.059 | 2.03 | 1.63 |
+
+At 4.75 and 5.0 GHz (index 21 and 20) setting 0 stays, with 1.177 and 1.127. tt at −40 °C and 3.5 GHz is still out, 0.793 to 1.247. Its band 9 at N = 14 lies between the bands of tt (8) and ss (11) at their own temperatures, so the table can't tell a cold tt die there from a slower corner at the hot end, which needs less load. signoff/pending lists that point.
+
+| Attempt | Table | Figures | Outcome |
+|---|---|---|---|
+| 0 | Setting from the index alone | ss, 4.0 GHz: 0.839 to 1.202 (make interp-sweep) | fine_step_load_high missed by 0.002 |
+| 1 | Setting 0 needs band 14 or above | ss, 4.0 GHz: 0.940 to 1.088, DNL 0.846 LSB (0.828 with setting 0) | fine_step_load_high met; ss at −40 °C, 4.0 to 4.5 GHz, 1.232 to 1.358 |
+| 2 | Attempt 1, and setting 1 above index 21 (the product) | ss at −40 °C, 4.0 to 4.5 GHz: 0.927 to 1.085 | ss at −40 °C mended; tt at −40 °C, 3.5 GHz, 1.247 |
 
 ## Measuring the DNL
 
@@ -189,6 +264,7 @@ Adding the INL of 0.56 LSB under mismatch to the loop's 0.46 LSB gives 1.02 LSB 
 |---|---|---|
 | interp | one corner and frequency, band search included (about 0.5 of it) | 1.2 to 2.3 |
 | interp_mismatch | ss, 2.5 and 5.0 GHz together | 11.5 |
+| interp_mismatch | ss, 4.0 GHz alone | 5.3 to 6.0 |
 | loop | one corner, N = 20 | 12.2 to 12.7 |
 | logic | cases around the plant, tt | 0.32 |
 
