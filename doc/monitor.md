@@ -80,7 +80,7 @@ The plot below shows the step of every code at tt, from the runs of this table. 
 
 ## Fine steps over N
 
-`make -j3 interp-sweep` runs bench interp at every N and at tt, ss and ff, and keeps each printout in build/interp-sweep. The table gives the band, the setting, the smallest and largest fine step over 1/(32 f_out), and the bus edge in phase spacings (bench interp, schematic, no mismatch). The 33 runs took 68.4 CPU-minutes of simulation, eight of them the runs of the fine-step table above.
+`make -j3 interp-sweep` runs bench interp at every N and at tt, ss and ff, and keeps each printout in build/interp-sweep. The table gives the band, the setting, the smallest and largest fine step over 1/(32 f_out), and the bus edge in phase spacings (bench interp, schematic, no mismatch), from the sweep with the present load table. Its 33 runs took 67.9 CPU-minutes of simulation. The target's own command also runs the rows fine_step_cold_low and fine_step_cold_high at each corner and N, at −40 °C, which doubles its time, so these runs added `--at temp=` with the corner's own temperature (125 °C at ss, 25 °C at tt, −40 °C at ff). Five of them are the 4.0 GHz runs and the tt runs at 2.5 and 5.0 GHz of the fine-step table above.
 
 | N | f_out (GHz) | tt | ss | ff |
 |---|---|---|---|---|
@@ -96,7 +96,7 @@ The plot below shows the step of every code at tt, from the runs of this table. 
 | 19 | 4.75 | 13 / 1: 0.931 to 1.106 (1.85) | 15 / 0: 0.907 to 1.131 (1.79) | 9 / 3: 0.890 to 1.066 (1.99) |
 | 20 | 5.00 | 14 / 1: 0.945 to 1.073 (1.91) | 15 / 0: 0.928 to 1.125 (1.81) | 10 / 3: 0.895 to 1.056 (2.06) |
 
-Every run meets ±20%. The sweep first ran with setting 0 at ss and N = 16 (band 13), where the largest step was 1.202, 0.002 over the limit, at an edge of 1.70 spacings. The table now keeps setting 1 there (next section), and the ss entry at N = 16 is the run with that setting. No other setting of the table changed, and the other 32 entries were not rerun. The sweep ran before the reset-pulse change of doc/failures/monitor-zero-pulse.md, which moves the arbiter clock but not the summing nodes, so its fine steps stand and its code readings are not quoted here.
+Every run meets ±20%. A first sweep with setting 0 at ss and N = 16 (band 13) gave 1.202 there, 0.002 over the limit, at an edge of 1.70 spacings, and the same figures as this one at every other point. That sweep ran before the reset-pulse change of doc/failures/monitor-zero-pulse.md, which moves the arbiter clock but not the summing nodes.
 
 ## Load table at 4.0 GHz and at −40 °C
 
