@@ -142,6 +142,7 @@ The band search reads the ring, which is slower at −40 °C than at the hot end
 | tt | 2.5 GHz | 4 | 3 | 0.853 to 1.138 | 1.69 | 1.91 |
 | tt | 3.0 GHz | 6 | 3 | 0.908 to 1.045 | 1.95 | 1.68 |
 | tt | 3.5 GHz | 9 | 1 | 0.793 to 1.247 | 1.58 | 2.22 |
+| tt | 3.75 GHz | 10 | 1 | 0.820 to 1.155 | 1.63 | 2.18 |
 | tt | 4.0 GHz | 11 | 1 | 0.845 to 1.148 | 1.67 | 1.55 |
 | tt | 5.0 GHz | 14 | 1 | 0.927 to 1.118 | 1.80 | 1.36 |
 
