@@ -129,7 +129,7 @@ Both settings miss 0.75 LSB at 4.0 GHz, setting 0 through its uneven steps and s
 
 ### At −40 °C
 
-The band search reads the ring, which is slower at −40 °C than at the hot end of its corner (band 14 at 4.0 GHz at ss and −40 °C, against 13 at 125 °C), while the phase buffers are faster there. The index then marks a slower corner than the buffers are and gives too little load. With attempt 1, bench interp at −40 °C (schematic, no mismatch) gave these steps.
+The band search reads the ring, which is slower at −40 °C than at the hot end of its corner (band 14 at 4.0 GHz at ss and −40 °C, against 13 at 125 °C), while the phase buffers are faster there. The index then marks a slower corner than the buffers are and gives too little load. With attempt 1, bench interp at −40 °C (schematic, no mismatch) gave these steps. The tt run at 3.75 GHz ran with attempt 2, which gives every tt point here the same setting.
 
 | Corner | f_out | Band | Setting | Steps | Edge (spacings) | sim_cpu_min |
 |---|---|---|---|---|---|---|
