@@ -174,48 +174,48 @@ C {lab_pin.sym} 1320 750 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 1320 720 0 0 {name=l90 lab=vss}
 T {2 fins: on-resistance times element under 3% of a stage delay} 1260 770 0 0 0.15 0.15 {}
 T {wire load on each driven net} 1560 660 0 0 0.15 0.15 {}
-C {capa.sym} 1560 720 0 0 {name=Cw1 value=\{cwire\} m=1}
+C {capa.sym} 1560 720 0 0 {name=Cw1 value=\{cwire_ring\} m=1}
 C {lab_pin.sym} 1560 690 0 0 {name=l91 lab=b1}
 C {lab_pin.sym} 1560 750 0 0 {name=l92 lab=vss}
-C {capa.sym} 1820 720 0 0 {name=Cw2 value=\{cwire\} m=1}
+C {capa.sym} 1820 720 0 0 {name=Cw2 value=\{cwire_ring\} m=1}
 C {lab_pin.sym} 1820 690 0 0 {name=l93 lab=b2}
 C {lab_pin.sym} 1820 750 0 0 {name=l94 lab=vss}
-C {capa.sym} 0 960 0 0 {name=Cw3 value=\{cwire\} m=1}
+C {capa.sym} 0 960 0 0 {name=Cw3 value=\{cwire_ring\} m=1}
 C {lab_pin.sym} 0 930 0 0 {name=l95 lab=b3}
 C {lab_pin.sym} 0 990 0 0 {name=l96 lab=vss}
-C {capa.sym} 260 960 0 0 {name=Cw4 value=\{cwire\} m=1}
+C {capa.sym} 260 960 0 0 {name=Cw4 value=\{cwire_ring\} m=1}
 C {lab_pin.sym} 260 930 0 0 {name=l97 lab=b4}
 C {lab_pin.sym} 260 990 0 0 {name=l98 lab=vss}
-C {capa.sym} 520 960 0 0 {name=Cw5 value=\{cwire\} m=1}
+C {capa.sym} 520 960 0 0 {name=Cw5 value=\{cwire_ring\} m=1}
 C {lab_pin.sym} 520 930 0 0 {name=l99 lab=b5}
 C {lab_pin.sym} 520 990 0 0 {name=l100 lab=vss}
-C {capa.sym} 780 960 0 0 {name=Cw6 value=\{cwire\} m=1}
+C {capa.sym} 780 960 0 0 {name=Cw6 value=\{cwire_ring\} m=1}
 C {lab_pin.sym} 780 930 0 0 {name=l101 lab=b6}
 C {lab_pin.sym} 780 990 0 0 {name=l102 lab=vss}
-C {capa.sym} 1040 960 0 0 {name=Cw7 value=\{cwire\} m=1}
+C {capa.sym} 1040 960 0 0 {name=Cw7 value=\{cwire_ring\} m=1}
 C {lab_pin.sym} 1040 930 0 0 {name=l103 lab=b7}
 C {lab_pin.sym} 1040 990 0 0 {name=l104 lab=vss}
-C {capa.sym} 1300 960 0 0 {name=Cw8 value=\{cwire\} m=1}
+C {capa.sym} 1300 960 0 0 {name=Cw8 value=\{cwire_ring\} m=1}
 C {lab_pin.sym} 1300 930 0 0 {name=l105 lab=b8}
 C {lab_pin.sym} 1300 990 0 0 {name=l106 lab=vss}
-C {capa.sym} 1560 960 0 0 {name=Cw9 value=\{cwire\} m=1}
+C {capa.sym} 1560 960 0 0 {name=Cw9 value=\{cwire_ring\} m=1}
 C {lab_pin.sym} 1560 930 0 0 {name=l107 lab=b9}
 C {lab_pin.sym} 1560 990 0 0 {name=l108 lab=vss}
-C {capa.sym} 1820 960 0 0 {name=Cw10 value=\{cwire\} m=1}
+C {capa.sym} 1820 960 0 0 {name=Cw10 value=\{cwire_ring\} m=1}
 C {lab_pin.sym} 1820 930 0 0 {name=l109 lab=b10}
 C {lab_pin.sym} 1820 990 0 0 {name=l110 lab=vss}
-C {capa.sym} 0 1200 0 0 {name=Cw11 value=\{cwire\} m=1}
+C {capa.sym} 0 1200 0 0 {name=Cw11 value=\{cwire_ring\} m=1}
 C {lab_pin.sym} 0 1170 0 0 {name=l111 lab=b11}
 C {lab_pin.sym} 0 1230 0 0 {name=l112 lab=vss}
-C {capa.sym} 260 1200 0 0 {name=Cw12 value=\{cwire\} m=1}
+C {capa.sym} 260 1200 0 0 {name=Cw12 value=\{cwire_ring\} m=1}
 C {lab_pin.sym} 260 1170 0 0 {name=l113 lab=b12}
 C {lab_pin.sym} 260 1230 0 0 {name=l114 lab=vss}
-C {capa.sym} 520 1200 0 0 {name=Cw13 value=\{cwire\} m=1}
+C {capa.sym} 520 1200 0 0 {name=Cw13 value=\{cwire_ring\} m=1}
 C {lab_pin.sym} 520 1170 0 0 {name=l115 lab=b13}
 C {lab_pin.sym} 520 1230 0 0 {name=l116 lab=vss}
-C {capa.sym} 780 1200 0 0 {name=Cw14 value=\{cwire\} m=1}
+C {capa.sym} 780 1200 0 0 {name=Cw14 value=\{cwire_ring\} m=1}
 C {lab_pin.sym} 780 1170 0 0 {name=l117 lab=b14}
 C {lab_pin.sym} 780 1230 0 0 {name=l118 lab=vss}
-C {capa.sym} 1040 1200 0 0 {name=Cw15 value=\{cwire\} m=1}
+C {capa.sym} 1040 1200 0 0 {name=Cw15 value=\{cwire_ring\} m=1}
 C {lab_pin.sym} 1040 1170 0 0 {name=l119 lab=b15}
 C {lab_pin.sym} 1040 1230 0 0 {name=l120 lab=vss}

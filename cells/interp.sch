@@ -93,27 +93,27 @@ C {lab_pin.sym} 1220 570 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 1180 540 0 0 {name=l39 lab=ld1}
 C {lab_pin.sym} 1220 540 0 0 {name=l40 lab=vss}
 T {wire load} -140 700 0 0 0.15 0.15 {}
-C {capa.sym} -100 780 0 0 {name=Cw1 value=\{cwire\} m=1}
+C {capa.sym} -100 780 0 0 {name=Cw1 value=\{cwire_fine\} m=1}
 C {lab_pin.sym} -100 750 0 0 {name=l41 lab=s0}
 C {lab_pin.sym} -100 810 0 0 {name=l42 lab=vss}
 T {wire load} 120 700 0 0 0.15 0.15 {}
-C {capa.sym} 160 780 0 0 {name=Cw2 value=\{cwire\} m=1}
+C {capa.sym} 160 780 0 0 {name=Cw2 value=\{cwire_fine\} m=1}
 C {lab_pin.sym} 160 750 0 0 {name=l43 lab=s1}
 C {lab_pin.sym} 160 810 0 0 {name=l44 lab=vss}
 T {wire load} 380 700 0 0 0.15 0.15 {}
-C {capa.sym} 420 780 0 0 {name=Cw3 value=\{cwire\} m=1}
+C {capa.sym} 420 780 0 0 {name=Cw3 value=\{cwire_fine\} m=1}
 C {lab_pin.sym} 420 750 0 0 {name=l45 lab=s2}
 C {lab_pin.sym} 420 810 0 0 {name=l46 lab=vss}
 T {wire load} 640 700 0 0 0.15 0.15 {}
-C {capa.sym} 680 780 0 0 {name=Cw4 value=\{cwire\} m=1}
+C {capa.sym} 680 780 0 0 {name=Cw4 value=\{cwire_fine\} m=1}
 C {lab_pin.sym} 680 750 0 0 {name=l47 lab=s3}
 C {lab_pin.sym} 680 810 0 0 {name=l48 lab=vss}
 T {wire load} 900 700 0 0 0.15 0.15 {}
-C {capa.sym} 940 780 0 0 {name=Cw5 value=\{cwire\} m=1}
+C {capa.sym} 940 780 0 0 {name=Cw5 value=\{cwire_fine\} m=1}
 C {lab_pin.sym} 940 750 0 0 {name=l49 lab=ka}
 C {lab_pin.sym} 940 810 0 0 {name=l50 lab=vss}
 T {wire load} 1160 700 0 0 0.15 0.15 {}
-C {capa.sym} 1200 780 0 0 {name=Cw6 value=\{cwire\} m=1}
+C {capa.sym} 1200 780 0 0 {name=Cw6 value=\{cwire_fine\} m=1}
 C {lab_pin.sym} 1200 750 0 0 {name=l51 lab=kb}
 C {lab_pin.sym} 1200 810 0 0 {name=l52 lab=vss}
 T {ld2 share of the phase edge} -140 940 0 0 0.15 0.15 {}
@@ -127,6 +127,6 @@ C {lab_pin.sym} 180 1050 0 0 {name=l56 lab=vss}
 C {lab_pin.sym} 140 1020 0 0 {name=l57 lab=ld2}
 C {lab_pin.sym} 180 1020 0 0 {name=l58 lab=vss}
 T {wire load} 380 940 0 0 0.15 0.15 {}
-C {capa.sym} 420 1020 0 0 {name=Cw7 value=\{cwire\} m=1}
+C {capa.sym} 420 1020 0 0 {name=Cw7 value=\{cwire_fine\} m=1}
 C {lab_pin.sym} 420 990 0 0 {name=l59 lab=kc}
 C {lab_pin.sym} 420 1050 0 0 {name=l60 lab=vss}

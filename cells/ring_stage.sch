@@ -112,27 +112,27 @@ C {lab_pin.sym} 1840 270 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1840 240 0 0 {name=l64 lab=vss}
 T {4 fins: tap, the same on every phase} 1780 290 0 0 0.15 0.15 {}
 T {wire load on each driven net} 0 420 0 0 0.15 0.15 {}
-C {capa.sym} 0 480 0 0 {name=Cw1 value=\{cwire\} m=1}
+C {capa.sym} 0 480 0 0 {name=Cw1 value=\{cwire_ring\} m=1}
 C {lab_pin.sym} 0 450 0 0 {name=l65 lab=op}
 C {lab_pin.sym} 0 510 0 0 {name=l66 lab=vss}
-C {capa.sym} 260 480 0 0 {name=Cw2 value=\{cwire\} m=1}
+C {capa.sym} 260 480 0 0 {name=Cw2 value=\{cwire_ring\} m=1}
 C {lab_pin.sym} 260 450 0 0 {name=l67 lab=on}
 C {lab_pin.sym} 260 510 0 0 {name=l68 lab=vss}
-C {capa.sym} 520 480 0 0 {name=Cw3 value=\{cwire\} m=1}
+C {capa.sym} 520 480 0 0 {name=Cw3 value=\{cwire_ring\} m=1}
 C {lab_pin.sym} 520 450 0 0 {name=l69 lab=hp}
 C {lab_pin.sym} 520 510 0 0 {name=l70 lab=vss}
-C {capa.sym} 780 480 0 0 {name=Cw4 value=\{cwire\} m=1}
+C {capa.sym} 780 480 0 0 {name=Cw4 value=\{cwire_ring\} m=1}
 C {lab_pin.sym} 780 450 0 0 {name=l71 lab=hn}
 C {lab_pin.sym} 780 510 0 0 {name=l72 lab=vss}
-C {capa.sym} 1040 480 0 0 {name=Cw5 value=\{cwire\} m=1}
+C {capa.sym} 1040 480 0 0 {name=Cw5 value=\{cwire_ring\} m=1}
 C {lab_pin.sym} 1040 450 0 0 {name=l73 lab=fp}
 C {lab_pin.sym} 1040 510 0 0 {name=l74 lab=vss}
-C {capa.sym} 1300 480 0 0 {name=Cw6 value=\{cwire\} m=1}
+C {capa.sym} 1300 480 0 0 {name=Cw6 value=\{cwire_ring\} m=1}
 C {lab_pin.sym} 1300 450 0 0 {name=l75 lab=fn}
 C {lab_pin.sym} 1300 510 0 0 {name=l76 lab=vss}
-C {capa.sym} 1560 480 0 0 {name=Cw7 value=\{cwire\} m=1}
+C {capa.sym} 1560 480 0 0 {name=Cw7 value=\{cwire_ring\} m=1}
 C {lab_pin.sym} 1560 450 0 0 {name=l77 lab=tp}
 C {lab_pin.sym} 1560 510 0 0 {name=l78 lab=vss}
-C {capa.sym} 1820 480 0 0 {name=Cw8 value=\{cwire\} m=1}
+C {capa.sym} 1820 480 0 0 {name=Cw8 value=\{cwire_ring\} m=1}
 C {lab_pin.sym} 1820 450 0 0 {name=l79 lab=tn}
 C {lab_pin.sym} 1820 510 0 0 {name=l80 lab=vss}

@@ -42,13 +42,19 @@ def deck(corner, title, body, levels=(), cwire=WIRE_LOAD, seed=None):
 
     seed: the random seed of agauss draws (mismatch). It is written ahead of the header, because the
     header sets a seed too and ngspice keeps the first one it reads.
+    cwire: the wire load of every local net. The ring cells (ring_stage, band_cap) take cwire_ring
+    and the fine interpolator (interp) takes cwire_fine, both equal to cwire unless the header sets
+    them (signoff --at cwire_ring=0.30f).
     """
     lines = [f"* {title}"]
     if seed is not None:
         if not isinstance(seed, int) or seed < 1:
             raise ValueError(f"seed must be a positive integer, not {seed!r}")
         lines.append(f".option seed={seed}")
-    lines += [f".include {corner.header}", f".include {corner.netlist}", f".param cwire={cwire}"]
+    # Wire loads ahead of the header, because ngspice keeps the last .param of a name and the header
+    # carries any --at override (cwire_ring=0.30f). Both block loads follow cwire unless set.
+    lines += [f".param cwire={cwire}", ".param cwire_ring={cwire}", ".param cwire_fine={cwire}"]
+    lines += [f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {ROOT / 'spice' / (level + '.spice')}" for level in levels]
     return "\n".join(lines) + "\n" + body.strip("\n") + "\n.end\n"
 

@@ -63,7 +63,7 @@ def test_seed_goes_ahead_of_the_header(tmp_path):
     text = ngspice.deck(corner(tmp_path), "bench", "R1 a 0 1k", seed=7)
     lines = text.splitlines()
     assert lines[1] == ".option seed=7"
-    assert lines[2].startswith(".include") and lines[2].endswith("header.spice")
+    assert [line for line in lines if line.startswith(".include")][0].endswith("header.spice")
 
 
 def test_seed_must_be_a_positive_integer(tmp_path):
