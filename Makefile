@@ -127,3 +127,30 @@ build/interp-sweep/%.txt: | netlists venv
 jitter-plot: venv
 	@mkdir -p doc/plots
 	$(PYTHON) -m clamon.plots phase_noise $(RUNS)/clamon.sim.jitter/spec/jitter/tt/phase_noise.csv doc/plots/phase_noise_tt.png --title "Phase noise at 5 GHz, tt: estimate from simulated ISF and device noise (bench jitter, schematic)"
+
+# Margins with the wire load of the ring cells and the fine interpolator doubled, outside CI (about 90
+# CPU-minutes a load). Run two to four side by side with make -j4 wire-study. Each run keeps its
+# printout, with the exit code of signoff sim on its last line, in build/wire-study/LOAD/RUN.txt, where
+# RUN is BENCH-CORNER, then f_out in GHz where the bench takes one; a printout that exists is not
+# rerun. An interp run at ss also runs the cold rows at its f_out, because they name ss and -40 C.
+WIRE_LOADS := 0.30 0.15
+WIRE_CASES := vco-ss interp-ss-4.0 interp-tt-4.0 interp-ss-2.5 interp-ss-5.0 interp-tt-2.5 interp-tt-5.0 \
+              loop-ss loop-tt loop-ff vco-tt vco-ff jitter-ss jitter-tt jitter-ff \
+              interp_mismatch-ss-2.5 interp_mismatch-ss-5.0 interp-ff-2.5 interp-ff-4.0 interp-ff-5.0
+WIRE_RUNS := $(foreach load,$(WIRE_LOADS),$(foreach case,$(WIRE_CASES),build/wire-study/$(load)/$(case).txt))
+
+.PHONY: wire-study
+wire-study: $(WIRE_RUNS)
+	@grep -L '^exit 0$$' $^ | sed 's/^/run with a failed row or no figures: /'
+	$(PYTHON) -m clamon.wire_study build/wire-study doc/wire_load_study.md
+
+# Keep the printout and exit code of one bench at one corner with both wire loads set to LOAD fF
+build/wire-study/%.txt: | netlists venv
+	@mkdir -p $(dir $@)
+	@echo "wire-study run $*"
+	@load=$(patsubst %/,%,$(dir $*)); set -- $(subst -, ,$(notdir $*)); \
+	bench=$$1; corner=$$2; at="--at cwire_ring=$${load}f --at cwire_fine=$${load}f"; \
+	if [ -n "$$3" ]; then at="$$at --at fout_ghz=$$3"; fi; \
+	signoff sim signoff/clamon.toml $$bench --corner $$corner $$at -j 1 \
+	  --out build/wire-study/$* > $@.part 2>&1; \
+	echo "exit $$?" >> $@.part; mv $@.part $@

@@ -1,0 +1,2 @@
+* ss cwire_fine=0.30f cwire_ring=0.30f fout_ghz=2.5 temp=-40
+.temp -40
