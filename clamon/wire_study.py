@@ -26,6 +26,7 @@ def rows(config=ROOT / "signoff" / "clamon.toml"):
         project = tomllib.load(handle)
     with open(config.parent.parent / project["include"], "rb") as handle:
         limits = tomllib.load(handle)
+    temps = {corner["name"]: float(corner["temp"]) for corner in limits.get("corner", [])}
     found = []
     for spec in limits.get("spec", []) + project.get("spec", []):
         bench, figure = spec["figure"].split(".", 1)
@@ -39,10 +40,13 @@ def rows(config=ROOT / "signoff" / "clamon.toml"):
         if ("min" in spec) == ("max" in spec):
             raise StudyError(f"row {spec['name']}: needs exactly one of min and max")
         for corner in spec.get("corners", CORNERS):
+            if corner not in temps:
+                raise StudyError(f"row {spec['name']}: no corner {corner} in the limits")
             for fout in frequencies:
                 found.append({
                     "name": spec["name"], "bench": bench, "figure": figure, "corner": corner,
                     "fout": None if fout is None else f"{float(fout):.1f}", "cold": temp == -40,
+                    "temp": float(temp) if temp is not None else temps[corner],
                     "min": spec.get("min"), "max": spec.get("max"), "unit": spec.get("unit", ""),
                     "stretch": spec.get("stretch", False),
                 })
@@ -76,8 +80,8 @@ def figures(text, source):
     return values
 
 
-def load_run(study, load, name, cold=False):
-    """Figures, exit code and bench failure of one run, from its printout and its command log."""
+def load_run(study, load, name, temp, cold=False):
+    """Figures, exit code and bench failure of one run at one temperature, from its printout and log."""
     printout = Path(study) / load / f"{name}.txt"
     if not printout.exists():
         raise StudyError(f"missing run {printout}")
@@ -92,7 +96,7 @@ def load_run(study, load, name, cold=False):
     matched = []
     for header in sorted((Path(study) / load / name / "spec" / bench).glob("*/header.spice")):
         found_corner, settings = header_settings(header)
-        if found_corner != corner or ("temp" in settings) != cold:
+        if found_corner != corner or float(settings.get("temp", temp if not cold else "nan")) != temp:
             continue
         if settings.get("cwire_ring") != f"{load}f" or settings.get("cwire_fine") != f"{load}f":
             raise StudyError(f"{header}: wire loads {settings} are not {load} fF")
@@ -131,7 +135,7 @@ def measure(study, config=ROOT / "signoff" / "clamon.toml"):
         for load in LOADS:
             key = (load, name, row["cold"])
             if key not in cache:
-                cache[key] = load_run(study, load, name, row["cold"])
+                cache[key] = load_run(study, load, name, row["temp"], row["cold"])
             run = cache[key]
             value = run["figures"].get(row["figure"])
             if value is None or not math.isfinite(value):

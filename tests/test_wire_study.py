@@ -114,3 +114,17 @@ def test_document_without_marker_fails(study, tmp_path):
     document.write_text("# Study\n")
     with pytest.raises(StudyError, match="marker"):
         wire_study.write(study, document, CONFIG)
+
+
+def test_pinned_corner_temperature_counts_as_the_corner(study):
+    header = study / "0.15" / "interp-ss-2.5" / "spec" / "interp" / "ss_b" / "header.spice"
+    header.write_text(header.read_text().replace("fout_ghz=2.5", "fout_ghz=2.5 temp=125"))
+    entries, _ = wire_study.measure(study, CONFIG)
+    assert entry(entries, "fine_step_low")["loads"]["0.15"]["value"] == pytest.approx(0.9)
+
+
+def test_two_runs_at_one_temperature_fail(study):
+    folder = study / "0.15" / "interp-ss-2.5" / "spec" / "interp"
+    shutil.copytree(folder / "ss_b", folder / "ss_d")
+    with pytest.raises(StudyError, match="2 runs"):
+        wire_study.measure(study, CONFIG)

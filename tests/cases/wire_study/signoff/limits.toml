@@ -19,3 +19,15 @@ name = "lock_time"
 figure = "model.lock_time_us"
 max = 4.0
 unit = "us"
+
+[[corner]]
+name = "tt"
+temp = 25
+
+[[corner]]
+name = "ss"
+temp = 125
+
+[[corner]]
+name = "ff"
+temp = -40
