@@ -50,6 +50,23 @@ The monitor's phase-bus load (`ld2:ld0`, 3.7 fF a step on every bus) is looked u
 
 The monitor's switched load sits on the phase bus that feeds the interpolators and not on their summing nodes. Loading the summing nodes made the weighted pairs contend, which gave fine steps of 0.49 to 1.61 LSB (bench `interp`, tt, 5 GHz, an earlier schematic).
 
+### Ring sizing
+
+Each ring stage has 42-fin drive devices, 42-fin starving sources that mirror the V-to-I 2.6 to 1, and 14-fin keepers, a third of the drive. The taps keep 4 fins, because they drive the divider and the output buffer. The band elements run from 5.775 fF (Ce1, band 0 alone) down to 1.187 fF (Ce15), scaled by cap_scale, and each is switched to ground by a 4-fin lvt device.
+
+These sizes are 1.75 times the first cut's, so the fixed loads on each phase weigh less against the ring's own capacitance. In the top band every switch is off, and each of the 15 floating switch nodes of a phase puts nearly all of its wire capacitance on the phase. With the first cut's sizes the top band at ss fell from 5.274 to 4.307 GHz when the ring's wire load was doubled to 0.30 fF, and doc/failures/ring-top-band-wire-load.md gives the attempts. The ring takes 0.70 mW at 5 GHz at tt (bench vco, 0.15 fF).
+
+| vco run | range_low | range_high | band_overlap |
+|---|---|---|---|
+| tt, 0.15 fF | 1.582 GHz | 7.427 GHz | 23.2% |
+| ss, 0.15 fF | 1.223 GHz | 6.165 GHz | 10.7% |
+| ff, 0.15 fF | 2.158 GHz | 8.868 GHz | 33.5% |
+| tt, 0.30 fF | 1.578 GHz | 6.458 GHz | 23.5% |
+| ss, 0.30 fF | 1.219 GHz | 5.279 GHz | 11.1% |
+| ff, 0.30 fF | 2.152 GHz | 7.831 GHz | 33.8% |
+
+The figures are from bench vco on the schematic, with cwire_ring and cwire_fine both set to the load shown. The top bands gained more than the bottom ones, so the band search can end one band lower near the top of the range than with the first cut (5 GHz at ss is now found in band 14 in place of 15, bench interp). The monitor's load setting, which is looked up from the band and N, moves with it.
+
 ## Monitor readings
 
 Interpolated phase k rises at k/32 of the output period after ph0. Output m(k) is high while phase k leads its complement k + 16 (modulo 32) at the sampling edge, and one arbiter serves both m(k) and m(k + 16), so the outputs form one circular run of ones. The reading is the index of the last one of that run, which is the floor of the sampling instant in LSB after ph0. Single bubbles are removed by a majority of three neighbours before the run is found. One LSB is 1/(32 f_out), 6.25 ps at 5 GHz.
