@@ -47,10 +47,18 @@ Attempt 2 at every corner and load (schematic, bench vco, then drift, model, jit
 | vco tt, 0.30 fF | range_low 1.578 GHz, range_high 6.458 GHz, band_overlap 23.5% | 1.51 |
 | vco ff, 0.30 fF | range_low 2.152 GHz, range_high 7.831 GHz, band_overlap 33.8% | 1.39 |
 | drift tt / ss / ff, 0.15 fF | drift_reach 8.95% / 9.69% / 1.90% (first cut 8.80 / 5.23 / 3.76) | 2.26 / 1.56 / 2.23 |
-| model ss | lock_time 2.94 µs, bandwidth 7.55 to 9.33 MHz, phase_margin 62.2°; over mismatch copies 4.37 to 12.33 MHz and 58.0° | 6.46 |
-| model ff | lock_time 2.66 µs, bandwidth 8.61 to 9.17 MHz, phase_margin 59.6°; two mismatch copies clamp their trim (11 cases of N and copy) | 9.06 |
+| model tt | lock_time 2.93 µs, bandwidth 9.02 to 9.67 MHz, phase_margin 62.6°, and over mismatch copies 4.15 to 12.84 MHz and 58.6° (first cut 4.14 to 12.88 MHz and 58.6°) | 6.52 |
+| model ss | lock_time 2.94 µs, bandwidth 7.55 to 9.33 MHz, phase_margin 62.2°, and over mismatch copies 4.37 to 12.33 MHz and 58.0° (first cut 4.24 to 12.20 MHz and 58.2°) | 6.46 |
+| model ff | lock_time 2.66 µs, bandwidth 8.61 to 9.17 MHz, phase_margin 59.6°, and two of 20 mismatch copies clamp their trim in 11 cases of N and copy (first cut one copy, N = 11 to 20) | 9.06 |
 | jitter tt / ss | 2.43 / 2.86 ps, ring power 0.70 / 0.52 mW at 5 GHz (first cut 3.38 / 3.32 ps) | 2.78 / 2.85 |
 | interp ss, 5.0 GHz | fine steps 0.861 to 1.100, band 14, load setting 1 | 1.31 |
 | interp ss, −40 °C, 5.0 GHz | fine steps 0.888 to 1.127, band 15, load setting 0 | 1.24 |
+| interp tt, 5.0 GHz | fine steps 0.945 to 1.073, band 12, load setting 1, readings within 1.07 LSB | 1.19 |
+| interp ff, −40 °C, 5.0 GHz | fine steps 0.895 to 1.056, band 9, load setting 3, readings within 0.66 LSB | 1.60 |
+| loop ss | monitor_accuracy 12.81 LSB (missed, first cut 0.56), power 1.00 mW, model_agreement 11.1%, lock count and correction met | 11.31 |
+| vco at ff_hot (ff, 125 °C, 0.665 V) | range_low 2.452 GHz (first cut 2.406), band_overlap 13.4% (14.1%) | 1.19 |
+| vco at ss_rc_low (ss, passives −20%) | band_overlap 5.15% (first cut 5.9%), range_high 7.109 GHz (6.122) | 1.41 |
 
-At ff the drift margin fell from 3.76% to 1.90%, because band 0 now runs slightly faster at ff, 125 °C and 0.665 V, where the hot window starts. The top bands moved more than the bottom ones, so the band search can end one band lower near the top of the range (5 GHz at ss in band 14 in place of 15). The monitor's load setting is looked up from the band and N, so at ss and 5 GHz it now reads 1 in place of 0.
+At ff the drift margin fell from 3.76% to 1.90%, because band 0 now runs slightly faster at ff, 125 °C and 0.665 V, where the hot window starts. The top bands moved more than the bottom ones, so the band search can end one band lower near the top of the range (5 GHz at ss in band 14 in place of 15). The monitor's load setting is looked up from the band and N (index 2 band + 10 − N), so at ss and 5 GHz it now reads 1 in place of 0. With that setting the monitor misreads its zero at ss. Bench interp at ss and 5.0 GHz, whose phases come from pulse sources and not from the ring, read every known delay 10.1 to 10.6 LSB low (zero code 13) with an edge of 67 ps, and bench loop at ss read the phase 11.8 to 12.8 LSB off in every cycle, against at most 2 LSB for monitor_accuracy. At tt (setting 1) and ff (setting 3) the readings stay within 1.1 LSB. The ring alone can't keep band 15 for 5 GHz at ss. By the fit above (an estimate, not a run), band 15 is chosen there only while the top band stays below about 5.8 GHz at 0.15 fF, which needs a factor of about 1.4 or less and leaves about 4.9 GHz with the doubled load. The load table has to be refit to the mended ring's bands, and until it is, signoff/pending lists monitor_accuracy.
+
+The two runs of bench vco at ss and 0.15 fF, first cut and attempt 2, were run side by side on the same machine load and took 1.69 and 1.65 CPU-minutes, so the mend does not raise the bench's CPU time. Against the CI run of the README's bench-time table, only drift at ss (1.56 against 1.4 CPU-minutes) and interp at tt and 5.0 GHz (1.19 against 1.1) took longer, by 11% and 8%. The first cut's drift run at ss in doc/failures/ring-range-fast-hot.md took 1.52 CPU-minutes.
