@@ -55,7 +55,9 @@ Attempt 2 at every corner and load (schematic, bench vco, then drift, model, jit
 | interp ss, −40 °C, 5.0 GHz | fine steps 0.888 to 1.127, band 15, load setting 0 | 1.24 |
 | interp tt, 5.0 GHz | fine steps 0.945 to 1.073, band 12, load setting 1, readings within 1.07 LSB | 1.19 |
 | interp ff, −40 °C, 5.0 GHz | fine steps 0.895 to 1.056, band 9, load setting 3, readings within 0.66 LSB | 1.60 |
+| loop tt | power 1.31 mW (first cut 1.10), monitor_accuracy 0.50 LSB, model_agreement 8.8%, lock count and correction met, start residue 0.21 ppm, which signoff did not accept as a figure in ppm | 12.98 |
 | loop ss | monitor_accuracy 12.81 LSB (missed, first cut 0.56), power 1.00 mW, model_agreement 11.1%, lock count and correction met | 11.31 |
+| loop ff | monitor_accuracy 0.72 LSB, loop_start 114 ppm, model_agreement 7.3%, lock count and correction met | 13.20 |
 | vco at ff_hot (ff, 125 °C, 0.665 V) | range_low 2.452 GHz (first cut 2.406), band_overlap 13.4% (14.1%) | 1.19 |
 | vco at ss_rc_low (ss, passives −20%) | band_overlap 5.15% (first cut 5.9%), range_high 7.109 GHz (6.122) | 1.41 |
 
