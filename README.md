@@ -108,6 +108,8 @@ make test
 
 `make bench BENCH=NAME CORNER=ss` runs any one bench at one corner, and its deck, log and waveforms stay in `build/signoff/clamon.sim.NAME/`. `make logic` runs the logic bench outside signoff, `make logic-synth` reads and synthesises the RTL with Yosys, and `make crossings` runs the corner crossings (about 80 CPU-minutes, outside CI). `make -j3 interp-sweep` runs bench interp at every N from 10 to 20 at the three corners (about 70 CPU-minutes, outside CI), and doc/monitor.md describes the monitor under mismatch and its bench, interp_mismatch.
 
+`make -j2 wire-study` reruns benches vco, interp, interp_mismatch, jitter and loop with the wire load of the ring and the fine interpolator at 0.15 and 0.30 fF (outside CI), and doc/wire_load_study.md has the results.
+
 ## Layout of the sources
 
 | Folder | Contents |
