@@ -174,8 +174,9 @@ def table(entries, cache):
                      + f" | {entry['case']} |")
     if notes:
         lines.append("")
-        lines += [f"[{index}] The bench exited non-zero ({note}), so signoff voided its rows; the figure is "
-                  "the one the bench printed before it failed." for index, note in enumerate(notes, 1)]
+        lines += [f"[{index}] The bench exited non-zero ({note}), so signoff voided its rows. A figure that "
+                  "it printed before it failed is given, and one that it never printed reads not measured."
+                  for index, note in enumerate(notes, 1)]
 
     # Simulator time of every run, the cold runs that an interp run at ss adds included
     lines += ["", "| Run | sim_cpu_min at 0.15 fF | sim_cpu_min at 0.30 fF |", "|---|---|---|"]
