@@ -110,6 +110,8 @@ make test
 
 doc/datasheet.md is the integrator's guide to the IP. `make diagram` draws its block diagram, and `make datasheet VALUES=build/signoff/clamon/spec/values.csv SOURCE="..."` rewrites its results tables from the values of a whole `signoff run`, with SOURCE naming that run.
 
+`make -j2 wire-study` reruns benches vco, interp, interp_mismatch, jitter and loop with the wire load of the ring and the fine interpolator at 0.15 and 0.30 fF (outside CI), and doc/wire_load_study.md has the results.
+
 ## Layout of the sources
 
 | Folder | Contents |
