@@ -158,17 +158,25 @@ def known_answer_cases(path):
     return cases
 
 
-def crossing_in_period(time, wave, level, start, period, rising=True):
-    """The one crossing of level in [start, start + period), as time after start."""
+def crossing_in_period(time, wave, level, start, period, rising=True, guard=0.125):
+    """The first crossing of level at or after start, as time after start.
+
+    A settled wave crosses once a period, but its crossings drift by a hair from one period to the next,
+    so one that falls just before start comes back just after start + period. The search therefore runs
+    guard periods past the period's end, and a second crossing within one period is an error.
+    """
     time = np.asarray(time, float)
-    if time.size < 2 or not time[0] <= start or time[-1] < start + period:
-        raise ValueError("the waveform does not cover one whole period from start")
+    end = start + period * (1 + guard)
+    if time.size < 2 or not time[0] <= start or time[-1] < end:
+        raise ValueError("the waveform does not cover one whole period and its guard from start")
     if not math.isfinite(level):
         raise ValueError(f"level must be finite, not {level!r}")
     found = crossings(time, wave, level, rising)
-    found = found[(found >= start) & (found < start + period)]
-    if found.size != 1:
-        direction = "rising" if rising else "falling"
+    found = found[(found >= start) & (found < end)]
+    direction = "rising" if rising else "falling"
+    if found.size == 0:
+        raise ValueError(f"0 {direction} crossings of {level:.4g} in one period")
+    if found.size > 1 and found[1] - found[0] < period * (1 - guard):
         raise ValueError(f"{found.size} {direction} crossings of {level:.4g} in one period")
     return float(found[0] - start)
 

@@ -146,6 +146,27 @@ def test_offset_moves_rising_and_falling_crossings_apart(offset):
     assert early == pytest.approx(0.25 * PERIOD - offset / slope, abs=1e-15)
 
 
+def test_crossing_just_before_the_window_comes_back_after_it():
+    # Period a part in a thousand longer than the window's, so the next crossing lands past its end
+    drifting = PERIOD * 1.001
+    time = np.linspace(0, 2 * drifting, 8001)
+    phase = time % drifting
+    wave = np.where(phase < drifting / 2, -0.6 + 2.4 / drifting * phase, 0.6 - 2.4 / drifting * (phase - drifting / 2))
+    start = drifting / 4 + 1e-15
+    print("instant: rising crossing a hair before the window, found one drifting period on")
+    found = monitor.crossing_in_period(time, wave, 0.0, start, PERIOD, True)
+    assert found == pytest.approx(drifting - 1e-15, abs=2e-16)
+    assert found > PERIOD
+
+
+def test_two_crossings_in_one_period_fail():
+    time = np.linspace(0, 2 * PERIOD, 4001)
+    wave = np.sin(2 * np.pi * 2 * time / PERIOD)
+    print("instant: a wave at twice the rate crosses twice a period and is refused")
+    with pytest.raises(ValueError, match="2 rising"):
+        monitor.crossing_in_period(time, wave, 0.0, 0.1 * PERIOD, PERIOD, True)
+
+
 def test_instant_needs_exactly_one_crossing():
     time, wave, _ = triangle(0.6)
     with pytest.raises(ValueError, match="0 rising"):
