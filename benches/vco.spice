@@ -1,7 +1,7 @@
 * Ring oscillator band sweep
-* clamon/bench_vco.py adds the corner's models, the cells and spice/ring.spice above this deck and writes
-* the runs into the control section. Each run holds vc at one control voltage and walks the bands from 15
-* down to 0 in one transient.
+* clamon/bench_vco.py adds the corner's models, the cells and spice/ring.spice above this deck, fills in the
+* monitor load bits and writes the runs into the control section. Each run holds vc at one control voltage
+* and walks the bands from 15 down to 0 in one transient.
 
 .options method=trap klu reltol=2e-3
 
@@ -30,26 +30,79 @@ vband13 c13 0 PWL(0 0 {end13} 0 {end13 + edge} {vdd})
 vband14 c14 0 PWL(0 0 {end14} 0 {end14 + edge} {vdd})
 vband15 c15 0 PWL(0 0 {end15} 0 {end15 + edge} {vdd})
 
+* monitor load bits, each band's setting while that band runs
+vld0 lds0 0 PWL(@LOAD0@)
+Rld0 lds0 ld0 1k
+vld1 lds1 0 PWL(@LOAD1@)
+Rld1 lds1 ld1 1k
+vld2 lds2 0 PWL(@LOAD2@)
+Rld2 lds2 ld2 1k
+
 * ring on its own supply
 Xring vc c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk vring 0 ring
 
-* monitor phase buffers
-Xphbuf0 ph0 mon0 vdd 0 phbuf
-Xphbuf1 ph1 mon1 vdd 0 phbuf
-Xphbuf2 ph2 mon2 vdd 0 phbuf
-Xphbuf3 ph3 mon3 vdd 0 phbuf
-Xphbuf4 ph4 mon4 vdd 0 phbuf
-Xphbuf5 ph5 mon5 vdd 0 phbuf
-Xphbuf6 ph6 mon6 vdd 0 phbuf
-Xphbuf7 ph7 mon7 vdd 0 phbuf
-Cmon0 mon0 0 2f
-Cmon1 mon1 0 2f
-Cmon2 mon2 0 2f
-Cmon3 mon3 0 2f
-Cmon4 mon4 0 2f
-Cmon5 mon5 0 2f
-Cmon6 mon6 0 2f
-Cmon7 mon7 0 2f
+* monitor phase buffers and interpolators, as spice/monitor.spice wires them
+Xphbuf0 ph0 pb0 vdd 0 phbuf
+Xphbuf1 ph1 pb1 vdd 0 phbuf
+Xphbuf2 ph2 pb2 vdd 0 phbuf
+Xphbuf3 ph3 pb3 vdd 0 phbuf
+Xphbuf4 ph4 pb4 vdd 0 phbuf
+Xphbuf5 ph5 pb5 vdd 0 phbuf
+Xphbuf6 ph6 pb6 vdd 0 phbuf
+Xphbuf7 ph7 pb7 vdd 0 phbuf
+Xin0 pb0 pb1 p0 p1 p2 p3 ld0 ld1 ld2 vdd 0 interp
+Xin1 pb1 pb2 p4 p5 p6 p7 ld0 ld1 ld2 vdd 0 interp
+Xin2 pb2 pb3 p8 p9 p10 p11 ld0 ld1 ld2 vdd 0 interp
+Xin3 pb3 pb4 p12 p13 p14 p15 ld0 ld1 ld2 vdd 0 interp
+Xin4 pb4 pb5 p16 p17 p18 p19 ld0 ld1 ld2 vdd 0 interp
+Xin5 pb5 pb6 p20 p21 p22 p23 ld0 ld1 ld2 vdd 0 interp
+Xin6 pb6 pb7 p24 p25 p26 p27 ld0 ld1 ld2 vdd 0 interp
+Xin7 pb7 pb0 p28 p29 p30 p31 ld0 ld1 ld2 vdd 0 interp
+* arbiter inputs and clocks
+* The held reference keeps the arbiter clock high, so every arbiter holds its decision with its input
+* pair's drain and source at ground and one latch side high. The reference path fires once at start-up,
+* and without this clock load its 32-fin driver collapses the time step.
+Narb0 0 p0 0 0 nmos_lvt l=20n nfin=4
+Narb1 0 p1 0 0 nmos_lvt l=20n nfin=4
+Narb2 0 p2 0 0 nmos_lvt l=20n nfin=4
+Narb3 0 p3 0 0 nmos_lvt l=20n nfin=4
+Narb4 0 p4 0 0 nmos_lvt l=20n nfin=4
+Narb5 0 p5 0 0 nmos_lvt l=20n nfin=4
+Narb6 0 p6 0 0 nmos_lvt l=20n nfin=4
+Narb7 0 p7 0 0 nmos_lvt l=20n nfin=4
+Narb8 0 p8 0 0 nmos_lvt l=20n nfin=4
+Narb9 0 p9 0 0 nmos_lvt l=20n nfin=4
+Narb10 0 p10 0 0 nmos_lvt l=20n nfin=4
+Narb11 0 p11 0 0 nmos_lvt l=20n nfin=4
+Narb12 0 p12 0 0 nmos_lvt l=20n nfin=4
+Narb13 0 p13 0 0 nmos_lvt l=20n nfin=4
+Narb14 0 p14 0 0 nmos_lvt l=20n nfin=4
+Narb15 0 p15 0 0 nmos_lvt l=20n nfin=4
+Narb16 0 p16 0 0 nmos_lvt l=20n nfin=4
+Narb17 0 p17 0 0 nmos_lvt l=20n nfin=4
+Narb18 0 p18 0 0 nmos_lvt l=20n nfin=4
+Narb19 0 p19 0 0 nmos_lvt l=20n nfin=4
+Narb20 0 p20 0 0 nmos_lvt l=20n nfin=4
+Narb21 0 p21 0 0 nmos_lvt l=20n nfin=4
+Narb22 0 p22 0 0 nmos_lvt l=20n nfin=4
+Narb23 0 p23 0 0 nmos_lvt l=20n nfin=4
+Narb24 0 p24 0 0 nmos_lvt l=20n nfin=4
+Narb25 0 p25 0 0 nmos_lvt l=20n nfin=4
+Narb26 0 p26 0 0 nmos_lvt l=20n nfin=4
+Narb27 0 p27 0 0 nmos_lvt l=20n nfin=4
+Narb28 0 p28 0 0 nmos_lvt l=20n nfin=4
+Narb29 0 p29 0 0 nmos_lvt l=20n nfin=4
+Narb30 0 p30 0 0 nmos_lvt l=20n nfin=4
+Narb31 0 p31 0 0 nmos_lvt l=20n nfin=4
+Narbtail 0 aclk 0 0 nmos_lvt l=20n nfin=4 m=16
+Narbhigh vdd aclk vdd vdd pmos_rvt l=20n nfin=1 m=16
+Narblow 0 aclk vdd vdd pmos_rvt l=20n nfin=1 m=16
+
+* reference path on ph0 and ph4, with the reference and zero mode held low
+vref ref_src 0 0
+Rref ref_src ref 1k
+Rzero ref_src zero 1k
+Xrefpath ref ph0 ph4 zero ld0 ld1 ld2 aclk vdd 0 refpath
 
 * output buffer into the spine, and the divider's input cell
 Xoutbuf clk clk_out vdd 0 outbuf
@@ -61,8 +114,10 @@ Cdiv clk1 0 1f
 * The balanced operating point fails to converge at ff, so every run starts with uic from ph0 to ph3 low,
 * ph4 to ph7 high, vc at its set value and the bias nodes at their V-to-I operating point.
 .param vstart={vdd/2} pstart={vdd/2} nstart={vdd/2} edge=10p
-.param end1=1 end2=1 end3=1 end4=1 end5=1 end6=1 end7=1 end8=1
-.param end9=1 end10=1 end11=1 end12=1 end13=1 end14=1 end15=1
+* Each run sets the band ends. These defaults only keep them in run order, so that the load bits
+* parse with rising time points.
+.param end1=15 end2=14 end3=13 end4=12 end5=11 end6=10 end7=9 end8=8
+.param end9=7 end10=6 end11=5 end12=4 end13=3 end14=2 end15=1
 .ic v(vc)={vstart} v(xring.vbp)={pstart} v(xring.vbn)={nstart}
 .ic v(ph0)=0 v(ph1)=0 v(ph2)=0 v(ph3)=0 v(ph4)={vdd} v(ph5)={vdd} v(ph6)={vdd} v(ph7)={vdd}
 .ic v(xring.xs0.hp)={vdd-0.05} v(xring.xs0.hn)={vdd-0.05} v(xring.xs0.fp)=0.05 v(xring.xs0.fn)=0.05

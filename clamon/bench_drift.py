@@ -5,7 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from clamon import ROOT, bands, ngspice
+from clamon import ROOT, bands, bench_vco, ngspice
+from clamon.monitor import load_setting
 
 REFERENCE = 250e6
 DIVIDES = (20, 10)
@@ -141,18 +142,20 @@ class Ring:
         self.step = MAX_STEP
         self.points = {}
 
-    def frequency(self, band, control, expected):
-        key = (band, round(control, 6))
+    def frequency(self, band, control, divide):
+        # Load the monitor's buses as the logic does for this band and N
+        load = load_setting(band, divide)
+        key = (band, round(control, 6), load)
         if key not in self.points:
-            self.points[key] = self._run(band, control, expected)
-            ngspice.progress(f"{self.extreme.name} band {band:2d} at {control:.4f} V: "
+            self.points[key] = self._run(band, control, divide * REFERENCE, load)
+            ngspice.progress(f"{self.extreme.name} band {band:2d} at {control:.4f} V, load {load}: "
                              f"{self.points[key] / 1e9:.4f} GHz")
         return self.points[key]
 
-    def _run(self, band, control, expected):
+    def _run(self, band, control, expected, load):
         extreme = self.extreme
         pstart, nstart = self.bias[control]
-        name = f"drift_{extreme.name}_band{band:02d}_{control * 1e3:.0f}mv"
+        name = f"drift_{extreme.name}_band{band:02d}_{control * 1e3:.0f}mv_load{load}"
         data = f"{name}.txt"
         stretch = 1.0
         for _ in range(ATTEMPTS):
@@ -162,7 +165,8 @@ class Ring:
             body = ngspice.fill(ROOT / "benches" / "drift.spice",
                                 {"TEMP": extreme.temp, "SUPPLY": extreme.supply, "BAND": band,
                                  "CONTROL": f"{control:.6f}", "PSTART": f"{pstart:.4f}", "NSTART": f"{nstart:.4f}",
-                                 "STOP": f"{stop:.6g}", "STEP": f"{self.step:.3g}", "DATA": data})
+                                 "STOP": f"{stop:.6g}", "STEP": f"{self.step:.3g}", "DATA": data,
+                                 **bench_vco.held_levels(load, extreme.supply)})
             try:
                 text, table = ngspice.run(self.corner, name, body, levels=("ring",), stop=stop, data=data)
             except ngspice.SimulationError as error:
@@ -195,15 +199,15 @@ def case(rings, chosen_at, checked_at, divide, guess):
     target = divide * REFERENCE
     chooser, checker = rings[chosen_at], rings[checked_at]
     middle = chosen_at.controls()[1]
-    known = bracket(target, lambda band: chooser.frequency(band, middle, target), guess)
+    known = bracket(target, lambda band: chooser.frequency(band, middle, divide), guess)
     candidates = searched(target, known)
 
     # Check that both window edges still hold the target
     bottom, _, top = checked_at.controls()
     margins = []
     for band in candidates:
-        f_top = checker.frequency(band, top, target)
-        f_bottom = checker.frequency(band, bottom, target)
+        f_top = checker.frequency(band, top, divide)
+        f_bottom = checker.frequency(band, bottom, divide)
         margin = min(reach_margin(target, f_top, True), reach_margin(target, f_bottom, False))
         margins.append(margin)
         ngspice.progress(f"N {divide}: band {band} chosen {chosen_at.name}, {checked_at.name} window "

@@ -6,6 +6,7 @@ import numpy as np
 from clamon import ROOT, bench_bias, bench_vco, ngspice, noise
 from clamon.measure import crossings
 from clamon.model import Loop
+from clamon.monitor import load_setting
 
 F_REF = 250e6
 N = 20
@@ -129,6 +130,7 @@ def ring_run(corner, name, band, vc, start_bias, stop, step, kicks=None):
     values = {"VC": f"{vc:.5f}", "VBP": f"{start_bias[0]:.5f}", "VBN": f"{start_bias[1]:.5f}",
               "STOP": f"{stop:.6e}", "STEP": f"{step:.3g}", "DATA": f"{name}.txt"}
     values.update(enables(band, corner.vdd))
+    values.update(bench_vco.held_levels(load_setting(band, N), corner.vdd))
     for label, _, _ in KICKED:
         times = kicks.get(label, [])
         values[f"KICK_{label.upper()}"] = kick_pwl(times, stop) if len(times) else f"0 0 {stop:.6e} 0"
@@ -375,7 +377,8 @@ def run(corner):
     v_lo, v_mid, v_hi = levels["v_lo"], levels["v_mid"], levels["v_hi"]
     ngspice.progress(f"jitter {corner.name}: presets {v_lo:.4f} {v_mid:.4f} {v_hi:.4f} V, ring at V_mid in "
                      f"every band")
-    at_mid, _ = bench_vco.sweep(corner, np.array([v_mid]))
+    searched_loads = [load_setting(trial, N) for trial in range(BANDS)]
+    at_mid, _ = bench_vco.sweep(corner, np.array([v_mid]), loads=searched_loads)
     at_mid = at_mid[:, 0]
     band = band_search(lambda trial: divided_count(at_mid[trial], N))
     start_bias = bench_vco.bias(corner, [v_lo, v_mid, v_hi])

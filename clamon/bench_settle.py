@@ -4,10 +4,11 @@ from pathlib import Path
 
 import numpy as np
 
-from clamon import ROOT, ngspice, settle
+from clamon import ROOT, bench_vco, ngspice, settle
 from clamon.blocks import TRIM, pump_state
 from clamon.measure import crossings
 from clamon.model import Loop, agreement, phase_response
+from clamon.monitor import load_setting
 
 TARGET = 5e9
 F_REF = 250e6
@@ -51,8 +52,9 @@ def _ring_deck(corner, band, vc, stop, step):
     values = {"VDD": f"{vdd:.6g}", "VC": f"{vc:.6g}", "N4": f"{vdd * _bits(DIVIDE, 5)[4]:.6g}",
               "STEP": f"{step:.4g}", "STOP": f"{stop:.4g}"}
 
-    # enable the capacitor elements above the band
+    # enable the capacitor elements above the band, and load the monitor's buses for the band and N
     values.update({f"C{element}": f"{vdd if element > band else 0:.6g}" for element in range(1, BANDS)})
+    values.update(bench_vco.held_levels(load_setting(band, DIVIDE), vdd))
     return ngspice.fill(DECKS / "settle_ring.spice", values)
 
 

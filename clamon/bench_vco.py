@@ -18,6 +18,10 @@ MAX_STEP = 4e-12
 START = 0.1e-9
 FIRST_GUESS = 3.8e9
 BAND_STEP = 1.08
+LOAD_BITS = 3
+
+# The bench has no N, so it loads every band with the heaviest bus setting, the lowest frequency for range_high
+HEAVIEST_LOAD = 7
 DECK = ROOT / "benches" / "vco.spice"
 
 
@@ -64,6 +68,33 @@ def schedule(guesses):
     return ends
 
 
+def held_levels(load, vdd):
+    """DC level of each monitor load bit for one setting ld2:ld0."""
+    if isinstance(load, bool) or not isinstance(load, (int, np.integer)) or not 0 <= load < 2 ** LOAD_BITS:
+        raise ValueError(f"load setting must be an integer from 0 to {2 ** LOAD_BITS - 1}, not {load!r}")
+    return {f"LOAD{bit}": f"{vdd:.6g}" if (load >> bit) & 1 else "0" for bit in range(LOAD_BITS)}
+
+
+def load_levels(loads, vdd):
+    """PWL text of each monitor load bit, switching with the bands at the runs' band ends.
+
+    loads: the setting ld2:ld0 of each band, band 0 first. Band 15 runs first, and each later band
+    starts at the end of the one above it, as the band elements do.
+    """
+    loads = list(loads)
+    if len(loads) != BANDS:
+        raise ValueError(f"expected a load setting for each of {BANDS} bands, got {len(loads)}")
+    held = [held_levels(load, vdd) for load in loads]
+    levels = {}
+    for bit in range(LOAD_BITS):
+        level = [band[f"LOAD{bit}"] for band in held]
+        points = [f"0 {level[-1]}"]
+        points += [f"{{end{band}}} {level[band]} {{end{band} + edge}} {level[band - 1]}"
+                   for band in range(BANDS - 1, 0, -1)]
+        levels[f"LOAD{bit}"] = " ".join(points)
+    return levels
+
+
 def commands(setting, start_bias, ends, step):
     lines = [f"alterparam vstart={setting:.4f}", f"alterparam pstart={start_bias[0]:.4f}",
              f"alterparam nstart={start_bias[1]:.4f}"]
@@ -107,12 +138,13 @@ def ended_at_stop(log, stops):
     return ngspice.ERROR.search(rest) is None
 
 
-def sweep_point(corner, name, setting, start_bias, guesses, step):
+def sweep_point(corner, name, setting, start_bias, guesses, step, loads):
     """Frequency and ring power of every band at one control voltage, from one run."""
     ends = schedule(guesses)
     (corner.folder / "run.txt").unlink(missing_ok=True)
+    values = {"RUNS": commands(setting, start_bias, ends, step), **load_levels(loads, corner.vdd)}
     try:
-        ngspice.run(corner, name, ngspice.fill(DECK, {"RUNS": commands(setting, start_bias, ends, step)}), levels=("ring",))
+        ngspice.run(corner, name, ngspice.fill(DECK, values), levels=("ring",))
     except ngspice.SimulationError:
         if not ended_at_stop((corner.folder / f"{name}.log").read_text(errors="replace"), [ends[0]]):
             raise
@@ -130,9 +162,13 @@ def next_guesses(found, below, setting_below, setting, setting_above):
     return found * np.minimum(rise ** ((setting_above - setting) / (setting - setting_below)), 1.1)
 
 
-def sweep(corner, settings, step=MAX_STEP):
-    """Frequency (Hz) and ring power (W) of every band at each control voltage, one row a band."""
+def sweep(corner, settings, step=MAX_STEP, loads=(HEAVIEST_LOAD,) * BANDS):
+    """Frequency (Hz) and ring power (W) of every band at each control voltage, one row a band.
+
+    loads: the monitor's bus setting in each band, band 0 first.
+    """
     settings = np.asarray(settings, float)
+    load_levels(loads, corner.vdd)
     order = np.argsort(settings)
     frequency = np.zeros((BANDS, settings.size))
     power = np.zeros((BANDS, settings.size))
@@ -145,7 +181,7 @@ def sweep(corner, settings, step=MAX_STEP):
         name = f"vco_run{rank}"
         for attempt in range(4):
             try:
-                found, watts = sweep_point(corner, name, settings[column], start_bias[rank], guesses, step)
+                found, watts = sweep_point(corner, name, settings[column], start_bias[rank], guesses, step, loads)
             except ngspice.SimulationError as error:
                 # Halve the step once when Newton stalls, a hazard of these models at the fast corner
                 if "timestep too small" not in str(error).lower() or halved:

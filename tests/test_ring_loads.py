@@ -1,0 +1,180 @@
+"""Ring bench loads"""
+import re
+from pathlib import Path
+
+import pytest
+
+from clamon import ROOT, bench_drift, bench_jitter, bench_settle, bench_vco, ngspice
+from clamon.corner import Corner
+from clamon.monitor import load_setting
+
+DECKS = ("vco.spice", "drift.spice", "settle_ring.spice", "jitter_ring.spice")
+GROUNDS = {"0", "vss"}
+
+
+def _instances(text, cell):
+    """Nets of every instance of one cell in a deck or subcircuit text, by instance name."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx" and words[-1] == cell:
+            found[words[0].lower()] = ["gnd" if net in GROUNDS else net for net in words[1:-1]]
+    return found
+
+
+def _monitor():
+    return (ROOT / "spice" / "monitor.spice").read_text()
+
+
+def _corner(tmp_path):
+    return Corner("tt", "tt", 0.7, 25, 1.0, 1.0, Path("header.spice"), tmp_path / "cells.spice", tmp_path)
+
+
+# deck wiring against the monitor
+@pytest.mark.parametrize("deck", DECKS)
+def test_phase_buses_carry_the_interpolators_as_the_monitor_wires_them(deck):
+    print(f"{deck}: phase buffers and interpolators against spice/monitor.spice")
+    text = (ROOT / "benches" / deck).read_text()
+    wanted = sorted(_instances(_monitor(), "interp").values())
+    assert len(wanted) == 8
+    assert sorted(_instances(text, "interp").values()) == wanted
+    buffers = sorted(_instances(text, "phbuf").values())
+    assert buffers == sorted(_instances(_monitor(), "phbuf").values())
+
+    # no stand-in capacitor left on a bus
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Cc":
+            assert not re.fullmatch(r"(pb|mon)\d", words[1]), line
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_reference_path_sits_on_ph0_and_ph4(deck):
+    print(f"{deck}: reference path on the ring phases, held low")
+    text = (ROOT / "benches" / deck).read_text()
+    paths = list(_instances(text, "refpath").values())
+    monitor = list(_instances(_monitor(), "refpath").values())
+    assert len(paths) == len(monitor) == 1
+    assert paths[0][1:3] == monitor[0][1:3] == ["ph0", "ph4"]
+    assert paths[0][4:7] == ["ld0", "ld1", "ld2"]
+    assert "Rref ref_src ref 1k" in text and "Rzero ref_src zero 1k" in text
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_summing_nodes_and_clock_carry_the_arbiter_devices(deck):
+    print(f"{deck}: one arbiter input device on each summing node, 16 arbiters' clock devices on aclk")
+    cell = {}
+    for line in (ROOT / "build" / "cells" / "arbiter.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] == "N":
+            cell[words[0]] = (words[1:5], tuple(words[5:]))
+    assert cell["Nip"][1] == cell["Nin"][1] and cell["Nrl"][1] == cell["Nrr"][1]
+    assert cell["Nt"][0][1] == cell["Nrl"][0][1] == cell["Nrr"][0][1] == "clk"
+
+    gates, tails, precharge = [], 0, 0
+    for line in (ROOT / "benches" / deck).read_text().splitlines():
+        words = line.split()
+        if not (words and words[0].lower().startswith("narb")):
+            continue
+        drain, gate, source, bulk = words[1:5]
+        rest = [word for word in words[5:] if not word.startswith("m=")]
+        count = int(next((word[2:] for word in words[5:] if word.startswith("m=")), 1))
+        if gate == "aclk":
+            if tuple(rest) == cell["Nt"][1]:
+                assert {drain, source, bulk} <= GROUNDS, line
+                tails += count
+            else:
+                assert tuple(rest) == cell["Nrl"][1], line
+                assert source == bulk == "vdd" and drain in GROUNDS | {"vdd"}, line
+                precharge += count
+        else:
+            assert tuple(rest) == cell["Nip"][1], line
+            assert {drain, source, bulk} <= GROUNDS, line
+            gates.append(gate)
+    assert sorted(gates) == sorted(f"p{node}" for node in range(32))
+    assert (tails, precharge) == (16, 32)
+
+
+# load bit levels
+def test_held_levels_known_answers():
+    print("setting 6 sets ld1 and ld2, setting 1 sets ld0 alone")
+    assert bench_vco.held_levels(6, 0.7) == {"LOAD0": "0", "LOAD1": "0.7", "LOAD2": "0.7"}
+    assert bench_vco.held_levels(1, 0.665) == {"LOAD0": "0.665", "LOAD1": "0", "LOAD2": "0"}
+    assert bench_vco.held_levels(0, 0.7) == {"LOAD0": "0", "LOAD1": "0", "LOAD2": "0"}
+
+
+@pytest.mark.parametrize("setting", [8, -1, 2.0, True, "3", None])
+def test_held_levels_reject_bad_settings(setting):
+    print(f"setting {setting!r} fails")
+    with pytest.raises(ValueError):
+        bench_vco.held_levels(setting, 0.7)
+
+
+def test_load_levels_switch_with_the_bands():
+    print("band 15 runs first, and each bit changes where the band above ends")
+    loads = [0] * 16
+    loads[14] = 1
+    levels = bench_vco.load_levels(loads, 0.7)
+    points = levels["LOAD0"].split()
+    assert points[:2] == ["0", "0"]
+    assert points[2:6] == ["{end15}", "0", "{end15", "+"]
+    assert points[6:10] == ["edge}", "0.7", "{end14}", "0.7"]
+    assert points[10:13] == ["{end14", "+", "edge}"] and points[13] == "0"
+    assert "0.7" not in levels["LOAD1"] and "0.7" not in levels["LOAD2"]
+
+    # the other way round: band 15 heavy, every later band light
+    loads = [0] * 15 + [4]
+    levels = bench_vco.load_levels(loads, 0.7)
+    assert levels["LOAD2"].split()[:2] == ["0", "0.7"]
+    assert levels["LOAD2"].split()[-1] == "0"
+    assert levels["LOAD0"].split()[1] == "0"
+
+
+def test_load_levels_reject_a_short_or_garbled_list():
+    print("15 settings, or a setting out of range, fail")
+    with pytest.raises(ValueError):
+        bench_vco.load_levels([7] * 15, 0.7)
+    with pytest.raises(ValueError):
+        bench_vco.load_levels([7] * 15 + [9], 0.7)
+
+
+def test_vco_deck_fills_with_the_load_bits():
+    print("the band sweep deck takes three load PWLs and the runs")
+    values = {"RUNS": "", **bench_vco.load_levels([bench_vco.HEAVIEST_LOAD] * 16, 0.7)}
+    text = ngspice.fill(bench_vco.DECK, values)
+    assert "vld2 lds2 0 PWL(0 0.7 {end15} 0.7" in text
+    with pytest.raises(ValueError):
+        ngspice.fill(bench_vco.DECK, {"RUNS": ""})
+
+
+# load settings that each bench asks for
+def test_settle_ring_deck_loads_the_band_at_n20(tmp_path):
+    print("bench settle loads band 5 as the table gives it at N = 20")
+    assert load_setting(5, 20) != load_setting(5, 10)
+    text = bench_settle._ring_deck(_corner(tmp_path), 5, 0.35, 2e-9, 2e-12)
+    for name, level in bench_vco.held_levels(load_setting(5, bench_settle.DIVIDE), 0.7).items():
+        bit = name[-1]
+        assert f"Vld{bit} lds{bit} 0 {level}\n" in text
+
+
+def test_jitter_ring_run_loads_the_band_at_n20(tmp_path, monkeypatch):
+    print("bench jitter loads band 5 as the table gives it at N = 20")
+    bodies = []
+    monkeypatch.setattr(ngspice, "run", lambda corner, name, body, **options: bodies.append(body) or ("", {}))
+    bench_jitter.ring_run(_corner(tmp_path), "ring", 5, 0.35, (0.4, 0.3), 1e-9, 1e-12)
+    for name, level in bench_vco.held_levels(load_setting(5, bench_jitter.N), 0.7).items():
+        bit = name[-1]
+        assert f"vld{bit} lds{bit} 0 {level}\n" in bodies[0]
+
+
+def test_drift_ring_runs_each_band_with_the_load_of_its_n(monkeypatch):
+    print("bench drift runs band 5 once at N = 20 and once at N = 10, with the load of each")
+    assert load_setting(5, 20) != load_setting(5, 10)
+    ring = bench_drift.Ring.__new__(bench_drift.Ring)
+    ring.extreme = bench_drift.HOT
+    ring.points = {}
+    calls = []
+    monkeypatch.setattr(ring, "_run", lambda band, control, expected, load: calls.append((expected, load)) or 4e9)
+    for divide in (20, 10, 20):
+        ring.frequency(5, 0.3, divide)
+    assert calls == [(5e9, load_setting(5, 20)), (2.5e9, load_setting(5, 10))]
