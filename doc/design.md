@@ -50,6 +50,27 @@ The monitor's phase-bus load (`ld2:ld0`, 3.7 fF a step on every bus) is looked u
 
 The monitor's switched load sits on the phase bus that feeds the interpolators and not on their summing nodes. Loading the summing nodes made the weighted pairs contend, which gave fine steps of 0.49 to 1.61 LSB (bench `interp`, tt, 5 GHz, an earlier schematic).
 
+## Ring bench loads
+
+The ring decks of benches vco, drift, settle and jitter load the ring as the IP does. Each phase buffer drives its phase bus into the two interpolators that spice/monitor.spice connects to it, with their switched loads, and ph0 and ph4 drive the reference path directly. The reference and zero inputs are held low through 1 kΩ, so after one pulse at start-up the arbiter clock stays high and every arbiter holds its decision. In that state the drain and source of an arbiter's input pair sit at ground, so each summing node carries one 4-fin lvt device wired that way in place of a whole arbiter, and the clock carries the arbiters' 16 tail devices and 32 precharge devices. The clock load is needed because the reference path's unloaded 32-fin driver collapses the time step (doc/failures/ring-bench-reference-clock.md).
+
+Benches settle and jitter run N = 20 and set `ld2:ld0` from `clamon.monitor.load_setting` for their band, and bench drift does so for the band and N of each run. The band sweep of bench jitter loads each band as the logic does while the band search tries it. Bench vco has no N, so it loads every band with setting 7 (25.9 fF a bus), which is the heaviest setting and the conservative one for range_high. `bench_vco.sweep` takes the setting of each band as an argument, so benches interp and model, which call it without one, get setting 7 as well.
+
+Most of the change in frequency comes from the reference path's input inverters on ph0 and ph4. In one band sweep at tt and vc = 0.15 V, the interpolators alone slowed the ring by less than 0.02%, the reference path by another 0.18% to 0.37% (band 3 to band 15), and the arbiter input devices by less than 0.001%. Whole arbiters in place of the input devices gave the same frequencies to five digits at about twice the CPU time. The table compares the last CI run, with a 2 fF capacitor on each phase buffer, with runs of `signoff sim` on the real next stage (schematic).
+
+| Figure | Bench | CI run, tt / ss / ff | Real next stage, tt / ss / ff |
+|---|---|---|---|
+| range_low (GHz) | vco | 1.561 / 1.210 / 2.118 | 1.558 / 1.209 / 2.114 |
+| range_high (GHz) | vco | 6.418 / 5.274 / 7.756 | 6.392 / 5.253 / 7.724 |
+| band_overlap (%) | vco | 23.9 / 11.4 / 34.2 | 23.9 / 11.4 / 34.2 |
+| drift_reach (%) | drift | 8.80 / 5.23 / 3.76 | 8.43 / 4.87 / 3.94 |
+| jitter (ps, estimate) | jitter | 3.38 / 3.32 / 2.90 | 3.45 / 3.22 / 2.99 |
+| lock_start (ps) | settle | 194.1 / 192.3 / 194.2 | 194.0 / 192.3 / 194.2 |
+| lock_held (ps) | settle | 3.62 / 7.64 / 1.95 | 3.63 / 7.64 / 2.08 |
+| static_phase_error (ps) | settle | 3.08 / 7.11 / 1.48 | 3.10 / 7.11 / 1.57 |
+| reference_spur (dBc) | settle | −64.8 / −71.6 / −61.2 | −65.0 / −71.8 / −62.2 |
+| model_agreement_settling (%) | settle | 5.6 / 9.0 / 1.6 | 4.8 / 10.4 / 1.5 |
+
 ## Monitor readings
 
 Interpolated phase k rises at k/32 of the output period after ph0. Output m(k) is high while phase k leads its complement k + 16 (modulo 32) at the sampling edge, and one arbiter serves both m(k) and m(k + 16), so the outputs form one circular run of ones. The reading is the index of the last one of that run, which is the floor of the sampling instant in LSB after ph0. Single bubbles are removed by a majority of three neighbours before the run is found. One LSB is 1/(32 f_out), 6.25 ps at 5 GHz.

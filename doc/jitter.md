@@ -22,7 +22,7 @@ The last column is the model bench's CI run (doc/model.md), which runs the RTL a
 
 ### Impulse sensitivity
 
-The ring runs at the lock voltage in its band, with the loads it has in the IP: the eight phase buffers of the monitor, the output buffer into the spine and the divider's input cell (benches/jitter_ring.spice). After 8 cycles of start-up and 3 quiet cycles, 60 kicks of 0.25 fC, each a 2 ps current triangle, go into three nodes of the ph0 half of stage 0 in turn: the output (ph0), the head node between the starving PMOS and the switch (hp) and the foot node (fp). The kicks are 1.517 cycles apart, so each node's 20 kicks fall on 20 phases of the cycle 0.05 cycle apart.
+The ring runs at the lock voltage in its band, with the loads it has in the IP: the monitor's eight phase buffers with their interpolators and the table's bus load for the band at N = 20, the reference path on ph0 and ph4, the output buffer into the spine and the divider's input cell (benches/jitter_ring.spice, doc/monitor.md). After 8 cycles of start-up and 3 quiet cycles, 60 kicks of 0.25 fC, each a 2 ps current triangle, go into three nodes of the ph0 half of stage 0 in turn: the output (ph0), the head node between the starving PMOS and the switch (hp) and the foot node (fp). The kicks are 1.517 cycles apart, so each node's 20 kicks fall on 20 phases of the cycle 0.05 cycle apart.
 
 The delay that each kick adds to the later edges comes from one least-squares fit over the rising and falling crossings of all eight phases (`noise.kick_shifts`). Each edge is modelled as its series' offset, a common period times its cycle count, a cubic drift in time, and the sum of the shifts of the kicks before it. Edges from 2 ps before a kick to half a cycle after it are left out. The shift divided by the charge is the ISF in s/C, positive where injected charge delays the edges. The fit residual was 4.0, 9.7 and 1.5 fs at tt, ss and ff, against shifts of up to 1 ps (peak ISF 2.2 to 3.9 ps/fC).
 
@@ -124,7 +124,7 @@ The head node's mean still moves by 7% from 0.25 to 0.125 fC, and the time step 
 
 At tt the sampled model's error transfer |E/Φ| peaks at 1.155 near 30 MHz, where the continuous-time loop peaks at 1.121, and the continuous-time loop with a half-period delay at 1.255 near 24 MHz (tests/test_noise.py checks that order). In that earlier version, with 0.5 fC kicks, the delayed continuous-time loop in place of the sampled model gave 3.52 ps at ss, against 3.33 ps with the sampled model.
 
-Not included: the reference's own noise, the detector's timing noise, the divider, the output buffer, the monitor's phase buffers, the band switches, the tap inverters and supply noise. The V-to-I's noise enters through the cycle's mean of ISF times gm alone, so its white noise near the ring's harmonics is left out. The ring's eight half-stages are taken as equal, although only stage 0's ph4 tap drives the output buffer.
+Not included: the reference's own noise, the detector's timing noise, the divider, the output buffer, the monitor's phase buffers, the band switches, the tap inverters and supply noise. The V-to-I's noise enters through the cycle's mean of ISF times gm alone, so its white noise near the ring's harmonics is left out. The ring's eight half-stages are taken as equal, although only stage 0's ph4 tap drives the output buffer, and only ph0 and ph4 drive the reference path.
 
 The unit tests (tests/test_noise.py, tests/test_bench_jitter.py) hold the measurement code to known answers: kick shifts recovered from synthetic edges with a drift and a glitch, the ring formula against L = Γ_rms²·S_i/(2·q_max²·(2πf)²) and against the variance growth of a random walk, the gating, the loop transfers against the model's crossover, the integration of a 1/f² and a flat PSD against their closed forms, the figure of merit, and the band search and trim replica on the tt ring.
 
