@@ -60,7 +60,7 @@ Xin6 pb6 pb7 p24 p25 p26 p27 ld0 ld1 ld2 vdd 0 interp
 Xin7 pb7 pb0 p28 p29 p30 p31 ld0 ld1 ld2 vdd 0 interp
 * arbiter inputs and clocks
 * The held reference keeps the arbiter clock high, so every arbiter holds its decision with its input
-* pair's drain and source at ground and one latch side high. The reference path fires once at start-up,
+* pair's drain and source at ground and one latch side high. The reference path fires at start-up,
 * and without this clock load its 32-fin driver collapses the time step.
 Narb0 0 p0 0 0 nmos_lvt l=20n nfin=4
 Narb1 0 p1 0 0 nmos_lvt l=20n nfin=4

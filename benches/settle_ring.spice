@@ -53,7 +53,7 @@ Xin6 pb6 pb7 p24 p25 p26 p27 ld0 ld1 ld2 vdd vss interp
 Xin7 pb7 pb0 p28 p29 p30 p31 ld0 ld1 ld2 vdd vss interp
 * arbiter inputs and clocks
 * The held reference keeps the arbiter clock high, so every arbiter holds its decision with its input
-* pair's drain and source at ground and one latch side high. The reference path fires once at start-up,
+* pair's drain and source at ground and one latch side high. The reference path fires at start-up,
 * and without this clock load its 32-fin driver collapses the time step.
 Narb0 vss p0 vss vss nmos_lvt l=20n nfin=4
 Narb1 vss p1 vss vss nmos_lvt l=20n nfin=4
