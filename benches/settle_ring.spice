@@ -51,10 +51,9 @@ Xin4 pb4 pb5 p16 p17 p18 p19 ld0 ld1 ld2 vdd vss interp
 Xin5 pb5 pb6 p20 p21 p22 p23 ld0 ld1 ld2 vdd vss interp
 Xin6 pb6 pb7 p24 p25 p26 p27 ld0 ld1 ld2 vdd vss interp
 Xin7 pb7 pb0 p28 p29 p30 p31 ld0 ld1 ld2 vdd vss interp
-* arbiter inputs and clocks
-* The held reference keeps the arbiter clock high, so every arbiter holds its decision with its input
-* pair's drain and source at ground and one latch side high. The reference path fires at start-up,
-* and without this clock load its 32-fin driver collapses the time step.
+* arbiter inputs
+* Between samples the arbiter clock is high and every arbiter holds its decision, so each input
+* device has its drain and source at ground.
 Narb0 vss p0 vss vss nmos_lvt l=20n nfin=4
 Narb1 vss p1 vss vss nmos_lvt l=20n nfin=4
 Narb2 vss p2 vss vss nmos_lvt l=20n nfin=4
@@ -87,15 +86,24 @@ Narb28 vss p28 vss vss nmos_lvt l=20n nfin=4
 Narb29 vss p29 vss vss nmos_lvt l=20n nfin=4
 Narb30 vss p30 vss vss nmos_lvt l=20n nfin=4
 Narb31 vss p31 vss vss nmos_lvt l=20n nfin=4
-Narbtail vss aclk vss vss nmos_lvt l=20n nfin=4 m=16
-Narbhigh vdd aclk vdd vdd pmos_rvt l=20n nfin=1 m=16
-Narblow vss aclk vdd vdd pmos_rvt l=20n nfin=1 m=16
 
-* reference path on ph0 and ph4, with the reference and zero mode held low
-vref ref_src vss 0
-Rref ref_src ref 1k
-Rzero ref_src zero 1k
-Xrefpath ref ph0 ph4 zero ld0 ld1 ld2 aclk vdd vss refpath
+* reference path inputs on ph0 and ph4
+* Only the reference path's input inverters and the gates they drive load the ring, so the deck carries
+* those devices of cells/refpath.sch, with the later gates in the state they hold between samples.
+Nrpip rpa ph0 vdd vdd pmos_rvt l=20n nfin=1
+Nrpin rpa ph0 vss vss nmos_lvt l=20n nfin=2
+Nrpvp vss rpa rpv vdd pmos_rvt l=20n nfin=2
+Nrpvn vss rpa vss vss nmos_rvt l=20n nfin=2
+Nrpcp rck4b ph4 vdd vdd pmos_rvt l=20n nfin=1
+Nrpcn rck4b ph4 vss vss nmos_rvt l=20n nfin=1
+Nrpkp rck4 rck4b vdd vdd pmos_rvt l=20n nfin=2
+Nrpkn rck4 rck4b vss vss nmos_rvt l=20n nfin=2
+Nrpfp vdd rck4 vdd vdd pmos_rvt l=20n nfin=1 m=4
+Nrpfn vss rck4 vss vss nmos_rvt l=20n nfin=1 m=4
+Crpa rpa vss {cwire}
+Crpv rpv vss {cwire}
+Crck4b rck4b vss {cwire}
+Crck4 rck4 vss {cwire}
 
 * output buffer into the spine
 Xoutbuf clk clk_out vdd vss outbuf

@@ -58,10 +58,9 @@ Xin4 pb4 pb5 p16 p17 p18 p19 ld0 ld1 ld2 vdd 0 interp
 Xin5 pb5 pb6 p20 p21 p22 p23 ld0 ld1 ld2 vdd 0 interp
 Xin6 pb6 pb7 p24 p25 p26 p27 ld0 ld1 ld2 vdd 0 interp
 Xin7 pb7 pb0 p28 p29 p30 p31 ld0 ld1 ld2 vdd 0 interp
-* arbiter inputs and clocks
-* The held reference keeps the arbiter clock high, so every arbiter holds its decision with its input
-* pair's drain and source at ground and one latch side high. The reference path fires at start-up,
-* and without this clock load its 32-fin driver collapses the time step.
+* arbiter inputs
+* Between samples the arbiter clock is high and every arbiter holds its decision, so each input
+* device has its drain and source at ground.
 Narb0 0 p0 0 0 nmos_lvt l=20n nfin=4
 Narb1 0 p1 0 0 nmos_lvt l=20n nfin=4
 Narb2 0 p2 0 0 nmos_lvt l=20n nfin=4
@@ -94,15 +93,24 @@ Narb28 0 p28 0 0 nmos_lvt l=20n nfin=4
 Narb29 0 p29 0 0 nmos_lvt l=20n nfin=4
 Narb30 0 p30 0 0 nmos_lvt l=20n nfin=4
 Narb31 0 p31 0 0 nmos_lvt l=20n nfin=4
-Narbtail 0 aclk 0 0 nmos_lvt l=20n nfin=4 m=16
-Narbhigh vdd aclk vdd vdd pmos_rvt l=20n nfin=1 m=16
-Narblow 0 aclk vdd vdd pmos_rvt l=20n nfin=1 m=16
 
-* reference path on ph0 and ph4, with the reference and zero mode held low
-vref ref_src 0 0
-Rref ref_src ref 1k
-Rzero ref_src zero 1k
-Xrefpath ref ph0 ph4 zero ld0 ld1 ld2 aclk vdd 0 refpath
+* reference path inputs on ph0 and ph4
+* Only the reference path's input inverters and the gates they drive load the ring, so the deck carries
+* those devices of cells/refpath.sch, with the later gates in the state they hold between samples.
+Nrpip rpa ph0 vdd vdd pmos_rvt l=20n nfin=1
+Nrpin rpa ph0 0 0 nmos_lvt l=20n nfin=2
+Nrpvp 0 rpa rpv vdd pmos_rvt l=20n nfin=2
+Nrpvn 0 rpa 0 0 nmos_rvt l=20n nfin=2
+Nrpcp rck4b ph4 vdd vdd pmos_rvt l=20n nfin=1
+Nrpcn rck4b ph4 0 0 nmos_rvt l=20n nfin=1
+Nrpkp rck4 rck4b vdd vdd pmos_rvt l=20n nfin=2
+Nrpkn rck4 rck4b 0 0 nmos_rvt l=20n nfin=2
+Nrpfp vdd rck4 vdd vdd pmos_rvt l=20n nfin=1 m=4
+Nrpfn 0 rck4 0 0 nmos_rvt l=20n nfin=1 m=4
+Crpa rpa 0 {cwire}
+Crpv rpv 0 {cwire}
+Crck4b rck4b 0 {cwire}
+Crck4 rck4 0 {cwire}
 
 * output buffer into the spine, and the divider's input cell
 Xoutbuf clk clk_out vdd 0 outbuf

@@ -49,50 +49,52 @@ def test_phase_buses_carry_the_interpolators_as_the_monitor_wires_them(deck):
 
 
 @pytest.mark.parametrize("deck", DECKS)
-def test_reference_path_sits_on_ph0_and_ph4(deck):
-    print(f"{deck}: reference path on the ring phases, held low")
-    text = (ROOT / "benches" / deck).read_text()
-    paths = list(_instances(text, "refpath").values())
-    monitor = list(_instances(_monitor(), "refpath").values())
-    assert len(paths) == len(monitor) == 1
-    assert paths[0][1:3] == monitor[0][1:3] == ["ph0", "ph4"]
-    assert paths[0][4:7] == ["ld0", "ld1", "ld2"]
-    assert "Rref ref_src ref 1k" in text and "Rzero ref_src zero 1k" in text
-
-
-@pytest.mark.parametrize("deck", DECKS)
-def test_summing_nodes_and_clock_carry_the_arbiter_devices(deck):
-    print(f"{deck}: one arbiter input device on each summing node, 16 arbiters' clock devices on aclk")
+def test_every_summing_node_drives_one_arbiter_input(deck):
+    print(f"{deck}: one arbiter input device on each of the 32 summing nodes")
     cell = {}
     for line in (ROOT / "build" / "cells" / "arbiter.spice").read_text().splitlines():
         words = line.split()
         if words and words[0][0] == "N":
-            cell[words[0]] = (words[1:5], tuple(words[5:]))
-    assert cell["Nip"][1] == cell["Nin"][1] and cell["Nrl"][1] == cell["Nrr"][1]
-    assert cell["Nt"][0][1] == cell["Nrl"][0][1] == cell["Nrr"][0][1] == "clk"
-
-    gates, tails, precharge = [], 0, 0
+            cell[words[0]] = tuple(words[5:])
+    assert cell["Nip"] == cell["Nin"]
+    gates = []
     for line in (ROOT / "benches" / deck).read_text().splitlines():
         words = line.split()
-        if not (words and words[0].lower().startswith("narb")):
-            continue
-        drain, gate, source, bulk = words[1:5]
-        rest = [word for word in words[5:] if not word.startswith("m=")]
-        count = int(next((word[2:] for word in words[5:] if word.startswith("m=")), 1))
-        if gate == "aclk":
-            if tuple(rest) == cell["Nt"][1]:
-                assert {drain, source, bulk} <= GROUNDS, line
-                tails += count
-            else:
-                assert tuple(rest) == cell["Nrl"][1], line
-                assert source == bulk == "vdd" and drain in GROUNDS | {"vdd"}, line
-                precharge += count
-        else:
-            assert tuple(rest) == cell["Nip"][1], line
+        if words and words[0].lower().startswith("narb"):
+            drain, gate, source, bulk = words[1:5]
             assert {drain, source, bulk} <= GROUNDS, line
+            assert tuple(words[5:]) == cell["Nip"], line
             gates.append(gate)
     assert sorted(gates) == sorted(f"p{node}" for node in range(32))
-    assert (tails, precharge) == (16, 32)
+
+
+def _gate_loads(lines, renames=None):
+    """Device models and sizes on each gate net, m counted as that many devices."""
+    renames = renames or {}
+    found = {}
+    for line in lines:
+        words = line.split()
+        if not (words and words[0][0] in "Nn"):
+            continue
+        count = int(next((word[2:] for word in words[5:] if word.startswith("m=")), 1))
+        size = " ".join(word for word in words[5:] if not word.startswith("m="))
+        gate = renames.get(words[2], words[2])
+        found.setdefault(gate, []).extend([size] * count)
+    return {gate: sorted(sizes) for gate, sizes in found.items()}
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_reference_path_inputs_match_the_cell(deck):
+    print(f"{deck}: reference path input inverters and the gates they drive, against cells/refpath")
+    cell = _gate_loads((ROOT / "build" / "cells" / "refpath.spice").read_text().splitlines())
+    lines = (ROOT / "benches" / deck).read_text().splitlines()
+    ours = _gate_loads([line for line in lines if line.lower().startswith("nrp")],
+                       {"rpa": "pa", "rck4b": "ck4b", "rck4": "ck4"})
+    assert set(ours) == {"ph0", "ph4", "pa", "ck4b", "ck4"}
+    for gate in ours:
+        assert ours[gate] == cell[gate], gate
+    monitor = list(_instances(_monitor(), "refpath").values())
+    assert monitor[0][1:3] == ["ph0", "ph4"]
 
 
 # load bit levels
