@@ -52,11 +52,13 @@ The monitor's switched load sits on the phase bus that feeds the interpolators a
 
 ## Ring bench loads
 
-The ring decks of benches vco, drift, settle and jitter load the ring as the IP does. Each phase buffer drives its phase bus into the two interpolators that spice/monitor.spice connects to it, with their switched loads, and ph0 and ph4 drive the reference path directly. The reference and zero inputs are held low through 1 kΩ, so after its start-up the arbiter clock stays high and every arbiter holds its decision. In that state the drain and source of an arbiter's input pair sit at ground, so each summing node carries one 4-fin lvt device wired that way in place of a whole arbiter, and the clock carries the arbiters' 16 tail devices and 32 precharge devices. The clock load is needed because the reference path's unloaded 32-fin driver collapses the time step (doc/failures/ring-bench-reference-clock.md).
+The ring decks of benches vco, drift, settle and jitter load the ring as the IP does. Each phase buffer drives its phase bus into the two interpolators that spice/monitor.spice connects to it, with their switched loads, and each summing node drives one arbiter input. Between samples the arbiter clock is high and every arbiter holds its decision, so the drain and source of its input pair sit at ground, and the decks carry one 4-fin lvt device wired that way on each summing node in place of a whole arbiter. ph0 and ph4 drive the reference path's input inverters directly. The decks carry those two inverters and the gates they drive from cells/refpath.sch, with the later gates in the state they hold between samples, in place of the whole reference path. tests/test_ring_loads.py checks these devices against the cell netlists.
 
 Benches settle and jitter run N = 20 and set `ld2:ld0` from `clamon.monitor.load_setting` for their band, and bench drift does so for the band and N of each run. The band sweep of bench jitter loads each band as the logic does while the band search tries it. Bench vco has no N, so it loads every band with setting 7 (25.9 fF a bus), which is the heaviest setting and the conservative one for range_high. `bench_vco.sweep` takes the setting of each band as an argument, so benches interp and model, which call it without one, get setting 7 as well.
 
-Most of the change in frequency comes from the reference path's input inverters on ph0 and ph4. In one band sweep at tt and vc = 0.15 V, the interpolators alone slowed the ring by less than 0.02%, the reference path by another 0.18% to 0.37% (band 3 to band 15), and the arbiter input devices by less than 0.001%. Whole arbiters in place of the input devices gave the same frequencies to five digits at 1.7 times the CPU time. The table compares the last CI run, with a 2 fF capacitor on each phase buffer, with runs of `signoff sim` on the real next stage (schematic).
+Most of the change in frequency comes from the reference path's input inverters on ph0 and ph4. In one band sweep at tt and vc = 0.15 V, the interpolators alone slowed the ring by less than 0.02%, the reference path by another 0.18% to 0.37% (band 3 to band 15), and the arbiter input devices by less than 0.001%. Whole arbiters in place of the input devices gave the same frequencies to five digits at 1.7 times the CPU time, and the whole reference path with its clock load in place of its input stage gave the same frequencies within 3 ppm at 1.22 times the CPU time.
+
+The table compares the last CI run, with a 2 fF capacitor on each phase buffer, with runs of `signoff sim` on the decks as they stand (schematic). Every row is met.
 
 | Figure | Bench | CI run, tt / ss / ff | Real next stage, tt / ss / ff |
 |---|---|---|---|
@@ -64,21 +66,21 @@ Most of the change in frequency comes from the reference path's input inverters 
 | range_high (GHz) | vco | 6.418 / 5.274 / 7.756 | 6.392 / 5.253 / 7.724 |
 | band_overlap (%) | vco | 23.9 / 11.4 / 34.2 | 23.9 / 11.4 / 34.2 |
 | drift_reach (%) | drift | 8.80 / 5.23 / 3.76 | 8.43 / 4.87 / 3.94 |
-| jitter (ps, estimate) | jitter | 3.38 / 3.32 / 2.90 | 3.45 / 3.22 / 2.99 |
-| lock_start (ps) | settle | 194.1 / 192.3 / 194.2 | 194.0 / 192.3 / 194.2 |
-| lock_held (ps) | settle | 3.62 / 7.64 / 1.95 | 3.63 / 7.64 / 2.08 |
-| static_phase_error (ps) | settle | 3.08 / 7.11 / 1.48 | 3.10 / 7.11 / 1.57 |
-| reference_spur (dBc) | settle | −64.8 / −71.6 / −61.2 | −65.0 / −71.8 / −62.2 |
-| model_agreement_settling (%) | settle | 5.6 / 9.0 / 1.6 | 4.8 / 10.4 / 1.5 |
+| jitter (ps, estimate) | jitter | 3.38 / 3.32 / 2.90 | 3.45 / 3.22 / 2.98 |
+| lock_start (ps) | settle | 194.1 / 192.3 / 194.2 | 194.0 / 192.4 / 194.4 |
+| lock_held (ps) | settle | 3.62 / 7.64 / 1.95 | 3.61 / 7.70 / 2.46 |
+| static_phase_error (ps) | settle | 3.08 / 7.11 / 1.48 | 3.08 / 7.14 / 1.83 |
+| reference_spur (dBc) | settle | −64.8 / −71.6 / −61.2 | −65.0 / −71.8 / −62.0 |
+| model_agreement_settling (%) | settle | 5.6 / 9.0 / 1.6 | 4.8 / 10.5 / 1.5 |
 
-The real next stage costs CPU time. A vco band sweep at tt with the interpolators, arbiter input devices and reference path took 1.40 times the CPU time of the same run with the stand-in, each run alone. With the clock devices as well and both runs side by side on a loaded machine it took 1.55 times, and the kick run of bench jitter at ff took 1.66 times. About two thirds of the increase is the reference path's 75 devices, and most of the rest the interpolators. The runs above were made on a shared machine at a load average of 8 to 11 on 8 cores, which inflates every CPU time, so their `sim_cpu_min` compare only with runs of the unchanged benches made there under the same load.
+The real next stage costs CPU time. A vco band sweep at tt with the interpolators, arbiter input devices and whole reference path took 1.40 times the CPU time of the same run with the stand-in, each run alone, and 1.55 times with both run side by side on a loaded machine. Carrying only the reference path's input stage in place of the whole cell cut the sweep's CPU time by a sixth (1.22 : 1, side by side), so a ring run now costs about 1.3 times what it did with the stand-in, an estimate from these two ratios that was not measured directly. The runs in the tables were made on a shared machine at a load average of 8 to 12 on 8 cores, which inflates every CPU time, so their `sim_cpu_min` compare only with runs of the unchanged benches made there under the same load. At ff every one of the four benches halved its step once or more where the time step collapsed. The unchanged vco and drift benches did so at the same points here, and doc/failures records it for the jitter bench's run at V_hi. The unchanged settle bench was not run at ff.
 
 | Bench | CI run, tt / ss / ff | Unchanged bench on this machine, tt / ss / ff | Real next stage, tt / ss / ff |
 |---|---|---|---|
-| vco | 2.2 / 2.4 / 3.3 | 1.35 (idle machine) / 1.39 / 2.10 | 2.16 / 2.80 / 4.08 |
-| drift | 2.4 / 1.4 / 2.7 | not run / 1.23 / 2.32 | 2.81 / 2.58 / 4.18 |
-| settle | 4.2 / 8.1 / 3.4 | not run | 4.08 / 7.47 / 3.97 |
-| jitter | 4.1 / 3.9 / 4.4 | not run | 4.68 / 4.55 / 6.22 |
+| vco | 2.2 / 2.4 / 3.3 | 1.35 (idle machine) / 1.39 / 2.10 | 2.08 / 2.76 / 2.92 |
+| drift | 2.4 / 1.4 / 2.7 | not run / 1.23 / 2.32 | 2.71 / 1.61 / 3.33 |
+| settle | 4.2 / 8.1 / 3.4 | not run | 3.89 / 6.04 / 3.53 |
+| jitter | 4.1 / 3.9 / 4.4 | not run | 4.10 / 3.69 / 5.24 |
 
 ## Monitor readings
 

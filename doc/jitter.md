@@ -22,7 +22,7 @@ The last column is the model bench's CI run (doc/model.md), which runs the RTL a
 
 ### Impulse sensitivity
 
-The ring runs at the lock voltage in its band, with the loads it has in the IP: the monitor's eight phase buffers with their interpolators and the table's bus load for the band at N = 20, the reference path on ph0 and ph4, the output buffer into the spine and the divider's input cell (benches/jitter_ring.spice, doc/monitor.md). After 8 cycles of start-up and 3 quiet cycles, 60 kicks of 0.25 fC, each a 2 ps current triangle, go into three nodes of the ph0 half of stage 0 in turn: the output (ph0), the head node between the starving PMOS and the switch (hp) and the foot node (fp). The kicks are 1.517 cycles apart, so each node's 20 kicks fall on 20 phases of the cycle 0.05 cycle apart.
+The ring runs at the lock voltage in its band, with the loads it has in the IP: the monitor's eight phase buffers with their interpolators and the table's bus load for the band at N = 20, the reference path's input inverters on ph0 and ph4, the output buffer into the spine and the divider's input cell (benches/jitter_ring.spice, doc/monitor.md). After 8 cycles of start-up and 3 quiet cycles, 60 kicks of 0.25 fC, each a 2 ps current triangle, go into three nodes of the ph0 half of stage 0 in turn: the output (ph0), the head node between the starving PMOS and the switch (hp) and the foot node (fp). The kicks are 1.517 cycles apart, so each node's 20 kicks fall on 20 phases of the cycle 0.05 cycle apart.
 
 The delay that each kick adds to the later edges comes from one least-squares fit over the rising and falling crossings of all eight phases (`noise.kick_shifts`). Each edge is modelled as its series' offset, a common period times its cycle count, a cubic drift in time, and the sum of the shifts of the kicks before it. Edges from 2 ps before a kick to half a cycle after it are left out. The shift divided by the charge is the ISF in s/C, positive where injected charge delays the edges. The fit residual was 4.0, 9.7 and 1.5 fs at tt, ss and ff, against shifts of up to 1 ps (peak ISF 2.2 to 3.9 ps/fC).
 

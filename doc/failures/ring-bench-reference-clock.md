@@ -10,4 +10,4 @@ The reference path starts from zero with the reference held low, fires a samplin
 
 ## Fix
 
-The clock carries the arbiters' clock devices as in the IP: the 16 tail devices and the 32 precharge devices, written as three devices with m = 16. The same cold run then completed at 4 ps, and bench drift at tt ran every ring run at 4 ps.
+The clock was loaded with the arbiters' clock devices as in the IP (the 16 tail devices and the 32 precharge devices), and the same cold run then completed at 4 ps. The decks now carry only the reference path's input inverters and the gates they drive, which load ph0 and ph4 as the whole cell does within 3 ppm of ring frequency, so they have no clock driver at all.
