@@ -1,0 +1,37 @@
+# CLAMON logic on the asap7 stock flow
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
+export CLAMON_SDC := $(FLOW_DIR)/constraint.sdc
+
+export PLATFORM = asap7
+export DESIGN_NAME = clamon_logic
+export DESIGN_NICKNAME = clamon_logic
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
+export SDC_FILE = $(CLAMON_SDC)
+export ABC_AREA = 1
+
+# Synthesise on the slow corner, and time and repair both extremes
+export CORNER = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.50
+
+# Place without timing, which the 4 ns reference does not need
+export GPL_TIMING_DRIVEN = 0
+
+# Margins in ps
+export HOLD_SLACK_MARGIN = 20
+export SETUP_SLACK_MARGIN = 0
+
+# Bound the repair where a clock is far too fast, and leave out the metrics reports of every stage
+export TNS_END_PERCENT = 5
+export SKIP_LAST_GASP = 1
+export SKIP_REPORT_METRICS = 1
+
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/slack_report.tcl

@@ -1,0 +1,29 @@
+#!/usr/bin/env bash
+# Stock OpenROAD flow on the logic
+set -euo pipefail
+cd "$(dirname "$0")/.."
+root=$PWD
+work=build/flow
+
+# Check the flow and its tools
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/platforms/asap7/config.mk" ] || { echo "flow: FLOW_HOME has no asap7 platform" >&2; exit 1; }
+for tool in openroad yosys klayout; do
+    command -v "$tool" >/dev/null || { echo "flow: $tool is not on PATH" >&2; exit 1; }
+done
+
+# Start from an empty work area, so that no stage is taken from an earlier run
+rm -rf "$work"
+mkdir -p "$work"
+
+# Run synthesis to the final GDS on one thread
+echo "flow: stock flow on clamon_logic, log in $work/flow.log"
+export TMPDIR=/tmp
+make -C "$work" -f "$FLOW_HOME/Makefile" \
+    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$root/$work" FLOW_VARIANT=base NUM_CORES=1 \
+    OPENROAD_EXE="$(command -v openroad)" YOSYS_EXE="$(command -v yosys)" \
+    >"$work/flow.log" 2>&1 || {
+    echo "flow: the stock flow failed, last lines of $work/flow.log:" >&2
+    tail -n 30 "$work/flow.log" >&2
+    exit 1
+}
+echo "flow: finished"
