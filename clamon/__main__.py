@@ -7,10 +7,10 @@ import sys
 from clamon.corner import from_environment
 
 MODES = ("vco", "interp", "settle", "loop", "divider", "pump", "bias", "logic", "drift", "model",
-         "interp_mismatch", "jitter", "pump_mismatch")
+         "interp_mismatch", "jitter", "pump_mismatch", "flow")
 
 # Benches that no corner bears on
-NO_CORNER = ("logic",)
+NO_CORNER = ("logic", "flow")
 
 
 def main(argv):
