@@ -1,7 +1,7 @@
 """Flow report parsing"""
 import pytest
 
-from clamon import flow_report
+from clamon import bench_flow, flow_report
 from clamon.flow_report import ReportError
 
 SLACKS = """time_unit ps
@@ -175,3 +175,41 @@ def test_figures_fail_without_the_slack_report(tmp_path):
     (reports / "corner_slack.rpt").unlink()
     with pytest.raises(ReportError):
         flow_report.figures(logs, reports)
+
+
+def fake_flow(tmp_path, monkeypatch, body):
+    script = tmp_path / "run.sh"
+    script.write_text(f"#!/bin/sh\n{body}\n")
+    script.chmod(0o755)
+    monkeypatch.setattr(bench_flow, "ROOT", tmp_path)
+    monkeypatch.setattr(bench_flow, "SCRIPT", script)
+
+
+def test_bench_fails_when_the_flow_fails(tmp_path, monkeypatch):
+    print("flow script exits 1")
+    fake_flow(tmp_path, monkeypatch, "exit 1")
+    with pytest.raises(SystemExit) as stopped:
+        bench_flow.run()
+    assert stopped.value.code == 1
+
+
+def test_bench_fails_without_reports(tmp_path, monkeypatch):
+    print("flow script writes nothing")
+    fake_flow(tmp_path, monkeypatch, "exit 0")
+    with pytest.raises(SystemExit) as stopped:
+        bench_flow.run()
+    assert stopped.value.code == 1
+
+
+def test_bench_reads_the_reports(tmp_path, monkeypatch):
+    print("flow script with reports")
+    fake_flow(tmp_path, monkeypatch, "exit 0")
+    design = tmp_path / bench_flow.RESULTS
+    logs, reports = flow_folders(tmp_path, violations=1, nets=0, pins=0)
+    for kind, folder in (("logs", logs), ("reports", reports)):
+        target = design / kind / bench_flow.DESIGN
+        target.parent.mkdir(parents=True)
+        folder.rename(target)
+    found = bench_flow.run()
+    assert found["violations"] == 1
+    assert found["setup_slack_ns"] == pytest.approx(1.25)
