@@ -108,6 +108,8 @@ make test
 
 `make bench BENCH=NAME CORNER=ss` runs any one bench at one corner, and its deck, log and waveforms stay in `build/signoff/clamon.sim.NAME/`. `make logic` runs the logic bench outside signoff, `make logic-synth` reads and synthesises the RTL with Yosys, and `make crossings` runs the corner crossings (about 80 CPU-minutes, outside CI). `make -j3 interp-sweep` runs bench interp at every N from 10 to 20 at the three corners (about 70 CPU-minutes, outside CI), and doc/monitor.md describes the monitor under mismatch and its bench, interp_mismatch.
 
+`make flow` runs the logic through the stock OpenROAD flow of `$FLOW_HOME` on asap7 into `build/flow/`, as bench `flow` does, and `make flow-plot` draws the routed result (doc/flow.md).
+
 ## Layout of the sources
 
 | Folder | Contents |
@@ -116,6 +118,7 @@ make test
 | `sym/` | Device symbols that write BSIM-CMG instances |
 | `spice/` | Hand-written levels above the leaf cells: ring, divider, monitor and the whole IP |
 | `rtl/` | Calibration logic in SystemVerilog (doc/logic.md) |
+| `flow/` | Configuration, constraints and script of the stock OpenROAD flow that routes the logic (doc/flow.md) |
 | `clamon/` | Benches, measurements, the sampled loop model, the plant that the logic runs against and its cocotb tests (`python -m clamon BENCH`) |
 | `benches/` | Bench decks that the scripts fill, and bench-only behavioural stand-ins |
 | `tests/` | Unit tests of the measurement code, the model and the plant, known-answer cases, the logic's reset test and the planted faults |
