@@ -10,7 +10,7 @@ You run it with `make flow`, or as the bench `flow` with `signoff sim signoff/cl
 | `flow/constraint.sdc` | Clocks, derates, port budgets and the clock crossings |
 | `flow/slack_report.tcl` | Hook after the final report: worst setup and hold slack at each corner into `corner_slack.rpt`, and the design area |
 | `flow/run.sh` | Runs the flow into `build/flow/` |
-| `flow/plot.py` | Draws the final GDS with the kit's layer colours (KLayout Python module) |
+| `flow/plot.py` | Draws the routing metals of the final GDS (KLayout Python module) |
 | `clamon/flow_report.py` | Reads the figures from the flow's reports |
 | `clamon/bench_flow.py` | Bench `flow`: runs the script and prints the figures |
 
@@ -35,7 +35,7 @@ The repair after clock tree synthesis is the flow's own. The port budgets count 
 
 | Clock | Period | Source | Logic |
 |---|---|---|---|
-| `ref_clk` | 4000 ps (250 MHz) | Reference buffer of the IP | Everything but the four registers below |
+| `ref_clk` | 4000 ps (250 MHz) | Reference buffer of the IP | Everything but the registers below |
 | `div_clk` | 1289 ps (775.6 MHz) | Divider of the IP | `u_freq_count`: `div_reset[1:0]`, `div_binary[7:0]`, `div_gray[7:0]` |
 
 The `div_clk` period is the fastest divided clock: range_high of 7.756 GHz at ff (bench vco, transistor ring, in the last CI run) over the least N of 10. The same period is used at the slow corner, where the ring is slower.
