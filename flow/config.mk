@@ -22,6 +22,9 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.50
 
+# One free site beside every cell, which cuts the routers' pin access about fivefold on asap7
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # Place without timing, which the 4 ns reference does not need
 export GPL_TIMING_DRIVEN = 0
 
