@@ -22,6 +22,7 @@ Yosys reads the RTL with `read_slang` and maps it with the area script of ABC on
 |---|---|
 | Core utilisation, aspect ratio, margin | 40%, 1, 2 µm |
 | Placement density | 0.50, not timing driven |
+| `CELL_PAD_IN_SITES_DETAIL_PLACEMENT` | 1 |
 | Derate | 0.95 early and 1.05 late, on every cell and net delay |
 | `HOLD_SLACK_MARGIN`, `SETUP_SLACK_MARGIN` | 20 ps, 0 ps |
 | `TNS_END_PERCENT`, `SKIP_LAST_GASP` | 5, 1 |
@@ -51,19 +52,19 @@ The minimum input delay counts from the `ref_clk` pin. The arbiters and the bus 
 
 ## Results
 
-The figures below come from one run of bench `flow` (`signoff sim signoff/clamon.toml flow --corner tt`, routed layout, slow and fast Liberty in one session).
+The figures below come from one run of bench `flow` on a copy of these files (`signoff sim signoff/clamon.toml flow --corner tt`, routed layout, slow and fast Liberty in one session).
 
 | Figure | Value |
 |---|---|
 | Routing violations, antenna violations | 0, 0 |
-| Worst setup slack, slow and fast | 0.765 ns, 1.045 ns |
-| Worst hold slack, slow and fast | 0.051 ns, 0.023 ns |
-| Cell area, utilisation | 626 µm², 48% |
+| Worst setup slack, slow and fast | 0.733 ns, 1.036 ns |
+| Worst hold slack, slow and fast | 0.063 ns, 0.027 ns |
+| Cell area, utilisation | 629 µm², 48% |
 | Cells after synthesis | 4291 (526 µm²) |
-| Hold buffers added after clock tree synthesis | 622, on 72 endpoints |
-| CPU time of the flow (sim_cpu_min) | 22.4 minutes |
+| Hold buffers added after clock tree synthesis | 654, on 72 endpoints |
+| CPU time of the flow (sim_cpu_min) | 20.1 minutes |
 
-The detailed router takes 17.4 of the 22.4 CPU-minutes: 2.4 for pin access, 6.0 and 6.6 for its first two iterations (748 violations after the first) and 1.8 for the third. Global routing takes another 2.4, of which its own pin access is 2.1. The flow therefore misses the 10 CPU-minutes planned for it, and `signoff/pending` lists that. The planted fault `tests/faults/sdc_period_ns.patch` writes both periods in ns (4 and 1.289). On a patched copy bench flow gave a setup slack of −1.796 ns at slow and −0.815 ns at fast, so row flow_setup fails, and a hold slack of −0.184 ns, because the hold repair then stops rather than worsen setup. That run took 27.7 CPU-minutes.
+The detailed router takes 15.4 of the 20.1 CPU-minutes: 0.5 for pin access, 6.2 and 6.4 for its first two iterations (882 violations after the first) and 2.5 for the rest. Global routing takes another 0.8. One free site beside every cell (`CELL_PAD_IN_SITES_DETAIL_PLACEMENT`) brought pin access from about 2.2 to 0.5 CPU-minutes in each of the two routers. Without it the same flow took 22.4 CPU-minutes and met every row (setup slack 0.765 ns, hold slack 0.023 ns, 626 µm²). The flow therefore misses the 10 CPU-minutes planned for it, and `signoff/pending` lists that. The planted fault `tests/faults/sdc_period_ns.patch` writes both periods in ns (4 and 1.289). On a patched copy of the flow without the cell padding, bench flow gave a setup slack of −1.796 ns at slow and −0.815 ns at fast, so row flow_setup fails, and a hold slack of −0.184 ns, because the hold repair then stops rather than worsen setup. That run took 27.7 CPU-minutes.
 
 ![Routed logic, metals M2 to M7](plots/routed_logic.png)
 
