@@ -182,3 +182,13 @@ build/wire-study/%.txt: | netlists venv
 	signoff sim signoff/clamon.toml $$bench --corner $$corner $$at -j 1 \
 	  --out build/wire-study/$* > $@.part 2>&1; \
 	echo "exit $$?" >> $@.part; mv $@.part $@
+
+# Stock OpenROAD flow on the logic into build/flow (about 10 CPU-minutes), and a picture of its routed GDS
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+.PHONY: flow flow-plot
+flow:
+	flow/run.sh
+
+flow-plot:
+	@mkdir -p doc/plots
+	$(KLAYOUT_PYTHON) flow/plot.py build/flow/results/asap7/clamon_logic/base/6_final.gds doc/plots/routed_logic.png

@@ -112,6 +112,8 @@ doc/datasheet.md is the integrator's guide to the IP. `make diagram` draws its b
 
 `make -j2 wire-study` reruns benches vco, interp, interp_mismatch, jitter and loop with the wire load of the ring and the fine interpolator at 0.15 and 0.30 fF (outside CI), and doc/wire_load_study.md has the results.
 
+`make flow` runs the logic through the stock OpenROAD flow of `$FLOW_HOME` on asap7 into `build/flow/`, as bench `flow` does, and `make flow-plot` draws the routed result (doc/flow.md).
+
 ## Layout of the sources
 
 | Folder | Contents |
@@ -120,6 +122,7 @@ doc/datasheet.md is the integrator's guide to the IP. `make diagram` draws its b
 | `sym/` | Device symbols that write BSIM-CMG instances |
 | `spice/` | Hand-written levels above the leaf cells: ring, divider, monitor and the whole IP |
 | `rtl/` | Calibration logic in SystemVerilog (doc/logic.md) |
+| `flow/` | Configuration, constraints and script of the stock OpenROAD flow that routes the logic (doc/flow.md) |
 | `clamon/` | Benches, measurements, the sampled loop model, the plant that the logic runs against and its cocotb tests (`python -m clamon BENCH`) |
 | `benches/` | Bench decks that the scripts fill, and bench-only behavioural stand-ins |
 | `tests/` | Unit tests of the measurement code, the model and the plant, known-answer cases, the logic's reset test and the planted faults |
