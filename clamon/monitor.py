@@ -13,15 +13,15 @@ REFERENCE_HZ = 250e6
 
 BANDS = 16
 
-# Phase-bus load (ld2:ld0) against 2 band + 10 - N, the least index of each setting from 7 down to 0.
-# A band lower than N asks for marks a fast corner, whose phase buffers need more load.
-LOAD_STEPS = (None, 2, 4, 5, 8, 11, 14, 20)
+# Phase-bus load (ld2:ld0) against 2 band + 10 - N, as (least index, setting) from setting 1 down to 6;
+# lower indices take 7. A band lower than N asks for marks a fast corner, whose phase buffers need more load.
+# Setting 5 falls between the edges that 4 and 6 give and is not used.
+LOAD_STEPS = ((12, 1), (9, 2), (7, 3), (3, 4), (2, 6))
 
-# Setting 0 needs band 14 or above and an index of at most 21. Below band 14 the index reaches 20 only at
-# ss at 4.0 GHz or less, and above 21 only where the ring is slower than at ss and 125 C, which happens at
-# -40 C, where the phase buffers are fast. The bare bus edge is too short at both, so setting 1 is kept.
-UNLOADED_BAND = 14
-UNLOADED_INDEX_MAX = 21
+# Setting 0 only in the index window of ss at 125 C, from N = 17 up. Below N = 17 the bare bus edge is too
+# short there, and above the window the ring is slow and the phase buffers fast, as at -40 C.
+UNLOADED_N_MIN = 17
+UNLOADED_INDEX = (17, 18)
 
 
 def _code(value, name):
@@ -42,10 +42,12 @@ def load_setting(band, n):
         if isinstance(value, bool) or not isinstance(value, numbers.Integral) or not low <= value <= high:
             raise ValueError(f"{name} must be an integer from {low} to {high}, not {value!r}")
     index = 2 * band + 10 - n
-    setting = 7 - sum(1 for least in LOAD_STEPS[1:] if index >= least)
-    if band < UNLOADED_BAND or index > UNLOADED_INDEX_MAX:
-        setting = max(setting, 1)
-    return setting
+    if n >= UNLOADED_N_MIN and UNLOADED_INDEX[0] <= index <= UNLOADED_INDEX[1]:
+        return 0
+    for least, setting in LOAD_STEPS:
+        if index >= least:
+            return setting
+    return 7
 
 
 def decode(bits):

@@ -9,22 +9,20 @@ module mon_load (
     logic signed [6:0] index;
     assign index = $signed({2'b00, band, 1'b0}) + 7'sd10 - $signed({2'b00, n});
 
-    // Look up the load, more capacitance at lower index. Setting 0 also needs band 14 or above and
-    // an index of at most 21, because below band 14 the index reaches 20 only at ss at 4.0 GHz or
-    // less, and above 21 only with the slow ring and fast phase buffers of -40 C.
+    // Look up the load, more capacitance at lower index. Setting 0 is kept to the index window of the
+    // slow corner at 125 C from N = 17 up. Below N = 17 the bare bus edge is too short there, and above
+    // the window the ring is slow and the phase buffers fast, as at -40 C, so setting 1 is kept.
     always_comb begin
-        if (index >= 7'sd20 && index <= 7'sd21 && band >= 4'd14)
+        if (n >= 5'd17 && index >= 7'sd17 && index <= 7'sd18)
             load = 3'd0;
-        else if (index >= 7'sd14)
+        else if (index >= 7'sd12)
             load = 3'd1;
-        else if (index >= 7'sd11)
+        else if (index >= 7'sd9)
             load = 3'd2;
-        else if (index >= 7'sd8)
+        else if (index >= 7'sd7)
             load = 3'd3;
-        else if (index >= 7'sd5)
+        else if (index >= 7'sd3)
             load = 3'd4;
-        else if (index >= 7'sd4)
-            load = 3'd5;
         else if (index >= 7'sd2)
             load = 3'd6;
         else

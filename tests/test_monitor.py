@@ -124,50 +124,57 @@ def test_load_setting_at_the_searched_bands():
     print("load: bands that the search reaches at N = 10 and 20")
     assert monitor.load_setting(0, 10) == 7
     assert monitor.load_setting(3, 10) == 4
-    assert monitor.load_setting(7, 10) == 1
-    assert monitor.load_setting(10, 20) == 3
-    assert monitor.load_setting(14, 20) == 1
-    assert monitor.load_setting(15, 20) == 0
+    assert monitor.load_setting(6, 10) == 1
+    assert monitor.load_setting(9, 20) == 3
+    assert monitor.load_setting(12, 20) == 1
+    assert monitor.load_setting(14, 20) == 0
 
 
-def test_load_setting_around_4ghz():
-    print("load: ss reaches N = 16 in band 13 and N = 17 to 20 in bands 14 and 15")
-    assert monitor.load_setting(13, 16) == 1
-    assert monitor.load_setting(12, 15) == 1
-    assert monitor.load_setting(14, 17) == 0
-    assert monitor.load_setting(14, 18) == 0
-    assert monitor.load_setting(15, 19) == 0
-    assert monitor.load_setting(10, 16) == 1
-    assert monitor.load_setting(6, 16) == 4
+def test_load_setting_at_each_threshold():
+    print("load: lowest and highest index of each setting")
+    # (band, N, index): setting
+    cases = {(5, 19, 1): 7, (6, 20, 2): 6, (6, 19, 3): 4, (8, 20, 6): 4, (4, 11, 7): 3, (5, 12, 8): 3,
+             (9, 19, 9): 2, (9, 17, 11): 2, (10, 18, 12): 1, (15, 20, 20): 1}
+    for (band, n, index), setting in cases.items():
+        assert 2 * band + 10 - n == index
+        assert monitor.load_setting(band, n) == setting, f"band {band}, N {n}"
+
+
+def test_load_setting_unloaded_only_at_ss_from_n_17():
+    print("load: ss reaches N = 16 to 20 in bands 12, 12, 13, 13 and 14")
+    assert monitor.load_setting(12, 16) == 1
+    assert monitor.load_setting(12, 17) == 0
+    assert monitor.load_setting(13, 18) == 0
+    assert monitor.load_setting(13, 19) == 0
+    assert monitor.load_setting(14, 20) == 0
+    assert monitor.load_setting(11, 15) == 1
+    assert monitor.load_setting(11, 18) == 1
 
 
 def test_load_setting_at_ss_and_minus_40():
-    print("load: ss at -40 C reaches N = 14 to 20 in bands 12, 13, 14 and 15")
-    assert monitor.load_setting(12, 14) == 1
-    assert monitor.load_setting(13, 15) == 1
-    assert monitor.load_setting(14, 16) == 1
-    assert monitor.load_setting(15, 17) == 1
-    assert monitor.load_setting(15, 18) == 1
-    assert monitor.load_setting(15, 19) == 0
-    assert monitor.load_setting(15, 20) == 0
+    print("load: ss at -40 C reaches N = 16 to 20 in bands 12, 13, 14, 14 and 15")
+    assert monitor.load_setting(12, 16) == 1
+    assert monitor.load_setting(13, 17) == 1
+    assert monitor.load_setting(14, 18) == 1
+    assert monitor.load_setting(14, 19) == 1
+    assert monitor.load_setting(15, 20) == 1
 
 
 def test_load_setting_falls_with_band_and_rises_with_n():
-    # Up to index 21, the slowest that a hot corner reaches
+    # Outside the unloaded window, which sits above every setting 1
     for n in range(10, 21):
-        settings = [monitor.load_setting(band, n) for band in range(16) if 2 * band + 10 - n <= 21]
+        settings = [max(monitor.load_setting(band, n), 1) for band in range(16)]
         assert settings == sorted(settings, reverse=True)
-        assert set(settings) <= set(range(8))
+        assert set(settings) <= {1, 2, 3, 4, 6, 7}
     for band in range(16):
-        settings = [monitor.load_setting(band, n) for n in range(10, 21) if 2 * band + 10 - n <= 21]
+        settings = [max(monitor.load_setting(band, n), 1) for n in range(10, 21)]
         assert settings == sorted(settings)
 
 
-def test_load_setting_above_index_21_is_1():
-    print("load: bands that only -40 C reaches for their N")
-    slow = [(band, n) for band in range(16) for n in range(10, 21) if 2 * band + 10 - n > 21]
-    assert (14, 16) in slow and (15, 18) in slow
-    assert all(monitor.load_setting(band, n) == 1 for band, n in slow)
+def test_load_setting_unloaded_pairs():
+    print("load: every band and N pair that takes setting 0")
+    unloaded = sorted((band, n) for band in range(16) for n in range(10, 21) if monitor.load_setting(band, n) == 0)
+    assert unloaded == [(12, 17), (13, 18), (13, 19), (14, 20)]
 
 
 def rtl_table(folder, source=ROOT / "rtl" / "mon_load.sv"):
@@ -190,8 +197,9 @@ def test_rtl_load_table_equals_load_setting(tmp_path):
         assert load == monitor.load_setting(band, n), f"band {band}, N {n}"
 
 
-@pytest.mark.parametrize("old, new, point", [("band >= 4'd14", "band >= 4'd13", (13, 16)),
-                                             ("index <= 7'sd21", "index <= 7'sd22", (14, 16))])
+@pytest.mark.parametrize("old, new, point", [("n >= 5'd17", "n >= 5'd16", (12, 16)),
+                                             ("index <= 7'sd18", "index <= 7'sd19", (13, 17)),
+                                             ("index >= 7'sd7", "index >= 7'sd8", (4, 11))])
 def test_rtl_load_table_check_sees_a_changed_limit(tmp_path, old, new, point):
     source = tmp_path / "mon_load.sv"
     text = (ROOT / "rtl" / "mon_load.sv").read_text()
