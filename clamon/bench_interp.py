@@ -146,6 +146,17 @@ def load_from_logic(corner, f_out):
     return n, band, load
 
 
+def unclocked_slots(time, clock, level, slots):
+    """Slots whose arbiter clock does not rise exactly once between the reference edge and the read."""
+    rises = crossings(time, clock, level)
+    wrong = []
+    for kind, edge, _, read in slots:
+        count = int(np.count_nonzero((rises > edge) & (rises < read)))
+        if count != 1:
+            wrong.append((kind, count))
+    return wrong
+
+
 def write_steps(path, instants, steps):
     """Table of each code's decision instant in the idle period and its step over 1/(32 f_out)."""
     rows = np.column_stack([np.arange(monitor.PHASES), np.asarray(instants) * 1e12, steps])
@@ -178,6 +189,13 @@ def run(corner):
     edges = [monitor.crossing_slew(time, differences[k % 16], window + instants[k], corner.vdd)
              for k in range(monitor.PHASES)]
     slew = float(np.mean(edges))
+
+    # Check one arbiter clock in every slot
+    # A slot without one leaves the arbiters holding an earlier decision, which decodes as a plausible
+    # but wrong code, as a zero-mode pulse lost on a slow replica bus does.
+    wrong = unclocked_slots(time, table["v(xmon.aclk)"], half, slots)
+    if wrong:
+        raise SystemExit("interp: arbiter clock count wrong in slot " + ", ".join(f"{kind} ({count} rises)" for kind, count in wrong))
 
     # Arbiter readings
     ref_edges = crossings(time, table["v(ref)"], half)

@@ -304,3 +304,45 @@ def test_forced_load_setting_rejects_other_values(text):
     from clamon import bench_interp
     with pytest.raises(SystemExit):
         bench_interp.forced_setting(text)
+
+
+def clock_wave(rises, stop=10e-9, step=1e-12, width=50e-12):
+    """Arbiter clock that sits high and drops for width before each rise."""
+    time = np.arange(0, stop, step)
+    clock = np.ones_like(time)
+    for rise in rises:
+        clock[(time > rise - width) & (time <= rise)] = 0.0
+    return time, clock
+
+
+SLOTS = [("zero", 1e-9, 2e-9, 3e-9), (3.3, 4e-9, 5e-9, 6e-9), (10.1, 7e-9, 8e-9, 9e-9)]
+
+
+def test_unclocked_slots_passes_one_clock_a_slot():
+    from clamon import bench_interp
+    print("interp: one clock in each of three slots")
+    time, clock = clock_wave([1.5e-9, 4.6e-9, 7.2e-9])
+    assert bench_interp.unclocked_slots(time, clock, 0.5, SLOTS) == []
+
+
+def test_unclocked_slots_finds_a_lost_zero_pulse_and_a_double_clock():
+    from clamon import bench_interp
+    print("interp: no clock in the zero slot, two in the last")
+    time, clock = clock_wave([0.5e-9, 4.6e-9, 7.2e-9, 8.1e-9])
+    assert bench_interp.unclocked_slots(time, clock, 0.5, SLOTS) == [("zero", 0), (10.1, 2)]
+
+
+def test_unclocked_slots_ignores_a_clock_after_the_read():
+    from clamon import bench_interp
+    time, clock = clock_wave([3.5e-9, 4.6e-9, 7.2e-9])
+    assert bench_interp.unclocked_slots(time, clock, 0.5, SLOTS) == [("zero", 0)]
+
+
+def test_unclocked_slots_rejects_a_garbled_clock():
+    from clamon import bench_interp
+    time, clock = clock_wave([1.5e-9])
+    with pytest.raises(ValueError):
+        bench_interp.unclocked_slots(time, clock[:-5], 0.5, SLOTS)
+    clock[100] = np.nan
+    with pytest.raises(ValueError):
+        bench_interp.unclocked_slots(time, clock, 0.5, SLOTS)
