@@ -16,89 +16,135 @@ A passive node is the weighted sum of two bus edges, so it only splits the phase
 
 Each capacitor has its top plate on the bus and its bottom plate grounded by an n-channel switch, so the switch sees the full supply on both edges (doc/failures/monitor-load-switch.md). The switches are wide enough that their resistance does not bend the bus edge (doc/failures/monitor-load-switch-size.md).
 
-To first order the band fixes the ratio of bus edge to phase spacing, because the phase buffers and the ring both follow the transistors' speed. The runs below show that the fast corner still needs more load than the slow one at the same band, so rtl/mon_load.sv looks the setting up from the index 2 × band + 10 − N. A band that is low for its N marks a fast corner. Setting 0 also needs band 14 or above and an index of at most 21. Below band 14 the index reaches 20 only at ss at 4.0 GHz or less, and above 21 only at −40 °C, where the ring is slow and the phase buffers are fast. The bare bus edge is too short at both (doc/failures/monitor-load-index-4ghz.md, doc/failures/monitor-load-cold.md).
+To first order the band fixes the ratio of bus edge to phase spacing, because the phase buffers and the ring both follow the transistors' speed. The runs below show that the fast corner still needs more load than the slow one at the same band, so rtl/mon_load.sv looks the setting up from the index 2 × band + 10 − N. A band that is low for its N marks a fast corner.
 
-| Index | Band | Setting `ld2:ld0` | Bus load |
+Setting 0 is given only from N = 17 up and at an index of 17 or 18, where ss at 125 °C runs. Below N = 17 the bare bus edge at ss is too short for the fine steps (doc/failures/monitor-load-index-4ghz.md). Setting 1 at ss near 5 GHz makes the bus edge so long that the zero-mode pulse is lost in refpath's replica bus (doc/failures/monitor-zero-runt.md), so ss takes setting 0 from N = 17 up. Above index 18 the search has found a ring slower than ss at 125 °C, which happens at −40 °C, where the phase buffers are fast and the bare bus edge is too short again (doc/failures/monitor-load-cold.md).
+
+| Index | N | Setting `ld2:ld0` | Bus load |
 |---|---|---|---|
 | 1 or less | any | 7 | 25.9 fF |
-| 2 to 3 | any | 6 | 22.2 fF |
-| 4 | any | 5 | 18.5 fF |
-| 5 to 7 | any | 4 | 14.8 fF |
-| 8 to 10 | any | 3 | 11.1 fF |
-| 11 to 13 | any | 2 | 7.4 fF |
-| 14 to 19 | any | 1 | 3.7 fF |
-| 20 to 21 | 13 or less | 1 | 3.7 fF |
-| 20 to 21 | 14 or more | 0 | none |
-| 22 or more | any | 1 | 3.7 fF |
+| 2 | any | 6 | 22.2 fF |
+| 3 to 6 | any | 4 | 14.8 fF |
+| 7 to 8 | any | 3 | 11.1 fF |
+| 9 to 11 | any | 2 | 7.4 fF |
+| 12 to 16 | any | 1 | 3.7 fF |
+| 17 to 18 | 16 or less | 1 | 3.7 fF |
+| 17 to 18 | 17 or more | 0 | none |
+| 19 or more | any | 1 | 3.7 fF |
+
+Setting 5 (18.5 fF) lies between the edges of settings 4 and 6 and is not used. Only four band and N pairs take setting 0: band 12 at N = 17, band 13 at N = 18 and 19, and band 14 at N = 20.
 
 `clamon.monitor.load_setting` mirrors the table for the benches, and tests/test_monitor.py runs rtl/mon_load.sv in Icarus at every band and N against it. Bench interp and bench interp_mismatch run the band search first, as bench jitter does (the ring in every band at V_mid from one bench_vco sweep, then the search of rtl/band_search.sv on the counts), and load the monitor with the table's setting for that band and N. Bench loop takes the setting from the band it runs in.
 
-The bands that the search reaches, and the settings they give, are these.
+The bands that the search reaches with the ring stage and band elements scaled by 1.75 (doc/failures/ring-top-band-wire-load.md), and the settings they give, are these.
 
 | N | tt band / setting | ss band / setting | ff band / setting | ss, −40 °C, band / setting |
 |---|---|---|---|---|
-| 10 | 3 / 4 | 7 / 1 | 0 / 7 | 8 / 1 |
-| 11 | 4 / 4 | 8 / 1 | 0 / 7 | 9 / 1 |
-| 12 | 6 / 3 | 9 / 1 | 1 / 7 | 10 / 1 |
-| 13 | 7 / 2 | 10 / 1 | 2 / 7 | 11 / 1 |
-| 14 | 8 / 2 | 11 / 1 | 3 / 6 | 12 / 1 |
-| 15 | 9 / 2 | 12 / 1 | 5 / 4 | 13 / 1 |
-| 16 | 10 / 1 | 13 / 1 | 6 / 4 | 14 / 1 |
-| 17 | 11 / 1 | 14 / 0 | 7 / 4 | 15 / 1 |
-| 18 | 12 / 1 | 14 / 0 | 8 / 3 | 15 / 1 |
-| 19 | 13 / 1 | 15 / 0 | 9 / 3 | 15 / 0 |
-| 20 | 14 / 1 | 15 / 0 | 10 / 3 | 15 / 0 |
+| 10 | 3 / 4 | 6 / 1 | 0 / 7 | 7 / 1 |
+| 11 | 4 / 3 | 7 / 1 | 0 / 7 | 8 / 1 |
+| 12 | 5 / 3 | 8 / 1 | 1 / 7 | 9 / 1 |
+| 13 | 6 / 2 | 9 / 1 | 2 / 7 | 10 / 1 |
+| 14 | 7 / 2 | 10 / 1 | 3 / 6 | 11 / 1 |
+| 15 | 8 / 2 | 11 / 1 | 4 / 4 | 12 / 1 |
+| 16 | 9 / 1 | 12 / 1 | 5 / 4 | 12 / 1 |
+| 17 | 10 / 1 | 12 / 0 | 6 / 4 | 13 / 1 |
+| 18 | 11 / 1 | 13 / 0 | 7 / 4 | 14 / 1 |
+| 19 | 11 / 1 | 13 / 0 | 8 / 3 | 14 / 1 |
+| 20 | 12 / 1 | 14 / 0 | 9 / 3 | 15 / 1 |
 
-The bands come from the search on the ring frequencies at V_mid that bench interp printed at each corner (V_mid 0.3497 V at tt, 0.3327 V at ss, 0.3669 V at ff). The runs of the load-table attempts below printed V_mid 0.3511 V at tt, 0.3339 V at ss and 0.3681 V at ff, and the search on their frequencies gives the same bands at every N. The bands at ss and −40 °C come from the search on the frequencies of the run at 4.0 GHz there (V_mid 0.3332 V), and the runs at 2.5, 3.5 to 4.75 and 5.0 GHz found the same.
+The bands come from the search on the ring frequencies at V_mid that bench interp printed at 5.0 GHz (V_mid 0.3511 V at tt, 0.3339 V at ss, 0.3681 V at ff and 0.3332 V at ss and −40 °C). Every run of bench interp below found the band that this table gives.
 
 ## Fine steps
 
-Bench interp (schematic, no mismatch) gives these fine steps over 1/(32 f_out) and bus edges. The 2.5 and 5.0 GHz runs are those of the final refpath, and the 3.75 GHz runs came before its reset-pulse change, which does not move the summing nodes. The 4.0 GHz runs (rows fine_step_load_low and fine_step_load_high) ran with attempt 1 of the load table below, which gives every point of this table the setting of the present table, and with it the tt runs at 2.5 and 5.0 GHz gave the figures of the table again.
+Bench interp (schematic, no mismatch) gives these fine steps over 1/(32 f_out) and bus edges with the ring stage and band elements scaled by 1.75 and the refit table. The rows fine_step_low and fine_step_high hold 2.5 and 5.0 GHz, and fine_step_load_low and fine_step_load_high hold 4.0 GHz.
 
-| Corner | f_out | Band | Setting | Steps | Edge (phase spacings) | sim_cpu_min |
-|---|---|---|---|---|---|---|
-| tt | 2.5 GHz | 3 | 4 | 0.891 to 1.059 | 2.12 | 1.85 |
-| tt | 3.75 GHz | 9 | 2 | 0.928 to 1.036 | 2.03 | 2.06 |
-| tt | 5.0 GHz | 14 | 1 | 0.945 to 1.073 | 1.91 | 1.21 |
-| tt | 4.0 GHz | 10 | 1 | 0.868 to 1.175 | 1.70 | 1.48 |
-| ss | 2.5 GHz | 7 | 1 | 0.879 to 1.186 | 1.73 | 1.95 |
-| ss | 3.75 GHz | 12 | 1 | 0.949 to 1.073 | 2.21 | 2.08 |
-| ss | 4.0 GHz | 13 | 1 | 0.940 to 1.088 | 2.30 | 1.67 |
-| ss | 5.0 GHz | 15 | 0 | 0.928 to 1.125 | 1.81 | 1.20 |
-| ff | 2.5 GHz | 0 | 7 | 0.858 to 1.092 | 1.93 | 2.28 |
-| ff | 3.75 GHz | 5 | 4 | 0.873 to 1.084 | 1.94 | 2.23 |
-| ff | 4.0 GHz | 6 | 4 | 0.883 to 1.061 | 2.04 | 1.99 |
-| ff | 5.0 GHz | 10 | 3 | 0.895 to 1.056 | 2.06 | 1.57 |
+| Corner | f_out | Band | Setting | Steps | Edge (phase spacings) | Reading errors | sim_cpu_min |
+|---|---|---|---|---|---|---|---|
+| tt | 2.5 GHz | 3 | 4 | 0.891 to 1.059 | 2.12 | −0.02 to +0.48 LSB | 1.96 |
+| tt | 4.0 GHz | 9 | 1 | 0.868 to 1.175 | 1.70 | −0.29 to +0.21 LSB | 1.54 |
+| tt | 5.0 GHz | 12 | 1 | 0.945 to 1.073 | 1.91 | −1.07 to −0.17 LSB | 1.58 |
+| ss | 2.5 GHz | 6 | 1 | 0.879 to 1.186 | 1.73 | −0.09 to +0.41 LSB | 1.86 |
+| ss | 4.0 GHz | 12 | 1 | 0.940 to 1.088 | 2.30 | −0.09 to +0.61 LSB | 1.67 |
+| ss | 5.0 GHz | 14 | 0 | 0.928 to 1.125 | 1.81 | −0.19 to +0.71 LSB | 1.40 |
+| ff | 2.5 GHz | 0 | 7 | 0.858 to 1.092 | 1.93 | −0.45 to +0.45 LSB | 1.93 |
+| ff | 4.0 GHz | 5 | 4 | 0.883 to 1.061 | 2.04 | +0.12 to +0.82 LSB | 1.90 |
+| ff | 5.0 GHz | 9 | 3 | 0.895 to 1.056 | 2.06 | −0.04 to +0.66 LSB | 2.02 |
+| ss, −40 °C | 2.5 GHz | 7 | 1 | 0.843 to 1.116 | 1.63 | −0.14 to +0.36 LSB | 1.88 |
+| ss, −40 °C | 5.0 GHz | 15 | 1 | 0.907 to 1.102 | 2.34 | −1.30 to −0.40 LSB | 1.27 |
 
-At ss and −40 °C (0.665 V, passives +20%, the ss_cold crossing of `make crossings`) bench interp gives 0.843 to 1.116 at 2.5 GHz (band 8, setting 1, 1.63 spacings) and 0.888 to 1.127 at 5.0 GHz (band 15, setting 0, 1.70 spacings), in 1.80 and 1.22 CPU-minutes. The first cut had steps up to 1.325 and 1.250 there.
+The reading errors are those of the four known delays of the bench, each a reading less the zero reading against the delay from ph0 to the reference edge. Each reading and the zero are the floor of a sampling instant, so a difference within ±1 LSB is quantisation. The rows at ss and −40 °C (0.665 V, passives +20%, the ss_cold crossing of `make crossings`) are fine_step_cold_low and fine_step_cold_high. The first cut had steps up to 1.325 and 1.250 there.
 
-The tightest point of this table is tt at 4.0 GHz, 0.025 under the upper limit, and then ss at 2.5 GHz, 0.014 under it. Setting 2 at ss and 2.5 GHz gave 0.921 to 1.052 at 2.2 spacings, but a DNL of 0.794 LSB on seed 1 of bench interp_mismatch, against 0.670 with setting 1, so the table takes the shorter edge. The project rows fine_step_load_low and fine_step_load_high hold N = 16 (4.0 GHz), where tt moves from setting 2 to 1 and runs the shortest edge of its new setting. At ss the table moves from setting 1 to 0 between N = 16 and 17, so ss runs the longest edge of setting 1 at N = 16.
+The tightest point is tt at 4.0 GHz, 0.025 under the upper limit, and then ss at 2.5 GHz, 0.014 under it. Setting 2 at ss and 2.5 GHz gave 0.921 to 1.052 at 2.2 spacings with the first-cut ring, but a DNL of 0.794 LSB on seed 1 of bench interp_mismatch, against 0.670 with setting 1, so the table takes the shorter edge. The project rows fine_step_load_low and fine_step_load_high hold N = 16 (4.0 GHz), where tt moves from setting 2 to 1 and runs the shortest edge of its new setting. At ss the table moves from setting 1 to 0 between N = 16 and 17, so ss runs the longest edge of setting 1 at N = 16.
 
-The plot below shows the step of every code at tt, from the runs of this table. Draw it with `make fine-steps-plot` after `make bench BENCH=interp CORNER=tt`, which writes each run's steps to steps.csv in its run folder.
+Bench interp drives the monitor from pulse sources and not from the ring, so its figures depend on the corner, temperature, f_out and setting alone. The runs with the first-cut ring gave the same steps wherever a corner and frequency kept their setting.
+
+The plot below shows the step of every code at tt. It was drawn from runs with the first-cut ring, in which tt had the same settings at 2.5, 3.75 and 5.0 GHz as now. Draw it with `make fine-steps-plot` after `make bench BENCH=interp CORNER=tt`, which writes each run's steps to steps.csv in its run folder.
 
 ![Fine steps at tt](plots/fine_steps_tt.png)
 
 ## Fine steps over N
 
-`make -j3 interp-sweep` runs bench interp at every N and at tt, ss and ff, and keeps each printout in build/interp-sweep. The table gives the band, the setting, the smallest and largest fine step over 1/(32 f_out), and the bus edge in phase spacings (bench interp, schematic, no mismatch), from the sweep with the present load table. Its 33 runs took 67.9 CPU-minutes of simulation. The target's own command also runs the rows fine_step_cold_low and fine_step_cold_high at each corner and N, at −40 °C, which doubles its time, so these runs added `--at temp=` with the corner's own temperature (125 °C at ss, 25 °C at tt, −40 °C at ff). Five of them are the 4.0 GHz runs and the tt runs at 2.5 and 5.0 GHz of the fine-step table above.
+`make -j3 interp-sweep` runs bench interp at every N and at tt, ss and ff, and keeps each printout in build/interp-sweep. The table gives the band, the setting, the smallest and largest fine step over 1/(32 f_out), and the bus edge in phase spacings (bench interp, schematic, no mismatch), from the sweep with the refit table and the scaled ring. Its 33 runs took 63.3 CPU-minutes of simulation. The target's own command also runs the rows fine_step_cold_low and fine_step_cold_high at each corner and N, at −40 °C, which doubles its time, so these runs added `--at temp=` with the corner's own temperature (125 °C at ss, 25 °C at tt, −40 °C at ff). The runs of the fine-step table above at tt, ss and ff are among them.
 
 | N | f_out (GHz) | tt | ss | ff |
 |---|---|---|---|---|
-| 10 | 2.50 | 3 / 4: 0.891 to 1.059 (2.12) | 7 / 1: 0.879 to 1.186 (1.73) | 0 / 7: 0.858 to 1.092 (1.93) |
-| 11 | 2.75 | 4 / 4: 0.869 to 1.063 (2.30) | 8 / 1: 0.915 to 1.146 (1.80) | 0 / 7: 0.868 to 1.072 (2.08) |
-| 12 | 3.00 | 6 / 3: 0.910 to 1.053 (2.08) | 9 / 1: 0.946 to 1.087 (1.91) | 1 / 7: 0.864 to 1.067 (2.24) |
-| 13 | 3.25 | 7 / 2: 0.894 to 1.102 (1.82) | 10 / 1: 0.966 to 1.034 (2.01) | 2 / 7: 0.861 to 1.066 (2.40) |
-| 14 | 3.50 | 8 / 2: 0.917 to 1.055 (1.93) | 11 / 1: 0.971 to 1.055 (2.11) | 3 / 6: 0.862 to 1.066 (2.32) |
-| 15 | 3.75 | 9 / 2: 0.928 to 1.036 (2.03) | 12 / 1: 0.949 to 1.073 (2.21) | 5 / 4: 0.873 to 1.084 (1.94) |
-| 16 | 4.00 | 10 / 1: 0.868 to 1.175 (1.70) | 13 / 1: 0.940 to 1.088 (2.30) | 6 / 4: 0.883 to 1.061 (2.04) |
-| 17 | 4.25 | 11 / 1: 0.891 to 1.163 (1.74) | 14 / 0: 0.863 to 1.138 (1.73) | 7 / 4: 0.882 to 1.063 (2.13) |
-| 18 | 4.50 | 12 / 1: 0.912 to 1.137 (1.79) | 14 / 0: 0.885 to 1.125 (1.76) | 8 / 3: 0.877 to 1.091 (1.91) |
-| 19 | 4.75 | 13 / 1: 0.931 to 1.106 (1.85) | 15 / 0: 0.907 to 1.131 (1.79) | 9 / 3: 0.890 to 1.066 (1.99) |
-| 20 | 5.00 | 14 / 1: 0.945 to 1.073 (1.91) | 15 / 0: 0.928 to 1.125 (1.81) | 10 / 3: 0.895 to 1.056 (2.06) |
+| 10 | 2.50 | 3 / 4: 0.891 to 1.059 (2.12) | 6 / 1: 0.879 to 1.186 (1.73) | 0 / 7: 0.858 to 1.092 (1.93) |
+| 11 | 2.75 | 4 / 3: 0.901 to 1.051 (1.96) | 7 / 1: 0.915 to 1.146 (1.80) | 0 / 7: 0.868 to 1.072 (2.08) |
+| 12 | 3.00 | 5 / 3: 0.910 to 1.053 (2.08) | 8 / 1: 0.946 to 1.087 (1.91) | 1 / 7: 0.864 to 1.067 (2.24) |
+| 13 | 3.25 | 6 / 2: 0.894 to 1.102 (1.82) | 9 / 1: 0.966 to 1.034 (2.01) | 2 / 7: 0.861 to 1.066 (2.40) |
+| 14 | 3.50 | 7 / 2: 0.917 to 1.055 (1.93) | 10 / 1: 0.971 to 1.055 (2.11) | 3 / 6: 0.862 to 1.066 (2.32) |
+| 15 | 3.75 | 8 / 2: 0.928 to 1.036 (2.03) | 11 / 1: 0.949 to 1.073 (2.21) | 4 / 4: 0.873 to 1.084 (1.94) |
+| 16 | 4.00 | 9 / 1: 0.868 to 1.175 (1.70) | 12 / 1: 0.940 to 1.088 (2.30) | 5 / 4: 0.883 to 1.061 (2.04) |
+| 17 | 4.25 | 10 / 1: 0.891 to 1.163 (1.74) | 12 / 0: 0.863 to 1.138 (1.73) | 6 / 4: 0.882 to 1.063 (2.13) |
+| 18 | 4.50 | 11 / 1: 0.912 to 1.137 (1.79) | 13 / 0: 0.885 to 1.125 (1.76) | 7 / 4: 0.874 to 1.065 (2.23) |
+| 19 | 4.75 | 11 / 1: 0.931 to 1.106 (1.85) | 13 / 0: 0.907 to 1.131 (1.79) | 8 / 3: 0.890 to 1.066 (1.99) |
+| 20 | 5.00 | 12 / 1: 0.945 to 1.073 (1.91) | 14 / 0: 0.928 to 1.125 (1.81) | 9 / 3: 0.895 to 1.056 (2.06) |
 
-Every run meets ±20%. A first sweep with setting 0 at ss and N = 16 (band 13) gave 1.202 there, 0.002 over the limit, at an edge of 1.70 spacings, and the same figures as this one at every other point. That sweep ran before the reset-pulse change of doc/failures/monitor-zero-pulse.md, which moves the arbiter clock but not the summing nodes.
+Every run meets ±20%, and every band is the one that the search on the frequencies above gives. The errors of the four known delays in the same runs, in LSB, are these.
+
+| N | tt | ss | ff |
+|---|---|---|---|
+| 10 | −0.02 to +0.48 | −0.09 to +0.41 | −0.45 to +0.45 |
+| 11 | −0.57 to +0.33 | −0.14 to +0.36 | −0.59 to +0.31 |
+| 12 | −0.11 to +0.39 | −0.69 to +0.21 | −0.63 to +0.27 |
+| 13 | −0.16 to +0.34 | −0.74 to +0.16 | −0.77 to −0.07 |
+| 14 | −0.20 to +0.30 | −0.89 to +0.01 | −0.11 to +0.39 |
+| 15 | −0.95 to −0.25 | −1.04 to −0.34 | +0.16 to +0.85 |
+| 16 | −0.29 to +0.21 | −0.09 to +0.61 | +0.12 to +0.82 |
+| 17 | −0.34 to +0.16 | −1.14 to −0.44 | −0.22 to +0.28 |
+| 18 | −0.38 to +0.12 | −0.49 to +0.01 | −0.26 to +0.24 |
+| 19 | −1.13 to −0.43 | −0.54 to −0.04 | +0.00 to +0.70 |
+| 20 | −1.07 to −0.17 | −0.19 to +0.71 | −0.04 to +0.66 |
+
+Every reading is within the ±1 LSB of quantisation and the zero residue of up to 0.35 LSB (the table in "Monitor accuracy in the loop"), 1.14 LSB at most.
+
+With the first-cut ring a first sweep with setting 0 at ss and 4.0 GHz gave 1.202 there, 0.002 over the limit, at an edge of 1.70 spacings (doc/failures/monitor-load-index-4ghz.md).
+
+## Refit to the scaled ring
+
+Scaling the ring stage and band elements by 1.75 moved the top bands up more than the bottom ones, so the search now reaches many N up to two bands lower than with the first-cut ring (5.0 GHz in band 12 in place of 14 at tt, and in 14 in place of 15 at ss). With the table of attempt 2 below, ss then took setting 1 from N = 17 to 20 in place of 0. At 5.0 GHz that gave a bus edge of 2.70 spacings, and the zero-mode pulse was lost in the replica bus. Bench interp at ss and 5.0 GHz read every known delay 10.09 to 10.59 LSB low with steps of 0.861 to 1.100 (sim_cpu_min 1.45), and bench loop at ss read monitor_accuracy 12.81 LSB (doc/failures/monitor-zero-runt.md).
+
+Because bench interp drives the monitor from pulse sources, a setting that gave good steps at one corner and frequency with the first-cut ring gives them again with the scaled ring. The refit therefore keeps each corner's setting at each N where one table on the index can hold them all, and it changes three things.
+
+- Setting 0 is keyed to N = 17 or more and an index of 17 or 18, where ss at 125 °C now runs, in place of band 14 or more and an index of 20 or 21. ss at −40 °C reaches index 18 to 20 from N = 16 to 20 and keeps setting 1.
+- The thresholds of settings 1 to 4 move down by two or three, because tt and ss now reach every N at a lower index. ss at 2.5 GHz (band 6, index 12) keeps setting 1, and tt at 4.0 GHz (band 9, index 12) still moves to setting 1 there.
+- Index 6 and 7 are now shared by tt at 2.5 and 2.75 GHz (bands 3 and 4) and ff at 4.5 and 4.75 GHz (bands 7 and 8). Index 6 keeps setting 4 for tt and gives it to ff at 4.5 GHz (in place of 3), and index 7 gives setting 3 to both (tt at 2.75 GHz had 4). Setting 5 falls out.
+
+The sweep above and the fine-step table give the figures of the refit at every N. To see how close the table comes to a lost zero pulse, bench interp ran at ss with setting 1 forced where the table gives 0.
+
+| Run (bench interp, ss, setting 1 forced) | Band | Steps | Edge (spacings) | Reading errors | sim_cpu_min |
+|---|---|---|---|---|---|
+| 4.5 GHz | 13 | 0.893 to 1.103 | 2.50 | −0.49 to +0.01 LSB | 1.82 |
+| 4.75 GHz | 13 | 0.875 to 1.104 | 2.60 | +0.46 to +0.96 LSB | 1.83 |
+| 5.0 GHz (the table of attempt 2) | 14 | 0.861 to 1.100 | 2.70 | −10.59 to −10.09 LSB | 1.45 |
+
+The steps stay within ±20% at every one of these edges, so only the zero-mode pulse limits the edge. At 4.75 GHz the readings already sit about 0.7 LSB high, a zero pulse that is shortened but still clocks the arbiters. The longest edge that the refit table gives at any point of the sweep is 2.40 spacings (ff at 3.25 GHz, setting 7), and at ss 2.30 spacings (4.0 GHz, setting 1), both with readings within 0.77 LSB.
+
+At ss and −40 °C the table now gives setting 1 at 4.75 and 5.0 GHz, where attempt 2 gave 0. Row fine_step_cold holds 5.0 GHz, where setting 1 gives 0.907 to 1.102 at 2.34 spacings (setting 0 gave 0.888 to 1.127 at 1.70), and the readings are within 1.30 LSB with either setting. At 4.75 GHz the refit table gives 0.929 to 1.095 there (band 14, 2.25 spacings, readings −0.64 to −0.14 LSB, sim_cpu_min 1.89), and at 4.5 GHz setting 1, forced before the table was refit and the same as the table's, gave 0.927 to 1.085 (band 14, 2.17 spacings, readings −1.59 to −1.09 LSB, sim_cpu_min 2.01). At 4.0 and 4.25 GHz the setting did not change, and those points were not rerun.
 
 ## Load table at 4.0 GHz and at −40 °C
+
+The attempts of this section ran with the first-cut ring, whose bands lay one or two higher near the top of the range. They set the settings that the refit keeps.
 
 The first table gave setting 0 to every ss point from N = 16 to 20, because above 4.0 GHz the search at ss moves up one band for every two steps of N (bands 13, 14, 14, 15 and 15), so the index stays at 20 or 21. Without load the bus edge grows with f_out, so N = 16 had the shortest edge, 1.70 spacings, and a step of 1.202 (doc/failures/monitor-load-index-4ghz.md). Setting 1 at the same index would have lengthened the edge at N = 20 as well, where row dnl is held.
 
@@ -163,7 +209,8 @@ At 4.75 and 5.0 GHz (index 21 and 20) setting 0 stays, with 1.177 and 1.127. tt 
 |---|---|---|---|
 | 0 | Setting from the index alone | ss, 4.0 GHz: 0.839 to 1.202 (make interp-sweep) | fine_step_load_high missed by 0.002 |
 | 1 | Setting 0 needs band 14 or above | ss, 4.0 GHz: 0.940 to 1.088, DNL 0.846 LSB (0.828 with setting 0) | fine_step_load_high met; ss at −40 °C, 4.0 to 4.5 GHz, 1.232 to 1.358 |
-| 2 | Attempt 1, and setting 1 above index 21 (the product) | ss at −40 °C, 4.0 to 4.5 GHz: 0.927 to 1.085 | ss at −40 °C mended; tt at −40 °C, 3.5 GHz, 1.247 |
+| 2 | Attempt 1, and setting 1 above index 21 | ss at −40 °C, 4.0 to 4.5 GHz: 0.927 to 1.085 | ss at −40 °C mended; tt at −40 °C, 3.5 GHz, 1.247 |
+| 3 | Refit to the scaled ring: setting 0 from N = 17 at index 17 or 18, settings 1 to 4 from indices 12, 9, 7 and 3 (the product) | sweep at tt, ss and ff: 0.858 to 1.186, readings within 1.14 LSB; ss at −40 °C: 0.843 to 1.116 | every row met; monitor_accuracy 0.47 LSB at ss |
 
 ## Measuring the DNL
 
@@ -193,20 +240,20 @@ Run it with `signoff sim signoff/clamon.toml interp_mismatch`. The measurement c
 
 ## DNL results
 
-Bench interp_mismatch at ss on the schematic netlists, 20 seeds at each frequency:
+Bench interp_mismatch at ss on the schematic netlists, 20 seeds at each frequency, with the scaled ring and the refit table (`signoff sim signoff/clamon.toml interp_mismatch --corner ss`):
 
-| Figure | 2.5 GHz (band 7, setting 1) | 5.0 GHz (band 15, setting 0) |
+| Figure | 2.5 GHz (band 6, setting 1) | 5.0 GHz (band 14, setting 0) |
 |---|---|---|
-| DNL | 0.677 LSB | 0.683 LSB |
-| DNL a seed | 0.47 to 0.68 | 0.48 to 0.68 |
-| INL | 0.559 LSB | 0.550 LSB |
-| DNL of the input crossings alone | 0.297 LSB | 0.328 LSB |
+| DNL | 0.677 LSB | 0.682 LSB |
+| DNL a seed | 0.47 to 0.68 | 0.42 to 0.68 |
+| INL | 0.559 LSB | 0.549 LSB |
+| DNL of the input crossings alone | 0.297 LSB | 0.327 LSB |
 | Arbiter offsets (rms a seed) | 16.1 to 28.3 mV | 15.1 to 28.2 mV |
 | Slew at the arbiter inputs | 86.9 ps (1.74 spacings) | 45.4 ps (1.82 spacings) |
 | Missing codes | 0 | 0 |
-| sim_cpu_min | 5.93 | 5.60 |
+| sim_cpu_min | 5.76 | 5.57 |
 
-Row dnl is met at both frequencies, by 0.073 and 0.067 LSB. The stretch figure of 0.5 LSB is out of reach in this architecture. About 0.2 to 0.3 LSB of each seed comes from the fine-step pattern and the phase buffers, which the input crossings alone show, and the rest is the 21 mV of the arbiter's input pair over an edge of 1.7 to 1.8 spacings. Neither term can shrink much, because the edge can't be shorter than about 1.7 spacings without breaking the steps, and no device size lowers the input pair's offset.
+Row dnl is met at both frequencies, by 0.073 and 0.068 LSB. The settings are those of the first-cut ring at both frequencies, and the figures agree with its runs within 0.001 LSB. The stretch figure of 0.5 LSB is out of reach in this architecture. About 0.2 to 0.3 LSB of each seed comes from the fine-step pattern and the phase buffers, which the input crossings alone show, and the rest is the 21 mV of the arbiter's input pair over an edge of 1.7 to 1.8 spacings. Neither term can shrink much, because the edge can't be shorter than about 1.7 spacings without breaking the steps, and no device size lowers the input pair's offset.
 
 ## Attempts
 
@@ -242,11 +289,11 @@ Bench loop runs the whole IP on transistors at N = 20 and compares each monitor 
 
 | Corner | Band | Setting | monitor_error_lsb | Errors by cycle | sim_cpu_min |
 |---|---|---|---|---|---|
-| ss | 15 | 0 | 0.46 | −0.46 to +0.37 | 12.7 |
-| tt | 14 | 1 | 0.52 | −0.31 to +0.52 | 12.2 |
-| ff | 10 | 3 | 0.87 | −0.31 to +0.87 | 12.4 |
+| ss | 14 | 0 | 0.47 | −0.47 to +0.37 | 11.5 |
+| tt | | | 0.50 | | 13.0 |
+| ff | | | 0.72 | | 13.2 |
 
-Every lock row of bench loop is met at the three corners as well. The first cut read 0.51, 1.84 and 0.70 LSB at tt, ss and ff. The landed monitor first read 3.54 LSB at ss, 2.3 to 3.5 LSB high in every cycle, because the zero-mode arbiter clock was cut short (doc/failures/monitor-zero-pulse.md). With the shorter reset pulse, bench interp at ss and 5.0 GHz reads the four known delays −0.19 to +0.71 LSB off.
+These are transistor runs with the scaled ring. The ss run used the refit table, and every lock row of bench loop is met there as well (model_agreement 11.1%, loop_start 0.82 ppm, zero code 1). The tt and ff figures are those of doc/failures/ring-top-band-wire-load.md, made with the table of attempt 2, and were not rerun with the refit table. That note records neither their band nor their setting. At the bands that bench interp finds at N = 20 (12 at tt and 9 at ff) both tables give the same settings, 1 and 3. With the first-cut ring the monitor read 0.46, 0.52 and 0.87 LSB at ss, tt and ff, and with the scaled ring and the table of attempt 2 it read 12.81 LSB at ss, because the zero-mode pulse was lost (doc/failures/monitor-zero-runt.md). The first cut read 0.51, 1.84 and 0.70 LSB at tt, ss and ff. The landed monitor first read 3.54 LSB at ss, 2.3 to 3.5 LSB high in every cycle, because the zero-mode arbiter clock was cut short (doc/failures/monitor-zero-pulse.md). With the shorter reset pulse, bench interp at ss and 5.0 GHz reads the four known delays −0.19 to +0.71 LSB off.
 
 The terms below make up the error at ss and 5 GHz.
 
@@ -263,11 +310,11 @@ Adding the INL of 0.56 LSB under mismatch to the loop's 0.46 LSB gives 1.02 LSB 
 
 | Bench | Runs | sim_cpu_min |
 |---|---|---|
-| interp | one corner and frequency, band search included (about 0.5 of it) | 1.2 to 2.3 |
-| interp_mismatch | ss, 2.5 and 5.0 GHz together | 11.5 |
+| interp | one corner and frequency, band search included (about 0.5 of it) | 1.3 to 2.4 |
+| interp_mismatch | ss, 2.5 and 5.0 GHz together | 11.3 |
 | interp_mismatch | ss, 4.0 GHz alone | 5.3 to 6.0 |
-| loop | one corner, N = 20 | 12.2 to 12.7 |
-| logic | cases around the plant, tt | 0.32 |
+| loop | one corner, N = 20 | 11.5 to 13.2 |
+| logic | cases around the plant, tt | 0.25 |
 
 ## Fault
 
