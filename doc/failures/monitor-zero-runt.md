@@ -17,10 +17,19 @@ In zero mode refpath passes one ph0 pulse, half a period wide, onto its replica 
 
 With setting 1 the sensing inverter sees a runt, the reset pulse never starts and the arbiters get no clock in the zero slot. They hold the decision they took at start-up, so the stored zero is arbitrary and every later reading carries its error. The phase buses do not reach the rails either (0.031 to 0.566 V at ss, 5.0 GHz, setting 1), but they swing about mid-rail in steady state and the summing nodes still cross. Normal mode is safe, because the reference stays high for more than a period and the replica bus settles.
 
-The fault is not tied to band 14. It appears wherever the bus edge is long against half a period, that is at the slow corner with a high load at the top of the range. Bench interp at ss read right with setting 1 at 4.0 GHz (2.30 spacings, within 0.61 LSB) and at ss and −40 °C, 5.0 GHz (2.34 spacings, within 1.30 LSB).
+The fault is not tied to band 14. It appears wherever the bus edge is long against half a period, that is at the slow corner with little load shed at the top of the range. Bench interp at ss with setting 1 forced gave these readings.
+
+| f_out | Edge (phase spacings) | Reading errors | sim_cpu_min |
+|---|---|---|---|
+| 4.0 GHz | 2.30 | −0.09 to +0.61 LSB | 1.67 |
+| 4.5 GHz | 2.50 | −0.49 to +0.01 LSB | 1.82 |
+| 4.75 GHz | 2.60 | +0.46 to +0.96 LSB | 1.83 |
+| 5.0 GHz | 2.70 | −10.59 to −10.09 LSB | 1.45 |
+
+At 4.75 GHz the zero pulse is already short enough to move the zero reading by about 0.7 LSB, and at 5.0 GHz it is lost.
 
 ## Fix
 
-The load table was refit to the scaled ring so that ss at 125 °C takes setting 0 from N = 17 up (doc/monitor.md, attempt 3). Bench interp at ss and 5.0 GHz then reads the known delays −0.19 to +0.71 LSB off, with steps of 0.928 to 1.125 and an edge of 1.81 spacings (sim_cpu_min 1.40). Every point of the sweep keeps its edge at or below 2.40 spacings.
+The load table was refit to the scaled ring so that ss at 125 °C takes setting 0 from N = 17 up (doc/monitor.md, attempt 3). Bench interp at ss and 5.0 GHz then reads the known delays −0.19 to +0.71 LSB off, with steps of 0.928 to 1.125 and an edge of 1.81 spacings (sim_cpu_min 1.40). Every point of make interp-sweep at tt, ss and ff then has an edge of 2.40 spacings or less and readings within 1.14 LSB, and ss at −40 °C has 2.34 spacings at most.
 
-The refit keeps the fault out of the table's points but does not remove it, and the margin between the longest edge the table gives and a lost zero pulse is set by the runs in doc/monitor.md. A zero-mode pulse that stays high for a full period or more would let the replica bus settle as it does in normal mode. That change to refpath was not made. Bench interp now fails when a slot has no arbiter clock, or more than one, in place of decoding the held outputs, and on the deck of the failing run it finds the zero slot without one.
+The refit keeps the fault out of the table's points but does not remove it. The longest edge that the table gives, 2.40 spacings, lies about 0.2 spacings under the first shifted zero and 0.3 under the lost one, measured at ss only. A zero-mode pulse that stays high for a full period or more would let the replica bus settle as it does in normal mode. That change to refpath was not made. Bench interp now fails when a slot has no arbiter clock, or more than one, in place of decoding the held outputs, and on the deck of the failing run it finds the zero slot without one.
