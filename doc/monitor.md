@@ -142,6 +142,8 @@ The steps stay within ±20% at every one of these edges, so only the zero-mode p
 
 At ss and −40 °C the table now gives setting 1 at 4.75 and 5.0 GHz, where attempt 2 gave 0. Row fine_step_cold holds 5.0 GHz, where setting 1 gives 0.907 to 1.102 at 2.34 spacings (setting 0 gave 0.888 to 1.127 at 1.70), and the readings are within 1.30 LSB with either setting. At 4.75 GHz the refit table gives 0.929 to 1.095 there (band 14, 2.25 spacings, readings −0.64 to −0.14 LSB, sim_cpu_min 1.89), and at 4.5 GHz setting 1, forced before the table was refit and the same as the table's, gave 0.927 to 1.085 (band 14, 2.17 spacings, readings −1.59 to −1.09 LSB, sim_cpu_min 2.01). At 4.0 and 4.25 GHz the setting did not change, and those points were not rerun.
 
+tt at −40 °C and 3.5 GHz, which signoff/pending lists, now reaches band 8 (index 12) and keeps setting 1, with the same steps as before, 0.793 to 1.247 (1.58 spacings, readings −0.23 to +0.27 LSB, sim_cpu_min 2.18). ss at 2.5 GHz (band 6) and tt at 4.0 GHz (band 9) share index 12. More load there from N = 14 up would mend the cold point but also move tt at 4.0 GHz, which rows fine_step_load_low and fine_step_load_high hold, to setting 2, and that was not tried.
+
 ## Load table at 4.0 GHz and at −40 °C
 
 The attempts of this section ran with the first-cut ring, whose bands lay one or two higher near the top of the range. They set the settings that the refit keeps.
