@@ -74,7 +74,7 @@ Bench interp (schematic, no mismatch) gives these fine steps over 1/(32 f_out) a
 
 The reading errors are those of the four known delays of the bench, each a reading less the zero reading against the delay from ph0 to the reference edge. Each reading and the zero are the floor of a sampling instant, so a difference within ±1 LSB is quantisation. The rows at ss and −40 °C (0.665 V, passives +20%, the ss_cold crossing of `make crossings`) are fine_step_cold_low and fine_step_cold_high. The first cut had steps up to 1.325 and 1.250 there.
 
-The tightest point is tt at 4.0 GHz, 0.025 under the upper limit, and then ss at 2.5 GHz, 0.014 under it. Setting 2 at ss and 2.5 GHz gave 0.921 to 1.052 at 2.2 spacings with the first-cut ring, but a DNL of 0.794 LSB on seed 1 of bench interp_mismatch, against 0.670 with setting 1, so the table takes the shorter edge. The project rows fine_step_load_low and fine_step_load_high hold N = 16 (4.0 GHz), where tt moves from setting 2 to 1 and runs the shortest edge of its new setting. At ss the table moves from setting 1 to 0 between N = 16 and 17, so ss runs the longest edge of setting 1 at N = 16.
+The tightest points are ss at 2.5 GHz, 0.014 under the upper limit, and tt at 4.0 GHz, 0.025 under it. Setting 2 at ss and 2.5 GHz gave 0.921 to 1.052 at 2.2 spacings with the first-cut ring, but a DNL of 0.794 LSB on seed 1 of bench interp_mismatch, against 0.670 with setting 1, so the table takes the shorter edge. The project rows fine_step_load_low and fine_step_load_high hold N = 16 (4.0 GHz), where tt moves from setting 2 to 1 and runs the shortest edge of its new setting. At ss the table moves from setting 1 to 0 between N = 16 and 17, so ss runs the longest edge of setting 1 at N = 16.
 
 Bench interp drives the monitor from pulse sources and not from the ring, so its figures depend on the corner, temperature, f_out and setting alone. The runs with the first-cut ring gave the same steps wherever a corner and frequency kept their setting.
 
@@ -127,7 +127,7 @@ Scaling the ring stage and band elements by 1.75 moved the top bands up more tha
 Because bench interp drives the monitor from pulse sources, a setting that gave good steps at one corner and frequency with the first-cut ring gives them again with the scaled ring. The refit therefore keeps each corner's setting at each N where one table on the index can hold them all, and it changes three things.
 
 - Setting 0 is keyed to N = 17 or more and an index of 17 or 18, where ss at 125 °C now runs, in place of band 14 or more and an index of 20 or 21. ss at −40 °C reaches index 18 to 20 from N = 16 to 20 and keeps setting 1.
-- The thresholds of settings 1 to 4 move down by two or three, because tt and ss now reach every N at a lower index. ss at 2.5 GHz (band 6, index 12) keeps setting 1, and tt at 4.0 GHz (band 9, index 12) still moves to setting 1 there.
+- The thresholds of settings 1 to 4 move down by one or two, because ss at every N, and tt from 3.0 GHz up, are now reached at a lower index. ss at 2.5 GHz (band 6, index 12) keeps setting 1, and tt at 4.0 GHz (band 9, index 12) still moves to setting 1 there.
 - Index 6 and 7 are now shared by tt at 2.5 and 2.75 GHz (bands 3 and 4) and ff at 4.5 and 4.75 GHz (bands 7 and 8). Index 6 keeps setting 4 for tt and gives it to ff at 4.5 GHz (in place of 3), and index 7 gives setting 3 to both (tt at 2.75 GHz had 4). Setting 5 falls out.
 
 The sweep above and the fine-step table give the figures of the refit at every N. To see how close the table comes to a lost zero pulse, bench interp ran at ss with setting 1 forced where the table gives 0.
