@@ -17,7 +17,7 @@ In zero mode refpath passes one ph0 pulse, half a period wide, onto its replica 
 
 With setting 1 the sensing inverter sees a runt, the reset pulse never starts and the arbiters get no clock in the zero slot. They hold their previous decision (in the bench, the one taken at start-up), so the stored zero is arbitrary and every later reading carries its error. The phase buses do not reach the rails either (0.031 to 0.566 V at ss, 5.0 GHz, setting 1), but they swing about mid-rail in steady state and the summing nodes still cross. Normal mode is safe, because the reference stays high for more than a period and the replica bus settles.
 
-The fault is not tied to band 14. It appears wherever the bus edge is long against half a period, that is at the slow corner with little load shed at the top of the range. Bench interp at ss with setting 1 forced gave these readings.
+The fault is not tied to band 14. It appears wherever the bus edge is long against half a period, which happens at the slow corner near the top of the range unless the load is switched off. Bench interp at ss with setting 1 gave these readings (through the table at 4.0 GHz, forced at 4.5 and 4.75 GHz, and through the table before the refit at 5.0 GHz).
 
 | f_out | Edge (phase spacings) | Reading errors | sim_cpu_min |
 |---|---|---|---|
