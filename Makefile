@@ -115,13 +115,15 @@ interp-sweep: $(SWEEP_RUNS)
 	if [ -n "$$failed" ]; then echo "sweep runs that failed or missed a row:" $$failed; exit 1; fi; \
 	echo "all $(words $^) sweep runs finished"
 
-# Keep the printout and exit code of bench interp at one corner and N (f_out = N x 250 MHz)
+# Keep the printout and exit code of bench interp at one corner and N (f_out = N x 250 MHz). Each run
+# pins its corner's own temperature, because the cold rows would otherwise add a -40 C run to every one.
 build/interp-sweep/%.txt: | netlists venv
 	@mkdir -p build/interp-sweep
 	@echo "sweep run $*"
 	@corner=$(firstword $(subst ., ,$*)); n=$(lastword $(subst ., ,$*)); \
-	signoff sim signoff/clamon.toml interp --corner $$corner --at fout_ghz=$$(awk "BEGIN {print $$n * 0.25}") -j 1 \
-	  --out build/interp-sweep/$* > $@.part 2>&1; \
+	case $$corner in tt) temp=25;; ss) temp=125;; ff) temp=-40;; esac; \
+	signoff sim signoff/clamon.toml interp --corner $$corner --at fout_ghz=$$(awk "BEGIN {print $$n * 0.25}") \
+	  --at temp=$$temp -j 1 --out build/interp-sweep/$* > $@.part 2>&1; \
 	echo "exit $$?" >> $@.part; mv $@.part $@
 
 # Phase noise by source at tt from the last jitter bench run (make bench BENCH=jitter CORNER=tt first)

@@ -65,7 +65,7 @@ These sizes are 1.75 times the first cut's, so the fixed loads on each phase wei
 | ss, 0.30 fF | 1.219 GHz | 5.279 GHz | 11.1% |
 | ff, 0.30 fF | 2.152 GHz | 7.831 GHz | 33.8% |
 
-The figures are from bench vco on the schematic, with cwire_ring and cwire_fine both set to the load shown. The top bands gained more than the bottom ones, so the band search can end one band lower near the top of the range than with the first cut (5 GHz at ss is now found in band 14 in place of 15, bench interp). The monitor's load setting, which is looked up from the band and N, moves with it. At ss and 5 GHz it is now setting 1, where the monitor reads its zero about 12 LSB off (bench loop), so the load table must be refit to these bands and signoff/pending lists monitor_accuracy until it is.
+The figures are from bench vco on the schematic, with cwire_ring and cwire_fine both set to the load shown. The top bands gained more than the bottom ones, so the band search can end one band lower near the top of the range than with the first cut (5 GHz at ss is now found in band 14 in place of 15, bench interp). The monitor's load setting, which is looked up from the band and N, moves with it. With the first table it became setting 1 at ss and 5 GHz, where the monitor lost its zero pulse and read about 12 LSB off (bench loop). The table was refit to these bands (doc/monitor.md, doc/failures/monitor-zero-runt.md), and ss at 5 GHz now runs setting 0.
 
 ## Ring bench loads
 

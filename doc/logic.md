@@ -107,7 +107,7 @@ A write of N outside 10 to 20, a CTRL write with bits 15:14 set, a BAND write ab
 
 The state codes are 0 idle, 1 start, 2 band, 3 zero, 4 trim, 5 precharge, 6 acquire, 7 locked and 8 fail. Flags 4 to 7 are cleared when the next calibration starts.
 
-`mon_load` is looked up from the index 2 × band + 10 − N, which is low where a fast corner reaches N in a low band and so needs more bus load. The setting is 7 up to an index of 1, then 6 from 2, 5 from 4, 4 from 5, 3 from 8, 2 from 11, 1 from 14 and 0 from 20. `clamon.monitor.load_setting` mirrors the table for the benches, and the logic bench's cases check the RTL against it.
+`mon_load` is looked up from the index 2 × band + 10 − N, which is low where a fast corner reaches N in a low band and so needs more bus load. The setting is 7 up to an index of 1, then 6 at 2, 4 from 3, 3 from 7, 2 from 9 and 1 from 12. Setting 0 is used only from N = 17 up at an index of 17 or 18, the slow corner at 125 °C, and setting 5 is not used (doc/monitor.md gives the reasons). `clamon.monitor.load_setting` mirrors the table for the benches, and the logic bench's cases check the RTL against it.
 
 ## Plant and bench
 
@@ -131,7 +131,7 @@ You run the bench with `signoff sim signoff/clamon.toml logic --corner tt`, or w
 | `loss_and_relock` | vctrl stepped by −0.15 V while locked: loss flag, second band search, relock |
 | `n_write_locked` | N from 15 to 20 while locked: relock at 20, no count window over the mixed division |
 | `n_write_calibrating` | N written during the band search and again during the trim: lock at the last N |
-| `load_table` | Band override stepped over every band at N = 10 and 20: `mon_load` equals `clamon.monitor.load_setting`; load overrides 5 and 2 reach the pins and read back from CTRL |
+| `load_table` | Band override stepped over every band at N = 10, 16 and 20: `mon_load` equals `clamon.monitor.load_setting`; load overrides 5 and 2 reach the pins and read back from CTRL |
 | `bad_write` | N = 9 and 21, CTRL bit 14, unknown address, read-only register, TRIM 0: each flagged, lock and N kept |
 | `selftest_pass`, `selftest_count_fail` | SELFTEST 0b01111, and 0b01101 with one extra pulse on `div_clk` in the checked window |
 | `decoder_known_answers` | `mon_decode` against `tests/cases/monitor_decode.json` |

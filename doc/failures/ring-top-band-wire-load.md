@@ -61,6 +61,6 @@ Attempt 2 at every corner and load (schematic, bench vco, then drift, model, jit
 | vco at ff_hot (ff, 125 °C, 0.665 V) | range_low 2.452 GHz (first cut 2.406), band_overlap 13.4% (14.1%) | 1.19 |
 | vco at ss_rc_low (ss, passives −20%) | band_overlap 5.15% (first cut 5.9%), range_high 7.109 GHz (6.122) | 1.41 |
 
-At ff the drift margin fell from 3.76% to 1.90%, because band 0 now runs slightly faster at ff, 125 °C and 0.665 V, where the hot window starts. The top bands moved more than the bottom ones, so the band search can end one band lower near the top of the range (5 GHz at ss in band 14 in place of 15). The monitor's load setting is looked up from the band and N (index 2 band + 10 − N), so at ss and 5 GHz it now reads 1 in place of 0. With that setting the monitor misreads its zero at ss. Bench interp at ss and 5.0 GHz, whose phases come from pulse sources and not from the ring, read every known delay 10.1 to 10.6 LSB low (zero code 13) with an edge of 67 ps, and bench loop at ss read the phase 11.8 to 12.8 LSB off in every cycle, against at most 2 LSB for monitor_accuracy. At tt (setting 1) and ff (setting 3) the readings stay within 1.1 LSB. The ring alone can't keep band 15 for 5 GHz at ss. By the fit above (an estimate, not a run), band 15 is chosen there only while the top band stays below about 5.8 GHz at 0.15 fF, which needs a factor of about 1.4 or less and leaves about 4.9 GHz with the doubled load. The load table has to be refit to the mended ring's bands, and until it is, signoff/pending lists monitor_accuracy.
+At ff the drift margin fell from 3.76% to 1.90%, because band 0 now runs slightly faster at ff, 125 °C and 0.665 V, where the hot window starts. The top bands moved more than the bottom ones, so the band search can end one band lower near the top of the range (5 GHz at ss in band 14 in place of 15). The monitor's load setting is looked up from the band and N (index 2 band + 10 − N), so at ss and 5 GHz it now reads 1 in place of 0. With that setting the monitor misreads its zero at ss. Bench interp at ss and 5.0 GHz, whose phases come from pulse sources and not from the ring, read every known delay 10.1 to 10.6 LSB low (zero code 13) with an edge of 67 ps, and bench loop at ss read the phase 11.8 to 12.8 LSB off in every cycle, against at most 2 LSB for monitor_accuracy. At tt (setting 1) and ff (setting 3) the readings stay within 1.1 LSB. The ring alone can't keep band 15 for 5 GHz at ss. By the fit above (an estimate, not a run), band 15 is chosen there only while the top band stays below about 5.8 GHz at 0.15 fF, which needs a factor of about 1.4 or less and leaves about 4.9 GHz with the doubled load. The load table was then refit to the mended ring's bands (doc/monitor.md), which gives setting 0 at ss and 5 GHz, and bench loop at ss reads the monitor within 0.47 LSB.
 
 The two runs of bench vco at ss and 0.15 fF, first cut and attempt 2, were run side by side on the same machine load and took 1.69 and 1.65 CPU-minutes, so the mend does not raise the bench's CPU time. Against the CI run of the README's bench-time table, only drift at ss (1.56 against 1.4 CPU-minutes) and interp at tt and 5.0 GHz (1.19 against 1.1) took longer, by 11% and 8%. The first cut's drift run at ss in doc/failures/ring-range-fast-hot.md took 1.52 CPU-minutes.
