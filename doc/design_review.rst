@@ -102,7 +102,7 @@ Second reading
      - An interpolator load chosen from N alone can't hold the edge within 1.2 to 1.5 phase spacings over the 1.9:1 corner spread, and frequencies between 2.5 and 5.0 GHz are never simulated.
      - Breaks fine_step and dnl between the tested frequencies
      - Choose the load from N and the found band, which together show the corner's speed, with enough settings for the whole spread, and check the fine step and DNL at every N.
-     - The load table of rtl/mon_load.sv looks the setting up from 2 band + 10 - N, and benches interp and interp_mismatch run the band search before they load the monitor. ``make interp-sweep`` runs bench interp at every N from 10 to 20 at tt, ss and ff (doc/monitor.md): 32 of 33 runs meet 20%, and ss at N = 16 reads 1.202. Rows fine_step_load_low and fine_step_load_high hold N = 16, where ss and tt change setting, and the high row stands in ``signoff/pending`` with that figure.
+     - The load table of rtl/mon_load.sv looks the setting up from 2 band + 10 - N, and benches interp and interp_mismatch run the band search before they load the monitor. The table was refit to the ring scaled for the wire-load study. ``make interp-sweep`` runs bench interp at every N from 10 to 20 at tt, ss and ff at each corner's own temperature (doc/monitor.md): all 33 runs meet 20% (0.858 to 1.186) and read within 1.14 LSB. Rows fine_step_load_low and fine_step_load_high hold N = 16 (0.940 to 1.088 at ss). Two points that no row holds miss and stand in ``signoff/pending``: DNL at ss and 4.0 GHz reads 0.846 LSB over 20 seeds, and the fine steps at tt, -40 C and 3.5 GHz reach 1.247.
 
 Review of the first landing
 ---------------------------
