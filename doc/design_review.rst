@@ -43,13 +43,13 @@ First review
    * - R6
      - One interpolator edge for every frequency either breaks the fine step (edge too short at 2.5 GHz) or turns each sensing device's 15 mV into 3 ps or more at ss and 5 GHz.
      - Breaks dnl or fine_step
-     - The first cut's weighted inverter pairs missed the DNL row under mismatch (2.21 and 1.92 LSB at ss), so the monitor was redesigned (doc/monitor.md). Each summing node is now a divider of the kit's ideal capacitors and resistors between two phase buses, so the phase buffer in front of it is its only active device. Sixteen arbiters each sense a node against its complement and drive two codes, so each code edge carries one arbiter's offset. The bus load is switched in eight settings (ld2 to ld0) that the logic chooses from the found band and N, which keeps the bus edge at 1.6 to 2.2 phase spacings.
+     - The first cut's weighted inverter pairs missed the DNL row under mismatch (2.21 and 1.92 LSB at ss), so the monitor was redesigned (doc/monitor.md). Each summing node is now a divider of the kit's ideal capacitors and resistors between two phase buses, so the phase buffer in front of it is its only active device. Sixteen arbiters each sense a node against its complement and drive two codes, so each code edge carries one arbiter's offset. The bus load is switched in eight settings (ld2 to ld0) that the logic chooses from the found band and N, which keeps the bus edge at 1.6 to 2.4 phase spacings.
      - Bench ``interp`` at 2.5 and 5.0 GHz at tt, ss and ff prints the steps and the bus edge (rows fine_step_low, fine_step_high). Bench ``interp_mismatch`` at ss prints the largest DNL over 20 seeds with every arbiter offset, 0.677 and 0.683 LSB at 2.5 and 5.0 GHz (row dnl met; dnl_stretch at 0.5 LSB is missed).
    * - R7
      - The replica delay omits the reference fan-out to 32 arbiters, which leaves 5 to 7 LSB of offset that a fixed correction can't remove across corners.
      - Breaks monitor_accuracy
      - A zero mux steers one gated ph0 edge into the reference path, and the stored reading is subtracted modulo 32.
-     - Bench ``loop`` prints raw and corrected readings against the delay that ngspice measures. Tests of the zero subtraction's sign and wrap.
+     - Bench ``loop`` prints raw and corrected readings against the delay that ngspice measures. Tests of the zero subtraction's sign and wrap. The zero pulse is half a ring period wide and is lost on a bus edge of 2.7 phase spacings (ss, 5 GHz, load setting 1, bench interp), which read 10 LSB off, so the load table keeps every edge at or below 2.40 spacings and bench interp fails a slot without exactly one arbiter clock (doc/failures/monitor-zero-runt.md). A zero pulse of a whole period would give margin and is not built.
    * - R8
      - Run as one bench, the 40 ns transistor loop and a 2 us settling run at 1 ps steps would overrun any time limit.
      - Breaks every loop row
