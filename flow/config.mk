@@ -37,4 +37,8 @@ export TNS_END_PERCENT = 5
 export SKIP_LAST_GASP = 1
 export SKIP_REPORT_METRICS = 1
 
+# Repair after the tree in a hook that reads the SDC again, so that port budgets follow the tree
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/slack_report.tcl

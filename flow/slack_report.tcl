@@ -12,3 +12,13 @@ puts "Worst slack by corner in $path"
 
 # Cell area and utilisation of the finished design
 report_design_area
+
+# Mean ref_clk arrival at the registers at each corner, which the port budgets count from
+source /opt/signoff/sdc.tcl
+set path $::env(REPORTS_DIR)/clock_arrival.rpt
+set report [open $path w]
+foreach corner $::env(CORNERS) {
+  puts $report [format "%s ref_clk %.1f %s" $corner [mean_clock_arrival ref_clk $corner] [sta::unit_scale_abbreviation time][sta::unit_suffix time]]
+}
+close $report
+puts "Mean clock arrival by corner in $path"
