@@ -18,10 +18,17 @@ def run(corner=None):
         print("flow: the flow script failed", file=sys.stderr)
         raise SystemExit(1)
 
-    # Read the routed design's reports
+    # Read the slacks after the tree where the flow stopped there, or else the routed design's reports
     work = ROOT / RESULTS
+    logs, reports = work / "logs" / DESIGN, work / "reports" / DESIGN
     try:
-        found = flow_report.figures(work / "logs" / DESIGN, work / "reports" / DESIGN)
+        if (reports / "cts_stop.rpt").exists():
+            found, period = flow_report.stopped_figures(logs, reports)
+            print(f"flow: STOPPED after clock tree synthesis, because the worst setup slack "
+                  f"{found['setup_slack_ns']:.4g} ns is below a quarter of the fastest period "
+                  f"{period:.4g} ns; nothing was routed, so no routing or area figure is given", flush=True)
+        else:
+            found = flow_report.figures(logs, reports)
     except flow_report.ReportError as error:
         print(f"flow: {error}", file=sys.stderr)
         raise SystemExit(1) from None

@@ -116,3 +116,51 @@ def figures(logs, reports):
     found["area_um2"] = area
     found["utilisation_pct"] = utilisation
     return found
+
+
+def stop_report(path):
+    """Worst setup slack and fastest period in ns from the hook that stopped the flow after the tree."""
+    scale = None
+    values = {}
+    for line in read(path).splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise ReportError(f"{path}: unexpected line {line!r}")
+        name, text = fields
+        if name == "time_unit" and text in TIME_UNITS and scale is None:
+            scale = TIME_UNITS[text]
+            continue
+        if name not in ("worst_setup", "fastest_period") or name in values or scale is None:
+            raise ReportError(f"{path}: unexpected line {line!r}")
+        try:
+            values[name] = float(text) * scale
+        except ValueError:
+            raise ReportError(f"{path}: no number in {line!r}") from None
+        if not math.isfinite(values[name]):
+            raise ReportError(f"{path}: no number in {line!r}")
+    if len(values) != 2:
+        raise ReportError(f"{path} lacks the worst setup slack or the fastest period")
+    worst, period = values["worst_setup"], values["fastest_period"]
+    if period <= 0 or worst >= -0.25 * period:
+        raise ReportError(f"{path}: setup slack {worst} ns is no reason to stop at a period of {period} ns")
+    return worst, period
+
+
+def stopped_figures(logs, reports):
+    """Slacks after the clock tree of a flow that stopped there; a routed design must not be found too."""
+    logs, reports = Path(logs), Path(reports)
+    if (logs / "6_report.log").exists() or (reports / "corner_slack.rpt").exists():
+        raise ReportError(f"{reports} holds a stop after the clock tree and a finished design")
+    worst, period = stop_report(reports / "cts_stop.rpt")
+    slacks = corner_slacks(reports / "cts_slack.rpt")
+    if abs(worst_slack(slacks, "setup") - worst) > 1e-5:
+        raise ReportError(f"{reports}: the stop's setup slack {worst} ns is not the stage's worst")
+    found = {
+        "setup_slack_ns": worst_slack(slacks, "setup"),
+        "hold_slack_ns": worst_slack(slacks, "hold"),
+    }
+    for (corner, check), value in slacks.items():
+        found[f"{check}_slack_{corner}_ns"] = value
+    return found, period

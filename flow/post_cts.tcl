@@ -24,3 +24,17 @@ foreach corner $::env(CORNERS) {
 }
 close $report
 
+# Stop the flow where setup misses by more than a quarter of the fastest period. Routing can't bring
+# such a design back, and it would cost most of the flow's CPU time.
+set fastest [tcl::mathfunc::min {*}[lmap clock [all_clocks] {get_property $clock period}]]
+set worst_setup [sta::worst_slack -max]
+set stop_path $::env(REPORTS_DIR)/cts_stop.rpt
+file delete $stop_path
+if {$worst_setup < -0.25 * $fastest} {
+  set report [open $stop_path w]
+  puts $report "time_unit [sta::unit_scale_abbreviation time][sta::unit_suffix time]"
+  puts $report [format "worst_setup %.3f" $worst_setup]
+  puts $report [format "fastest_period %.3f" $fastest]
+  close $report
+  puts "Setup slack $worst_setup after the clock tree is below a quarter of the period $fastest, so the flow stops"
+}

@@ -15,15 +15,26 @@ done
 rm -rf "$work"
 mkdir -p "$work"
 
-# Run synthesis to the final GDS on one thread
+# Run the flow on one thread, first to the clock tree and then to the final GDS
 echo "flow: stock flow on clamon_logic, log in $work/flow.log"
 export TMPDIR=/tmp
-make -C "$work" -f "$FLOW_HOME/Makefile" \
-    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$root/$work" FLOW_VARIANT=base NUM_CORES=1 \
-    OPENROAD_EXE="$(command -v openroad)" YOSYS_EXE="$(command -v yosys)" \
-    >"$work/flow.log" 2>&1 || {
-    echo "flow: the stock flow failed, last lines of $work/flow.log:" >&2
-    tail -n 30 "$work/flow.log" >&2
-    exit 1
+stage() {
+    make -C "$work" -f "$FLOW_HOME/Makefile" \
+        DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$root/$work" FLOW_VARIANT=base NUM_CORES=1 \
+        OPENROAD_EXE="$(command -v openroad)" YOSYS_EXE="$(command -v yosys)" \
+        "$@" >>"$work/flow.log" 2>&1 || {
+        echo "flow: the stock flow failed, last lines of $work/flow.log:" >&2
+        tail -n 30 "$work/flow.log" >&2
+        exit 1
+    }
 }
+stage cts
+
+# Stop where the hook after the tree found setup far out of reach
+stop=$work/reports/asap7/clamon_logic/base/cts_stop.rpt
+if [ -f "$stop" ]; then
+    echo "flow: stopped after the clock tree, setup far out of reach ($stop)"
+    exit 0
+fi
+stage
 echo "flow: finished"

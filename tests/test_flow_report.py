@@ -213,3 +213,110 @@ def test_bench_reads_the_reports(tmp_path, monkeypatch):
     found = bench_flow.run()
     assert found["violations"] == 1
     assert found["setup_slack_ns"] == pytest.approx(1.25)
+
+
+STOP = """time_unit ps
+worst_setup -1796.000
+fastest_period 1131.000
+"""
+
+CTS_SLACKS = """time_unit ps
+slow setup -1796.000
+slow hold -184.000
+fast setup -815.000
+fast hold 20.500
+"""
+
+
+def stopped_folders(tmp_path, stop=STOP, slacks=CTS_SLACKS):
+    logs = tmp_path / "logs"
+    reports = tmp_path / "reports"
+    logs.mkdir(parents=True)
+    reports.mkdir()
+    write(reports, "cts_stop.rpt", stop)
+    write(reports, "cts_slack.rpt", slacks)
+    return logs, reports
+
+
+def test_stop_report_in_ns(tmp_path):
+    print("stop report in ps to ns")
+    worst, period = flow_report.stop_report(write(tmp_path, "stop.rpt", STOP))
+    assert worst == pytest.approx(-1.796)
+    assert period == pytest.approx(1.131)
+
+
+@pytest.mark.parametrize("text", [
+    STOP.replace("-1796.000", "-200.000"),
+    STOP.replace("-1796.000", "1796.000"),
+    STOP.replace("1131.000", "-1131.000"),
+    STOP.replace("time_unit ps\n", ""),
+    STOP.replace("fastest_period 1131.000\n", ""),
+    STOP.replace("-1796.000", "-1796,0"),
+    STOP.replace("-1796.000", "-inf"),
+    STOP + "worst_setup -1800.0\n",
+    STOP + "Error: post_cts.tcl, 30\n",
+    "",
+])
+def test_garbled_or_unfounded_stop_fails(tmp_path, text):
+    print("garbled stop report, or a slack that is no reason to stop")
+    with pytest.raises(ReportError):
+        flow_report.stop_report(write(tmp_path, "stop.rpt", text))
+
+
+@pytest.mark.parametrize("slow, fast", [(-1796.0, -815.0), (-815.0, -1796.0)])
+def test_stopped_flow_gives_the_worst_slacks_of_the_stage(tmp_path, slow, fast):
+    print(f"stopped flow, setup slack {slow} ps slow and {fast} ps fast")
+    slacks = CTS_SLACKS.replace("slow setup -1796.000", f"slow setup {slow}") \
+        .replace("fast setup -815.000", f"fast setup {fast}")
+    found, period = flow_report.stopped_figures(*stopped_folders(tmp_path, slacks=slacks))
+    assert found["setup_slack_ns"] == pytest.approx(-1.796)
+    assert found["hold_slack_ns"] == pytest.approx(-0.184)
+    assert found["setup_slack_fast_ns"] == pytest.approx(fast / 1000)
+    assert "violations" not in found and "area_um2" not in found
+    assert period == pytest.approx(1.131)
+
+
+def test_stopped_flow_fails_on_a_disagreeing_or_missing_report(tmp_path):
+    print("stop and stage slacks disagree, or the stage slacks are missing")
+    logs, reports = stopped_folders(tmp_path, slacks=CTS_SLACKS.replace("-1796.000", "-1500.000"))
+    with pytest.raises(ReportError):
+        flow_report.stopped_figures(logs, reports)
+    (reports / "cts_slack.rpt").unlink()
+    with pytest.raises(ReportError):
+        flow_report.stopped_figures(logs, reports)
+
+
+def test_stopped_flow_with_a_routed_design_fails(tmp_path):
+    print("stop report beside a finished design")
+    logs, reports = stopped_folders(tmp_path)
+    write(reports, "corner_slack.rpt", SLACKS)
+    with pytest.raises(ReportError):
+        flow_report.stopped_figures(logs, reports)
+
+
+def place_reports(tmp_path, logs, reports):
+    for kind, folder in (("logs", logs), ("reports", reports)):
+        target = tmp_path / bench_flow.RESULTS / kind / bench_flow.DESIGN
+        target.parent.mkdir(parents=True)
+        folder.rename(target)
+
+
+def test_bench_gives_the_slacks_of_a_stopped_flow(tmp_path, monkeypatch, capsys):
+    print("flow script stopped after the tree")
+    fake_flow(tmp_path, monkeypatch, "exit 0")
+    place_reports(tmp_path, *stopped_folders(tmp_path / "made"))
+    found = bench_flow.run()
+    assert found["setup_slack_ns"] == pytest.approx(-1.796)
+    assert set(found) == {"setup_slack_ns", "hold_slack_ns", "setup_slack_slow_ns", "hold_slack_slow_ns",
+                          "setup_slack_fast_ns", "hold_slack_fast_ns"}
+    assert "STOPPED" in capsys.readouterr().out
+
+
+def test_bench_fails_on_an_unfounded_stop(tmp_path, monkeypatch):
+    print("flow script stopped on a slack that is no reason to stop")
+    fake_flow(tmp_path, monkeypatch, "exit 0")
+    place_reports(tmp_path, *stopped_folders(tmp_path / "made", stop=STOP.replace("-1796.000", "-100.000"),
+                                             slacks=CTS_SLACKS.replace("-1796.000", "-100.000")))
+    with pytest.raises(SystemExit) as stopped:
+        bench_flow.run()
+    assert stopped.value.code == 1
