@@ -8,7 +8,8 @@ You run it with `make flow`, or as the bench `flow` with `signoff sim signoff/cl
 |---|---|
 | `flow/config.mk` | Design configuration of the stock flow |
 | `flow/constraint.sdc` | Clocks, derates, port budgets and the clock crossings |
-| `flow/slack_report.tcl` | Hook after the final report: worst setup and hold slack at each corner into `corner_slack.rpt`, and the design area |
+| `flow/post_cts.tcl` | Hook after clock tree synthesis: reads the SDC again, repairs timing, writes the slacks into `cts_slack.rpt` and stops the flow where setup is far out of reach |
+| `flow/slack_report.tcl` | Hook after the final report: worst setup and hold slack at each corner into `corner_slack.rpt`, the design area, and the mean `ref_clk` arrival into `clock_arrival.rpt` |
 | `flow/run.sh` | Runs the flow into `build/flow/` |
 | `flow/plot.py` | Draws the routing metals of the final GDS (KLayout Python module) |
 | `clamon/flow_report.py` | Reads the figures from the flow's reports |
@@ -27,8 +28,9 @@ Yosys reads the RTL with `read_slang` and maps it with the area script of ABC on
 | `HOLD_SLACK_MARGIN`, `SETUP_SLACK_MARGIN` | 20 ps, 0 ps |
 | `TNS_END_PERCENT`, `SKIP_LAST_GASP` | 5, 1 |
 | `SKIP_REPORT_METRICS` | 1 |
+| `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `flow/post_cts.tcl` |
 
-The repair after clock tree synthesis is the flow's own. The port budgets count from the clock pins and not from the mean arrival at the registers, so the SDC need not be sourced again once the tree is built.
+The flow's own repair after clock tree synthesis is skipped, and `flow/post_cts.tcl` does it instead. The hook sets `::clock_tree_built`, sources the SDC again by the path in `CLAMON_SDC` (the flow has unset `SDC_FILE` by then), runs `repair_timing_helper` and legalises the placement with `detailed_placement`. The port budgets then count from the built tree, as described under Clocks. The SDC that the stage writes keeps each budget's reference pin, so the later stages time the ports the same way.
 
 `TNS_END_PERCENT` and `SKIP_LAST_GASP` bound the work of a repair that can't succeed. They cost nothing here, because the routed logic has no setup violation to repair. `SKIP_REPORT_METRICS` leaves out the timing reports of every stage, and the hook writes the figures that the bench needs.
 
@@ -37,9 +39,9 @@ The repair after clock tree synthesis is the flow's own. The port budgets count 
 | Clock | Period | Source | Logic |
 |---|---|---|---|
 | `ref_clk` | 4000 ps (250 MHz) | Reference buffer of the IP | Everything but the registers below |
-| `div_clk` | 1289 ps (775.6 MHz) | Divider of the IP | `u_freq_count`: `div_reset[1:0]`, `div_binary[7:0]`, `div_gray[7:0]` |
+| `div_clk` | 1131 ps (884.3 MHz) | Divider of the IP | `u_freq_count`: `div_reset[1:0]`, `div_binary[7:0]`, `div_gray[7:0]` |
 
-The `div_clk` period is the fastest divided clock: range_high of 7.756 GHz at ff (bench vco, transistor ring, in the last CI run) over the least N of 10. The same period is used at the slow corner, where the ring is slower.
+The `div_clk` period is the fastest divided clock: range_high of 8.843 GHz at ff over the least N of 10. That range_high comes from bench vco at ff on the schematic ring with 0.15 fF of wire load (run 0.15/vco-ff of `make wire-study`). The same period is used at the slow corner, where the ring is slower.
 
 The two clocks are asynchronous. They cross in two places, each into a two-flop synchroniser. The Gray count goes from `div_clk` to `ref_clk` (`div_gray` to `sync_first`), and the synchronised reset `rst_sync_n` releases the `div_clk` reset synchroniser (`div_reset`). Each crossing is held to one fastest divided period by `set_max_delay -ignore_clock_latency`, so that a Gray sample sees at most one changed bit, and its hold check is dropped. `rst_n` reaches only the `ref_clk` reset synchroniser, and gets the same bound.
 
@@ -48,23 +50,43 @@ The two clocks are asynchronous. They cross in two places, each into a two-flop 
 | `mon`, `bus_sel`, `bus_wr`, `bus_addr`, `bus_wdata` | Input delay 800 ps maximum and 0 ps minimum on `ref_clk`, driven by `BUFx2` |
 | Every output | Output delay 800 ps maximum and 0 ps minimum on `ref_clk`, 5 fF load |
 
-The minimum input delay counts from the `ref_clk` pin. The arbiters and the bus can switch soon after the reference edge, and no measured minimum of theirs exists, so the flow delays those inputs by the latency of the `ref_clk` tree (about 200 ps at slow) with hold buffers.
+The budgets count from the mean `ref_clk` arrival at the registers, which is sign-off's convention. The SDC sources `/opt/signoff/sdc.tcl` and gives each port delay the options of `at_mean_arrival ref_clk`. Before the tree is built these are `-clock ref_clk` alone, so floorplan and placement count from the ideal clock. After the tree they add a `-reference_pin` at the register whose arrival is nearest the mean at both corners.
+
+The mean arrival in the run below is 174.5 ps at slow and 84.7 ps at fast (`clock_arrival.rpt`, routed layout). The integration must therefore keep the arbiter outputs (`mon`) and the register bus (`bus_sel`, `bus_wr`, `bus_addr`, `bus_wdata`) stable for at least the hold margin after that arrival, where the 0 ps minimum input delay places them. The hold repair after the tree added 153 buffers on 51 endpoints against these budgets, mostly on the `mon` samples of `u_mon_decode`, because the derates and the spread of the tree let some registers see their clock later than the mean.
+
+### Stop after the clock tree
+
+The hook stops the flow after clock tree synthesis when the worst setup slack of the repaired stage, over both corners, is below minus one quarter of the fastest clock period of the SDC (−283 ps for the 1131 ps `div_clk`). A design whose timing is that far gone can't be routed into a passing one, and routing is most of the flow's CPU time. The hook then writes `cts_stop.rpt` and `flow/run.sh` ends with exit code 0 before global routing. Bench `flow` says that it stopped, prints the setup and hold slacks of that stage (`cts_slack.rpt`) and gives no routing, antenna or area figure, so row `flow_setup` fails on its negative slack and row `flow_routing` has no value.
+
+A normal run must never take this exit. The run below left the clock tree stage with a worst setup slack of +593 ps at slow and +872 ps at fast.
 
 ## Results
 
-The figures below come from one run of bench `flow` on a copy of these files (`signoff sim signoff/clamon.toml flow --corner tt`, routed layout, slow and fast Liberty in one session).
+The figures below come from one run of bench `flow` in this worktree (`signoff sim signoff/clamon.toml flow --corner tt`, routed layout, slow and fast Liberty in one session).
 
 | Figure | Value |
 |---|---|
 | Routing violations, antenna violations | 0, 0 |
-| Worst setup slack, slow and fast | 0.733 ns, 1.036 ns |
-| Worst hold slack, slow and fast | 0.063 ns, 0.027 ns |
-| Cell area, utilisation | 629 µm², 48% |
+| Worst setup slack, slow and fast | 0.601 ns, 0.887 ns |
+| Worst hold slack, slow and fast | 0.048 ns, 0.021 ns |
+| Cell area, utilisation | 592 µm², 46% |
 | Cells after synthesis | 4291 (526 µm²) |
-| Hold buffers added after clock tree synthesis | 654, on 72 endpoints |
-| CPU time of the flow (sim_cpu_min) | 20.1 minutes |
+| Hold buffers added after clock tree synthesis | 153, on 51 endpoints |
+| Mean `ref_clk` arrival at the registers, slow and fast | 174.5 ps, 84.7 ps |
+| CPU time of the flow (sim_cpu_min) | 17.4 minutes |
 
-The detailed router takes 15.4 of the 20.1 CPU-minutes: 0.5 for pin access, 6.2 and 6.4 for its first two iterations (882 violations after the first) and 2.5 for the rest. Global routing takes another 0.8. One free site beside every cell (`CELL_PAD_IN_SITES_DETAIL_PLACEMENT`) brought pin access from about 2.2 to 0.5 CPU-minutes in each of the two routers. Without it the same flow took 22.4 CPU-minutes and met every row (setup slack 0.765 ns, hold slack 0.023 ns, 626 µm²). The flow therefore misses the 10 CPU-minutes planned for it, and `signoff/pending` lists that. The planted fault `tests/faults/sdc_period_ns.patch` writes both periods in ns (4 and 1.289). On a patched copy of the flow without the cell padding, bench flow gave a setup slack of −1.796 ns at slow and −0.815 ns at fast, so row flow_setup fails, and a hold slack of −0.184 ns, because the hold repair then stops rather than worsen setup. That run took 27.7 CPU-minutes.
+The detailed router takes 13.9 of the 17.4 CPU-minutes: 0.4 for pin access, 5.6 and 6.0 for its first two iterations (779 violations after the first) and 1.5 for the rest. Global routing takes another 0.7. The first two iterations each route every net afresh, so their cost follows the size of the design more than its violations. Three changes of the floorplan were tried on copies of these files, each cut short or judged by the router's first iteration, and none brought that iteration below 5.2 CPU-minutes:
+
+| Change | First iteration | Violations after it |
+|---|---|---|
+| None (the run above) | 5.6 CPU-minutes | 779 |
+| Core utilisation 30%, placement density 0.40 | 6.2 CPU-minutes | 805 |
+| Routing layers M2 to M5 | 5.3 CPU-minutes | 804 |
+| Core utilisation 50%, placement density 0.60 | 5.4 CPU-minutes | 770 |
+
+The flow therefore still misses the 10 CPU-minutes planned for it, and `signoff/pending` lists that. The earlier flow, with the 1289 ps `div_clk` and port budgets counted from the `ref_clk` pin, added 654 hold buffers and took 20.1 CPU-minutes.
+
+The planted fault `tests/faults/sdc_period_ns.patch` writes both periods in ns (4 and 1.131). On a patched copy of these files, bench flow stopped after the clock tree with a setup slack of −1.833 ns at slow and −0.864 ns at fast, so row `flow_setup` fails, and a hold slack of −0.033 ns at slow and −0.022 ns at fast. That run took 2.8 CPU-minutes.
 
 ![Routed logic, metals M2 to M7](plots/routed_logic.png)
 
