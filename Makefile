@@ -128,7 +128,7 @@ jitter-plot: venv
 	@mkdir -p doc/plots
 	$(PYTHON) -m clamon.plots phase_noise $(RUNS)/clamon.sim.jitter/spec/jitter/tt/phase_noise.csv doc/plots/phase_noise_tt.png --title "Phase noise at 5 GHz, tt: estimate from simulated ISF and device noise (bench jitter, schematic)"
 
-# Stock OpenROAD flow on the logic into build/flow (about 10 CPU-minutes), and a picture of its routed GDS
+# Stock OpenROAD flow on the logic into build/flow (about 17 CPU-minutes), and a picture of its routed GDS
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 .PHONY: flow flow-plot
 flow:
