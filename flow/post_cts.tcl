@@ -33,8 +33,8 @@ file delete $stop_path
 if {$worst_setup < -0.25 * $fastest} {
   set report [open $stop_path w]
   puts $report "time_unit [sta::unit_scale_abbreviation time][sta::unit_suffix time]"
-  puts $report [format "worst_setup %.3f" $worst_setup]
-  puts $report [format "fastest_period %.3f" $fastest]
+  puts $report [format "worst_setup %.9g" $worst_setup]
+  puts $report [format "fastest_period %.9g" $fastest]
   close $report
   puts "Setup slack $worst_setup after the clock tree is below a quarter of the period $fastest, so the flow stops"
 }

@@ -52,7 +52,7 @@ The two clocks are asynchronous. They cross in two places, each into a two-flop 
 
 The budgets count from the mean `ref_clk` arrival at the registers, which is sign-off's convention. The SDC sources `/opt/signoff/sdc.tcl` and gives each port delay the options of `at_mean_arrival ref_clk`. Before the tree is built these are `-clock ref_clk` alone, so floorplan and placement count from the ideal clock. After the tree they add a `-reference_pin` at the register whose arrival is nearest the mean at both corners.
 
-The mean arrival in the run below is 174.5 ps at slow and 84.7 ps at fast (`clock_arrival.rpt`, routed layout). The integration must therefore keep the arbiter outputs (`mon`) and the register bus (`bus_sel`, `bus_wr`, `bus_addr`, `bus_wdata`) stable for at least the hold margin after that arrival, where the 0 ps minimum input delay places them. The hold repair after the tree added 153 buffers on 51 endpoints against these budgets, mostly on the `mon` samples of `u_mon_decode`, because the derates and the spread of the tree let some registers see their clock later than the mean.
+The mean arrival in the run below is 174.5 ps at slow and 84.7 ps at fast (`clock_arrival.rpt`, routed layout). The 0 ps minimum input delays count from it. The integration must therefore keep the arbiter outputs (`mon`) and the register bus (`bus_sel`, `bus_wr`, `bus_addr`, `bus_wdata`) at their value for at least the hold margin (20 ps, `HOLD_SLACK_MARGIN`) after the mean `ref_clk` arrival at the logic's registers. The hold repair after the tree added 153 buffers on 51 endpoints against these budgets, mostly on the `mon` samples of `u_mon_decode`, because the derates and the spread of the tree let some registers see their clock later than the mean.
 
 ### Stop after the clock tree
 
