@@ -75,18 +75,18 @@ The figures below come from one run of bench `flow` in this worktree (`signoff s
 | Mean `ref_clk` arrival at the registers, slow and fast | 174.5 ps, 84.7 ps |
 | CPU time of the flow (sim_cpu_min) | 17.4 minutes |
 
-The detailed router takes 13.9 of the 17.4 CPU-minutes: 0.4 for pin access, 5.6 and 6.0 for its first two iterations (779 violations after the first) and 1.5 for the rest. Global routing takes another 0.7. The first two iterations each route every net afresh, so their cost follows the size of the design more than its violations. Three changes of the floorplan were tried on copies of these files, each cut short or judged by the router's first iteration, and none brought that iteration below 5.2 CPU-minutes:
+The detailed router takes 13.9 of the 17.4 CPU-minutes: 0.4 for pin access, 5.6 and 6.0 for its first two iterations (779 violations after the first) and 1.9 for the rest. Global routing takes another 0.7. The first two iterations each route every net afresh, so their cost follows the size of the design more than its violations. Three changes of the floorplan were tried, each in its own run of bench flow on a copy of these files, and none cut the router's time:
 
-| Change | First iteration | Violations after it |
-|---|---|---|
-| None (the run above) | 5.6 CPU-minutes | 779 |
-| Core utilisation 30%, placement density 0.40 | 6.2 CPU-minutes | 805 |
-| Routing layers M2 to M5 | 5.3 CPU-minutes | 804 |
-| Core utilisation 50%, placement density 0.60 | 5.4 CPU-minutes | 770 |
+| Change | First iteration | Violations after it | Whole flow | Figures |
+|---|---|---|---|---|
+| None (the run above) | 5.6 CPU-minutes | 779 | 17.4 CPU-minutes | As above |
+| Core utilisation 30%, placement density 0.40 | 6.2 CPU-minutes | 805 | Not run to the end, as it was slower in the first iteration | None |
+| Routing layers M2 to M5 | 5.3 CPU-minutes | 804 | 17.7 CPU-minutes | 0 violations, setup 0.601 ns, hold 0.021 ns |
+| Core utilisation 50%, placement density 0.60 | 5.4 CPU-minutes | 770 | 18.0 CPU-minutes | 0 violations, setup 0.597 ns, hold 0.018 ns |
 
 The flow therefore still misses the 10 CPU-minutes planned for it, and `signoff/pending` lists that. The earlier flow, with the 1289 ps `div_clk` and port budgets counted from the `ref_clk` pin, added 654 hold buffers and took 20.1 CPU-minutes.
 
-The planted fault `tests/faults/sdc_period_ns.patch` writes both periods in ns (4 and 1.131). On a patched copy of these files, bench flow stopped after the clock tree with a setup slack of −1.833 ns at slow and −0.864 ns at fast, so row `flow_setup` fails, and a hold slack of −0.033 ns at slow and −0.022 ns at fast. That run took 2.8 CPU-minutes.
+The planted fault `tests/faults/sdc_period_ns.patch` writes both periods in ns (4 and 1.131). On a patched copy of these files, bench flow stopped after the clock tree with a setup slack of −1.833 ns at slow and −0.864 ns at fast, so row `flow_setup` fails, and a hold slack of −0.033 ns at slow and −0.022 ns at fast. That run took 3.0 CPU-minutes.
 
 ![Routed logic, metals M2 to M7](plots/routed_logic.png)
 
