@@ -23,6 +23,10 @@ LOAD_STEPS = ((12, 1), (9, 2), (7, 3), (3, 4), (2, 6))
 UNLOADED_N_MIN = 17
 UNLOADED_INDEX = (17, 18)
 
+# Band 15 at N = 20 is unloaded too: a hot slow die lands there with the ring's wire load doubled, and
+# setting 1 there stretches its bus edge past the half-period zero pulse.
+UNLOADED_TOP = (15, 20)
+
 
 def _code(value, name):
     if isinstance(value, bool) or not isinstance(value, numbers.Integral) or not 0 <= value < PHASES:
@@ -42,7 +46,7 @@ def load_setting(band, n):
         if isinstance(value, bool) or not isinstance(value, numbers.Integral) or not low <= value <= high:
             raise ValueError(f"{name} must be an integer from {low} to {high}, not {value!r}")
     index = 2 * band + 10 - n
-    if n >= UNLOADED_N_MIN and UNLOADED_INDEX[0] <= index <= UNLOADED_INDEX[1]:
+    if n >= UNLOADED_N_MIN and UNLOADED_INDEX[0] <= index <= UNLOADED_INDEX[1] or (band, n) == UNLOADED_TOP:
         return 0
     for least, setting in LOAD_STEPS:
         if index >= least:

@@ -11,9 +11,11 @@ module mon_load (
 
     // Look up the load, more capacitance at lower index. Setting 0 is kept to the index window of the
     // slow corner at 125 C from N = 17 up. Below N = 17 the bare bus edge is too short there, and above
-    // the window the ring is slow and the phase buffers fast, as at -40 C, so setting 1 is kept.
+    // the window the ring is slow and the phase buffers fast, as at -40 C, so setting 1 is kept. Band 15
+    // at N = 20 takes setting 0 too, because a hot slow die lands there with the ring's wire load doubled,
+    // and with setting 1 its bus edge outlasts the half-period zero pulse.
     always_comb begin
-        if (n >= 5'd17 && index >= 7'sd17 && index <= 7'sd18)
+        if ((n >= 5'd17 && index >= 7'sd17 && index <= 7'sd18) || (n == 5'd20 && band == 4'd15))
             load = 3'd0;
         else if (index >= 7'sd12)
             load = 3'd1;

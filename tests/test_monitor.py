@@ -134,7 +134,7 @@ def test_load_setting_at_each_threshold():
     print("load: lowest and highest index of each setting")
     # (band, N, index): setting
     cases = {(5, 19, 1): 7, (6, 20, 2): 6, (6, 19, 3): 4, (8, 20, 6): 4, (4, 11, 7): 3, (5, 12, 8): 3,
-             (9, 19, 9): 2, (9, 17, 11): 2, (10, 18, 12): 1, (15, 20, 20): 1}
+             (9, 19, 9): 2, (9, 17, 11): 2, (10, 18, 12): 1, (14, 18, 20): 1}
     for (band, n, index), setting in cases.items():
         assert 2 * band + 10 - n == index
         assert monitor.load_setting(band, n) == setting, f"band {band}, N {n}"
@@ -157,7 +157,7 @@ def test_load_setting_at_ss_and_minus_40():
     assert monitor.load_setting(13, 17) == 1
     assert monitor.load_setting(14, 18) == 1
     assert monitor.load_setting(14, 19) == 1
-    assert monitor.load_setting(15, 20) == 1
+    assert monitor.load_setting(15, 20) == 0
 
 
 def test_load_setting_falls_with_band_and_rises_with_n():
@@ -174,7 +174,7 @@ def test_load_setting_falls_with_band_and_rises_with_n():
 def test_load_setting_unloaded_pairs():
     print("load: every band and N pair that takes setting 0")
     unloaded = sorted((band, n) for band in range(16) for n in range(10, 21) if monitor.load_setting(band, n) == 0)
-    assert unloaded == [(12, 17), (13, 18), (13, 19), (14, 20)]
+    assert unloaded == [(12, 17), (13, 18), (13, 19), (14, 20), (15, 20)]
 
 
 def rtl_table(folder, source=ROOT / "rtl" / "mon_load.sv"):

@@ -107,7 +107,7 @@ A write of N outside 10 to 20, a CTRL write with bits 15:14 set, a BAND write ab
 
 The state codes are 0 idle, 1 start, 2 band, 3 zero, 4 trim, 5 precharge, 6 acquire, 7 locked and 8 fail. Flags 4 to 7 are cleared when the next calibration starts.
 
-`mon_load` is looked up from the index 2 × band + 10 − N, which is low where a fast corner reaches N in a low band and so needs more bus load. The setting is 7 up to an index of 1, then 6 at 2, 4 from 3, 3 from 7, 2 from 9 and 1 from 12. Setting 0 is used only from N = 17 up at an index of 17 or 18, the slow corner at 125 °C, and setting 5 is not used (doc/monitor.md gives the reasons). `clamon.monitor.load_setting` mirrors the table for the benches, and the logic bench's cases check the RTL against it.
+`mon_load` is looked up from the index 2 × band + 10 − N, which is low where a fast corner reaches N in a low band and so needs more bus load. The setting is 7 up to an index of 1, then 6 at 2, 4 from 3, 3 from 7, 2 from 9 and 1 from 12. Setting 0 is used only from N = 17 up at an index of 17 or 18, the slow corner at 125 °C, and for band 15 at N = 20, and setting 5 is not used (doc/monitor.md gives the reasons). `clamon.monitor.load_setting` mirrors the table for the benches, and the logic bench's cases check the RTL against it.
 
 ## Plant and bench
 

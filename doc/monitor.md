@@ -18,7 +18,7 @@ Each capacitor has its top plate on the bus and its bottom plate grounded by an 
 
 To first order the band fixes the ratio of bus edge to phase spacing, because the phase buffers and the ring both follow the transistors' speed. The runs below show that the fast corner still needs more load than the slow one at the same band, so rtl/mon_load.sv looks the setting up from the index 2 × band + 10 − N. A band that is low for its N marks a fast corner.
 
-Setting 0 is given only from N = 17 up and at an index of 17 or 18, where ss at 125 °C runs. Below N = 17 the bare bus edge at ss is too short for the fine steps (doc/failures/monitor-load-index-4ghz.md). Setting 1 at ss near 5 GHz makes the bus edge so long that the zero-mode pulse is lost in refpath's replica bus (doc/failures/monitor-zero-runt.md), so ss takes setting 0 from N = 17 up. Above index 18 the search has found a ring slower than ss at 125 °C, which happens at −40 °C, where the phase buffers are fast and the bare bus edge is too short again (doc/failures/monitor-load-cold.md).
+Setting 0 is given only from N = 17 up and at an index of 17 or 18, where ss at 125 °C runs. Below N = 17 the bare bus edge at ss is too short for the fine steps (doc/failures/monitor-load-index-4ghz.md). Setting 1 at ss near 5 GHz makes the bus edge so long that the zero-mode pulse is lost in refpath's replica bus (doc/failures/monitor-zero-runt.md), so ss takes setting 0 from N = 17 up. Above index 18 the search has found a ring slower than ss at 125 °C, which happens at −40 °C, where the phase buffers are fast and the bare bus edge is too short again (doc/failures/monitor-load-cold.md). Band 15 at N = 20 is the one exception. A hot ss die lands there when the ring's wire load is doubled (doc/wire_load_study.md), where setting 1 loses the zero pulse again, and at −40 °C setting 0 there still gives 0.888 to 1.127 (bench interp, ss, −40 °C, 5.0 GHz, schematic), so that pair takes setting 0.
 
 | Index | N | Setting `ld2:ld0` | Bus load |
 |---|---|---|---|
@@ -30,9 +30,12 @@ Setting 0 is given only from N = 17 up and at an index of 17 or 18, where ss at 
 | 12 to 16 | any | 1 | 3.7 fF |
 | 17 to 18 | 16 or less | 1 | 3.7 fF |
 | 17 to 18 | 17 or more | 0 | none |
-| 19 or more | any | 1 | 3.7 fF |
+| 19 | any | 1 | 3.7 fF |
+| 20 | 20 (band 15) | 0 | none |
+| 20 | 19 or less | 1 | 3.7 fF |
+| 21 or more | any | 1 | 3.7 fF |
 
-Setting 5 (18.5 fF) lies between the edges of settings 4 and 6 and is not used. Only four band and N pairs take setting 0: band 12 at N = 17, band 13 at N = 18 and 19, and band 14 at N = 20.
+Setting 5 (18.5 fF) lies between the edges of settings 4 and 6 and is not used. Only five band and N pairs take setting 0: band 12 at N = 17, band 13 at N = 18 and 19, and bands 14 and 15 at N = 20.
 
 `clamon.monitor.load_setting` mirrors the table for the benches, and tests/test_monitor.py runs rtl/mon_load.sv in Icarus at every band and N against it. Bench interp and bench interp_mismatch run the band search first, as bench jitter does (the ring in every band at V_mid from one bench_vco sweep, then the search of rtl/band_search.sv on the counts), and load the monitor with the table's setting for that band and N. Bench loop takes the setting from the band it runs in.
 
@@ -140,7 +143,7 @@ The sweep above and the fine-step table give the figures of the refit at every N
 
 The steps stay within ±20% at every one of these edges, so only the zero-mode pulse limits the edge. At 4.75 GHz the readings already sit about 0.7 LSB high, a zero pulse that is shortened but still clocks the arbiters. The longest edge that the refit table gives at any point of the sweep is 2.40 spacings (ff at 3.25 GHz, setting 7), and at ss 2.30 spacings (4.0 GHz, setting 1), both with readings within 0.77 LSB.
 
-At ss and −40 °C the table now gives setting 1 at 4.75 and 5.0 GHz, where attempt 2 gave 0. Row fine_step_cold holds 5.0 GHz, where setting 1 gives 0.907 to 1.102 at 2.34 spacings (setting 0 gave 0.888 to 1.127 at 1.70), and the readings are within 1.30 LSB with either setting. At 4.75 GHz the refit table gives 0.929 to 1.095 there (band 14, 2.25 spacings, readings −0.64 to −0.14 LSB, sim_cpu_min 1.89), and at 4.5 GHz setting 1, forced before the table was refit and the same as the table's, gave 0.927 to 1.085 (band 14, 2.17 spacings, readings −1.59 to −1.09 LSB, sim_cpu_min 2.01). At 4.0 and 4.25 GHz the setting did not change, and those points were not rerun.
+At ss and −40 °C attempt 3 gave setting 1 at 4.75 and 5.0 GHz, where attempt 2 gave 0. Row fine_step_cold holds 5.0 GHz, where setting 1 gives 0.907 to 1.102 at 2.34 spacings and setting 0 gives 0.888 to 1.127 at 1.70, and the readings are within 1.30 LSB with either setting. The product (attempt 4) gives setting 0 there again, because band 15 at N = 20 is also where a hot die lands with the wire load doubled. At 4.75 GHz the refit table gives 0.929 to 1.095 there (band 14, 2.25 spacings, readings −0.64 to −0.14 LSB, sim_cpu_min 1.89), and at 4.5 GHz setting 1, forced before the table was refit and the same as the table's, gave 0.927 to 1.085 (band 14, 2.17 spacings, readings −1.59 to −1.09 LSB, sim_cpu_min 2.01). At 4.0 and 4.25 GHz the setting did not change, and those points were not rerun.
 
 tt at −40 °C and 3.5 GHz, which signoff/pending lists, now reaches band 8 (index 12) and keeps setting 1, with the same steps as before, 0.793 to 1.247 (1.58 spacings, readings −0.23 to +0.27 LSB, sim_cpu_min 2.18). ss at 2.5 GHz (band 6) and tt at 4.0 GHz (band 9) share index 12. More load there from N = 14 up would mend the cold point but also move tt at 4.0 GHz, which rows fine_step_load_low and fine_step_load_high hold, to setting 2, and that was not tried.
 
@@ -212,7 +215,8 @@ At 4.75 and 5.0 GHz (index 21 and 20) setting 0 stays, with 1.177 and 1.127. tt 
 | 0 | Setting from the index alone | ss, 4.0 GHz: 0.839 to 1.202 (make interp-sweep) | fine_step_load_high missed by 0.002 |
 | 1 | Setting 0 needs band 14 or above | ss, 4.0 GHz: 0.940 to 1.088, DNL 0.846 LSB (0.828 with setting 0) | fine_step_load_high met; ss at −40 °C, 4.0 to 4.5 GHz, 1.232 to 1.358 |
 | 2 | Attempt 1, and setting 1 above index 21 | ss at −40 °C, 4.0 to 4.5 GHz: 0.927 to 1.085 | ss at −40 °C mended; tt at −40 °C, 3.5 GHz, 1.247 |
-| 3 | Refit to the scaled ring: setting 0 from N = 17 at index 17 or 18, settings 1 to 4 from indices 12, 9, 7 and 3 (the product) | sweep at tt, ss and ff: 0.858 to 1.186, readings within 1.14 LSB; ss at −40 °C: 0.843 to 1.116 | every row met; monitor_accuracy 0.47 LSB at ss |
+| 3 | Refit to the scaled ring: setting 0 from N = 17 at index 17 or 18, settings 1 to 4 from indices 12, 9, 7 and 3 | sweep at tt, ss and ff: 0.858 to 1.186, readings within 1.14 LSB; ss at −40 °C: 0.843 to 1.116 | every row met; monitor_accuracy 0.47 LSB at ss; with the wire load doubled, ss at 5.0 GHz lands in band 15, setting 1, and loses its zero (monitor 12.0 LSB, DNL 1.087 LSB) |
+| 4 | Attempt 3, and setting 0 for band 15 at N = 20 (the product) | ss at 5.0 GHz, 0.30 fF: 0.970 to 1.056, readings within 0.59 LSB; ss at −40 °C, 5.0 GHz, 0.15 fF: 0.888 to 1.127 | the doubled-load points of attempt 3 mended (doc/wire_load_study.md) |
 
 ## Measuring the DNL
 
