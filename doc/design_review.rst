@@ -133,10 +133,10 @@ Review of the first landing
      - Bench ``model`` (row lock_time).
 
    * - L4
-     - The monitor read within 1.90 of 2 LSB at ss without mismatch, before the wire-load study doubles the ring's and the interpolator's loads.
-     - Threatens monitor_accuracy
-     - The error at ss is up to 1 LSB of quantisation between the reading and the stored zero, 0.15 LSB of nonlinearity, 0.35 LSB of zero residue and, under mismatch, up to 0.56 LSB of INL (doc/monitor.md). The redesigned monitor reads within 0.52, 0.46 and 0.87 LSB at tt, ss and ff.
-     - Bench ``loop`` (row monitor_accuracy). The mismatch term comes from bench ``interp_mismatch``, because bench loop runs without mismatch.
+     - The monitor read within 1.90 of 2 LSB at ss without mismatch, and range_high at ss was 5.4% above its limit, before the wire-load study doubles the ring's and the interpolator's loads.
+     - Threatens monitor_accuracy and range_high
+     - The error at ss is up to 1 LSB of quantisation between the reading and the stored zero, 0.15 LSB of nonlinearity, 0.35 LSB of zero residue and, under mismatch, up to 0.56 LSB of INL (doc/monitor.md). With the first-cut ring the doubled load took range_high at ss to 4.307 GHz through the floating nodes of the band switches, so the ring stage and band elements were scaled by 1.75 (doc/failures/ring-top-band-wire-load.md). The scaled ring moved the bands, so the load table was refit, and band 15 at N = 20 takes setting 0 so that a hot die at the doubled load keeps its zero pulse (doc/monitor.md).
+     - ``make wire-study`` (doc/wire_load_study.md) reruns benches vco, interp, interp_mismatch, jitter and loop at 0.15 and 0.30 fF on the ring and the interpolator at tt, ss and ff. Every row holds at 0.30 fF: range_high at ss 5.268 GHz, monitor_accuracy 0.61, 1.00 and 1.16 LSB at tt, ss and ff, dnl at ss 0.701 and 0.689 LSB. Bench ``loop`` (row monitor_accuracy) and bench ``vco`` (range_high) hold the nominal load in CI.
    * - L5
      - With 15 mV on every monitor device, six seeds at ss gave a largest DNL of 0.68 to 1.21 LSB at 5.0 GHz and 0.53 to 0.99 LSB at 2.5 GHz from the decision instants alone, and one missing code.
      - Breaks dnl

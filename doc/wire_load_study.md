@@ -16,110 +16,107 @@ The loads are set with signoff's own options, `--at cwire_ring=0.30f --at cwire_
 make -j2 wire-study
 ```
 
-This runs 20 bench, corner and f_out cases at each load and keeps the printout of each in `build/wire-study/LOAD/CASE.txt`, with the exit code of `signoff sim` on its last line, and its decks and logs in `build/wire-study/LOAD/CASE/`. A case whose printout exists is not run again. An interp run at ss also runs the cold rows (ss, −40 °C) at its f_out. The target then runs `python -m clamon.wire_study build/wire-study doc/wire_load_study.md`, which rewrites the table below the marker line and keeps this text. The generator fails on a missing run, a run at the wrong load or temperature, and a missing or garbled figure. A bench that exited non-zero keeps the figures it printed, each with a note, and a figure it never printed reads "not measured". The last table gives the simulator time of each run. The runs at 0.15 fF took 86.0 CPU-minutes, and those at 0.30 fF 69.8 CPU-minutes without the three that failed before they printed their time. The runs at 0.15 fF repeat the figures of the last CI run, which shows that the split parameters leave the default decks unchanged.
+This runs 20 bench, corner and f_out cases at each load and keeps the printout of each in `build/wire-study/LOAD/CASE.txt`, with the exit code of `signoff sim` on its last line, and its decks and logs in `build/wire-study/LOAD/CASE/`. A case whose printout exists is not run again. An interp run at ss also runs the cold rows (ss, −40 °C) at its f_out. The target then runs `python -m clamon.wire_study build/wire-study doc/wire_load_study.md`, which rewrites the table below the marker line and keeps this text. The generator fails on a missing run, a run at the wrong load or temperature, and a missing or garbled figure. A bench that exited non-zero keeps the figures it printed, each with a note, and a figure it never printed reads "not measured". The last table gives the simulator time of each run.
 
 ## What moved
 
-Doubling the load costs the ring 18% of its highest frequency at ss (bench vco, schematic: 5.274 GHz at 0.15 fF, 4.307 GHz at 0.30 fF), so range_high (at least 5.0 GHz) is missed at ss. The cause is band_cap. In the highest band every band switch is off, and the wire capacitor of each switch's floating node appears on the phase in series with its much larger element. Run with band_cap left at 0.15 fF, the ring still reaches 5.189 GHz at ss. doc/failures/ring-top-band-wire-load.md has the analysis. The lowest band, where the switches ground those nodes, does not move.
+Every row holds at every corner with the ring's and the interpolator's wire load doubled. The table below gives each figure and its margin at both loads. All runs are schematic runs of make wire-study on the ring scaled by 1.75 and the monitor load table described in doc/monitor.md (attempt 4).
 
-Because no band makes 5 GHz at ss, the ss runs of benches loop and jitter, which lock or trim at 5 GHz, have no figures at 0.30 fF.
+The first study, on the first-cut ring, lost three margins, and each was mended in its block:
 
-The slower ring also moves the band that the band search picks, and the monitor's load setting is taken from the band and N. At 5.0 GHz the band moves from 14 to 15 at tt and from 10 to 13 at ff, the setting drops from 1 to 0 and from 3 to 1, and the fine steps spread to 0.815 to 1.228 at tt and 0.770 to 1.213 at ff, which misses fine_step_high at both corners and fine_step_low at ff (doc/failures/monitor-fine-step-wire-load.md). Where the setting stays the same, the doubled load on the interpolator itself narrows the steps (ss, 4.0 GHz, setting 0). At ss the band search saturates at band 15 for 4.0 and 5.0 GHz. Bench interp drives the monitor from its own phase sources, so its ss figures at those frequencies are measured, but the loop could not lock there at 5.0 GHz.
+| Row | First-cut figure at 0.30 fF | Cause | Mend |
+|---|---|---|---|
+| range_high at ss | 4.307 GHz (5.274 at 0.15 fF) | In the top band every band switch is off, and the wire capacitor of each floating switch node appears on the phase in series with its element, 17% of the top frequency | Ring stage and band elements scaled by 1.75 (doc/failures/ring-top-band-wire-load.md), 5.268 GHz now |
+| fine_step at 5.0 GHz at tt and ff | 0.815 to 1.228 and 0.770 to 1.213 | The slower ring moved the band and with it the load setting (doc/failures/monitor-fine-step-wire-load.md) | The scaled ring keeps its bands, and the table was refit to them, 0.865 to 1.124 now |
+| monitor_accuracy and dnl at ss, 5.0 GHz | 12.0 LSB and 1.087 LSB, with the scaled ring and the refit table | 5 GHz moved from band 14 to 15, where the table gave setting 1, and the long bus edge lost the half-period zero pulse (doc/failures/monitor-zero-runt.md) | Band 15 at N = 20 takes setting 0, 0.998 LSB and 0.689 LSB now |
 
-Bench interp_mismatch at ss and 5.0 GHz stopped at seed 14 of 20 with the doubled load. The falling crossing of arbiter pair 10 and 26 lands 0.05 ps before the start of the bench's one-period window, so the window holds none, and the bench has no DNL there. This is a limit of the bench's window, not a missing code, and it is not mended here. Seeds 1 to 13 gave DNL magnitudes up to 0.689 LSB.
+The tightest margins at 0.30 fF are range_high at ss (5.268 GHz, 5.4% above its limit), dnl at ss and 2.5 GHz (0.701 LSB against 0.75) and the fine steps at ff and 2.5 GHz (0.860 against 0.8). The doubled load costs the ring 13%, 14% and 12% of its top frequency at tt, ss and ff, and leaves the bottom of the range within 0.4%, because in the lowest band the switches ground the floating nodes. The jitter estimate stays within 2.73 to 2.84 ps. The monitor error of the transistor loop rises to 0.61, 1.00 and 1.16 LSB at tt, ss and ff against 2 LSB.
 
-At tt and ff the loop rows keep wide margins at 0.30 fF. The monitor error of the transistor loop rises from 0.52 to 0.87 LSB at tt and from 0.72 to 0.82 LSB at ff (limit 2 LSB), and the jitter estimate moves from 3.38 to 2.64 ps at tt and from 2.90 to 3.21 ps at ff (limit 4 ps), each in the band that the slower ring now locks in.
-
-These runs are schematic runs of the ring decks with their 2 fF phase-bus stand-in (signoff/pending, ring-bench-bus-load) and of the monitor's load table as of commit 02a0f18. Both are being changed, so the margins are preliminary.
+The runs at 0.15 fF took 86.9 CPU-minutes and those at 0.30 fF 82.2 CPU-minutes. The 0.15 fF figures repeat those of the CI run of the same commit, which shows that the split parameters leave the default decks unchanged.
 
 <!-- Generated by python -m clamon.wire_study from build/wire-study; edit only the text above this line. -->
 
 | Row | Limit | Corner | f_out (GHz) | 0.15 fF | Margin | 0.30 fF | Margin | Run |
 |---|---|---|---|---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | tt |  | 1.561 | +0.9392 | 1.554 | +0.9462 | vco-tt |
-| range_low | ≤ 2.5 GHz | ss |  | 1.21 | +1.29 | 1.205 [1] | +1.295 | vco-ss |
-| range_low | ≤ 2.5 GHz | ff |  | 2.118 | +0.3823 | 2.108 | +0.3919 | vco-ff |
-| range_high | ≥ 5 GHz | tt |  | 6.418 | +1.418 | 5.353 | +0.3531 | vco-tt |
-| range_high | ≥ 5 GHz | ss |  | 5.274 | +0.2736 | 4.307 [1] | -0.6928 | vco-ss |
-| range_high | ≥ 5 GHz | ff |  | 7.756 | +2.756 | 6.631 | +1.631 | vco-ff |
-| band_overlap | ≥ 5 % | tt |  | 23.86 | +18.86 | 24.49 | +19.49 | vco-tt |
-| band_overlap | ≥ 5 % | ss |  | 11.39 | +6.387 | 12.04 [1] | +7.038 | vco-ss |
-| band_overlap | ≥ 5 % | ff |  | 34.21 | +29.21 | 34.78 | +29.78 | vco-ff |
-| jitter | ≤ 4 ps | tt |  | 3.379 | +0.6212 | 2.636 | +1.364 | jitter-tt |
-| jitter | ≤ 4 ps | ss |  | 3.321 | +0.679 | not measured [2] | none | jitter-ss |
-| jitter | ≤ 4 ps | ff |  | 2.904 | +1.096 | 3.211 | +0.7893 | jitter-ff |
-| jitter_stretch (stretch) | ≤ 3 ps | tt |  | 3.379 | -0.3788 | 2.636 | +0.3643 | jitter-tt |
-| jitter_stretch (stretch) | ≤ 3 ps | ss |  | 3.321 | -0.321 | not measured [2] | none | jitter-ss |
-| jitter_stretch (stretch) | ≤ 3 ps | ff |  | 2.904 | +0.09608 | 3.211 | -0.2107 | jitter-ff |
-| power | ≤ 20 mW | tt |  | 1.096 | +18.9 | 1.108 | +18.89 | loop-tt |
-| monitor_accuracy | ≤ 2 LSB | tt |  | 0.5155 | +1.484 | 0.8656 | +1.134 | loop-tt |
-| monitor_accuracy | ≤ 2 LSB | ss |  | 0.5569 | +1.443 | not measured [3] | none | loop-ss |
-| monitor_accuracy | ≤ 2 LSB | ff |  | 0.7188 | +1.281 | 0.8199 | +1.18 | loop-ff |
-| loop_start | ≤ 300 ppm | tt |  | 0.8894 | +299.1 | 5.949 | +294.1 | loop-tt |
-| loop_start | ≤ 300 ppm | ss |  | 6.914 | +293.1 | not measured [3] | none | loop-ss |
-| loop_start | ≤ 300 ppm | ff |  | 170.3 | +129.7 | 191.2 | +108.8 | loop-ff |
+| range_low | ≤ 2.5 GHz | tt |  | 1.581 | +0.9193 | 1.577 | +0.9233 | vco-tt |
+| range_low | ≤ 2.5 GHz | ss |  | 1.222 | +1.278 | 1.218 | +1.282 | vco-ss |
+| range_low | ≤ 2.5 GHz | ff |  | 2.156 | +0.3443 | 2.15 | +0.3501 | vco-ff |
+| range_high | ≥ 5 GHz | tt |  | 7.41 | +2.41 | 6.442 | +1.442 | vco-tt |
+| range_high | ≥ 5 GHz | ss |  | 6.151 | +1.151 | 5.268 | +0.2683 | vco-ss |
+| range_high | ≥ 5 GHz | ff |  | 8.843 | +3.843 | 7.822 | +2.822 | vco-ff |
+| band_overlap | ≥ 5 % | tt |  | 23.17 | +18.17 | 23.54 | +18.54 | vco-tt |
+| band_overlap | ≥ 5 % | ss |  | 10.73 | +5.73 | 11.12 | +6.12 | vco-ss |
+| band_overlap | ≥ 5 % | ff |  | 33.5 | +28.5 | 33.85 | +28.85 | vco-ff |
+| jitter | ≤ 4 ps | tt |  | 2.444 | +1.556 | 2.843 | +1.157 | jitter-tt |
+| jitter | ≤ 4 ps | ss |  | 2.853 | +1.147 | 2.739 | +1.261 | jitter-ss |
+| jitter | ≤ 4 ps | ff |  | 2.744 | +1.256 | 2.734 | +1.266 | jitter-ff |
+| jitter_stretch (stretch) | ≤ 3 ps | tt |  | 2.444 | +0.5564 | 2.843 | +0.1574 | jitter-tt |
+| jitter_stretch (stretch) | ≤ 3 ps | ss |  | 2.853 | +0.1466 | 2.739 | +0.2607 | jitter-ss |
+| jitter_stretch (stretch) | ≤ 3 ps | ff |  | 2.744 | +0.256 | 2.734 | +0.2656 | jitter-ff |
+| power | ≤ 20 mW | tt |  | 1.314 | +18.69 | 1.346 | +18.65 | loop-tt |
+| monitor_accuracy | ≤ 2 LSB | tt |  | 0.4951 | +1.505 | 0.6143 | +1.386 | loop-tt |
+| monitor_accuracy | ≤ 2 LSB | ss |  | 0.4668 | +1.533 | 0.9982 | +1.002 | loop-ss |
+| monitor_accuracy | ≤ 2 LSB | ff |  | 0.7172 | +1.283 | 1.16 | +0.8397 | loop-ff |
+| loop_start | ≤ 300 ppm | tt |  | 0.2105 | +299.8 | 4.121 | +295.9 | loop-tt |
+| loop_start | ≤ 300 ppm | ss |  | 0.8228 | +299.2 | 0.4899 | +299.5 | loop-ss |
+| loop_start | ≤ 300 ppm | ff |  | 114 | +186 | 176.1 | +123.9 | loop-ff |
 | lock_typical_count | ≤ 0 | tt |  | 0 | +0 | 0 | +0 | loop-tt |
-| lock_typical_correction | ≥ 5 ps | tt |  | 115.4 | +110.4 | 119.2 | +114.2 | loop-tt |
+| lock_typical_correction | ≥ 5 ps | tt |  | 115.4 | +110.4 | 116.3 | +111.3 | loop-tt |
 | lock_count | ≤ 0 | tt |  | 0 | +0 | 0 | +0 | loop-tt |
-| lock_count | ≤ 0 | ss |  | 0 | +0 | not measured [3] | none | loop-ss |
+| lock_count | ≤ 0 | ss |  | 0 | +0 | 0 | +0 | loop-ss |
 | lock_count | ≤ 0 | ff |  | 0 | +0 | 0 | +0 | loop-ff |
-| lock_correction | ≥ 5 ps | tt |  | 115.4 | +110.4 | 119.2 | +114.2 | loop-tt |
-| lock_correction | ≥ 5 ps | ss |  | 121.7 | +116.7 | not measured [3] | none | loop-ss |
-| lock_correction | ≥ 5 ps | ff |  | 111.5 | +106.5 | 111.4 | +106.4 | loop-ff |
-| model_agreement | ≤ 20 % | tt |  | 8.949 | +11.05 | 7.755 | +12.25 | loop-tt |
-| model_agreement | ≤ 20 % | ss |  | 10.83 | +9.168 | not measured [3] | none | loop-ss |
-| model_agreement | ≤ 20 % | ff |  | 7.154 | +12.85 | 7.319 | +12.68 | loop-ff |
+| lock_correction | ≥ 5 ps | tt |  | 115.4 | +110.4 | 116.3 | +111.3 | loop-tt |
+| lock_correction | ≥ 5 ps | ss |  | 122 | +117 | 121.8 | +116.8 | loop-ss |
+| lock_correction | ≥ 5 ps | ff |  | 111.2 | +106.2 | 111.3 | +106.3 | loop-ff |
+| model_agreement | ≤ 20 % | tt |  | 8.832 | +11.17 | 8.537 | +11.46 | loop-tt |
+| model_agreement | ≤ 20 % | ss |  | 11.08 | +8.918 | 10.34 | +9.662 | loop-ss |
+| model_agreement | ≤ 20 % | ff |  | 7.295 | +12.71 | 7.403 | +12.6 | loop-ff |
 | fine_step_low | ≥ 0.8 | tt | 2.5 | 0.8914 | +0.09136 | 0.8752 | +0.07518 | interp-tt-2.5 |
-| fine_step_low | ≥ 0.8 | tt | 5.0 | 0.9449 | +0.1449 | 0.815 | +0.01499 | interp-tt-5.0 |
+| fine_step_low | ≥ 0.8 | tt | 5.0 | 0.9449 | +0.1449 | 0.9476 | +0.1476 | interp-tt-5.0 |
 | fine_step_low | ≥ 0.8 | ss | 2.5 | 0.8787 | +0.0787 | 0.8988 | +0.0988 | interp-ss-2.5 |
 | fine_step_low | ≥ 0.8 | ss | 5.0 | 0.9277 | +0.1277 | 0.9704 | +0.1704 | interp-ss-5.0 |
 | fine_step_low | ≥ 0.8 | ff | 2.5 | 0.8583 | +0.05829 | 0.8595 | +0.05945 | interp-ff-2.5 |
-| fine_step_low | ≥ 0.8 | ff | 5.0 | 0.8953 | +0.09532 | 0.7699 | -0.03007 | interp-ff-5.0 |
+| fine_step_low | ≥ 0.8 | ff | 5.0 | 0.8953 | +0.09532 | 0.8649 | +0.06492 | interp-ff-5.0 |
 | fine_step_high | ≤ 1.2 | tt | 2.5 | 1.059 | +0.1413 | 1.063 | +0.1373 | interp-tt-2.5 |
-| fine_step_high | ≤ 1.2 | tt | 5.0 | 1.073 | +0.127 | 1.228 | -0.0279 | interp-tt-5.0 |
+| fine_step_high | ≤ 1.2 | tt | 5.0 | 1.073 | +0.127 | 1.041 | +0.1594 | interp-tt-5.0 |
 | fine_step_high | ≤ 1.2 | ss | 2.5 | 1.186 | +0.01391 | 1.149 | +0.05051 | interp-ss-2.5 |
 | fine_step_high | ≤ 1.2 | ss | 5.0 | 1.125 | +0.07495 | 1.056 | +0.1436 | interp-ss-5.0 |
 | fine_step_high | ≤ 1.2 | ff | 2.5 | 1.092 | +0.1078 | 1.083 | +0.1169 | interp-ff-2.5 |
-| fine_step_high | ≤ 1.2 | ff | 5.0 | 1.056 | +0.1444 | 1.213 | -0.01334 | interp-ff-5.0 |
+| fine_step_high | ≤ 1.2 | ff | 5.0 | 1.056 | +0.1444 | 1.124 | +0.07642 | interp-ff-5.0 |
 | dnl | ≤ 0.75 LSB | ss | 2.5 | 0.6767 | +0.07334 | 0.7008 | +0.04922 | interp_mismatch-ss-2.5 |
-| dnl | ≤ 0.75 LSB | ss | 5.0 | 0.6824 | +0.06756 | not measured [4] | none | interp_mismatch-ss-5.0 |
+| dnl | ≤ 0.75 LSB | ss | 5.0 | 0.6824 | +0.06756 | 0.6893 | +0.06069 | interp_mismatch-ss-5.0 |
 | dnl_stretch (stretch) | ≤ 0.5 LSB | ss | 2.5 | 0.6767 | -0.1767 | 0.7008 | -0.2008 | interp_mismatch-ss-2.5 |
-| dnl_stretch (stretch) | ≤ 0.5 LSB | ss | 5.0 | 0.6824 | -0.1824 | not measured [4] | none | interp_mismatch-ss-5.0 |
+| dnl_stretch (stretch) | ≤ 0.5 LSB | ss | 5.0 | 0.6824 | -0.1824 | 0.6893 | -0.1893 | interp_mismatch-ss-5.0 |
 | fine_step_load_low | ≥ 0.8 | tt | 4.0 | 0.8678 | +0.06785 | 0.8894 | +0.0894 | interp-tt-4.0 |
-| fine_step_load_low | ≥ 0.8 | ss | 4.0 | 0.8392 | +0.03924 | 0.898 | +0.098 | interp-ss-4.0 |
-| fine_step_load_low | ≥ 0.8 | ff | 4.0 | 0.8835 | +0.08347 | 0.8498 | +0.04979 | interp-ff-4.0 |
+| fine_step_load_low | ≥ 0.8 | ss | 4.0 | 0.9398 | +0.1398 | 0.8962 | +0.0962 | interp-ss-4.0 |
+| fine_step_load_low | ≥ 0.8 | ff | 4.0 | 0.8835 | +0.08347 | 0.8755 | +0.07547 | interp-ff-4.0 |
 | fine_step_load_high | ≤ 1.2 | tt | 4.0 | 1.175 | +0.02534 | 1.148 | +0.05172 | interp-tt-4.0 |
-| fine_step_load_high | ≤ 1.2 | ss | 4.0 | 1.202 | -0.00215 | 1.139 | +0.06113 | interp-ss-4.0 |
-| fine_step_load_high | ≤ 1.2 | ff | 4.0 | 1.061 | +0.1391 | 1.124 | +0.07571 | interp-ff-4.0 |
+| fine_step_load_high | ≤ 1.2 | ss | 4.0 | 1.088 | +0.1122 | 1.092 | +0.1082 | interp-ss-4.0 |
+| fine_step_load_high | ≤ 1.2 | ff | 4.0 | 1.061 | +0.1391 | 1.066 | +0.1337 | interp-ff-4.0 |
 | fine_step_cold_low | ≥ 0.8 | ss, −40 °C | 2.5 | 0.8428 | +0.04284 | 0.8636 | +0.06364 | interp-ss-2.5 |
 | fine_step_cold_low | ≥ 0.8 | ss, −40 °C | 5.0 | 0.8879 | +0.08794 | 0.9385 | +0.1385 | interp-ss-5.0 |
 | fine_step_cold_high | ≤ 1.2 | ss, −40 °C | 2.5 | 1.116 | +0.08412 | 1.16 | +0.04025 | interp-ss-2.5 |
 | fine_step_cold_high | ≤ 1.2 | ss, −40 °C | 5.0 | 1.127 | +0.07313 | 1.123 | +0.07656 | interp-ss-5.0 |
 
-[1] The bench exited non-zero (vco: no finite value for kvco_ghz_per_v, ring_power_mw), so signoff voided its rows. A figure that it printed before it failed is given, and one that it never printed reads not measured.
-[2] The bench exited non-zero (clamon.ngspice.SimulationError: ring at 4.4685 GHz after correction, not within 1% of 5 GHz), so signoff voided its rows. A figure that it printed before it failed is given, and one that it never printed reads not measured.
-[3] The bench exited non-zero (clamon.ngspice.SimulationError: the ring made 4 edges after 0.8 ns), so signoff voided its rows. A figure that it printed before it failed is given, and one that it never printed reads not measured.
-[4] The bench exited non-zero (ValueError: 0 falling crossings of 0 in one period), so signoff voided its rows. A figure that it printed before it failed is given, and one that it never printed reads not measured.
-
 | Run | sim_cpu_min at 0.15 fF | sim_cpu_min at 0.30 fF |
 |---|---|---|
-| interp-ff-2.5 | 2.7 | 1.8 |
-| interp-ff-4.0 | 2.3 | 2.0 |
-| interp-ff-5.0 | 1.9 | 1.3 |
-| interp-ss-2.5 | 4.5 | 5.9 |
-| interp-ss-4.0 | 3.6 | 3.3 |
-| interp-ss-5.0 | 2.6 | 3.6 |
-| interp-tt-2.5 | 1.9 | 2.6 |
-| interp-tt-4.0 | 1.8 | 3.0 |
-| interp-tt-5.0 | 1.8 | 1.4 |
-| interp_mismatch-ss-2.5 | 5.3 | 5.9 |
-| interp_mismatch-ss-5.0 | 6.4 | not printed |
-| jitter-ff | 3.6 | 3.1 |
-| jitter-ss | 2.5 | not printed |
-| jitter-tt | 2.6 | 2.8 |
-| loop-ff | 12.8 | 11.9 |
-| loop-ss | 12.4 | not printed |
-| loop-tt | 11.8 | 16.7 |
-| vco-ff | 2.3 | 1.6 |
-| vco-ss | 1.6 | 1.5 |
-| vco-tt | 1.6 | 1.4 |
+| interp-ff-2.5 | 2.8 | 1.9 |
+| interp-ff-4.0 | 2.1 | 1.8 |
+| interp-ff-5.0 | 1.7 | 1.4 |
+| interp-ss-2.5 | 3.8 | 3.9 |
+| interp-ss-4.0 | 3.6 | 3.6 |
+| interp-ss-5.0 | 2.9 | 2.9 |
+| interp-tt-2.5 | 1.9 | 2.0 |
+| interp-tt-4.0 | 1.9 | 1.8 |
+| interp-tt-5.0 | 1.3 | 1.5 |
+| interp_mismatch-ss-2.5 | 6.0 | 5.1 |
+| interp_mismatch-ss-5.0 | 5.9 | 5.8 |
+| jitter-ff | 4.8 | 3.5 |
+| jitter-ss | 3.2 | 3.6 |
+| jitter-tt | 3.6 | 3.3 |
+| loop-ff | 11.9 | 11.3 |
+| loop-ss | 11.7 | 12.0 |
+| loop-tt | 11.7 | 11.3 |
+| vco-ff | 2.5 | 1.7 |
+| vco-ss | 2.0 | 2.0 |
+| vco-tt | 1.6 | 1.8 |
