@@ -138,13 +138,14 @@ diagram: venv
 	@mkdir -p doc/plots
 	$(PYTHON) -m clamon.diagram doc/plots/block_diagram.png
 
-# Results tables of doc/datasheet.md from the values of a whole signoff run, e.g.
+# Results tables of doc/datasheet.md and the README from the values of a whole signoff run, e.g.
 # make datasheet VALUES=build/signoff/clamon/spec/values.csv SOURCE="the CI run of commit 071b821"
 # It fails on a row with no figure that signoff/pending does not list.
 VALUES ?= build/signoff/clamon/spec/values.csv
 .PHONY: datasheet
 datasheet: venv
 	$(PYTHON) -m clamon.datasheet $(VALUES) --source "$(SOURCE)"
+	$(PYTHON) -m clamon.datasheet $(VALUES) --source "$(SOURCE)" --document README.md
 
 # Fine steps of every code at tt from the last interp run (make bench BENCH=interp CORNER=tt first)
 INTERP_TT := $(RUNS)/clamon.sim.interp/spec/interp/tt

@@ -13,51 +13,91 @@ ref_in ─► refbuf ─┬─► PFD ─► CP (4-bit trim) ─► filter (R + 
 
 ## Results
 
-The loop locks on transistors at all three corners, and the calibration logic locks every N from 10 to 20 around the sampled model at each corner. Every figure below comes from the CI run of the whole `signoff run` (clean clone of 071b821) on the schematic netlists (transistors, ideal R and C), and each row names its bench. The settling run has a behavioural ring and divider fitted at its corner, the transistor run has every block on transistors, monitor included, at N = 20, and the model bench runs the RTL sequencer in Icarus around a sampled plant of the blocks measured at its corner. Corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, −40 °C, passives −20%).
+The loop locks on transistors at all three corners, and the calibration logic locks every N from 10 to 20 around the sampled model at each corner. Every figure below comes from the CI run of the whole `signoff run` (clean clone of b561297) on the schematic netlists (transistors, ideal R and C), and each row names its bench. The settling run has a behavioural ring and divider fitted at its corner, the transistor run has every block on transistors, monitor included, at N = 20, and the model bench runs the RTL sequencer in Icarus around a sampled plant of the blocks measured at its corner. Bench flow runs the logic through the stock OpenROAD flow and times its slow and fast corners. Corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, −40 °C, passives −20%).
 
-| Row | Limit | tt | ss | ff | Bench and run |
-|---|---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 1.561 | 1.210 | 2.118 | vco, transistor ring |
-| range_high | ≥ 5.0 GHz | 6.418 | 5.274 | 7.756 | vco, transistor ring |
-| band_overlap | ≥ 5% | 23.9 | 11.4 | 34.2 | vco, transistor ring |
-| fine_step_low (2.5 / 5.0 GHz) | ≥ 0.8 | 0.891 / 0.945 | 0.879 / 0.928 | 0.858 / 0.895 | interp, transistor monitor |
-| fine_step_high (2.5 / 5.0 GHz) | ≤ 1.2 | 1.059 / 1.073 | 1.186 / 1.125 | 1.092 / 1.056 | interp, transistor monitor |
-| dnl (2.5 / 5.0 GHz) | ≤ 0.75 LSB at ss |  | 0.677 / 0.682 |  | interp_mismatch, transistor monitor, 20 mismatch seeds |
-| dnl_stretch (stretch, gates nothing) | ≤ 0.5 LSB at ss |  | missed |  | interp_mismatch |
-| lock_time | ≤ 4 µs | 2.66 | 2.94 | 2.66 | model, RTL around the sampled plant |
-| bandwidth_low | ≥ 6 MHz | 8.93 | 7.31 | 8.76 | model, every N after trim |
-| bandwidth_high | ≤ 12 MHz | 9.58 | 9.41 | 9.54 | model, every N after trim |
-| phase_margin | ≥ 55° | 62.6 | 62.1 | 59.7 | model, every N after trim, sampling delay included |
-| jitter | ≤ 4 ps | 3.38 | 3.32 | 2.90 | jitter, estimate from simulated ISF and device noise through the model |
-| jitter_stretch (stretch, gates nothing) | ≤ 3 ps | missed | missed | met | jitter, estimate |
-| lock_start, lock_typical_start | ≥ 100 ps | 194.1 | 192.3 | 194.2 | settle, settling run |
-| lock_held, lock_typical_held | ≤ 25 ps | 3.62 | 7.64 | 1.95 | settle, settling run |
-| static_phase_error | ≤ 20 ps | 3.08 | 7.11 | 1.48 | settle, settling run |
-| reference_spur | ≤ −35 dBc | −64.8 | −71.6 | −61.2 | settle, settling run |
-| model_agreement_settling | ≤ 20% | 5.6 | 9.0 | 1.6 | settle, settling run against the model |
-| lock_count, lock_typical_count | 0 | 0 | 0 | 0 | loop, transistor run |
-| lock_correction, lock_typical_correction | ≥ 5 ps | 115.4 | 121.7 | 111.5 | loop, transistor run |
-| model_agreement | ≤ 20% | 8.9 | 10.8 | 7.2 | loop, transistor run against the model |
-| loop_start | ≤ 300 ppm | 0.9 | 6.9 | 170.3 | loop, transistor run |
-| monitor_accuracy | ≤ 2 LSB | 0.52 | 0.56 | 0.72 | loop, transistor run |
-| power | ≤ 20 mW | 1.10 |  |  | loop, transistor run |
-| logic_bench | 0 failures | 0 |  |  | logic, cocotb on Icarus around the plant |
-| logic_reset | 0 unknown | 0 |  |  | logic, Icarus reset test |
-| flow_routing, flow_setup, flow_hold |  | not built |  |  | stock flow of the logic |
+<!-- datasheet:spec-rows begin -->
+Figures from the CI run of a clean clone of commit b561297, whole signoff run on the schematic netlists.
+
+| Row | Measured | Limit | tt | ss | ff | Run | Status |
+|---|---|---|---|---|---|---|---|
+| `range_low` | lowest frequency of the lowest band over the control window | ≤ 2.5 GHz | 1.581 | 1.222 | 2.156 | vco, transistor schematic | met |
+| `range_high` | highest frequency of the highest band over the control window | ≥ 5 GHz | 7.410 | 6.151 | 8.843 | vco, transistor schematic | met |
+| `band_overlap` | least overlap of adjacent bands, as a share of the frequency where they meet | ≥ 5% | 23.17 | 10.73 | 33.50 | vco, transistor schematic | met |
+| `lock_time` | cold start to held lock, band search and trim included, worst N | ≤ 4 µs | 2.928 | 2.936 | 2.660 | model, sampled model | met |
+| `bandwidth_low` | lowest open-loop unity-gain frequency after trim, over N = 10 to 20 | ≥ 6 MHz | 8.995 | 7.525 | 8.675 | model, sampled model | met |
+| `bandwidth_high` | highest open-loop unity-gain frequency after trim, over N = 10 to 20 | ≤ 12 MHz | 9.661 | 9.322 | 9.157 | model, sampled model | met |
+| `phase_margin` | lowest phase margin after trim, over N = 10 to 20 | ≥ 55° | 62.57 | 62.25 | 59.62 | model, sampled model | met |
+| `jitter` | integrated 1 to 100 MHz at 5 GHz, from the ring's impulse sensitivity and the pump and bias noise through the model | ≤ 4 ps | 2.445 | 2.840 | 2.744 | jitter, estimate | met |
+| `jitter_stretch` | stretch goal for the integrated jitter | ≤ 3 ps | 2.445 | 2.840 | 2.744 | jitter, estimate | stretch, met |
+| `power` | supply power of the whole transistor loop at 5 GHz | ≤ 20 mW | 1.314 |  |  | loop, transistor schematic | met |
+| `reference_spur` | sideband at the reference offset from the 5 GHz carrier, from the settled control ripple through the fitted gain | ≤ −35 dBc | −64.80 | −70.41 | −60.81 | settle, settling run | met |
+| `static_phase_error` | magnitude of the untrimmed static phase error at the detector inputs, settled | ≤ 20 ps | 3.042 | 4.441 | 1.726 | settle, settling run | met |
+| `monitor_accuracy` | largest difference, modulo one output period, between the monitor reading and the reference-to-phase-0 delay that ngspice measures | ≤ 2 LSB | 0.4951 | 0.4668 | 0.7172 | loop, transistor schematic | met |
+| `loop_start` | frequency error of the transistor run at its start, which the model is given | ≤ 300 ppm | 0.2105 | 0.8228 | 114.0 | loop, transistor schematic | met |
+| `lock_typical_start` | phase error at the start of the settling run | ≥ 100 ps | 194.0 |  |  | settle, settling run | met |
+| `lock_typical_held` | largest phase error over the last 20 reference cycles of the settling run | ≤ 25 ps | 3.587 |  |  | settle, settling run | met |
+| `lock_typical_count` | largest difference between N and the output cycles counted in a divided-clock period of the transistor run | ≤ 0 | 0 |  |  | loop, transistor schematic | met |
+| `lock_typical_correction` | phase error removed toward zero over the ten reference cycles after the phase step of the transistor run | ≥ 5 ps | 115.4 |  |  | loop, transistor schematic | met |
+| `lock_start` | phase error at the start of the settling run | ≥ 100 ps | 194.0 | 192.4 | 194.4 | settle, settling run | met |
+| `lock_held` | largest phase error over the last 20 reference cycles of the settling run | ≤ 25 ps | 3.587 | 4.875 | 2.461 | settle, settling run | met |
+| `lock_count` | largest difference between N and the output cycles counted in a divided-clock period of the transistor run | ≤ 0 | 0 | 0 | 0 | loop, transistor schematic | met |
+| `lock_correction` | phase error removed toward zero over the ten reference cycles after the phase step of the transistor run | ≥ 5 ps | 115.4 | 122.0 | 111.2 | loop, transistor schematic | met |
+| `model_agreement` | largest difference of model and transistor phase error over the ten cycles after the phase step, as a share of the step | ≤ 20% | 8.832 | 11.08 | 7.295 | loop, transistor schematic | met |
+| `model_agreement_settling` | largest difference of model and settling-run phase error over the whole run, as a share of the starting error | ≤ 20% | 2.435 | 3.217 | 4.291 | settle, settling run | met |
+| `fine_step_low` (2.5 GHz / 5.0 GHz) | smallest fine step over 1/(32 f_out), no mismatch | ≥ 0.8 | 0.8914 / 0.9449 | 0.8787 / 0.9277 | 0.8583 / 0.8953 | interp, transistor schematic | met |
+| `fine_step_high` (2.5 GHz / 5.0 GHz) | largest fine step over 1/(32 f_out), no mismatch | ≤ 1.2 | 1.059 / 1.073 | 1.186 / 1.125 | 1.092 / 1.056 | interp, transistor schematic | met |
+| `dnl` (2.5 GHz / 5.0 GHz) | largest DNL magnitude over the fixed mismatch seeds, before any correction | ≤ 0.75 LSB |  | 0.6767 / 0.6824 |  | interp_mismatch, transistor schematic, mismatch seeds | met |
+| `dnl_stretch` (2.5 GHz / 5.0 GHz) | stretch goal for the DNL | ≤ 0.5 LSB |  | 0.6767 / 0.6824 |  | interp_mismatch, transistor schematic, mismatch seeds | stretch, missed |
+| `logic_bench` | failed cases of the self-checking logic bench, the calibration-failure case included | ≤ 0 | 0 |  |  | logic, RTL in Icarus | met |
+| `logic_reset` | outputs left unknown after reset in the Icarus reset test | ≤ 0 | 0 |  |  | logic, RTL in Icarus | met |
+| `flow_routing` | routing and antenna violations of the logic's stock flow | ≤ 0 | 0 |  |  | flow, stock flow | met |
+| `flow_setup` | worst setup slack at the slow and fast corners with a 5% derate | ≥ 0 ns | 0.5940 |  |  | flow, stock flow | met |
+| `flow_hold` | worst hold slack at the slow and fast corners with a 5% derate | ≥ 0 ns | 0.01926 |  |  | flow, stock flow | met |
+<!-- datasheet:spec-rows end -->
 
 The project's own rows hold the drift of a chosen band, the fine step where the monitor's load setting changes and at the slow and cold crossing, and the pump, bias and presets under mismatch. A clamp is a mismatch copy whose gain trim needs a code outside 1 to 15, which the logic flags as a calibration failure.
 
-| Row | Limit | tt | ss | ff | Bench and run |
-|---|---|---|---|---|---|
-| drift_reach | ≥ 0% | 8.80 | 5.23 | 3.76 | drift, transistor ring at both extremes |
-| fine_step_load_low / high at 4.0 GHz | ≥ 0.8 / ≤ 1.2 | 0.868 / 1.175 | 0.839 / 1.202 | 0.883 / 1.061 | interp, where the load setting changes |
-| fine_step_cold_low / high (2.5 / 5.0 GHz) | ≥ 0.8 / ≤ 1.2 |  | 0.843 / 1.116 at 2.5 GHz, 0.888 / 1.127 at 5.0 GHz |  | interp at ss and −40 °C |
-| static_error_mismatch | ≤ 20 ps | 36.8 | 28.9 | 37.8 | pump_mismatch, 20 mismatch copies |
-| bandwidth_low_mismatch | ≥ 6 MHz | 4.14 | 4.24 | clamp | model, 20 mismatch copies of pump, bias and presets |
-| bandwidth_high_mismatch | ≤ 12 MHz | 12.88 | 12.20 | clamp | model, 20 mismatch copies |
-| phase_margin_mismatch | ≥ 55° | 58.6 | 58.2 | clamp | model, 20 mismatch copies |
+<!-- datasheet:own-rows begin -->
+Figures from the CI run of a clean clone of commit b561297, whole signoff run on the schematic netlists.
 
-The rows that are not built or not met, the parts still missing and the first-cut budgets that miss the plan are listed in `signoff/pending`. Under mismatch (15 mV sigma on every device, fixed seeds), the redesigned monitor meets the DNL row (doc/monitor.md), while the pump's static error and the loop's bandwidth under pump, bias and presets mismatch miss the project's rows after three recorded attempts (doc/pump-mismatch.md). The jitter is an estimate from the ring's simulated impulse sensitivity and device noise through the sampled model (doc/jitter.md), because ngspice has no periodic noise analysis and its devices are silent in transient. The ring's gain is about twice the plan's, so the gain trim sets code 3 to 5, and doc/model.md gives band, code, lock voltage, crossover and margin for every N at each corner. The settling run now ends once the model says the loop has settled (120 to 183 reference cycles), so its spur is read closer to the end of the transient than before and sits near −65 dBc. Outside CI, `make crossings` runs each block's shortest bench at the crossings of process, temperature, supply and passives (doc/crossings.md). The detector reset width misses the plan there and is listed in `signoff/pending`. The first-cut monitor's fine step failed at slow process and −40 °C, and the redesigned monitor meets it there and keeps it as rows fine_step_cold_low and fine_step_cold_high. The plots below come from the CI run named above, drawn by `clamon.plots` (`make plots` draws them from your own `make bench` runs).
+| Row | Measured | Limit | tt | ss | ff | Run | Status |
+|---|---|---|---|---|---|---|---|
+| `drift_reach` | least reach margin of a band chosen at one temperature and supply extreme and held at the other, N = 10 and 20 | ≥ 0% | 8.832 | 9.565 | 2.011 | drift, transistor schematic | met |
+| `bandwidth_high_typical` | highest crossover after trim over N = 10 to 20 at the typical corner | ≤ 12 MHz | 9.661 |  |  | model, sampled model | met |
+| `static_error_mismatch` | largest untrimmed static phase error over 20 mismatch copies of detector, pump, bias and presets, at mid-window with each copy's own trim | ≤ 20 ps | 36.81 | 28.87 | 37.77 | pump_mismatch, transistor schematic, mismatch copies | out of reach |
+| `bandwidth_low_mismatch` | lowest crossover after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets | ≥ 6 MHz | 4.138 | 4.358 | 0 | model, sampled model | out of reach |
+| `bandwidth_high_mismatch` | highest crossover after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets | ≤ 12 MHz | 12.81 | 12.31 | 1000 | model, sampled model | out of reach |
+| `phase_margin_mismatch` | lowest phase margin after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets, sampling delay included | ≥ 55° | 58.57 | 58.03 | 0 | model, sampled model | out of reach |
+| `fine_step_load_low` (4.0 GHz) | smallest fine step over 1/(32 f_out) at N = 16, where the load setting changes at ss and tt, no mismatch | ≥ 0.8 | 0.8678 | 0.9398 | 0.8835 | interp, transistor schematic | met |
+| `fine_step_load_high` (4.0 GHz) | largest fine step over 1/(32 f_out) at N = 16, where the load setting changes at ss and tt, no mismatch | ≤ 1.2 | 1.175 | 1.088 | 1.061 | interp, transistor schematic | met |
+| `fine_step_cold_low` (2.5 GHz / 5.0 GHz, −40 °C) | smallest fine step over 1/(32 f_out) at ss, -40 C, 0.665 V, no mismatch | ≥ 0.8 |  | 0.8428 / 0.8879 |  | interp, transistor schematic | met |
+| `fine_step_cold_high` (2.5 GHz / 5.0 GHz, −40 °C) | largest fine step over 1/(32 f_out) at ss, -40 C, 0.665 V, no mismatch | ≤ 1.2 |  | 1.116 / 1.127 |  | interp, transistor schematic | met |
+<!-- datasheet:own-rows end -->
+
+The rows that are not met, the parts still missing and the budgets of the plan that the blocks miss are listed in `signoff/pending`, which CI prints:
+
+<!-- datasheet:pending begin -->
+| Item | Status |
+|---|---|
+| row `static_error_mismatch` | 36.8 ps at tt, 28.9 ps at ss and 37.8 ps at ff over 20 mismatch copies (bench pump_mismatch, schematic, CI run of b561297); the pump's own sources set up against down, because degenerating them took the headroom of the upper trim codes (18.5 to 22.8 ps with them); out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
+| row `bandwidth_low_mismatch` | 4.14 MHz at tt and 4.36 MHz at ss over 20 mismatch copies of pump, bias and presets, and at ff one copy clamps its trim at N = 11 and 13 to 20 while the others reach down to 3.38 MHz (bench model, schematic, CI run of b561297); the constant-gm core moves I_b by 30 to 55% sigma and the pump's own mirrors set the pump-to-preset ratio; out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
+| row `bandwidth_high_mismatch` | 12.81 MHz at tt and 12.31 MHz at ss over 20 mismatch copies of pump, bias and presets, and at ff one copy clamps its trim while the others reach 16.10 MHz (bench model, schematic, CI run of b561297); out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
+| row `phase_margin_mismatch` | 58.6 deg at tt and 58.0 deg at ss, and at ff one of 20 mismatch copies clamps its trim while the others reach down to 44.5 deg (bench model, schematic, CI run of b561297); out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
+| `datasheet` | doc/datasheet.md and the README carry the tables of the CI run of b561297; the final clean-clone CI of the landing commit must repeat them |
+| `block-rows` | the divider, pump and bias benches print figures but have no rows of the project's own yet, so signoff run does not run them; the pump under mismatch has rows through bench pump_mismatch and the model bench |
+| `pump-reset-ss` | detector reset overlap 63.0 ps at ss against the planned 45 ps (bench pump, schematic); 33.2 ps at ff; 53.9 ps at ss, -40 C and 63.0 ps at ss with -20% passives (crossings) |
+| `pump-mismatch-budget` | up against down reaches 61% at tt, 35% at ss and 84% at ff over 20 mismatch copies, against the planned 10%; 2 kOhm of degeneration in the pump's sources brought it to 27%, 12% and 40% but left the upper trim codes no headroom at ss (bench pump_mismatch, schematic) |
+| `bias-core-mismatch` | the constant-gm core moves I_b by 30% sigma at tt, 13% at ss and 55% at ff under 15 mV per device (one device at a time, linear sum), so copies with a low I_b need trim codes above 15 or in the pump's compressed range (doc/failures/bias-core-mismatch.md) |
+| `ring-gain-spread` | ring gain spread over the window 16.7% at tt, 24.8% at ss and 25.6% at ff against the planned 15% (bench vco, schematic, CI run of b561297); the model takes the local slope at each lock voltage, so the bandwidth rows hold |
+| `ring-power` | ring power 0.71 mW at 5 GHz at tt against the planned 3 mW (bench vco, schematic, CI run of b561297, ring scaled by 1.75); the jitter estimate meets 4 ps and the 3 ps stretch at every corner with it (2.45, 2.84 and 2.74 ps at tt, ss and ff, bench jitter, schematic, estimate) |
+| `monitor-edge` | arbiter-input edge 1.70 to 2.40 phase spacings over make interp-sweep at tt, ss and ff (bench interp, schematic), against the planned 1.2 to 1.5; the capacitive interpolator needs about 1.6 or more for its fine steps (0.858 to 1.186 over the sweep), and above about 2.6 at ss the half-period zero pulse shifts or is lost (doc/failures/monitor-zero-runt.md) |
+| `jitter-budget` | ring and V-to-I share of the jitter 2.32 ps at tt (2.76 at ss, 2.62 at ff) against the planned 1 ps, total 2.45 ps at tt against the planned 2 ps; pump, filter and bias 0.77 ps at tt against 1.5 ps (bench jitter, schematic, CI run of b561297, estimate from simulated ISF and device noise); the row's 4 ps and its 3 ps stretch are met |
+| `monitor-dnl-4ghz` | DNL 0.846 LSB at ss and 4.0 GHz over 20 mismatch seeds with the table's setting 1 (band 12 with the ring scaled by 1.75, the same with the first-cut ring), and 0.828 LSB with setting 0 forced (first-cut ring), against at most 0.75 (bench interp_mismatch, schematic); row dnl holds 2.5 and 5.0 GHz; the two settings give bus edges of 1.70 and 2.31 phase spacings there, and the 3.7 fF load steps have none between (doc/monitor.md) |
+| `monitor-cold-tt-3g5` | fine steps 0.793 to 1.247 at tt, -40 C, 3.5 GHz (band 8 with the ring scaled by 1.75, band 9 before, setting 1 with both load tables, edge 1.58 phase spacings; bench interp, schematic); that band and N lie between tt and ss at their own temperatures, so the load table can't give the cold die more load there (doc/failures/monitor-load-cold.md) |
+| `flow-cpu` | bench flow took 17.7 CPU-minutes against the planned 10 (bench flow, routed layout, CI run of b561297); the detailed router takes most of them, and utilisation, placement density and routing layers left its first iteration at 5.3 to 6.2 CPU-minutes; the planted SDC fault stops after the clock tree in 3.6 CPU-minutes |
+<!-- datasheet:pending end -->
+
+`make datasheet` writes the three tables above, here and in doc/datasheet.md, from the values of a whole `signoff run`. Every row of the specification is met at every corner it names. Under mismatch (15 mV sigma on every device, fixed seeds), the monitor meets the DNL row (doc/monitor.md), while the pump's static error and the loop's bandwidth and margin under pump, bias and presets mismatch miss the project's own rows and are out of reach after three recorded attempts (doc/pump-mismatch.md, doc/attempts/). The jitter is an estimate from the ring's simulated impulse sensitivity and device noise through the sampled model (doc/jitter.md), because ngspice has no periodic noise analysis and its devices are silent in transient. The ring stage and band elements were scaled by 1.75 so that the top band holds 5 GHz at ss with the ring's wire load doubled, and `make wire-study` shows every row held at 0.30 fF (doc/wire_load_study.md). Outside CI, `make crossings` runs each block's shortest bench at the crossings of process, temperature, supply and passives (doc/crossings.md), and `make interp-sweep` runs the monitor at every N. The plots below come from the CI run of b561297, drawn by `clamon.plots` from its run folders (`make plots` draws them from your own `make bench` runs).
 
 ![Ring bands at tt](doc/plots/tuning_tt.png)
 ![Settling run at tt](doc/plots/settle_tt.png)
@@ -66,26 +106,28 @@ The rows that are not built or not met, the parts still missing and the first-cu
 
 ### Bench times
 
-Simulator CPU minutes of one corner (`sim_cpu_min`, which every bench prints) in the CI run of a clean clone of 071b821 on 8 cores:
+Simulator CPU minutes of one corner (`sim_cpu_min`, which every bench prints; the flow's own CPU time for bench flow) in the CI run of a clean clone of b561297 on 8 cores:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 2.2 | 2.4 | 3.3 |
-| interp (2.5 / 4.0 / 5.0 GHz) | 1.7 / 1.8 / 1.1 | 1.9 / 1.8 / 1.6 | 2.9 / 2.2 / 2.1 |
-| interp at −40 °C (2.5 / 5.0 GHz) |  | 2.0 / 1.4 |  |
-| interp_mismatch (2.5 / 5.0 GHz) |  | 6.3 / 6.0 |  |
-| settle | 4.2 | 8.1 | 3.4 |
-| loop | 13.3 | 13.2 | 12.8 |
-| model | 7.9 | 7.8 | 10.7 |
-| jitter | 4.1 | 3.9 | 4.4 |
-| pump_mismatch | 4.3 | 4.3 | 4.7 |
-| drift | 2.4 | 1.4 | 2.7 |
-| logic | 0.3 |  |  |
-| fault band_search_direction (bench logic) | 0.5 |  |  |
-| fault interp_weights (bench interp at ss, −40 °C, 2.5 / 5.0 GHz) |  | 2.2 / 1.5 |  |
-| fault pump_mirror_fins (bench model) | 7.2 |  |  |
+| vco | 1.9 | 2.1 | 3.0 |
+| interp (2.5 / 4.0 / 5.0 GHz) | 2.3 / 2.0 / 1.5 | 2.2 / 2.1 / 1.5 | 2.8 / 2.3 / 2.1 |
+| interp at −40 °C (2.5 / 5.0 GHz) |  | 1.9 / 1.3 |  |
+| interp_mismatch (2.5 / 5.0 GHz) |  | 6.2 / 6.1 |  |
+| settle | 3.4 | 4.4 | 4.3 |
+| loop | 12.2 | 12.3 | 13.2 |
+| model | 6.3 | 6.6 | 8.3 |
+| jitter | 4.2 | 3.9 | 4.9 |
+| pump_mismatch | 4.2 | 4.3 | 4.6 |
+| drift | 3.2 | 2.2 | 3.2 |
+| logic | 0.2 |  |  |
+| flow (stock OpenROAD flow, both of its corners) | 17.7 |  |  |
+| fault band_search_direction (bench logic) | 0.4 |  |  |
+| fault interp_weights (bench interp at ss, −40 °C, 2.5 / 5.0 GHz) |  | 2.1 / 1.4 |  |
+| fault pump_mirror_fins (bench model) | 6.2 |  |  |
+| fault sdc_period_ns (bench flow, stops after the clock tree) | 3.6 |  |  |
 
-The whole `signoff run` took 166 CPU-minutes of simulation (spec 155, faults 11) and 28 minutes of wall time (spec 1221 s, faults 441 s), and the whole `.ci/run` 29 minutes. In an earlier CI run with identical figures the same benches took up to 30% more CPU time, so these times carry that spread. Any bench may take at most 20 CPU-minutes at one corner and the whole `signoff run` at most 200, because a CI machine may have only 2 cores. The interp and pump faults rerun the ss cold row and the typical-corner copy of bandwidth_high, which keeps the faults at 11 CPU-minutes. The divider, pump and bias benches have no rows yet and are run by hand with `make bench`.
+The whole `signoff run` took 178.5 CPU-minutes (spec 165.0, faults 13.5) and 48 minutes of wall time (spec 2509 s, faults 382 s), and the whole `.ci/run` 49 minutes, started while one study run still shared the machine. Earlier runs of the same benches have differed by up to 30% in CPU time. Any bench may take at most 20 CPU-minutes at one corner and the whole `signoff run` at most 200, because a CI machine may have only 2 cores. The interp and pump faults rerun the ss cold row and the typical-corner copy of bandwidth_high, and the SDC fault stops the flow after the clock tree, which keeps the faults at 13.5 CPU-minutes. The divider, pump and bias benches have no rows and are run by hand with `make bench`.
 
 ## Sign-off
 

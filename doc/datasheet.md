@@ -74,6 +74,8 @@ The module `clamon_logic` in rtl/clamon_logic.sv has these ports. You connect th
 
 The logic's clock comes out of the macro, so `ref_in` must run for the reset to be released and for any register access. Your register bus must be synchronous to `ref_clk`. A write takes effect on the rising edge at which `bus_sel` and `bus_wr` are high. A read is registered on the rising edge at which `bus_sel` is high and `bus_wr` is low, so `bus_rdata` is valid from that edge on and holds until the next read.
 
+The logic's port budgets count from the mean `ref_clk` arrival at its registers, 174.5 ps at the slow corner and 84.7 ps at the fast one in the routed layout (doc/flow.md). Input and output delays may take up to 800 ps of the 4 ns period. The arbiter outputs `mon` and the register bus must hold their value for at least 20 ps after that mean arrival, so place the logic and route `ref_clk`, `mon` and the bus so that this hold is met.
+
 After reset the logic drives the macro with the bias off, the detector off, the ring on V_mid (`ctl_sel` = 10), trim 4, N = 20, band 0 and monitor load 0. One cycle after the reset is released the band enables follow BAND, which reads 8 until the first band search.
 
 ## Registers
@@ -220,11 +222,11 @@ Interpolated phase k rises k/32 of an output period after ring phase 0. Arbiter 
 
 During the zero state the macro steers one gated phase-0 edge into the reference path, so the reading is the path's own offset. The logic stores it in ZERO and subtracts it modulo 32 from every later reading. To convert PHASE to time, multiply it by 1/(32·N·f_ref). At N = 20 one code is 6.25 ps. The monitor_accuracy row under Results gives the largest difference between PHASE and the delay that the simulator measures in the whole-loop transistor run.
 
-The phase-bus load is looked up from the index 2 × band + 10 − N, which is low where a fast corner reaches N in a low band:
+The phase-bus load is looked up from the index 2 × band + 10 − N, which is low where a fast corner reaches N in a low band. Setting 0 (no load) is given only where the slow corner runs hot near the top of the range: from N = 17 up at an index of 17 or 18, and for band 15 at N = 20. Setting 5 is not used.
 
-| Index | 1 or less | 2 to 3 | 4 | 5 to 7 | 8 to 10 | 11 to 13 | 14 to 19 | 20 or more |
+| Index | 1 or less | 2 | 3 to 6 | 7 to 8 | 9 to 11 | 12 to 16 | 17 to 18 | 19 or more |
 |---|---|---|---|---|---|---|---|---|
-| `mon_load` | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 |
+| `mon_load` | 7 | 6 | 4 | 3 | 2 | 1 | 0 from N = 17, else 1 | 1, and 0 for band 15 at N = 20 |
 
 ## Results
 
@@ -246,43 +248,43 @@ A cell with two figures gives them in the order the Row column names. An empty c
 ### Rows of the specification
 
 <!-- datasheet:spec-rows begin -->
-Figures from the CI run of a clean clone of commit 071b821, whole signoff run on the schematic netlists.
+Figures from the CI run of a clean clone of commit b561297, whole signoff run on the schematic netlists.
 
 | Row | Measured | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|---|
-| `range_low` | lowest frequency of the lowest band over the control window | ≤ 2.5 GHz | 1.561 | 1.210 | 2.118 | vco, transistor schematic | met |
-| `range_high` | highest frequency of the highest band over the control window | ≥ 5 GHz | 6.418 | 5.274 | 7.756 | vco, transistor schematic | met |
-| `band_overlap` | least overlap of adjacent bands, as a share of the frequency where they meet | ≥ 5% | 23.86 | 11.39 | 34.21 | vco, transistor schematic | met |
-| `lock_time` | cold start to held lock, band search and trim included, worst N | ≤ 4 µs | 2.664 | 2.936 | 2.660 | model, sampled model | met |
-| `bandwidth_low` | lowest open-loop unity-gain frequency after trim, over N = 10 to 20 | ≥ 6 MHz | 8.933 | 7.311 | 8.760 | model, sampled model | met |
-| `bandwidth_high` | highest open-loop unity-gain frequency after trim, over N = 10 to 20 | ≤ 12 MHz | 9.583 | 9.408 | 9.539 | model, sampled model | met |
-| `phase_margin` | lowest phase margin after trim, over N = 10 to 20 | ≥ 55° | 62.62 | 62.15 | 59.68 | model, sampled model | met |
-| `jitter` | integrated 1 to 100 MHz at 5 GHz, from the ring's impulse sensitivity and the pump and bias noise through the model | ≤ 4 ps | 3.379 | 3.321 | 2.904 | jitter, estimate | met |
-| `jitter_stretch` | stretch goal for the integrated jitter | ≤ 3 ps | 3.379 | 3.321 | 2.904 | jitter, estimate | stretch, missed |
-| `power` | supply power of the whole transistor loop at 5 GHz | ≤ 20 mW | 1.096 |  |  | loop, transistor schematic | met |
-| `reference_spur` | sideband at the reference offset from the 5 GHz carrier, from the settled control ripple through the fitted gain | ≤ −35 dBc | −64.80 | −71.63 | −61.16 | settle, settling run | met |
-| `static_phase_error` | magnitude of the untrimmed static phase error at the detector inputs, settled | ≤ 20 ps | 3.076 | 7.108 | 1.483 | settle, settling run | met |
-| `monitor_accuracy` | largest difference, modulo one output period, between the monitor reading and the reference-to-phase-0 delay that ngspice measures | ≤ 2 LSB | 0.5155 | 0.5569 | 0.7188 | loop, transistor schematic | met |
-| `loop_start` | frequency error of the transistor run at its start, which the model is given | ≤ 300 ppm | 0.8894 | 6.914 | 170.3 | loop, transistor schematic | met |
-| `lock_typical_start` | phase error at the start of the settling run | ≥ 100 ps | 194.1 |  |  | settle, settling run | met |
-| `lock_typical_held` | largest phase error over the last 20 reference cycles of the settling run | ≤ 25 ps | 3.621 |  |  | settle, settling run | met |
+| `range_low` | lowest frequency of the lowest band over the control window | ≤ 2.5 GHz | 1.581 | 1.222 | 2.156 | vco, transistor schematic | met |
+| `range_high` | highest frequency of the highest band over the control window | ≥ 5 GHz | 7.410 | 6.151 | 8.843 | vco, transistor schematic | met |
+| `band_overlap` | least overlap of adjacent bands, as a share of the frequency where they meet | ≥ 5% | 23.17 | 10.73 | 33.50 | vco, transistor schematic | met |
+| `lock_time` | cold start to held lock, band search and trim included, worst N | ≤ 4 µs | 2.928 | 2.936 | 2.660 | model, sampled model | met |
+| `bandwidth_low` | lowest open-loop unity-gain frequency after trim, over N = 10 to 20 | ≥ 6 MHz | 8.995 | 7.525 | 8.675 | model, sampled model | met |
+| `bandwidth_high` | highest open-loop unity-gain frequency after trim, over N = 10 to 20 | ≤ 12 MHz | 9.661 | 9.322 | 9.157 | model, sampled model | met |
+| `phase_margin` | lowest phase margin after trim, over N = 10 to 20 | ≥ 55° | 62.57 | 62.25 | 59.62 | model, sampled model | met |
+| `jitter` | integrated 1 to 100 MHz at 5 GHz, from the ring's impulse sensitivity and the pump and bias noise through the model | ≤ 4 ps | 2.445 | 2.840 | 2.744 | jitter, estimate | met |
+| `jitter_stretch` | stretch goal for the integrated jitter | ≤ 3 ps | 2.445 | 2.840 | 2.744 | jitter, estimate | stretch, met |
+| `power` | supply power of the whole transistor loop at 5 GHz | ≤ 20 mW | 1.314 |  |  | loop, transistor schematic | met |
+| `reference_spur` | sideband at the reference offset from the 5 GHz carrier, from the settled control ripple through the fitted gain | ≤ −35 dBc | −64.80 | −70.41 | −60.81 | settle, settling run | met |
+| `static_phase_error` | magnitude of the untrimmed static phase error at the detector inputs, settled | ≤ 20 ps | 3.042 | 4.441 | 1.726 | settle, settling run | met |
+| `monitor_accuracy` | largest difference, modulo one output period, between the monitor reading and the reference-to-phase-0 delay that ngspice measures | ≤ 2 LSB | 0.4951 | 0.4668 | 0.7172 | loop, transistor schematic | met |
+| `loop_start` | frequency error of the transistor run at its start, which the model is given | ≤ 300 ppm | 0.2105 | 0.8228 | 114.0 | loop, transistor schematic | met |
+| `lock_typical_start` | phase error at the start of the settling run | ≥ 100 ps | 194.0 |  |  | settle, settling run | met |
+| `lock_typical_held` | largest phase error over the last 20 reference cycles of the settling run | ≤ 25 ps | 3.587 |  |  | settle, settling run | met |
 | `lock_typical_count` | largest difference between N and the output cycles counted in a divided-clock period of the transistor run | ≤ 0 | 0 |  |  | loop, transistor schematic | met |
 | `lock_typical_correction` | phase error removed toward zero over the ten reference cycles after the phase step of the transistor run | ≥ 5 ps | 115.4 |  |  | loop, transistor schematic | met |
-| `lock_start` | phase error at the start of the settling run | ≥ 100 ps | 194.1 | 192.3 | 194.2 | settle, settling run | met |
-| `lock_held` | largest phase error over the last 20 reference cycles of the settling run | ≤ 25 ps | 3.621 | 7.643 | 1.946 | settle, settling run | met |
+| `lock_start` | phase error at the start of the settling run | ≥ 100 ps | 194.0 | 192.4 | 194.4 | settle, settling run | met |
+| `lock_held` | largest phase error over the last 20 reference cycles of the settling run | ≤ 25 ps | 3.587 | 4.875 | 2.461 | settle, settling run | met |
 | `lock_count` | largest difference between N and the output cycles counted in a divided-clock period of the transistor run | ≤ 0 | 0 | 0 | 0 | loop, transistor schematic | met |
-| `lock_correction` | phase error removed toward zero over the ten reference cycles after the phase step of the transistor run | ≥ 5 ps | 115.4 | 121.7 | 111.5 | loop, transistor schematic | met |
-| `model_agreement` | largest difference of model and transistor phase error over the ten cycles after the phase step, as a share of the step | ≤ 20% | 8.949 | 10.83 | 7.154 | loop, transistor schematic | met |
-| `model_agreement_settling` | largest difference of model and settling-run phase error over the whole run, as a share of the starting error | ≤ 20% | 5.551 | 9.038 | 1.621 | settle, settling run | met |
+| `lock_correction` | phase error removed toward zero over the ten reference cycles after the phase step of the transistor run | ≥ 5 ps | 115.4 | 122.0 | 111.2 | loop, transistor schematic | met |
+| `model_agreement` | largest difference of model and transistor phase error over the ten cycles after the phase step, as a share of the step | ≤ 20% | 8.832 | 11.08 | 7.295 | loop, transistor schematic | met |
+| `model_agreement_settling` | largest difference of model and settling-run phase error over the whole run, as a share of the starting error | ≤ 20% | 2.435 | 3.217 | 4.291 | settle, settling run | met |
 | `fine_step_low` (2.5 GHz / 5.0 GHz) | smallest fine step over 1/(32 f_out), no mismatch | ≥ 0.8 | 0.8914 / 0.9449 | 0.8787 / 0.9277 | 0.8583 / 0.8953 | interp, transistor schematic | met |
 | `fine_step_high` (2.5 GHz / 5.0 GHz) | largest fine step over 1/(32 f_out), no mismatch | ≤ 1.2 | 1.059 / 1.073 | 1.186 / 1.125 | 1.092 / 1.056 | interp, transistor schematic | met |
 | `dnl` (2.5 GHz / 5.0 GHz) | largest DNL magnitude over the fixed mismatch seeds, before any correction | ≤ 0.75 LSB |  | 0.6767 / 0.6824 |  | interp_mismatch, transistor schematic, mismatch seeds | met |
 | `dnl_stretch` (2.5 GHz / 5.0 GHz) | stretch goal for the DNL | ≤ 0.5 LSB |  | 0.6767 / 0.6824 |  | interp_mismatch, transistor schematic, mismatch seeds | stretch, missed |
 | `logic_bench` | failed cases of the self-checking logic bench, the calibration-failure case included | ≤ 0 | 0 |  |  | logic, RTL in Icarus | met |
 | `logic_reset` | outputs left unknown after reset in the Icarus reset test | ≤ 0 | 0 |  |  | logic, RTL in Icarus | met |
-| `flow_routing` | routing and antenna violations of the logic's stock flow | ≤ 0 | the logic and its stock-flow script are not built yet |  |  | flow, stock flow | not measured, pending |
-| `flow_setup` | worst setup slack at the slow and fast corners with a 5% derate | ≥ 0 ns | the logic and its stock-flow script are not built yet |  |  | flow, stock flow | not measured, pending |
-| `flow_hold` | worst hold slack at the slow and fast corners with a 5% derate | ≥ 0 ns | the logic and its stock-flow script are not built yet |  |  | flow, stock flow | not measured, pending |
+| `flow_routing` | routing and antenna violations of the logic's stock flow | ≤ 0 | 0 |  |  | flow, stock flow | met |
+| `flow_setup` | worst setup slack at the slow and fast corners with a 5% derate | ≥ 0 ns | 0.5940 |  |  | flow, stock flow | met |
+| `flow_hold` | worst hold slack at the slow and fast corners with a 5% derate | ≥ 0 ns | 0.01926 |  |  | flow, stock flow | met |
 <!-- datasheet:spec-rows end -->
 
 ### Rows of the project
@@ -290,18 +292,18 @@ Figures from the CI run of a clean clone of commit 071b821, whole signoff run on
 These rows add the drift of a band chosen at one temperature and supply extreme and held at the other, the fine steps where the monitor's load setting changes and at the slow and cold crossing, and the detector, pump, bias and presets under mismatch. A mismatch copy whose gain trim would need a code outside 1 to 15 is a clamp, which the logic reports as a calibration failure, and the model bench prints it as 0 MHz, 1000 MHz and 0°.
 
 <!-- datasheet:own-rows begin -->
-Figures from the CI run of a clean clone of commit 071b821, whole signoff run on the schematic netlists.
+Figures from the CI run of a clean clone of commit b561297, whole signoff run on the schematic netlists.
 
 | Row | Measured | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|---|
-| `drift_reach` | least reach margin of a band chosen at one temperature and supply extreme and held at the other, N = 10 and 20 | ≥ 0% | 8.799 | 5.229 | 3.757 | drift, transistor schematic | met |
-| `bandwidth_high_typical` | highest crossover after trim over N = 10 to 20 at the typical corner | ≤ 12 MHz | 9.583 |  |  | model, sampled model | met |
-| `static_error_mismatch` | largest untrimmed static phase error over 20 mismatch copies of detector, pump, bias and presets, at mid-window with each copy's own trim | ≤ 20 ps | 36.81 | 28.87 | 37.77 | pump_mismatch, transistor schematic, mismatch copies | missed, pending |
-| `bandwidth_low_mismatch` | lowest crossover after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets | ≥ 6 MHz | 4.135 | 4.236 | 0 | model, sampled model | missed, pending |
-| `bandwidth_high_mismatch` | highest crossover after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets | ≤ 12 MHz | 12.88 | 12.20 | 1000 | model, sampled model | missed, pending |
-| `phase_margin_mismatch` | lowest phase margin after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets, sampling delay included | ≥ 55° | 58.56 | 58.20 | 0 | model, sampled model | missed, pending |
-| `fine_step_load_low` (4.0 GHz) | smallest fine step over 1/(32 f_out) at N = 16, where the load setting changes at ss and tt, no mismatch | ≥ 0.8 | 0.8678 | 0.8392 | 0.8835 | interp, transistor schematic | met |
-| `fine_step_load_high` (4.0 GHz) | largest fine step over 1/(32 f_out) at N = 16, where the load setting changes at ss and tt, no mismatch | ≤ 1.2 | 1.175 | 1.202 | 1.061 | interp, transistor schematic | missed, pending |
+| `drift_reach` | least reach margin of a band chosen at one temperature and supply extreme and held at the other, N = 10 and 20 | ≥ 0% | 8.832 | 9.565 | 2.011 | drift, transistor schematic | met |
+| `bandwidth_high_typical` | highest crossover after trim over N = 10 to 20 at the typical corner | ≤ 12 MHz | 9.661 |  |  | model, sampled model | met |
+| `static_error_mismatch` | largest untrimmed static phase error over 20 mismatch copies of detector, pump, bias and presets, at mid-window with each copy's own trim | ≤ 20 ps | 36.81 | 28.87 | 37.77 | pump_mismatch, transistor schematic, mismatch copies | out of reach |
+| `bandwidth_low_mismatch` | lowest crossover after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets | ≥ 6 MHz | 4.138 | 4.358 | 0 | model, sampled model | out of reach |
+| `bandwidth_high_mismatch` | highest crossover after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets | ≤ 12 MHz | 12.81 | 12.31 | 1000 | model, sampled model | out of reach |
+| `phase_margin_mismatch` | lowest phase margin after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets, sampling delay included | ≥ 55° | 58.57 | 58.03 | 0 | model, sampled model | out of reach |
+| `fine_step_load_low` (4.0 GHz) | smallest fine step over 1/(32 f_out) at N = 16, where the load setting changes at ss and tt, no mismatch | ≥ 0.8 | 0.8678 | 0.9398 | 0.8835 | interp, transistor schematic | met |
+| `fine_step_load_high` (4.0 GHz) | largest fine step over 1/(32 f_out) at N = 16, where the load setting changes at ss and tt, no mismatch | ≤ 1.2 | 1.175 | 1.088 | 1.061 | interp, transistor schematic | met |
 | `fine_step_cold_low` (2.5 GHz / 5.0 GHz, −40 °C) | smallest fine step over 1/(32 f_out) at ss, -40 C, 0.665 V, no mismatch | ≥ 0.8 |  | 0.8428 / 0.8879 |  | interp, transistor schematic | met |
 | `fine_step_cold_high` (2.5 GHz / 5.0 GHz, −40 °C) | largest fine step over 1/(32 f_out) at ss, -40 C, 0.665 V, no mismatch | ≤ 1.2 |  | 1.116 / 1.127 |  | interp, transistor schematic | met |
 <!-- datasheet:own-rows end -->
@@ -336,7 +338,9 @@ The calibration logic after the kit's stock OpenROAD flow on asap7 (bench flow).
 
 ## Wire-load study
 
-The specification asks how each margin moves when the wire loads double on the fine interpolator and the ring. The study and its figures are in doc/wire_load_study.md, and they are not summarised in this datasheet yet.
+Every local net of the schematics carries 0.15 fF of estimated wire load. `make wire-study` doubles it to 0.30 fF on the ring and the fine interpolator and reruns benches vco, interp, interp_mismatch, jitter and loop at tt, ss and ff (doc/wire_load_study.md, schematic runs outside CI). Every row holds at the doubled load. The tightest margins there are range_high at ss (5.268 GHz against at least 5.0), the DNL at ss and 2.5 GHz (0.701 LSB against 0.75) and the fine steps at ff and 2.5 GHz (0.860 against 0.8). The doubled load costs the ring 12 to 14% of its top frequency and leaves the bottom of its range within 0.4%, and the monitor error of the transistor loop rises to 0.61, 1.00 and 1.16 LSB at tt, ss and ff against 2 LSB.
+
+The first study lost three margins, and the blocks were changed for them. range_high at ss fell to 4.307 GHz with the first-cut ring, because the floating nodes of the band switches put their wire capacitance on the phases, so the ring stage and the band elements were scaled by 1.75. The scaled ring moved the bands, so the monitor's load table was refit. Band 15 at N = 20 takes no load, so that a hot slow die at the doubled load keeps the monitor's zero pulse (it read 12 LSB off and the DNL reached 1.09 LSB with setting 1 there).
 
 ## Corner crossings
 
@@ -359,24 +363,20 @@ The plan's budgets that the blocks miss are listed too. None of them is a row, a
 <!-- datasheet:pending begin -->
 | Item | Status |
 |---|---|
-| row `flow_routing` | the logic and its stock-flow script are not built yet |
-| row `flow_setup` | the logic and its stock-flow script are not built yet |
-| row `flow_hold` | the logic and its stock-flow script are not built yet |
-| row `static_error_mismatch` | 36.8 ps at tt, 28.9 ps at ss and 37.8 ps at ff over 20 mismatch copies (bench pump_mismatch, schematic); the pump's own sources set up against down, because degenerating them took the headroom of the upper trim codes (18.5 to 22.8 ps with them), three attempts recorded in doc/pump-mismatch.md |
-| row `bandwidth_low_mismatch` | 4.14 MHz at tt and 4.24 MHz at ss over 20 mismatch copies of pump, bias and presets, and at ff one copy clamps its trim at N = 11 to 20 and the others reach down to 3.64 MHz (bench model, schematic); the pump-to-preset ratio still moves by -30% to +79% at tt, three attempts recorded in doc/pump-mismatch.md |
-| row `bandwidth_high_mismatch` | 12.88 MHz at tt and 12.20 MHz at ss over 20 mismatch copies of pump, bias and presets, and at ff one copy clamps its trim and the others reach 15.85 MHz (bench model, schematic) |
-| row `phase_margin_mismatch` | at ff one of 20 mismatch copies clamps its trim at N = 11 to 20, and the others reach down to 46.3 deg (bench model, schematic); 58.6 deg at tt and 58.2 deg at ss |
-| row `fine_step_load_high` | largest fine step 1.202 at ss, N = 16 (4.0 GHz, band 13, load setting 0) against at most 1.2, 0.868 to 1.175 at tt and 0.883 to 1.061 at ff (bench interp, schematic, make interp-sweep); the load index 2 band + 10 - N gives ss at N = 20 the same setting, where more load would cost DNL |
-| `wire_load_study` | margins with the wire load doubled on the fine interpolator and the ring |
-| `datasheet` | doc/datasheet.md carries the figures of the CI run of 071b821, not of the final run, and no wire-load study figures |
-| `fault-sdc-units` | planted SDC period written in ns on the ps kit, caught by flow_setup |
+| row `static_error_mismatch` | 36.8 ps at tt, 28.9 ps at ss and 37.8 ps at ff over 20 mismatch copies (bench pump_mismatch, schematic, CI run of b561297); the pump's own sources set up against down, because degenerating them took the headroom of the upper trim codes (18.5 to 22.8 ps with them); out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
+| row `bandwidth_low_mismatch` | 4.14 MHz at tt and 4.36 MHz at ss over 20 mismatch copies of pump, bias and presets, and at ff one copy clamps its trim at N = 11 and 13 to 20 while the others reach down to 3.38 MHz (bench model, schematic, CI run of b561297); the constant-gm core moves I_b by 30 to 55% sigma and the pump's own mirrors set the pump-to-preset ratio; out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
+| row `bandwidth_high_mismatch` | 12.81 MHz at tt and 12.31 MHz at ss over 20 mismatch copies of pump, bias and presets, and at ff one copy clamps its trim while the others reach 16.10 MHz (bench model, schematic, CI run of b561297); out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
+| row `phase_margin_mismatch` | 58.6 deg at tt and 58.0 deg at ss, and at ff one of 20 mismatch copies clamps its trim while the others reach down to 44.5 deg (bench model, schematic, CI run of b561297); out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
+| `datasheet` | doc/datasheet.md and the README carry the tables of the CI run of b561297; the final clean-clone CI of the landing commit must repeat them |
 | `block-rows` | the divider, pump and bias benches print figures but have no rows of the project's own yet, so signoff run does not run them; the pump under mismatch has rows through bench pump_mismatch and the model bench |
 | `pump-reset-ss` | detector reset overlap 63.0 ps at ss against the planned 45 ps (bench pump, schematic); 33.2 ps at ff; 53.9 ps at ss, -40 C and 63.0 ps at ss with -20% passives (crossings) |
 | `pump-mismatch-budget` | up against down reaches 61% at tt, 35% at ss and 84% at ff over 20 mismatch copies, against the planned 10%; 2 kOhm of degeneration in the pump's sources brought it to 27%, 12% and 40% but left the upper trim codes no headroom at ss (bench pump_mismatch, schematic) |
 | `bias-core-mismatch` | the constant-gm core moves I_b by 30% sigma at tt, 13% at ss and 55% at ff under 15 mV per device (one device at a time, linear sum), so copies with a low I_b need trim codes above 15 or in the pump's compressed range (doc/failures/bias-core-mismatch.md) |
-| `ring-gain-spread` | ring gain spread over the window 16.7% at tt and 24.5% at ss against the planned 15% (bench vco, schematic); 27.9 to 39.5% at the four crossings; the model takes the local slope at each lock voltage, so the bandwidth rows hold |
-| `ring-power` | ring power 0.49 mW at 5 GHz at tt against the planned 3 mW (bench vco, schematic; 0.487 mW in bench jitter's kick run); the jitter estimate still meets 4 ps at every corner with it (3.38 ps at tt, 3.32 at ss, 2.90 at ff in the CI run, bench jitter, schematic, estimate), and the 3 ps stretch at ff only |
-| `monitor-edge` | arbiter-input edge 1.73 to 2.21 phase spacings at tt, ss and ff at 2.5, 3.75 and 5.0 GHz, 1.63 and 1.70 at ss, -40 C, against the planned 1.2 to 1.5 (bench interp, schematic); the capacitive interpolator needs about 1.6 or more for its fine steps, which stay within 0.843 to 1.186 over these runs |
-| `jitter-budget` | ring and V-to-I share of the jitter 3.29 ps at tt (3.26 at ss, 2.79 at ff) against the planned 1 ps, total 3.38 ps at tt in the CI run against the planned 2 ps; pump, filter and bias 0.77 ps against 1.5 ps (bench jitter, schematic, estimate from simulated ISF and device noise); the row's 4 ps is met |
-| `ring-bench-bus-load` | the ring decks of benches vco, drift, settle and jitter load each phase buffer with a 2 fF stand-in, while the monitor's phase bus now carries about 16 fF of interpolator capacitance and up to 25.9 fF of switched load; the phase buffer isolates the ring, and the whole-IP run of bench loop has the real bus |
+| `ring-gain-spread` | ring gain spread over the window 16.7% at tt, 24.8% at ss and 25.6% at ff against the planned 15% (bench vco, schematic, CI run of b561297); the model takes the local slope at each lock voltage, so the bandwidth rows hold |
+| `ring-power` | ring power 0.71 mW at 5 GHz at tt against the planned 3 mW (bench vco, schematic, CI run of b561297, ring scaled by 1.75); the jitter estimate meets 4 ps and the 3 ps stretch at every corner with it (2.45, 2.84 and 2.74 ps at tt, ss and ff, bench jitter, schematic, estimate) |
+| `monitor-edge` | arbiter-input edge 1.70 to 2.40 phase spacings over make interp-sweep at tt, ss and ff (bench interp, schematic), against the planned 1.2 to 1.5; the capacitive interpolator needs about 1.6 or more for its fine steps (0.858 to 1.186 over the sweep), and above about 2.6 at ss the half-period zero pulse shifts or is lost (doc/failures/monitor-zero-runt.md) |
+| `jitter-budget` | ring and V-to-I share of the jitter 2.32 ps at tt (2.76 at ss, 2.62 at ff) against the planned 1 ps, total 2.45 ps at tt against the planned 2 ps; pump, filter and bias 0.77 ps at tt against 1.5 ps (bench jitter, schematic, CI run of b561297, estimate from simulated ISF and device noise); the row's 4 ps and its 3 ps stretch are met |
+| `monitor-dnl-4ghz` | DNL 0.846 LSB at ss and 4.0 GHz over 20 mismatch seeds with the table's setting 1 (band 12 with the ring scaled by 1.75, the same with the first-cut ring), and 0.828 LSB with setting 0 forced (first-cut ring), against at most 0.75 (bench interp_mismatch, schematic); row dnl holds 2.5 and 5.0 GHz; the two settings give bus edges of 1.70 and 2.31 phase spacings there, and the 3.7 fF load steps have none between (doc/monitor.md) |
+| `monitor-cold-tt-3g5` | fine steps 0.793 to 1.247 at tt, -40 C, 3.5 GHz (band 8 with the ring scaled by 1.75, band 9 before, setting 1 with both load tables, edge 1.58 phase spacings; bench interp, schematic); that band and N lie between tt and ss at their own temperatures, so the load table can't give the cold die more load there (doc/failures/monitor-load-cold.md) |
+| `flow-cpu` | bench flow took 17.7 CPU-minutes against the planned 10 (bench flow, routed layout, CI run of b561297); the detailed router takes most of them, and utilisation, placement density and routing layers left its first iteration at 5.3 to 6.2 CPU-minutes; the planted SDC fault stops after the clock tree in 3.6 CPU-minutes |
 <!-- datasheet:pending end -->
