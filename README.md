@@ -13,10 +13,10 @@ ref_in ─► refbuf ─┬─► PFD ─► CP (4-bit trim) ─► filter (R + 
 
 ## Results
 
-The loop locks on transistors at all three corners, and the calibration logic locks every N from 10 to 20 around the sampled model at each corner. Every figure below comes from the CI run of the whole `signoff run` (clean clone of b561297) on the schematic netlists (transistors, ideal R and C), and each row names its bench. The settling run has a behavioural ring and divider fitted at its corner, the transistor run has every block on transistors, monitor included, at N = 20, and the model bench runs the RTL sequencer in Icarus around a sampled plant of the blocks measured at its corner. Bench flow runs the logic through the stock OpenROAD flow and times its slow and fast corners. Corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, −40 °C, passives −20%).
+The loop locks on transistors at all three corners, and the calibration logic locks every N from 10 to 20 around the sampled model at each corner. Every figure below comes from the CI run of the whole `signoff run` (clean clone of 5520dff) on the schematic netlists (transistors, ideal R and C), and each row names its bench. The settling run has a behavioural ring and divider fitted at its corner, the transistor run has every block on transistors, monitor included, at N = 20, and the model bench runs the RTL sequencer in Icarus around a sampled plant of the blocks measured at its corner. Bench flow runs the logic through the stock OpenROAD flow and times its slow and fast corners. Corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, −40 °C, passives −20%).
 
 <!-- datasheet:spec-rows begin -->
-Figures from the CI run of a clean clone of commit b561297, whole signoff run on the schematic netlists.
+Figures from the CI run of a clean clone of commit 5520dff, whole signoff run on the schematic netlists.
 
 | Row | Measured | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ Figures from the CI run of a clean clone of commit b561297, whole signoff run on
 The project's own rows hold the drift of a chosen band, the fine step where the monitor's load setting changes and at the slow and cold crossing, and the pump, bias and presets under mismatch. A clamp is a mismatch copy whose gain trim needs a code outside 1 to 15, which the logic flags as a calibration failure.
 
 <!-- datasheet:own-rows begin -->
-Figures from the CI run of a clean clone of commit b561297, whole signoff run on the schematic netlists.
+Figures from the CI run of a clean clone of commit 5520dff, whole signoff run on the schematic netlists.
 
 | Row | Measured | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -79,25 +79,24 @@ The rows that are not met, the parts still missing and the budgets of the plan t
 <!-- datasheet:pending begin -->
 | Item | Status |
 |---|---|
-| row `static_error_mismatch` | 36.8 ps at tt, 28.9 ps at ss and 37.8 ps at ff over 20 mismatch copies (bench pump_mismatch, schematic, CI run of b561297); the pump's own sources set up against down, because degenerating them took the headroom of the upper trim codes (18.5 to 22.8 ps with them); out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
-| row `bandwidth_low_mismatch` | 4.14 MHz at tt and 4.36 MHz at ss over 20 mismatch copies of pump, bias and presets, and at ff one copy clamps its trim at N = 11 and 13 to 20 while the others reach down to 3.38 MHz (bench model, schematic, CI run of b561297); the constant-gm core moves I_b by 30 to 55% sigma and the pump's own mirrors set the pump-to-preset ratio; out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
-| row `bandwidth_high_mismatch` | 12.81 MHz at tt and 12.31 MHz at ss over 20 mismatch copies of pump, bias and presets, and at ff one copy clamps its trim while the others reach 16.10 MHz (bench model, schematic, CI run of b561297); out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
-| row `phase_margin_mismatch` | 58.6 deg at tt and 58.0 deg at ss, and at ff one of 20 mismatch copies clamps its trim while the others reach down to 44.5 deg (bench model, schematic, CI run of b561297); out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
-| `datasheet` | doc/datasheet.md and the README carry the tables of the CI run of b561297; the final clean-clone CI of the landing commit must repeat them |
+| row `static_error_mismatch` | 36.8 ps at tt, 28.9 ps at ss and 37.8 ps at ff over 20 mismatch copies (bench pump_mismatch, schematic, CI run of 5520dff); the pump's own sources set up against down, because degenerating them took the headroom of the upper trim codes (18.5 to 22.8 ps with them); out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
+| row `bandwidth_low_mismatch` | 4.14 MHz at tt and 4.36 MHz at ss over 20 mismatch copies of pump, bias and presets, and at ff one copy clamps its trim at N = 11 and 13 to 20 while the others reach down to 3.38 MHz (bench model, schematic, CI run of 5520dff); the constant-gm core moves I_b by 30 to 55% sigma and the pump's own mirrors set the pump-to-preset ratio; out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
+| row `bandwidth_high_mismatch` | 12.81 MHz at tt and 12.31 MHz at ss over 20 mismatch copies of pump, bias and presets, and at ff one copy clamps its trim while the others reach 16.10 MHz (bench model, schematic, CI run of 5520dff); out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
+| row `phase_margin_mismatch` | 58.6 deg at tt and 58.0 deg at ss, and at ff one of 20 mismatch copies clamps its trim while the others reach down to 44.5 deg (bench model, schematic, CI run of 5520dff); out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
 | `block-rows` | the divider, pump and bias benches print figures but have no rows of the project's own yet, so signoff run does not run them; the pump under mismatch has rows through bench pump_mismatch and the model bench |
 | `pump-reset-ss` | detector reset overlap 63.0 ps at ss against the planned 45 ps (bench pump, schematic); 33.2 ps at ff; 53.9 ps at ss, -40 C and 63.0 ps at ss with -20% passives (crossings) |
 | `pump-mismatch-budget` | up against down reaches 61% at tt, 35% at ss and 84% at ff over 20 mismatch copies, against the planned 10%; 2 kOhm of degeneration in the pump's sources brought it to 27%, 12% and 40% but left the upper trim codes no headroom at ss (bench pump_mismatch, schematic) |
 | `bias-core-mismatch` | the constant-gm core moves I_b by 30% sigma at tt, 13% at ss and 55% at ff under 15 mV per device (one device at a time, linear sum), so copies with a low I_b need trim codes above 15 or in the pump's compressed range (doc/failures/bias-core-mismatch.md) |
-| `ring-gain-spread` | ring gain spread over the window 16.7% at tt, 24.8% at ss and 25.6% at ff against the planned 15% (bench vco, schematic, CI run of b561297); the model takes the local slope at each lock voltage, so the bandwidth rows hold |
-| `ring-power` | ring power 0.71 mW at 5 GHz at tt against the planned 3 mW (bench vco, schematic, CI run of b561297, ring scaled by 1.75); the jitter estimate meets 4 ps and the 3 ps stretch at every corner with it (2.45, 2.84 and 2.74 ps at tt, ss and ff, bench jitter, schematic, estimate) |
+| `ring-gain-spread` | ring gain spread over the window 16.7% at tt, 24.8% at ss and 25.6% at ff against the planned 15% (bench vco, schematic, CI run of 5520dff); the model takes the local slope at each lock voltage, so the bandwidth rows hold |
+| `ring-power` | ring power 0.71 mW at 5 GHz at tt against the planned 3 mW (bench vco, schematic, CI run of 5520dff, ring scaled by 1.75); the jitter estimate meets 4 ps and the 3 ps stretch at every corner with it (2.45, 2.84 and 2.74 ps at tt, ss and ff, bench jitter, schematic, estimate) |
 | `monitor-edge` | arbiter-input edge 1.70 to 2.40 phase spacings over make interp-sweep at tt, ss and ff (bench interp, schematic), against the planned 1.2 to 1.5; the capacitive interpolator needs about 1.6 or more for its fine steps (0.858 to 1.186 over the sweep), and above about 2.6 at ss the half-period zero pulse shifts or is lost (doc/failures/monitor-zero-runt.md) |
-| `jitter-budget` | ring and V-to-I share of the jitter 2.32 ps at tt (2.76 at ss, 2.62 at ff) against the planned 1 ps, total 2.45 ps at tt against the planned 2 ps; pump, filter and bias 0.77 ps at tt against 1.5 ps (bench jitter, schematic, CI run of b561297, estimate from simulated ISF and device noise); the row's 4 ps and its 3 ps stretch are met |
+| `jitter-budget` | ring and V-to-I share of the jitter 2.32 ps at tt (2.76 at ss, 2.62 at ff) against the planned 1 ps, total 2.45 ps at tt against the planned 2 ps; pump, filter and bias 0.77 ps at tt against 1.5 ps (bench jitter, schematic, CI run of 5520dff, estimate from simulated ISF and device noise); the row's 4 ps and its 3 ps stretch are met |
 | `monitor-dnl-4ghz` | DNL 0.846 LSB at ss and 4.0 GHz over 20 mismatch seeds with the table's setting 1 (band 12 with the ring scaled by 1.75, the same with the first-cut ring), and 0.828 LSB with setting 0 forced (first-cut ring), against at most 0.75 (bench interp_mismatch, schematic); row dnl holds 2.5 and 5.0 GHz; the two settings give bus edges of 1.70 and 2.31 phase spacings there, and the 3.7 fF load steps have none between (doc/monitor.md) |
 | `monitor-cold-tt-3g5` | fine steps 0.793 to 1.247 at tt, -40 C, 3.5 GHz (band 8 with the ring scaled by 1.75, band 9 before, setting 1 with both load tables, edge 1.58 phase spacings; bench interp, schematic); that band and N lie between tt and ss at their own temperatures, so the load table can't give the cold die more load there (doc/failures/monitor-load-cold.md) |
-| `flow-cpu` | bench flow took 17.7 CPU-minutes against the planned 10 (bench flow, routed layout, CI run of b561297); the detailed router takes most of them, and utilisation, placement density and routing layers left its first iteration at 5.3 to 6.2 CPU-minutes; the planted SDC fault stops after the clock tree in 3.6 CPU-minutes |
+| `flow-cpu` | bench flow took 16.4 CPU-minutes against the planned 10 (bench flow, routed layout, CI run of 5520dff); the detailed router takes most of them, and utilisation, placement density and routing layers left its first iteration at 5.3 to 6.2 CPU-minutes; the planted SDC fault stops after the clock tree in 3.4 CPU-minutes |
 <!-- datasheet:pending end -->
 
-`make datasheet` writes the three tables above, here and in doc/datasheet.md, from the values of a whole `signoff run`. Every row of the specification is met at every corner it names. Under mismatch (15 mV sigma on every device, fixed seeds), the monitor meets the DNL row (doc/monitor.md), while the pump's static error and the loop's bandwidth and margin under pump, bias and presets mismatch miss the project's own rows and are out of reach after three recorded attempts (doc/pump-mismatch.md, doc/attempts/). The jitter is an estimate from the ring's simulated impulse sensitivity and device noise through the sampled model (doc/jitter.md), because ngspice has no periodic noise analysis and its devices are silent in transient. The ring stage and band elements were scaled by 1.75 so that the top band holds 5 GHz at ss with the ring's wire load doubled, and `make wire-study` shows every row held at 0.30 fF (doc/wire_load_study.md). Outside CI, `make crossings` runs each block's shortest bench at the crossings of process, temperature, supply and passives (doc/crossings.md), and `make interp-sweep` runs the monitor at every N. The plots below come from the CI run of b561297, drawn by `clamon.plots` from its run folders (`make plots` draws them from your own `make bench` runs).
+`make datasheet` writes the three tables above, here and in doc/datasheet.md, from the values of a whole `signoff run`. Every row of the specification is met at every corner it names. Under mismatch (15 mV sigma on every device, fixed seeds), the monitor meets the DNL row (doc/monitor.md), while the pump's static error and the loop's bandwidth and margin under pump, bias and presets mismatch miss the project's own rows and are out of reach after three recorded attempts (doc/pump-mismatch.md, doc/attempts/). The jitter is an estimate from the ring's simulated impulse sensitivity and device noise through the sampled model (doc/jitter.md), because ngspice has no periodic noise analysis and its devices are silent in transient. The ring stage and band elements were scaled by 1.75 so that the top band holds 5 GHz at ss with the ring's wire load doubled, and `make wire-study` shows every row held at 0.30 fF (doc/wire_load_study.md). Outside CI, `make crossings` runs each block's shortest bench at the crossings of process, temperature, supply and passives (doc/crossings.md), and `make interp-sweep` runs the monitor at every N. The plots below come from the CI run of b561297, whose figures the run of 5520dff repeats exactly, drawn by `clamon.plots` from its run folders (`make plots` draws them from your own `make bench` runs).
 
 ![Ring bands at tt](doc/plots/tuning_tt.png)
 ![Settling run at tt](doc/plots/settle_tt.png)
@@ -106,28 +105,28 @@ The rows that are not met, the parts still missing and the budgets of the plan t
 
 ### Bench times
 
-Simulator CPU minutes of one corner (`sim_cpu_min`, which every bench prints; the flow's own CPU time for bench flow) in the CI run of a clean clone of b561297 on 8 cores:
+Simulator CPU minutes of one corner (`sim_cpu_min`, which every bench prints; the flow's own CPU time for bench flow) in the CI run of a clean clone of 5520dff on 8 cores:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 1.9 | 2.1 | 3.0 |
-| interp (2.5 / 4.0 / 5.0 GHz) | 2.3 / 2.0 / 1.5 | 2.2 / 2.1 / 1.5 | 2.8 / 2.3 / 2.1 |
-| interp at −40 °C (2.5 / 5.0 GHz) |  | 1.9 / 1.3 |  |
-| interp_mismatch (2.5 / 5.0 GHz) |  | 6.2 / 6.1 |  |
-| settle | 3.4 | 4.4 | 4.3 |
-| loop | 12.2 | 12.3 | 13.2 |
-| model | 6.3 | 6.6 | 8.3 |
-| jitter | 4.2 | 3.9 | 4.9 |
-| pump_mismatch | 4.2 | 4.3 | 4.6 |
-| drift | 3.2 | 2.2 | 3.2 |
+| vco | 1.9 | 2.1 | 2.9 |
+| interp (2.5 / 4.0 / 5.0 GHz) | 2.1 / 1.5 / 1.4 | 2.0 / 1.7 / 1.3 | 2.5 / 2.2 / 1.9 |
+| interp at −40 °C (2.5 / 5.0 GHz) |  | 1.8 / 1.2 |  |
+| interp_mismatch (2.5 / 5.0 GHz) |  | 5.2 / 4.9 |  |
+| settle | 3.3 | 4.4 | 4.2 |
+| loop | 11.7 | 11.4 | 11.4 |
+| model | 6.3 | 6.3 | 8.1 |
+| jitter | 4.0 | 3.7 | 4.7 |
+| pump_mismatch | 3.7 | 3.4 | 3.9 |
+| drift | 2.7 | 1.6 | 2.6 |
 | logic | 0.2 |  |  |
-| flow (stock OpenROAD flow, both of its corners) | 17.7 |  |  |
-| fault band_search_direction (bench logic) | 0.4 |  |  |
-| fault interp_weights (bench interp at ss, −40 °C, 2.5 / 5.0 GHz) |  | 2.1 / 1.4 |  |
-| fault pump_mirror_fins (bench model) | 6.2 |  |  |
-| fault sdc_period_ns (bench flow, stops after the clock tree) | 3.6 |  |  |
+| flow (stock OpenROAD flow, both of its corners) | 16.4 |  |  |
+| fault band_search_direction (bench logic) | 0.3 |  |  |
+| fault interp_weights (bench interp at ss, −40 °C, 2.5 / 5.0 GHz) |  | 1.9 / 1.3 |  |
+| fault pump_mirror_fins (bench model) | 5.7 |  |  |
+| fault sdc_period_ns (bench flow, stops after the clock tree) | 3.4 |  |  |
 
-The whole `signoff run` took 178.5 CPU-minutes (spec 165.0, faults 13.5) and 48 minutes of wall time (spec 2509 s, faults 382 s), and the whole `.ci/run` 49 minutes, started while one study run still shared the machine. Earlier runs of the same benches have differed by up to 30% in CPU time. Any bench may take at most 20 CPU-minutes at one corner and the whole `signoff run` at most 200, because a CI machine may have only 2 cores. The interp and pump faults rerun the ss cold row and the typical-corner copy of bandwidth_high, and the SDC fault stops the flow after the clock tree, which keeps the faults at 13.5 CPU-minutes. The divider, pump and bias benches have no rows and are run by hand with `make bench`.
+The whole `signoff run` took 163.1 CPU-minutes (spec 150.5, faults 12.6) and 32 minutes of wall time (spec 1593 s, faults 353 s), and the whole `.ci/run` 33 minutes. An earlier run of the same benches (b561297), which shared the machine with other runs at its start, took 178.5 CPU-minutes, so these times carry a spread of about 10%. Any bench may take at most 20 CPU-minutes at one corner and the whole `signoff run` at most 200, because a CI machine may have only 2 cores. The interp and pump faults rerun the ss cold row and the typical-corner copy of bandwidth_high, and the SDC fault stops the flow after the clock tree, which keeps the faults at 12.6 CPU-minutes. The divider, pump and bias benches have no rows and are run by hand with `make bench`.
 
 ## Sign-off
 

@@ -128,3 +128,7 @@ Two rows failed at a crossing and one bench stopped. All three are mended.
 The slowest band's case at ff_hot stays in CI through the drift row, which checks the same ring at the ff process, 125 °C and 0.665 V for 2.4 CPU-minutes. Ce1 is sized between that case and band 0's overlap with band 1 at ss_rc_low, which reads 5.9% against at least 5%. A Ce1 of 3.710 fF gave 2.376 GHz at ff_hot but only 4.69% of overlap at ss_rc_low, so raise Ce1 no further without rerunning vco at ss_rc_low. The monitor's case reruns bench interp at the ss corner and −40 °C in CI (`at = { fout_ghz = [2.5, 5.0], temp = -40 }`). The bias failure was in the bench and not in the cell, because the bias nodes sat at their operating point. With the restart decks on gear, I_b settles in 0.04 ns after the supply ramp and 0.11 ns from the zero-current state at ff_rc_high.
 
 The plan budgets missed at the crossings are missed at the sign-off corners too and are listed in signoff/pending: the detector reset (53.9 ps at ss_cold and 63.0 ps at ss_rc_low against 45 ps), the precharge time, the ring's gain spread and the monitor's edge.
+
+## Scaled ring
+
+The figures above are of the first-cut ring. The ring stage and band elements were later scaled by 1.75 for the wire-load study (doc/failures/ring-top-band-wire-load.md), and bench vco was rerun at two crossings only (schematic, outside CI). At ff, 125 °C and 0.665 V the lowest band reaches down to 2.452 GHz (2.406 GHz with the first-cut ring) against at most 2.5 GHz, with an overlap of 13.4%. At ss with −20% passives the least band overlap is 5.15% (5.9% before) against at least 5%, and the top band reaches 7.109 GHz. The other crossings and blocks were not rerun with the scaled ring.

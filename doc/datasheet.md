@@ -248,7 +248,7 @@ A cell with two figures gives them in the order the Row column names. An empty c
 ### Rows of the specification
 
 <!-- datasheet:spec-rows begin -->
-Figures from the CI run of a clean clone of commit b561297, whole signoff run on the schematic netlists.
+Figures from the CI run of a clean clone of commit 5520dff, whole signoff run on the schematic netlists.
 
 | Row | Measured | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -292,7 +292,7 @@ Figures from the CI run of a clean clone of commit b561297, whole signoff run on
 These rows add the drift of a band chosen at one temperature and supply extreme and held at the other, the fine steps where the monitor's load setting changes and at the slow and cold crossing, and the detector, pump, bias and presets under mismatch. A mismatch copy whose gain trim would need a code outside 1 to 15 is a clamp, which the logic reports as a calibration failure, and the model bench prints it as 0 MHz, 1000 MHz and 0°.
 
 <!-- datasheet:own-rows begin -->
-Figures from the CI run of a clean clone of commit b561297, whole signoff run on the schematic netlists.
+Figures from the CI run of a clean clone of commit 5520dff, whole signoff run on the schematic netlists.
 
 | Row | Measured | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -314,27 +314,27 @@ You regenerate both tables from the values of a whole `signoff run` with `make d
 
 ![Ring bands at tt](plots/tuning_tt.png)
 
-Frequency of every band over the control voltage at tt (bench vco, transistor schematic). The shaded band is the 2.5 to 5.0 GHz output range.
+Frequency of every band over the control voltage at tt (bench vco, transistor schematic, CI run of b561297). The shaded band is the 2.5 to 5.0 GHz output range.
 
 ![Fine steps at tt](plots/fine_steps_tt.png)
 
-Monitor fine steps at tt (bench interp, transistor schematic).
+Step of every monitor code at tt at 2.5 and 5.0 GHz, over 1/(32 f_out) (bench interp, transistor schematic, CI run of b561297).
 
 ![Settling run at tt](plots/settle_tt.png)
 
-Phase error of the settling run at tt against the sampled model (bench settle, settling run).
+Phase error of the settling run at tt against the sampled model (bench settle, settling run, CI run of b561297).
 
 ![Phase step at tt](plots/loop_step_tt.png)
 
-Response to a 100 ps phase step at tt against the sampled model (bench loop, transistor schematic).
+Response to a 100 ps phase step at tt against the sampled model (bench loop, transistor schematic, CI run of b561297).
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
-Phase noise at 5 GHz by source at tt (bench jitter, estimate from the simulated impulse sensitivity and device noise).
+Phase noise at 5 GHz by source at tt (bench jitter, estimate from the simulated impulse sensitivity and device noise, CI run of b561297).
 
 ![Routed logic](plots/routed_logic.png)
 
-The calibration logic after the kit's stock OpenROAD flow on asap7 (bench flow).
+The calibration logic after the kit's stock OpenROAD flow on asap7, routing metals only (make flow-plot from a run of bench flow with the settings of the CI run, 592 µm², 46% utilisation).
 
 ## Wire-load study
 
@@ -346,37 +346,36 @@ The first study lost three margins, and the blocks were changed for them. range_
 
 The sign-off corners pair the slow process with the hot end and the low supply, and the fast process with the cold end and the high supply. Each block's shortest bench was also run once, outside CI, at four other pairings that the specification's ranges allow: ss at −40 °C, ff at 125 °C and 0.665 V, ff with +20% resistors and capacitors, and ss with −20%. doc/crossings.md gives every figure.
 
-Two rows failed at a crossing and both were mended. Band 0 could not get below 2.5 GHz at ff, 125 °C and 0.665 V until its capacitor element was enlarged, and the row drift_reach now keeps that case in CI. The first-cut monitor's fine steps missed ±20% at ss and −40 °C, and the redesigned monitor meets them there, kept by the rows fine_step_cold_low and fine_step_cold_high. The redesigned monitor has not been rerun at the other three crossings. The detector's reset overlap (53.9 ps at ss and −40 °C, 63.0 ps at ss with −20% passives) and the precharge time miss the plan's budgets at the crossings. No row covers either, and the sequencer's precharge of 160 cycles (640 ns) covers the longest precharge measured (618 ns).
+Two rows failed at a crossing and both were mended. Band 0 could not get below 2.5 GHz at ff, 125 °C and 0.665 V until its capacitor element was enlarged, and the row drift_reach now keeps that case in CI. The first-cut monitor's fine steps missed ±20% at ss and −40 °C, and the redesigned monitor meets them there, kept by the rows fine_step_cold_low and fine_step_cold_high. The redesigned monitor has not been rerun at the other three crossings. The ring scaled for the wire-load study was rerun at two crossings only (bench vco, schematic, outside CI): at ff, 125 °C and 0.665 V the lowest band reaches down to 2.452 GHz against at most 2.5, and at ss with −20% passives the least band overlap is 5.15% against at least 5%. Both hold with little margin, and the other crossings were not rerun with the scaled ring. The detector's reset overlap (53.9 ps at ss and −40 °C, 63.0 ps at ss with −20% passives) and the precharge time miss the plan's budgets at the crossings. No row covers either, and the sequencer's precharge of 160 cycles (640 ns) covers the longest precharge measured (618 ns).
 
 ## Unmet figures
 
-These are the figures that CLAMON does not meet, as listed in signoff/pending. No row of the specification is out of reach in the locked limits.
+These are the figures that CLAMON does not meet, as listed in signoff/pending.
 
-In the run that the Results tables come from, every row of the specification that the benches measure is met at every corner. The logic's stock-flow rows (flow_routing, flow_setup and flow_hold) have no figure yet, because the flow script and its bench are not in place.
+Every row of the specification is met at every corner it names in the run that the Results tables come from, the logic's stock-flow rows included. The jitter stretch goal (3 ps) is met at every corner. The DNL stretch goal (0.5 LSB) is missed at ss (0.677 and 0.682 LSB). The DNL comes from the fine-step pattern and the arbiters' input offsets over the phase-bus edge, which can't be made shorter without breaking the fine steps, so 0.5 LSB is not expected in this architecture.
 
-Both stretch goals are missed. The jitter estimate is under 3 ps at ff only, and the DNL stays above 0.5 LSB at ss. The DNL comes from the fine-step pattern and the arbiters' input offsets over the phase-bus edge, which can't be made shorter without breaking the fine steps, so 0.5 LSB is not expected in this architecture.
+Four of the project's own rows miss under mismatch of the detector, pump, bias and presets, and are out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md). The pump's up and down currents differ by enough to give up to 37.8 ps of static phase error on some copies, and the ratio of the pump unit to the preset current moves the crossover after trim to 4.14 to 12.81 MHz. At ff one copy in 20 needs a trim code outside 1 to 15, which the logic reports as `cal_fail` with the clamp flag. The same rows are met without mismatch. The causes are the constant-gm bias core, which moves I_b by 30 to 55% sigma with only 0.1 V across its resistor, and the pump's own mirrors, which can't take a tenth of a volt of degeneration at 0.665 V.
 
-Four of the project's own rows are missed under mismatch of the detector, pump, bias and presets. The pump's up and down currents differ by enough to exceed 20 ps of static phase error on some copies, and the ratio of the pump unit to the preset current moves the bandwidth after trim outside 6 to 12 MHz. At ff one copy in 20 needs a trim code outside 1 to 15, which the logic reports as `cal_fail` with the clamp flag. The same rows are met without mismatch. Three attempts to mend this are recorded in doc/pump-mismatch.md. The largest fine step at ss and N = 16 (4.0 GHz) is just over 1.2 (row fine_step_load_high), because the load table gives that point the setting of ss at N = 20, where more load would cost DNL.
+Two points that no row holds miss the specification's figures. The DNL at ss and 4.0 GHz reads 0.846 LSB over 20 mismatch seeds against 0.75, because the two nearest load settings give bus edges of 1.70 and 2.31 phase spacings there with nothing between. The fine steps at tt, −40 °C and 3.5 GHz reach 1.247 against 1.2, because that band and N can't be told apart from a slower die at the hot end, which needs less load. The monitor's zero pulse lasts half a ring period, so the load table keeps every bus edge at or below 2.40 phase spacings (doc/failures/monitor-zero-runt.md).
 
-The plan's budgets that the blocks miss are listed too. None of them is a row, and the rows that depend on them are met: the detector's reset overlap at ss, the pump's up-to-down match and the bias core under mismatch, the ring's gain spread and power, the monitor's bus edge, the jitter budget, and the 2 fF phase-bus stand-in of the ring benches.
+The plan's budgets that the blocks miss are listed too. None of them is a row, and the rows that depend on them are met: the detector's reset overlap at ss, the pump's up-to-down match and the bias core under mismatch, the ring's gain spread and power, the monitor's bus edge, the jitter budget and the flow's CPU time.
 
 <!-- datasheet:pending begin -->
 | Item | Status |
 |---|---|
-| row `static_error_mismatch` | 36.8 ps at tt, 28.9 ps at ss and 37.8 ps at ff over 20 mismatch copies (bench pump_mismatch, schematic, CI run of b561297); the pump's own sources set up against down, because degenerating them took the headroom of the upper trim codes (18.5 to 22.8 ps with them); out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
-| row `bandwidth_low_mismatch` | 4.14 MHz at tt and 4.36 MHz at ss over 20 mismatch copies of pump, bias and presets, and at ff one copy clamps its trim at N = 11 and 13 to 20 while the others reach down to 3.38 MHz (bench model, schematic, CI run of b561297); the constant-gm core moves I_b by 30 to 55% sigma and the pump's own mirrors set the pump-to-preset ratio; out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
-| row `bandwidth_high_mismatch` | 12.81 MHz at tt and 12.31 MHz at ss over 20 mismatch copies of pump, bias and presets, and at ff one copy clamps its trim while the others reach 16.10 MHz (bench model, schematic, CI run of b561297); out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
-| row `phase_margin_mismatch` | 58.6 deg at tt and 58.0 deg at ss, and at ff one of 20 mismatch copies clamps its trim while the others reach down to 44.5 deg (bench model, schematic, CI run of b561297); out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
-| `datasheet` | doc/datasheet.md and the README carry the tables of the CI run of b561297; the final clean-clone CI of the landing commit must repeat them |
+| row `static_error_mismatch` | 36.8 ps at tt, 28.9 ps at ss and 37.8 ps at ff over 20 mismatch copies (bench pump_mismatch, schematic, CI run of 5520dff); the pump's own sources set up against down, because degenerating them took the headroom of the upper trim codes (18.5 to 22.8 ps with them); out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
+| row `bandwidth_low_mismatch` | 4.14 MHz at tt and 4.36 MHz at ss over 20 mismatch copies of pump, bias and presets, and at ff one copy clamps its trim at N = 11 and 13 to 20 while the others reach down to 3.38 MHz (bench model, schematic, CI run of 5520dff); the constant-gm core moves I_b by 30 to 55% sigma and the pump's own mirrors set the pump-to-preset ratio; out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
+| row `bandwidth_high_mismatch` | 12.81 MHz at tt and 12.31 MHz at ss over 20 mismatch copies of pump, bias and presets, and at ff one copy clamps its trim while the others reach 16.10 MHz (bench model, schematic, CI run of 5520dff); out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
+| row `phase_margin_mismatch` | 58.6 deg at tt and 58.0 deg at ss, and at ff one of 20 mismatch copies clamps its trim while the others reach down to 44.5 deg (bench model, schematic, CI run of 5520dff); out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
 | `block-rows` | the divider, pump and bias benches print figures but have no rows of the project's own yet, so signoff run does not run them; the pump under mismatch has rows through bench pump_mismatch and the model bench |
 | `pump-reset-ss` | detector reset overlap 63.0 ps at ss against the planned 45 ps (bench pump, schematic); 33.2 ps at ff; 53.9 ps at ss, -40 C and 63.0 ps at ss with -20% passives (crossings) |
 | `pump-mismatch-budget` | up against down reaches 61% at tt, 35% at ss and 84% at ff over 20 mismatch copies, against the planned 10%; 2 kOhm of degeneration in the pump's sources brought it to 27%, 12% and 40% but left the upper trim codes no headroom at ss (bench pump_mismatch, schematic) |
 | `bias-core-mismatch` | the constant-gm core moves I_b by 30% sigma at tt, 13% at ss and 55% at ff under 15 mV per device (one device at a time, linear sum), so copies with a low I_b need trim codes above 15 or in the pump's compressed range (doc/failures/bias-core-mismatch.md) |
-| `ring-gain-spread` | ring gain spread over the window 16.7% at tt, 24.8% at ss and 25.6% at ff against the planned 15% (bench vco, schematic, CI run of b561297); the model takes the local slope at each lock voltage, so the bandwidth rows hold |
-| `ring-power` | ring power 0.71 mW at 5 GHz at tt against the planned 3 mW (bench vco, schematic, CI run of b561297, ring scaled by 1.75); the jitter estimate meets 4 ps and the 3 ps stretch at every corner with it (2.45, 2.84 and 2.74 ps at tt, ss and ff, bench jitter, schematic, estimate) |
+| `ring-gain-spread` | ring gain spread over the window 16.7% at tt, 24.8% at ss and 25.6% at ff against the planned 15% (bench vco, schematic, CI run of 5520dff); the model takes the local slope at each lock voltage, so the bandwidth rows hold |
+| `ring-power` | ring power 0.71 mW at 5 GHz at tt against the planned 3 mW (bench vco, schematic, CI run of 5520dff, ring scaled by 1.75); the jitter estimate meets 4 ps and the 3 ps stretch at every corner with it (2.45, 2.84 and 2.74 ps at tt, ss and ff, bench jitter, schematic, estimate) |
 | `monitor-edge` | arbiter-input edge 1.70 to 2.40 phase spacings over make interp-sweep at tt, ss and ff (bench interp, schematic), against the planned 1.2 to 1.5; the capacitive interpolator needs about 1.6 or more for its fine steps (0.858 to 1.186 over the sweep), and above about 2.6 at ss the half-period zero pulse shifts or is lost (doc/failures/monitor-zero-runt.md) |
-| `jitter-budget` | ring and V-to-I share of the jitter 2.32 ps at tt (2.76 at ss, 2.62 at ff) against the planned 1 ps, total 2.45 ps at tt against the planned 2 ps; pump, filter and bias 0.77 ps at tt against 1.5 ps (bench jitter, schematic, CI run of b561297, estimate from simulated ISF and device noise); the row's 4 ps and its 3 ps stretch are met |
+| `jitter-budget` | ring and V-to-I share of the jitter 2.32 ps at tt (2.76 at ss, 2.62 at ff) against the planned 1 ps, total 2.45 ps at tt against the planned 2 ps; pump, filter and bias 0.77 ps at tt against 1.5 ps (bench jitter, schematic, CI run of 5520dff, estimate from simulated ISF and device noise); the row's 4 ps and its 3 ps stretch are met |
 | `monitor-dnl-4ghz` | DNL 0.846 LSB at ss and 4.0 GHz over 20 mismatch seeds with the table's setting 1 (band 12 with the ring scaled by 1.75, the same with the first-cut ring), and 0.828 LSB with setting 0 forced (first-cut ring), against at most 0.75 (bench interp_mismatch, schematic); row dnl holds 2.5 and 5.0 GHz; the two settings give bus edges of 1.70 and 2.31 phase spacings there, and the 3.7 fF load steps have none between (doc/monitor.md) |
 | `monitor-cold-tt-3g5` | fine steps 0.793 to 1.247 at tt, -40 C, 3.5 GHz (band 8 with the ring scaled by 1.75, band 9 before, setting 1 with both load tables, edge 1.58 phase spacings; bench interp, schematic); that band and N lie between tt and ss at their own temperatures, so the load table can't give the cold die more load there (doc/failures/monitor-load-cold.md) |
-| `flow-cpu` | bench flow took 17.7 CPU-minutes against the planned 10 (bench flow, routed layout, CI run of b561297); the detailed router takes most of them, and utilisation, placement density and routing layers left its first iteration at 5.3 to 6.2 CPU-minutes; the planted SDC fault stops after the clock tree in 3.6 CPU-minutes |
+| `flow-cpu` | bench flow took 16.4 CPU-minutes against the planned 10 (bench flow, routed layout, CI run of 5520dff); the detailed router takes most of them, and utilisation, placement density and routing layers left its first iteration at 5.3 to 6.2 CPU-minutes; the planted SDC fault stops after the clock tree in 3.4 CPU-minutes |
 <!-- datasheet:pending end -->
