@@ -463,7 +463,8 @@ def estimate(corner, band, code, v_lock, kvco, carrier, table, times, nodes, qui
     control = control_noise(corner, code, v_lock, tails, (-weight_p, -weight_n))
     width, widths = overlap(corner, code, v_lock)
     duty = width * F_REF
-    icp = (control["up"] + control["down"]) / 2
+    # Take the smaller current as the detector gain, because the loop settles on its side
+    icp = min(control["up"], control["down"])
     kvco_isf = control["probe_gain"] * carrier
     ngspice.progress(f"pump up {control['up'] * 1e6:.2f} uA, down {control['down'] * 1e6:.2f} uA at code {code}; "
                      f"overlap up {widths[0] * 1e12:.1f} ps, dn {widths[1] * 1e12:.1f} ps; ring gain "

@@ -178,13 +178,15 @@ def measure(corner):
 def loop_at(figures, n, band, trim, v_lock, icp=None):
     """Crossover (Hz) and margins (degrees) at one N from the local ring slope and the pump at lock.
 
-    icp: the pump current (A) in place of the mean of the table's up and down currents at trim and v_lock.
+    icp: the pump current (A) in place of the smaller of the table's up and down currents at trim and
+    v_lock. At lock the loop settles where only one current acts, and where the reset overlap sets the
+    zero-offset charge that is the smaller one.
     The sampled detector is taken as a delay of half a reference period, exp(-s T/2), which keeps the
     crossover and lowers the continuous-time margin by 180 f_c / f_ref degrees.
     """
     kvco = figures.slope(band, v_lock)
     if icp is None:
-        icp = float(np.mean(figures.pump(int(trim), v_lock)))
+        icp = float(min(figures.pump(int(trim), v_lock)))
     loop = Loop(icp=icp, kvco=kvco, n=n, f_ref=figures.f_ref, r=figures.r, c1=figures.c1, c2=figures.c2)
     unity, margin = crossover(loop)
     return {"kvco": kvco, "icp": icp, "unity": float(unity), "margin_ct": float(margin),

@@ -110,7 +110,7 @@ def measure(table, trims, res_scale):
         error, up, down = static_error(charges[0], charges[OFFSET_PS], charges[-OFFSET_PS], OFFSET_PS * 1e-12)
         preset = span / (10e3 * res_scale)
         rows.append({"copy": index, "trim": trim, "span": span, "q_zero": charges[0], "error": error, "up": up,
-                     "down": down, "preset": preset, "ratio": (up + down) / 2 / trim / preset})
+                     "down": down, "preset": preset, "ratio": min(up, down) / trim / preset})
     return rows
 
 

@@ -200,9 +200,10 @@ def spread(figures, rows, free, copies, loop_at, g_q12):
             trim = trim_code(n, row["gain"], ratio, g_q12)
             result = {"n": n, "copy": index, "trim": trim, "ratio": ratio}
             if trim is not None:
+                # Take the smaller current as the detector gain, because the loop settles on its side
                 up, down = figures.pump(trim, v_lock)
-                icp = (up * leg_scale(trim, copy["up"], free["up"])
-                       + down * leg_scale(trim, copy["down"], free["down"])) / 2
+                icp = min(up * leg_scale(trim, copy["up"], free["up"]),
+                          down * leg_scale(trim, copy["down"], free["down"]))
                 result.update(loop_at(figures, n, band, trim, v_lock, icp=icp))
             results.append(result)
     return results

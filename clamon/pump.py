@@ -96,8 +96,9 @@ def static_error(q_zero, q_lead, q_lag, offset):
 
     q_zero, q_lead and q_lag are the net charges into vctrl over one reference cycle with fb aligned
     to ref, fb late by offset (ref leading) and fb early by offset. The error is the phase, ref leading
-    positive, at which the cycle's net charge is zero, with the mean of the up and down currents as the
-    detector's gain.
+    positive, at which the cycle's net charge is zero. The loop settles on the side that cancels q_zero,
+    where only one current acts: down for a positive q_zero, up for a negative one. Where the reset
+    overlap sets q_zero, that is the smaller current.
     """
     values = np.asarray([q_zero, q_lead, q_lag, offset], float)
     if not np.all(np.isfinite(values)):
@@ -108,7 +109,8 @@ def static_error(q_zero, q_lead, q_lag, offset):
     down = (q_zero - q_lag) / offset
     if not (up > 0 and down > 0):
         raise ValueError(f"charge does not rise with the phase: up {up:.3g} A, down {down:.3g} A")
-    return float(-2 * q_zero / (up + down)), float(up), float(down)
+    acting = down if q_zero > 0 else up
+    return float(-q_zero / acting), float(up), float(down)
 
 
 def extremes(values):

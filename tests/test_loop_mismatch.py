@@ -145,6 +145,23 @@ def test_spread_moves_the_crossover_with_the_pump_and_the_trim():
         assert by_copy[n, 3]["trim"] == loop_mismatch.trim_code(n, row["gain"], 2.0, 1692)
 
 
+def test_spread_takes_the_smaller_current_in_both_orders():
+    print("crossover of copies with a weak up or a weak down current")
+    figures = example()
+    rows = rows_for(figures, divides=(20,))
+    weak = {leg: 0.6 * value for leg, value in FREE["up"].items()}
+    weak_up = dict(FREE, up=weak)
+    weak_down = dict(FREE, down=weak)
+    results = loop_mismatch.spread(figures, rows, FREE, [FREE, weak_up, weak_down], bench_model.loop_at, 1692)
+    row = rows[0]
+    up, down = figures.pump(row["trim"], row["v_lock"])
+    assert results[0]["icp"] == pytest.approx(min(up, down))
+    assert results[1]["icp"] == pytest.approx(0.6 * up)
+    assert results[2]["icp"] == pytest.approx(0.6 * down)
+    assert results[1]["unity"] < 0.75 * results[0]["unity"]
+    assert results[2]["unity"] < 0.75 * results[0]["unity"]
+
+
 def test_spread_fails_where_the_arithmetic_misses_the_logic():
     figures = example()
     rows = rows_for(figures)

@@ -106,14 +106,14 @@ def test_pump_tables_garbled_or_unsettled_fail():
         bench_model.read_pump(table, SETTINGS, windows)
 
 
-def test_loop_at_lock_uses_local_slope_and_mean_pump():
+def test_loop_at_lock_uses_local_slope_and_smaller_pump_current():
     block = example()
     found = bench_model.loop_at(block, 20, 10, 4, 0.45)
 
     # Ring row of band 10 is 2 GHz (1 + 2 (v - 0.35)), so the slope is 4 GHz/V; pump 40 uA up 0.99, down 1.01
     assert found["kvco"] == pytest.approx(4e9)
-    assert found["icp"] == pytest.approx(40e-6)
-    unity, margin = crossover(Loop(icp=40e-6, kvco=4e9, n=20, f_ref=250e6, r=5e3, c1=17e-12, c2=0.57e-12))
+    assert found["icp"] == pytest.approx(0.99 * 40e-6)
+    unity, margin = crossover(Loop(icp=0.99 * 40e-6, kvco=4e9, n=20, f_ref=250e6, r=5e3, c1=17e-12, c2=0.57e-12))
     assert found["unity"] == pytest.approx(unity)
     assert found["margin_ct"] == pytest.approx(margin)
     assert found["margin"] == pytest.approx(margin - 180 * unity / 250e6)

@@ -10,12 +10,26 @@ from clamon.pump import extremes, static_error
 
 def test_static_error_of_known_charges():
     print("static error from charges with up 50 uA and down 40 uA")
-    # 0.5 fC short at zero offset, up 50 uA and down 40 uA, 30 ps offsets: 0.5 fC / 45 uA = 11.11 ps
+    # 0.5 fC short at zero offset, so ref leads and the up current alone cancels it: 0.5 fC / 50 uA = 10 ps
     q_zero = -0.5e-15
     error, up, down = static_error(q_zero, q_zero + 50e-6 * 30e-12, q_zero - 40e-6 * 30e-12, 30e-12)
     assert up == pytest.approx(50e-6)
     assert down == pytest.approx(40e-6)
-    assert error == pytest.approx(0.5e-15 / 45e-6, rel=1e-9)
+    assert error == pytest.approx(10e-12, rel=1e-9)
+
+
+def test_static_error_takes_the_current_that_cancels_the_overlap_charge():
+    print("static error of an overlap charge with unequal currents, both orders")
+    # Up 24.8 uA and down 46.6 uA over a 45 ps overlap leave -0.981 fC, which the up current cancels
+    overlap = 45e-12
+    for up_current, down_current in ((24.8e-6, 46.6e-6), (46.6e-6, 24.8e-6)):
+        q_zero = (up_current - down_current) * overlap
+        error, up, down = static_error(q_zero, q_zero + up_current * 30e-12, q_zero - down_current * 30e-12, 30e-12)
+        smaller = min(up_current, down_current)
+        assert abs(error) == pytest.approx(abs(q_zero) / smaller, rel=1e-9)
+        assert abs(error) == pytest.approx(39.56e-12, rel=1e-3)
+        assert error > 0 if up_current < down_current else error < 0
+        assert (up, down) == pytest.approx((up_current, down_current))
 
 
 def test_static_error_sign_follows_the_charge():
@@ -107,12 +121,12 @@ def test_measure_reads_each_copy():
     charges = [(-0.5e-15, -0.5e-15 + 1.5e-15, -0.5e-15 - 1.2e-15),
                (0.2e-15, 0.2e-15 + 0.6e-15, 0.2e-15 - 0.6e-15)]
     rows = bench.measure(copies_table(charges, (0.1, 0.05)), [4, 5], 1.0)
-    assert rows[0]["error"] == pytest.approx(11.11e-12, rel=2e-3)
+    assert rows[0]["error"] == pytest.approx(10e-12, rel=2e-3)
     assert rows[1]["error"] == pytest.approx(-10e-12, rel=2e-3)
     assert rows[0]["preset"] == pytest.approx(10e-6, rel=1e-3)
     assert rows[1]["preset"] == pytest.approx(5e-6, rel=1e-3)
-    # Mean pump current a trim step over the preset current
-    assert rows[0]["ratio"] == pytest.approx(45 / 4 / 10, rel=2e-3)
+    # Smaller pump current a trim step over the preset current
+    assert rows[0]["ratio"] == pytest.approx(40 / 4 / 10, rel=2e-3)
     assert rows[1]["ratio"] == pytest.approx(20 / 5 / 5, rel=2e-3)
 
 

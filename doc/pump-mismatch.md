@@ -14,13 +14,13 @@ After 30 ns of start-up, ref and fb arrive together, then fb 30 ps late and then
 
 | Figure | Meaning |
 |---|---|
-| `pump_mismatch.static_error_ps` | largest magnitude over the copies of −2·q0/(I_up + I_dn), with I_up = (q_lead − q0)/30 ps and I_dn = (q0 − q_lag)/30 ps |
+| `pump_mismatch.static_error_ps` | largest magnitude over the copies of q0/I_dn for a positive q0 and q0/I_up for a negative one, with I_up = (q_lead − q0)/30 ps and I_dn = (q0 − q_lag)/30 ps |
 | `pump_mismatch.static_error_free_ps` | the same for the seed-free copy |
 | `pump_mismatch.updown_max_pct` | largest \|I_up − I_dn\| over their mean |
-| `pump_mismatch.ratio_low_pct`, `ratio_high_pct` | lowest and highest (I_up + I_dn)/2/trim over (V_hi − V_lo)/(10 kΩ·res_scale), against the seed-free copy |
+| `pump_mismatch.ratio_low_pct`, `ratio_high_pct` | lowest and highest min(I_up, I_dn)/trim over (V_hi − V_lo)/(10 kΩ·res_scale), against the seed-free copy |
 | `pump_mismatch.trim_clamped` | copies whose trim clamps |
 
-The static error is the phase at which the cycle's net charge is zero, leakage and switching charge included. The ratio leaves out the rounding of the trim, which the model bench includes.
+The static error is the phase at which the cycle's net charge is zero, leakage and switching charge included. At lock only one current acts, the one that cancels q0, so the error is q0 over that current and not over the mean. Where the reset overlap sets q0, it is the smaller current, and the model takes the smaller current as the detector's gain for the same reason. The ratio leaves out the rounding of the trim, which the model bench includes.
 
 The deck holds the solver to short steps only around the edges. A source with a corner every 5 ps from 10 ps before to 150 ps after each rising edge (60 ps after each falling edge) and every 20 ps over the supply ramp sets the time points, and the maximum step elsewhere is 50 ps. On the seed-free copy at tt this moved the static error by 0.08 ps against a run at a fixed 1 ps step (8.32 and 8.24 ps). Gear integration is used, because a run at ss lost its step on a falling edge with trap and with gear before the falling edges were added to the grid.
 
