@@ -1,7 +1,19 @@
 """Band coverage of the ring oscillator"""
+import re
+from typing import NamedTuple
+
 import numpy as np
 
-from clamon import measure
+from clamon import ROOT, measure
+from clamon.ngspice import SimulationError
+
+GAIN_TRIM = ROOT / "rtl" / "gain_trim.sv"
+F_REF = 250e6
+BANDS = 16
+
+# Band search and gain trim as the calibration logic does them
+COUNT_WINDOW = 64
+FRACTION = 2048
 
 
 def _check(*columns):
@@ -140,3 +152,91 @@ def segments(time, voltages, current, level, bounds, skips, count):
         results[index, 0] = count / (last - first)
         results[index, 1] = (np.interp(last, time, charge) - np.interp(first, time, charge)) / (last - first)
     return results
+
+
+def gain_q12(path=GAIN_TRIM):
+    """The gain trim's G in 1/4096 units, read from the RTL so the two can't drift apart."""
+    found = re.findall(r"parameter\s+int\s+GAIN_Q12\s*=\s*(\d+)", path.read_text())
+    if len(found) != 1:
+        raise ValueError(f"{path}: expected one GAIN_Q12 parameter, found {len(found)}")
+    return int(found[0])
+
+
+def band_search(counts):
+    """Band that the band search settles on, from count(band) at V_mid, as rtl/band_search.sv runs it."""
+    trial, accepted, step = 8, 0, 3
+    count_low = count_high = None
+    while True:
+        count = counts(trial)
+        slow = count < COUNT_WINDOW
+        if slow:
+            accepted, count_low = trial, count
+        else:
+            count_high = count
+        if step:
+            trial = (trial if slow else accepted) | (1 << (step - 1))
+            step -= 1
+            continue
+        distance = lambda value: abs(value - COUNT_WINDOW)
+        if slow:
+            if trial == BANDS - 1:
+                return trial
+            return accepted if distance(count_low) <= distance(counts(trial + 1)) else trial + 1
+        if count_low is not None:
+            return accepted if distance(count_low) <= distance(count) else trial
+        return accepted if distance(counts(accepted)) <= distance(count_high) else trial
+
+
+def divided_count(frequency, n, f_ref=F_REF):
+    """Divided-clock edges in the counting window, rounded down."""
+    if not frequency > 0:
+        raise ValueError("frequency must be positive")
+    return int(np.floor(COUNT_WINDOW * frequency / (n * f_ref)))
+
+
+def trim_code(f_low, f_high, n, f_ref=F_REF, gain=None):
+    """Pump trim code that rtl/gain_trim.sv sets from the ring at V_lo and V_hi, and whether it clamps."""
+    if not (f_low > 0 and f_high > 0 and np.isfinite(f_low) and np.isfinite(f_high)):
+        raise ValueError("ring frequencies at the presets must be positive and finite")
+    gain = gain_q12() if gain is None else gain
+    span = round(FRACTION * f_high / f_ref) - round(FRACTION * f_low / f_ref)
+    if span <= 0:
+        return 15, True
+    quotient = (gain * n + span) // (2 * span)
+    if quotient < 1:
+        return 1, True
+    if quotient > 15:
+        return 15, True
+    return int(quotient), False
+
+
+class Calibration(NamedTuple):
+    band: int
+    f_mid: float
+    f_low: float
+    f_high: float
+    code: int
+
+
+def calibrate(frequency, n, f_ref=F_REF):
+    """Band and trim code that the calibration logic reaches at divider ratio n.
+
+    frequency(band, preset) gives the ring frequency in a band at preset "v_lo", "v_mid" or "v_hi". The
+    band search reads it at V_mid, once a band, and the gain trim at V_lo and V_hi in the band found. A
+    clamped trim fails, because the logic ends such a calibration in its fail state.
+    """
+    at_mid = {}
+
+    def middle(band):
+        if band not in at_mid:
+            at_mid[band] = float(frequency(band, "v_mid"))
+        return at_mid[band]
+
+    band = band_search(lambda trial: divided_count(middle(trial), n, f_ref))
+    f_low = float(frequency(band, "v_lo"))
+    f_high = float(frequency(band, "v_hi"))
+    code, clamped = trim_code(f_low, f_high, n, f_ref)
+    if clamped:
+        raise SimulationError(f"the gain trim clamps at code {code} in band {band} at N = {n} "
+                              f"({f_low / 1e9:.4f} and {f_high / 1e9:.4f} GHz at V_lo and V_hi)")
+    return Calibration(band, middle(band), f_low, f_high, code)

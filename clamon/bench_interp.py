@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from clamon import bench_bias, bench_jitter, bench_vco, monitor, ngspice
+from clamon import bands, bench_bias, bench_vco, monitor, ngspice
 from clamon.measure import crossings
 
 EDGE_SHARE = 0.25
@@ -114,7 +114,7 @@ def searched_band(corner, n):
     v_mid = bench_bias.levels(corner)["v_mid"]
     at_mid, _ = bench_vco.sweep(corner, np.array([v_mid]))
     at_mid = at_mid[:, 0]
-    band = bench_jitter.band_search(lambda trial: bench_jitter.divided_count(at_mid[trial], n))
+    band = bands.band_search(lambda trial: bands.divided_count(at_mid[trial], n))
     ngspice.progress(f"band search at V_mid {v_mid:.4f} V: band {band} of "
                      + " ".join(f"{value / 1e9:.3f}" for value in at_mid) + " GHz")
     return band

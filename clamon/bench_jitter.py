@@ -4,6 +4,7 @@ import re
 import numpy as np
 
 from clamon import ROOT, bench_bias, bench_vco, ngspice, noise
+from clamon.bands import band_search, divided_count, trim_code
 from clamon.measure import crossings
 from clamon.model import Loop
 from clamon.monitor import load_setting
@@ -19,11 +20,6 @@ FREQUENCIES = np.logspace(4, 9, 51)
 # from every harmonic and its resonance near 1.3 GHz is resolved
 CONTROL_FREQUENCIES = np.logspace(4, 11, 281)
 ANALYSIS = slice(0, 201, 4)
-
-# Band search and gain trim as the calibration logic does them
-COUNT_WINDOW = 64
-GAIN_Q12 = 1692
-FRACTION = 2048
 
 # Ring runs
 FREQUENCY_STEP = 4e-12
@@ -51,51 +47,6 @@ OVERLAP_EDGE = 0.2e-9
 
 DECKS = ROOT / "benches"
 VALUE = re.compile(r"^\s*([a-z_]+)\s*=\s*([-+.\deE]+)\s*$", re.M)
-
-
-def band_search(counts):
-    """Band that the band search settles on, from count(band) at V_mid, as rtl/band_search.sv runs it."""
-    trial, accepted, step = 8, 0, 3
-    count_low = count_high = None
-    while True:
-        count = counts(trial)
-        slow = count < COUNT_WINDOW
-        if slow:
-            accepted, count_low = trial, count
-        else:
-            count_high = count
-        if step:
-            trial = (trial if slow else accepted) | (1 << (step - 1))
-            step -= 1
-            continue
-        distance = lambda value: abs(value - COUNT_WINDOW)
-        if slow:
-            if trial == BANDS - 1:
-                return trial
-            return accepted if distance(count_low) <= distance(counts(trial + 1)) else trial + 1
-        if count_low is not None:
-            return accepted if distance(count_low) <= distance(count) else trial
-        return accepted if distance(counts(accepted)) <= distance(count_high) else trial
-
-
-def divided_count(frequency, n, f_ref=F_REF):
-    """Divided-clock edges in the counting window, rounded down."""
-    if not frequency > 0:
-        raise ValueError("frequency must be positive")
-    return int(np.floor(COUNT_WINDOW * frequency / (n * f_ref)))
-
-
-def trim_code(f_low, f_high, n, f_ref=F_REF):
-    """Pump trim code that rtl/gain_trim.sv sets from the ring at V_lo and V_hi, and whether it clamps."""
-    span = round(FRACTION * f_high / f_ref) - round(FRACTION * f_low / f_ref)
-    if span <= 0:
-        return 15, True
-    quotient = (GAIN_Q12 * n + span) // (2 * span)
-    if quotient < 1:
-        return 1, True
-    if quotient > 15:
-        return 15, True
-    return int(quotient), False
 
 
 def enables(band, vdd):

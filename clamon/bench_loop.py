@@ -1,14 +1,15 @@
 """Whole-loop transistor run"""
 import numpy as np
 
-from clamon import ROOT, ngspice
-from clamon.blocks import EDGE, TRIM, bits, edge_frequency, first_steady_edge, pump_state, window
+from clamon import ROOT, bench_bias, ngspice
+from clamon.bands import calibrate
+from clamon.blocks import EDGE, bits, edge_frequency, first_steady_edge, pump_state, window
 from clamon.count import count_error, cycles_per_period
 from clamon.measure import crossings
 from clamon.model import Loop, agreement, phase_response
 from clamon.monitor import decode, error_lsb, load_setting, subtract_zero
 from clamon.response import correction
-from clamon.settle import choose_band, phase_errors
+from clamon.settle import phase_errors
 
 N = 20
 F_REF = 250e6
@@ -63,14 +64,19 @@ def band_bits(band):
     return [1 if element > band else 0 for element in range(1, 16)]
 
 
-def static_levels(corner, band):
-    """Placeholder values of the logic's static outputs."""
+def ring_levels(corner, band):
+    """Levels of the band enables, divider ratio and monitor load, which the reduced deck takes too."""
     load = load_setting(band, N)
-    levels = {"EN": 1, "SEL0": 0, "SEL1": 0, "LD0": load & 1, "LD1": (load >> 1) & 1, "LD2": load >> 2}
-    levels |= {f"T{index}": bit for index, bit in enumerate(bits(TRIM, 4))}
+    levels = {"LD0": load & 1, "LD1": (load >> 1) & 1, "LD2": load >> 2}
     levels |= {f"N{index}": bit for index, bit in enumerate(bits(N, 5))}
     levels |= {f"C{index + 1}": bit for index, bit in enumerate(band_bits(band))}
     return {name: f"{corner.vdd * level:.6g}" for name, level in levels.items()}
+
+
+def static_levels(corner, band, trim):
+    """Levels of the logic's static outputs after calibration."""
+    levels = {"EN": 1, "SEL0": 0, "SEL1": 0} | {f"T{index}": bit for index, bit in enumerate(bits(trim, 4))}
+    return ring_levels(corner, band) | {name: f"{corner.vdd * level:.6g}" for name, level in levels.items()}
 
 
 def divider_start(vdd, prefix):
@@ -94,14 +100,13 @@ def square(rising, vdd):
 
 
 def search_deck(corner, band, vc, stop):
-    values = static_levels(corner, band)
-    values = {name: value for name, value in values.items() if name[0] in "CNL"}
+    values = ring_levels(corner, band)
     values |= {"VC": f"{vc:.6f}", "VDD": f"{corner.vdd:.6g}", "START": divider_start(corner.vdd, "xdivider.")}
     return ngspice.fill(SEARCH_DECK, values | transient(stop, ["v(ph0)"], SEARCH_STEP))
 
 
-def whole_deck(corner, band, vc, stop, step, reference, pfd_en, zero, probes, settled):
-    values = static_levels(corner, band)
+def whole_deck(corner, band, trim, vc, stop, step, reference, pfd_en, zero, probes, settled):
+    values = static_levels(corner, band, trim)
     values |= {"VC": f"{vc:.6f}", "VDD": f"{corner.vdd:.6g}", "REFERENCE": reference, "PFD_EN": pfd_en,
                "ZERO": zero, "START": divider_start(corner.vdd, "xip.xdivider."), "SETTLED": settled}
     return ngspice.fill(WHOLE_DECK, values | transient(stop, probes, step))
@@ -121,10 +126,10 @@ def reduced_frequency(corner, band, vc, name):
     return ring_frequency(table["time"], table["v(ph0)"], corner.vdd, 0.8e-9)
 
 
-def check_run(corner, band, vc, step, name, settled):
+def check_run(corner, band, trim, vc, step, name, settled):
     """Whole IP with the detector held off: ring frequency, first divided edge, reference buffer delay."""
     reference = square(np.arange(1e-9, CHECK_STOP, T_REF), corner.vdd)
-    body = whole_deck(corner, band, vc, CHECK_STOP, step, reference, 0, 0,
+    body = whole_deck(corner, band, trim, vc, CHECK_STOP, step, reference, 0, 0,
                       ["v(xip.ph0)", "v(div_clk)", "v(xip.ref)", "v(ref_in)"], settled)
     _, table = ngspice.run(corner, name, body, levels=LEVELS, stop=CHECK_STOP, data="loop.txt")
     t = table["time"]
@@ -152,14 +157,14 @@ def secant(points, target, vdd):
     return float(np.clip(v0 + (target - f0) * (v1 - v0) / (f1 - f0), 0.1, vdd - 0.1))
 
 
-def search_control(corner, band, middle):
-    """Control voltage and ring gain from the reduced deck, searched from the band's frequency at vdd/2.
+def search_control(corner, band, points):
+    """Control voltage and ring gain from the reduced deck, searched from the band's (vc, f) at the presets.
 
     The search aims SEARCH_OFFSET above the target, because the whole IP ran 0.048 to 0.063% slower than
     the search deck at 2 ps (tt, ss and ff, whole IP at 2.5 ps) and 0.072 to 0.106% slower at 3 ps.
     """
     target = N * F_REF * (1 + SEARCH_OFFSET)
-    points = [(corner.vdd / 2, middle)]
+    points = list(points)
     vc = secant(points, target, corner.vdd)
     for attempt in range(SEARCH_RUNS):
         frequency = reduced_frequency(corner, band, vc, f"search{attempt}")
@@ -172,7 +177,7 @@ def search_control(corner, band, middle):
     return vc, (f1 - f0) / (v1 - v0)
 
 
-def start_control(corner, band, vc, kvco, step, suffix):
+def start_control(corner, band, trim, vc, kvco, step, suffix):
     """Correct vc on the whole IP until it starts within tolerance.
 
     The first correction uses the reduced deck's gain, and later ones the secant of the whole-IP runs.
@@ -180,8 +185,8 @@ def start_control(corner, band, vc, kvco, step, suffix):
     target = N * F_REF
     checks = []
     for attempt in range(CHECK_RUNS):
-        icp, settled = pump_state(corner, vc)
-        frequency, first, buffer_delay = check_run(corner, band, vc, step, f"check{attempt}{suffix}", settled)
+        icp, settled = pump_state(corner, vc, trim)
+        frequency, first, buffer_delay = check_run(corner, band, trim, vc, step, f"check{attempt}{suffix}", settled)
         checks.append((vc, frequency))
         error = frequency / target - 1
         ngspice.progress(f"loop: whole IP at vc {vc:.5f} V, {frequency / 1e9:.5f} GHz ({error * 1e6:+.0f} ppm), "
@@ -192,15 +197,25 @@ def start_control(corner, band, vc, kvco, step, suffix):
     raise ngspice.SimulationError(f"the whole IP did not start within {START_TOLERANCE * 1e6:.0f} ppm")
 
 
+def calibration(corner):
+    """Band and trim code of the calibration logic at N, from the reduced deck at the corner's presets."""
+    levels = bench_bias.levels(corner)
+    ngspice.progress(f"loop: presets {levels['v_lo']:.4f}, {levels['v_mid']:.4f} and {levels['v_hi']:.4f} V")
+    found = calibrate(lambda band, preset: reduced_frequency(corner, band, levels[preset], f"band{band}_{preset}"), N)
+    ngspice.progress(f"loop: band {found.band} ({found.f_mid / 1e9:.5f} GHz at V_mid), {found.f_low / 1e9:.5f} and "
+                     f"{found.f_high / 1e9:.5f} GHz at V_lo and V_hi, trim {found.code}")
+    points = [(levels["v_lo"], found.f_low), (levels["v_mid"], found.f_mid), (levels["v_hi"], found.f_high)]
+    return found.band, found.code, points
+
+
 def run(corner):
-    band, middle = choose_band(lambda band: reduced_frequency(corner, band, corner.vdd / 2, f"band{band}"), N * F_REF)
-    ngspice.progress(f"loop: band {band}, {middle / 1e9:.5f} GHz at vdd/2")
-    vc, kvco = search_control(corner, band, middle)
+    band, trim, points = calibration(corner)
+    vc, kvco = search_control(corner, band, points)
 
     # Run the checks and the main run at one step, all again at the finer step if one collapses
     for index, step in enumerate(WHOLE_STEPS):
         try:
-            return whole_runs(corner, band, vc, kvco, step, "" if index == 0 else f"_step{index}")
+            return whole_runs(corner, band, trim, vc, kvco, step, "" if index == 0 else f"_step{index}")
         except ngspice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or index == len(WHOLE_STEPS) - 1:
                 raise
@@ -208,8 +223,8 @@ def run(corner):
                              f"{WHOLE_STEPS[index + 1] * 1e12:.2f} ps")
 
 
-def whole_runs(corner, band, vc, kvco, step, suffix):
-    vc, icp, settled, frequency, divided, buffer_delay = start_control(corner, band, vc, kvco, step, suffix)
+def whole_runs(corner, band, trim, vc, kvco, step, suffix):
+    vc, icp, settled, frequency, divided, buffer_delay = start_control(corner, band, trim, vc, kvco, step, suffix)
 
     # Align the first reference edge with the check run's first divided edge
     # The main run starts from the same state as the check, so its divided edges match the check's until
@@ -224,7 +239,7 @@ def whole_runs(corner, band, vc, kvco, step, suffix):
     stop = rising[-1] + 0.5 * T_REF + 0.1e-9
     probes = ["v(xip.ref)", "v(div_clk)", "v(xip.ph0)", "v(xip.vctrl)", "i(vdd)"]
     probes += [f"v({bit})" for bit in MONITOR_BITS]
-    body = whole_deck(corner, band, vc, stop, step, square(rising, corner.vdd),
+    body = whole_deck(corner, band, trim, vc, stop, step, square(rising, corner.vdd),
                       window(corner.vdd, first - ENABLE_LEAD, stop + 1e-9),
                       window(corner.vdd, first - ENABLE_LEAD, rising[ZERO_CYCLES] - 1e-9), probes, settled)
     ngspice.progress(f"loop: whole transistor run of {stop * 1e9:.1f} ns, first aligned edge {first * 1e9:.3f} ns")
@@ -237,6 +252,7 @@ def whole_runs(corner, band, vc, kvco, step, suffix):
         "icp_ua": icp * 1e6,
         "kvco_ghz_per_v": kvco / 1e9,
         "band": float(band),
+        "trim": float(trim),
         "vc_v": vc,
         "step_ps": step * 1e12,
     }

@@ -4,8 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-from clamon import ROOT, bench_vco, ngspice, settle
-from clamon.blocks import TRIM, pump_state
+from clamon import ROOT, bench_bias, bench_vco, ngspice, settle
+from clamon.bands import calibrate
+from clamon.blocks import pump_state
 from clamon.measure import crossings
 from clamon.model import Loop, agreement, phase_response
 from clamon.monitor import load_setting
@@ -29,7 +30,6 @@ PACED_START = 2.6e-9
 STEP = 2e-12
 CYCLES = 4
 BAND_STEP = 1.0665
-FIRST_BAND = 7
 START_UP = 0.5e-9
 FIRST_RUN = 3e-9
 DIVIDER_STEP = 4e-12
@@ -134,24 +134,36 @@ def _divider_delay(corner):
     return delay
 
 
-def _fit(corner):
-    middle = corner.vdd / 2
+def _calibrate(corner, levels):
+    """Band and trim code of the calibration logic at DIVIDE, from the ring deck at the corner's presets.
+
+    V_lo and V_hi are measured on the ring deck itself, not read from the fit, so that the trim code does
+    not rest on the quadratic.
+    """
     found = {}
 
-    # find the band nearest the target at mid control
-    # Each run after the first is sized from the frequency that the band steps predict.
-    def band_frequency(band):
-        if found:
-            nearest = min(found, key=lambda known: abs(known - band))
-            stop = _ring_stop(found[nearest] * BAND_STEP ** (band - nearest))
-        else:
+    # size each run from the nearest band measured at V_mid and the band step
+    def frequency(band, preset):
+        if not found:
             stop = FIRST_RUN
-        found[band] = _ring_frequency(corner, band, middle, stop, f"ring_band{band}")
-        return found[band]
+        else:
+            nearest = min(found, key=lambda known: abs(known - band))
+            guess = found[nearest] * BAND_STEP ** (band - nearest)
+            stop = _ring_stop(0.75 * guess if preset == "v_lo" else guess)
+        value = _ring_frequency(corner, band, levels[preset], stop, f"ring_band{band}_{preset}")
+        if preset == "v_mid":
+            found[band] = value
+        return value
 
-    band, f_middle = settle.find_band(band_frequency, TARGET, BANDS, FIRST_BAND, BAND_STEP)
+    calibration = calibrate(frequency, DIVIDE, F_REF)
+    ngspice.progress(f"band {calibration.band} ({calibration.f_mid / 1e9:.4f} GHz at V_mid), "
+                     f"{calibration.f_low / 1e9:.4f} and {calibration.f_high / 1e9:.4f} GHz at V_lo and V_hi, "
+                     f"trim {calibration.code}")
+    return calibration
 
-    # fit f(vc) in that band
+
+def _fit(corner, band, middle, f_middle):
+    # fit f(vc) about V_mid in the band
     voltages = [middle - FIT_STEP, middle, middle + FIT_STEP]
     frequencies = []
     for index, vc in enumerate(voltages):
@@ -160,7 +172,7 @@ def _fit(corner):
             continue
         guess = f_middle * (0.75 if vc < middle else 1.0)
         frequencies.append(_ring_frequency(corner, band, vc, _ring_stop(guess), f"ring_fit{index}"))
-    return band, settle.fit_quadratic(voltages, frequencies), _divider_delay(corner)
+    return settle.fit_quadratic(voltages, frequencies)
 
 
 def _subckt_nodes(netlist, name):
@@ -181,36 +193,38 @@ def _subckt_nodes(netlist, name):
     return sorted(nodes - set(ports) - {"0"})
 
 
-def _loop(corner, icp, coefficients, vc):
+def _loop(corner, icp, coefficients, start, vc):
     _, a1, a2 = coefficients
-    return Loop(icp=icp, kvco=a1 + a2 * (corner.vdd / 2 + vc), n=DIVIDE, f_ref=F_REF, r=5e3 * corner.res_scale,
+    return Loop(icp=icp, kvco=a1 + a2 * (start + vc), n=DIVIDE, f_ref=F_REF, r=5e3 * corner.res_scale,
                 c1=17e-12 * corner.cap_scale, c2=0.57e-12 * corner.cap_scale)
 
 
-def _residue(corner, coefficients):
+def _residue(coefficients, start):
     a0, a1, a2 = coefficients
-    middle = corner.vdd / 2
-    return a0 + a1 * middle + a2 * middle ** 2 - DIVIDE * F_REF
+    return a0 + a1 * start + a2 * start ** 2 - DIVIDE * F_REF
 
 
-def run_cycles(corner, icp, coefficients):
-    """Reference cycles of the settling run: until the model has settled within SETTLED, then LAST more."""
-    predicted = phase_response(_loop(corner, icp, coefficients, corner.vdd / 2), PHASE_STEP, LONGEST,
-                               residue=_residue(corner, coefficients))
+def run_cycles(corner, icp, coefficients, start):
+    """Reference cycles of the settling run: until the model has settled within SETTLED, then LAST more.
+
+    start: the control voltage that the run starts from.
+    """
+    predicted = phase_response(_loop(corner, icp, coefficients, start, start), PHASE_STEP, LONGEST,
+                               residue=_residue(coefficients, start))
     settled = settle.settled_cycle(predicted, SETTLED)
     if settled > LONGEST - LAST:
         raise ngspice.SimulationError(f"the model does not settle within {SETTLED * 1e12:g} ps in {LONGEST} cycles")
     return settled + LAST
 
 
-def _settle_deck(corner, coefficients, delay, step, stop, initial, pace=(40e9, 12e9)):
+def _settle_deck(corner, coefficients, delay, step, stop, initial, trim, start, pace=(40e9, 12e9)):
     vdd = corner.vdd
     a0, a1, a2 = coefficients
-    fdiv = (a0 + a1 * vdd / 2 + a2 * (vdd / 2) ** 2) / DIVIDE
+    fdiv = (a0 + a1 * start + a2 * start ** 2) / DIVIDE
 
     # first feedback edge lands PHASE_STEP after the first reference edge
     phase0 = (-fdiv * (REF_DELAY + PHASE_STEP - delay)) % 1.0
-    trim = _bits(TRIM, 4)
+    trim = _bits(trim, 4)
     held = ["vctrl", "vc"] + [f"xfilter.{node}" for node in _subckt_nodes(corner.netlist, "filter")]
     values = {
         "VDD": f"{vdd:.6g}",
@@ -222,7 +236,7 @@ def _settle_deck(corner, coefficients, delay, step, stop, initial, pace=(40e9, 1
         "PHASE0": f"{phase0:.9f}", "DELAY": f"{delay:.6g}",
         "REF_END": f"{REF_DELAY:.6g}", "PACE_START": f"{PACED_START:.4g}",
         "FINE": f"{pace[0]:.4g}", "COARSE": f"{pace[1]:.4g}",
-        "HELD": " ".join(f"v({node})={vdd / 2:.6g}" for node in held),
+        "HELD": " ".join(f"v({node})={start:.6g}" for node in held),
         "PUMP_STATE": initial,
         "STEP": f"{step:.4g}", "STOP": f"{stop:.6g}",
     }
@@ -230,14 +244,14 @@ def _settle_deck(corner, coefficients, delay, step, stop, initial, pace=(40e9, 1
     return ngspice.fill(DECKS / "settle.spice", values)
 
 
-def _settle(corner, coefficients, delay, stop, initial):
+def _settle(corner, coefficients, delay, stop, initial, trim, start):
     # rerun with a finer pacer and then at short fixed steps if the solver's step collapses
     # A collapse depends on where the steps fall on an edge, so a second paced run with other step sizes can
     # complete (at ff one did where the first collapsed at 52 ns). The fixed steps come last, because they
     # cost about two and four times as much.
     for attempt, (name, step, fine, coarse) in enumerate(SETTLE_RUNS):
         try:
-            deck = _settle_deck(corner, coefficients, delay, step, stop, initial, (fine, coarse))
+            deck = _settle_deck(corner, coefficients, delay, step, stop, initial, trim, start, (fine, coarse))
             _, table = ngspice.run(corner, name, deck, stop=stop, data="settle.dat")
             return table
         except ngspice.SimulationError as error:
@@ -247,25 +261,31 @@ def _settle(corner, coefficients, delay, stop, initial):
 
 
 def run(corner):
-    # fit the ring and divider, then settle the pump, reporting each stage's simulator time
+    # calibrate and fit the ring and divider, then settle the pump, reporting each stage's simulator time
     started = _simulator_seconds()
-    band, coefficients, delay = _fit(corner)
+    levels = bench_bias.levels(corner)
+    middle = levels["v_mid"]
+    ngspice.progress(f"presets {levels['v_lo']:.4f}, {middle:.4f} and {levels['v_hi']:.4f} V")
+    calibration = _calibrate(corner, levels)
+    band, trim = calibration.band, calibration.code
+    coefficients = _fit(corner, band, middle, calibration.f_mid)
+    delay = _divider_delay(corner)
     fitted = _simulator_seconds()
-    ngspice.progress(f"ring and divider fits: {fitted - started:.1f} s of simulator CPU")
+    ngspice.progress(f"calibration, ring and divider fits: {fitted - started:.1f} s of simulator CPU")
     a0, a1, a2 = coefficients
     level = corner.vdd / 2
-    icp, initial = pump_state(corner, level, prefix="")
+    icp, initial = pump_state(corner, middle, trim, prefix="")
     pumped = _simulator_seconds()
     ngspice.progress(f"pump start: {pumped - fitted:.1f} s of simulator CPU")
 
     # run until the model has settled, then the held cycles
-    cycles = run_cycles(corner, icp, coefficients)
+    cycles = run_cycles(corner, icp, coefficients, middle)
 
     # run once more, half as long again, if the run itself had not settled before its held cycles
     for attempt in range(2):
         stop = REF_DELAY + (cycles - 0.5) / F_REF
         ngspice.progress(f"settling run, band {band}, {cycles} cycles, {stop * 1e9:.1f} ns")
-        table = _settle(corner, coefficients, delay, stop, initial)
+        table = _settle(corner, coefficients, delay, stop, initial, trim, middle)
         time = table["time"]
         errors = settle.phase_errors(crossings(time, table["v(ref)"], level),
                                      crossings(time, table["v(fb)"], level))
@@ -291,14 +311,15 @@ def run(corner):
     figures["spur_dbc"] = settle.spur_dbc(ripple, kvco, F_REF)
     figures["kvco_ghz_per_v"] = kvco / 1e9
     figures["band"] = float(band)
+    figures["trim"] = float(trim)
     figures["vc_settled_v"] = vc_settled
     figures["ripple_uv"] = ripple * 1e6
     figures["divider_delay_ps"] = delay * 1e12
-    figures["f_mid_ghz"] = (a0 + a1 * level + a2 * level ** 2) / 1e9
+    figures["f_mid_ghz"] = (a0 + a1 * middle + a2 * middle ** 2) / 1e9
 
     # compare with the sampled model from this corner's pump current and ring fit
-    predicted = phase_response(_loop(corner, icp, coefficients, vc_settled), errors[0], errors.size,
-                               residue=_residue(corner, coefficients))
+    predicted = phase_response(_loop(corner, icp, coefficients, middle, vc_settled), errors[0], errors.size,
+                               residue=_residue(coefficients, middle))
     for cycle in range(0, errors.size, 25):
         ngspice.progress(f"cycle {cycle}: model {predicted[cycle] * 1e12:.2f} ps, run {errors[cycle] * 1e12:.2f} ps")
     figures["agreement_pct"] = agreement(predicted, errors, errors[0])

@@ -4,7 +4,6 @@ import numpy as np
 from clamon import ngspice
 from clamon.measure import edge_times
 
-TRIM = 8
 EDGE = 20e-12
 
 
@@ -18,15 +17,17 @@ def window(vdd, start, stop, inverted=False):
     return f"pwl(0 {low} {start:.6e} {low} {start + EDGE:.6e} {high} {stop:.6e} {high} {stop + EDGE:.6e} {low})"
 
 
-def pump_state(corner, vc, prefix="xip."):
-    """Bias, presets and pump settled from zero at vc, then pulsed up and down.
+def pump_state(corner, vc, trim, prefix="xip."):
+    """Bias, presets and pump settled from zero at vc and trim code trim, then pulsed up and down.
 
     Returns the mean of the up and down currents and .ic lines that start a deck with these blocks
     settled, because the pump's replica amplifier takes about 30 ns to settle from zero. prefix is the
     hierarchical path of the blocks' parent in that deck.
     """
+    if not 1 <= trim <= 15:
+        raise ValueError(f"trim code {trim} lies outside 1 to 15")
     idle, pulse = 40e-9, 10e-9
-    trims = "\n".join(f"Vt{index} t{index} 0 {corner.vdd * bit}" for index, bit in enumerate(bits(TRIM, 4)))
+    trims = "\n".join(f"Vt{index} t{index} 0 {corner.vdd * bit}" for index, bit in enumerate(bits(trim, 4)))
     switches = {"up": (idle, idle + pulse), "dn": (idle + pulse, idle + 2 * pulse)}
     drives = "\n".join(f"V{name}{suffix} {name}{suffix}_src 0 {window(corner.vdd, *times, inverted=bool(suffix))}\n"
                         f"R{name}{suffix} {name}{suffix}_src {name}{suffix} 1k"
@@ -56,7 +57,8 @@ wrdata pump.txt all
     current = table["vctrl#branch"]
     up_current = float(np.mean(current[(t > idle + pulse - 2e-9) & (t < idle + pulse)]))
     down_current = -float(np.mean(current[(t > idle + 2 * pulse - 2e-9) & (t < idle + 2 * pulse)]))
-    ngspice.progress(f"loop: pump up {up_current * 1e6:.2f} uA, down {down_current * 1e6:.2f} uA at {vc:.4f} V")
+    ngspice.progress(f"pump up {up_current * 1e6:.2f} uA, down {down_current * 1e6:.2f} uA at {vc:.4f} V, "
+                     f"trim {trim}")
     if not (up_current > 0 and down_current > 0):
         raise ngspice.SimulationError("pump: up or down current has the wrong sign")
     settled = int(np.searchsorted(t, idle - 0.1e-9))

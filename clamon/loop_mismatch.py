@@ -1,13 +1,11 @@
 """Loop bandwidth over pump and preset mismatch"""
-import re
-
 import numpy as np
 
 from clamon import ROOT, ngspice
+from clamon.bands import gain_q12
 from clamon.settle import average
 
 DECK = ROOT / "benches" / "model_pump_mismatch.spice"
-GAIN_TRIM = ROOT / "rtl" / "gain_trim.sv"
 LEGS = (1, 2, 4, 8)
 CODES = (8, 4, 2, 3)
 START = 30e-9
@@ -26,14 +24,6 @@ SPAN_UNIT = 2048
 
 # Figures printed when a copy's trim clamps or an N has no lock, each on the failing side of its row
 FAILED = {"bw_min_mismatch_mhz": 0.0, "bw_max_mismatch_mhz": 1000.0, "pm_min_mismatch_deg": 0.0}
-
-
-def gain_q12(path=GAIN_TRIM):
-    """The gain trim's G in 1/4096 units, read from the RTL so the two can't drift apart."""
-    found = re.findall(r"parameter\s+int\s+GAIN_Q12\s*=\s*(\d+)", path.read_text())
-    if len(found) != 1:
-        raise ValueError(f"{path}: expected one GAIN_Q12 parameter, found {len(found)}")
-    return int(found[0])
 
 
 def schedule():

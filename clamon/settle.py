@@ -92,36 +92,6 @@ def fit_quadratic(voltages, frequencies):
     return a0, a1, a2
 
 
-def _remembered(measure):
-    """measure(band) called once a band, each result checked; returns the lookup and what it has seen."""
-    seen = {}
-
-    def frequency(band):
-        if band not in seen:
-            value = float(measure(band))
-            if not math.isfinite(value) or value <= 0:
-                raise ValueError(f"band {band}: no frequency")
-            seen[band] = value
-        return seen[band]
-
-    return frequency, seen
-
-
-def choose_band(measure, target, bands=16):
-    """Band whose frequency is closest to target, by bisection on measure(band); higher bands are faster."""
-    frequency, seen = _remembered(measure)
-
-    low, high = 0, bands - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if frequency(middle) < target:
-            low = middle
-        else:
-            high = middle
-    best = min((low, high), key=lambda band: abs(frequency(band) - target))
-    return best, seen[best]
-
-
 def last_delay(clk_edges, out_edges):
     """Delay from the last output edge back to the clock edge just before it."""
     clk = _edges(clk_edges, "clock")
@@ -141,38 +111,3 @@ def settled_cycle(errors, tolerance, reference=0.0):
         raise ValueError("tolerance must be positive and the reference finite")
     outside = np.flatnonzero(np.abs(errors - reference) > tolerance)
     return int(outside[-1] + 1) if outside.size else 0
-
-
-def find_band(measure, target, bands=16, start=7, step=1.07):
-    """Band whose frequency is closest to target, measured outward from start; higher bands are faster.
-
-    Each next band is predicted from the nearest measured one, through the mean ratio per band of those
-    measured (step until two are known), and kept strictly between the bands that bracket the target.
-    """
-    if not 0 <= start < bands or not step > 1:
-        raise ValueError("start must be a band and step above 1")
-    frequency, seen = _remembered(measure)
-
-    band = start
-    for _ in range(bands):
-        frequency(band)
-        below = [known for known in seen if seen[known] < target]
-        above = [known for known in seen if seen[known] >= target]
-        low = max(below) if below else -1
-        high = min(above) if above else bands
-
-        # stop once the target is bracketed by neighbours or lies beyond an end band
-        if high - low == 1:
-            best = min((known for known in (low, high) if known in seen), key=lambda known: abs(seen[known] - target))
-            return best, seen[best]
-
-        # predict from the nearest measured band
-        known = sorted(seen)
-        if len(known) > 1 and seen[known[-1]] > seen[known[0]]:
-            ratio = (seen[known[-1]] / seen[known[0]]) ** (1 / (known[-1] - known[0]))
-        else:
-            ratio = step
-        nearest = min(seen, key=lambda known: abs(math.log(seen[known] / target)))
-        guess = round(nearest + math.log(target / seen[nearest]) / math.log(ratio))
-        band = min(max(guess, low + 1), high - 1)
-    raise ValueError(f"no band found for {target:.4g} Hz in {bands} measurements")

@@ -3,6 +3,7 @@ import numpy as np
 import pytest
 
 from clamon import bands
+from clamon.ngspice import SimulationError
 
 
 def test_limits_take_each_band_extremes():
@@ -225,3 +226,112 @@ def test_segments_reject_phases_of_other_length():
     time, voltage, bounds = stepped([2e9], [3e-9])
     with pytest.raises(ValueError):
         bands.segments(time, [voltage, voltage[:-1]], np.zeros(time.size), 0.35, bounds, 0, 1)
+
+
+# Ring at V_mid over the 16 bands (bench jitter, tt, schematic)
+AT_MID_TT = np.array([1.910, 2.176, 2.331, 2.496, 2.672, 2.860, 3.060, 3.272, 3.498, 3.737, 3.989, 4.256, 4.536,
+                      4.830, 5.137, 5.459]) * 1e9
+
+
+def search(frequencies, n=20):
+    return bands.band_search(lambda band: bands.divided_count(frequencies[band], n))
+
+
+def test_band_search_finds_the_nearest_band():
+    print("band search replica on the tt ring")
+    assert search(AT_MID_TT) == 14
+    assert search(AT_MID_TT, n=10) == 3
+
+    # Band 13 made 5.0 GHz exactly, so it wins over band 14
+    table = AT_MID_TT.copy()
+    table[13] = 5.0e9
+    assert search(table) == 13
+
+
+def test_band_search_ends():
+    assert search(np.full(16, 3e9) * np.linspace(1, 1.1, 16)) == 15
+    assert search(np.full(16, 7e9) * np.linspace(1, 1.1, 16)) == 0
+
+
+def test_divided_count():
+    assert bands.divided_count(5.0e9, 20) == 64
+    assert bands.divided_count(4.99e9, 20) == 63
+    assert bands.divided_count(2.5e9, 10) == 64
+    with pytest.raises(ValueError):
+        bands.divided_count(0.0, 20)
+
+
+def test_gain_is_read_from_the_rtl(tmp_path):
+    assert bands.gain_q12() == 1692
+    garbled = tmp_path / "gain_trim.sv"
+    garbled.write_text("module gain_trim #(parameter int GAIN = 1692) ();\nendmodule\n")
+    with pytest.raises(ValueError, match="GAIN_Q12"):
+        bands.gain_q12(garbled)
+    twice = tmp_path / "twice.sv"
+    twice.write_text("parameter int GAIN_Q12 = 1692,\nparameter int GAIN_Q12 = 846\n")
+    with pytest.raises(ValueError, match="GAIN_Q12"):
+        bands.gain_q12(twice)
+
+
+def test_trim_code_known_answers():
+    print("gain trim replica")
+    assert bands.trim_code(4.8638e9, 5.4132e9, 20) == (4, False)
+
+    # Half the gain doubles the code, and half the gain constant halves it
+    assert bands.trim_code(5.0e9, 5.275e9, 20) == (8, False)
+    assert bands.trim_code(5.0e9, 5.55e9, 20) == (4, False)
+    assert bands.trim_code(5.0e9, 5.275e9, 20, gain=846) == (4, False)
+
+    # Twice N doubles the code
+    assert bands.trim_code(5.0e9, 5.55e9, 10) == (2, False)
+
+
+def test_trim_code_clamps():
+    assert bands.trim_code(5.0e9, 5.0e9, 20) == (15, True)
+    assert bands.trim_code(5.2e9, 5.0e9, 20) == (15, True)
+    assert bands.trim_code(5.0e9, 5.05e9, 20) == (15, True)
+    assert bands.trim_code(3.0e9, 8.0e9, 10) == (1, True)
+
+
+def test_trim_code_rejects_garbled_frequencies():
+    for low, high in ((0.0, 5.0e9), (5.0e9, np.nan), (-5.0e9, 5.5e9), (5.0e9, np.inf)):
+        with pytest.raises(ValueError):
+            bands.trim_code(low, high, 20)
+
+
+def ring(at_mid, low, high, asked):
+    """Ring of a fixed table at V_mid, and low and high at the other presets in every band."""
+    def frequency(band, preset):
+        asked.append((band, preset))
+        return {"v_lo": low, "v_mid": at_mid[band], "v_hi": high}[preset]
+    return frequency
+
+
+def test_calibrate_searches_at_v_mid_and_trims_in_the_band_found():
+    print("calibration on the tt ring at N = 20")
+    asked = []
+    found = bands.calibrate(ring(AT_MID_TT, 4.8638e9, 5.4132e9, asked), 20)
+    assert found == (14, AT_MID_TT[14], 4.8638e9, 5.4132e9, 4)
+    middle = [band for band, preset in asked if preset == "v_mid"]
+    assert len(middle) == len(set(middle))
+    assert asked[-2:] == [(14, "v_lo"), (14, "v_hi")]
+    assert all(preset == "v_mid" for _, preset in asked[:-2])
+
+    # Half the ring gain doubles the code
+    assert bands.calibrate(ring(AT_MID_TT, 5.0e9, 5.275e9, []), 20).code == 8
+
+
+def test_calibrate_fails_on_a_clamp_or_swapped_presets():
+    with pytest.raises(SimulationError, match="clamps"):
+        bands.calibrate(ring(AT_MID_TT, 5.0e9, 5.05e9, []), 20)
+    with pytest.raises(SimulationError, match="clamps"):
+        bands.calibrate(ring(AT_MID_TT, 5.4132e9, 4.8638e9, []), 20)
+
+
+def test_calibrate_fails_on_a_missing_frequency():
+    table = AT_MID_TT.copy()
+    table[8] = np.nan
+    with pytest.raises(ValueError):
+        bands.calibrate(ring(table, 4.8638e9, 5.4132e9, []), 20)
+    with pytest.raises(ValueError):
+        bands.calibrate(ring(AT_MID_TT, 0.0, 5.4132e9, []), 20)

@@ -1,54 +1,8 @@
-"""Jitter bench: calibration replica, kick schedule and device bookkeeping"""
+"""Jitter bench: lock voltage, kick schedule and device bookkeeping"""
 import numpy as np
 import pytest
 
 from clamon import bench_jitter
-
-# Ring at V_mid over the 16 bands (bench jitter, tt, schematic)
-AT_MID_TT = np.array([1.910, 2.176, 2.331, 2.496, 2.672, 2.860, 3.060, 3.272, 3.498, 3.737, 3.989, 4.256, 4.536,
-                      4.830, 5.137, 5.459]) * 1e9
-
-
-def search(frequencies, n=20):
-    return bench_jitter.band_search(lambda band: bench_jitter.divided_count(frequencies[band], n))
-
-
-def test_band_search_finds_the_nearest_band():
-    print("band search replica on the tt ring")
-    assert search(AT_MID_TT) == 14
-    assert search(AT_MID_TT, n=10) == 3
-    # Band 13 made 5.0 GHz exactly, so it wins over band 14
-    table = AT_MID_TT.copy()
-    table[13] = 5.0e9
-    assert search(table) == 13
-
-
-def test_band_search_ends():
-    assert search(np.full(16, 3e9) * np.linspace(1, 1.1, 16)) == 15
-    assert search(np.full(16, 7e9) * np.linspace(1, 1.1, 16)) == 0
-
-
-def test_divided_count():
-    assert bench_jitter.divided_count(5.0e9, 20) == 64
-    assert bench_jitter.divided_count(4.99e9, 20) == 63
-    assert bench_jitter.divided_count(2.5e9, 10) == 64
-    with pytest.raises(ValueError):
-        bench_jitter.divided_count(0.0, 20)
-
-
-def test_trim_code_known_answers():
-    print("gain trim replica")
-    assert bench_jitter.trim_code(4.8638e9, 5.4132e9, 20) == (4, False)
-    # Half the gain doubles the code
-    assert bench_jitter.trim_code(5.0e9, 5.275e9, 20) == (8, False)
-    assert bench_jitter.trim_code(5.0e9, 5.55e9, 20) == (4, False)
-
-
-def test_trim_code_clamps():
-    assert bench_jitter.trim_code(5.0e9, 5.0e9, 20) == (15, True)
-    assert bench_jitter.trim_code(5.2e9, 5.0e9, 20) == (15, True)
-    assert bench_jitter.trim_code(5.0e9, 5.05e9, 20) == (15, True)
-    assert bench_jitter.trim_code(3.0e9, 8.0e9, 10) == (1, True)
 
 
 def test_lock_voltage():

@@ -27,19 +27,23 @@ def test_ring_deck_selects_the_band(tmp_path):
 
 
 def test_settle_deck_holds_the_filter_and_ends_at_stop(tmp_path):
-    text = bench_settle._settle_deck(_corner(tmp_path), COEFFICIENTS, 27.5e-12, 40e-12, 534e-9, ".ic v(xcp.a1)=0.41")
-    assert ".ic v(phase)=0 v(vctrl)=0.35 v(vc)=0.35 v(xfilter.vz)=0.35" in text
+    text = bench_settle._settle_deck(_corner(tmp_path), COEFFICIENTS, 27.5e-12, 40e-12, 534e-9, ".ic v(xcp.a1)=0.41",
+                                     4, 0.3511)
+    assert ".ic v(phase)=0 v(vctrl)=0.3511 v(vc)=0.3511 v(xfilter.vz)=0.3511" in text
     assert "tran 1p 5.34e-07 0 4e-11 uic" in text
     assert ".ic v(xcp.a1)=0.41" in text
     assert "+ delay=2.75e-11 tref=2e-09 tstart=2.6e-09 fine=4e+10 coarse=1.2e+10" in text
-    assert "Vt3 t3_src 0 0.7" in text and "Vt0 t0_src 0 0\n" in text
+
+    # Trim code 4 sets t2 alone
+    for bit, level in enumerate(("0", "0", "0.7", "0")):
+        assert f"Vt{bit} t{bit}_src 0 {level}\n" in text
 
 
 # run length
 def test_run_length_follows_the_loop_speed(tmp_path):
     corner = _corner(tmp_path)
-    cycles = bench_settle.run_cycles(corner, ICP, COEFFICIENTS)
-    slower = bench_settle.run_cycles(_corner(tmp_path, scale=1.2), ICP, COEFFICIENTS)
+    cycles = bench_settle.run_cycles(corner, ICP, COEFFICIENTS, 0.35)
+    slower = bench_settle.run_cycles(_corner(tmp_path, scale=1.2), ICP, COEFFICIENTS, 0.35)
     print(f"run length {cycles} cycles at tt, {slower} with the filter's R and C 20% larger")
 
     # the filter zero sets the slow tail, so 1.44 times R C1 takes about 1.4 times as long to settle
@@ -49,4 +53,4 @@ def test_run_length_follows_the_loop_speed(tmp_path):
 
 def test_run_length_fails_when_the_model_never_settles(tmp_path):
     with pytest.raises(ngspice.SimulationError):
-        bench_settle.run_cycles(_corner(tmp_path), ICP / 1000, COEFFICIENTS)
+        bench_settle.run_cycles(_corner(tmp_path), ICP / 1000, COEFFICIENTS, 0.35)

@@ -79,10 +79,16 @@ def test_decks_fill_completely():
     assert ".tran 2e-12 2.500000e-09 0 2e-12 uic" in search
     assert "Vc14 c14_src 0 0\n" in search and "Vc15 c15_src 0 0.7\n" in search
     assert "Vn2 n2_src 0 0.7\n" in search and "Vn0 n0_src 0 0\n" in search
-    whole = whole_deck(corner, 14, 0.35, 6.5e-9, 2.5e-12, "pwl(0 0 1n 0.7)", 0, 0, ["v(div_clk)"], ".ic v(xip.vz)=0.35")
+    whole = whole_deck(corner, 14, 4, 0.35, 6.5e-9, 2.5e-12, "pwl(0 0 1n 0.7)", 0, 0, ["v(div_clk)"],
+                       ".ic v(xip.vz)=0.35")
     assert ".tran 2.5e-12 6.500000e-09 0 2.5e-12 uic" in whole
-    assert "Vt3 t3_src 0 0.7\n" in whole and "Vt0 t0_src 0 0\n" in whole
     assert "@" not in search + whole
+
+    # Trim code 4 sets t2 alone
+    for bit, level in enumerate(("0", "0", "0.7", "0")):
+        assert f"Vt{bit} t{bit}_src 0 {level}\n" in whole
+    fast = whole_deck(corner, 14, 8, 0.35, 6.5e-9, 2.5e-12, "pwl(0 0 1n 0.7)", 0, 0, ["v(div_clk)"], "")
+    assert "Vt3 t3_src 0 0.7\n" in fast and "Vt2 t2_src 0 0\n" in fast
 
 
 def test_edge_frequency_known_answer():

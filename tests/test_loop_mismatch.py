@@ -9,14 +9,6 @@ FREE = {"up": {1: 10e-6, 2: 20e-6, 4: 40e-6, 8: 80e-6}, "down": {1: 10e-6, 2: 20
         "v_lo": 0.30, "v_hi": 0.40}
 
 
-def test_gain_is_read_from_the_rtl(tmp_path):
-    assert loop_mismatch.gain_q12() == 1692
-    garbled = tmp_path / "gain_trim.sv"
-    garbled.write_text("module gain_trim #(parameter int GAIN = 1692) ();\nendmodule\n")
-    with pytest.raises(ValueError, match="GAIN_Q12"):
-        loop_mismatch.gain_q12(garbled)
-
-
 def test_schedule_holds_up_then_down_at_every_code():
     windows = loop_mismatch.schedule()
     assert [(code, state) for code, state, _, _ in windows] == [(code, state) for code in (8, 4, 2, 3)

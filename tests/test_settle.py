@@ -132,29 +132,6 @@ def test_quadratic_fit_rejects_bad_points(voltages, frequencies):
         settle.fit_quadratic(voltages, frequencies)
 
 
-# band choice
-@pytest.mark.parametrize("target, expected", [(5e9, 11), (5.2e9, 12), (1e9, 0), (9e9, 15), (3.0e9, 7)])
-def test_band_choice_picks_nearest(target, expected):
-    def frequency(band):
-        return 1.45e9 * 1.116 ** band
-
-    calls = []
-
-    def measure(band):
-        calls.append(band)
-        return frequency(band)
-
-    band, found = settle.choose_band(measure, target)
-    assert band == expected
-    assert found == pytest.approx(frequency(expected))
-    assert len(calls) <= 6
-
-
-def test_band_choice_fails_on_dead_ring():
-    with pytest.raises(ValueError):
-        settle.choose_band(lambda band: 0.0, 5e9)
-
-
 # divider delay
 def test_divider_delay_known_answer():
     clk = np.arange(100) * 200e-12
@@ -194,39 +171,3 @@ def test_settled_cycle_takes_the_last_excursion():
 def test_settled_cycle_rejects_garbled(errors, tolerance):
     with pytest.raises(ValueError):
         settle.settled_cycle(errors, tolerance)
-
-
-# band search from a start band
-def _ladder(band):
-    return 1.45e9 * 1.116 ** band
-
-
-@pytest.mark.parametrize("target, expected", [(5e9, 11), (5.2e9, 12), (1e9, 0), (9e9, 15), (3.0e9, 7), (2.9e9, 6)])
-def test_band_search_picks_nearest(target, expected):
-    calls = []
-
-    def measure(band):
-        calls.append(band)
-        return _ladder(band)
-
-    band, found = settle.find_band(measure, target)
-    print(f"target {target / 1e9:.2f} GHz: band {band} after measuring {calls}")
-    assert band == expected
-    assert found == pytest.approx(_ladder(expected))
-    assert len(calls) <= 4
-    assert len(set(calls)) == len(calls)
-
-
-def test_band_search_on_uneven_steps():
-    # steps of 3% up to band 8 and 12% above it, against the search's 7% guess
-    frequencies = [3e9 * 1.03 ** min(band, 8) * 1.12 ** max(band - 8, 0) for band in range(16)]
-    for target in (3.1e9, 4.4e9, 6.5e9):
-        band, _ = settle.find_band(lambda band: frequencies[band], target)
-        assert band == min(range(16), key=lambda known: abs(frequencies[known] - target))
-
-
-def test_band_search_fails_on_dead_ring_or_bad_start():
-    with pytest.raises(ValueError):
-        settle.find_band(lambda band: 0.0, 5e9)
-    with pytest.raises(ValueError):
-        settle.find_band(lambda band: _ladder(band), 5e9, start=16)
