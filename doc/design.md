@@ -107,4 +107,4 @@ In zero mode the reference path is fed by the first ph0 edge that follows the re
 
 ## Loop figures
 
-The filter and pump follow the plan: Icp of about 85 µA at trim code 8, R = 5 kΩ, C1 = 17 pF and C2 = 0.57 pF. The plan assumed a ring gain of 2.5 GHz/V at 5 GHz, which gives a crossover near 8.5 MHz. The first-cut ring has 5.4 GHz/V there (bench loop, tt), so the gain trim sets code 3 to 5 in place of 8. After trim the crossover lies between 7.45 and 9.89 MHz with at least 58.5° of margin over every N at tt, ss and ff (bench model, schematic figures through the sampled plant and the RTL, doc/model.md). The transistor and settling runs keep code 8, where the loop is about twice as fast, because they judge the lock itself and the model's agreement, not the bandwidth. `clamon/model.py` holds the sampled model that the loop and settling benches compare with their runs. It takes each reference edge's pump charge as an impulse into the shunt node, propagates the filter exactly over one reference period and adds the ring cycles that the control voltage and the starting frequency residue give.
+The filter and pump follow the plan: Icp of about 85 µA at trim code 8, R = 5 kΩ, C1 = 17 pF and C2 = 0.57 pF. The plan assumed a ring gain of 2.5 GHz/V at 5 GHz, which gives a crossover near 8.5 MHz. The first-cut ring has 5.4 GHz/V there (bench loop, tt), so the gain trim sets code 3 to 5 in place of 8. After trim the crossover lies between 7.45 and 9.89 MHz with at least 58.5° of margin over every N at tt, ss and ff (bench model, schematic figures through the sampled plant and the RTL, doc/model.md). The transistor and settling runs set their band and trim code as the logic does at N = 20, from the ring at the presets (codes 4, 6 and 3 at tt, ss and ff, see Calibrated operating point). `clamon/model.py` holds the sampled model that the loop and settling benches compare with their runs. It takes each reference edge's pump charge as an impulse into the shunt node, propagates the filter exactly over one reference period and adds the ring cycles that the control voltage and the starting frequency residue give.
