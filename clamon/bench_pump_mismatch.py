@@ -1,16 +1,19 @@
 """Pump under mismatch bench"""
 import numpy as np
 
-from clamon import ROOT, mismatch, ngspice
+from clamon import ROOT, bench_bias, mismatch, ngspice
+from clamon.bands import gain_q12
 from clamon.bench_pump import edges
+from clamon.calibration import calibrated
+from clamon.loop_mismatch import trim_code
 from clamon.pump import average, charge, extremes, static_error
 
 DECK = ROOT / "benches" / "pump_mismatch.spice"
 CELLS = ("pfd", "cp", "bias", "presets")
 COPIES = 20
 SEED = 1
-TRIM = 4
-TARGET = 44e-6
+N = 20
+F_REF = 250e6
 RAMP = 0.5e-9
 ENABLE = 5e-9
 SETTLE = 30e-9
@@ -86,15 +89,6 @@ def spans(table, count, end):
     return found
 
 
-def trim_for(span, span_free, code_free):
-    """Trim code that holds Icp Kvco / N: the seed-free code scaled by the preset spans, as the gain
-    trim does with the same ring. None where the logic would flag a clamp."""
-    if not (span > 0 and span_free > 0 and code_free > 0):
-        raise ValueError("preset spans and the seed-free code must be positive")
-    code = int(np.floor(code_free * span_free / span + 0.5))
-    return code if 1 <= code <= 15 else None
-
-
 def measure(table, trims, res_scale):
     """Per copy: charges at each offset, static error, up and down currents and the preset current."""
     rows = []
@@ -120,31 +114,32 @@ def copies_run(corner, trims, name, seed=None):
     return measure(table, trims, corner.res_scale)
 
 
-def start_spans(corner, count, name, seed):
+def start_spans(corner, count, trim, name, seed):
     """Preset spans of every copy from a short run of the same deck, which draws the same offsets."""
-    body, stop = deck(corner, [TRIM] * count, stop=SPAN_STOP)
+    body, stop = deck(corner, [trim] * count, stop=SPAN_STOP)
     _, table = ngspice.run(corner, name, body, stop=stop, data="pump_mismatch.txt", seed=seed)
     return spans(table, count, SPAN_STOP)
 
 
 def run(corner):
-    # Find the seed-free code whose current is nearest the pump current that the trim sets at lock
-    ngspice.progress(f"pump_mismatch {corner.name}: seed-free copy, trim {TRIM}")
-    free = copies_run(corner, [TRIM], "pump_free")[0]
-    code_free = TARGET / ((free["up"] + free["down"]) / 2 / TRIM)
-    code = trim_for(1.0, 1.0, code_free)
-    if code != TRIM:
-        ngspice.progress(f"seed-free copy again at trim {code}, nearest {TARGET * 1e6:.0f} uA")
-        free = copies_run(corner, [code], "pump_free_trim")[0]
+    # Find the band and trim that calibration reaches at N = 20, from the seed-free ring at the presets
+    ngspice.progress(f"pump_mismatch {corner.name}: calibration at N = {N}")
+    calibration = calibrated(corner, bench_bias.levels(corner), N)
+    gain = (calibration.f_high - calibration.f_low) / F_REF
+    g_q12 = gain_q12()
+    if trim_code(N, gain, 1.0, g_q12) != calibration.code:
+        raise ngspice.SimulationError(f"the copies' trim arithmetic gives {trim_code(N, gain, 1.0, g_q12)}, "
+                                      f"the calibration {calibration.code}")
+    free = copies_run(corner, [calibration.code], "pump_free")[0]
     ngspice.progress(f"free: trim {free['trim']}, up {free['up'] * 1e6:.2f} uA, down {free['down'] * 1e6:.2f} uA, "
                      f"static error {free['error'] * 1e12:+.2f} ps, preset {free['preset'] * 1e6:.3f} uA")
 
-    # Find each copy's trim from its preset span, then run the copies at those codes
+    # Trim each copy by the logic's arithmetic on its own preset span, then run the copies at those codes
     ngspice.progress(f"pump_mismatch {corner.name}: {COPIES} copies with {mismatch.SIGMA_V * 1e3:.0f} mV "
                      f"on every device of {', '.join(CELLS)}, seed {SEED}")
     seeded, _ = mismatch.seeded(corner, SEED, CELLS)
-    found = start_spans(seeded, COPIES, "pump_spans", SEED)
-    codes = [trim_for(span, free["span"], code_free) for span in found]
+    found = start_spans(seeded, COPIES, calibration.code, "pump_spans", SEED)
+    codes = [trim_code(N, gain, span / free["span"], g_q12) for span in found]
     clamped = sum(code is None for code in codes)
     trims = [code if code is not None else (15 if span < free["span"] else 1) for code, span in zip(codes, found)]
     rows = copies_run(seeded, trims, "pump_copies", seed=SEED)
@@ -161,4 +156,5 @@ def run(corner):
     return {"static_error_ps": max(abs(row["error"]) for row in rows) * 1e12,
             "static_error_free_ps": abs(free["error"]) * 1e12,
             "updown_max_pct": max(200 * abs(row["up"] - row["down"]) / (row["up"] + row["down"]) for row in rows),
-            "ratio_low_pct": 100 * low, "ratio_high_pct": 100 * high, "trim_clamped": float(clamped)}
+            "ratio_low_pct": 100 * low, "ratio_high_pct": 100 * high, "trim_clamped": float(clamped),
+            "trim": float(calibration.code), "band": float(calibration.band)}

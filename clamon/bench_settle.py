@@ -4,17 +4,15 @@ from pathlib import Path
 
 import numpy as np
 
-from clamon import ROOT, bench_bias, bench_vco, ngspice, settle
-from clamon.bands import calibrate
+from clamon import ROOT, bench_bias, ngspice, settle
+from clamon.calibration import calibrated, ring_frequency, ring_stop
 from clamon.blocks import pump_state
 from clamon.measure import crossings
 from clamon.model import Loop, agreement, phase_response
-from clamon.monitor import load_setting
 
 TARGET = 5e9
 F_REF = 250e6
 DIVIDE = 20
-BANDS = 16
 FIT_STEP = 0.15
 PHASE_STEP = 200e-12
 REF_DELAY = 2e-9
@@ -27,11 +25,6 @@ LONGEST = 750
 SETTLE_RUNS = (("settle", 40e-12, 40e9, 12e9), ("settle_fine", 30e-12, 50e9, 15e9),
                ("settle_5ps", 5e-12, 40e9, 12e9), ("settle_2.5ps", 2.5e-12, 40e9, 12e9))
 PACED_START = 2.6e-9
-STEP = 2e-12
-CYCLES = 4
-BAND_STEP = 1.0665
-START_UP = 0.5e-9
-FIRST_RUN = 3e-9
 DIVIDER_STEP = 4e-12
 DIVIDER_STOP = 7.2e-9
 DIVIDER_START = 1e-9
@@ -45,54 +38,6 @@ def _simulator_seconds():
 
 def _bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
-
-
-def _ring_deck(corner, band, vc, stop, step):
-    vdd = corner.vdd
-    values = {"VDD": f"{vdd:.6g}", "VC": f"{vc:.6g}", "N4": f"{vdd * _bits(DIVIDE, 5)[4]:.6g}",
-              "STEP": f"{step:.4g}", "STOP": f"{stop:.4g}"}
-
-    # enable the capacitor elements above the band, and load the monitor's buses for the band and N
-    values.update({f"C{element}": f"{vdd if element > band else 0:.6g}" for element in range(1, BANDS)})
-    values.update(bench_vco.held_levels(load_setting(band, DIVIDE), vdd))
-    return ngspice.fill(DECKS / "settle_ring.spice", values)
-
-
-def _ring_run(corner, band, vc, stop, name):
-    # rerun once at half the step if the solver's step collapses
-    for step in (STEP, STEP / 2):
-        try:
-            _, table = ngspice.run(corner, name if step == STEP else f"{name}_half",
-                                   _ring_deck(corner, band, vc, stop, step), levels=("ring",), stop=stop,
-                                   data="ring.dat")
-            return table
-        except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or step < STEP:
-                raise
-            ngspice.progress(f"{name} collapsed at {step * 1e12:.1f} ps steps, rerunning at half")
-
-
-def _ring_frequency(corner, band, vc, stop, name):
-    # run once more, half as long again, if the guess was too short
-    stop = float(f"{stop:.4g}")
-    for attempt in range(2):
-        table = _ring_run(corner, band, vc, stop, name)
-        edges = crossings(table["time"], table["v(clk)"], corner.vdd / 2)
-        if edges.size >= CYCLES + 2:
-            break
-        ngspice.progress(f"{name}: {edges.size} rising edges in {stop * 1e9:.2f} ns")
-        stop = float(f"{1.5 * stop:.4g}")
-    else:
-        raise ngspice.SimulationError(f"{name}: ring made {edges.size} rising edges, fewer than {CYCLES + 2}")
-    edges = edges[-(CYCLES + 1):]
-    frequency = CYCLES / (edges[-1] - edges[0])
-    ngspice.progress(f"band {band} at {vc:.4f} V: {frequency / 1e9:.4f} GHz")
-    return frequency
-
-
-def _ring_stop(guess):
-    # start-up and two more cycles than are measured, at 80% of the guessed frequency
-    return START_UP + (CYCLES + 2) / (0.8 * guess)
 
 
 def _divider_run(corner, step, name):
@@ -134,34 +79,6 @@ def _divider_delay(corner):
     return delay
 
 
-def _calibrate(corner, levels):
-    """Band and trim code of the calibration logic at DIVIDE, from the ring deck at the corner's presets.
-
-    V_lo and V_hi are measured on the ring deck itself, not read from the fit, so that the trim code does
-    not rest on the quadratic.
-    """
-    found = {}
-
-    # size each run from the nearest band measured at V_mid and the band step
-    def frequency(band, preset):
-        if not found:
-            stop = FIRST_RUN
-        else:
-            nearest = min(found, key=lambda known: abs(known - band))
-            guess = found[nearest] * BAND_STEP ** (band - nearest)
-            stop = _ring_stop(0.75 * guess if preset == "v_lo" else guess)
-        value = _ring_frequency(corner, band, levels[preset], stop, f"ring_band{band}_{preset}")
-        if preset == "v_mid":
-            found[band] = value
-        return value
-
-    calibration = calibrate(frequency, DIVIDE, F_REF)
-    ngspice.progress(f"band {calibration.band} ({calibration.f_mid / 1e9:.4f} GHz at V_mid), "
-                     f"{calibration.f_low / 1e9:.4f} and {calibration.f_high / 1e9:.4f} GHz at V_lo and V_hi, "
-                     f"trim {calibration.code}")
-    return calibration
-
-
 def _fit(corner, band, middle, f_middle):
     # fit f(vc) about V_mid in the band
     voltages = [middle - FIT_STEP, middle, middle + FIT_STEP]
@@ -171,7 +88,7 @@ def _fit(corner, band, middle, f_middle):
             frequencies.append(f_middle)
             continue
         guess = f_middle * (0.75 if vc < middle else 1.0)
-        frequencies.append(_ring_frequency(corner, band, vc, _ring_stop(guess), f"ring_fit{index}"))
+        frequencies.append(ring_frequency(corner, band, vc, ring_stop(guess), f"ring_fit{index}", DIVIDE))
     return settle.fit_quadratic(voltages, frequencies)
 
 
@@ -266,7 +183,7 @@ def run(corner):
     levels = bench_bias.levels(corner)
     middle = levels["v_mid"]
     ngspice.progress(f"presets {levels['v_lo']:.4f}, {middle:.4f} and {levels['v_hi']:.4f} V")
-    calibration = _calibrate(corner, levels)
+    calibration = calibrated(corner, levels, DIVIDE)
     band, trim = calibration.band, calibration.code
     coefficients = _fit(corner, band, middle, calibration.f_mid)
     delay = _divider_delay(corner)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from clamon import bench_settle, ngspice
+from clamon import bench_settle, calibration, ngspice
 from clamon.corner import Corner
 
 # ring fit and pump current of bench settle at tt
@@ -19,7 +19,7 @@ def _corner(tmp_path, vdd=0.7, scale=1.0):
 
 # bench decks
 def test_ring_deck_selects_the_band(tmp_path):
-    lines = bench_settle._ring_deck(_corner(tmp_path), 14, 0.35, 2e-9, 2e-12).splitlines()
+    lines = calibration.ring_deck(_corner(tmp_path), 14, 0.35, 2e-9, 2e-12, 20).splitlines()
     assert "Vc14 c14 0 0" in lines
     assert "Vc15 c15 0 0.7" in lines
     assert "Vvc vc 0 0.35" in lines

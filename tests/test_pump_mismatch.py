@@ -88,18 +88,6 @@ def test_deck_gives_each_copy_its_trim(tmp_path):
         bench.deck(corner(tmp_path), [4, 16])
 
 
-def test_trim_follows_the_preset_span():
-    assert bench.trim_for(0.1, 0.1, 4.0) == 4
-    assert bench.trim_for(0.1, 0.1, 4.6) == 5
-    assert bench.trim_for(0.05, 0.1, 4.0) == 8
-    assert bench.trim_for(0.2, 0.1, 4.0) == 2
-    assert bench.trim_for(0.4, 0.1, 4.0) == 1
-    assert bench.trim_for(0.025, 0.1, 4.0) is None
-    assert bench.trim_for(1.0, 0.1, 4.0) is None
-    with pytest.raises(ValueError):
-        bench.trim_for(0.0, 0.1, 4.0)
-
-
 def copies_table(charges, spans):
     """Ammeter currents that deliver the given charge a cycle, as 1 ns pulses, and flat presets."""
     time = np.linspace(0, bench.SETTLE + len(bench.OFFSETS_PS) * bench.PERIOD, 20001)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from clamon import ROOT, bench_drift, bench_jitter, bench_settle, bench_vco, ngspice
+from clamon import ROOT, bench_drift, bench_jitter, bench_settle, bench_vco, calibration, ngspice
 from clamon.corner import Corner
 from clamon.monitor import load_setting
 
@@ -153,7 +153,7 @@ def test_vco_deck_fills_with_the_load_bits():
 def test_settle_ring_deck_loads_the_band_at_n20(tmp_path):
     print("bench settle loads band 5 as the table gives it at N = 20")
     assert load_setting(5, 20) != load_setting(5, 10)
-    text = bench_settle._ring_deck(_corner(tmp_path), 5, 0.35, 2e-9, 2e-12)
+    text = calibration.ring_deck(_corner(tmp_path), 5, 0.35, 2e-9, 2e-12, 20)
     for name, level in bench_vco.held_levels(load_setting(5, bench_settle.DIVIDE), 0.7).items():
         bit = name[-1]
         assert f"Vld{bit} lds{bit} 0 {level}\n" in text

@@ -8,7 +8,7 @@ The detector, pump, bias and presets decide two figures that device offsets move
 
 Bench `pump_mismatch` (`python -m clamon pump_mismatch`, deck benches/pump_mismatch.spice) runs 20 copies of detector, pump, bias and presets in one ngspice session with seed 1, so copy k is the k-th draw of that session. Each copy has its own reference buffers on ref and fb through 1 kΩ, the filter cell on vctrl, and the presets in loop mode with the V-to-I stage on vc, as in the IP. vctrl starts at VDD/2 and the filter holds it there within a few millivolts.
 
-Each copy runs at the trim code that the gain trim would choose for it. Without mismatch the trim sets the code whose current is nearest 44 µA, the pump current at lock in the model bench at tt. The ring carries no offsets, so with mismatch the trim code follows 1/(V_hi − V_lo). A short run of the same deck, which draws the same offsets, gives each copy's preset span, and the copy's code is round(c_free·span_free/span), where c_free is the seed-free code before rounding. A code outside 1 to 15 is a clamp, which the logic flags. The bench then runs that copy at 15 or 1 and prints the number of clamps.
+Each copy runs at the trim code that the gain trim would choose for it. The bench first calibrates the seed-free ring at N = 20 as the logic does (`clamon.calibration`): the band search at V_mid, then the ring at V_lo and V_hi of the corner's presets in the band found, and the code from the logic's arithmetic. The ring carries no offsets, so with mismatch the ring gain D between the presets scales with the copy's V_hi − V_lo. A short run of the same deck, which draws the same offsets, gives each copy's preset span, and the copy's code is (G·N + D')//(2D') with D' = D·span/span_free, as the logic computes it. A code outside 1 to 15 is a clamp, which the logic flags. The bench then runs that copy at 15 or 1 and prints the number of clamps.
 
 After 30 ns of start-up, ref and fb arrive together, then fb 30 ps late and then 30 ps early, one reference cycle each. The charge into vctrl over each cycle (from 1 ns before the reference edge, 4 ns long) gives:
 
