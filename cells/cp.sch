@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Charge pump with replica} -200 -420 0 0 0.4 0.4 {}
+T {Charge pump with dump-node feedback} -200 -420 0 0 0.4 0.4 {}
 T {9 fins: held on, matches the leg switch drop} -100 -90 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 0 0 0 0 {name=Npb0 model=pmos_rvt l=20n nfin=9}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=pbr}
@@ -173,9 +173,9 @@ C {lab_pin.sym} 920 1010 0 0 {name=l109 lab=vctrl}
 C {lab_pin.sym} 880 1040 0 0 {name=l110 lab=dn}
 C {lab_pin.sym} 920 1070 0 0 {name=l111 lab=sd}
 C {lab_pin.sym} 920 1040 0 0 {name=l112 lab=vss}
-T {8 fins: steers the idle current to vdd} 1100 950 0 0 0.15 0.15 {}
+T {8 fins: sinks the idle up current from dump, matches Nnsw1} 1100 950 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 1200 1040 0 0 {name=Nnsw2 model=nmos_rvt l=20n nfin=8}
-C {lab_pin.sym} 1220 1010 0 0 {name=l113 lab=vdd}
+C {lab_pin.sym} 1220 1010 0 0 {name=l113 lab=dump}
 C {lab_pin.sym} 1180 1040 0 0 {name=l114 lab=dnb}
 C {lab_pin.sym} 1220 1070 0 0 {name=l115 lab=sd}
 C {lab_pin.sym} 1220 1040 0 0 {name=l116 lab=vss}
@@ -197,52 +197,16 @@ C {lab_pin.sym} 320 1270 0 0 {name=l125 lab=su}
 C {lab_pin.sym} 280 1300 0 0 {name=l126 lab=upb}
 C {lab_pin.sym} 320 1330 0 0 {name=l127 lab=vctrl}
 C {lab_pin.sym} 320 1300 0 0 {name=l128 lab=vdd}
-T {24 fins: steers the idle current to vss} 500 1210 0 0 0.15 0.15 {}
+T {24 fins: feeds the idle up current into dump, matches Npsw1} 500 1210 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 600 1300 0 0 {name=Npsw2 model=pmos_rvt l=20n nfin=24}
 C {lab_pin.sym} 620 1270 0 0 {name=l129 lab=su}
 C {lab_pin.sym} 580 1300 0 0 {name=l130 lab=up}
-C {lab_pin.sym} 620 1330 0 0 {name=l131 lab=vss}
+C {lab_pin.sym} 620 1330 0 0 {name=l131 lab=dump}
 C {lab_pin.sym} 620 1300 0 0 {name=l132 lab=vdd}
-T {8 fins: 1/4 replica of the up unit} 800 1210 0 0 0.15 0.15 {}
-C {sym/pfet.sym} 900 1300 0 0 {name=Npr1 model=pmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 920 1270 0 0 {name=l133 lab=vdd}
-C {lab_pin.sym} 880 1300 0 0 {name=l134 lab=vp}
-C {lab_pin.sym} 920 1330 0 0 {name=l135 lab=rpu}
-C {lab_pin.sym} 920 1300 0 0 {name=l136 lab=vdd}
-T {8 fins: replica stack} 1100 1210 0 0 0.15 0.15 {}
-C {sym/pfet.sym} 1200 1300 0 0 {name=Npr2 model=pmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 1220 1270 0 0 {name=l137 lab=rpu}
-C {lab_pin.sym} 1180 1300 0 0 {name=l138 lab=vp}
-C {lab_pin.sym} 1220 1330 0 0 {name=l139 lab=rsu}
-C {lab_pin.sym} 1220 1300 0 0 {name=l140 lab=vdd}
-T {6 fins: replica switch, held on} 1400 1210 0 0 0.15 0.15 {}
-C {sym/pfet.sym} 1500 1300 0 0 {name=Npr3 model=pmos_rvt l=20n nfin=6}
-C {lab_pin.sym} 1520 1270 0 0 {name=l141 lab=rsu}
-C {lab_pin.sym} 1480 1300 0 0 {name=l142 lab=vss}
-C {lab_pin.sym} 1520 1330 0 0 {name=l143 lab=r}
-C {lab_pin.sym} 1520 1300 0 0 {name=l144 lab=vdd}
-T {2 fins: replica switch, held on} -100 1470 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 0 1560 0 0 {name=Nnr3 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 20 1530 0 0 {name=l145 lab=r}
-C {lab_pin.sym} -20 1560 0 0 {name=l146 lab=vdd}
-C {lab_pin.sym} 20 1590 0 0 {name=l147 lab=rsd}
-C {lab_pin.sym} 20 1560 0 0 {name=l148 lab=vss}
-T {8 fins: 1/4 replica of the down unit} 200 1470 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 300 1560 0 0 {name=Nnr1 model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 320 1530 0 0 {name=l149 lab=rsd}
-C {lab_pin.sym} 280 1560 0 0 {name=l150 lab=nd}
-C {lab_pin.sym} 320 1590 0 0 {name=l151 lab=rsn}
-C {lab_pin.sym} 320 1560 0 0 {name=l152 lab=vss}
-T {8 fins: replica stack} 500 1470 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 600 1560 0 0 {name=Nnr2 model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 620 1530 0 0 {name=l153 lab=rsn}
-C {lab_pin.sym} 580 1560 0 0 {name=l154 lab=nd}
-C {lab_pin.sym} 620 1590 0 0 {name=l155 lab=vss}
-C {lab_pin.sym} 620 1560 0 0 {name=l156 lab=vss}
 T {2 fins slvt: input works down to 0.15 V} 800 1470 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 900 1560 0 0 {name=Nna1 model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 920 1530 0 0 {name=l157 lab=a1}
-C {lab_pin.sym} 880 1560 0 0 {name=l158 lab=r}
+C {lab_pin.sym} 880 1560 0 0 {name=l158 lab=dump}
 C {lab_pin.sym} 920 1590 0 0 {name=l159 lab=tn}
 C {lab_pin.sym} 920 1560 0 0 {name=l160 lab=vss}
 T {2 fins slvt: input works down to 0.15 V} 1100 1470 0 0 0.15 0.15 {}
@@ -269,7 +233,7 @@ C {lab_pin.sym} 320 1790 0 0 {name=l173 lab=vdd}
 C {lab_pin.sym} 280 1820 0 0 {name=l174 lab=a2}
 C {lab_pin.sym} 320 1850 0 0 {name=l175 lab=a2}
 C {lab_pin.sym} 320 1820 0 0 {name=l176 lab=vdd}
-T {2 fins slvt: sources the r-side current} 500 1730 0 0 0.15 0.15 {}
+T {2 fins slvt: sources the dump-side current} 500 1730 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 600 1820 0 0 {name=Npa3 model=pmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 620 1790 0 0 {name=l177 lab=vdd}
 C {lab_pin.sym} 580 1820 0 0 {name=l178 lab=a1}
@@ -296,7 +260,7 @@ C {lab_pin.sym} 1520 1820 0 0 {name=l192 lab=vss}
 T {2 fins slvt: input works up to VDD - 0.15 V} -100 1990 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 0 2080 0 0 {name=Npb3 model=pmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 20 2050 0 0 {name=l193 lab=tp}
-C {lab_pin.sym} -20 2080 0 0 {name=l194 lab=r}
+C {lab_pin.sym} -20 2080 0 0 {name=l194 lab=dump}
 C {lab_pin.sym} 20 2110 0 0 {name=l195 lab=b1}
 C {lab_pin.sym} 20 2080 0 0 {name=l196 lab=vdd}
 T {2 fins slvt: input works up to VDD - 0.15 V} 200 1990 0 0 0.15 0.15 {}
@@ -323,7 +287,7 @@ C {lab_pin.sym} 1220 2050 0 0 {name=l209 lab=b2}
 C {lab_pin.sym} 1180 2080 0 0 {name=l210 lab=b2}
 C {lab_pin.sym} 1220 2110 0 0 {name=l211 lab=vss}
 C {lab_pin.sym} 1220 2080 0 0 {name=l212 lab=vss}
-T {2 fins slvt: sinks the r-side current} 1400 1990 0 0 0.15 0.15 {}
+T {2 fins slvt: sinks the dump-side current} 1400 1990 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 1500 2080 0 0 {name=Nnb3 model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 1520 2050 0 0 {name=l213 lab=vp}
 C {lab_pin.sym} 1480 2080 0 0 {name=l214 lab=b1}
@@ -371,21 +335,9 @@ C {lab_pin.sym} 960 2830 0 0 {name=l242 lab=vss}
 C {capa.sym} 1120 2800 0 0 {name=Cw8 value=\{cwire\} m=1}
 C {lab_pin.sym} 1120 2770 0 0 {name=l243 lab=su}
 C {lab_pin.sym} 1120 2830 0 0 {name=l244 lab=vss}
-C {capa.sym} 1280 2800 0 0 {name=Cw9 value=\{cwire\} m=1}
-C {lab_pin.sym} 1280 2770 0 0 {name=l245 lab=rpu}
-C {lab_pin.sym} 1280 2830 0 0 {name=l246 lab=vss}
-C {capa.sym} 1440 2800 0 0 {name=Cw10 value=\{cwire\} m=1}
-C {lab_pin.sym} 1440 2770 0 0 {name=l247 lab=rsu}
-C {lab_pin.sym} 1440 2830 0 0 {name=l248 lab=vss}
 C {capa.sym} 0 3060 0 0 {name=Cw11 value=\{cwire\} m=1}
-C {lab_pin.sym} 0 3030 0 0 {name=l249 lab=r}
+C {lab_pin.sym} 0 3030 0 0 {name=l249 lab=dump}
 C {lab_pin.sym} 0 3090 0 0 {name=l250 lab=vss}
-C {capa.sym} 160 3060 0 0 {name=Cw12 value=\{cwire\} m=1}
-C {lab_pin.sym} 160 3030 0 0 {name=l251 lab=rsd}
-C {lab_pin.sym} 160 3090 0 0 {name=l252 lab=vss}
-C {capa.sym} 320 3060 0 0 {name=Cw13 value=\{cwire\} m=1}
-C {lab_pin.sym} 320 3030 0 0 {name=l253 lab=rsn}
-C {lab_pin.sym} 320 3090 0 0 {name=l254 lab=vss}
 C {capa.sym} 480 3060 0 0 {name=Cw14 value=\{cwire\} m=1}
 C {lab_pin.sym} 480 3030 0 0 {name=l255 lab=a1}
 C {lab_pin.sym} 480 3090 0 0 {name=l256 lab=vss}
@@ -453,9 +405,17 @@ C {capa.sym} 640 3580 0 0 {name=Cw35 value=\{cwire\} m=1}
 C {lab_pin.sym} 640 3550 0 0 {name=l297 lab=tb3}
 C {lab_pin.sym} 640 3610 0 0 {name=l298 lab=vss}
 C {capa.sym} 800 3580 0 0 {name=Cc value=\{0.5p*cap_scale\} m=1}
-T {0.5 pF: dominant pole of the replica loop} 760 3500 0 0 0.15 0.15 {}
+T {0.5 pF: dominant pole of the dump loop} 760 3500 0 0 0.15 0.15 {}
 C {lab_pin.sym} 800 3550 0 0 {name=l299 lab=vdd}
-C {lab_pin.sym} 800 3610 0 0 {name=l300 lab=vp}
+C {lab_pin.sym} 800 3610 0 0 {name=l300 lab=vpz}
+C {res.sym} 800 3800 0 0 {name=Rz value=\{20k*res_scale\} m=1}
+T {20k: zero under the crossover, because dump integrates as vp does} 760 3720 0 0 0.15 0.15 {}
+C {lab_pin.sym} 800 3770 0 0 {name=l323 lab=vpz}
+C {lab_pin.sym} 800 3830 0 0 {name=l324 lab=vp}
+C {capa.sym} 960 3580 0 0 {name=Cdump value=\{1p*cap_scale\} m=1}
+T {1 pF: dump moves 2 mV over 50 ps of one-sided pulse at 44 uA} 920 3500 0 0 0.15 0.15 {}
+C {lab_pin.sym} 960 3550 0 0 {name=l321 lab=dump}
+C {lab_pin.sym} 960 3610 0 0 {name=l322 lab=vss}
 T {wire load on every driven net} -200 -380 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=up}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=upb}
@@ -504,3 +464,6 @@ C {lab_pin.sym} 480 4430 0 0 {name=l318 lab=vss}
 C {capa.sym} 640 4400 0 0 {name=Cw40 value=\{cwire\} m=1}
 C {lab_pin.sym} 640 4370 0 0 {name=l319 lab=plr3}
 C {lab_pin.sym} 640 4430 0 0 {name=l320 lab=vss}
+C {capa.sym} 800 4400 0 0 {name=Cw41 value=\{cwire\} m=1}
+C {lab_pin.sym} 800 4370 0 0 {name=l325 lab=vpz}
+C {lab_pin.sym} 800 4430 0 0 {name=l326 lab=vss}
