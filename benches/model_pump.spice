@@ -1,11 +1,12 @@
 * Pump currents by trim code over the control window
 
-* Two pumps, one with up held on and one with down held on, each fed by its own bias cell. Both
-* outputs sit on the stepped control node through their own ammeters, and the presets stay on that
+* One pump with down held on, fed by its own bias cell. Held on alone, the up current runs away, because
+* between pulses the pump's amplifier sets it equal to the down current on the dump node, and only
+* there. The output sits on the stepped control node through an ammeter, and the presets stay on that
 * node in loop mode with the ring's V-to-I as their load, as in the IP.
 
 * Step the control and the trim code in one transient from zero, because the operating point of the
-* pump's replica loop does not converge at ff, so a DC sweep fails there.
+* pump's amplifier loop does not converge at ff, so a DC sweep fails there.
 .options rshunt=1e11 method=gear
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -33,26 +34,15 @@ Rt1 t1_src t1 1k
 Rt2 t2_src t2 1k
 Rt3 t3_src t3 1k
 
-* switch states held: up on in pump a, down on in pump b
+* down held on
 Vhigh high_src vss {vdd}
 Vlow low_src vss 0
-Rupa high_src upa 1k
-Rupba low_src upba 1k
-Rdna low_src dna 1k
-Rdnba high_src dnba 1k
 Rupb low_src upb 1k
 Rupbb high_src upbb 1k
 Rdnb high_src dnb 1k
 Rdnbb low_src dnbb 1k
 
-* up pump
-Xbiasa en ib_cpa ib_prea vdd vss bias
-Vmeta vx vca 0
-Xcpa upa upba dna dnba t0 t1 t2 t3 ib_cpa vca vdd vss cp
-Xprea ib_prea sel sel vca vcra vdd vss presets
-Xvtoia vcra vbpa vbna vdd vss ring_vtoi
-
-* down pump
+* pump
 Xbiasb en ib_cpb ib_preb vdd vss bias
 Vmetb vx vcb 0
 Xcpb upb upbb dnb dnbb t0 t1 t2 t3 ib_cpb vcb vdd vss cp
@@ -64,5 +54,5 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran @STEP@ @STOP@ 0 @STEP@ uic
-wrdata pump.txt v(vx) i(vmeta) i(vmetb)
+wrdata pump.txt v(vx) i(vmetb)
 .endc

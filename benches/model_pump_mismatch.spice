@@ -20,7 +20,7 @@ Xpresets ib_pre low low out vc vdd vss presets
 Xvtoi vc vbp vbn vdd vss ring_vtoi
 .ends
 
-* Start from zero with uic and a supply ramp, because the operating point of the pump's replica loop
+* Start from zero with uic and a supply ramp, because the operating point of the pump's dump loop
 * does not converge at ff
 .options rshunt=1e11 method=gear
 Vdd vdd 0 pwl(0 0 @RAMP@ {vdd})
@@ -33,7 +33,7 @@ Vx vx vss @CONTROL@
 Vgrid grid 0 pwl(@GRID@)
 Rgrid grid 0 1k
 
-* up and then down held on at each trim leg in turn
+* up and down paired and then down alone at each trim leg in turn
 Vup ups 0 pwl(@UP@)
 Vupb upbs 0 pwl(@UPB@)
 Vdn dns 0 pwl(@DN@)

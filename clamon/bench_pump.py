@@ -2,10 +2,12 @@
 
 The pump's ibias is fed by a 10 uA current source ramped with the supply, standing in for the bias
 cell's ib_cp output until that cell is in the library. Every run starts from zero with uic, because
-the operating point of the replica loop fails to converge at ff.
+the operating point of the pump's amplifier loop fails to converge at ff. Held on alone, the up current
+runs away from the down current that the amplifier matches it to on the dump node between pulses, so
+the up current is measured in pulsed operation, from the charges of the detector run.
 """
 from clamon import ngspice
-from clamon.pump import average, charge, mismatch_pct, overlap, transfer
+from clamon.pump import average, charge, mismatch_pct, overlap, static_error, transfer
 
 TRIM = 8
 BIAS = 10e-6
@@ -16,7 +18,7 @@ AVERAGE = 2e-9
 PERIOD = 4e-9
 EDGE = 15e-12
 OFFSETS_PS = (0, 10, -10, 30, -30)
-STATES = {"up": (1, 0), "dn": (0, 1), "off": (0, 0)}
+STATES = {"dn": (0, 1), "off": (0, 0)}
 
 
 def trim_pins(vdd_net="vdd"):
@@ -53,7 +55,7 @@ def static_run(corner):
         body += f"Vm_{state} vx vc_{state} 0\n"
         body += (f"Xcp_{state} up_{state} upb_{state} dn_{state} dnb_{state} {trim_pins()} "
                  f"ib_{state} vc_{state} vdd vss cp\n")
-    # Run with the replica settling before each window's last 2 ns
+    # Run with the pump settling before each window's last 2 ns
     stop = ends["lo"]
     body += f"""
 .control
@@ -61,7 +63,7 @@ set num_threads=1
 tran 5p {stop:.4e} 0 5p uic
 set wr_singlescale
 set wr_vecnames
-wrdata static.txt i(Vm_up) i(Vm_dn) i(Vm_off)
+wrdata static.txt i(Vm_dn) i(Vm_off)
 .endc
 """
     ngspice.progress(f"pump {corner.name}: static currents at trim {TRIM}")
@@ -69,20 +71,15 @@ wrdata static.txt i(Vm_up) i(Vm_dn) i(Vm_off)
     time = table["time"]
     # Average each state's current at the end of each level
     figures = {}
-    ups, dns, leaks = [], [], []
+    leaks = []
     for name in ("lo", "mid", "hi"):
         start, end = ends[name] - AVERAGE, ends[name]
-        # Ammeter current runs from vx into the pump, so the up current reads negative
-        i_up = -average(time, table["i(vm_up)"], start, end)
+        # Ammeter current runs from vx into the pump
         i_dn = average(time, table["i(vm_dn)"], start, end)
         i_off = average(time, table["i(vm_off)"], start, end)
-        figures[f"i_up_{name}_ua"] = i_up * 1e6
         figures[f"i_dn_{name}_ua"] = i_dn * 1e6
-        ups.append(i_up)
-        dns.append(i_dn)
         if name != "mid":
             leaks.append(abs(i_off))
-    figures["mismatch_max_pct"] = mismatch_pct(ups, dns)
     figures["leak_na"] = max(leaks) * 1e9
     return figures
 
@@ -147,6 +144,13 @@ wrdata detector.txt v(up) v(dn) i(Vm)
     figures["charge_ratio_10_30"] = ratio
     figures["sign_ok"] = sign
     figures["gain_ua"] = (charges[30] - charges[-30]) / 60e-12 * 1e6
+
+    # Take up and down from the charge over 30 ps of lead and lag
+    error, up, down = static_error(charges[0], charges[30], charges[-30], 30e-12)
+    figures["i_up_pulsed_ua"] = up * 1e6
+    figures["i_dn_pulsed_ua"] = down * 1e6
+    figures["mismatch_pulsed_pct"] = mismatch_pct([up], [down])
+    figures["static_error_ps"] = error * 1e12
     return figures
 
 

@@ -19,18 +19,18 @@ def window(vdd, start, stop, inverted=False):
 
 
 def pump_state(corner, vc, prefix="xip."):
-    """Bias, presets and pump settled from zero at vc, then pulsed up and down.
+    """Bias, presets and pump settled from zero at vc, then down held on.
 
-    Returns the mean of the up and down currents and .ic lines that start a deck with these blocks
-    settled, because the pump's replica amplifier takes about 30 ns to settle from zero. prefix is the
-    hierarchical path of the blocks' parent in that deck.
+    Returns the down current, which the pump's amplifier sets the up current equal to on the dump node
+    between pulses, and .ic lines that start a deck with these blocks settled, because the amplifier
+    takes about 30 ns to settle from zero. prefix is the hierarchical path of the blocks' parent in that
+    deck.
     """
     idle, pulse = 40e-9, 10e-9
     trims = "\n".join(f"Vt{index} t{index} 0 {corner.vdd * bit}" for index, bit in enumerate(bits(TRIM, 4)))
-    switches = {"up": (idle, idle + pulse), "dn": (idle + pulse, idle + 2 * pulse)}
-    drives = "\n".join(f"V{name}{suffix} {name}{suffix}_src 0 {window(corner.vdd, *times, inverted=bool(suffix))}\n"
-                        f"R{name}{suffix} {name}{suffix}_src {name}{suffix} 1k"
-                        for name, times in switches.items() for suffix in ("", "b"))
+    drives = "\n".join(f"Vdn{suffix} dn{suffix}_src 0 {window(corner.vdd, idle, idle + pulse, inverted=bool(suffix))}\n"
+                        f"Rdn{suffix} dn{suffix}_src dn{suffix} 1k" for suffix in ("", "b"))
+    drives += f"\nVup up 0 0\nVupb upb 0 {corner.vdd}"
     body = f"""
 Vdd vdd 0 {{vdd}}
 Ven en_src 0 {{vdd}}
@@ -43,7 +43,7 @@ Xbias en ib_cp ib_pre vdd 0 bias
 Xcp up upb dn dnb t0 t1 t2 t3 ib_cp vctrl vdd 0 cp
 Xpresets ib_pre sel sel vctrl vc vdd 0 presets
 .options method=gear rshunt=1e11
-.tran 10p {idle + 2 * pulse:.6e} 0 10p uic
+.tran 10p {idle + pulse:.6e} 0 10p uic
 .control
 run
 set wr_singlescale
@@ -51,19 +51,18 @@ set wr_vecnames
 wrdata pump.txt all
 .endc
 """
-    _, table = ngspice.run(corner, "pump", body, stop=idle + 2 * pulse, data="pump.txt")
+    _, table = ngspice.run(corner, "pump", body, stop=idle + pulse, data="pump.txt")
     t = table["time"]
     current = table["vctrl#branch"]
-    up_current = float(np.mean(current[(t > idle + pulse - 2e-9) & (t < idle + pulse)]))
-    down_current = -float(np.mean(current[(t > idle + 2 * pulse - 2e-9) & (t < idle + 2 * pulse)]))
-    ngspice.progress(f"loop: pump up {up_current * 1e6:.2f} uA, down {down_current * 1e6:.2f} uA at {vc:.4f} V")
-    if not (up_current > 0 and down_current > 0):
-        raise ngspice.SimulationError("pump: up or down current has the wrong sign")
+    down_current = -float(np.mean(current[(t > idle + pulse - 2e-9) & (t < idle + pulse)]))
+    ngspice.progress(f"loop: pump down {down_current * 1e6:.2f} uA at {vc:.4f} V, up matched to it")
+    if not down_current > 0:
+        raise ngspice.SimulationError("pump: down current has the wrong sign")
     settled = int(np.searchsorted(t, idle - 0.1e-9))
     conditions = [f"v({prefix}{name})={table[name][settled]:.6f}" for name in table
                   if name.split(".")[0] in ("xbias", "xcp", "xpresets", "ib_cp", "ib_pre") and "#" not in name]
     lines = [".ic " + " ".join(conditions[index:index + 6]) for index in range(0, len(conditions), 6)]
-    return (up_current + down_current) / 2, "\n".join(lines)
+    return down_current, "\n".join(lines)
 
 
 def first_steady_edge(edges, period, after):

@@ -11,8 +11,7 @@ GAIN_TRIM = ROOT / "rtl" / "gain_trim.sv"
 LEGS = (1, 2, 4, 8)
 CODES = (8, 4, 2, 3)
 START = 30e-9
-UP_HOLD = 20e-9
-DOWN_HOLD = 6e-9
+HOLD = 10e-9
 AVERAGE = 2e-9
 SETTLED = 0.02
 STEP = 100e-12
@@ -37,19 +36,18 @@ def gain_q12(path=GAIN_TRIM):
 
 
 def schedule():
-    """Hold windows (code, state, start, end): up and then down held on at each code of CODES in turn.
+    """Hold windows (code, state, start, end): down held on at each code of CODES in turn.
 
-    The smallest leg is taken as code 3 less code 2, because at code 1 the replica loop of a copy with a
-    low bias current still rings after 20 ns (copy 6 at tt, 2.4 to 3.2 uA).
+    Held on alone, the up current runs away from the down current that the pump's amplifier matches it
+    to on the dump node between pulses, so only down is held and the up legs are taken equal to it.
+    The smallest leg is taken as code 3 less code 2.
     """
     windows = []
     time = 0.0
     for code in CODES:
-        hold = START if not windows else UP_HOLD
-        windows.append((code, "up", time, time + hold))
+        hold = START if not windows else HOLD
+        windows.append((code, "down", time, time + hold))
         time += hold
-        windows.append((code, "down", time, time + DOWN_HOLD))
-        time += DOWN_HOLD
     return windows
 
 
@@ -99,7 +97,7 @@ def deck(vdd, control, count, step=STEP):
 
 
 def read(table, count, windows):
-    """Per copy: up and down currents (A) of each leg, and V_lo and V_hi at the end of the run.
+    """Per copy: up and down currents (A) of each leg, up equal to down, and V_lo and V_hi at the end of the run.
 
     A missing column, a current of the wrong sign or one still moving by more than 2% fails, as does a
     code 3 that gives no more than code 2.
@@ -110,23 +108,22 @@ def read(table, count, windows):
         names = (f"i(v.x{index}.vm)", f"v(x{index}.xpresets.vlo)", f"v(x{index}.xpresets.vhi)")
         if time is None or any(name not in table for name in names):
             raise ngspice.SimulationError(f"pump legs: copy {index} lacks a column")
-        currents = {"up": {}, "down": {}}
+        down = {}
         for code, state, _, end in windows:
-            # The ammeter reads current into the pump, so the up current reads negative
-            sign = -1 if state == "up" else 1
-            last = sign * average(time, table[names[0]], end - AVERAGE, end)
-            before = sign * average(time, table[names[0]], end - 2 * AVERAGE, end - AVERAGE)
+            # The ammeter reads current into the pump
+            last = average(time, table[names[0]], end - AVERAGE, end)
+            before = average(time, table[names[0]], end - 2 * AVERAGE, end - AVERAGE)
             if not last > 0:
                 raise ngspice.SimulationError(f"pump legs: copy {index}, code {code} {state} has the wrong sign")
             if abs(last - before) > SETTLED * last:
                 raise ngspice.SimulationError(f"pump legs: copy {index}, code {code} {state} still moves "
                                               f"({before * 1e6:.2f} to {last * 1e6:.2f} uA)")
-            currents[state][code] = last
-        for state in currents:
-            smallest = currents[state].pop(3) - currents[state][2]
-            if not smallest > 0:
-                raise ngspice.SimulationError(f"pump legs: copy {index}, code 3 {state} gives no more than code 2")
-            currents[state][1] = smallest
+            down[code] = last
+        smallest = down.pop(3) - down[2]
+        if not smallest > 0:
+            raise ngspice.SimulationError(f"pump legs: copy {index}, code 3 down gives no more than code 2")
+        down[1] = smallest
+        currents = {"up": dict(down), "down": down}
         end = windows[-1][3]
         v_lo = average(time, table[names[1]], end - AVERAGE, end)
         v_hi = average(time, table[names[2]], end - AVERAGE, end)

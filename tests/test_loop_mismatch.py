@@ -17,10 +17,9 @@ def test_gain_is_read_from_the_rtl(tmp_path):
         loop_mismatch.gain_q12(garbled)
 
 
-def test_schedule_holds_up_then_down_at_every_code():
+def test_schedule_holds_down_at_every_code():
     windows = loop_mismatch.schedule()
-    assert [(code, state) for code, state, _, _ in windows] == [(code, state) for code in (8, 4, 2, 3)
-                                                                for state in ("up", "down")]
+    assert [(code, state) for code, state, _, _ in windows] == [(code, "down") for code in (8, 4, 2, 3)]
     assert all(a[3] == b[2] for a, b in zip(windows, windows[1:]))
     assert windows[0][3] == loop_mismatch.START
 
@@ -29,14 +28,14 @@ def test_sources_step_the_bits_of_each_leg():
     windows = loop_mismatch.schedule()
     texts = loop_mismatch.sources(0.7, windows)
     # Bit 3 is on for code 8 alone, which comes first; bit 0 rises for code 3 at the end
-    end = next(end for code, state, _, end in windows if code == 8 and state == "down")
+    end = next(end for code, state, _, end in windows if code == 8)
     assert [float(value) for value in texts["TRIM3"].split()] == pytest.approx(
         [0, 0.7, end, 0.7, end + loop_mismatch.EDGE, 0])
-    start = next(start for code, state, start, _ in windows if code == 3 and state == "up")
+    start = next(start for code, state, start, _ in windows if code == 3)
     assert [float(value) for value in texts["TRIM0"].split()] == pytest.approx(
         [0, 0, start, 0, start + loop_mismatch.EDGE, 0.7])
-    assert texts["UP"].split()[:2] == ["0", "0.7"] and texts["UPB"].split()[:2] == ["0", "0"]
-    assert texts["DN"].split()[:2] == ["0", "0"] and texts["DNB"].split()[:2] == ["0", "0.7"]
+    assert texts["UP"] == "0 0" and texts["UPB"] == "0 0.7"
+    assert texts["DN"] == "0 0.7" and texts["DNB"] == "0 0"
 
 
 def test_grid_covers_the_start_and_each_switching_instant():
@@ -46,7 +45,7 @@ def test_grid_covers_the_start_and_each_switching_instant():
     for _, _, start, _ in windows[1:]:
         assert np.sum((times > start) & (times < start + loop_mismatch.GRID_AFTER)) >= 10
     assert np.sum(times < loop_mismatch.START_GRID_END) >= 100
-    assert np.sum((times > 20e-9) & (times < 29e-9)) == 0
+    assert np.sum((times > 10e-9) & (times < 29e-9)) == 0
 
 
 def test_deck_fills_every_placeholder():
@@ -56,29 +55,28 @@ def test_deck_fills_every_placeholder():
     assert stop == pytest.approx(loop_mismatch.schedule()[-1][3])
 
 
-def legs_table(scale_up=1.0, drift=0.0, sign=1.0, code3=3):
-    """Ammeter record with each code's up current scale_up x code x 10 uA, down 10 uA a unit of code."""
+def legs_table(scale=1.0, drift=0.0, sign=1.0, code3=3):
+    """Ammeter record with each code's down current scale x code x 10 uA."""
     windows = loop_mismatch.schedule()
     time, current = [], []
     for code, state, start, end in windows:
         grid = np.linspace(start, end, 81)[1:]
         time += list(grid)
-        value = 10e-6 * (code3 if code == 3 else code) * (scale_up if state == "up" else 1)
-        value *= -sign if state == "up" else sign
+        value = sign * 10e-6 * (code3 if code == 3 else code) * scale
         current += list(value * (1 + drift * (grid - end) / 1e-9))
     time = np.array(time)
     return {"time": time, "i(v.x1.vm)": np.array(current), "v(x1.xpresets.vlo)": np.full_like(time, 0.3),
             "v(x1.xpresets.vhi)": np.full_like(time, 0.4)}
 
 
-def test_read_gives_each_leg_both_ways():
+def test_read_gives_each_leg_and_up_equal_to_down():
     print("leg currents from a known ammeter record")
-    row = loop_mismatch.read(legs_table(scale_up=1.5), 1, loop_mismatch.schedule())[0]
-    assert row["up"][4] == pytest.approx(60e-6)
-    assert row["down"][4] == pytest.approx(40e-6)
-    assert row["up"][8] == pytest.approx(120e-6)
-    assert row["up"][1] == pytest.approx(15e-6)
-    assert row["down"][1] == pytest.approx(10e-6)
+    row = loop_mismatch.read(legs_table(scale=1.5), 1, loop_mismatch.schedule())[0]
+    assert row["down"][4] == pytest.approx(60e-6)
+    assert row["down"][8] == pytest.approx(120e-6)
+    assert row["down"][1] == pytest.approx(15e-6)
+    assert row["down"][2] == pytest.approx(30e-6)
+    assert row["up"] == row["down"] and row["up"] is not row["down"]
     assert sorted(row["up"]) == [1, 2, 4, 8]
     assert (row["v_lo"], row["v_hi"]) == pytest.approx((0.3, 0.4))
 

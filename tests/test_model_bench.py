@@ -11,17 +11,16 @@ SETTINGS = np.linspace(0.15, 0.55, 7)
 
 
 def pump_run(scale=1.0, drift=0.0, offset=0.0, settings=SETTINGS):
-    """Stepped pump run with up = 10 uA x code x scale and down = 10 uA x code, flat in each hold."""
+    """Stepped pump run with down = 10 uA x code x scale, rising 20% a volt of control, flat in each hold."""
     windows = bench_model.pump_schedule(settings)
-    time, control, meter_a, meter_b = [], [], [], []
+    time, control, meter = [], [], []
     for code, index, start, end in windows:
         grid = np.linspace(start, end, 41)[1:]
         time += list(grid)
         control += [settings[index] + offset] * grid.size
-        meter_a += list(-10e-6 * code * scale * (1 + settings[index] - 0.35) * (1 + drift * (grid - end) / 1e-9))
-        meter_b += [10e-6 * code] * grid.size
-    return {"time": np.array(time), "v(vx)": np.array(control), "i(vmeta)": np.array(meter_a),
-            "i(vmetb)": np.array(meter_b)}
+        meter += list(10e-6 * code * scale * (1 + 0.2 * (settings[index] - 0.35))
+                      * (1 + drift * (grid - end) / 1e-9))
+    return {"time": np.array(time), "v(vx)": np.array(control), "i(vmetb)": np.array(meter)}
 
 
 def fixed_results(table):
@@ -38,7 +37,7 @@ def test_pump_deck_has_only_known_placeholders():
     text = ngspice.fill(bench_model.PUMP_DECK, {"CONTROL": control, "TRIM0": bits[0], "TRIM1": bits[1],
                                                 "TRIM2": bits[2], "TRIM3": bits[3], "GRID": grid,
                                                 "STEP": "400p", "STOP": "1u"})
-    assert "Xcpa" in text and "Xcpb" in text and "tran 400p 1u 0 400p uic" in text
+    assert "Xcpb" in text and "Xcpa" not in text and "tran 400p 1u 0 400p uic" in text
     assert f"Vgrid grid 0 pwl({grid})" in text
 
 
@@ -85,11 +84,12 @@ def test_pump_sources_step_the_bits_of_each_code():
 def test_pump_tables_signs_and_codes():
     print("pump tables from a known stepped run")
     up, down = bench_model.read_pump(pump_run(scale=2.0), SETTINGS, bench_model.pump_schedule(SETTINGS))
-    assert up.shape == (15, 7)
-    assert up[7, 3] == pytest.approx(160e-6)
-    assert down[7, 3] == pytest.approx(80e-6)
-    assert up[14, -1] == pytest.approx(300e-6 * 1.2)
-    assert up[0, 0] < up[0, -1] and down[0, 0] == down[0, -1]
+    assert down.shape == (15, 7)
+    assert down[7, 3] == pytest.approx(160e-6)
+    assert down[14, -1] == pytest.approx(300e-6 * 1.04)
+    assert down[0, 0] < down[0, -1]
+    # Up follows down, the current that the dump node matches it to
+    assert np.array_equal(up, down) and up is not down
 
 
 def test_pump_tables_garbled_or_unsettled_fail():
@@ -101,7 +101,7 @@ def test_pump_tables_garbled_or_unsettled_fail():
     with pytest.raises(ngspice.SimulationError, match="sign"):
         bench_model.read_pump(pump_run(scale=-1.0), SETTINGS, windows)
     table = pump_run()
-    del table["i(vmetb)"]
+    del table["v(vx)"]
     with pytest.raises(ngspice.SimulationError, match="column"):
         bench_model.read_pump(table, SETTINGS, windows)
 
