@@ -404,16 +404,20 @@ C {lab_pin.sym} 480 3610 0 0 {name=l296 lab=vss}
 C {capa.sym} 640 3580 0 0 {name=Cw35 value=\{cwire\} m=1}
 C {lab_pin.sym} 640 3550 0 0 {name=l297 lab=tb3}
 C {lab_pin.sym} 640 3610 0 0 {name=l298 lab=vss}
-C {capa.sym} 800 3580 0 0 {name=Cc value=\{0.5p*cap_scale\} m=1}
-T {0.5 pF: dominant pole of the dump loop} 760 3500 0 0 0.15 0.15 {}
+C {capa.sym} 800 3580 0 0 {name=Cc value=\{1p*cap_scale\} m=1}
+T {1 pF: dominant pole of the dump loop} 760 3500 0 0 0.15 0.15 {}
 C {lab_pin.sym} 800 3550 0 0 {name=l299 lab=vdd}
 C {lab_pin.sym} 800 3610 0 0 {name=l300 lab=vpz}
-C {res.sym} 800 3800 0 0 {name=Rz value=\{20k*res_scale\} m=1}
-T {20k: zero under the crossover, because dump integrates as vp does} 760 3720 0 0 0.15 0.15 {}
+C {res.sym} 800 3800 0 0 {name=Rz value=\{15k*res_scale\} m=1}
+T {15k: zero near 10 MHz under the crossover, because dump integrates as vp does} 760 3720 0 0 0.15 0.15 {}
 C {lab_pin.sym} 800 3770 0 0 {name=l323 lab=vpz}
 C {lab_pin.sym} 800 3830 0 0 {name=l324 lab=vp}
-C {capa.sym} 960 3580 0 0 {name=Cdump value=\{1p*cap_scale\} m=1}
-T {1 pF: dump moves 2 mV over 50 ps of one-sided pulse at 44 uA} 920 3500 0 0 0.15 0.15 {}
+C {capa.sym} 1120 3580 0 0 {name=Cp value=\{0.1p*cap_scale\} m=1}
+T {0.1 pF: slows the step through Rz, so a 250 ps one-sided pulse moves the up current 1%} 1080 3500 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1120 3550 0 0 {name=l327 lab=vdd}
+C {lab_pin.sym} 1120 3610 0 0 {name=l328 lab=vp}
+C {capa.sym} 960 3580 0 0 {name=Cdump value=\{2p*cap_scale\} m=1}
+T {2 pF: puts the loop crossover between the zero and the pole of Rz and Cp at every code} 920 3500 0 0 0.15 0.15 {}
 C {lab_pin.sym} 960 3550 0 0 {name=l321 lab=dump}
 C {lab_pin.sym} 960 3610 0 0 {name=l322 lab=vss}
 T {wire load on every driven net} -200 -380 0 0 0.15 0.15 {}
