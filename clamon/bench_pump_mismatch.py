@@ -13,7 +13,8 @@ TRIM = 4
 TARGET = 44e-6
 RAMP = 0.5e-9
 ENABLE = 5e-9
-SETTLE = 30e-9
+# Long enough for the dump loop of a copy with a low bias current at a high trim code to settle from zero
+SETTLE = 60e-9
 PERIOD = 4e-9
 OFFSET_PS = 30
 OFFSETS_PS = (0, OFFSET_PS, -OFFSET_PS)

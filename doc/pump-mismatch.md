@@ -10,7 +10,7 @@ Bench `pump_mismatch` (`python -m clamon pump_mismatch`, deck benches/pump_misma
 
 Each copy runs at the trim code that the gain trim would choose for it. Without mismatch the trim sets the code whose current is nearest 44 µA, the pump current at lock in the model bench at tt. The ring carries no offsets, so with mismatch the trim code follows 1/(V_hi − V_lo). A short run of the same deck, which draws the same offsets, gives each copy's preset span, and the copy's code is round(c_free·span_free/span), where c_free is the seed-free code before rounding. A code outside 1 to 15 is a clamp, which the logic flags. The bench then runs that copy at 15 or 1 and prints the number of clamps.
 
-After 30 ns of start-up, ref and fb arrive together, then fb 30 ps late and then 30 ps early, one reference cycle each. The charge into vctrl over each cycle (from 1 ns before the reference edge, 4 ns long) gives:
+After 60 ns of start-up, which the dump loop of a copy with a low bias current at a high trim code needs, ref and fb arrive together, then fb 30 ps late and then 30 ps early, one reference cycle each. The charge into vctrl over each cycle (from 1 ns before the reference edge, 4 ns long) gives:
 
 | Figure | Meaning |
 |---|---|
