@@ -17,14 +17,14 @@ C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=xau}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=rst}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=xu}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vdd}
-T {2 fins: clears the arming node on reset} 500 -90 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 600 0 0 0 {name=Nnu1 model=nmos_rvt l=20n nfin=2}
+T {4 fins: clears the arming node within a gate delay} 500 -90 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 600 0 0 0 {name=Nnu1 model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=xu}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=rst}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-T {3 fins: overpowers the stacked keeper on reset} 800 -90 0 0 0.15 0.15 {}
-C {sym/pfet.sym} 900 0 0 0 {name=Npu3 model=pmos_rvt l=20n nfin=3}
+T {5 fins: overpowers the stacked keeper within a gate delay} 800 -90 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 900 0 0 0 {name=Npu3 model=pmos_rvt l=20n nfin=5}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=xu}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=upi}
@@ -77,14 +77,14 @@ C {lab_pin.sym} 1520 230 0 0 {name=l45 lab=up}
 C {lab_pin.sym} 1480 260 0 0 {name=l46 lab=upi}
 C {lab_pin.sym} 1520 290 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1520 260 0 0 {name=l48 lab=vss}
-T {4 fins: pass gate aligns the inverted output} -100 430 0 0 0.15 0.15 {}
-C {sym/pfet.sym} 0 520 0 0 {name=Npu7 model=pmos_rvt l=20n nfin=4}
+T {2 fins: pass gate, slow enough to balance the switching charge} -100 430 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 0 520 0 0 {name=Npu7 model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 20 490 0 0 {name=l49 lab=upi}
 C {lab_pin.sym} -20 520 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} 20 550 0 0 {name=l51 lab=upb}
 C {lab_pin.sym} 20 520 0 0 {name=l52 lab=vdd}
-T {4 fins: pass gate aligns the inverted output} 200 430 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 300 520 0 0 {name=Nnu7 model=nmos_rvt l=20n nfin=4}
+T {2 fins: pass gate, slow enough to balance the switching charge} 200 430 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 300 520 0 0 {name=Nnu7 model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 320 490 0 0 {name=l53 lab=upb}
 C {lab_pin.sym} 280 520 0 0 {name=l54 lab=vdd}
 C {lab_pin.sym} 320 550 0 0 {name=l55 lab=upi}
@@ -101,14 +101,14 @@ C {lab_pin.sym} 920 490 0 0 {name=l61 lab=xad}
 C {lab_pin.sym} 880 520 0 0 {name=l62 lab=rst}
 C {lab_pin.sym} 920 550 0 0 {name=l63 lab=xd}
 C {lab_pin.sym} 920 520 0 0 {name=l64 lab=vdd}
-T {2 fins: clears the arming node on reset} 1100 430 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 1200 520 0 0 {name=Nnd1 model=nmos_rvt l=20n nfin=2}
+T {4 fins: clears the arming node within a gate delay} 1100 430 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1200 520 0 0 {name=Nnd1 model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 1220 490 0 0 {name=l65 lab=xd}
 C {lab_pin.sym} 1180 520 0 0 {name=l66 lab=rst}
 C {lab_pin.sym} 1220 550 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 1220 520 0 0 {name=l68 lab=vss}
-T {3 fins: overpowers the stacked keeper on reset} 1400 430 0 0 0.15 0.15 {}
-C {sym/pfet.sym} 1500 520 0 0 {name=Npd3 model=pmos_rvt l=20n nfin=3}
+T {5 fins: overpowers the stacked keeper within a gate delay} 1400 430 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1500 520 0 0 {name=Npd3 model=pmos_rvt l=20n nfin=5}
 C {lab_pin.sym} 1520 490 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 1480 520 0 0 {name=l70 lab=xd}
 C {lab_pin.sym} 1520 550 0 0 {name=l71 lab=dni}
@@ -185,25 +185,25 @@ C {lab_pin.sym} 1520 1010 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} 1480 1040 0 0 {name=l118 lab=dn}
 C {lab_pin.sym} 1520 1070 0 0 {name=l119 lab=ra}
 C {lab_pin.sym} 1520 1040 0 0 {name=l120 lab=vdd}
-T {2 fins: reset NAND} -100 1210 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 0 1300 0 0 {name=Nnr1 model=nmos_rvt l=20n nfin=2}
+T {3 fins: reset NAND, fires once the switch gates have swung} -100 1210 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 0 1300 0 0 {name=Nnr1 model=nmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 20 1270 0 0 {name=l121 lab=ra}
 C {lab_pin.sym} -20 1300 0 0 {name=l122 lab=up}
 C {lab_pin.sym} 20 1330 0 0 {name=l123 lab=rm}
 C {lab_pin.sym} 20 1300 0 0 {name=l124 lab=vss}
-T {2 fins: reset NAND} 200 1210 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 300 1300 0 0 {name=Nnr2 model=nmos_rvt l=20n nfin=2}
+T {3 fins: reset NAND, fires once the switch gates have swung} 200 1210 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 300 1300 0 0 {name=Nnr2 model=nmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 320 1270 0 0 {name=l125 lab=rm}
 C {lab_pin.sym} 280 1300 0 0 {name=l126 lab=dn}
 C {lab_pin.sym} 320 1330 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 320 1300 0 0 {name=l128 lab=vss}
-T {1 fin: slow reset rise sets the 30 ps overlap at ff} 500 1210 0 0 0.15 0.15 {}
-C {sym/pfet.sym} 600 1300 0 0 {name=Npr3 model=pmos_rvt l=20n nfin=1}
+T {4 fins: raises the reset with no added delay} 500 1210 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 600 1300 0 0 {name=Npr3 model=pmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 620 1270 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 580 1300 0 0 {name=l130 lab=ra}
 C {lab_pin.sym} 620 1330 0 0 {name=l131 lab=rst}
 C {lab_pin.sym} 620 1300 0 0 {name=l132 lab=vdd}
-T {1 fin: slow reset rise sets the 30 ps overlap at ff} 800 1210 0 0 0.15 0.15 {}
+T {1 fin: holds the reset while disabled} 800 1210 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 900 1300 0 0 {name=Npr4 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 920 1270 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 880 1300 0 0 {name=l134 lab=en}
