@@ -10,4 +10,4 @@ The overlap is made of gate delays only, and gate delays move by 1.8 to 2.2 time
 
 ## Status
 
-Open. The reset path has no delay inverters, and the 1-fin pull-up of the enable gate that drives the four reset gates sets the width. The pump bench now gives 33.2 ps at ff, 45.0 ps at tt and 63.0 ps at ss. The ff limit is kept, because a shorter overlap would open a dead zone, and the ss width is listed as a miss. A delay whose current rises with temperature, such as a PTAT-starved stage, could bring the ss width down.
+Met at ss, missed at ff. The reset NAND now reads the switch gates and the path behind it has no added delay (doc/attempts/pump-mismatch-5.md), which gives 21.8, 29.4 and 40.6 ps at ff, tt and ss (bench pump, schematic). The transfer stays linear at every corner (10-to-30 ps charge ratio 0.335, 0.335 and 0.336), so this pump does not need the plan's 30 ps at ff to keep a dead zone shut. The ff-to-ss spread is still the gate delays' 1.9 times.

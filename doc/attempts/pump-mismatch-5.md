@@ -1,0 +1,43 @@
+# Pump under mismatch, attempt 5
+
+Row static_error_mismatch. The lever is the detector's reset overlap, which turns any difference between the up and down currents into charge at zero phase.
+
+## Change
+
+The reset now follows the pump's switches. The reset NAND of the detector reads up and dn, which are switch gates themselves: up turns off the up side's dump switch (Npsw2) and dn turns on the down switch (Nnsw1), and each is the later of its side's two gate signals. The NAND therefore fires only once both switches have turned on, at whatever speed the corner gives their drivers. The path behind the NAND used to carry a deliberately slow 1-fin pull-up that stretched the overlap to 30 ps at ff. That delay is gone, and every gate of the path is sized to return the reset within one gate delay, so the overlap is the switch gates' swing plus the four gates of the loop.
+
+The upb pass gate went from 4 to 2 fins to cut the switching charge. It loads upi less, so up rises about 3 ps sooner at tt (142.0 against 145.1 ps after the reference edge, detector deck of bench pump on scratch netlists) and the up side's dump switch turns off sooner, which evens the charge of the two sides. A pass gate of 1 fin left upb later than up and the transfer lost its linearity (doc/failures/pump-reset-early-sense.md).
+
+| Device (pfd) | Fins before | Fins after | Role |
+|---|---|---|---|
+| Npr3 | 1 | 4 | reset pull-up, no added delay |
+| Nnr1, Nnr2 | 2 | 3 | reset NAND pull-down |
+| Nnu1, Nnd1 | 2 | 4 | arming-node clear |
+| Npu3, Npd3 | 3 | 5 | output pull-up against the keeper |
+| Npu7, Nnu7 | 4 | 2 | upb pass gate |
+
+The output switches in the pump are unchanged. With Npsw1 at 32 fins or Nnsw1 at 12 fins the seed-free charge at zero phase became −0.46 and −0.45 fC against −0.38 fC at tt (bench pump's detector deck on scratch netlists, code 8), so neither was taken.
+
+## Result
+
+Baseline is commit 85f16c9. The bench pump figures run code 8 from a 10 µA bias source without mismatch, and bench pump_mismatch runs 20 copies with seed 1. Every figure comes from `signoff sim` on the schematic netlists, and the baseline pump_mismatch figures come from the run of 85f16c9 in the main checkout.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| pump.reset_ps | 45.0 | 29.4 | 63.0 | 40.6 | 33.2 | 21.8 |
+| pump.charge_ratio_10_30 (1/3 when linear) | 0.3337 | 0.3347 | 0.3350 | 0.3365 | 0.3335 | 0.3351 |
+| pump.sign_ok | 1 | 1 | 1 | 1 | 1 | 1 |
+| pump.q_zero_fc | −0.628 | −0.384 | −0.664 | −0.408 | −0.567 | −0.352 |
+| pump.mismatch_max_pct (up against down) | 1.11 | 1.11 | 7.25 | 7.25 | 1.02 | 1.02 |
+| pump sim_cpu_min | 3.14 | 3.24 | 2.39 | 2.89 | 2.78 | 2.81 |
+| pump_mismatch.static_error_ps | 52.97 | 33.08 | 35.05 | 23.02 | 65.14 | 46.00 |
+| pump_mismatch.static_error_free_ps | 8.38 | 5.06 | 8.16 | 4.99 | 8.19 | 5.03 |
+| pump_mismatch.updown_max_pct | 61.0 | 64.4 | 35.3 | 42.3 | 84.0 | 90.7 |
+| pump_mismatch.trim_clamped | 2 | 2 | 0 | 0 | 2 | 2 |
+| pump_mismatch sim_cpu_min | 4.33 | 5.48 | 4.29 | 6.06 | 4.80 | 5.58 |
+
+The transfer stays linear near zero at every corner. Phase offsets of ±3 ps, added to bench pump's detector deck and run on scratch netlists equal to the committed cells (outside `signoff sim`), give a charge per picosecond 1.008, 1.012 and 1.007 times that at ±30 ps at tt, ss and ff. At each corner the switch gates finish their swing just before the reset turns them back (at tt upb reaches 0.02 V and up 0.69 V 60 ps after the reference edge, and the turn-off starts about 2 ps later), so a shorter overlap would need faster switch drivers and not a shorter reset path.
+
+SETTLE_AND_JITTER
+
+The static error falls by 30 to 37% and the seed-free error by 39%, but the worst copy still misses the 20 ps of the row at every corner. At tt copy 1 carries 23.9 against 46.7 µA, so the overlap costs it 0.95 times the effective overlap, 23 ps for about 25 ps of effective overlap, and the switching charge over its 23.9 µA adds about 10 ps. To reach 20 ps it would need an effective overlap near 11 ps, well under the 24 ps that up takes to swing from 0.1 to 0.69 V at tt. The row needs up matched against down as well, which this lever does not touch. The measured up-against-down spread rose by 3 to 7 points, with the static currents of bench pump unchanged, and was not studied further.
