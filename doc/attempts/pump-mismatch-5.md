@@ -4,7 +4,7 @@ Row static_error_mismatch. The lever is the detector's reset overlap, which turn
 
 ## Change
 
-The reset now follows the pump's switches. The reset NAND of the detector reads up and dn, which are switch gates themselves: up turns off the up side's dump switch (Npsw2) and dn turns on the down switch (Nnsw1), and each is the later of its side's two gate signals. The NAND therefore fires only once both switches have turned on, at whatever speed the corner gives their drivers. The path behind the NAND used to carry a deliberately slow 1-fin pull-up that stretched the overlap to 30 ps at ff. That delay is gone, and every gate of the path is sized to return the reset within one gate delay, so the overlap is the switch gates' swing plus the four gates of the loop.
+The reset now follows the pump's switches. The reset NAND of the detector reads up and dn, which are switch gates themselves. Up turns off the up side's dump switch (Npsw2) and dn turns on the down switch (Nnsw1), and each is the later of its side's two gate signals. The NAND therefore fires only once both switches have turned on, at whatever speed the corner gives their drivers. The path behind the NAND used to carry a deliberately slow 1-fin pull-up that stretched the overlap to 30 ps at ff. That delay is gone, and every gate of the path is sized to return the reset within one gate delay, so the overlap is the switch gates' swing plus the four gates of the loop.
 
 The upb pass gate went from 4 to 2 fins to cut the switching charge. It loads upi less, so up rises about 3 ps sooner at tt (142.0 against 145.1 ps after the reference edge, detector deck of bench pump on scratch netlists) and the up side's dump switch turns off sooner, which evens the charge of the two sides. A pass gate of 1 fin left upb later than up and the transfer lost its linearity (doc/failures/pump-reset-early-sense.md).
 
@@ -20,7 +20,7 @@ The output switches in the pump are unchanged. With Npsw1 at 32 fins or Nnsw1 at
 
 ## Result
 
-Baseline is commit 85f16c9. The bench pump figures run code 8 from a 10 µA bias source without mismatch, and bench pump_mismatch runs 20 copies with seed 1. Every figure comes from `signoff sim` on the schematic netlists, and the baseline pump_mismatch figures come from the run of 85f16c9 in the main checkout.
+The baseline is commit 85f16c9. Bench pump runs code 8 from a 10 µA bias source without mismatch, and bench pump_mismatch runs 20 copies with seed 1. Every figure in the table below comes from `signoff sim` on the schematic netlists, before and after.
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
@@ -38,6 +38,20 @@ Baseline is commit 85f16c9. The bench pump figures run code 8 from a 10 µA bias
 
 The transfer stays linear near zero at every corner. Phase offsets of ±3 ps, added to bench pump's detector deck and run on scratch netlists equal to the committed cells (outside `signoff sim`), give a charge per picosecond 1.008, 1.012 and 1.007 times that at ±30 ps at tt, ss and ff. At each corner the switch gates finish their swing just before the reset turns them back (at tt upb reaches 0.02 V and up 0.69 V 60 ps after the reference edge, and the turn-off starts about 2 ps later), so a shorter overlap would need faster switch drivers and not a shorter reset path.
 
-SETTLE_AND_JITTER
+Benches settle and jitter were run at tt only, without mismatch, and bench model was not run. The settle baseline is the CI run of 5520dff, whose settle bench and circuit are those of 85f16c9, and the jitter baseline is a `signoff sim` run with the detector of 85f16c9.
 
-The static error falls by 30 to 37% and the seed-free error by 39%, but the worst copy still misses the 20 ps of the row at every corner. At tt copy 1 carries 23.9 against 46.7 µA, so the overlap costs it 0.95 times the effective overlap, 23 ps for about 25 ps of effective overlap, and the switching charge over its 23.9 µA adds about 10 ps. To reach 20 ps it would need an effective overlap near 11 ps, well under the 24 ps that up takes to swing from 0.1 to 0.69 V at tt. The row needs up matched against down as well, which this lever does not touch. The measured up-against-down spread rose by 3 to 7 points, with the static currents of bench pump unchanged, and was not studied further.
+| Figure at tt | Before | After |
+|---|---|---|
+| settle, static_phase_error (ps) | 3.04 | 0.06 |
+| settle, lock_held (ps) | 3.59 | 0.73 |
+| settle, reference_spur (dBc) | −64.80 | −64.51 |
+| settle, model_agreement_settling (%) | 2.44 | 1.12 |
+| settle sim_cpu_min | 3.3 | 5.62 |
+| jitter.rms_ps (estimate) | 2.513 | 2.489 |
+| jitter.pump_bias_ps (estimate) | 0.463 | 0.308 |
+| jitter.overlap_ps | 49.2 | 30.8 |
+| jitter sim_cpu_min | 5.79 | 6.31 |
+
+The pump's gated noise falls with the overlap, because its duty falls, and the ring and V-to-I terms, which are unchanged, still set the jitter. Every CPU time here after the change and the jitter baseline comes from a machine shared with other runs, so it reads higher than the CI run (the jitter baseline took 5.79 CPU-minutes against the CI run's 4.0 on the same circuit).
+
+The static error falls by 29 to 38% and the seed-free error by about 39%, but the worst copy still misses the 20 ps of the row at every corner. At tt copy 1 carries 23.9 µA up against 46.7 µA down, so each picosecond of effective overlap costs it 0.95 ps of static error. Its 33.1 ps are about 10 ps of switching charge (the seed-free charge over its 23.9 µA) and 23 ps from about 25 ps of effective overlap. To reach 20 ps it would need an effective overlap near 11 ps, well under the 24 ps that up takes to swing from 0.1 to 0.69 V at tt. The row needs up matched against down as well, which this lever does not touch. The measured up-against-down spread rose by 3 to 7 points, with the static currents of bench pump unchanged, and was not studied further.
