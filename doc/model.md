@@ -8,7 +8,7 @@ Every figure is measured at the bench's own corner. None is read from another be
 
 | Figure | Measurement |
 |---|---|
-| Pump up and down currents, trim 1 to 15 | One transient that steps the trim code and vctrl over the control grid (benches/model_pump.spice), averaged over the last 2 ns of each hold, at a 400 ps maximum step with forced 50 ps points over the first 1 ns of each code (doc/failures/model-pump-step.md). One pump with its own bias cell has down held on, and the up table is taken equal to it, because between pulses the pump's amplifier sets the up current equal to the down current on the dump node (doc/failures/pump-held-up-current.md). The presets stay on vctrl in loop mode with the ring's V-to-I as their load. A DC sweep fails at ff (doc/failures/model-pump-sweep.md). |
+| Pump up and down currents, trim 1 to 15 | One transient that steps the trim code and vctrl over the control grid (benches/model_pump.spice), averaged over the last 2 ns of each hold, at a 400 ps maximum step with forced 50 ps points over the first 1 ns of each code (doc/failures/model-pump-step.md). One pump with its own bias cell has down held on, and the up table is taken equal to it, because between pulses the pump's amplifier sets the up current equal to the down current on the dump node (failure note Up current read with both switches held on). The presets stay on vctrl in loop mode with the ring's V-to-I as their load. A DC sweep fails at ff (doc/failures/model-pump-sweep.md). |
 | Ring frequency, 16 bands | `bench_vco.sweep` over the control grid, with the ring's phase buffers, output buffer and divider input cell as loads |
 | Control grid | 7 points in equal steps from 0.15 V to VDD − 0.15 V |
 | V_lo, V_mid, V_hi | `bench_bias.levels` (benches/bias_levels.spice), a DC sweep of the four select codes |

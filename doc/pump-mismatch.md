@@ -72,10 +72,17 @@ Every figure below comes from 20 copies with seed 1 on the schematic netlists (t
 | final | as 3 without the pump sources' degeneration | tt, signoff sim | 36.8 | 61.0 | −30.4 / +78.5 | 4.0 |
 | final | as above | ss, signoff sim | 28.9 | 35.3 | −18.7 / +42.3 | 3.8 |
 | final | as above | ff, signoff sim | 37.8 | 84.0 | −46.0 / +128.6 | 4.5 |
+| 4 | final with both dump switches on one node held at vctrl, replica removed, 60 ns start-up | tt, signoff sim | 13.7 | 1.6 | −47.2 / +100.0 | 6.6 |
+| 4 | as above | ss, signoff sim | 14.5 | 7.0 | −30.9 / +62.5 | 6.5 |
+| 4 | as above | ff, signoff sim | 11.8 | 3.8 | −63.8 / +179.0 | 6.7 |
 
 Attempt 2b matched best but gave only 36 µA at code 8 and 22 against 29 µA (up against down) at code 4 at the top of the window at ss, so the trim lost its upper codes. Attempt 3 takes 2 kΩ in the pump and halves the legs' degeneration to leave the legs headroom, and moves R1 to bring I_b back to 10 µA. Its model bench gave 3.80, 5.09 MHz and a clamp as the lowest crossover at tt, ss and ff, and its pump could not carry the planted fault at ss (see Circuit), so the final circuit drops the pump sources' degeneration and keeps the rest.
 
+Attempt 4 matches up and down by feedback on the output devices and meets the static error at every corner. Its copies hold other draws than the rows above, because the pump lost six devices, and the ratio still spreads as widely (record Pump under mismatch, attempt 4).
+
 ## Results
+
+The table gives the circuit of attempt 3 without the pump sources' degeneration, the product before attempt 4. The record Pump under mismatch, attempt 4 gives the figures of the dump-node pump.
 
 The final circuit at the three corners, 20 copies with seed 1 on the schematic netlists, each figure from `signoff sim` of its bench.
 

@@ -10,4 +10,4 @@ The dump node has only the output resistance of the stacked up and down sources 
 
 ## Fix
 
-Rz = 15 kΩ (ideal, scaled by res_scale) is placed in series with Cc, which puts a zero at 1/(2π·Rz·Cc) under the crossover at every code. Cc is 1 pF and Cdump 2 pF, so the zero lies near 10 MHz, and Cp = 0.1 pF from vp to vdd slows the step that Rz passes (doc/failures/pump-acquisition-kick.md). The loop then settles without ringing at codes 1 and 15 at tt, ss and ff (doc/attempts/pump-mismatch-4.md gives the runs). The zero leaves a slow closed-loop pole near it, so the amplifier takes about 30 ns to settle from zero at code 1.
+Rz = 15 kΩ (ideal, scaled by res_scale) is placed in series with Cc, which puts a zero at 1/(2π·Rz·Cc) under the crossover at every code. Cc is 1 pF and Cdump 2 pF, so the zero lies near 10 MHz, and Cp = 0.1 pF from vp to vdd slows the step that Rz passes (failure note Up current kicked by long one-sided pulses). The loop then returns after one swing, without sustained ringing, at codes 1 and 15 at tt, ss and ff (record Pump under mismatch, attempt 4, section Loop stability). The zero leaves a slow closed-loop pole near it, so dump approaches its final offset over tens of nanoseconds after start-up.

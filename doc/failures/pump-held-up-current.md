@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the dump-node pump, a first version of the pump table held up and down on together for the last 5 ns of each hold, so that the ammeter read the down current less the up current as over the reset overlap at lock. At code 1 the reading drifted by 0.12 to 0.32 µA a nanosecond, 1 to 3% of the current, so the table failed its 2% settling check at 0.150 V (bench model's pump deck through a script, tt, 400 ps and again 25 ps maximum steps).
+With the dump-node pump and its first compensation (Cc 0.5 pF, Rz 20 kΩ, Cdump 1 pF), a first version of the pump table held up and down on together for the last 5 ns of each hold, so that the ammeter read the down current less the up current as over the reset overlap at lock. At code 1 the reading drifted by 0.12 to 0.32 µA a nanosecond, 1 to 3% of the current, so the table failed its 2% settling check at 0.150 V (bench model's pump deck through a script, tt, 400 ps and again 25 ps maximum steps).
 
 ## Cause
 
