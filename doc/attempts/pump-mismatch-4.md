@@ -36,7 +36,17 @@ Every response returns after one swing to the other side, without sustained ring
 
 A one-sided pulse takes one source off dump, which then moves by I·t/Cdump. Over the reset overlap at lock both sources leave dump together and it does not move. During acquisition the pulses are long, and the table gives the charge of a 250 ps up pulse over that of a 250 ps down pulse (same script):
 
-KICK
+| Corner | Code | Up over down charge, 250 ps pulses | Fall of vp within the up pulse (mV) |
+|---|---|---|---|
+| tt | 1 | 1.011 | 0.3 |
+| tt | 8 | 1.013 | 3.5 |
+| tt | 15 | 1.010 | 6.0 |
+| ss | 1 | 0.990 | 0.0 |
+| ss | 15 | 0.996 | 1.8 |
+| ff | 1 | 1.005 | 0.9 |
+| ff | 15 | 1.041 | 18.8 |
+
+With the first compensation the same pulse gave 1.254 at code 8 at tt, and the model's agreement in bench settle missed its row.
 
 ### Benches
 
@@ -69,6 +79,6 @@ The figures without mismatch do not move, because the model takes the smaller cu
 
 Bench settle at tt (code 8, 87.4 µA, no mismatch, `signoff sim` on d9bc6d5, which has the same schematic) gives a static phase error of 3.02 ps, lock held within 3.57 ps, a spur of −64.9 dBc and 7.6% agreement with the model, all within their rows, in 4.83 CPU-minutes. With the first compensation (Cc 0.5 pF, Rz 20 kΩ, Cdump 1 pF, no Cp) the agreement was 20.56% and missed its row.
 
-The planted fault tests/faults/pump_mirror_fins.patch, regenerated for this schematic, gives bw_max_mhz FAULT MHz at tt (bench model on a patched copy), so bandwidth_high_typical still catches it.
+The planted fault tests/faults/pump_mirror_fins.patch, regenerated for this schematic, gives bw_max_mhz of 17.74 MHz at tt (bench model, `signoff sim` on a patched copy of d9bc6d5, 7.32 CPU-minutes), so bandwidth_high_typical still catches it.
 
 The static error row is met at every corner: 13.68, 14.48 and 11.84 ps at tt, ss and ff against at most 20 ps, because up now matches down in every copy within 1.6, 7.0 and 3.8%, and what is left is mostly the switching charge that the seed-free copy already shows (7.4 to 8.2 ps). The bandwidth and margin rows stay missed, as they did with every earlier lever. The lever does not touch the ratio of the pump unit to the preset current, which still moves the crossover after trim from 3.45 to 16.98 MHz, and a copy whose preset span drives its trim code outside 1 to 15 clamps at tt and ff. The clamps come from the bias core and the presets, which the new draws place on other copies.
