@@ -173,7 +173,7 @@ C {lab_pin.sym} 920 1010 0 0 {name=l109 lab=vctrl}
 C {lab_pin.sym} 880 1040 0 0 {name=l110 lab=dn}
 C {lab_pin.sym} 920 1070 0 0 {name=l111 lab=sd}
 C {lab_pin.sym} 920 1040 0 0 {name=l112 lab=vss}
-T {8 fins: sinks the idle up current from dump, matches Nnsw1} 1100 950 0 0 0.15 0.15 {}
+T {8 fins: draws the idle down current from dump, matches Nnsw1} 1100 950 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 1200 1040 0 0 {name=Nnsw2 model=nmos_rvt l=20n nfin=8}
 C {lab_pin.sym} 1220 1010 0 0 {name=l113 lab=dump}
 C {lab_pin.sym} 1180 1040 0 0 {name=l114 lab=dnb}
@@ -413,7 +413,7 @@ T {15k: zero near 10 MHz under the crossover, because dump integrates as vp does
 C {lab_pin.sym} 800 3770 0 0 {name=l323 lab=vpz}
 C {lab_pin.sym} 800 3830 0 0 {name=l324 lab=vp}
 C {capa.sym} 1120 3580 0 0 {name=Cp value=\{0.1p*cap_scale\} m=1}
-T {0.1 pF: slows the step through Rz, so a 250 ps one-sided pulse moves the up current 1%} 1080 3500 0 0 0.15 0.15 {}
+T {0.1 pF: slows the step through Rz, so a 250 ps one-sided pulse moves the up current 4% at most} 1080 3500 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1120 3550 0 0 {name=l327 lab=vdd}
 C {lab_pin.sym} 1120 3610 0 0 {name=l328 lab=vp}
 C {capa.sym} 960 3580 0 0 {name=Cdump value=\{2p*cap_scale\} m=1}
