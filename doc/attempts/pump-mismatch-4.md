@@ -77,7 +77,18 @@ Twenty copies with seed 1 on the schematic netlists, each figure from `signoff s
 
 The figures without mismatch do not move, because the model takes the smaller current as the detector's gain and the down current held on is the same as before. The baseline columns come from the same benches on 85f16c9, where a clamp prints 0 MHz, 1000 MHz and 0°, and the extremes over the other copies come from each run's model_mismatch.csv.
 
-Bench settle at tt (code 8, 87.4 µA, no mismatch, `signoff sim` on d9bc6d5, which has the same schematic) gives a static phase error of 3.02 ps, lock held within 3.57 ps, a spur of −64.9 dBc and 7.6% agreement with the model, all within their rows, in 4.83 CPU-minutes. With the first compensation (Cc 0.5 pF, Rz 20 kΩ, Cdump 1 pF, no Cp) the agreement was 20.56% and missed its row.
+Bench settle (code 8, no mismatch) meets every row at the three corners. The tt run is on d9bc6d5 and the ss and ff runs on 43d41b0, both with the same devices as 3c98aa7.
+
+| settle | tt | ss | ff |
+|---|---|---|---|
+| static_phase_error (ps) | 3.02 | 4.40 | 1.66 |
+| lock_held, end_ps (ps) | 3.57 | 4.83 | 2.28 |
+| spur_dbc | −64.9 | −70.4 | −60.8 |
+| agreement_pct | 7.6 | 3.1 | 4.8 |
+| icp_ua, the down current | 87.4 | 65.4 | 113.0 |
+| sim_cpu_min | 4.83 | 5.13 | 4.87 |
+
+With the first compensation (Cc 0.5 pF, Rz 20 kΩ, Cdump 1 pF, no Cp) the agreement at tt was 20.56% and missed its row. Bench pump at tt (code 8 from a 10 µA source, 2.56 CPU-minutes) gives 86.7 µA up against 88.4 µA down in pulsed operation (2.0%), a reset overlap of 44.8 ps and 6.48 ps of static error.
 
 The planted fault tests/faults/pump_mirror_fins.patch, regenerated for this schematic, gives bw_max_mhz of 17.74 MHz at tt (bench model, `signoff sim` on a patched copy of d9bc6d5, 7.32 CPU-minutes), so bandwidth_high_typical still catches it.
 
