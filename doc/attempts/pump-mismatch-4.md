@@ -77,7 +77,7 @@ Twenty copies with seed 1 on the schematic netlists, each figure from `signoff s
 
 The figures without mismatch do not move, because the model takes the smaller current as the detector's gain and the down current held on is the same as before. The baseline columns come from the same benches on 85f16c9, where a clamp prints 0 MHz, 1000 MHz and 0°, and the extremes over the other copies come from each run's model_mismatch.csv.
 
-Bench settle (code 8, no mismatch) meets every row at the three corners. The tt run is on d9bc6d5 and the ss and ff runs on 43d41b0, both with the same devices as 3c98aa7.
+Bench settle (code 8, no mismatch) meets every row at the three corners. The tt run is on d9bc6d5 and the ss and ff runs on later trees, all with the devices of 3c98aa7.
 
 | settle | tt | ss | ff |
 |---|---|---|---|
