@@ -6,7 +6,7 @@ Row static_error_mismatch. The lever is the detector's reset overlap, which turn
 
 The reset now follows the pump's switches. The reset NAND of the detector reads up and dn, which are switch gates themselves. Up turns off the up side's dump switch (Npsw2) and dn turns on the down switch (Nnsw1), and each is the later of its side's two gate signals. The NAND therefore fires only once both switches have turned on, at whatever speed the corner gives their drivers. The path behind the NAND used to carry a deliberately slow 1-fin pull-up that stretched the overlap to 30 ps at ff. That delay is gone, and every gate of the path is sized to return the reset within one gate delay, so the overlap is the switch gates' swing plus the four gates of the loop.
 
-The upb pass gate went from 4 to 2 fins to cut the switching charge. It loads upi less, so up rises about 3 ps sooner at tt (142.0 against 145.1 ps after the reference edge, detector deck of bench pump on scratch netlists) and the up side's dump switch turns off sooner, which evens the charge of the two sides. A pass gate of 1 fin left upb later than up and the transfer lost its linearity (doc/failures/pump-reset-early-sense.md).
+The upb pass gate went from 4 to 2 fins to cut the switching charge. It loads upi less, so up rises about 3 ps sooner at tt (142.0 against 145.1 ps after the reference edge, detector deck of bench pump on scratch netlists) and the up side's dump switch turns off sooner, which evens the charge of the two sides. A pass gate of 1 fin left upb later than up and the transfer lost its linearity (failure note "Reset sensed ahead of the switch gates").
 
 | Device (pfd) | Fins before | Fins after | Role |
 |---|---|---|---|
@@ -37,6 +37,8 @@ The baseline is commit 85f16c9. Bench pump runs code 8 from a 10 µA bias source
 | pump_mismatch sim_cpu_min | 4.33 | 5.48 | 4.29 | 6.06 | 4.80 | 5.58 |
 
 The transfer stays linear near zero at every corner. Phase offsets of ±3 ps, added to bench pump's detector deck and run on scratch netlists equal to the committed cells (outside `signoff sim`), give a charge per picosecond 1.008, 1.012 and 1.007 times that at ±30 ps at tt, ss and ff. At each corner the switch gates finish their swing just before the reset turns them back (at tt upb reaches 0.02 V and up 0.69 V 60 ps after the reference edge, and the turn-off starts about 2 ps later), so a shorter overlap would need faster switch drivers and not a shorter reset path.
+
+Under mismatch the slope near zero moves with each copy's up-against-down imbalance, with either detector. In 20 copies with seed 1 at trim 4 at ff (bench pump_mismatch's deck with ±3 and ±10 ps added, run by a script outside `signoff sim`), the charge per picosecond at ±3 ps is 0.80 to 1.15 times that at ±30 ps with this detector and 0.77 to 1.21 times with the detector of 85f16c9, and 0.92 to 1.05 against 0.87 to 1.07 at ±10 ps. Every copy's charge rises with the phase over all seven offsets with both. The copies that read lowest carry more up than down current and those that read highest the reverse, which points to the imbalance and not to a dead zone, because a dead zone would lower every copy's reading. The shorter overlap narrows the spread. That run took 8.4 CPU-minutes for each detector.
 
 Benches settle and jitter were run at tt only, without mismatch, and bench model was not run. The settle baseline is the CI run of 5520dff, whose settle bench and circuit are those of 85f16c9, and the jitter baseline is a `signoff sim` run with the detector of 85f16c9.
 

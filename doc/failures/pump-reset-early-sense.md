@@ -10,4 +10,4 @@ The inner nodes switch about 13 ps before the switch gates, so the reset came ba
 
 ## Fix
 
-The reset NAND reads up and dn, the later of each side's switch gates, and the path behind it carries no added delay. The upb pass gate is 2 fins, which keeps upb ahead of up. doc/attempts/pump-mismatch-5.md gives the figures.
+The reset NAND reads up and dn, the later of each side's switch gates, and the path behind it carries no added delay. The upb pass gate is 2 fins, which keeps upb ahead of up. "Pump under mismatch, attempt 5" gives the figures.

@@ -10,4 +10,4 @@ The overlap is made of gate delays only, and gate delays move by 1.8 to 2.2 time
 
 ## Status
 
-Met at ss, missed at ff. The reset NAND now reads the switch gates and the path behind it has no added delay (doc/attempts/pump-mismatch-5.md), which gives 21.8, 29.4 and 40.6 ps at ff, tt and ss (bench pump, schematic). The transfer stays linear at every corner (10-to-30 ps charge ratio 0.335, 0.335 and 0.336), so this pump does not need the plan's 30 ps at ff to keep a dead zone shut. The ff-to-ss spread is still the gate delays' 1.9 times.
+Met at ss, missed at ff. The reset NAND now reads the switch gates and the path behind it has no added delay ("Pump under mismatch, attempt 5", Change), which gives 21.8, 29.4 and 40.6 ps at ff, tt and ss (bench pump, schematic). The transfer stays linear at every corner (10-to-30 ps charge ratio 0.335, 0.335 and 0.336), so this pump does not need the plan's 30 ps at ff to keep a dead zone shut. The ff-to-ss spread is still the gate delays' 1.9 times.

@@ -10,4 +10,4 @@ The charge lies within the 170 ps around the edges, none of it in the rest of th
 
 ## Status
 
-Reduced. The shorter reset overlap and a 2-fin upb pass gate bring the charge at code 8 from −0.63, −0.66 and −0.57 fC to −0.38, −0.41 and −0.35 fC at tt, ss and ff (bench pump, schematic), and the seed-free error to 5.1, 5.0 and 5.0 ps (bench pump_mismatch). Larger output switches (Npsw1 at 32 fins or Nnsw1 at 12 fins) made it worse at tt (bench pump's detector deck on scratch netlists). doc/attempts/pump-mismatch-5.md gives the figures.
+Reduced. The shorter reset overlap and a 2-fin upb pass gate bring the charge at code 8 from −0.63, −0.66 and −0.57 fC to −0.38, −0.41 and −0.35 fC at tt, ss and ff (bench pump, schematic), and the seed-free error to 5.1, 5.0 and 5.0 ps (bench pump_mismatch). Larger output switches (Npsw1 at 32 fins or Nnsw1 at 12 fins) made it worse at tt (bench pump's detector deck on scratch netlists). "Pump under mismatch, attempt 5" gives the figures.
