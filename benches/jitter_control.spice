@@ -1,9 +1,11 @@
 * Control-path noise at lock
 
 * The detector's outputs are held as DC levels through 1 kOhm, so the pump sits in one switch state for
-* each analysis. With one switch on, the pump's replica amplifier has no operating point that Newton
-* iteration finds at ff, so those points are the end of a 20 ns transient from the initial conditions
-* (optran), as the analyses in the control section set.
+* each analysis. At lock both sources idle into the dump node and conduct into vctrl together only over
+* the reset overlap, far too briefly for the dump amplifier to move the up-source gate. The analyses with
+* a switch on therefore hold vp and dump at their idle values, through resistors that the control
+* section drops from 1 TOhm to 1 mOhm. Held free, vp would run to a rail with up on alone, and dump would
+* float with both on.
 * vctrl is held at the lock voltage by a source whose current is the short-circuit noise of
 * everything on the node (pump, filter resistor, presets), read through a noiseless current-sensing source.
 * The ring's V-to-I drives the head and foot devices of its eight half-stages, held at their mean drain
@@ -44,8 +46,14 @@ Xpresets ib_pre sel sel vctrl vc vdd vss presets
 Vring ring_supply vss {vdd}
 Xvtoi vc vbp vbn ring_supply vss ring_vtoi
 
-* vctrl held at lock, its current sensed, and the filter's series node charged to it
-.ic v(xfilter.vz)=@VLOCK@
+* idle-state holds of the up-source gate and the dump node, noiseless
+Vhold_vp hold_vp vss 0
+Rhold_vp hold_vp xcp.vp 1e12 noisy=0
+Vhold_dump hold_dump vss 0
+Rhold_dump hold_dump xcp.dump 1e12 noisy=0
+
+* vctrl held at lock, its current sensed, and the filter's series node and dump charged to it
+.ic v(xfilter.vz)=@VLOCK@ v(xcp.dump)=@VLOCK@
 Vlock hold vss @VLOCK@ ac 1
 Vsense hold vctrl 0
 Hsense isc vss Vsense 1

@@ -252,26 +252,28 @@ def device_sensitivity(nets, isf, size):
 
 
 def control_analyses(vdd):
-    """Control-deck commands: pump currents at lock, then the noise analyses with the pump off and on.
+    """Control-deck commands: the idle state, then the pump's currents and on-state noise with vp and dump held.
 
-    Newton iteration finds no operating point with one switch on at ff, so those two come from a 20 ns
-    transient (optran 0 0 0). Such a point reads a current of its own into vctrl (1.1 uA at tt, in
-    opposite directions for up and down), which the mean of the two cancels. The noise analyses try
-    Newton iteration first and fall back on the transient. Each noise analysis leaves its
+    The idle state (both switches on dump) closes the dump loop, so it gives the pump-off noise, the
+    leakage and the power, and sets the up-source gate vp. The later points hold vp and dump at their
+    idle values, as over a reset overlap too short for the amplifier to answer. Each point tries Newton
+    iteration first and falls back on a 20 ns transient (optran). Each noise analysis leaves its
     integrated-noise plot current, and destroying it brings back the spectra.
     """
     sweep = f"dec 40 {CONTROL_FREQUENCIES[0]:g} {CONTROL_FREQUENCIES[-1]:g}"
     return "\n".join([
-        "optran 0 0 0 10p 20n 0",
+        "optran 1 1 1 10p 20n 0",
+        "op", "let off_power = -i(vdd) * v(vdd)", "print off_power",
+        "let off_current = i(vsense)", "print off_current",
+        "let idle_vp = v(xcp.vp)", "print idle_vp", "set idle_vp = $&idle_vp",
+        "let idle_dump = v(xcp.dump)", "print idle_dump", "set idle_dump = $&idle_dump",
+        f"noise v(isc) vlock {sweep}", "destroy", "wrdata control_off.txt onoise_spectrum inoise_spectrum",
+        f"noise v(probe) vlock {sweep}", "destroy", "wrdata control_probe.txt onoise_spectrum inoise_spectrum",
+        "alter vhold_vp = $idle_vp", "alter vhold_dump = $idle_dump", "alter rhold_vp = 1m", "alter rhold_dump = 1m",
         f"alter vup = {vdd}", "alter vupb = 0", "op", "let up_current = -i(vsense)", "print up_current",
         "alter vup = 0", f"alter vupb = {vdd}", f"alter vdn = {vdd}", "alter vdnb = 0", "op",
         "let down_current = i(vsense)", "print down_current",
-        "optran 1 1 1 10p 20n 0",
-        "alter vdn = 0", f"alter vdnb = {vdd}", "op", "let off_power = -i(vdd) * v(vdd)", "print off_power",
-        "let off_current = i(vsense)", "print off_current",
-        f"noise v(isc) vlock {sweep}", "destroy", "wrdata control_off.txt onoise_spectrum inoise_spectrum",
-        f"noise v(probe) vlock {sweep}", "destroy", "wrdata control_probe.txt onoise_spectrum inoise_spectrum",
-        f"alter vup = {vdd}", "alter vupb = 0", f"alter vdn = {vdd}", "alter vdnb = 0",
+        f"alter vup = {vdd}", "alter vupb = 0", "op", "let held_vp = v(xcp.vp)", "print held_vp",
         f"noise v(isc) vlock {sweep}", "destroy", "wrdata control_on.txt onoise_spectrum inoise_spectrum",
     ])
 

@@ -92,3 +92,42 @@ def test_read_spectrum_fails_on_missing_garbled_or_off_grid_files(tmp_path):
     garbled.write_text("frequency onoise_spectrum inoise_spectrum\n1e4 1e-12\n")
     with pytest.raises(Exception):
         bench_jitter.read_spectrum(garbled)
+
+
+def control_states(commands, vdd):
+    """Switch levels and hold resistances at each op and noise command of the control section."""
+    state = {"vup": 0.0, "vupb": vdd, "vdn": 0.0, "vdnb": vdd, "rhold_vp": 1e12, "rhold_dump": 1e12}
+    seen = []
+    for line in commands.splitlines():
+        words = line.split()
+        if words[0] == "alter" and words[1] in state:
+            state[words[1]] = {"1m": 1e-3}.get(words[3], None) or float(words[3])
+        elif words[0] in ("op", "noise"):
+            seen.append((words[0], dict(state), line))
+    return seen
+
+
+def test_control_analyses_hold_the_idle_gate_whenever_a_switch_is_on():
+    vdd = 0.7
+    seen = control_states(bench_jitter.control_analyses(vdd), vdd)
+    idle = [state for _, state, _ in seen if state["vup"] == 0 and state["vdn"] == 0]
+    switched = [state for _, state, _ in seen if state["vup"] == vdd or state["vdn"] == vdd]
+    assert idle and switched
+    assert all(state["rhold_vp"] == 1e12 and state["rhold_dump"] == 1e12 for state in idle)
+    assert all(state["rhold_vp"] == 1e-3 and state["rhold_dump"] == 1e-3 for state in switched)
+    assert all(state["vupb"] == vdd - state["vup"] and state["vdnb"] == vdd - state["vdn"] for _, state, _ in seen)
+
+    # the off spectrum comes from the idle state and the on spectrum from both switches on
+    noises = [(state, line) for kind, state, line in seen if kind == "noise" and "v(isc)" in line]
+    assert [(state["vup"], state["vdn"]) for state, _ in noises] == [(0, 0), (vdd, vdd)]
+
+
+def test_control_analyses_read_each_current_in_its_own_state():
+    vdd = 0.7
+    lines = bench_jitter.control_analyses(vdd).splitlines()
+    states = control_states("\n".join(lines), vdd)
+    ops = [state for kind, state, _ in states if kind == "op"]
+    reads = [line for line in lines if line.startswith("let ") and "current" in line]
+    assert reads == ["let off_current = i(vsense)", "let up_current = -i(vsense)", "let down_current = i(vsense)"]
+    assert [(state["vup"], state["vdn"]) for state in ops[:3]] == [(0, 0), (vdd, 0), (0, vdd)]
+    assert lines.index("alter vhold_vp = $idle_vp") > lines.index("set idle_vp = $&idle_vp")
