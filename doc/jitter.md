@@ -10,13 +10,13 @@ The estimate follows each noise source to the output in three steps. The ring's 
 
 The bench finds the band, the trim code and the lock voltage that the calibration reaches at N = 20, with a shorter search than the model bench's ring sweep. It measures V_lo, V_mid and V_hi (`bench_bias.levels`) and the ring at V_mid in all 16 bands in one run (`bench_vco.sweep`). It then applies the band search of rtl/band_search.sv and the gain trim of rtl/gain_trim.sv in Python (`clamon.bands.band_search`, `clamon.bands.trim_code`), with the ring measured at V_lo and V_hi in the chosen band. The lock voltage is where a quadratic through the three frequencies of that band meets 5 GHz. The kick run below measures the frequency at that voltage before its first kick, and the bench moves the control voltage once by the ring's gain if the ring runs more than 1% off 5 GHz. The frequency runs use the ring bench's 4 ps step and the kick run uses 1 ps (200 steps a cycle).
 
-| Corner | Band | Trim | Lock voltage (V) | Ring gain (GHz/V) | Frequency of the kick run (GHz) | Model bench at N = 20 (band, trim, V) |
-|---|---|---|---|---|---|---|
-| tt | 14 | 4 | 0.3242 | 5.32 | 5.0073 | 14, 4, 0.324 |
-| ss | 15 | 5 | 0.4063 | 3.44 | 5.0107 | 15, 5, 0.407 |
-| ff | 10 | 4 | 0.3672 | 6.21 | 5.0018 | 10, 4, 0.367 |
+| Corner | Band | Trim | Lock voltage (V) | Ring gain (GHz/V) | Frequency of the kick run (GHz) |
+|---|---|---|---|---|---|
+| tt | 12 | 4 | 0.3448 | 5.31 | 5.0088 |
+| ss | 14 | 6 | 0.3259 | 3.93 | 5.0111 |
+| ff | 9 | 3 | 0.3491 | 6.38 | 5.0016 |
 
-The last column is the model bench's CI run (doc/model.md), which runs the RTL around its sampled plant. The two agree on band and trim at every corner and on the lock voltage within 1 mV. The ring gain here is the quadratic's slope at the lock voltage, which differs from the model bench's local segment slope by up to 12% (ss, 3.08 GHz/V there).
+The table comes from bench jitter at each corner (schematic, run of 86f1cb0). The model bench was not run with it, so its lock points are not compared here.
 
 ## Ring
 
@@ -24,7 +24,7 @@ The last column is the model bench's CI run (doc/model.md), which runs the RTL a
 
 The ring runs at the lock voltage in its band, with the loads it has in the IP: the monitor's eight phase buffers with their interpolators and the table's bus load for the band at N = 20, the reference path's input inverters on ph0 and ph4, the output buffer into the spine and the divider's input cell (benches/jitter_ring.spice, doc/monitor.md). After 8 cycles of start-up and 3 quiet cycles, 60 kicks of 0.25 fC, each a 2 ps current triangle, go into three nodes of the ph0 half of stage 0 in turn: the output (ph0), the head node between the starving PMOS and the switch (hp) and the foot node (fp). The kicks are 1.517 cycles apart, so each node's 20 kicks fall on 20 phases of the cycle 0.05 cycle apart.
 
-The delay that each kick adds to the later edges comes from one least-squares fit over the rising and falling crossings of all eight phases (`noise.kick_shifts`). Each edge is modelled as its series' offset, a common period times its cycle count, a cubic drift in time, and the sum of the shifts of the kicks before it. Edges from 2 ps before a kick to half a cycle after it are left out. The shift divided by the charge is the ISF in s/C, positive where injected charge delays the edges. The fit residual was 4.0, 9.7 and 1.5 fs at tt, ss and ff, against shifts of up to 1 ps (peak ISF 2.2 to 3.9 ps/fC).
+The delay that each kick adds to the later edges comes from one least-squares fit over the rising and falling crossings of all eight phases (`noise.kick_shifts`). Each edge is modelled as its series' offset, a common period times its cycle count, a cubic drift in time, and the sum of the shifts of the kicks before it. Edges from 2 ps before a kick to half a cycle after it are left out. The shift divided by the charge is the ISF in s/C, positive where injected charge delays the edges. The fit residual was 3.7, 10.8 and 1.5 fs at tt, ss and ff, with a peak ISF of 1.2 to 2.5 ps/fC (bench jitter, schematic, run of 86f1cb0).
 
 ### Device noise
 
@@ -48,67 +48,108 @@ with the ISF and gm of the ph0 half's starving devices at each instant. The cont
 
 | Corner | Ring gain measured (GHz/V) | Ring gain from the ISF and gm (GHz/V) |
 |---|---|---|
-| tt | 5.32 | 5.41 |
-| ss | 3.44 | 3.36 |
-| ff | 6.21 | 5.84 |
+| tt | 5.31 | 4.26 |
+| ss | 3.93 | 3.55 |
+| ff | 6.38 | 6.06 |
+
+Both columns come from bench jitter (schematic, run of 86f1cb0). The ISF predicts a gain 20% low at tt and 10% low at ss, which is a wider gap than the 6% the method held at band 14. The V-to-I share scales with the square of this prediction, so at tt it may be understated by up to a third. The cause was not investigated.
 
 ## Control path
 
-The control deck holds the pump, the bias cell, the filter cell, the presets in loop mode and the ring's V-to-I at the lock voltage and trim code, with the V-to-I loaded by the eight head and eight foot devices of the ring. vctrl is held at the lock voltage through a current-sensing source, so `.noise` gives the short-circuit noise current of everything on the node, once with the pump's switches off and once with both on. The noise analyses run at operating points from Newton iteration. The two points with one switch on, which give the up and down currents, have none that Newton iteration finds at ff, so they come from a 20 ns transient (`optran`), as doc/failures/jitter-noise-operating-point.md describes.
+The control deck (benches/jitter_control.spice) holds the pump, the bias cell, the filter cell, the presets in loop mode and the ring's V-to-I at the lock voltage and trim code, with the V-to-I loaded by the eight head and eight foot devices of the ring. vctrl is held at the lock voltage through a current-sensing source, so `.noise` gives the short-circuit noise current of everything on the node.
 
-The tristate pump conducts into vctrl only during the reset overlap of each reference cycle. benches/jitter_overlap.spice measures the overlap with the detector, pump, filter, presets and V-to-I, the reference and feedback rising together through 1 kΩ with 15 ps edges, from up and dn above VDD/2. The pump's switched noise, the on-state PSD less the off-state one, is gated by a train of pulses of duty d = overlap × f_ref (`noise.gated_psd`). Near the offset it is scaled by d², and harmonic n of the pulse train, with the power d²·sinc²(n·d), folds the switched PSD at n·f_ref down onto the offset. For a white PSD the fold adds up to d − d². The control deck's noise analyses therefore run from 10 kHz to 100 GHz at 40 points a decade. The pump's switched current noise is flat at 7.7·10⁻²³ A²/Hz from 3 to 100 MHz at tt, but peaks 39 times higher near 1.33 GHz and falls to about a quarter of the flat level above 20 GHz, so the fold has to follow the spectrum. An earlier version of the bench took the PSD at 1 GHz as the white level for every harmonic and gave 1.24 ps for the pump and bias at tt, against 0.73 ps with the fold. The bias cell's noise reaches vctrl through the pump's currents and is part of that term. The filter resistor's share of the off-state current is its thermal noise 4kTR through R and C1, and the rest is the presets and the pump's off state.
+### Pump states at lock
+
+At lock the pump spends almost the whole reference cycle idle. Both sources then conduct into the dump node, and the pump's amplifier holds dump at vctrl by driving the up-source gate vp, so the up current equals the down current. Over the reset overlap, about 50 ps a cycle, both switches move to vctrl together and dump floats. The dump loop needs tens of nanoseconds to settle, and Cp slows any step on vp, so vp keeps its idle value through the overlap. Neither one-sided state can stand for this. Held on alone, up runs away, because the amplifier drives vp towards ground, and with both switches held on dump has no defined voltage (failure note "Control deck with the dump-node pump read a runaway up current").
+
+The deck therefore runs the idle state first, with the dump loop closed. That point gives the idle noise spectrum, the leakage into vctrl, the control path's power and the idle values of vp and dump. The deck then holds vp and dump at those values through two noiseless resistors, which the control section drops from 1 TΩ to 1 mΩ, and runs the remaining points in that held state:
+
+- up alone on, which gives the up current as it starts a pulse
+- down alone on, which gives the down current
+- both on, which gives the on-state noise spectrum
+
+Newton iteration finds every one of these points at tt, ss and ff, so the 20 ns transient that the deck keeps as a fallback (`optran`) is not used. The held up and down currents agree within 0.1% at every corner, which confirms that the held state is the idle balance.
+
+| Corner | vctrl (V) | dump, idle (V) | vp, idle (V) | Up, held (µA) | Down, held (µA) |
+|---|---|---|---|---|---|
+| tt | 0.3448 | 0.3468 | 0.3725 | 45.41 | 45.38 |
+| ss | 0.3259 | 0.3266 | 0.3436 | 50.89 | 50.87 |
+| ff | 0.3491 | 0.3520 | 0.4003 | 44.05 | 44.01 |
+
+These figures come from bench jitter's control deck (schematic, run of 86f1cb0).
+
+### Gating
+
+The pump conducts into vctrl only during the reset overlap of each reference cycle. benches/jitter_overlap.spice measures the overlap with the detector, pump, filter, presets and V-to-I, the reference and feedback rising together through 1 kΩ with 15 ps edges, from up and dn above VDD/2. The pump's switched noise, the on-state PSD less the idle one, is gated by a train of pulses of duty d = overlap × f_ref (`noise.gated_psd`). Near the offset it is scaled by d², and harmonic n of the pulse train, with the power d²·sinc²(n·d), folds the switched PSD at n·f_ref down onto the offset. For a white PSD the fold adds up to d − d². The control deck's noise analyses therefore run from 10 kHz to 100 GHz at 40 points a decade. At tt the switched current noise is flat at 1.6·10⁻²² A²/Hz from 3 to 100 MHz, 1.3·10⁻²² A²/Hz at 1 GHz and about 2·10⁻²³ A²/Hz above 20 GHz (bench jitter, tt, schematic, run of 86f1cb0). The filter resistor's share of the idle current is its thermal noise 4kTR through R and C1, and the rest is the presets and the pump's idle state.
+
+### What the pump term includes
+
+The pump and bias term is the drain noise of the up source (Npu1, Npu2) at the idle gate voltage, of the down source (Nnu1, Nnu2), of the four switches, and of the trim legs, mirror and bias cell as they reach the down source. It treats these sources as independent and leaves out the amplifier, whose output is held.
+
+The held analysis differs from lock in two ways, and they pull in opposite directions:
+
+- Below the dump loop's bandwidth the amplifier makes the up current follow the down current, so the down source's noise and the bias noise in it appear in the up current too and cancel in the current that reaches vctrl. The up source's own low-frequency noise is cancelled the same way. Taken as independent, these sources give an upper bound on their share at low offsets.
+- The amplifier's own noise on vp reaches vctrl through the up source's gm during each overlap. The hold takes it, so it is not in the estimate.
+
+Both effects are a fluctuation δvp of the gate, so the current at lock is the held one plus gm·δvp, where δvp is vp's noise in the idle state with the dump loop closed. A one-off analysis outside the bench measured that noise with `.noise` of vp at the idle point and gm with `.noise` from the vp hold at the held point, both on the control decks of the run of 86f1cb0, and gated and shaped gm²·S_vp as the bench does. Below 1 MHz the gate term equals the held switched PSD (3.9·10⁻²¹ A²/Hz at 10 kHz and 2.0·10⁻²² A²/Hz at 1 MHz at tt), as it must if the loop cancels the held noise there. Near 100 MHz it rises to 1.3·10⁻²¹ A²/Hz at tt, which is the amplifier's noise where the loop no longer corrects it.
+
+| Corner | Pump and bias, held (ps) | Gate term gm²·S_vp (ps) | Bound on the pump term (ps) | Bound on the jitter (ps) |
+|---|---|---|---|---|
+| tt | 0.30 | 0.16 | 0.46 | 2.44 |
+| ss | 0.29 | 0.13 | 0.42 | 2.86 |
+| ff | 0.32 | 0.24 | 0.56 | 2.76 |
+
+The two terms are correlated, so the pump term at lock is at most their sum, whatever the correlation, and the jitter is at most the root sum of squares with that sum in place of the held term. The bound changes the jitter by 0.04 ps or less at every corner. `jitter.rms_ps` carries the held term alone. The charge that the switches inject at each edge repeats every cycle, so it gives a reference spur and is not part of the noise.
 
 ## Loop
 
-Icp is the mean of the up and down currents at lock, from the control deck's operating points, and Kvco the slope of the quadratic at the lock voltage. The sampled model's response to a reference step (`model.phase_response`), differenced and transformed at the reference edges, gives the loop's error transfer |E/Φ|² up to half the reference frequency (`noise.error_transfer`). Above 125 MHz the continuous-time |1/(1 + G)|² is used. The ring's and the V-to-I's phase noise are multiplied by |E/Φ|². A noise current into vctrl is first turned into free-running phase through the filter's impedance Z and the ring's gain, |Z·Kvco/f|², and then multiplied by |E/Φ|², which makes it low-pass with a flat in-band value of (2π·N/Icp)².
+Icp is the smaller of the held up and down currents, because the loop settles on that side, and Kvco the slope of the quadratic at the lock voltage. The sampled model's response to a reference step (`model.phase_response`), differenced and transformed at the reference edges, gives the loop's error transfer |E/Φ|² up to half the reference frequency (`noise.error_transfer`). Above 125 MHz the continuous-time |1/(1 + G)|² is used. The ring's and the V-to-I's phase noise are multiplied by |E/Φ|². A noise current into vctrl is first turned into free-running phase through the filter's impedance Z and the ring's gain, |Z·Kvco/f|², and then multiplied by |E/Φ|², which makes it low-pass with a flat in-band value of (2π·N/Icp)².
 
 The jitter is σ_t = √(∫ S_φ df)/(2π·f_0) from 1 to 100 MHz, integrated as a power law between the 51 points of the grid (10 per decade from 10 kHz to 1 GHz).
 
 ## Results
 
-Every figure below is an estimate from simulated sensitivities and device noise, from bench jitter at the corner named, on the schematic netlists (transistors, ideal R and C), run with `signoff sim signoff/clamon.toml jitter --corner CORNER`. A figure for one source is the jitter that source alone would give, and the sources add as squares.
+Every figure below is an estimate from simulated sensitivities and device noise, from bench jitter at the corner named, on the schematic netlists (transistors, ideal R and C), run of 86f1cb0 with `signoff sim signoff/clamon.toml jitter --corner tt,ss,ff -j 2`. A figure for one source is the jitter that source alone would give, and the sources add as squares.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `jitter.rms_ps`, 1 to 100 MHz (row jitter, at most 4 ps) | 3.52 | 3.32 | 2.83 |
-| ring starving devices (Nphp, Nnfp), ps | 1.69 | 1.85 | 1.36 |
-| ring switches and keepers, ps | 1.07 | 1.12 | 0.68 |
-| V-to-I, with the presets' loop-mode switch, ps | 2.74 | 2.42 | 2.19 |
-| pump and bias, gated, ps | 0.73 | 0.45 | 0.73 |
-| filter resistor, ps | 0.63 | 0.53 | 0.58 |
-| presets and pump off, ps | 0.001 | 0.003 | 0.001 |
-| L(1 MHz), dBc/Hz | −97.6 | −96.3 | −101.8 |
-| `jitter.fom_db` | −230.5 | −231.7 | −231.1 |
-| `jitter.fom_power_mw` | 0.712 | 0.614 | 0.981 |
-| ring power (kick run), mW | 0.487 | 0.389 | 0.710 |
-| Icp at lock, µA | 44.0 | 53.1 | 47.9 |
-| reset overlap, ps | 49.2 | 69.7 | 35.9 |
-| vctrl leakage with the pump off, nA | 0.08 | 0.39 | 0.09 |
-| `sim_cpu_min` | 2.85 | 2.61 | 3.16 |
+| `jitter.rms_ps`, 1 to 100 MHz (row jitter, at most 4 ps) | 2.41 | 2.84 | 2.72 |
+| ring starving devices (Nphp, Nnfp), ps | 1.05 | 1.33 | 1.09 |
+| ring switches and keepers, ps | 0.67 | 0.93 | 0.54 |
+| V-to-I, with the presets' loop-mode switch, ps | 1.94 | 2.24 | 2.33 |
+| pump and bias, gated, vp held, ps | 0.30 | 0.29 | 0.32 |
+| filter resistor, ps | 0.62 | 0.58 | 0.62 |
+| presets and pump idle, ps | 0.001 | 0.002 | 0.001 |
+| L(1 MHz), dBc/Hz | −101.1 | −98.1 | −102.3 |
+| `jitter.fom_db` | −232.8 | −232.5 | −230.4 |
+| `jitter.fom_power_mw` | 0.903 | 0.692 | 1.243 |
+| ring power (kick run), mW | 0.706 | 0.522 | 0.996 |
+| Icp at lock, µA | 45.4 | 50.9 | 44.0 |
+| reset overlap, ps | 49.4 | 69.5 | 36.1 |
+| vctrl leakage with the pump idle, nA | 0.08 | 0.07 | 0.09 |
+| `sim_cpu_min` | 5.79 | 4.99 | 6.06 |
 
-The table above was made before the pump, bias and presets were degenerated against mismatch (doc/pump-mismatch.md). The CI run of the merged design, with the redesigned monitor as well, gives 3.38, 3.32 and 2.90 ps at tt, ss and ff (bench jitter, schematic, estimate), with the pump and bias share at 0.45, 0.29 and 0.54 ps and the figure of merit at −230.8, −231.8 and −230.8 dB. At ff its V_hi ring run now reruns at a 2 ps step (doc/failures/jitter-fast-corner-step.md).
+The row jitter is met at every corner, and the worst corner is ss at 2.84 ps. The bound on the pump term in the control path section raises it to 2.86 ps at most. The stretch row (at most 3 ps) is met at every corner. It is printed and gates nothing. At ff the V_hi ring run reruns at a 2 ps step (doc/failures/jitter-fast-corner-step.md).
 
-The row jitter is met at every corner, and the worst corner is tt at 3.38 ps in that CI run. The stretch row (at most 3 ps) is met at ff only. It is printed and gates nothing.
-
-The figure of merit is 10·log10((σ_t/1 s)²·(P/1 mW)), with P the ring's power and the control path's power as this bench measures them. The ring's power is the mean supply power of the ring, its V-to-I and its band switches over the quiet cycles of the kick run. The control path's power is the supply power of the pump, bias cell and presets at the control deck's operating point with the pump off. The divider, buffers and monitor are not in P, so the figure is not the whole IP's. The loop bench's whole-IP power (1.10 mW at tt in the CI run of 071b821) would give −229.0 dB at tt.
+The figure of merit is 10·log10((σ_t/1 s)²·(P/1 mW)), with P the ring's power and the control path's power as this bench measures them. The ring's power is the mean supply power of the ring, its V-to-I and its band switches over the quiet cycles of the kick run. The control path's power is the supply power of the pump, bias cell and presets at the control deck's idle point. The divider, buffers and monitor are not in P, so the figure is not the whole IP's.
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
-The plot is drawn by `make jitter-plot` from the tt run's phase_noise.csv (bench jitter, tt, schematic). It shows each source's contribution to L(f) and the total, with the integration band shaded.
+The plot is drawn by `make jitter-plot` from the tt run's phase_noise.csv (bench jitter, tt, schematic, run of 86f1cb0). It shows each source's contribution to L(f) and the total, with the integration band shaded.
 
 ### What dominates
 
-The V-to-I is the largest source at every corner, 60% of the jitter power at tt. The ring's starving devices come next (23% at tt), then the ring's switches and keepers (9%), the pump and bias (4%) and the filter resistor (3%). The ring's own devices and the V-to-I are inside the loop's oscillator, so their noise is high-passed and peaks at 4 to 5 MHz, below the 9 MHz crossover and inside the integration band. The pump and bias noise is low-passed and flat below the crossover, and the filter resistor's, which the series C1 blocks at low offsets, peaks near 5 MHz.
+The V-to-I is the largest source at every corner, 65% of the jitter power at tt (62% at ss, 74% at ff). The ring's starving devices come next (19% at tt), then the ring's switches and keepers (8%), the filter resistor (7%) and the pump and bias (2%). The ring's own devices and the V-to-I are inside the loop's oscillator, so their noise is high-passed and peaks at 4 to 5 MHz, below the crossover and inside the integration band. The pump and bias noise is low-passed and flat below the crossover, and the filter resistor's, which the series C1 blocks at low offsets, peaks near 5 MHz.
 
 Within the V-to-I, a `.noise` run of the probe with a per-device summary, made once outside the bench on the tt control deck (10 kHz to 1 GHz), puts the diode-connected devices Npd and Nnd and the mirror Npm first, then the resistors R0 and Ra, then the presets' loop-mode transmission gate and the input device Nin.
 
 ### Levers
 
-The row is met with the ring as it is, so the ring was not changed. The ring and its V-to-I run on 0.49 mW at tt against the plan's 3 mW. To meet the 3 ps stretch at tt, the oscillator's share (11.5 ps² of 12.4 ps²) would have to fall to 8.1 ps², about 1.4 times less noise power. If the ring and the V-to-I were scaled in width and current together at a fixed frequency, their noise power would fall in proportion to their current, so about 1.4 times the current (0.7 mW at tt) would reach 3 ps. This is an estimate from the figures above and was not simulated.
+The row and its stretch are met with the ring as it is, so the ring was not changed. The control path is a small share, so the pump's noise is not a lever. The V-to-I is the one source worth working on, through its diode-connected devices and its mirror.
 
 ## Checks of the method
 
-The ISF's scale and sign are checked at every corner by the ring gain that it predicts through the starving devices' gm (table above), which agrees with the measured gain within 6%.
+The ISF's scale and sign are checked at every corner by the ring gain that it predicts through the starving devices' gm (table above). The sign agrees at every corner, and the scale within 5% at ff, 10% at ss and 20% at tt.
 
 The kick charge and the time step were checked at tt with the kick run alone, kicks at the same phases, and the ISF compared with the bench's. Each row gives the ISF's mean over the cycle, which carries the flicker noise of the starving devices, and its rms relative to the 0.5 fC run.
 
@@ -124,10 +165,10 @@ The head node's mean still moves by 7% from 0.25 to 0.125 fC, and the time step 
 
 At tt the sampled model's error transfer |E/Φ| peaks at 1.155 near 30 MHz, where the continuous-time loop peaks at 1.121, and the continuous-time loop with a half-period delay at 1.255 near 24 MHz (tests/test_noise.py checks that order). In that earlier version, with 0.5 fC kicks, the delayed continuous-time loop in place of the sampled model gave 3.52 ps at ss, against 3.33 ps with the sampled model.
 
-Not included: the reference's own noise, the detector's timing noise, the divider, the output buffer, the monitor's phase buffers, the band switches, the tap inverters and supply noise. The V-to-I's noise enters through the cycle's mean of ISF times gm alone, so its white noise near the ring's harmonics is left out. The ring's eight half-stages are taken as equal, although only stage 0's ph4 tap drives the output buffer, and only ph0 and ph4 drive the reference path.
+Not included: the pump amplifier's own noise on vp (bounded in the control path section), the reference's own noise, the detector's timing noise, the divider, the output buffer, the monitor's phase buffers, the band switches, the tap inverters and supply noise. The V-to-I's noise enters through the cycle's mean of ISF times gm alone, so its white noise near the ring's harmonics is left out. The ring's eight half-stages are taken as equal, although only stage 0's ph4 tap drives the output buffer, and only ph0 and ph4 drive the reference path.
 
-The unit tests (tests/test_noise.py, tests/test_bench_jitter.py) hold the measurement code to known answers: kick shifts recovered from synthetic edges with a drift and a glitch, the ring formula against L = Γ_rms²·S_i/(2·q_max²·(2πf)²) and against the variance growth of a random walk, the gating, the loop transfers against the model's crossover, the integration of a 1/f² and a flat PSD against their closed forms, the figure of merit, and the band search and trim replica on the tt ring.
+The unit tests (tests/test_noise.py, tests/test_bench_jitter.py) hold the measurement code to known answers: kick shifts recovered from synthetic edges with a drift and a glitch, the ring formula against L = Γ_rms²·S_i/(2·q_max²·(2πf)²) and against the variance growth of a random walk, the gating, the loop transfers against the model's crossover, the integration of a 1/f² and a flat PSD against their closed forms, the figure of merit, the control section's switch states and holds at each analysis, and the band search and trim replica on the tt ring.
 
 ## Cost
 
-The bench takes 2.6 to 3.2 CPU-minutes of simulation a corner (`sim_cpu_min` above), against a target of 6. In a tt run of the bench, beside one other bench, the kick run (20.5 ns at 1 ps) took 109 s of wall time, the ring at V_mid in every band 35 s, the runs at V_lo and V_hi 14 s, and the fixtures (120 noise analyses in one session), the control deck and the overlap run 20 s together. The three corners add about 9 CPU-minutes to the whole sign-off.
+The bench takes 5.0 to 6.1 CPU-minutes of simulation a corner (`sim_cpu_min` above, three corners two at a time on a machine at a load average of about 11 on 8 cores), within the budget of 20. An earlier run of the bench took 2.6 to 3.2 CPU-minutes on a quieter machine. The control deck with its held points took 4.0 s of CPU time at tt, run alone on the tt deck. In a tt run of the bench, beside one other bench, the kick run (20.5 ns at 1 ps) took 109 s of wall time, the ring at V_mid in every band 35 s, the runs at V_lo and V_hi 14 s, and the fixtures (120 noise analyses in one session), the control deck and the overlap run 20 s together. The three corners added 16.8 CPU-minutes in the run of 86f1cb0.
