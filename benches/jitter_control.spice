@@ -46,8 +46,8 @@ Xpresets ib_pre sel sel vctrl vc vdd vss presets
 Vring ring_supply vss {vdd}
 Xvtoi vc vbp vbn ring_supply vss ring_vtoi
 
-* idle-state holds of the up-source gate and the dump node, noiseless
-Vhold_vp hold_vp vss 0
+* idle-state holds of the up-source gate and the dump node, noiseless, the gate hold also the input of the gm analysis
+Vhold_vp hold_vp vss 0 ac 1
 Rhold_vp hold_vp xcp.vp 1e12 noisy=0
 Vhold_dump hold_dump vss 0
 Rhold_dump hold_dump xcp.dump 1e12 noisy=0

@@ -255,8 +255,9 @@ def control_analyses(vdd):
     """Control-deck commands: the idle state, then the pump's currents and on-state noise with vp and dump held.
 
     The idle state (both switches on dump) closes the dump loop, so it gives the pump-off noise, the
-    leakage and the power, and sets the up-source gate vp. The later points hold vp and dump at their
-    idle values, as over a reset overlap too short for the amplifier to answer. Each point tries Newton
+    leakage and the power, and sets the up-source gate vp, whose noise it reads as well. The later points
+    hold vp and dump at their idle values, as over a reset overlap too short for the amplifier to answer,
+    and the last one reads the up source's gm from the vp hold to vctrl. Each point tries Newton
     iteration first and falls back on a 20 ns transient (optran). Each noise analysis leaves its
     integrated-noise plot current, and destroying it brings back the spectra.
     """
@@ -269,12 +270,14 @@ def control_analyses(vdd):
         "let idle_dump = v(xcp.dump)", "print idle_dump", "set idle_dump = $&idle_dump",
         f"noise v(isc) vlock {sweep}", "destroy", "wrdata control_off.txt onoise_spectrum inoise_spectrum",
         f"noise v(probe) vlock {sweep}", "destroy", "wrdata control_probe.txt onoise_spectrum inoise_spectrum",
+        f"noise v(xcp.vp) vlock {sweep}", "destroy", "wrdata control_gate.txt onoise_spectrum inoise_spectrum",
         "alter vhold_vp = $idle_vp", "alter vhold_dump = $idle_dump", "alter rhold_vp = 1m", "alter rhold_dump = 1m",
         f"alter vup = {vdd}", "alter vupb = 0", "op", "let up_current = -i(vsense)", "print up_current",
         "alter vup = 0", f"alter vupb = {vdd}", f"alter vdn = {vdd}", "alter vdnb = 0", "op",
         "let down_current = i(vsense)", "print down_current",
         f"alter vup = {vdd}", "alter vupb = 0", "op", "let held_vp = v(xcp.vp)", "print held_vp",
         f"noise v(isc) vlock {sweep}", "destroy", "wrdata control_on.txt onoise_spectrum inoise_spectrum",
+        f"noise v(isc) vhold_vp {sweep}", "destroy", "wrdata control_gm.txt onoise_spectrum inoise_spectrum",
     ])
 
 
@@ -284,6 +287,13 @@ def printed(log, name):
     if name not in values:
         raise ngspice.SimulationError(f"the deck printed no {name}")
     return float(values[name])
+
+
+def bounded_jitter(total_ps, held_ps, gate_ps):
+    """Jitter with the held pump share replaced by its sum with the gate share, a bound for any correlation."""
+    if not (0 <= held_ps <= total_ps and gate_ps >= 0):
+        raise ValueError("need 0 <= held share <= total and a gate share >= 0")
+    return float(np.sqrt(total_ps ** 2 - held_ps ** 2 + (held_ps + gate_ps) ** 2))
 
 
 def control_noise(corner, code, v_lock, tails, weights):
@@ -296,9 +306,13 @@ def control_noise(corner, code, v_lock, tails, weights):
     off, _ = read_spectrum(corner.folder / "control_off.txt", CONTROL_FREQUENCIES)
     on, _ = read_spectrum(corner.folder / "control_on.txt", CONTROL_FREQUENCIES)
     probe, referred = read_spectrum(corner.folder / "control_probe.txt", CONTROL_FREQUENCIES)
+    gate, _ = read_spectrum(corner.folder / "control_gate.txt", CONTROL_FREQUENCIES)
+    through, applied = read_spectrum(corner.folder / "control_gm.txt", CONTROL_FREQUENCIES)
+    if np.any(applied <= 0):
+        raise ngspice.SimulationError("the up source's gm analysis gave no input-referred noise")
     return {"up": printed(log, "up_current"), "down": printed(log, "down_current"),
             "power": printed(log, "off_power"), "leakage": printed(log, "off_current"), "off": off ** 2, "on": on ** 2,
-            "probe_gain": probe[0] / referred[0], "referred": referred ** 2}
+            "probe_gain": probe[0] / referred[0], "referred": referred ** 2, "gate": (through / applied * gate) ** 2}
 
 
 def overlap(corner, code, v_lock):
@@ -440,6 +454,8 @@ def estimate(corner, band, code, v_lock, kvco, carrier, table, times, nodes, qui
     }
     output = {name: noise.free_phase_psd(FREQUENCIES, rate, carrier) * high_pass for name, rate in sources.items()}
     output["pump_bias"] = np.clip(gated[analysis], 0, None) * low_pass
+    gate = noise.gated_psd(CONTROL_FREQUENCIES, control["gate"], np.zeros_like(control["gate"]), duty,
+                           F_REF)[analysis] * low_pass
     output["filter"] = resistor * low_pass
     output["pump_off_presets"] = np.clip(control["off"][analysis] - resistor, 0, None) * low_pass
     total = sum(output.values())
@@ -451,6 +467,13 @@ def estimate(corner, band, code, v_lock, kvco, carrier, table, times, nodes, qui
         share = noise.integrate(FREQUENCIES, np.maximum(psd, 1e-300), BAND_LOW, BAND_HIGH)
         figures[f"{name}_ps"] = float(np.sqrt(share) / (2 * np.pi * carrier) * 1e12)
     dominant, _ = noise.worst({name: figures[f"{name}_ps"] for name in output})
+
+    # Bound the pump share with the amplifier's gate noise, which the held analysis leaves out
+    gate_share = noise.integrate(FREQUENCIES, np.maximum(gate, 1e-300), BAND_LOW, BAND_HIGH)
+    figures["pump_gate_ps"] = float(np.sqrt(gate_share) / (2 * np.pi * carrier) * 1e12)
+    bound = bounded_jitter(jitter * 1e12, figures["pump_bias_ps"], figures["pump_gate_ps"])
+    ngspice.progress(f"pump gate noise through the up source's gm {figures['pump_gate_ps']:.3f} ps, not in the "
+                     f"total; with it the jitter is at most {bound:.3f} ps")
     at_1mhz = float(np.interp(6.0, np.log10(FREQUENCIES), noise.phase_noise_dbc(total)))
     np.savetxt(corner.folder / "phase_noise.csv",
                np.column_stack([FREQUENCIES] + [noise.phase_noise_dbc(np.maximum(psd, 1e-300))
@@ -464,6 +487,7 @@ def estimate(corner, band, code, v_lock, kvco, carrier, table, times, nodes, qui
                      f"bias and presets ({control['power'] * 1e3:.3f} mW, control deck)")
     figures.update({
         "rms_ps": jitter * 1e12,
+        "rms_bound_ps": bound,
         "fom_db": noise.figure_of_merit(jitter, power),
         "fom_power_mw": power * 1e3,
         "ring_power_mw": ring_power * 1e3,

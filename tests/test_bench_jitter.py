@@ -118,8 +118,14 @@ def test_control_analyses_hold_the_idle_gate_whenever_a_switch_is_on():
     assert all(state["vupb"] == vdd - state["vup"] and state["vdnb"] == vdd - state["vdn"] for _, state, _ in seen)
 
     # the off spectrum comes from the idle state and the on spectrum from both switches on
-    noises = [(state, line) for kind, state, line in seen if kind == "noise" and "v(isc)" in line]
+    noises = [(state, line) for kind, state, line in seen if kind == "noise" and "v(isc) vlock" in line]
     assert [(state["vup"], state["vdn"]) for state, _ in noises] == [(0, 0), (vdd, vdd)]
+
+    # the gate noise comes from the idle state and the up source's gm from both switches on
+    gate = [state for kind, state, line in seen if kind == "noise" and "v(xcp.vp)" in line]
+    gain = [state for kind, state, line in seen if kind == "noise" and "vhold_vp" in line]
+    assert [(state["vup"], state["vdn"], state["rhold_vp"]) for state in gate] == [(0, 0, 1e12)]
+    assert [(state["vup"], state["vdn"], state["rhold_vp"]) for state in gain] == [(vdd, vdd, 1e-3)]
 
 
 def test_control_analyses_read_each_current_in_its_own_state():
@@ -131,3 +137,13 @@ def test_control_analyses_read_each_current_in_its_own_state():
     assert reads == ["let off_current = i(vsense)", "let up_current = -i(vsense)", "let down_current = i(vsense)"]
     assert [(state["vup"], state["vdn"]) for state in ops[:3]] == [(0, 0), (vdd, 0), (0, vdd)]
     assert lines.index("alter vhold_vp = $idle_vp") > lines.index("set idle_vp = $&idle_vp")
+
+
+def test_bounded_jitter_adds_the_gate_share_to_the_held_one():
+    assert bench_jitter.bounded_jitter(5.0, 3.0, 1.0) == pytest.approx(np.sqrt(32.0))
+    assert bench_jitter.bounded_jitter(5.0, 3.0, 0.0) == pytest.approx(5.0)
+    assert bench_jitter.bounded_jitter(5.0, 0.0, 2.0) == pytest.approx(np.sqrt(29.0))
+    with pytest.raises(ValueError):
+        bench_jitter.bounded_jitter(2.0, 3.0, 1.0)
+    with pytest.raises(ValueError):
+        bench_jitter.bounded_jitter(5.0, 3.0, -1.0)
