@@ -46,7 +46,8 @@ Xpresets ib_pre sel sel vctrl vc vdd vss presets
 Vring ring_supply vss {vdd}
 Xvtoi vc vbp vbn ring_supply vss ring_vtoi
 
-* idle-state holds of the up-source gate and the dump node, noiseless, the gate hold also the input of the gm analysis
+* idle-state holds of the up-source gate and the dump node, noiseless
+* The gate's hold carries ac 1 because it is the input of the up source's gm analysis.
 Vhold_vp hold_vp vss 0 ac 1
 Rhold_vp hold_vp xcp.vp 1e12 noisy=0
 Vhold_dump hold_dump vss 0

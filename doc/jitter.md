@@ -16,7 +16,7 @@ The bench finds the band, the trim code and the lock voltage that the calibratio
 | ss | 14 | 6 | 0.3259 | 3.93 | 5.0111 |
 | ff | 9 | 3 | 0.3491 | 6.38 | 5.0016 |
 
-The table comes from bench jitter at each corner (schematic, run of 86f1cb0). The model bench was not run with it, so its lock points are not compared here.
+The table comes from bench jitter at each corner (schematic, run of dcb16c8). The model bench was not run with it, so its lock points are not compared here.
 
 ## Ring
 
@@ -24,7 +24,7 @@ The table comes from bench jitter at each corner (schematic, run of 86f1cb0). Th
 
 The ring runs at the lock voltage in its band, with the loads it has in the IP: the monitor's eight phase buffers with their interpolators and the table's bus load for the band at N = 20, the reference path's input inverters on ph0 and ph4, the output buffer into the spine and the divider's input cell (benches/jitter_ring.spice, doc/monitor.md). After 8 cycles of start-up and 3 quiet cycles, 60 kicks of 0.25 fC, each a 2 ps current triangle, go into three nodes of the ph0 half of stage 0 in turn: the output (ph0), the head node between the starving PMOS and the switch (hp) and the foot node (fp). The kicks are 1.517 cycles apart, so each node's 20 kicks fall on 20 phases of the cycle 0.05 cycle apart.
 
-The delay that each kick adds to the later edges comes from one least-squares fit over the rising and falling crossings of all eight phases (`noise.kick_shifts`). Each edge is modelled as its series' offset, a common period times its cycle count, a cubic drift in time, and the sum of the shifts of the kicks before it. Edges from 2 ps before a kick to half a cycle after it are left out. The shift divided by the charge is the ISF in s/C, positive where injected charge delays the edges. The fit residual was 3.7, 10.8 and 1.5 fs at tt, ss and ff, with a peak ISF of 1.2 to 2.5 ps/fC (bench jitter, schematic, run of 86f1cb0).
+The delay that each kick adds to the later edges comes from one least-squares fit over the rising and falling crossings of all eight phases (`noise.kick_shifts`). Each edge is modelled as its series' offset, a common period times its cycle count, a cubic drift in time, and the sum of the shifts of the kicks before it. Edges from 2 ps before a kick to half a cycle after it are left out. The shift divided by the charge is the ISF in s/C, positive where injected charge delays the edges. The fit residual was 3.7, 10.8 and 1.5 fs at tt, ss and ff, with a peak ISF of 1.2 to 2.5 ps/fC (bench jitter, schematic, run of dcb16c8).
 
 ### Device noise
 
@@ -52,7 +52,7 @@ with the ISF and gm of the ph0 half's starving devices at each instant. The cont
 | ss | 3.93 | 3.55 |
 | ff | 6.38 | 6.06 |
 
-Both columns come from bench jitter (schematic, run of 86f1cb0). The ISF predicts a gain 20% low at tt and 10% low at ss, which is a wider gap than the 6% the method held at band 14. The V-to-I share scales with the square of this prediction, so at tt it may be understated by up to a third. The cause was not investigated.
+Both columns come from bench jitter (schematic, run of dcb16c8). The ISF predicts a gain 20% low at tt and 10% low at ss, which is a wider gap than the 6% the method held at band 14. The V-to-I share scales with the square of this prediction, so at tt it may be understated by up to a third. The cause was not investigated.
 
 ## Control path
 
@@ -76,11 +76,11 @@ Newton iteration finds every one of these points at tt, ss and ff, so the 20 ns 
 | ss | 0.3259 | 0.3266 | 0.3436 | 50.89 | 50.87 |
 | ff | 0.3491 | 0.3520 | 0.4003 | 44.05 | 44.01 |
 
-These figures come from bench jitter's control deck (schematic, run of 86f1cb0).
+These figures come from bench jitter's control deck (schematic, run of dcb16c8).
 
 ### Gating
 
-The pump conducts into vctrl only during the reset overlap of each reference cycle. benches/jitter_overlap.spice measures the overlap with the detector, pump, filter, presets and V-to-I, the reference and feedback rising together through 1 kΩ with 15 ps edges, from up and dn above VDD/2. The pump's switched noise, the on-state PSD less the idle one, is gated by a train of pulses of duty d = overlap × f_ref (`noise.gated_psd`). Near the offset it is scaled by d², and harmonic n of the pulse train, with the power d²·sinc²(n·d), folds the switched PSD at n·f_ref down onto the offset. For a white PSD the fold adds up to d − d². The control deck's noise analyses therefore run from 10 kHz to 100 GHz at 40 points a decade. At tt the switched current noise is flat at 1.6·10⁻²² A²/Hz from 3 to 100 MHz, 1.3·10⁻²² A²/Hz at 1 GHz and about 2·10⁻²³ A²/Hz above 20 GHz (bench jitter, tt, schematic, run of 86f1cb0). The filter resistor's share of the idle current is its thermal noise 4kTR through R and C1, and the rest is the presets and the pump's idle state.
+The pump conducts into vctrl only during the reset overlap of each reference cycle. benches/jitter_overlap.spice measures the overlap with the detector, pump, filter, presets and V-to-I, the reference and feedback rising together through 1 kΩ with 15 ps edges, from up and dn above VDD/2. The pump's switched noise, the on-state PSD less the idle one, is gated by a train of pulses of duty d = overlap × f_ref (`noise.gated_psd`). Near the offset it is scaled by d², and harmonic n of the pulse train, with the power d²·sinc²(n·d), folds the switched PSD at n·f_ref down onto the offset. For a white PSD the fold adds up to d − d². The control deck's noise analyses therefore run from 10 kHz to 100 GHz at 40 points a decade. At tt the switched current noise is flat at 1.6·10⁻²² A²/Hz from 3 to 100 MHz, 1.3·10⁻²² A²/Hz at 1 GHz and about 2·10⁻²³ A²/Hz above 20 GHz (bench jitter, tt, schematic, run of dcb16c8). The filter resistor's share of the idle current is its thermal noise 4kTR through R and C1, and the rest is the presets and the pump's idle state.
 
 ### What the pump term includes
 
@@ -91,7 +91,7 @@ The held analysis differs from lock in two ways, and they pull in opposite direc
 - Below the dump loop's bandwidth the amplifier makes the up current follow the down current, so the down source's noise and the bias noise in it appear in the up current too and cancel in the current that reaches vctrl. The up source's own low-frequency noise is cancelled the same way. Taken as independent, these sources give an upper bound on their share at low offsets.
 - The amplifier's own noise on vp reaches vctrl through the up source's gm during each overlap. The hold takes it, so it is not in the estimate.
 
-Both effects are a fluctuation δvp of the gate, so the current at lock is the held one plus gm·δvp, where δvp is vp's noise in the idle state with the dump loop closed. A one-off analysis outside the bench measured that noise with `.noise` of vp at the idle point and gm with `.noise` from the vp hold at the held point, both on the control decks of the run of 86f1cb0, and gated and shaped gm²·S_vp as the bench does. Below 1 MHz the gate term equals the held switched PSD (3.9·10⁻²¹ A²/Hz at 10 kHz and 2.0·10⁻²² A²/Hz at 1 MHz at tt), as it must if the loop cancels the held noise there. Near 100 MHz it rises to 1.3·10⁻²¹ A²/Hz at tt, which is the amplifier's noise where the loop no longer corrects it.
+Both effects are a fluctuation δvp of the gate, so the current at lock is the held one plus gm·δvp, where δvp is vp's noise in the idle state with the dump loop closed. The control deck reads that noise with `.noise` of vp at the idle point, and gm with `.noise` from the vp hold to vctrl at the held point with both switches on. The bench gates and shapes gm²·S_vp as it does the held term and reports its share as `jitter.pump_gate_ps`. Below 1 MHz the gate term equals the held switched PSD (3.9·10⁻²¹ A²/Hz at 10 kHz and 2.0·10⁻²² A²/Hz at 1 MHz at tt), as it must if the loop cancels the held noise there. Near 100 MHz it rises to 1.3·10⁻²¹ A²/Hz at tt, which is the amplifier's noise where the loop no longer corrects it.
 
 | Corner | Pump and bias, held (ps) | Gate term gm²·S_vp (ps) | Bound on the pump term (ps) | Bound on the jitter (ps) |
 |---|---|---|---|---|
@@ -99,7 +99,7 @@ Both effects are a fluctuation δvp of the gate, so the current at lock is the h
 | ss | 0.29 | 0.13 | 0.42 | 2.86 |
 | ff | 0.32 | 0.24 | 0.56 | 2.76 |
 
-The two terms are correlated, so the pump term at lock is at most their sum, whatever the correlation, and the jitter is at most the root sum of squares with that sum in place of the held term. The bound changes the jitter by 0.04 ps or less at every corner. `jitter.rms_ps` carries the held term alone. The charge that the switches inject at each edge repeats every cycle, so it gives a reference spur and is not part of the noise.
+The two terms are correlated, so the pump term at lock is at most their sum, whatever the correlation, and the jitter is at most the root sum of squares with that sum in place of the held term. The bench reports that bound as `jitter.rms_bound_ps`. It changes the jitter by 0.04 ps or less at every corner, and `jitter.rms_ps` carries the held term alone. The charge that the switches inject at each edge repeats every cycle, so it gives a reference spur and is not part of the noise.
 
 ## Loop
 
@@ -109,7 +109,7 @@ The jitter is σ_t = √(∫ S_φ df)/(2π·f_0) from 1 to 100 MHz, integrated a
 
 ## Results
 
-Every figure below is an estimate from simulated sensitivities and device noise, from bench jitter at the corner named, on the schematic netlists (transistors, ideal R and C), run of 86f1cb0 with `signoff sim signoff/clamon.toml jitter --corner tt,ss,ff -j 2`. A figure for one source is the jitter that source alone would give, and the sources add as squares.
+Every figure below is an estimate from simulated sensitivities and device noise, from bench jitter at the corner named, on the schematic netlists (transistors, ideal R and C), run of dcb16c8 with `signoff sim signoff/clamon.toml jitter --corner tt,ss,ff -j 2`. A figure for one source is the jitter that source alone would give, and the sources add as squares.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -118,6 +118,8 @@ Every figure below is an estimate from simulated sensitivities and device noise,
 | ring switches and keepers, ps | 0.67 | 0.93 | 0.54 |
 | V-to-I, with the presets' loop-mode switch, ps | 1.94 | 2.24 | 2.33 |
 | pump and bias, gated, vp held, ps | 0.30 | 0.29 | 0.32 |
+| `jitter.pump_gate_ps`, amplifier's gate noise, not in the total | 0.16 | 0.13 | 0.24 |
+| `jitter.rms_bound_ps`, with the pump term bounded | 2.44 | 2.86 | 2.76 |
 | filter resistor, ps | 0.62 | 0.58 | 0.62 |
 | presets and pump idle, ps | 0.001 | 0.002 | 0.001 |
 | L(1 MHz), dBc/Hz | −101.1 | −98.1 | −102.3 |
@@ -127,7 +129,7 @@ Every figure below is an estimate from simulated sensitivities and device noise,
 | Icp at lock, µA | 45.4 | 50.9 | 44.0 |
 | reset overlap, ps | 49.4 | 69.5 | 36.1 |
 | vctrl leakage with the pump idle, nA | 0.08 | 0.07 | 0.09 |
-| `sim_cpu_min` | 5.79 | 4.99 | 6.06 |
+| `sim_cpu_min` | 4.20 | 3.97 | 5.72 |
 
 The row jitter is met at every corner, and the worst corner is ss at 2.84 ps. The bound on the pump term in the control path section raises it to 2.86 ps at most. The stretch row (at most 3 ps) is met at every corner. It is printed and gates nothing. At ff the V_hi ring run reruns at a 2 ps step (doc/failures/jitter-fast-corner-step.md).
 
@@ -135,7 +137,7 @@ The figure of merit is 10·log10((σ_t/1 s)²·(P/1 mW)), with P the ring's powe
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
-The plot is drawn by `make jitter-plot` from the tt run's phase_noise.csv (bench jitter, tt, schematic, run of 86f1cb0). It shows each source's contribution to L(f) and the total, with the integration band shaded.
+The plot is drawn by `make jitter-plot` from the tt run's phase_noise.csv (bench jitter, tt, schematic, run of dcb16c8). It shows each source's contribution to L(f) and the total, with the integration band shaded.
 
 ### What dominates
 
@@ -171,4 +173,4 @@ The unit tests (tests/test_noise.py, tests/test_bench_jitter.py) hold the measur
 
 ## Cost
 
-The bench takes 5.0 to 6.1 CPU-minutes of simulation a corner (`sim_cpu_min` above, three corners two at a time on a machine at a load average of about 11 on 8 cores), within the budget of 20. An earlier run of the bench took 2.6 to 3.2 CPU-minutes on a quieter machine. The control deck with its held points took 4.0 s of CPU time at tt, run alone on the tt deck. In a tt run of the bench, beside one other bench, the kick run (20.5 ns at 1 ps) took 109 s of wall time, the ring at V_mid in every band 35 s, the runs at V_lo and V_hi 14 s, and the fixtures (120 noise analyses in one session), the control deck and the overlap run 20 s together. The three corners added 16.8 CPU-minutes in the run of 86f1cb0.
+The bench takes 4.0 to 5.7 CPU-minutes of simulation a corner (`sim_cpu_min` above, three corners two at a time on a machine at a load average of about 11 on 8 cores), within the budget of 20. An earlier run of the bench took 2.6 to 3.2 CPU-minutes on a quieter machine. The control deck without the two gate analyses took 4.0 s of CPU time at tt, run alone. In a tt run of the bench, beside one other bench, the kick run (20.5 ns at 1 ps) took 109 s of wall time, the ring at V_mid in every band 35 s, the runs at V_lo and V_hi 14 s, and the fixtures (120 noise analyses in one session), the control deck and the overlap run 20 s together. The three corners added 13.9 CPU-minutes in the run of dcb16c8.
