@@ -173,4 +173,4 @@ The unit tests (tests/test_noise.py, tests/test_bench_jitter.py) hold the measur
 
 ## Cost
 
-The bench takes 4.0 to 5.7 CPU-minutes of simulation a corner (`sim_cpu_min` above, three corners two at a time on a machine at a load average of about 11 on 8 cores), within the budget of 20. An earlier run of the bench took 2.6 to 3.2 CPU-minutes on a quieter machine. The control deck without the two gate analyses took 4.0 s of CPU time at tt, run alone. In a tt run of the bench, beside one other bench, the kick run (20.5 ns at 1 ps) took 109 s of wall time, the ring at V_mid in every band 35 s, the runs at V_lo and V_hi 14 s, and the fixtures (120 noise analyses in one session), the control deck and the overlap run 20 s together. The three corners added 13.9 CPU-minutes in the run of dcb16c8.
+The bench takes 4.0 to 5.7 CPU-minutes of simulation a corner (`sim_cpu_min` above, three corners two at a time on a machine at a load average of about 11 on 8 cores), within the budget of 20. An earlier run of the bench took 2.6 to 3.2 CPU-minutes on a quieter machine. In a tt run of the bench, beside one other bench, the kick run (20.5 ns at 1 ps) took 109 s of wall time, the ring at V_mid in every band 35 s, the runs at V_lo and V_hi 14 s, and the fixtures (120 noise analyses in one session), the control deck and the overlap run 20 s together. The three corners added 13.9 CPU-minutes in the run of dcb16c8.
