@@ -2,6 +2,8 @@
 
 The detector, pump, bias and presets decide two figures that device offsets move. An up current unequal to the down current turns the reset overlap into a static phase error, and the ratio of the pump unit to the preset current sets the crossover after trim, because the gain trim holds G·(I_unit/I_pre)·(R/R_rep) constant and not the mirrors behind it. Every device of pfd, cp, bias and presets carries a threshold offset of 15 mV sigma in these runs, drawn by `clamon.mismatch`. The reference buffers, the filter and the ring's V-to-I stage that load the blocks carry none.
 
+The pump now matches its up current to its down current by feedback on the output devices themselves (attempt 4), and the detector's reset overlap follows the pump's switches (attempt 5). Together they meet row static_error_mismatch at every corner. The crossover under mismatch still misses rows bandwidth_low_mismatch, bandwidth_high_mismatch and phase_margin_mismatch, which stay in signoff/pending (see Findings).
+
 ## Benches
 
 ### pump_mismatch
@@ -51,7 +53,9 @@ The mirrors that set the pump-to-preset ratio are degenerated with the kit's ide
 
 R1 is 7 kΩ, which brings I_b back to 10.9 µA at tt with the added resistors. Bench bias gives 10.9, 8.4 and 13.7 µA at tt, ss and ff (10.2, 10.1 and 10.8 µA for the first cut), so I_b now follows the corner's resistors more, which the trim absorbs, and the presets step by 100.6, 90.4 and 104.1 mV.
 
-The pump's own sources (the pump diode, the down source, the up source and both halves of the replica) are not degenerated. With 2 kΩ under each (attempt 3) up against down matched to 11.5% at ss, but the drops left the upper trim codes no headroom: at ss code 12 gave only 1.20 times code 6 (56 against 46 µA), so a copy with a low I_b could not reach its current, and the planted pump fault, which doubles every trim leg, raised the crossover at ss to 9.99 MHz only and was no longer caught. Without that degeneration code 12 gives 1.70 times code 6 at ss (doc/failures/pump-degeneration-headroom.md).
+Both dump switches of the pump drain to one node, dump. Between pulses the up source feeds only the down source through it, and the pump's amplifier holds dump at vctrl by driving the up source's gate, so the up current equals the down current by KCL and only the amplifier's offset remains, through the sources' output conductance. The replica branch is gone. Cdump (2 pF), Cc (1 pF) with Rz (15 kΩ) and Cp (0.1 pF) set the loop, as the record of attempt 4 gives. Held on alone, the up current runs away, so the benches that hold a switch on read the down current and take the up current equal to it, and bench pump_mismatch measures both in pulsed operation. The detector's reset NAND reads the switch gates themselves and its path has no added delay (attempt 5), which gives an overlap of 29.4, 40.6 and 21.8 ps at tt, ss and ff (bench pump, code 8).
+
+In the circuits before attempt 4, the pump's own sources (the pump diode, the down source, the up source and both halves of the replica) were not degenerated. With 2 kΩ under each (attempt 3) up against down matched to 11.5% at ss, but the drops left the upper trim codes no headroom: at ss code 12 gave only 1.20 times code 6 (56 against 46 µA), so a copy with a low I_b could not reach its current, and the planted pump fault, which doubles every trim leg, raised the crossover at ss to 9.99 MHz only and was no longer caught. Without that degeneration code 12 gives 1.70 times code 6 at ss (doc/failures/pump-degeneration-headroom.md).
 
 ## Attempts
 
@@ -80,32 +84,35 @@ Attempt 2b matched best but gave only 36 µA at code 8 and 22 against 29 µA (up
 
 Attempt 4 matches up and down by feedback on the output devices and meets the static error at every corner. Its copies hold other draws than the rows above, because the pump lost six devices, and the ratio still spreads as widely (record Pump under mismatch, attempt 4).
 
+The rows of attempts 0 to 3 and of the final circuit were taken with the earlier formula, which divided the zero-offset charge by the mean of the two currents. Rows of attempt 4 divide it by the current that cancels it.
+
+Attempt 5 makes the detector's reset overlap follow the pump's switches. Alone it brings the static error to 33.1, 23.0 and 46.0 ps at tt, ss and ff and the seed-free error from 8.2 to 5.0 ps, because the worst copy's up and down currents still differ by a factor of two. Together with attempt 4 it gives the figures under Results.
+
+Attempt 6 makes the preset span with the pump's own currents and sets the trim from the smaller half-span. It meets the bandwidth and margin rows at ss and misses them at tt and ff through copies with a very low bias current, and it was not carried into the product. Attempt 7 keeps attempt 6 and makes the trim's codes equal in ratio. The records Pump under mismatch, attempts 5, 6 and 7 give their figures.
+
 ## Results
 
-The table gives the circuit of attempt 3 without the pump sources' degeneration, the product before attempt 4. The record Pump under mismatch, attempt 4 gives the figures of the dump-node pump.
-
-The final circuit at the three corners, 20 copies with seed 1 on the schematic netlists, each figure from `signoff sim` of its bench.
+The landed circuit (the pump of attempt 4 and the detector of attempt 5) at the three corners, 20 copies with seed 1 on the schematic netlists, each figure from `signoff sim` of its bench on the merged tree of 754b9ac with the detector of 48326c3, run with other simulations on the machine, so the CPU times read high.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| pump_mismatch.static_error_ps | 36.8 | 28.9 | 37.8 |
-| pump_mismatch.static_error_free_ps | 8.4 | 8.2 | 8.2 |
-| pump_mismatch.updown_max_pct | 61.0 | 35.3 | 84.0 |
-| pump_mismatch.ratio_low_pct / ratio_high_pct | −30.4 / +78.5 | −18.7 / +42.3 | −46.0 / +128.6 |
-| pump_mismatch.trim_clamped | 2 | 0 | 2 |
-| pump_mismatch sim_cpu_min | 3.98 | 3.81 | 4.50 |
-| model.bw_min_mismatch_mhz / bw_max_mismatch_mhz | 4.14 / 12.88 | 4.24 / 12.20 | clamp (3.64 / 15.85 over the other copies) |
-| model.pm_min_mismatch_deg | 58.6 | 58.2 | clamp (46.3 over the other copies) |
-| model.clamped_copies | 0 | 0 | 10 (copy 2, at N = 11 to 20) |
-| model.bw_min_mhz / bw_max_mhz, without mismatch | 8.93 / 9.58 | 7.31 / 9.41 | 8.76 / 9.54 |
-| model.pm_min_deg / lock_time_us, without mismatch | 62.6 / 2.66 | 62.1 / 2.94 | 59.7 / 2.66 |
-| model sim_cpu_min | 6.46 | 6.73 | 9.20 |
+| pump_mismatch.trim (seed-free, from the ring's calibration at N = 20) | 4 | 6 | 3 |
+| pump_mismatch.static_error_ps | 9.63 | 10.18 | 8.41 |
+| pump_mismatch.static_error_free_ps | 4.96 | 4.44 | 5.09 |
+| pump_mismatch.updown_max_pct | 3.5 | 8.9 | 2.5 |
+| pump_mismatch.ratio_low_pct / ratio_high_pct | −47.2 / +100.1 | −32.6 / +57.8 | −62.3 / +180.7 |
+| pump_mismatch.trim_clamped | 2 | 1 | 2 |
+| pump_mismatch sim_cpu_min | 7.27 | 7.09 | 7.58 |
+| model.bw_min_mismatch_mhz / bw_max_mismatch_mhz | clamp | 4.11 / 13.24 | clamp |
+| model.pm_min_mismatch_deg | clamp | 56.6 | clamp |
+| model.clamped_copies (N and copy pairs) | 11 | 0 | 17 |
+| model.bw_min_mhz / bw_max_mhz, without mismatch | 8.99 / 9.65 | 7.52 / 9.32 | 8.67 / 9.15 |
+| model.pm_min_deg / lock_time_us, without mismatch | 62.6 / 2.93 | 62.3 / 2.94 | 59.6 / 2.66 |
+| model sim_cpu_min | 6.72 | 6.99 | 8.57 |
 
-The fault tests/faults/pump_mirror_fins.patch, planted in a copy with the final circuit, gives bw_max_mhz of 17.60, 15.11 and 17.79 MHz at tt, ss and ff (bench model, `signoff sim` on the patched copy), so bandwidth_high still catches it at every corner.
+The corrected figures of the product before these changes (commit 85f16c9, the same benches) were 52.97, 35.05 and 65.14 ps of static error, and a crossover under mismatch of 3.78 to 12.10 MHz at tt, 4.05 to 11.74 MHz at ss and a clamp at ff. With the formulas of the earlier landings, which divided the zero-offset charge by the mean current and took the mean as the detector's gain, the same circuit read 36.8, 28.9 and 37.8 ps and 4.14 to 12.88 MHz at tt.
 
-Bench settle, rerun without mismatch on the final circuit (`signoff sim`, code 8), meets every row: static_phase_error 3.08, 7.11 and 1.48 ps, lock held within 3.62, 7.64 and 1.95 ps, spur −64.8, −71.6 and −61.2 dBc and agreement 5.6, 9.0 and 1.6% at tt, ss and ff, in 3.55, 7.29 and 2.98 CPU-minutes. The first cut's CI run gave 3.02, 7.80 and 1.90 ps of static error. Bench pump (code 8 from a 10 µA bias source, no mismatch) keeps up within 1.1, 7.3 and 1.0% of down over the window and the reset width at 45.0, 63.0 and 33.2 ps at tt, ss and ff, the same widths as before, in 2.1, 2.3 and 2.3 CPU-minutes.
-
-The static error and the bandwidth under mismatch miss their rows, which stay in signoff/pending with these figures. The pump's own sources set up against down, as in the first cut, so the static error is barely better than the first cut's 38.7 ps at tt. The degenerated bias copies, presets and trim legs narrow the pump-to-preset ratio from −27% to +168% to the figures above. At tt the two copies that fall below 6 MHz have preset spans within 11% of the seed-free one, so the pump's own mirrors set their ratio, while the copies with a low I_b (spans 55 to 72% below) stay within the limits at trim codes 8 to 15.
+The planted fault tests/faults/pump_mirror_fins.patch, regenerated for the pump of attempt 4, gives bw_max_mhz of 17.74 MHz at tt (bench model on a patched copy), so bandwidth_high_typical still catches it.
 
 ## Findings
 
@@ -126,3 +133,5 @@ The pump's own mirrors set up against down. One device at a time at +15 mV (the 
 The amplifier, the switches and the always-on replica devices each move either current by less than 0.25%. At the trimmed current of about 44 µA the degeneration drop is twice that at code 2, so these shares are the larger end, and the final pump, which has no degeneration there, has larger ones. The pump's sources need a tenth of a volt or more of degeneration to match, which the window and the upper trim codes can't spare at 0.665 V with this topology (doc/failures/pump-degeneration-headroom.md).
 
 The seed-free copy already has 8 to 9 ps of static error at the trimmed current in the final circuit, and had 11 to 12 ps in attempt 3 (doc/failures/pump-zero-offset-charge.md). It comes from the switching, not from leakage: the net charge of the aligned cycle lies within the 170 ps around the edges.
+
+Under the landed circuit the crossover under mismatch is set by two things that no lever tried here removes together. The first is the ratio of the pump to the presets' own mirrors, which moves the crossover after trim by −47% to +181% (ratio figures above). Attempt 6 removes it by making the preset span with the pump's own currents, and then every copy whose current at the reference code lies within a factor of two of the seed-free one lands within 7.4 to 11.5 MHz at every corner. The second is the trim's range against the constant-gm core's spread: a copy whose bias current falls to 0.1 to 0.2 of the seed-free one needs a code above 15 and clamps, in every attempt. Attempt 7 tries a trim whose codes are equal in ratio on top of attempt 6. Until both the span and the range are solved, the three bandwidth rows stay in signoff/pending.
