@@ -145,5 +145,49 @@ Review of the first landing
    * - L6
      - With 15 mV on every device of detector, pump, bias and presets, six seeds at ss gave up against down of 56 against 91 uA, a static error from the zero-offset charge of up to 26.6 ps and a pump gain moving by -37% to +11%.
      - Breaks static_phase_error and bandwidth under mismatch
-     - Degenerated trim legs, presets mirrors and bias copies with the kit's ideal resistors (doc/pump-mismatch.md). Degenerating the pump's own up and down sources brought up against down from 61% to 27% at tt but left the upper trim codes no headroom at ss, so it was taken out. Not repaired: the worst static error over 20 copies is 36.8, 28.9 and 37.8 ps at tt, ss and ff. The constant-gm core is the larger cause for the bandwidth, and its repair needs more than the 0.1 V across R1 that 0.665 V leaves, or a wider trim.
-     - Bench ``pump_mismatch`` and the model bench's mismatch copies (rows static_error_mismatch, bandwidth_low_mismatch, bandwidth_high_mismatch, phase_margin_mismatch), listed in ``signoff/pending`` with these figures after three recorded attempts.
+     - Degenerated trim legs, presets mirrors and bias copies with the kit's ideal resistors (doc/pump-mismatch.md). Degenerating the pump's own up and down sources brought up against down from 61% to 27% at tt but left the upper trim codes no headroom at ss, so it was taken out. Attempts 4 and 5 of L10 repair the static error, and the bandwidth under mismatch stays open under L10.
+     - Bench ``pump_mismatch`` and the model bench's mismatch copies (rows static_error_mismatch, bandwidth_low_mismatch, bandwidth_high_mismatch, phase_margin_mismatch), the bandwidth rows listed in ``signoff/pending``.
+
+Review of the second to fourth landings
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - Id
+     - Case
+     - Severity
+     - Repair
+     - Covered by
+   * - L7
+     - A die calibrated cold at ss and N = 20 warms to 125 °C. The reference path's delay moves the monitor's reading by 4 to 5 codes, the lock detector holds the phase it took at lock, and a loss restarts the calibration.
+     - Breaks function in the field
+     - Not built yet.
+     - Listed in ``signoff/pending`` as ``review-lock-drift``.
+   * - L8
+     - The product takes the monitor's zero with the ring free-running at V_mid of the found band, up to about 5% off frequency, while bench loop takes it in lock.
+     - Makes monitor_accuracy untrue for the product
+     - Not built yet.
+     - Listed in ``signoff/pending`` as ``review-monitor-zero``.
+   * - L9
+     - Benches settle and loop ran the pump at trim code 8 while the calibration gives codes 3 to 6 at N = 20, so their rows judged a loop about twice as fast as the product's.
+     - Makes the transistor rows untrue for the product
+     - Both benches find the band and code by the logic's own arithmetic (``clamon.bands.calibrate``: the band search at V_mid, then the ring at V_lo and V_hi), codes 4, 6 and 3 at tt, ss and ff, and run the pump there. Bench pump_mismatch trims its seed-free copy the same way. doc/trim-point.md gives every row at both codes.
+     - Benches ``settle`` and ``loop`` at every corner (rows static_phase_error, lock_start, lock_held, reference_spur, model_agreement_settling, power, monitor_accuracy, lock_count, lock_correction, model_agreement, loop_start), each printing band and trim; ``tests/test_bands.py``.
+   * - L10
+     - The four mismatch rows were marked out of reach after three attempts on one lever, and the benches divided the zero-offset charge by the mean current and took the mean as the detector's gain, where only the smaller current acts at lock.
+     - Breaks static error and bandwidth under mismatch
+     - The static error is now the zero-offset charge over the current that cancels it, and the model takes the smaller current as the gain (known-answer tests in both orders). The pump matches up to down by feedback on its output devices (attempt 4) and the detector's overlap follows the pump (attempt 5), which meets static_error_mismatch at every corner (9.6, 10.2 and 8.4 ps). The bandwidth rows stay missed: attempt 6 (preset span made by the pump's own currents, trim from the smaller half-span) meets them at ss and misses at tt and ff on copies whose bias current falls to 0.1 to 0.2, which need a code above 15, and attempt 7 tries codes equal in ratio. The out-of-reach marks are removed.
+     - Bench ``pump_mismatch`` (row static_error_mismatch) and bench ``model``'s mismatch copies (rows bandwidth_low_mismatch, bandwidth_high_mismatch, phase_margin_mismatch, listed in ``signoff/pending``); ``tests/test_pump_mismatch.py``, ``tests/test_loop_mismatch.py``; records Pump under mismatch, attempts 4 to 7.
+   * - L11
+     - clk_out runs through every calibration, so at N = 10 the band search drives the spine up to 93% above the frequency asked for.
+     - Breaks the integrator's fabric timing
+     - Not built yet.
+     - Listed in ``signoff/pending`` as ``review-output-gate``.
+   * - L12
+     - The monitor misses its fine step and DNL limits between the rows' points (DNL 0.846 LSB at ss and 4.0 GHz, fine steps to 1.247 at tt, −40 °C and 3.5 GHz).
+     - Breaks dnl and fine_step between the tested points
+     - Not built yet.
+     - Listed in ``signoff/pending`` as ``monitor-dnl-4ghz`` and ``monitor-cold-tt-3g5``.
+
