@@ -96,7 +96,7 @@ The rows that are not met, the parts still missing and the budgets of the plan t
 | `flow-cpu` | bench flow took 16.4 CPU-minutes against the planned 10 (bench flow, routed layout, CI run of 5520dff); the detailed router takes most of them, and utilisation, placement density and routing layers left its first iteration at 5.3 to 6.2 CPU-minutes; the planted SDC fault stops after the clock tree in 3.4 CPU-minutes |
 <!-- datasheet:pending end -->
 
-`make datasheet` writes the three tables above, here and in doc/datasheet.md, from the values of a whole `signoff run`. Every row of the specification is met at every corner it names. Under mismatch (15 mV sigma on every device, fixed seeds), the monitor meets the DNL row (doc/monitor.md), while the pump's static error and the loop's bandwidth and margin under pump, bias and presets mismatch miss the project's own rows and are out of reach after three recorded attempts (doc/pump-mismatch.md, doc/attempts/). The jitter is an estimate from the ring's simulated impulse sensitivity and device noise through the sampled model (doc/jitter.md), because ngspice has no periodic noise analysis and its devices are silent in transient. The ring stage and band elements were scaled by 1.75 so that the top band holds 5 GHz at ss with the ring's wire load doubled, and `make wire-study` shows every row held at 0.30 fF (doc/wire_load_study.md). Outside CI, `make crossings` runs each block's shortest bench at the crossings of process, temperature, supply and passives (doc/crossings.md), and `make interp-sweep` runs the monitor at every N. The plots below come from the CI run of b561297, whose figures the run of 5520dff repeats exactly, drawn by `clamon.plots` from its run folders (`make plots` draws them from your own `make bench` runs).
+`make datasheet` writes the three tables above, here and in doc/datasheet.md, from the values of a whole `signoff run`. Every row of the specification is met at every corner it names. Under mismatch (15 mV sigma on every device, fixed seeds), the monitor meets the DNL row (doc/monitor.md), and the pump's static error meets its own row, because the pump matches its up current to its down current on the output devices and the detector's reset overlap follows the pump. The loop's bandwidth and margin under pump, bias and presets mismatch still miss the project's own rows, which stay pending after the attempts recorded in doc/attempts/ (doc/pump-mismatch.md). Benches settle and loop run the band and trim code that the calibration logic's own arithmetic gives at their corner (doc/trim-point.md). The jitter is an estimate from the ring's simulated impulse sensitivity and device noise through the sampled model (doc/jitter.md), because ngspice has no periodic noise analysis and its devices are silent in transient. The ring stage and band elements were scaled by 1.75 so that the top band holds 5 GHz at ss with the ring's wire load doubled, and `make wire-study` shows every row held at 0.30 fF (doc/wire_load_study.md). Outside CI, `make crossings` runs each block's shortest bench at the crossings of process, temperature, supply and passives (doc/crossings.md), and `make interp-sweep` runs the monitor at every N. The plots below come from the CI run of b561297, whose figures the run of 5520dff repeats exactly, drawn by `clamon.plots` from its run folders (`make plots` draws them from your own `make bench` runs).
 
 ![Ring bands at tt](doc/plots/tuning_tt.png)
 ![Settling run at tt](doc/plots/settle_tt.png)

@@ -354,11 +354,11 @@ These are the figures that CLAMON does not meet, as listed in signoff/pending.
 
 Every row of the specification is met at every corner it names in the run that the Results tables come from, the logic's stock-flow rows included. The jitter stretch goal (3 ps) is met at every corner. The DNL stretch goal (0.5 LSB) is missed at ss (0.677 and 0.682 LSB). The DNL comes from the fine-step pattern and the arbiters' input offsets over the phase-bus edge, which can't be made shorter without breaking the fine steps, so 0.5 LSB is not expected in this architecture.
 
-Four of the project's own rows miss under mismatch of the detector, pump, bias and presets, and are out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md). The pump's up and down currents differ by enough to give up to 37.8 ps of static phase error on some copies, and the ratio of the pump unit to the preset current moves the crossover after trim to 4.14 to 12.81 MHz. At ff one copy in 20 needs a trim code outside 1 to 15, which the logic reports as `cal_fail` with the clamp flag. The same rows are met without mismatch. The causes are the constant-gm bias core, which moves I_b by 30 to 55% sigma with only 0.1 V across its resistor, and the pump's own mirrors, which can't take a tenth of a volt of degeneration at 0.665 V.
+Three of the project's own rows miss under mismatch of the pump, bias and presets: the crossover after trim and its margin. The ratio of the pump unit to the presets' current moves the crossover after trim, and a copy whose bias current falls to 0.1 to 0.2 of the seed-free one needs a trim code above 15, which the logic reports as `cal_fail` with the clamp flag (at tt and ff in the model bench's 20 copies). The same rows are met without mismatch. The static phase error under mismatch meets its row at every corner, because the pump matches up to down by feedback on its output devices. The attempts and their figures are in doc/pump-mismatch.md and doc/attempts/.
 
 Two points that no row holds miss the specification's figures. The DNL at ss and 4.0 GHz reads 0.846 LSB over 20 mismatch seeds against 0.75, because the two nearest load settings give bus edges of 1.70 and 2.31 phase spacings there with nothing between. The fine steps at tt, −40 °C and 3.5 GHz reach 1.247 against 1.2, because that band and N can't be told apart from a slower die at the hot end, which needs less load. The monitor's zero pulse lasts half a ring period, so the load table keeps every bus edge at or below 2.40 phase spacings (doc/failures/monitor-zero-runt.md).
 
-The plan's budgets that the blocks miss are listed too. None of them is a row, and the rows that depend on them are met: the detector's reset overlap at ss, the pump's up-to-down match and the bias core under mismatch, the ring's gain spread and power, the monitor's bus edge, the jitter budget and the flow's CPU time.
+The plan's budgets that the blocks miss are listed too. None of them is a row: the detector's reset overlap at ff, the bias core under mismatch, the ring's gain spread and power, the monitor's bus edge, the jitter budget and the flow's CPU time. The rows that depend on them are met, except the bandwidth rows under mismatch, which the bias core's spread takes outside the trim's range.
 
 <!-- datasheet:pending begin -->
 | Item | Status |
