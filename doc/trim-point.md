@@ -43,3 +43,24 @@ The code 8 column is the CI run of a clean clone of 5520dff (whole `signoff run`
 The settling runs at the calibrated code last 103, 143 and 100 reference cycles at tt, ss and ff, and settle within 2 ps of their held mean from cycle 76, 110 and 46. At ff the model had settled by cycle 47 of a 67-cycle run, one cycle ahead of the run, so the bench ran again 1.5 times as long, and both attempts first collapsed at the coarse pacer and completed at the fine one. That is most of the 12.3 CPU-minutes at ff. The calibrated loop runs spent 15 to 16 CPU-minutes with the three corners side by side on a shared machine, against 11.4 to 11.7 in the CI run. Their calibration adds the preset sweep and the runs at V_lo and V_hi on the reduced deck, and the whole-IP runs are as long as before. Bench loop at tt read 11.7 CPU-minutes in a clean-clone sign-off alone on the machine and 18.8 in the same sign-off with three extra simulations beside it, so take the budget from a CI run.
 
 The spur at ff fell to −91.55 dBc because the reference-rate ripple on vc is 2.2 µV there, against 26.5 µV at tt and 31.6 µV at ss. At tt and ss vctrl ramps up by 80 to 100 µV through each reference cycle and is pulled back at the detector edge, which is the tone the spur measures. At ff (−40 °C) it stays flat between detector edges.
+
+## With the pump of attempt 4 and the detector of attempt 5
+
+The pump now matches up to down on its output devices and the detector's overlap follows the pump (doc/pump-mismatch.md), and `pump_state` returns the down current, which the pump sets the up current equal to. Both benches find the same band and code as above. The figures come from `signoff sim` of each bench at tt, ss and ff on the merged tree of 48326c3 (schematic), run beside other simulations, so the CPU times read high. Every row is met at every corner.
+
+| Row | Bench | tt, code 4 | ss, code 6 | ff, code 3 |
+|---|---|---|---|---|
+| `static_phase_error` (ps) | settle | 0.937 | 1.181 | 2.743 |
+| `lock_held` (ps) | settle | 1.618 | 1.623 | 3.308 |
+| `reference_spur` (dBc) | settle | −71.13 | −72.85 | −66.97 |
+| `model_agreement_settling` (%) | settle | 2.724 | 1.428 | 4.143 |
+| `power` (mW) | loop | 1.167 | 0.870 | 1.642 |
+| `monitor_accuracy` (LSB) | loop | 0.702 | 0.554 | 0.676 |
+| `lock_count` | loop | 0 | 0 | 0 |
+| `lock_correction` (ps) | loop | 120.8 | 118.1 | 123.8 |
+| `model_agreement` (%) | loop | 5.568 | 7.013 | 4.800 |
+| `loop_start` (ppm) | loop | 242.8 | 0.074 | 30.4 |
+| `sim_cpu_min` | settle | 5.1 | 6.3 | 7.4 |
+| `sim_cpu_min` | loop | 14.3 | 14.4 | 15.3 |
+
+The start residue at tt, 242.8 ppm, lies inside the 250 ppm that the whole-IP check accepts and the 300 ppm of row loop_start. The check stopped at its first run there, which started from the pump state of the new pump, where the earlier pump's state had taken it to 0.55 ppm on a second run.
