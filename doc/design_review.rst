@@ -178,7 +178,7 @@ Review of the second to fourth landings
    * - L10
      - The four mismatch rows were marked out of reach after three attempts on one lever, and the benches divided the zero-offset charge by the mean current and took the mean as the detector's gain, where only the smaller current acts at lock.
      - Breaks static error and bandwidth under mismatch
-     - The static error is now the zero-offset charge over the current that cancels it, and the model takes the smaller current as the gain (known-answer tests in both orders). The pump matches up to down by feedback on its output devices (attempt 4) and the detector's overlap follows the pump (attempt 5), which meets static_error_mismatch at every corner (9.6, 10.2 and 8.4 ps). The bandwidth rows stay missed: attempt 6 (preset span made by the pump's own currents, trim from the smaller half-span) meets them at ss and misses at tt and ff on copies whose bias current falls to 0.1 to 0.2, which need a code above 15, and attempt 7 tries codes equal in ratio. The out-of-reach marks are removed.
+     - The static error is now the zero-offset charge over the current that cancels it, and the model takes the smaller current as the gain (known-answer tests in both orders). The pump matches up to down by feedback on its output devices (attempt 4) and the detector's overlap follows the pump (attempt 5), which meets static_error_mismatch at every corner (9.6, 10.2 and 8.4 ps). The bandwidth rows stay missed: attempt 6 (preset span made by the pump's own currents, trim from the smaller half-span) meets them at ss and misses at tt and ff on copies whose bias current falls to 0.1 to 0.2, which need a code above 15, and attempt 7 (codes equal in ratio on top of attempt 6) still clamps copies with 0.09 to 0.16 of the seed-free current at every corner. Neither was carried into the product. The out-of-reach marks are removed, and the rows stay pending without them.
      - Bench ``pump_mismatch`` (row static_error_mismatch) and bench ``model``'s mismatch copies (rows bandwidth_low_mismatch, bandwidth_high_mismatch, phase_margin_mismatch, listed in ``signoff/pending``); ``tests/test_pump_mismatch.py``, ``tests/test_loop_mismatch.py``; records Pump under mismatch, attempts 4 to 7.
    * - L11
      - clk_out runs through every calibration, so at N = 10 the band search drives the spine up to 93% above the frequency asked for.

@@ -88,7 +88,7 @@ The rows of attempts 0 to 3 and of the final circuit were taken with the earlier
 
 Attempt 5 makes the detector's reset overlap follow the pump's switches. Alone it brings the static error to 33.1, 23.0 and 46.0 ps at tt, ss and ff and the seed-free error from 8.2 to 5.0 ps, because the worst copy's up and down currents still differ by a factor of two. Together with attempt 4 it gives the figures under Results.
 
-Attempt 6 makes the preset span with the pump's own currents and sets the trim from the smaller half-span. It meets the bandwidth and margin rows at ss and misses them at tt and ff through copies with a very low bias current, and it was not carried into the product. Attempt 7 keeps attempt 6 and makes the trim's codes equal in ratio. The records Pump under mismatch, attempts 5, 6 and 7 give their figures.
+Attempt 6 makes the preset span with the pump's own currents and sets the trim from the smaller half-span. It meets the bandwidth and margin rows at ss and misses them at tt and ff through copies with a very low bias current, and it was not carried into the product. Attempt 7 keeps attempt 6 and makes the trim's 15 codes equal in ratio (1.22 a step, 16 to 1). Every copy that trims lands within 6.99 to 12.09 MHz, but copies with 0.09 to 0.16 of the seed-free current still clamp at every corner, because with the seed-free trim in the middle of the range the top code leaves room for only 3.6 to 6.6 times the seed-free current, and it was not carried into the product. The records Pump under mismatch, attempts 5, 6 and 7 give their figures.
 
 ## Results
 
@@ -134,4 +134,4 @@ The amplifier, the switches and the always-on replica devices each move either c
 
 The seed-free copy already has 8 to 9 ps of static error at the trimmed current in the final circuit, and had 11 to 12 ps in attempt 3 (doc/failures/pump-zero-offset-charge.md). It comes from the switching, not from leakage: the net charge of the aligned cycle lies within the 170 ps around the edges.
 
-Under the landed circuit the crossover under mismatch is set by two things that no lever tried here removes together. The first is the ratio of the pump to the presets' own mirrors, which moves the crossover after trim by −47% to +181% (ratio figures above). Attempt 6 removes it by making the preset span with the pump's own currents, and then every copy whose current at the reference code lies within a factor of two of the seed-free one lands within 7.4 to 11.5 MHz at every corner. The second is the trim's range against the constant-gm core's spread: a copy whose bias current falls to 0.1 to 0.2 of the seed-free one needs a code above 15 and clamps, in every attempt. Attempt 7 tries a trim whose codes are equal in ratio on top of attempt 6. Until both the span and the range are solved, the three bandwidth rows stay in signoff/pending.
+Under the landed circuit the crossover under mismatch is set by two things that no lever tried here removes together. The first is the ratio of the pump to the presets' own mirrors, which moves the crossover after trim by −47% to +181% (ratio figures above). Attempt 6 removes it by making the preset span with the pump's own currents, and then every copy whose current at the reference code lies within a factor of two of the seed-free one lands within 7.4 to 11.5 MHz at every corner. The second is the trim's range against the constant-gm core's spread: a copy whose bias current falls to 0.1 to 0.2 of the seed-free one needs a code above 15 and clamps, in every attempt. Attempt 7 makes the trim's codes equal in ratio on top of attempt 6, which removes the binary legs' own ratio error, but its 16 to 1 range still leaves the weakest copies clamped, and a weak up source whose share grows with the code takes one copy to 12.09 MHz at ff. The copies ask for 0.64 to 8.9 times the reference current over the three corners, so the next lever is a range placed low, with the seed-free trim near code 3 or 4, or a bias core with a smaller spread. Until both the span and the range are solved, the three bandwidth rows stay in signoff/pending.
