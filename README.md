@@ -16,7 +16,7 @@ ref_in ─► refbuf ─┬─► PFD ─► CP (4-bit trim) ─► filter (R + 
 The loop locks on transistors at all three corners, and the calibration logic locks every N from 10 to 20 around the sampled model at each corner. Every figure below comes from the CI run of the whole `signoff run` (clean clone of 5520dff) on the schematic netlists (transistors, ideal R and C), and each row names its bench. The settling run has a behavioural ring and divider fitted at its corner, the transistor run has every block on transistors, monitor included, at N = 20, and the model bench runs the RTL sequencer in Icarus around a sampled plant of the blocks measured at its corner. Both the settling and the transistor run now set their band and pump trim code as the calibration logic does at N = 20 (codes 4, 6 and 3 at tt, ss and ff). In the CI run of 5520dff below they still ran at code 8, and the design note “Calibrated operating point” compares every row of both benches at the two codes. Bench flow runs the logic through the stock OpenROAD flow and times its slow and fast corners. Corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, −40 °C, passives −20%).
 
 <!-- datasheet:spec-rows begin -->
-Figures from the CI run of a clean clone of commit 5520dff, whole signoff run on the schematic netlists.
+Figures from the CI run of a clean clone of commit 10e8c79, whole signoff run on the schematic netlists.
 
 | Row | Measured | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -25,25 +25,25 @@ Figures from the CI run of a clean clone of commit 5520dff, whole signoff run on
 | `band_overlap` | least overlap of adjacent bands, as a share of the frequency where they meet | ≥ 5% | 23.17 | 10.73 | 33.50 | vco, transistor schematic | met |
 | `lock_time` | cold start to held lock, band search and trim included, worst N | ≤ 4 µs | 2.928 | 2.936 | 2.660 | model, sampled model | met |
 | `bandwidth_low` | lowest open-loop unity-gain frequency after trim, over N = 10 to 20 | ≥ 6 MHz | 8.995 | 7.525 | 8.675 | model, sampled model | met |
-| `bandwidth_high` | highest open-loop unity-gain frequency after trim, over N = 10 to 20 | ≤ 12 MHz | 9.661 | 9.322 | 9.157 | model, sampled model | met |
-| `phase_margin` | lowest phase margin after trim, over N = 10 to 20 | ≥ 55° | 62.57 | 62.25 | 59.62 | model, sampled model | met |
-| `jitter` | integrated 1 to 100 MHz at 5 GHz, from the ring's impulse sensitivity and the pump and bias noise through the model | ≤ 4 ps | 2.445 | 2.840 | 2.744 | jitter, estimate | met |
-| `jitter_stretch` | stretch goal for the integrated jitter | ≤ 3 ps | 2.445 | 2.840 | 2.744 | jitter, estimate | stretch, met |
-| `power` | supply power of the whole transistor loop at 5 GHz | ≤ 20 mW | 1.314 |  |  | loop, transistor schematic | met |
-| `reference_spur` | sideband at the reference offset from the 5 GHz carrier, from the settled control ripple through the fitted gain | ≤ −35 dBc | −64.80 | −70.41 | −60.81 | settle, settling run | met |
-| `static_phase_error` | magnitude of the untrimmed static phase error at the detector inputs, settled | ≤ 20 ps | 3.042 | 4.441 | 1.726 | settle, settling run | met |
-| `monitor_accuracy` | largest difference, modulo one output period, between the monitor reading and the reference-to-phase-0 delay that ngspice measures | ≤ 2 LSB | 0.4951 | 0.4668 | 0.7172 | loop, transistor schematic | met |
-| `loop_start` | frequency error of the transistor run at its start, which the model is given | ≤ 300 ppm | 0.2105 | 0.8228 | 114.0 | loop, transistor schematic | met |
-| `lock_typical_start` | phase error at the start of the settling run | ≥ 100 ps | 194.0 |  |  | settle, settling run | met |
-| `lock_typical_held` | largest phase error over the last 20 reference cycles of the settling run | ≤ 25 ps | 3.587 |  |  | settle, settling run | met |
+| `bandwidth_high` | highest open-loop unity-gain frequency after trim, over N = 10 to 20 | ≤ 12 MHz | 9.655 | 9.316 | 9.152 | model, sampled model | met |
+| `phase_margin` | lowest phase margin after trim, over N = 10 to 20 | ≥ 55° | 62.58 | 62.26 | 59.62 | model, sampled model | met |
+| `jitter` | integrated 1 to 100 MHz at 5 GHz, from the ring's impulse sensitivity and the pump and bias noise through the model | ≤ 4 ps | 2.400 | 2.832 | 2.710 | jitter, estimate | met |
+| `jitter_stretch` | stretch goal for the integrated jitter | ≤ 3 ps | 2.400 | 2.832 | 2.710 | jitter, estimate | stretch, met |
+| `power` | supply power of the whole transistor loop at 5 GHz | ≤ 20 mW | 1.167 |  |  | loop, transistor schematic | met |
+| `reference_spur` | sideband at the reference offset from the 5 GHz carrier, from the settled control ripple through the fitted gain | ≤ −35 dBc | −71.13 | −72.85 | −66.97 | settle, settling run | met |
+| `static_phase_error` | magnitude of the untrimmed static phase error at the detector inputs, settled | ≤ 20 ps | 0.9369 | 1.181 | 2.743 | settle, settling run | met |
+| `monitor_accuracy` | largest difference, modulo one output period, between the monitor reading and the reference-to-phase-0 delay that ngspice measures | ≤ 2 LSB | 0.7020 | 0.5540 | 0.6764 | loop, transistor schematic | met |
+| `loop_start` | frequency error of the transistor run at its start, which the model is given | ≤ 300 ppm | 242.8 | 0.07447 | 30.43 | loop, transistor schematic | met |
+| `lock_typical_start` | phase error at the start of the settling run | ≥ 100 ps | 195.5 |  |  | settle, settling run | met |
+| `lock_typical_held` | largest phase error over the last 20 reference cycles of the settling run | ≤ 25 ps | 1.618 |  |  | settle, settling run | met |
 | `lock_typical_count` | largest difference between N and the output cycles counted in a divided-clock period of the transistor run | ≤ 0 | 0 |  |  | loop, transistor schematic | met |
-| `lock_typical_correction` | phase error removed toward zero over the ten reference cycles after the phase step of the transistor run | ≥ 5 ps | 115.4 |  |  | loop, transistor schematic | met |
-| `lock_start` | phase error at the start of the settling run | ≥ 100 ps | 194.0 | 192.4 | 194.4 | settle, settling run | met |
-| `lock_held` | largest phase error over the last 20 reference cycles of the settling run | ≤ 25 ps | 3.587 | 4.875 | 2.461 | settle, settling run | met |
+| `lock_typical_correction` | phase error removed toward zero over the ten reference cycles after the phase step of the transistor run | ≥ 5 ps | 120.8 |  |  | loop, transistor schematic | met |
+| `lock_start` | phase error at the start of the settling run | ≥ 100 ps | 195.5 | 193.2 | 196.8 | settle, settling run | met |
+| `lock_held` | largest phase error over the last 20 reference cycles of the settling run | ≤ 25 ps | 1.618 | 1.623 | 3.308 | settle, settling run | met |
 | `lock_count` | largest difference between N and the output cycles counted in a divided-clock period of the transistor run | ≤ 0 | 0 | 0 | 0 | loop, transistor schematic | met |
-| `lock_correction` | phase error removed toward zero over the ten reference cycles after the phase step of the transistor run | ≥ 5 ps | 115.4 | 122.0 | 111.2 | loop, transistor schematic | met |
-| `model_agreement` | largest difference of model and transistor phase error over the ten cycles after the phase step, as a share of the step | ≤ 20% | 8.832 | 11.08 | 7.295 | loop, transistor schematic | met |
-| `model_agreement_settling` | largest difference of model and settling-run phase error over the whole run, as a share of the starting error | ≤ 20% | 2.435 | 3.217 | 4.291 | settle, settling run | met |
+| `lock_correction` | phase error removed toward zero over the ten reference cycles after the phase step of the transistor run | ≥ 5 ps | 120.8 | 118.1 | 123.8 | loop, transistor schematic | met |
+| `model_agreement` | largest difference of model and transistor phase error over the ten cycles after the phase step, as a share of the step | ≤ 20% | 5.568 | 7.013 | 4.800 | loop, transistor schematic | met |
+| `model_agreement_settling` | largest difference of model and settling-run phase error over the whole run, as a share of the starting error | ≤ 20% | 2.724 | 1.428 | 4.143 | settle, settling run | met |
 | `fine_step_low` (2.5 GHz / 5.0 GHz) | smallest fine step over 1/(32 f_out), no mismatch | ≥ 0.8 | 0.8914 / 0.9449 | 0.8787 / 0.9277 | 0.8583 / 0.8953 | interp, transistor schematic | met |
 | `fine_step_high` (2.5 GHz / 5.0 GHz) | largest fine step over 1/(32 f_out), no mismatch | ≤ 1.2 | 1.059 / 1.073 | 1.186 / 1.125 | 1.092 / 1.056 | interp, transistor schematic | met |
 | `dnl` (2.5 GHz / 5.0 GHz) | largest DNL magnitude over the fixed mismatch seeds, before any correction | ≤ 0.75 LSB |  | 0.6767 / 0.6824 |  | interp_mismatch, transistor schematic, mismatch seeds | met |
@@ -58,16 +58,16 @@ Figures from the CI run of a clean clone of commit 5520dff, whole signoff run on
 The project's own rows hold the drift of a chosen band, the fine step where the monitor's load setting changes and at the slow and cold crossing, and the pump, bias and presets under mismatch. A clamp is a mismatch copy whose gain trim needs a code outside 1 to 15, which the logic flags as a calibration failure.
 
 <!-- datasheet:own-rows begin -->
-Figures from the CI run of a clean clone of commit 5520dff, whole signoff run on the schematic netlists.
+Figures from the CI run of a clean clone of commit 10e8c79, whole signoff run on the schematic netlists.
 
 | Row | Measured | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|---|
 | `drift_reach` | least reach margin of a band chosen at one temperature and supply extreme and held at the other, N = 10 and 20 | ≥ 0% | 8.832 | 9.565 | 2.011 | drift, transistor schematic | met |
-| `bandwidth_high_typical` | highest crossover after trim over N = 10 to 20 at the typical corner | ≤ 12 MHz | 9.661 |  |  | model, sampled model | met |
-| `static_error_mismatch` | largest untrimmed static phase error over 20 mismatch copies of detector, pump, bias and presets, at mid-window with each copy's own trim | ≤ 20 ps | 36.81 | 28.87 | 37.77 | pump_mismatch, transistor schematic, mismatch copies | out of reach |
-| `bandwidth_low_mismatch` | lowest crossover after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets | ≥ 6 MHz | 4.138 | 4.358 | 0 | model, sampled model | out of reach |
-| `bandwidth_high_mismatch` | highest crossover after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets | ≤ 12 MHz | 12.81 | 12.31 | 1000 | model, sampled model | out of reach |
-| `phase_margin_mismatch` | lowest phase margin after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets, sampling delay included | ≥ 55° | 58.57 | 58.03 | 0 | model, sampled model | out of reach |
+| `bandwidth_high_typical` | highest crossover after trim over N = 10 to 20 at the typical corner | ≤ 12 MHz | 9.655 |  |  | model, sampled model | met |
+| `static_error_mismatch` | largest untrimmed static phase error over 20 mismatch copies of detector, pump, bias and presets, at mid-window with each copy's own trim | ≤ 20 ps | 9.632 | 10.18 | 8.406 | pump_mismatch, transistor schematic, mismatch copies | met |
+| `bandwidth_low_mismatch` | lowest crossover after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets | ≥ 6 MHz | 0 | 4.107 | 0 | model, sampled model | missed, pending |
+| `bandwidth_high_mismatch` | highest crossover after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets | ≤ 12 MHz | 1000 | 13.24 | 1000 | model, sampled model | missed, pending |
+| `phase_margin_mismatch` | lowest phase margin after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets, sampling delay included | ≥ 55° | 0 | 56.57 | 0 | model, sampled model | missed, pending |
 | `fine_step_load_low` (4.0 GHz) | smallest fine step over 1/(32 f_out) at N = 16, where the load setting changes at ss and tt, no mismatch | ≥ 0.8 | 0.8678 | 0.9398 | 0.8835 | interp, transistor schematic | met |
 | `fine_step_load_high` (4.0 GHz) | largest fine step over 1/(32 f_out) at N = 16, where the load setting changes at ss and tt, no mismatch | ≤ 1.2 | 1.175 | 1.088 | 1.061 | interp, transistor schematic | met |
 | `fine_step_cold_low` (2.5 GHz / 5.0 GHz, −40 °C) | smallest fine step over 1/(32 f_out) at ss, -40 C, 0.665 V, no mismatch | ≥ 0.8 |  | 0.8428 / 0.8879 |  | interp, transistor schematic | met |
@@ -79,24 +79,26 @@ The rows that are not met, the parts still missing and the budgets of the plan t
 <!-- datasheet:pending begin -->
 | Item | Status |
 |---|---|
-| row `static_error_mismatch` | 36.8 ps at tt, 28.9 ps at ss and 37.8 ps at ff over 20 mismatch copies (bench pump_mismatch, schematic, CI run of 5520dff); the pump's own sources set up against down, because degenerating them took the headroom of the upper trim codes (18.5 to 22.8 ps with them); out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
-| row `bandwidth_low_mismatch` | 4.14 MHz at tt and 4.36 MHz at ss over 20 mismatch copies of pump, bias and presets, and at ff one copy clamps its trim at N = 11 and 13 to 20 while the others reach down to 3.38 MHz (bench model, schematic, CI run of 5520dff); the constant-gm core moves I_b by 30 to 55% sigma and the pump's own mirrors set the pump-to-preset ratio; out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
-| row `bandwidth_high_mismatch` | 12.81 MHz at tt and 12.31 MHz at ss over 20 mismatch copies of pump, bias and presets, and at ff one copy clamps its trim while the others reach 16.10 MHz (bench model, schematic, CI run of 5520dff); out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
-| row `phase_margin_mismatch` | 58.6 deg at tt and 58.0 deg at ss, and at ff one of 20 mismatch copies clamps its trim while the others reach down to 44.5 deg (bench model, schematic, CI run of 5520dff); out of reach after three recorded attempts (doc/attempts/pump-mismatch-1.md to -3.md) |
+| row `bandwidth_low_mismatch` | 4.11 MHz at ss over 20 mismatch copies of pump, bias and presets, and at tt and ff copies whose bias current falls to 0.1 to 0.2 of the seed-free one clamp their trim (11 and 17 N-and-copy pairs) while the others reach down to 3.45 and 4.01 MHz (bench model, schematic, pump of attempt 4); the ratio of the pump to the presets' mirrors sets the crossover after trim; tried: degeneration (attempts 1 to 3), feedback-matched pump (4), preset span made by the pump's own currents with the trim from the smaller half-span (6, which meets the rows at ss and clamps at tt and ff, not landed), codes equal in ratio on top of 6 (7, which still clamps copies with 0.09 to 0.16 of the seed-free current at every corner, not landed); records Pump under mismatch, attempts 1 to 7 |
+| row `bandwidth_high_mismatch` | 13.24 MHz at ss over 20 mismatch copies of pump, bias and presets, and at tt and ff copies clamp their trim while the others reach 14.68 and 16.98 MHz (bench model, schematic, pump of attempt 4); same causes and attempts as bandwidth_low_mismatch |
+| row `phase_margin_mismatch` | 56.6 deg at ss over 20 mismatch copies, and at tt and ff copies clamp their trim while the others reach down to 55.6 and 48.5 deg (bench model, schematic, pump of attempt 4); same causes and attempts as bandwidth_low_mismatch |
 | `block-rows` | the divider, pump and bias benches print figures but have no rows of the project's own yet, so signoff run does not run them; the pump under mismatch has rows through bench pump_mismatch and the model bench |
-| `pump-reset-ss` | detector reset overlap 63.0 ps at ss against the planned 45 ps (bench pump, schematic); 33.2 ps at ff; 53.9 ps at ss, -40 C and 63.0 ps at ss with -20% passives (crossings) |
-| `pump-mismatch-budget` | up against down reaches 61% at tt, 35% at ss and 84% at ff over 20 mismatch copies, against the planned 10%; 2 kOhm of degeneration in the pump's sources brought it to 27%, 12% and 40% but left the upper trim codes no headroom at ss (bench pump_mismatch, schematic) |
+| `pump-reset-ff` | detector reset overlap 21.8 ps at ff against the planned 30 ps, with the transfer still linear (10-to-30 ps charge ratio 0.335, bench pump, schematic); 29.4 ps at tt and 40.6 ps at ss, within the planned 45 ps; the crossings were not rerun with this detector |
 | `bias-core-mismatch` | the constant-gm core moves I_b by 30% sigma at tt, 13% at ss and 55% at ff under 15 mV per device (one device at a time, linear sum), so copies with a low I_b need trim codes above 15 or in the pump's compressed range (doc/failures/bias-core-mismatch.md) |
-| `ring-gain-spread` | ring gain spread over the window 16.7% at tt, 24.8% at ss and 25.6% at ff against the planned 15% (bench vco, schematic, CI run of 5520dff); the model takes the local slope at each lock voltage, so the bandwidth rows hold |
-| `ring-power` | ring power 0.71 mW at 5 GHz at tt against the planned 3 mW (bench vco, schematic, CI run of 5520dff, ring scaled by 1.75); the jitter estimate meets 4 ps and the 3 ps stretch at every corner with it (2.45, 2.84 and 2.74 ps at tt, ss and ff, bench jitter, schematic, estimate) |
+| `ring-gain-spread` | ring gain spread over the window 16.7% at tt, 24.8% at ss and 25.6% at ff against the planned 15% (bench vco, schematic, CI run of 10e8c79); the model takes the local slope at each lock voltage, so the bandwidth rows hold |
+| `ring-power` | ring power 0.71 mW at 5 GHz at tt against the planned 3 mW (bench vco, schematic, CI run of 10e8c79, ring scaled by 1.75); the jitter estimate meets 4 ps and the 3 ps stretch at every corner with it (2.40, 2.83 and 2.71 ps at tt, ss and ff, bench jitter, schematic, estimate) |
 | `monitor-edge` | arbiter-input edge 1.70 to 2.40 phase spacings over make interp-sweep at tt, ss and ff (bench interp, schematic), against the planned 1.2 to 1.5; the capacitive interpolator needs about 1.6 or more for its fine steps (0.858 to 1.186 over the sweep), and above about 2.6 at ss the half-period zero pulse shifts or is lost (doc/failures/monitor-zero-runt.md) |
-| `jitter-budget` | ring and V-to-I share of the jitter 2.32 ps at tt (2.76 at ss, 2.62 at ff) against the planned 1 ps, total 2.45 ps at tt against the planned 2 ps; pump, filter and bias 0.77 ps at tt against 1.5 ps (bench jitter, schematic, CI run of 5520dff, estimate from simulated ISF and device noise); the row's 4 ps and its 3 ps stretch are met |
+| `jitter-budget` | ring and V-to-I share of the jitter 2.31 ps at tt (2.76 at ss, 2.63 at ff) against the planned 1 ps, total 2.40 ps at tt against the planned 2 ps; pump, filter and bias 0.66 ps at tt against 1.5 ps (bench jitter, schematic, CI run of 10e8c79, estimate from simulated ISF and device noise); the row's 4 ps and its 3 ps stretch are met |
 | `monitor-dnl-4ghz` | DNL 0.846 LSB at ss and 4.0 GHz over 20 mismatch seeds with the table's setting 1 (band 12 with the ring scaled by 1.75, the same with the first-cut ring), and 0.828 LSB with setting 0 forced (first-cut ring), against at most 0.75 (bench interp_mismatch, schematic); row dnl holds 2.5 and 5.0 GHz; the two settings give bus edges of 1.70 and 2.31 phase spacings there, and the 3.7 fF load steps have none between (doc/monitor.md) |
 | `monitor-cold-tt-3g5` | fine steps 0.793 to 1.247 at tt, -40 C, 3.5 GHz (band 8 with the ring scaled by 1.75, band 9 before, setting 1 with both load tables, edge 1.58 phase spacings; bench interp, schematic); that band and N lie between tt and ss at their own temperatures, so the load table can't give the cold die more load there (doc/failures/monitor-load-cold.md) |
-| `flow-cpu` | bench flow took 16.4 CPU-minutes against the planned 10 (bench flow, routed layout, CI run of 5520dff); the detailed router takes most of them, and utilisation, placement density and routing layers left its first iteration at 5.3 to 6.2 CPU-minutes; the planted SDC fault stops after the clock tree in 3.4 CPU-minutes |
+| `flow-cpu` | bench flow took 19.6 CPU-minutes against the planned 10 and the 20 allowed a bench (bench flow, routed layout, CI run of 10e8c79; 16.4 in the CI run of 5520dff on the same logic); the detailed router takes most of them, and utilisation, placement density and routing layers left its first iteration at 5.3 to 6.2 CPU-minutes; the planted SDC fault stops after the clock tree in 3.4 CPU-minutes |
+| `review-lock-drift` | the lock detector holds the phase taken at lock, so a die calibrated cold at ss that warms to 125 C moves the reading by 4 to 5 codes and can lose lock and recalibrate; the held phase does not follow drift yet and no row holds the reading's move |
+| `review-monitor-zero` | the product takes the monitor's zero with the ring free-running at V_mid of the found band, while bench loop takes it in lock, so row monitor_accuracy judges the bench's zero and not the product's |
+| `review-output-gate` | clk_out runs through every calibration, up to 93% above the asked frequency at N = 10 at ff; no output gate holds it until lock yet |
+| `signoff-cpu` | the whole signoff run took 198.2 CPU-minutes against the 200 allowed (spec 184.8, faults 13.5, CI run of 10e8c79 alone on 8 cores), up from 163.1 in the CI run of 5520dff: the calibration that benches settle, loop and pump_mismatch now run at their corner added about 18, the dump-node pump's longer start-up in pump_mismatch about 4, and bench flow 3.2 more than before on the same logic; the next change must cut before it adds |
 <!-- datasheet:pending end -->
 
-`make datasheet` writes the three tables above, here and in doc/datasheet.md, from the values of a whole `signoff run`. Every row of the specification is met at every corner it names. Under mismatch (15 mV sigma on every device, fixed seeds), the monitor meets the DNL row (doc/monitor.md), and the pump's static error meets its own row, because the pump matches its up current to its down current on the output devices and the detector's reset overlap follows the pump. The loop's bandwidth and margin under pump, bias and presets mismatch still miss the project's own rows, which stay pending after the attempts recorded in doc/attempts/ (doc/pump-mismatch.md). Benches settle and loop run the band and trim code that the calibration logic's own arithmetic gives at their corner (doc/trim-point.md). The jitter is an estimate from the ring's simulated impulse sensitivity and device noise through the sampled model (doc/jitter.md), because ngspice has no periodic noise analysis and its devices are silent in transient. The ring stage and band elements were scaled by 1.75 so that the top band holds 5 GHz at ss with the ring's wire load doubled, and `make wire-study` shows every row held at 0.30 fF (doc/wire_load_study.md). Outside CI, `make crossings` runs each block's shortest bench at the crossings of process, temperature, supply and passives (doc/crossings.md), and `make interp-sweep` runs the monitor at every N. The plots below come from the CI run of b561297, whose figures the run of 5520dff repeats exactly, drawn by `clamon.plots` from its run folders (`make plots` draws them from your own `make bench` runs).
+`make datasheet` writes the three tables above, here and in doc/datasheet.md, from the values of a whole `signoff run`. Every row of the specification is met at every corner it names. Under mismatch (15 mV sigma on every device, fixed seeds), the monitor meets the DNL row (doc/monitor.md), and the pump's static error meets its own row, because the pump matches its up current to its down current on the output devices and the detector's reset overlap follows the pump. The loop's bandwidth and margin under pump, bias and presets mismatch still miss the project's own rows, which stay pending after the attempts recorded in doc/attempts/ (doc/pump-mismatch.md). Benches settle and loop run the band and trim code that the calibration logic's own arithmetic gives at their corner (doc/trim-point.md). The jitter is an estimate from the ring's simulated impulse sensitivity and device noise through the sampled model (doc/jitter.md), because ngspice has no periodic noise analysis and its devices are silent in transient. The ring stage and band elements were scaled by 1.75 so that the top band holds 5 GHz at ss with the ring's wire load doubled, and `make wire-study` shows every row held at 0.30 fF (doc/wire_load_study.md). Outside CI, `make crossings` runs each block's shortest bench at the crossings of process, temperature, supply and passives (doc/crossings.md), and `make interp-sweep` runs the monitor at every N. The plots below come from the CI run of 10e8c79, drawn by `clamon.plots` from its run folders (`make plots` draws them from your own `make bench` runs).
 
 ![Ring bands at tt](doc/plots/tuning_tt.png)
 ![Settling run at tt](doc/plots/settle_tt.png)
@@ -105,28 +107,28 @@ The rows that are not met, the parts still missing and the budgets of the plan t
 
 ### Bench times
 
-Simulator CPU minutes of one corner (`sim_cpu_min`, which every bench prints; the flow's own CPU time for bench flow) in the CI run of a clean clone of 5520dff on 8 cores:
+Simulator CPU minutes of one corner (`sim_cpu_min`, which every bench prints; the flow's own CPU time for bench flow) in the CI run of a clean clone of 10e8c79 on 8 cores, with nothing else on the machine:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 1.9 | 2.1 | 2.9 |
-| interp (2.5 / 4.0 / 5.0 GHz) | 2.1 / 1.5 / 1.4 | 2.0 / 1.7 / 1.3 | 2.5 / 2.2 / 1.9 |
-| interp at −40 °C (2.5 / 5.0 GHz) |  | 1.8 / 1.2 |  |
-| interp_mismatch (2.5 / 5.0 GHz) |  | 5.2 / 4.9 |  |
-| settle | 3.3 | 4.4 | 4.2 |
-| loop | 11.7 | 11.4 | 11.4 |
-| model | 6.3 | 6.3 | 8.1 |
-| jitter | 4.0 | 3.7 | 4.7 |
-| pump_mismatch | 3.7 | 3.4 | 3.9 |
-| drift | 2.7 | 1.6 | 2.6 |
-| logic | 0.2 |  |  |
-| flow (stock OpenROAD flow, both of its corners) | 16.4 |  |  |
-| fault band_search_direction (bench logic) | 0.3 |  |  |
-| fault interp_weights (bench interp at ss, −40 °C, 2.5 / 5.0 GHz) |  | 1.9 / 1.3 |  |
-| fault pump_mirror_fins (bench model) | 5.7 |  |  |
-| fault sdc_period_ns (bench flow, stops after the clock tree) | 3.4 |  |  |
+| vco | 2.7 | 3.0 | 3.8 |
+| interp (2.5 / 4.0 / 5.0 GHz) | 2.2 / 2.2 / 1.4 | 2.3 / 2.4 / 1.4 | 3.0 / 2.7 / 2.1 |
+| interp at −40 °C (2.5 / 5.0 GHz) |  | 2.3 / 1.5 |  |
+| interp_mismatch (2.5 / 5.0 GHz) |  | 6.1 / 6.3 |  |
+| settle | 4.3 | 5.1 | 6.0 |
+| loop | 12.9 | 13.4 | 14.0 |
+| model | 6.4 | 7.0 | 8.2 |
+| jitter | 5.0 | 4.3 | 5.6 |
+| pump_mismatch | 5.9 | 6.1 | 6.2 |
+| drift | 3.1 | 2.5 | 3.5 |
+| logic | 0.3 |  |  |
+| flow (stock OpenROAD flow, both of its corners) | 19.6 |  |  |
+| fault band_search_direction (bench logic) | 0.4 |  |  |
+| fault interp_weights (bench interp at ss, −40 °C, 2.5 / 5.0 GHz) |  | 2.0 / 1.6 |  |
+| fault pump_mirror_fins (bench model) | 5.6 |  |  |
+| fault sdc_period_ns (bench flow, stops after the clock tree) | 3.9 |  |  |
 
-The whole `signoff run` took 163.1 CPU-minutes (spec 150.5, faults 12.6) and 32 minutes of wall time (spec 1593 s, faults 353 s), and the whole `.ci/run` 33 minutes. An earlier run of the same benches (b561297), which shared the machine with other runs at its start, took 178.5 CPU-minutes, so these times carry a spread of about 10%. Any bench may take at most 20 CPU-minutes at one corner and the whole `signoff run` at most 200, because a CI machine may have only 2 cores. The interp and pump faults rerun the ss cold row and the typical-corner copy of bandwidth_high, and the SDC fault stops the flow after the clock tree, which keeps the faults at 12.6 CPU-minutes. The divider, pump and bias benches have no rows and are run by hand with `make bench`.
+The whole `signoff run` took 198.2 CPU-minutes (spec 184.8, faults 13.5) and 37 minutes of wall time (spec 1863 s, faults 344 s), and the whole `.ci/run` 38 minutes. That leaves under 2 CPU-minutes of the 200 that the whole run may take, because a CI machine may have only 2 cores, and any bench may take at most 20 CPU-minutes at one corner, which bench flow nearly reaches. Benches settle, loop and pump_mismatch now calibrate the ring at their corner before they run, and the same benches' times carry a spread of about 10% between runs, so `signoff/pending` lists the budget. The interp and pump faults rerun the ss cold row and the typical-corner copy of bandwidth_high, and the SDC fault stops the flow after the clock tree. The divider, pump and bias benches have no rows and are run by hand with `make bench`.
 
 ## Sign-off
 
