@@ -128,7 +128,7 @@ Simulator CPU minutes of one corner (`sim_cpu_min`, which every bench prints; th
 | fault pump_mirror_fins (bench model) | 5.6 |  |  |
 | fault sdc_period_ns (bench flow, stops after the clock tree) | 3.9 |  |  |
 
-The whole `signoff run` took 198.2 CPU-minutes (spec 184.8, faults 13.5) and 37 minutes of wall time (spec 1863 s, faults 344 s), and the whole `.ci/run` 38 minutes. That leaves under 2 CPU-minutes of the 200 that the whole run may take, because a CI machine may have only 2 cores, and any bench may take at most 20 CPU-minutes at one corner, which bench flow nearly reaches. Benches settle, loop and pump_mismatch now calibrate the ring at their corner before they run, and the same benches' times carry a spread of about 10% between runs, so `signoff/pending` lists the budget. The interp and pump faults rerun the ss cold row and the typical-corner copy of bandwidth_high, and the SDC fault stops the flow after the clock tree. The divider, pump and bias benches have no rows and are run by hand with `make bench`.
+The whole `signoff run` took 198.2 CPU-minutes (spec 184.8, faults 13.5) and 37 minutes of wall time (spec 1863 s, faults 344 s), and the whole `.ci/run` 38 minutes. A second clean-clone run of fbaff46, which differs only in docs, took 240.9 CPU-minutes with bench flow at 25.4 and bench loop at 17.2 at ff, so the whole run now exceeds the 200 CPU-minutes that it may take, because a CI machine may have only 2 cores, and any bench may take at most 20 CPU-minutes at one corner, which bench flow exceeded in that run. Benches settle, loop and pump_mismatch now calibrate the ring at their corner before they run, and the same benches' times spread by about 20% between these two runs, so `signoff/pending` lists the budget. The interp and pump faults rerun the ss cold row and the typical-corner copy of bandwidth_high, and the SDC fault stops the flow after the clock tree. The divider, pump and bias benches have no rows and are run by hand with `make bench`.
 
 ## Sign-off
 
