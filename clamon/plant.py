@@ -25,8 +25,9 @@ class Options:
 
     monitor: "ideal" (quantised), "inl" (0.5 LSB sinusoidal pattern), "late_phase" (ring phase
     late_phase late by late_lsb) or "garbled" (every eighth word all ones). ring_scale scales the whole ring table, gain_scale the tuning about
-    V_mid, pump_scale both pump currents. path_offset_lsb is the reference path's offset as the zero
-    mode reads it. mix sets the ratio of a division in progress at a change of N, between the old (0)
+    V_mid, pump_scale both pump currents. path_offset_s is the reference path's delay to the arbiter
+    clock beyond the ring phase's, which the monitor reads as 32 f path_offset_s codes at the ring
+    frequency f of the moment. mix sets the ratio of a division in progress at a change of N, between the old (0)
     and the new N (1).
     """
     monitor: str = "ideal"
@@ -36,7 +37,7 @@ class Options:
     ring_scale: float = 1.0
     gain_scale: float = 1.0
     pump_scale: float = 1.0
-    path_offset_lsb: float = 7.4
+    path_offset_s: float = 206e-12
     mix: float = 0.5
     start_phase: float = 0.3
 
@@ -45,9 +46,10 @@ class Options:
             raise PlantError(f"unknown monitor option {self.monitor!r}")
         if not 0 <= self.late_phase < 8:
             raise PlantError("late_phase must be a ring phase 0 to 7")
-        if not (self.ring_scale > 0 and self.gain_scale > 0 and self.pump_scale >= 0 and 0 <= self.mix <= 1):
-            raise PlantError("ring_scale and gain_scale must be positive, pump_scale not negative, "
-                             "mix within 0 to 1")
+        if not (self.ring_scale > 0 and self.gain_scale > 0 and self.pump_scale >= 0 and 0 <= self.mix <= 1
+                and self.path_offset_s >= 0):
+            raise PlantError("ring_scale and gain_scale must be positive, pump_scale and path_offset_s not "
+                             "negative, mix within 0 to 1")
 
 
 def thresholds(options):
@@ -100,6 +102,7 @@ class Period:
     edges: list = field(default_factory=list)
     mon: int = 0
     reading: float = 0.0
+    true_code: float = 0.0
 
 
 class Plant:
@@ -264,14 +267,15 @@ class Plant:
                 self.vctrl = figures.v_mid + (self.vctrl - figures.v_mid) * self.precharge_decay
 
         # Read the monitor at the next reference edge
+        # The zero mode clocks the arbiters from the next ph0 edge through the reference path, so it
+        # reads the path's delay alone, in codes of the ring frequency of the moment.
         self.time = start + self.period
         result.edges.extend(edge for edge in self.extra if start <= edge < self.time)
         result.edges.sort()
         self.extra = [edge for edge in self.extra if edge >= self.time]
-        if outputs.zero:
-            position = self.options.path_offset_lsb
-        else:
-            position = PHASES * (self.phase % 1.0) + self.options.path_offset_lsb
+        offset = PHASES * frequency * self.options.path_offset_s
+        result.true_code = PHASES * (self.phase % 1.0)
+        position = offset if outputs.zero else result.true_code + offset
         position %= PHASES
         bits = arbiter_bits(position, self.edges)
         result.mon = sum(bit << k for k, bit in enumerate(bits))

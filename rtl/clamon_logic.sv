@@ -65,6 +65,8 @@ module clamon_logic (
     logic [4:0]  reading;
     logic [4:0]  zero_code;
     logic        reading_valid;
+    logic [3:0]  zero_trail;
+    logic        zero_words;
 
     logic [3:0]  search_band;
     logic        band_done;
@@ -135,20 +137,32 @@ module clamon_logic (
 
     gain_trim u_gain_trim (
         .clk(ref_clk), .rst_n(rst_sync_n), .clear(starting), .go(trim_go), .n, .band,
-        .count_done, .count, .reading, .reading_valid,
+        .count_done, .count, .reading(raw), .reading_valid,
         .count_start(trim_count_start), .preset(trim_preset), .done(trim_done),
         .trim(trim_result), .gain, .clamped(trim_clamped), .bad(trim_bad), .out_of_reach
     );
 
+    // Mark the readings that the zero mode makes, from the state through the pin, the arbiters and the
+    // decoder's two registers
+    always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            zero_trail <= '0;
+        else
+            zero_trail <= {zero_trail[2:0], zero};
+    end
+
+    assign zero_words = next_zero || zero || (zero_trail != '0);
+
+    // Compare raw codes, which a new zero does not move
     lock_detect u_lock_detect (
         .clk(ref_clk), .rst_n(rst_sync_n), .enable(lock_enable),
-        .count_done, .count, .reading, .reading_valid,
+        .count_done, .count, .reading(raw), .reading_valid, .hold(zero_words),
         .count_start(lock_count_start), .locked(lock_flag), .lost
     );
 
     selftest u_selftest (
         .clk(ref_clk), .rst_n(rst_sync_n), .start(selftest_start), .locked(state_locked),
-        .count_start(lock_count_start), .count_done, .count, .reading, .reading_valid,
+        .count_start(lock_count_start), .count_done, .count, .reading(raw), .reading_valid,
         .running(selftest_running), .result(selftest_result)
     );
 
@@ -192,6 +206,6 @@ module clamon_logic (
     end
 
     logic unused;
-    assign unused = count_busy ^ (^raw);
+    assign unused = count_busy;
 
 endmodule

@@ -47,7 +47,7 @@ module ctrl #(
     // Drive the IP from the state
     always_comb begin
         bias_en = (state != IDLE);
-        pfd_en = (state == ACQUIRE) || (state == LOCKED);
+        pfd_en = (state == ACQUIRE) || (state == ZERO) || (state == LOCKED);
         ctl_sel = pfd_en ? LOOP : (state == TRIM) ? trim_preset : V_MID;
         zero = (state == ZERO);
         lock_enable = pfd_en;
@@ -86,7 +86,7 @@ module ctrl #(
             timer <= timer + 10'd1;
             if (!enable) begin
                 state <= IDLE;
-            end else if (restart || (state == LOCKED && lost) || state == IDLE) begin
+            end else if (restart || ((state == ZERO || state == LOCKED) && lost) || state == IDLE) begin
                 // Start over, also after a write of N or a loss of lock
                 state <= START;
                 timer <= '0;
@@ -98,8 +98,11 @@ module ctrl #(
                     START: begin
                         if (timer == 10'(START_CYCLES - 1)) begin
                             timer <= '0;
-                            if (band_override) begin
-                                state <= ZERO;
+                            if (band_override && trim_override) begin
+                                state <= PRECHARGE;
+                            end else if (band_override) begin
+                                trim_go <= 1'b1;
+                                state <= TRIM;
                             end else begin
                                 band_go <= 1'b1;
                                 state <= BAND;
@@ -109,15 +112,7 @@ module ctrl #(
 
                     BAND: begin
                         timer <= '0;
-                        if (band_done)
-                            state <= ZERO;
-                    end
-
-                    // Store the monitor's own offset
-                    ZERO: begin
-                        if (timer == 10'(ZERO_CYCLES - 1)) begin
-                            zero_store <= 1'b1;
-                            timer <= '0;
+                        if (band_done) begin
                             if (trim_override) begin
                                 state <= PRECHARGE;
                             end else begin
@@ -143,7 +138,8 @@ module ctrl #(
                     // Close the loop; retry once after a time-out
                     ACQUIRE: begin
                         if (locked_now) begin
-                            state <= LOCKED;
+                            timer <= '0;
+                            state <= ZERO;
                         end else if (timer == 10'(ACQUIRE_CYCLES - 1)) begin
                             timer <= '0;
                             if (retried) begin
@@ -153,6 +149,16 @@ module ctrl #(
                                 retried <= 1'b1;
                                 state <= PRECHARGE;
                             end
+                        end
+                    end
+
+                    // Store the monitor's own offset at the lock frequency, with the loop still closed.
+                    // A zero taken with the ring off frequency would scale the path offset by the error.
+                    ZERO: begin
+                        if (timer == 10'(ZERO_CYCLES - 1)) begin
+                            zero_store <= 1'b1;
+                            timer <= '0;
+                            state <= LOCKED;
                         end
                     end
 

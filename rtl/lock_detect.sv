@@ -13,6 +13,7 @@ module lock_detect #(
     input  logic [7:0] count,
     input  logic [4:0] reading,
     input  logic       reading_valid,
+    input  logic       hold,
     output logic       count_start,
     output logic       locked,
     output logic       lost
@@ -55,30 +56,34 @@ module lock_detect #(
 
             if (!locked) begin
                 // Hold a reading while later ones stay close to it
-                if (reading_valid && distance <= 5'(LOCK_WINDOW)) begin
-                    if (run != 6'(HOLD))
-                        run <= run + 6'd1;
-                end else begin
-                    phase <= reading;
-                    run <= '0;
+                if (!hold) begin
+                    if (reading_valid && distance <= 5'(LOCK_WINDOW)) begin
+                        if (run != 6'(HOLD))
+                            run <= run + 6'd1;
+                    end else begin
+                        phase <= reading;
+                        run <= '0;
+                    end
                 end
 
                 // Hold the phase at lock, which the loop may have moved slightly during the run
                 if (count_done && count_good && run == 6'(HOLD)) begin
                     locked <= 1'b1;
                     misses <= '0;
-                    if (reading_valid)
+                    if (reading_valid && !hold)
                         phase <= reading;
                 end
             end else begin
-                // Count readings far from the locked phase
-                if (!reading_valid || distance > 5'(LOSS_WINDOW))
-                    misses <= misses + 3'd1;
-                else
-                    misses <= '0;
+                // Count readings far from the locked phase, skipping those of the zero mode
+                if (!hold) begin
+                    if (!reading_valid || distance > 5'(LOSS_WINDOW))
+                        misses <= misses + 3'd1;
+                    else
+                        misses <= '0;
+                end
 
-                if ((count_done && !count_good) || misses == 3'(LOSS_READINGS - 1)
-                        && (!reading_valid || distance > 5'(LOSS_WINDOW))) begin
+                if ((count_done && !count_good) || (!hold && misses == 3'(LOSS_READINGS - 1)
+                        && (!reading_valid || distance > 5'(LOSS_WINDOW)))) begin
                     locked <= 1'b0;
                     lost <= 1'b1;
                     run <= '0;

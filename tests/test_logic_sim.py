@@ -19,7 +19,7 @@ def test_cold_start_locks_at_n20(tmp_path):
     assert 1e-6 < result["lock_time_s"] < 4e-6
     assert abs(result["v_lock"] - BLOCK.v_mid) < 0.1
     names = [state["state"] for state in result["states"]]
-    assert names == ["idle", "start", "band", "zero", "trim", "precharge", "acquire", "locked"]
+    assert names == ["idle", "start", "band", "trim", "precharge", "acquire", "zero", "locked"]
     assert sum(state["cycles"] for state in result["states"]) == result["cycles"]
     assert result["states"][-1]["cycles"] > logic_sim.HOLD_CYCLES
 

@@ -82,15 +82,31 @@ def test_dead_pump_leaves_vctrl():
     assert plant.vctrl == pytest.approx(start, abs=1e-4)
 
 
+def code(result):
+    return monitor.decode([(result.mon >> k) & 1 for k in range(32)])
+
+
 def test_monitor_reads_the_ring_phase():
-    print("plant: monitor word against the ring phase")
-    plant = Plant(BLOCK)
+    print("plant: monitor word against the ring phase, path offset in seconds")
+    plant = Plant(BLOCK, Options(path_offset_s=50e-12))
+    frequency = plant.frequency(8, BLOCK.v_mid)
+    offset = 32 * frequency * 50e-12
     for _ in range(20):
         result = plant.advance(outputs())
-        expected = math.floor((32 * (plant.phase % 1.0) + 7.4) % 32)
-        assert monitor.decode([(result.mon >> k) & 1 for k in range(32)]) == expected
+        assert result.true_code == pytest.approx(32 * (plant.phase % 1.0))
+        assert code(result) == math.floor((result.true_code + offset) % 32)
     result = plant.advance(outputs(zero=1))
-    assert monitor.decode([(result.mon >> k) & 1 for k in range(32)]) == 7
+    assert code(result) == math.floor(offset)
+
+
+def test_zero_scales_with_the_ring_frequency():
+    print("plant: zero-mode code of a 206 ps path at two ring frequencies")
+    plant = Plant(BLOCK, Options(path_offset_s=206e-12))
+    slow = plant.advance(outputs(band=8, zero=1))
+    fast = plant.advance(outputs(band=14, zero=1))
+    assert code(slow) == math.floor(32 * plant.frequency(8, BLOCK.v_mid) * 206e-12) % 32
+    assert code(fast) == math.floor(32 * plant.frequency(14, BLOCK.v_mid) * 206e-12) % 32
+    assert code(slow) != code(fast)
 
 
 def test_late_phase_moves_its_codes():
@@ -130,6 +146,8 @@ def test_bad_inputs_fail():
         Options(monitor="perfect")
     with pytest.raises(PlantError):
         Options(gain_scale=0)
+    with pytest.raises(PlantError):
+        Options(path_offset_s=-1e-12)
     plant = Plant(BLOCK)
     with pytest.raises(PlantError):
         plant.advance(outputs(ctl_sel=LOOP, pfd_en=1, trim=0))

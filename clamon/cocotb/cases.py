@@ -7,8 +7,9 @@ import cocotb
 
 from clamon import figures as block_figures
 from clamon.monitor import load_setting
-from clamon.cocotb.harness import (BAND, CTRL, COUNT, GAIN, SELFTEST, STATUS, TRIM, Harness, ctrl_word)
-from clamon.plant import Options, Plant
+from clamon.cocotb.harness import (BAND, CTRL, COUNT, GAIN, PHASE, SELFTEST, STATUS, TRIM, ZERO, Harness,
+                                   ctrl_word)
+from clamon.plant import PHASES, Options, Plant
 
 LOCK_LIMIT_S = 4e-6
 CALIBRATION_CYCLES = 1500
@@ -272,6 +273,48 @@ async def loss_and_relock(dut):
     if searches != 2:
         problems.append(f"{searches} band searches")
     check(name, problems, states=harness.summary())
+
+
+def circular(codes):
+    """Difference of two monitor codes, modulo 32 and within -16 to +16."""
+    return (codes + PHASES / 2) % PHASES - PHASES / 2
+
+
+@cocotb.test()
+async def zero_at_lock(dut):
+    name = "zero_at_lock"
+    n = 20
+    path_offset = 206e-12
+    block = typical()
+
+    # Scale the ring so that the search ends in the top band with the ring 5% slow at V_mid
+    scale = 0.95 * n * block.f_ref / block.frequency(15, block.v_mid)
+    dut._log.info("%s: path offset %.0f ps, ring scaled by %.4f", name, path_offset * 1e12, scale)
+    harness = await start(dut, Options(ring_scale=scale, path_offset_s=path_offset), n=n)
+    problems = []
+    if not await lock(harness):
+        problems.append("no lock")
+    await harness.run(32)
+    band = await harness.read(BAND)
+    free_error = harness.plant.frequency(band, block.v_mid) / (n * block.f_ref) - 1
+    if band != 15 or abs(free_error + 0.05) > 0.001:
+        problems.append(f"band {band} runs {free_error * 100:+.2f}% at V_mid, not the top band at -5%")
+
+    # The zero follows the acquisition, so it is read at the lock frequency
+    order = [state["state"] for state in harness.summary()]
+    if "zero" not in order or "acquire" not in order or order.index("zero") < order.index("acquire"):
+        problems.append(f"states {order}: no zero after the acquisition")
+
+    # Compare PHASE with the ring phase at the reference edge; an ideal monitor is within one code
+    phase = await harness.read(PHASE)
+    zero = await harness.read(ZERO)
+    true_code = PHASES * (harness.plant.phase % 1.0)
+    error = circular(phase - true_code)
+    if abs(error) > 1:
+        problems.append(f"PHASE {phase} against {true_code:.2f} codes, {error:+.2f} off")
+    free_zero = (PHASES * harness.plant.frequency(band, block.v_mid) * path_offset) % PHASES
+    check(name, problems, band=band, free_error_pct=free_error * 100, phase=phase, zero=zero,
+          true_code=true_code, error_codes=error, zero_at_v_mid_codes=free_zero, states=harness.summary())
 
 
 @cocotb.test()
