@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from clamon import ROOT, bands, bench_vco, ngspice
+from clamon import ROOT, bands, ngspice, tuning
 from clamon.monitor import load_setting
 
 REFERENCE = 250e6
@@ -166,7 +166,7 @@ class Ring:
                                 {"TEMP": extreme.temp, "SUPPLY": extreme.supply, "BAND": band,
                                  "CONTROL": f"{control:.6f}", "PSTART": f"{pstart:.4f}", "NSTART": f"{nstart:.4f}",
                                  "STOP": f"{stop:.6g}", "STEP": f"{self.step:.3g}", "DATA": data,
-                                 **bench_vco.held_levels(load, extreme.supply)})
+                                 **tuning.held_levels(load, extreme.supply)})
             try:
                 text, table = ngspice.run(self.corner, name, body, levels=("ring",), stop=stop, data=data)
             except ngspice.SimulationError as error:

@@ -1,29 +1,14 @@
 """Interpolator and arbiter bench"""
-import math
-import os
-
 import numpy as np
 
-from clamon import bands, bench_bias, bench_vco, monitor, ngspice
+from clamon import monitor, ngspice
+from clamon.calibration import load_from_logic
+from clamon.corner import output_frequency
 from clamon.measure import crossings
 
-EDGE_SHARE = 0.25
 REF_EDGE = 18e-12
 DELAYS_LSB = (3.3, 10.1, 17.6, 29.2)
 STEP_PERIOD = 3
-
-
-def output_frequency():
-    text = os.environ.get("SIGNOFF_FOUT_GHZ")
-    if text is None:
-        raise SystemExit("SIGNOFF_FOUT_GHZ is not set")
-    try:
-        value = float(text)
-    except ValueError:
-        raise SystemExit(f"SIGNOFF_FOUT_GHZ is not a number: {text!r}") from None
-    if not math.isfinite(value) or not 2.0 <= value <= 6.0:
-        raise SystemExit(f"SIGNOFF_FOUT_GHZ out of range: {text!r}")
-    return value * 1e9
 
 
 def pwl(points):
@@ -51,7 +36,7 @@ def schedule(f_out):
 
 def deck(corner, f_out, load):
     period = 1 / f_out
-    rise = EDGE_SHARE * period / 0.8
+    rise = monitor.EDGE_SHARE * period / 0.8
     start, slots, stop = schedule(f_out)
     vdd = corner.vdd
     lines = ["Vdd vdd 0 {vdd}"]
@@ -107,43 +92,6 @@ def deck(corner, f_out, load):
         ".endc",
     ]
     return "\n".join(lines), start, slots, stop
-
-
-def searched_band(corner, n):
-    """Band that the band search reaches at this corner for divider ratio n, from the ring at V_mid."""
-    v_mid = bench_bias.levels(corner)["v_mid"]
-    at_mid, _ = bench_vco.sweep(corner, np.array([v_mid]))
-    at_mid = at_mid[:, 0]
-    band = bands.band_search(lambda trial: bands.divided_count(at_mid[trial], n))
-    ngspice.progress(f"band search at V_mid {v_mid:.4f} V: band {band} of "
-                     + " ".join(f"{value / 1e9:.3f}" for value in at_mid) + " GHz")
-    return band
-
-
-def forced_setting(text):
-    """Load setting from --at load_setting=S, which replaces the table's in a load study."""
-    try:
-        value = float(text)
-    except ValueError:
-        raise SystemExit(f"SIGNOFF_LOAD_SETTING is not a number: {text!r}") from None
-    if not value.is_integer() or not 0 <= value <= 7:
-        raise SystemExit(f"SIGNOFF_LOAD_SETTING must be a setting from 0 to 7, not {text!r}")
-    return int(value)
-
-
-def load_from_logic(corner, f_out):
-    """Divider ratio, searched band and the load setting that the logic takes from them."""
-    n = round(f_out / monitor.REFERENCE_HZ)
-    band = searched_band(corner, n)
-    load = monitor.load_setting(band, n)
-
-    # Take a forced setting for a load study, and say so
-    text = os.environ.get("SIGNOFF_LOAD_SETTING")
-    if text is not None:
-        forced = forced_setting(text)
-        ngspice.progress(f"load setting forced to {forced} in place of the table's {load}")
-        load = forced
-    return n, band, load
 
 
 def unclocked_slots(time, clock, level, slots):

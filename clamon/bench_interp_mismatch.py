@@ -2,7 +2,8 @@
 import numpy as np
 
 from clamon import ROOT, mismatch, monitor, ngspice
-from clamon.bench_interp import EDGE_SHARE, load_from_logic, output_frequency
+from clamon.calibration import load_from_logic
+from clamon.corner import output_frequency
 
 CORNER = "ss"
 SEEDS = range(1, 21)
@@ -31,7 +32,7 @@ STEPS_PER_LSB = 4
 def edges(corner, seed, f_out, load):
     """Interpolated phases over one settled period of a run with offsets on the edge cells."""
     period = 1 / f_out
-    rise = EDGE_SHARE * period / 0.8
+    rise = monitor.EDGE_SHARE * period / 0.8
     start = rise / 2 + 20e-12
     # Round the end time as the deck writes it, so the end-of-run check holds at any f_out
     stop = float(f"{start + (SETTLE + 1.25) * period:.6g}")

@@ -3,7 +3,7 @@ import re
 
 import numpy as np
 
-from clamon import ROOT, bench_bias, bench_vco, ngspice, noise
+from clamon import ROOT, bias, ngspice, noise, tuning
 from clamon.bands import band_search, divided_count, trim_code
 from clamon.measure import crossings
 from clamon.model import Loop
@@ -81,7 +81,7 @@ def ring_run(corner, name, band, vc, start_bias, stop, step, kicks=None):
     values = {"VC": f"{vc:.5f}", "VBP": f"{start_bias[0]:.5f}", "VBN": f"{start_bias[1]:.5f}",
               "STOP": f"{stop:.6e}", "STEP": f"{step:.3g}", "DATA": f"{name}.txt"}
     values.update(enables(band, corner.vdd))
-    values.update(bench_vco.held_levels(load_setting(band, N), corner.vdd))
+    values.update(tuning.held_levels(load_setting(band, N), corner.vdd))
     for label, _, _ in KICKED:
         times = kicks.get(label, [])
         values[f"KICK_{label.upper()}"] = kick_pwl(times, stop) if len(times) else f"0 0 {stop:.6e} 0"
@@ -340,15 +340,15 @@ def overlap(corner, code, v_lock):
 
 def run(corner):
     # Find the band, trim and lock voltage that calibration reaches at N = 20
-    levels = bench_bias.levels(corner)
+    levels = bias.levels(corner)
     v_lo, v_mid, v_hi = levels["v_lo"], levels["v_mid"], levels["v_hi"]
     ngspice.progress(f"jitter {corner.name}: presets {v_lo:.4f} {v_mid:.4f} {v_hi:.4f} V, ring at V_mid in "
                      f"every band")
     searched_loads = [load_setting(trial, N) for trial in range(BANDS)]
-    at_mid, _ = bench_vco.sweep(corner, np.array([v_mid]), loads=searched_loads)
+    at_mid, _ = tuning.sweep(corner, np.array([v_mid]), loads=searched_loads)
     at_mid = at_mid[:, 0]
     band = band_search(lambda trial: divided_count(at_mid[trial], N))
-    start_bias = bench_vco.bias(corner, [v_lo, v_mid, v_hi])
+    start_bias = tuning.bias(corner, [v_lo, v_mid, v_hi])
     f_lo = measure_frequency(corner, "jitter_vlo", band, v_lo, start_bias[0], at_mid[band])
     f_hi = measure_frequency(corner, "jitter_vhi", band, v_hi, start_bias[2], at_mid[band])
     code, clamped = trim_code(f_lo, f_hi, N)
@@ -361,7 +361,7 @@ def run(corner):
     # Kick the ring at lock, once more at a corrected voltage if it runs off 5 GHz
     period = 1 / CARRIER
     for _ in range(2):
-        lock_bias = bench_vco.bias(corner, [v_lock])[0]
+        lock_bias = tuning.bias(corner, [v_lock])[0]
         quiet = STARTUP_CYCLES * period
         first = quiet + QUIET_CYCLES * period
         times, nodes = kick_schedule(first, period)

@@ -1,7 +1,7 @@
 """Whole-loop transistor run"""
 import numpy as np
 
-from clamon import ROOT, bench_bias, ngspice
+from clamon import ROOT, bias, ngspice
 from clamon.bands import calibrate
 from clamon.blocks import EDGE, bits, edge_frequency, first_steady_edge, pump_state, window
 from clamon.count import count_error, cycles_per_period
@@ -199,7 +199,7 @@ def start_control(corner, band, trim, vc, kvco, step, suffix):
 
 def calibration(corner):
     """Band and trim code of the calibration logic at N, from the reduced deck at the corner's presets."""
-    levels = bench_bias.levels(corner)
+    levels = bias.levels(corner)
     ngspice.progress(f"loop: presets {levels['v_lo']:.4f}, {levels['v_mid']:.4f} and {levels['v_hi']:.4f} V")
     found = calibrate(lambda band, preset: reduced_frequency(corner, band, levels[preset], f"band{band}_{preset}"), N)
     ngspice.progress(f"loop: band {found.band} ({found.f_mid / 1e9:.5f} GHz at V_mid), {found.f_low / 1e9:.5f} and "

@@ -5,8 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from clamon import ROOT, bench_bias, bench_vco, loop_mismatch, mismatch, ngspice
-from clamon.bench_settle import _divider_delay
+from clamon import ROOT, bias, blocks, loop_mismatch, mismatch, ngspice, tuning
 from clamon.figures import CODES, BlockFigures, load, save
 from clamon.model import Loop, crossover
 from clamon.settle import average
@@ -151,18 +150,18 @@ def measure(corner):
 
     # Measure presets and the cold-start precharge
     ngspice.progress(f"model {corner.name}: presets, bias start and precharge")
-    levels = bench_bias.levels(corner)
-    start_ns = bench_bias.startup(corner, levels["ib_ua"] * 1e-6)
-    precharge_ns = bench_bias.precharge(corner, levels["v_mid"])
+    levels = bias.levels(corner)
+    start_ns = bias.startup(corner, levels["ib_ua"] * 1e-6)
+    precharge_ns = bias.precharge(corner, levels["v_mid"])
     ngspice.progress(f"presets {levels['v_lo']:.4f} {levels['v_mid']:.4f} {levels['v_hi']:.4f} V, "
                      f"bias start {start_ns:.1f} ns, precharge {precharge_ns:.1f} ns")
 
     # Measure divider delay and ring table
     ngspice.progress(f"model {corner.name}: divider delay")
-    delay = _divider_delay(corner)
+    delay = blocks.divider_delay(corner)
 
     ngspice.progress(f"model {corner.name}: ring, 16 bands at {grid} V")
-    ring, _ = bench_vco.sweep(corner, settings)
+    ring, _ = tuning.sweep(corner, settings)
 
     return BlockFigures(
         source=f"bench model at {corner.name}, schematic netlists, run folder {_relative(corner.folder)}",

@@ -7,6 +7,7 @@ runs away from the down current that the amplifier matches it to on the dump nod
 the up current is measured in pulsed operation, from the charges of the detector run.
 """
 from clamon import ngspice
+from clamon.blocks import detector_edges
 from clamon.pump import average, charge, mismatch_pct, overlap, static_error, transfer
 
 TRIM = 8
@@ -84,21 +85,10 @@ wrdata static.txt i(Vm_dn) i(Vm_off)
     return figures
 
 
-def edges(vdd, start, offsets):
-    ref = ["0 0"]
-    fb = ["0 0"]
-    for index, offset in enumerate(offsets):
-        t_ref = start + index * PERIOD
-        for points, t in ((ref, t_ref), (fb, t_ref + offset * 1e-12)):
-            points += [f"{t:.5e} 0", f"{t + EDGE:.5e} {vdd}", f"{t + PERIOD / 2:.5e} {vdd}",
-                       f"{t + PERIOD / 2 + EDGE:.5e} 0"]
-    return " ".join(ref), " ".join(fb)
-
-
 def detector_run(corner):
     # Drive ref and fb through refbuf, one offset a reference cycle, into the pump and filter
     vdd = corner.vdd
-    ref, fb = edges(vdd, SETTLE, OFFSETS_PS)
+    ref, fb = detector_edges(vdd, SETTLE, OFFSETS_PS)
     stop = SETTLE + len(OFFSETS_PS) * PERIOD
     body = supplies(corner) + f"""
 Vref refs 0 pwl({ref})

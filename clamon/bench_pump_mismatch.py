@@ -1,9 +1,9 @@
 """Pump under mismatch bench"""
 import numpy as np
 
-from clamon import ROOT, bench_bias, mismatch, ngspice
+from clamon import ROOT, bias, mismatch, ngspice
 from clamon.bands import gain_q12
-from clamon.bench_pump import edges
+from clamon.blocks import detector_edges
 from clamon.calibration import calibrated
 from clamon.loop_mismatch import trim_code
 from clamon.pump import average, charge, extremes, static_error
@@ -53,7 +53,7 @@ def grid(start, offsets):
 def deck(corner, trims, stop=None):
     """Deck text with one copy for each trim code in `trims` and the phase offsets of OFFSETS_PS."""
     vdd = corner.vdd
-    ref, fb = edges(vdd, SETTLE, OFFSETS_PS)
+    ref, fb = detector_edges(vdd, SETTLE, OFFSETS_PS)
     stop = stop or SETTLE + len(OFFSETS_PS) * PERIOD
     copies = []
     vectors = []
@@ -125,7 +125,7 @@ def start_spans(corner, count, trim, name, seed):
 def run(corner):
     # Find the band and trim that calibration reaches at N = 20, from the seed-free ring at the presets
     ngspice.progress(f"pump_mismatch {corner.name}: calibration at N = {N}")
-    calibration = calibrated(corner, bench_bias.levels(corner), N)
+    calibration = calibrated(corner, bias.levels(corner), N)
     gain = (calibration.f_high - calibration.f_low) / F_REF
     g_q12 = gain_q12()
     if trim_code(N, gain, 1.0, g_q12) != calibration.code:

@@ -4,9 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-from clamon import ROOT, bench_bias, ngspice, settle
+from clamon import ROOT, bias, ngspice, settle
 from clamon.calibration import calibrated, ring_frequency, ring_stop
-from clamon.blocks import pump_state
+from clamon.blocks import divider_delay, pump_state
 from clamon.measure import crossings
 from clamon.model import Loop, agreement, phase_response
 
@@ -25,9 +25,6 @@ LONGEST = 750
 SETTLE_RUNS = (("settle", 40e-12, 40e9, 12e9), ("settle_fine", 30e-12, 50e9, 15e9),
                ("settle_5ps", 5e-12, 40e9, 12e9), ("settle_2.5ps", 2.5e-12, 40e9, 12e9))
 PACED_START = 2.6e-9
-DIVIDER_STEP = 4e-12
-DIVIDER_STOP = 7.2e-9
-DIVIDER_START = 1e-9
 DECKS = ROOT / "benches"
 
 
@@ -38,45 +35,6 @@ def _simulator_seconds():
 
 def _bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
-
-
-def _divider_run(corner, step, name):
-    vdd = corner.vdd
-    period = 1 / TARGET
-    ratio = _bits(DIVIDE, 5)
-    values = {"VDD": f"{vdd:.6g}", "HIGH": f"{period / 2 - EDGE:.6g}", "PERIOD": f"{period:.6g}",
-              "STEP": f"{step:.4g}", "STOP": f"{DIVIDER_STOP:.4g}"}
-    values.update({f"N{bit}": f"{vdd * ratio[bit]:.6g}" for bit in range(5)})
-    _, table = ngspice.run(corner, name, ngspice.fill(DECKS / "settle_divider.spice", values), levels=("divider",),
-                           stop=DIVIDER_STOP, data="divider.dat")
-    return table
-
-
-def _divider_delay(corner):
-    # run at 50 steps a clock cycle, and once more at half the step if the solver's step collapses
-    # The delay only offsets the behavioural edge, whose start phase is set from the same delay, so it
-    # needs no finer step. At ss it moved by 0.9 ps between 4 and 2 ps steps.
-    try:
-        table = _divider_run(corner, DIVIDER_STEP, "divider")
-    except ngspice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        ngspice.progress(f"divider collapsed at {DIVIDER_STEP * 1e12:g} ps steps, rerunning at half")
-        table = _divider_run(corner, DIVIDER_STEP / 2, "divider_half")
-    vdd = corner.vdd
-
-    # measure at the last divided edge, clear of the start-up
-    # From rest the divider's first full count ends at 6.8 ns at every corner. The edge that the start
-    # leaves near 0 ns must not be taken for it.
-    level = vdd / 2
-    clk = crossings(table["time"], table["v(clk)"], level)
-    divided = crossings(table["time"], table["v(div_clk)"], level)
-    if divided.size < 1 or divided[-1] < DIVIDER_START:
-        raise ngspice.SimulationError(f"divider made no rising edge between {DIVIDER_START * 1e9:g} and "
-                                      f"{DIVIDER_STOP * 1e9:g} ns")
-    delay = settle.last_delay(clk, divided)
-    ngspice.progress(f"divider delay {delay * 1e12:.2f} ps at {TARGET / 1e9:.1f} GHz")
-    return delay
 
 
 def _fit(corner, band, middle, f_middle):
@@ -180,13 +138,13 @@ def _settle(corner, coefficients, delay, stop, initial, trim, start):
 def run(corner):
     # calibrate and fit the ring and divider, then settle the pump, reporting each stage's simulator time
     started = _simulator_seconds()
-    levels = bench_bias.levels(corner)
+    levels = bias.levels(corner)
     middle = levels["v_mid"]
     ngspice.progress(f"presets {levels['v_lo']:.4f}, {middle:.4f} and {levels['v_hi']:.4f} V")
     calibration = calibrated(corner, levels, DIVIDE)
     band, trim = calibration.band, calibration.code
     coefficients = _fit(corner, band, middle, calibration.f_mid)
-    delay = _divider_delay(corner)
+    delay = divider_delay(corner)
     fitted = _simulator_seconds()
     ngspice.progress(f"calibration, ring and divider fits: {fitted - started:.1f} s of simulator CPU")
     a0, a1, a2 = coefficients

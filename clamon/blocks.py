@@ -1,10 +1,16 @@
 """Block characterisation shared by the loop benches"""
 import numpy as np
 
-from clamon import ngspice
-from clamon.measure import edge_times
+from clamon import ROOT, ngspice, settle
+from clamon.measure import crossings, edge_times
 
 EDGE = 20e-12
+DIVIDER_CLOCK = 5e9
+DIVIDER_RATIO = 20
+DIVIDER_EDGE = 15e-12
+DIVIDER_STEP = 4e-12
+DIVIDER_STOP = 7.2e-9
+DIVIDER_START = 1e-9
 
 
 def bits(value, width):
@@ -91,3 +97,54 @@ def edge_frequency(edges):
         raise ValueError(f"{edges.size} edges, need three or more")
     slope = np.polyfit(np.arange(edges.size), edges, 1)[0]
     return float(1 / slope)
+
+
+def _divider_run(corner, step, name):
+    vdd = corner.vdd
+    period = 1 / DIVIDER_CLOCK
+    ratio = bits(DIVIDER_RATIO, 5)
+    values = {"VDD": f"{vdd:.6g}", "HIGH": f"{period / 2 - DIVIDER_EDGE:.6g}", "PERIOD": f"{period:.6g}",
+              "STEP": f"{step:.4g}", "STOP": f"{DIVIDER_STOP:.4g}"}
+    values.update({f"N{bit}": f"{vdd * ratio[bit]:.6g}" for bit in range(5)})
+    _, table = ngspice.run(corner, name, ngspice.fill(ROOT / "benches" / "settle_divider.spice", values), levels=("divider",),
+                           stop=DIVIDER_STOP, data="divider.dat")
+    return table
+
+def divider_delay(corner):
+    """Delay from a clock edge to the divided edge at N = 20 and 5 GHz, from the transistor divider."""
+    # run at 50 steps a clock cycle, and once more at half the step if the solver's step collapses
+    # The delay only offsets the behavioural edge, whose start phase is set from the same delay, so it
+    # needs no finer step. At ss it moved by 0.9 ps between 4 and 2 ps steps.
+    try:
+        table = _divider_run(corner, DIVIDER_STEP, "divider")
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        ngspice.progress(f"divider collapsed at {DIVIDER_STEP * 1e12:g} ps steps, rerunning at half")
+        table = _divider_run(corner, DIVIDER_STEP / 2, "divider_half")
+    vdd = corner.vdd
+
+    # measure at the last divided edge, clear of the start-up
+    # From rest the divider's first full count ends at 6.8 ns at every corner. The edge that the start
+    # leaves near 0 ns must not be taken for it.
+    level = vdd / 2
+    clk = crossings(table["time"], table["v(clk)"], level)
+    divided = crossings(table["time"], table["v(div_clk)"], level)
+    if divided.size < 1 or divided[-1] < DIVIDER_START:
+        raise ngspice.SimulationError(f"divider made no rising edge between {DIVIDER_START * 1e9:g} and "
+                                      f"{DIVIDER_STOP * 1e9:g} ns")
+    delay = settle.last_delay(clk, divided)
+    ngspice.progress(f"divider delay {delay * 1e12:.2f} ps at {DIVIDER_CLOCK / 1e9:.1f} GHz")
+    return delay
+
+
+def detector_edges(vdd, start, offsets, period=4e-9, edge=15e-12):
+    """PWL of ref and fb for the detector, one offset (ps) of fb a reference period."""
+    ref = ["0 0"]
+    fb = ["0 0"]
+    for index, offset in enumerate(offsets):
+        t_ref = start + index * period
+        for points, t in ((ref, t_ref), (fb, t_ref + offset * 1e-12)):
+            points += [f"{t:.5e} 0", f"{t + edge:.5e} {vdd}", f"{t + period / 2:.5e} {vdd}",
+                       f"{t + period / 2 + edge:.5e} 0"]
+    return " ".join(ref), " ".join(fb)

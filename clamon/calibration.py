@@ -1,5 +1,9 @@
 """Ring frequency at the presets and the calibration it gives"""
-from clamon import ROOT, bench_vco, ngspice
+import os
+
+import numpy as np
+
+from clamon import ROOT, bands, bias, monitor, ngspice, tuning
 from clamon.bands import calibrate
 from clamon.measure import crossings
 from clamon.monitor import load_setting
@@ -21,7 +25,7 @@ def ring_deck(corner, band, vc, stop, step, n):
 
     # enable the capacitor elements above the band, and load the monitor's buses for the band and N
     values.update({f"C{element}": f"{vdd if element > band else 0:.6g}" for element in range(1, BANDS)})
-    values.update(bench_vco.held_levels(load_setting(band, n), vdd))
+    values.update(tuning.held_levels(load_setting(band, n), vdd))
     return ngspice.fill(DECK, values)
 
 
@@ -89,3 +93,37 @@ def calibrated(corner, levels, n):
                      f"{calibration.f_low / 1e9:.4f} and {calibration.f_high / 1e9:.4f} GHz at V_lo and V_hi, "
                      f"trim {calibration.code}")
     return calibration
+
+def searched_band(corner, n):
+    """Band that the band search reaches at this corner for divider ratio n, from the ring at V_mid."""
+    v_mid = bias.levels(corner)["v_mid"]
+    at_mid, _ = tuning.sweep(corner, np.array([v_mid]))
+    at_mid = at_mid[:, 0]
+    band = bands.band_search(lambda trial: bands.divided_count(at_mid[trial], n))
+    ngspice.progress(f"band search at V_mid {v_mid:.4f} V: band {band} of "
+                     + " ".join(f"{value / 1e9:.3f}" for value in at_mid) + " GHz")
+    return band
+
+def forced_setting(text):
+    """Load setting from --at load_setting=S, which replaces the table's in a load study."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise SystemExit(f"SIGNOFF_LOAD_SETTING is not a number: {text!r}") from None
+    if not value.is_integer() or not 0 <= value <= 7:
+        raise SystemExit(f"SIGNOFF_LOAD_SETTING must be a setting from 0 to 7, not {text!r}")
+    return int(value)
+
+def load_from_logic(corner, f_out):
+    """Divider ratio, searched band and the load setting that the logic takes from them."""
+    n = round(f_out / monitor.REFERENCE_HZ)
+    band = searched_band(corner, n)
+    load = monitor.load_setting(band, n)
+
+    # Take a forced setting for a load study, and say so
+    text = os.environ.get("SIGNOFF_LOAD_SETTING")
+    if text is not None:
+        forced = forced_setting(text)
+        ngspice.progress(f"load setting forced to {forced} in place of the table's {load}")
+        load = forced
+    return n, band, load

@@ -1,4 +1,5 @@
 """Corner of the current sign-off run"""
+import math
 import os
 from dataclasses import dataclass
 from pathlib import Path
@@ -34,3 +35,15 @@ def from_environment():
         netlist=Path(os.environ["SIGNOFF_NETLIST"]),
         folder=Path(os.environ["SIGNOFF_DIR"]),
     )
+
+def output_frequency():
+    text = os.environ.get("SIGNOFF_FOUT_GHZ")
+    if text is None:
+        raise SystemExit("SIGNOFF_FOUT_GHZ is not set")
+    try:
+        value = float(text)
+    except ValueError:
+        raise SystemExit(f"SIGNOFF_FOUT_GHZ is not a number: {text!r}") from None
+    if not math.isfinite(value) or not 2.0 <= value <= 6.0:
+        raise SystemExit(f"SIGNOFF_FOUT_GHZ out of range: {text!r}")
+    return value * 1e9

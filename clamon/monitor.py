@@ -11,6 +11,9 @@ from clamon.measure import crossings
 PHASES = 32
 REFERENCE_HZ = 250e6
 
+# Ring-phase sources of the monitor benches rise over this share of a period (10 to 90%)
+EDGE_SHARE = 0.25
+
 BANDS = 16
 
 # Phase-bus load (ld2:ld0) against 2 band + 10 - N, as (least index, setting) from setting 1 down to 6;

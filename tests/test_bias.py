@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from clamon import bench_bias, ngspice
-from clamon.bench_bias import first_edge, largest_magnitude, settling_time
+from clamon import bench_bias, bias, ngspice
+from clamon.bias import first_edge, largest_magnitude, settling_time
 from clamon.corner import Corner
 
 
@@ -121,10 +121,10 @@ def bodies(monkeypatch):
 
 def test_decks_fill_for_every_run(bodies):
     corner = Corner("tt", "tt", 0.7, 25, 1, 1, Path("header.spice"), Path("cells.spice"), Path("."))
-    for measure in (bench_bias.levels, bench_bias.follow):
+    for measure in (bias.levels, bench_bias.follow):
         with pytest.raises(Captured):
             measure(corner)
-    for measure in (bench_bias.startup, bench_bias.restart, bench_bias.precharge):
+    for measure in (bias.startup, bench_bias.restart, bias.precharge):
         with pytest.raises(Captured):
             measure(corner, 1e-5)
     assert "dc Vsel0 0 0.7 0.7 Vsel1 0 0.7 0.7\n" in bodies["levels"]

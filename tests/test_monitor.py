@@ -290,20 +290,20 @@ def test_edge_time_of_a_ramp():
 # Load setting forced for a study
 @pytest.mark.parametrize("text, setting", [("0", 0), ("1.0", 1), ("7", 7)])
 def test_forced_load_setting(monkeypatch, text, setting):
-    from clamon import bench_interp
-    monkeypatch.setattr(bench_interp, "searched_band", lambda corner, n: 13)
+    from clamon import calibration
+    monkeypatch.setattr(calibration, "searched_band", lambda corner, n: 13)
     monkeypatch.delenv("SIGNOFF_LOAD_SETTING", raising=False)
-    assert bench_interp.load_from_logic(None, 4.0e9) == (16, 13, 1)
+    assert calibration.load_from_logic(None, 4.0e9) == (16, 13, 1)
     monkeypatch.setenv("SIGNOFF_LOAD_SETTING", text)
     print(f"load: setting forced with {text!r}")
-    assert bench_interp.load_from_logic(None, 4.0e9) == (16, 13, setting)
+    assert calibration.load_from_logic(None, 4.0e9) == (16, 13, setting)
 
 
 @pytest.mark.parametrize("text", ["8", "-1", "0.5", "one", ""])
 def test_forced_load_setting_rejects_other_values(text):
-    from clamon import bench_interp
+    from clamon import calibration
     with pytest.raises(SystemExit):
-        bench_interp.forced_setting(text)
+        calibration.forced_setting(text)
 
 
 def clock_wave(rises, stop=10e-9, step=1e-12, width=50e-12):

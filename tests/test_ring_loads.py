@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from clamon import ROOT, bench_drift, bench_jitter, bench_settle, bench_vco, calibration, ngspice
+from clamon import ROOT, bench_drift, bench_jitter, bench_settle, calibration, ngspice, tuning
 from clamon.corner import Corner
 from clamon.monitor import load_setting
 
@@ -100,23 +100,23 @@ def test_reference_path_inputs_match_the_cell(deck):
 # load bit levels
 def test_held_levels_known_answers():
     print("setting 6 sets ld1 and ld2, setting 1 sets ld0 alone")
-    assert bench_vco.held_levels(6, 0.7) == {"LOAD0": "0", "LOAD1": "0.7", "LOAD2": "0.7"}
-    assert bench_vco.held_levels(1, 0.665) == {"LOAD0": "0.665", "LOAD1": "0", "LOAD2": "0"}
-    assert bench_vco.held_levels(0, 0.7) == {"LOAD0": "0", "LOAD1": "0", "LOAD2": "0"}
+    assert tuning.held_levels(6, 0.7) == {"LOAD0": "0", "LOAD1": "0.7", "LOAD2": "0.7"}
+    assert tuning.held_levels(1, 0.665) == {"LOAD0": "0.665", "LOAD1": "0", "LOAD2": "0"}
+    assert tuning.held_levels(0, 0.7) == {"LOAD0": "0", "LOAD1": "0", "LOAD2": "0"}
 
 
 @pytest.mark.parametrize("setting", [8, -1, 2.0, True, "3", None])
 def test_held_levels_reject_bad_settings(setting):
     print(f"setting {setting!r} fails")
     with pytest.raises(ValueError):
-        bench_vco.held_levels(setting, 0.7)
+        tuning.held_levels(setting, 0.7)
 
 
 def test_load_levels_switch_with_the_bands():
     print("band 15 runs first, and each bit changes where the band above ends")
     loads = [0] * 16
     loads[14] = 1
-    levels = bench_vco.load_levels(loads, 0.7)
+    levels = tuning.load_levels(loads, 0.7)
     points = levels["LOAD0"].split()
     assert points[:2] == ["0", "0"]
     assert points[2:6] == ["{end15}", "0", "{end15", "+"]
@@ -126,7 +126,7 @@ def test_load_levels_switch_with_the_bands():
 
     # the other way round: band 15 heavy, every later band light
     loads = [0] * 15 + [4]
-    levels = bench_vco.load_levels(loads, 0.7)
+    levels = tuning.load_levels(loads, 0.7)
     assert levels["LOAD2"].split()[:2] == ["0", "0.7"]
     assert levels["LOAD2"].split()[-1] == "0"
     assert levels["LOAD0"].split()[1] == "0"
@@ -135,18 +135,18 @@ def test_load_levels_switch_with_the_bands():
 def test_load_levels_reject_a_short_or_garbled_list():
     print("15 settings, or a setting out of range, fail")
     with pytest.raises(ValueError):
-        bench_vco.load_levels([7] * 15, 0.7)
+        tuning.load_levels([7] * 15, 0.7)
     with pytest.raises(ValueError):
-        bench_vco.load_levels([7] * 15 + [9], 0.7)
+        tuning.load_levels([7] * 15 + [9], 0.7)
 
 
 def test_vco_deck_fills_with_the_load_bits():
     print("the band sweep deck takes three load PWLs and the runs")
-    values = {"RUNS": "", **bench_vco.load_levels([bench_vco.HEAVIEST_LOAD] * 16, 0.7)}
-    text = ngspice.fill(bench_vco.DECK, values)
+    values = {"RUNS": "", **tuning.load_levels([tuning.HEAVIEST_LOAD] * 16, 0.7)}
+    text = ngspice.fill(tuning.DECK, values)
     assert "vld2 lds2 0 PWL(0 0.7 {end15} 0.7" in text
     with pytest.raises(ValueError):
-        ngspice.fill(bench_vco.DECK, {"RUNS": ""})
+        ngspice.fill(tuning.DECK, {"RUNS": ""})
 
 
 # load settings that each bench asks for
@@ -154,7 +154,7 @@ def test_settle_ring_deck_loads_the_band_at_n20(tmp_path):
     print("bench settle loads band 5 as the table gives it at N = 20")
     assert load_setting(5, 20) != load_setting(5, 10)
     text = calibration.ring_deck(_corner(tmp_path), 5, 0.35, 2e-9, 2e-12, 20)
-    for name, level in bench_vco.held_levels(load_setting(5, bench_settle.DIVIDE), 0.7).items():
+    for name, level in tuning.held_levels(load_setting(5, bench_settle.DIVIDE), 0.7).items():
         bit = name[-1]
         assert f"Vld{bit} lds{bit} 0 {level}\n" in text
 
@@ -164,7 +164,7 @@ def test_jitter_ring_run_loads_the_band_at_n20(tmp_path, monkeypatch):
     bodies = []
     monkeypatch.setattr(ngspice, "run", lambda corner, name, body, **options: bodies.append(body) or ("", {}))
     bench_jitter.ring_run(_corner(tmp_path), "ring", 5, 0.35, (0.4, 0.3), 1e-9, 1e-12)
-    for name, level in bench_vco.held_levels(load_setting(5, bench_jitter.N), 0.7).items():
+    for name, level in tuning.held_levels(load_setting(5, bench_jitter.N), 0.7).items():
         bit = name[-1]
         assert f"vld{bit} lds{bit} 0 {level}\n" in bodies[0]
 

@@ -71,7 +71,7 @@ The figures are from bench vco on the schematic, with cwire_ring and cwire_fine 
 
 The ring decks of benches vco, drift, settle and jitter load the ring as the IP does. Each phase buffer drives its phase bus into the two interpolators that spice/monitor.spice connects to it, with their switched loads, and each summing node drives one arbiter input. Between samples the arbiter clock is high and every arbiter holds its decision, so the drain and source of its input pair sit at ground, and the decks carry one 4-fin lvt device wired that way on each summing node in place of a whole arbiter. ph0 and ph4 drive the reference path's input inverters directly. The decks carry those two inverters and the gates they drive from cells/refpath.sch, with the later gates in the state they hold between samples, in place of the whole reference path. tests/test_ring_loads.py checks these devices against the cell netlists.
 
-Benches settle and jitter run N = 20 and set `ld2:ld0` from `clamon.monitor.load_setting` for their band, and bench drift does so for the band and N of each run. The band sweep of bench jitter loads each band as the logic does while the band search tries it. Bench vco has no N, so it loads every band with setting 7 (25.9 fF a bus), which is the heaviest setting and the conservative one for range_high. `bench_vco.sweep` takes the setting of each band as an argument, so benches interp and model, which call it without one, get setting 7 as well.
+Benches settle and jitter run N = 20 and set `ld2:ld0` from `clamon.monitor.load_setting` for their band, and bench drift does so for the band and N of each run. The band sweep of bench jitter loads each band as the logic does while the band search tries it. Bench vco has no N, so it loads every band with setting 7 (25.9 fF a bus), which is the heaviest setting and the conservative one for range_high. `clamon.tuning.sweep` takes the setting of each band as an argument, so benches interp and model, which call it without one, get setting 7 as well.
 
 Most of the change in frequency comes from the reference path's input inverters on ph0 and ph4. In one band sweep at tt and vc = 0.15 V, the interpolators alone slowed the ring by less than 0.02%, the reference path by another 0.18% to 0.37% (band 3 to band 15), and the arbiter input devices by less than 0.001%. Whole arbiters in place of the input devices gave the same frequencies to five digits at 1.7 times the CPU time, and the whole reference path with its clock load in place of its input stage gave the same frequencies within 3 ppm at 1.22 times the CPU time.
 

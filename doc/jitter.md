@@ -8,7 +8,7 @@ The estimate follows each noise source to the output in three steps. The ring's 
 
 ## Operating point
 
-The bench finds the band, the trim code and the lock voltage that the calibration reaches at N = 20, with a shorter search than the model bench's ring sweep. It measures V_lo, V_mid and V_hi (`bench_bias.levels`) and the ring at V_mid in all 16 bands in one run (`bench_vco.sweep`). It then applies the band search of rtl/band_search.sv and the gain trim of rtl/gain_trim.sv in Python (`clamon.bands.band_search`, `clamon.bands.trim_code`), with the ring measured at V_lo and V_hi in the chosen band. The lock voltage is where a quadratic through the three frequencies of that band meets 5 GHz. The kick run below measures the frequency at that voltage before its first kick, and the bench moves the control voltage once by the ring's gain if the ring runs more than 1% off 5 GHz. The frequency runs use the ring bench's 4 ps step and the kick run uses 1 ps (200 steps a cycle).
+The bench finds the band, the trim code and the lock voltage that the calibration reaches at N = 20, with a shorter search than the model bench's ring sweep. It measures V_lo, V_mid and V_hi (`clamon.bias.levels`) and the ring at V_mid in all 16 bands in one run (`clamon.tuning.sweep`). It then applies the band search of rtl/band_search.sv and the gain trim of rtl/gain_trim.sv in Python (`clamon.bands.band_search`, `clamon.bands.trim_code`), with the ring measured at V_lo and V_hi in the chosen band. The lock voltage is where a quadratic through the three frequencies of that band meets 5 GHz. The kick run below measures the frequency at that voltage before its first kick, and the bench moves the control voltage once by the ring's gain if the ring runs more than 1% off 5 GHz. The frequency runs use the ring bench's 4 ps step and the kick run uses 1 ps (200 steps a cycle).
 
 | Corner | Band | Trim | Lock voltage (V) | Ring gain (GHz/V) | Frequency of the kick run (GHz) |
 |---|---|---|---|---|---|

@@ -9,11 +9,11 @@ Every figure is measured at the bench's own corner. None is read from another be
 | Figure | Measurement |
 |---|---|
 | Pump up and down currents, trim 1 to 15 | One transient that steps the trim code and vctrl over the control grid (benches/model_pump.spice), averaged over the last 2 ns of each hold, at a 400 ps maximum step with forced 50 ps points over the first 1 ns of each code (doc/failures/model-pump-step.md). One pump with its own bias cell has down held on, and the up table is taken equal to it, because between pulses the pump's amplifier sets the up current equal to the down current on the dump node (failure note Up current read with both switches held on). The presets stay on vctrl in loop mode with the ring's V-to-I as their load. A DC sweep fails at ff (doc/failures/model-pump-sweep.md). |
-| Ring frequency, 16 bands | `bench_vco.sweep` over the control grid, with the ring's phase buffers, output buffer and divider input cell as loads |
+| Ring frequency, 16 bands | `clamon.tuning.sweep` over the control grid, with the ring's phase buffers, output buffer and divider input cell as loads |
 | Control grid | 7 points in equal steps from 0.15 V to VDD − 0.15 V |
-| V_lo, V_mid, V_hi | `bench_bias.levels` (benches/bias_levels.spice), a DC sweep of the four select codes |
-| Precharge time | bias start (`bench_bias.startup`, benches/bias_startup.spice) plus the precharge of vctrl from either rail to within 5 mV of V_mid (`bench_bias.precharge`, benches/bias_precharge.spice), with the filter cell on vctrl and the ring's V-to-I cell on vc |
-| Divider delay | ring edge to divided edge at 5 GHz and N = 20 (`bench_settle._divider_delay`) |
+| V_lo, V_mid, V_hi | `clamon.bias.levels` (benches/bias_levels.spice), a DC sweep of the four select codes |
+| Precharge time | bias start (`clamon.bias.startup`, benches/bias_startup.spice) plus the precharge of vctrl from either rail to within 5 mV of V_mid (`clamon.bias.precharge`, benches/bias_precharge.spice), with the filter cell on vctrl and the ring's V-to-I cell on vc |
+| Divider delay | ring edge to divided edge at 5 GHz and N = 20 (`clamon.blocks.divider_delay`) |
 | Filter | R = 5 kΩ × res_scale, C1 = 17 pF × cap_scale, C2 = 0.57 pF × cap_scale, ideal |
 
 A run that fails, stops short or misses the control grid raises, and `BlockFigures` refuses a table of the wrong shape, a value that is not finite, a current or frequency that is not positive and presets out of order. The bench then exits non-zero and every row of the bench fails. The figures are kept in the run folder as figures.json, before the logic runs.
@@ -127,7 +127,7 @@ The table gives the wall time of each part of a run at tt and ff on this machine
 | Stepped pump run, 100 ps step | 59 s | 133 s (collapsed, rerun at 50 ps) |
 | Stepped pump run, 400 ps step and forced points | 23 s | 22 s |
 | Presets, bias start, precharge, divider | 16 s | 25 s |
-| Ring sweep (7 runs of `bench_vco.sweep`) | 114 s | 248 s |
+| Ring sweep (7 runs of `clamon.tuning.sweep`) | 114 s | 248 s |
 | Icarus runs, N = 10 to 20 | 34 s | 57 s |
 | Legs run, seed-free copy | 4 s | 11 s |
 | Legs run, 20 copies | 154 s | 263 s |

@@ -1,6 +1,6 @@
 # Calibrated operating point
 
-The settling run (bench settle) and the transistor run (bench loop) drive the pump at the band and trim code that the calibration logic reaches at N = 20. Each bench reads V_lo, V_mid and V_hi from a DC sweep of the presets cell (`bench_bias.levels`, about 1 s of simulator CPU), and then `clamon.bands.calibrate` runs the logic's steps on the bench's own ring:
+The settling run (bench settle) and the transistor run (bench loop) drive the pump at the band and trim code that the calibration logic reaches at N = 20. Each bench reads V_lo, V_mid and V_hi from a DC sweep of the presets cell (`clamon.bias.levels`, about 1 s of simulator CPU), and then `clamon.bands.calibrate` runs the logic's steps on the bench's own ring:
 
 1. The band search of rtl/band_search.sv runs on the divided-clock count floor(64·f/(N·f_ref)) of the ring at V_mid, one run for each band that the search visits.
 2. The ring is measured at V_lo and V_hi in the band found.
