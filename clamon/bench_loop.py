@@ -15,6 +15,10 @@ N = 20
 F_REF = 250e6
 T_REF = 1 / F_REF
 STEP = 100e-12
+# Take the zero as the logic does after lock: the loop closed at N f_ref, the zero pin high, and the last
+# zero-mode word stored. The logic holds the pin for 8 cycles to cover its register latency. The bench
+# drives the pin directly and stores the second word, because the first can still read one code off
+# while the monitor settles from the run's start.
 ZERO_CYCLES = 2
 STEP_CYCLES = 10
 START_TOLERANCE = 2.5e-4

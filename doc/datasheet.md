@@ -136,7 +136,7 @@ Bits 4 to 7 are cleared when the next calibration starts. A write of 1 to bit 8 
 | TRIM | 3:0 | Reads the trim code in use. A write of 1 to 15 sets the override value. A write of 0, or with bits 15:4 set, is refused. |
 | COUNT | 7:0 | Divided-clock edges over the last 64 reference cycles, 64 in lock. f_out = COUNT × N × f_ref / 64. |
 | PHASE | 4:0 | Delay from the ring's phase 0 to the reference edge, modulo one output period, in codes of 1/(32·f_out), less the path offset in ZERO |
-| ZERO | 4:0 | The monitor's own path offset, stored during calibration |
+| ZERO | 4:0 | The monitor's own path offset, stored in lock at the end of each calibration |
 | GAIN | 15:0 | D = (f(V_hi) − f(V_lo)) / f_ref in units of 1/2048, from the last gain trim |
 
 ### SELFTEST (address 8)
@@ -170,10 +170,10 @@ The sequencer then runs the steps below. The same sequence runs again after a wr
 |---|---|---|---|---|
 | start | 10 (V_mid) | off | 16 | The bias starts and the divider takes the new N |
 | band | 10 | off | 4 or 5 windows of 4 + 64 | Binary search of the band at V_mid on the divided-clock count |
-| zero | 10 | off | 8 | The monitor reads its own path offset, which is stored in ZERO |
 | trim | 01, then 11 | off | 2 windows of 6 + 64, and up to 16 | The ring's gain is measured between V_lo and V_hi and the trim code is set |
 | precharge | 10 | off | until the loop has been off for 160 | vctrl settles at V_mid |
 | acquire | 00 (loop) | on | until lock, at most 512 | The loop closes |
+| zero | 00 | on | 8 | With the loop locked, the monitor reads its own path offset, which is stored in ZERO |
 | locked | 00 | on | until loss of lock | |
 | fail | 10 | off | until restart | `cal_fail` is asserted |
 
@@ -220,7 +220,7 @@ The test lasts 1024 reference cycles (4.1 µs). SELFTEST bit 4 is set while it r
 
 Interpolated phase k rises k/32 of an output period after ring phase 0. Arbiter k compares phase k with its complement k + 16 at the reference edge and drives `m(k)` and `m(k + 16)` from the two sides of its latch, so the 32 outputs form one circular run of ones. The logic removes single bubbles by a majority of three neighbours and takes the index of the last one of the run as the reading, which is the floor of the reference edge's delay after phase 0 in codes. A word with more than one run, or with fewer than 12 or more than 20 ones, is invalid.
 
-During the zero state the macro steers one gated phase-0 edge into the reference path, so the reading is the path's own offset. The logic stores it in ZERO and subtracts it modulo 32 from every later reading. To convert PHASE to time, multiply it by 1/(32·N·f_ref). At N = 20 one code is 6.25 ps. The monitor_accuracy row under Results gives the largest difference between PHASE and the delay that the simulator measures in the whole-loop transistor run.
+During the zero state the macro steers one gated phase-0 edge into the reference path, so the reading is the path's own offset in codes of the ring's period. The zero state follows the acquisition, with the loop still locked, so the offset is read at N·f_ref, the frequency of every later reading. The logic stores it in ZERO and subtracts it modulo 32 from every later reading. `locked` and STATUS bit 0 are set once ZERO holds the new zero, 8 cycles after the loop locks. To convert PHASE to time, multiply it by 1/(32·N·f_ref). At N = 20 one code is 6.25 ps. The monitor_accuracy row under Results gives the largest difference between PHASE and the delay that the simulator measures in the whole-loop transistor run.
 
 The phase-bus load is looked up from the index 2 × band + 10 − N, which is low where a fast corner reaches N in a low band. Setting 0 (no load) is given only where the slow corner runs hot near the top of the range: from N = 17 up at an index of 17 or 18, and for band 15 at N = 20. Setting 5 is not used.
 

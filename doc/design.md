@@ -103,7 +103,7 @@ The real next stage costs CPU time. A vco band sweep at tt with the interpolator
 
 Interpolated phase k rises at k/32 of the output period after ph0. Output m(k) is high while phase k leads its complement k + 16 (modulo 32) at the sampling edge, and one arbiter serves both m(k) and m(k + 16), so the outputs form one circular run of ones. The reading is the index of the last one of that run, which is the floor of the sampling instant in LSB after ph0. Single bubbles are removed by a majority of three neighbours before the run is found. One LSB is 1/(32 f_out), 6.25 ps at 5 GHz.
 
-In zero mode the reference path is fed by the first ph0 edge that follows the reference edge (gated through ph4), so the reading is the path's own offset. The logic stores it and subtracts it modulo 32 from every later reading. `clamon/monitor.py` holds the decoding, the zero subtraction and the conversion to time.
+In zero mode the reference path is fed by the first ph0 edge that follows the reference edge (gated through ph4), so the reading is the path's own offset. The logic takes it once the loop has locked, at N·f_ref, stores it and subtracts it modulo 32 from every later reading. `clamon/monitor.py` holds the decoding, the zero subtraction and the conversion to time.
 
 ## Loop figures
 

@@ -42,10 +42,10 @@ You start the IP by writing CTRL with `enable` set and N. The same sequence runs
 |---|---|---|---|
 | start | 10 | 0 | 16 |
 | band | 10 | 0 | 4 or 5 windows of 4 + 64 |
-| zero | 10 | 0 | 8, with `zero` asserted |
 | trim | 01, then 11 | 0 | 2 windows of 6 + 64, and up to 16 for the division |
 | precharge | 10 | 0 | until `ctl_sel` has been off 00 for 160 cycles |
 | acquire | 00 | 1 | until lock, at most 512 |
+| zero | 00 | 1 | 8, with `zero` asserted |
 | locked | 00 | 1 | until loss of lock |
 | fail | 10 | 0 | until restart |
 
@@ -59,7 +59,7 @@ The ring runs at V_mid. Each step waits 4 cycles and counts divided edges over 6
 
 ### Monitor zero
 
-`zero` is asserted for 8 cycles. The code read in the last of them is stored in ZERO and subtracted modulo 32 from every later reading. The decoder removes single bubbles by a majority of three neighbours and returns the index of the last one of the single circular run of ones. A word with more than one run, or with fewer than 12 or more than 20 ones, is marked invalid. `tests/cases/monitor_decode.json` holds the known answers that both the RTL and `clamon/monitor.py` must give.
+The zero is taken once the loop has locked, with the detector still on, so the ring runs at N·f_ref. In zero mode the arbiters are clocked by a phase-0 edge through the reference path, so the reading is the path's delay in codes of the ring's own period. That delay is about 206 ps at ss and 5 GHz, or 33 codes, and a zero taken with the ring free at V_mid, up to 5% off N·f_ref, would be wrong by 1.6 codes. `zero` is asserted for 8 cycles. The code read in the last of them is stored in ZERO and subtracted modulo 32 from every later reading, which gives PHASE. The lock detector, the gain trim and the self-test compare raw codes with each other, so a new zero never moves them, and the lock detector skips the readings that the zero mode makes (the zero state and the four cycles after it, which the pin, the arbiters and the decoder's two registers take to pass them). The decoder removes single bubbles by a majority of three neighbours and returns the index of the last one of the single circular run of ones. A word with more than one run, or with fewer than 12 or more than 20 ones, is marked invalid. `tests/cases/monitor_decode.json` holds the known answers that both the RTL and `clamon/monitor.py` must give.
 
 ### Gain trim
 
