@@ -168,8 +168,8 @@ Review of the second to fourth landings
    * - L8
      - The product takes the monitor's zero with the ring free-running at V_mid of the found band, up to about 5% off frequency, while bench loop takes it in lock.
      - Makes monitor_accuracy untrue for the product
-     - Not built yet.
-     - Listed in ``signoff/pending`` as ``review-monitor-zero``.
+     - The sequencer takes the zero after the acquisition, with the loop locked and the detector on, so the ring runs at N·f_ref. The lock detector, gain trim and self-test compare raw codes, and the lock detector skips the zero-mode readings. The plant holds the reference path's offset in seconds, so a zero taken at another ring frequency reads another code. Bench loop's zero is the product's: the zero pin high with the loop locked at N·f_ref, the last zero-mode word stored.
+     - Logic bench case ``zero_at_lock`` (206 ps path offset, the search ending in a band 5% slow at V_mid: PHASE within one code of the ring phase, where a zero taken at V_mid would read 1.65 codes off), ``tests/test_plant.py`` (zero-mode code at two ring frequencies), ``tests/test_logic_sim.py`` (state order); bench ``loop`` at every corner (row monitor_accuracy).
    * - L9
      - Benches settle and loop ran the pump at trim code 8 while the calibration gives codes 3 to 6 at N = 20, so their rows judged a loop about twice as fast as the product's.
      - Makes the transistor rows untrue for the product
