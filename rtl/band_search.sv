@@ -21,23 +21,17 @@ module band_search #(
     logic [3:0] trial;
     logic [2:0] step;
     logic       neighbour;
-    logic [7:0] count_low;
+    logic [7:0] error_low;
     logic       low_known;
-    logic [7:0] count_high;
-    logic [8:0] error_low;
-    logic [8:0] error_high;
+    logic [7:0] error_high;
+    logic [7:0] error;
     logic       slow;
-
-    // Measure how far a count lies from the target
-    function automatic logic [8:0] distance(input logic [7:0] value);
-        return (value >= 8'(TARGET)) ? 9'(value) - 9'(TARGET) : 9'(TARGET) - 9'(value);
-    endfunction
 
     // A band below the target is kept and the search steps up from it
     assign slow = count < 8'(TARGET);
 
-    assign error_low = distance(count_low);
-    assign error_high = distance(count_high);
+    // Distance of the count from the target, kept for the final comparison in place of the count
+    assign error = slow ? 8'(TARGET) - count : count - 8'(TARGET);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -47,9 +41,7 @@ module band_search #(
             trial <= 4'd8;
             step <= '0;
             neighbour <= 1'b0;
-            count_low <= '0;
             low_known <= 1'b0;
-            count_high <= '0;
             band <= 4'd8;
             count_start <= 1'b0;
             done <= 1'b0;
@@ -83,19 +75,16 @@ module band_search #(
                             if (neighbour) begin
                                 // Keep the closer of the final band and its neighbour
                                 if (trial == accepted)
-                                    band <= (error_low <= distance(count)) ? accepted : accepted + 4'd1;
+                                    band <= (error_low <= error) ? accepted : accepted + 4'd1;
                                 else
-                                    band <= (distance(count) <= error_high) ? accepted : trial;
+                                    band <= (error <= error_high) ? accepted : trial;
                                 done <= 1'b1;
                                 state <= IDLE;
                             end else begin
                                 // Keep the trial bit while the band is still slow
                                 if (slow) begin
                                     accepted <= trial;
-                                    count_low <= count;
                                     low_known <= 1'b1;
-                                end else begin
-                                    count_high <= count;
                                 end
 
                                 if (step != 3'd0) begin
@@ -118,7 +107,7 @@ module band_search #(
                                     end
                                 end else if (low_known) begin
                                     // Final trial dropped: both counts are known
-                                    band <= (error_low <= distance(count)) ? accepted : trial;
+                                    band <= (error_low <= error) ? accepted : trial;
                                     done <= 1'b1;
                                     state <= IDLE;
                                 end else begin
@@ -137,6 +126,16 @@ module band_search #(
                     default: state <= IDLE;
                 endcase
             end
+        end
+    end
+
+    // Keep the distances of the counts either side of the target, which a search writes before it reads
+    always_ff @(posedge clk) begin
+        if (state == COUNTING && count_done && !neighbour) begin
+            if (slow)
+                error_low <= error;
+            else
+                error_high <= error;
         end
     end
 

@@ -60,11 +60,10 @@ module ctrl #(
         count_clear = !bias_en || starting || (state == PRECHARGE) || cal_fail;
     end
 
-    // Count precharge cycles since the loop last drove vctrl
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            precharged <= '0;
-        else if (!bias_en || pfd_en)
+    // Count precharge cycles since the loop last drove vctrl. The idle state clears the count, so it needs no
+    // reset of its own.
+    always_ff @(posedge clk) begin
+        if (!bias_en || pfd_en)
             precharged <= '0;
         else if (precharged != 8'hff)
             precharged <= precharged + 8'd1;

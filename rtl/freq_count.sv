@@ -66,24 +66,27 @@ module freq_count #(
             busy <= 1'b0;
             done <= 1'b0;
             count <= '0;
-            base <= '0;
-            timer <= '0;
         end else begin
             done <= 1'b0;
             if (clear) begin
                 busy <= 1'b0;
             end else if (!busy && start) begin
                 busy <= 1'b1;
-                base <= synced;
-                timer <= 7'd1;
-            end else if (busy) begin
-                if (timer == 7'(WINDOW)) begin
-                    busy <= 1'b0;
-                    done <= 1'b1;
-                    count <= synced - base;
-                end
-                timer <= timer + 7'd1;
+            end else if (busy && timer == 7'(WINDOW)) begin
+                busy <= 1'b0;
+                done <= 1'b1;
+                count <= synced - base;
             end
+        end
+    end
+
+    // Take the start value and time the window; a window writes both before it reads them
+    always_ff @(posedge ref_clk) begin
+        if (!busy && start) begin
+            base <= synced;
+            timer <= 7'd1;
+        end else if (busy) begin
+            timer <= timer + 7'd1;
         end
     end
 

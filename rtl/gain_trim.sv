@@ -28,68 +28,69 @@ module gain_trim #(
 );
 
     localparam logic [2:0] IDLE = 3'd0, SETTLING = 3'd1, MEASURING = 3'd2, WAITING = 3'd3,
-                           DIVIDING = 3'd4, FINISHING = 3'd5;
+                           REACHING = 3'd4, DIVIDING = 3'd5, FINISHING = 3'd6;
     localparam logic [1:0] V_LO = 2'b01, V_HI = 2'b11;
+    localparam logic [8:0] REACH_HIGH = 9'(REACH_HIGH_Q8), REACH_LOW = 9'(REACH_LOW_Q8);
 
     logic [2:0]         state;
     logic [2:0]         timer;
-    logic [6:0]         steps;
     logic               retried;
+
+    logic [6:0]         steps;
     logic [4:0]         previous;
     logic [4:0]         first_step;
-    logic signed [15:0] total;
-    logic signed [7:0]  lowest;
-    logic signed [7:0]  highest;
+    logic [10:0]        total;
+    logic signed [4:0]  lowest;
+    logic signed [4:0]  highest;
     logic               invalid;
     logic [17:0]        low;
-    logic [17:0]        high;
     logic signed [18:0] span;
+    logic signed [29:0] reach;
     logic [18:0]        remainder;
-    logic [18:0]        divisor;
     logic [4:0]         quotient;
 
     logic [4:0]         difference;
-    logic signed [7:0]  unwrapped;
+    logic signed [4:0]  deviation;
     logic [17:0]        predicted;
     logic [10:0]        residue;
     logic [17:0]        measured;
     logic [17:0]        target;
-    logic signed [27:0] reach_high;
-    logic signed [27:0] reach_low;
+    logic               end_band;
+    logic signed [18:0] margin;
+    logic [8:0]         reach_factor;
+    logic signed [29:0] reach_next;
+    logic [18:0]        divisor;
+    logic               subtract;
 
-    // Unwrap each difference about the first one of the window, so all land on one branch
+    // Take each difference about the first one of the window, so all land on one branch
     assign difference = reading - previous;
-    assign unwrapped = (steps == 7'd0) ? 8'(difference)
-                     : 8'(first_step) + 8'(signed'(5'(difference - first_step)));
+    assign deviation = signed'(difference - first_step);
 
-    // Take whole cycles from the count and the fraction from the differences (1/2048 cycle units)
+    // Take whole cycles from the count and the fraction from the differences (1/2048 cycle units). The
+    // window's sum is the first difference once a step plus the deviations, and only its low 11 bits count.
     assign predicted = 18'(n) * 18'(count) * 18'd32;
-    assign residue = 11'(total) - 11'(predicted);
+    assign residue = total + 11'(WINDOW * first_step) - 11'(predicted);
     assign measured = predicted + 18'(signed'(residue));
 
-    // Extrapolate the end presets to the window's edges
+    // Extrapolate an end preset to the window's edge: out of reach where the preset's distance from the
+    // target, 256 times, outweighs the reach factor times D. REACHING forms twice that sum one bit of the
+    // factor a cycle, starting from the distance, which the nine doublings scale by 512.
     assign target = 18'(n) << 11;
-    assign reach_high = 28'(signed'({1'b0, high})) + ((28'(REACH_HIGH_Q8) * 28'(span)) >>> 8);
-    assign reach_low = 28'(signed'({1'b0, low})) - ((28'(REACH_LOW_Q8) * 28'(span)) >>> 8);
+    assign end_band = (band == 4'd15) || (band == 4'd0);
+    assign margin = (band == 4'd15) ? 19'(measured) - 19'(target) : 19'(target) - 19'(low);
+    assign reach_factor = (band == 4'd15) ? REACH_HIGH : REACH_LOW;
+    assign reach_next = (reach <<< 1) + (reach_factor[steps[3:0]] ? 30'(span) <<< 1 : 30'sd0);
 
+    // Divide G*N + D by 2D by repeated subtraction, which rounds G*N/D
+    assign divisor = {span[17:0], 1'b0};
+    assign subtract = (remainder >= divisor) && (quotient != 5'd16);
+
+    // Sequence the measurement and set the results
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= IDLE;
             timer <= '0;
-            steps <= '0;
             retried <= 1'b0;
-            previous <= '0;
-            first_step <= '0;
-            total <= '0;
-            lowest <= '0;
-            highest <= '0;
-            invalid <= 1'b0;
-            low <= '0;
-            high <= '0;
-            span <= '0;
-            remainder <= '0;
-            divisor <= '0;
-            quotient <= '0;
             preset <= V_LO;
             count_start <= 1'b0;
             done <= 1'b0;
@@ -124,29 +125,11 @@ module gain_trim #(
                         timer <= timer + 3'd1;
                         if (timer == 3'(SETTLE - 1)) begin
                             count_start <= 1'b1;
-                            previous <= reading;
-                            invalid <= !reading_valid;
-                            steps <= '0;
-                            total <= '0;
-                            lowest <= 8'sd127;
-                            highest <= -8'sd128;
                             state <= MEASURING;
                         end
                     end
 
-                    // Sum successive monitor differences
                     MEASURING: begin
-                        previous <= reading;
-                        if (steps == 7'd0)
-                            first_step <= difference;
-                        total <= total + 16'(unwrapped);
-                        if (unwrapped < lowest)
-                            lowest <= unwrapped;
-                        if (unwrapped > highest)
-                            highest <= unwrapped;
-                        if (!reading_valid)
-                            invalid <= 1'b1;
-                        steps <= steps + 7'd1;
                         if (steps == 7'(WINDOW - 1))
                             state <= WAITING;
                     end
@@ -155,7 +138,7 @@ module gain_trim #(
                     WAITING: begin
                         if (count_done) begin
                             timer <= '0;
-                            if (invalid || (highest - lowest > 8'(SPREAD_LIMIT))) begin
+                            if (invalid || (6'(highest) - 6'(lowest) > 6'(SPREAD_LIMIT))) begin
                                 if (retried) begin
                                     bad <= 1'b1;
                                     state <= FINISHING;
@@ -164,37 +147,33 @@ module gain_trim #(
                                     state <= SETTLING;
                                 end
                             end else if (preset == V_LO) begin
-                                low <= measured;
                                 preset <= V_HI;
                                 state <= SETTLING;
                             end else begin
-                                high <= measured;
-                                span <= 19'(measured) - 19'(low);
-                                state <= DIVIDING;
-                                quotient <= '0;
+                                state <= end_band ? REACHING : DIVIDING;
                             end
                         end
                     end
 
-                    // Divide G*N + D by 2D by repeated subtraction, which rounds G*N/D
+                    // Check the reach of an end band
+                    REACHING: begin
+                        if (steps == 7'd0) begin
+                            if (reach_next < 0)
+                                out_of_reach <= 1'b1;
+                            state <= DIVIDING;
+                        end
+                    end
+
                     DIVIDING: begin
                         if (timer == 3'd0) begin
                             timer <= 3'd1;
                             gain <= (span > 19'sd65535) ? 16'hffff : (span < 0) ? 16'd0 : 16'(span);
-                            remainder <= 19'(GAIN_Q12) * 19'(n) + 19'(span);
-                            divisor <= 19'(span) << 1;
-                            if ((band == 4'd15 && reach_high < signed'(28'(target)))
-                                    || (band == 4'd0 && reach_low > signed'(28'(target))))
-                                out_of_reach <= 1'b1;
                             if (span <= 0) begin
                                 clamped <= 1'b1;
                                 trim <= 4'd15;
                                 state <= FINISHING;
                             end
-                        end else if (remainder >= divisor && quotient != 5'd16) begin
-                            remainder <= remainder - divisor;
-                            quotient <= quotient + 5'd1;
-                        end else begin
+                        end else if (!subtract) begin
                             if (quotient == 5'd0) begin
                                 trim <= 4'd1;
                                 clamped <= 1'b1;
@@ -220,6 +199,63 @@ module gain_trim #(
                 endcase
             end
         end
+    end
+
+    // Keep the measurement and the arithmetic in registers without reset, because each state writes them
+    // before any later state reads them
+    always_ff @(posedge clk) begin
+        case (state)
+            SETTLING: begin
+                previous <= reading;
+                invalid <= !reading_valid;
+                steps <= '0;
+            end
+
+            // Sum the deviations from the first difference and keep their extremes
+            MEASURING: begin
+                previous <= reading;
+                if (!reading_valid)
+                    invalid <= 1'b1;
+                steps <= steps + 7'd1;
+                if (steps == 7'd0) begin
+                    first_step <= difference;
+                    total <= '0;
+                    lowest <= '0;
+                    highest <= '0;
+                end else begin
+                    total <= total + 11'(deviation);
+                    if (deviation < lowest)
+                        lowest <= deviation;
+                    if (deviation > highest)
+                        highest <= deviation;
+                end
+            end
+
+            WAITING: begin
+                if (preset == V_LO)
+                    low <= measured;
+                span <= 19'(measured) - 19'(low);
+                reach <= 30'(margin);
+                steps <= 7'd8;
+                quotient <= '0;
+            end
+
+            REACHING: begin
+                reach <= reach_next;
+                steps <= steps - 7'd1;
+            end
+
+            DIVIDING: begin
+                if (timer == 3'd0) begin
+                    remainder <= 19'(GAIN_Q12) * 19'(n) + 19'(span);
+                end else if (subtract) begin
+                    remainder <= remainder - divisor;
+                    quotient <= quotient + 5'd1;
+                end
+            end
+
+            default: ;
+        endcase
     end
 
 endmodule

@@ -13,9 +13,12 @@ module mon_decode (
     logic [31:0] sampled;
     logic [31:0] fixed;
     logic [31:0] ends;
-    logic [5:0]  ones;
-    logic [5:0]  end_count;
+    logic [31:0] starts;
+    logic        some;
+    logic        several;
+    logic [4:0]  first;
     logic [4:0]  last;
+    logic [4:0]  length;
 
     // Register the arbiter outputs
     always_ff @(posedge clk or negedge rst_n) begin
@@ -32,19 +35,24 @@ module mon_decode (
                      | (sampled[(k + 31) % 32] & sampled[(k + 1) % 32]);
     end
 
-    // Find the end of the run of ones
+    // Find the end of the run of ones, and its start where there is one run only
     always_comb begin
-        ones = '0;
-        end_count = '0;
+        some = 1'b0;
+        several = 1'b0;
+        first = '0;
         last = '0;
         for (int k = 0; k < 32; k++) begin
             ends[k] = fixed[k] & ~fixed[(k + 1) % 32];
-            ones = ones + {5'd0, fixed[k]};
-            end_count = end_count + {5'd0, ends[k]};
+            starts[k] = fixed[k] & ~fixed[(k + 31) % 32];
+            several = several | (some & ends[k]);
+            some = some | ends[k];
+            first = first | (starts[k] ? k[4:0] : 5'd0);
             if (ends[k])
                 last = k[4:0];
         end
     end
+
+    assign length = last - first + 5'd1;
 
     // Register the code, valid for one run of 12 to 20 ones
     always_ff @(posedge clk or negedge rst_n) begin
@@ -53,7 +61,7 @@ module mon_decode (
             valid <= 1'b0;
         end else begin
             raw <= last;
-            valid <= (end_count == 6'd1) && (ones >= 6'd12) && (ones <= 6'd20);
+            valid <= some && !several && (length >= 5'd12) && (length <= 5'd20);
         end
     end
 

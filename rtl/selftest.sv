@@ -33,8 +33,6 @@ module selftest #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             running <= 1'b0;
-            timer <= '0;
-            phase <= '0;
             armed <= 1'b0;
             count_seen <= 1'b0;
             count_pass <= 1'b0;
@@ -44,20 +42,16 @@ module selftest #(
             if (start) begin
                 if (locked) begin
                     running <= 1'b1;
-                    timer <= '0;
                     armed <= 1'b0;
                     count_seen <= 1'b0;
                     count_pass <= 1'b0;
                     phase_pass <= reading_valid;
-                    phase <= reading;
                     result <= '0;
                 end else begin
                     result <= 4'b0001;
                 end
             end
         end else begin
-            timer <= timer + 11'd1;
-
             // Check the first window that starts after the self-test for an exact count
             if (count_start)
                 armed <= 1'b1;
@@ -76,6 +70,16 @@ module selftest #(
                 result <= {phase_pass && reading_valid && distance <= 5'(PHASE_WINDOW), locked,
                            count_seen && count_pass, 1'b1};
             end
+        end
+    end
+
+    // Time the run and hold its first reading, both taken at the start
+    always_ff @(posedge clk) begin
+        if (!running) begin
+            timer <= '0;
+            phase <= reading;
+        end else begin
+            timer <= timer + 11'd1;
         end
     end
 
