@@ -11,6 +11,7 @@ module mon_decode (
 );
 
     logic [31:0] sampled;
+    logic        primed;
     logic [31:0] fixed;
     logic [31:0] ends;
     logic [31:0] starts;
@@ -20,12 +21,16 @@ module mon_decode (
     logic [4:0]  last;
     logic [4:0]  length;
 
-    // Register the arbiter outputs
+    // Register the arbiter outputs. The samples have no reset, because the code registers take a zero
+    // word in place of the first sample after the reset, as a reset of the samples would give.
+    always_ff @(posedge clk)
+        sampled <= mon;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            sampled <= '0;
+            primed <= 1'b0;
         else
-            sampled <= mon;
+            primed <= 1'b1;
     end
 
     // Remove single bubbles by a majority of three
@@ -60,8 +65,8 @@ module mon_decode (
             raw <= '0;
             valid <= 1'b0;
         end else begin
-            raw <= last;
-            valid <= some && !several && (length >= 5'd12) && (length <= 5'd20);
+            raw <= primed ? last : '0;
+            valid <= primed && some && !several && (length >= 5'd12) && (length <= 5'd20);
         end
     end
 
