@@ -11,6 +11,11 @@ export VERILOG_FILES = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
 export SDC_FILE = $(CLAMON_SDC)
 export ABC_AREA = 1
 
+# Map adders with a ripple carry in place of the stock Kogge-Stone tree, which a 4 ns clock does not need,
+# and let the flow buffer the nets in place of ABC
+export SYNTH_OPERATIONS_ARGS = -extra-map $(FLOW_DIR)/lcu_ripple.v
+export REMOVE_ABC_BUFFERS = 1
+
 # Synthesise on the slow corner, and time and repair both extremes
 export CORNER = WC
 export CORNERS = slow fast
@@ -27,6 +32,9 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Place without timing, which the 4 ns reference does not need
 export GPL_TIMING_DRIVEN = 0
+
+# Route with the pin access that global routing has computed and stored, in place of a second identical pass
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 
 # Margins in ps
 export HOLD_SLACK_MARGIN = 20
