@@ -102,26 +102,23 @@ def error_lsb(reading, expected_time, f_out):
 
 
 def decision_instants(time, differences, start, f_out):
-    """Instants, modulo one period from start, where phase k crosses its complement.
+    """Instants from start where phase k crosses its complement, each its first crossing at or after start.
 
     differences[k] is v(phase k) - v(phase k+16) for k = 0..15. Its rising zero crossing is the
-    instant of phase k, its falling one that of phase k+16.
+    instant of phase k, its falling one that of phase k+16. A crossing that falls a hair before start
+    comes back a hair past start + period, which crossing_in_period finds in its guard.
     """
     f_out = _frequency(f_out)
     period = 1 / f_out
-    time = np.asarray(time, float)
     if len(differences) != PHASES // 2:
         raise ValueError(f"expected {PHASES // 2} difference waveforms, got {len(differences)}")
-    if time.size < 2 or not time[0] <= start or time[-1] < start + period:
-        raise ValueError("the waveform does not cover one whole period from start")
     instants = np.empty(PHASES)
     for k, difference in enumerate(differences):
         for index, rising in ((k, True), (k + PHASES // 2, False)):
-            found = crossings(time, difference, 0.0, rising)
-            found = found[(found >= start) & (found < start + period)]
-            if found.size != 1:
-                raise ValueError(f"phase {index} crosses its complement {found.size} times in one period")
-            instants[index] = found[0] - start
+            try:
+                instants[index] = crossing_in_period(time, difference, 0.0, start, period, rising)
+            except ValueError as error:
+                raise ValueError(f"phase {index}: {error}") from None
     return instants
 
 

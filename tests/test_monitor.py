@@ -266,6 +266,18 @@ def test_swapped_phases_show_as_a_wrapped_step():
     assert steps.max() > 30 and steps.min() == pytest.approx(1, abs=0.01)
 
 
+def test_crossing_a_hair_before_the_window_is_found_after_it():
+    # Run the phases a part in ten thousand slower than f_out, with phase 9 rising just before start
+    slower = F_OUT / 1.0001
+    time, waves = phase_waves(slower, np.arange(16, dtype=float), points=40000)
+    start = 9 / 32 / slower + 1e-15
+    print("instants: phase 9 crosses a hair before the window and is taken one period on")
+    instants = monitor.decision_instants(time, waves, start, F_OUT)
+    assert instants[9] > 1 / F_OUT
+    steps = monitor.fine_steps(instants, F_OUT)
+    assert np.allclose(steps, 1, atol=0.01)
+
+
 def test_instants_reject_bad_input():
     time, waves = phase_waves(F_OUT, np.arange(16, dtype=float))
     with pytest.raises(ValueError):
