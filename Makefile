@@ -102,12 +102,14 @@ tt-figures: netlists venv
 	-signoff sim signoff/clamon.toml model --corner tt
 	$(PYTHON) -m clamon.bench_model export $(TT_RUN) build/blocks_tt_measured.json
 
-# Fine steps at every N from 10 to 20 at the three corners, outside CI (about 80 CPU-minutes). Run
-# three side by side with make -j3 interp-sweep. Each run keeps its printout, with the exit code of
-# signoff sim on its last line, in build/interp-sweep/CORNER.N.txt; a printout that exists is not rerun.
+# Fine steps at every N from 10 to 20 at tt, ss and ff, each at -40 and 125 C, outside CI (66 runs,
+# about 220 CPU-minutes). Run three side by side with make -j3 interp-sweep. Each run keeps its
+# printout, with the exit code of signoff sim on its last line, in build/interp-sweep/CORNER.TEMP.N.txt;
+# a printout that exists is not rerun. A run that misses a row fails the target at the end.
 SWEEP_N := 10 11 12 13 14 15 16 17 18 19 20
 SWEEP_CORNERS := tt ss ff
-SWEEP_RUNS := $(foreach corner,$(SWEEP_CORNERS),$(foreach n,$(SWEEP_N),build/interp-sweep/$(corner).$(n).txt))
+SWEEP_TEMPS := -40 125
+SWEEP_RUNS := $(foreach corner,$(SWEEP_CORNERS),$(foreach temp,$(SWEEP_TEMPS),$(foreach n,$(SWEEP_N),build/interp-sweep/$(corner).$(temp).$(n).txt)))
 
 .PHONY: interp-sweep
 interp-sweep: $(SWEEP_RUNS)
@@ -115,16 +117,41 @@ interp-sweep: $(SWEEP_RUNS)
 	if [ -n "$$failed" ]; then echo "sweep runs that failed or missed a row:" $$failed; exit 1; fi; \
 	echo "all $(words $^) sweep runs finished"
 
-# Keep the printout and exit code of bench interp at one corner and N (f_out = N x 250 MHz). Each run
-# pins its corner's own temperature, because the cold rows would otherwise add a -40 C run to every one.
+# Keep the printout and exit code of bench interp at one corner, temperature and N (f_out = N x 250 MHz).
+# Each run pins its temperature, because the cold rows would otherwise add a -40 C run to every one.
 build/interp-sweep/%.txt: | netlists venv
 	@mkdir -p build/interp-sweep
 	@echo "sweep run $*"
-	@corner=$(firstword $(subst ., ,$*)); n=$(lastword $(subst ., ,$*)); \
-	case $$corner in tt) temp=25;; ss) temp=125;; ff) temp=-40;; esac; \
-	signoff sim signoff/clamon.toml interp --corner $$corner --at fout_ghz=$$(awk "BEGIN {print $$n * 0.25}") \
-	  --at temp=$$temp -j 1 --out build/interp-sweep/$* > $@.part 2>&1; \
+	@set -- $(subst ., ,$*); \
+	signoff sim signoff/clamon.toml interp --corner $$1 --at fout_ghz=$$(awk "BEGIN {print $$3 * 0.25}") \
+	  --at temp=$$2 -j 1 --out build/interp-sweep/$* > $@.part 2>&1; \
 	echo "exit $$?" >> $@.part; mv $@.part $@
+
+# DNL over the 20 mismatch seeds at every N from 10 to 20 at ss and 125 C, outside CI (11 runs, about 80
+# CPU-minutes). Run three side by side with make -j3 dnl-sweep. Each run keeps its printout, with the
+# exit code of signoff sim on its last line, in build/dnl-sweep/ss.N.txt; a printout that exists is not
+# rerun. Bench interp_mismatch refuses every corner but ss.
+DNL_RUNS := $(foreach n,$(SWEEP_N),build/dnl-sweep/ss.$(n).txt)
+
+.PHONY: dnl-sweep
+dnl-sweep: $(DNL_RUNS)
+	@failed=$$(grep -L '^exit 0$$' $^); \
+	if [ -n "$$failed" ]; then echo "DNL runs that failed or missed a row:" $$failed; exit 1; fi; \
+	echo "all $(words $^) DNL runs finished"
+
+# Keep the printout and exit code of bench interp_mismatch at ss and one N
+build/dnl-sweep/%.txt: | netlists venv
+	@mkdir -p build/dnl-sweep
+	@echo "DNL run $*"
+	@set -- $(subst ., ,$*); \
+	signoff sim signoff/clamon.toml interp_mismatch --corner $$1 --at fout_ghz=$$(awk "BEGIN {print $$2 * 0.25}") \
+	  --at temp=125 -j 1 --out build/dnl-sweep/$* > $@.part 2>&1; \
+	echo "exit $$?" >> $@.part; mv $@.part $@
+
+# Tables of the two sweeps as CSV (make interp-sweep and dnl-sweep first)
+.PHONY: sweep-tables
+sweep-tables: venv
+	$(PYTHON) -m clamon.sweep_table build/interp-sweep build/dnl-sweep doc/monitor_sweep.csv doc/monitor_dnl_sweep.csv
 
 # Phase noise by source at tt from the last jitter bench run (make bench BENCH=jitter CORNER=tt first)
 .PHONY: jitter-plot

@@ -87,39 +87,113 @@ The plot below shows the step of every code at tt. It was drawn from runs with t
 
 ## Fine steps over N
 
-`make -j3 interp-sweep` runs bench interp at every N and at tt, ss and ff, and keeps each printout in build/interp-sweep. The table gives the band, the setting, the smallest and largest fine step over 1/(32 f_out), and the bus edge in phase spacings (bench interp, schematic, no mismatch), from the sweep with the refit table and the scaled ring. Its 33 runs took 63.3 CPU-minutes of simulation. The target's own command also runs the rows fine_step_cold_low and fine_step_cold_high at each corner and N, at −40 °C, which doubles its time, so these runs added `--at temp=` with the corner's own temperature (125 °C at ss, 25 °C at tt, −40 °C at ff). The runs of the fine-step table above at tt, ss and ff are among them.
+`make -j3 interp-sweep` runs bench interp at every N from 10 to 20 (f_out = N × 250 MHz) at tt, ss and ff, each at −40 °C and at 125 °C with the corner's own supply and passives, and keeps each printout in build/interp-sweep. Each run pins its temperature with `--at temp=`, because the target's command would otherwise add a −40 °C run for the cold rows to every one. `make sweep-tables` reads the printouts of this sweep and of the DNL sweep and writes them to doc/monitor_sweep.csv and doc/monitor_dnl_sweep.csv.
 
-| N | f_out (GHz) | tt | ss | ff |
-|---|---|---|---|---|
-| 10 | 2.50 | 3 / 4: 0.891 to 1.059 (2.12) | 6 / 1: 0.879 to 1.186 (1.73) | 0 / 7: 0.858 to 1.092 (1.93) |
-| 11 | 2.75 | 4 / 3: 0.901 to 1.051 (1.96) | 7 / 1: 0.915 to 1.146 (1.80) | 0 / 7: 0.868 to 1.072 (2.08) |
-| 12 | 3.00 | 5 / 3: 0.910 to 1.053 (2.08) | 8 / 1: 0.946 to 1.087 (1.91) | 1 / 7: 0.864 to 1.067 (2.24) |
-| 13 | 3.25 | 6 / 2: 0.894 to 1.102 (1.82) | 9 / 1: 0.966 to 1.034 (2.01) | 2 / 7: 0.861 to 1.066 (2.40) |
-| 14 | 3.50 | 7 / 2: 0.917 to 1.055 (1.93) | 10 / 1: 0.971 to 1.055 (2.11) | 3 / 6: 0.862 to 1.066 (2.32) |
-| 15 | 3.75 | 8 / 2: 0.928 to 1.036 (2.03) | 11 / 1: 0.949 to 1.073 (2.21) | 4 / 4: 0.873 to 1.084 (1.94) |
-| 16 | 4.00 | 9 / 1: 0.868 to 1.175 (1.70) | 12 / 1: 0.940 to 1.088 (2.30) | 5 / 4: 0.883 to 1.061 (2.04) |
-| 17 | 4.25 | 10 / 1: 0.891 to 1.163 (1.74) | 12 / 0: 0.863 to 1.138 (1.73) | 6 / 4: 0.882 to 1.063 (2.13) |
-| 18 | 4.50 | 11 / 1: 0.912 to 1.137 (1.79) | 13 / 0: 0.885 to 1.125 (1.76) | 7 / 4: 0.874 to 1.065 (2.23) |
-| 19 | 4.75 | 11 / 1: 0.931 to 1.106 (1.85) | 13 / 0: 0.907 to 1.131 (1.79) | 8 / 3: 0.890 to 1.066 (1.99) |
-| 20 | 5.00 | 12 / 1: 0.945 to 1.073 (1.91) | 14 / 0: 0.928 to 1.125 (1.81) | 9 / 3: 0.895 to 1.056 (2.06) |
+The tables below come from that sweep (bench interp, schematic, no mismatch, scaled ring, the product's load table). Each gives the band that the search found, the load setting, the smallest and largest fine step over 1/(32 f_out), the bus edge in phase spacings (the printed slew over 1/(8 f_out)) and the errors of the four known delays. A step below 0.8 or above 1.2 misses ±20% and is marked. The 66 runs took 217.2 CPU-minutes of simulation. They shared the machine with other simulations, so a run took 1.9 to 4.6 CPU-minutes, more than the figures under "CPU time".
 
-Every run meets ±20%, and every band is the one that the search on the frequencies above gives. The errors of the four known delays in the same runs, in LSB, are these.
+### tt, −40 °C
 
-| N | tt | ss | ff |
-|---|---|---|---|
-| 10 | −0.02 to +0.48 | −0.09 to +0.41 | −0.45 to +0.45 |
-| 11 | −0.57 to +0.33 | −0.14 to +0.36 | −0.59 to +0.31 |
-| 12 | −0.11 to +0.39 | −0.69 to +0.21 | −0.63 to +0.27 |
-| 13 | −0.16 to +0.34 | −0.74 to +0.16 | −0.77 to −0.07 |
-| 14 | −0.20 to +0.30 | −0.89 to +0.01 | −0.11 to +0.39 |
-| 15 | −0.95 to −0.25 | −1.04 to −0.34 | +0.16 to +0.85 |
-| 16 | −0.29 to +0.21 | −0.09 to +0.61 | +0.12 to +0.82 |
-| 17 | −0.34 to +0.16 | −1.14 to −0.44 | −0.22 to +0.28 |
-| 18 | −0.38 to +0.12 | −0.49 to +0.01 | −0.26 to +0.24 |
-| 19 | −1.13 to −0.43 | −0.54 to −0.04 | +0.00 to +0.70 |
-| 20 | −1.07 to −0.17 | −0.19 to +0.71 | −0.04 to +0.66 |
+| N | f_out (GHz) | Band | Setting | Steps | Edge (spacings) | Reading errors (LSB) |
+|---|---|---|---|---|---|---|
+| 10 | 2.50 | 3 | 4 | 0.900 to 1.054 | 1.99 | −0.04 to +0.46 |
+| 11 | 2.75 | 5 | 2 | 0.812 to 1.153 | 1.64 | −0.79 to −0.09 |
+| 12 | 3.00 | 6 | 2 | 0.845 to 1.167 | 1.66 | −0.83 to −0.14 |
+| 13 | 3.25 | 7 | 2 | 0.874 to 1.140 | 1.71 | −0.78 to +0.12 |
+| 14 | 3.50 | 8 | 1 | **0.793 to 1.247, misses ±20%** | 1.58 | −0.23 to +0.27 |
+| 15 | 3.75 | 9 | 1 | 0.820 to 1.155 | 1.63 | −0.97 to −0.27 |
+| 16 | 4.00 | 10 | 1 | 0.845 to 1.147 | 1.67 | −1.02 to −0.32 |
+| 17 | 4.25 | 10 | 1 | 0.868 to 1.164 | 1.69 | −0.97 to −0.07 |
+| 18 | 4.50 | 11 | 1 | 0.890 to 1.162 | 1.71 | −0.91 to −0.01 |
+| 19 | 4.75 | 12 | 1 | 0.910 to 1.144 | 1.75 | −0.96 to −0.06 |
+| 20 | 5.00 | 13 | 1 | 0.927 to 1.118 | 1.80 | −0.50 to −0.00 |
 
-Every reading is within the ±1 LSB of quantisation and the zero residue of up to 0.35 LSB (the table in "Monitor accuracy in the loop"), 1.14 LSB at most.
+### tt, 125 °C
+
+| N | f_out (GHz) | Band | Setting | Steps | Edge (spacings) | Reading errors (LSB) |
+|---|---|---|---|---|---|---|
+| 10 | 2.50 | 2 | 4 | 0.869 to 1.065 | 2.30 | +0.01 to +0.51 |
+| 11 | 2.75 | 3 | 4 | 0.849 to 1.069 | 2.50 | −0.73 to −0.03 |
+| 12 | 3.00 | 4 | 4 | 0.847 to 1.074 | 2.68 | −0.07 to +0.42 |
+| 13 | 3.25 | 5 | 3 | 0.866 to 1.068 | 2.38 | −0.72 to +0.18 |
+| 14 | 3.50 | 6 | 3 | 0.846 to 1.073 | 2.53 | −0.16 to +0.34 |
+| 15 | 3.75 | 7 | 2 | 0.918 to 1.049 | 2.18 | −0.90 to −0.20 |
+| 16 | 4.00 | 8 | 2 | 0.902 to 1.058 | 2.28 | −0.24 to +0.26 |
+| 17 | 4.25 | 9 | 2 | 0.880 to 1.066 | 2.38 | −0.28 to +0.22 |
+| 18 | 4.50 | 10 | 1 | 0.930 to 1.100 | 1.91 | −0.93 to −0.02 |
+| 19 | 4.75 | 11 | 1 | 0.945 to 1.064 | 1.98 | −0.37 to +0.13 |
+| 20 | 5.00 | 11 | 1 | 0.954 to 1.034 | 2.04 | −0.41 to +0.09 |
+
+### ss, −40 °C
+
+| N | f_out (GHz) | Band | Setting | Steps | Edge (spacings) | Reading errors (LSB) |
+|---|---|---|---|---|---|---|
+| 10 | 2.50 | 7 | 1 | 0.843 to 1.116 | 1.63 | −0.14 to +0.36 |
+| 11 | 2.75 | 8 | 1 | 0.880 to 1.159 | 1.68 | −0.90 to −0.20 |
+| 12 | 3.00 | 9 | 1 | 0.913 to 1.157 | 1.70 | −1.26 to −0.76 |
+| 13 | 3.25 | 10 | 1 | 0.939 to 1.118 | 1.76 | −0.81 to +0.09 |
+| 14 | 3.50 | 11 | 1 | 0.955 to 1.067 | 1.85 | −1.07 to −0.37 |
+| 15 | 3.75 | 12 | 1 | 0.972 to 1.043 | 1.94 | −1.42 to −0.92 |
+| 16 | 4.00 | 12 | 1 | 0.959 to 1.059 | 2.03 | −0.98 to −0.08 |
+| 17 | 4.25 | 13 | 1 | 0.934 to 1.073 | 2.10 | −1.23 to −0.53 |
+| 18 | 4.50 | 14 | 1 | 0.927 to 1.085 | 2.17 | −1.59 to −1.09 |
+| 19 | 4.75 | 14 | 1 | 0.929 to 1.095 | 2.25 | −0.64 to −0.14 |
+| 20 | 5.00 | 15 | 0 | 0.888 to 1.127 | 1.70 | −1.30 to −0.40 |
+
+### ss, 125 °C
+
+| N | f_out (GHz) | Band | Setting | Steps | Edge (spacings) | Reading errors (LSB) |
+|---|---|---|---|---|---|---|
+| 10 | 2.50 | 6 | 1 | 0.879 to 1.186 | 1.73 | −0.09 to +0.41 |
+| 11 | 2.75 | 7 | 1 | 0.915 to 1.146 | 1.80 | −0.14 to +0.36 |
+| 12 | 3.00 | 8 | 1 | 0.946 to 1.087 | 1.91 | −0.69 to +0.21 |
+| 13 | 3.25 | 9 | 1 | 0.966 to 1.034 | 2.01 | −0.74 to +0.16 |
+| 14 | 3.50 | 10 | 1 | 0.971 to 1.055 | 2.11 | −0.89 to +0.01 |
+| 15 | 3.75 | 11 | 1 | 0.949 to 1.073 | 2.21 | −1.04 to −0.34 |
+| 16 | 4.00 | 12 | 1 | 0.940 to 1.088 | 2.30 | −0.09 to +0.61 |
+| 17 | 4.25 | 12 | 0 | 0.863 to 1.138 | 1.73 | −1.14 to −0.44 |
+| 18 | 4.50 | 13 | 0 | 0.885 to 1.125 | 1.76 | −0.49 to +0.01 |
+| 19 | 4.75 | 13 | 0 | 0.907 to 1.131 | 1.79 | −0.54 to −0.04 |
+| 20 | 5.00 | 14 | 0 | 0.928 to 1.125 | 1.81 | −0.19 to +0.71 |
+
+### ff, −40 °C
+
+| N | f_out (GHz) | Band | Setting | Steps | Edge (spacings) | Reading errors (LSB) |
+|---|---|---|---|---|---|---|
+| 10 | 2.50 | 0 | 7 | 0.858 to 1.092 | 1.93 | −0.45 to +0.45 |
+| 11 | 2.75 | 0 | 7 | 0.868 to 1.072 | 2.08 | −0.59 to +0.31 |
+| 12 | 3.00 | 1 | 7 | 0.864 to 1.067 | 2.24 | −0.63 to +0.27 |
+| 13 | 3.25 | 2 | 7 | 0.861 to 1.066 | 2.40 | −0.77 to −0.07 |
+| 14 | 3.50 | 3 | 6 | 0.862 to 1.066 | 2.32 | −0.11 to +0.39 |
+| 15 | 3.75 | 4 | 4 | 0.873 to 1.084 | 1.94 | +0.16 to +0.85 |
+| 16 | 4.00 | 5 | 4 | 0.883 to 1.061 | 2.04 | +0.12 to +0.82 |
+| 17 | 4.25 | 6 | 4 | 0.882 to 1.063 | 2.13 | −0.22 to +0.28 |
+| 18 | 4.50 | 7 | 4 | 0.874 to 1.065 | 2.23 | −0.26 to +0.24 |
+| 19 | 4.75 | 8 | 3 | 0.890 to 1.066 | 1.99 | +0.00 to +0.70 |
+| 20 | 5.00 | 9 | 3 | 0.895 to 1.056 | 2.06 | −0.04 to +0.66 |
+
+### ff, 125 °C
+
+| N | f_out (GHz) | Band | Setting | Steps | Edge (spacings) | Reading errors (LSB) |
+|---|---|---|---|---|---|---|
+| 10 | 2.50 | 0 | 7 | 0.858 to 1.081 | 2.22 | +0.09 to +0.59 |
+| 11 | 2.75 | 0 | 7 | 0.853 to 1.077 | 2.43 | +0.35 to +1.05 |
+| 12 | 3.00 | 0 | 7 | 0.855 to 1.073 | 2.61 | +0.32 to +1.02 |
+| 13 | 3.25 | 0 | 7 | 0.866 to 1.071 | 2.80 | +0.38 to +1.28 |
+| 14 | 3.50 | 1 | 7 | 0.877 to 1.072 | 3.00 | −0.05 to +0.45 |
+| 15 | 3.75 | 2 | 7 | 0.887 to 1.073 | 3.20 | −0.09 to +0.41 |
+| 16 | 4.00 | 3 | 7 | 0.894 to 1.072 | 3.40 | +0.18 to +0.88 |
+| 17 | 4.25 | 4 | 7 | 0.901 to 1.069 | 3.59 | −0.16 to +0.34 |
+| 18 | 4.50 | 5 | 6 | 0.891 to 1.076 | 3.39 | −0.19 to +0.31 |
+| 19 | 4.75 | 6 | 4 | 0.845 to 1.078 | 2.70 | −0.83 to +0.07 |
+| 20 | 5.00 | 7 | 4 | 0.849 to 1.081 | 2.82 | −0.26 to +0.24 |
+
+One point misses ±20%, tt at −40 °C and 3.5 GHz (N = 14, band 8, setting 1), with 0.793 to 1.247 at 1.58 spacings. It is the tightest point of the sweep, 0.047 over the upper limit, and signoff/pending lists it. The tightest point that meets the limit is tt at −40 °C and 2.75 GHz (band 5, setting 2), whose smallest step of 0.812 is 0.012 above the lower limit. ss at 125 °C and 2.5 GHz follows with 1.186, 0.014 under the upper limit, and every other point has at least 0.019 of margin. The cold tt points from N = 11 up run edges of 1.58 to 1.80 spacings, among the shortest of the sweep, for the reason given under "At −40 °C" below.
+
+At ss at both ends and at ff at −40 °C every run found the band that the table under "Bus load" gives. The edges run from 1.58 spacings (tt, −40 °C, 3.5 GHz) to 3.59 (ff, 125 °C, 4.25 GHz, setting 7). At ff and 125 °C the ring at V_mid is fast enough for the search to pick bands 0 to 4 up to N = 17, while the phase buffers are slower than at −40 °C, so the table gives setting 7 there and the edge grows to 2.22 to 3.59 spacings. The steps of those points stay within 0.853 to 1.081, and bench interp found one arbiter clock in every slot, so the zero pulse is kept there.
+
+Every reading is within 1.35 LSB (the ±1 LSB of quantisation and the zero residue of up to 0.35 LSB in "Monitor accuracy in the loop") except at ss and −40 °C at 3.75 GHz (−1.42 LSB) and 4.5 GHz (−1.59 LSB). No row holds the readings of bench interp, and row monitor_accuracy judges those of bench loop.
+
+The first run at ff, 125 °C and N = 16 stopped without figures, because the rising crossing of phase 9 fell 0.04 ps before the start of the period that bench interp reads, and the next one 0.01 ps past its end. Bench interp now takes each crossing as the first one at or after the start, searching an eighth of a period past the end, as bench interp_mismatch does. The stored waveforms of the other 65 runs give the same steps with either search, and the table shows the rerun.
 
 With the first-cut ring a first sweep with setting 0 at ss and 4.0 GHz gave 1.202 there, 0.002 over the limit, at an edge of 1.70 spacings (doc/failures/monitor-load-index-4ghz.md).
 
@@ -141,7 +215,7 @@ The sweep above and the fine-step table give the figures of the refit at every N
 | 4.75 GHz | 13 | 0.875 to 1.104 | 2.60 | +0.46 to +0.96 LSB | 1.83 |
 | 5.0 GHz (the table of attempt 2) | 14 | 0.861 to 1.100 | 2.70 | −10.59 to −10.09 LSB | 1.45 |
 
-The steps stay within ±20% at every one of these edges, so only the zero-mode pulse limits the edge. At 4.75 GHz the readings already sit about 0.7 LSB high, a zero pulse that is shortened but still clocks the arbiters. The longest edge that the refit table gives at any point of the sweep is 2.40 spacings (ff at 3.25 GHz, setting 7), and at ss 2.30 spacings (4.0 GHz, setting 1), both with readings within 0.77 LSB.
+The steps stay within ±20% at every one of these edges, so only the zero-mode pulse limits the edge. At 4.75 GHz the readings already sit about 0.7 LSB high, a zero pulse that is shortened but still clocks the arbiters. The longest edge that the refit table gives in the sweep is 3.59 spacings (ff, 125 °C, 4.25 GHz, setting 7), with readings within 0.34 LSB, and at ss 2.30 spacings (125 °C, 4.0 GHz, setting 1), with readings within 0.61 LSB.
 
 At ss and −40 °C attempt 3 gave setting 1 at 4.75 and 5.0 GHz, where attempt 2 gave 0. Row fine_step_cold holds 5.0 GHz, where setting 1 gives 0.907 to 1.102 at 2.34 spacings and setting 0 gives 0.888 to 1.127 at 1.70, and the readings are within 1.30 LSB with either setting. The product (attempt 4) gives setting 0 there again, because band 15 at N = 20 is also where a hot die lands with the wire load doubled. At 4.75 GHz the refit table gives 0.929 to 1.095 there (band 14, 2.25 spacings, readings −0.64 to −0.14 LSB, sim_cpu_min 1.89), and at 4.5 GHz setting 1, forced before the table was refit and the same as the table's, gave 0.927 to 1.085 (band 14, 2.17 spacings, readings −1.59 to −1.09 LSB, sim_cpu_min 2.01). At 4.0 and 4.25 GHz the setting did not change, and those points were not rerun.
 
@@ -261,6 +335,28 @@ Bench interp_mismatch at ss on the schematic netlists, 20 seeds at each frequenc
 
 Row dnl is met at both frequencies, by 0.073 and 0.068 LSB. The settings are those of the first-cut ring at both frequencies, and the figures agree with its runs within 0.001 LSB. The stretch figure of 0.5 LSB is out of reach in this architecture. About 0.2 to 0.3 LSB of each seed comes from the fine-step pattern and the phase buffers, which the input crossings alone show, and the rest is the 21 mV of the arbiter's input pair over an edge of 1.7 to 1.8 spacings. Neither term can shrink much, because the edge can't be shorter than about 1.7 spacings without breaking the steps, and no device size lowers the input pair's offset.
 
+## DNL over N
+
+`make -j3 dnl-sweep` runs bench interp_mismatch at ss and 125 °C at every N from 10 to 20 and keeps each printout in build/dnl-sweep. The table below comes from that sweep (bench interp_mismatch, schematic, ss, 125 °C, seeds 1 to 20, the product's load table). The slew is that at the arbiter inputs, and the edge is the slew over 1/(8 f_out). A DNL above 0.75 LSB misses the specification and is marked. The 11 runs took 80.1 CPU-minutes of simulation beside other simulations on the machine.
+
+| N | f_out (GHz) | Band | Setting | DNL (LSB) | INL (LSB) | Inputs alone (LSB) | Slew (ps) | Edge (spacings) | Missing codes | sim_cpu_min |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 10 | 2.50 | 6 | 1 | 0.677 | 0.559 | 0.297 | 86.9 | 1.74 | 0 | 8.30 |
+| 11 | 2.75 | 7 | 1 | 0.680 | 0.557 | 0.328 | 82.8 | 1.82 | 0 | 8.15 |
+| 12 | 3.00 | 8 | 1 | 0.696 | 0.592 | 0.321 | 80.0 | 1.92 | 0 | 8.04 |
+| 13 | 3.25 | 9 | 1 | 0.715 | 0.632 | 0.283 | 77.5 | 2.01 | 0 | 7.90 |
+| 14 | 3.50 | 10 | 1 | **0.752, misses 0.75** | 0.677 | 0.235 | 75.4 | 2.11 | 0 | 7.75 |
+| 15 | 3.75 | 11 | 1 | **0.803, misses 0.75** | 0.712 | 0.228 | 73.6 | 2.21 | 0 | 7.94 |
+| 16 | 4.00 | 12 | 1 | **0.846, misses 0.75** | 0.735 | 0.246 | 72.1 | 2.31 | 0 | 6.23 |
+| 17 | 4.25 | 12 | 0 | **0.766, misses 0.75** | 0.539 | 0.534 | 50.8 | 1.73 | 0 | 6.22 |
+| 18 | 4.50 | 13 | 0 | 0.716 | 0.544 | 0.457 | 48.8 | 1.76 | 0 | 6.13 |
+| 19 | 4.75 | 13 | 0 | 0.692 | 0.545 | 0.387 | 47.0 | 1.79 | 0 | 6.81 |
+| 20 | 5.00 | 14 | 0 | 0.682 | 0.549 | 0.327 | 45.4 | 1.82 | 0 | 6.64 |
+
+Four points miss 0.75 LSB, N = 14 to 17 (3.5 to 4.25 GHz), by 0.002, 0.053, 0.096 and 0.016 LSB. The tightest point of the sweep is N = 16 (4.0 GHz, band 12, setting 1) with 0.846 LSB, as in "Load table at 4.0 GHz and at −40 °C". The tightest point that meets the limit is N = 13 (3.25 GHz, band 9, setting 1), 0.715 LSB, 0.035 under it. Row dnl holds N = 10 and 20, where the sweep gives the figures of "DNL results".
+
+The misses follow the two causes found at 4.0 GHz. With setting 1 the edge grows from 1.74 spacings at N = 10 to 2.31 at N = 16 and the DNL with it, while the input crossings alone stay between 0.23 and 0.33 LSB, so the arbiter offsets over the longer edge make the difference. At N = 17 setting 0 gives an edge of 1.73 spacings, and the uneven steps alone reach 0.534 LSB. No seed at any N has a missing code.
+
 ## Attempts
 
 Every figure below is from bench interp_mismatch at ss on the schematic netlists, 20 seeds at each frequency, unless a line says otherwise. Attempts 0 to 2 ran with seven bisection steps (within 2 mV), an eighth of an LSB as the largest step of the edge deck and a longer offset deck. The bench now takes six steps and a quarter LSB, which reads the first cut at 2.213 LSB at 2.5 GHz and 1.917 LSB at 5.0 GHz.
@@ -319,6 +415,8 @@ Adding the INL of 0.56 LSB under mismatch to the loop's 0.46 LSB gives 1.02 LSB 
 | interp | one corner and frequency, band search included (about 0.5 of it) | 1.3 to 2.4 |
 | interp_mismatch | ss, 2.5 and 5.0 GHz together | 11.3 |
 | interp_mismatch | ss, 4.0 GHz alone | 5.3 to 6.0 |
+| interp | make interp-sweep, 66 runs beside other simulations | 217.2 in all, 1.9 to 4.6 a run |
+| interp_mismatch | make dnl-sweep, ss, 11 runs beside other simulations | 80.1 in all, 6.1 to 8.3 a run |
 | loop | one corner, N = 20 | 11.5 to 13.2 |
 | logic | cases around the plant, tt | 0.25 |
 
