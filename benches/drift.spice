@@ -37,6 +37,8 @@ vld1 lds1 0 @LOAD1@
 Rld1 lds1 ld1 1k
 vld2 lds2 0 @LOAD2@
 Rld2 lds2 ld2 1k
+vld3 lds3 0 @LOAD3@
+Rld3 lds3 ld3 1k
 
 * ring on its own supply
 Xring vc c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk vring 0 ring
@@ -50,14 +52,14 @@ Xphbuf4 ph4 pb4 vdd 0 phbuf
 Xphbuf5 ph5 pb5 vdd 0 phbuf
 Xphbuf6 ph6 pb6 vdd 0 phbuf
 Xphbuf7 ph7 pb7 vdd 0 phbuf
-Xin0 pb0 pb1 p0 p1 p2 p3 ld0 ld1 ld2 vdd 0 interp
-Xin1 pb1 pb2 p4 p5 p6 p7 ld0 ld1 ld2 vdd 0 interp
-Xin2 pb2 pb3 p8 p9 p10 p11 ld0 ld1 ld2 vdd 0 interp
-Xin3 pb3 pb4 p12 p13 p14 p15 ld0 ld1 ld2 vdd 0 interp
-Xin4 pb4 pb5 p16 p17 p18 p19 ld0 ld1 ld2 vdd 0 interp
-Xin5 pb5 pb6 p20 p21 p22 p23 ld0 ld1 ld2 vdd 0 interp
-Xin6 pb6 pb7 p24 p25 p26 p27 ld0 ld1 ld2 vdd 0 interp
-Xin7 pb7 pb0 p28 p29 p30 p31 ld0 ld1 ld2 vdd 0 interp
+Xin0 pb0 pb1 p0 p1 p2 p3 ld0 ld1 ld2 ld3 vdd 0 interp
+Xin1 pb1 pb2 p4 p5 p6 p7 ld0 ld1 ld2 ld3 vdd 0 interp
+Xin2 pb2 pb3 p8 p9 p10 p11 ld0 ld1 ld2 ld3 vdd 0 interp
+Xin3 pb3 pb4 p12 p13 p14 p15 ld0 ld1 ld2 ld3 vdd 0 interp
+Xin4 pb4 pb5 p16 p17 p18 p19 ld0 ld1 ld2 ld3 vdd 0 interp
+Xin5 pb5 pb6 p20 p21 p22 p23 ld0 ld1 ld2 ld3 vdd 0 interp
+Xin6 pb6 pb7 p24 p25 p26 p27 ld0 ld1 ld2 ld3 vdd 0 interp
+Xin7 pb7 pb0 p28 p29 p30 p31 ld0 ld1 ld2 ld3 vdd 0 interp
 * arbiter inputs
 * Between samples the arbiter clock is high and every arbiter holds its decision, so each input
 * device has its drain and source at ground.

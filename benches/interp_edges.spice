@@ -1,7 +1,7 @@
 * Monitor phases for the mismatch bench
 
 * Placeholders are filled by clamon/bench_interp_mismatch.py before the run.
-.param supply=@SUPPLY@ period=@PERIOD@ rise=@RISE@ start=@START@ load0=@LOAD0@ load1=@LOAD1@ load2=@LOAD2@
+.param supply=@SUPPLY@ period=@PERIOD@ rise=@RISE@ start=@START@ load0=@LOAD0@ load1=@LOAD1@ load2=@LOAD2@ load3=@LOAD3@
 .options method=trap
 
 Vdd vdd 0 {supply}
@@ -40,9 +40,11 @@ Vld1 lds1 0 {load1}
 Rld1 lds1 ld1 1k
 Vld2 lds2 0 {load2}
 Rld2 lds2 ld2 1k
+Vld3 lds3 0 {load3}
+Rld3 lds3 ld3 1k
 
 * monitor, each output loaded by a logic input
-Xmon ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ref zero ld0 ld1 ld2
+Xmon ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ref zero ld0 ld1 ld2 ld3
 + m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 m17 m18 m19 m20 m21 m22 m23 m24 m25 m26 m27 m28 m29 m30 m31 vdd 0 monitor
 Nlp0 mb0 m0 vdd vdd pmos_rvt l=20n nfin=1
 Nln0 mb0 m0 0 0 nmos_rvt l=20n nfin=1

@@ -70,10 +70,12 @@ Vld1 ld1_src 0 @LD1@
 Rld1 ld1_src ld1 1k
 Vld2 ld2_src 0 @LD2@
 Rld2 ld2_src ld2 1k
+Vld3 ld3_src 0 @LD3@
+Rld3 ld3_src ld3 1k
 
 * the IP with its spine load
 Xip ref_in en pfd_en sel0 sel1 t0 t1 t2 t3 n0 n1 n2 n3 n4
-+ c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 ld0 ld1 ld2 zero
++ c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 ld0 ld1 ld2 ld3 zero
 + clk_out div_clk ref_clk m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15
 + m16 m17 m18 m19 m20 m21 m22 m23 m24 m25 m26 m27 m28 m29 m30 m31 vdd 0 clamon
 Cspine clk_out 0 20f

@@ -53,6 +53,8 @@ Vld1 ld1_src 0 @LD1@
 Rld1 ld1_src ld1 1k
 Vld2 ld2_src 0 @LD2@
 Rld2 ld2_src ld2 1k
+Vld3 ld3_src 0 @LD3@
+Rld3 ld3_src ld3 1k
 
 * ring with its phase buffers, divider and output buffer into the spine
 Xring vc c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
@@ -69,15 +71,15 @@ Xdivider clk n0 n1 n2 n3 n4 div_clk vdd 0 divider
 
 * the monitor's first stages as the phase loads, with the reference held low
 * Without them the ring runs about 0.4% faster than in the IP.
-Xin0 pb0 pb1 p0 p1 p2 p3 ld0 ld1 ld2 vdd 0 interp
-Xin1 pb1 pb2 p4 p5 p6 p7 ld0 ld1 ld2 vdd 0 interp
-Xin2 pb2 pb3 p8 p9 p10 p11 ld0 ld1 ld2 vdd 0 interp
-Xin3 pb3 pb4 p12 p13 p14 p15 ld0 ld1 ld2 vdd 0 interp
-Xin4 pb4 pb5 p16 p17 p18 p19 ld0 ld1 ld2 vdd 0 interp
-Xin5 pb5 pb6 p20 p21 p22 p23 ld0 ld1 ld2 vdd 0 interp
-Xin6 pb6 pb7 p24 p25 p26 p27 ld0 ld1 ld2 vdd 0 interp
-Xin7 pb7 pb0 p28 p29 p30 p31 ld0 ld1 ld2 vdd 0 interp
-Xrefpath ref ph0 ph4 zero ld0 ld1 ld2 aclk vdd 0 refpath
+Xin0 pb0 pb1 p0 p1 p2 p3 ld0 ld1 ld2 ld3 vdd 0 interp
+Xin1 pb1 pb2 p4 p5 p6 p7 ld0 ld1 ld2 ld3 vdd 0 interp
+Xin2 pb2 pb3 p8 p9 p10 p11 ld0 ld1 ld2 ld3 vdd 0 interp
+Xin3 pb3 pb4 p12 p13 p14 p15 ld0 ld1 ld2 ld3 vdd 0 interp
+Xin4 pb4 pb5 p16 p17 p18 p19 ld0 ld1 ld2 ld3 vdd 0 interp
+Xin5 pb5 pb6 p20 p21 p22 p23 ld0 ld1 ld2 ld3 vdd 0 interp
+Xin6 pb6 pb7 p24 p25 p26 p27 ld0 ld1 ld2 ld3 vdd 0 interp
+Xin7 pb7 pb0 p28 p29 p30 p31 ld0 ld1 ld2 ld3 vdd 0 interp
+Xrefpath ref ph0 ph4 zero ld0 ld1 ld2 ld3 aclk vdd 0 refpath
 Rref ref 0 1k
 Rzero zero 0 1k
 Xoutbuf clk clk_out vdd 0 outbuf

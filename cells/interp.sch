@@ -14,8 +14,9 @@ C {iopin.sym} -300 -160 0 0 {name=p6 lab=s3}
 C {iopin.sym} -300 -140 0 0 {name=p7 lab=ld0}
 C {iopin.sym} -300 -120 0 0 {name=p8 lab=ld1}
 C {iopin.sym} -300 -100 0 0 {name=p9 lab=ld2}
-C {iopin.sym} -300 -80 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -300 -60 0 0 {name=p11 lab=vss}
+C {iopin.sym} -300 -80 0 0 {name=p12 lab=ld3}
+C {iopin.sym} -300 -60 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -300 -40 0 0 {name=p11 lab=vss}
 T {weight 4 from a: 4 units} -140 -20 0 0 0.15 0.15 {}
 C {capa.sym} -100 60 0 0 {name=Ca0 value=\{4*1f*cap_scale\} m=1}
 C {lab_pin.sym} -100 30 0 0 {name=l1 lab=a}
@@ -72,7 +73,7 @@ T {holds the level, same time constant as Cb3} 120 460 0 0 0.15 0.15 {}
 C {res.sym} 160 540 0 0 {name=Rb3 value=\{100k/3*res_scale\} m=1}
 C {lab_pin.sym} 160 510 0 0 {name=l27 lab=b}
 C {lab_pin.sym} 160 570 0 0 {name=l28 lab=s3}
-T {ld0 share of the phase edge} 380 460 0 0 0.15 0.15 {}
+T {ld1 share of the phase edge} 380 460 0 0 0.15 0.15 {}
 C {capa.sym} 420 540 0 0 {name=Cba value=\{3.7f*cap_scale\} m=1}
 C {lab_pin.sym} 420 510 0 0 {name=l29 lab=a}
 C {lab_pin.sym} 420 570 0 0 {name=l30 lab=ka}
@@ -80,9 +81,9 @@ T {6 fins: bottom plate at vss, so it conducts on both edges} 640 460 0 0 0.15 0
 C {sym/nfet.sym} 680 540 0 0 {name=Nla model=nmos_rvt l=20n nfin=6}
 C {lab_pin.sym} 700 510 0 0 {name=l31 lab=ka}
 C {lab_pin.sym} 700 570 0 0 {name=l32 lab=vss}
-C {lab_pin.sym} 660 540 0 0 {name=l33 lab=ld0}
+C {lab_pin.sym} 660 540 0 0 {name=l33 lab=ld1}
 C {lab_pin.sym} 700 540 0 0 {name=l34 lab=vss}
-T {ld1 share of the phase edge} 900 460 0 0 0.15 0.15 {}
+T {ld2 share of the phase edge} 900 460 0 0 0.15 0.15 {}
 C {capa.sym} 940 540 0 0 {name=Cbb value=\{7.4f*cap_scale\} m=1}
 C {lab_pin.sym} 940 510 0 0 {name=l35 lab=a}
 C {lab_pin.sym} 940 570 0 0 {name=l36 lab=kb}
@@ -90,7 +91,7 @@ T {12 fins: bottom plate at vss, so it conducts on both edges} 1160 460 0 0 0.15
 C {sym/nfet.sym} 1200 540 0 0 {name=Nlb model=nmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 1220 510 0 0 {name=l37 lab=kb}
 C {lab_pin.sym} 1220 570 0 0 {name=l38 lab=vss}
-C {lab_pin.sym} 1180 540 0 0 {name=l39 lab=ld1}
+C {lab_pin.sym} 1180 540 0 0 {name=l39 lab=ld2}
 C {lab_pin.sym} 1220 540 0 0 {name=l40 lab=vss}
 T {wire load} -140 700 0 0 0.15 0.15 {}
 C {capa.sym} -100 780 0 0 {name=Cw1 value=\{cwire_fine\} m=1}
@@ -116,7 +117,7 @@ T {wire load} 1160 700 0 0 0.15 0.15 {}
 C {capa.sym} 1200 780 0 0 {name=Cw6 value=\{cwire_fine\} m=1}
 C {lab_pin.sym} 1200 750 0 0 {name=l51 lab=kb}
 C {lab_pin.sym} 1200 810 0 0 {name=l52 lab=vss}
-T {ld2 share of the phase edge} -140 940 0 0 0.15 0.15 {}
+T {ld3 share of the phase edge} -140 940 0 0 0.15 0.15 {}
 C {capa.sym} -100 1020 0 0 {name=Cbc value=\{14.8f*cap_scale\} m=1}
 C {lab_pin.sym} -100 990 0 0 {name=l53 lab=a}
 C {lab_pin.sym} -100 1050 0 0 {name=l54 lab=kc}
@@ -124,9 +125,23 @@ T {24 fins: bottom plate at vss, so it conducts on both edges} 120 940 0 0 0.15 
 C {sym/nfet.sym} 160 1020 0 0 {name=Nlc model=nmos_rvt l=20n nfin=24}
 C {lab_pin.sym} 180 990 0 0 {name=l55 lab=kc}
 C {lab_pin.sym} 180 1050 0 0 {name=l56 lab=vss}
-C {lab_pin.sym} 140 1020 0 0 {name=l57 lab=ld2}
+C {lab_pin.sym} 140 1020 0 0 {name=l57 lab=ld3}
 C {lab_pin.sym} 180 1020 0 0 {name=l58 lab=vss}
 T {wire load} 380 940 0 0 0.15 0.15 {}
 C {capa.sym} 420 1020 0 0 {name=Cw7 value=\{cwire_fine\} m=1}
 C {lab_pin.sym} 420 990 0 0 {name=l59 lab=kc}
 C {lab_pin.sym} 420 1050 0 0 {name=l60 lab=vss}
+T {ld0 share of the phase edge} 640 940 0 0 0.15 0.15 {}
+C {capa.sym} 680 1020 0 0 {name=Cbd value=\{1.85f*cap_scale\} m=1}
+C {lab_pin.sym} 680 990 0 0 {name=l61 lab=a}
+C {lab_pin.sym} 680 1050 0 0 {name=l62 lab=kd}
+T {3 fins: bottom plate at vss, so it conducts on both edges} 900 940 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 940 1020 0 0 {name=Nld model=nmos_rvt l=20n nfin=3}
+C {lab_pin.sym} 960 990 0 0 {name=l63 lab=kd}
+C {lab_pin.sym} 960 1050 0 0 {name=l64 lab=vss}
+C {lab_pin.sym} 920 1020 0 0 {name=l65 lab=ld0}
+C {lab_pin.sym} 960 1020 0 0 {name=l66 lab=vss}
+T {wire load} 1160 940 0 0 0.15 0.15 {}
+C {capa.sym} 1200 1020 0 0 {name=Cw8 value=\{cwire_fine\} m=1}
+C {lab_pin.sym} 1200 990 0 0 {name=l67 lab=kd}
+C {lab_pin.sym} 1200 1050 0 0 {name=l68 lab=vss}

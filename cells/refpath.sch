@@ -12,9 +12,10 @@ C {iopin.sym} -300 -200 0 0 {name=p4 lab=zero}
 C {iopin.sym} -300 -180 0 0 {name=p5 lab=ld0}
 C {iopin.sym} -300 -160 0 0 {name=p6 lab=ld1}
 C {iopin.sym} -300 -140 0 0 {name=p7 lab=ld2}
-C {iopin.sym} -300 -120 0 0 {name=p8 lab=clk}
-C {iopin.sym} -300 -100 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -300 -80 0 0 {name=p10 lab=vss}
+C {iopin.sym} -300 -120 0 0 {name=p11 lab=ld3}
+C {iopin.sym} -300 -100 0 0 {name=p8 lab=clk}
+C {iopin.sym} -300 -80 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -300 -60 0 0 {name=p10 lab=vss}
 T {1 fin: samples a level} -140 -20 0 0 0.15 0.15 {}
 C {sym/nfet.sym} -100 60 0 0 {name=Nnr0 model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} -80 30 0 0 {name=l1 lab=zrn_0}
@@ -351,7 +352,7 @@ T {as in the interpolator} 380 2140 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 420 2220 0 0 {name=Nla model=nmos_rvt l=20n nfin=6}
 C {lab_pin.sym} 440 2190 0 0 {name=l221 lab=rka}
 C {lab_pin.sym} 440 2250 0 0 {name=l222 lab=vss}
-C {lab_pin.sym} 400 2220 0 0 {name=l223 lab=ld0}
+C {lab_pin.sym} 400 2220 0 0 {name=l223 lab=ld1}
 C {lab_pin.sym} 440 2220 0 0 {name=l224 lab=vss}
 T {as the phase bus load} 640 2140 0 0 0.15 0.15 {}
 C {capa.sym} 680 2220 0 0 {name=Cbb value=\{7.4f*cap_scale\} m=1}
@@ -361,7 +362,7 @@ T {as in the interpolator} 900 2140 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 940 2220 0 0 {name=Nlb model=nmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 960 2190 0 0 {name=l227 lab=rkb}
 C {lab_pin.sym} 960 2250 0 0 {name=l228 lab=vss}
-C {lab_pin.sym} 920 2220 0 0 {name=l229 lab=ld1}
+C {lab_pin.sym} 920 2220 0 0 {name=l229 lab=ld2}
 C {lab_pin.sym} 960 2220 0 0 {name=l230 lab=vss}
 T {senses the replica node at mid-rail like an arbiter input} 1160 2140 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 1200 2220 0 0 {name=Nps model=pmos_rvt l=20n nfin=4}
@@ -627,5 +628,19 @@ T {as in the interpolator} 3200 5540 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 3240 5620 0 0 {name=Nlc model=nmos_rvt l=20n nfin=24}
 C {lab_pin.sym} 3260 5590 0 0 {name=l909 lab=rkc}
 C {lab_pin.sym} 3260 5650 0 0 {name=l910 lab=vss}
-C {lab_pin.sym} 3220 5620 0 0 {name=l911 lab=ld2}
+C {lab_pin.sym} 3220 5620 0 0 {name=l911 lab=ld3}
 C {lab_pin.sym} 3260 5620 0 0 {name=l912 lab=vss}
+T {as the phase bus load} 3460 5540 0 0 0.15 0.15 {}
+C {capa.sym} 3500 5620 0 0 {name=Cbd value=\{1.85f*cap_scale\} m=1}
+C {lab_pin.sym} 3500 5590 0 0 {name=l913 lab=rout}
+C {lab_pin.sym} 3500 5650 0 0 {name=l914 lab=rkd}
+T {as in the interpolator} 3720 5540 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 3760 5620 0 0 {name=Nld model=nmos_rvt l=20n nfin=3}
+C {lab_pin.sym} 3780 5590 0 0 {name=l915 lab=rkd}
+C {lab_pin.sym} 3780 5650 0 0 {name=l916 lab=vss}
+C {lab_pin.sym} 3740 5620 0 0 {name=l917 lab=ld0}
+C {lab_pin.sym} 3780 5620 0 0 {name=l918 lab=vss}
+T {wire load} 3980 5540 0 0 0.15 0.15 {}
+C {capa.sym} 4020 5620 0 0 {name=Cw43 value=\{cwire\} m=1}
+C {lab_pin.sym} 4020 5590 0 0 {name=l919 lab=rkd}
+C {lab_pin.sym} 4020 5650 0 0 {name=l920 lab=vss}

@@ -64,14 +64,14 @@ def deck(corner, f_out, load):
     lines.append("Rzs zs zero 1k")
 
     # Load setting from the logic
-    for bit in range(3):
+    for bit in range(monitor.LOAD_BITS):
         level = vdd if (load >> bit) & 1 else 0
         lines.append(f"Vld{bit} lds{bit} 0 {level}")
         lines.append(f"Rld{bit} lds{bit} ld{bit} 1k")
 
     # Monitor, each output loaded by a logic input
     outputs = " ".join(f"m{k}" for k in range(monitor.PHASES))
-    lines.append(f"Xmon ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ref zero ld0 ld1 ld2 {outputs} vdd 0 monitor")
+    lines.append(f"Xmon ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ref zero ld0 ld1 ld2 ld3 {outputs} vdd 0 monitor")
     for k in range(monitor.PHASES):
         lines.append(f"Nlp{k} mb{k} m{k} vdd vdd pmos_rvt l=20n nfin=1")
         lines.append(f"Nln{k} mb{k} m{k} 0 0 nmos_rvt l=20n nfin=1")

@@ -38,8 +38,7 @@ def edges(corner, seed, f_out, load):
     stop = float(f"{start + (SETTLE + 1.25) * period:.6g}")
     values = {
         "SUPPLY": corner.vdd, "PERIOD": f"{period:.6g}", "RISE": f"{rise:.6g}", "START": f"{start:.6g}",
-        "LOAD0": corner.vdd if load & 1 else 0, "LOAD1": corner.vdd if load & 2 else 0,
-        "LOAD2": corner.vdd if load & 4 else 0,
+        **{f"LOAD{bit}": corner.vdd if (load >> bit) & 1 else 0 for bit in range(monitor.LOAD_BITS)},
         "STEP": f"{period / monitor.PHASES / STEPS_PER_LSB:.4g}", "STOP": f"{stop:.6g}", "DATA": "edges.dat",
     }
     body = ngspice.fill(EDGE_DECK, values)

@@ -7,7 +7,7 @@ from clamon.blocks import EDGE, bits, edge_frequency, first_steady_edge, pump_st
 from clamon.count import count_error, cycles_per_period
 from clamon.measure import crossings
 from clamon.model import Loop, agreement, phase_response
-from clamon.monitor import decode, error_lsb, load_setting, subtract_zero
+from clamon.monitor import LOAD_BITS, decode, error_lsb, load_setting, subtract_zero
 from clamon.response import correction
 from clamon.settle import phase_errors
 
@@ -71,7 +71,7 @@ def band_bits(band):
 def ring_levels(corner, band):
     """Levels of the band enables, divider ratio and monitor load, which the reduced deck takes too."""
     load = load_setting(band, N)
-    levels = {"LD0": load & 1, "LD1": (load >> 1) & 1, "LD2": load >> 2}
+    levels = {f"LD{bit}": (load >> bit) & 1 for bit in range(LOAD_BITS)}
     levels |= {f"N{index}": bit for index, bit in enumerate(bits(N, 5))}
     levels |= {f"C{index + 1}": bit for index, bit in enumerate(band_bits(band))}
     return {name: f"{corner.vdd * level:.6g}" for name, level in levels.items()}

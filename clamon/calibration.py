@@ -110,8 +110,9 @@ def forced_setting(text):
         value = float(text)
     except ValueError:
         raise SystemExit(f"SIGNOFF_LOAD_SETTING is not a number: {text!r}") from None
-    if not value.is_integer() or not 0 <= value <= 7:
-        raise SystemExit(f"SIGNOFF_LOAD_SETTING must be a setting from 0 to 7, not {text!r}")
+    highest = 2 ** monitor.LOAD_BITS - 1
+    if not value.is_integer() or not 0 <= value <= highest:
+        raise SystemExit(f"SIGNOFF_LOAD_SETTING must be a setting from 0 to {highest}, not {text!r}")
     return int(value)
 
 def load_from_logic(corner, f_out):

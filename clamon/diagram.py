@@ -88,7 +88,7 @@ def draw(output):
     arrow(axes, (0.9, 5.6), (4.9, 1.0), "ref_clk", offset=(-1.8, 0.0), path=[(0.9, 1.0)])
     arrow(axes, (12.9, 4.3), (9.9, 1.0), "div_clk", offset=(1.5, 0.0), path=[(14.6, 4.3), (14.6, 1.0)])
     arrow(axes, (9.9, 1.45), (14.3, 1.45))
-    axes.text(10.1, 1.55, "en, pfd_en, sel1:sel0, t3:t0, n4:n0,\nc1 to c15, ld2:ld0, zero to the IP pins",
+    axes.text(10.1, 1.55, "en, pfd_en, sel1:sel0, t3:t0, n4:n0,\nc1 to c15, ld3:ld0, zero to the IP pins",
               fontsize=7, color="0.15", va="bottom")
     arrow(axes, (7.4, -0.05), edge(axes, "logic", "bottom"), None)
     axes.text(7.55, 0.0, "register bus (ref_clk)", fontsize=7, color="0.15", va="bottom")

@@ -16,19 +16,23 @@ EDGE_SHARE = 0.25
 
 BANDS = 16
 
-# Phase-bus load (ld2:ld0) against 2 band + 10 - N, as (least index, setting) from setting 1 down to 6;
-# lower indices take 7. A band lower than N asks for marks a fast corner, whose phase buffers need more load.
-# Setting 5 falls between the edges that 4 and 6 give and is not used.
-LOAD_STEPS = ((12, 1), (9, 2), (7, 3), (3, 4), (2, 6))
+LOAD_BITS = 4
 
-# Setting 0 only in the index window of ss at 125 C, from N = 17 up. Below N = 17 the bare bus edge is too
-# short there, and above the window the ring is slow and the phase buffers fast, as at -40 C.
-UNLOADED_N_MIN = 17
-UNLOADED_INDEX = (17, 18)
-
-# Band 15 at N = 20 is unloaded too: a hot slow die lands there with the ring's wire load doubled, and
-# setting 1 there stretches its bus edge past the half-period zero pulse.
-UNLOADED_TOP = (15, 20)
+# Phase-bus load ld3:ld0 in steps of 1.85 fF for each N, one hex digit for each band with band 15
+# leftmost, as rtl/mon_load.sv writes it
+LOAD_TABLE = {
+    10: "2222_2222_3246_88CE",
+    11: "2222_2223_2456_68ED",
+    12: "2222_2222_2565_8CEB",
+    13: "2222_2222_5458_8CBA",
+    14: "2222_2124_4488_BA9E",
+    15: "2222_1234_4688_88EE",
+    16: "2221_2334_6888_7EEE",
+    17: "2221_2334_6887_EEEE",
+    18: "2202_3246_876E_EEEE",
+    19: "2202_2446_66EE_EEEE",
+    20: "0022_2466_5CEE_EEEE",
+}
 
 
 def _code(value, name):
@@ -44,17 +48,12 @@ def _frequency(f_out):
 
 
 def load_setting(band, n):
-    """ld2:ld0 that rtl/mon_load.sv sets for the searched band and divider ratio n."""
+    """ld3:ld0 that rtl/mon_load.sv sets for the searched band and divider ratio n."""
     for value, name, low, high in ((band, "band", 0, BANDS - 1), (n, "divider ratio", 10, 20)):
         if isinstance(value, bool) or not isinstance(value, numbers.Integral) or not low <= value <= high:
             raise ValueError(f"{name} must be an integer from {low} to {high}, not {value!r}")
-    index = 2 * band + 10 - n
-    if n >= UNLOADED_N_MIN and UNLOADED_INDEX[0] <= index <= UNLOADED_INDEX[1] or (band, n) == UNLOADED_TOP:
-        return 0
-    for least, setting in LOAD_STEPS:
-        if index >= least:
-            return setting
-    return 7
+    digits = LOAD_TABLE[n].replace("_", "")
+    return int(digits[BANDS - 1 - band], 16)
 
 
 def decode(bits):

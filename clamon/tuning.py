@@ -4,6 +4,7 @@ import re
 import numpy as np
 
 from clamon import ROOT, bands, ngspice
+from clamon.monitor import LOAD_BITS
 
 BANDS = 16
 PHASES = 8
@@ -16,10 +17,10 @@ MAX_STEP = 4e-12
 START = 0.1e-9
 FIRST_GUESS = 3.8e9
 BAND_STEP = 1.08
-LOAD_BITS = 3
 
-# The bench has no N, so it loads every band with the heaviest bus setting, the lowest frequency for range_high
-HEAVIEST_LOAD = 7
+# The bench has no N, so it loads every band with the table's heaviest bus setting (25.9 fF), the lowest
+# frequency for range_high
+HEAVIEST_LOAD = 14
 DECK = ROOT / "benches" / "vco.spice"
 
 
@@ -67,7 +68,7 @@ def schedule(guesses):
 
 
 def held_levels(load, vdd):
-    """DC level of each monitor load bit for one setting ld2:ld0."""
+    """DC level of each monitor load bit for one setting ld3:ld0."""
     if isinstance(load, bool) or not isinstance(load, (int, np.integer)) or not 0 <= load < 2 ** LOAD_BITS:
         raise ValueError(f"load setting must be an integer from 0 to {2 ** LOAD_BITS - 1}, not {load!r}")
     return {f"LOAD{bit}": f"{vdd:.6g}" if (load >> bit) & 1 else "0" for bit in range(LOAD_BITS)}
@@ -76,7 +77,7 @@ def held_levels(load, vdd):
 def load_levels(loads, vdd):
     """PWL text of each monitor load bit, switching with the bands at the runs' band ends.
 
-    loads: the setting ld2:ld0 of each band, band 0 first. Band 15 runs first, and each later band
+    loads: the setting ld3:ld0 of each band, band 0 first. Band 15 runs first, and each later band
     starts at the end of the one above it, as the band elements do.
     """
     loads = list(loads)

@@ -15,7 +15,7 @@ module clamon_logic (
     output logic [3:0]  trim,
     output logic [4:0]  div_n,
     output logic [15:1] band_en,
-    output logic [2:0]  mon_load,
+    output logic [3:0]  mon_load,
     output logic        zero,
     output logic        locked,
     output logic        cal_fail
@@ -31,7 +31,7 @@ module clamon_logic (
     logic        band_override;
     logic        trim_override;
     logic        load_override;
-    logic [2:0]  load_value;
+    logic [3:0]  load_value;
     logic [3:0]  band_value;
     logic [3:0]  trim_value;
     logic        bad_write;
@@ -86,7 +86,7 @@ module clamon_logic (
     logic [3:0]  band;
     logic [3:0]  trim_code;
     logic [15:1] next_band_en;
-    logic [2:0]  table_load;
+    logic [3:0]  table_load;
     logic [15:0] status;
 
     // Release the reset on ref_clk

@@ -2,33 +2,29 @@
 module mon_load (
     input  logic [4:0] n,
     input  logic [3:0] band,
-    output logic [2:0] load
+    output logic [3:0] load
 );
 
-    // Rank the corner by 2 band + 10 - N, low where a fast corner reaches N in a low band
-    logic signed [6:0] index;
-    assign index = $signed({2'b00, band, 1'b0}) + 7'sd10 - $signed({2'b00, n});
+    logic [63:0] row;
 
-    // Look up the load, more capacitance at lower index. Setting 0 is kept to the index window of the
-    // slow corner at 125 C from N = 17 up. Below N = 17 the bare bus edge is too short there, and above
-    // the window the ring is slow and the phase buffers fast, as at -40 C, so setting 1 is kept. Band 15
-    // at N = 20 takes setting 0 too, because a hot slow die lands there with the ring's wire load doubled,
-    // and with setting 1 its bus edge outlasts the half-period zero pulse.
+    // Look up the load in steps of 1.85 fF, one row for each N and one hex digit for each band, band 15
+    // leftmost. A band low for its N marks a fast corner, which needs more load. The digits were chosen
+    // for the corners and temperatures that the band search brings to each band and N.
     always_comb begin
-        if ((n >= 5'd17 && index >= 7'sd17 && index <= 7'sd18) || (n == 5'd20 && band == 4'd15))
-            load = 3'd0;
-        else if (index >= 7'sd12)
-            load = 3'd1;
-        else if (index >= 7'sd9)
-            load = 3'd2;
-        else if (index >= 7'sd7)
-            load = 3'd3;
-        else if (index >= 7'sd3)
-            load = 3'd4;
-        else if (index >= 7'sd2)
-            load = 3'd6;
-        else
-            load = 3'd7;
+        case (n)
+            5'd10:   row = 64'h2222_2222_3246_88CE;
+            5'd11:   row = 64'h2222_2223_2456_68ED;
+            5'd12:   row = 64'h2222_2222_2565_8CEB;
+            5'd13:   row = 64'h2222_2222_5458_8CBA;
+            5'd14:   row = 64'h2222_2124_4488_BA9E;
+            5'd15:   row = 64'h2222_1234_4688_88EE;
+            5'd16:   row = 64'h2221_2334_6888_7EEE;
+            5'd17:   row = 64'h2221_2334_6887_EEEE;
+            5'd18:   row = 64'h2202_3246_876E_EEEE;
+            5'd19:   row = 64'h2202_2446_66EE_EEEE;
+            default: row = 64'h0022_2466_5CEE_EEEE;
+        endcase
+        load = row[{band, 2'b00} +: 4];
     end
 
 endmodule

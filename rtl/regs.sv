@@ -27,7 +27,7 @@ module regs #(
     output logic        band_override,
     output logic        trim_override,
     output logic        load_override,
-    output logic [2:0]  load_value,
+    output logic [3:0]  load_value,
     output logic [3:0]  band_value,
     output logic [3:0]  trim_value,
     output logic        bad_write,
@@ -66,7 +66,7 @@ module regs #(
             if (write) begin
                 case (bus_addr)
                     CTRL: begin
-                        if (new_n < 5'd10 || new_n > 5'd20 || bus_wdata[15:14] != 2'd0) begin
+                        if (new_n < 5'd10 || new_n > 5'd20 || bus_wdata[15] != 1'b0) begin
                             bad_write <= 1'b1;
                         end else begin
                             enable <= bus_wdata[0];
@@ -76,7 +76,7 @@ module regs #(
                             band_override <= bus_wdata[8];
                             trim_override <= bus_wdata[9];
                             load_override <= bus_wdata[10];
-                            load_value <= bus_wdata[13:11];
+                            load_value <= bus_wdata[14:11];
                         end
                     end
                     STATUS: begin
@@ -109,7 +109,7 @@ module regs #(
             bus_rdata <= '0;
         end else if (bus_sel && !bus_wr) begin
             case (bus_addr)
-                CTRL:     bus_rdata <= {2'd0, load_value, load_override, trim_override, band_override,
+                CTRL:     bus_rdata <= {1'd0, load_value, load_override, trim_override, band_override,
                                         2'd0, n, enable};
                 STATUS:   bus_rdata <= status;
                 BAND:     bus_rdata <= {12'd0, band};

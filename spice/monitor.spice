@@ -1,6 +1,6 @@
 * Phase monitor
 
-.subckt monitor ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ref zero ld0 ld1 ld2 m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 m17 m18 m19 m20 m21 m22 m23 m24 m25 m26 m27 m28 m29 m30 m31 vdd vss
+.subckt monitor ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ref zero ld0 ld1 ld2 ld3 m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 m17 m18 m19 m20 m21 m22 m23 m24 m25 m26 m27 m28 m29 m30 m31 vdd vss
 
 * phase buffers
 Xpb0 ph0 pb0 vdd vss phbuf
@@ -14,17 +14,17 @@ Xpb7 ph7 pb7 vdd vss phbuf
 
 * interpolators
 * The pair that starts at ph(i) yields phases 4i to 4i+3.
-Xin0 pb0 pb1 p0 p1 p2 p3 ld0 ld1 ld2 vdd vss interp
-Xin1 pb1 pb2 p4 p5 p6 p7 ld0 ld1 ld2 vdd vss interp
-Xin2 pb2 pb3 p8 p9 p10 p11 ld0 ld1 ld2 vdd vss interp
-Xin3 pb3 pb4 p12 p13 p14 p15 ld0 ld1 ld2 vdd vss interp
-Xin4 pb4 pb5 p16 p17 p18 p19 ld0 ld1 ld2 vdd vss interp
-Xin5 pb5 pb6 p20 p21 p22 p23 ld0 ld1 ld2 vdd vss interp
-Xin6 pb6 pb7 p24 p25 p26 p27 ld0 ld1 ld2 vdd vss interp
-Xin7 pb7 pb0 p28 p29 p30 p31 ld0 ld1 ld2 vdd vss interp
+Xin0 pb0 pb1 p0 p1 p2 p3 ld0 ld1 ld2 ld3 vdd vss interp
+Xin1 pb1 pb2 p4 p5 p6 p7 ld0 ld1 ld2 ld3 vdd vss interp
+Xin2 pb2 pb3 p8 p9 p10 p11 ld0 ld1 ld2 ld3 vdd vss interp
+Xin3 pb3 pb4 p12 p13 p14 p15 ld0 ld1 ld2 ld3 vdd vss interp
+Xin4 pb4 pb5 p16 p17 p18 p19 ld0 ld1 ld2 ld3 vdd vss interp
+Xin5 pb5 pb6 p20 p21 p22 p23 ld0 ld1 ld2 ld3 vdd vss interp
+Xin6 pb6 pb7 p24 p25 p26 p27 ld0 ld1 ld2 ld3 vdd vss interp
+Xin7 pb7 pb0 p28 p29 p30 p31 ld0 ld1 ld2 ld3 vdd vss interp
 
 * reference path
-Xrp ref ph0 ph4 zero ld0 ld1 ld2 aclk vdd vss refpath
+Xrp ref ph0 ph4 zero ld0 ld1 ld2 ld3 aclk vdd vss refpath
 
 * arbiters
 * Arbiter k decides both crossings of phase k with phase k+16, so each code edge carries one offset.

@@ -132,7 +132,8 @@ def test_conditions_read_from_the_log():
 
 def test_decks_fill_every_field():
     fields = {"TEMP": -40.0, "SUPPLY": 0.735, "BAND": 3, "CONTROL": "0.3675", "PSTART": "0.3", "NSTART": "0.3",
-              "STOP": "2e-09", "STEP": "4e-12", "DATA": "ring.txt", "LOAD0": "0.735", "LOAD1": "0", "LOAD2": "0"}
+              "STOP": "2e-09", "STEP": "4e-12", "DATA": "ring.txt", "LOAD0": "0.735", "LOAD1": "0", "LOAD2": "0",
+              "LOAD3": "0"}
     deck = ngspice.fill(ROOT / "benches" / "drift.spice", fields)
     assert ".temp -40.0" in deck and "wrdata ring.txt" in deck
     fields.pop("BAND")

@@ -121,60 +121,36 @@ def test_round_trip_through_zero():
 
 # Load setting
 def test_load_setting_at_the_searched_bands():
-    print("load: bands that the search reaches at N = 10 and 20")
-    assert monitor.load_setting(0, 10) == 7
-    assert monitor.load_setting(3, 10) == 4
-    assert monitor.load_setting(6, 10) == 1
-    assert monitor.load_setting(9, 20) == 3
-    assert monitor.load_setting(12, 20) == 1
-    assert monitor.load_setting(14, 20) == 0
-
-
-def test_load_setting_at_each_threshold():
-    print("load: lowest and highest index of each setting")
-    # (band, N, index): setting
-    cases = {(5, 19, 1): 7, (6, 20, 2): 6, (6, 19, 3): 4, (8, 20, 6): 4, (4, 11, 7): 3, (5, 12, 8): 3,
-             (9, 19, 9): 2, (9, 17, 11): 2, (10, 18, 12): 1, (14, 18, 20): 1}
-    for (band, n, index), setting in cases.items():
-        assert 2 * band + 10 - n == index
-        assert monitor.load_setting(band, n) == setting, f"band {band}, N {n}"
-
-
-def test_load_setting_unloaded_only_at_ss_from_n_17():
-    print("load: ss reaches N = 16 to 20 in bands 12, 12, 13, 13 and 14")
+    print("load: bands that the search reaches at tt, ss and ff at N = 10, 16 and 20")
+    assert monitor.load_setting(3, 10) == 8
+    assert monitor.load_setting(6, 10) == 2
+    assert monitor.load_setting(0, 10) == 14
+    assert monitor.load_setting(9, 16) == 3
     assert monitor.load_setting(12, 16) == 1
-    assert monitor.load_setting(12, 17) == 0
-    assert monitor.load_setting(13, 18) == 0
-    assert monitor.load_setting(13, 19) == 0
+    assert monitor.load_setting(5, 16) == 8
+    assert monitor.load_setting(12, 20) == 2
     assert monitor.load_setting(14, 20) == 0
-    assert monitor.load_setting(11, 15) == 1
-    assert monitor.load_setting(11, 18) == 1
+    assert monitor.load_setting(9, 20) == 6
 
 
-def test_load_setting_at_ss_and_minus_40():
-    print("load: ss at -40 C reaches N = 16 to 20 in bands 12, 13, 14, 14 and 15")
+def test_load_setting_at_minus_40():
+    print("load: bands that the search reaches at -40 C, where the buffers need more load than the band shows")
+    assert monitor.load_setting(8, 14) == 4
+    assert monitor.load_setting(7, 10) == 3
     assert monitor.load_setting(12, 16) == 1
-    assert monitor.load_setting(13, 17) == 1
-    assert monitor.load_setting(14, 18) == 1
-    assert monitor.load_setting(14, 19) == 1
     assert monitor.load_setting(15, 20) == 0
-
-
-def test_load_setting_falls_with_band_and_rises_with_n():
-    # Outside the unloaded window, which sits above every setting 1
-    for n in range(10, 21):
-        settings = [max(monitor.load_setting(band, n), 1) for band in range(16)]
-        assert settings == sorted(settings, reverse=True)
-        assert set(settings) <= {1, 2, 3, 4, 6, 7}
-    for band in range(16):
-        settings = [max(monitor.load_setting(band, n), 1) for n in range(10, 21)]
-        assert settings == sorted(settings)
 
 
 def test_load_setting_unloaded_pairs():
     print("load: every band and N pair that takes setting 0")
     unloaded = sorted((band, n) for band in range(16) for n in range(10, 21) if monitor.load_setting(band, n) == 0)
-    assert unloaded == [(12, 17), (13, 18), (13, 19), (14, 20), (15, 20)]
+    assert unloaded == [(13, 18), (13, 19), (14, 20), (15, 20)]
+
+
+def test_load_table_rows_hold_a_digit_for_every_band():
+    for n, row in monitor.LOAD_TABLE.items():
+        assert re.fullmatch(r"[0-9A-F]{4}(_[0-9A-F]{4}){3}", row), f"N {n}"
+    assert sorted(monitor.LOAD_TABLE) == list(range(10, 21))
 
 
 def rtl_table(folder, source=ROOT / "rtl" / "mon_load.sv"):
@@ -197,17 +173,20 @@ def test_rtl_load_table_equals_load_setting(tmp_path):
         assert load == monitor.load_setting(band, n), f"band {band}, N {n}"
 
 
-@pytest.mark.parametrize("old, new, point", [("n >= 5'd17", "n >= 5'd16", (12, 16)),
-                                             ("index <= 7'sd18", "index <= 7'sd19", (13, 17)),
-                                             ("index >= 7'sd7", "index >= 7'sd8", (4, 11))])
-def test_rtl_load_table_check_sees_a_changed_limit(tmp_path, old, new, point):
+@pytest.mark.parametrize("n, band", [(14, 8), (16, 12), (20, 15), (10, 0)])
+def test_rtl_load_table_check_sees_a_changed_digit(tmp_path, n, band):
     source = tmp_path / "mon_load.sv"
     text = (ROOT / "rtl" / "mon_load.sv").read_text()
-    assert old in text
-    source.write_text(text.replace(old, new))
+    row = monitor.LOAD_TABLE[n]
+    digits = list(row.replace("_", ""))
+    place = monitor.BANDS - 1 - band
+    digits[place] = "F" if digits[place] != "F" else "E"
+    changed = "_".join("".join(digits[k:k + 4]) for k in range(0, 16, 4))
+    assert text.count(f"64'h{row};") == 1
+    source.write_text(text.replace(f"64'h{row};", f"64'h{changed};"))
     table = rtl_table(tmp_path, source)
     wrong = [key for key, load in table.items() if load != monitor.load_setting(*key)]
-    assert point in wrong
+    assert wrong == [(band, n)]
 
 
 def test_rtl_load_table_that_cannot_compile_fails(tmp_path):
@@ -300,18 +279,18 @@ def test_edge_time_of_a_ramp():
 
 
 # Load setting forced for a study
-@pytest.mark.parametrize("text, setting", [("0", 0), ("1.0", 1), ("7", 7)])
+@pytest.mark.parametrize("text, setting", [("0", 0), ("1.0", 1), ("7", 7), ("15", 15)])
 def test_forced_load_setting(monkeypatch, text, setting):
     from clamon import calibration
     monkeypatch.setattr(calibration, "searched_band", lambda corner, n: 13)
     monkeypatch.delenv("SIGNOFF_LOAD_SETTING", raising=False)
-    assert calibration.load_from_logic(None, 4.0e9) == (16, 13, 1)
+    assert calibration.load_from_logic(None, 4.0e9) == (16, 13, monitor.load_setting(13, 16))
     monkeypatch.setenv("SIGNOFF_LOAD_SETTING", text)
     print(f"load: setting forced with {text!r}")
     assert calibration.load_from_logic(None, 4.0e9) == (16, 13, setting)
 
 
-@pytest.mark.parametrize("text", ["8", "-1", "0.5", "one", ""])
+@pytest.mark.parametrize("text", ["16", "-1", "0.5", "one", ""])
 def test_forced_load_setting_rejects_other_values(text):
     from clamon import calibration
     with pytest.raises(SystemExit):

@@ -99,13 +99,14 @@ def test_reference_path_inputs_match_the_cell(deck):
 
 # load bit levels
 def test_held_levels_known_answers():
-    print("setting 6 sets ld1 and ld2, setting 1 sets ld0 alone")
-    assert tuning.held_levels(6, 0.7) == {"LOAD0": "0", "LOAD1": "0.7", "LOAD2": "0.7"}
-    assert tuning.held_levels(1, 0.665) == {"LOAD0": "0.665", "LOAD1": "0", "LOAD2": "0"}
-    assert tuning.held_levels(0, 0.7) == {"LOAD0": "0", "LOAD1": "0", "LOAD2": "0"}
+    print("setting 12 sets ld2 and ld3, setting 1 sets ld0 alone, setting 10 sets ld1 and ld3")
+    assert tuning.held_levels(12, 0.7) == {"LOAD0": "0", "LOAD1": "0", "LOAD2": "0.7", "LOAD3": "0.7"}
+    assert tuning.held_levels(1, 0.665) == {"LOAD0": "0.665", "LOAD1": "0", "LOAD2": "0", "LOAD3": "0"}
+    assert tuning.held_levels(10, 0.7) == {"LOAD0": "0", "LOAD1": "0.7", "LOAD2": "0", "LOAD3": "0.7"}
+    assert tuning.held_levels(0, 0.7) == {"LOAD0": "0", "LOAD1": "0", "LOAD2": "0", "LOAD3": "0"}
 
 
-@pytest.mark.parametrize("setting", [8, -1, 2.0, True, "3", None])
+@pytest.mark.parametrize("setting", [16, -1, 2.0, True, "3", None])
 def test_held_levels_reject_bad_settings(setting):
     print(f"setting {setting!r} fails")
     with pytest.raises(ValueError):
@@ -122,29 +123,30 @@ def test_load_levels_switch_with_the_bands():
     assert points[2:6] == ["{end15}", "0", "{end15", "+"]
     assert points[6:10] == ["edge}", "0.7", "{end14}", "0.7"]
     assert points[10:13] == ["{end14", "+", "edge}"] and points[13] == "0"
-    assert "0.7" not in levels["LOAD1"] and "0.7" not in levels["LOAD2"]
+    assert all("0.7" not in levels[f"LOAD{bit}"] for bit in (1, 2, 3))
 
     # the other way round: band 15 heavy, every later band light
-    loads = [0] * 15 + [4]
+    loads = [0] * 15 + [8]
     levels = tuning.load_levels(loads, 0.7)
-    assert levels["LOAD2"].split()[:2] == ["0", "0.7"]
-    assert levels["LOAD2"].split()[-1] == "0"
+    assert levels["LOAD3"].split()[:2] == ["0", "0.7"]
+    assert levels["LOAD3"].split()[-1] == "0"
     assert levels["LOAD0"].split()[1] == "0"
 
 
 def test_load_levels_reject_a_short_or_garbled_list():
     print("15 settings, or a setting out of range, fail")
     with pytest.raises(ValueError):
-        tuning.load_levels([7] * 15, 0.7)
+        tuning.load_levels([14] * 15, 0.7)
     with pytest.raises(ValueError):
-        tuning.load_levels([7] * 15 + [9], 0.7)
+        tuning.load_levels([14] * 15 + [17], 0.7)
 
 
 def test_vco_deck_fills_with_the_load_bits():
-    print("the band sweep deck takes three load PWLs and the runs")
+    print("the band sweep deck takes four load PWLs and the runs")
     values = {"RUNS": "", **tuning.load_levels([tuning.HEAVIEST_LOAD] * 16, 0.7)}
     text = ngspice.fill(tuning.DECK, values)
-    assert "vld2 lds2 0 PWL(0 0.7 {end15} 0.7" in text
+    assert "vld3 lds3 0 PWL(0 0.7 {end15} 0.7" in text
+    assert "vld0 lds0 0 PWL(0 0 {end15} 0" in text
     with pytest.raises(ValueError):
         ngspice.fill(tuning.DECK, {"RUNS": ""})
 

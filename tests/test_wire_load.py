@@ -76,7 +76,7 @@ def test_header_global_load_moves_both_blocks(tmp_path):
 
 # Schematics
 @pytest.mark.parametrize("cell, count, load", [("ring_stage", 8, "cwire_ring"), ("band_cap", 15, "cwire_ring"),
-                                               ("interp", 7, "cwire_fine")])
+                                               ("interp", 8, "cwire_fine")])
 def test_block_wire_loads_use_their_own_parameter(cell, count, load):
     found = WIRE_CAP.findall((ROOT / "cells" / f"{cell}.sch").read_text())
     assert len(found) == count

@@ -385,14 +385,14 @@ async def load_table(dut):
             if load != load_setting(band, n):
                 problems.append(f"N {n}, band {band}: load {load}, table {load_setting(band, n)}")
 
-    # Override the load with each three-bit value and read it back
-    for value in (5, 2):
+    # Override the load with each four-bit value and read it back
+    for value in (10, 5):
         await harness.write(CTRL, ctrl_word(enable=1, n=20, load_override=1, load=value))
         await harness.run(2)
         if int(dut.mon_load.value) != value:
             problems.append(f"override {value}: load {int(dut.mon_load.value)}")
         readback = await harness.read(CTRL)
-        if readback >> 11 & 7 != value or not readback >> 10 & 1:
+        if readback >> 11 & 15 != value or not readback >> 10 & 1:
             problems.append(f"override {value}: CTRL reads {readback:#06x}")
     check(name, problems)
 
@@ -407,7 +407,7 @@ async def bad_write(dut):
     starts = len([state for state in harness.summary() if state["state"] == "start"])
 
     # Refuse N out of range, unknown addresses and read-only registers
-    for address, data in ((CTRL, ctrl_word(n=9)), (CTRL, ctrl_word(n=21)), (CTRL, ctrl_word(n=20) | 1 << 14),
+    for address, data in ((CTRL, ctrl_word(n=9)), (CTRL, ctrl_word(n=21)), (CTRL, ctrl_word(n=20) | 1 << 15),
                           (12, 1), (COUNT, 3), (TRIM, 0)):
         await harness.write(STATUS, BAD_WRITE)
         await harness.write(address, data)

@@ -2,7 +2,7 @@
 module mon_load_tb;
     logic [4:0] n;
     logic [3:0] band;
-    logic [2:0] load;
+    logic [3:0] load;
 
     mon_load dut (.n, .band, .load);
 

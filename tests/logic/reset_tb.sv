@@ -18,7 +18,7 @@ module reset_tb;
     logic [3:0]  trim;
     logic [4:0]  div_n;
     logic [15:1] band_en;
-    logic [2:0]  mon_load;
+    logic [3:0]  mon_load;
     logic        zero;
     logic        locked;
     logic        cal_fail;
@@ -47,7 +47,7 @@ module reset_tb;
 
         unknown = unknown_bits(64'(bus_rdata), 16) + unknown_bits(64'(bias_en), 1) + unknown_bits(64'(pfd_en), 1)
                 + unknown_bits(64'(ctl_sel), 2) + unknown_bits(64'(trim), 4) + unknown_bits(64'(div_n), 5)
-                + unknown_bits(64'(band_en), 15) + unknown_bits(64'(mon_load), 3) + unknown_bits(64'(zero), 1)
+                + unknown_bits(64'(band_en), 15) + unknown_bits(64'(mon_load), 4) + unknown_bits(64'(zero), 1)
                 + unknown_bits(64'(locked), 1) + unknown_bits(64'(cal_fail), 1);
         $display("reset_tb: bus_rdata=%b bias_en=%b pfd_en=%b ctl_sel=%b trim=%b div_n=%b band_en=%b mon_load=%b zero=%b locked=%b cal_fail=%b",
                  bus_rdata, bias_en, pfd_en, ctl_sel, trim, div_n, band_en, mon_load, zero, locked, cal_fail);

@@ -48,7 +48,7 @@ The subcircuit `clamon` in spice/clamon.spice has these ports. Every multi-bit i
 | `t0` to `t3` | in | logic `trim[3:0]` | Pump trim code, 1 to 15 |
 | `n0` to `n4` | in | logic `div_n[4:0]` | Divider ratio N, 10 to 20 in use |
 | `c1` to `c15` | in | logic `band_en[15:1]` | Band capacitor enables, thermometer code. Band b asserts every c_i with i > b, so band 0 is the slowest. |
-| `ld0` to `ld2` | in | logic `mon_load[2:0]` | Monitor phase-bus load, 3.7, 7.4 and 14.8 fF on every phase bus |
+| `ld0` to `ld3` | in | logic `mon_load[3:0]` | Monitor phase-bus load, 1.85, 3.7, 7.4 and 14.8 fF on every phase bus |
 | `zero` | in | logic `zero` | Monitor zero mode |
 | `clk_out` | out | clock spine | Output clock |
 | `div_clk` | out | logic `div_clk` | Divided clock, also the detector's feedback |
@@ -68,7 +68,7 @@ The module `clamon_logic` in rtl/clamon_logic.sv has these ports. You connect th
 | `mon[31:0]` | in | Arbiter outputs, from the macro's `m0` to `m31` |
 | `bus_sel`, `bus_wr`, `bus_addr[3:0]`, `bus_wdata[15:0]` | in | Register bus, sampled on the rising edge of `ref_clk` |
 | `bus_rdata[15:0]` | out | Read data |
-| `bias_en`, `pfd_en`, `ctl_sel[1:0]`, `trim[3:0]`, `div_n[4:0]`, `band_en[15:1]`, `mon_load[2:0]`, `zero` | out | Macro controls |
+| `bias_en`, `pfd_en`, `ctl_sel[1:0]`, `trim[3:0]`, `div_n[4:0]`, `band_en[15:1]`, `mon_load[3:0]`, `zero` | out | Macro controls |
 | `locked` | out | Loop locked, the same as STATUS bit 0 |
 | `cal_fail` | out | Calibration failed, the same as STATUS bit 1 |
 
@@ -104,11 +104,11 @@ Addresses 9 to 15 read 0. A refused write (see Refused writes below) sets STATUS
 | 7 | `selftest` | Write 1 to start the self-test. Reads 0. |
 | 8 | band override | 1 uses BAND's written value and skips the band search |
 | 9 | trim override | 1 uses TRIM's written value and skips the gain trim and the reach check |
-| 10 | load override | 1 drives `mon_load` from bits 13:11 in place of the load table |
-| 13:11 | load value | Monitor load setting under the load override |
-| 15:14 | | Must be 0 |
+| 10 | load override | 1 drives `mon_load` from bits 14:11 in place of the load table |
+| 14:11 | load value | Monitor load setting under the load override, in steps of 1.85 fF |
+| 15 | | Must be 0 |
 
-Every CTRL write carries every field. A write with N outside 10 to 20, or with bit 14 or 15 set, is refused as a whole. For example, 0x0029 enables the IP at N = 20, 0x0015 at N = 10, 0x0069 restarts it at N = 20 and 0x00A9 starts the self-test at N = 20.
+Every CTRL write carries every field. A write with N outside 10 to 20, or with bit 15 set, is refused as a whole. For example, 0x0029 enables the IP at N = 20, 0x0015 at N = 10, 0x0069 restarts it at N = 20 and 0x00A9 starts the self-test at N = 20.
 
 ### STATUS (address 1)
 
@@ -222,11 +222,7 @@ Interpolated phase k rises k/32 of an output period after ring phase 0. Arbiter 
 
 During the zero state the macro steers one gated phase-0 edge into the reference path, so the reading is the path's own offset in codes of the ring's period. The zero state follows the acquisition, with the loop still locked, so the offset is read at N·f_ref, the frequency of every later reading. The logic stores it in ZERO and subtracts it modulo 32 from every later reading. `locked` and STATUS bit 0 are set once ZERO holds the new zero, 8 cycles after the loop locks. To convert PHASE to time, multiply it by 1/(32·N·f_ref). At N = 20 one code is 6.25 ps. The monitor_accuracy row under Results gives the largest difference between PHASE and the delay that the simulator measures in the whole-loop transistor run.
 
-The phase-bus load is looked up from the index 2 × band + 10 − N, which is low where a fast corner reaches N in a low band. Setting 0 (no load) is given only where the slow corner runs hot near the top of the range: from N = 17 up at an index of 17 or 18, and for band 15 at N = 20. Setting 5 is not used.
-
-| Index | 1 or less | 2 | 3 to 6 | 7 to 8 | 9 to 11 | 12 to 16 | 17 to 18 | 19 or more |
-|---|---|---|---|---|---|---|---|---|
-| `mon_load` | 7 | 6 | 4 | 3 | 2 | 1 | 0 from N = 17, else 1 | 1, and 0 for band 15 at N = 20 |
+The phase-bus load is looked up from the band and N in a table of settings of 1.85 fF each, which the Phase monitor design note gives in its Bus load section. A low band for its N marks a fast corner and takes more load, but a cold die, which lands in a higher band than a hot one, takes more load than its band alone would give. Setting 0 (no load) is given only where the slow corner runs hot near the top of the range, bands 13, 13 and 14 at N = 18, 19 and 20, and for band 15 at N = 20.
 
 ## Results
 

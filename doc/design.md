@@ -21,7 +21,7 @@ Calibration uses the other preset codes. While `sel` is not `00`, `vc` is driven
 | `t0` to `t3` | in | Pump trim, Icp = trim × I_b, binary, 1 to 15 |
 | `n0` to `n4` | in | Divider ratio N, binary, 8 to 31 (10 to 20 used) |
 | `c1` to `c15` | in | Band capacitor enables, thermometer; band b sets every c_i with i > b |
-| `ld0` to `ld2` | in | Monitor phase-bus load, binary, from the band and N (doc/monitor.md) |
+| `ld0` to `ld3` | in | Monitor phase-bus load, binary, from the band and N (doc/monitor.md) |
 | `zero` | in | Monitor zero mode |
 | `clk_out` | out | Output clock into the 20 fF spine |
 | `div_clk` | out | Divided clock, also the detector's feedback |
@@ -31,7 +31,7 @@ Calibration uses the other preset codes. While `sel` is not `00`, `vc` is driven
 
 The 4-to-15 band decoder belongs to the logic, so the IP takes the thermometer enables directly. Band 0 has every capacitor element connected and is the slowest band.
 
-The monitor's phase-bus load (`ld2:ld0`, 3.7 fF a step on every bus) is looked up from the band that the band search found and from N, as doc/monitor.md describes.
+The monitor's phase-bus load (`ld3:ld0`, 1.85 fF a step on every bus) is looked up from the band that the band search found and from N, as doc/monitor.md describes.
 
 ## Blocks
 
@@ -71,7 +71,7 @@ The figures are from bench vco on the schematic, with cwire_ring and cwire_fine 
 
 The ring decks of benches vco, drift, settle and jitter load the ring as the IP does. Each phase buffer drives its phase bus into the two interpolators that spice/monitor.spice connects to it, with their switched loads, and each summing node drives one arbiter input. Between samples the arbiter clock is high and every arbiter holds its decision, so the drain and source of its input pair sit at ground, and the decks carry one 4-fin lvt device wired that way on each summing node in place of a whole arbiter. ph0 and ph4 drive the reference path's input inverters directly. The decks carry those two inverters and the gates they drive from cells/refpath.sch, with the later gates in the state they hold between samples, in place of the whole reference path. tests/test_ring_loads.py checks these devices against the cell netlists.
 
-Benches settle and jitter run N = 20 and set `ld2:ld0` from `clamon.monitor.load_setting` for their band, and bench drift does so for the band and N of each run. The band sweep of bench jitter loads each band as the logic does while the band search tries it. Bench vco has no N, so it loads every band with setting 7 (25.9 fF a bus), which is the heaviest setting and the conservative one for range_high. `clamon.tuning.sweep` takes the setting of each band as an argument, so benches interp and model, which call it without one, get setting 7 as well.
+Benches settle and jitter run N = 20 and set `ld3:ld0` from `clamon.monitor.load_setting` for their band, and bench drift does so for the band and N of each run. The band sweep of bench jitter loads each band as the logic does while the band search tries it. Bench vco has no N, so it loads every band with setting 14 (25.9 fF a bus), which is the heaviest setting that the table gives and the conservative one for range_high. `clamon.tuning.sweep` takes the setting of each band as an argument, so benches interp and model, which call it without one, get setting 14 as well.
 
 Most of the change in frequency comes from the reference path's input inverters on ph0 and ph4. In one band sweep at tt and vc = 0.15 V, the interpolators alone slowed the ring by less than 0.02%, the reference path by another 0.18% to 0.37% (band 3 to band 15), and the arbiter input devices by less than 0.001%. Whole arbiters in place of the input devices gave the same frequencies to five digits at 1.7 times the CPU time, and the whole reference path with its clock load in place of its input stage gave the same frequencies within 3 ppm at 1.22 times the CPU time.
 

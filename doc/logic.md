@@ -30,7 +30,7 @@ The logic in `rtl/` starts the IP, picks the ring band, measures the ring's gain
 | `trim[3:0]` | out | Pump trim, 1 to 15 |
 | `div_n[4:0]` | out | Divider ratio, 10 to 20 |
 | `band_en[15:1]` | out | Band enables c1 to c15 |
-| `mon_load[2:0]` | out | IP pins `ld2:ld0` |
+| `mon_load[3:0]` | out | IP pins `ld3:ld0` |
 | `zero` | out | Monitor zero mode |
 | `locked`, `cal_fail` | out | Status flags |
 
@@ -91,13 +91,13 @@ You start the self-test by writing CTRL with the `selftest` bit set and N unchan
 
 ### Bad writes
 
-A write of N outside 10 to 20, a CTRL write with bits 15:14 set, a BAND write above 15, a TRIM write of 0 or above 15, a write to a read-only register and a write to an unknown address are refused. Each sets the bad-write flag in STATUS, and the running configuration and calibration carry on.
+A write of N outside 10 to 20, a CTRL write with bit 15 set, a BAND write above 15, a TRIM write of 0 or above 15, a write to a read-only register and a write to an unknown address are refused. Each sets the bad-write flag in STATUS, and the running configuration and calibration carry on.
 
 ## Registers
 
 | Address | Name | Access | Bits |
 |---|---|---|---|
-| 0 | CTRL | read, write | 0 `enable`, 5:1 N, 6 `restart` (reads 0), 7 `selftest` (reads 0), 8 band override, 9 trim override, 10 load override, 13:11 load value |
+| 0 | CTRL | read, write | 0 `enable`, 5:1 N, 6 `restart` (reads 0), 7 `selftest` (reads 0), 8 band override, 9 trim override, 10 load override, 14:11 load value |
 | 1 | STATUS | read, write 1 to clear bits 3 and 8 | 0 locked, 1 cal_fail, 2 calibrating, 3 bad write, 4 end band out of reach, 5 trim clamped, 6 gain measurement bad twice, 7 acquisition timed out twice, 8 lock lost, 12:9 state |
 | 2 | BAND | read, write | 3:0 band in use; a write sets the override value |
 | 3 | TRIM | read, write | 3:0 trim in use; a write sets the override value |
@@ -109,7 +109,7 @@ A write of N outside 10 to 20, a CTRL write with bits 15:14 set, a BAND write ab
 
 The state codes are 0 idle, 1 start, 2 band, 3 zero, 4 trim, 5 precharge, 6 acquire, 7 locked and 8 fail. Flags 4 to 7 are cleared when the next calibration starts.
 
-`mon_load` is looked up from the index 2 × band + 10 − N, which is low where a fast corner reaches N in a low band and so needs more bus load. The setting is 7 up to an index of 1, then 6 at 2, 4 from 3, 3 from 7, 2 from 9 and 1 from 12. Setting 0 is used only from N = 17 up at an index of 17 or 18, the slow corner at 125 °C, and for band 15 at N = 20, and setting 5 is not used (doc/monitor.md gives the reasons). `clamon.monitor.load_setting` mirrors the table for the benches, and the logic bench's cases check the RTL against it.
+`mon_load` is looked up in a table with one row for each N and one hex digit for each band, in steps of 1.85 fF of bus load. The table is not monotonic in the band, because a cold die lands in a higher band than a hot die of the same corner while its phase buffers need more load (doc/monitor.md gives the table and its reasons). `clamon.monitor.load_setting` holds the same table for the benches, and the logic bench's cases check the RTL against it.
 
 ## Plant and bench
 
@@ -133,8 +133,8 @@ You run the bench with `signoff sim signoff/clamon.toml logic --corner tt`, or w
 | `loss_and_relock` | vctrl stepped by −0.15 V while locked: loss flag, second band search, relock |
 | `n_write_locked` | N from 15 to 20 while locked: relock at 20, no count window over the mixed division |
 | `n_write_calibrating` | N written during the band search and again during the trim: lock at the last N |
-| `load_table` | Band override stepped over every band at N = 10, 16 and 20: `mon_load` equals `clamon.monitor.load_setting`; load overrides 5 and 2 reach the pins and read back from CTRL |
-| `bad_write` | N = 9 and 21, CTRL bit 14, unknown address, read-only register, TRIM 0: each flagged, lock and N kept |
+| `load_table` | Band override stepped over every band at N = 10, 16 and 20: `mon_load` equals `clamon.monitor.load_setting`; load overrides 10 and 5 reach the pins and read back from CTRL |
+| `bad_write` | N = 9 and 21, CTRL bit 15, unknown address, read-only register, TRIM 0: each flagged, lock and N kept |
 | `selftest_pass`, `selftest_count_fail` | SELFTEST 0b01111, and 0b01101 with one extra pulse on `div_clk` in the checked window |
 | `decoder_known_answers` | `mon_decode` against `tests/cases/monitor_decode.json` |
 
