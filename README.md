@@ -98,7 +98,7 @@ The rows that are not met, the parts still missing and the budgets of the plan t
 | `signoff-cpu` | the whole signoff run took 198.2 CPU-minutes against the 200 allowed (spec 184.8, faults 13.5, CI run of 10e8c79 alone on 8 cores), up from 163.1 in the CI run of 5520dff: the calibration that benches settle, loop and pump_mismatch now run at their corner added about 18, the dump-node pump's longer start-up in pump_mismatch about 4, and bench flow 3.2 more than before on the same logic; the next change must cut before it adds |
 <!-- datasheet:pending end -->
 
-`make datasheet` writes the three tables above, here and in doc/datasheet.md, from the values of a whole `signoff run`. Every row of the specification is met at every corner it names. Under mismatch (15 mV sigma on every device, fixed seeds), the monitor meets the DNL row (doc/monitor.md), and the pump's static error meets its own row, because the pump matches its up current to its down current on the output devices and the detector's reset overlap follows the pump. The loop's bandwidth and margin under pump, bias and presets mismatch still miss the project's own rows, which stay pending after the attempts recorded in doc/attempts/ (doc/pump-mismatch.md). Benches settle and loop run the band and trim code that the calibration logic's own arithmetic gives at their corner (doc/trim-point.md). The jitter is an estimate from the ring's simulated impulse sensitivity and device noise through the sampled model (doc/jitter.md), because ngspice has no periodic noise analysis and its devices are silent in transient. The ring stage and band elements were scaled by 1.75 so that the top band holds 5 GHz at ss with the ring's wire load doubled, and `make wire-study` shows every row held at 0.30 fF (doc/wire_load_study.md). Outside CI, `make crossings` runs each block's shortest bench at the crossings of process, temperature, supply and passives (doc/crossings.md), and `make interp-sweep` runs the monitor at every N. The plots below come from the CI run of 10e8c79, drawn by `clamon.plots` from its run folders (`make plots` draws them from your own `make bench` runs).
+`make datasheet` writes the three tables above, here and in doc/datasheet.md, from the values of a whole `signoff run`. Every row of the specification is met at every corner it names. Under mismatch (15 mV sigma on every device, fixed seeds), the monitor meets the DNL row (doc/monitor.md), and the pump's static error meets its own row, because the pump matches its up current to its down current on the output devices and the detector's reset overlap follows the pump. The loop's bandwidth and margin under pump, bias and presets mismatch still miss the project's own rows, which stay pending after the attempts recorded in doc/attempts/ (doc/pump-mismatch.md). Benches settle and loop run the band and trim code that the calibration logic's own arithmetic gives at their corner (doc/trim-point.md). The jitter is an estimate from the ring's simulated impulse sensitivity and device noise through the sampled model (doc/jitter.md), because ngspice has no periodic noise analysis and its devices are silent in transient. The ring stage and band elements were scaled by 1.75 so that the top band holds 5 GHz at ss with the ring's wire load doubled, and `make wire-study` shows every row held at 0.30 fF (doc/wire_load_study.md). Outside CI, `make crossings` runs each block's shortest bench at the crossings of process, temperature, supply and passives (doc/crossings.md), and `make interp-sweep` and `make dnl-sweep` run the monitor at every N and both temperature ends. The plots below come from the CI run of 10e8c79, drawn by `clamon.plots` from its run folders (`make plots` draws them from your own `make bench` runs).
 
 ![Ring bands at tt](doc/plots/tuning_tt.png)
 ![Settling run at tt](doc/plots/settle_tt.png)
@@ -149,7 +149,7 @@ Run the unit tests and the whole sign-off (this is what CI runs, through `.ci/ru
 make test
 ```
 
-`make bench BENCH=NAME CORNER=ss` runs any one bench at one corner, and its deck, log and waveforms stay in `build/signoff/clamon.sim.NAME/`. `make logic` runs the logic bench outside signoff, `make logic-synth` reads and synthesises the RTL with Yosys, and `make crossings` runs the corner crossings (about 80 CPU-minutes, outside CI). `make -j3 interp-sweep` runs bench interp at every N from 10 to 20 at the three corners (about 70 CPU-minutes, outside CI), and doc/monitor.md describes the monitor under mismatch and its bench, interp_mismatch.
+`make bench BENCH=NAME CORNER=ss` runs any one bench at one corner, and its deck, log and waveforms stay in `build/signoff/clamon.sim.NAME/`. `make logic` runs the logic bench outside signoff, `make logic-synth` reads and synthesises the RTL with Yosys, and `make crossings` runs the corner crossings (about 80 CPU-minutes, outside CI). `make -j3 interp-sweep` runs bench interp at every N from 10 to 20 at the three corners, each at −40 and 125 °C (66 runs, about 220 CPU-minutes, outside CI), and `make -j3 dnl-sweep` runs bench interp_mismatch at ss at every N (11 runs, about 80 CPU-minutes). doc/monitor.md gives both sweeps and describes the monitor under mismatch and its bench, interp_mismatch.
 
 doc/datasheet.md is the integrator's guide to the IP. `make diagram` draws its block diagram, and `make datasheet VALUES=build/signoff/clamon/spec/values.csv SOURCE="..."` rewrites its results tables from the values of a whole `signoff run`, with SOURCE naming that run.
 
