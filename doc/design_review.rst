@@ -43,13 +43,13 @@ First review
    * - R6
      - One interpolator edge for every frequency either breaks the fine step (edge too short at 2.5 GHz) or turns each sensing device's 15 mV into 3 ps or more at ss and 5 GHz.
      - Breaks dnl or fine_step
-     - The first cut's weighted inverter pairs missed the DNL row under mismatch (2.21 and 1.92 LSB at ss), so the monitor was redesigned (doc/monitor.md). Each summing node is now a divider of the kit's ideal capacitors and resistors between two phase buses, so the phase buffer in front of it is its only active device. Sixteen arbiters each sense a node against its complement and drive two codes, so each code edge carries one arbiter's offset. The bus load is switched in eight settings (ld2 to ld0) that the logic chooses from the found band and N, which keeps the bus edge at 1.6 to 2.4 phase spacings.
+     - The first cut's weighted inverter pairs missed the DNL row under mismatch (2.21 and 1.92 LSB at ss), so the monitor was redesigned (doc/monitor.md). Each summing node is now a divider of the kit's ideal capacitors and resistors between two phase buses, so the phase buffer in front of it is its only active device. Sixteen arbiters each sense a node against its complement and drive two codes, so each code edge carries one arbiter's offset. The bus load is switched in sixteen settings of 1.85 fF (ld3 to ld0) that the logic chooses from the found band and N, which keeps the bus edge at 1.7 to 2.3 phase spacings.
      - Bench ``interp`` at 2.5 and 5.0 GHz at tt, ss and ff prints the steps and the bus edge (rows fine_step_low, fine_step_high). Bench ``interp_mismatch`` at ss prints the largest DNL over 20 seeds with every arbiter offset, 0.677 and 0.683 LSB at 2.5 and 5.0 GHz (row dnl met; dnl_stretch at 0.5 LSB is missed).
    * - R7
      - The replica delay omits the reference fan-out to 32 arbiters, which leaves 5 to 7 LSB of offset that a fixed correction can't remove across corners.
      - Breaks monitor_accuracy
      - A zero mux steers one gated ph0 edge into the reference path, and the stored reading is subtracted modulo 32.
-     - Bench ``loop`` prints raw and corrected readings against the delay that ngspice measures. Tests of the zero subtraction's sign and wrap. The zero pulse is half a ring period wide and is lost on a bus edge of 2.7 phase spacings (ss, 5 GHz, load setting 1, bench interp), which read 10 LSB off, so the load table keeps every edge at or below 2.40 spacings and bench interp fails a slot without exactly one arbiter clock (doc/failures/monitor-zero-runt.md). A zero pulse of a whole period would give margin and is not built.
+     - Bench ``loop`` prints raw and corrected readings against the delay that ngspice measures. Tests of the zero subtraction's sign and wrap. The zero pulse is half a ring period wide and is lost on a bus edge of 2.7 phase spacings (ss, 5 GHz, load setting 1, bench interp), which read 10 LSB off, so the load table keeps every edge at or below 2.31 spacings at tt, ss and ff at −40 and 125 °C and bench interp fails a slot without exactly one arbiter clock (doc/failures/monitor-zero-runt.md). A zero pulse of a whole period would give margin and is not built.
    * - R8
      - Run as one bench, the 40 ns transistor loop and a 2 us settling run at 1 ps steps would overrun any time limit.
      - Breaks every loop row
@@ -102,7 +102,7 @@ Second reading
      - An interpolator load chosen from N alone can't hold the edge within 1.2 to 1.5 phase spacings over the 1.9:1 corner spread, and frequencies between 2.5 and 5.0 GHz are never simulated.
      - Breaks fine_step and dnl between the tested frequencies
      - Choose the load from N and the found band, which together show the corner's speed, with enough settings for the whole spread, and check the fine step and DNL at every N.
-     - The load table of rtl/mon_load.sv looks the setting up from 2 band + 10 - N, and benches interp and interp_mismatch run the band search before they load the monitor. The table was refit to the ring scaled for the wire-load study. ``make interp-sweep`` runs bench interp at every N from 10 to 20 at tt, ss and ff at each corner's own temperature (doc/monitor.md): all 33 runs meet 20% (0.858 to 1.186) and read within 1.14 LSB. Rows fine_step_load_low and fine_step_load_high hold N = 16 (0.940 to 1.088 at ss). Two points that no row holds miss and stand in ``signoff/pending``: DNL at ss and 4.0 GHz reads 0.846 LSB over 20 seeds, and the fine steps at tt, -40 C and 3.5 GHz reach 1.247.
+     - The load table of rtl/mon_load.sv has one entry for each band and N in steps of 1.85 fF, and benches interp and interp_mismatch run the band search before they load the monitor. ``make interp-sweep`` runs bench interp at every N from 10 to 20 at tt, ss and ff, and the table was set from its runs at −40 and 125 °C and at tt at 25 °C, with the points it moved rerun: 0.855 to 1.181 at edges of 1.68 to 2.31 spacings (record Phase monitor, Finer load step). Bench interp_mismatch at ss meets 0.75 LSB at every N (0.671 to 0.716 LSB, the N whose load did not change taken from the runs of the three-bit table). Rows fine_step_load_low and fine_step_load_high hold N = 16 (0.948 to 1.075 at ss).
 
 Review of the first landing
 ---------------------------
@@ -188,6 +188,6 @@ Review of the second to fourth landings
    * - L12
      - The monitor misses its fine step and DNL limits between the rows' points (DNL 0.846 LSB at ss and 4.0 GHz, fine steps to 1.247 at tt, −40 °C and 3.5 GHz).
      - Breaks dnl and fine_step between the tested points
-     - Not built yet.
-     - Listed in ``signoff/pending`` as ``monitor-dnl-4ghz`` and ``monitor-cold-tt-3g5``.
+     - The sweep of every N from 10 to 20 at tt, ss and ff at −40 and 125 °C, and of the DNL at ss at every N, found one fine-step point (tt, −40 °C, 3.5 GHz) and four DNL points (N = 14 to 17) out, and hot fast dies with bus edges up to 3.6 phase spacings. A fourth load bit of 1.85 fF halves the load step, and the load is looked up from band and N together in a table fitted to those sweeps, which tells a cold typical die from a hot fast one where the index 2 × band + 10 − N could not. The DNL at N = 14 to 17 then reads 0.673 to 0.698 LSB and the cold typical point 0.902 to 1.089 (bench interp_mismatch at ss and bench interp, schematic).
+     - ``make interp-sweep`` and ``make dnl-sweep`` (outside CI, doc/monitor.md); rows fine_step_cold_typical_low and fine_step_cold_typical_high (tt, −40 °C, 3.5 GHz) and dnl_between (ss, 3.25 and 4.0 GHz: the point that missed, and N = 13, which with N = 18 was the tightest point of the DNL sweep, 0.715 and 0.716 LSB); the tightest fine-step point of the sweep (ss, 125 °C, 2.5 GHz) is row fine_step_high; ``tests/test_monitor.py`` runs rtl/mon_load.sv in Icarus at every band and N against the table; record Phase monitor, Finer load step.
 

@@ -87,10 +87,8 @@ The rows that are not met, the parts still missing and the budgets of the plan t
 | `bias-core-mismatch` | the constant-gm core moves I_b by 30% sigma at tt, 13% at ss and 55% at ff under 15 mV per device (one device at a time, linear sum), so copies with a low I_b need trim codes above 15 or in the pump's compressed range (doc/failures/bias-core-mismatch.md) |
 | `ring-gain-spread` | ring gain spread over the window 16.7% at tt, 24.8% at ss and 25.6% at ff against the planned 15% (bench vco, schematic, CI run of 10e8c79); the model takes the local slope at each lock voltage, so the bandwidth rows hold |
 | `ring-power` | ring power 0.71 mW at 5 GHz at tt against the planned 3 mW (bench vco, schematic, CI run of 10e8c79, ring scaled by 1.75); the jitter estimate meets 4 ps and the 3 ps stretch at every corner with it (2.40, 2.83 and 2.71 ps at tt, ss and ff, bench jitter, schematic, estimate) |
-| `monitor-edge` | arbiter-input edge 1.70 to 2.40 phase spacings over make interp-sweep at tt, ss and ff (bench interp, schematic), against the planned 1.2 to 1.5; the capacitive interpolator needs about 1.6 or more for its fine steps (0.858 to 1.186 over the sweep), and above about 2.6 at ss the half-period zero pulse shifts or is lost (doc/failures/monitor-zero-runt.md) |
+| `monitor-edge` | arbiter-input edge 1.68 to 2.31 phase spacings at tt, ss and ff at -40 and 125 C with the four-bit load table (bench interp, schematic), against the planned 1.2 to 1.5; the capacitive interpolator needs about 1.6 or more for its fine steps (0.855 to 1.181 over those runs), and above about 2.6 at ss the half-period zero pulse shifts or is lost (doc/failures/monitor-zero-runt.md) |
 | `jitter-budget` | ring and V-to-I share of the jitter 2.31 ps at tt (2.76 at ss, 2.63 at ff) against the planned 1 ps, total 2.40 ps at tt against the planned 2 ps; pump, filter and bias 0.66 ps at tt against 1.5 ps (bench jitter, schematic, CI run of 10e8c79, estimate from simulated ISF and device noise); the row's 4 ps and its 3 ps stretch are met |
-| `monitor-dnl-4ghz` | DNL 0.846 LSB at ss and 4.0 GHz over 20 mismatch seeds with the table's setting 1 (band 12 with the ring scaled by 1.75, the same with the first-cut ring), and 0.828 LSB with setting 0 forced (first-cut ring), against at most 0.75 (bench interp_mismatch, schematic); row dnl holds 2.5 and 5.0 GHz; the two settings give bus edges of 1.70 and 2.31 phase spacings there, and the 3.7 fF load steps have none between (doc/monitor.md) |
-| `monitor-cold-tt-3g5` | fine steps 0.793 to 1.247 at tt, -40 C, 3.5 GHz (band 8 with the ring scaled by 1.75, band 9 before, setting 1 with both load tables, edge 1.58 phase spacings; bench interp, schematic); that band and N lie between tt and ss at their own temperatures, so the load table can't give the cold die more load there (doc/failures/monitor-load-cold.md) |
 | `flow-cpu` | bench flow took 19.6 CPU-minutes against the planned 10 and the 20 allowed a bench (bench flow, routed layout, CI run of 10e8c79; 16.4 in the CI run of 5520dff on the same logic); the detailed router takes most of them, and utilisation, placement density and routing layers left its first iteration at 5.3 to 6.2 CPU-minutes; the planted SDC fault stops after the clock tree in 3.4 CPU-minutes |
 | `review-lock-drift` | the lock detector holds the phase taken at lock, so a die calibrated cold at ss that warms to 125 C moves the reading by 4 to 5 codes and can lose lock and recalibrate; the held phase does not follow drift yet and no row holds the reading's move |
 | `review-monitor-zero` | the product takes the monitor's zero with the ring free-running at V_mid of the found band, while bench loop takes it in lock, so row monitor_accuracy judges the bench's zero and not the product's |

@@ -6,78 +6,80 @@ refpath delays the reference like a phase reaching an arbiter. Its replica bus c
 
 ## Bus load
 
-A passive node is the weighted sum of two bus edges, so it only splits the phase spacing evenly while both buses are in transition together. The fine steps stay within ±20% while the bus edge lasts about 1.7 to 2.4 phase spacings (a phase spacing is 1/(8 f_out)), and the first step of each group of four grows when the edge is shorter. A longer edge costs DNL under mismatch, because the arbiter offset turns into time over the edge. The bus load is therefore switched, and the logic sets it from the band and N.
+A passive node is the weighted sum of two bus edges, so it only splits the phase spacing evenly while both buses are in transition together. The fine steps stay within ±20% while the bus edge lasts about 1.7 to 2.4 phase spacings (a phase spacing is 1/(8 f_out)), and the first step of each group of four grows when the edge is shorter. A longer edge costs DNL under mismatch, because the arbiter offset turns into time over the edge, and at ss the DNL passes 0.75 LSB above about 2.1 spacings. The bus load is therefore switched, and the logic sets it from the band and N.
 
 | Pin | Capacitor on every phase bus | Switch |
 |---|---|---|
-| `ld0` | 3.7 fF × cap_scale | 6 fins |
-| `ld1` | 7.4 fF × cap_scale | 12 fins |
-| `ld2` | 14.8 fF × cap_scale | 24 fins |
+| `ld0` | 1.85 fF × cap_scale | 3 fins |
+| `ld1` | 3.7 fF × cap_scale | 6 fins |
+| `ld2` | 7.4 fF × cap_scale | 12 fins |
+| `ld3` | 14.8 fF × cap_scale | 24 fins |
 
-Each capacitor has its top plate on the bus and its bottom plate grounded by an n-channel switch, so the switch sees the full supply on both edges (doc/failures/monitor-load-switch.md). The switches are wide enough that their resistance does not bend the bus edge (doc/failures/monitor-load-switch-size.md).
+Each capacitor has its top plate on the bus and its bottom plate grounded by an n-channel switch, so the switch sees the full supply on both edges (doc/failures/monitor-load-switch.md). The switches are wide enough that their resistance does not bend the bus edge (doc/failures/monitor-load-switch-size.md), and each is sized in proportion to its capacitor. The setting `ld3:ld0` counts steps of 1.85 fF, so setting s puts 1.85 s fF on every bus, from none to 27.75 fF.
 
-To first order the band fixes the ratio of bus edge to phase spacing, because the phase buffers and the ring both follow the transistors' speed. The runs below show that the fast corner still needs more load than the slow one at the same band, so rtl/mon_load.sv looks the setting up from the index 2 × band + 10 − N. A band that is low for its N marks a fast corner.
+To first order the band fixes the ratio of bus edge to phase spacing, because the phase buffers and the ring both follow the transistors' speed. A band that is low for its N marks a fast corner, which needs more load. Temperature breaks that rule. At V_mid the ring is slower at −40 °C than at 125 °C, so a cold die lands one or two bands above a hot die of the same corner, while its phase buffers are faster and need more load, not less. A table on the index 2 × band + 10 − N alone therefore can't serve both ends (failure note "Fine steps over the limit at −40 °C between 3.5 and 4.5 GHz"). rtl/mon_load.sv looks the setting up in a table with one entry for each band and N, and every entry that `make interp-sweep` reaches at tt, ss and ff at −40 and 125 °C, or at tt at 25 °C, was set for the dies that land there.
 
-Setting 0 is given only from N = 17 up and at an index of 17 or 18, where ss at 125 °C runs. Below N = 17 the bare bus edge at ss is too short for the fine steps (doc/failures/monitor-load-index-4ghz.md). Setting 1 at ss near 5 GHz makes the bus edge so long that the zero-mode pulse is lost in refpath's replica bus (doc/failures/monitor-zero-runt.md), so ss takes setting 0 from N = 17 up. Above index 18 the search has found a ring slower than ss at 125 °C, which happens at −40 °C, where the phase buffers are fast and the bare bus edge is too short again (doc/failures/monitor-load-cold.md). Band 15 at N = 20 is the one exception. A hot ss die lands there when the ring's wire load is doubled (doc/wire_load_study.md), where setting 1 loses the zero pulse again, and at −40 °C setting 0 there still gives 0.888 to 1.127 (bench interp, ss, −40 °C, 5.0 GHz, schematic), so that pair takes setting 0.
+| N | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 10 | 14 | 12 | 8 | 8 | 6 | 4 | 2 | 3 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
+| 11 | 13 | 14 | 8 | 6 | 6 | 5 | 4 | 2 | 3 | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
+| 12 | 11 | 14 | 12 | 8 | 5 | 6 | 5 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
+| 13 | 10 | 11 | 12 | 8 | 8 | 5 | 4 | 5 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
+| 14 | 14 | 9 | 10 | 11 | 8 | 8 | 4 | 4 | 4 | 2 | 1 | 2 | 2 | 2 | 2 | 2 |
+| 15 | 14 | 14 | 8 | 8 | 8 | 8 | 6 | 4 | 4 | 3 | 2 | 1 | 2 | 2 | 2 | 2 |
+| 16 | 14 | 14 | 14 | 7 | 8 | 8 | 8 | 6 | 4 | 3 | 3 | 2 | 1 | 2 | 2 | 2 |
+| 17 | 14 | 14 | 14 | 14 | 7 | 8 | 8 | 6 | 4 | 3 | 3 | 2 | 1 | 2 | 2 | 2 |
+| 18 | 14 | 14 | 14 | 14 | 14 | 6 | 7 | 8 | 6 | 4 | 2 | 3 | 2 | 0 | 2 | 2 |
+| 19 | 14 | 14 | 14 | 14 | 14 | 14 | 6 | 6 | 6 | 4 | 4 | 2 | 2 | 0 | 2 | 2 |
+| 20 | 14 | 14 | 14 | 14 | 14 | 14 | 12 | 5 | 6 | 6 | 4 | 2 | 2 | 2 | 0 | 0 |
 
-| Index | N | Setting `ld2:ld0` | Bus load |
-|---|---|---|---|
-| 1 or less | any | 7 | 25.9 fF |
-| 2 | any | 6 | 22.2 fF |
-| 3 to 6 | any | 4 | 14.8 fF |
-| 7 to 8 | any | 3 | 11.1 fF |
-| 9 to 11 | any | 2 | 7.4 fF |
-| 12 to 16 | any | 1 | 3.7 fF |
-| 17 to 18 | 16 or less | 1 | 3.7 fF |
-| 17 to 18 | 17 or more | 0 | none |
-| 19 | any | 1 | 3.7 fF |
-| 20 | 20 (band 15) | 0 | none |
-| 20 | 19 or less | 1 | 3.7 fF |
-| 21 or more | any | 1 | 3.7 fF |
+The columns are the band. Entries that no run reaches keep twice the setting of the three-bit table of attempt 4 (the "Load table" section), except that ff at 25 °C lands between ff at −40 and 125 °C, two bands apart, so the entries between them take a setting between theirs.
 
-Setting 5 (18.5 fF) lies between the edges of settings 4 and 6 and is not used. Only five band and N pairs take setting 0: band 12 at N = 17, band 13 at N = 18 and 19, and bands 14 and 15 at N = 20.
+Setting 0 is kept for ss at 125 °C from N = 18 up (bands 13, 13 and 14), where the DNL is met with the bare bus and a load would stretch the bus edge toward the point where the zero-mode pulse is lost in refpath's replica bus (doc/failures/monitor-zero-runt.md). Band 15 at N = 20 takes setting 0 too. A hot ss die lands there when the ring's wire load is doubled (doc/wire_load_study.md), and at −40 °C setting 0 there still gives 0.888 to 1.127 (bench interp, ss, −40 °C, 5.0 GHz, schematic).
 
-`clamon.monitor.load_setting` mirrors the table for the benches, and tests/test_monitor.py runs rtl/mon_load.sv in Icarus at every band and N against it. Bench interp and bench interp_mismatch run the band search first, as bench jitter does (the ring in every band at V_mid from one bench_vco sweep, then the search of rtl/band_search.sv on the counts), and load the monitor with the table's setting for that band and N. Bench loop takes the setting from the band it runs in.
+`clamon.monitor.load_setting` holds the same table for the benches, and tests/test_monitor.py runs rtl/mon_load.sv in Icarus at every band and N against it. Bench interp and bench interp_mismatch run the band search first, as bench jitter does (the ring in every band at V_mid from one `clamon.tuning.sweep` run, then the search of rtl/band_search.sv on the counts, in `clamon.calibration.searched_band`), and load the monitor with the table's setting for that band and N. Bench loop takes the setting from the band it runs in.
 
-The bands that the search reaches with the ring stage and band elements scaled by 1.75 (doc/failures/ring-top-band-wire-load.md), and the settings they give, are these.
+The bands that the search reaches with the ring stage and band elements scaled by 1.75 (doc/failures/ring-top-band-wire-load.md), and the settings that the table gives them, are these (band / setting).
 
-| N | tt band / setting | ss band / setting | ff band / setting | ss, −40 °C, band / setting |
-|---|---|---|---|---|
-| 10 | 3 / 4 | 6 / 1 | 0 / 7 | 7 / 1 |
-| 11 | 4 / 3 | 7 / 1 | 0 / 7 | 8 / 1 |
-| 12 | 5 / 3 | 8 / 1 | 1 / 7 | 9 / 1 |
-| 13 | 6 / 2 | 9 / 1 | 2 / 7 | 10 / 1 |
-| 14 | 7 / 2 | 10 / 1 | 3 / 6 | 11 / 1 |
-| 15 | 8 / 2 | 11 / 1 | 4 / 4 | 12 / 1 |
-| 16 | 9 / 1 | 12 / 1 | 5 / 4 | 12 / 1 |
-| 17 | 10 / 1 | 12 / 0 | 6 / 4 | 13 / 1 |
-| 18 | 11 / 1 | 13 / 0 | 7 / 4 | 14 / 1 |
-| 19 | 11 / 1 | 13 / 0 | 8 / 3 | 14 / 1 |
-| 20 | 12 / 1 | 14 / 0 | 9 / 3 | 15 / 1 |
+| N | tt, −40 °C | tt, 25 °C | tt, 125 °C | ss, −40 °C | ss, 125 °C | ff, −40 °C | ff, 125 °C |
+|---|---|---|---|---|---|---|---|
+| 10 | 3 / 8 | 3 / 8 | 2 / 8 | 7 / 3 | 6 / 2 | 0 / 14 | 0 / 14 |
+| 11 | 5 / 5 | 4 / 6 | 3 / 6 | 8 / 3 | 7 / 2 | 0 / 13 | 0 / 13 |
+| 12 | 6 / 5 | 5 / 6 | 4 / 5 | 9 / 2 | 8 / 2 | 1 / 14 | 0 / 11 |
+| 13 | 7 / 5 | 6 / 4 | 5 / 5 | 10 / 2 | 9 / 2 | 2 / 12 | 0 / 10 |
+| 14 | 8 / 4 | 7 / 4 | 6 / 4 | 11 / 2 | 10 / 1 | 3 / 11 | 1 / 9 |
+| 15 | 9 / 3 | 8 / 4 | 7 / 4 | 12 / 2 | 11 / 1 | 4 / 8 | 2 / 8 |
+| 16 | 10 / 3 | 9 / 3 | 8 / 4 | 12 / 1 | 12 / 1 | 5 / 8 | 3 / 7 |
+| 17 | 10 / 3 | 10 / 3 | 9 / 3 | 13 / 2 | 12 / 1 | 6 / 8 | 4 / 7 |
+| 18 | 11 / 3 | 11 / 3 | 10 / 2 | 14 / 2 | 13 / 0 | 7 / 8 | 5 / 6 |
+| 19 | 12 / 2 | 11 / 2 | 11 / 2 | 14 / 2 | 13 / 0 | 8 / 6 | 6 / 6 |
+| 20 | 13 / 2 | 12 / 2 | 11 / 2 | 15 / 0 | 14 / 0 | 9 / 6 | 7 / 5 |
 
-The bands come from the search on the ring frequencies at V_mid that bench interp printed at 5.0 GHz (V_mid 0.3511 V at tt, 0.3339 V at ss, 0.3681 V at ff and 0.3332 V at ss and −40 °C). Every run of bench interp below found the band that this table gives.
+The bands come from the search on the ring frequencies at V_mid that bench interp printed in `make interp-sweep`, at each corner's own temperature and again with `--at temp=-40` and `--at temp=125`. The band search loads every band with setting 14 whatever the table gives, so these bands hold for every table.
 
 ## Fine steps
 
-Bench interp (schematic, no mismatch) gives these fine steps over 1/(32 f_out) and bus edges with the ring stage and band elements scaled by 1.75 and the refit table. The rows fine_step_low and fine_step_high hold 2.5 and 5.0 GHz, and fine_step_load_low and fine_step_load_high hold 4.0 GHz.
+Bench interp (schematic, no mismatch) gives these fine steps over 1/(32 f_out) and bus edges with the ring stage and band elements scaled by 1.75 and the four-bit table of attempt 5. The rows fine_step_low and fine_step_high hold 2.5 and 5.0 GHz, and fine_step_load_low and fine_step_load_high hold 4.0 GHz.
 
 | Corner | f_out | Band | Setting | Steps | Edge (phase spacings) | Reading errors | sim_cpu_min |
 |---|---|---|---|---|---|---|---|
-| tt | 2.5 GHz | 3 | 4 | 0.891 to 1.059 | 2.12 | −0.02 to +0.48 LSB | 1.96 |
-| tt | 4.0 GHz | 9 | 1 | 0.868 to 1.175 | 1.70 | −0.29 to +0.21 LSB | 1.54 |
-| tt | 5.0 GHz | 12 | 1 | 0.945 to 1.073 | 1.91 | −1.07 to −0.17 LSB | 1.58 |
-| ss | 2.5 GHz | 6 | 1 | 0.879 to 1.186 | 1.73 | −0.09 to +0.41 LSB | 1.86 |
-| ss | 4.0 GHz | 12 | 1 | 0.940 to 1.088 | 2.30 | −0.09 to +0.61 LSB | 1.67 |
-| ss | 5.0 GHz | 14 | 0 | 0.928 to 1.125 | 1.81 | −0.19 to +0.71 LSB | 1.40 |
-| ff | 2.5 GHz | 0 | 7 | 0.858 to 1.092 | 1.93 | −0.45 to +0.45 LSB | 1.93 |
-| ff | 4.0 GHz | 5 | 4 | 0.883 to 1.061 | 2.04 | +0.12 to +0.82 LSB | 1.90 |
-| ff | 5.0 GHz | 9 | 3 | 0.895 to 1.056 | 2.06 | −0.04 to +0.66 LSB | 2.02 |
-| ss, −40 °C | 2.5 GHz | 7 | 1 | 0.843 to 1.116 | 1.63 | −0.14 to +0.36 LSB | 1.88 |
-| ss, −40 °C | 5.0 GHz | 15 | 1 | 0.907 to 1.102 | 2.34 | −1.30 to −0.40 LSB | 1.27 |
+| tt | 2.5 GHz | 3 | 8 | 0.890 to 1.059 | 2.13 | −0.02 to +0.48 LSB | 2.82 |
+| tt | 4.0 GHz | 9 | 3 | 0.922 to 1.078 | 1.88 | −0.29 to +0.21 LSB | 3.01 |
+| tt | 5.0 GHz | 12 | 2 | 0.948 to 1.060 | 1.94 | −0.97 to −0.07 LSB | 1.93 |
+| ss | 2.5 GHz | 6 | 2 | 0.884 to 1.181 | 1.74 | −0.09 to +0.41 LSB | 3.14 |
+| ss | 4.0 GHz | 12 | 1 | 0.948 to 1.075 | 1.94 | −1.09 to −0.39 LSB | 2.97 |
+| ss | 5.0 GHz | 14 | 0 | 0.938 to 1.119 | 1.83 | −0.19 to +0.71 LSB | 1.49 |
+| ff | 2.5 GHz | 0 | 14 | 0.860 to 1.090 | 1.94 | −0.45 to +0.45 LSB | 3.59 |
+| ff | 4.0 GHz | 5 | 8 | 0.883 to 1.061 | 2.05 | +0.12 to +0.82 LSB | 3.38 |
+| ff | 5.0 GHz | 9 | 6 | 0.895 to 1.056 | 2.08 | −0.04 to +0.66 LSB | 2.54 |
+| ss, −40 °C | 2.5 GHz | 7 | 3 | 0.905 to 1.135 | 1.70 | −1.14 to −0.64 LSB | 2.97 |
+| ss, −40 °C | 5.0 GHz | 15 | 0 | 0.899 to 1.110 | 1.72 | −1.30 to −0.40 LSB | 1.58 |
+
+These runs shared the machine with other simulations, so their CPU times are higher than those of a run alone.
 
 The reading errors are those of the four known delays of the bench, each a reading less the zero reading against the delay from ph0 to the reference edge. Each reading and the zero are the floor of a sampling instant, so a difference within ±1 LSB is quantisation. The rows at ss and −40 °C (0.665 V, passives +20%, the ss_cold crossing of `make crossings`) are fine_step_cold_low and fine_step_cold_high. The first cut had steps up to 1.325 and 1.250 there.
 
-The tightest points are ss at 2.5 GHz, 0.014 under the upper limit, and tt at 4.0 GHz, 0.025 under it. Setting 2 at ss and 2.5 GHz gave 0.921 to 1.052 at 2.2 spacings with the first-cut ring, but a DNL of 0.794 LSB on seed 1 of bench interp_mismatch, against 0.670 with setting 1, so the table takes the shorter edge. The project rows fine_step_load_low and fine_step_load_high hold N = 16 (4.0 GHz), where tt moves from setting 2 to 1 and runs the shortest edge of its new setting. At ss the table moves from setting 1 to 0 between N = 16 and 17, so ss runs the longest edge of setting 1 at N = 16.
+The tightest point is ss at 2.5 GHz, 0.019 under the upper limit. A load of 7.4 fF there gave 0.921 to 1.052 at 2.2 spacings with the first-cut ring, but a DNL of 0.794 LSB on seed 1 of bench interp_mismatch, against 0.670 with 3.7 fF, so the table keeps the shorter edge. The project rows fine_step_load_low and fine_step_load_high hold N = 16 (4.0 GHz), where tt at 25 °C took the shortest edge of the three-bit table and ss the longest. With attempt 5, ss there takes the 1.85 fF step and tt 5.55 fF.
 
 Bench interp drives the monitor from pulse sources and not from the ring, so its figures depend on the corner, temperature, f_out and setting alone. The runs with the first-cut ring gave the same steps wherever a corner and frequency kept their setting.
 
@@ -87,9 +89,9 @@ The plot below shows the step of every code at tt. It was drawn from runs with t
 
 ## Fine steps over N
 
-`make -j3 interp-sweep` runs bench interp at every N from 10 to 20 (f_out = N × 250 MHz) at tt, ss and ff, each at −40 °C and at 125 °C with the corner's own supply and passives, and keeps each printout in build/interp-sweep. Each run pins its temperature with `--at temp=`, because the target's command would otherwise add a −40 °C run for the cold rows to every one. `make sweep-tables` reads the printouts of this sweep and of the DNL sweep and writes them to doc/monitor_sweep.csv and doc/monitor_dnl_sweep.csv.
+`make -j3 interp-sweep` runs bench interp at every N from 10 to 20 (f_out = N × 250 MHz) at tt, ss and ff, each at −40 °C and at 125 °C with the corner's own supply and passives, and keeps each printout in build/interp-sweep. Each run pins its temperature with `--at temp=`, because the target's command would otherwise add a −40 °C run for the cold rows to every one. `make sweep-tables` reads the printouts of this sweep and of the DNL sweep and writes them to doc/monitor_sweep.csv and doc/monitor_dnl_sweep.csv. The sweep ran with the three-bit table of attempt 4 (3.7 fF a step). The points that attempt 5 moved were rerun, and the section "Finer load step" gives them.
 
-The tables below come from that sweep (bench interp, schematic, no mismatch, scaled ring, the product's load table). Each gives the band that the search found, the load setting, the smallest and largest fine step over 1/(32 f_out), the bus edge in phase spacings (the printed slew over 1/(8 f_out)) and the errors of the four known delays. A step below 0.8 or above 1.2 misses ±20% and is marked. The 66 runs took 217.2 CPU-minutes of simulation. They shared the machine with other simulations, so a run took 1.9 to 4.6 CPU-minutes, more than the figures under "CPU time".
+The tables below come from that sweep (bench interp, schematic, no mismatch, scaled ring, the three-bit table of attempt 4). Each gives the band that the search found, the load setting, the smallest and largest fine step over 1/(32 f_out), the bus edge in phase spacings (the printed slew over 1/(8 f_out)) and the errors of the four known delays. A step below 0.8 or above 1.2 misses ±20% and is marked. The 66 runs took 217.2 CPU-minutes of simulation. They shared the machine with other simulations, so a run took 1.9 to 4.6 CPU-minutes, more than the figures under "CPU time".
 
 ### tt, −40 °C
 
@@ -199,6 +201,8 @@ With the first-cut ring a first sweep with setting 0 at ss and 4.0 GHz gave 1.20
 
 ## Refit to the scaled ring
 
+This section and the next one give settings of the three-bit table of attempts 0 to 4, in steps of 3.7 fF.
+
 Scaling the ring stage and band elements by 1.75 moved the top bands up more than the bottom ones, so the search now reaches many N up to two bands lower than with the first-cut ring (5.0 GHz in band 12 in place of 14 at tt, and in 14 in place of 15 at ss). With the table of attempt 2 below, ss then took setting 1 from N = 17 to 20 in place of 0. At 5.0 GHz that gave a bus edge of 2.70 spacings, and the zero-mode pulse was lost in the replica bus. Bench interp at ss and 5.0 GHz read every known delay 10.09 to 10.59 LSB low with steps of 0.861 to 1.100 (sim_cpu_min 1.45), and bench loop at ss read monitor_accuracy 12.81 LSB (doc/failures/monitor-zero-runt.md).
 
 Because bench interp drives the monitor from pulse sources, a setting that gave good steps at one corner and frequency with the first-cut ring gives them again with the scaled ring. The refit therefore keeps each corner's setting at each N where one table on the index can hold them all, and it changes three things.
@@ -219,7 +223,7 @@ The steps stay within ±20% at every one of these edges, so only the zero-mode p
 
 At ss and −40 °C attempt 3 gave setting 1 at 4.75 and 5.0 GHz, where attempt 2 gave 0. Row fine_step_cold holds 5.0 GHz, where setting 1 gives 0.907 to 1.102 at 2.34 spacings and setting 0 gives 0.888 to 1.127 at 1.70, and the readings are within 1.30 LSB with either setting. The product (attempt 4) gives setting 0 there again, because band 15 at N = 20 is also where a hot die lands with the wire load doubled. At 4.75 GHz the refit table gives 0.929 to 1.095 there (band 14, 2.25 spacings, readings −0.64 to −0.14 LSB, sim_cpu_min 1.89), and at 4.5 GHz setting 1, forced before the table was refit and the same as the table's, gave 0.927 to 1.085 (band 14, 2.17 spacings, readings −1.59 to −1.09 LSB, sim_cpu_min 2.01). At 4.0 and 4.25 GHz the setting did not change, and those points were not rerun.
 
-tt at −40 °C and 3.5 GHz, which signoff/pending lists, now reaches band 8 (index 12) and keeps setting 1, with the same steps as before, 0.793 to 1.247 (1.58 spacings, readings −0.23 to +0.27 LSB, sim_cpu_min 2.18). ss at 2.5 GHz (band 6) and tt at 4.0 GHz (band 9) share index 12. More load there from N = 14 up would mend the cold point but also move tt at 4.0 GHz, which rows fine_step_load_low and fine_step_load_high hold, to setting 2, and that was not tried.
+tt at −40 °C and 3.5 GHz now reaches band 8 (index 12) and keeps setting 1, with the same steps as before, 0.793 to 1.247 (1.58 spacings, readings −0.23 to +0.27 LSB, sim_cpu_min 2.18). ss at 2.5 GHz (band 6) and tt at 4.0 GHz (band 9) share index 12. More load there from N = 14 up would mend the cold point but also move tt at 4.0 GHz, which rows fine_step_load_low and fine_step_load_high hold, to setting 2, and that was not tried. Attempt 5 gives that band and N an entry of its own (section "Finer load step").
 
 ## Load table at 4.0 GHz and at −40 °C
 
@@ -250,7 +254,7 @@ The DNL at 4.0 GHz was run to see what the longer edge costs, although row dnl h
 | Missing codes | 0 | 0 |
 | sim_cpu_min | 6.02 | 5.26 |
 
-With the scaled ring and the refit table bench interp_mismatch at ss and 4.0 GHz again gave a DNL of 0.846 LSB (band 12, setting 1, INL 0.735 LSB, slew 72.1 ps, sim_cpu_min 5.96). Both settings miss 0.75 LSB at 4.0 GHz, setting 0 through its uneven steps and setting 1 through its longer edge, so setting 1 costs 0.018 LSB there. A load between the two (about half of ld0's 3.7 fF) would put the edge near 2.0 spacings, between the two causes, but the load bits have no such step. No row holds the DNL at 4.0 GHz, and signoff/pending lists it.
+With the scaled ring and the refit table bench interp_mismatch at ss and 4.0 GHz again gave a DNL of 0.846 LSB (band 12, setting 1, INL 0.735 LSB, slew 72.1 ps, sim_cpu_min 5.96). Both settings miss 0.75 LSB at 4.0 GHz, setting 0 through its uneven steps and setting 1 through its longer edge, so setting 1 costs 0.018 LSB there. A load between the two (about half of the 3.7 fF step) would put the edge near 2.0 spacings, between the two causes, but the three load bits had no such step. Attempt 5 adds it, and the DNL there falls to 0.683 LSB (section "Finer load step").
 
 ### At −40 °C
 
@@ -282,7 +286,7 @@ At ss and −40 °C the search reaches index 22 and 23 from 4.0 to 4.5 GHz (band
 | 4.5 GHz | 15 | 1 (forced) | 0.927 to 1.085 | 2.17 | 1.75 |
 | 4.0 GHz | 14 | 1 (table) | 0.959 to 1.059 | 2.03 | 1.63 |
 
-At 4.75 and 5.0 GHz (index 21 and 20) setting 0 stays, with 1.177 and 1.127. tt at −40 °C and 3.5 GHz is still out, 0.793 to 1.247. Its band 9 at N = 14 lies between the bands of tt (8) and ss (11) at their own temperatures, so the table can't tell a cold tt die there from a slower corner at the hot end, which needs less load. signoff/pending lists that point.
+At 4.75 and 5.0 GHz (index 21 and 20) setting 0 stays, with 1.177 and 1.127. tt at −40 °C and 3.5 GHz is still out, 0.793 to 1.247. Its band 9 at N = 14 lies between the bands of tt (8) and ss (11) at their own temperatures, so the table can't tell a cold tt die there from a slower corner at the hot end, which needs less load.
 
 | Attempt | Table | Figures | Outcome |
 |---|---|---|---|
@@ -290,7 +294,125 @@ At 4.75 and 5.0 GHz (index 21 and 20) setting 0 stays, with 1.177 and 1.127. tt 
 | 1 | Setting 0 needs band 14 or above | ss, 4.0 GHz: 0.940 to 1.088, DNL 0.846 LSB (0.828 with setting 0) | fine_step_load_high met; ss at −40 °C, 4.0 to 4.5 GHz, 1.232 to 1.358 |
 | 2 | Attempt 1, and setting 1 above index 21 | ss at −40 °C, 4.0 to 4.5 GHz: 0.927 to 1.085 | ss at −40 °C mended; tt at −40 °C, 3.5 GHz, 1.247 |
 | 3 | Refit to the scaled ring: setting 0 from N = 17 at index 17 or 18, settings 1 to 4 from indices 12, 9, 7 and 3 | sweep at tt, ss and ff: 0.858 to 1.186, readings within 1.14 LSB; ss at −40 °C: 0.843 to 1.116 | every row met; monitor_accuracy 0.47 LSB at ss; with the wire load doubled, ss at 5.0 GHz lands in band 15, setting 1, and loses its zero (monitor 12.0 LSB, DNL 1.087 LSB) |
-| 4 | Attempt 3, and setting 0 for band 15 at N = 20 (the product) | ss at 5.0 GHz, 0.30 fF: 0.970 to 1.056, readings within 0.59 LSB; ss at −40 °C, 5.0 GHz, 0.15 fF: 0.888 to 1.127 | the doubled-load points of attempt 3 mended (doc/wire_load_study.md) |
+| 4 | Attempt 3, and setting 0 for band 15 at N = 20 | ss at 5.0 GHz, 0.30 fF: 0.970 to 1.056, readings within 0.59 LSB; ss at −40 °C, 5.0 GHz, 0.15 fF: 0.888 to 1.127 | the doubled-load points of attempt 3 mended (doc/wire_load_study.md) |
+| 5 | A fourth load bit of 1.85 fF and an entry for each band and N, set from the sweeps at −40 and 125 °C (the product) | ss, 4.0 GHz: DNL 0.683 LSB, 0.948 to 1.075; tt at −40 °C, 3.5 GHz: 0.902 to 1.089; DNL at ss 0.671 to 0.716 LSB over N = 10 to 20; steps 0.855 to 1.181 at 1.68 to 2.31 spacings where the table moved | both points mended, with the DNL misses at ss from 3.5 to 4.25 GHz and the long edges at 125 °C that the sweeps found (section "Finer load step") |
+
+## Finer load step
+
+Attempt 5 adds a fourth load bit of 1.85 fF below the other three and sets the table one band and N at a time. With attempt 4 two points missed the specification between the rows. At ss and 4.0 GHz the DNL was 0.846 LSB with setting 1 of the three-bit table (3.7 fF, 2.31 spacings) and 0.828 with setting 0 (1.70 spacings), with no load between. At tt, −40 °C and 3.5 GHz the steps reached 1.247 (band 8, 3.7 fF, 1.58 spacings).
+
+### Evaluation
+
+Before the bit was built, the capacitor on `ld0` in interp and refpath was changed in the working copy to the load under test, with its 6-fin switch, and the setting was forced with `--at load_setting=1`, so that this capacitor alone loaded every bus. The 7.4 fF run used the schematic of attempt 4 with setting 2 forced. Every run is on the schematic, and its band is the one that the search found.
+
+| Run | Band | Load | Steps | Edge (spacings) | Reading errors | DNL / INL (20 seeds) | sim_cpu_min |
+|---|---|---|---|---|---|---|---|
+| interp_mismatch, ss, 125 °C, 4.0 GHz | 12 | 1.85 fF | | 1.92 | | 0.674 / 0.572 LSB | 9.41 |
+| interp, ss, 125 °C, 4.0 GHz | 12 | 1.85 fF | 0.961 to 1.071 | 1.91 | −0.09 to +0.61 LSB | | 2.90 |
+| interp, ss, −40 °C, 4.0 GHz | 12 | 1.85 fF | 0.927 to 1.138 | 1.73 | −0.48 to +0.02 LSB | | 2.99 |
+| interp, tt, −40 °C, 3.5 GHz | 8 | 5.55 fF | 0.859 to 1.194 | 1.68 | −0.93 to −0.23 LSB | | 3.71 |
+| interp, tt, −40 °C, 3.5 GHz | 8 | 7.4 fF | 0.899 to 1.097 | 1.80 | −0.23 to +0.27 LSB | | 3.54 |
+| interp, ss, 125 °C, 3.0 GHz | 8 | 5.55 fF | 0.951 to 1.068 | 2.22 | −0.79 to +0.11 LSB | | 3.18 |
+
+At ss and 4.0 GHz the 1.85 fF step puts the edge between the two causes of DNL and meets 0.75 LSB by 0.076, with each seed at 0.42 to 0.67 LSB and the input crossings alone at 0.284 LSB. The cold ss die lands in the same band and N and keeps its steps. At tt, −40 °C and 3.5 GHz, 5.55 fF meets the steps by only 0.006, and 7.4 fF by 0.103. ss at 3.0 GHz was meant as a hot point of the same index as the cold tt point, but it lands in band 8 at N = 12 (index 14), not index 12. The points that share index 12 with the cold tt point are ss at 2.5 GHz (band 6, N = 10), tt at 4.0 GHz (band 9, N = 16) and tt at 125 °C at 4.5 and 5.0 GHz (bands 10 and 11), and none of them shares its band and N. A table with one entry for each band and N can therefore give the cold point 7.4 fF without moving any other, and the finer step is needed for ss at 4.0 GHz.
+
+### Sweep at −40 and 125 °C
+
+`make interp-sweep` at tt, ss and ff with `--at temp=-40` and `--at temp=125`, and bench interp_mismatch at ss at every N, were run on attempt 4. Beside the cold tt point they found these misses.
+
+- ff at 125 °C and 4.0 GHz (band 3, 25.9 fF): bench interp first stopped because summing node 9 did not cross its complement in the period that it reads. Its rising crossing fell 0.04 ps before that period and the next one 0.01 ps past its end, so the bench, and not the circuit, failed. `clamon.monitor.decision_instants` now looks an eighth of a period past the end for a crossing, as bench interp_mismatch already did, and the rerun gave 0.894 to 1.072. The steps of the other 65 runs, recomputed from their waveforms, did not change. The same load forced on the schematic of attempt 5 gave 0.895 to 1.071 at 3.42 spacings (sim_cpu_min 2.66).
+- DNL at ss from N = 14 to 17 (table below).
+
+Every other run met ±20%, but the edges spread from 1.58 to 3.59 spacings: 1.58 to 1.71 for tt at −40 °C from 2.75 to 4.5 GHz, 1.63 and 1.68 for ss at −40 °C at 2.5 and 2.75 GHz, 2.38 to 2.68 for tt at 125 °C from 2.75 to 3.5 GHz, and 2.43 to 3.59 for ff at 125 °C from 2.75 GHz up.
+
+| N | f_out (GHz) | Band | Load | DNL | INL | Inputs alone | Slew | sim_cpu_min |
+|---|---|---|---|---|---|---|---|---|
+| 10 | 2.50 | 6 | 3.7 fF | 0.677 | 0.559 | 0.297 | 86.9 ps | 8.30 |
+| 11 | 2.75 | 7 | 3.7 fF | 0.680 | 0.557 | 0.328 | 82.8 ps | 8.15 |
+| 12 | 3.00 | 8 | 3.7 fF | 0.696 | 0.592 | 0.321 | 80.0 ps | 8.04 |
+| 13 | 3.25 | 9 | 3.7 fF | 0.715 | 0.632 | 0.283 | 77.5 ps | 7.90 |
+| 14 | 3.50 | 10 | 3.7 fF | 0.752 | 0.677 | 0.235 | 75.4 ps | 7.75 |
+| 15 | 3.75 | 11 | 3.7 fF | 0.803 | 0.712 | 0.228 | 73.6 ps | 7.94 |
+| 16 | 4.00 | 12 | 3.7 fF | 0.846 | 0.735 | 0.247 | 72.1 ps | 6.23 |
+| 17 | 4.25 | 12 | none | 0.766 | 0.539 | 0.534 | 50.8 ps | 6.22 |
+| 18 | 4.50 | 13 | none | 0.716 | 0.544 | 0.457 | 48.8 ps | 6.13 |
+| 19 | 4.75 | 13 | none | 0.692 | 0.545 | 0.387 | 47.0 ps | 6.81 |
+| 20 | 5.00 | 14 | none | 0.682 | 0.549 | 0.327 | 45.4 ps | 6.64 |
+
+All figures are in LSB except the slew, and every run had zero missing codes. With 3.7 fF the DNL grows with the edge and passes 0.75 LSB at 2.11 spacings (N = 14). Without load at N = 17 the edge is 1.73 spacings and the uneven steps of the input crossings take the DNL over.
+
+### Table
+
+The four-bit table starts as twice the three-bit one and changes these entries.
+
+- ss at 125 °C from N = 14 to 17 (bands 10, 11, 12 and 12) takes 1.85 fF, where 3.7 fF or none missed the DNL.
+- Cold dies with short edges take more load: tt at −40 °C from N = 11 to 18 (bands 5 to 11), tt at 25 °C from N = 16 to 18 (bands 9 to 11, two of them shared with the cold die), and ss at −40 °C at N = 10 and 11 (bands 7 and 8).
+- Hot dies with long edges take less: tt at 125 °C at N = 11 to 14 and 17, ff at 125 °C at every N from 11, and ff at −40 °C at N = 13 and 14.
+- The entries between ff at −40 and 125 °C take a setting between theirs.
+
+For ff and tt at 125 °C the edges of the sweep fit a time proportional to the load plus about 6 fF, which set those entries in one pass. Bench interp with the table (schematic) gave the following at every changed point of the sweep and at the rows' frequencies.
+
+| Corner | f_out | Band | Setting | Steps | Edge (spacings) | Reading errors | sim_cpu_min |
+|---|---|---|---|---|---|---|---|
+| ff, −40 °C | 2.5 GHz | 0 | 14 | 0.860 to 1.090 | 1.94 | −0.45 to +0.45 LSB | 3.59 |
+| ff, −40 °C | 2.75 GHz | 0 | 13 | 0.868 to 1.079 | 2.00 | −0.59 to +0.31 LSB | 4.70 |
+| ff, −40 °C | 3.25 GHz | 2 | 12 | 0.868 to 1.065 | 2.19 | +0.23 to +0.93 LSB | 4.27 |
+| ff, −40 °C | 3.5 GHz | 3 | 11 | 0.869 to 1.065 | 2.19 | −0.11 to +0.39 LSB | 4.40 |
+| ff, −40 °C | 4.0 GHz | 5 | 8 | 0.883 to 1.061 | 2.05 | +0.12 to +0.82 LSB | 3.38 |
+| ff, −40 °C | 5.0 GHz | 9 | 6 | 0.895 to 1.056 | 2.08 | −0.04 to +0.66 LSB | 2.54 |
+| ff, 125 °C | 2.75 GHz | 0 | 13 | 0.856 to 1.077 | 2.31 | +0.05 to +0.55 LSB | 3.37 |
+| ff, 125 °C | 3.0 GHz | 0 | 11 | 0.862 to 1.072 | 2.23 | +0.02 to +0.52 LSB | 2.56 |
+| ff, 125 °C | 3.25 GHz | 0 | 10 | 0.863 to 1.069 | 2.26 | −0.52 to +0.38 LSB | 2.57 |
+| ff, 125 °C | 3.5 GHz | 1 | 9 | 0.866 to 1.069 | 2.25 | +0.35 to +1.25 LSB | 2.60 |
+| ff, 125 °C | 3.75 GHz | 2 | 8 | 0.870 to 1.068 | 2.24 | +0.21 to +0.91 LSB | 2.73 |
+| ff, 125 °C | 4.0 GHz | 3 | 7 | 0.881 to 1.065 | 2.16 | −0.12 to +0.38 LSB | 2.34 |
+| ff, 125 °C | 4.25 GHz | 4 | 7 | 0.873 to 1.067 | 2.27 | −0.16 to +0.34 LSB | 1.93 |
+| ff, 125 °C | 4.5 GHz | 5 | 6 | 0.884 to 1.064 | 2.20 | −0.19 to +0.31 LSB | 2.41 |
+| ff, 125 °C | 4.75 GHz | 6 | 6 | 0.875 to 1.067 | 2.30 | −0.23 to +0.27 LSB | 2.34 |
+| ff, 125 °C | 5.0 GHz | 7 | 5 | 0.893 to 1.058 | 2.18 | +0.14 to +1.04 LSB | 1.53 |
+| ss, −40 °C | 2.5 GHz | 7 | 3 | 0.905 to 1.135 | 1.70 | −1.14 to −0.64 LSB | 2.97 |
+| ss, −40 °C | 2.75 GHz | 8 | 3 | 0.934 to 1.072 | 1.81 | −1.20 to −0.70 LSB | 3.75 |
+| ss, −40 °C | 4.0 GHz | 12 | 1 | 0.940 to 1.150 | 1.75 | −1.48 to −0.98 LSB | 2.94 |
+| ss, −40 °C | 5.0 GHz | 15 | 0 | 0.899 to 1.110 | 1.72 | −1.30 to −0.40 LSB | 1.58 |
+| ss, 125 °C | 2.5 GHz | 6 | 2 | 0.884 to 1.181 | 1.74 | −0.09 to +0.41 LSB | 3.14 |
+| ss, 125 °C | 3.5 GHz | 10 | 1 | 0.930 to 1.154 | 1.81 | −0.29 to +0.21 LSB | 2.74 |
+| ss, 125 °C | 3.75 GHz | 11 | 1 | 0.945 to 1.117 | 1.87 | −0.94 to −0.04 LSB | 2.37 |
+| ss, 125 °C | 4.0 GHz | 12 | 1 | 0.948 to 1.075 | 1.94 | −1.09 to −0.39 LSB | 2.97 |
+| ss, 125 °C | 4.25 GHz | 12 | 1 | 0.956 to 1.036 | 2.02 | −0.44 to +0.06 LSB | 2.02 |
+| ss, 125 °C | 5.0 GHz | 14 | 0 | 0.938 to 1.119 | 1.83 | −0.19 to +0.71 LSB | 1.49 |
+| tt, −40 °C | 2.5 GHz | 3 | 8 | 0.900 to 1.054 | 2.01 | −0.04 to +0.46 LSB | 2.63 |
+| tt, −40 °C | 2.75 GHz | 5 | 5 | 0.855 to 1.148 | 1.68 | −0.79 to −0.09 LSB | 4.11 |
+| tt, −40 °C | 3.0 GHz | 6 | 5 | 0.885 to 1.102 | 1.79 | −0.74 to +0.17 LSB | 3.33 |
+| tt, −40 °C | 3.25 GHz | 7 | 5 | 0.908 to 1.056 | 1.90 | −0.18 to +0.32 LSB | 3.59 |
+| tt, −40 °C | 3.5 GHz | 8 | 4 | 0.902 to 1.089 | 1.82 | −0.23 to +0.27 LSB | 3.72 |
+| tt, −40 °C | 3.75 GHz | 9 | 3 | 0.881 to 1.153 | 1.71 | −0.87 to +0.03 LSB | 3.29 |
+| tt, −40 °C | 4.0 GHz | 10 | 3 | 0.903 to 1.121 | 1.77 | −0.82 to +0.08 LSB | 3.08 |
+| tt, −40 °C | 4.25 GHz | 10 | 3 | 0.922 to 1.084 | 1.85 | −0.37 to +0.13 LSB | 2.36 |
+| tt, −40 °C | 4.5 GHz | 11 | 3 | 0.936 to 1.048 | 1.93 | −0.41 to +0.09 LSB | 3.13 |
+| tt, −40 °C | 5.0 GHz | 13 | 2 | 0.931 to 1.105 | 1.82 | −0.50 to 0.00 LSB | 1.75 |
+| tt, 25 °C | 2.5 GHz | 3 | 8 | 0.890 to 1.059 | 2.13 | −0.02 to +0.48 LSB | 2.82 |
+| tt, 25 °C | 4.0 GHz | 9 | 3 | 0.922 to 1.078 | 1.88 | −0.29 to +0.21 LSB | 3.01 |
+| tt, 25 °C | 4.25 GHz | 10 | 3 | 0.937 to 1.039 | 1.97 | −1.04 to −0.34 LSB | 2.39 |
+| tt, 25 °C | 4.5 GHz | 11 | 3 | 0.943 to 1.043 | 2.05 | −0.88 to +0.02 LSB | 3.04 |
+| tt, 25 °C | 5.0 GHz | 12 | 2 | 0.948 to 1.060 | 1.94 | −0.97 to −0.07 LSB | 1.93 |
+| tt, 125 °C | 2.75 GHz | 3 | 6 | 0.901 to 1.057 | 2.12 | −0.03 to +0.47 LSB | 3.65 |
+| tt, 125 °C | 3.0 GHz | 4 | 5 | 0.909 to 1.048 | 2.06 | −0.07 to +0.42 LSB | 2.91 |
+| tt, 125 °C | 3.25 GHz | 5 | 5 | 0.906 to 1.056 | 2.18 | −0.12 to +0.38 LSB | 3.32 |
+| tt, 125 °C | 3.5 GHz | 6 | 4 | 0.921 to 1.042 | 2.09 | −0.16 to +0.34 LSB | 2.96 |
+| tt, 125 °C | 4.25 GHz | 9 | 3 | 0.937 to 1.041 | 2.11 | −0.78 to +0.12 LSB | 1.90 |
+
+Every run meets ±20%, and every edge lies between 1.68 and 2.31 spacings. The readings are within 1.48 LSB (ss at −40 °C and 4.0 GHz), as with attempt 4, where ss at −40 °C read up to 1.59 LSB off. Bench interp_mismatch at ss with the table (schematic, 20 seeds) gave these.
+
+| N | f_out (GHz) | Band | Setting | DNL | INL | Inputs alone | Slew | sim_cpu_min |
+|---|---|---|---|---|---|---|---|---|
+| 10 | 2.50 | 6 | 2 | 0.672 | 0.558 | 0.301 | 87.5 ps | 8.74 |
+| 14 | 3.50 | 10 | 1 | 0.675 | 0.555 | 0.316 | 65.0 ps | 7.46 |
+| 15 | 3.75 | 11 | 1 | 0.673 | 0.558 | 0.323 | 62.8 ps | 7.11 |
+| 16 | 4.00 | 12 | 1 | 0.683 | 0.582 | 0.309 | 61.0 ps | 9.11 |
+| 17 | 4.25 | 12 | 1 | 0.698 | 0.613 | 0.283 | 59.4 ps | 7.97 |
+| 20 | 5.00 | 14 | 0 | 0.671 | 0.560 | 0.286 | 45.9 ps | 8.75 |
+
+The points of the sweep that the table did not move keep their load and were not rerun, apart from the rows' frequencies above. Their steps with attempt 4 lie within ±20% and their edges between 1.70 and 2.30 spacings. The DNL at N = 11 to 13, 18 and 19 keeps its load as well (0.680 to 0.716 LSB with attempt 4, table above). Dies at temperatures between −40 and 125 °C land between the entries set here and were not run.
 
 ## Measuring the DNL
 
@@ -320,20 +442,20 @@ Run it with `signoff sim signoff/clamon.toml interp_mismatch`. The measurement c
 
 ## DNL results
 
-Bench interp_mismatch at ss on the schematic netlists, 20 seeds at each frequency, with the scaled ring and the refit table (`signoff sim signoff/clamon.toml interp_mismatch --corner ss`):
+Bench interp_mismatch at ss on the schematic netlists, 20 seeds at each frequency, with the scaled ring and the four-bit table of attempt 5 (`signoff sim signoff/clamon.toml interp_mismatch --corner ss`):
 
-| Figure | 2.5 GHz (band 6, setting 1) | 5.0 GHz (band 14, setting 0) |
+| Figure | 2.5 GHz (band 6, setting 2) | 5.0 GHz (band 14, setting 0) |
 |---|---|---|
-| DNL | 0.677 LSB | 0.682 LSB |
-| DNL a seed | 0.47 to 0.68 | 0.42 to 0.68 |
-| INL | 0.559 LSB | 0.549 LSB |
-| DNL of the input crossings alone | 0.297 LSB | 0.327 LSB |
+| DNL | 0.672 LSB | 0.671 LSB |
+| DNL a seed | 0.46 to 0.67 | 0.42 to 0.67 |
+| INL | 0.558 LSB | 0.560 LSB |
+| DNL of the input crossings alone | 0.301 LSB | 0.286 LSB |
 | Arbiter offsets (rms a seed) | 16.1 to 28.3 mV | 15.1 to 28.2 mV |
-| Slew at the arbiter inputs | 86.9 ps (1.74 spacings) | 45.4 ps (1.82 spacings) |
+| Slew at the arbiter inputs | 87.5 ps (1.75 spacings) | 45.9 ps (1.84 spacings) |
 | Missing codes | 0 | 0 |
-| sim_cpu_min | 5.76 | 5.57 |
+| sim_cpu_min | 8.74 | 8.75 |
 
-Row dnl is met at both frequencies, by 0.073 and 0.068 LSB. The settings are those of the first-cut ring at both frequencies, and the figures agree with its runs within 0.001 LSB. The stretch figure of 0.5 LSB is out of reach in this architecture. About 0.2 to 0.3 LSB of each seed comes from the fine-step pattern and the phase buffers, which the input crossings alone show, and the rest is the 21 mV of the arbiter's input pair over an edge of 1.7 to 1.8 spacings. Neither term can shrink much, because the edge can't be shorter than about 1.7 spacings without breaking the steps, and no device size lowers the input pair's offset.
+Row dnl is met at both frequencies, by 0.078 and 0.079 LSB. Both frequencies keep the load of the three-bit table (3.7 fF and none), and the 1.85 fF branch that is now off on every bus moved the DNL by 0.005 and 0.011 LSB against the runs of attempt 4 (0.677 and 0.682 LSB, sim_cpu_min 5.76 and 5.57). The CPU times of these runs are higher because they shared the machine with other simulations. The stretch figure of 0.5 LSB is out of reach in this architecture. About 0.2 to 0.3 LSB of each seed comes from the fine-step pattern and the phase buffers, which the input crossings alone show, and the rest is the 21 mV of the arbiter's input pair over an edge of 1.7 to 1.8 spacings. Neither term can shrink much, because the edge can't be shorter than about 1.7 spacings without breaking the steps, and no device size lowers the input pair's offset.
 
 ## DNL over N
 
@@ -367,7 +489,8 @@ Every figure below is from bench interp_mismatch at ss on the schematic netlists
 | 1 | Capacitive interpolator, one arbiter for each phase pair, load from N | 0.735 / 0.707 | 0.640 / 0.542 | 0.487 / 0.489 | 14.2 to 27.9 mV | 99.6 / 44.1 ps | 7.1 / 7.2 |
 | 2 | First-cut interpolator with the arbiters of attempt 1 | 1.09 to 1.83 / 0.98 to 2.09 a seed, seeds 1 to 10 | | 0.52 to 1.12 / 0.65 to 1.24 a seed | 40.0 to 99.3 mV | | stopped after 10 seeds |
 | 3 | Attempt 1 with a fixed bus capacitor chosen by hand for each corner | as attempt 1 at ss | | | | | |
-| 4 | Attempt 1 with three load bits from the band and N (the product) | 0.677 / 0.683 | 0.559 / 0.550 | 0.297 / 0.328 | 15.1 to 28.3 mV | 86.9 / 45.4 ps | 5.9 / 5.6 |
+| 4 | Attempt 1 with three load bits from the band and N | 0.677 / 0.683 | 0.559 / 0.550 | 0.297 / 0.328 | 15.1 to 28.3 mV | 86.9 / 45.4 ps | 5.9 / 5.6 |
+| 5 | Attempt 4 with a fourth load bit of 1.85 fF and an entry for each band and N (the product) | 0.672 / 0.671 | 0.558 / 0.560 | 0.301 / 0.286 | 15.1 to 28.3 mV | 87.5 / 45.9 ps | 8.7 / 8.7 |
 
 The first cut drove each summing node from its own weighted inverter pair, with 32 arbiters each sensing one node against its complement. It had four missing codes at 2.5 GHz and five at 5 GHz, and every seed missed 0.75 LSB at both frequencies (doc/failures/monitor-dnl-mismatch.md).
 
@@ -383,7 +506,9 @@ Attempt 2 kept the first-cut interpolators and took the arbiters of attempt 1. T
 
 Attempt 3 added an ideal capacitor on every phase bus, chosen by hand for each corner and frequency, and met ±20% at every corner (0.85 to 1.19 LSB) with loads from 0 to 26 fF. It showed that a load chosen for the corner mends the steps.
 
-Attempt 4 is the product. It replaces the two load bits by three binary ones of 3.7, 7.4 and 14.8 fF and chooses the setting from the band and N. The first build, with switches of 2, 4 and 8 fins, bent the bus edge and missed the steps at tt, 2.5 GHz and ff, 5.0 GHz (doc/failures/monitor-load-switch-size.md). A first table on the band alone gave ff at 3.75 GHz (band 5, setting 3) steps up to 1.174 at 1.68 spacings, while tt at 2.5 GHz (band 3, setting 3) had 1.81 spacings, which is why the table also takes N.
+Attempt 4 replaced the two load bits by three binary ones of 3.7, 7.4 and 14.8 fF and chose the setting from the band and N. The first build, with switches of 2, 4 and 8 fins, bent the bus edge and missed the steps at tt, 2.5 GHz and ff, 5.0 GHz (doc/failures/monitor-load-switch-size.md). A first table on the band alone gave ff at 3.75 GHz (band 5, setting 3) steps up to 1.174 at 1.68 spacings, while tt at 2.5 GHz (band 3, setting 3) had 1.81 spacings, which is why the table also takes N.
+
+Attempt 5 is the product. It adds a fourth bit of 1.85 fF and sets the load for each band and N, because the index of attempt 4 can't see temperature and its 3.7 fF step was too coarse for the DNL at ss between 3.5 and 4.25 GHz (section "Finer load step"). Its CPU times are those of a shared machine.
 
 ## Monitor accuracy in the loop
 

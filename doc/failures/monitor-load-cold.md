@@ -13,3 +13,5 @@ The load table estimates the speed of the phase buffers from the band that the s
 At ss the band search reaches index 22 and 23 from 4.0 to 4.5 GHz, above the 21 that ss at 125 °C, the slowest ring of the three corners, reaches. The table keeps setting 1 above index 21, which gives 0.927 to 1.085 at ss and −40 °C from 4.0 to 4.5 GHz (2.03 to 2.17 spacings) and changes no point of tt, ss or ff at their own temperatures. Setting 0 at ss from band 14 only, the change of monitor-load-index-4ghz.md, gives 1.067 and 1.043 at 3.5 and 3.75 GHz there.
 
 tt at −40 °C and 3.5 GHz is not mended. Its band 9 at N = 14 lies between the bands of tt (8) and ss (11) at their own temperatures, so a table on the band and N can't tell it from a slower corner at the hot end, which needs less load. A measure of the buffers' own speed, or of temperature, would be needed to choose its load, and signoff/pending lists the point.
+
+Attempt 5 of the load table adds a 1.85 fF load bit and gives each band and N its own entry, so the cold tt die at band 8 and N = 14, which no other corner or temperature of the sweeps reaches, takes 7.4 fF. Bench interp there gives 0.902 to 1.089 at 1.82 spacings (tt, −40 °C, 3.5 GHz, schematic).
