@@ -131,6 +131,7 @@ You run the bench with `signoff sim signoff/clamon.toml logic --corner tt`, or w
 | `acquire_timeout` | Dead pump: two time-outs, fail with the acquisition flag, never a lock |
 | `late_phase` | One ring phase 1.5 LSB late: lock, no repeated measurement, D within 0.5% |
 | `loss_and_relock` | vctrl stepped by −0.15 V while locked: loss flag, second band search, relock |
+| `zero_at_lock` | 206 ps path offset, ring table scaled so that the search ends in band 15 at 5% below N·f_ref at V_mid: zero state after the acquisition, PHASE within one code of the ring phase at the reference edge |
 | `n_write_locked` | N from 15 to 20 while locked: relock at 20, no count window over the mixed division |
 | `n_write_calibrating` | N written during the band search and again during the trim: lock at the last N |
 | `load_table` | Band override stepped over every band at N = 10, 16 and 20: `mon_load` equals `clamon.monitor.load_setting`; load overrides 10 and 5 reach the pins and read back from CTRL |
