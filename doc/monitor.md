@@ -83,7 +83,7 @@ The tightest point is ss at 2.5 GHz, 0.019 under the upper limit. A load of 7.4 
 
 Bench interp drives the monitor from pulse sources and not from the ring, so its figures depend on the corner, temperature, f_out and setting alone. The runs with the first-cut ring gave the same steps wherever a corner and frequency kept their setting.
 
-The plot below shows the step of every code at tt. It was drawn from runs with the first-cut ring, in which tt had the same settings at 2.5, 3.75 and 5.0 GHz as now. Draw it with `make fine-steps-plot` after `make bench BENCH=interp CORNER=tt`, which writes each run's steps to steps.csv in its run folder.
+The plot below shows the step of every code at tt at 2.5 and 5.0 GHz, from bench interp in the CI run of 598a0b2 (four-bit table). Draw it with `make fine-steps-plot` after `make bench BENCH=interp CORNER=tt`, which writes each run's steps to steps.csv in its run folder.
 
 ![Fine steps at tt](plots/fine_steps_tt.png)
 
@@ -518,9 +518,11 @@ The zero is taken as the product takes it. The logic stores the zero after the a
 
 | Corner | Band | Setting | monitor_error_lsb | Errors by cycle | sim_cpu_min |
 |---|---|---|---|---|---|
-| ss | 14 | 0 | 0.47 | −0.47 to +0.37 | 11.5 |
-| tt | | | 0.50 | | 13.0 |
-| ff | | | 0.72 | | 13.2 |
+| tt | 12 | 2 | 0.74 | −0.12 to +0.74 | 16.7 |
+| ss | 14 | 0 | 0.55 | −0.55 to +0.44 | 17.3 |
+| ff | 9 | 6 | 0.68 | −0.17 to +0.68 | 17.8 |
+
+These figures come from the CI run of 598a0b2 (bench loop, transistor schematic, zero taken in lock as above, the four-bit load table, whose settings at these bands put the same load on the buses as the three-bit table did). Row monitor_accuracy is met at every corner. Earlier runs, described below, took the same zero in the bench.
 
 These are transistor runs with the scaled ring. The ss run used the refit table, and every lock row of bench loop is met there as well (model_agreement 11.1%, loop_start 0.82 ppm, zero code 1). The tt and ff figures are those of doc/failures/ring-top-band-wire-load.md, made with the table of attempt 2, and were not rerun with the refit table. That note records neither their band nor their setting. At the bands that bench interp finds at N = 20 (12 at tt and 9 at ff) both tables give the same settings, 1 and 3. With the first-cut ring the monitor read 0.46, 0.52 and 0.87 LSB at ss, tt and ff, and with the scaled ring and the table of attempt 2 it read 12.81 LSB at ss, because the zero-mode pulse was lost (doc/failures/monitor-zero-runt.md). The first cut read 0.51, 1.84 and 0.70 LSB at tt, ss and ff. The landed monitor first read 3.54 LSB at ss, 2.3 to 3.5 LSB high in every cycle, because the zero-mode arbiter clock was cut short (doc/failures/monitor-zero-pulse.md). With the shorter reset pulse, bench interp at ss and 5.0 GHz reads the four known delays −0.19 to +0.71 LSB off.
 
