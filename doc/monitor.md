@@ -548,7 +548,12 @@ Adding the INL of 0.56 LSB under mismatch to the loop's 0.46 LSB gives 1.02 LSB 
 | interp_mismatch | make dnl-sweep, ss, 11 runs beside other simulations | 80.1 in all, 6.1 to 8.3 a run |
 | loop | one corner, N = 20 | 11.5 to 13.2 |
 | logic | cases around the plant, tt | 0.25 |
+| interp | CI run of 598a0b2, 12 runs of the rows | 1.7 to 4.0 a run |
+| interp_mismatch | CI run of 598a0b2, ss, 2.5, 3.25, 4.0 and 5.0 GHz | 9.0, 7.2, 6.8 and 8.6 |
+| loop | CI run of 598a0b2, one corner | 16.7 to 17.8 |
+| logic | CI run of 598a0b2 | 0.43 |
+
 
 ## Fault
 
-tests/faults/interp_weights.patch gives every interpolator's 3:1 node the weights of its 1:3 node (1 unit from the leading bus, 3 from the next). Phases 4i + 1 and 4i + 3 then cross together, after 4i + 2, and bench interp at tt and 2.5 GHz on a patched copy reads a largest step of 30.98 LSB (a backward step taken around the period), so it fails fine_step_high. fine_step_low still passes (0.892), because the backward step wraps. The fault entry in signoff/clamon.toml names fine_step_cold_high, the same figure at ss and −40 °C, which reruns two interp runs in place of six.
+tests/faults/interp_weights.patch gives every interpolator's 3:1 node the weights of its 1:3 node (1 unit from the leading bus, 3 from the next). Phases 4i + 1 and 4i + 3 then cross together, after 4i + 2, and bench interp at tt and 2.5 GHz on a patched copy reads a largest step of 30.98 LSB (a backward step taken around the period), so it fails fine_step_high. fine_step_low still passes (0.892), because the backward step wraps. The fault entry in signoff/clamon.toml names fine_step_cold_typical_high, the same figure at tt, −40 °C and 3.5 GHz, which reruns one interp run in place of six. In the CI run of 598a0b2 the patched copy read a largest step of 31.00 there and failed that row (4.7 CPU-minutes).
