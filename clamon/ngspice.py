@@ -9,6 +9,7 @@ import numpy as np
 from clamon import ROOT
 
 WIRE_LOAD = "0.15f"
+THREADS = re.compile(r"num_threads\s*=\s*(?!1\b)", re.I)
 PLACEHOLDER = re.compile(r"@([A-Z][A-Z0-9_]*)@")
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|"
                    r"timestep too small|no such command|^undefined parameter|unable to open|"
@@ -47,6 +48,12 @@ def deck(corner, title, body, levels=(), cwire=WIRE_LOAD, seed=None):
     them (signoff --at cwire_ring=0.30f).
     """
     lines = [f"* {title}"]
+    # One thread a run, ahead of any control section of the body. ngspice runs the device models on two
+    # OpenMP threads unless told otherwise, which cost a fifth more CPU for a third less wall time on a
+    # monitor deck measured alone, and signoff already fills every core with runs side by side.
+    lines += [".control", "set num_threads=1", ".endc"]
+    if THREADS.search(body):
+        raise ValueError(f"{title}: the deck sets num_threads to other than 1")
     if seed is not None:
         if not isinstance(seed, int) or seed < 1:
             raise ValueError(f"seed must be a positive integer, not {seed!r}")

@@ -42,3 +42,27 @@ def test_fill_fails_on_a_garbled_placeholder(tmp_path):
 def test_fill_fails_on_a_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         ngspice.fill(tmp_path / "none.spice", {})
+
+
+class _Corner:
+    header = "header.spice"
+    netlist = "cells.spice"
+
+
+def test_deck_runs_one_thread_before_the_body():
+    text = ngspice.deck(_Corner(), "bench", ".control\nrun\n.endc")
+    lines = text.splitlines()
+    assert lines[:4] == ["* bench", ".control", "set num_threads=1", ".endc"]
+    assert text.index("set num_threads=1") < text.index("run")
+
+
+def test_deck_fails_on_more_threads():
+    with pytest.raises(ValueError, match="num_threads"):
+        ngspice.deck(_Corner(), "bench", ".control\nset num_threads=2\nrun\n.endc")
+    with pytest.raises(ValueError, match="num_threads"):
+        ngspice.deck(_Corner(), "bench", ".control\nset num_threads = 12\nrun\n.endc")
+
+
+def test_deck_keeps_a_body_that_sets_one_thread():
+    text = ngspice.deck(_Corner(), "bench", ".control\nset num_threads=1\nrun\n.endc")
+    assert text.count("set num_threads=1") == 2
