@@ -16,11 +16,13 @@ export ABC_AREA = 1
 export SYNTH_OPERATIONS_ARGS = -extra-map $(FLOW_DIR)/lcu_ripple.v
 export REMOVE_ABC_BUFFERS = 1
 
-# Synthesise on the slow corner, and time and repair both extremes
+# Synthesise on the slow corner, and time and repair both extremes. OpenROAD reads copies of the two
+# corners' Liberty that flow/run.sh writes without the cells the platform does not use, which take most
+# of the time each stage spends parsing it.
 export CORNER = WC
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
-export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+export SLOW_LIB_FILES = $(addprefix $(WORK_HOME)/lib/,$(notdir $(WC_NLDM_LIB_FILES:.gz=)))
+export FAST_LIB_FILES = $(addprefix $(WORK_HOME)/lib/,$(notdir $(BC_NLDM_LIB_FILES:.gz=)))
 
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1

@@ -15,8 +15,20 @@ done
 rm -rf "$work"
 mkdir -p "$work"
 
-# Run the flow on one thread, first to the clock tree and then to the final GDS
+# Copy both corners' Liberty without the cells that the platform marks as not to be used
 echo "flow: stock flow on clamon_logic, log in $work/flow.log"
+variables=(DONT_USE_CELLS FILL_CELLS ADDER_MAP_FILE LATCH_MAP_FILE CLKGATE_MAP_FILE WC_NLDM_LIB_FILES BC_NLDM_LIB_FILES)
+{
+    make -s -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$root/$work" \
+        "${variables[@]/#/print-}" >"$work/platform.txt" &&
+    python3 flow/trim_liberty.py "$work/platform.txt" "$work/lib"
+} >>"$work/flow.log" 2>&1 || {
+    echo "flow: the Liberty copies failed, last lines of $work/flow.log:" >&2
+    tail -n 30 "$work/flow.log" >&2
+    exit 1
+}
+
+# Run the flow on one thread, first to the clock tree and then to the final GDS
 export TMPDIR=/tmp
 stage() {
     make -C "$work" -f "$FLOW_HOME/Makefile" \
