@@ -186,7 +186,7 @@ build/wire-study/%.txt: | netlists venv
 	  --out build/wire-study/$* > $@.part 2>&1; \
 	echo "exit $$?" >> $@.part; mv $@.part $@
 
-# Stock OpenROAD flow on the logic into build/flow (about 17 CPU-minutes), and a picture of its routed GDS
+# Stock OpenROAD flow on the logic into build/flow (about 12 CPU-minutes on a quiet machine), and a picture of its routed GDS
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 .PHONY: flow flow-plot
 flow:

@@ -77,7 +77,7 @@ A measurement with an invalid word, or whose differences spread by more than 5 c
 
 When the band found is 0 or 15, the trim's readings also tell whether the target can be reached inside the control window (0.15 V to VDD − 0.15 V). The reading at the preset nearer the edge is extrapolated along the measured slope D, by the edge's distance beyond that preset over the preset step (`REACH_HIGH_Q8` = 376 for (0.55 − 0.400)/(0.400 − 0.298), `REACH_LOW_Q8` = 371 for (0.298 − 0.15)/(0.400 − 0.298), both ×256). The fine readings are used because a ±1 count at V_mid, scaled by the ratio of about 4 from V_mid, would make the check uncertain by ±6%. If the extrapolated frequency falls short of N·f_ref at band 15, or lies above it at band 0, the logic goes to the fail state with the reach flag set. With the trim override set, the measurement and this check are skipped.
 
-The RTL compares 256 times the distance of the edge preset's reading from N·f_ref with the reach factor times D, which decides exactly as the extrapolation does. It forms the sum in one adder, one bit of the factor a cycle, so the trim of an end band takes 9 reference cycles (36 ns) longer than that of any other band. Band and N are read when the V_hi count arrives.
+The RTL compares 256 times the distance of the edge preset's reading from N·f_ref with the reach factor times D, which decides exactly as the extrapolation does. It forms the sum in one adder, one bit of the factor a cycle, so the trim of an end band takes 9 reference cycles (36 ns) longer than that of any other band. The check reads the band and N when the V_hi count arrives.
 
 ### Lock detection
 
@@ -158,4 +158,4 @@ Cold start from `run_calibration` at every N with the planned tt figures (logic 
 | 19 | 13 | 4 | 2.076 | 2.12 | 0.358 |
 | 20 | 14 | 4 | 2.206 | 2.66 | 0.349 |
 
-Yosys (`make logic-synth`) reads the RTL with `read_slang` and maps it to 3281 generic cells, 455 of them flip-flops, with no latch. Verilator lints it with `-Wall` and no warning (`make logic-lint`). “Stock flow of the logic” gives its figures on asap7.
+Yosys (`make logic-synth`) reads the RTL with `read_slang` and maps it to 3291 generic cells, 456 of them flip-flops, with no latch. Verilator lints it with `-Wall` and no warning (`make logic-lint`). “Stock flow of the logic” gives its figures on asap7.
