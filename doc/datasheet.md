@@ -334,7 +334,7 @@ Phase noise at 5 GHz by source at tt (bench jitter, estimate from the simulated 
 
 ![Routed logic](plots/routed_logic.png)
 
-The calibration logic after the kit's stock OpenROAD flow on asap7, routing metals only (make flow-plot from a run of bench flow with the settings of the CI run, 592 µm², 46% utilisation).
+The calibration logic after the kit's stock OpenROAD flow on asap7, routing metals only (make flow-plot from the run of bench flow on commit 39c5886, 478 µm², 45% utilisation).
 
 ## Wire-load study
 

@@ -104,6 +104,7 @@ Each change below was tried in its own run of bench flow, and the CPU figures of
 | Ripple-carry adders, ABC's buffers removed | f7f5b2b, beside the previous | 5.4 CPU-minutes | 647 | 19.1 CPU-minutes | 0 violations, setup 0.601 ns, hold 0.022 ns, 482 µm², 3323 cells; first two iterations 11.7 against 12.7 CPU-minutes |
 | Global routing with a layer adjustment of 0.5 in place of the platform's 0.25 | Global and detailed routing of f7f5b2b's placement, two iterations | 7.5 CPU-minutes | 736 | Not run to the end | Global routes unchanged, so no gain |
 | `-disable_via_gen` | Detailed routing of f7f5b2b, two iterations | 7.6 CPU-minutes | 736 | Not run to the end | No gain |
+| Global routing with CUGR (`-use_cugr`) | Global and detailed routing of 39c5886's placement | None | None | Not run to the end | The repair after global routing stopped (RSZ-0074), because a net's routes reached 23 of its 24 pins |
 | Two free sites beside every cell, in global and detailed placement | ff00d95, beside the next | 4.7 CPU-minutes | 536 | 18.0 CPU-minutes | 0 violations, setup 0.595 ns, hold 0.021 ns, 479 µm²; the second iteration took 7.0 CPU-minutes, so the router took as long as with one site |
 | Liberty copies without the cells not to be used | 39c5886, beside the previous | 5.5 CPU-minutes | 453 | 17.0 CPU-minutes | 0 violations, setup 0.605 ns, hold 0.020 ns, 478 µm²; stages other than detailed routing 2.6 against 3.6 CPU-minutes |
 | Core margin 1 µm in place of 2 µm | 39c5886 with the margin, beside the next | 6.2 CPU-minutes | 529 | Not run to the end, as the first iteration was slower | None |
