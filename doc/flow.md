@@ -111,9 +111,9 @@ Each change below was tried in its own run of bench flow, and the CPU figures of
 | Liberty as the platform gives it, to check the copies | ff00d95, beside the previous | 5.9 CPU-minutes | 453 | 19.6 CPU-minutes | The same violations after every iteration, slacks and area as with the copies; stages other than detailed routing 4.3 CPU-minutes |
 | All of the above that helped | 39c5886, beside d74e2c9 | 4.9 CPU-minutes | 453 | 16.7 CPU-minutes | As in the table above, against 24.2 CPU-minutes for d74e2c9 |
 
-The smaller logic behaves as the earlier RTL at every pin and in every bus register, and it passes the same cases of bench logic, except that the trim of band 0 or 15 takes 9 reference cycles longer. “CLAMON calibration logic” describes it. The reach check of the end bands forms its product one factor bit a cycle in place of two constant multipliers, which is where those 9 cycles go. The trim's sum keeps 11 bits, its spread check the deviations from the first difference, and its division reuses the span as divisor. The band search keeps the two distances in place of the two counts, the decoder tests for one run of ones from the run's two ends in place of two 32-bit population counts, and registers that every path writes before it reads them have no reset. The last of these matters most on asap7, where each flip-flop with a reset also gets its own tie cell for its unused set input.
+The smaller logic behaves as the earlier RTL at every pin and in every bus register, except that the trim of band 0 or 15 takes 9 reference cycles longer, and it passes the same cases of bench logic. “CLAMON calibration logic” describes it. The reach check of the end bands forms its product one factor bit a cycle in place of two constant multipliers, which is where those 9 cycles go. The trim's sum keeps 11 bits, its spread check the deviations from the first difference, and its division reuses the span as divisor. The band search keeps the two distances in place of the two counts, the decoder tests for one run of ones from the run's two ends in place of two 32-bit population counts, and registers that every path writes before it reads them have no reset. The last of these matters most on asap7, where each flip-flop with a reset also gets its own tie cell for its unused set input.
 
-The flow thus takes 31% less CPU time than before in runs made side by side, and so does the detailed router. Scaled by that ratio, the 17.4 CPU-minutes of the earlier quiet run become about 12, and the 19.6 and 25.4 of the two CI runs of the same logic as 10e8c79 about 13.5 and 17.5. The flow still misses the 10 CPU-minutes planned for it, and `signoff/pending` lists that. The earlier flow, with the 1289 ps `div_clk` and port budgets counted from the `ref_clk` pin, added 654 hold buffers and took 20.1 CPU-minutes.
+The flow thus takes 31% less CPU time than before in runs made side by side, and so does the detailed router. Scaled by that ratio, the 17.4 CPU-minutes of the earlier quiet run become about 12, and the 19.6 and 25.4 of the CI runs of 10e8c79 and fbaff46 about 13.5 and 17.5. The flow still misses the 10 CPU-minutes planned for it, and `signoff/pending` lists that. The earlier flow, with the 1289 ps `div_clk` and port budgets counted from the `ref_clk` pin, added 654 hold buffers and took 20.1 CPU-minutes.
 
 The planted fault `tests/faults/sdc_period_ns.patch` writes both periods in ns (4 and 1.131). On a patched copy of commit 39c5886, bench flow stopped after the clock tree with a setup slack of −2.481 ns at slow and −1.182 ns at fast, so row `flow_setup` fails, and a hold slack of −0.032 ns at slow and −0.017 ns at fast. That run took 2.6 CPU-minutes.
 
