@@ -8,6 +8,7 @@ You run it with `make flow`, or as the bench `flow` with `signoff sim signoff/cl
 |---|---|
 | `flow/config.mk` | Design configuration of the stock flow |
 | `flow/lcu_ripple.v` | Ripple-carry map of the adders for Yosys |
+| `flow/trim_liberty.py` | Writes the copies of both corners' Liberty that OpenROAD reads |
 | `flow/constraint.sdc` | Clocks, derates, port budgets and the clock crossings |
 | `flow/post_cts.tcl` | Hook after clock tree synthesis: reads the SDC again, repairs timing, writes the slacks into `cts_slack.rpt` and stops the flow where setup is far out of reach |
 | `flow/slack_report.tcl` | Hook after the final report: worst setup and hold slack at each corner into `corner_slack.rpt`, the design area, and the mean `ref_clk` arrival into `clock_arrival.rpt` |
@@ -20,7 +21,7 @@ You run it with `make flow`, or as the bench `flow` with `signoff sim signoff/cl
 
 Yosys reads the RTL with `read_slang` and maps it with the area script of ABC on the slow Liberty (`CORNER = WC`). Its adders are ripple-carry chains (`flow/lcu_ripple.v`) in place of the stock Kogge-Stone carry tree, because neither the 4 ns reference nor the 8-bit counter on `div_clk` needs a fast adder. The buffers that ABC inserts are removed at the floorplan (`REMOVE_ABC_BUFFERS`), and the flow's own repair buffers the nets that need it.
 
-OpenROAD then times and repairs the slow and fast corners together (`CORNERS = slow fast`, with the platform's `WC_NLDM_LIB_FILES` and `BC_NLDM_LIB_FILES`). Their Liberty headers give 0.63 V and 100 °C for SS and 0.77 V and 0 °C for FF, and only RVT cells are used. The FF file of the simple gates holds a newer library (asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407) than its name says, so OpenSTA warns (STA-1111) that some XOR, XNOR and half-adder arcs of FF have no match at SS. How OpenSTA times those arcs at SS was not examined.
+OpenROAD then times and repairs the slow and fast corners together (`CORNERS = slow fast`). It reads copies of the platform's `WC_NLDM_LIB_FILES` and `BC_NLDM_LIB_FILES`, which `flow/run.sh` writes into `build/flow/lib/` without the cells that the platform's `DONT_USE_CELLS` excludes. The fill cells and the cells that the synthesis maps instantiate (such as `HAxp5`) are kept. The flow never places the cells left out. In a test that only read both corners' Liberty into OpenROAD, the copies took 3.5 CPU-seconds against 9.2 for the platform's files, and every OpenROAD stage of the flow reads them once. The copies' headers give 0.63 V and 100 °C for SS and 0.77 V and 0 °C for FF, and only RVT cells are used. The FF file of the simple gates holds a newer library (asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407) than its name says, so OpenSTA warns (STA-1111) that some XOR, XNOR and half-adder arcs of FF have no match at SS. How OpenSTA times those arcs at SS was not examined.
 
 | Setting | Value |
 |---|---|
@@ -34,6 +35,7 @@ OpenROAD then times and repairs the slow and fast corners together (`CORNERS = s
 | `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `flow/post_cts.tcl` |
 | `SYNTH_OPERATIONS_ARGS` | `-extra-map flow/lcu_ripple.v` |
 | `REMOVE_ABC_BUFFERS` | 1 |
+| `SLOW_LIB_FILES`, `FAST_LIB_FILES` | The copies in `build/flow/lib/` |
 | `DETAILED_ROUTE_ARGS` | The stock arguments and `-no_pin_access` |
 
 The flow's own repair after clock tree synthesis is skipped, and `flow/post_cts.tcl` does it instead. The hook sets `::clock_tree_built`, sources the SDC again by the path in `CLAMON_SDC` (the flow has unset `SDC_FILE` by then), runs `repair_timing_helper` and legalises the placement with `detailed_placement`. The port budgets then count from the built tree, as described under Clocks. The SDC that the stage writes keeps each budget's reference pin, so the later stages time the ports the same way.
@@ -70,11 +72,9 @@ A normal run must never take this exit. The run below left the clock tree stage 
 
 ## Results
 
-The flow as landed took 19.8 CPU-minutes in the CI run of 598a0b2, with 0 routing and antenna violations, a worst setup slack of 0.597 ns and a worst hold slack of 0.017 ns. It has every change of the table below that helped except the Liberty copies without the unused cells, which were tried in a separate branch and are not in the product (`flow/run.sh` hands OpenROAD the platform's Liberty files).
+The figures below come from one run of bench `flow` on commit 39c5886 (`signoff sim signoff/clamon.toml flow --corner tt`, routed layout, slow and fast Liberty in one session). A run of the logic before the changes below (commit d74e2c9) was made at the same time, because the CPU time of one run changes by up to a fifth with what else the machine runs.
 
-The figures below come from one run of bench `flow` with those Liberty copies (`signoff sim signoff/clamon.toml flow --corner tt`, routed layout, slow and fast Liberty in one session), and from a run of the logic before the changes below (commit d74e2c9) made at the same time, because the CPU time of one run changes by up to a fifth with what else the machine runs.
-
-| Figure | With the Liberty copies | d74e2c9 |
+| Figure | 39c5886 | d74e2c9 |
 |---|---|---|
 | Routing violations, antenna violations | 0, 0 | 0, 0 |
 | Worst setup slack, slow and fast | 0.605 ns, 0.888 ns | 0.610 ns, 0.889 ns |
@@ -104,22 +104,22 @@ Each change below was tried in its own run of bench flow, and the CPU figures of
 | Ripple-carry adders, ABC's buffers removed | f7f5b2b, beside the previous | 5.4 CPU-minutes | 647 | 19.1 CPU-minutes | 0 violations, setup 0.601 ns, hold 0.022 ns, 482 µm², 3323 cells; first two iterations 11.7 against 12.7 CPU-minutes |
 | Global routing with a layer adjustment of 0.5 in place of the platform's 0.25 | Global and detailed routing of f7f5b2b's placement, two iterations | 7.5 CPU-minutes | 736 | Not run to the end | Global routes unchanged, so no gain |
 | `-disable_via_gen` | Detailed routing of f7f5b2b, two iterations | 7.6 CPU-minutes | 736 | Not run to the end | No gain |
-| Global routing with CUGR (`-use_cugr`) | Global and detailed routing of the placement with the Liberty copies | None | None | Not run to the end | The repair after global routing stopped (RSZ-0074), because a net's routes reached 23 of its 24 pins |
+| Global routing with CUGR (`-use_cugr`) | Global and detailed routing of 39c5886's placement | None | None | Not run to the end | The repair after global routing stopped (RSZ-0074), because a net's routes reached 23 of its 24 pins |
 | Two free sites beside every cell, in global and detailed placement | ff00d95, beside the next | 4.7 CPU-minutes | 536 | 18.0 CPU-minutes | 0 violations, setup 0.595 ns, hold 0.021 ns, 479 µm²; the second iteration took 7.0 CPU-minutes, so the router took as long as with one site |
-| Liberty copies without the cells not to be used (not landed) | ff00d95 with the copies, beside the previous | 5.5 CPU-minutes | 453 | 17.0 CPU-minutes | 0 violations, setup 0.605 ns, hold 0.020 ns, 478 µm²; stages other than detailed routing 2.6 against 3.6 CPU-minutes |
-| Core margin 1 µm in place of 2 µm | The version with the Liberty copies and the margin, beside the next | 6.2 CPU-minutes | 529 | Not run to the end, as the first iteration was slower | None |
+| Liberty copies without the cells not to be used | 39c5886, beside the previous | 5.5 CPU-minutes | 453 | 17.0 CPU-minutes | 0 violations, setup 0.605 ns, hold 0.020 ns, 478 µm²; stages other than detailed routing 2.6 against 3.6 CPU-minutes |
+| Core margin 1 µm in place of 2 µm | 39c5886 with the margin, beside the next | 6.2 CPU-minutes | 529 | Not run to the end, as the first iteration was slower | None |
 | Liberty as the platform gives it, to check the copies | ff00d95, beside the previous | 5.9 CPU-minutes | 453 | 19.6 CPU-minutes | The same violations after every iteration, slacks and area as with the copies; stages other than detailed routing 4.3 CPU-minutes |
-| All of the above that helped, with the Liberty copies | beside d74e2c9 | 4.9 CPU-minutes | 453 | 16.7 CPU-minutes | As in the table above, against 24.2 CPU-minutes for d74e2c9 |
+| All of the above that helped | 39c5886, beside d74e2c9 | 4.9 CPU-minutes | 453 | 16.7 CPU-minutes | As in the table above, against 24.2 CPU-minutes for d74e2c9 |
 
 The smaller logic behaves as the earlier RTL at every pin and in every bus register, except that the trim of band 0 or 15 takes 9 reference cycles longer, and it passes the same cases of bench logic. “CLAMON calibration logic” describes it. The reach check of the end bands forms its product one factor bit a cycle in place of two constant multipliers, which is where those 9 cycles go. The trim's sum keeps 11 bits, its spread check the deviations from the first difference, and its division reuses the span as divisor. The band search keeps the two distances in place of the two counts, the decoder tests for one run of ones from the run's two ends in place of two 32-bit population counts, and registers that every path writes before it reads them have no reset. The last of these matters most on asap7, where each flip-flop with a reset also gets its own tie cell for its unused set input.
 
 The flow thus takes 31% less CPU time than before in runs made side by side, and so does the detailed router. Scaled by that ratio, the 17.4 CPU-minutes of the earlier quiet run become about 12, and the 19.6 and 25.4 of the CI runs of 10e8c79 and fbaff46 about 13.5 and 17.5. The flow still misses the 10 CPU-minutes planned for it, and `signoff/pending` lists that. The earlier flow, with the 1289 ps `div_clk` and port budgets counted from the `ref_clk` pin, added 654 hold buffers and took 20.1 CPU-minutes.
 
-The planted fault `tests/faults/sdc_period_ns.patch` writes both periods in ns (4 and 1.131). On a patched copy of the version with the Liberty copies, bench flow stopped after the clock tree with a setup slack of −2.481 ns at slow and −1.182 ns at fast, so row `flow_setup` fails, and a hold slack of −0.032 ns at slow and −0.017 ns at fast. That run took 2.6 CPU-minutes.
+The planted fault `tests/faults/sdc_period_ns.patch` writes both periods in ns (4 and 1.131). On a patched copy of commit 39c5886, bench flow stopped after the clock tree with a setup slack of −2.481 ns at slow and −1.182 ns at fast, so row `flow_setup` fails, and a hold slack of −0.032 ns at slow and −0.017 ns at fast. That run took 2.6 CPU-minutes.
 
 ![Routed logic, metals M2 to M7](plots/routed_logic.png)
 
-`make flow-plot` draws this picture from `build/flow/results/asap7/clamon_logic/base/6_final.gds`. It shows the routed logic of the CI run of 598a0b2.
+`make flow-plot` draws this picture from `build/flow/results/asap7/clamon_logic/base/6_final.gds` of the run above.
 
 ## What is not run
 
