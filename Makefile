@@ -111,21 +111,28 @@ SWEEP_CORNERS := tt ss ff
 SWEEP_TEMPS := -40 125
 SWEEP_RUNS := $(foreach corner,$(SWEEP_CORNERS),$(foreach temp,$(SWEEP_TEMPS),$(foreach n,$(SWEEP_N),build/interp-sweep/$(corner).$(temp).$(n).txt)))
 
+# Fail a sweep on any kept printout whose last line is not exit 0: $(1) names the runs
+sweep_verdict = @failed=$$(grep -L '^exit 0$$' $^); \
+	if [ -n "$$failed" ]; then echo "$(1) that failed or missed a row:" $$failed; exit 1; fi; \
+	echo "all $(words $^) $(1) finished"
+
+# Keep the printout and exit code of one run of bench $(1) at corner $(2), f_out $(3) GHz and
+# temperature $(4), in the target, with its run folder beside it
+sweep_run = mkdir -p $(dir $@); \
+	signoff sim signoff/clamon.toml $(1) --corner $(2) --at fout_ghz=$(3) --at temp=$(4) -j 1 \
+	  --out $(basename $@) > $@.part 2>&1; \
+	echo "exit $$?" >> $@.part; mv $@.part $@
+
 .PHONY: interp-sweep
 interp-sweep: $(SWEEP_RUNS)
-	@failed=$$(grep -L '^exit 0$$' $^); \
-	if [ -n "$$failed" ]; then echo "sweep runs that failed or missed a row:" $$failed; exit 1; fi; \
-	echo "all $(words $^) sweep runs finished"
+	$(call sweep_verdict,sweep runs)
 
 # Keep the printout and exit code of bench interp at one corner, temperature and N (f_out = N x 250 MHz).
 # Each run pins its temperature, because the cold rows would otherwise add a -40 C run to every one.
 build/interp-sweep/%.txt: | netlists venv
-	@mkdir -p build/interp-sweep
 	@echo "sweep run $*"
 	@set -- $(subst ., ,$*); \
-	signoff sim signoff/clamon.toml interp --corner $$1 --at fout_ghz=$$(awk "BEGIN {print $$3 * 0.25}") \
-	  --at temp=$$2 -j 1 --out build/interp-sweep/$* > $@.part 2>&1; \
-	echo "exit $$?" >> $@.part; mv $@.part $@
+	$(call sweep_run,interp,$$1,$$(awk "BEGIN {print $$3 * 0.25}"),$$2)
 
 # DNL over the 20 mismatch seeds at every N from 10 to 20 at ss and 125 C, outside CI (11 runs, about 80
 # CPU-minutes). Run three side by side with make -j3 dnl-sweep. Each run keeps its printout, with the
@@ -135,18 +142,13 @@ DNL_RUNS := $(foreach n,$(SWEEP_N),build/dnl-sweep/ss.$(n).txt)
 
 .PHONY: dnl-sweep
 dnl-sweep: $(DNL_RUNS)
-	@failed=$$(grep -L '^exit 0$$' $^); \
-	if [ -n "$$failed" ]; then echo "DNL runs that failed or missed a row:" $$failed; exit 1; fi; \
-	echo "all $(words $^) DNL runs finished"
+	$(call sweep_verdict,DNL runs)
 
 # Keep the printout and exit code of bench interp_mismatch at ss and one N
 build/dnl-sweep/%.txt: | netlists venv
-	@mkdir -p build/dnl-sweep
 	@echo "DNL run $*"
 	@set -- $(subst ., ,$*); \
-	signoff sim signoff/clamon.toml interp_mismatch --corner $$1 --at fout_ghz=$$(awk "BEGIN {print $$2 * 0.25}") \
-	  --at temp=125 -j 1 --out build/dnl-sweep/$* > $@.part 2>&1; \
-	echo "exit $$?" >> $@.part; mv $@.part $@
+	$(call sweep_run,interp_mismatch,$$1,$$(awk "BEGIN {print $$2 * 0.25}"),125)
 
 # Tables of the two sweeps as CSV (make interp-sweep and dnl-sweep first)
 .PHONY: sweep-tables
