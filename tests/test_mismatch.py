@@ -62,7 +62,7 @@ def test_offsets_fail_on_an_unclosed_cell():
 def test_seed_goes_ahead_of_the_header(tmp_path):
     text = ngspice.deck(corner(tmp_path), "bench", "R1 a 0 1k", seed=7)
     lines = text.splitlines()
-    assert lines[1] == ".option seed=7"
+    assert lines[1:5] == [".control", "set num_threads=1", ".endc", ".option seed=7"]
     assert [line for line in lines if line.startswith(".include")][0].endswith("header.spice")
 
 

@@ -38,14 +38,14 @@ def capacitances(tmp_path, header_text):
 def test_block_loads_default_to_cwire_ahead_of_the_header(tmp_path):
     lines = ngspice.deck(corner(tmp_path), "bench", "R1 a 0 1k").splitlines()
     header = lines.index(f".include {tmp_path / 'header.spice'}")
-    assert lines[1:header] == [".param cwire=0.15f", ".param cwire_ring={cwire}", ".param cwire_fine={cwire}"]
+    assert lines[4:header] == [".param cwire=0.15f", ".param cwire_ring={cwire}", ".param cwire_fine={cwire}"]
     assert lines[header + 1] == f".include {tmp_path / 'cells.spice'}"
 
 
 def test_seed_stays_first_with_the_wire_loads(tmp_path):
     lines = ngspice.deck(corner(tmp_path), "bench", "R1 a 0 1k", seed=5).splitlines()
-    assert lines[1] == ".option seed=5"
-    assert lines[2] == ".param cwire=0.15f"
+    assert lines[4] == ".option seed=5"
+    assert lines[5] == ".param cwire=0.15f"
 
 
 def test_deck_takes_another_global_load(tmp_path):
