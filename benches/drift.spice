@@ -120,6 +120,12 @@ Cspine clk_out 0 {20f*cap_scale}
 Xdivin clk 0 0 0 clk1 mod3 mod3_b div_clk vdd 0 div_logic
 Cdiv clk1 0 1f
 
+* count rising swings of ph0 to end the run once enough edges are in
+* The counter only reads ph0. Each full rise adds one to v(count), and the run stops when it passes
+* EDGES, so that a run lasts as many cycles as the measurement needs at any frequency.
+Bcount 0 count I = max(0, ddt(v(ph0)))/{supply}
+Ccount count 0 1
+
 * start from a running state, because the balanced operating point fails to converge at ff
 .ic v(vc)={control} v(xring.vbp)={pstart} v(xring.vbn)={nstart}
 + v(ph0)=0 v(ph1)=0 v(ph2)=0 v(ph3)=0 v(ph4)={supply} v(ph5)={supply} v(ph6)={supply} v(ph7)={supply}
@@ -132,6 +138,7 @@ Cdiv clk1 0 1f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+stop when v(count) > @EDGES@
 tran 1p @STOP@ 0 @STEP@ uic
 wrdata @DATA@ v(ph0) i(vring) v(vring)
 .endc

@@ -24,6 +24,10 @@ MAX_STEP = 4e-12
 START = 0.1e-9
 ATTEMPTS = 3
 ANALYSIS_TEMP = re.compile(r"Doing analysis at TEMP = (\S+)")
+STOPPED = re.compile(r"condition met: stop\s+when v\(count\)", re.I)
+
+# The edge counter ends each run, so the stop time is only a ceiling, sized for half the expected frequency
+SLOWEST = 0.5
 
 
 @dataclass(frozen=True)
@@ -114,6 +118,13 @@ def check_conditions(text, table, extreme, name):
             raise ngspice.SimulationError(f"{name}: ring supply {supply.mean():.4f} V, not {extreme.supply} V")
 
 
+def check_ended(text, table, stop, name):
+    """Fail unless the run reached its stop time or was ended by its edge counter."""
+    if table["time"][-1] < stop * (1 - 1e-6) and not STOPPED.search(text):
+        raise ngspice.SimulationError(f"{name}: transient ended at {table['time'][-1]:.4g} s of {stop:.4g} s "
+                                      "without its edge count")
+
+
 def bias(corner, extreme):
     """V-to-I bias nodes (vbp, vbn) at each control voltage of the extreme's window."""
     controls = extreme.controls()
@@ -157,18 +168,20 @@ class Ring:
         pstart, nstart = self.bias[control]
         name = f"drift_{extreme.name}_band{band:02d}_{control * 1e3:.0f}mv_load{load}"
         data = f"{name}.txt"
-        stretch = 1.0
+        extra, stretch = 0, 1.0
         for _ in range(ATTEMPTS):
-            # Size the run for the settling edges and the counted cycles at 80% of the expected frequency
-            stop = math.ceil((START + (SKIP + CYCLES + 2.5) * stretch / (0.8 * expected)) / 1e-12) * 1e-12
+            # Stop once the last counted edge is in, with a ceiling far beyond it
+            # The count passes k about half an edge after the kth crossing of mid-supply.
+            edges = SKIP + CYCLES + 1 + extra
+            stop = math.ceil((START + (edges + 1) * stretch / (SLOWEST * expected)) / 1e-12) * 1e-12
             (self.corner.folder / data).unlink(missing_ok=True)
             body = ngspice.fill(ROOT / "benches" / "drift.spice",
                                 {"TEMP": extreme.temp, "SUPPLY": extreme.supply, "BAND": band,
                                  "CONTROL": f"{control:.6f}", "PSTART": f"{pstart:.4f}", "NSTART": f"{nstart:.4f}",
                                  "STOP": f"{stop:.6g}", "STEP": f"{self.step:.3g}", "DATA": data,
-                                 **tuning.held_levels(load, extreme.supply)})
+                                 "EDGES": f"{edges:g}", **tuning.held_levels(load, extreme.supply)})
             try:
-                text, table = ngspice.run(self.corner, name, body, levels=("ring",), stop=stop, data=data)
+                text, table = ngspice.run(self.corner, name, body, levels=("ring",), data=data)
             except ngspice.SimulationError as error:
                 # Halve the step once when Newton stalls, a hazard of these models at the fast corner
                 if "timestep too small" not in str(error).lower() or self.step < MAX_STEP * 0.99:
@@ -176,13 +189,14 @@ class Ring:
                 ngspice.progress(f"{name}: timestep collapsed, rerunning at {self.step / 2 * 1e12:.2f} ps")
                 self.step /= 2
                 continue
+            check_ended(text, table, stop, name)
             check_conditions(text, table, extreme, name)
             found = bands.cycles(table["time"], table["v(ph0)"], -table["i(vring)"], extreme.supply / 2,
                                  SKIP, CYCLES)
             if found is not None:
                 return found[0]
             ngspice.progress(f"{name}: too few cycles, running longer")
-            stretch *= 1.6
+            extra, stretch = extra + 2, stretch * 1.6
         raise ngspice.SimulationError(f"{name}: no {CYCLES} cycles after {ATTEMPTS} runs")
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from clamon import ROOT, bias, ngspice, settle
-from clamon.calibration import calibrated, ring_frequency, ring_stop
+from clamon.calibration import calibrated
 from clamon.blocks import divider_delay, pump_state
 from clamon.measure import crossings
 from clamon.model import Loop, agreement, phase_response
@@ -13,7 +13,6 @@ from clamon.model import Loop, agreement, phase_response
 TARGET = 5e9
 F_REF = 250e6
 DIVIDE = 20
-FIT_STEP = 0.15
 PHASE_STEP = 200e-12
 REF_DELAY = 2e-9
 EDGE = 15e-12
@@ -37,16 +36,11 @@ def _bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
-def _fit(corner, band, middle, f_middle):
-    # fit f(vc) about V_mid in the band
-    voltages = [middle - FIT_STEP, middle, middle + FIT_STEP]
-    frequencies = []
-    for index, vc in enumerate(voltages):
-        if vc == middle:
-            frequencies.append(f_middle)
-            continue
-        guess = f_middle * (0.75 if vc < middle else 1.0)
-        frequencies.append(ring_frequency(corner, band, vc, ring_stop(guess), f"ring_fit{index}", DIVIDE))
+def _fit(levels, calibration):
+    # fit f(vc) through the calibration's own runs at the three presets
+    # The presets bracket the settled control, where the ring's slope is up to 5% above that of a wider fit.
+    voltages = [levels["v_lo"], levels["v_mid"], levels["v_hi"]]
+    frequencies = [calibration.f_low, calibration.f_mid, calibration.f_high]
     return settle.fit_quadratic(voltages, frequencies)
 
 
@@ -143,10 +137,10 @@ def run(corner):
     ngspice.progress(f"presets {levels['v_lo']:.4f}, {middle:.4f} and {levels['v_hi']:.4f} V")
     calibration = calibrated(corner, levels, DIVIDE)
     band, trim = calibration.band, calibration.code
-    coefficients = _fit(corner, band, middle, calibration.f_mid)
+    coefficients = _fit(levels, calibration)
     delay = divider_delay(corner)
     fitted = _simulator_seconds()
-    ngspice.progress(f"calibration, ring and divider fits: {fitted - started:.1f} s of simulator CPU")
+    ngspice.progress(f"calibration and divider: {fitted - started:.1f} s of simulator CPU")
     a0, a1, a2 = coefficients
     level = corner.vdd / 2
     icp, initial = pump_state(corner, middle, trim, prefix="")

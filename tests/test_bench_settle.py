@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from clamon import bench_settle, calibration, ngspice
+from clamon import bands, bench_settle, calibration, ngspice
 from clamon.corner import Corner
 
 # ring fit and pump current of bench settle at tt
@@ -54,3 +54,36 @@ def test_run_length_follows_the_loop_speed(tmp_path):
 def test_run_length_fails_when_the_model_never_settles(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         bench_settle.run_cycles(_corner(tmp_path), ICP / 1000, COEFFICIENTS, 0.35)
+
+
+# ring fit
+def _calibration(frequency, levels):
+    return bands.Calibration(12, frequency(levels["v_mid"]), frequency(levels["v_lo"]), frequency(levels["v_hi"]), 4)
+
+
+def test_fit_passes_through_the_presets():
+    levels = {"v_lo": 0.3018, "v_mid": 0.3511, "v_hi": 0.4024}
+    a0, a1, a2 = COEFFICIENTS
+    fitted = bench_settle._fit(levels, _calibration(lambda vc: a0 + a1 * vc + a2 * vc ** 2, levels))
+    assert fitted == pytest.approx(COEFFICIENTS, rel=1e-6)
+
+
+def test_fit_follows_the_preset_order():
+    # V_lo and V_hi frequencies swapped give a falling gain
+    levels = {"v_lo": 0.3018, "v_mid": 0.3511, "v_hi": 0.4024}
+    calibration = _calibration(lambda vc: 5e9 + 5e9 * (vc - 0.3511), levels)
+    swapped = bands.Calibration(12, calibration.f_mid, calibration.f_high, calibration.f_low, 4)
+    for given, gain in ((calibration, 5e9), (swapped, -5e9)):
+        _, a1, a2 = bench_settle._fit(levels, given)
+        assert a1 + 2 * a2 * levels["v_mid"] == pytest.approx(gain, rel=0.05)
+
+
+def test_fit_fails_without_a_preset():
+    levels = {"v_lo": 0.3018, "v_mid": 0.3511, "v_hi": 0.4024}
+    calibration = _calibration(lambda vc: 5e9, levels)
+    with pytest.raises(KeyError):
+        bench_settle._fit({"v_lo": 0.3018, "v_mid": 0.3511}, calibration)
+    with pytest.raises(ValueError):
+        bench_settle._fit(levels, bands.Calibration(12, 5e9, float("nan"), 5.2e9, 4))
+    with pytest.raises(ValueError):
+        bench_settle._fit({"v_lo": 0.3511, "v_mid": 0.3511, "v_hi": 0.4024}, calibration)

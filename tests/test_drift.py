@@ -133,9 +133,20 @@ def test_conditions_read_from_the_log():
 def test_decks_fill_every_field():
     fields = {"TEMP": -40.0, "SUPPLY": 0.735, "BAND": 3, "CONTROL": "0.3675", "PSTART": "0.3", "NSTART": "0.3",
               "STOP": "2e-09", "STEP": "4e-12", "DATA": "ring.txt", "LOAD0": "0.735", "LOAD1": "0", "LOAD2": "0",
-              "LOAD3": "0"}
+              "LOAD3": "0", "EDGES": "7"}
     deck = ngspice.fill(ROOT / "benches" / "drift.spice", fields)
     assert ".temp -40.0" in deck and "wrdata ring.txt" in deck
+    assert "stop when v(count) > 7\n" in deck
     fields.pop("BAND")
     with pytest.raises(ValueError, match="BAND"):
         ngspice.fill(ROOT / "benches" / "drift.spice", fields)
+
+
+def test_run_ends_at_its_stop_or_its_edge_count():
+    table = {"time": np.array([0.0, 1e-9, 2e-9])}
+    drift.check_ended("", table, 2e-9, "run")
+    drift.check_ended("1 : condition met: stop  when v(count) > 7", table, 3e-9, "run")
+    with pytest.raises(SimulationError):
+        drift.check_ended("tran simulation(s) interrupted", table, 3e-9, "run")
+    with pytest.raises(SimulationError):
+        drift.check_ended("1 : condition met: stop  when v(other) > 7", table, 3e-9, "run")
