@@ -18,8 +18,9 @@ COUNT = 1 / 64
 WINDOW_EDGE = 0.15
 FIRST_BAND = 13
 FIRST_FREQUENCY = 5.0e9
-SKIP = 2
-CYCLES = 4
+# Skip three edges, because the third period after the start is still up to 1.2% long at ss
+SKIP = 3
+CYCLES = 2
 MAX_STEP = 4e-12
 START = 0.1e-9
 ATTEMPTS = 3

@@ -38,7 +38,7 @@ def _bits(value, width):
 
 def _fit(levels, calibration):
     # fit f(vc) through the calibration's own runs at the three presets
-    # The presets bracket the settled control, where the ring's slope is up to 5% above that of a wider fit.
+    # The presets bracket the settled control, and f(vc) is not quadratic over a much wider span.
     voltages = [levels["v_lo"], levels["v_mid"], levels["v_hi"]]
     frequencies = [calibration.f_low, calibration.f_mid, calibration.f_high]
     return settle.fit_quadratic(voltages, frequencies)

@@ -108,3 +108,39 @@ In zero mode the reference path is fed by the first ph0 edge that follows the re
 ## Loop figures
 
 The filter and pump follow the plan: Icp of about 85 µA at trim code 8, R = 5 kΩ, C1 = 17 pF and C2 = 0.57 pF. The plan assumed a ring gain of 2.5 GHz/V at 5 GHz, which gives a crossover near 8.5 MHz. The first-cut ring has 5.4 GHz/V there (bench loop, tt), so the gain trim sets code 3 to 5 in place of 8. After trim the crossover lies between 7.45 and 9.89 MHz with at least 58.5° of margin over every N at tt, ss and ff (bench model, schematic figures through the sampled plant and the RTL, doc/model.md). The transistor and settling runs set their band and trim code as the logic does at N = 20, from the ring at the presets (codes 4, 6 and 3 at tt, ss and ff, see Calibrated operating point). `clamon/model.py` holds the sampled model that the loop and settling benches compare with their runs. It takes each reference edge's pump charge as an impulse into the shunt node, propagates the filter exactly over one reference period and adds the ring cycles that the control voltage and the starting frequency residue give.
+
+## Bench CPU time of settle and drift
+
+Bench drift ends every ring run on an edge count. A behavioural integrator in benches/drift.spice reads ph0 without loading it and adds one to `v(count)` for each full rise, and `stop when` ends the transient once the count passes the edges that the measurement needs, so a run lasts as long as its frequency requires. The stop time is only a ceiling, sized for half the expected frequency, and a run fails unless it reached that ceiling or its log shows the counter's stop. Each run now skips three rising edges and counts two cycles, in place of two and four. The first periods after the running-state start are long. In the runs of the unchanged bench the third period was up to 1.2% long at ss (125 °C) and the fourth up to 0.21%, so the old window read some frequencies at ss up to 0.36% low, and the new one reads them within 0.13% of the last periods of each run, at one edge less.
+
+Bench settle fits its quadratic ring model through the calibration's own runs at V_lo, V_mid and V_hi, in place of two more runs at V_mid ± 0.15 V. The settled control voltage lies between V_lo and V_mid at every corner, and the ring's slope there is 5.7 to 9.4% above that of the wider fit (`kvco_ghz_per_v` below), because f(vc) is not quadratic over ±0.15 V. The band and trim code come from the same runs as before, and `clamon.calibration` is unchanged, so bench pump_mismatch gets the same band and code. The settling run itself is unchanged, and it takes 205 CPU-s at tt and 290 at ss, so bench settle stays above 5 CPU-minutes at tt and ss.
+
+Both tables compare `signoff sim` of each bench at the start commit e363c44 (before) with the bench after these changes (after), schematic, all run within one hour, one or two at a time, on a shared machine at a load average near 10, which inflates every CPU time. The ngspice time points add up the data rows of every run of the bench.
+
+| Bench settle | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| `start_ps` | 195.52 | 195.51 | 193.19 | 193.21 | 196.78 | 196.58 |
+| `end_ps` | 1.649 | 1.655 | 1.633 | 1.614 | 3.268 | 2.384 |
+| `static_error_ps` | 0.968 | 0.932 | 1.172 | 1.176 | 2.725 | 2.005 |
+| `spur_dbc` | −71.12 | −70.15 | −72.86 | −72.00 | −66.95 | −75.33 |
+| `agreement_pct` | 2.703 | 2.795 | 1.597 | 1.658 | 4.148 | 3.943 |
+| `kvco_ghz_per_v` | 4.983 | 5.366 | 3.611 | 3.951 | 6.019 | 6.364 |
+| band, trim code | 12, 4 | 12, 4 | 14, 6 | 14, 6 | 9, 3 | 9, 3 |
+| reference cycles | 103 | 103 | 143 | 142 | 67 | 69 |
+| ngspice runs | 12 | 10 | 12 | 10 | 17 | 12 |
+| time points | 51602 | 48772 | 64980 | 62109 | 72144 | 44516 |
+| `sim_cpu_min` | 6.52 | 5.55 | 7.41 | 6.87 | 8.48 | 5.66 |
+
+At ff the bench before the change reran three ring runs at 1 ps and the divider at 2 ps after collapses, and its settling run collapsed at 148.0 ns and was run again with the finer pacer (failure note Settling bench: time step collapse after a switching edge). After the change the ring run at V_lo and the divider still collapse once each, and the settling run runs through. Note that the spur at ff varies widely between runs of nearly the same loop (−61 to −92 dBc in the note Calibrated operating point), because the reference-rate ripple there is tens of µV or less.
+
+| Bench drift | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| `margin_pct` | 8.8324 | 8.8320 | 9.5649 | 9.5739 | 2.0106 | 2.0105 |
+| `n20_cold_margin_pct` | 11.95 | 11.91 | 11.60 | 11.87 | 9.477 | 9.482 |
+| `n20_hot_margin_pct` | 21.00 | 20.99 | 19.38 | 19.34 | 19.13 | 19.13 |
+| `n10_hot_margin_pct` | 18.39 | 18.39 | 21.30 | 21.30 | 13.77 | 13.77 |
+| ring runs | 22 | 22 | 16 | 16 | 21 | 21 |
+| time points | 19447 | 11467 | 13365 | 8614 | 22287 | 12039 |
+| `sim_cpu_min` | 4.69 | 2.19 | 3.21 | 2.12 | 5.03 | 2.88 |
+
+`n10_cold_margin_pct` equals `margin_pct` at every corner. Every case ends on the same bands as before. At ff the first cold run collapses early in its start at 4 ps steps in both versions, so every later cold run there is at 2 ps, and the time points of the collapsed run are not counted.

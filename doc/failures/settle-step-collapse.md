@@ -53,3 +53,5 @@ The collapse itself is not cured, and at ff the ring runs of the same bench stil
 four times its paced time.
 
 At ss the paced run collapses at 46.8 ns ("trouble with node ref_in"), so every run at ss is the finer pacer's from zero. In `signoff sim` of bench settle at ss, the settling run took 381.5 of the bench's 425.6 CPU-seconds: about 22 in the collapsed paced run and 360 in the 740 ns run with the finer pacer (0.49 CPU-s a simulated ns). The ring and divider fits took 34.4 and the pump start 9.7. The run at ss lasts 185 reference cycles, the point where the sampled model has settled within 2 ps plus the 20 held cycles. Its figures come from the finer pacer's run, so pacing that avoids the collapse changes the run they come from, which was not tried.
+
+Two cures were tried on the ring runs of bench settle at ff and not kept. On the ring deck of band 9 at V_lo, which collapses at 1.643 ns at 2 ps steps, driving the monitor load bits without their 1 kΩ resistors let the run finish, and so did gear in place of trap (4.7940 and 4.7912 GHz, against 4.7947 GHz from the 1 ps rerun). The same resistor change left the runs at V_mid ± 0.15 V collapsing at 0.661 and 0.663 ns, only now "trouble with node xring.vbp" in place of "ld0", which confirms that the node in the message does not locate the fault. Gear on the settling deck at ss ran its first 60 ns without a collapse but took 1.6 times the time points and CPU of trap, which also ran through that span in this deck. In `signoff sim` of the bench at e363c44 (schematic), the settling run ran through at the coarse pacer at tt and ss, so the collapse at 46.8 ns above no longer occurs at ss. At ff it collapsed at 148.0 ns, 4 ps after a falling reference edge, and completed at the finer pacer. With the ring fit through the presets (CLAMON design, section Bench CPU time of settle and drift) the run ran through at all three corners, which may be chance, because a collapse depends on where the steps fall.
