@@ -143,4 +143,6 @@ At ff the bench before the change reran three ring runs at 1 ps and the divider 
 | time points | 19447 | 11467 | 13365 | 8614 | 22287 | 12039 |
 | `sim_cpu_min` | 4.69 | 2.19 | 3.21 | 2.12 | 5.03 | 2.88 |
 
+A repeat of both changed benches at every corner, from the tree with this section, gave the same figures at 4.89, 6.00 and 5.19 CPU-minutes for settle and 2.39, 1.82 and 2.40 for drift at tt, ss and ff, which shows how far the machine's load moves the CPU figures.
+
 `n10_cold_margin_pct` equals `margin_pct` at every corner. Every case ends on the same bands as before. At ff the first cold run collapses early in its start at 4 ps steps in both versions, so every later cold run there is at 2 ps, and the time points of the collapsed run are not counted.
