@@ -113,7 +113,7 @@ The filter and pump follow the plan: Icp of about 85 µA at trim code 8, R = 5 k
 
 Bench drift ends every ring run on an edge count. A behavioural integrator in benches/drift.spice reads ph0 without loading it and adds one to `v(count)` for each full rise, and `stop when` ends the transient once the count passes the edges that the measurement needs, so a run lasts as long as its frequency requires. The stop time is only a ceiling, sized for half the expected frequency, and a run fails unless it reached that ceiling or its log shows the counter's stop. Each run now skips three rising edges and counts two cycles, in place of two and four. The first periods after the running-state start are long. In the runs of the unchanged bench the third period was up to 1.2% long at ss (125 °C) and the fourth up to 0.21%, so the old window read some frequencies at ss up to 0.36% low, and the new one reads them within 0.13% of the last periods of each run, at one edge less.
 
-Bench settle fits its quadratic ring model through the calibration's own runs at V_lo, V_mid and V_hi, in place of two more runs at V_mid ± 0.15 V. The settled control voltage lies between V_lo and V_mid at every corner, and the ring's slope there is 5.7 to 9.4% above that of the wider fit (`kvco_ghz_per_v` below), because f(vc) is not quadratic over ±0.15 V. The band and trim code come from the same runs as before, and `clamon.calibration` is unchanged, so bench pump_mismatch gets the same band and code. The settling run itself is unchanged, and it takes 205 CPU-s at tt and 290 at ss, so bench settle stays above 5 CPU-minutes at tt and ss.
+Bench settle fits its quadratic ring model through the calibration's own runs at V_lo, V_mid and V_hi, in place of two more runs at V_mid ± 0.15 V. The settled control voltage lies between V_lo and V_mid at every corner, and the ring's slope there is 5.7 to 9.4% above that of the wider fit (`kvco_ghz_per_v` below), because f(vc) is not quadratic over ±0.15 V. The band and trim code come from the same runs as before, and `clamon.calibration` is unchanged, so bench pump_mismatch gets the same band and code. The settling run itself is unchanged, and it takes 205 CPU-s at tt and 290 at ss, so bench settle stays near 5 CPU-minutes at tt and above it at ss.
 
 Both tables compare `signoff sim` of each bench at the start commit e363c44 (before) with the bench after these changes (after), schematic, all run within one hour, one or two at a time, on a shared machine at a load average near 10, which inflates every CPU time. The ngspice time points add up the data rows of every run of the bench.
 
@@ -143,6 +143,6 @@ At ff the bench before the change reran three ring runs at 1 ps and the divider 
 | time points | 19447 | 11467 | 13365 | 8614 | 22287 | 12039 |
 | `sim_cpu_min` | 4.69 | 2.19 | 3.21 | 2.12 | 5.03 | 2.88 |
 
-A repeat of both changed benches at every corner, from the tree with this section, gave the same figures at 4.89, 6.00 and 5.19 CPU-minutes for settle and 2.39, 1.82 and 2.40 for drift at tt, ss and ff, which shows how far the machine's load moves the CPU figures.
-
 `n10_cold_margin_pct` equals `margin_pct` at every corner. Every case ends on the same bands as before. At ff the first cold run collapses early in its start at 4 ps steps in both versions, so every later cold run there is at 2 ps, and the time points of the collapsed run are not counted.
+
+A repeat of both changed benches at every corner, from the tree with this section, gave the same figures at 4.89, 6.00 and 5.19 CPU-minutes for settle and 2.39, 1.82 and 2.40 for drift at tt, ss and ff, which shows how far the machine's load moves the CPU figures.
