@@ -137,6 +137,8 @@ Ikick_foot 0 xring.xs0.fp PWL(@KICK_FOOT@)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* keep only the vectors the bench reads, which spares the simulator storing every node at each point
+save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(xring.xs0.hp) v(xring.xs0.fp) v(xring.vbp) v(xring.vbn) i(vring)
 tran 1p @STOP@ 0 @STEP@ uic
 wrdata @DATA@ v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(xring.xs0.hp) v(xring.xs0.fp) v(xring.vbp) v(xring.vbn) i(vring)
 .endc
