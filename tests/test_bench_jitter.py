@@ -147,3 +147,13 @@ def test_bounded_jitter_adds_the_gate_share_to_the_held_one():
         bench_jitter.bounded_jitter(2.0, 3.0, 1.0)
     with pytest.raises(ValueError):
         bench_jitter.bounded_jitter(5.0, 3.0, -1.0)
+
+
+def test_ring_deck_saves_every_vector_that_it_writes_and_the_bench_reads():
+    lines = (bench_jitter.DECKS / "jitter_ring.spice").read_text().splitlines()
+    saved = [line.split()[1:] for line in lines if line.startswith("save ")]
+    written = [line.split()[2:] for line in lines if line.startswith("wrdata ")]
+    assert len(saved) == 1 and len(written) == 1
+    assert set(written[0]) <= set(saved[0])
+    read = set(bench_jitter.STAGE_NETS.values()) | {f"v(ph{phase})" for phase in range(bench_jitter.HALVES)}
+    assert read | {"i(vring)"} <= set(written[0])
