@@ -173,4 +173,33 @@ The unit tests (tests/test_noise.py, tests/test_bench_jitter.py) hold the measur
 
 ## Cost
 
-The bench takes 4.0 to 5.7 CPU-minutes of simulation a corner (`sim_cpu_min` above, three corners two at a time on a machine at a load average of about 11 on 8 cores), within the budget of 20. An earlier run of the bench took 2.6 to 3.2 CPU-minutes on a quieter machine. In a tt run of the bench, beside one other bench, the kick run (20.5 ns at 1 ps) took 109 s of wall time, the ring at V_mid in every band 35 s, the runs at V_lo and V_hi 14 s, and the fixtures (120 noise analyses in one session), the control deck and the overlap run 20 s together. The three corners added 13.9 CPU-minutes in the run of dcb16c8.
+The bench takes 5 to 7.3 CPU-minutes of simulation a corner, within the budget of 20. The kick run is about two thirds of it and the ring at V_mid in every band most of the rest. A run costs in proportion to its time points, because device evaluation takes nearly all of its time. In the tt kick deck cut to its first 4 ns, ngspice's own count gave the device load 91% of the analysis time at 3.5 Newton iterations a time point, and the matrix solve 1%. KLU in place of the sparse solver gained nothing measurable.
+
+The ring deck saves only the vectors that the bench writes. Every figure and the kick run's waveform stay identical at every corner, and in the 4 ns piece the time outside the device load and the solve fell from 4.8 to 3.6 s of 59 s. That is about 2% of a ring run and less than the spread of this machine, on which the unchanged bench took 6.30 and 5.47 CPU-minutes at tt an hour apart.
+
+| Run | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| `sim_cpu_min` | 5.47 | 5.84 | 5.05 | 4.96 | 5.13 | 5.92 |
+| kick run (s) | 227 | 248 | 228 | 225 | 190 | 214 |
+| ring at V_mid in every band (s) | 56 | 49 | 39 | 36 | 67 | 90 |
+| rings at V_lo and V_hi (s) | 20 | 31 | 19 | 20 | 22 | 27 |
+| fixtures, control deck and overlap run (s) | 27 | 26 | 18 | 17 | 22 | 18 |
+
+The table comes from bench jitter alone at one corner at a time (schematic), before and after the change (e363c44 and bd37b7f), on a machine at a load average of about 9 on 8 cores. The run times are the wall times of each deck, which about equal their CPU time. Both versions take the same time points, for example 21092 in the kick run and 3630 in the ring at V_mid at tt, and at ff the ring at V_mid and at V_hi collapse at 4 ps and rerun at 2 ps in both.
+
+### Kick schedule
+
+The kick run was not shortened, because every shorter schedule moved the ISF. The first row below is the bench's own run at tt. Each other row is the kick run alone at the same lock point (band 12, trim 4, 0.34478 V), with the rest of the estimate made as the bench makes it (schematic). The CPU column is the kick run's own, on a machine whose speed moved by up to a fifth between runs, so the time points are the better measure.
+
+| Kick run | Time points | CPU (min) | Fit residual (fs) | Ring gain from the ISF (GHz/V) | Ring switches and keepers (ps) | `jitter.rms_ps` |
+|---|---|---|---|---|---|---|
+| the bench, 1.517 cycles apart, 8 start-up cycles, 1 ps, reltol 1e-4 | 21092 | 4.6 | 3.7 | 4.26 | 0.67 | 2.40 |
+| 1.017 cycles apart | 15192 | 3.1 | 2.6 | 5.31 | 0.66 | 2.89 |
+| 0.817 cycles apart, 5 start-up cycles | 12232 | 2.7 | 5.8 | 4.91 | 0.61 | 2.67 |
+| 2 ps maximum step | 10957 | 2.5 | 4.3 | 4.25 | 0.83 | 2.39 |
+| 4 start-up cycles | 20292 | 4.1 | 8.9 | 4.35 | 0.69 | 2.42 |
+| 5 start-up cycles, reltol 1e-3 | 20488 | 4.1 | 7.3 | 4.34 | 0.68 | 2.42 |
+
+The kicks are timed by the nominal period of 200 ps, while the ring runs 0.18% fast at tt and 0.22% at ss. Over the 91 cycles of kicks they slip by 0.16 cycle at tt and 0.20 at ss, so the 20 kicks on one node fall with gaps from 0.008 to 0.105 cycle instead of 0.05. At ff, where the ring runs 0.03% fast, the gaps stay between 0.042 and 0.060 cycle. With kicks 1.017 cycles apart the gaps are 0.016 to 0.064 cycle at tt and ss, and the ring gain from the ISF agrees with the measured one (5.31 against 5.31 GHz/V at tt, 4.01 against 3.93 GHz/V at ss), while the jitter rises to 2.89 ps at tt and 3.03 ps at ss, which is above the stretch row. At ff, where the bench's gaps are already even, the closer kicks moved the ring gain from the ISF from 6.06 to 6.22 GHz/V (6.38 measured) and the jitter from 2.71 to 2.79 ps. These figures come from the kick run alone at the bench's lock point of each corner, as in the table. The ISF has sharp peaks near the crossings, so the estimate follows the phases at which they are sampled, and the schedule is kept as it is.
+
+The runs at V_lo and V_hi keep their 8 start-up cycles. At ss the ring still runs 0.25% slow 4 cycles after its start, and a shorter run would save about 4 s a corner while moving the lock voltage and with it the kick phases.
