@@ -189,7 +189,7 @@ The table comes from bench jitter alone at one corner at a time (schematic), bef
 
 ### Kick schedule
 
-The kick run was not shortened, because every shorter schedule moved the ISF. The first row below is the bench's own run at tt. Each other row is the kick run alone at the same lock point (band 12, trim 4, 0.34478 V), with the rest of the estimate made as the bench makes it (schematic). The CPU column is the kick run's own, on a machine whose speed moved by up to a fifth between runs, so the time points are the better measure.
+The kick run was not shortened, because every shorter schedule moved the ISF. The runs below also show that the bench's own schedule samples the ISF unevenly at tt and ss, so its figure there is not the better estimate. The first row below is the bench's own run at tt. Each other row is the kick run alone at the same lock point (band 12, trim 4, 0.34478 V), with the rest of the estimate made as the bench makes it (schematic). The CPU column is the kick run's own, on a machine whose speed moved by up to a fifth between runs, so the time points are the better measure.
 
 | Kick run | Time points | CPU (min) | Fit residual (fs) | Ring gain from the ISF (GHz/V) | Ring switches and keepers (ps) | `jitter.rms_ps` |
 |---|---|---|---|---|---|---|
@@ -200,6 +200,6 @@ The kick run was not shortened, because every shorter schedule moved the ISF. Th
 | 4 start-up cycles | 20292 | 4.1 | 8.9 | 4.35 | 0.69 | 2.42 |
 | 5 start-up cycles, reltol 1e-3 | 20488 | 4.1 | 7.3 | 4.34 | 0.68 | 2.42 |
 
-The kicks are timed by the nominal period of 200 ps, while the ring runs 0.18% fast at tt and 0.22% at ss. Over the 91 cycles of kicks they slip by 0.16 cycle at tt and 0.20 at ss, so the 20 kicks on one node fall with gaps from 0.008 to 0.105 cycle instead of 0.05. At ff, where the ring runs 0.03% fast, the gaps stay between 0.042 and 0.060 cycle. With kicks 1.017 cycles apart the gaps are 0.016 to 0.064 cycle at tt and ss, and the ring gain from the ISF agrees with the measured one (5.31 against 5.31 GHz/V at tt, 4.01 against 3.93 GHz/V at ss), while the jitter rises to 2.89 ps at tt and 3.03 ps at ss, which is above the stretch row. At ff, where the bench's gaps are already even, the closer kicks moved the ring gain from the ISF from 6.06 to 6.22 GHz/V (6.38 measured) and the jitter from 2.71 to 2.79 ps. These figures come from the kick run alone at the bench's lock point of each corner, as in the table. The ISF has sharp peaks near the crossings, so the estimate follows the phases at which they are sampled, and the schedule is kept as it is.
+The kicks are timed by the nominal period of 200 ps, while the ring runs 0.18% fast at tt and 0.22% at ss. Over the 91 cycles of kicks they slip by 0.16 cycle at tt and 0.20 at ss, so the 20 kicks on one node fall with gaps from 0.008 to 0.105 cycle instead of 0.05. At ff, where the ring runs 0.03% fast, the gaps stay between 0.042 and 0.060 cycle. With kicks 1.017 cycles apart the gaps are 0.016 to 0.064 cycle at tt and ss, and the ring gain from the ISF agrees with the measured one (5.31 against 5.31 GHz/V at tt, 4.01 against 3.93 GHz/V at ss), while the jitter rises to 2.89 ps at tt and 3.03 ps at ss, which is above the stretch row. At ff, where the bench's gaps are already even, the closer kicks moved the ring gain from the ISF from 6.06 to 6.22 GHz/V (6.38 measured) and the jitter from 2.71 to 2.79 ps. These figures come from the kick run alone at the bench's lock point of each corner, as in the table. The ISF has sharp peaks near the crossings, so the estimate follows the phases at which they are sampled. The bench still runs the old schedule and prints its figures. The evenly sampled estimate (2.89, 3.03 and 2.79 ps) still meets the 4 ps row at every corner. It misses the 3 ps stretch at ss, and `signoff/pending` lists that until the kick schedule follows the ring's own period and the ISF's scale check is redone.
 
 The runs at V_lo and V_hi keep their 8 start-up cycles. At ss the ring still runs 0.25% slow 4 cycles after its start, and a shorter run would save about 4 s a corner while moving the lock voltage and with it the kick phases.
