@@ -22,14 +22,15 @@ Xvtoi vc vbp vbn vdd vss ring_vtoi
 
 * Start from zero with uic and a supply ramp, because the operating point of the pump's dump loop
 * does not converge at ff
-.options rshunt=1e11 method=gear
+.options rshunt=1e11 method=gear klu
 Vdd vdd 0 pwl(0 0 @RAMP@ {vdd})
 Vss vss 0 0
 Vx vx vss @CONTROL@
 
-* short steps over the ramp and after each switching instant, long steps while the currents hold
-* A source with a corner every step forces the solver's time points, because a long step that lands on
-* a switching instant of 20 copies does not converge.
+* short steps over the start-up and after each switching instant, long steps while the currents hold
+* A source with a corner at each forced point sets the solver's time points, because a long step that lands
+* on a switching instant of 20 copies does not converge. Each corner is a breakpoint, after which ngspice
+* cuts the step to a tenth, so the start-up corners are spaced at twice the maximum step.
 Vgrid grid 0 pwl(@GRID@)
 Rgrid grid 0 1k
 

@@ -24,7 +24,7 @@ Xvtoi vc vbp vbn vdd vss ring_vtoi
 .ends
 
 * supplies
-.options method=gear
+.options method=gear klu
 Vdd vdd 0 pwl(0 0 @RAMP@ @VDD@)
 Vss vss 0 0
 Von on 0 pwl(0 0 @RAMP@ @VDD@)

@@ -15,9 +15,11 @@ DIVIDES = tuple(range(10, 21))
 POINTS = 7
 WINDOW_EDGE = 0.15
 PUMP_DECK = ROOT / "benches" / "model_pump.spice"
-PUMP_START = 30e-9
-PUMP_CODE_HOLD = 24e-9
-PUMP_LEVEL_HOLD = 14e-9
+# Each hold is its settling time and the 4 ns read at its end. Every current was within 0.1% of its final
+# value 4.9 ns after the start, 4.2 ns after a code change and 0.3 ns after a control step (tt, ss, ff).
+PUMP_START = 12e-9
+PUMP_CODE_HOLD = 10e-9
+PUMP_LEVEL_HOLD = 5e-9
 PUMP_AVERAGE = 2e-9
 PUMP_SETTLED = 0.02
 PUMP_RAMP = 0.2e-9

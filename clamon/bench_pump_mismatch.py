@@ -22,7 +22,8 @@ PERIOD = 4e-9
 OFFSET_PS = 30
 OFFSETS_PS = (0, OFFSET_PS, -OFFSET_PS)
 STEP = 1e-12
-MAXSTEP = 50e-12
+# Nothing switches before the first edge, so the settle may take long steps
+MAXSTEP = 400e-12
 GRID = 5e-12
 RAMP_GRID = 20e-12
 GRID_BEFORE = 10e-12

@@ -8,7 +8,8 @@ from clamon.settle import average
 DECK = ROOT / "benches" / "model_pump_mismatch.spice"
 LEGS = (1, 2, 4, 8)
 CODES = (8, 4, 2, 3)
-START = 30e-9
+# Every copy's current is within 0.2% of its settled value 5.1 ns after the supply ramp (tt, ss and ff)
+START = 15e-9
 HOLD = 10e-9
 AVERAGE = 2e-9
 SETTLED = 0.02
@@ -17,7 +18,7 @@ EDGE = 20e-12
 RAMP = 0.5e-9
 GRID = 25e-12
 GRID_AFTER = 0.5e-9
-START_GRID = 50e-12
+START_GRID = 200e-12
 START_GRID_END = 8e-9
 SPAN_UNIT = 2048
 
@@ -65,7 +66,9 @@ def grid(windows):
     """PWL text with a corner every GRID after each window's start and every START_GRID over the start-up.
 
     Alternate corners are 1 mV high, so each is a corner of the waveform. The start-up needs its own
-    stretch, because a run at ff lost its step at 4.3 ns.
+    stretch, because a run at ff lost its step at 4.3 ns. Its corners are twice the maximum step apart,
+    because ngspice cuts the step to a tenth after every corner and corners 50 ps apart cost about half
+    the run's time points.
     """
     times = list(np.arange(START_GRID, START_GRID_END, START_GRID))
     for _, _, start, _ in windows:

@@ -24,11 +24,11 @@ After 60 ns of start-up, which the dump loop of a copy with a low bias current a
 
 The static error is the phase at which the cycle's net charge is zero, leakage and switching charge included. At lock only one current acts, the one that cancels q0, so the error is q0 over that current and not over the mean. Where the reset overlap sets q0, it is the smaller current, and the model takes the smaller current as the detector's gain for the same reason. The ratio leaves out the rounding of the trim, which the model bench includes.
 
-The deck holds the solver to short steps only around the edges. A source with a corner every 5 ps from 10 ps before to 150 ps after each rising edge (60 ps after each falling edge) and every 20 ps over the supply ramp sets the time points, and the maximum step elsewhere is 50 ps. On the seed-free copy at tt this moved the static error by 0.08 ps against a run at a fixed 1 ps step (8.32 and 8.24 ps). Gear integration is used, because a run at ss lost its step on a falling edge with trap and with gear before the falling edges were added to the grid.
+The deck holds the solver to short steps only around the edges. A source with a corner every 5 ps from 10 ps before to 150 ps after each rising edge (60 ps after each falling edge) and every 20 ps over the supply ramp sets the time points, and the maximum step elsewhere is 400 ps. On the seed-free copy at tt the grid moved the static error by 0.08 ps against a run at a fixed 1 ps step (8.32 and 8.24 ps), with 50 ps as the maximum step. Gear integration is used, because a run at ss lost its step on a falling edge with trap and with gear before the falling edges were added to the grid.
 
 ### Model bench
 
-The model bench measures the same cells at its own corner, because no bench reads another's results (deck benches/model_pump_mismatch.spice, `clamon.loop_mismatch`). Twenty copies of bias, pump and presets, again with seed 1, sit on vctrl held at VDD/2 through an ammeter each. Codes 8, 4, 2 and 3 are set in turn, each with down held on for 10 ns (30 ns for the first, after the supply ramp), and V_lo and V_hi are read from the presets. The up legs are taken equal to the down legs, because between pulses the pump's amplifier sets the up current equal to the down current on the dump node, and held on alone the up current runs away. Bench pump_mismatch measures the two in pulsed operation. The smallest leg is code 3 less code 2. A current that moves by more than 2% over its last 4 ns fails the run. The deck forces short steps over the start-up and after each change and allows 100 ps elsewhere. A seed-free copy runs alone in the same deck.
+The model bench measures the same cells at its own corner, because no bench reads another's results (deck benches/model_pump_mismatch.spice, `clamon.loop_mismatch`). Twenty copies of bias, pump and presets, again with seed 1, sit on vctrl held at VDD/2 through an ammeter each. Codes 8, 4, 2 and 3 are set in turn, each with down held on for 10 ns (15 ns for the first, after the supply ramp), and V_lo and V_hi are read from the presets. The up legs are taken equal to the down legs, because between pulses the pump's amplifier sets the up current equal to the down current on the dump node, and held on alone the up current runs away. Bench pump_mismatch measures the two in pulsed operation. The smallest leg is code 3 less code 2. A current that moves by more than 2% over its last 4 ns fails the run. The deck forces short steps over the start-up and after each change and allows 100 ps elsewhere. A seed-free copy runs alone in the same deck.
 
 For each N the band and lock point are those of the seed-free calibration, because the ring has no offsets. A copy's trim code comes from the ring gain that the logic measured without mismatch, scaled by the copy's preset span in ring frequency, through the logic's own arithmetic (G·N + D divided by 2D, with G read from rtl/gain_trim.sv). The bench fails if that arithmetic does not give the logic's own code without mismatch. The copy's pump current is the seed-free table at that code and lock point, scaled by the copy's current over the seed-free current summed over the legs that the code turns on, up and down apart.
 

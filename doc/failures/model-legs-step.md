@@ -21,3 +21,7 @@ The same collapse as in settle-step-collapse.md. At ff the copies need short ste
 ## Fix
 
 None taken. The run keeps a forced point every 50 ps over the first 8 ns and every 25 ps over 0.5 ns after each change, with a 100 ps maximum step, which runs at tt, ss and ff.
+
+## Later
+
+With the pump of attempt 4, forced points every 200 ps over the first 8 ns and the 25 ps points after each change, at a 100 ps maximum step and with KLU, ran at tt, ss and ff, and gave every leg current within 1e-6 of the 50 ps start-up points at ff (`clamon.loop_mismatch.measure` at the bench's corner header, outside signoff). The run now uses them. The points after each change and the maximum step are unchanged, because those are where the runs above collapsed.
