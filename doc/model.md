@@ -106,7 +106,7 @@ Half the pump unit with twice G puts the code at 7 to 10. Computed the same way,
 
 ## Mismatch
 
-The bench also measures 20 mismatch copies of bias, pump and presets at its corner and prints the crossover and margin over every N and copy, after the trim each copy's presets give (`model.bw_min_mismatch_mhz`, `model.bw_max_mismatch_mhz`, `model.pm_min_mismatch_deg`, `model.clamped_copies`). doc/pump-mismatch.md describes the measurement and gives its figures. Its 20-copy legs run takes 2.3 to 4.4 CPU-minutes a corner (see Cost below).
+The bench also measures 20 mismatch copies of bias, pump and presets at its corner and prints the crossover and margin over every N and copy, after the trim each copy's presets give (`model.bw_min_mismatch_mhz`, `model.bw_max_mismatch_mhz`, `model.pm_min_mismatch_deg`, `model.clamped_copies`). doc/pump-mismatch.md describes the measurement and gives its figures. Its 20-copy legs run takes 1 to 1.5 minutes a corner (see CPU time below).
 
 ## Planted fault
 
@@ -118,23 +118,39 @@ The [[fault]] entry tests/faults/pump_mirror_fins.patch draws every leg of the p
 | ss | 15.11 | `signoff sim` of bench model on a patched copy |
 | ff | 17.79 | `signoff sim` of bench model on a patched copy |
 
-## Cost
+## CPU time
 
-The table gives the wall time of each part of a run at tt and ff on this machine with few other jobs (file times in the run folder of `signoff sim` of bench model), where wall time is close to CPU time. The pump row is the CPU time of the stepped pump run alone, before and after its change to a 400 ps maximum step with forced points after each code change (`clamon.bench_model.pump_table` at the bench's corner header, run outside signoff).
+Most of a run goes to the ring sweep and to the Icarus runs of the logic, and this bench sets neither. The sweep's step and run length are those of `clamon.tuning`, and at ff its first run collapses at 4 ps, so every control point runs at 2 ps. The bench's own decks were cut in these ways:
 
-| Part | tt | ff |
+| Run | Change | Why the figures hold |
 |---|---|---|
-| Stepped pump run, 100 ps step | 59 s | 133 s (collapsed, rerun at 50 ps) |
-| Stepped pump run, 400 ps step and forced points | 23 s | 22 s |
-| Presets, bias start, precharge, divider | 16 s | 25 s |
-| Ring sweep (7 runs of `clamon.tuning.sweep`) | 114 s | 248 s |
-| Icarus runs, N = 10 to 20 | 34 s | 57 s |
-| Legs run, seed-free copy | 4 s | 11 s |
-| Legs run, 20 copies | 154 s | 263 s |
+| Legs run, 20 copies | KLU, forced points every 200 ps in place of 50 ps over the first 8 ns, first hold 15 ns in place of 30 ns | With KLU and the sparser points every leg current and preset stayed within 1e-6 at ff. Every copy's current was within 0.2% of its settled value 5.1 ns after the supply ramp at tt (2.9 ns at ss, 2.2 ns at ff). |
+| Stepped pump run | holds of 12, 10 and 5 ns in place of 30, 24 and 14 ns at the start, after a code change and after a control step | Every current was within 0.1% of its final value 4.9, 4.2 and 0.3 ns into those holds at tt, ss and ff, and the table moved by at most 0.017% at ss. |
 
-Every figure of the bench and every N's and copy's progress line stayed the same with the new pump run at tt, ss and ff. sim_cpu_min was 6.33, 5.95 and 11.80 at tt, ss and ff before the change and 6.87, 6.72 and 6.97 after it, but the later runs shared the machine with up to 12 other jobs, which stretched the unchanged parts: the 20-copy legs run took 184 s at tt and 259 s at ss against 154 and 136 s, and the ring sweep at ff 171 s against 248 s. Compare the parts, not the totals.
+The forced points after each code change and the maximum steps are unchanged, because sparser points there collapsed at ff (failure note Model bench: sparser steps in the mismatch legs run). At tt the legs run fell from 1542 to 930 time points and the pump run from 6157 to 3552.
 
-The legs run of 20 copies costs 63 to 107 ms of CPU a time point, and about 750 of its 2450 points fall in the first 8 ns, where its forced points hold the step short. Sparser forced points collapsed at ff (doc/failures/model-legs-step.md). At ff the ring sweep reruns its first control point at 2 ps and the divider run its step at 2 ps.
+The table gives the wall time of each part at tt from the file times of two `signoff sim` runs of bench model, one on the commit before the change in a second checkout and one after it, made within the same hour on the shared machine.
+
+| Part | Before (s) | After (s) |
+|---|---|---|
+| Stepped pump run | 19 | 10 |
+| Presets, bias start, precharge, divider | 28 | 23 |
+| Ring sweep (7 runs of `clamon.tuning.sweep`) | 219 | 224 |
+| Icarus runs, N = 10 to 20 | 93 | 55 |
+| Legs run, seed-free copy | 6 | 3 |
+| Legs run, 20 copies | 154 | 82 |
+
+The ring sweep and the Icarus runs did not change, so their times show the machine's load.
+
+| Corner | sim_cpu_min before | sim_cpu_min after |
+|---|---|---|
+| tt | 8.20 | 6.55 |
+| ss | 8.11 | 6.85 |
+| ff | 10.34 | 7.41 |
+
+The run after the change at ff shared the machine with less than the run before it, and its unchanged ring sweep took 298 s against 402 s. A run of the same change without the shorter pump holds, made beside the run before, took 9.55 CPU-minutes at ff, with the 20-copy legs run at 90 s against 140 s.
+
+Every figure that the bench prints was the same before and after at tt, ss and ff, as was every line of model.csv but two pump currents (45.46 against 45.47 µA at N = 19, tt, and 44.11 against 44.10 µA at N = 11, ff). In model_mismatch.csv every copy kept its trim, and the crossovers moved by at most 0.009 MHz and the margins by 0.01°.
 
 ## Block figures for the logic bench
 

@@ -41,6 +41,23 @@ For each N the band and lock point are those of the seed-free calibration, becau
 
 The run folder keeps model_mismatch.csv, one line per N and copy.
 
+## CPU time
+
+Bench pump_mismatch takes the 400 ps maximum step where nothing switches, which is the settle before the first edge and the quiet part of each measured cycle, and its decks use KLU. The forced points around the edges and over the supply ramp are unchanged. The 20-copy run fell from 2383 to 1180 time points and the preset-span run from 386 to 272. The model bench's legs run is described under CPU time in the loop model document.
+
+The table compares `signoff sim` of bench pump_mismatch on the commit before the change, in a second checkout, with the same bench after it. The runs were made within the same hour on the shared machine, so the ring runs of the calibration, which did not change, took 100 s of wall time before and 68 s after at tt.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| static_error_ps | 9.632 | 9.613 | 10.183 | 10.155 | 8.406 | 8.387 |
+| static_error_free_ps | 4.958 | 4.942 | 4.442 | 4.416 | 5.093 | 5.077 |
+| updown_max_pct | 3.48 | 3.45 | 8.88 | 8.87 | 2.52 | 2.66 |
+| ratio_low_pct / ratio_high_pct | −47.17 / +100.06 | −47.16 / +100.05 | −32.56 / +57.80 | −32.55 / +57.79 | −62.31 / +180.69 | −62.36 / +180.85 |
+| trim_clamped, trim, band | 2, 4, 12 | 2, 4, 12 | 1, 6, 14 | 1, 6, 14 | 2, 3, 9 | 2, 3, 9 |
+| sim_cpu_min | 8.53 | 4.00 | 7.96 | 4.49 | 8.88 | 5.29 |
+
+Every copy kept its trim code. A copy's static error moved by at most 0.05 ps, against the row's 20 ps, and its up and down currents by at most 0.13% at tt and ss and 0.51% at ff.
+
 ## Circuit
 
 The mirrors that set the pump-to-preset ratio are degenerated with the kit's ideal resistors, which carry no offset and scale with res_scale on both sides of each mirror.
