@@ -8,7 +8,7 @@ from clamon.settle import average
 DECK = ROOT / "benches" / "model_pump_mismatch.spice"
 LEGS = (1, 2, 4, 8)
 CODES = (8, 4, 2, 3)
-# Every copy's current is within 0.2% of its settled value 5.1 ns after the supply ramp (tt, ss and ff)
+# Every copy's current was within 0.2% of its settled value by 5.1 ns after the supply ramp (tt, ss, ff)
 START = 15e-9
 HOLD = 10e-9
 AVERAGE = 2e-9

@@ -36,9 +36,9 @@ def test_grid_covers_the_start_and_each_switching_instant():
     assert np.all(np.diff(times) > 0)
     for _, _, start, _ in windows[1:]:
         assert np.sum((times > start) & (times < start + loop_mismatch.GRID_AFTER)) >= 10
-    start = times[(times > 0) & (times < loop_mismatch.START_GRID_END)]
-    assert start.size >= 30
-    assert np.diff(start).max() <= 2 * loop_mismatch.STEP * 1.001
+    startup = times[(times > 0) & (times < loop_mismatch.START_GRID_END)]
+    assert startup.size >= 30
+    assert np.diff(startup).max() <= 2 * loop_mismatch.STEP * 1.001
     assert np.sum((times > loop_mismatch.START_GRID_END) & (times < loop_mismatch.START)) == 0
 
 

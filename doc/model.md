@@ -152,6 +152,8 @@ The run after the change at ff shared the machine with less than the run before 
 
 Every figure that the bench prints was the same before and after at tt, ss and ff, as was every line of model.csv but two pump currents (45.46 against 45.47 µA at N = 19, tt, and 44.11 against 44.10 µA at N = 11, ff). In model_mismatch.csv every copy kept its trim, and the crossovers moved by at most 0.009 MHz and the margins by 0.01°.
 
+With the planted pump fault, `signoff sim` of bench model at tt on a patched copy of the change gave bw_max_mhz = 17.74 MHz in 7.00 CPU-minutes, so bandwidth_high_typical still catches it.
+
 ## Block figures for the logic bench
 
 The logic bench runs on the planned tt figures of tests/cases/blocks_tt.json, which clamon/planned.py writes. `make tt-figures` runs the model bench at tt through `signoff sim` and writes its measured block figures to build/blocks_tt_measured.json with `python -m clamon.bench_model export`, so that you can set the two side by side. The copy is made whenever the measurement finished, even where a row of that run fails.
