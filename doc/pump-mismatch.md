@@ -58,6 +58,8 @@ The table compares `signoff sim` of bench pump_mismatch on the commit before the
 
 Every copy kept its trim code. A copy's static error moved by at most 0.05 ps, against the row's 20 ps, and its up and down currents by at most 0.13% at tt and ss and 0.51% at ff.
 
+The 20-copy run at ff was also made at a 200 ps maximum step, at the same trims and outside signoff. Its static_error_ps of 8.391 ps lies between the 8.406 ps of the 50 ps run and the 8.387 ps of the 400 ps run, and its currents lie within 0.13% of the 50 ps run, so the longer step moves the row's figure by 0.02 ps and the currents by up to 0.5% at ff, which updown_max_pct shows (2.52, 2.59 and 2.66).
+
 ## Circuit
 
 The mirrors that set the pump-to-preset ratio are degenerated with the kit's ideal resistors, which carry no offset and scale with res_scale on both sides of each mirror.
