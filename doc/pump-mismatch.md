@@ -24,11 +24,11 @@ After 60 ns of start-up, which the dump loop of a copy with a low bias current a
 
 The static error is the phase at which the cycle's net charge is zero, leakage and switching charge included. At lock only one current acts, the one that cancels q0, so the error is q0 over that current and not over the mean. Where the reset overlap sets q0, it is the smaller current, and the model takes the smaller current as the detector's gain for the same reason. The ratio leaves out the rounding of the trim, which the model bench includes.
 
-The deck holds the solver to short steps only around the edges. A source with a corner every 5 ps from 10 ps before to 150 ps after each rising edge (60 ps after each falling edge) and every 20 ps over the supply ramp sets the time points, and the maximum step elsewhere is 50 ps. On the seed-free copy at tt this moved the static error by 0.08 ps against a run at a fixed 1 ps step (8.32 and 8.24 ps). Gear integration is used, because a run at ss lost its step on a falling edge with trap and with gear before the falling edges were added to the grid.
+The deck holds the solver to short steps only around the edges. A source with a corner every 5 ps from 10 ps before to 150 ps after each rising edge (60 ps after each falling edge) and every 20 ps over the supply ramp sets the time points, and the maximum step elsewhere is 400 ps. On the seed-free copy at tt the grid moved the static error by 0.08 ps against a run at a fixed 1 ps step (8.32 and 8.24 ps), with 50 ps as the maximum step. Gear integration is used, because a run at ss lost its step on a falling edge with trap and with gear before the falling edges were added to the grid.
 
 ### Model bench
 
-The model bench measures the same cells at its own corner, because no bench reads another's results (deck benches/model_pump_mismatch.spice, `clamon.loop_mismatch`). Twenty copies of bias, pump and presets, again with seed 1, sit on vctrl held at VDD/2 through an ammeter each. Codes 8, 4, 2 and 3 are set in turn, each with down held on for 10 ns (30 ns for the first, after the supply ramp), and V_lo and V_hi are read from the presets. The up legs are taken equal to the down legs, because between pulses the pump's amplifier sets the up current equal to the down current on the dump node, and held on alone the up current runs away. Bench pump_mismatch measures the two in pulsed operation. The smallest leg is code 3 less code 2. A current that moves by more than 2% over its last 4 ns fails the run. The deck forces short steps over the start-up and after each change and allows 100 ps elsewhere. A seed-free copy runs alone in the same deck.
+The model bench measures the same cells at its own corner, because no bench reads another's results (deck benches/model_pump_mismatch.spice, `clamon.loop_mismatch`). Twenty copies of bias, pump and presets, again with seed 1, sit on vctrl held at VDD/2 through an ammeter each. Codes 8, 4, 2 and 3 are set in turn, each with down held on for 10 ns (15 ns for the first, after the supply ramp), and V_lo and V_hi are read from the presets. The up legs are taken equal to the down legs, because between pulses the pump's amplifier sets the up current equal to the down current on the dump node, and held on alone the up current runs away. Bench pump_mismatch measures the two in pulsed operation. The smallest leg is code 3 less code 2. A current that moves by more than 2% over its last 4 ns fails the run. The deck forces short steps over the start-up and after each change and allows 100 ps elsewhere. A seed-free copy runs alone in the same deck.
 
 For each N the band and lock point are those of the seed-free calibration, because the ring has no offsets. A copy's trim code comes from the ring gain that the logic measured without mismatch, scaled by the copy's preset span in ring frequency, through the logic's own arithmetic (G·N + D divided by 2D, with G read from rtl/gain_trim.sv). The bench fails if that arithmetic does not give the logic's own code without mismatch. The copy's pump current is the seed-free table at that code and lock point, scaled by the copy's current over the seed-free current summed over the legs that the code turns on, up and down apart.
 
@@ -40,6 +40,25 @@ For each N the band and lock point are those of the seed-free calibration, becau
 | `model.clamped_copies` | none; a clamp prints 0 MHz, 1000 MHz and 0° |
 
 The run folder keeps model_mismatch.csv, one line per N and copy.
+
+## CPU time
+
+Bench pump_mismatch takes the 400 ps maximum step where nothing switches, which is the settle before the first edge and the quiet part of each measured cycle, and its decks use KLU. The forced points around the edges and over the supply ramp are unchanged. The 20-copy run fell from 2383 to 1180 time points and the preset-span run from 386 to 272. The model bench's legs run is described under CPU time in the loop model document.
+
+The table compares `signoff sim` of bench pump_mismatch on the commit before the change, in a second checkout, with the same bench after it. The runs were made within the same hour on the shared machine, so the ring runs of the calibration, which did not change, took 100 s of wall time before and 68 s after at tt.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| static_error_ps | 9.632 | 9.613 | 10.183 | 10.155 | 8.406 | 8.387 |
+| static_error_free_ps | 4.958 | 4.942 | 4.442 | 4.416 | 5.093 | 5.077 |
+| updown_max_pct | 3.48 | 3.45 | 8.88 | 8.87 | 2.52 | 2.66 |
+| ratio_low_pct / ratio_high_pct | −47.17 / +100.06 | −47.16 / +100.05 | −32.56 / +57.80 | −32.55 / +57.79 | −62.31 / +180.69 | −62.36 / +180.85 |
+| trim_clamped, trim, band | 2, 4, 12 | 2, 4, 12 | 1, 6, 14 | 1, 6, 14 | 2, 3, 9 | 2, 3, 9 |
+| sim_cpu_min | 8.53 | 4.00 | 7.96 | 4.49 | 8.88 | 5.29 |
+
+Every copy kept its trim code. A copy's static error moved by at most 0.05 ps, against the row's 20 ps, and its up and down currents by at most 0.13% at tt and ss and 0.51% at ff.
+
+The 20-copy run at ff was also made at a 200 ps maximum step, at the same trims and outside signoff. Its static_error_ps of 8.391 ps lies between the 8.406 ps of the 50 ps run and the 8.387 ps of the 400 ps run, and its currents lie within 0.13% of the 50 ps run, so the longer step moves the row's figure by 0.02 ps and the currents by up to 0.5% at ff, which updown_max_pct shows (2.52, 2.59 and 2.66).
 
 ## Circuit
 
