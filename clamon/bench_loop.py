@@ -22,26 +22,39 @@ STEP = 100e-12
 ZERO_CYCLES = 2
 STEP_CYCLES = 10
 START_TOLERANCE = 2.5e-4
-SEARCH_OFFSET = 5.5e-4
 START_PHASE_LIMIT = 25e-12
 SEARCH_RUNS = 6
 CHECK_RUNS = 3
 SEARCH_STOP = 2.5e-9
+SEARCH_SETTLE = 0.8e-9
 CHECK_STOP = 3e-9
 CHECK_SETTLE = 1e-9
 ENABLE_LEAD = 1.5e-9
+# The arbiters settle within 0.45 ns of a reference edge (tt, ss and ff), so a reading a quarter cycle
+# later has time to spare and the run can end 1 ns sooner than with a reading at mid-cycle.
+READ_DELAY = T_REF / 4
 LEVELS = ("ring", "divider", "monitor", "clamon")
 SEARCH_DECK = ROOT / "benches" / "loop_search.spice"
 WHOLE_DECK = ROOT / "benches" / "loop.spice"
 MONITOR_BITS = [f"m{index}" for index in range(32)]
 
-# Maximum steps: 2 ps on the search deck, 66 steps a ring cycle on the whole IP, then 80 and 2 ps if
-# a whole-IP step collapses
-# The ring frequency moves by some 300 ppm between 1 and 2 ps steps, so the check runs and the main run
-# share one step for the start to hold within START_TOLERANCE. The search deck only seeds the checks, and
-# at ff it can collapse at 2.5 ps.
-SEARCH_STEP = 2e-12
-WHOLE_STEPS = (1 / (66 * N * F_REF), 1 / (80 * N * F_REF), 2e-12)
+# Maximum steps in steps a ring cycle at N x 250 MHz: the reduced deck at 50, then 100 (2 ps), and the
+# whole IP at 50, then 66 and 80
+# The ring frequency moves with the step, so the check runs and the main run share one step for the start
+# to hold within START_TOLERANCE. At 40 steps a cycle the monitor's zero at ss read one code off those at
+# 50, 66 and 80. At ff the ring collapsed at 40 steps a cycle on either deck and at 50 on the reduced
+# deck, so a bench whose reduced deck collapsed starts the whole IP at 66.
+REDUCED_STEPS = (50, 100)
+WHOLE_STEPS = (50, 66, 80)
+
+# Ring slowdown against 100 steps a cycle, and the whole IP against the reduced deck at one step
+# The search aims above N f_ref by the whole IP's slowdown at its step less the reduced deck's at its own,
+# plus LOAD_OFFSET. The whole IP at 66 ran 0.06 to 0.11% and at 80 0.05 to 0.07% slower than the reduced
+# deck at 100 (tt, ss, ff). The reduced deck at 40 ran 0.23 and 0.29% slower than at 100, and the whole
+# IP 0.016 and 0.026% slower than it at 40 (tt, ss). The value at 50 is scaled from 40 by the square of
+# the step.
+SLOWDOWN = {50: 1.5e-3, 66: 6e-4, 80: 3.5e-4, 100: 0.0}
+LOAD_OFFSET = 2e-4
 
 # Divider start state, nodes high (all other divider nodes start low)
 # These are the levels of a running divider at N = 20, read from a reduced-deck run at tt with the clock
@@ -90,6 +103,20 @@ def divider_start(vdd, prefix):
     return "\n".join(".ic " + " ".join(conditions[index:index + 6]) for index in range(0, len(conditions), 6))
 
 
+def step_time(steps):
+    """Maximum step that takes the given number of steps a ring cycle at N f_ref."""
+    return 1 / (steps * N * F_REF)
+
+
+def search_offset(reduced, whole):
+    """Share by which the whole IP at one step runs slower than the reduced deck at another."""
+    return LOAD_OFFSET + SLOWDOWN[whole] - SLOWDOWN[reduced]
+
+
+def collapsed(error):
+    return "timestep too small" in str(error).lower()
+
+
 def transient(stop, probes, step):
     return {"STEP": f"{step:.6g}", "STOP": f"{stop:.6e}", "PROBES": " ".join(probes)}
 
@@ -103,10 +130,10 @@ def square(rising, vdd):
     return "pwl(" + " ".join(points) + ")"
 
 
-def search_deck(corner, band, vc, stop):
+def search_deck(corner, band, vc, stop, steps):
     values = ring_levels(corner, band)
     values |= {"VC": f"{vc:.6f}", "VDD": f"{corner.vdd:.6g}", "START": divider_start(corner.vdd, "xdivider.")}
-    return ngspice.fill(SEARCH_DECK, values | transient(stop, ["v(ph0)"], SEARCH_STEP))
+    return ngspice.fill(SEARCH_DECK, values | transient(stop, ["v(ph0)"], step_time(steps)))
 
 
 def whole_deck(corner, band, trim, vc, stop, step, reference, pfd_en, zero, probes, settled):
@@ -124,10 +151,10 @@ def ring_frequency(time, ph0, vdd, settle):
     return edge_frequency(edges)
 
 
-def reduced_frequency(corner, band, vc, name):
-    body = search_deck(corner, band, vc, SEARCH_STOP)
+def reduced_frequency(corner, band, vc, name, steps):
+    body = search_deck(corner, band, vc, SEARCH_STOP, steps)
     _, table = ngspice.run(corner, name, body, levels=("ring", "divider"), stop=SEARCH_STOP, data="loop.txt")
-    return ring_frequency(table["time"], table["v(ph0)"], corner.vdd, 0.8e-9)
+    return ring_frequency(table["time"], table["v(ph0)"], corner.vdd, SEARCH_SETTLE)
 
 
 def check_run(corner, band, trim, vc, step, name, settled):
@@ -161,17 +188,16 @@ def secant(points, target, vdd):
     return float(np.clip(v0 + (target - f0) * (v1 - v0) / (f1 - f0), 0.1, vdd - 0.1))
 
 
-def search_control(corner, band, points):
+def search_control(corner, band, points, steps, whole):
     """Control voltage and ring gain from the reduced deck, searched from the band's (vc, f) at the presets.
 
-    The search aims SEARCH_OFFSET above the target, because the whole IP ran 0.048 to 0.063% slower than
-    the search deck at 2 ps (tt, ss and ff, whole IP at 2.5 ps) and 0.072 to 0.106% slower at 3 ps.
+    The search aims above the target by the offset of the whole IP at its first step, whole.
     """
-    target = N * F_REF * (1 + SEARCH_OFFSET)
+    target = N * F_REF * (1 + search_offset(steps, whole))
     points = list(points)
     vc = secant(points, target, corner.vdd)
     for attempt in range(SEARCH_RUNS):
-        frequency = reduced_frequency(corner, band, vc, f"search{attempt}")
+        frequency = reduced_frequency(corner, band, vc, f"search{attempt}_{steps}", steps)
         points.append((vc, frequency))
         ngspice.progress(f"loop: search vc {vc:.5f} V, {frequency / 1e9:.5f} GHz")
         if abs(frequency / target - 1) < START_TOLERANCE / 4:
@@ -201,11 +227,10 @@ def start_control(corner, band, trim, vc, kvco, step, suffix):
     raise ngspice.SimulationError(f"the whole IP did not start within {START_TOLERANCE * 1e6:.0f} ppm")
 
 
-def calibration(corner):
+def calibration(corner, levels, steps):
     """Band and trim code of the calibration logic at N, from the reduced deck at the corner's presets."""
-    levels = bias.levels(corner)
-    ngspice.progress(f"loop: presets {levels['v_lo']:.4f}, {levels['v_mid']:.4f} and {levels['v_hi']:.4f} V")
-    found = calibrate(lambda band, preset: reduced_frequency(corner, band, levels[preset], f"band{band}_{preset}"), N)
+    found = calibrate(lambda band, preset: reduced_frequency(corner, band, levels[preset],
+                                                             f"band{band}_{preset}_{steps}", steps), N)
     ngspice.progress(f"loop: band {found.band} ({found.f_mid / 1e9:.5f} GHz at V_mid), {found.f_low / 1e9:.5f} and "
                      f"{found.f_high / 1e9:.5f} GHz at V_lo and V_hi, trim {found.code}")
     points = [(levels["v_lo"], found.f_low), (levels["v_mid"], found.f_mid), (levels["v_hi"], found.f_high)]
@@ -213,18 +238,34 @@ def calibration(corner):
 
 
 def run(corner):
-    band, trim, points = calibration(corner)
-    vc, kvco = search_control(corner, band, points)
+    levels = bias.levels(corner)
+    ngspice.progress(f"loop: presets {levels['v_lo']:.4f}, {levels['v_mid']:.4f} and {levels['v_hi']:.4f} V")
+
+    # Calibrate and search at one step, both again at the finer step if a reduced run collapses
+    for reduced in REDUCED_STEPS:
+        wholes = WHOLE_STEPS if reduced == REDUCED_STEPS[0] else WHOLE_STEPS[1:]
+        try:
+            band, trim, points = calibration(corner, levels, reduced)
+            vc, kvco = search_control(corner, band, points, reduced, wholes[0])
+            break
+        except ngspice.SimulationError as error:
+            if not collapsed(error) or reduced == REDUCED_STEPS[-1]:
+                raise
+            ngspice.progress(f"loop: reduced deck collapsed at {reduced} steps a cycle, calibration and search "
+                             f"again at {REDUCED_STEPS[-1]}")
 
     # Run the checks and the main run at one step, all again at the finer step if one collapses
-    for index, step in enumerate(WHOLE_STEPS):
+    # A finer step runs the whole IP faster, so its first check starts lower on the reduced deck's gain.
+    for index, whole in enumerate(wholes):
+        shift = search_offset(reduced, whole) - search_offset(reduced, wholes[0])
         try:
-            return whole_runs(corner, band, trim, vc, kvco, step, "" if index == 0 else f"_step{index}")
+            return whole_runs(corner, band, trim, vc + N * F_REF * shift / kvco, kvco, step_time(whole),
+                              "" if index == 0 else f"_{whole}")
         except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or index == len(WHOLE_STEPS) - 1:
+            if not collapsed(error) or index == len(wholes) - 1:
                 raise
-            ngspice.progress(f"loop: whole IP collapsed at {step * 1e12:.2f} ps, checks and main run again at "
-                             f"{WHOLE_STEPS[index + 1] * 1e12:.2f} ps")
+            ngspice.progress(f"loop: whole IP collapsed at {whole} steps a cycle, checks and main run again at "
+                             f"{wholes[index + 1]}")
 
 
 def whole_runs(corner, band, trim, vc, kvco, step, suffix):
@@ -240,7 +281,7 @@ def whole_runs(corner, band, trim, vc, kvco, step, suffix):
     cycles = ZERO_CYCLES + STEP_CYCLES + 1
     rising = first - buffer_delay + np.arange(cycles) * T_REF
     rising[ZERO_CYCLES:] += STEP
-    stop = rising[-1] + 0.5 * T_REF + 0.1e-9
+    stop = rising[-1] + READ_DELAY + 0.1e-9
     probes = ["v(xip.ref)", "v(div_clk)", "v(xip.ph0)", "v(xip.vctrl)", "i(vdd)"]
     probes += [f"v({bit})" for bit in MONITOR_BITS]
     body = whole_deck(corner, band, trim, vc, stop, step, square(rising, corner.vdd),
@@ -260,6 +301,18 @@ def whole_runs(corner, band, trim, vc, kvco, step, suffix):
         "vc_v": vc,
         "step_ps": step * 1e12,
     }
+
+
+def monitor_readings(table, edges, vdd):
+    """Monitor code READ_DELAY after each reference edge."""
+    t = table["time"]
+    readings = []
+    for edge in edges:
+        index = np.searchsorted(t, edge + READ_DELAY)
+        if index >= t.size:
+            raise ngspice.SimulationError("the run ends before the last monitor reading")
+        readings.append(decode([int(table[f"v({bit})"][index] > vdd / 2) for bit in MONITOR_BITS]))
+    return readings
 
 
 def analyse(table, vdd, first, rising, frequency, loop, folder):
@@ -294,13 +347,8 @@ def analyse(table, vdd, first, rising, frequency, loop, folder):
     np.savetxt(folder / "response.csv", np.column_stack([np.arange(cycles), errors, predicted]),
                delimiter=",", header="cycle,run_s,model_s", comments="", fmt="%.6g")
 
-    # Monitor readings in the middle of each reference cycle
-    readings = []
-    for edge in reference_edges:
-        index = np.searchsorted(t, edge + T_REF / 2)
-        if index >= t.size:
-            raise ngspice.SimulationError("the run ends before the last monitor reading")
-        readings.append(decode([int(table[f"v({bit})"][index] > half) for bit in MONITOR_BITS]))
+    # Monitor readings a quarter cycle after each reference edge
+    readings = monitor_readings(table, reference_edges, vdd)
     zero_code = readings[ZERO_CYCLES - 1]
     monitor_errors = []
     for edge, reading in zip(reference_edges[ZERO_CYCLES:], readings[ZERO_CYCLES:]):

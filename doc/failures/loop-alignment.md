@@ -10,6 +10,6 @@ The reference edges were placed on the last divided edge of a 5 ns free run of t
 
 ## Fix
 
-The free run that fixes the phase now lasts 11.5 ns, and only a divided edge that follows the one before it by exactly one period (within 1%) is accepted, or the bench fails. The whole run ends half a reference cycle and 0.5 ns after the last reference edge, and a reading past the end of the data fails the bench.
+The free run that fixes the phase now lasts 11.5 ns, and only a divided edge that follows the one before it by exactly one period (within 1%) is accepted, or the bench fails. The whole run ends half a reference cycle and 0.5 ns after the last reference edge, and a reading past the end of the data fails the bench. The arbiters settle within 0.45 ns of a reference edge (bench loop at tt, ss and ff, transistor schematic), so the monitor is now read a quarter cycle after each edge and the run ends a quarter cycle and 0.1 ns after the last one.
 
 The known divider start of loop-run-time.md later replaced the 11.5 ns free run, and the one-period test of the aligned divided edge moved into the main run.

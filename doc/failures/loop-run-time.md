@@ -12,7 +12,7 @@ Most of the time went into whole-IP runs that simulated the same free-running in
 
 The divider starts in a known state, given as initial conditions on its TSPC nodes (the levels of a running divider eight clock cycles before its output rises). Its first divided edge then comes about 1.7 ns into a whole-IP run with no glitch at t = 0. A 3 ns check run of the whole IP measures the ring frequency (a least-squares fit over the ring edges after 1 ns) and that first divided edge. The main run starts from the same state, so its first reference edge is placed on that edge. The bench fails if the main run starts more than 25 ps out of phase or if the next divided edge does not follow one period later (within 1%).
 
-The check runs and the main run share one maximum step with KLU, 66 steps a ring cycle at N × 250 MHz (3.03 ps), because the ring frequency moves by about 300 ppm between 1 and 2 ps. If a whole-IP run collapses its step, the checks and the main run are all repeated at 80 steps a cycle (2.5 ps), and then at 2 ps. The reduced deck of the band and control search runs at 2 ps, because it only seeds the checks, and at ff it collapsed at 2.5 ps, once with its phase buffers unloaded (band 7) and once loaded (band 9). Its phase buffers now drive the monitor's interpolators, and ph0 and ph4 the reference path, as in the IP. With the buffers unloaded its ring ran 0.35 to 0.42% faster than the whole IP's at 2 ps, and with them loaded about 0.03% faster at 2.5 ps (tt and ss). Against the whole IP at 2.5 ps the loaded search deck at 2 ps ran 0.048 to 0.063% faster, so the search aims 0.055% above the target. At 3 ps the whole IP runs 0.072 to 0.106% slower than the search deck, so the first check starts within tolerance at ff and a second check is needed at tt and ss.
+The check runs and the main run share one maximum step with KLU, because the ring frequency moves with the step (about 300 ppm between 1 and 2 ps). The whole IP runs at 50 steps a ring cycle at N × 250 MHz (4 ps), and the reduced deck of the band and control search runs at the same step. At ff the reduced deck collapses at that step, as both decks do at 40 a cycle, so there the reduced deck repeats the calibration and the search at 2 ps and the whole IP runs at 66 steps a cycle (3.03 ps), then at 80 (failure note "Loop bench: time-step collapse at ff at coarser steps"). A step of 40 a cycle read the monitor's zero one code off at ss (failure note "Loop bench: monitor zero one code off at 40 steps a cycle"). The reduced deck's phase buffers drive the monitor's interpolators, and ph0 and ph4 the reference path, as in the IP. With the buffers unloaded its ring ran 0.35 to 0.42% faster than the whole IP's at 2 ps. With them loaded the whole IP runs 0.016 and 0.026% slower than the reduced deck at the same step of 40 a cycle (tt and ss), 0.048 to 0.063% slower at 80 a cycle against the reduced deck at 2 ps, and 0.06 to 0.11% slower at 66. The search aims above N f_ref by the sum of that load offset and the whole IP's slowdown at its step less the reduced deck's at its own. A whole-IP fallback to a finer step moves the control voltage by the change of that aim on the reduced deck's gain.
 
 Both decks give vdd its own initial condition, because the detector now acts within the first 2 ns, before the pump amplifier would recover from a compensation capacitor that uic starts with the wrong voltage across it (see settle-supply-initial-condition.md).
 
