@@ -52,7 +52,7 @@ WHOLE_STEPS = (50, 66, 80)
 # plus LOAD_OFFSET. The whole IP at 66 ran 0.06 to 0.11% and at 80 0.05 to 0.07% slower than the reduced
 # deck at 100 (tt, ss, ff). The reduced deck at 40 ran 0.23 and 0.29% slower than at 100, and the whole
 # IP 0.016 and 0.026% slower than it at 40 (tt, ss). The value at 50 is scaled from 40 by the square of
-# the step.
+# the step, and the first checks at 50 then started 37 and 96 ppm slow (tt, ss).
 SLOWDOWN = {50: 1.5e-3, 66: 6e-4, 80: 3.5e-4, 100: 0.0}
 LOAD_OFFSET = 2e-4
 

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from clamon import ROOT, ngspice
-from clamon.bench_loop import (DIVIDER_HIGH, DIVIDER_LOW, LOAD_OFFSET, MONITOR_BITS, READ_DELAY, divider_start,
-                               monitor_readings, ring_frequency, search_deck, search_offset, step_time, whole_deck)
+from clamon.bench_loop import (DIVIDER_HIGH, DIVIDER_LOW, LOAD_OFFSET, MONITOR_BITS, READ_DELAY, collapsed,
+                               divider_start, monitor_readings, ring_frequency, search_deck, search_offset, step_time, whole_deck)
 from clamon.blocks import edge_frequency, first_steady_edge
 from clamon.corner import Corner
 
@@ -210,3 +210,9 @@ def test_search_offset_follows_both_steps():
     assert search_offset(50, 66) < 0 < search_offset(100, 50)
     with pytest.raises(KeyError):
         search_offset(100, 40)
+
+
+def test_collapse_is_told_from_other_failures():
+    assert collapsed(ngspice.SimulationError("check0: ngspice failed (Timestep too small; time = 8e-11)"))
+    assert not collapsed(ngspice.SimulationError("check0: transient stopped at 1e-9 s of 3e-9 s"))
+    assert not collapsed(ngspice.SimulationError("the ring made 3 edges after 0.8 ns"))

@@ -18,4 +18,31 @@ Both decks give vdd its own initial condition, because the detector now acts wit
 
 ## Result
 
-A first version with a 2 ps step everywhere and a 6.5 ns check that waited for the second divided edge met every loop row but took 23.8 to 24.7 CPU-minutes. With the whole IP at 2.5 ps it took 17.8, 18.5 and 18.4 CPU-minutes at tt, ss and ff, and at 3.03 ps, as it stands, 15.4, 16.1 and 15.2 (`signoff sim` of bench loop, the three corners side by side), about 11.5 of them in the 51.9 ns main run. Every loop row is met at every corner at both steps. The monitor error at ss is 1.80 LSB at 3.03 ps against 1.74 at 2.5 ps and 1.90 at 1 ps (limit 2). Reaching 13 CPU-minutes needs a cheaper main run.
+A first version with a 2 ps step everywhere and a 6.5 ns check that waited for the second divided edge met every loop row but took 23.8 to 24.7 CPU-minutes. With the whole IP at 2.5 ps it took 17.8, 18.5 and 18.4 CPU-minutes at tt, ss and ff, and at 3.03 ps 15.4, 16.1 and 15.2 (`signoff sim` of bench loop, the three corners side by side), about 11.5 of them in the 51.9 ns main run. Every loop row is met at every corner at both steps. The monitor error at ss is 1.80 LSB at 3.03 ps against 1.74 at 2.5 ps and 1.90 at 1 ps (limit 2). Reaching 13 CPU-minutes needs a cheaper main run.
+
+## CPU time at 50 steps a cycle
+
+The CI run of 69998c0 took 18.1, 18.6 and 19.5 CPU-minutes at tt, ss and ff, about 15 of them in the main run at 3.03 ps. The bench now runs the whole IP and the reduced deck at 50 steps a cycle (4 ps) at tt and ss, reads the monitor a quarter cycle after each reference edge, which ends the main run 1 ns sooner (50.9 ns), and aims the search closely enough that one check has served at every corner. The table compares `signoff sim` of bench loop before this change (commit e363c44, at 18:44 UTC) with the bench as it stands (at 19:49 UTC), each with the three corners side by side on a machine at a load average of 8 to 10. Time points are ngspice's data rows.
+
+| Corner | sim_cpu_min before | sim_cpu_min after | Main run points | Reduced-deck runs (points each) | Whole-IP checks (points each) |
+|---|---|---|---|---|---|
+| tt | 17.32 | 11.44 | 17310 → 12900 | 7 (1262) → 7 (638) | 1 (1009) → 1 (769) |
+| ss | 17.86 | 11.10 | 17325 → 12913 | 7 (1263) → 7 (638) | 2 (1010) → 1 (773) |
+| ff | 18.89 | 15.37 | 17302 → 16966 | 8 (1263) → 8 (1263) and 1 collapsed | 1 (1011) → 1 (1011) |
+
+At ff the ring collapses at 50 steps a cycle, so the bench keeps 2 ps and 3.03 ps there and gains only the shorter main run (failure note "Loop bench: time-step collapse at ff at coarser steps"). Every figure keeps its row, and band and trim code are unchanged (12 and 4, 14 and 6, 9 and 3).
+
+| Figure | Limit | tt before → after | ss before → after | ff before → after |
+|---|---|---|---|---|
+| count_error | 0 | 0 → 0 | 0 → 0 | 0 → 0 |
+| correction_ps | ≥ 5 | 120.8 → 119.0 | 118.1 → 118.4 | 123.8 → 122.2 |
+| agreement_pct | ≤ 20 | 5.57 → 5.37 | 7.01 → 6.68 | 4.79 → 4.95 |
+| power_mw | ≤ 20 at tt | 1.169 → 1.170 | 0.873 → 0.873 | 1.645 → 1.645 |
+| monitor_error_lsb | ≤ 2 | 0.737 → 0.992 | 0.553 → 0.484 | 0.677 → 0.658 |
+| start_error_ppm | ≤ 300 | 242.6 → 36.7 | 0.35 → 96.0 | 30.5 → 214.4 |
+| monitor_zero_code | | 22 → 23 | 1 → 1 | 15 → 15 |
+
+The start error only shows where the first check fell inside its 250 ppm tolerance. The monitor error at tt rose by 0.26 LSB because the stored zero-mode word, which sits near a code edge at tt, read 23 in place of 22, and every error of the ten cycles moved by about the same amount. The convergence check of the monitor is in the failure note "Loop bench: monitor zero one code off at 40 steps a cycle".
+
+Shorter reduced-deck runs (1.8 ns with 0.4 ns to settle, in place of 2.5 and 0.8 ns) were tried and not kept. They gave the same band and code, but at ss they read the ring 0.2% faster, because it still drifts after 0.4 ns there, while at ff they read it only 0.008% faster, so the whole IP's offset from the search deck would no longer be the same at every corner.
+
