@@ -10,7 +10,7 @@ This is the fast-corner collapse of the ring's BSIM-CMG devices that benches vco
 
 ## Fix
 
-The reduced deck tries 50 steps a cycle first. Once one of its runs collapses, the calibration and the search start again at 2 ps, so that the band search never mixes two steps, and the whole IP then starts at 66 steps a cycle (3.03 ps) without trying 50. A whole IP that collapses repeats its checks at the next finer step. The collapsed first run at ff costs a few CPU-seconds.
+The reduced deck tries 50 steps a cycle first. Once one of its runs collapses, the calibration and the search start again at 2 ps, so that the band search never mixes two steps, and the whole IP then starts at 66 steps a cycle (3.03 ps) without trying 50. A whole IP that collapses repeats its checks at the next finer step. The collapsed first run at ff took 9 s of wall-clock time (bench loop at ff, 19:49 UTC).
 
 The search aims above N f_ref by the whole IP's slowdown at its step less the reduced deck's at its own, so it aims lower when the reduced deck falls back to 2 ps.
 

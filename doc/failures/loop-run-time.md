@@ -30,6 +30,8 @@ The CI run of 69998c0 took 18.1, 18.6 and 19.5 CPU-minutes at tt, ss and ff, abo
 | ss | 17.86 | 11.10 | 17325 → 12913 | 7 (1263) → 7 (638) | 2 (1010) → 1 (773) |
 | ff | 18.89 | 15.37 | 17302 → 16966 | 8 (1263) → 8 (1263) and 1 collapsed | 1 (1011) → 1 (1011) |
 
+The final runs of this change, with the three corners side by side at 20:29 UTC on a machine at a load average of about 5, took 10.56, 9.95 and 15.36 CPU-minutes with the same figures. A second pair at tt, the unchanged bench and this one started together at 20:10 UTC, took 16.46 and 12.99 CPU-minutes, a cut of 21% against 34% in the table. In that pair the main run took 12.2 and 10.3 wall-clock minutes for 17310 and 12900 points, the check 0.80 and 0.70 minutes for 1009 and 769 points and a reduced-deck run 0.58 and 0.30 minutes for 1262 and 638 points. A whole-IP point costs more at 4 ps than at 3.03 ps, so the main run's time falls by 15% for 25% fewer points. The cut falls short of the 40% aimed at, and no larger step is converged for the monitor.
+
 At ff the ring collapses at 50 steps a cycle, so the bench keeps 2 ps and 3.03 ps there and gains only the shorter main run (failure note "Loop bench: time-step collapse at ff at coarser steps"). Every figure keeps its row, and band and trim code are unchanged (12 and 4, 14 and 6, 9 and 3).
 
 | Figure | Limit | tt before → after | ss before → after | ff before → after |
@@ -42,7 +44,7 @@ At ff the ring collapses at 50 steps a cycle, so the bench keeps 2 ps and 3.03 p
 | start_error_ppm | ≤ 300 | 242.6 → 36.7 | 0.35 → 96.0 | 30.5 → 214.4 |
 | monitor_zero_code | | 22 → 23 | 1 → 1 | 15 → 15 |
 
-The start error only shows where the first check fell inside its 250 ppm tolerance. The monitor error at tt rose by 0.26 LSB because the stored zero-mode word, which sits near a code edge at tt, read 23 in place of 22, and every error of the ten cycles moved by about the same amount. The convergence check of the monitor is in the failure note "Loop bench: monitor zero one code off at 40 steps a cycle".
+The start error only shows where the first check fell inside its 250 ppm tolerance. The monitor error at tt rose by 0.26 LSB because the stored zero-mode word, which sits near a code edge at tt, read 23 in place of 22, which moves every error of the ten cycles down. The convergence check of the monitor is in the failure note "Loop bench: monitor zero one code off at 40 steps a cycle".
 
 Shorter reduced-deck runs (1.8 ns with 0.4 ns to settle, in place of 2.5 and 0.8 ns) were tried and not kept. They gave the same band and code, but at ss they read the ring 0.2% faster, because it still drifts after 0.4 ns there, while at ff they read it only 0.008% faster, so the whole IP's offset from the search deck would no longer be the same at every corner.
 
