@@ -7,21 +7,25 @@
 Vdd vdd 0 {supply}
 
 * ring phases through 1 kOhm, ph(i) rising at start + i period/8, each in its running state from t = 0
-Vph0 phs0 0 PULSE(0 {supply} {start+0*period/8-rise/2} {rise} {rise} {period/2-rise} {period})
+* The trapezoids come from B sources and not PULSE, because every pulse corner is a breakpoint after which
+* ngspice cuts the step tenfold, and those 16 corners a period took a quarter of the time points.
+.func phase_wave(x) {trapezoid(x - period * floor(x / period))}
+.func trapezoid(x) {x < rise ? x / rise : (x < period / 2 ? 1 : (x < period / 2 + rise ? 1 - (x - period / 2) / rise : 0))}
+Bph0 phs0 0 V = {supply} * (time < start+0*period/8-rise/2 ? 0 : phase_wave(time - (start+0*period/8-rise/2)))
 Rph0 phs0 ph0 1k
-Vph1 phs1 0 PULSE(0 {supply} {start+1*period/8-rise/2} {rise} {rise} {period/2-rise} {period})
+Bph1 phs1 0 V = {supply} * (time < start+1*period/8-rise/2 ? 0 : phase_wave(time - (start+1*period/8-rise/2)))
 Rph1 phs1 ph1 1k
-Vph2 phs2 0 PULSE(0 {supply} {start+2*period/8-rise/2} {rise} {rise} {period/2-rise} {period})
+Bph2 phs2 0 V = {supply} * (time < start+2*period/8-rise/2 ? 0 : phase_wave(time - (start+2*period/8-rise/2)))
 Rph2 phs2 ph2 1k
-Vph3 phs3 0 PULSE(0 {supply} {start+3*period/8-rise/2} {rise} {rise} {period/2-rise} {period})
+Bph3 phs3 0 V = {supply} * (time < start+3*period/8-rise/2 ? 0 : phase_wave(time - (start+3*period/8-rise/2)))
 Rph3 phs3 ph3 1k
-Vph4 phs4 0 PULSE({supply} 0 {start+0*period/8-rise/2} {rise} {rise} {period/2-rise} {period})
+Bph4 phs4 0 V = {supply} * (time < start+0*period/8-rise/2 ? 1 : 1 - phase_wave(time - (start+0*period/8-rise/2)))
 Rph4 phs4 ph4 1k
-Vph5 phs5 0 PULSE({supply} 0 {start+1*period/8-rise/2} {rise} {rise} {period/2-rise} {period})
+Bph5 phs5 0 V = {supply} * (time < start+1*period/8-rise/2 ? 1 : 1 - phase_wave(time - (start+1*period/8-rise/2)))
 Rph5 phs5 ph5 1k
-Vph6 phs6 0 PULSE({supply} 0 {start+2*period/8-rise/2} {rise} {rise} {period/2-rise} {period})
+Bph6 phs6 0 V = {supply} * (time < start+2*period/8-rise/2 ? 1 : 1 - phase_wave(time - (start+2*period/8-rise/2)))
 Rph6 phs6 ph6 1k
-Vph7 phs7 0 PULSE({supply} 0 {start+3*period/8-rise/2} {rise} {rise} {period/2-rise} {period})
+Bph7 phs7 0 V = {supply} * (time < start+3*period/8-rise/2 ? 1 : 1 - phase_wave(time - (start+3*period/8-rise/2)))
 Rph7 phs7 ph7 1k
 
 * reference held low, so the arbiters keep their last decision and load the phases as they do between samples

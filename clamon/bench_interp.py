@@ -10,6 +10,10 @@ REF_EDGE = 18e-12
 DELAYS_LSB = (3.3, 10.1, 17.6, 29.2)
 STEP_PERIOD = 3
 
+# Largest time step. At ss, -40 C and 2.5 GHz the steps read 0.9046 to 1.1349 at 1 ps and moved by less
+# than 0.001 at 0.5 and 2 ps. A quarter LSB (3.1 ps there) stopped with a step collapse.
+MAX_STEP = 2e-12
+
 
 def pwl(points):
     return " ".join(f"{t:.6g} {v}" for t, v in points)
@@ -42,9 +46,14 @@ def deck(corner, f_out, load):
     lines = ["Vdd vdd 0 {vdd}"]
 
     # Ring phases, 50% rising crossing of ph(i) at start + i T/8
+    # B sources draw the trapezoids, because each corner of a pulse source is a breakpoint after which
+    # ngspice cuts the step tenfold, which cost a fifth of the time points at 2 ps.
+    lines.append(f".func phase_wave(x) {{trapezoid(x - {period:.6g} * floor(x / {period:.6g}))}}")
+    lines.append(f".func trapezoid(x) {{x < {rise:.6g} ? x / {rise:.6g} : (x < {period / 2:.6g} ? 1 : "
+                 f"(x < {period / 2 + rise:.6g} ? 1 - (x - {period / 2:.6g}) / {rise:.6g} : 0))}}")
     for i in range(8):
         delay = start + i * period / 8 - rise / 2
-        lines.append(f"Vph{i} phs{i} 0 PULSE(0 {vdd} {delay:.6g} {rise:.6g} {rise:.6g} {period / 2 - rise:.6g} {period:.6g})")
+        lines.append(f"Bph{i} phs{i} 0 V = {vdd} * (time < {delay:.6g} ? 0 : phase_wave(time - {delay:.6g}))")
         lines.append(f"Rph{i} phs{i} ph{i} 1k")
 
     # Reference through an inverter like the reference buffer
@@ -87,7 +96,7 @@ def deck(corner, f_out, load):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 1p {stop:.6g} 0 1p uic",
+        f"tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g} uic",
         "wrdata interp.dat " + " ".join(vectors),
         ".endc",
     ]

@@ -15,9 +15,16 @@ OFFSET_DECK = ROOT / "benches" / "interp_offsets.spice"
 # Arbiter j senses p(j) against p(j + 16); its output m is bit j of the code and its output mb bit j + 16
 ARBITERS = [(k, k + 16) for k in range(monitor.PHASES // 2)]
 
-BRACKET = 0.25
-BISECTIONS = 6
-OFFSET_STEP = 2e-12
+# Five bisection steps from +-125 mV close each offset within 4 mV, on the same grid of trial inputs as
+# six steps from +-250 mV. An offset that reads on one side at every step may lie past the bracket, so
+# it fails the run rather than being clamped.
+BRACKET = 0.125
+BISECTIONS = 5
+
+# Largest step of the offset deck. 4 ps gave the same offsets as 2 ps over seeds 1 to 6 at ss and 2.5 GHz,
+# and 6 ps collapsed the step on the clock driver's input, so a collapse at 4 ps reruns that deck at 2 ps.
+OFFSET_STEP = 4e-12
+FALLBACK_STEP = 2e-12
 
 # Periods after the first edges before the one that is read, because the monitor takes about three
 # periods to reach its running state from a zero start (a bus capacitor whose switch is off floats).
@@ -62,27 +69,49 @@ def crossings_of(table, window, period):
     return found
 
 
+def search(decide, count):
+    """Offsets of count decisions by bisection, decide(step, trials) giving the readings at each step."""
+    low = np.full(count, -BRACKET)
+    high = np.full(count, BRACKET)
+    for step in range(BISECTIONS):
+        low, high = monitor.bisect(low, high, decide(step, (low + high) / 2))
+    beyond = np.flatnonzero((low <= -BRACKET) | (high >= BRACKET))
+    if beyond.size:
+        raise ValueError(f"offsets of decisions {beyond.tolist()} may lie past +-{BRACKET * 1e3:g} mV")
+    return (low + high) / 2
+
+
 def offsets(corner, seed, levels):
     """Differential input at which each arbiter turns, at its turn-on and its turn-off common level."""
     count = len(ARBITERS)
-    low = np.full(2 * count, -BRACKET)
-    high = np.full(2 * count, BRACKET)
-    for step in range(BISECTIONS):
-        middle = (low + high) / 2
+
+    def decide(step, middle):
         lines = []
         for j in range(count):
             lines.append(f".param on_cm{j}={levels[j][0]:.5f} on_diff{j}={middle[j]:.5f} "
                          f"off_cm{j}={levels[j][1]:.5f} off_diff{j}={middle[count + j]:.5f}")
-        values = {"SUPPLY": corner.vdd, "LEVELS": "\n".join(lines), "STEP": f"{OFFSET_STEP:.3g}",
-                  "DATA": "offsets.dat"}
-        body = ngspice.fill(OFFSET_DECK, values)
-        _, table = ngspice.run(corner, f"offsets_{seed}_{step}", body, stop=READS[-1], data="offsets.dat",
-                               seed=seed)
+        name = f"offsets_{seed}_{step}"
+        for largest in (OFFSET_STEP, FALLBACK_STEP):
+            values = {"SUPPLY": corner.vdd, "LEVELS": "\n".join(lines), "STEP": f"{largest:.3g}",
+                      "DATA": "offsets.dat"}
+            body = ngspice.fill(OFFSET_DECK, values)
+            try:
+                _, table = ngspice.run(corner, name, body, stop=READS[-1], data="offsets.dat", seed=seed)
+                break
+            except ngspice.SimulationError as error:
+                if largest == FALLBACK_STEP or "timestep too small" not in str(error).lower():
+                    raise
+                ngspice.progress(f"interp_mismatch: {name}: step collapse at {largest * 1e12:g} ps, "
+                                 f"rerun at {FALLBACK_STEP * 1e12:g} ps")
         above = []
         for read in READS:
             above += [np.interp(read, table["time"], table[f"v(m{j})"]) > corner.vdd / 2 for j in range(count)]
-        low, high = monitor.bisect(low, high, np.array(above))
-    middle = (low + high) / 2
+        return np.array(above)
+
+    try:
+        middle = search(decide, 2 * count)
+    except ValueError as error:
+        raise SystemExit(f"interp_mismatch: seed {seed}: {error}") from None
     return middle[:count], middle[count:]
 
 

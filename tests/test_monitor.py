@@ -337,3 +337,40 @@ def test_unclocked_slots_rejects_a_garbled_clock():
     clock[100] = np.nan
     with pytest.raises(ValueError):
         bench_interp.unclocked_slots(time, clock, 0.5, SLOTS)
+
+
+# Phase sources of the interp deck
+def phase_deck(tmp_path, f_out, vdd):
+    """Run the interp deck's phase sources alone in ngspice and return their waveforms."""
+    from clamon import bench_interp, ngspice
+    corner = type("Corner", (), {"vdd": vdd})()
+    body, start, _, _ = bench_interp.deck(corner, f_out, 4)
+    sources = [line for line in body.splitlines() if line.startswith((".func", "Bph"))]
+    nodes = " ".join(f"v(phs{i})" for i in range(8))
+    lines = ["* phase sources"] + sources + [f"Rph{i} phs{i} 0 1k" for i in range(8)]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.5p {start + 3 / f_out:.6g} 0 0.5p",
+              f"wrdata phases.dat {nodes}", ".endc", ".end"]
+    (tmp_path / "phases.sp").write_text("\n".join(lines) + "\n")
+    subprocess.run(["ngspice", "-b", "phases.sp"], cwd=tmp_path, capture_output=True, check=True)
+    return start, ngspice.read_table(tmp_path / "phases.dat")
+
+
+@pytest.mark.parametrize("f_out", [2.5e9, 3.5e9])
+def test_interp_deck_phases_cross_at_their_eighths(tmp_path, f_out):
+    from clamon.measure import crossings
+    vdd = 0.7
+    period = 1 / f_out
+    rise = monitor.EDGE_SHARE * period / 0.8
+    print(f"interp deck: phase sources at {f_out / 1e9:g} GHz")
+    start, table = phase_deck(tmp_path, f_out, vdd)
+    for i in range(8):
+        wave = table[f"v(phs{i})"]
+        up = crossings(table["time"], wave, vdd / 2, True)
+        down = crossings(table["time"], wave, vdd / 2, False)
+        first = start + i * period / 8
+        assert up[0] == pytest.approx(first, abs=0.05e-12)
+        assert np.allclose(np.diff(up), period, atol=0.05e-12)
+        assert down[down > up[0]][0] == pytest.approx(first + period / 2, abs=0.05e-12)
+        ramp = crossings(table["time"], wave, 0.9 * vdd, True)[0] - crossings(table["time"], wave, 0.1 * vdd, True)[0]
+        assert ramp == pytest.approx(0.8 * rise, abs=0.05e-12)
+        assert np.all(wave[table["time"] < first - rise / 2] == 0)

@@ -237,6 +237,123 @@ def test_crossing_near_fails_out_of_reach():
         monitor.crossing_near(time, wave, 0.0, 0.25 * PERIOD, 0.0, True)
 
 
+# Offset search of the mismatch bench
+OFFSETS = np.array([0.031, -0.062, 0.0004, -0.111, 0.1, -0.0035])
+
+
+def test_search_closes_on_each_offset_within_half_a_bracket():
+    from clamon import bench_interp_mismatch as bench
+    print("search: six known offsets from -111 to +100 mV")
+    found = bench.search(lambda step, trials: trials > OFFSETS, OFFSETS.size)
+    width = 2 * bench.BRACKET / 2 ** bench.BISECTIONS
+    assert width < 0.008
+    assert np.all(np.abs(found - OFFSETS) <= width / 2)
+
+
+def test_search_gives_the_trials_of_six_steps_from_250_mv():
+    from clamon import bench_interp_mismatch as bench
+    rng = np.random.default_rng(7)
+    offsets = rng.uniform(-0.117, 0.117, 200)
+    print("search: 200 offsets against six steps from +-250 mV")
+    low, high = np.full(200, -0.25), np.full(200, 0.25)
+    for _ in range(6):
+        low, high = monitor.bisect(low, high, (low + high) / 2 > offsets)
+    found = bench.search(lambda step, trials: trials > offsets, 200)
+    assert np.array_equal(found, (low + high) / 2)
+
+
+@pytest.mark.parametrize("offset", [0.2, -0.13])
+def test_search_fails_on_an_offset_past_the_bracket(offset):
+    from clamon import bench_interp_mismatch as bench
+    offsets = np.array([0.01, offset])
+    with pytest.raises(ValueError, match="decisions \\[1\\]"):
+        bench.search(lambda step, trials: trials > offsets, 2)
+
+
+def test_search_fails_on_swapped_readings():
+    from clamon import bench_interp_mismatch as bench
+    with pytest.raises(ValueError, match="past"):
+        bench.search(lambda step, trials: trials < OFFSETS, OFFSETS.size)
+
+
+def test_search_fails_on_garbled_readings():
+    from clamon import bench_interp_mismatch as bench
+    with pytest.raises(ValueError):
+        bench.search(lambda step, trials: (trials > OFFSETS)[:-1], OFFSETS.size)
+    with pytest.raises(ValueError):
+        bench.search(lambda step, trials: (trials > OFFSETS).astype(float), OFFSETS.size)
+
+
+ON_OFFSETS = np.linspace(-0.05, 0.05, 16)
+OFF_OFFSETS = -ON_OFFSETS + 0.01
+
+
+def arbiter_readings(body, vdd):
+    """Outputs of 16 arbiters with known offsets at the two reads of an offset deck."""
+    from clamon import bench_interp_mismatch as bench
+    params = dict(item.split("=") for line in body.splitlines() if line.startswith(".param on_cm")
+                  for item in line.split()[1:])
+    table = {"time": np.array([0.0, bench.READS[0], bench.READS[1]])}
+    for j in range(16):
+        on = vdd * (float(params[f"on_diff{j}"]) > ON_OFFSETS[j])
+        off = vdd * (float(params[f"off_diff{j}"]) > OFF_OFFSETS[j])
+        table[f"v(m{j})"] = np.array([0.0, on, off])
+    return table
+
+
+def test_offset_deck_reads_turn_on_then_turn_off(monkeypatch):
+    from clamon import bench_interp_mismatch as bench
+    from clamon import ngspice
+    vdd = 0.665
+    monkeypatch.setattr(ngspice, "run", lambda corner, name, body, **options: ("", arbiter_readings(body, vdd)))
+    corner = type("Corner", (), {"vdd": vdd})()
+    print("offsets: turn-on and turn-off offsets of opposite sign through the deck")
+    on, off = bench.offsets(corner, 1, [(0.31, 0.32)] * 16)
+    assert np.all(np.abs(on - ON_OFFSETS) < 0.004)
+    assert np.all(np.abs(off - OFF_OFFSETS) < 0.004)
+
+
+def tran_step(body):
+    return float(next(line.split()[4] for line in body.splitlines() if line.startswith("tran ")))
+
+
+def test_offset_deck_step_collapse_reruns_at_the_smaller_step(monkeypatch):
+    from clamon import bench_interp_mismatch as bench
+    from clamon import ngspice
+    vdd = 0.665
+    steps = []
+
+    def collapsing_run(corner, name, body, **options):
+        steps.append(tran_step(body))
+        if steps[-1] > bench.FALLBACK_STEP and name.endswith("_2"):
+            raise ngspice.SimulationError(f"{name}: ngspice failed (Timestep too small); see {name}.log")
+        return "", arbiter_readings(body, vdd)
+
+    monkeypatch.setattr(ngspice, "run", collapsing_run)
+    corner = type("Corner", (), {"vdd": vdd})()
+    print("offsets: step collapse on the third bisection step")
+    on, off = bench.offsets(corner, 1, [(0.31, 0.32)] * 16)
+    assert np.all(np.abs(on - ON_OFFSETS) < 0.004)
+    assert steps == [bench.OFFSET_STEP] * 3 + [bench.FALLBACK_STEP] + [bench.OFFSET_STEP] * 2
+    assert bench.FALLBACK_STEP < bench.OFFSET_STEP
+
+
+@pytest.mark.parametrize("reason", ["Timestep too small", "exit code 1"])
+def test_offset_deck_failure_at_the_smaller_step_or_of_another_kind_fails(monkeypatch, reason):
+    from clamon import bench_interp_mismatch as bench
+    from clamon import ngspice
+
+    def failing_run(corner, name, body, **options):
+        if reason == "exit code 1" or tran_step(body) == bench.FALLBACK_STEP:
+            raise ngspice.SimulationError(f"{name}: ngspice failed ({reason}); see {name}.log")
+        raise ngspice.SimulationError(f"{name}: ngspice failed (Timestep too small); see {name}.log")
+
+    monkeypatch.setattr(ngspice, "run", failing_run)
+    corner = type("Corner", (), {"vdd": 0.665})()
+    with pytest.raises(ngspice.SimulationError, match=reason):
+        bench.offsets(corner, 1, [(0.31, 0.32)] * 16)
+
+
 # Output instants of the 16 arbiters
 def phase_table(vdd=0.7):
     """Phases p0 to p31 as triangles from 0 to vdd, phase k delayed by k LSB, over three periods."""
@@ -309,3 +426,48 @@ def test_edge_deck_end_time_matches_the_check(monkeypatch, f_out):
     written = [line.split() for line in seen["body"].splitlines() if line.startswith("tran ")]
     assert len(written) == 1
     assert float(written[0][2]) == seen["stop"]
+
+
+@pytest.mark.parametrize("f_out", [2.5e9, 5.0e9])
+def test_edge_deck_phases_cross_at_their_eighths(monkeypatch, tmp_path, f_out):
+    import subprocess
+    from clamon import bench_interp_mismatch as bench
+    from clamon import ngspice
+    from clamon.measure import crossings
+    seen = {}
+
+    def fake_run(corner, name, body, stop=None, **options):
+        seen["body"] = body
+        return "", {"time": np.array([0.0, stop])}
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    vdd = 0.665
+    corner = type("Corner", (), {"vdd": vdd})()
+    _, window = bench.edges(corner, 1, f_out, 1)
+    period = 1 / f_out
+    start = window - bench.SETTLE * period
+    rise = monitor.EDGE_SHARE * period / 0.8
+
+    # Run the deck's phase sources alone
+    sources = [line for line in seen["body"].splitlines() if line.startswith((".param supply", ".func", "Bph"))]
+    nodes = " ".join(f"v(phs{i})" for i in range(8))
+    lines = ["* phase sources"] + sources + [f"Rph{i} phs{i} 0 1k" for i in range(8)]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.5p {start + 3 * period:.6g} 0 0.5p",
+              f"wrdata phases.dat {nodes}", ".endc", ".end"]
+    (tmp_path / "phases.sp").write_text("\n".join(lines) + "\n")
+    print(f"edges: phase sources at {f_out / 1e9:g} GHz")
+    subprocess.run(["ngspice", "-b", "phases.sp"], cwd=tmp_path, capture_output=True, check=True)
+    table = ngspice.read_table(tmp_path / "phases.dat")
+
+    # Phase i rises through half the supply at start + i period/8, phase i + 4 falls there
+    for i in range(8):
+        wave = table[f"v(phs{i})"]
+        first = start + (i % 4) * period / 8
+        up = crossings(table["time"], wave, vdd / 2, i < 4)
+        down = crossings(table["time"], wave, vdd / 2, i >= 4)
+        assert up[0] == pytest.approx(first, abs=0.05e-12)
+        assert np.allclose(np.diff(up), period, atol=0.05e-12)
+        assert down[down > up[0]][0] == pytest.approx(first + period / 2, abs=0.05e-12)
+        assert wave[0] == pytest.approx(0 if i < 4 else vdd, abs=1e-9)
+        ramp = abs(np.interp(up[0] + 0.4 * rise, table["time"], wave) - np.interp(up[0] - 0.4 * rise, table["time"], wave))
+        assert ramp == pytest.approx(0.8 * vdd, rel=0.01)
