@@ -21,10 +21,7 @@ ARBITERS = [(k, k + 16) for k in range(monitor.PHASES // 2)]
 BRACKET = 0.125
 BISECTIONS = 5
 
-# Largest step of the offset deck. 4 ps gave the same offsets as 2 ps over seeds 1 to 6 at ss and 2.5 GHz,
-# and 6 ps collapsed the step on the clock driver's input, so a collapse at 4 ps reruns that deck at 2 ps.
-OFFSET_STEP = 4e-12
-FALLBACK_STEP = 2e-12
+OFFSET_STEP = 2e-12
 
 # Periods after the first edges before the one that is read, because the monitor takes about three
 # periods to reach its running state from a zero start (a bus capacitor whose switch is off floats).
@@ -90,19 +87,11 @@ def offsets(corner, seed, levels):
         for j in range(count):
             lines.append(f".param on_cm{j}={levels[j][0]:.5f} on_diff{j}={middle[j]:.5f} "
                          f"off_cm{j}={levels[j][1]:.5f} off_diff{j}={middle[count + j]:.5f}")
-        name = f"offsets_{seed}_{step}"
-        for largest in (OFFSET_STEP, FALLBACK_STEP):
-            values = {"SUPPLY": corner.vdd, "LEVELS": "\n".join(lines), "STEP": f"{largest:.3g}",
-                      "DATA": "offsets.dat"}
-            body = ngspice.fill(OFFSET_DECK, values)
-            try:
-                _, table = ngspice.run(corner, name, body, stop=READS[-1], data="offsets.dat", seed=seed)
-                break
-            except ngspice.SimulationError as error:
-                if largest == FALLBACK_STEP or "timestep too small" not in str(error).lower():
-                    raise
-                ngspice.progress(f"interp_mismatch: {name}: step collapse at {largest * 1e12:g} ps, "
-                                 f"rerun at {FALLBACK_STEP * 1e12:g} ps")
+        values = {"SUPPLY": corner.vdd, "LEVELS": "\n".join(lines), "STEP": f"{OFFSET_STEP:.3g}",
+                  "DATA": "offsets.dat"}
+        body = ngspice.fill(OFFSET_DECK, values)
+        _, table = ngspice.run(corner, f"offsets_{seed}_{step}", body, stop=READS[-1], data="offsets.dat",
+                               seed=seed)
         above = []
         for read in READS:
             above += [np.interp(read, table["time"], table[f"v(m{j})"]) > corner.vdd / 2 for j in range(count)]

@@ -313,47 +313,6 @@ def test_offset_deck_reads_turn_on_then_turn_off(monkeypatch):
     assert np.all(np.abs(off - OFF_OFFSETS) < 0.004)
 
 
-def tran_step(body):
-    return float(next(line.split()[4] for line in body.splitlines() if line.startswith("tran ")))
-
-
-def test_offset_deck_step_collapse_reruns_at_the_smaller_step(monkeypatch):
-    from clamon import bench_interp_mismatch as bench
-    from clamon import ngspice
-    vdd = 0.665
-    steps = []
-
-    def collapsing_run(corner, name, body, **options):
-        steps.append(tran_step(body))
-        if steps[-1] > bench.FALLBACK_STEP and name.endswith("_2"):
-            raise ngspice.SimulationError(f"{name}: ngspice failed (Timestep too small); see {name}.log")
-        return "", arbiter_readings(body, vdd)
-
-    monkeypatch.setattr(ngspice, "run", collapsing_run)
-    corner = type("Corner", (), {"vdd": vdd})()
-    print("offsets: step collapse on the third bisection step")
-    on, off = bench.offsets(corner, 1, [(0.31, 0.32)] * 16)
-    assert np.all(np.abs(on - ON_OFFSETS) < 0.004)
-    assert steps == [bench.OFFSET_STEP] * 3 + [bench.FALLBACK_STEP] + [bench.OFFSET_STEP] * 2
-    assert bench.FALLBACK_STEP < bench.OFFSET_STEP
-
-
-@pytest.mark.parametrize("reason", ["Timestep too small", "exit code 1"])
-def test_offset_deck_failure_at_the_smaller_step_or_of_another_kind_fails(monkeypatch, reason):
-    from clamon import bench_interp_mismatch as bench
-    from clamon import ngspice
-
-    def failing_run(corner, name, body, **options):
-        if reason == "exit code 1" or tran_step(body) == bench.FALLBACK_STEP:
-            raise ngspice.SimulationError(f"{name}: ngspice failed ({reason}); see {name}.log")
-        raise ngspice.SimulationError(f"{name}: ngspice failed (Timestep too small); see {name}.log")
-
-    monkeypatch.setattr(ngspice, "run", failing_run)
-    corner = type("Corner", (), {"vdd": 0.665})()
-    with pytest.raises(ngspice.SimulationError, match=reason):
-        bench.offsets(corner, 1, [(0.31, 0.32)] * 16)
-
-
 # Output instants of the 16 arbiters
 def phase_table(vdd=0.7):
     """Phases p0 to p31 as triangles from 0 to vdd, phase k delayed by k LSB, over three periods."""
