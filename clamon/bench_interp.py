@@ -10,9 +10,11 @@ REF_EDGE = 18e-12
 DELAYS_LSB = (3.3, 10.1, 17.6, 29.2)
 STEP_PERIOD = 3
 
-# Largest time step. At ss, -40 C and 2.5 GHz the steps read 0.9046 to 1.1349 at 1 ps and moved by less
-# than 0.001 at 0.5 and 2 ps. A quarter LSB (3.1 ps there) stopped with a step collapse.
-MAX_STEP = 2e-12
+# Largest time step, a fifth of an LSB and at most 2 ps. The step error of the fine steps follows the step
+# over the period, and 2 ps moved them by 0.002 at 2.5 GHz but by 0.007 at 5 GHz. A quarter LSB at
+# 2.5 GHz (3.1 ps) stopped with a step collapse.
+STEPS_PER_LSB = 5
+LONGEST_STEP = 2e-12
 
 
 def pwl(points):
@@ -42,6 +44,7 @@ def deck(corner, f_out, load):
     period = 1 / f_out
     rise = monitor.EDGE_SHARE * period / 0.8
     start, slots, stop = schedule(f_out)
+    step = min(LONGEST_STEP, period / monitor.PHASES / STEPS_PER_LSB)
     vdd = corner.vdd
     lines = ["Vdd vdd 0 {vdd}"]
 
@@ -96,7 +99,7 @@ def deck(corner, f_out, load):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g} uic",
+        f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
         "wrdata interp.dat " + " ".join(vectors),
         ".endc",
     ]
