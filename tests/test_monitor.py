@@ -374,3 +374,16 @@ def test_interp_deck_phases_cross_at_their_eighths(tmp_path, f_out):
         ramp = crossings(table["time"], wave, 0.9 * vdd, True)[0] - crossings(table["time"], wave, 0.1 * vdd, True)[0]
         assert ramp == pytest.approx(0.8 * rise, abs=0.05e-12)
         assert np.all(wave[table["time"] < first - rise / 2] == 0)
+
+
+@pytest.mark.parametrize("f_out, step", [(2.5e9, 2e-12), (4.0e9, 1.5625e-12), (5.0e9, 1.25e-12)])
+def test_interp_deck_step_is_a_fifth_of_an_lsb_up_to_2_ps(f_out, step):
+    from clamon import bench_interp
+    corner = type("Corner", (), {"vdd": 0.7})()
+    body, _, _, stop = bench_interp.deck(corner, f_out, 4)
+    written = [line.split() for line in body.splitlines() if line.startswith("tran ")]
+    print(f"interp deck: step at {f_out / 1e9:g} GHz")
+    assert len(written) == 1
+    assert float(written[0][1]) == pytest.approx(step, rel=1e-3)
+    assert float(written[0][4]) == pytest.approx(step, rel=1e-3)
+    assert float(written[0][2]) == pytest.approx(stop, rel=1e-6)
