@@ -16,6 +16,10 @@ STEP_PERIOD = 3
 STEPS_PER_LSB = 5
 LONGEST_STEP = 2e-12
 
+# Step of the rerun after a step collapse. At ff and -40 C, 2.5 and 4.0 GHz, the step collapsed on node ph0
+# at the first phase edges with 2 ps and 1.56 ps, with pulse or B sources, and ran through at 1 ps.
+FALLBACK_STEP = 1e-12
+
 
 def pwl(points):
     return " ".join(f"{t:.6g} {v}" for t, v in points)
@@ -40,11 +44,12 @@ def schedule(f_out):
     return start, slots, t
 
 
-def deck(corner, f_out, load):
+def deck(corner, f_out, load, step=None):
     period = 1 / f_out
     rise = monitor.EDGE_SHARE * period / 0.8
     start, slots, stop = schedule(f_out)
-    step = min(LONGEST_STEP, period / monitor.PHASES / STEPS_PER_LSB)
+    if step is None:
+        step = min(LONGEST_STEP, period / monitor.PHASES / STEPS_PER_LSB)
     vdd = corner.vdd
     lines = ["Vdd vdd 0 {vdd}"]
 
@@ -106,6 +111,20 @@ def deck(corner, f_out, load):
     return "\n".join(lines), start, slots, stop
 
 
+def simulate(corner, f_out, load):
+    """Waveforms of the interp deck, rerun once at the fallback step if the step collapses."""
+    body, start, slots, stop = deck(corner, f_out, load)
+    try:
+        _, table = ngspice.run(corner, "interp", body, levels=("monitor",), stop=stop, data="interp.dat")
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        ngspice.progress(f"interp: step collapse, rerun at {FALLBACK_STEP * 1e12:g} ps")
+        body, start, slots, stop = deck(corner, f_out, load, FALLBACK_STEP)
+        _, table = ngspice.run(corner, "interp", body, levels=("monitor",), stop=stop, data="interp.dat")
+    return table, start, slots
+
+
 def unclocked_slots(time, clock, level, slots):
     """Slots whose arbiter clock does not rise exactly once between the reference edge and the read."""
     rises = crossings(time, clock, level)
@@ -129,8 +148,7 @@ def run(corner):
     n, band, load = load_from_logic(corner, f_out)
     ngspice.progress(f"interp: {corner.name}, {f_out / 1e9:g} GHz, N {n}, band {band}, load setting {load}")
 
-    body, start, slots, stop = deck(corner, f_out, load)
-    _, table = ngspice.run(corner, "interp", body, levels=("monitor",), stop=stop, data="interp.dat")
+    table, start, slots = simulate(corner, f_out, load)
     time = table["time"]
     half = corner.vdd / 2
 

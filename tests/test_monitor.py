@@ -387,3 +387,40 @@ def test_interp_deck_step_is_a_fifth_of_an_lsb_up_to_2_ps(f_out, step):
     assert float(written[0][1]) == pytest.approx(step, rel=1e-3)
     assert float(written[0][4]) == pytest.approx(step, rel=1e-3)
     assert float(written[0][2]) == pytest.approx(stop, rel=1e-6)
+
+
+def tran_step(body):
+    return float(next(line.split()[4] for line in body.splitlines() if line.startswith("tran ")))
+
+
+def test_interp_step_collapse_reruns_at_1_ps(monkeypatch):
+    from clamon import bench_interp, ngspice
+    steps = []
+
+    def collapsing_run(corner, name, body, stop=None, **options):
+        steps.append(tran_step(body))
+        if len(steps) == 1:
+            raise ngspice.SimulationError("interp: ngspice failed (Timestep too small); see interp.log")
+        return "", {"time": np.array([0.0, stop])}
+
+    monkeypatch.setattr(ngspice, "run", collapsing_run)
+    corner = type("Corner", (), {"vdd": 0.735})()
+    print("interp: step collapse at 2 ps, rerun at 1 ps")
+    table, _, _ = bench_interp.simulate(corner, 2.5e9, 14)
+    assert steps == [pytest.approx(2e-12), pytest.approx(1e-12)]
+    assert table["time"][-1] == pytest.approx(bench_interp.schedule(2.5e9)[2])
+
+
+@pytest.mark.parametrize("reasons", [["Timestep too small", "Timestep too small"], ["exit code 1"]])
+def test_interp_other_failure_or_a_second_collapse_fails(monkeypatch, reasons):
+    from clamon import bench_interp, ngspice
+    left = list(reasons)
+
+    def failing_run(corner, name, body, **options):
+        raise ngspice.SimulationError(f"interp: ngspice failed ({left.pop(0)}); see interp.log")
+
+    monkeypatch.setattr(ngspice, "run", failing_run)
+    corner = type("Corner", (), {"vdd": 0.735})()
+    with pytest.raises(ngspice.SimulationError):
+        bench_interp.simulate(corner, 2.5e9, 14)
+    assert left == []
