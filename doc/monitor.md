@@ -81,7 +81,7 @@ The reading errors are those of the four known delays of the bench, each a readi
 
 The tightest point is ss at 2.5 GHz, 0.019 under the upper limit. A load of 7.4 fF there gave 0.921 to 1.052 at 2.2 spacings with the first-cut ring, but a DNL of 0.794 LSB on seed 1 of bench interp_mismatch, against 0.670 with 3.7 fF, so the table keeps the shorter edge. The project rows fine_step_load_low and fine_step_load_high hold N = 16 (4.0 GHz), where tt at 25 °C took the shortest edge of the three-bit table and ss the longest. With attempt 5, ss there takes the 1.85 fF step and tt 5.55 fF.
 
-Bench interp drives the monitor from pulse sources and not from the ring, so its figures depend on the corner, temperature, f_out and setting alone. The runs with the first-cut ring gave the same steps wherever a corner and frequency kept their setting.
+Bench interp drives the monitor from ideal trapezoidal sources and not from the ring, so its figures depend on the corner, temperature, f_out and setting alone. The runs with the first-cut ring gave the same steps wherever a corner and frequency kept their setting.
 
 The plot below shows the step of every code at tt at 2.5 and 5.0 GHz, from bench interp in the CI run of 598a0b2 (four-bit table). Draw it with `make fine-steps-plot` after `make bench BENCH=interp CORNER=tt`, which writes each run's steps to steps.csv in its run folder.
 
@@ -422,8 +422,8 @@ Bench interp_mismatch (`python -m clamon interp_mismatch`, clamon/bench_interp_m
 
 The decision instant of each code is found in two decks per seed.
 
-1. benches/interp_edges.spice runs the monitor with offsets on phbuf, interp and refpath. The ring phases come from pulse sources through 1 kΩ with 10-90% edges of a quarter period, every output carries a logic input, and the reference stays low so the arbiters only load the summing nodes. The monitor needs about three periods from a zero start to reach its running state, because a bus capacitor whose switch is off floats, so the fourth period is read. For each arbiter the bench finds where its input difference crosses zero on the rising and on the falling side, and the common level of the two inputs there.
-2. benches/interp_offsets.spice holds the 16 arbiters with their own offsets. Each arbiter's inputs are held at the common level of its rising crossing with a differential input d, the clock fires, the inputs move to the falling crossing's level and the clock fires again. Six bisection steps on d from ±0.25 V, for all arbiters at once, give each arbiter's offset at both crossings within 4 mV.
+1. benches/interp_edges.spice runs the monitor with offsets on phbuf, interp and refpath. The ring phases come from trapezoidal sources through 1 kΩ with 10-90% edges of a quarter period, every output carries a logic input, and the reference stays low so the arbiters only load the summing nodes. The monitor needs about three periods from a zero start to reach its running state, because a bus capacitor whose switch is off floats, so the fourth period is read. For each arbiter the bench finds where its input difference crosses zero on the rising and on the falling side, and the common level of the two inputs there.
+2. benches/interp_offsets.spice holds the 16 arbiters with their own offsets. Each arbiter's inputs are held at the common level of its rising crossing with a differential input d, the clock fires, the inputs move to the falling crossing's level and the clock fires again. Five bisection steps on d from ±125 mV, for all arbiters at once, give each arbiter's offset at both crossings within 4 mV. An offset that reads on the same side at every step may lie outside the bracket, so it stops the bench with an error.
 3. Arbiter j turns m(j) on, and m(j + 16) off, where its input difference rises through the rising-crossing offset, and turns them back where it falls through the falling-crossing offset. Each instant is the crossing nearest the zero crossing, so that one just past the end of the period is still found. Every stretch between those 64 instants is decoded with the same bubble filter and run search as the logic (`clamon.monitor.decode`), which gives each code's width in the period.
 
 DNL is each width in LSB minus one. INL is each code's lower edge against its place, about the mean, because the 32 codes span exactly one period. The bench prints each seed's worst DNL and INL as progress lines, with the DNL of the input crossings alone (zero offsets), the rms of the arbiter offsets and the code widths.
@@ -481,7 +481,7 @@ The misses follow the two causes found at 4.0 GHz. With setting 1 the edge grows
 
 ## Attempts
 
-Every figure below is from bench interp_mismatch at ss on the schematic netlists, 20 seeds at each frequency, unless a line says otherwise. Attempts 0 to 2 ran with seven bisection steps (within 2 mV), an eighth of an LSB as the largest step of the edge deck and a longer offset deck. The bench now takes six steps and a quarter LSB, which reads the first cut at 2.213 LSB at 2.5 GHz and 1.917 LSB at 5.0 GHz.
+Every figure below is from bench interp_mismatch at ss on the schematic netlists, 20 seeds at each frequency, unless a line says otherwise. Attempts 0 to 2 ran with seven bisection steps (within 2 mV), an eighth of an LSB as the largest step of the edge deck and a longer offset deck. Six steps from ±0.25 V and a quarter LSB read the first cut at 2.213 LSB at 2.5 GHz and 1.917 LSB at 5.0 GHz. The bench now starts its five steps from ±125 mV, which the first cut's offsets of up to 77 mV rms would have overrun.
 
 | Attempt | Circuit | DNL 2.5 / 5.0 GHz | INL | Inputs alone | Arbiter offsets (rms a seed) | Slew | sim_cpu_min |
 |---|---|---|---|---|---|---|---|
@@ -552,6 +552,69 @@ Adding the INL of 0.56 LSB under mismatch to the loop's 0.46 LSB gives 1.02 LSB 
 | interp_mismatch | CI run of 598a0b2, ss, 2.5, 3.25, 4.0 and 5.0 GHz | 9.0, 7.2, 6.8 and 8.6 |
 | loop | CI run of 598a0b2, one corner | 16.7 to 17.8 |
 | logic | CI run of 598a0b2 | 0.43 |
+
+### Time points
+
+Benches interp and interp_mismatch take fewer time points than before, and measure the same circuit at the same operating point.
+
+- The ring phases of both benches come from B sources that draw the same trapezoids as the pulse sources they replace. Each corner of a pulse source is a breakpoint, after which ngspice restarts with a step a tenth as long, and the 16 corners a period took about a quarter of the time points of the edge deck.
+- Bench interp runs at a largest step of a fifth of an LSB, at most 2 ps (2 ps at 2.5 GHz, 1.25 ps at 5.0 GHz), instead of 1 ps. At ff and −40 °C the step collapses at 2.5 and 4.0 GHz, so a collapse reruns the deck once at 1 ps, and those two points cost about what they did before.
+- The offset search of bench interp_mismatch takes five steps from ±125 mV instead of six from ±0.25 V. The dropped step tested ±125 mV, which tells nothing about an offset within that range, so both searches try the same inputs and give the same offset within ±117 mV. An offset beyond that stops the bench with an error. The largest offset of seeds 1 to 6 at 2.5 GHz is 59 mV.
+
+The edge deck keeps a quarter LSB, the offset deck 2 ps and the settling time three periods. Longer steps stopped with a step collapse or moved an offset (doc/failures/monitor-longer-steps.md). Two settling periods moved the crossings at 5.0 GHz by up to 0.07 ps, about 0.01 LSB, which the DNL rows can't spare. KLU took as long as the default solver on the edge deck (10.1 against 9.4 s a seed).
+
+The fine steps converge as follows (bench interp decks, schematic).
+
+| Deck | Sources | Largest step | Time points | Steps |
+|---|---|---|---|---|
+| ss, −40 °C, 2.5 GHz | pulse | 0.5 ps | 18490 | 0.9045 to 1.1354 |
+| ss, −40 °C, 2.5 GHz | pulse | 1 ps (before) | 9783 | 0.9046 to 1.1349 |
+| ss, −40 °C, 2.5 GHz | pulse | 2 ps | 5294 | 0.9042 to 1.1348 |
+| ss, −40 °C, 2.5 GHz | B | 2 ps (after) | 4431 | 0.9045 to 1.1334 |
+| ss, 5.0 GHz | pulse | 1 ps (before) | 5447 | 0.9383 to 1.1191 |
+| ss, 5.0 GHz | pulse | 2 ps | 3286 | 0.9387 to 1.1124 |
+| ss, 5.0 GHz | B | 0.5 ps | 9083 | 0.9389 to 1.1197 |
+| ss, 5.0 GHz | B | 1 ps | 4582 | 0.9388 to 1.1182 |
+| ss, 5.0 GHz | B | 1.25 ps (after) | 3683 | 0.9380 to 1.1165 |
+| ss, 5.0 GHz | B | 2 ps | 2331 | 0.9369 to 1.1129 |
+| ss, 2.5 GHz | pulse | 1 ps (before) | 9783 | 0.8835 to 1.1809 |
+| ss, 2.5 GHz | B | 0.5 ps | 17538 | 0.8836 to 1.1816 |
+| ss, 2.5 GHz | B | 1 ps | 8783 | 0.8835 to 1.1809 |
+| ss, 2.5 GHz | B | 2 ps (after) | 4431 | 0.8834 to 1.1788 |
+
+The error of the steps goes with the time step over the period, which is why the step is a share of the LSB, and the B sources add to it because ngspice no longer lands on the corners of the trapezoids. Against the 0.5 ps decks, the runs before the cut read the largest step up to 0.0007 low and the runs after it up to 0.0032 low. At ss and 2.5 GHz, the tightest point of the rows, the cut bench reads 1.1788 against 1.1816 at 0.5 ps and 1.1809 before, and row fine_step_high keeps 0.021 of its margin. Pulse sources at 2 ps read 0.0006 low at ss, −40 °C and 2.5 GHz, but took a fifth more time points there, and at 1 ps the pulse corners doubled the time points of the 6.3 ns run at tt, −40 °C and 3.5 GHz (12797).
+
+In the edge deck of bench interp_mismatch (ss, 2.5 GHz, seeds 1 to 3) the B sources took 581 time points against 788 with pulse sources. Against a deck at an eighth of an LSB, both moved no crossing by more than 0.065 ps, and the DNL of each seed with the same arbiter offsets moved by at most 0.0006 LSB.
+
+The table below compares every printed figure before and after the cut. Each pair of runs is bench interp or interp_mismatch on the schematic netlists (`signoff sim`), the untouched bench (before) and the cut bench (after) on the same machine within about 80 minutes of each other, with other simulations beside them. The machine's speed moved with its load, so compare the totals rather than single points.
+
+| Corner | f_out | Band, setting | Steps before | Steps after | Slew (ps) | Reading error (LSB) | Time points | sim_cpu_min |
+|---|---|---|---|---|---|---|---|---|
+| tt, 25 °C | 2.5 GHz | 3, 8 | 0.8897 to 1.0591 | 0.8891 to 1.0594 | 106.70 / 106.89 | 0.476 / 0.476 | 9783 / 4431 | 2.89 / 1.72 |
+| tt, 25 °C | 4.0 GHz | 9, 3 | 0.9224 to 1.0782 | 0.9219 to 1.0784 | 58.90 / 59.01 | 0.292 / 0.293 | 9059 / 3655 | 2.77 / 1.86 |
+| tt, 25 °C | 5.0 GHz | 12, 2 | 0.9478 to 1.0596 | 0.9472 to 1.0600 | 48.41 / 48.44 | 0.970 / 0.970 | 5447 / 3683 | 1.95 / 1.93 |
+| ss, 125 °C | 2.5 GHz | 6, 2 | 0.8835 to 1.1809 | 0.8834 to 1.1788 | 87.02 / 87.06 | 0.413 / 0.412 | 9783 / 4431 | 3.26 / 1.61 |
+| ss, 125 °C | 4.0 GHz | 12, 1 | 0.9482 to 1.0753 | 0.9493 to 1.0748 | 60.76 / 60.83 | 1.088 / 1.088 | 9059 / 3655 | 2.79 / 1.65 |
+| ss, 125 °C | 5.0 GHz | 14, 0 | 0.9383 to 1.1191 | 0.9380 to 1.1165 | 45.74 / 45.78 | 0.711 / 0.808 | 5447 / 3683 | 2.14 / 1.78 |
+| ff, −40 °C | 2.5 GHz | 0, 14 | 0.8596 to 1.0903 | 0.8596 to 1.0904 | 97.17 / 97.12 | 0.452 / 0.452 | 9783 / 8783 | 2.89 / 2.40 |
+| ff, −40 °C | 4.0 GHz | 5, 8 | 0.8834 to 1.0614 | 0.8834 to 1.0616 | 64.10 / 64.10 | 0.816 / 0.816 | 9060 / 5634 | 2.31 / 3.22 |
+| ff, −40 °C | 5.0 GHz | 9, 6 | 0.8953 to 1.0565 | 0.8946 to 1.0565 | 52.05 / 52.03 | 0.662 / 0.661 | 5447 / 3683 | 2.81 / 2.28 |
+| ss, −40 °C | 2.5 GHz | 7, 3 | 0.9046 to 1.1349 | 0.9045 to 1.1334 | 85.21 / 85.53 | 1.145 / 1.142 | 9783 / 4431 | 3.32 / 1.28 |
+| ss, −40 °C | 5.0 GHz | 15, 0 | 0.8989 to 1.1100 | 0.8982 to 1.1085 | 42.97 / 42.90 | 1.300 / 1.298 | 5447 / 3683 | 2.28 / 1.95 |
+| tt, −40 °C | 3.5 GHz | 8, 4 | 0.9023 to 1.0892 | 0.9018 to 1.0895 | 64.96 / 65.12 | 0.272 / 0.273 | 12797 / 3611 | 3.81 / 1.11 |
+
+The steps, slews and reading errors agree within 0.0026, 0.32 ps and 0.004 LSB, except at ss and 5.0 GHz, where the zero and two readings each moved by one code and the largest error went from 0.711 to 0.808 LSB. Every row keeps its verdict. The twelve points took 33.2 CPU-minutes before and 22.8 after, a cut of 31%. The band search (vco_run0, about 1 CPU-minute at every point) is now about half of each run. At ff the interp deck is run twice, so those points save only what the band search and the B sources give.
+
+| f_out | DNL (LSB) | INL (LSB) | Inputs alone (LSB) | Slew (ps) | Missing codes | sim_cpu_min |
+|---|---|---|---|---|---|---|
+| 2.5 GHz | 0.6722 / 0.6726 | 0.5580 / 0.5577 | 0.3015 / 0.3016 | 87.52 / 87.53 | 0 / 0 | 9.67 / 6.24 |
+| 3.25 GHz | 0.7214 / 0.7220 | 0.6424 / 0.6425 | 0.2703 / 0.2716 | 78.31 / 78.30 | 0 / 0 | 8.85 / 6.98 |
+| 4.0 GHz | 0.6834 / 0.6840 | 0.5823 / 0.5829 | 0.3088 / 0.3100 | 60.97 / 60.97 | 0 / 0 | 8.07 / 6.76 |
+| 5.0 GHz | 0.6713 / 0.6715 | 0.5600 / 0.5613 | 0.2863 / 0.2884 | 45.93 / 45.93 | 0 / 0 | 8.76 / 7.41 |
+
+The DNL moved by at most 0.0006 LSB and the INL by at most 0.0013 LSB, and the four frequencies took 35.4 CPU-minutes before and 27.4 after, a cut of 23%. Of a run at 5.0 GHz the edge decks took 4.4 minutes of wall time before and 3.4 after, the offset decks 4.5 and 3.6, and the band search 0.9.
+
+With the cut bench, the patched copy of the interp fault read a largest step of 30.998 at tt, −40 °C and 3.5 GHz and failed row fine_step_cold_typical_high (1.94 CPU-minutes).
 
 
 ## Fault

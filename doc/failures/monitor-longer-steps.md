@@ -2,11 +2,13 @@
 
 ## What failed
 
-Longer largest time steps were tried to cut the CPU time of benches interp and interp_mismatch. Four runs stopped with "Timestep too small" and a step near 1e-23 s.
+Longer largest time steps were tried to cut the CPU time of benches interp and interp_mismatch. Six runs stopped with "Timestep too small" and a step near 1e-23 s.
 
 | Deck | Largest step | Where it stopped |
 |---|---|---|
 | interp, ss, −40 °C, 2.5 GHz | 3.125 ps (a quarter LSB), with pulse or with B sources | node ph0, at 2.57 ns and at 0.42 ns |
+| interp, ff, −40 °C, 2.5 GHz | 2 ps, with pulse or with B sources | node ph0, at 0.38 ns and at 0.39 ns |
+| interp, ff, −40 °C, 4.0 GHz | 1.56 ps (a fifth of an LSB), with B sources | node ph0, at 0.36 ns |
 | interp_edges, ss, 2.5 GHz, seed 3 | 4.17 ps (a third of an LSB) | node ph0, at 0.35 ns |
 | interp_offsets, ss, 2.5 GHz, seed 1 | 6 ps and 8 ps | node pn, at 93 ps and 89 ps |
 | interp_offsets, ss, 5.0 GHz, seeds 3 and 4 | 4 ps | node pn, at about 90 ps |
@@ -19,4 +21,4 @@ Each node named is an inverter input driven by an ideal source through 1 kΩ (a 
 
 ## Fix
 
-Bench interp runs at 2 ps, the edge deck keeps a quarter LSB and the offset deck keeps 2 ps. No run at those steps has stopped. The cut in CPU comes from the phase sources and the shorter bisection instead (Phase monitor design note, section CPU time).
+Bench interp runs at a fifth of an LSB, at most 2 ps, and reruns its deck once at 1 ps after a step collapse, which the ff points at 2.5 and 4.0 GHz take. The edge deck keeps a quarter LSB and the offset deck keeps 2 ps, and no run of the mismatch bench at those steps has stopped. Most of the cut in CPU comes from the phase sources and the shorter bisection (Phase monitor design note, section CPU time).
