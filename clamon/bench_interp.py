@@ -55,7 +55,7 @@ def deck(corner, f_out, load, step=None):
 
     # Ring phases, 50% rising crossing of ph(i) at start + i T/8
     # B sources draw the trapezoids, because each corner of a pulse source is a breakpoint after which
-    # ngspice cuts the step tenfold, which cost a fifth of the time points at 2 ps.
+    # ngspice cuts the step tenfold, and those corners added a fifth to the time points at 2 ps.
     lines.append(f".func phase_wave(x) {{trapezoid(x - {period:.6g} * floor(x / {period:.6g}))}}")
     lines.append(f".func trapezoid(x) {{x < {rise:.6g} ? x / {rise:.6g} : (x < {period / 2:.6g} ? 1 : "
                  f"(x < {period / 2 + rise:.6g} ? 1 - (x - {period / 2:.6g}) / {rise:.6g} : 0))}}")
