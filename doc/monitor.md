@@ -614,6 +614,8 @@ The steps, slews and reading errors agree within 0.0026, 0.32 ps and 0.004 LSB, 
 
 The DNL moved by at most 0.0006 LSB and the INL by at most 0.0013 LSB, and the four frequencies took 35.4 CPU-minutes before and 27.4 after, a cut of 23%. Of a run at 5.0 GHz the edge decks took 4.4 minutes of wall time before and 3.4 after, the offset decks 4.5 and 3.6, and the band search 0.9.
 
+Run side by side with little else on the machine, the untouched and the cut bench took 2.59 and 1.44 CPU-minutes for interp at tt and 4.0 GHz (time points of the interp deck 9059 and 3655, band search 0.8 minutes of wall time in both), and 8.78 and 7.27 for interp_mismatch at ss and 2.5 GHz, with the figures of the tables above.
+
 With the cut bench, the patched copy of the interp fault read a largest step of 30.998 at tt, −40 °C and 3.5 GHz and failed row fine_step_cold_typical_high (1.94 CPU-minutes).
 
 
