@@ -10,6 +10,16 @@ REF_EDGE = 18e-12
 DELAYS_LSB = (3.3, 10.1, 17.6, 29.2)
 STEP_PERIOD = 3
 
+# Largest time step, a fifth of an LSB and at most 2 ps. The step error of the fine steps follows the step
+# over the period, and 2 ps moved them by 0.002 at 2.5 GHz but by 0.007 at 5 GHz. A quarter LSB at
+# 2.5 GHz (3.1 ps) stopped with a step collapse.
+STEPS_PER_LSB = 5
+LONGEST_STEP = 2e-12
+
+# Step of the rerun after a step collapse. At ff and -40 C, 2.5 and 4.0 GHz, the step collapsed on node ph0
+# at the first phase edges with 2 ps and 1.56 ps, with pulse or B sources, and ran through at 1 ps.
+FALLBACK_STEP = 1e-12
+
 
 def pwl(points):
     return " ".join(f"{t:.6g} {v}" for t, v in points)
@@ -34,17 +44,24 @@ def schedule(f_out):
     return start, slots, t
 
 
-def deck(corner, f_out, load):
+def deck(corner, f_out, load, step=None):
     period = 1 / f_out
     rise = monitor.EDGE_SHARE * period / 0.8
     start, slots, stop = schedule(f_out)
+    if step is None:
+        step = min(LONGEST_STEP, period / monitor.PHASES / STEPS_PER_LSB)
     vdd = corner.vdd
     lines = ["Vdd vdd 0 {vdd}"]
 
     # Ring phases, 50% rising crossing of ph(i) at start + i T/8
+    # B sources draw the trapezoids, because each corner of a pulse source is a breakpoint after which
+    # ngspice cuts the step tenfold, and those corners added a fifth to the time points at 2 ps.
+    lines.append(f".func phase_wave(x) {{trapezoid(x - {period:.6g} * floor(x / {period:.6g}))}}")
+    lines.append(f".func trapezoid(x) {{x < {rise:.6g} ? x / {rise:.6g} : (x < {period / 2:.6g} ? 1 : "
+                 f"(x < {period / 2 + rise:.6g} ? 1 - (x - {period / 2:.6g}) / {rise:.6g} : 0))}}")
     for i in range(8):
         delay = start + i * period / 8 - rise / 2
-        lines.append(f"Vph{i} phs{i} 0 PULSE(0 {vdd} {delay:.6g} {rise:.6g} {rise:.6g} {period / 2 - rise:.6g} {period:.6g})")
+        lines.append(f"Bph{i} phs{i} 0 V = {vdd} * (time < {delay:.6g} ? 0 : phase_wave(time - {delay:.6g}))")
         lines.append(f"Rph{i} phs{i} ph{i} 1k")
 
     # Reference through an inverter like the reference buffer
@@ -87,11 +104,25 @@ def deck(corner, f_out, load):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 1p {stop:.6g} 0 1p uic",
+        f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
         "wrdata interp.dat " + " ".join(vectors),
         ".endc",
     ]
     return "\n".join(lines), start, slots, stop
+
+
+def simulate(corner, f_out, load):
+    """Waveforms of the interp deck, rerun once at the fallback step if the step collapses."""
+    body, start, slots, stop = deck(corner, f_out, load)
+    try:
+        _, table = ngspice.run(corner, "interp", body, levels=("monitor",), stop=stop, data="interp.dat")
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        ngspice.progress(f"interp: step collapse, rerun at {FALLBACK_STEP * 1e12:g} ps")
+        body, start, slots, stop = deck(corner, f_out, load, FALLBACK_STEP)
+        _, table = ngspice.run(corner, "interp", body, levels=("monitor",), stop=stop, data="interp.dat")
+    return table, start, slots
 
 
 def unclocked_slots(time, clock, level, slots):
@@ -117,8 +148,7 @@ def run(corner):
     n, band, load = load_from_logic(corner, f_out)
     ngspice.progress(f"interp: {corner.name}, {f_out / 1e9:g} GHz, N {n}, band {band}, load setting {load}")
 
-    body, start, slots, stop = deck(corner, f_out, load)
-    _, table = ngspice.run(corner, "interp", body, levels=("monitor",), stop=stop, data="interp.dat")
+    table, start, slots = simulate(corner, f_out, load)
     time = table["time"]
     half = corner.vdd / 2
 

@@ -15,8 +15,12 @@ OFFSET_DECK = ROOT / "benches" / "interp_offsets.spice"
 # Arbiter j senses p(j) against p(j + 16); its output m is bit j of the code and its output mb bit j + 16
 ARBITERS = [(k, k + 16) for k in range(monitor.PHASES // 2)]
 
-BRACKET = 0.25
-BISECTIONS = 6
+# Five bisection steps from +-125 mV close each offset within 4 mV, on the same grid of trial inputs as
+# six steps from +-250 mV. An offset that reads on one side at every step may lie past the bracket, so
+# it fails the run rather than being clamped.
+BRACKET = 0.125
+BISECTIONS = 5
+
 OFFSET_STEP = 2e-12
 
 # Periods after the first edges before the one that is read, because the monitor takes about three
@@ -62,13 +66,23 @@ def crossings_of(table, window, period):
     return found
 
 
+def search(decide, count):
+    """Offsets of count decisions by bisection, decide(step, trials) giving the readings at each step."""
+    low = np.full(count, -BRACKET)
+    high = np.full(count, BRACKET)
+    for step in range(BISECTIONS):
+        low, high = monitor.bisect(low, high, decide(step, (low + high) / 2))
+    beyond = np.flatnonzero((low <= -BRACKET) | (high >= BRACKET))
+    if beyond.size:
+        raise ValueError(f"offsets of decisions {beyond.tolist()} may lie past +-{BRACKET * 1e3:g} mV")
+    return (low + high) / 2
+
+
 def offsets(corner, seed, levels):
     """Differential input at which each arbiter turns, at its turn-on and its turn-off common level."""
     count = len(ARBITERS)
-    low = np.full(2 * count, -BRACKET)
-    high = np.full(2 * count, BRACKET)
-    for step in range(BISECTIONS):
-        middle = (low + high) / 2
+
+    def decide(step, middle):
         lines = []
         for j in range(count):
             lines.append(f".param on_cm{j}={levels[j][0]:.5f} on_diff{j}={middle[j]:.5f} "
@@ -81,8 +95,12 @@ def offsets(corner, seed, levels):
         above = []
         for read in READS:
             above += [np.interp(read, table["time"], table[f"v(m{j})"]) > corner.vdd / 2 for j in range(count)]
-        low, high = monitor.bisect(low, high, np.array(above))
-    middle = (low + high) / 2
+        return np.array(above)
+
+    try:
+        middle = search(decide, 2 * count)
+    except ValueError as error:
+        raise SystemExit(f"interp_mismatch: seed {seed}: {error}") from None
     return middle[:count], middle[count:]
 
 

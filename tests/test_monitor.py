@@ -337,3 +337,90 @@ def test_unclocked_slots_rejects_a_garbled_clock():
     clock[100] = np.nan
     with pytest.raises(ValueError):
         bench_interp.unclocked_slots(time, clock, 0.5, SLOTS)
+
+
+# Phase sources of the interp deck
+def phase_deck(tmp_path, f_out, vdd):
+    """Run the interp deck's phase sources alone in ngspice and return their waveforms."""
+    from clamon import bench_interp, ngspice
+    corner = type("Corner", (), {"vdd": vdd})()
+    body, start, _, _ = bench_interp.deck(corner, f_out, 4)
+    sources = [line for line in body.splitlines() if line.startswith((".func", "Bph"))]
+    nodes = " ".join(f"v(phs{i})" for i in range(8))
+    lines = ["* phase sources"] + sources + [f"Rph{i} phs{i} 0 1k" for i in range(8)]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.5p {start + 3 / f_out:.6g} 0 0.5p",
+              f"wrdata phases.dat {nodes}", ".endc", ".end"]
+    (tmp_path / "phases.sp").write_text("\n".join(lines) + "\n")
+    subprocess.run(["ngspice", "-b", "phases.sp"], cwd=tmp_path, capture_output=True, check=True)
+    return start, ngspice.read_table(tmp_path / "phases.dat")
+
+
+@pytest.mark.parametrize("f_out", [2.5e9, 3.5e9])
+def test_interp_deck_phases_cross_at_their_eighths(tmp_path, f_out):
+    from clamon.measure import crossings
+    vdd = 0.7
+    period = 1 / f_out
+    rise = monitor.EDGE_SHARE * period / 0.8
+    print(f"interp deck: phase sources at {f_out / 1e9:g} GHz")
+    start, table = phase_deck(tmp_path, f_out, vdd)
+    for i in range(8):
+        wave = table[f"v(phs{i})"]
+        up = crossings(table["time"], wave, vdd / 2, True)
+        down = crossings(table["time"], wave, vdd / 2, False)
+        first = start + i * period / 8
+        assert up[0] == pytest.approx(first, abs=0.05e-12)
+        assert np.allclose(np.diff(up), period, atol=0.05e-12)
+        assert down[down > up[0]][0] == pytest.approx(first + period / 2, abs=0.05e-12)
+        ramp = crossings(table["time"], wave, 0.9 * vdd, True)[0] - crossings(table["time"], wave, 0.1 * vdd, True)[0]
+        assert ramp == pytest.approx(0.8 * rise, abs=0.05e-12)
+        assert np.all(wave[table["time"] < first - rise / 2] == 0)
+
+
+@pytest.mark.parametrize("f_out, step", [(2.5e9, 2e-12), (4.0e9, 1.5625e-12), (5.0e9, 1.25e-12)])
+def test_interp_deck_step_is_a_fifth_of_an_lsb_up_to_2_ps(f_out, step):
+    from clamon import bench_interp
+    corner = type("Corner", (), {"vdd": 0.7})()
+    body, _, _, stop = bench_interp.deck(corner, f_out, 4)
+    written = [line.split() for line in body.splitlines() if line.startswith("tran ")]
+    print(f"interp deck: step at {f_out / 1e9:g} GHz")
+    assert len(written) == 1
+    assert float(written[0][1]) == pytest.approx(step, rel=1e-3)
+    assert float(written[0][4]) == pytest.approx(step, rel=1e-3)
+    assert float(written[0][2]) == pytest.approx(stop, rel=1e-6)
+
+
+def tran_step(body):
+    return float(next(line.split()[4] for line in body.splitlines() if line.startswith("tran ")))
+
+
+def test_interp_step_collapse_reruns_at_1_ps(monkeypatch):
+    from clamon import bench_interp, ngspice
+    steps = []
+
+    def collapsing_run(corner, name, body, stop=None, **options):
+        steps.append(tran_step(body))
+        if len(steps) == 1:
+            raise ngspice.SimulationError("interp: ngspice failed (Timestep too small); see interp.log")
+        return "", {"time": np.array([0.0, stop])}
+
+    monkeypatch.setattr(ngspice, "run", collapsing_run)
+    corner = type("Corner", (), {"vdd": 0.735})()
+    print("interp: step collapse at 2 ps, rerun at 1 ps")
+    table, _, _ = bench_interp.simulate(corner, 2.5e9, 14)
+    assert steps == [pytest.approx(2e-12), pytest.approx(1e-12)]
+    assert table["time"][-1] == pytest.approx(bench_interp.schedule(2.5e9)[2])
+
+
+@pytest.mark.parametrize("reasons", [["Timestep too small", "Timestep too small"], ["exit code 1"]])
+def test_interp_other_failure_or_a_second_collapse_fails(monkeypatch, reasons):
+    from clamon import bench_interp, ngspice
+    left = list(reasons)
+
+    def failing_run(corner, name, body, **options):
+        raise ngspice.SimulationError(f"interp: ngspice failed ({left.pop(0)}); see interp.log")
+
+    monkeypatch.setattr(ngspice, "run", failing_run)
+    corner = type("Corner", (), {"vdd": 0.735})()
+    with pytest.raises(ngspice.SimulationError):
+        bench_interp.simulate(corner, 2.5e9, 14)
+    assert left == []
