@@ -103,7 +103,7 @@ tt-figures: netlists venv
 	$(PYTHON) -m clamon.bench_model export $(TT_RUN) build/blocks_tt_measured.json
 
 # Fine steps at every N from 10 to 20 at tt, ss and ff, each at -40 and 125 C, outside CI (66 runs,
-# about 220 CPU-minutes). Run three side by side with make -j3 interp-sweep. Each run keeps its
+# 217 CPU-minutes before the bench's step was cut by about a third). Run three side by side with make -j3 interp-sweep. Each run keeps its
 # printout, with the exit code of signoff sim on its last line, in build/interp-sweep/CORNER.TEMP.N.txt;
 # a printout that exists is not rerun. A run that misses a row fails the target at the end.
 SWEEP_N := 10 11 12 13 14 15 16 17 18 19 20
@@ -135,7 +135,7 @@ build/interp-sweep/%.txt: | netlists venv
 	$(call sweep_run,interp,$$1,$$(awk "BEGIN {print $$3 * 0.25}"),$$2)
 
 # DNL over the 20 mismatch seeds at every N from 10 to 20 at ss and 125 C, outside CI (11 runs, about 80
-# CPU-minutes). Run three side by side with make -j3 dnl-sweep. Each run keeps its printout, with the
+# CPU-minutes before the bench was cut by about a fifth). Run three side by side with make -j3 dnl-sweep. Each run keeps its printout, with the
 # exit code of signoff sim on its last line, in build/dnl-sweep/ss.N.txt; a printout that exists is not
 # rerun. Bench interp_mismatch refuses every corner but ss.
 DNL_RUNS := $(foreach n,$(SWEEP_N),build/dnl-sweep/ss.$(n).txt)
@@ -215,7 +215,7 @@ build/wire-study/%.txt: | netlists venv
 	  --out build/wire-study/$* > $@.part 2>&1; \
 	echo "exit $$?" >> $@.part; mv $@.part $@
 
-# Stock OpenROAD flow on the logic into build/flow (about 12 CPU-minutes on a quiet machine), and a picture of its routed GDS
+# Stock OpenROAD flow on the logic into build/flow (17 to 21 CPU-minutes), and a picture of its routed GDS
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 .PHONY: flow flow-plot
 flow:

@@ -16,7 +16,7 @@ ref_in ─► refbuf ─┬─► PFD ─► CP (4-bit trim) ─► filter (R + 
 The loop locks on transistors at all three corners, and the calibration logic locks every N from 10 to 20 around the sampled model at each corner. Every figure below comes from the CI run of the whole `signoff run` (clean clone of 5520dff) on the schematic netlists (transistors, ideal R and C), and each row names its bench. The settling run has a behavioural ring and divider fitted at its corner, the transistor run has every block on transistors, monitor included, at N = 20, and the model bench runs the RTL sequencer in Icarus around a sampled plant of the blocks measured at its corner. Both the settling and the transistor run now set their band and pump trim code as the calibration logic does at N = 20 (codes 4, 6 and 3 at tt, ss and ff). In the CI run of 5520dff below they still ran at code 8, and the design note “Calibrated operating point” compares every row of both benches at the two codes. Bench flow runs the logic through the stock OpenROAD flow and times its slow and fast corners. Corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, −40 °C, passives −20%).
 
 <!-- datasheet:spec-rows begin -->
-Figures from the CI run of a clean clone of commit 598a0b2, whole signoff run on the schematic netlists.
+Figures from the CI run of a clean clone of d19d110, whole signoff run on the schematic netlists.
 
 | Row | Measured | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -29,25 +29,25 @@ Figures from the CI run of a clean clone of commit 598a0b2, whole signoff run on
 | `phase_margin` | lowest phase margin after trim, over N = 10 to 20 | ≥ 55° | 62.58 | 62.26 | 59.62 | model, sampled model | met |
 | `jitter` | integrated 1 to 100 MHz at 5 GHz, from the ring's impulse sensitivity and the pump and bias noise through the model | ≤ 4 ps | 2.400 | 2.832 | 2.711 | jitter, estimate | met |
 | `jitter_stretch` | stretch goal for the integrated jitter | ≤ 3 ps | 2.400 | 2.832 | 2.711 | jitter, estimate | stretch, met |
-| `power` | supply power of the whole transistor loop at 5 GHz | ≤ 20 mW | 1.169 |  |  | loop, transistor schematic | met |
-| `reference_spur` | sideband at the reference offset from the 5 GHz carrier, from the settled control ripple through the fitted gain | ≤ −35 dBc | −71.12 | −72.86 | −66.95 | settle, settling run | met |
-| `static_phase_error` | magnitude of the untrimmed static phase error at the detector inputs, settled | ≤ 20 ps | 0.9675 | 1.172 | 2.725 | settle, settling run | met |
-| `monitor_accuracy` | largest difference, modulo one output period, between the monitor reading and the reference-to-phase-0 delay that ngspice measures | ≤ 2 LSB | 0.7366 | 0.5535 | 0.6765 | loop, transistor schematic | met |
-| `loop_start` | frequency error of the transistor run at its start, which the model is given | ≤ 300 ppm | 242.6 | 0.3493 | 30.46 | loop, transistor schematic | met |
+| `power` | supply power of the whole transistor loop at 5 GHz | ≤ 20 mW | 1.170 |  |  | loop, transistor schematic | met |
+| `reference_spur` | sideband at the reference offset from the 5 GHz carrier, from the settled control ripple through the fitted gain | ≤ −35 dBc | −70.15 | −72.00 | −75.33 | settle, settling run | met |
+| `static_phase_error` | magnitude of the untrimmed static phase error at the detector inputs, settled | ≤ 20 ps | 0.9316 | 1.176 | 2.005 | settle, settling run | met |
+| `monitor_accuracy` | largest difference, modulo one output period, between the monitor reading and the reference-to-phase-0 delay that ngspice measures | ≤ 2 LSB | 0.9924 | 0.4837 | 0.6582 | loop, transistor schematic | met |
+| `loop_start` | frequency error of the transistor run at its start, which the model is given | ≤ 300 ppm | 36.67 | 96.01 | 214.4 | loop, transistor schematic | met |
 | `lock_typical_start` | phase error at the start of the settling run | ≥ 100 ps | 195.5 |  |  | settle, settling run | met |
-| `lock_typical_held` | largest phase error over the last 20 reference cycles of the settling run | ≤ 25 ps | 1.649 |  |  | settle, settling run | met |
+| `lock_typical_held` | largest phase error over the last 20 reference cycles of the settling run | ≤ 25 ps | 1.655 |  |  | settle, settling run | met |
 | `lock_typical_count` | largest difference between N and the output cycles counted in a divided-clock period of the transistor run | ≤ 0 | 0 |  |  | loop, transistor schematic | met |
-| `lock_typical_correction` | phase error removed toward zero over the ten reference cycles after the phase step of the transistor run | ≥ 5 ps | 120.8 |  |  | loop, transistor schematic | met |
-| `lock_start` | phase error at the start of the settling run | ≥ 100 ps | 195.5 | 193.2 | 196.8 | settle, settling run | met |
-| `lock_held` | largest phase error over the last 20 reference cycles of the settling run | ≤ 25 ps | 1.649 | 1.633 | 3.268 | settle, settling run | met |
+| `lock_typical_correction` | phase error removed toward zero over the ten reference cycles after the phase step of the transistor run | ≥ 5 ps | 119.0 |  |  | loop, transistor schematic | met |
+| `lock_start` | phase error at the start of the settling run | ≥ 100 ps | 195.5 | 193.2 | 196.6 | settle, settling run | met |
+| `lock_held` | largest phase error over the last 20 reference cycles of the settling run | ≤ 25 ps | 1.655 | 1.614 | 2.384 | settle, settling run | met |
 | `lock_count` | largest difference between N and the output cycles counted in a divided-clock period of the transistor run | ≤ 0 | 0 | 0 | 0 | loop, transistor schematic | met |
-| `lock_correction` | phase error removed toward zero over the ten reference cycles after the phase step of the transistor run | ≥ 5 ps | 120.8 | 118.1 | 123.8 | loop, transistor schematic | met |
-| `model_agreement` | largest difference of model and transistor phase error over the ten cycles after the phase step, as a share of the step | ≤ 20% | 5.569 | 7.012 | 4.792 | loop, transistor schematic | met |
-| `model_agreement_settling` | largest difference of model and settling-run phase error over the whole run, as a share of the starting error | ≤ 20% | 2.703 | 1.597 | 4.148 | settle, settling run | met |
-| `fine_step_low` (2.5 GHz / 5.0 GHz) | smallest fine step over 1/(32 f_out), no mismatch | ≥ 0.8 | 0.8897 / 0.9478 | 0.8835 / 0.9383 | 0.8596 / 0.8953 | interp, transistor schematic | met |
-| `fine_step_high` (2.5 GHz / 5.0 GHz) | largest fine step over 1/(32 f_out), no mismatch | ≤ 1.2 | 1.059 / 1.060 | 1.181 / 1.119 | 1.090 / 1.056 | interp, transistor schematic | met |
-| `dnl` (2.5 GHz / 5.0 GHz) | largest DNL magnitude over the fixed mismatch seeds, before any correction | ≤ 0.75 LSB |  | 0.6722 / 0.6713 |  | interp_mismatch, transistor schematic, mismatch seeds | met |
-| `dnl_stretch` (2.5 GHz / 5.0 GHz) | stretch goal for the DNL | ≤ 0.5 LSB |  | 0.6722 / 0.6713 |  | interp_mismatch, transistor schematic, mismatch seeds | stretch, missed |
+| `lock_correction` | phase error removed toward zero over the ten reference cycles after the phase step of the transistor run | ≥ 5 ps | 119.0 | 118.4 | 122.2 | loop, transistor schematic | met |
+| `model_agreement` | largest difference of model and transistor phase error over the ten cycles after the phase step, as a share of the step | ≤ 20% | 5.368 | 6.683 | 4.948 | loop, transistor schematic | met |
+| `model_agreement_settling` | largest difference of model and settling-run phase error over the whole run, as a share of the starting error | ≤ 20% | 2.795 | 1.658 | 3.943 | settle, settling run | met |
+| `fine_step_low` (2.5 GHz / 5.0 GHz) | smallest fine step over 1/(32 f_out), no mismatch | ≥ 0.8 | 0.8891 / 0.9472 | 0.8834 / 0.9380 | 0.8596 / 0.8946 | interp, transistor schematic | met |
+| `fine_step_high` (2.5 GHz / 5.0 GHz) | largest fine step over 1/(32 f_out), no mismatch | ≤ 1.2 | 1.059 / 1.060 | 1.179 / 1.117 | 1.090 / 1.057 | interp, transistor schematic | met |
+| `dnl` (2.5 GHz / 5.0 GHz) | largest DNL magnitude over the fixed mismatch seeds, before any correction | ≤ 0.75 LSB |  | 0.6726 / 0.6715 |  | interp_mismatch, transistor schematic, mismatch seeds | met |
+| `dnl_stretch` (2.5 GHz / 5.0 GHz) | stretch goal for the DNL | ≤ 0.5 LSB |  | 0.6726 / 0.6715 |  | interp_mismatch, transistor schematic, mismatch seeds | stretch, missed |
 | `logic_bench` | failed cases of the self-checking logic bench, the calibration-failure case included | ≤ 0 | 0 |  |  | logic, RTL in Icarus | met |
 | `logic_reset` | outputs left unknown after reset in the Icarus reset test | ≤ 0 | 0 |  |  | logic, RTL in Icarus | met |
 | `flow_routing` | routing and antenna violations of the logic's stock flow | ≤ 0 | 0 |  |  | flow, stock flow | met |
@@ -58,23 +58,23 @@ Figures from the CI run of a clean clone of commit 598a0b2, whole signoff run on
 The project's own rows hold the drift of a chosen band, the fine step where the monitor's load setting changes and at the slow and cold crossing, and the pump, bias and presets under mismatch. A clamp is a mismatch copy whose gain trim needs a code outside 1 to 15, which the logic flags as a calibration failure.
 
 <!-- datasheet:own-rows begin -->
-Figures from the CI run of a clean clone of commit 598a0b2, whole signoff run on the schematic netlists.
+Figures from the CI run of a clean clone of d19d110, whole signoff run on the schematic netlists.
 
 | Row | Measured | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|---|
-| `drift_reach` | least reach margin of a band chosen at one temperature and supply extreme and held at the other, N = 10 and 20 | ≥ 0% | 8.832 | 9.565 | 2.011 | drift, transistor schematic | met |
+| `drift_reach` | least reach margin of a band chosen at one temperature and supply extreme and held at the other, N = 10 and 20 | ≥ 0% | 8.832 | 9.574 | 2.010 | drift, transistor schematic | met |
 | `bandwidth_high_typical` | highest crossover after trim over N = 10 to 20 at the typical corner | ≤ 12 MHz | 9.655 |  |  | model, sampled model | met |
-| `static_error_mismatch` | largest untrimmed static phase error over 20 mismatch copies of detector, pump, bias and presets, at mid-window with each copy's own trim | ≤ 20 ps | 9.632 | 10.18 | 8.406 | pump_mismatch, transistor schematic, mismatch copies | met |
+| `static_error_mismatch` | largest untrimmed static phase error over 20 mismatch copies of detector, pump, bias and presets, at mid-window with each copy's own trim | ≤ 20 ps | 9.613 | 10.15 | 8.387 | pump_mismatch, transistor schematic, mismatch copies | met |
 | `bandwidth_low_mismatch` | lowest crossover after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets | ≥ 6 MHz | 0 | 4.107 | 0 | model, sampled model | missed, pending |
 | `bandwidth_high_mismatch` | highest crossover after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets | ≤ 12 MHz | 1000 | 13.24 | 1000 | model, sampled model | missed, pending |
 | `phase_margin_mismatch` | lowest phase margin after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets, sampling delay included | ≥ 55° | 0 | 56.57 | 0 | model, sampled model | missed, pending |
-| `fine_step_load_low` (4.0 GHz) | smallest fine step over 1/(32 f_out) at N = 16, where the load setting changes at ss and tt, no mismatch | ≥ 0.8 | 0.9225 | 0.9482 | 0.8834 | interp, transistor schematic | met |
-| `fine_step_load_high` (4.0 GHz) | largest fine step over 1/(32 f_out) at N = 16, where the load setting changes at ss and tt, no mismatch | ≤ 1.2 | 1.078 | 1.075 | 1.061 | interp, transistor schematic | met |
-| `fine_step_cold_typical_low` (3.5 GHz, −40 °C) | smallest fine step over 1/(32 f_out) at tt, -40 C, N = 14, no mismatch | ≥ 0.8 | 0.9023 |  |  | interp, transistor schematic | met |
+| `fine_step_load_low` (4.0 GHz) | smallest fine step over 1/(32 f_out) at N = 16, where the load setting changes at ss and tt, no mismatch | ≥ 0.8 | 0.9219 | 0.9493 | 0.8834 | interp, transistor schematic | met |
+| `fine_step_load_high` (4.0 GHz) | largest fine step over 1/(32 f_out) at N = 16, where the load setting changes at ss and tt, no mismatch | ≤ 1.2 | 1.078 | 1.075 | 1.062 | interp, transistor schematic | met |
+| `fine_step_cold_typical_low` (3.5 GHz, −40 °C) | smallest fine step over 1/(32 f_out) at tt, -40 C, N = 14, no mismatch | ≥ 0.8 | 0.9018 |  |  | interp, transistor schematic | met |
 | `fine_step_cold_typical_high` (3.5 GHz, −40 °C) | largest fine step over 1/(32 f_out) at tt, -40 C, N = 14, no mismatch | ≤ 1.2 | 1.089 |  |  | interp, transistor schematic | met |
-| `dnl_between` (3.25 GHz / 4.0 GHz) | largest DNL magnitude over the fixed mismatch seeds at N = 13 and 16, before any correction | ≤ 0.75 LSB |  | 0.7214 / 0.6834 |  | interp_mismatch, transistor schematic, mismatch seeds | met |
-| `fine_step_cold_low` (2.5 GHz / 5.0 GHz, −40 °C) | smallest fine step over 1/(32 f_out) at ss, -40 C, 0.665 V, no mismatch | ≥ 0.8 |  | 0.9046 / 0.8989 |  | interp, transistor schematic | met |
-| `fine_step_cold_high` (2.5 GHz / 5.0 GHz, −40 °C) | largest fine step over 1/(32 f_out) at ss, -40 C, 0.665 V, no mismatch | ≤ 1.2 |  | 1.135 / 1.110 |  | interp, transistor schematic | met |
+| `dnl_between` (3.25 GHz / 4.0 GHz) | largest DNL magnitude over the fixed mismatch seeds at N = 13 and 16, before any correction | ≤ 0.75 LSB |  | 0.7220 / 0.6840 |  | interp_mismatch, transistor schematic, mismatch seeds | met |
+| `fine_step_cold_low` (2.5 GHz / 5.0 GHz, −40 °C) | smallest fine step over 1/(32 f_out) at ss, -40 C, 0.665 V, no mismatch | ≥ 0.8 |  | 0.9045 / 0.8982 |  | interp, transistor schematic | met |
+| `fine_step_cold_high` (2.5 GHz / 5.0 GHz, −40 °C) | largest fine step over 1/(32 f_out) at ss, -40 C, 0.665 V, no mismatch | ≤ 1.2 |  | 1.133 / 1.109 |  | interp, transistor schematic | met |
 <!-- datasheet:own-rows end -->
 
 The rows that are not met, the parts still missing and the budgets of the plan that the blocks miss are listed in `signoff/pending`, which CI prints:
@@ -91,14 +91,15 @@ The rows that are not met, the parts still missing and the budgets of the plan t
 | `ring-gain-spread` | ring gain spread over the window 16.7% at tt, 24.8% at ss and 25.6% at ff against the planned 15% (bench vco, schematic, CI run of 10e8c79); the model takes the local slope at each lock voltage, so the bandwidth rows hold |
 | `ring-power` | ring power 0.71 mW at 5 GHz at tt against the planned 3 mW (bench vco, schematic, CI run of 10e8c79, ring scaled by 1.75); the jitter estimate meets 4 ps and the 3 ps stretch at every corner with it (2.40, 2.83 and 2.71 ps at tt, ss and ff, bench jitter, schematic, estimate) |
 | `monitor-edge` | arbiter-input edge 1.68 to 2.31 phase spacings over the points of make interp-sweep (tt, ss and ff at -40 and 125 C) that the four-bit load table moved and the rows' points, and 1.70 to 2.30 over the 33 points it kept (bench interp, schematic), against the planned 1.2 to 1.5; the capacitive interpolator needs about 1.6 or more for its fine steps (0.855 to 1.186 over those runs), and above about 2.6 at ss the half-period zero pulse shifts or is lost (doc/failures/monitor-zero-runt.md) |
-| `jitter-budget` | ring and V-to-I share of the jitter 2.31 ps at tt (2.76 at ss, 2.63 at ff) against the planned 1 ps, total 2.40 ps at tt against the planned 2 ps; pump, filter and bias 0.66 ps at tt against 1.5 ps (bench jitter, schematic, CI run of 10e8c79, estimate from simulated ISF and device noise); the row's 4 ps and its 3 ps stretch are met |
-| `flow-cpu` | bench flow took 19.8 CPU-minutes in the CI run of 598a0b2 (19.6 and 25.4 in the CI runs of 10e8c79 and fbaff46) against the planned 10 and the 20 allowed a bench (bench flow, routed layout); in runs made side by side on a loaded machine the landed changes (smaller logic, ripple-carry adders, ABC's buffers left to the flow's repair, detailed routing on the stored pin access) took 19.6 where the same with Liberty copies without the unused cells took 17.0, and the logic before them 24.2 where that version took 16.7 (doc/flow.md); the Liberty copies are not landed; the detailed router still takes most of the time; the planted SDC fault stops after the clock tree in 3.8 CPU-minutes |
+| `jitter-budget` | ring and V-to-I share of the jitter 2.31 ps at tt (2.76 at ss, 2.63 at ff) against the planned 1 ps, total 2.40 ps at tt against the planned 2 ps; pump, filter and bias 0.66 ps at tt against 1.5 ps (bench jitter, schematic, CI run of 10e8c79, estimate from simulated ISF and device noise); the row's 4 ps and its 3 ps stretch are met by the bench's figure, and see jitter-isf-sampling |
+| `jitter-isf-sampling` | the kick run of bench jitter times its kicks by the nominal 200 ps while the ring runs 0.18% fast at tt and 0.22% at ss, so the kicks on one node fall 0.008 to 0.105 cycle apart in place of 0.05 and the ISF's ring gain reads 4.26 against 5.31 GHz/V measured at tt; with kicks 1.017 cycles apart the gains agree (5.31 against 5.31 at tt, 4.01 against 3.93 at ss) and the estimate is 2.89 / 3.03 / 2.79 ps at tt / ss / ff (kick run alone at each corner's lock point, schematic, estimate), which meets the 4 ps row and misses the 3 ps stretch at ss; the bench still runs the old schedule |
+| `flow-cpu` | bench flow took 20.9 CPU-minutes in the CI run of d19d110 (23.7 and 19.8 in the CI runs of 69998c0 and 598a0b2) against the planned 10 and the 20 allowed a bench (bench flow, routed layout); it reads Liberty copies without the unused cells, which took 17.0 against 19.6 CPU-minutes in runs made side by side (doc/flow.md); the detailed router takes most of the time; the planted SDC fault stops after the clock tree in 2.8 CPU-minutes |
 | `review-lock-drift` | the lock detector holds the phase taken at lock, so a die calibrated cold at ss that warms to 125 C moves the reading by 4 to 5 codes and can lose lock and recalibrate; the held phase does not follow drift yet and no row holds the reading's move |
 | `review-output-gate` | clk_out runs through every calibration, up to 93% above the asked frequency at N = 10 at ff; no output gate holds it until lock yet |
-| `signoff-cpu` | the whole signoff run took 268.3 CPU-minutes in the CI run of 598a0b2 (spec 249.7, faults 18.6) against the 200 allowed, with no bench above 20 at one corner (bench flow 19.8, bench loop 17.8 at ff); the same benches ran about a third slower than in the CI run of 10e8c79 (198.2), for example interp_mismatch 9.0 against 6.1 CPU-minutes at 2.5 GHz; the monitor rows added this time (bench interp at tt, -40 C, 3.5 GHz and bench interp_mismatch at 3.25 and 4.0 GHz) cost 17.4 of it, the smaller logic and flow settings cut bench flow by about 30% side by side, and the interp fault now reruns one interp run in place of two; no lever found so far brings the whole run under 200 on this machine |
+| `signoff-cpu` | the whole signoff run took 218.6 CPU-minutes in the CI run of d19d110 (spec 206.5, faults 12.2) against the 200 allowed, and bench flow 20.9 against the 20 allowed a bench; the other benches took at most 17.8 at one corner (bench loop at ff); two attempts are recorded (Sign-off CPU budget, attempts 1 and 2): a smaller logic for the flow, then one thread a ngspice run and fewer time points in every bench, which took the run from 302.7 in the CI run of 69998c0; the fast corner costs most, because the ring's devices collapse the time step there at the coarser steps |
 <!-- datasheet:pending end -->
 
-`make datasheet` writes the three tables above, here and in doc/datasheet.md, from the values of a whole `signoff run`. Every row of the specification is met at every corner it names. Under mismatch (15 mV sigma on every device, fixed seeds), the monitor meets the DNL row (doc/monitor.md), and the pump's static error meets its own row, because the pump matches its up current to its down current on the output devices and the detector's reset overlap follows the pump. The loop's bandwidth and margin under pump, bias and presets mismatch still miss the project's own rows, which stay pending after the attempts recorded in doc/attempts/ (doc/pump-mismatch.md). Benches settle and loop run the band and trim code that the calibration logic's own arithmetic gives at their corner (doc/trim-point.md). The jitter is an estimate from the ring's simulated impulse sensitivity and device noise through the sampled model (doc/jitter.md), because ngspice has no periodic noise analysis and its devices are silent in transient. The ring stage and band elements were scaled by 1.75 so that the top band holds 5 GHz at ss with the ring's wire load doubled, and `make wire-study` shows every row held at 0.30 fF (doc/wire_load_study.md). Outside CI, `make crossings` runs each block's shortest bench at the crossings of process, temperature, supply and passives (doc/crossings.md), and `make interp-sweep` and `make dnl-sweep` run the monitor at every N and both temperature ends. The plots below come from the CI run of 598a0b2, drawn by `clamon.plots` from its run folders (`make plots` draws them from your own `make bench` runs).
+`make datasheet` writes the three tables above, here and in doc/datasheet.md, from the values of a whole `signoff run`. Every row of the specification is met at every corner it names. Under mismatch (15 mV sigma on every device, fixed seeds), the monitor meets the DNL row (doc/monitor.md), and the pump's static error meets its own row, because the pump matches its up current to its down current on the output devices and the detector's reset overlap follows the pump. The loop's bandwidth and margin under pump, bias and presets mismatch still miss the project's own rows, which stay pending after the attempts recorded in doc/attempts/ (doc/pump-mismatch.md). Benches settle and loop run the band and trim code that the calibration logic's own arithmetic gives at their corner (doc/trim-point.md). The jitter is an estimate from the ring's simulated impulse sensitivity and device noise through the sampled model (doc/jitter.md), because ngspice has no periodic noise analysis and its devices are silent in transient. The ring stage and band elements were scaled by 1.75 so that the top band holds 5 GHz at ss with the ring's wire load doubled, and `make wire-study` shows every row held at 0.30 fF (doc/wire_load_study.md). Outside CI, `make crossings` runs each block's shortest bench at the crossings of process, temperature, supply and passives (doc/crossings.md), and `make interp-sweep` and `make dnl-sweep` run the monitor at every N and both temperature ends. The plots below come from the CI run of d19d110, drawn by `clamon.plots` from its run folders (`make plots` draws them from your own `make bench` runs).
 
 ![Ring bands at tt](doc/plots/tuning_tt.png)
 ![Settling run at tt](doc/plots/settle_tt.png)
@@ -107,28 +108,28 @@ The rows that are not met, the parts still missing and the budgets of the plan t
 
 ### Bench times
 
-Simulator CPU minutes of one corner (`sim_cpu_min`, which every bench prints; the flow's own CPU time for bench flow) in the CI run of a clean clone of 598a0b2 on 8 cores, with one flow run of another worktree beside it for part of the run:
+Simulator CPU minutes of one corner (`sim_cpu_min`, which every bench prints; the flow's own CPU time for bench flow) in the CI run of a clean clone of d19d110 on 8 cores:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 3.1 | 3.5 | 4.9 |
-| interp (2.5 / 4.0 / 5.0 GHz) | 3.4 / 2.6 / 2.3 | 3.4 / 2.4 / 2.2 | 4.0 / 3.2 / 3.1 |
-| interp at −40 °C | 3.4 (3.5 GHz) | 2.9 / 1.7 (2.5 / 5.0 GHz) |  |
-| interp_mismatch (2.5 / 3.25 / 4.0 / 5.0 GHz) |  | 9.0 / 7.2 / 6.8 / 8.6 |  |
-| settle | 5.4 | 7.0 | 8.7 |
-| loop | 16.7 | 17.3 | 17.8 |
-| model | 7.9 | 8.1 | 10.4 |
-| jitter | 6.3 | 5.7 | 6.9 |
-| pump_mismatch | 7.2 | 7.1 | 7.5 |
-| drift | 4.3 | 3.0 | 4.5 |
+| vco | 2.9 | 3.2 | 4.5 |
+| interp (2.5 / 4.0 / 5.0 GHz) | 2.1 / 2.0 / 2.0 | 2.1 / 1.8 / 1.9 | 4.3 / 3.3 / 2.9 |
+| interp at −40 °C | 1.9 (3.5 GHz) | 2.0 / 1.6 (2.5 / 5.0 GHz) |  |
+| interp_mismatch (2.5 / 3.25 / 4.0 / 5.0 GHz) |  | 8.0 / 6.8 / 6.8 / 7.6 |  |
+| settle | 4.4 | 5.7 | 4.5 |
+| loop | 12.4 | 11.7 | 17.8 |
+| model | 6.4 | 6.8 | 8.3 |
+| jitter | 5.8 | 5.3 | 6.0 |
+| pump_mismatch | 4.8 | 4.7 | 5.3 |
+| drift | 2.7 | 2.0 | 2.8 |
 | logic | 0.4 |  |  |
-| flow (stock OpenROAD flow, both of its corners) | 19.8 |  |  |
-| fault band_search_direction (bench logic) | 0.8 |  |  |
-| fault interp_weights (bench interp at tt, −40 °C, 3.5 GHz) | 4.7 |  |  |
-| fault pump_mirror_fins (bench model) | 9.4 |  |  |
-| fault sdc_period_ns (bench flow, stops after the clock tree) | 3.8 |  |  |
+| flow (stock OpenROAD flow, both of its corners) | 20.9 |  |  |
+| fault band_search_direction (bench logic) | 0.7 |  |  |
+| fault interp_weights (bench interp at tt, −40 °C, 3.5 GHz) | 2.2 |  |  |
+| fault pump_mirror_fins (bench model) | 6.4 |  |  |
+| fault sdc_period_ns (bench flow, stops after the clock tree) | 2.8 |  |  |
 
-The whole `signoff run` took 268.3 CPU-minutes (spec 249.7, faults 18.6) and 49 minutes of wall time (spec 2325 s, faults 622 s), and the whole `.ci/run` 52 minutes. That exceeds the 200 CPU-minutes that the run may take, because a CI machine may have only 2 cores, and `signoff/pending` lists it. No bench took more than the 20 CPU-minutes allowed at one corner. The same benches ran about a third slower than in the CI run of 10e8c79 (198.2 CPU-minutes, interp_mismatch 6.1 against 9.0 at 2.5 GHz), and the rows added for the monitor between its frequencies took 17.4 of this run. The interp and pump faults rerun the cold typical row and the typical-corner copy of bandwidth_high, and the SDC fault stops the flow after the clock tree. The divider, pump and bias benches have no rows and are run by hand with `make bench`.
+The whole `signoff run` took 218.6 CPU-minutes (spec 206.5, faults 12.2) and 41 minutes of wall time (spec 2032 s, faults 400 s), and the whole `.ci/run` 42 minutes. That exceeds the 200 CPU-minutes that the run may take, because a CI machine may have only 2 cores, and bench flow exceeds the 20 CPU-minutes allowed at one corner; `signoff/pending` lists both. The run of 69998c0 took 302.7 CPU-minutes. Since then every ngspice run uses one thread and each bench takes fewer time points ("Sign-off CPU budget, attempt 2" has the figures of each bench before and after). The fast corner costs most, because the ring's devices collapse the time step there at the coarser steps, so the ring sweeps, bench loop and two interp points run at a finer step at ff. The interp and pump faults rerun the cold typical row and the typical-corner copy of bandwidth_high, and the SDC fault stops the flow after the clock tree. The divider, pump and bias benches have no rows and are run by hand with `make bench`.
 
 ## Sign-off
 
@@ -149,7 +150,7 @@ Run the unit tests and the whole sign-off (this is what CI runs, through `.ci/ru
 make test
 ```
 
-`make bench BENCH=NAME CORNER=ss` runs any one bench at one corner, and its deck, log and waveforms stay in `build/signoff/clamon.sim.NAME/`. `make logic` runs the logic bench outside signoff, `make logic-synth` reads and synthesises the RTL with Yosys, and `make crossings` runs the corner crossings (about 80 CPU-minutes, outside CI). `make -j3 interp-sweep` runs bench interp at every N from 10 to 20 at the three corners, each at −40 and 125 °C (66 runs, about 220 CPU-minutes, outside CI), and `make -j3 dnl-sweep` runs bench interp_mismatch at ss at every N (11 runs, about 80 CPU-minutes). doc/monitor.md gives both sweeps and describes the monitor under mismatch and its bench, interp_mismatch.
+`make bench BENCH=NAME CORNER=ss` runs any one bench at one corner, and its deck, log and waveforms stay in `build/signoff/clamon.sim.NAME/`. `make logic` runs the logic bench outside signoff, `make logic-synth` reads and synthesises the RTL with Yosys, and `make crossings` runs the corner crossings (about 80 CPU-minutes, outside CI). `make -j3 interp-sweep` runs bench interp at every N from 10 to 20 at the three corners, each at −40 and 125 °C (66 runs, 217 CPU-minutes before the bench was cut by about a third, outside CI), and `make -j3 dnl-sweep` runs bench interp_mismatch at ss at every N (11 runs, 80 CPU-minutes before the bench was cut by about a fifth). doc/monitor.md gives both sweeps and describes the monitor under mismatch and its bench, interp_mismatch.
 
 doc/datasheet.md is the integrator's guide to the IP. `make diagram` draws its block diagram, and `make datasheet VALUES=build/signoff/clamon/spec/values.csv SOURCE="..."` rewrites its results tables from the values of a whole `signoff run`, with SOURCE naming that run.
 

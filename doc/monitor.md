@@ -83,7 +83,7 @@ The tightest point is ss at 2.5 GHz, 0.019 under the upper limit. A load of 7.4 
 
 Bench interp drives the monitor from ideal trapezoidal sources and not from the ring, so its figures depend on the corner, temperature, f_out and setting alone. The runs with the first-cut ring gave the same steps wherever a corner and frequency kept their setting.
 
-The plot below shows the step of every code at tt at 2.5 and 5.0 GHz, from bench interp in the CI run of 598a0b2 (four-bit table). Draw it with `make fine-steps-plot` after `make bench BENCH=interp CORNER=tt`, which writes each run's steps to steps.csv in its run folder.
+The plot below shows the step of every code at tt at 2.5 and 5.0 GHz, from bench interp in the CI run of d19d110 (four-bit table). Draw it with `make fine-steps-plot` after `make bench BENCH=interp CORNER=tt`, which writes each run's steps to steps.csv in its run folder.
 
 ![Fine steps at tt](plots/fine_steps_tt.png)
 
@@ -518,11 +518,11 @@ The zero is taken as the product takes it. The logic stores the zero after the a
 
 | Corner | Band | Setting | monitor_error_lsb | Errors by cycle | sim_cpu_min |
 |---|---|---|---|---|---|
-| tt | 12 | 2 | 0.74 | −0.12 to +0.74 | 16.7 |
-| ss | 14 | 0 | 0.55 | −0.55 to +0.44 | 17.3 |
-| ff | 9 | 6 | 0.68 | −0.17 to +0.68 | 17.8 |
+| tt | 12 | 2 | 0.99 | −0.99 to −0.14 | 12.4 |
+| ss | 14 | 0 | 0.48 | −0.31 to +0.48 | 11.7 |
+| ff | 9 | 6 | 0.66 | −0.45 to +0.66 | 17.8 |
 
-These figures come from the CI run of 598a0b2 (bench loop, transistor schematic, zero taken in lock as above, the four-bit load table, whose settings at these bands put the same load on the buses as the three-bit table did). Row monitor_accuracy is met at every corner. Earlier runs, described below, took the same zero in the bench.
+These figures come from the CI run of d19d110 (bench loop, transistor schematic, 50 steps a ring cycle at tt and ss and 66 at ff, zero taken in lock as above, the four-bit load table, whose settings at these bands put the same load on the buses as the three-bit table did). Row monitor_accuracy is met at every corner. At tt the zero sits on a code boundary: it reads 23 at 50 steps a cycle and 22 at 66 and 80, so the tt figure is about 0.25 LSB above that of the finer steps (failure note "Loop bench: monitor zero one code off at 40 steps a cycle"). Earlier runs, described below, took the same zero in the bench.
 
 These are transistor runs with the scaled ring. The ss run used the refit table, and every lock row of bench loop is met there as well (model_agreement 11.1%, loop_start 0.82 ppm, zero code 1). The tt and ff figures are those of doc/failures/ring-top-band-wire-load.md, made with the table of attempt 2, and were not rerun with the refit table. That note records neither their band nor their setting. At the bands that bench interp finds at N = 20 (12 at tt and 9 at ff) both tables give the same settings, 1 and 3. With the first-cut ring the monitor read 0.46, 0.52 and 0.87 LSB at ss, tt and ff, and with the scaled ring and the table of attempt 2 it read 12.81 LSB at ss, because the zero-mode pulse was lost (doc/failures/monitor-zero-runt.md). The first cut read 0.51, 1.84 and 0.70 LSB at tt, ss and ff. The landed monitor first read 3.54 LSB at ss, 2.3 to 3.5 LSB high in every cycle, because the zero-mode arbiter clock was cut short (doc/failures/monitor-zero-pulse.md). With the shorter reset pulse, bench interp at ss and 5.0 GHz reads the four known delays −0.19 to +0.71 LSB off.
 
@@ -548,10 +548,10 @@ Adding the INL of 0.56 LSB under mismatch to the loop's 0.46 LSB gives 1.02 LSB 
 | interp_mismatch | make dnl-sweep, ss, 11 runs beside other simulations | 80.1 in all, 6.1 to 8.3 a run |
 | loop | one corner, N = 20 | 11.5 to 13.2 |
 | logic | cases around the plant, tt | 0.25 |
-| interp | CI run of 598a0b2, 12 runs of the rows | 1.7 to 4.0 a run |
-| interp_mismatch | CI run of 598a0b2, ss, 2.5, 3.25, 4.0 and 5.0 GHz | 9.0, 7.2, 6.8 and 8.6 |
-| loop | CI run of 598a0b2, one corner | 16.7 to 17.8 |
-| logic | CI run of 598a0b2 | 0.43 |
+| interp | CI run of d19d110, 12 runs of the rows | 1.6 to 4.3 a run |
+| interp_mismatch | CI run of d19d110, ss, 2.5, 3.25, 4.0 and 5.0 GHz | 8.0, 6.8, 6.8 and 7.6 |
+| loop | CI run of d19d110, one corner | 11.7 to 17.8 |
+| logic | CI run of d19d110 | 0.43 |
 
 ### Time points
 
@@ -621,4 +621,4 @@ With the cut bench, the patched copy of the interp fault read a largest step of 
 
 ## Fault
 
-tests/faults/interp_weights.patch gives every interpolator's 3:1 node the weights of its 1:3 node (1 unit from the leading bus, 3 from the next). Phases 4i + 1 and 4i + 3 then cross together, after 4i + 2, and bench interp at tt and 2.5 GHz on a patched copy reads a largest step of 30.98 LSB (a backward step taken around the period), so it fails fine_step_high. fine_step_low still passes (0.892), because the backward step wraps. The fault entry in signoff/clamon.toml names fine_step_cold_typical_high, the same figure at tt, −40 °C and 3.5 GHz, which reruns one interp run in place of six. In the CI run of 598a0b2 the patched copy read a largest step of 31.00 there and failed that row (4.7 CPU-minutes).
+tests/faults/interp_weights.patch gives every interpolator's 3:1 node the weights of its 1:3 node (1 unit from the leading bus, 3 from the next). Phases 4i + 1 and 4i + 3 then cross together, after 4i + 2, and bench interp at tt and 2.5 GHz on a patched copy reads a largest step of 30.98 LSB (a backward step taken around the period), so it fails fine_step_high. fine_step_low still passes (0.892), because the backward step wraps. The fault entry in signoff/clamon.toml names fine_step_cold_typical_high, the same figure at tt, −40 °C and 3.5 GHz, which reruns one interp run in place of six. In the CI run of d19d110 the patched copy read a largest step of 31.00 there and failed that row (2.2 CPU-minutes).

@@ -1,0 +1,34 @@
+# Sign-off CPU budget, attempt 2
+
+## Change
+
+Two levers, both in the benches, with no circuit, row or limit changed:
+
+- ngspice runs every deck on one thread. Decks without `set num_threads=1` (bench interp, the settling decks and several ring decks) ran the device models on ngspice's default two OpenMP threads, which cost about a fifth more CPU for a third less wall time. clamon/ngspice.py now puts the setting ahead of every deck and refuses a deck that asks for more threads.
+- Each bench takes fewer time points or fewer runs where its figures do not move: bench loop at 50 steps a ring cycle with one whole-IP check; bench interp at a fifth of an LSB with phase sources that add no breakpoints; the mismatch bench's offset search in five steps; bench settle's ring fit through the calibration's own runs; bench drift's runs ended by an edge count; benches model and pump_mismatch with shorter holds, longer steps where nothing switches and KLU; bench jitter's ring deck saving only what it writes. Bench flow reads Liberty copies without the cells that the platform does not use. Each bench's doc gives its before and after figures: doc/design.md (Bench CPU time of settle and drift), doc/model.md and doc/pump-mismatch.md, doc/monitor.md (CPU time), doc/jitter.md (Cost), and the loop notes "Loop bench: transistor run over its CPU budget" and "Loop bench: monitor zero one code off at 40 steps a cycle".
+
+## Result
+
+CPU-minutes of each bench, summed over its corners and points, in the CI runs of 69998c0 (before) and d19d110 (after), both clean clones with no other simulation on the machine apart from under a minute of short test decks beside the run of d19d110:
+
+| Bench | Before | After |
+|---|---|---|
+| loop | 56.2 | 41.9 |
+| interp (12 points) | 41.8 | 27.9 |
+| interp_mismatch (4 points) | 39.7 | 29.2 |
+| model | 29.2 | 21.5 |
+| pump_mismatch | 26.0 | 14.8 |
+| settle | 24.0 | 14.6 |
+| flow | 23.7 | 20.9 |
+| jitter | 20.9 | 17.1 |
+| drift | 13.8 | 7.5 |
+| vco (unchanged) | 11.9 | 10.6 |
+| logic | 0.5 | 0.4 |
+| faults | 17.5 | 12.2 |
+| Whole run | 302.7 | 218.6 |
+
+Bench vco, whose decks did not change, ran 11% faster in the second run, so about a tenth of the cut is the machine's. One interp bench alone on an idle machine took 1.91 CPU-minutes against 1.98 in the run of d19d110, so the eight runs side by side cost the runs little. The budget is still missed by 19 CPU-minutes, and bench flow took 20.9 against the 20 allowed a bench.
+
+## Levers left
+
+The fast corner is dearest, because the ring's BSIM-CMG devices collapse the time step at ff at the coarser steps (failure note "Fast-corner ring fails to converge"), so the ring sweeps, bench loop and two interp points run at a finer step there. Bench loop at ff (17.8) alone would save about 4 if its whole IP ran at 50 steps a cycle, which was not tried at ff. The band searches of benches interp, interp_mismatch and jitter walk all 16 bands at V_mid (about 1 CPU-minute a run, 20 runs), where a walk over the bands next to the target would do. The detailed router still takes most of bench flow's time. None of these was enough to reach 200 with margin, so a third attempt needs a lever of another kind.
