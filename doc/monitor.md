@@ -412,7 +412,16 @@ Every run meets ±20%, and every edge lies between 1.68 and 2.31 spacings. The r
 | 17 | 4.25 | 12 | 1 | 0.698 | 0.613 | 0.283 | 59.4 ps | 7.97 |
 | 20 | 5.00 | 14 | 0 | 0.671 | 0.560 | 0.286 | 45.9 ps | 8.75 |
 
-The points of the sweep that the table did not move keep their load and were not rerun, apart from the rows' frequencies above. Their steps with attempt 4 lie within ±20% and their edges between 1.70 and 2.30 spacings. The DNL at N = 11 to 13, 18 and 19 keeps its load as well (0.680 to 0.716 LSB with attempt 4, table above). Dies at temperatures between −40 and 125 °C land between the entries set here and were not run.
+The points of the sweep that the table did not move keep their load and were not rerun, apart from the rows' frequencies above. Their steps with attempt 4 lie within ±20% and their edges between 1.70 and 2.30 spacings. The DNL at N = 11 to 13, 18 and 19 keeps its load as well (0.680 to 0.716 LSB with attempt 4, table above). N = 11, 12, 18 and 19 were rerun with the four-bit table and the faster mismatch bench of commit d19d110 (`make dnl-sweep` with the old printouts of those points moved aside, schematic, ss, 125 °C, seeds 1 to 20, four runs side by side):
+
+| N | f_out (GHz) | Setting | DNL | INL | Inputs alone | Slew | sim_cpu_min |
+|---|---|---|---|---|---|---|---|
+| 11 | 2.75 | 2 | 0.686 | 0.560 | 0.329 | 83.5 ps | 6.99 |
+| 12 | 3.00 | 2 | 0.702 | 0.597 | 0.312 | 80.7 ps | 7.09 |
+| 18 | 4.50 | 0 | 0.692 | 0.544 | 0.410 | 49.2 ps | 6.99 |
+| 19 | 4.75 | 0 | 0.684 | 0.545 | 0.344 | 47.5 ps | 6.73 |
+
+Every one meets 0.75 LSB with no missing code. N = 13 was not rerun, and its row dnl_between holds 0.722 LSB in the CI run of d19d110. Dies at temperatures between −40 and 125 °C land between the entries set here and were not run.
 
 ## Measuring the DNL
 
