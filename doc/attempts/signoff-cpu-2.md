@@ -31,4 +31,4 @@ Bench vco, whose decks did not change, ran 11% faster in the second run, so abou
 
 ## Levers left
 
-The fast corner is dearest, because the ring's BSIM-CMG devices collapse the time step at ff at the coarser steps (failure note "Fast-corner ring fails to converge"), so the ring sweeps, bench loop and two interp points run at a finer step there. Bench loop at ff (17.8) alone would save about 4 if its whole IP ran at 50 steps a cycle, which was not tried at ff. The band searches of benches interp, interp_mismatch and jitter walk all 16 bands at V_mid (about 1 CPU-minute a run, 20 runs), where a walk over the bands next to the target would do. The detailed router still takes most of bench flow's time. None of these was enough to reach 200 with margin, so a third attempt needs a lever of another kind.
+The fast corner is dearest, because the ring's BSIM-CMG devices collapse the time step at ff at the coarser steps (failure note "Fast-corner ring fails to converge"), so the ring sweeps, bench loop and two interp points run at a finer step there. Bench loop at ff (17.8) would save about 4 if its whole IP ran at 50 steps a cycle, but a run of bench loop at ff that tried the whole IP at 50 steps a cycle after the reduced deck's fallback collapsed there too, in its first check. The band searches of benches interp, interp_mismatch and jitter walk all 16 bands at V_mid (about 1 CPU-minute a run, 20 runs), where a walk over the bands next to the target would do. The detailed router still takes most of bench flow's time. None of these was enough to reach 200 with margin, so a third attempt needs a lever of another kind.
