@@ -72,7 +72,7 @@ A normal run must never take this exit. The run below left the clock tree stage 
 
 ## Results
 
-In the CI run of d19d110 the flow took 20.9 CPU-minutes, beside the simulations of the other benches, with 0 routing and antenna violations, a worst setup slack of 0.596 ns (slow) and a worst hold slack of 0.017 ns (fast), and 486 µm² of cells at 45% utilisation. That is over the 20 CPU-minutes allowed a bench, and `signoff/pending` lists it.
+In the CI runs of c42f5c5 and d19d110 the flow took 18.3 and 20.9 CPU-minutes, beside the simulations of the other benches, with 0 routing and antenna violations, a worst setup slack of 0.596 ns (slow) and a worst hold slack of 0.017 ns (fast), and 486 µm² of cells at 45% utilisation. The second is over the 20 CPU-minutes allowed a bench, and `signoff/pending` lists it.
 
 The figures below come from one run of bench `flow` on commit 39c5886 (`signoff sim signoff/clamon.toml flow --corner tt`, routed layout, slow and fast Liberty in one session). A run of the logic before the changes below (commit d74e2c9) was made at the same time, because the CPU time of one run changes by up to a fifth with what else the machine runs.
 

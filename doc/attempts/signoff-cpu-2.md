@@ -27,8 +27,8 @@ CPU-minutes of each bench, summed over its corners and points, in the CI runs of
 | faults | 17.5 | 12.2 |
 | Whole run | 302.7 | 218.6 |
 
-Bench vco, whose decks did not change, ran 11% faster in the second run, so about a tenth of the cut is the machine's. One interp bench alone on an idle machine took 1.91 CPU-minutes against 1.98 in the run of d19d110, so the eight runs side by side cost the runs little. The budget is still missed by 19 CPU-minutes, and bench flow took 20.9 against the 20 allowed a bench.
+Bench vco, whose decks did not change, ran 11% faster in the second run, so about a tenth of the cut is the machine's. A second clean-clone CI run, of c42f5c5, which differs from d19d110 only in docs and comments, took 197.0 CPU-minutes (spec 186.3, faults 10.6) with the same figures, bench flow at 18.3 and bench vco at 7.7 against 10.6, so the machine's speed alone moves the whole run across the budget. One interp bench alone on an idle machine took 1.91 CPU-minutes against 1.98 in the run of d19d110, so the eight runs side by side cost the runs little. The run of d19d110 missed the budget by 19 CPU-minutes, and its bench flow took 20.9 against the 20 allowed a bench. The run of c42f5c5 met both, by less than the machine's spread, so the budget is not held with margin.
 
 ## Levers left
 
-The fast corner is dearest, because the ring's BSIM-CMG devices collapse the time step at ff at the coarser steps (failure note "Fast-corner ring fails to converge"), so the ring sweeps, bench loop and two interp points run at a finer step there. Bench loop at ff (17.8) would save about 4 if its whole IP ran at 50 steps a cycle, but a run of bench loop at ff that tried the whole IP at 50 steps a cycle after the reduced deck's fallback collapsed there too, in its first check. The band searches of benches interp, interp_mismatch and jitter walk all 16 bands at V_mid (about 1 CPU-minute a run, 20 runs), where a walk over the bands next to the target would do. The detailed router still takes most of bench flow's time. None of these was enough to reach 200 with margin, so a third attempt needs a lever of another kind.
+The fast corner is dearest, because the ring's BSIM-CMG devices collapse the time step at ff at the coarser steps (failure note "Fast-corner ring fails to converge"), so the ring sweeps, bench loop and two interp points run at a finer step there. Bench loop at ff (17.8) would save about 4 if its whole IP ran at 50 steps a cycle, but a run of bench loop at ff that tried the whole IP at 50 steps a cycle after the reduced deck's fallback collapsed there too, in its first check. The band searches of benches interp, interp_mismatch and jitter walk all 16 bands at V_mid (about 1 CPU-minute a run, 20 runs), where a walk over the bands next to the target would do. The detailed router still takes most of bench flow's time. Together they come to about 10 CPU-minutes, not enough for a margin against the machine's spread, so a third attempt needs a lever of another kind.
