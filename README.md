@@ -93,10 +93,10 @@ The rows that are not met, the parts still missing and the budgets of the plan t
 | `monitor-edge` | arbiter-input edge 1.68 to 2.31 phase spacings over the points of make interp-sweep (tt, ss and ff at -40 and 125 C) that the four-bit load table moved and the rows' points, and 1.70 to 2.30 over the 33 points it kept (bench interp, schematic), against the planned 1.2 to 1.5; the capacitive interpolator needs about 1.6 or more for its fine steps (0.855 to 1.186 over those runs), and above about 2.6 at ss the half-period zero pulse shifts or is lost (doc/failures/monitor-zero-runt.md) |
 | `jitter-budget` | ring and V-to-I share of the jitter 2.31 ps at tt (2.76 at ss, 2.63 at ff) against the planned 1 ps, total 2.40 ps at tt against the planned 2 ps; pump, filter and bias 0.66 ps at tt against 1.5 ps (bench jitter, schematic, CI run of 10e8c79, estimate from simulated ISF and device noise); the row's 4 ps and its 3 ps stretch are met by the bench's figure, and see jitter-isf-sampling |
 | `jitter-isf-sampling` | the kick run of bench jitter times its kicks by the nominal 200 ps while the ring runs 0.18% fast at tt and 0.22% at ss, so the kicks on one node fall 0.008 to 0.105 cycle apart in place of 0.05 and the ISF's ring gain reads 4.26 against 5.31 GHz/V measured at tt; with kicks 1.017 cycles apart the gains agree (5.31 against 5.31 at tt, 4.01 against 3.93 at ss) and the estimate is 2.89 / 3.03 / 2.79 ps at tt / ss / ff (kick run alone at each corner's lock point, schematic, estimate), which meets the 4 ps row and misses the 3 ps stretch at ss; the bench still runs the old schedule |
-| `flow-cpu` | bench flow took 18.3 CPU-minutes in the CI run of c42f5c5 and 20.9 in that of d19d110 (23.7 and 19.8 in the CI runs of 69998c0 and 598a0b2) against the planned 10 and the 20 allowed a bench (bench flow, routed layout); it reads Liberty copies without the unused cells, which took 17.0 against 19.6 CPU-minutes in runs made side by side (doc/flow.md); the detailed router takes most of the time; the planted SDC fault stops after the clock tree in 2.5 CPU-minutes |
+| `flow-cpu` | bench flow took 16.8, 18.3 and 20.9 CPU-minutes in the CI runs of 22d029e, c42f5c5 and d19d110 (23.7 and 19.8 in the CI runs of 69998c0 and 598a0b2) against the planned 10 and the 20 allowed a bench (bench flow, routed layout); it reads Liberty copies without the unused cells, which took 17.0 against 19.6 CPU-minutes in runs made side by side (doc/flow.md); the detailed router takes most of the time; the planted SDC fault stops after the clock tree in 2.5 CPU-minutes |
 | `review-lock-drift` | the lock detector holds the phase taken at lock, so a die calibrated cold at ss that warms to 125 C moves the reading by 4 to 5 codes and can lose lock and recalibrate; the held phase does not follow drift yet and no row holds the reading's move |
 | `review-output-gate` | clk_out runs through every calibration, up to 93% above the asked frequency at N = 10 at ff; no output gate holds it until lock yet |
-| `signoff-cpu` | the whole signoff run took 197.0 CPU-minutes in the CI run of c42f5c5 (spec 186.3, faults 10.6) and 218.6 in that of d19d110 (spec 206.5, faults 12.2), with the same benches and figures, against the 200 allowed; the unchanged bench vco took 7.7 against 10.6, so the machine's speed alone spans the budget and it is not held with margin; two attempts are recorded (Sign-off CPU budget, attempts 1 and 2): a smaller logic for the flow, then one thread a ngspice run and fewer time points in every bench, which took the run from 302.7 in the CI run of 69998c0; the fast corner costs most, because the ring's devices collapse the time step there at the coarser steps |
+| `signoff-cpu` | the whole signoff run took 171.9 CPU-minutes in the CI run of 22d029e (spec 164.8, faults 7.1), 197.0 in that of c42f5c5 and 218.6 in that of d19d110, with the same benches and figures, against the 200 allowed; the unchanged bench vco took 8.3, 7.7 and 10.6, so the machine's speed alone spans the budget and it is not held with margin; two attempts are recorded (Sign-off CPU budget, attempts 1 and 2): a smaller logic for the flow, then one thread a ngspice run and fewer time points in every bench, which took the run from 302.7 in the CI run of 69998c0; the fast corner costs most, because the ring's devices collapse the time step there at the coarser steps |
 <!-- datasheet:pending end -->
 
 `make datasheet` writes the three tables above, here and in doc/datasheet.md, from the values of a whole `signoff run`. Every row of the specification is met at every corner it names. Under mismatch (15 mV sigma on every device, fixed seeds), the monitor meets the DNL row (doc/monitor.md), and the pump's static error meets its own row, because the pump matches its up current to its down current on the output devices and the detector's reset overlap follows the pump. The loop's bandwidth and margin under pump, bias and presets mismatch still miss the project's own rows, which stay pending after the attempts recorded in doc/attempts/ (doc/pump-mismatch.md). Benches settle and loop run the band and trim code that the calibration logic's own arithmetic gives at their corner (doc/trim-point.md). The jitter is an estimate from the ring's simulated impulse sensitivity and device noise through the sampled model (doc/jitter.md), because ngspice has no periodic noise analysis and its devices are silent in transient. The ring stage and band elements were scaled by 1.75 so that the top band holds 5 GHz at ss with the ring's wire load doubled, and `make wire-study` shows every row held at 0.30 fF (doc/wire_load_study.md). Outside CI, `make crossings` runs each block's shortest bench at the crossings of process, temperature, supply and passives (doc/crossings.md), and `make interp-sweep` and `make dnl-sweep` run the monitor at every N and both temperature ends. The plots below come from the CI run of d19d110, drawn by `clamon.plots` from its run folders (`make plots` draws them from your own `make bench` runs).
@@ -129,7 +129,7 @@ Simulator CPU minutes of one corner (`sim_cpu_min`, which every bench prints; th
 | fault pump_mirror_fins (bench model) | 5.8 (6.4) |  |  |
 | fault sdc_period_ns (bench flow, stops after the clock tree) | 2.5 (2.8) |  |  |
 
-The whole `signoff run` took 197.0 CPU-minutes in the run of c42f5c5 (spec 186.3, faults 10.6) and 37 minutes of wall time (spec 1838 s, faults 361 s), with no bench above 20 at one corner. The run of d19d110 took 218.6 (spec 206.5, faults 12.2), with bench flow at 20.9. The benches and their figures are the same in both runs, and the unchanged bench vco took 7.7 against 10.6 CPU-minutes, so the difference is the machine. The budget of 200 CPU-minutes, which a CI machine with only 2 cores needs, is therefore met by less than that spread, and `signoff/pending` keeps it open. The run of 69998c0 took 302.7 CPU-minutes. Since then every ngspice run uses one thread and each bench takes fewer time points ("Sign-off CPU budget, attempt 2" has the figures of each bench before and after). The fast corner costs most, because the ring's devices collapse the time step there at the coarser steps, so the ring sweeps, bench loop and two interp points run at a finer step at ff. The interp and pump faults rerun the cold typical row and the typical-corner copy of bandwidth_high, and the SDC fault stops the flow after the clock tree. The divider, pump and bias benches have no rows and are run by hand with `make bench`.
+The whole `signoff run` took 197.0 CPU-minutes in the run of c42f5c5 (spec 186.3, faults 10.6) and 37 minutes of wall time (spec 1838 s, faults 361 s), with no bench above 20 at one corner. The run of d19d110 took 218.6 (spec 206.5, faults 12.2), with bench flow at 20.9, and a third run, of 22d029e, 171.9 (spec 164.8, faults 7.1), with bench flow at 16.8 and bench loop at 13.8 at ff. The benches and their figures are the same in both runs, and the unchanged bench vco took 7.7 against 10.6 CPU-minutes, so the difference is the machine. The budget of 200 CPU-minutes, which a CI machine with only 2 cores needs, is therefore met by less than that spread, and `signoff/pending` keeps it open. The run of 69998c0 took 302.7 CPU-minutes. Since then every ngspice run uses one thread and each bench takes fewer time points ("Sign-off CPU budget, attempt 2" has the figures of each bench before and after). The fast corner costs most, because the ring's devices collapse the time step there at the coarser steps, so the ring sweeps, bench loop and two interp points run at a finer step at ff. The interp and pump faults rerun the cold typical row and the typical-corner copy of bandwidth_high, and the SDC fault stops the flow after the clock tree. The divider, pump and bias benches have no rows and are run by hand with `make bench`.
 
 ## Sign-off
 

@@ -373,8 +373,8 @@ The plan's budgets that the blocks miss are listed too. None of them is a row: t
 | `monitor-edge` | arbiter-input edge 1.68 to 2.31 phase spacings over the points of make interp-sweep (tt, ss and ff at -40 and 125 C) that the four-bit load table moved and the rows' points, and 1.70 to 2.30 over the 33 points it kept (bench interp, schematic), against the planned 1.2 to 1.5; the capacitive interpolator needs about 1.6 or more for its fine steps (0.855 to 1.186 over those runs), and above about 2.6 at ss the half-period zero pulse shifts or is lost (doc/failures/monitor-zero-runt.md) |
 | `jitter-budget` | ring and V-to-I share of the jitter 2.31 ps at tt (2.76 at ss, 2.63 at ff) against the planned 1 ps, total 2.40 ps at tt against the planned 2 ps; pump, filter and bias 0.66 ps at tt against 1.5 ps (bench jitter, schematic, CI run of 10e8c79, estimate from simulated ISF and device noise); the row's 4 ps and its 3 ps stretch are met by the bench's figure, and see jitter-isf-sampling |
 | `jitter-isf-sampling` | the kick run of bench jitter times its kicks by the nominal 200 ps while the ring runs 0.18% fast at tt and 0.22% at ss, so the kicks on one node fall 0.008 to 0.105 cycle apart in place of 0.05 and the ISF's ring gain reads 4.26 against 5.31 GHz/V measured at tt; with kicks 1.017 cycles apart the gains agree (5.31 against 5.31 at tt, 4.01 against 3.93 at ss) and the estimate is 2.89 / 3.03 / 2.79 ps at tt / ss / ff (kick run alone at each corner's lock point, schematic, estimate), which meets the 4 ps row and misses the 3 ps stretch at ss; the bench still runs the old schedule |
-| `flow-cpu` | bench flow took 18.3 CPU-minutes in the CI run of c42f5c5 and 20.9 in that of d19d110 (23.7 and 19.8 in the CI runs of 69998c0 and 598a0b2) against the planned 10 and the 20 allowed a bench (bench flow, routed layout); it reads Liberty copies without the unused cells, which took 17.0 against 19.6 CPU-minutes in runs made side by side (doc/flow.md); the detailed router takes most of the time; the planted SDC fault stops after the clock tree in 2.5 CPU-minutes |
+| `flow-cpu` | bench flow took 16.8, 18.3 and 20.9 CPU-minutes in the CI runs of 22d029e, c42f5c5 and d19d110 (23.7 and 19.8 in the CI runs of 69998c0 and 598a0b2) against the planned 10 and the 20 allowed a bench (bench flow, routed layout); it reads Liberty copies without the unused cells, which took 17.0 against 19.6 CPU-minutes in runs made side by side (doc/flow.md); the detailed router takes most of the time; the planted SDC fault stops after the clock tree in 2.5 CPU-minutes |
 | `review-lock-drift` | the lock detector holds the phase taken at lock, so a die calibrated cold at ss that warms to 125 C moves the reading by 4 to 5 codes and can lose lock and recalibrate; the held phase does not follow drift yet and no row holds the reading's move |
 | `review-output-gate` | clk_out runs through every calibration, up to 93% above the asked frequency at N = 10 at ff; no output gate holds it until lock yet |
-| `signoff-cpu` | the whole signoff run took 197.0 CPU-minutes in the CI run of c42f5c5 (spec 186.3, faults 10.6) and 218.6 in that of d19d110 (spec 206.5, faults 12.2), with the same benches and figures, against the 200 allowed; the unchanged bench vco took 7.7 against 10.6, so the machine's speed alone spans the budget and it is not held with margin; two attempts are recorded (Sign-off CPU budget, attempts 1 and 2): a smaller logic for the flow, then one thread a ngspice run and fewer time points in every bench, which took the run from 302.7 in the CI run of 69998c0; the fast corner costs most, because the ring's devices collapse the time step there at the coarser steps |
+| `signoff-cpu` | the whole signoff run took 171.9 CPU-minutes in the CI run of 22d029e (spec 164.8, faults 7.1), 197.0 in that of c42f5c5 and 218.6 in that of d19d110, with the same benches and figures, against the 200 allowed; the unchanged bench vco took 8.3, 7.7 and 10.6, so the machine's speed alone spans the budget and it is not held with margin; two attempts are recorded (Sign-off CPU budget, attempts 1 and 2): a smaller logic for the flow, then one thread a ngspice run and fewer time points in every bench, which took the run from 302.7 in the CI run of 69998c0; the fast corner costs most, because the ring's devices collapse the time step there at the coarser steps |
 <!-- datasheet:pending end -->

@@ -27,7 +27,7 @@ CPU-minutes of each bench, summed over its corners and points, in the CI runs of
 | faults | 17.5 | 12.2 |
 | Whole run | 302.7 | 218.6 |
 
-Bench vco, whose decks did not change, ran 11% faster in the second run, so about a tenth of the cut is the machine's. A second clean-clone CI run, of c42f5c5, which differs from d19d110 only in docs and comments, took 197.0 CPU-minutes (spec 186.3, faults 10.6) with the same figures, bench flow at 18.3 and bench vco at 7.7 against 10.6, so the machine's speed alone moves the whole run across the budget. One interp bench run with only the CI's flow beside it took 1.91 CPU-minutes against 1.98 in the run of d19d110, so the eight runs side by side cost the runs little. The run of d19d110 missed the budget by 19 CPU-minutes, and its bench flow took 20.9 against the 20 allowed a bench. The run of c42f5c5 met both, by less than the machine's spread, so the budget is not held with margin.
+Bench vco, whose decks did not change, ran 11% faster in the second run, so about a tenth of the cut is the machine's. A second clean-clone CI run, of c42f5c5, which differs from d19d110 only in docs and comments, took 197.0 CPU-minutes (spec 186.3, faults 10.6) with the same figures, bench flow at 18.3 and bench vco at 7.7 against 10.6, so the machine's speed alone moves the whole run across the budget. A third run, of 22d029e (docs changed only), took 171.9 CPU-minutes (spec 164.8, faults 7.1), bench flow 16.8, with the same figures. One interp bench run with only the CI's flow beside it took 1.91 CPU-minutes against 1.98 in the run of d19d110, so the eight runs side by side cost the runs little. The run of d19d110 missed the budget by 19 CPU-minutes, and its bench flow took 20.9 against the 20 allowed a bench. The run of c42f5c5 met both, by less than the machine's spread, so the budget is not held with margin.
 
 ## Levers left
 
