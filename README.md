@@ -13,7 +13,7 @@ ref_in ─► refbuf ─┬─► PFD ─► CP (4-bit trim) ─► filter (R + 
 
 ## Results
 
-The loop locks on transistors at all three corners, and the calibration logic locks every N from 10 to 20 around the sampled model at each corner. Every figure below comes from the CI run of the whole `signoff run` (clean clone of 5520dff) on the schematic netlists (transistors, ideal R and C), and each row names its bench. The settling run has a behavioural ring and divider fitted at its corner, the transistor run has every block on transistors, monitor included, at N = 20, and the model bench runs the RTL sequencer in Icarus around a sampled plant of the blocks measured at its corner. Both the settling and the transistor run now set their band and pump trim code as the calibration logic does at N = 20 (codes 4, 6 and 3 at tt, ss and ff). In the CI run of 5520dff below they still ran at code 8, and the design note “Calibrated operating point” compares every row of both benches at the two codes. Bench flow runs the logic through the stock OpenROAD flow and times its slow and fast corners. Corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, −40 °C, passives −20%).
+The loop locks on transistors at all three corners, and the calibration logic locks every N from 10 to 20 around the sampled model at each corner. Every figure below comes from the CI run of the whole `signoff run` on a clean clone of d19d110, on the schematic netlists (transistors, ideal R and C), and each row names its bench. The CI runs of c42f5c5 and 22d029e gave the same values to the last digit. The settling run has a behavioural ring and divider fitted at its corner, the transistor run has every block on transistors, monitor included, at N = 20, and the model bench runs the RTL sequencer in Icarus around a sampled plant of the blocks measured at its corner. The settling and the transistor run set their band and pump trim code as the calibration logic does at N = 20 (codes 4, 6 and 3 at tt, ss and ff), and the design note “Calibrated operating point” compares every row of both benches at those codes and at the earlier fixed code 8. Bench flow runs the logic through the stock OpenROAD flow and times its slow and fast corners. Corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, −40 °C, passives −20%).
 
 <!-- datasheet:spec-rows begin -->
 Figures from the CI run of a clean clone of d19d110, whole signoff run on the schematic netlists.

@@ -153,7 +153,7 @@ A passed self-test reads 0x000F.
 
 ### Refused writes
 
-These writes are refused and set STATUS bit 3: a CTRL write with N outside 10 to 20 or with bits 15:14 set, a BAND write above 15, a TRIM write of 0 or above 15, and a write to COUNT, PHASE, ZERO, GAIN, SELFTEST or addresses 9 to 15. The running configuration and the calibration carry on.
+These writes are refused and set STATUS bit 3: a CTRL write with N outside 10 to 20 or with bit 15 set, a BAND write above 15, a TRIM write of 0 or above 15, and a write to COUNT, PHASE, ZERO, GAIN, SELFTEST or addresses 9 to 15. The running configuration and the calibration carry on.
 
 ## Start-up and calibration
 
@@ -187,7 +187,7 @@ The worst-case time from the enable to the locked flag is the lock_time row unde
 
 ### Overrides
 
-The overrides let you bypass a calibration step, for example to bring up a die by hand. Write the value to BAND or TRIM first, then set the override bit in CTRL. A band override skips the band search, and a trim override skips the gain trim and the reach check. Both take effect on the next cycle, so a band written while locked can lose the lock and start a recalibration with the override in force. The load override drives the monitor's phase-bus load from CTRL bits 13:11 in place of the table that the logic looks up from the band and N. Changing it moves the monitor's fine steps, so use it for characterisation only.
+The overrides let you bypass a calibration step, for example to bring up a die by hand. Write the value to BAND or TRIM first, then set the override bit in CTRL. A band override skips the band search, and a trim override skips the gain trim and the reach check. Both take effect on the next cycle, so a band written while locked can lose the lock and start a recalibration with the override in force. The load override drives the monitor's phase-bus load from CTRL bits 14:11 (settings 0 to 15) in place of the table that the logic looks up from the band and N. Changing it moves the monitor's fine steps, so use it for characterisation only.
 
 ## Lock and loss of lock
 
@@ -355,7 +355,7 @@ Every row of the specification is met at every corner it names in the run that t
 
 Three of the project's own rows miss under mismatch of the pump, bias and presets: the crossover after trim and its margin. The ratio of the pump unit to the presets' current moves the crossover after trim, and a copy whose bias current falls to 0.1 to 0.2 of the seed-free one needs a trim code above 15, which the logic reports as `cal_fail` with the clamp flag (at tt and ff in the model bench's 20 copies). The same rows are met without mismatch. The static phase error under mismatch meets its row at every corner, because the pump matches up to down by feedback on its output devices. The attempts and their figures are in doc/pump-mismatch.md and doc/attempts/.
 
-Between the rows' frequencies the monitor meets its fine steps and DNL as well. With the four-bit load table, bench interp gives steps of 0.855 to 1.181 at the rows' frequencies and at every point of the −40 and 125 °C sweeps whose load the table moved, the other points keep their load and steps within ±20%, and bench interp_mismatch at ss gives at most 0.716 LSB over N = 10 to 20 (schematic, Phase monitor design note, section Finer load step). The monitor's zero pulse lasts half a ring period, so the load table keeps every bus edge at or below 2.31 phase spacings in those runs (doc/failures/monitor-zero-runt.md).
+Between the rows' frequencies the monitor meets its fine steps and DNL as well. With the four-bit load table, bench interp gives steps of 0.855 to 1.181 at the rows' frequencies and at every point of the −40 and 125 °C sweeps whose load the table moved, the other points keep their load and steps within ±20%, and bench interp_mismatch at ss gives at most 0.722 LSB over N = 10 to 20, at N = 13 in row dnl_between of the CI run of d19d110 (schematic, 125 °C, seeds 1 to 20; the other N from the Phase monitor design note, section Finer load step). The monitor's zero pulse lasts half a ring period, so the load table keeps every bus edge at or below 2.31 phase spacings in those runs (doc/failures/monitor-zero-runt.md).
 
 The plan's budgets that the blocks miss are listed too. None of them is a row: the detector's reset overlap at ff, the bias core under mismatch, the ring's gain spread and power, the monitor's bus edge, the jitter budget and the flow's CPU time. The rows that depend on them are met, except the bandwidth rows under mismatch, which the bias core's spread takes outside the trim's range.
 
