@@ -224,3 +224,8 @@ flow:
 flow-plot:
 	@mkdir -p doc/plots
 	$(KLAYOUT_PYTHON) flow/plot.py build/flow/results/asap7/clamon_logic/base/6_final.gds doc/plots/routed_logic.png
+
+# Cost of the last whole signoff run, each bench and the whole run as a ratio to bench vco at tt
+.PHONY: cost
+cost:
+	$(PYTHON) -m clamon.cost build/signoff/clamon

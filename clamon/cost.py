@@ -498,13 +498,18 @@ def main(argv=None):
     parser.add_argument("source", help="folder of a whole signoff run, or a file of recorded CPU-minutes")
     parser.add_argument("--compare", metavar="BASELINE", help="name every ratio that rose by more than a tenth")
     parser.add_argument("--write-baseline", metavar="PATH", help="write the ratios as a baseline file")
+    parser.add_argument("--source", dest="source_name", metavar="RUN", help="the run, as the baseline's first line names it, e.g. 'the CI run of 1234abc'")
     parser.add_argument("--markdown", action="store_true", help="print the README's table")
     parser.add_argument("--beside", metavar="SOURCE", help="a second run for the README's table, in brackets")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--root", default=".")
     arguments = parser.parse_args(argv)
+    if arguments.write_baseline and Path(arguments.source).is_dir() and not (arguments.source_name or "").strip():
+        parser.error("--write-baseline from a run folder needs --source, the run that made it")
     try:
         cost = read(arguments.source, arguments.config, arguments.root)
+        if arguments.source_name:
+            cost.source = arguments.source_name
         if arguments.markdown:
             second = read(arguments.beside, arguments.config, arguments.root) if arguments.beside else None
             print(markdown(cost, second))

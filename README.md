@@ -108,28 +108,37 @@ The rows that are not met, the parts still missing and the budgets of the plan t
 
 ### Bench times
 
-Simulator CPU minutes of one corner (`sim_cpu_min`, which every bench prints; the flow's own CPU time for bench flow) in the CI run of a clean clone of c42f5c5 on 8 cores, with the CI run of d19d110 (the same benches and decks) in brackets:
+Every bench prints the CPU-minutes of the simulators and tools that it starts (`sim_cpu_min`, which for bench flow is the flow's own CPU time). The same tree has cost up to 2.4 times as many CPU-minutes on one host as on another, so the cost of a bench at one corner, of a fault and of the whole run is given as a ratio to bench vco at tt in the same run. The table gives these ratios for the CI run of a clean clone of c42f5c5 on 8 cores, with the CI run of d19d110 (the same benches and decks) in brackets. No run folder of either run is kept, so the ratios are computed from the CPU-minutes recorded for them, which have one decimal. Because both the bench's figure and that of vco are rounded, a ratio is good to about 5% for a bench of 2 CPU-minutes and 15% for bench logic. Bench vco took 1.9 CPU-minutes at tt in the run of c42f5c5 and 2.9 in that of d19d110, which gives the minutes back. The last column sums every corner and point of the bench.
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| vco | 1.9 (2.9) | 2.4 (3.2) | 3.4 (4.5) |
-| interp (2.5 / 4.0 / 5.0 GHz) | 2.1 / 1.7 / 1.9 | 1.9 / 1.5 / 1.6 | 3.8 / 2.7 / 2.3 |
-| interp at −40 °C | 1.4 (3.5 GHz) | 1.5 / 1.2 (2.5 / 5.0 GHz) |  |
-| interp_mismatch (2.5 / 3.25 / 4.0 / 5.0 GHz) |  | 6.7 / 5.0 / 4.9 / 6.8 |  |
-| settle | 5.7 (4.4) | 6.8 (5.7) | 5.4 (4.5) |
-| loop | 12.4 (12.4) | 11.9 (11.7) | 16.4 (17.8) |
-| model | 5.4 (6.4) | 5.9 (6.8) | 7.9 (8.3) |
-| jitter | 4.7 (5.8) | 3.9 (5.3) | 7.2 (6.0) |
-| pump_mismatch | 4.2 (4.8) | 4.2 (4.7) | 4.5 (5.3) |
-| drift | 2.4 (2.7) | 1.7 (2.0) | 2.4 (2.8) |
-| logic | 0.4 (0.4) |  |  |
-| flow (stock OpenROAD flow, both of its corners) | 18.3 (20.9) |  |  |
-| fault band_search_direction (bench logic) | 0.6 (0.7) |  |  |
-| fault interp_weights (bench interp at tt, −40 °C, 3.5 GHz) | 1.7 (2.2) |  |  |
-| fault pump_mirror_fins (bench model) | 5.8 (6.4) |  |  |
-| fault sdc_period_ns (bench flow, stops after the clock tree) | 2.5 (2.8) |  |  |
+<!-- cost:table begin -->
+| Bench | tt | ss | ff | All its points |
+|---|---|---|---|---|
+| vco | 1.00 (1.00) | 1.26 (1.10) | 1.79 (1.55) | 4.05 (3.66) |
+| interp (2.5 / 4.0 / 5.0 GHz) | 1.11 / 0.89 / 1.00 | 1.00 / 0.79 / 0.84 | 2.00 / 1.42 / 1.21 | 12.4 (9.62) |
+| interp at −40 °C | 0.74 (3.5 GHz) | 0.79 / 0.63 (2.5 / 5.0 GHz) |  |  |
+| interp_mismatch (2.5 / 3.25 / 4.0 / 5.0 GHz) |  | 3.53 / 2.63 / 2.58 / 3.58 |  | 12.3 (10.1) |
+| settle | 3.00 (1.52) | 3.58 (1.97) | 2.84 (1.55) | 9.42 (5.03) |
+| loop | 6.53 (4.28) | 6.26 (4.03) | 8.63 (6.14) | 21.4 (14.4) |
+| model | 2.84 (2.21) | 3.11 (2.34) | 4.16 (2.86) | 10.1 (7.41) |
+| jitter | 2.47 (2.00) | 2.05 (1.83) | 3.79 (2.07) | 8.32 (5.90) |
+| pump_mismatch | 2.21 (1.66) | 2.21 (1.62) | 2.37 (1.83) | 6.79 (5.10) |
+| drift | 1.26 (0.93) | 0.89 (0.69) | 1.26 (0.97) | 3.42 (2.59) |
+| logic | 0.21 (0.14) |  |  | 0.21 (0.14) |
+| flow | 9.63 (7.21) |  |  | 9.63 (7.21) |
+| fault band_search_direction (bench logic) | 0.32 (0.24) |  |  |  |
+| fault interp_weights (bench interp, 3.5 GHz, −40 °C) | 0.89 (0.76) |  |  |  |
+| fault pump_mirror_fins (bench model) | 3.05 (2.21) |  |  |  |
+| fault sdc_period_ns (bench flow) | 1.32 (0.97) |  |  |  |
+| Whole run, spec part |  |  |  | 98.1 (71.2) |
+| Whole run, faults part |  |  |  | 5.58 (4.21) |
+| Whole run |  |  |  | 103.7 (75.4) |
+<!-- cost:table end -->
 
-The whole `signoff run` took 197.0 CPU-minutes in the run of c42f5c5 (spec 186.3, faults 10.6) and 37 minutes of wall time (spec 1838 s, faults 361 s), with no bench above 20 at one corner. The run of d19d110 took 218.6 (spec 206.5, faults 12.2), with bench flow at 20.9, and a third run, of 22d029e, 171.9 (spec 164.8, faults 7.1), with bench flow at 16.8 and bench loop at 13.8 at ff. The benches and their figures are the same in both runs, and the unchanged bench vco took 7.7 against 10.6 CPU-minutes, so the difference is the machine. The budget of 200 CPU-minutes, which a CI machine with only 2 cores needs, is therefore met by less than that spread, and `signoff/pending` keeps it open. The run of 69998c0 took 302.7 CPU-minutes. Since then every ngspice run uses one thread and each bench takes fewer time points ("Sign-off CPU budget, attempt 2" has the figures of each bench before and after). The fast corner costs most, because the ring's devices collapse the time step there at the coarser steps, so the ring sweeps, bench loop and two interp points run at a finer step at ff. The interp and pump faults rerun the cold typical row and the typical-corner copy of bandwidth_high, and the SDC fault stops the flow after the clock tree. The divider, pump and bias benches have no rows and are run by hand with `make bench`.
+The table is written by `python -m clamon.cost tests/cases/cost/recorded_c42f5c5.csv --markdown --beside tests/cases/cost/recorded_d19d110.csv` from the recorded CPU-minutes, and tests/test_cost.py compares it with its generator within 0.1%. The run of c42f5c5 took 37 minutes of wall time (spec 1838 s, faults 361 s). The design review's run of e39eab5 on its own host took 83 times bench vco at tt (90 CPU-minutes, with bench vco at 1.08). The CI run of 22d029e recorded bench vco only as the sum of its three corners (8.3 CPU-minutes), so no ratio to vco at tt can be formed for it. Its whole run took 20.7 times that sum, against 25.6 and 20.6 in the runs of c42f5c5 and d19d110. The ratio of the whole run still moves by 37% between the hosts of c42f5c5 and d19d110, and that of a single bench by up to a factor of 2 (bench settle at tt took 3.00 and 1.52 times vco), so the benches do not slow down alike from one host to another.
+
+The plan's budget is 20 CPU-minutes for a bench at one corner and 200 for the whole run, on hosts where bench vco at tt takes about 2.5 CPU-minutes (1.9 and 2.9 in the runs above). Divided by those 2.5 minutes it is 8 and 80 times vco at tt. The run of c42f5c5 misses both (bench flow at 9.63, bench loop at ff at 8.63 and the whole run at 103.7), and the run of d19d110 meets both, so `signoff/pending` keeps them open as `signoff-cpu` and `flow-cpu`. The fast corner costs most, because the ring's devices collapse the time step there at the coarser steps, so the ring sweeps, bench loop and two interp points run at a finer step at ff. The interp and pump faults rerun the cold typical row and the typical-corner copy of bandwidth_high, and the SDC fault stops the flow after the clock tree. The divider, pump and bias benches have no rows and are run by hand with `make bench`.
+
+`make cost` prints the ratio of every bench at every corner and point, of each fault and of the whole run (spec part, faults part and total) from the folder of the last whole `signoff run`, build/signoff/clamon. It fails, and prints no ratio, where the folder is missing, bench vco has no run at tt, a run has no `sim_cpu_min` or a file is garbled. In CI only `make test` gates: its unit tests (tests/test_cost.py among them) and the verdict of `signoff run` give the exit status of `.ci/run`. After it, `.ci/run` prints the ratio table and every ratio that rose by more than a tenth over `signoff/cost_baseline.csv` (`python -m clamon.cost build/signoff/clamon --compare signoff/cost_baseline.csv`). That step only prints. If it can't run, CI prints a line that starts `ci: FAILED to print the sign-off cost`, and the exit status is still that of `make test`. A change that raises a ratio by more than a tenth must state its reason. The baseline was written from the recorded CPU-minutes of the run of c42f5c5, and its first line names that run. You can renew it from a whole run with `python -m clamon.cost build/signoff/clamon --write-baseline signoff/cost_baseline.csv --source "the CI run of COMMIT"`.
 
 ## Sign-off
 
