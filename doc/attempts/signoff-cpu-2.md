@@ -32,3 +32,7 @@ Bench vco, whose decks did not change, ran 11% faster in the second run, so abou
 ## Levers left
 
 The fast corner is dearest, because the ring's BSIM-CMG devices collapse the time step at ff at the coarser steps (failure note "Fast-corner ring fails to converge"), so the ring sweeps, bench loop and two interp points run at a finer step there. Bench loop at ff (17.8) would save about 4 if its whole IP ran at 50 steps a cycle, but a run of bench loop at ff that tried the whole IP at 50 steps a cycle after the reduced deck's fallback collapsed there too, in its first check. The band searches of benches interp, interp_mismatch and jitter walk all 16 bands at V_mid (about 1 CPU-minute a run, 20 runs), where a walk over the bands next to the target would do. The detailed router still takes most of bench flow's time. Together they come to about 10 CPU-minutes, not enough for a margin against the machine's spread, so a third attempt needs a lever of another kind.
+
+## As ratios to bench vco
+
+The run of 69998c0 did not record bench vco at tt, so the figures above are restated as ratios to bench vco summed over its three corners in the same run (11.9 and 10.6 CPU-minutes), which this attempt did not change. From 69998c0 to d19d110 the whole run went from 25.4 to 20.6 times that sum, the faults from 1.47 to 1.15, bench loop from 4.72 to 3.95, interp from 3.51 to 2.63, interp_mismatch from 3.34 to 2.75, model from 2.45 to 2.03, pump_mismatch from 2.18 to 1.40, settle from 2.02 to 1.38, jitter from 1.76 to 1.61 and drift from 1.16 to 0.71, while logic stayed at 0.04. Bench flow went only from 1.99 to 1.97, so its cut from 23.7 to 20.9 CPU-minutes is no more than the machine's. Against bench vco at tt, the whole run of d19d110 took 75.4 times it (vco 2.9 CPU-minutes at tt) and that of c42f5c5 103.7 (vco 1.9), which meets and misses the budget of 80 given in Bench times. The run of 22d029e took 20.7 times the sum of vco's three corners.
