@@ -191,3 +191,21 @@ Review of the second to fourth landings
      - The sweep of every N from 10 to 20 at tt, ss and ff at −40 and 125 °C, and of the DNL at ss at every N, found one fine-step point (tt, −40 °C, 3.5 GHz) and four DNL points (N = 14 to 17) out, and hot fast dies with bus edges up to 3.6 phase spacings. A fourth load bit of 1.85 fF halves the load step, and the load is looked up from band and N together in a table fitted to those sweeps, which tells a cold typical die from a hot fast one where the index 2 × band + 10 − N could not. The DNL at N = 14 to 17 then reads 0.673 to 0.698 LSB and the cold typical point 0.902 to 1.089 (bench interp_mismatch at ss and bench interp, schematic).
      - ``make interp-sweep`` and ``make dnl-sweep`` (outside CI, doc/monitor.md); rows fine_step_cold_typical_low and fine_step_cold_typical_high (tt, −40 °C, 3.5 GHz) and dnl_between (ss, 3.25 and 4.0 GHz: the point that missed, and N = 13, which with N = 18 was the tightest point of the DNL sweep, 0.715 and 0.716 LSB); the tightest fine-step point of the sweep (ss, 125 °C, 2.5 GHz) is row fine_step_high; ``tests/test_monitor.py`` runs rtl/mon_load.sv in Icarus at every band and N against the table; record Phase monitor, Finer load step.
 
+
+Review of the fifth to seventh landings
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - Id
+     - Case
+     - Severity
+     - Repair
+     - Covered by
+   * - L19
+     - The same tree (e39eab5) took 90 CPU-minutes and 16 minutes of wall time on 8 cores on the review's host, with bench vco at 1.08 CPU-minutes at tt, and 172 to 219 CPU-minutes in the project's CI runs, with bench vco at 1.9 to 2.9 and the same figures to the last digit. An absolute CPU budget measures the host, and two attempts were spent on it.
+     - Misdirects work
+     - The cost of each bench at each corner and point, of each fault and of the whole run is given as a ratio to bench vco at tt in the same run, and a change that raises a ratio by more than a tenth states its reason. The plan's budgets become 8 times vco at tt for a bench at one corner and 80 for the whole run (20 and 200 CPU-minutes on hosts where vco at tt takes about 2.5).
+     - ``make cost`` (``python -m clamon.cost``), which ``.ci/run`` runs after ``make test`` to print the ratios and every ratio that rose by more than a tenth over ``signoff/cost_baseline.csv`` (written from the recorded CPU-minutes of the CI run of c42f5c5); that step prints and gates nothing. ``tests/test_cost.py``: a hand-written run folder with known ratios, a missing vco at tt, garbled log, values, report and recorded lines, the comparison in both orders, and the README table and the baseline against their generator. The budgets are missed in the run of c42f5c5 (whole run 103.7, bench flow 9.63, bench loop at ff 8.63) and met in that of d19d110 (whole run 75.4), so they stay in ``signoff/pending`` as ``signoff-cpu`` and ``flow-cpu``.
