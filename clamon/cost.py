@@ -185,18 +185,23 @@ def spec_logs(folder):
     logs = {}
     for log in sorted((folder / "spec").glob("*/*/command.log")):
         bench, point = log.parent.parent.name, folder_point(log.parent.name)
-        logs[(bench, canonical(point))] = (point, log)
+        key = (bench, canonical(point))
+        if key in logs:
+            raise CostError(f"{log} and {logs[key][1]} are both runs of {bench} at {point}")
+        logs[key] = (point, log)
     return logs
 
 
 def fault_log(folder, name, bench, where):
-    """The log of a fault's rerun: a folder named after the fault, holding spec/BENCH/POINT/command.log."""
+    """The log of a fault's rerun: a folder that names the fault, holding spec/BENCH/POINT/command.log."""
     point = canonical(where)
     found = []
     for log in folder.rglob("command.log"):
         parts = log.relative_to(folder).parts
-        if parts[0] == "spec" or name not in parts[:-4] or len(parts) < 5:
+        if len(parts) < 5 or parts[0] == "spec" or not any(name in part for part in parts[:-4]):
             continue
+
+        # Skip single-bench folders that a copy of the project's build can carry
         if any(part.startswith("clamon.sim.") for part in parts):
             continue
         if parts[-4] == "spec" and parts[-3] == bench and canonical(folder_point(parts[-2])) == point:
@@ -241,8 +246,6 @@ def read_folder(folder, config=CONFIG, root="."):
 
     spec = sum(run.cpu_min for run in runs if not run.fault)
     faulted = sum(run.cpu_min for run in runs if run.fault)
-    if not faulted and faults:
-        raise CostError(f"{folder}: no fault run was read")
     sums = {}
     for run in runs:
         if not run.fault:
@@ -296,13 +299,16 @@ def read_recorded(path, config=CONFIG, root="."):
             continue
         bench, where, fault = parse_item(item)
         if where == "all points" and not fault:
+            if bench not in benches:
+                raise CostError(f"{path}:{number}: the configuration has no bench {bench}")
             sums[bench] = value
             continue
         if not fault and canonical(where) not in {canonical(w) for w in benches.get(bench, [])}:
             raise CostError(f"{path}:{number}: bench {bench} has no point '{where}' in the configuration")
         if fault and (fault not in faults or bench != faults[fault][0]
                       or canonical(where) not in {canonical(w) for w in faults[fault][1]}):
-            raise CostError(f"{path}:{number}: the configuration has no fault {fault} that reruns {bench} at {where}")
+            raise CostError(f"{path}:{number}: the configuration has no fault {fault} "
+                            f"that reruns {bench} at {where}")
         runs.append(Run(bench, where, value, fault))
     lacking = [name for name in TOTALS if name not in totals]
     if lacking:
@@ -311,8 +317,9 @@ def read_recorded(path, config=CONFIG, root="."):
     # Check the recorded totals against each other and the recorded runs, within their rounding
     if abs(totals["spec part"] + totals["faults part"] - totals["whole run"]) > 0.15:
         raise CostError(f"{path}: spec part and faults part do not add up to the whole run")
-    for part, runs_of in (("spec part", [r for r in runs if not r.fault]), ("faults part", [r for r in runs if r.fault])):
-        if sum(r.cpu_min for r in runs_of) > totals[part] + 0.05 * len(runs_of) + 1e-9:
+    for part, faulted in (("spec part", False), ("faults part", True)):
+        listed = [run.cpu_min for run in runs if bool(run.fault) == faulted]
+        if sum(listed) > totals[part] + 0.05 * len(listed) + 1e-9:
             raise CostError(f"{path}: the recorded runs add up to more than the {part}")
 
     # Sum each bench whose every point is recorded
@@ -371,7 +378,8 @@ def table(cost):
              f"{'item':58} {'CPU-min':>8} {'ratio':>7}"]
     for item, value in cost.items():
         lines.append(f"{item:58} {value:8.4g} {ratio_text(ratios[item]):>7}")
-    wall = [f"{name} {seconds:.0f} s" for name, seconds in cost.wall_s.items() if seconds is not None]
+    wall = [f"{name} {seconds:.0f} s" if isinstance(seconds, (int, float)) else f"{name} not in report.json"
+            for name, seconds in cost.wall_s.items()]
     if wall:
         lines.append(f"wall time of the checks: {', '.join(wall)}")
     return "\n".join(lines)
@@ -498,13 +506,15 @@ def main(argv=None):
     parser.add_argument("source", help="folder of a whole signoff run, or a file of recorded CPU-minutes")
     parser.add_argument("--compare", metavar="BASELINE", help="name every ratio that rose by more than a tenth")
     parser.add_argument("--write-baseline", metavar="PATH", help="write the ratios as a baseline file")
-    parser.add_argument("--source", dest="source_name", metavar="RUN", help="the run, as the baseline's first line names it, e.g. 'the CI run of 1234abc'")
+    parser.add_argument("--source", dest="source_name", metavar="RUN",
+                        help="the run, as the baseline's first line names it, e.g. 'the CI run of 1234abc'")
     parser.add_argument("--markdown", action="store_true", help="print the README's table")
     parser.add_argument("--beside", metavar="SOURCE", help="a second run for the README's table, in brackets")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--root", default=".")
     arguments = parser.parse_args(argv)
-    if arguments.write_baseline and Path(arguments.source).is_dir() and not (arguments.source_name or "").strip():
+    named = (arguments.source_name or "").strip()
+    if arguments.write_baseline and Path(arguments.source).is_dir() and not named:
         parser.error("--write-baseline from a run folder needs --source, the run that made it")
     try:
         cost = read(arguments.source, arguments.config, arguments.root)

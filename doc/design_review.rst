@@ -207,5 +207,5 @@ Review of the fifth to seventh landings
    * - L19
      - The same tree (e39eab5) took 90 CPU-minutes and 16 minutes of wall time on 8 cores on the review's host, with bench vco at 1.08 CPU-minutes at tt, and 172 to 219 CPU-minutes in the project's CI runs, with bench vco at 1.9 to 2.9 and the same figures to the last digit. An absolute CPU budget measures the host, and two attempts were spent on it.
      - Misdirects work
-     - The cost of each bench at each corner and point, of each fault and of the whole run is given as a ratio to bench vco at tt in the same run, and a change that raises a ratio by more than a tenth states its reason. The plan's budgets become 8 times vco at tt for a bench at one corner and 80 for the whole run (20 and 200 CPU-minutes on hosts where vco at tt takes about 2.5).
+     - The cost of each bench at each corner and point, of each fault and of the whole run is given as a ratio to bench vco at tt in the same run, and a change that raises a ratio by more than a tenth states its reason. The plan's budgets become 8 times vco at tt for a bench at one corner and 80 for the whole run (the plan's 20 and 200 CPU-minutes over 2.5 CPU-minutes for vco at tt, between the 1.9 and 2.9 of the CI runs of c42f5c5 and d19d110).
      - ``make cost`` (``python -m clamon.cost``), which ``.ci/run`` runs after ``make test`` to print the ratios and every ratio that rose by more than a tenth over ``signoff/cost_baseline.csv`` (written from the recorded CPU-minutes of the CI run of c42f5c5); that step prints and gates nothing. ``tests/test_cost.py``: a hand-written run folder with known ratios, a missing vco at tt, garbled log, values, report and recorded lines, the comparison in both orders, and the README table and the baseline against their generator. The budgets are missed in the run of c42f5c5 (whole run 103.7, bench flow 9.63, bench loop at ff 8.63) and met in that of d19d110 (whole run 75.4), so they stay in ``signoff/pending`` as ``signoff-cpu`` and ``flow-cpu``.
