@@ -134,7 +134,7 @@ Every bench prints the CPU-minutes of the simulators and tools that it starts (`
 | Whole run |  |  |  | 103.7 (75.4) |
 <!-- cost:table end -->
 
-The table is written by `python -m clamon.cost tests/cases/cost/recorded_c42f5c5.csv --markdown --beside tests/cases/cost/recorded_d19d110.csv` from the recorded CPU-minutes, and tests/test_cost.py compares it with its generator within 0.1%. The run of c42f5c5 took 37 minutes of wall time (spec 1838 s, faults 361 s). The design review's run of e39eab5 on its own host took 83 times bench vco at tt (90 CPU-minutes, with bench vco at 1.08). The CI run of 22d029e recorded bench vco only as the sum of its three corners (8.3 CPU-minutes), so no ratio to vco at tt can be formed for it. Its whole run took 20.7 times that sum, against 25.6 and 20.6 in the runs of c42f5c5 and d19d110. The ratio of the whole run still moves by 37% between the hosts of c42f5c5 and d19d110, and that of a single bench by up to a factor of 2 (bench settle at tt took 3.00 and 1.52 times vco), so the benches do not slow down alike from one host to another.
+The table is written by `python -m clamon.cost tests/cases/cost/recorded_c42f5c5.csv --markdown --beside tests/cases/cost/recorded_d19d110.csv` from the recorded CPU-minutes, and tests/test_cost.py compares it with its generator within 0.1%. The run of c42f5c5 took 37 minutes of wall time (spec 1838 s, faults 361 s). The design review's run of e39eab5 on its own host took 83 times bench vco at tt (90 CPU-minutes, with bench vco at 1.08). The CI run of 22d029e recorded bench vco only as the sum of its three corners (8.3 CPU-minutes), so no ratio to vco at tt can be formed for it. Its whole run took 20.7 times that sum, against 25.6 and 20.6 in the runs of c42f5c5 and d19d110 and 25.4 in the CI run of 69998c0, which came before every ngspice run was given one thread and each bench fewer time points ("Sign-off CPU budget, attempt 2" has each bench before and after). The ratio of the whole run still moves by 37% between the hosts of c42f5c5 and d19d110, and that of a single bench by up to a factor of 2 (bench settle at tt took 3.00 and 1.52 times vco), so the benches do not slow down alike from one host to another.
 
 The plan's budget is 20 CPU-minutes for a bench at one corner and 200 for the whole run, and it gives no time for bench vco. Taking vco at tt as 2.5 CPU-minutes, between the 1.9 and 2.9 of the runs above, the budget is 8 and 80 times vco at tt. The run of c42f5c5 misses both (bench flow at 9.63, bench loop at ff at 8.63 and the whole run at 103.7), and the run of d19d110 meets both, so `signoff/pending` keeps them open as `signoff-cpu` and `flow-cpu`. The fast corner costs most, because the ring's devices collapse the time step there at the coarser steps, so the ring sweeps, bench loop and two interp points run at a finer step at ff. The interp and pump faults rerun the cold typical row and the typical-corner copy of bandwidth_high, and the SDC fault stops the flow after the clock tree. The divider, pump and bias benches have no rows and are run by hand with `make bench`.
 
