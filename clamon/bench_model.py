@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from clamon import ROOT, bias, blocks, loop_mismatch, mismatch, ngspice, tuning
+from clamon import ROOT, bands, bias, blocks, loop_mismatch, mismatch, ngspice, pump, tuning
 from clamon.figures import CODES, BlockFigures, load, save
 from clamon.model import Loop, crossover
 from clamon.settle import average
@@ -27,6 +27,8 @@ PUMP_EDGE = 20e-12
 PUMP_STEP = 400e-12
 PUMP_GRID = 50e-12
 PUMP_GRID_AFTER = 1e-9
+
+CURVE_N = 20
 
 MISMATCH_CELLS = ("cp", "bias", "presets")
 MISMATCH_COPIES = 20
@@ -138,6 +140,23 @@ def read_pump(table, settings, windows):
     return down.copy(), down
 
 
+def pump_curve(corner, settings, ring, levels):
+    """Charge against pulse width on both sides at the code that the calibration's arithmetic gives at
+    N = CURVE_N on this run's ring table; the curve is kept as pump_width.csv."""
+    calibration = bands.calibrate(lambda band, preset: np.interp(levels[preset], settings, ring[band]), CURVE_N,
+                                  F_REF)
+    ngspice.progress(f"model {corner.name}: charge against pulse width at trim {calibration.code} "
+                     f"(band {calibration.band}, N = {CURVE_N})")
+    widths, up, down, _ = pump.width_run(corner, calibration.code)
+    pump.write_width_csv(widths, up, down, corner.folder / "pump_width.csv")
+    ratio_up, _ = pump.linearity(widths, up)
+    ratio_down, _ = pump.linearity(widths, down)
+    ngspice.progress("charge over linear charge, up " + " ".join(f"{value:.3f}" for value in ratio_up)
+                     + ", down " + " ".join(f"{value:.3f}" for value in ratio_down)
+                     + f" at {', '.join(str(width) for width in pump.WIDTHS_PS)} ps")
+    return widths, up, down
+
+
 def measure(corner):
     """Block figures of the corner from its own runs."""
     settings = controls(corner.vdd)
@@ -165,6 +184,8 @@ def measure(corner):
     ngspice.progress(f"model {corner.name}: ring, 16 bands at {grid} V")
     ring, _ = tuning.sweep(corner, settings)
 
+    widths, charge_up, charge_down = pump_curve(corner, settings, ring, levels)
+
     return BlockFigures(
         source=f"bench model at {corner.name}, schematic netlists, run folder {_relative(corner.folder)}",
         corner=corner.name, vdd=corner.vdd, f_ref=F_REF,
@@ -172,7 +193,8 @@ def measure(corner):
         controls=tuple(settings), ring_hz=tuple(map(tuple, ring)),
         pump_up=tuple(map(tuple, up)), pump_down=tuple(map(tuple, down)),
         v_lo=levels["v_lo"], v_mid=levels["v_mid"], v_hi=levels["v_hi"],
-        precharge_s=(start_ns + precharge_ns) * 1e-9, divider_delay_s=delay)
+        precharge_s=(start_ns + precharge_ns) * 1e-9, divider_delay_s=delay,
+        pump_widths=tuple(widths), pump_charge_up=tuple(charge_up), pump_charge_down=tuple(charge_down))
 
 
 def loop_at(figures, n, band, trim, v_lock, icp=None):
@@ -257,6 +279,8 @@ def run(corner):
     rows = calibrate_all(figures, corner.folder / "logic", logic_sim.run_calibration)
     write_rows(rows, corner.folder / "model.csv")
     summary = summarise(rows)
+    summary.update(pump.curve_figures(figures.pump_widths, figures.pump_charge_up, figures.pump_charge_down))
+    summary["curve_trim"] = float(curve_check(figures, rows))
     summary.update(mismatch_spread(corner, figures, rows))
     return summary
 
@@ -295,6 +319,15 @@ def write_spread(results, path):
             lines.append(f"{result['n']},{result['copy']},{result['trim']},{result['ratio']:.5f},"
                          f"{result['unity'] / 1e6:.3f},{result['margin']:.2f}")
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def curve_check(figures, rows):
+    """Code of the pump curve, from the figures' ring table, set beside the trim that the RTL chose at CURVE_N."""
+    code = bands.calibrate(lambda band, preset: figures.frequency(band, getattr(figures, preset)), CURVE_N, F_REF).code
+    chosen = [row["trim"] for row in rows if row["n"] == CURVE_N]
+    ngspice.progress(f"pump curve at trim {code}, the logic's trim at N = {CURVE_N}: "
+                     f"{chosen[0] if chosen else 'not run'}")
+    return code
 
 
 def export(folder, path):

@@ -6,9 +6,11 @@ the operating point of the pump's amplifier loop fails to converge at ff. Held o
 runs away from the down current that the amplifier matches it to on the dump node between pulses, so
 the up current is measured in pulsed operation, from the charges of the detector run.
 """
-from clamon import ngspice
+from clamon import bias, ngspice
 from clamon.blocks import detector_edges
-from clamon.pump import average, charge, mismatch_pct, overlap, static_error, transfer
+from clamon.calibration import calibrated
+from clamon.pump import (WIDTHS_PS, average, charge, cp_instance, curve_figures, linearity, mismatch_pct, overlap,
+                         static_error, transfer, width_run, write_width_csv)
 
 TRIM = 8
 BIAS = 10e-6
@@ -20,10 +22,7 @@ PERIOD = 4e-9
 EDGE = 15e-12
 OFFSETS_PS = (0, 10, -10, 30, -30)
 STATES = {"dn": (0, 1), "off": (0, 0)}
-
-
-def trim_pins(vdd_net="vdd"):
-    return " ".join(vdd_net if TRIM >> bit & 1 else "vss" for bit in range(4))
+N = 20
 
 
 def supplies(corner):
@@ -54,8 +53,8 @@ def static_run(corner):
             body += f"R{pin}_{state} {pin}s_{state} {pin}_{state} 1k\n"
         body += f"Ib_{state} ib_{state} vss pwl(0 0 {RAMP} {BIAS})\n"
         body += f"Vm_{state} vx vc_{state} 0\n"
-        body += (f"Xcp_{state} up_{state} upb_{state} dn_{state} dnb_{state} {trim_pins()} "
-                 f"ib_{state} vc_{state} vdd vss cp\n")
+        body += cp_instance(f"cp_{state}", f"up_{state}", f"upb_{state}", f"dn_{state}", f"dnb_{state}", TRIM,
+                            f"ib_{state}", f"vc_{state}") + "\n"
     # Run with the pump settling before each window's last 2 ns
     stop = ends["lo"]
     body += f"""
@@ -100,7 +99,7 @@ Xfb fb_in fb fb_clk vdd vss refbuf
 Ven ens 0 pwl(0 0 5n 0 5.02n {vdd})
 Ren ens en 1k
 Xpfd ref fb up upb dn dnb en vdd vss pfd
-Xcp up upb dn dnb {trim_pins()} ibr vc vdd vss cp
+{cp_instance("cp", "up", "upb", "dn", "dnb", TRIM, "ibr", "vc")}
 Vm vc vctrl 0
 Xfilter vctrl vss filter
 .ic v(vctrl)={vdd / 2} v(xfilter.vz)={vdd / 2}
@@ -144,7 +143,27 @@ wrdata detector.txt v(up) v(dn) i(Vm)
     return figures
 
 
+def width_figures(corner):
+    """Charge against pulse width on both sides at the trim that calibration reaches at N = 20."""
+    ngspice.progress(f"pump {corner.name}: calibration at N = {N}")
+    calibration = calibrated(corner, bias.levels(corner), N)
+    ngspice.progress(f"pump {corner.name}: charge against pulse width, {WIDTHS_PS[0]} to {WIDTHS_PS[-1]} ps "
+                     f"on both sides at trim {calibration.code}")
+    widths, up, down, aligned = width_run(corner, calibration.code)
+    ngspice.progress("aligned cycles " + " ".join(f"{value * 1e15:.4f}" for value in aligned) + " fC")
+    ratio_up, _ = linearity(widths, up)
+    ratio_down, _ = linearity(widths, down)
+    for width, q_up, q_down, r_up, r_down in zip(widths, up, down, ratio_up, ratio_down):
+        ngspice.progress(f"{width * 1e12:6.0f} ps: up {q_up * 1e15:8.3f} fC ({r_up:.4f} of linear), "
+                         f"down {q_down * 1e15:8.3f} fC ({r_down:.4f} of linear)")
+    write_width_csv(widths, up, down, corner.folder / "pump_width.csv")
+    figures = curve_figures(widths, up, down)
+    figures.update({"width_trim": float(calibration.code), "width_band": float(calibration.band)})
+    return figures
+
+
 def run(corner):
     figures = static_run(corner)
     figures.update(detector_run(corner))
+    figures.update(width_figures(corner))
     return figures

@@ -8,6 +8,7 @@ import numpy as np
 
 BANDS = 16
 CODES = tuple(range(1, 16))
+CURVE = ("pump_widths", "pump_charge_up", "pump_charge_down")
 
 
 class FiguresError(ValueError):
@@ -54,6 +55,9 @@ class BlockFigures:
     v_hi: float
     precharge_s: float
     divider_delay_s: float
+    pump_widths: tuple = ()
+    pump_charge_up: tuple = ()
+    pump_charge_down: tuple = ()
 
     def __post_init__(self):
         for name in ("source", "corner"):
@@ -75,6 +79,23 @@ class BlockFigures:
             raise FiguresError(f"presets out of order: {self.v_lo}, {self.v_mid}, {self.v_hi} V")
         if not (controls[0] <= self.v_lo and self.v_hi <= controls[-1]):
             raise FiguresError("the tables do not cover the presets")
+        self._check_curve()
+
+    def _check_curve(self):
+        for name in CURVE:
+            if not isinstance(getattr(self, name), (tuple, list, np.ndarray)):
+                raise FiguresError(f"{name} must be a sequence of numbers")
+        sizes = [len(getattr(self, name)) for name in CURVE]
+        if not any(sizes):
+            return
+        if len(set(sizes)) != 1 or sizes[0] < 2:
+            raise FiguresError(f"the pump curve needs two or more points on each of {', '.join(CURVE)}")
+        widths, up, down = (_array(getattr(self, name), (sizes[0],), name) for name in CURVE)
+        if not (widths[0] > 0 and np.all(np.diff(widths) > 0)):
+            raise FiguresError("pump_widths must be positive and rising")
+        for name, charges in (("pump_charge_up", up), ("pump_charge_down", down)):
+            if not (charges[0] > 0 and np.all(np.diff(charges) > 0)):
+                raise FiguresError(f"{name} must be positive and rise with the width")
 
     def frequency(self, band, vc):
         """Ring frequency (Hz) in a band at a control voltage, clamped to the table's ends."""
@@ -103,8 +124,9 @@ class BlockFigures:
 
 
 def save(figures, path):
+    # Leave out an empty pump curve, so that figures without one keep their files
     data = {key: (np.asarray(value).tolist() if isinstance(value, (tuple, list, np.ndarray)) else value)
-            for key, value in asdict(figures).items()}
+            for key, value in asdict(figures).items() if not (key in CURVE and len(value) == 0)}
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
 
@@ -120,9 +142,14 @@ def load(path):
     if not isinstance(data, dict):
         raise FiguresError(f"garbled block figures in {path}")
     expected = set(BlockFigures.__dataclass_fields__)
-    missing, extra = expected - set(data), set(data) - expected
+    missing, extra = expected - set(data) - set(CURVE), set(data) - expected
     if missing or extra:
         raise FiguresError(f"block figures in {path}: missing {sorted(missing)}, unknown {sorted(extra)}")
     for key in ("controls", "ring_hz", "pump_up", "pump_down"):
         data[key] = tuple(map(tuple, data[key])) if key != "controls" else tuple(data[key])
+    for key in CURVE:
+        if key in data:
+            if not isinstance(data[key], list):
+                raise FiguresError(f"garbled {key} in {path}")
+            data[key] = tuple(data[key])
     return BlockFigures(**data)

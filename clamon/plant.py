@@ -75,6 +75,25 @@ def arbiter_bits(position, edges):
     return bits
 
 
+def pulse_time(widths, charges, elapsed):
+    """Time (s) over which the linear pump delivers what a pulse gives in its first `elapsed` s.
+
+    widths and charges are one side's measured curve (s and C, rising), whose first point sets the
+    linear current. Up to the first width the pump is linear, between widths the charge is
+    interpolated, and past the last width it grows at the rate of the last segment, so that a pulse
+    that the detector holds over reference edges takes the rate that the widest pulses reached.
+    """
+    if not (math.isfinite(elapsed) and elapsed >= 0):
+        raise PlantError(f"pulse time must be finite and not negative, not {elapsed!r}")
+    widths = [0.0] + [float(width) for width in widths]
+    current = charges[0] / widths[1]
+    times = [0.0] + [float(charge) / current for charge in charges]
+    if elapsed <= widths[-1]:
+        return float(np.interp(elapsed, widths, times))
+    slope = (times[-1] - times[-2]) / (widths[-1] - widths[-2])
+    return times[-1] + slope * (elapsed - widths[-1])
+
+
 def band_of(band_en):
     """Band from the thermometer enables c1..c15 (bit i-1 is c_i); a code that is not a thermometer fails."""
     enables = [(band_en >> (i - 1)) & 1 for i in range(1, BANDS)]
@@ -118,6 +137,10 @@ class Plant:
         self.edges = thresholds(options)
         self.controls = [float(v) for v in figures.controls]
         self.ring = [[float(f) for f in row] for row in figures.ring_hz]
+        self.curves = None
+        if len(figures.pump_widths):
+            self.curves = {"up": (figures.pump_widths, figures.pump_charge_up),
+                           "down": (figures.pump_widths, figures.pump_charge_down)}
 
         # Precharge: from 0 V to within 5 mV of V_mid in precharge_s
         self.precharge_tau = figures.precharge_s / math.log(figures.v_mid / 5e-3)
@@ -166,25 +189,33 @@ class Plant:
         """Add one divided pulse on the logic's div_clk alone, as a glitch would."""
         self.extra.append(time)
 
+    def _pulse(self, side, begin, end):
+        """Linear-pump time of [begin, end) within the pulse that began at detector_since."""
+        if self.curves is None:
+            return end - begin
+        widths, charges = self.curves[side]
+        since = self.detector_since
+        return pulse_time(widths, charges, end - since) - pulse_time(widths, charges, begin - since)
+
     def _detector(self, events, start, stop):
-        """Up and down time within [start, stop) of a tristate detector."""
+        """Up and down time within [start, stop) of a tristate detector, as linear-pump time."""
         up = down = 0.0
         for time, kind in events:
             if self.detector == "up":
                 if kind == "div":
-                    up += time - max(self.detector_since, start)
+                    up += self._pulse("up", max(self.detector_since, start), time)
                     self.detector = None
             elif self.detector == "down":
                 if kind == "ref":
-                    down += time - max(self.detector_since, start)
+                    down += self._pulse("down", max(self.detector_since, start), time)
                     self.detector = None
             else:
                 self.detector = "up" if kind == "ref" else "down"
                 self.detector_since = time
         if self.detector == "up":
-            up += stop - max(self.detector_since, start)
+            up += self._pulse("up", max(self.detector_since, start), stop)
         elif self.detector == "down":
-            down += stop - max(self.detector_since, start)
+            down += self._pulse("down", max(self.detector_since, start), stop)
         return up, down
 
     def advance(self, outputs: Outputs):

@@ -64,3 +64,39 @@ def test_round_trip_and_garbled_files(tmp_path):
     with pytest.raises(figures.FiguresError):
         figures.load(tmp_path / "missing.json")
     assert np.isfinite(again.slope(15, 0.5))
+
+
+WIDTHS = (30e-12, 1e-9, 3e-9)
+CURVE = dict(pump_widths=WIDTHS, pump_charge_up=(1.2e-15, 40e-15, 150e-15), pump_charge_down=(1.5e-15, 50e-15, 140e-15))
+
+
+def test_pump_curve_is_optional_and_checked():
+    print("figures: pump charge curve")
+    assert example().pump_widths == ()
+    assert example(**CURVE).pump_charge_down[2] == pytest.approx(140e-15)
+    for bad in (dict(CURVE, pump_charge_up=CURVE["pump_charge_up"][:2]),
+                dict(CURVE, pump_widths=(30e-12, 3e-9, 1e-9)),
+                dict(CURVE, pump_charge_down=(1.5e-15, 50e-15, 40e-15)),
+                dict(CURVE, pump_charge_up=(-1.2e-15, 40e-15, 150e-15)),
+                dict(CURVE, pump_charge_up=(1.2e-15, float("nan"), 150e-15)),
+                dict(pump_widths=WIDTHS),
+                dict(CURVE, pump_widths=None)):
+        with pytest.raises(figures.FiguresError):
+            example(**bad)
+
+
+def test_pump_curve_round_trip_and_files_without_it(tmp_path):
+    print("figures: pump curve through a file")
+    path = tmp_path / "blocks.json"
+    figures.save(example(**CURVE), path)
+    assert figures.load(path) == example(**CURVE)
+
+    # Figures without a curve keep their file and read back without one
+    figures.save(example(), path)
+    assert "pump_widths" not in json.loads(path.read_text())
+    assert figures.load(path).pump_widths == ()
+    data = json.loads(path.read_text())
+    data["pump_widths"] = "garbled"
+    path.write_text(json.dumps(data))
+    with pytest.raises(figures.FiguresError):
+        figures.load(path)

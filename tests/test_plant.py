@@ -1,10 +1,14 @@
 """Plant tests"""
 import math
 
+import numpy as np
 import pytest
 
 from clamon import monitor, planned
-from clamon.plant import LOOP, V_HI, V_LO, V_MID, Options, Outputs, Plant, PlantError, band_of, thresholds
+from dataclasses import replace
+
+from clamon.plant import (LOOP, V_HI, V_LO, V_MID, Options, Outputs, Plant, PlantError, band_of, pulse_time,
+                          thresholds)
 
 BLOCK = planned.typical()
 
@@ -155,3 +159,80 @@ def test_bad_inputs_fail():
         plant.advance(outputs(n=9))
     with pytest.raises(PlantError):
         Plant("blocks_tt.json")
+
+
+# Charge curves of 40 uA: one linear, one that gives half the linear charge past 1 ns
+WIDTHS = (30e-12, 0.5e-9, 1e-9, 2e-9, 3e-9)
+LINEAR = tuple(40e-6 * width for width in WIDTHS)
+HALVED = (40e-6 * 30e-12, 40e-6 * 0.5e-9, 40e-6 * 1e-9, 40e-6 * 1.5e-9, 40e-6 * 2e-9)
+
+
+def test_linear_curve_gives_the_linear_charge():
+    print("plant: pulse time of a linear curve, inside and past the curve")
+    for elapsed in (0.0, 10e-12, 0.2e-9, 1.7e-9, 3e-9, 8e-9):
+        assert pulse_time(WIDTHS, LINEAR, elapsed) == pytest.approx(elapsed, rel=1e-12, abs=1e-21)
+
+
+def test_saturating_curve_gives_less_and_keeps_its_last_rate():
+    print("plant: pulse time of a curve that saturates")
+    assert pulse_time(WIDTHS, HALVED, 0.8e-9) == pytest.approx(0.8e-9)
+    assert pulse_time(WIDTHS, HALVED, 2e-9) == pytest.approx(1.5e-9)
+    assert pulse_time(WIDTHS, HALVED, 2.5e-9) == pytest.approx(1.75e-9)
+
+    # Past the widest pulse the charge grows at the last segment's rate, half the linear one here
+    assert pulse_time(WIDTHS, HALVED, 5e-9) == pytest.approx(2e-9 + 0.5 * 2e-9)
+
+
+def test_pulse_time_scales_with_the_first_point():
+    # A curve at 80 uA gives the same pulse times, because the first point sets the linear current
+    doubled = tuple(2 * charge for charge in HALVED)
+    assert pulse_time(WIDTHS, doubled, 2.5e-9) == pytest.approx(pulse_time(WIDTHS, HALVED, 2.5e-9))
+
+
+def test_bad_pulse_time_fails():
+    for elapsed in (-1e-12, float("nan"), float("inf")):
+        with pytest.raises(PlantError):
+            pulse_time(WIDTHS, LINEAR, elapsed)
+
+
+def curved(up, down):
+    return replace(BLOCK, pump_widths=WIDTHS, pump_charge_up=up, pump_charge_down=down)
+
+
+@pytest.mark.parametrize("up, down", [(LINEAR, HALVED), (HALVED, LINEAR)])
+def test_detector_takes_each_side_from_its_own_curve(up, down):
+    print("plant: up pulses from the up curve and down pulses from the down curve")
+    expected = {LINEAR: 2.5e-9, HALVED: 1.75e-9}
+    plant = Plant(curved(up, down))
+
+    # Up from a reference edge to a divided edge 2.5 ns later, split over two windows
+    first = plant._detector([(0.0, "ref")], 0.0, 1e-9)
+    second = plant._detector([(2.5e-9, "div")], 1e-9, 4e-9)
+    assert first[1] == second[1] == 0.0
+    assert first[0] + second[0] == pytest.approx(expected[up])
+
+    # Down from a divided edge to a reference edge 2.5 ns later
+    plant = Plant(curved(up, down))
+    pulse = plant._detector([(0.0, "div"), (2.5e-9, "ref")], 0.0, 4e-9)
+    assert pulse[0] == 0.0
+    assert pulse[1] == pytest.approx(expected[down])
+
+
+def test_plant_without_a_curve_keeps_the_linear_pump():
+    plant = Plant(BLOCK)
+    assert plant._detector([(0.0, "ref"), (2.5e-9, "div")], 0.0, 4e-9) == (2.5e-9, 0.0)
+    linear = Plant(curved(LINEAR, LINEAR))
+    assert linear._detector([(0.0, "ref"), (2.5e-9, "div")], 0.0, 4e-9)[0] == pytest.approx(2.5e-9)
+
+
+def test_saturating_pump_moves_vctrl_less_in_acquisition():
+    print("plant: vctrl after six loop periods with the linear and the saturating up curve")
+    steps = {}
+    for name, block in (("linear", curved(LINEAR, LINEAR)), ("saturating", curved(HALVED, LINEAR))):
+        plant = Plant(block)
+        run(plant, outputs(band=13), 150)
+        start = plant.vctrl
+        run(plant, outputs(band=13, ctl_sel=LOOP, pfd_en=1), 6)
+        steps[name] = plant.vctrl - start
+    assert steps["linear"] > steps["saturating"] > 0
+    assert np.isfinite(steps["saturating"])

@@ -106,3 +106,129 @@ def test_transfer_rejects_missing_offset():
         pump.transfer({-30: -1e-15, -10: 0, 0: 0, 10: 0})
     with pytest.raises(ValueError):
         pump.transfer({-30: 0.0, -10: 0.0, 0: 0.0, 10: 0.0, 30: 0.0})
+
+
+def test_trim_pins_and_cp_line():
+    print("pump: trim pins and the cp instance line")
+    assert pump.trim_pins(4) == "vss vss vdd vss"
+    assert pump.trim_pins(9, "on") == "on vss vss on"
+    assert pump.cp_instance("cp", "u", "ub", "d", "db", 3, "ib", "out") == "Xcp u ub d db vdd vdd vss vss ib out vdd vss cp"
+    for code in (0, 16, True, 4.0):
+        with pytest.raises(ValueError):
+            pump.trim_pins(code)
+
+
+def test_width_run_schedule():
+    print("pump: width run offsets, edges and windows")
+    offsets = pump.width_offsets()
+    assert offsets[:2] == (0, 0)
+    for width in pump.WIDTHS_PS:
+        assert offsets.count(width) == offsets.count(-width) == pump.WIDTH_REPEATS
+    assert offsets.index(-pump.WIDTHS_PS[0]) < offsets.index(pump.WIDTHS_PS[0])
+
+    # fb follows ref by the offset, and each window holds its own pulse alone
+    ref, fb = pump.width_edges(0.7, 40e-9, offsets)
+    fb_times = [float(value) for value in fb.split()[0::2]]
+    ref_times = [float(value) for value in ref.split()[0::2]]
+    index = offsets.index(-3000)
+    assert fb_times[1 + 4 * index] - ref_times[1 + 4 * index] == pytest.approx(-3e-9)
+    windows = pump.width_windows(40e-9, offsets)
+    assert all(end == pytest.approx(start) for (_, end), (start, _) in zip(windows[:-1], windows[1:]))
+    for (start, end), offset, position in zip(windows, offsets, range(len(offsets))):
+        edge = 40e-9 + position * pump.WIDTH_PERIOD
+        assert start < min(edge, edge + offset * 1e-12) and max(edge, edge + offset * 1e-12) + 0.1e-9 < end
+
+
+def test_width_schedule_with_clashing_pulses_fails():
+    with pytest.raises(ValueError):
+        pump.width_edges(0.7, 40e-9, (0, 3900, -3900))
+    with pytest.raises(ValueError):
+        pump.width_windows(40e-9, (0, 3900, -3900))
+
+
+def synthetic(i_up=40e-6, i_down=50e-6, zero=-0.2e-15, saturate=None, unsettled=0.0):
+    """Cycle charges of the width run for linear currents, the up side flat above `saturate` s and the
+    aligned cycles after the first pulse off by `unsettled` C."""
+    charges = []
+    started = False
+    for offset in pump.width_offsets():
+        width = abs(offset) * 1e-12
+        started = started or offset != 0
+        if offset > 0:
+            if saturate is not None:
+                width = min(width, saturate)
+            charges.append(zero + i_up * width)
+        elif offset < 0:
+            charges.append(zero - i_down * width)
+        else:
+            charges.append(zero + (unsettled if started else 0.0))
+    return charges
+
+
+def test_width_curve_of_linear_pump():
+    print("pump: width curve of a linear pump, 40 uA up and 50 uA down")
+    widths, up, down, aligned = pump.width_curve(synthetic(), pump.width_offsets())
+    assert widths[-1] == pytest.approx(3e-9)
+    assert up == pytest.approx(40e-6 * widths, rel=1e-9)
+    assert down == pytest.approx(50e-6 * widths, rel=1e-9)
+    assert aligned == pytest.approx(-0.2e-15)
+    figures = pump.curve_figures(widths, up, down)
+    assert figures["i_up_linear_ua"] == pytest.approx(40)
+    assert figures["i_dn_linear_ua"] == pytest.approx(50)
+    assert figures["q_ratio_max_up"] == pytest.approx(1) and figures["q_ratio_min_dn"] == pytest.approx(1)
+    assert figures["linear_up_ns"] == figures["linear_dn_ns"] == pytest.approx(3)
+
+
+def test_width_curve_of_saturating_pump_on_either_side():
+    print("pump: up side clamped at 1 ns, then the same curve swapped onto the down side")
+    widths, up, down, _ = pump.width_curve(synthetic(saturate=1e-9), pump.width_offsets())
+    ratio, linear = pump.linearity(widths, up + widths * 1e-9)
+
+    # Up and down keep their sides
+    assert down == pytest.approx(50e-6 * widths, rel=1e-9)
+    assert up[-1] == pytest.approx(40e-6 * 1e-9)
+    assert linear == pytest.approx(1e-9)
+    assert ratio[-1] < 0.4
+    # The run only rises where the charge rises, so a flat curve fails
+    with pytest.raises(ValueError):
+        pump.curve_figures(widths, up, down)
+    rising = up + widths * 4e-6
+    figures = pump.curve_figures(widths, rising, down)
+    assert figures["q_ratio_min_up"] < 0.5 and figures["q_ratio_min_dn"] == pytest.approx(1)
+    assert figures["linear_up_ns"] == pytest.approx(1) and figures["linear_dn_ns"] == pytest.approx(3)
+    swapped = pump.curve_figures(widths, down, rising)
+    assert swapped["q_ratio_min_dn"] == pytest.approx(figures["q_ratio_min_up"])
+    assert swapped["linear_dn_ns"] == pytest.approx(1) and swapped["linear_up_ns"] == pytest.approx(3)
+
+
+def test_linearity_of_a_pump_that_gives_more():
+    widths = np.array([30e-12, 1e-9, 2e-9, 3e-9])
+    ratio, linear = pump.linearity(widths, 40e-6 * widths * np.array([1, 1.05, 1.5, 1.2]))
+    assert ratio == pytest.approx([1, 1.05, 1.5, 1.2])
+    assert linear == pytest.approx(1e-9)
+
+
+def test_width_curve_unsettled_or_garbled_fails():
+    offsets = pump.width_offsets()
+    with pytest.raises(ValueError, match="settled"):
+        pump.width_curve(synthetic(unsettled=0.5e-15), offsets)
+    with pytest.raises(ValueError):
+        pump.width_curve(synthetic()[:-1], offsets)
+    bad = synthetic()
+    bad[5] = float("nan")
+    with pytest.raises(ValueError):
+        pump.width_curve(bad, offsets)
+    with pytest.raises(ValueError):
+        pump.width_curve(synthetic(i_up=-40e-6), offsets)
+    with pytest.raises(ValueError):
+        pump.linearity([30e-12, 1e-9], [1e-15])
+
+
+def test_width_csv(tmp_path):
+    widths, up, down, _ = pump.width_curve(synthetic(), pump.width_offsets())
+    path = tmp_path / "pump_width.csv"
+    pump.write_width_csv(widths, up, down, path)
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("width_ns,q_up_fc,q_down_fc")
+    assert len(lines) == 1 + len(pump.WIDTHS_PS)
+    assert lines[-1].split(",")[:3] == ["3.000", "120.00000", "150.00000"]
