@@ -9,7 +9,7 @@ from clamon.measure import crossings
 # Charge against pulse width: the 30 ps point sets each side's linear current
 WIDTHS_PS = (30, 100, 200, 300, 500, 750, 1000, 1500, 2000, 2500, 3000)
 WIDTH_REPEATS = 3
-WIDTH_RECOVERY = 5
+WIDTH_RECOVERY = 12
 WIDTH_PERIOD = 4e-9
 WIDTH_HIGH = 0.5e-9
 WIDTH_EDGE = 15e-12
@@ -161,8 +161,9 @@ def width_offsets():
     """Detector offsets (ps, ref leading positive) of the width run, one a reference cycle.
 
     Each width repeats for WIDTH_REPEATS cycles and the pulses widen step by step, as in acquisition.
-    The down side runs first, because the pump recovers from long up pulses far more slowly. Aligned
-    cycles open the run and follow each side, and every fb edge follows the one before.
+    The down side runs first, because the pump recovers from long up pulses far more slowly, and the
+    dump loop rings for about 30 ns after the widest down pulses at ss. Aligned cycles open the run
+    and follow each side, and every fb edge follows the one before.
     """
     offsets = [0, 0]
     for sign in (-1, 1):
@@ -267,9 +268,9 @@ def width_curve(cycle_charges, offsets):
     """Charge curve of both sides from the net charge of each cycle of the width run.
 
     A pulse of width t delivers the mean charge of its cycles less that of the aligned cycle before
-    its side, taken positive on both sides. The aligned cycle before each side must agree with the
-    first within WIDTH_SETTLED of the smaller 30 ps charge, else the pump had not settled or recovered
-    and the run fails.
+    its side, taken positive on both sides. The last two aligned cycles before each side must agree
+    within WIDTH_SETTLED of the smaller 30 ps charge, else the pump had not settled or recovered and
+    the run fails. The aligned charge itself moves with vctrl, which the down side leaves lower.
     Returns widths (s), up and down charges (C) and the charges of the aligned cycles, in run order.
     """
     offsets = list(offsets)
@@ -279,11 +280,15 @@ def width_curve(cycle_charges, offsets):
     if offsets[0] != 0:
         raise ValueError("width run: the run must open with an aligned cycle")
     found = {}
+    settled = []
     for sign in (1, -1):
         first = [index for index, offset in enumerate(offsets) if offset == sign * WIDTHS_PS[0]]
         if not first or offsets[first[0] - 1] != 0:
             raise ValueError("width run: each side must start after an aligned cycle")
+        if offsets[first[0] - 2] != 0:
+            raise ValueError("width run: each side must start after two aligned cycles")
         start = charges[first[0] - 1]
+        settled.append((charges[first[0] - 2], start))
         side = []
         for width in WIDTHS_PS:
             cycles = [charges[index] for index, offset in enumerate(offsets) if offset == sign * width]
@@ -295,12 +300,11 @@ def width_curve(cycle_charges, offsets):
     if not (up[0] > 0 and down[0] > 0):
         raise ValueError(f"width run: 30 ps pulses give {up[0] * 1e15:.3f} fC up and {down[0] * 1e15:.3f} fC down")
 
-    # Compare the aligned cycle before each side with the first
-    references = [charges[0], found[-1][0], found[1][0]]
-    spread = max(references) - min(references)
-    if spread > WIDTH_SETTLED * min(up[0], down[0]):
-        raise ValueError(f"width run: aligned cycles give {', '.join(f'{q * 1e15:.4f}' for q in references)} fC, "
-                         f"the pump has not settled")
+    # Compare the two aligned cycles before each side
+    for before, start in settled:
+        if abs(start - before) > WIDTH_SETTLED * min(up[0], down[0]):
+            raise ValueError(f"width run: aligned cycles before a side give {before * 1e15:.4f} and "
+                             f"{start * 1e15:.4f} fC, the pump has not settled")
     aligned = [index for index, offset in enumerate(offsets) if offset == 0]
     return np.asarray(WIDTHS_PS) * 1e-12, up, down, charges[aligned]
 

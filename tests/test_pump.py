@@ -208,10 +208,23 @@ def test_linearity_of_a_pump_that_gives_more():
     assert linear == pytest.approx(1e-9)
 
 
+def test_width_curve_takes_each_side_from_its_own_aligned_cycle():
+    print("pump: aligned charge moved by the down side, both sides still linear")
+    widths, up, down, _ = pump.width_curve(synthetic(unsettled=0.5e-15), pump.width_offsets())
+    assert up == pytest.approx(40e-6 * widths, rel=1e-9)
+    assert down == pytest.approx(50e-6 * widths, rel=1e-9)
+
+
 def test_width_curve_unsettled_or_garbled_fails():
     offsets = pump.width_offsets()
+    recovering = synthetic()
+    recovering[offsets.index(pump.WIDTHS_PS[0]) - 1] += 0.5e-15
     with pytest.raises(ValueError, match="settled"):
-        pump.width_curve(synthetic(unsettled=0.5e-15), offsets)
+        pump.width_curve(recovering, offsets)
+    opening = synthetic()
+    opening[1] += 0.5e-15
+    with pytest.raises(ValueError, match="settled"):
+        pump.width_curve(opening, offsets)
     with pytest.raises(ValueError):
         pump.width_curve(synthetic()[:-1], offsets)
     bad = synthetic()
