@@ -8,8 +8,7 @@ from clamon.measure import crossings
 
 # Charge against pulse width: the 30 ps point sets each side's linear current
 WIDTHS_PS = (30, 100, 200, 300, 500, 750, 1000, 1500, 2000, 2500, 3000)
-WIDTH_REPEATS = 3
-WIDTH_RECOVERY = 12
+WIDTH_RECOVERY = 8
 WIDTH_PERIOD = 4e-9
 WIDTH_HIGH = 0.5e-9
 WIDTH_EDGE = 15e-12
@@ -160,16 +159,15 @@ def cp_instance(name, up, upb, dn, dnb, code, ibias, out, vdd="vdd", vss="vss", 
 def width_offsets():
     """Detector offsets (ps, ref leading positive) of the width run, one a reference cycle.
 
-    Each width repeats for WIDTH_REPEATS cycles and the pulses widen step by step, as in acquisition.
-    The down side runs first, because the pump recovers from long up pulses far more slowly, and the
-    dump loop rings for about 30 ns after the widest down pulses at ss. Aligned cycles open the run
-    and follow each side, and every fb edge follows the one before.
+    Each pulse stands alone, with WIDTH_RECOVERY aligned cycles after it, because a train of long
+    pulses drives the dump loop from cycle to cycle (at ff a 1 ns up pulse gave 0 to 160 uA). A down
+    and an up pulse of each width follow each other, so that vctrl returns near its start, and every
+    fb edge follows the one before.
     """
     offsets = [0, 0]
-    for sign in (-1, 1):
-        for width in WIDTHS_PS:
-            offsets += [sign * width] * WIDTH_REPEATS
-        offsets += [0] * (WIDTH_RECOVERY if sign < 0 else 1)
+    for width in WIDTHS_PS:
+        for sign in (-1, 1):
+            offsets += [sign * width] + [0] * WIDTH_RECOVERY
     return tuple(offsets)
 
 
@@ -267,44 +265,39 @@ wrdata pump_width.txt i(Vm) v(vctrl)
 def width_curve(cycle_charges, offsets):
     """Charge curve of both sides from the net charge of each cycle of the width run.
 
-    A pulse of width t delivers the mean charge of its cycles less that of the aligned cycle before
-    its side, taken positive on both sides. The last two aligned cycles before each side must agree
-    within WIDTH_SETTLED of the smaller 30 ps charge, else the pump had not settled or recovered and
-    the run fails. The aligned charge itself moves with vctrl, which the down side leaves lower.
+    A pulse of width t delivers its cycle's charge less that of the aligned cycle before it, taken
+    positive on both sides. The two aligned cycles before every pulse must agree within WIDTH_SETTLED
+    of the smaller 30 ps charge, else the pump had not settled or recovered and the run fails.
     Returns widths (s), up and down charges (C) and the charges of the aligned cycles, in run order.
     """
     offsets = list(offsets)
     charges = np.asarray(cycle_charges, float)
     if charges.shape != (len(offsets),) or not np.all(np.isfinite(charges)):
         raise ValueError("width run: one finite charge a cycle is needed")
-    if offsets[0] != 0:
-        raise ValueError("width run: the run must open with an aligned cycle")
-    found = {}
-    settled = []
-    for sign in (1, -1):
-        first = [index for index, offset in enumerate(offsets) if offset == sign * WIDTHS_PS[0]]
-        if not first or offsets[first[0] - 1] != 0:
-            raise ValueError("width run: each side must start after an aligned cycle")
-        if offsets[first[0] - 2] != 0:
-            raise ValueError("width run: each side must start after two aligned cycles")
-        start = charges[first[0] - 1]
-        settled.append((charges[first[0] - 2], start))
-        side = []
-        for width in WIDTHS_PS:
-            cycles = [charges[index] for index, offset in enumerate(offsets) if offset == sign * width]
-            if not cycles:
-                raise ValueError(f"width run: no cycle at {sign * width} ps")
-            side.append(sign * (np.mean(cycles) - start))
-        found[sign] = (start, np.array(side))
-    up, down = found[1][1], found[-1][1]
+    pulses = {}
+    for index, offset in enumerate(offsets):
+        if offset == 0:
+            continue
+        if index < 2 or offsets[index - 1] != 0 or offsets[index - 2] != 0:
+            raise ValueError(f"width run: the pulse at {offset} ps does not follow two aligned cycles")
+        if offset in pulses:
+            raise ValueError(f"width run: two pulses at {offset} ps")
+        pulses[offset] = index
+    missing = [sign * width for width in WIDTHS_PS for sign in (1, -1) if sign * width not in pulses]
+    if missing:
+        raise ValueError(f"width run: no pulse at {missing} ps")
+    up = np.array([charges[pulses[width]] - charges[pulses[width] - 1] for width in WIDTHS_PS])
+    down = np.array([charges[pulses[-width] - 1] - charges[pulses[-width]] for width in WIDTHS_PS])
     if not (up[0] > 0 and down[0] > 0):
         raise ValueError(f"width run: 30 ps pulses give {up[0] * 1e15:.3f} fC up and {down[0] * 1e15:.3f} fC down")
 
-    # Compare the two aligned cycles before each side
-    for before, start in settled:
-        if abs(start - before) > WIDTH_SETTLED * min(up[0], down[0]):
-            raise ValueError(f"width run: aligned cycles before a side give {before * 1e15:.4f} and "
-                             f"{start * 1e15:.4f} fC, the pump has not settled")
+    # Compare the two aligned cycles before every pulse
+    tolerance = WIDTH_SETTLED * min(up[0], down[0])
+    for offset, index in pulses.items():
+        before, start = charges[index - 2], charges[index - 1]
+        if abs(start - before) > tolerance:
+            raise ValueError(f"width run: aligned cycles before the pulse at {offset} ps give {before * 1e15:.4f} "
+                             f"and {start * 1e15:.4f} fC, the pump has not settled")
     aligned = [index for index, offset in enumerate(offsets) if offset == 0]
     return np.asarray(WIDTHS_PS) * 1e-12, up, down, charges[aligned]
 

@@ -123,7 +123,9 @@ def test_width_run_schedule():
     offsets = pump.width_offsets()
     assert offsets[:2] == (0, 0)
     for width in pump.WIDTHS_PS:
-        assert offsets.count(width) == offsets.count(-width) == pump.WIDTH_REPEATS
+        assert offsets.count(width) == offsets.count(-width) == 1
+        index = offsets.index(width)
+        assert offsets[index - pump.WIDTH_RECOVERY:index] == (0,) * pump.WIDTH_RECOVERY
     assert offsets.index(-pump.WIDTHS_PS[0]) < offsets.index(pump.WIDTHS_PS[0])
 
     # fb follows ref by the offset, and each window holds its own pulse alone
@@ -245,3 +247,12 @@ def test_width_csv(tmp_path):
     assert lines[0].startswith("width_ns,q_up_fc,q_down_fc")
     assert len(lines) == 1 + len(pump.WIDTHS_PS)
     assert lines[-1].split(",")[:3] == ["3.000", "120.00000", "150.00000"]
+
+
+def test_width_curve_refuses_a_pulse_without_aligned_cycles_before_it():
+    offsets = list(pump.width_offsets())
+    charges = synthetic()
+    index = offsets.index(pump.WIDTHS_PS[3])
+    offsets[index - 1] = pump.WIDTHS_PS[3]
+    with pytest.raises(ValueError):
+        pump.width_curve(charges, offsets)
