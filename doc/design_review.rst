@@ -191,3 +191,20 @@ Review of the second to fourth landings
      - The sweep of every N from 10 to 20 at tt, ss and ff at −40 and 125 °C, and of the DNL at ss at every N, found one fine-step point (tt, −40 °C, 3.5 GHz) and four DNL points (N = 14 to 17) out, and hot fast dies with bus edges up to 3.6 phase spacings. A fourth load bit of 1.85 fF halves the load step, and the load is looked up from band and N together in a table fitted to those sweeps, which tells a cold typical die from a hot fast one where the index 2 × band + 10 − N could not. The DNL at N = 14 to 17 then reads 0.673 to 0.698 LSB and the cold typical point 0.902 to 1.089 (bench interp_mismatch at ss and bench interp, schematic).
      - ``make interp-sweep`` and ``make dnl-sweep`` (outside CI, doc/monitor.md); rows fine_step_cold_typical_low and fine_step_cold_typical_high (tt, −40 °C, 3.5 GHz) and dnl_between (ss, 3.25 and 4.0 GHz: the point that missed, and N = 13, which with N = 18 was the tightest point of the DNL sweep, 0.715 and 0.716 LSB); the tightest fine-step point of the sweep (ss, 125 °C, 2.5 GHz) is row fine_step_high; ``tests/test_monitor.py`` runs rtl/mon_load.sv in Icarus at every band and N against the table; record Phase monitor, Finer load step.
 
+Review of the fifth to seventh landings
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - Id
+     - Case
+     - Severity
+     - Repair
+     - Covered by
+   * - L20
+     - During frequency acquisition the detector gives pulses of several ns. The dump node falls at I_dn/Cdump (about 22.5 mV/ns at code 4) while up is on and the pump's amplifier raises the up current, but the pump was checked only with 250 ps pulses, and lock_time came from a model with a linear pump.
+     - Threatens lock_time
+     - The width run measures the charge of lone up and down pulses of 30 ps to 3 ns at the calibration's code for N = 20. Up pulses deliver up to 1.99, 1.36 and 2.72 times their linear charge at tt, ss and ff, and down pulses stay within 4% (failure note Up charge runs away in long up pulses). The model bench measures the curve at its own corner and the plant gives each detector pulse the curve's charge in place of I·t. lock_time then reads 2.928, 2.936 and 2.696 µs at tt, ss and ff, the same as with the linear pump, with single N moved by one lock window (Loop model, Pump charge during acquisition). The pump itself is unchanged.
+     - Bench ``model`` at every corner (row lock_time, with the curve of its own width run, printed as q_ratio_max_up and the other curve figures); bench ``pump`` at tt, ss and ff (the curve's figures and pump_width.csv, run by hand); ``tests/test_plant.py`` (linear, saturating and swapped curves, pulses past the widest width), ``tests/test_pump.py`` (the run's schedule, windows, settling check and curve figures on known charges), ``tests/test_figures.py`` (the curve in the block figures and their files).

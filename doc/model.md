@@ -15,6 +15,7 @@ Every figure is measured at the bench's own corner. None is read from another be
 | Precharge time | bias start (`clamon.bias.startup`, benches/bias_startup.spice) plus the precharge of vctrl from either rail to within 5 mV of V_mid (`clamon.bias.precharge`, benches/bias_precharge.spice), with the filter cell on vctrl and the ring's V-to-I cell on vc |
 | Divider delay | ring edge to divided edge at 5 GHz and N = 20 (`clamon.blocks.divider_delay`) |
 | Filter | R = 5 kΩ × res_scale, C1 = 17 pF × cap_scale, C2 = 0.57 pF × cap_scale, ideal |
+| Pump charge against pulse width | The width run of `clamon.pump.width_run` at the code that the calibration's arithmetic gives at N = 20 on the bench's own ring table, kept as pump_width.csv (see Pump charge during acquisition) |
 
 A run that fails, stops short or misses the control grid raises, and `BlockFigures` refuses a table of the wrong shape, a value that is not finite, a current or frequency that is not positive and presets out of order. The bench then exits non-zero and every row of the bench fails. The figures are kept in the run folder as figures.json, before the logic runs.
 
@@ -33,6 +34,11 @@ The sampling delay is included. The sampled detector is taken as a delay of half
 | `model.bw_max_mhz` | highest crossover after trim over N = 10 to 20 | bandwidth_high, at most 12 MHz |
 | `model.pm_min_deg` | lowest phase margin after trim over N = 10 to 20, sampling delay included | phase_margin, at least 55° |
 | `model.failed_n` | number of N that did not lock | none |
+| `model.q_ratio_max_up`, `model.q_ratio_min_up` | largest and smallest charge of an up pulse over its linear charge, 30 ps to 3 ns | none |
+| `model.q_ratio_max_dn`, `model.q_ratio_min_dn` | the same for down pulses | none |
+| `model.linear_up_ns`, `model.linear_dn_ns` | widest pulse up to which every narrower one stays within 10% of its linear charge | none |
+| `model.i_up_linear_ua`, `model.i_dn_linear_ua` | linear current of each side, from its 30 ps pulse | none |
+| `model.curve_trim` | trim code of the width run | none |
 
 An N whose calibration ends in cal_fail, or that does not lock, has no loop to judge. It is never skipped. The bench then prints lock_time_us = 1000, bw_min_mhz = 0, bw_max_mhz = 1000 and pm_min_deg = 0, so every row fails, and the progress line names the N.
 
@@ -103,6 +109,92 @@ Every row is met at the three corners. The precharge time includes the bias star
 The gain trim's code sits at 3 to 5, where one code step moves the crossover by 20 to 33%. The crossover therefore stays within 7.4 to 9.9 MHz, but a code one step low or high is not far from a limit. Computed with the model from the figures of the bench's development runs at each corner (made before band 0's element was enlarged, which moved the ff lock points of N = 10 and 11, both in band 0), one code low gives 6.75 MHz at tt (N = 20), 5.94 MHz at ss (N = 14) and 5.34 MHz with a 54.1° margin at ff (N = 10). One code high gives 12.06 MHz at ff (N = 11). The trim formula round(G·N/D) with G = 1692/4096, applied to each run's figures, gives the sequencer's code at every N and corner.
 
 Half the pump unit with twice G puts the code at 7 to 10. Computed the same way, the crossover then spans 8.00 to 8.88 MHz at tt, 6.48 to 7.71 MHz at ss and 8.28 to 9.28 MHz at ff, with the lowest margin 59.3° at ff. That narrows the spread at tt and ff but lowers the ss minimum, so the model gives no reason to change the pump unit while every row is met.
+
+## Pump charge during acquisition
+
+During frequency acquisition the detector gives pulses of several ns, far longer than the tens of ps at lock. Long up pulses make the pump deliver well above its linear charge I·t (failure note Up charge runs away in long up pulses), so the model bench measures the pump's charge against pulse width at its own corner and the plant gives each detector pulse the charge of that curve. Bench pump runs the same measurement and prints the same figures, so that you can read the curve at each corner without running the logic.
+
+### Width run
+
+`clamon.pump.width_run` builds the run for both benches. The cp instance is written by `clamon.pump.cp_instance`, which bench pump's other runs use too.
+
+| Item | Setting |
+|---|---|
+| Blocks | Two reference buffers, detector, pump, bias cell, filter, and the presets in loop mode with the ring's V-to-I on vc, as in the IP |
+| Trim code | The code that the calibration's arithmetic gives at N = 20. Bench pump takes it from the ring deck at the presets (`clamon.calibration.calibrated`), bench model from its own ring table (`clamon.bands.calibrate`). |
+| Pulses | A reference edge every 4 ns, with fb 30, 100, 200, 300, 500 and 750 ps and 1, 1.5, 2, 2.5 and 3 ns late (up) or early (down). Each width gives one down pulse and then one up pulse, the widths rise, and every pulse has eight aligned cycles after it. The pulses start 40 ns after the supply ramp. |
+| Charge | The pump's output current integrated over the pulse's cycle, less the charge of the aligned cycle before it. Cycles are split halfway across the quiet time between pulses. |
+| Linear charge | Each side's 30 ps charge over 30 ps, times the width |
+| Steps | 1 ps to 400 ps, with forced points every 5 ps from 10 ps before to 150 ps after each rising edge and every 50 ps through each pulse |
+
+Every cycle has the detector's reset overlap on both switches, because both edges pass the detector. The run fails where the two aligned cycles before a pulse differ by more than 5% of the smaller 30 ps charge (the pump had not recovered), or where the charge of either side does not rise with the width.
+
+Each pulse stands alone because a train of equal pulses does not give one charge for one width. In a first form of the run, with three pulses of each width a period apart, the pump's dump loop carried each pulse's state into the next, and at ff one 1 ns up pulse delivered nothing and the next 86 fC.
+
+The forced points were checked on that first form at tt, trim 4, in a run of the width deck outside the bench. With a 50 ps maximum step and forced points every 10 ps through each pulse, every up charge moved by at most 2.0% and every down charge by at most 0.03%, for 1.5 times the CPU time.
+
+### Curves
+
+The figures come from bench pump at each corner (schematic, commit 885e1bb). Bench model's runs gave the same curves at every corner, because they measure the same deck at the same code. vctrl is the shunt node, so it moves by the pulse current times R while a pulse lasts.
+
+| Corner | Trim | Linear up (µA) | Linear down (µA) | Largest up ratio | Up within 10% to | Smallest down ratio | Down within 10% to | vctrl over the run (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 46.0 | 45.7 | 1.990 at 2 ns | 0.5 ns | 0.986 at 3 ns | 3 ns | 0.218 to 0.640 |
+| ss | 6 | 52.1 | 51.3 | 1.363 at 3 ns | 1 ns | 0.960 at 3 ns | 3 ns | 0.184 to 0.554 |
+| ff | 3 | 44.5 | 44.4 | 2.718 at 1.5 ns | 0.2 ns | 0.986 at 3 ns | 3 ns | 0.258 to 0.692 |
+
+Charge over linear charge at each width:
+
+| Width (ns) | Up, tt | Up, ss | Up, ff | Down, tt | Down, ss | Down, ff |
+|---|---|---|---|---|---|---|
+| 0.1 | 0.996 | 0.984 | 1.013 | 0.998 | 0.992 | 1.001 |
+| 0.2 | 1.010 | 0.984 | 1.051 | 0.999 | 0.993 | 1.005 |
+| 0.3 | 1.032 | 0.990 | 1.116 | 1.001 | 0.993 | 1.008 |
+| 0.5 | 1.098 | 1.008 | 1.333 | 1.002 | 0.990 | 1.008 |
+| 0.75 | 1.233 | 1.048 | 1.796 | 1.004 | 0.991 | 1.006 |
+| 1 | 1.419 | 1.100 | 2.356 | 1.003 | 0.991 | 1.001 |
+| 1.5 | 1.820 | 1.217 | 2.718 | 0.998 | 0.986 | 0.994 |
+| 2 | 1.990 | 1.313 | 2.547 | 0.993 | 0.979 | 0.990 |
+| 2.5 | 1.963 | 1.360 | 2.350 | 0.989 | 0.969 | 0.987 |
+| 3 | 1.871 | 1.363 | 2.187 | 0.986 | 0.960 | 0.986 |
+
+### Plant
+
+The block figures carry the curve as pump_widths, pump_charge_up and pump_charge_down (`BlockFigures`), and `BlockFigures` refuses a curve whose lists differ in length, whose widths do not rise or whose charges are not positive and rising. The plant (`clamon.plant.pulse_time`) turns the time that a pulse has lasted into the time over which the linear pump would deliver the same charge, and multiplies that by the table's current at the trim code and vctrl of the moment, in place of the pulse's own time. A pulse that spans several sub-steps or reference edges takes, in each, the part of the curve that it crosses.
+
+| Pulse time | Charge |
+|---|---|
+| Up to the first width (30 ps) | Linear |
+| Between two widths | Interpolated linearly in width |
+| Beyond the widest pulse (3 ns) | Grows at the rate of the curve's last segment, because the detector can hold a side on over reference edges while it acquires |
+| Negative or not finite | Fails |
+
+The curve is measured at one code, and the plant gives every code the same shape at the table's current for that code. In the runs below the logic chose the curve's code at every N and corner (codes 4, 6 and 3 at tt, ss and ff, model.csv). Figures without a curve, such as the planned figures of the logic bench, keep the linear pump. tests/test_plant.py checks that a linear curve gives I·t within and beyond its widths, that a curve which halves above 1 ns gives less and then grows at its last rate, that up and down pulses each take their own side in both orders, and that a saturating curve moves vctrl less over six periods of acquisition.
+
+### Lock time
+
+The lock time is the logic's, from enable to the locked flag, around the plant of the bench's own figures. The run before is bench model on the parent commit (e39eab5) with the linear pump, and the run after is bench model with the curve (commit 885e1bb), both schematic and each at its corner.
+
+| Corner | lock_time_us before (worst N) | lock_time_us after (worst N) | N whose lock time moved |
+|---|---|---|---|
+| tt | 2.928 (20) | 2.928 (17) | 10 and 17 up by 0.264 µs, 20 down by 0.264 µs |
+| ss | 2.936 (20) | 2.936 (11, 13, 16, 20) | 11, 13 and 16 up by 0.264 µs, 12, 14 and 17 down by 0.264 µs |
+| ff | 2.696 (10) | 2.696 (10) | none |
+
+lock_time stays within its 4 µs at every corner. The lock detector judges lock over fixed windows, so a lock time moves in steps of about 0.26 µs, and the curve moved single N by one step either way. Two earlier forms of the curve, from pulse trains, gave 2.928 and 2.664 µs at tt and 2.936 µs at ss. The bandwidth, margin and mismatch figures come from the loop at lock and did not move.
+
+### CPU time
+
+| Bench and corner | sim_cpu_min before | sim_cpu_min after | Ratio to bench vco at tt, after |
+|---|---|---|---|
+| pump, tt | 1.08 | 3.50 | 3.1 |
+| pump, ss | not run | 3.31 | 2.9 |
+| pump, ff | not run | 3.39 | 3.0 |
+| model, tt | 2.98 | 4.69 | 4.1 |
+| model, ss | 3.30 | 4.45 | 3.9 |
+| model, ff | 3.81 | 6.09 | 5.3 |
+
+Bench vco at tt took 1.11 and 1.14 CPU-minutes in two runs made between these, on the same machine shared with other runs. Bench pump's figure before was 0.97 times bench vco and bench model's 2.7 times. The width run alone took 1.70 CPU-minutes at ff in a run of its deck outside the bench, and bench pump's calibration at N = 20 adds its ring runs. Bench pump now lists the ring's cells in signoff/clamon.toml for that calibration.
 
 ## Mismatch
 

@@ -2,12 +2,14 @@
 
 ## What failed
 
-Up pulses of 2 ns deliver 1.87 times the charge of the pump's linear current at tt, and up to 1.51 times at ss, while pulses under 0.5 ns stay within 10% (bench pump, width run, schematic, trim of the calibration at N = 20, commit 4e8b277). The excess is not a function of the width alone. In a train of three 2 ns pulses at tt the charges were 117, 196 and 186 fC, and in a train of three 1.5 ns pulses 76, 69 and 49 fC. Long down pulses give less than the linear charge instead (0.88 of it at 3 ns at tt, 0.69 at ss). No row fails, because the model's lock time stays within 4 µs with the measured curve (Loop model, Pump charge during acquisition).
+A lone up pulse of 2 ns delivers 1.99 times the charge of the pump's linear current at tt, and one of 1.5 ns 2.72 times at ff, while pulses up to 0.5 ns at tt and 0.2 ns at ff stay within 10% (bench pump, width run, schematic, trim of the calibration at N = 20, commit 885e1bb). At ss the largest excess is 1.36 times at 3 ns. Down pulses stay within 1.5% of linear at tt and ff and within 4% at ss.
+
+In trains of three equal pulses a reference period apart, the first form of the width run, the charge changed from pulse to pulse. At tt three 2 ns up pulses gave 117, 196 and 186 fC, and three 1.5 ns pulses 76, 69 and 49 fC (bench pump at tt, commit 4e8b277). At ff one 1 ns up pulse of a train delivered nothing and the next 86 fC, so the charge no longer rose with the width and the bench failed (bench pump at ff, commit 0eb912d). After a train of 3 ns down pulses the dump loop rang for about 30 ns at ss (bench pump at ss, commit 4e8b277).
 
 ## Cause
 
-The pump's amplifier compares dump with vctrl, and vctrl is the shunt node of the filter. While an up pulse lasts, vctrl rises by the pulse current times R (0.22 V at 45 µA and 5 kΩ) on top of the I_dn/Cdump fall of dump. The amplifier reads that step as an error and raises the up current, which raises vctrl further through R. Cp limits the step for pulses of a few hundred ps only. The up current reached 80 to 110 µA within a 2 ns pulse at tt, from about 50 µA at its start. vctrl swung from 0.10 to 0.65 V over the width run, and the down current falls near the bottom of that swing, where its switch and source lose headroom.
+The pump's amplifier compares dump with vctrl, and vctrl is the shunt node of the filter. While an up pulse lasts, vctrl rises by the pulse current times R (0.23 V at 46 µA and 5 kΩ) on top of the I_dn/Cdump fall of dump. The amplifier reads that step as an error and raises the up current, which raises vctrl further through R. Cp holds this back for pulses of a few hundred ps only. In the trains the up current went from about 50 µA at a pulse's start to 80 to 110 µA within 2 ns at tt, and at ff it swung between 0 and 160 µA from one 1 ns pulse to the next, because each pulse started from the state that the one before had left.
 
 ## Status
 
-Open. The model bench now measures the curve at its own corner and the plant gives each detector pulse the curve's charge, so lock_time is judged with this behaviour. The pump is unchanged. A fix would give the amplifier a reference that does not carry the pulse current's drop across R (for example the series capacitor's node), which is a change to the cell and the filter's connection.
+Open. The model bench measures the curve of lone pulses at its own corner, and the plant gives each detector pulse the curve's charge, so lock_time is judged with the excess charge (Loop model, Pump charge during acquisition). The plant has no memory of earlier pulses, so the cycle-to-cycle swing of a train is not in the model. The pump is unchanged. A fix would give the amplifier a reference that does not carry the pulse current's drop across R, which is a change to the cell.
