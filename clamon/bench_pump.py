@@ -4,7 +4,8 @@ The pump's ibias is fed by a 10 uA current source ramped with the supply, standi
 cell's ib_cp output until that cell is in the library. Every run starts from zero with uic, because
 the operating point of the pump's amplifier loop fails to converge at ff. Held on alone, the up current
 runs away from the down current that the amplifier matches it to on the dump node between pulses, so
-the up current is measured in pulsed operation, from the charges of the detector run.
+the up current is measured in pulsed operation, from the charges of the detector run. The width run
+feeds the pump from the bias cell, at the trim code that the calibration gives at N = 20, as in the IP.
 """
 from clamon import bias, ngspice
 from clamon.blocks import detector_edges
