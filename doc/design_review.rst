@@ -209,3 +209,8 @@ Review of the fifth to seventh landings
      - Misdirects work
      - The cost of each bench at each corner and point, of each fault and of the whole run is given as a ratio to bench vco at tt in the same run, and a change that raises a ratio by more than a tenth states its reason. The plan's budgets become 8 times vco at tt for a bench at one corner and 80 for the whole run (the plan's 20 and 200 CPU-minutes over 2.5 CPU-minutes for vco at tt, between the 1.9 and 2.9 of the CI runs of c42f5c5 and d19d110).
      - ``make cost`` (``python -m clamon.cost``), which ``.ci/run`` runs after ``make test`` to print the ratios and every ratio that rose by more than a tenth over ``signoff/cost_baseline.csv`` (written from the recorded CPU-minutes of the CI run of c42f5c5); that step prints and gates nothing. ``tests/test_cost.py``: a hand-written run folder with known ratios, a missing vco at tt, garbled log, values, report and recorded lines, the comparison in both orders, and the README table and the baseline against their generator. The budgets are missed in the run of c42f5c5 (whole run 103.7, bench flow 9.63, bench loop at ff 8.63) and met in that of d19d110 (whole run 75.4), so they stay in ``signoff/pending`` as ``signoff-cpu`` and ``flow-cpu``.
+   * - L20
+     - During frequency acquisition the detector gives pulses of several ns. The dump node falls at I_dn/Cdump (about 22.5 mV/ns at code 4) while up is on and the pump's amplifier raises the up current, but the pump was checked only with 250 ps pulses, and lock_time came from a model with a linear pump.
+     - Threatens lock_time
+     - The width run measures the charge of lone up and down pulses of 30 ps to 3 ns at the calibration's code for N = 20. Up pulses deliver up to 1.99, 1.36 and 2.72 times their linear charge at tt, ss and ff, and down pulses stay within 4% (failure note Up charge runs away in long up pulses). The model bench measures the curve at its own corner and the plant gives each detector pulse the curve's charge in place of I·t. lock_time then reads 2.928, 2.936 and 2.696 µs at tt, ss and ff, the same as with the linear pump, with single N moved by one lock window (Loop model, Pump charge during acquisition). The pump itself is unchanged.
+     - Bench ``model`` at every corner (row lock_time, with the curve of its own width run, printed as q_ratio_max_up and the other curve figures); bench ``pump`` at tt, ss and ff (the curve's figures and pump_width.csv, run by hand); ``tests/test_plant.py`` (linear, saturating and swapped curves, pulses past the widest width), ``tests/test_pump.py`` (the run's schedule, windows, settling check and curve figures on known charges), ``tests/test_figures.py`` (the curve in the block figures and their files).
