@@ -11,3 +11,5 @@ A stack needs more gate voltage for the same current, and the landed core alread
 ## Fix
 
 The final core uses slvt nmos with enough fins to stay near weak inversion (vbn 0.29 V), and drops the nmos resistors. The drain-side device of each stack was read by hand at the seed-free operating point of each variant. At ss and 125 °C Nn2's drain-side device of the final core still has only 74 mV, the least margin of the cell.
+
+This failure came up in the evaluation of records Pump under mismatch, attempts 8 and 9, on branch integ (head 6aaebc1). Those circuits, and any fix above, were not carried into the product (attempt 9, Not carried).

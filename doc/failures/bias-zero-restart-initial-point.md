@@ -11,3 +11,5 @@ The initial operating point with both bias nodes held does not converge. It is n
 ## Status
 
 Open. The restart deck belongs to bench bias, whose decks are being rewired for the presets, so the fix (uic, or another way to hold the zero state) is left to that change.
+
+This failure came up in the evaluation of records Pump under mismatch, attempts 8 and 9, on branch integ (head 6aaebc1). Those circuits, and any fix above, were not carried into the product (attempt 9, Not carried).

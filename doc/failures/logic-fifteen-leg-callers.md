@@ -20,3 +20,5 @@ The interface between the pump, the presets and the logic changed in one step, a
 ## Status
 
 The logic bench's cases are fixed and pass. The other callers are open, and bench model, pump_mismatch and jitter were not run with this logic. The unit test that checks `BOUNDARY_Q12` against the legs `Npl1s` to `Npl15s` of `build/cells/cp.spice` fails until the fifteen-leg pump is netlisted, because the current pump has the four binary legs `Npl0s` to `Npl3s`.
+
+This failure came up in the evaluation of records Pump under mismatch, attempts 8 and 9, on branch integ (head 6aaebc1). Those circuits, and any fix above, were not carried into the product (attempt 9, Not carried).

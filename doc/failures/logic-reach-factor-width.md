@@ -15,3 +15,5 @@ The factor is 12 bits, so the edge may lie up to 16 half-steps from the preset, 
 ## Status
 
 A first version widened the factor to 10 bits only. With a lower reference current the pump-made half-step shrinks, and a factor at the 10-bit limit (1023) then stands for an edge that may lie further out than four half-steps, which is why the width went to 12 bits.
+
+This failure came up in the evaluation of records Pump under mismatch, attempts 8 and 9, on branch integ (head 6aaebc1). Those circuits, and any fix above, were not carried into the product (attempt 9, Not carried).

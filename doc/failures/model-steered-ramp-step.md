@@ -11,3 +11,5 @@ The deck forced time points from 200 ps only, and a pump steered from the start 
 ## Fix
 
 Both runs of the deck force a corner every 20 ps over the first 1 ns (twice the ramp), and read v(xN.vlo) and v(xN.vhi). The rerun at half and a quarter of the step stays in place.
+
+This failure came up in the evaluation of records Pump under mismatch, attempts 8 and 9, on branch integ (head 6aaebc1). Those circuits, and any fix above, were not carried into the product (attempt 9, Not carried).

@@ -11,3 +11,5 @@ With the foot switch off the diode still conducts from vdd into vp as soon as vp
 ## Fix
 
 A head switch (Nprs, 16 fins, gate calb) sits between vdd and the diode, so outside cal the diode carries nothing. The same deck then gave dump 24 mV under vctrl at code 6 at ss, against 21 mV for the landed pump at code 8. Above about 90 µA the up source itself runs out of headroom there (dump 50 mV under vctrl at code 9), which only the seed-free pump at high codes asks for.
+
+This failure came up in the evaluation of records Pump under mismatch, attempts 8 and 9, on branch integ (head 6aaebc1). Those circuits, and any fix above, were not carried into the product (attempt 9, Not carried).

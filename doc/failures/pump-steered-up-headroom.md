@@ -11,3 +11,5 @@ In cal the up source carries about twice the copy's own down current, about 250 
 ## Status
 
 Open. A 48-fin slvt steering switch raised the seed-free ratio at code 8 at ff only from 1.80 to 1.96 (one pump with its bias cell and presets, a scratch deck outside the benches), so it was not taken.
+
+This failure came up in the evaluation of records Pump under mismatch, attempts 8 and 9, on branch integ (head 6aaebc1). Those circuits, and any fix above, were not carried into the product (attempt 9, Not carried).

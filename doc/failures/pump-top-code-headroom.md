@@ -11,3 +11,5 @@ Not found by simulation yet. In the cp netlist the 15 legs sum into one node (nd
 ## Status
 
 Open. The gain trim's boundaries assume that current follows the fins, so a mismatch copy that needs a code well above the reference gets much less current than its code implies. Bench pump prints the ratios at every corner.
+
+This failure came up in the evaluation of records Pump under mismatch, attempts 8 and 9, on branch integ (head 6aaebc1). Those circuits, and any fix above, were not carried into the product (attempt 9, Not carried).

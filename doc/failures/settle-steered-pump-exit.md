@@ -11,3 +11,5 @@ While a preset is selected, a replica holds the up source's gate at about 2.2 ti
 ## Fix
 
 The sequencer holds a release state of 16 reference cycles (64 ns) between the precharge and the acquisition, with the presets released and the detector still off. The filter holds V_mid over that time to within a fraction of a millivolt. The settling run now starts from the blocks as they are at the end of that state (steered at the reference code for 40 ns, then released at the lock code for 64 ns) and gives 4.4% at tt (bench settle at b9d4166).
+
+This failure came up in the evaluation of records Pump under mismatch, attempts 8 and 9, on branch integ (head 6aaebc1). Those circuits, and any fix above, were not carried into the product (attempt 9, Not carried).

@@ -11,3 +11,5 @@ Their current at the codes they run at (8 to 15) is 1.3 to 1.5 times what the fi
 ## Status
 
 Open. The clamps stop with a top boundary about 2% higher, and a code to spare above that copy takes one more step (1.3 times). A count at the code found, or the pump's mirrors in stronger inversion at the low end of the spread, would address the ratio.
+
+This failure came up in the evaluation of records Pump under mismatch, attempts 8 and 9, on branch integ (head 6aaebc1). Those circuits, and any fix above, were not carried into the product (attempt 9, Not carried).
