@@ -10,4 +10,4 @@ The constant-gm core sets I_b by the difference of two gate voltages across R1, 
 
 ## Status
 
-Open. Degenerating the reference diode with its copies and lowering R1 to 7 kΩ brings the sum to 30%, 13% and 55%. A 1-fin reference diode reached 5 to 10%, but there Nn2 leaves saturation and R1 no longer sets the current, so it was not taken. The trim compensates any I_b as long as the code stays within 1 to 15, so a fix needs a larger voltage across R1 than 0.665 V allows in this core, or a wider trim.
+Open in the product. Degenerating the reference diode with its copies and lowering R1 to 7 kΩ brought the linear sum to 30%, 13% and 55%. A core of stacks of 8 slvt nmos near weak inversion, a 2:1 pmos mirror of stacks of 4 on 12 kΩ and 6 kΩ, and an output that replicates Nn2 and R1 (record Pump under mismatch, attempt 8) gave a sigma of 9.6%, 5.0% and 11.9% and a lowest copy of 0.77, 0.85 and 0.73 of the seed-free current at tt, ss and ff over 60 copies with seed 1, against 34.2%, 21.5% and 42.5% and 0.11, 0.18 and 0.09 for the landed core (bias spread harness, schematic, cells of d6873fd and e39eab5). It was evaluated with the pump of attempt 9 on branch integ and not carried, because that pump's operating point misses model_agreement_settling at ff (attempt 9, Not carried).
