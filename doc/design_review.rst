@@ -204,6 +204,36 @@ Review of the fifth to seventh landings
      - Severity
      - Repair
      - Covered by
+   * - L13
+     - A clean clone of e39eab5 on a host without AVX-512 fails ``.ci/run``: tests/test_planned.py compared tests/cases/blocks_tt.json with ``clamon.planned`` exactly, and numpy's power gives another last digit there (ring_hz[5] 2248049851.598772 against 2248049851.5987725).
+     - Stops a landing on any host of that kind
+     - The committed file and its generator are compared within 1e-12 relative, and a test checks that this tolerance still catches a change of 1e-9. The README's cost table and the cost baseline are compared with their generator within 0.1%.
+     - ``tests/test_planned.py`` (``test_committed_file_matches_its_generator``, ``test_comparison_catches_a_changed_value``), ``tests/test_cost.py``. This machine also lacks AVX-512, and the exact comparison failed here before the change.
+   * - L14
+     - The wire-load study ran before the calibrated trim, the dump-node pump, the new detector, the zero at lock and the four-bit load table, and rows added since were never run at 0.30 fF.
+     - Makes the study untrue for the landed design
+     - Not built yet.
+     - Listed in ``signoff/pending`` as ``review-wire-study``.
+   * - L15
+     - The crossings predate the dump-node pump, and the pump's dump loop was never run with slow transistors and −20% passives or fast transistors and +20% passives.
+     - Crossings not closed for the landed blocks
+     - Not built yet.
+     - Listed in ``signoff/pending`` as ``review-crossings``.
+   * - L16
+     - The self-test and ZERO take zero-mode words and unchecked words, so a lost zero pulse leaves PHASE near 0 with no flag and an early self-test fails a good die.
+     - Wrong self-test and a silent monitor failure
+     - Not built yet.
+     - Listed in ``signoff/pending`` as ``review-zero-check``.
+   * - L17
+     - The reach check of the end bands uses factors fixed at tt, so the window edge it tests moves at ff with a low supply or +20% passives.
+     - Minor
+     - Not built yet.
+     - Listed in ``signoff/pending`` as ``review-reach-factors``.
+   * - L18
+     - Under 15 mV per device the gain trim of 2, 1 and 2 of 20 copies clamped at tt, ss and ff, and the others reached 3.45 to 16.98 MHz and 48.5°, because the presets' own mirrors made the span that the trim counts and the constant-gm core spread I_b by 30%, 13% and 55% sigma.
+     - Breaks bandwidth and phase margin under mismatch, and yield
+     - Evaluated on every bench of the IP and not carried. Attempt 8 redraws the bias core (9.6%, 5.0% and 11.9% sigma, lowest of 60 copies at 0.77, 0.85 and 0.73 of the seed-free current), and attempt 9 steers the pump's own sources into the presets through an ideal 500 Ω, sets the trim from the smaller half-span and makes the trim fifteen legs equal in ratio, placed with spare codes at both ends. Together they meet bandwidth_low_mismatch, bandwidth_high_mismatch and phase_margin_mismatch at tt, ss and ff with seed 1 and no clamp, and on seeds 2 and 3 except 13.03 MHz at ff on seed 2. Their operating point starts N = 20 slow at ff, where bench settle misses model_agreement_settling (33.6%), and the landed pump misses it the same way once it starts slow (30.5%), so the rows stay pending and the pump's up-pulse acquisition at ff comes first. No device is split into parallel instances; the core's stacks are longer channels, each device with its own 15 mV.
+     - Rows bandwidth_low_mismatch, bandwidth_high_mismatch and phase_margin_mismatch in ``signoff/pending`` with their best figures; ``pump-up-acquisition-ff`` and ``bias-core-mismatch`` in ``signoff/pending``; records Pump under mismatch, attempts 8 and 9 (branch integ, head 6aaebc1); ``python -m clamon.bias_spread`` by hand, ``tests/test_bias_spread.py``.
    * - L19
      - The same tree (e39eab5) took 90 CPU-minutes and 16 minutes of wall time on 8 cores on the review's host, with bench vco at 1.08 CPU-minutes at tt, and 172 to 219 CPU-minutes in the project's CI runs, with bench vco at 1.9 to 2.9 and the same figures to the last digit. An absolute CPU budget measures the host, and two attempts were spent on it.
      - Misdirects work
@@ -214,3 +244,8 @@ Review of the fifth to seventh landings
      - Threatens lock_time
      - The width run measures the charge of lone up and down pulses of 30 ps to 3 ns at the calibration's code for N = 20. Up pulses deliver up to 1.99, 1.36 and 2.72 times their linear charge at tt, ss and ff, and down pulses stay within 4% (failure note Up charge runs away in long up pulses). The model bench measures the curve at its own corner and the plant gives each detector pulse the curve's charge in place of I·t. lock_time then reads 2.928, 2.936 and 2.696 µs at tt, ss and ff, the same as with the linear pump, with single N moved by one lock window (Loop model, Pump charge during acquisition). The pump itself is unchanged.
      - Bench ``model`` at every corner (row lock_time, with the curve of its own width run, printed as q_ratio_max_up and the other curve figures); bench ``pump`` at tt, ss and ff (the curve's figures and pump_width.csv, run by hand); ``tests/test_plant.py`` (linear, saturating and swapped curves, pulses past the widest width), ``tests/test_pump.py`` (the run's schedule, windows, settling check and curve figures on known charges), ``tests/test_figures.py`` (the curve in the block figures and their files).
+   * - L21
+     - The DNL rows and the bandwidth rows under mismatch are judged on one fixed draw. A second draw of 20 seeds gave 0.800 LSB at ss and N = 13, and a second draw of pump, bias and presets copies gave 4.77 to 15.57 MHz and 52.8° at ss.
+     - The monitor's DNL and the loop's bandwidth are met on one draw, not over the population
+     - The model and pump_mismatch benches take ``--at mismatch_seed=N`` on branch integ, and ``make mismatch-draws`` ran seeds 2 and 3 at tt, ss and ff on the circuits of attempts 8 and 9: 6.09 to 13.03 MHz, at least 56.1°, no clamp, and 12.4 to 16.2 ps of static error (record Pump under mismatch, attempt 9). The landed pump was not run on further draws, and the DNL part is not built yet.
+     - Records Pump under mismatch, attempt 9; ``review-dnl-population`` in ``signoff/pending``.
