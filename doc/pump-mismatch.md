@@ -109,6 +109,8 @@ Attempt 5 makes the detector's reset overlap follow the pump's switches. Alone i
 
 Attempt 6 makes the preset span with the pump's own currents and sets the trim from the smaller half-span. It meets the bandwidth and margin rows at ss and misses them at tt and ff through copies with a very low bias current, and it was not carried into the product. Attempt 7 keeps attempt 6 and makes the trim's 15 codes equal in ratio (1.22 a step, 16 to 1). Every copy that trims lands within 6.99 to 12.09 MHz, but copies with 0.09 to 0.16 of the seed-free current still clamp at every corner, because with the seed-free trim in the middle of the range the top code leaves room for only 3.6 to 6.6 times the seed-free current, and it was not carried into the product. The records Pump under mismatch, attempts 5, 6 and 7 give their figures.
 
+Attempt 8 redraws the bias core, and attempt 9 makes the presets with the pump's own sources, steered through R_rep, sets the trim from the smaller half-span and makes the trim fifteen legs equal in ratio. Taken together onto every bench of the IP, they meet the three rows at tt, ss and ff with seed 1 and no clamped copy (7.11 to 9.74, 6.21 to 9.14 and 6.75 to 10.58 MHz, at least 57.4°), and on seeds 2 and 3 except 13.03 MHz at ff on seed 2. They were not carried into the product, because their operating point starts the settling run at ff slow, where bench settle misses model_agreement_settling, a shortfall of the pump in up-pulse acquisition that the landed pump shows too (records Pump under mismatch, attempts 8 and 9, and the failure note Up-pulse acquisition at ff).
+
 ## Results
 
 The landed circuit (the pump of attempt 4 and the detector of attempt 5) at the three corners, 20 copies with seed 1 on the schematic netlists, each figure from `signoff sim` of its bench on the merged tree of 754b9ac with the detector of 48326c3, run with other simulations on the machine, so the CPU times read high.
