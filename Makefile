@@ -150,6 +150,26 @@ build/dnl-sweep/%.txt: | netlists venv
 	@set -- $(subst ., ,$*); \
 	$(call sweep_run,interp_mismatch,$$1,$$(awk "BEGIN {print $$2 * 0.25}"),125)
 
+# Two further draws of the pump, bias and presets copies, seeds 2 and 3, through benches pump_mismatch and model
+# at tt, ss and ff, outside CI (12 runs, about 6 to 10 CPU-minutes each). Run six side by side with
+# make -j6 mismatch-draws. Each run keeps its printout, with the exit code of signoff sim on its last line, in
+# build/mismatch-draws/BENCH.CORNER.SEED.txt; a printout that exists is not rerun. A run that misses a row
+# fails the target at the end.
+DRAW_SEEDS := 2 3
+DRAW_RUNS := $(foreach bench,pump_mismatch model,$(foreach corner,tt ss ff,$(foreach seed,$(DRAW_SEEDS),build/mismatch-draws/$(bench).$(corner).$(seed).txt)))
+
+.PHONY: mismatch-draws
+mismatch-draws: $(DRAW_RUNS)
+	$(call sweep_verdict,mismatch draws)
+
+# Keep the printout and exit code of one bench at one corner and seed
+build/mismatch-draws/%.txt: | netlists venv
+	@echo "mismatch draw $*"
+	@mkdir -p $(dir $@)
+	@set -- $(subst ., ,$*); \
+	signoff sim signoff/clamon.toml $$1 --corner $$2 --at mismatch_seed=$$3 -j 1 --out $(basename $@) > $@.part 2>&1; \
+	echo "exit $$?" >> $@.part; mv $@.part $@
+
 # Tables of the two sweeps as CSV (make interp-sweep and dnl-sweep first)
 .PHONY: sweep-tables
 sweep-tables: venv

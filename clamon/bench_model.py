@@ -289,11 +289,12 @@ def mismatch_spread(corner, figures, rows):
     """Crossover and margin at every N over the pump and preset mismatch copies."""
     ngspice.progress(f"model {corner.name}: pump legs and presets, seed-free copy")
     free = loop_mismatch.measure(corner, 1, "legs_free")[0]
+    seed = mismatch.chosen_seed(MISMATCH_SEED)
     ngspice.progress(f"model {corner.name}: pump legs and presets, {MISMATCH_COPIES} copies with "
                      f"{mismatch.SIGMA_V * 1e3:.0f} mV on every device of {', '.join(MISMATCH_CELLS)}, "
-                     f"seed {MISMATCH_SEED}")
-    seeded, _ = mismatch.seeded(corner, MISMATCH_SEED, MISMATCH_CELLS)
-    copies = loop_mismatch.measure(seeded, MISMATCH_COPIES, "legs_copies", seed=MISMATCH_SEED)
+                     f"seed {seed}")
+    seeded, _ = mismatch.seeded(corner, seed, MISMATCH_CELLS)
+    copies = loop_mismatch.measure(seeded, MISMATCH_COPIES, "legs_copies", seed=seed)
     if not all(row["locked"] for row in rows):
         ngspice.progress("an N did not lock without mismatch, so the mismatch figures fail too")
         return dict(loop_mismatch.FAILED, clamped_copies=0.0)

@@ -137,14 +137,15 @@ def run(corner):
                      f"static error {free['error'] * 1e12:+.2f} ps, preset {free['preset'] * 1e6:.3f} uA")
 
     # Trim each copy by the logic's arithmetic on its own preset span, then run the copies at those codes
+    seed = mismatch.chosen_seed(SEED)
     ngspice.progress(f"pump_mismatch {corner.name}: {COPIES} copies with {mismatch.SIGMA_V * 1e3:.0f} mV "
-                     f"on every device of {', '.join(CELLS)}, seed {SEED}")
-    seeded, _ = mismatch.seeded(corner, SEED, CELLS)
-    found = start_spans(seeded, COPIES, calibration.code, "pump_spans", SEED)
+                     f"on every device of {', '.join(CELLS)}, seed {seed}")
+    seeded, _ = mismatch.seeded(corner, seed, CELLS)
+    found = start_spans(seeded, COPIES, calibration.code, "pump_spans", seed)
     codes = [trim_code(N, gain, span / free["span"], g_q12) for span in found]
     clamped = sum(code is None for code in codes)
     trims = [code if code is not None else (15 if span < free["span"] else 1) for code, span in zip(codes, found)]
-    rows = copies_run(seeded, trims, "pump_copies", seed=SEED)
+    rows = copies_run(seeded, trims, "pump_copies", seed=seed)
     for row, span in zip(rows, found):
         if abs(row["span"] - span) > SPAN_SETTLED * span:
             raise ngspice.SimulationError(f"copy {row['copy']}: preset span {span:.4f} V at the start, "

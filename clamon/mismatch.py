@@ -1,5 +1,6 @@
 """Threshold mismatch on cell devices"""
 import dataclasses
+import os
 import re
 
 SIGMA_V = 0.015
@@ -50,3 +51,18 @@ def seeded(corner, seed, cells, sigma=SIGMA_V, name="mismatch"):
     path = corner.folder / f"{name}_cells.spice"
     path.write_text(text)
     return dataclasses.replace(corner, netlist=path), counts
+
+
+def chosen_seed(default, environ=None):
+    """Mismatch seed of a bench: its fixed seed, or one given with --at mismatch_seed=N for a draw outside CI."""
+    environ = os.environ if environ is None else environ
+    text = environ.get("SIGNOFF_MISMATCH_SEED")
+    if text is None:
+        return default
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_MISMATCH_SEED is not a number: {text!r}") from None
+    if not value.is_integer() or value < 1:
+        raise ValueError(f"SIGNOFF_MISMATCH_SEED must be a whole number from 1 up, not {text!r}")
+    return int(value)

@@ -109,3 +109,13 @@ def test_each_instance_draws_its_own_offset_and_a_seed_repeats(tmp_path):
     assert first == again
     assert max(first) - min(first) > 0.01
     assert max(abs(a - b) for a, b in zip(first, other)) > 0.01
+
+
+def test_chosen_seed_takes_the_bench_seed_or_a_given_one():
+    print("mismatch: seed of the bench, or one given with --at mismatch_seed")
+    assert mismatch.chosen_seed(1, {}) == 1
+    assert mismatch.chosen_seed(1, {"SIGNOFF_MISMATCH_SEED": "7"}) == 7
+    assert mismatch.chosen_seed(3, {"SIGNOFF_MISMATCH_SEED": "2.0"}) == 2
+    for text in ("", "two", "2.5", "0", "-3"):
+        with pytest.raises(ValueError, match="SIGNOFF_MISMATCH_SEED"):
+            mismatch.chosen_seed(1, {"SIGNOFF_MISMATCH_SEED": text})
