@@ -159,7 +159,7 @@ Run the unit tests and the whole sign-off (this is what CI runs, through `.ci/ru
 make test
 ```
 
-`make bench BENCH=NAME CORNER=ss` runs any one bench at one corner, and its deck, log and waveforms stay in `build/signoff/clamon.sim.NAME/`. `make logic` runs the logic bench outside signoff, `make logic-synth` reads and synthesises the RTL with Yosys, and `make crossings` runs the corner crossings (about 80 CPU-minutes, outside CI). `make -j3 interp-sweep` runs bench interp at every N from 10 to 20 at the three corners, each at −40 and 125 °C (66 runs, 217 CPU-minutes before the bench was cut by about a third, outside CI), and `make -j3 dnl-sweep` runs bench interp_mismatch at ss at every N (11 runs, 80 CPU-minutes before the bench was cut by about a fifth). doc/monitor.md gives both sweeps and describes the monitor under mismatch and its bench, interp_mismatch. `make -j6 mismatch-draws` runs benches pump_mismatch and model with mismatch seeds 2 and 3 at tt, ss and ff (12 runs, outside CI), and doc/pump-mismatch.md records what they gave.
+`make bench BENCH=NAME CORNER=ss` runs any one bench at one corner, and its deck, log and waveforms stay in `build/signoff/clamon.sim.NAME/`. `make logic` runs the logic bench outside signoff, `make logic-synth` reads and synthesises the RTL with Yosys, and `make crossings` runs the corner crossings (about 80 CPU-minutes, outside CI). `make -j3 interp-sweep` runs bench interp at every N from 10 to 20 at the three corners, each at −40 and 125 °C (66 runs, 217 CPU-minutes before the bench was cut by about a third, outside CI), and `make -j3 dnl-sweep` runs bench interp_mismatch at ss at every N (11 runs, 80 CPU-minutes before the bench was cut by about a fifth). doc/monitor.md gives both sweeps and describes the monitor under mismatch and its bench, interp_mismatch. `make -j6 mismatch-draws` runs benches pump_mismatch and model with mismatch seeds 2 and 3 at tt, ss and ff (12 runs, outside CI). They were run on the circuits of attempts 8 and 9, whose record gives the figures, and not yet on the landed pump.
 
 doc/datasheet.md is the integrator's guide to the IP. `make diagram` draws its block diagram, and `make datasheet VALUES=build/signoff/clamon/spec/values.csv SOURCE="..."` rewrites its results tables from the values of a whole `signoff run`, with SOURCE naming that run.
 
