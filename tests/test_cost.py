@@ -11,6 +11,7 @@ from clamon.cost import CostError
 ROOT = Path(__file__).resolve().parents[1]
 CASE = Path(__file__).parent / "cases" / "cost"
 RECORDED = (CASE / "recorded_c42f5c5.csv", CASE / "recorded_d19d110.csv")
+CURRENT = CASE / "recorded_18d2233.csv"
 TOLERANCE = 1e-3
 
 
@@ -237,7 +238,7 @@ def test_readme_table_matches_its_generator():
     match = re.search(r"<!-- cost:table begin -->\n(.*?)\n<!-- cost:table end -->", text, re.S)
     assert match, "README has no cost table"
     written = match.group(1).strip()
-    made = cost.markdown(recorded(RECORDED[0]), recorded(RECORDED[1]))
+    made = cost.markdown(recorded(CURRENT), recorded(RECORDED[0]))
     assert shape(written) == shape(made)
     assert numbers(written) == pytest.approx(numbers(made), rel=TOLERANCE)
 
@@ -245,6 +246,6 @@ def test_readme_table_matches_its_generator():
 def test_committed_baseline_matches_its_generator():
     print("cost: signoff/cost_baseline.csv against its generator")
     source, ratios = cost.read_baseline(ROOT / "signoff" / "cost_baseline.csv")
-    result = recorded(RECORDED[0])
+    result = recorded(CURRENT)
     assert source == result.source
     assert ratios == pytest.approx(result.ratios(), rel=TOLERANCE)

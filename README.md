@@ -13,10 +13,10 @@ ref_in ─► refbuf ─┬─► PFD ─► CP (4-bit trim) ─► filter (R + 
 
 ## Results
 
-The loop locks on transistors at all three corners, and the calibration logic locks every N from 10 to 20 around the sampled model at each corner. Every figure below comes from the CI run of the whole `signoff run` on a clean clone of d19d110, on the schematic netlists (transistors, ideal R and C), and each row names its bench. The CI runs of c42f5c5 and 22d029e gave the same values to the last digit. The settling run has a behavioural ring and divider fitted at its corner, the transistor run has every block on transistors, monitor included, at N = 20, and the model bench runs the RTL sequencer in Icarus around a sampled plant of the blocks measured at its corner. The settling and the transistor run set their band and pump trim code as the calibration logic does at N = 20 (codes 4, 6 and 3 at tt, ss and ff), and the design note “Calibrated operating point” compares every row of both benches at those codes and at the earlier fixed code 8. Bench flow runs the logic through the stock OpenROAD flow and times its slow and fast corners. Corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, −40 °C, passives −20%).
+The loop locks on transistors at all three corners, and the calibration logic locks every N from 10 to 20 around the sampled model at each corner. Every figure below comes from the CI run of the whole `signoff run` on a clean clone of 18d2233, on the schematic netlists (transistors, ideal R and C), and each row names its bench. The tables read the same as those of the CI runs of d19d110, c42f5c5 and 22d029e to the printed digit, because the model bench's pump curve left every figure where it was. The settling run has a behavioural ring and divider fitted at its corner, the transistor run has every block on transistors, monitor included, at N = 20, and the model bench runs the RTL sequencer in Icarus around a sampled plant of the blocks measured at its corner. The settling and the transistor run set their band and pump trim code as the calibration logic does at N = 20 (codes 4, 6 and 3 at tt, ss and ff), and the design note “Calibrated operating point” compares every row of both benches at those codes and at the earlier fixed code 8. Bench flow runs the logic through the stock OpenROAD flow and times its slow and fast corners. Corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, −40 °C, passives −20%).
 
 <!-- datasheet:spec-rows begin -->
-Figures from the CI run of a clean clone of d19d110, whole signoff run on the schematic netlists.
+Figures from the CI run of a clean clone of 18d2233, whole signoff run on the schematic netlists.
 
 | Row | Measured | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ Figures from the CI run of a clean clone of d19d110, whole signoff run on the sc
 The project's own rows hold the drift of a chosen band, the fine step where the monitor's load setting changes and at the slow and cold crossing, and the pump, bias and presets under mismatch. A clamp is a mismatch copy whose gain trim needs a code outside 1 to 15, which the logic flags as a calibration failure.
 
 <!-- datasheet:own-rows begin -->
-Figures from the CI run of a clean clone of d19d110, whole signoff run on the schematic netlists.
+Figures from the CI run of a clean clone of 18d2233, whole signoff run on the schematic netlists.
 
 | Row | Measured | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -82,21 +82,28 @@ The rows that are not met, the parts still missing and the budgets of the plan t
 <!-- datasheet:pending begin -->
 | Item | Status |
 |---|---|
-| row `bandwidth_low_mismatch` | 4.11 MHz at ss over 20 mismatch copies of pump, bias and presets, and at tt and ff copies whose bias current falls to 0.1 to 0.2 of the seed-free one clamp their trim (11 and 17 N-and-copy pairs) while the others reach down to 3.45 and 4.01 MHz (bench model, schematic, pump of attempt 4); the ratio of the pump to the presets' mirrors sets the crossover after trim; tried: degeneration (attempts 1 to 3), feedback-matched pump (4), preset span made by the pump's own currents with the trim from the smaller half-span (6, which meets the rows at ss and clamps at tt and ff, not landed), codes equal in ratio on top of 6 (7, which still clamps copies with 0.09 to 0.16 of the seed-free current at every corner, not landed); records Pump under mismatch, attempts 1 to 7 |
-| row `bandwidth_high_mismatch` | 13.24 MHz at ss over 20 mismatch copies of pump, bias and presets, and at tt and ff copies clamp their trim while the others reach 14.68 and 16.98 MHz (bench model, schematic, pump of attempt 4); same causes and attempts as bandwidth_low_mismatch |
-| row `phase_margin_mismatch` | 56.6 deg at ss over 20 mismatch copies, and at tt and ff copies clamp their trim while the others reach down to 55.6 and 48.5 deg (bench model, schematic, pump of attempt 4); same causes and attempts as bandwidth_low_mismatch |
+| row `bandwidth_low_mismatch` | 4.11 MHz at ss over 20 mismatch copies of pump, bias and presets, and at tt and ff copies whose bias current falls to 0.1 to 0.2 of the seed-free one clamp their trim (11 and 17 N-and-copy pairs) while the others reach down to 3.45 and 4.01 MHz (bench model, schematic, pump of attempt 4); the ratio of the pump to the presets' mirrors sets the crossover after trim; tried: degeneration (attempts 1 to 3), feedback-matched pump (4), preset span made by the pump's own currents with the trim from the smaller half-span (6, which meets the rows at ss and clamps at tt and ff, not landed), codes equal in ratio on top of 6 (7, which still clamps copies with 0.09 to 0.16 of the seed-free current at every corner, not landed); attempts 8 (a bias core with less spread) and 9 (presets made by the pump's own steered currents, trim from the smaller half-span, fifteen legs equal in ratio placed with spare codes at both ends) meet the row at tt, ss and ff with seed 1 and on seeds 2 and 3 (but 13.03 MHz at ff on seed 2 for bandwidth_high_mismatch), and were not carried because their operating point misses model_agreement_settling at ff, see pump-up-acquisition-ff; records Pump under mismatch, attempts 1 to 9 |
+| row `bandwidth_high_mismatch` | 13.24 MHz at ss over 20 mismatch copies of pump, bias and presets, and at tt and ff copies clamp their trim while the others reach 14.68 and 16.98 MHz (bench model, schematic, pump of attempt 4); same causes and attempts as bandwidth_low_mismatch, attempts 8 and 9 included |
+| row `phase_margin_mismatch` | 56.6 deg at ss over 20 mismatch copies, and at tt and ff copies clamp their trim while the others reach down to 55.6 and 48.5 deg (bench model, schematic, pump of attempt 4); same causes and attempts as bandwidth_low_mismatch, attempts 8 and 9 included |
 | `block-rows` | the divider, pump and bias benches print figures but have no rows of the project's own yet, so signoff run does not run them; the pump under mismatch has rows through bench pump_mismatch and the model bench |
 | `pump-reset-ff` | detector reset overlap 21.8 ps at ff against the planned 30 ps, with the transfer still linear (10-to-30 ps charge ratio 0.335, bench pump, schematic); 29.4 ps at tt and 40.6 ps at ss, within the planned 45 ps; the crossings were not rerun with this detector |
-| `bias-core-mismatch` | the constant-gm core moves I_b by 30% sigma at tt, 13% at ss and 55% at ff under 15 mV per device (one device at a time, linear sum), so copies with a low I_b need trim codes above 15 or in the pump's compressed range (doc/failures/bias-core-mismatch.md) |
+| `bias-core-mismatch` | the constant-gm core moves I_b by 30% sigma at tt, 13% at ss and 55% at ff under 15 mV per device (one device at a time, linear sum), so copies with a low I_b need trim codes above 15 or in the pump's compressed range (doc/failures/bias-core-mismatch.md); the core of attempt 8 gives 9.6%, 5.0% and 11.9% sigma and a lowest copy of 0.77, 0.85 and 0.73 of the seed-free current over 60 copies (bias spread harness, schematic) and was not carried with attempt 9 |
 | `ring-gain-spread` | ring gain spread over the window 16.7% at tt, 24.8% at ss and 25.6% at ff against the planned 15% (bench vco, schematic, CI run of 10e8c79); the model takes the local slope at each lock voltage, so the bandwidth rows hold |
 | `ring-power` | ring power 0.71 mW at 5 GHz at tt against the planned 3 mW (bench vco, schematic, CI run of 10e8c79, ring scaled by 1.75); the jitter estimate meets 4 ps and the 3 ps stretch at every corner with it (2.40, 2.83 and 2.71 ps at tt, ss and ff, bench jitter, schematic, estimate) |
 | `monitor-edge` | arbiter-input edge 1.68 to 2.31 phase spacings over the points of make interp-sweep (tt, ss and ff at -40 and 125 C) that the four-bit load table moved and the rows' points, and 1.70 to 2.30 over the 33 points it kept (bench interp, schematic), against the planned 1.2 to 1.5; the capacitive interpolator needs about 1.6 or more for its fine steps (0.855 to 1.186 over those runs), and above about 2.6 at ss the half-period zero pulse shifts or is lost (doc/failures/monitor-zero-runt.md) |
 | `jitter-budget` | ring and V-to-I share of the jitter 2.31 ps at tt (2.76 at ss, 2.63 at ff) against the planned 1 ps, total 2.40 ps at tt against the planned 2 ps; pump, filter and bias 0.66 ps at tt against 1.5 ps (bench jitter, schematic, CI run of 10e8c79, estimate from simulated ISF and device noise); the row's 4 ps and its 3 ps stretch are met by the bench's figure, and see jitter-isf-sampling |
 | `jitter-isf-sampling` | the kick run of bench jitter times its kicks by the nominal 200 ps while the ring runs 0.18% fast at tt and 0.22% at ss, so the kicks on one node fall 0.008 to 0.105 cycle apart in place of 0.05 and the ISF's ring gain reads 4.26 against 5.31 GHz/V measured at tt; with kicks 1.017 cycles apart the gains agree (5.31 against 5.31 at tt, 4.01 against 3.93 at ss) and the estimate is 2.89 / 3.03 / 2.79 ps at tt / ss / ff (kick run alone at each corner's lock point, schematic, estimate), which meets the 4 ps row and misses the 3 ps stretch at ss; the bench still runs the old schedule |
-| `flow-cpu` | bench flow took 16.8, 18.3 and 20.9 CPU-minutes in the CI runs of 22d029e, c42f5c5 and d19d110 (23.7 and 19.8 in the CI runs of 69998c0 and 598a0b2) against the planned 10 and the 20 allowed a bench (bench flow, routed layout); it reads Liberty copies without the unused cells, which took 17.0 against 19.6 CPU-minutes in runs made side by side (doc/flow.md); the detailed router takes most of the time; the planted SDC fault stops after the clock tree in 2.5 CPU-minutes |
+| `pump-up-acquisition-ff` | an acquisition with up pulses at ff misses model_agreement_settling: 30.5% against 20% with the landed pump when V_mid is raised by 14.5 mV so that N = 20 starts 1.8% slow (bench settle on a copy of e39eab5, schematic), and 33.6% with the pump of attempt 9 at its own operating point; the run follows the model with 0.8 to 0.9 of the pump current; the landed design meets the row only because N = 20 starts fast at every corner (doc/failures/pump-up-acquisition-ff.md) |
+| `flow-cpu` | bench flow took 5.95, 9.63 and 7.21 times bench vco at tt in the CI runs of 18d2233, c42f5c5 and d19d110 (18.3 and 20.9 CPU-minutes, vco at tt 1.9 and 2.9) against the 8 allowed a bench at one corner and the planned 4, which are the plan's 20 and 10 CPU-minutes over 2.5 CPU-minutes for vco at tt, between the 1.9 and 2.9 of those runs, because the plan gives no time for vco; in the CI run of 22d029e, which recorded vco only over its three corners, the flow took 2.02 times that sum against 2.38 and 1.97 in the other two (bench flow, routed layout); it reads Liberty copies without the unused cells, which took 17.0 against 19.6 CPU-minutes in runs made side by side (doc/flow.md); the detailed router takes most of the time; the planted SDC fault stops after the clock tree at 1.32 and 0.97 times vco at tt |
 | `review-lock-drift` | the lock detector holds the phase taken at lock, so a die calibrated cold at ss that warms to 125 C moves the reading by 4 to 5 codes and can lose lock and recalibrate; the held phase does not follow drift yet and no row holds the reading's move |
 | `review-output-gate` | clk_out runs through every calibration, up to 93% above the asked frequency at N = 10 at ff; no output gate holds it until lock yet |
-| `signoff-cpu` | the whole signoff run took 171.9 CPU-minutes in the CI run of 22d029e (spec 164.8, faults 7.1), 197.0 in that of c42f5c5 and 218.6 in that of d19d110, with the same benches and figures, against the 200 allowed; the unchanged bench vco took 8.3, 7.7 and 10.6, so the machine's speed alone spans the budget and it is not held with margin; two attempts are recorded (Sign-off CPU budget, attempts 1 and 2): a smaller logic for the flow, then one thread a ngspice run and fewer time points in every bench, which took the run from 302.7 in the CI run of 69998c0; the fast corner costs most, because the ring's devices collapse the time step there at the coarser steps |
+| `review-wire-study` | the wire-load study ran before the calibrated trim, the dump-node pump, the detector of attempt 5, the zero at lock and the four-bit load table, and rows dnl_between, fine_step_cold_typical_low and _high were never run at 0.30 fF; not rerun yet |
+| `review-crossings` | the crossings predate the dump-node pump, whose dump loop was never run with slow transistors and -20% passives or fast transistors and +20% passives; not rerun yet |
+| `review-zero-check` | ZERO is stored from any word and the self-test captures a zero-mode word as its reference, so a lost zero pulse leaves PHASE near 0 with no flag and an early self-test fails a good die; not built yet |
+| `review-reach-factors` | the reach check of the end bands uses factors fixed at tt, so the window edge it tests moves at ff with a low supply or +20% passives; not shown at the crossings yet |
+| `review-dnl-population` | the DNL rows are judged on seeds 1 to 20 with 0.03 to 0.08 LSB of margin, and a second draw of 20 seeds reached 0.800 LSB at N = 13; the 60-seed distribution and the margin by design are not built yet |
+| `review-trim-headroom` | bench pump does not show the top trim code's headroom at ss at the top of the window, because the trim of attempt 9, for which it was built, was not carried |
+| `signoff-cpu` | the whole signoff run took 71.8 times bench vco at tt in the CI run of 18d2233 (spec 66.8, faults 5.01, vco at tt 1.263 CPU-minutes), 103.7 in the CI run of c42f5c5 (spec 98.1, faults 5.58) and 75.4 in that of d19d110 (spec 71.2, faults 4.21), with the same benches and figures, against the 80 allowed, which is the plan's 200 CPU-minutes over 2.5 CPU-minutes for vco at tt, between the 1.9 and 2.9 of those runs; bench loop at ff took 8.63 in the run of c42f5c5 against the 8 allowed a bench at one corner; the CI run of 22d029e recorded vco only over its three corners, and its whole run took 20.7 times that sum against 25.6 and 20.6 in the other two; the ratio moves by 37% between the hosts of c42f5c5 and d19d110, so the budget is not held with margin; two attempts are recorded (Sign-off CPU budget, attempts 1 and 2): a smaller logic for the flow, then one thread a ngspice run and fewer time points in every bench, which took the whole run from 25.4 to 20.6 times the sum of vco's three corners (CI runs of 69998c0 and d19d110); the fast corner costs most, because the ring's devices collapse the time step there at the coarser steps |
 <!-- datasheet:pending end -->
 
 `make datasheet` writes the three tables above, here and in doc/datasheet.md, from the values of a whole `signoff run`. Every row of the specification is met at every corner it names. Under mismatch (15 mV sigma on every device, fixed seeds), the monitor meets the DNL row (doc/monitor.md), and the pump's static error meets its own row, because the pump matches its up current to its down current on the output devices and the detector's reset overlap follows the pump. The loop's bandwidth and margin under pump, bias and presets mismatch still miss the project's own rows, which stay pending after the attempts recorded in doc/attempts/ (doc/pump-mismatch.md). Attempts 8 and 9, a bias core with less spread and presets made by the pump's own steered currents with an equal-ratio trim, meet them at every corner, and were not carried because their operating point exposes a shortfall of the pump in up-pulse acquisition at ff (doc/failures/pump-up-acquisition-ff.md). Benches settle and loop run the band and trim code that the calibration logic's own arithmetic gives at their corner (doc/trim-point.md). The jitter is an estimate from the ring's simulated impulse sensitivity and device noise through the sampled model (doc/jitter.md), because ngspice has no periodic noise analysis and its devices are silent in transient. The ring stage and band elements were scaled by 1.75 so that the top band holds 5 GHz at ss with the ring's wire load doubled, and `make wire-study` reruns the benches at 0.30 fF (doc/wire_load_study.md). That study was made before the calibrated trim and the dump-node pump, so `signoff/pending` lists its rerun as review-wire-study. Outside CI, `make crossings` runs each block's shortest bench at the crossings of process, temperature, supply and passives (doc/crossings.md), and `make interp-sweep` and `make dnl-sweep` run the monitor at every N and both temperature ends. The plots below come from the CI run of d19d110, drawn by `clamon.plots` from its run folders (`make plots` draws them from your own `make bench` runs).
@@ -108,37 +115,37 @@ The rows that are not met, the parts still missing and the budgets of the plan t
 
 ### Bench times
 
-Every bench prints the CPU-minutes of the simulators and tools that it starts (`sim_cpu_min`, which for bench flow is the flow's own CPU time). The same tree has cost up to 2.4 times as many CPU-minutes on one host as on another, so the cost of a bench at one corner, of a fault and of the whole run is given as a ratio to bench vco at tt in the same run. The table gives these ratios for the CI run of a clean clone of c42f5c5 on 8 cores, with the CI run of d19d110 (the same benches and decks) in brackets. No run folder of either run is kept, so the ratios are computed from the CPU-minutes recorded for them, which have one decimal. Because both the bench's figure and that of vco are rounded, a ratio is good to about 5% for a bench of 2 CPU-minutes and 15% for bench logic. Bench vco took 1.9 CPU-minutes at tt in the run of c42f5c5 and 2.9 in that of d19d110, which gives the minutes back. The last column sums every corner and point of the bench.
+Every bench prints the CPU-minutes of the simulators and tools that it starts (`sim_cpu_min`, which for bench flow is the flow's own CPU time). The same tree has cost up to 2.4 times as many CPU-minutes on one host as on another, so the cost of a bench at one corner, of a fault and of the whole run is given as a ratio to bench vco at tt in the same run. The table gives these ratios for the CI run of a clean clone of 18d2233 on 8 cores, with the CI run of c42f5c5 in brackets. The ratios of 18d2233 come from the cost table that its CI log printed (four digits), and those of c42f5c5 from CPU-minutes recorded with one decimal, good to about 5% for a bench of 2 CPU-minutes. Bench vco took 1.263 CPU-minutes at tt in the run of 18d2233 and 1.9 in that of c42f5c5, which gives the minutes back. The last column sums every corner and point of the bench.
 
 <!-- cost:table begin -->
 | Bench | tt | ss | ff | All its points |
 |---|---|---|---|---|
-| vco | 1.00 (1.00) | 1.26 (1.10) | 1.79 (1.55) | 4.05 (3.66) |
-| interp (2.5 / 4.0 / 5.0 GHz) | 1.11 / 0.89 / 1.00 | 1.00 / 0.79 / 0.84 | 2.00 / 1.42 / 1.21 | 12.4 (9.62) |
-| interp at −40 °C | 0.74 (3.5 GHz) | 0.79 / 0.63 (2.5 / 5.0 GHz) |  |  |
-| interp_mismatch (2.5 / 3.25 / 4.0 / 5.0 GHz) |  | 3.53 / 2.63 / 2.58 / 3.58 |  | 12.3 (10.1) |
-| settle | 3.00 (1.52) | 3.58 (1.97) | 2.84 (1.55) | 9.42 (5.03) |
-| loop | 6.53 (4.28) | 6.26 (4.03) | 8.63 (6.14) | 21.4 (14.4) |
-| model | 2.84 (2.21) | 3.11 (2.34) | 4.16 (2.86) | 10.1 (7.41) |
-| jitter | 2.47 (2.00) | 2.05 (1.83) | 3.79 (2.07) | 8.32 (5.90) |
-| pump_mismatch | 2.21 (1.66) | 2.21 (1.62) | 2.37 (1.83) | 6.79 (5.10) |
-| drift | 1.26 (0.93) | 0.89 (0.69) | 1.26 (0.97) | 3.42 (2.59) |
-| logic | 0.21 (0.14) |  |  | 0.21 (0.14) |
-| flow | 9.63 (7.21) |  |  | 9.63 (7.21) |
-| fault band_search_direction (bench logic) | 0.32 (0.24) |  |  |  |
-| fault interp_weights (bench interp, 3.5 GHz, −40 °C) | 0.89 (0.76) |  |  |  |
-| fault pump_mirror_fins (bench model) | 3.05 (2.21) |  |  |  |
-| fault sdc_period_ns (bench flow) | 1.32 (0.97) |  |  |  |
-| Whole run, spec part |  |  |  | 98.1 (71.2) |
-| Whole run, faults part |  |  |  | 5.58 (4.21) |
-| Whole run |  |  |  | 103.7 (75.4) |
+| vco | 1.00 (1.00) | 1.02 (1.26) | 1.45 (1.79) | 3.47 (4.05) |
+| interp (2.5 / 4.0 / 5.0 GHz) | 0.65 (1.11) / 0.50 (0.89) / 0.53 (1.00) | 0.57 (1.00) / 0.47 (0.79) / 0.49 (0.84) | 1.20 (2.00) / 0.92 (1.42) / 0.82 (1.21) | 7.88 (12.4) |
+| interp at −40 °C | 0.55 (0.74) (3.5 GHz) | 0.64 (0.79) / 0.53 (0.63) (2.5 / 5.0 GHz) |  |  |
+| interp_mismatch (2.5 / 3.25 / 4.0 / 5.0 GHz) |  | 2.13 (3.53) / 2.09 (2.63) / 2.07 (2.58) / 2.09 (3.58) |  | 8.38 (12.3) |
+| settle | 1.59 (3.00) | 1.95 (3.58) | 1.56 (2.84) | 5.10 (9.42) |
+| loop | 3.97 (6.53) | 3.49 (6.26) | 5.26 (8.63) | 12.7 (21.4) |
+| model | 3.44 (2.84) | 3.48 (3.11) | 4.03 (4.16) | 10.9 (10.1) |
+| jitter | 1.90 (2.47) | 1.68 (2.05) | 2.08 (3.79) | 5.66 (8.32) |
+| pump_mismatch | 1.46 (2.21) | 1.40 (2.21) | 1.66 (2.37) | 4.52 (6.79) |
+| drift | 0.73 (1.26) | 0.53 (0.89) | 0.73 (1.26) | 1.99 (3.42) |
+| logic | 0.14 (0.21) |  |  | 0.14 (0.21) |
+| flow | 5.95 (9.63) |  |  | 5.95 (9.63) |
+| fault band_search_direction (bench logic) | 0.17 (0.32) |  |  |  |
+| fault interp_weights (bench interp, 3.5 GHz, −40 °C) | 0.52 (0.89) |  |  |  |
+| fault pump_mirror_fins (bench model) | 3.46 (3.05) |  |  |  |
+| fault sdc_period_ns (bench flow) | 0.86 (1.32) |  |  |  |
+| Whole run, spec part |  |  |  | 66.8 (98.1) |
+| Whole run, faults part |  |  |  | 5.01 (5.58) |
+| Whole run |  |  |  | 71.8 (103.7) |
 <!-- cost:table end -->
 
-The table is written by `python -m clamon.cost tests/cases/cost/recorded_c42f5c5.csv --markdown --beside tests/cases/cost/recorded_d19d110.csv` from the recorded CPU-minutes, and tests/test_cost.py compares it with its generator within 0.1%. The run of c42f5c5 took 37 minutes of wall time (spec 1838 s, faults 361 s). The design review's run of e39eab5 on its own host took 83 times bench vco at tt (90 CPU-minutes, with bench vco at 1.08). The CI run of 22d029e recorded bench vco only as the sum of its three corners (8.3 CPU-minutes), so no ratio to vco at tt can be formed for it. Its whole run took 20.7 times that sum, against 25.6 and 20.6 in the runs of c42f5c5 and d19d110 and 25.4 in the CI run of 69998c0, which came before every ngspice run was given one thread and each bench fewer time points ("Sign-off CPU budget, attempt 2" has each bench before and after). The ratio of the whole run still moves by 37% between the hosts of c42f5c5 and d19d110, and that of a single bench by up to a factor of 2 (bench settle at tt took 3.00 and 1.52 times vco), so the benches do not slow down alike from one host to another.
+The table is written by `python -m clamon.cost tests/cases/cost/recorded_18d2233.csv --markdown --beside tests/cases/cost/recorded_c42f5c5.csv` from the recorded CPU-minutes, and tests/test_cost.py compares it with its generator within 0.1%. The run of 18d2233 took 17.4 minutes of wall time for the sign-off (spec 777 s, faults 268 s) and the run of c42f5c5 37 minutes (spec 1838 s, faults 361 s). Against the run of c42f5c5, bench model rose from 2.84 to 3.44 times vco at tt and from 3.10 to 3.48 at ss, and the pump fault, which reruns it at tt, from 3.05 to 3.46, because bench model now measures the pump's charge against pulse width at its own corner for the acquisition of the lock-time run (Loop model, Pump charge during acquisition). Every other ratio fell or held. The run of d19d110 took 75.4 times vco at tt for the whole run. The design review's run of e39eab5 on its own host took 83 times bench vco at tt (90 CPU-minutes, with bench vco at 1.08). The CI run of 22d029e recorded bench vco only as the sum of its three corners (8.3 CPU-minutes), so no ratio to vco at tt can be formed for it. Its whole run took 20.7 times that sum, against 25.6 and 20.6 in the runs of c42f5c5 and d19d110 and 25.4 in the CI run of 69998c0, which came before every ngspice run was given one thread and each bench fewer time points ("Sign-off CPU budget, attempt 2" has each bench before and after). The ratio of the whole run still moves by 37% between the hosts of c42f5c5 and d19d110, and that of a single bench by up to a factor of 2 (bench settle at tt took 3.00 and 1.52 times vco), so the benches do not slow down alike from one host to another.
 
-The plan's budget is 20 CPU-minutes for a bench at one corner and 200 for the whole run, and it gives no time for bench vco. Taking vco at tt as 2.5 CPU-minutes, between the 1.9 and 2.9 of the runs above, the budget is 8 and 80 times vco at tt. The run of c42f5c5 misses both (bench flow at 9.63, bench loop at ff at 8.63 and the whole run at 103.7), and the run of d19d110 meets both, so `signoff/pending` keeps them open as `signoff-cpu` and `flow-cpu`. The fast corner costs most, because the ring's devices collapse the time step there at the coarser steps, so the ring sweeps, bench loop and two interp points run at a finer step at ff. The interp and pump faults rerun the cold typical row and the typical-corner copy of bandwidth_high, and the SDC fault stops the flow after the clock tree. The divider, pump and bias benches have no rows and are run by hand with `make bench`.
+The plan's budget is 20 CPU-minutes for a bench at one corner and 200 for the whole run, and it gives no time for bench vco. Taking vco at tt as 2.5 CPU-minutes, between the 1.9 and 2.9 of the runs above, the budget is 8 and 80 times vco at tt. The run of 18d2233 meets both (bench flow at 5.95, bench loop at ff at 5.26 and the whole run at 71.8), as did that of d19d110 (75.4), and the run of c42f5c5 misses both (bench flow at 9.63, bench loop at ff at 8.63 and the whole run at 103.7), so `signoff/pending` keeps them open as `signoff-cpu` and `flow-cpu`. The fast corner costs most, because the ring's devices collapse the time step there at the coarser steps, so the ring sweeps, bench loop and two interp points run at a finer step at ff. The interp and pump faults rerun the cold typical row and the typical-corner copy of bandwidth_high, and the SDC fault stops the flow after the clock tree. The divider, pump and bias benches have no rows and are run by hand with `make bench`.
 
-`make cost` prints the ratio of every bench at every corner and point, of each fault and of the whole run (spec part, faults part and total) from the folder of the last whole `signoff run`, build/signoff/clamon. It fails, and prints no ratio, where the folder is missing, bench vco has no run at tt, a run has no `sim_cpu_min` or a file is garbled. In CI only `make test` gates: its unit tests (tests/test_cost.py among them) and the verdict of `signoff run` give the exit status of `.ci/run`. After it, `.ci/run` prints the ratio table and every ratio that rose by more than a tenth over `signoff/cost_baseline.csv` (`python -m clamon.cost build/signoff/clamon --compare signoff/cost_baseline.csv`). That step only prints. If it can't run, CI prints a line that starts `ci: FAILED to print the sign-off cost`, and the exit status is still that of `make test`. A change that raises a ratio by more than a tenth must state its reason. The baseline was written from the recorded CPU-minutes of the run of c42f5c5, and its first line names that run. You can renew it from a whole run with `python -m clamon.cost build/signoff/clamon --write-baseline signoff/cost_baseline.csv --source "the CI run of COMMIT"`.
+`make cost` prints the ratio of every bench at every corner and point, of each fault and of the whole run (spec part, faults part and total) from the folder of the last whole `signoff run`, build/signoff/clamon. It fails, and prints no ratio, where the folder is missing, bench vco has no run at tt, a run has no `sim_cpu_min` or a file is garbled. In CI only `make test` gates: its unit tests (tests/test_cost.py among them) and the verdict of `signoff run` give the exit status of `.ci/run`. After it, `.ci/run` prints the ratio table and every ratio that rose by more than a tenth over `signoff/cost_baseline.csv` (`python -m clamon.cost build/signoff/clamon --compare signoff/cost_baseline.csv`). That step only prints. If it can't run, CI prints a line that starts `ci: FAILED to print the sign-off cost`, and the exit status is still that of `make test`. A change that raises a ratio by more than a tenth must state its reason. The baseline was written from the cost table of the CI run of 18d2233, and its first line names that run. You can renew it from a whole run with `python -m clamon.cost build/signoff/clamon --write-baseline signoff/cost_baseline.csv --source "the CI run of COMMIT"`.
 
 ## Sign-off
 

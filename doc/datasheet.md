@@ -244,7 +244,7 @@ A cell with two figures gives them in the order the Row column names. An empty c
 ### Rows of the specification
 
 <!-- datasheet:spec-rows begin -->
-Figures from the CI run of a clean clone of d19d110, whole signoff run on the schematic netlists.
+Figures from the CI run of a clean clone of 18d2233, whole signoff run on the schematic netlists.
 
 | Row | Measured | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -288,7 +288,7 @@ Figures from the CI run of a clean clone of d19d110, whole signoff run on the sc
 These rows add the drift of a band chosen at one temperature and supply extreme and held at the other, the fine steps where the monitor's load setting changes and at the slow and cold crossing, and the detector, pump, bias and presets under mismatch. A mismatch copy whose gain trim would need a code outside 1 to 15 is a clamp, which the logic reports as a calibration failure, and the model bench prints it as 0 MHz, 1000 MHz and 0°.
 
 <!-- datasheet:own-rows begin -->
-Figures from the CI run of a clean clone of d19d110, whole signoff run on the schematic netlists.
+Figures from the CI run of a clean clone of 18d2233, whole signoff run on the schematic netlists.
 
 | Row | Measured | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -362,19 +362,26 @@ The plan's budgets that the blocks miss are listed too. None of them is a row: t
 <!-- datasheet:pending begin -->
 | Item | Status |
 |---|---|
-| row `bandwidth_low_mismatch` | 4.11 MHz at ss over 20 mismatch copies of pump, bias and presets, and at tt and ff copies whose bias current falls to 0.1 to 0.2 of the seed-free one clamp their trim (11 and 17 N-and-copy pairs) while the others reach down to 3.45 and 4.01 MHz (bench model, schematic, pump of attempt 4); the ratio of the pump to the presets' mirrors sets the crossover after trim; tried: degeneration (attempts 1 to 3), feedback-matched pump (4), preset span made by the pump's own currents with the trim from the smaller half-span (6, which meets the rows at ss and clamps at tt and ff, not landed), codes equal in ratio on top of 6 (7, which still clamps copies with 0.09 to 0.16 of the seed-free current at every corner, not landed); records Pump under mismatch, attempts 1 to 7 |
-| row `bandwidth_high_mismatch` | 13.24 MHz at ss over 20 mismatch copies of pump, bias and presets, and at tt and ff copies clamp their trim while the others reach 14.68 and 16.98 MHz (bench model, schematic, pump of attempt 4); same causes and attempts as bandwidth_low_mismatch |
-| row `phase_margin_mismatch` | 56.6 deg at ss over 20 mismatch copies, and at tt and ff copies clamp their trim while the others reach down to 55.6 and 48.5 deg (bench model, schematic, pump of attempt 4); same causes and attempts as bandwidth_low_mismatch |
+| row `bandwidth_low_mismatch` | 4.11 MHz at ss over 20 mismatch copies of pump, bias and presets, and at tt and ff copies whose bias current falls to 0.1 to 0.2 of the seed-free one clamp their trim (11 and 17 N-and-copy pairs) while the others reach down to 3.45 and 4.01 MHz (bench model, schematic, pump of attempt 4); the ratio of the pump to the presets' mirrors sets the crossover after trim; tried: degeneration (attempts 1 to 3), feedback-matched pump (4), preset span made by the pump's own currents with the trim from the smaller half-span (6, which meets the rows at ss and clamps at tt and ff, not landed), codes equal in ratio on top of 6 (7, which still clamps copies with 0.09 to 0.16 of the seed-free current at every corner, not landed); attempts 8 (a bias core with less spread) and 9 (presets made by the pump's own steered currents, trim from the smaller half-span, fifteen legs equal in ratio placed with spare codes at both ends) meet the row at tt, ss and ff with seed 1 and on seeds 2 and 3 (but 13.03 MHz at ff on seed 2 for bandwidth_high_mismatch), and were not carried because their operating point misses model_agreement_settling at ff, see pump-up-acquisition-ff; records Pump under mismatch, attempts 1 to 9 |
+| row `bandwidth_high_mismatch` | 13.24 MHz at ss over 20 mismatch copies of pump, bias and presets, and at tt and ff copies clamp their trim while the others reach 14.68 and 16.98 MHz (bench model, schematic, pump of attempt 4); same causes and attempts as bandwidth_low_mismatch, attempts 8 and 9 included |
+| row `phase_margin_mismatch` | 56.6 deg at ss over 20 mismatch copies, and at tt and ff copies clamp their trim while the others reach down to 55.6 and 48.5 deg (bench model, schematic, pump of attempt 4); same causes and attempts as bandwidth_low_mismatch, attempts 8 and 9 included |
 | `block-rows` | the divider, pump and bias benches print figures but have no rows of the project's own yet, so signoff run does not run them; the pump under mismatch has rows through bench pump_mismatch and the model bench |
 | `pump-reset-ff` | detector reset overlap 21.8 ps at ff against the planned 30 ps, with the transfer still linear (10-to-30 ps charge ratio 0.335, bench pump, schematic); 29.4 ps at tt and 40.6 ps at ss, within the planned 45 ps; the crossings were not rerun with this detector |
-| `bias-core-mismatch` | the constant-gm core moves I_b by 30% sigma at tt, 13% at ss and 55% at ff under 15 mV per device (one device at a time, linear sum), so copies with a low I_b need trim codes above 15 or in the pump's compressed range (doc/failures/bias-core-mismatch.md) |
+| `bias-core-mismatch` | the constant-gm core moves I_b by 30% sigma at tt, 13% at ss and 55% at ff under 15 mV per device (one device at a time, linear sum), so copies with a low I_b need trim codes above 15 or in the pump's compressed range (doc/failures/bias-core-mismatch.md); the core of attempt 8 gives 9.6%, 5.0% and 11.9% sigma and a lowest copy of 0.77, 0.85 and 0.73 of the seed-free current over 60 copies (bias spread harness, schematic) and was not carried with attempt 9 |
 | `ring-gain-spread` | ring gain spread over the window 16.7% at tt, 24.8% at ss and 25.6% at ff against the planned 15% (bench vco, schematic, CI run of 10e8c79); the model takes the local slope at each lock voltage, so the bandwidth rows hold |
 | `ring-power` | ring power 0.71 mW at 5 GHz at tt against the planned 3 mW (bench vco, schematic, CI run of 10e8c79, ring scaled by 1.75); the jitter estimate meets 4 ps and the 3 ps stretch at every corner with it (2.40, 2.83 and 2.71 ps at tt, ss and ff, bench jitter, schematic, estimate) |
 | `monitor-edge` | arbiter-input edge 1.68 to 2.31 phase spacings over the points of make interp-sweep (tt, ss and ff at -40 and 125 C) that the four-bit load table moved and the rows' points, and 1.70 to 2.30 over the 33 points it kept (bench interp, schematic), against the planned 1.2 to 1.5; the capacitive interpolator needs about 1.6 or more for its fine steps (0.855 to 1.186 over those runs), and above about 2.6 at ss the half-period zero pulse shifts or is lost (doc/failures/monitor-zero-runt.md) |
 | `jitter-budget` | ring and V-to-I share of the jitter 2.31 ps at tt (2.76 at ss, 2.63 at ff) against the planned 1 ps, total 2.40 ps at tt against the planned 2 ps; pump, filter and bias 0.66 ps at tt against 1.5 ps (bench jitter, schematic, CI run of 10e8c79, estimate from simulated ISF and device noise); the row's 4 ps and its 3 ps stretch are met by the bench's figure, and see jitter-isf-sampling |
 | `jitter-isf-sampling` | the kick run of bench jitter times its kicks by the nominal 200 ps while the ring runs 0.18% fast at tt and 0.22% at ss, so the kicks on one node fall 0.008 to 0.105 cycle apart in place of 0.05 and the ISF's ring gain reads 4.26 against 5.31 GHz/V measured at tt; with kicks 1.017 cycles apart the gains agree (5.31 against 5.31 at tt, 4.01 against 3.93 at ss) and the estimate is 2.89 / 3.03 / 2.79 ps at tt / ss / ff (kick run alone at each corner's lock point, schematic, estimate), which meets the 4 ps row and misses the 3 ps stretch at ss; the bench still runs the old schedule |
-| `flow-cpu` | bench flow took 16.8, 18.3 and 20.9 CPU-minutes in the CI runs of 22d029e, c42f5c5 and d19d110 (23.7 and 19.8 in the CI runs of 69998c0 and 598a0b2) against the planned 10 and the 20 allowed a bench (bench flow, routed layout); it reads Liberty copies without the unused cells, which took 17.0 against 19.6 CPU-minutes in runs made side by side (doc/flow.md); the detailed router takes most of the time; the planted SDC fault stops after the clock tree in 2.5 CPU-minutes |
+| `pump-up-acquisition-ff` | an acquisition with up pulses at ff misses model_agreement_settling: 30.5% against 20% with the landed pump when V_mid is raised by 14.5 mV so that N = 20 starts 1.8% slow (bench settle on a copy of e39eab5, schematic), and 33.6% with the pump of attempt 9 at its own operating point; the run follows the model with 0.8 to 0.9 of the pump current; the landed design meets the row only because N = 20 starts fast at every corner (doc/failures/pump-up-acquisition-ff.md) |
+| `flow-cpu` | bench flow took 5.95, 9.63 and 7.21 times bench vco at tt in the CI runs of 18d2233, c42f5c5 and d19d110 (18.3 and 20.9 CPU-minutes, vco at tt 1.9 and 2.9) against the 8 allowed a bench at one corner and the planned 4, which are the plan's 20 and 10 CPU-minutes over 2.5 CPU-minutes for vco at tt, between the 1.9 and 2.9 of those runs, because the plan gives no time for vco; in the CI run of 22d029e, which recorded vco only over its three corners, the flow took 2.02 times that sum against 2.38 and 1.97 in the other two (bench flow, routed layout); it reads Liberty copies without the unused cells, which took 17.0 against 19.6 CPU-minutes in runs made side by side (doc/flow.md); the detailed router takes most of the time; the planted SDC fault stops after the clock tree at 1.32 and 0.97 times vco at tt |
 | `review-lock-drift` | the lock detector holds the phase taken at lock, so a die calibrated cold at ss that warms to 125 C moves the reading by 4 to 5 codes and can lose lock and recalibrate; the held phase does not follow drift yet and no row holds the reading's move |
 | `review-output-gate` | clk_out runs through every calibration, up to 93% above the asked frequency at N = 10 at ff; no output gate holds it until lock yet |
-| `signoff-cpu` | the whole signoff run took 171.9 CPU-minutes in the CI run of 22d029e (spec 164.8, faults 7.1), 197.0 in that of c42f5c5 and 218.6 in that of d19d110, with the same benches and figures, against the 200 allowed; the unchanged bench vco took 8.3, 7.7 and 10.6, so the machine's speed alone spans the budget and it is not held with margin; two attempts are recorded (Sign-off CPU budget, attempts 1 and 2): a smaller logic for the flow, then one thread a ngspice run and fewer time points in every bench, which took the run from 302.7 in the CI run of 69998c0; the fast corner costs most, because the ring's devices collapse the time step there at the coarser steps |
+| `review-wire-study` | the wire-load study ran before the calibrated trim, the dump-node pump, the detector of attempt 5, the zero at lock and the four-bit load table, and rows dnl_between, fine_step_cold_typical_low and _high were never run at 0.30 fF; not rerun yet |
+| `review-crossings` | the crossings predate the dump-node pump, whose dump loop was never run with slow transistors and -20% passives or fast transistors and +20% passives; not rerun yet |
+| `review-zero-check` | ZERO is stored from any word and the self-test captures a zero-mode word as its reference, so a lost zero pulse leaves PHASE near 0 with no flag and an early self-test fails a good die; not built yet |
+| `review-reach-factors` | the reach check of the end bands uses factors fixed at tt, so the window edge it tests moves at ff with a low supply or +20% passives; not shown at the crossings yet |
+| `review-dnl-population` | the DNL rows are judged on seeds 1 to 20 with 0.03 to 0.08 LSB of margin, and a second draw of 20 seeds reached 0.800 LSB at N = 13; the 60-seed distribution and the margin by design are not built yet |
+| `review-trim-headroom` | bench pump does not show the top trim code's headroom at ss at the top of the window, because the trim of attempt 9, for which it was built, was not carried |
+| `signoff-cpu` | the whole signoff run took 71.8 times bench vco at tt in the CI run of 18d2233 (spec 66.8, faults 5.01, vco at tt 1.263 CPU-minutes), 103.7 in the CI run of c42f5c5 (spec 98.1, faults 5.58) and 75.4 in that of d19d110 (spec 71.2, faults 4.21), with the same benches and figures, against the 80 allowed, which is the plan's 200 CPU-minutes over 2.5 CPU-minutes for vco at tt, between the 1.9 and 2.9 of those runs; bench loop at ff took 8.63 in the run of c42f5c5 against the 8 allowed a bench at one corner; the CI run of 22d029e recorded vco only over its three corners, and its whole run took 20.7 times that sum against 25.6 and 20.6 in the other two; the ratio moves by 37% between the hosts of c42f5c5 and d19d110, so the budget is not held with margin; two attempts are recorded (Sign-off CPU budget, attempts 1 and 2): a smaller logic for the flow, then one thread a ngspice run and fewer time points in every bench, which took the whole run from 25.4 to 20.6 times the sum of vco's three corners (CI runs of 69998c0 and d19d110); the fast corner costs most, because the ring's devices collapse the time step there at the coarser steps |
 <!-- datasheet:pending end -->
