@@ -20,10 +20,10 @@ C {res.sym} 260 0 0 0 {name=Ra value=\{3k*res_scale\} footprint=1206 device=resi
 C {lab_pin.sym} 260 -30 0 0 {name=l5 lab=sa}
 C {lab_pin.sym} 260 30 0 0 {name=l6 lab=vss}
 T {degeneration, sets the tuning current} 220 50 0 0 0.15 0.15 {}
-C {res.sym} 520 0 0 0 {name=R0 value=\{3k*res_scale\} footprint=1206 device=resistor m=1}
+C {res.sym} 520 0 0 0 {name=R0 value=\{3.45k*res_scale\} footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 520 -30 0 0 {name=l7 lab=vbp}
 C {lab_pin.sym} 520 30 0 0 {name=l8 lab=vss}
-T {floor current, sets the band's lowest frequency} 480 50 0 0 0.15 0.15 {}
+T {floor current, 3.45k keeps band 0 under 2.5 GHz at ff, 125 C and 0.735 V} 480 50 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 780 0 0 0 {name=Npd model=pmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 800 30 0 0 {name=l9 lab=vbp}
 C {lab_pin.sym} 760 0 0 0 {name=l10 lab=vbp}
