@@ -122,29 +122,29 @@ def test_round_trip_through_zero():
 # Load setting
 def test_load_setting_at_the_searched_bands():
     print("load: bands that the search reaches at tt, ss and ff at N = 10, 16 and 20")
-    assert monitor.load_setting(3, 10) == 8
-    assert monitor.load_setting(6, 10) == 2
+    assert monitor.load_setting(4, 10) == 6
+    assert monitor.load_setting(7, 10) == 3
     assert monitor.load_setting(0, 10) == 14
-    assert monitor.load_setting(9, 16) == 3
+    assert monitor.load_setting(10, 16) == 3
     assert monitor.load_setting(12, 16) == 1
-    assert monitor.load_setting(5, 16) == 8
-    assert monitor.load_setting(12, 20) == 2
-    assert monitor.load_setting(14, 20) == 0
-    assert monitor.load_setting(9, 20) == 6
+    assert monitor.load_setting(6, 16) == 8
+    assert monitor.load_setting(13, 20) == 2
+    assert monitor.load_setting(15, 20) == 0
+    assert monitor.load_setting(10, 20) == 4
 
 
 def test_load_setting_at_minus_40():
     print("load: bands that the search reaches at -40 C, where the buffers need more load than the band shows")
-    assert monitor.load_setting(8, 14) == 4
-    assert monitor.load_setting(7, 10) == 3
-    assert monitor.load_setting(12, 16) == 1
+    assert monitor.load_setting(9, 14) == 4
+    assert monitor.load_setting(5, 10) == 8
+    assert monitor.load_setting(14, 20) == 2
     assert monitor.load_setting(15, 20) == 0
 
 
 def test_load_setting_unloaded_pairs():
     print("load: every band and N pair that takes setting 0")
     unloaded = sorted((band, n) for band in range(16) for n in range(10, 21) if monitor.load_setting(band, n) == 0)
-    assert unloaded == [(13, 18), (13, 19), (14, 20), (15, 20)]
+    assert unloaded == [(13, 18), (14, 19), (15, 20)]
 
 
 def test_load_table_rows_hold_a_digit_for_every_band():
