@@ -208,14 +208,16 @@ fine-steps-plot: venv
 # Margins with the wire load of the ring cells and the fine interpolator doubled, outside CI (about 90
 # CPU-minutes a load). Run two to four side by side with make -j4 wire-study. Each run keeps its
 # printout, with the exit code of signoff sim on its last line, in build/wire-study/LOAD/RUN.txt, where
-# RUN is BENCH-CORNER, then f_out in GHz where the bench takes one; a printout that exists is not
+# RUN is BENCH-CORNER, then f_out in GHz where the bench takes one, then tTEMP and vVDD where a row pins
+# the temperature and supply; a printout that exists is not
 # rerun. An interp run at ss also runs the cold rows at its f_out, because they name ss and -40 C. At
 # tt and ff it pins the corner's own temperature, because signoff would otherwise add a -40 C run
 # there too, which no row reads.
 WIRE_LOADS := 0.30 0.15
 WIRE_CASES := vco-ss interp-ss-4.0 interp-tt-4.0 interp-ss-2.5 interp-ss-5.0 interp-tt-2.5 interp-tt-5.0 \
               loop-ss loop-tt loop-ff vco-tt vco-ff jitter-ss jitter-tt jitter-ff \
-              interp_mismatch-ss-2.5 interp_mismatch-ss-5.0 interp-ff-2.5 interp-ff-4.0 interp-ff-5.0
+              interp_mismatch-ss-2.5 interp_mismatch-ss-5.0 interp-ff-2.5 interp-ff-4.0 interp-ff-5.0 \
+              vco-ff-t125-v0.7 vco-ff-t125-v0.735
 WIRE_RUNS := $(foreach load,$(WIRE_LOADS),$(foreach case,$(WIRE_CASES),build/wire-study/$(load)/$(case).txt))
 
 .PHONY: wire-study
@@ -229,7 +231,8 @@ build/wire-study/%.txt: | netlists venv
 	@echo "wire-study run $*"
 	@load=$(patsubst %/,%,$(dir $*)); set -- $(subst -, ,$(notdir $*)); \
 	bench=$$1; corner=$$2; at="--at cwire_ring=$${load}f --at cwire_fine=$${load}f"; \
-	if [ -n "$$3" ]; then at="$$at --at fout_ghz=$$3"; fi; \
+	shift 2; for word in "$$@"; do case $$word in \
+	  t*) at="$$at --at temp=$${word#t}";; v*) at="$$at --at vdd=$${word#v}";; *) at="$$at --at fout_ghz=$$word";; esac; done; \
 	case $$bench-$$corner in interp-tt) at="$$at --at temp=25";; interp-ff) at="$$at --at temp=-40";; esac; \
 	signoff sim signoff/clamon.toml $$bench --corner $$corner $$at -j 1 \
 	  --out build/wire-study/$* > $@.part 2>&1; \

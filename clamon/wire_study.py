@@ -35,7 +35,9 @@ def rows(config=ROOT / "signoff" / "clamon.toml"):
         at = dict(spec.get("at", {}))
         temp = at.pop("temp", None)
         frequencies = at.pop("fout_ghz", [None])
-        if at or temp not in (None, -40):
+        supplies = at.pop("vdd", [None])
+        supplies = supplies if isinstance(supplies, list) else [supplies]
+        if at or isinstance(temp, list) or (temp not in (None, -40) and supplies == [None]):
             raise StudyError(f"row {spec['name']}: the study has no runs for {spec['at']}")
         if ("min" in spec) == ("max" in spec):
             raise StudyError(f"row {spec['name']}: needs exactly one of min and max")
@@ -43,19 +45,27 @@ def rows(config=ROOT / "signoff" / "clamon.toml"):
             if corner not in temps:
                 raise StudyError(f"row {spec['name']}: no corner {corner} in the limits")
             for fout in frequencies:
-                found.append({
-                    "name": spec["name"], "bench": bench, "figure": figure, "corner": corner,
-                    "fout": None if fout is None else f"{float(fout):.1f}", "cold": temp == -40,
-                    "temp": float(temp) if temp is not None else temps[corner],
-                    "min": spec.get("min"), "max": spec.get("max"), "unit": spec.get("unit", ""),
-                    "stretch": spec.get("stretch", False),
-                })
+                for vdd in supplies:
+                    found.append({
+                        "name": spec["name"], "bench": bench, "figure": figure, "corner": corner,
+                        "fout": None if fout is None else f"{float(fout):.1f}", "cold": temp == -40,
+                        "temp": float(temp) if temp is not None else temps[corner],
+                        "vdd": None if vdd is None else float(vdd),
+                        "min": spec.get("min"), "max": spec.get("max"), "unit": spec.get("unit", ""),
+                        "stretch": spec.get("stretch", False),
+                    })
     return found
 
 
 def case(row):
-    """Run name under build/wire-study/LOAD, as make wire-study writes it."""
-    return "-".join([row["bench"], row["corner"]] + ([row["fout"]] if row["fout"] else []))
+    """Run name under build/wire-study/LOAD, as make wire-study writes it.
+
+    A row pinned to a supply names its temperature and supply too (vco-ff-t125-v0.735).
+    """
+    parts = [row["bench"], row["corner"]] + ([row["fout"]] if row["fout"] else [])
+    if row.get("vdd") is not None:
+        parts += [f"t{row['temp']:g}", f"v{row['vdd']:g}"]
+    return "-".join(parts)
 
 
 def header_settings(path):
@@ -80,7 +90,7 @@ def figures(text, source):
     return values
 
 
-def load_run(study, load, name, temp, cold=False):
+def load_run(study, load, name, temp, cold=False, vdd=None):
     """Figures, exit code and bench failure of one run at one temperature, from its printout and log."""
     printout = Path(study) / load / f"{name}.txt"
     if not printout.exists():
@@ -89,8 +99,8 @@ def load_run(study, load, name, temp, cold=False):
     last = text.rstrip().splitlines()[-1] if text.strip() else ""
     if not re.fullmatch(r"exit \d+", last):
         raise StudyError(f"{printout}: no exit code on its last line")
-    bench, corner = name.split("-")[:2]
-    fout = name.split("-")[2] if name.count("-") >= 2 else None
+    bench, corner, *rest = name.split("-")
+    fout = next((part for part in rest if part[:1].isdigit()), None)
 
     # Find the run of this load, f_out and temperature among the bench's folders
     matched = []
@@ -98,10 +108,16 @@ def load_run(study, load, name, temp, cold=False):
         found_corner, settings = header_settings(header)
         if found_corner != corner or float(settings.get("temp", temp if not cold else "nan")) != temp:
             continue
+
+        # Skip the runs of rows pinned to a supply, which a run at the corner's own supply also makes
+        if vdd is None and "vdd" in settings:
+            continue
         if settings.get("cwire_ring") != f"{load}f" or settings.get("cwire_fine") != f"{load}f":
             raise StudyError(f"{header}: wire loads {settings} are not {load} fF")
         if fout is not None and float(settings.get("fout_ghz", "nan")) != float(fout):
             raise StudyError(f"{header}: f_out {settings.get('fout_ghz')} GHz is not {fout} GHz")
+        if vdd is not None and float(settings.get("vdd", "nan")) != vdd:
+            raise StudyError(f"{header}: supply {settings.get('vdd')} V is not {vdd:g} V")
         matched.append(header.parent)
     if len(matched) != 1:
         raise StudyError(f"{printout}: {len(matched)} runs at {corner}{' cold' if cold else ''}, not one")
@@ -135,7 +151,7 @@ def measure(study, config=ROOT / "signoff" / "clamon.toml"):
         for load in LOADS:
             key = (load, name, row["cold"])
             if key not in cache:
-                cache[key] = load_run(study, load, name, row["temp"], row["cold"])
+                cache[key] = load_run(study, load, name, row["temp"], row["cold"], row.get("vdd"))
             run = cache[key]
             value = run["figures"].get(row["figure"])
             if value is None or not math.isfinite(value):
@@ -169,6 +185,8 @@ def table(entries, cache):
             else:
                 cells += [f"{number(found['value'])}{mark}", f"{found['margin']:+.4g}"]
         corner = row["corner"] + (", −40 °C" if row["cold"] else "")
+        if row.get("vdd") is not None:
+            corner += f", {row['temp']:g} °C, {row['vdd']:g} V"
         name = row["name"] + (" (stretch)" if row["stretch"] else "")
         lines.append(f"| {name} | {limit}{unit} | {corner} | {row['fout'] or ''} | " + " | ".join(cells)
                      + f" | {entry['case']} |")

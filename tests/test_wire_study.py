@@ -128,3 +128,44 @@ def test_two_runs_at_one_temperature_fail(study):
     shutil.copytree(folder / "ss_b", folder / "ss_d")
     with pytest.raises(StudyError, match="2 runs"):
         wire_study.measure(study, CONFIG)
+
+
+# Rows pinned to a supply
+def test_rows_pinned_to_a_supply_name_their_own_runs():
+    print("wire study: row range_low_fast_hot names one run for each supply")
+    pinned = [(row["corner"], row["temp"], row["vdd"], wire_study.case(row)) for row in wire_study.rows()
+              if row["name"] == "range_low_fast_hot"]
+    assert pinned == [("ff", 125.0, 0.7, "vco-ff-t125-v0.7"), ("ff", 125.0, 0.735, "vco-ff-t125-v0.735")]
+
+
+def pinned_run(study, load, supply):
+    folder = study / load / "vco-ff-t125-v0.735" / "spec" / "vco" / "ff_a"
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(f"* ff cwire_fine={load}f cwire_ring={load}f temp=125 vdd={supply}\n")
+    (folder / "command.log").write_text("fmin_ghz = 2.35\nsim_cpu_min = 1.1\n")
+    (study / load / "vco-ff-t125-v0.735.txt").write_text("vco ff: fmin_ghz=2.35\nexit 0\n")
+
+
+def test_run_pinned_to_a_supply_reads_its_figure(study):
+    print("wire study: a run at ff, 125 C and 0.735 V gives its figure")
+    pinned_run(study, "0.30", "0.735")
+    run = wire_study.load_run(study, "0.30", "vco-ff-t125-v0.735", 125.0, vdd=0.735)
+    assert run["figures"]["fmin_ghz"] == pytest.approx(2.35)
+    assert run["exit"] == 0
+
+
+def test_run_at_another_supply_fails(study):
+    print("wire study: a run at 0.7 V filed as 0.735 V fails")
+    pinned_run(study, "0.30", "0.7")
+    with pytest.raises(StudyError, match="supply 0.7 V is not 0.735 V"):
+        wire_study.load_run(study, "0.30", "vco-ff-t125-v0.735", 125.0, vdd=0.735)
+
+
+def test_run_pinned_to_a_supply_is_not_the_corner_run(study):
+    print("wire study: a supply-pinned run beside the corner's own run is left out of the corner's row")
+    folder = study / "0.15" / "vco-ss" / "spec" / "vco"
+    shutil.copytree(folder / "ss_a", folder / "ss_b")
+    header = folder / "ss_b" / "header.spice"
+    header.write_text(header.read_text().replace("cwire_ring=0.15f", "cwire_ring=0.15f temp=125 vdd=0.7", 1))
+    entries, _ = wire_study.measure(study, CONFIG)
+    assert entry(entries, "range_high")["loads"]["0.15"]["value"] is not None
