@@ -249,3 +249,8 @@ Review of the fifth to seventh landings
      - The monitor's DNL and the loop's bandwidth are met on one draw, not over the population
      - The model and pump_mismatch benches take ``--at mismatch_seed=N`` on branch integ, and ``make mismatch-draws`` ran seeds 2 and 3 at tt, ss and ff on the circuits of attempts 8 and 9: 6.09 to 13.03 MHz, at least 56.1°, no clamp, and 12.4 to 16.2 ps of static error (record Pump under mismatch, attempt 9). The landed pump was not run on further draws, and the DNL part is not built yet.
      - Records Pump under mismatch, attempt 9; ``review-dnl-population`` in ``signoff/pending``.
+   * - L22
+     - Band 0 at ff, 125 °C and 0.70 or 0.735 V stays above 2.5 GHz, so N = 10 ends in cal_fail.
+     - Breaks range_low
+     - The V-to-I's floor resistor R0 is 3.45 kΩ in place of 3 kΩ.
+     - Row ``range_low_fast_hot`` (bench ``vco``).

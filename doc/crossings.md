@@ -25,17 +25,19 @@ Every figure below is from the run named by its bench and crossing, on the schem
 
 ### vco
 
-| Figure | Row or budget | ss_cold | ff_hot | ff_rc_high | ss_rc_low |
-|---|---|---|---|---|---|
-| fmin_ghz | range_low, at most 2.5 GHz | 1.020 | 2.406 | 1.037 | 2.018 |
-| fmax_ghz | range_high, at least 5.0 GHz | 5.373 | 7.089 | 5.698 | 6.122 |
-| overlap_min_pct | band_overlap, at least 5% | 26.0 | 14.1 | 44.2 | 5.9 |
-| gain_spread_max_pct | plan, within 15% | **39.5** | **27.9** | **28.2** | **35.4** |
-| kvco_ghz_per_v at 5 GHz | plan, about 2.5 GHz/V | **4.76** | **4.02** | **6.61** | 2.59 |
-| ring_power_mw at 5 GHz | plan, 3 mW | **0.36** | **0.58** | **0.60** | **0.45** |
-| sim_cpu_min | | 2.10 | 1.22 | 2.92 | 1.27 |
+The vco runs are of the ring as it is now, scaled by 1.75 and with the V-to-I's floor resistor R0 at 3.45 kΩ (bench vco, schematic, run once outside CI beside other simulations). The last two columns take the fast process at 125 °C with the ff corner's passives and the nominal and high supply, which row range_low_fast_hot runs in CI.
 
-These runs are with Ce1 at 3.300 fF. With the earlier Ce1 of 1.671 fF band 0 could not go below 2.544 GHz at ff_hot, which missed range_low (see the drift results below). The larger element moves band 0 alone and costs overlap between band 0 and band 1, which is now the smallest overlap at every crossing, and the tightest at ss_rc_low. The gain spread, the gain at 5 GHz and the ring power miss the plan at the crossings as they do at the sign-off corners (signoff/pending, ring-gain-spread and ring-power, and the gain trim for the gain).
+| Figure | Row or budget | ss_cold | ff_hot | ff_rc_high | ss_rc_low | ff, 125 °C, 0.70 V | ff, 125 °C, 0.735 V |
+|---|---|---|---|---|---|---|---|
+| fmin_ghz | range_low, at most 2.5 GHz | 0.907 | 2.248 | 0.892 | 1.920 | 2.304 | 2.354 |
+| fmax_ghz | range_high, at least 5.0 GHz | 5.979 | 7.797 | 6.098 | 6.915 | 8.071 | 8.324 |
+| overlap_min_pct | band_overlap, at least 5% | 32.4 | 18.2 | 52.2 | 8.9 | 20.3 | 22.4 |
+| gain_spread_max_pct | plan, within 15% | **40.3** | **26.0** | **29.8** | **32.9** | **27.7** | **29.6** |
+| kvco_ghz_per_v at 5 GHz | plan, about 2.5 GHz/V | **7.35** | **4.32** | **7.92** | **3.15** | **4.66** | **4.13** |
+| ring_power_mw at 5 GHz | plan, 3 mW | **0.45** | **0.81** | **0.79** | **0.60** | **0.92** | **1.09** |
+| sim_cpu_min | | 2.53 | 1.39 | 3.77 | 1.58 | 1.14 | 1.06 |
+
+The bottom of band 0 is highest with the fast process, 125 °C and the high supply, where the floor current of the V-to-I is largest (failure note Band 0 above 2.5 GHz at ff and 125 °C with the nominal or high supply). The least overlap is at ss_rc_low, where the slow, hot ring has the narrowest window, between band 0 and band 1, whose step Ce1 sets. The gain spread, the gain at 5 GHz and the ring power miss the plan at the crossings as they do at the sign-off corners (signoff/pending, ring-gain-spread and ring-power, and the gain trim for the gain).
 
 ### interp
 
@@ -55,12 +57,12 @@ The monitor was then redesigned for mismatch (doc/monitor.md), with a capacitive
 
 ### divider
 
-The bench divides at 5 GHz and at a fixed top frequency for the corner's name (7.5 GHz for ss and 12 GHz for ff), at N = 8, 10, 15, 20 and 31, and at 2.5 GHz with N = 10. The plan asks the first cell to toggle at 1.2 times the ring's highest frequency at the same crossing, which is taken from the vco run above.
+The bench divides at 5 GHz and at a fixed top frequency for the corner's name (7.5 GHz for ss and 12 GHz for ff), at N = 8, 10, 15, 20 and 31, and at 2.5 GHz with N = 10. The plan asks the first cell to toggle at 1.2 times the ring's highest frequency at the same crossing, which is taken from the vco table above. The divider runs were made in the first round of crossings and were not repeated.
 
 | Figure | Row or budget | ss_cold | ff_hot | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|
 | count_errors | plan, none | 0 | 0 | 0 | 0 |
-| fmax_ok_ghz | plan, 1.2 × fmax_ghz | 7.5 (6.45 asked) | 12 (8.51 asked) | 12 (6.84 asked) | 7.5 (7.35 asked) |
+| fmax_ok_ghz | plan, 1.2 × fmax_ghz | 7.5 (7.17 asked) | 12 (9.36 asked) | 12 (7.32 asked) | **7.5 (8.30 asked)** |
 | delay_ps at 5 GHz, N = 20 | | 31.1 | 27.1 | 21.5 | 36.0 |
 | power_mw at 5 GHz, N = 20 | plan, 2 mW | 0.016 | 0.025 | 0.026 | 0.019 |
 | sim_cpu_min | | 4.07 | 3.75 | 4.70 | 3.66 |
@@ -107,28 +109,29 @@ drift.margin_pct is the smallest margin over both directions, both N and every k
 
 | Process | N = 20, chosen cold | N = 20, chosen hot | N = 10, chosen cold | N = 10, chosen hot | drift.margin_pct | sim_cpu_min |
 |---|---|---|---|---|---|---|
-| tt | bands 13, 14: 8.80% | bands 13, 14: 18.99% | band 3: 11.96% | bands 2, 3: 15.76% | 8.80 | 2.19 |
-| ss | band 15: 5.23% | band 15: 18.04% | band 7: 11.73% | band 7: 19.78% | 5.23 | 1.52 |
-| ff | band 10: 11.79% | bands 9, 10: 17.43% | band 0: 3.76% | band 0: 15.29% | 3.76 | 2.43 |
+| tt | band 13: 12.83% | bands 12, 13: 17.96% | band 4: 10.58% | band 3: 20.58% | 10.58 | 0.74 |
+| ss | band 15: 11.42% | bands 14, 15: 18.87% | bands 7, 8: 7.13% | band 7: 25.21% | 7.13 | 1.05 |
+| ff | band 10: 12.00% | band 9: 19.78% | band 0: 10.07% | band 0: 24.83% | 10.07 | 0.93 |
 
-Each entry gives the bands the search can end on and the smallest margin among them (bench drift, schematic). At tt the tightest case is band 13 chosen cold, which reaches 5.440 GHz hot at 0.515 V. At ss the ring's top band at V_mid stays below 5 GHz at both extremes (4.783 GHz cold, 4.728 GHz hot), so the search ends on band 15, which reaches 5.262 GHz hot. At ff the tightest case is band 0 chosen cold for N = 10, whose hot window starts at 2.406 GHz, 3.76% under the target. The ring moves little between the extremes at V_mid (band 13 at tt makes 4.830 GHz cold and 4.884 GHz hot), but the window narrows hot from both ends, because the V-to-I runs faster hot at low control. Band 0 failed this row at ff (−1.74%) until its element Ce1 was raised (see below).
+Each entry gives the bands the search can end on and the smallest margin among them (bench drift, schematic, signoff sim on 27f4add, with the V-to-I's floor resistor at 3.45 kΩ). At tt and ff the tightest case is the band chosen cold for N = 10 and held hot, whose hot window starts 10.6% and 10.1% under the target (band 0 at ff starts at 2.248 GHz). At ss it is band 8 chosen cold for N = 10, whose hot window starts at 2.322 GHz, 7.1% under it. The ring moves little between the extremes at V_mid, but the window narrows hot from both ends, because the V-to-I runs faster hot at low control. Band 0 failed this row at ff (−1.74%) until its element Ce1 was raised, and with R0 at 3 kΩ the row read 2.01% at ff.
 
-A corner takes 15 to 23 ring runs of 2 to 5 ns with 4 ps steps (2 ps at ff), which is 1.5 to 2.4 CPU-minutes, or about 6 CPU-minutes of CI for the three corners.
+A corner takes 15 to 23 ring runs of 2 to 5 ns with 4 ps steps (2 ps at ff), which took 0.7 to 2.4 CPU-minutes a corner in the runs recorded here.
 
 ## What failed
 
-Two rows failed at a crossing and one bench stopped. All three are mended.
+Two rows failed at a crossing, one of them twice, and one bench stopped. All four are mended.
 
 | Run | Failure | Figure | Note | Kept as |
 |---|---|---|---|---|
-| vco at ff_hot | range_low missed | 2.544 GHz against at most 2.5 GHz with Ce1 at 1.671 fF | doc/failures/ring-range-fast-hot.md | mended with Ce1 at 3.300 fF (2.406 GHz), kept by row drift_reach at ff (3.76%) |
+| vco at ff_hot | range_low missed | 2.544 GHz against at most 2.5 GHz with the first-cut Ce1 of 1.671 fF | doc/failures/ring-range-fast-hot.md | mended with a larger Ce1, kept by row drift_reach at ff |
+| vco at ff, 125 °C, 0.70 and 0.735 V | range_low missed | 2.521 and 2.586 GHz against at most 2.5 GHz with R0 at 3 kΩ | doc/failures/ring-floor-fast-hot-supply.md | mended with R0 at 3.45 kΩ (2.304 and 2.354 GHz), kept by row range_low_fast_hot |
 | interp at ss_cold | fine_step_high missed | 1.325 at 2.5 GHz and 1.250 at 5 GHz against at most 1.2 | doc/failures/monitor-edge-slow-cold.md | mended by the redesigned monitor (1.116 and 1.127), kept by rows fine_step_cold_low and fine_step_cold_high |
 | bias at ff_rc_high | restart check stopped the bench | I_b alternated 5.50 and 6.27 µA around 5.889 µA from step to step with trap | doc/failures/bias-restart-trap-ringing.md | mended, the restart decks use gear |
 
-The slowest band's case at ff_hot stays in CI through the drift row, which checks the same ring at the ff process, 125 °C and 0.665 V for 2.4 CPU-minutes. Ce1 is sized between that case and band 0's overlap with band 1 at ss_rc_low, which reads 5.9% against at least 5%. A Ce1 of 3.710 fF gave 2.376 GHz at ff_hot but only 4.69% of overlap at ss_rc_low, so raise Ce1 no further without rerunning vco at ss_rc_low. The monitor's case reruns bench interp at the ss corner and −40 °C in CI (`at = { fout_ghz = [2.5, 5.0], temp = -40 }`). The bias failure was in the bench and not in the cell, because the bias nodes sat at their operating point. With the restart decks on gear, I_b settles in 0.04 ns after the supply ramp and 0.11 ns from the zero-current state at ff_rc_high.
+The slowest band stays in CI through row range_low_fast_hot, which runs bench vco at ff and 125 °C with 0.70 and 0.735 V, and through the drift row, which holds a band chosen cold at 125 °C and 0.665 V. R0 sets the floor current that band 0 runs on at the bottom of the window, and Ce1 sets the step between band 0 and band 1, whose overlap at ss_rc_low is the least of the ring (8.9% against at least 5%). Rerun vco at ss_rc_low and at ff, 125 °C, 0.735 V after a change to either. The monitor's case reruns bench interp at the ss corner and −40 °C in CI (`at = { fout_ghz = [2.5, 5.0], temp = -40 }`). The bias failure was in the bench and not in the cell, because the bias nodes sat at their operating point. With the restart decks on gear, I_b settles in 0.04 ns after the supply ramp and 0.11 ns from the zero-current state at ff_rc_high.
 
 The plan budgets missed at the crossings are missed at the sign-off corners too and are listed in signoff/pending: the detector reset (53.9 ps at ss_cold and 63.0 ps at ss_rc_low against 45 ps), the precharge time, the ring's gain spread and the monitor's edge.
 
-## Scaled ring
+## Blocks not rerun
 
-The figures above are of the first-cut ring. The ring stage and band elements were later scaled by 1.75 for the wire-load study (doc/failures/ring-top-band-wire-load.md), and bench vco was rerun at two crossings only (schematic, outside CI). At ff, 125 °C and 0.665 V the lowest band reaches down to 2.452 GHz (2.406 GHz with the first-cut ring) against at most 2.5 GHz, with an overlap of 13.4%. At ss with −20% passives the least band overlap is 5.15% (5.9% before) against at least 5%, and the top band reaches 7.109 GHz. The other crossings and blocks were not rerun with the scaled ring.
+The vco figures are of the ring as it is now. The interp, divider, pump and bias figures predate the scaled ring and the floor resistor of 3.45 kΩ, and those benches were not run at ff and 125 °C with 0.70 or 0.735 V. The divider's top frequency at ss is fixed at 7.5 GHz, below the 8.30 GHz that the plan asks at ss_rc_low with the current ring.

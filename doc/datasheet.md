@@ -222,7 +222,7 @@ Interpolated phase k rises k/32 of an output period after ring phase 0. Arbiter 
 
 During the zero state the macro steers one gated phase-0 edge into the reference path, so the reading is the path's own offset in codes of the ring's period. The zero state follows the acquisition, with the loop still locked, so the offset is read at N·f_ref, the frequency of every later reading. The logic stores it in ZERO and subtracts it modulo 32 from every later reading. `locked` and STATUS bit 0 are set once ZERO holds the new zero, 8 cycles after the loop locks. To convert PHASE to time, multiply it by 1/(32·N·f_ref). At N = 20 one code is 6.25 ps. The monitor_accuracy row under Results gives the largest difference between PHASE and the delay that the simulator measures in the whole-loop transistor run.
 
-The phase-bus load is looked up from the band and N in a table of settings of 1.85 fF each, which the Phase monitor design note gives in its Bus load section. A low band for its N marks a fast corner and takes more load, but a cold die, which lands in a higher band than a hot one, takes more load than its band alone would give. Setting 0 (no load) is given only where the slow corner runs hot near the top of the range, bands 13, 13 and 14 at N = 18, 19 and 20, and for band 15 at N = 20.
+The phase-bus load is looked up from the band and N in a table of settings of 1.85 fF each, which the Phase monitor design note gives in its Bus load section. A low band for its N marks a fast corner and takes more load, but a cold die, which lands in a higher band than a hot one, takes more load than its band alone would give. Setting 0 (no load) is given only where the slow corner runs hot near the top of the range, bands 13, 14 and 15 at N = 18, 19 and 20.
 
 ## Results
 
@@ -244,43 +244,43 @@ A cell with two figures gives them in the order the Row column names. An empty c
 ### Rows of the specification
 
 <!-- datasheet:spec-rows begin -->
-Figures from the CI run of a clean clone of 18d2233, whole signoff run on the schematic netlists.
+Figures from signoff sim of every bench that has rows, at each row's corners and points, on the schematic netlists of 27f4add.
 
 | Row | Measured | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|---|
-| `range_low` | lowest frequency of the lowest band over the control window | ≤ 2.5 GHz | 1.581 | 1.222 | 2.156 | vco, transistor schematic | met |
-| `range_high` | highest frequency of the highest band over the control window | ≥ 5 GHz | 7.410 | 6.151 | 8.843 | vco, transistor schematic | met |
-| `band_overlap` | least overlap of adjacent bands, as a share of the frequency where they meet | ≥ 5% | 23.17 | 10.73 | 33.50 | vco, transistor schematic | met |
-| `lock_time` | cold start to held lock, band search and trim included, worst N | ≤ 4 µs | 2.928 | 2.936 | 2.696 | model, sampled model | met |
-| `bandwidth_low` | lowest open-loop unity-gain frequency after trim, over N = 10 to 20 | ≥ 6 MHz | 8.995 | 7.525 | 8.675 | model, sampled model | met |
-| `bandwidth_high` | highest open-loop unity-gain frequency after trim, over N = 10 to 20 | ≤ 12 MHz | 9.655 | 9.316 | 9.152 | model, sampled model | met |
-| `phase_margin` | lowest phase margin after trim, over N = 10 to 20 | ≥ 55° | 62.58 | 62.26 | 59.62 | model, sampled model | met |
-| `jitter` | integrated 1 to 100 MHz at 5 GHz, from the ring's impulse sensitivity and the pump and bias noise through the model | ≤ 4 ps | 2.400 | 2.832 | 2.711 | jitter, estimate | met |
-| `jitter_stretch` | stretch goal for the integrated jitter | ≤ 3 ps | 2.400 | 2.832 | 2.711 | jitter, estimate | stretch, met |
-| `power` | supply power of the whole transistor loop at 5 GHz | ≤ 20 mW | 1.170 |  |  | loop, transistor schematic | met |
-| `reference_spur` | sideband at the reference offset from the 5 GHz carrier, from the settled control ripple through the fitted gain | ≤ −35 dBc | −70.15 | −72.00 | −75.33 | settle, settling run | met |
-| `static_phase_error` | magnitude of the untrimmed static phase error at the detector inputs, settled | ≤ 20 ps | 0.9316 | 1.176 | 2.005 | settle, settling run | met |
-| `monitor_accuracy` | largest difference, modulo one output period, between the monitor reading and the reference-to-phase-0 delay that ngspice measures | ≤ 2 LSB | 0.9924 | 0.4837 | 0.6582 | loop, transistor schematic | met |
-| `loop_start` | frequency error of the transistor run at its start, which the model is given | ≤ 300 ppm | 36.67 | 96.01 | 214.4 | loop, transistor schematic | met |
-| `lock_typical_start` | phase error at the start of the settling run | ≥ 100 ps | 195.5 |  |  | settle, settling run | met |
-| `lock_typical_held` | largest phase error over the last 20 reference cycles of the settling run | ≤ 25 ps | 1.655 |  |  | settle, settling run | met |
+| `range_low` | lowest frequency of the lowest band over the control window | ≤ 2.5 GHz | 1.409 | 1.122 | 1.879 | vco, transistor schematic | met |
+| `range_high` | highest frequency of the highest band over the control window | ≥ 5 GHz | 7.086 | 5.940 | 8.387 | vco, transistor schematic | met |
+| `band_overlap` | least overlap of adjacent bands, as a share of the frequency where they meet | ≥ 5% | 29.81 | 15.54 | 41.39 | vco, transistor schematic | met |
+| `lock_time` | cold start to held lock, band search and trim included, worst N | ≤ 4 µs | 2.924 | 2.932 | 2.924 | model, sampled model | met |
+| `bandwidth_low` | lowest open-loop unity-gain frequency after trim, over N = 10 to 20 | ≥ 6 MHz | 8.086 | 8.665 | 10.05 | model, sampled model | met |
+| `bandwidth_high` | highest open-loop unity-gain frequency after trim, over N = 10 to 20 | ≤ 12 MHz | 8.610 | 9.397 | 10.51 | model, sampled model | met |
+| `phase_margin` | lowest phase margin after trim, over N = 10 to 20 | ≥ 55° | 63.05 | 62.16 | 60.17 | model, sampled model | met |
+| `jitter` | integrated 1 to 100 MHz at 5 GHz, from the ring's impulse sensitivity and the pump and bias noise through the model | ≤ 4 ps | 2.823 | 3.447 | 2.707 | jitter, estimate | met |
+| `jitter_stretch` | stretch goal for the integrated jitter | ≤ 3 ps | 2.823 | 3.447 | 2.707 | jitter, estimate | stretch, missed |
+| `power` | supply power of the whole transistor loop at 5 GHz | ≤ 20 mW | 1.111 |  |  | loop, transistor schematic | met |
+| `reference_spur` | sideband at the reference offset from the 5 GHz carrier, from the settled control ripple through the fitted gain | ≤ −35 dBc | −71.25 | −71.38 | −80.40 | settle, settling run | met |
+| `static_phase_error` | magnitude of the untrimmed static phase error at the detector inputs, settled | ≤ 20 ps | 1.700 | 0.9554 | 1.749 | settle, settling run | met |
+| `monitor_accuracy` | largest difference, modulo one output period, between the monitor reading and the reference-to-phase-0 delay that ngspice measures | ≤ 2 LSB | 1.130 | 0.6837 | 0.6915 | loop, transistor schematic | met |
+| `loop_start` | frequency error of the transistor run at its start, which the model is given | ≤ 300 ppm | 79.10 | 249.5 | 2.304 | loop, transistor schematic | met |
+| `lock_typical_start` | phase error at the start of the settling run | ≥ 100 ps | 195.7 |  |  | settle, settling run | met |
+| `lock_typical_held` | largest phase error over the last 20 reference cycles of the settling run | ≤ 25 ps | 2.381 |  |  | settle, settling run | met |
 | `lock_typical_count` | largest difference between N and the output cycles counted in a divided-clock period of the transistor run | ≤ 0 | 0 |  |  | loop, transistor schematic | met |
-| `lock_typical_correction` | phase error removed toward zero over the ten reference cycles after the phase step of the transistor run | ≥ 5 ps | 119.0 |  |  | loop, transistor schematic | met |
-| `lock_start` | phase error at the start of the settling run | ≥ 100 ps | 195.5 | 193.2 | 196.6 | settle, settling run | met |
-| `lock_held` | largest phase error over the last 20 reference cycles of the settling run | ≤ 25 ps | 1.655 | 1.614 | 2.384 | settle, settling run | met |
+| `lock_typical_correction` | phase error removed toward zero over the ten reference cycles after the phase step of the transistor run | ≥ 5 ps | 118.0 |  |  | loop, transistor schematic | met |
+| `lock_start` | phase error at the start of the settling run | ≥ 100 ps | 195.7 | 193.3 | 196.6 | settle, settling run | met |
+| `lock_held` | largest phase error over the last 20 reference cycles of the settling run | ≤ 25 ps | 2.381 | 1.393 | 2.916 | settle, settling run | met |
 | `lock_count` | largest difference between N and the output cycles counted in a divided-clock period of the transistor run | ≤ 0 | 0 | 0 | 0 | loop, transistor schematic | met |
-| `lock_correction` | phase error removed toward zero over the ten reference cycles after the phase step of the transistor run | ≥ 5 ps | 119.0 | 118.4 | 122.2 | loop, transistor schematic | met |
-| `model_agreement` | largest difference of model and transistor phase error over the ten cycles after the phase step, as a share of the step | ≤ 20% | 5.368 | 6.683 | 4.948 | loop, transistor schematic | met |
-| `model_agreement_settling` | largest difference of model and settling-run phase error over the whole run, as a share of the starting error | ≤ 20% | 2.795 | 1.658 | 3.943 | settle, settling run | met |
-| `fine_step_low` (2.5 GHz / 5.0 GHz) | smallest fine step over 1/(32 f_out), no mismatch | ≥ 0.8 | 0.8891 / 0.9472 | 0.8834 / 0.9380 | 0.8596 / 0.8946 | interp, transistor schematic | met |
-| `fine_step_high` (2.5 GHz / 5.0 GHz) | largest fine step over 1/(32 f_out), no mismatch | ≤ 1.2 | 1.059 / 1.060 | 1.179 / 1.117 | 1.090 / 1.057 | interp, transistor schematic | met |
-| `dnl` (2.5 GHz / 5.0 GHz) | largest DNL magnitude over the fixed mismatch seeds, before any correction | ≤ 0.75 LSB |  | 0.6726 / 0.6715 |  | interp_mismatch, transistor schematic, mismatch seeds | met |
-| `dnl_stretch` (2.5 GHz / 5.0 GHz) | stretch goal for the DNL | ≤ 0.5 LSB |  | 0.6726 / 0.6715 |  | interp_mismatch, transistor schematic, mismatch seeds | stretch, missed |
+| `lock_correction` | phase error removed toward zero over the ten reference cycles after the phase step of the transistor run | ≥ 5 ps | 118.0 | 119.9 | 125.1 | loop, transistor schematic | met |
+| `model_agreement` | largest difference of model and transistor phase error over the ten cycles after the phase step, as a share of the step | ≤ 20% | 5.438 | 7.493 | 5.281 | loop, transistor schematic | met |
+| `model_agreement_settling` | largest difference of model and settling-run phase error over the whole run, as a share of the starting error | ≤ 20% | 2.093 | 11.63 | 7.933 | settle, settling run | met |
+| `fine_step_low` (2.5 GHz / 5.0 GHz) | smallest fine step over 1/(32 f_out), no mismatch | ≥ 0.8 | 0.8753 / 0.9472 | 0.9342 / 0.9380 | 0.8596 / 0.8530 | interp, transistor schematic | met |
+| `fine_step_high` (2.5 GHz / 5.0 GHz) | largest fine step over 1/(32 f_out), no mismatch | ≤ 1.2 | 1.099 / 1.060 | 1.054 / 1.117 | 1.090 / 1.151 | interp, transistor schematic | met |
+| `dnl` (2.5 GHz / 5.0 GHz) | largest DNL magnitude over the fixed mismatch seeds, before any correction | ≤ 0.75 LSB |  | 0.7196 / 0.6715 |  | interp_mismatch, transistor schematic, mismatch seeds | met |
+| `dnl_stretch` (2.5 GHz / 5.0 GHz) | stretch goal for the DNL | ≤ 0.5 LSB |  | 0.7196 / 0.6715 |  | interp_mismatch, transistor schematic, mismatch seeds | stretch, missed |
 | `logic_bench` | failed cases of the self-checking logic bench, the calibration-failure case included | ≤ 0 | 0 |  |  | logic, RTL in Icarus | met |
 | `logic_reset` | outputs left unknown after reset in the Icarus reset test | ≤ 0 | 0 |  |  | logic, RTL in Icarus | met |
 | `flow_routing` | routing and antenna violations of the logic's stock flow | ≤ 0 | 0 |  |  | flow, stock flow | met |
-| `flow_setup` | worst setup slack at the slow and fast corners with a 5% derate | ≥ 0 ns | 0.5965 |  |  | flow, stock flow | met |
-| `flow_hold` | worst hold slack at the slow and fast corners with a 5% derate | ≥ 0 ns | 0.01664 |  |  | flow, stock flow | met |
+| `flow_setup` | worst setup slack at the slow and fast corners with a 5% derate | ≥ 0 ns | 0.6143 |  |  | flow, stock flow | met |
+| `flow_hold` | worst hold slack at the slow and fast corners with a 5% derate | ≥ 0 ns | 0.02175 |  |  | flow, stock flow | met |
 <!-- datasheet:spec-rows end -->
 
 ### Rows of the project
@@ -288,23 +288,24 @@ Figures from the CI run of a clean clone of 18d2233, whole signoff run on the sc
 These rows add the drift of a band chosen at one temperature and supply extreme and held at the other, the fine steps where the monitor's load setting changes and at the slow and cold crossing, and the detector, pump, bias and presets under mismatch. A mismatch copy whose gain trim would need a code outside 1 to 15 is a clamp, which the logic reports as a calibration failure, and the model bench prints it as 0 MHz, 1000 MHz and 0°.
 
 <!-- datasheet:own-rows begin -->
-Figures from the CI run of a clean clone of 18d2233, whole signoff run on the schematic netlists.
+Figures from signoff sim of every bench that has rows, at each row's corners and points, on the schematic netlists of 27f4add.
 
 | Row | Measured | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|---|
-| `drift_reach` | least reach margin of a band chosen at one temperature and supply extreme and held at the other, N = 10 and 20 | ≥ 0% | 8.832 | 9.574 | 2.010 | drift, transistor schematic | met |
-| `bandwidth_high_typical` | highest crossover after trim over N = 10 to 20 at the typical corner | ≤ 12 MHz | 9.655 |  |  | model, sampled model | met |
-| `static_error_mismatch` | largest untrimmed static phase error over 20 mismatch copies of detector, pump, bias and presets, at mid-window with each copy's own trim | ≤ 20 ps | 9.613 | 10.15 | 8.387 | pump_mismatch, transistor schematic, mismatch copies | met |
-| `bandwidth_low_mismatch` | lowest crossover after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets | ≥ 6 MHz | 0 | 4.107 | 0 | model, sampled model | missed, pending |
-| `bandwidth_high_mismatch` | highest crossover after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets | ≤ 12 MHz | 1000 | 13.24 | 1000 | model, sampled model | missed, pending |
-| `phase_margin_mismatch` | lowest phase margin after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets, sampling delay included | ≥ 55° | 0 | 56.57 | 0 | model, sampled model | missed, pending |
+| `range_low_fast_hot` (0.7 V / 0.735 V, 125 °C) | lowest frequency of the lowest band over the control window at ff, 125 C, 0.70 and 0.735 V | ≤ 2.5 GHz |  |  | 2.304 / 2.353 | vco, transistor schematic | met |
+| `drift_reach` | least reach margin of a band chosen at one temperature and supply extreme and held at the other, N = 10 and 20 | ≥ 0% | 10.58 | 7.127 | 10.07 | drift, transistor schematic | met |
+| `bandwidth_high_typical` | highest crossover after trim over N = 10 to 20 at the typical corner | ≤ 12 MHz | 8.610 |  |  | model, sampled model | met |
+| `static_error_mismatch` | largest untrimmed static phase error over 20 mismatch copies of detector, pump, bias and presets, at mid-window with each copy's own trim | ≤ 20 ps | 9.613 | 10.28 | 8.387 | pump_mismatch, transistor schematic, mismatch copies | met |
+| `bandwidth_low_mismatch` | lowest crossover after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets | ≥ 6 MHz | 0 | 4.128 | 0 | model, sampled model | missed, pending |
+| `bandwidth_high_mismatch` | highest crossover after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets | ≤ 12 MHz | 1000 | 12.90 | 1000 | model, sampled model | missed, pending |
+| `phase_margin_mismatch` | lowest phase margin after trim over N = 10 to 20 and 20 mismatch copies of pump, bias and presets, sampling delay included | ≥ 55° | 0 | 57.11 | 0 | model, sampled model | missed, pending |
 | `fine_step_load_low` (4.0 GHz) | smallest fine step over 1/(32 f_out) at N = 16, where the load setting changes at ss and tt, no mismatch | ≥ 0.8 | 0.9219 | 0.9493 | 0.8834 | interp, transistor schematic | met |
 | `fine_step_load_high` (4.0 GHz) | largest fine step over 1/(32 f_out) at N = 16, where the load setting changes at ss and tt, no mismatch | ≤ 1.2 | 1.078 | 1.075 | 1.062 | interp, transistor schematic | met |
 | `fine_step_cold_typical_low` (3.5 GHz, −40 °C) | smallest fine step over 1/(32 f_out) at tt, -40 C, N = 14, no mismatch | ≥ 0.8 | 0.9018 |  |  | interp, transistor schematic | met |
 | `fine_step_cold_typical_high` (3.5 GHz, −40 °C) | largest fine step over 1/(32 f_out) at tt, -40 C, N = 14, no mismatch | ≤ 1.2 | 1.089 |  |  | interp, transistor schematic | met |
 | `dnl_between` (3.25 GHz / 4.0 GHz) | largest DNL magnitude over the fixed mismatch seeds at N = 13 and 16, before any correction | ≤ 0.75 LSB |  | 0.7220 / 0.6840 |  | interp_mismatch, transistor schematic, mismatch seeds | met |
-| `fine_step_cold_low` (2.5 GHz / 5.0 GHz, −40 °C) | smallest fine step over 1/(32 f_out) at ss, -40 C, 0.665 V, no mismatch | ≥ 0.8 |  | 0.9045 / 0.8982 |  | interp, transistor schematic | met |
-| `fine_step_cold_high` (2.5 GHz / 5.0 GHz, −40 °C) | largest fine step over 1/(32 f_out) at ss, -40 C, 0.665 V, no mismatch | ≤ 1.2 |  | 1.133 / 1.109 |  | interp, transistor schematic | met |
+| `fine_step_cold_low` (2.5 GHz / 5.0 GHz, −40 °C) | smallest fine step over 1/(32 f_out) at ss, -40 C, 0.665 V, no mismatch | ≥ 0.8 |  | 0.8484 / 0.8982 |  | interp, transistor schematic | met |
+| `fine_step_cold_high` (2.5 GHz / 5.0 GHz, −40 °C) | largest fine step over 1/(32 f_out) at ss, -40 C, 0.665 V, no mismatch | ≤ 1.2 |  | 1.124 / 1.109 |  | interp, transistor schematic | met |
 <!-- datasheet:own-rows end -->
 
 You regenerate both tables from the values of a whole `signoff run` with `make datasheet VALUES=build/signoff/clamon/spec/values.csv SOURCE="..."`, where SOURCE names the run. The command fails on a row that has no figure unless signoff/pending lists it, on a row that misses its limit without being listed, and on a listed row that is met everywhere.
@@ -313,23 +314,23 @@ You regenerate both tables from the values of a whole `signoff run` with `make d
 
 ![Ring bands at tt](plots/tuning_tt.png)
 
-Frequency of every band over the control voltage at tt (bench vco, transistor schematic, CI run of d19d110). The shaded band is the 2.5 to 5.0 GHz output range.
+Frequency of every band over the control voltage at tt (bench vco, transistor schematic, signoff sim on 27f4add). The shaded band is the 2.5 to 5.0 GHz output range.
 
 ![Fine steps at tt](plots/fine_steps_tt.png)
 
-Step of every monitor code at tt at 2.5 and 5.0 GHz, over 1/(32 f_out) (bench interp, transistor schematic, CI run of d19d110).
+Step of every monitor code at tt at 2.5 and 5.0 GHz, over 1/(32 f_out) (bench interp, transistor schematic, signoff sim on 27f4add).
 
 ![Settling run at tt](plots/settle_tt.png)
 
-Phase error of the settling run at tt against the sampled model (bench settle, settling run, CI run of d19d110).
+Phase error of the settling run at tt against the sampled model (bench settle, settling run, signoff sim on 27f4add).
 
 ![Phase step at tt](plots/loop_step_tt.png)
 
-Response to a 100 ps phase step at tt against the sampled model (bench loop, transistor schematic, CI run of d19d110).
+Response to a 100 ps phase step at tt against the sampled model (bench loop, transistor schematic, signoff sim on 27f4add).
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
-Phase noise at 5 GHz by source at tt (bench jitter, estimate from the simulated impulse sensitivity and device noise, CI run of d19d110).
+Phase noise at 5 GHz by source at tt (bench jitter, estimate from the simulated impulse sensitivity and device noise, signoff sim on 27f4add).
 
 ![Routed logic](plots/routed_logic.png)
 
@@ -337,7 +338,7 @@ The calibration logic after the kit's stock OpenROAD flow on asap7, routing meta
 
 ## Wire-load study
 
-Every local net of the schematics carries 0.15 fF of estimated wire load. `make wire-study` doubles it to 0.30 fF on the ring and the fine interpolator and reruns benches vco, interp, interp_mismatch, jitter and loop at tt, ss and ff (doc/wire_load_study.md, schematic runs outside CI). Every row holds at the doubled load. The tightest margins there are range_high at ss (5.268 GHz against at least 5.0), the DNL at ss and 2.5 GHz (0.701 LSB against 0.75) and the fine steps at ff and 2.5 GHz (0.860 against 0.8). The doubled load costs the ring 12 to 14% of its top frequency and leaves the bottom of its range within 0.4%, and the monitor error of the transistor loop rises to 0.61, 1.00 and 1.16 LSB at tt, ss and ff against 2 LSB.
+Every local net of the schematics carries 0.15 fF of estimated wire load. `make wire-study` doubles it to 0.30 fF on the ring and the fine interpolator and reruns benches vco, interp, interp_mismatch, jitter and loop at tt, ss and ff (doc/wire_load_study.md, schematic runs outside CI). Every row holds at the doubled load. The tightest margins there are range_high at ss (5.268 GHz against at least 5.0), the DNL at ss and 2.5 GHz (0.701 LSB against 0.75) and the fine steps at ff and 2.5 GHz (0.860 against 0.8). The doubled load costs the ring 12 to 14% of its top frequency and leaves the bottom of its range within 0.4%, and the monitor error of the transistor loop rises to 0.61, 1.00 and 1.16 LSB at tt, ss and ff against 2 LSB. The study predates the V-to-I's floor resistor of 3.45 kΩ, which lowers the ring's top frequency by 3.4 to 5.3%, and bench vco rerun at 0.30 fF with it gives 5.088 GHz at ss for range_high (schematic, outside CI). The other benches of the study were not rerun with it.
 
 The first study lost three margins, and the blocks were changed for them. range_high at ss fell to 4.307 GHz with the first-cut ring, because the floating nodes of the band switches put their wire capacitance on the phases, so the ring stage and the band elements were scaled by 1.75. The scaled ring moved the bands, so the monitor's load table was refit. Band 15 at N = 20 takes no load, so that a hot slow die at the doubled load keeps the monitor's zero pulse (it read 12 LSB off and the DNL reached 1.09 LSB with setting 1 there).
 
@@ -345,40 +346,40 @@ The first study lost three margins, and the blocks were changed for them. range_
 
 The sign-off corners pair the slow process with the hot end and the low supply, and the fast process with the cold end and the high supply. Each block's shortest bench was also run once, outside CI, at four other pairings that the specification's ranges allow: ss at −40 °C, ff at 125 °C and 0.665 V, ff with +20% resistors and capacitors, and ss with −20%. doc/crossings.md gives every figure.
 
-Two rows failed at a crossing and both were mended. Band 0 could not get below 2.5 GHz at ff, 125 °C and 0.665 V until its capacitor element was enlarged, and the row drift_reach now keeps that case in CI. The first-cut monitor's fine steps missed ±20% at ss and −40 °C, and the redesigned monitor meets them there, kept by the rows fine_step_cold_low and fine_step_cold_high. The redesigned monitor has not been rerun at the other three crossings. The ring scaled for the wire-load study was rerun at two crossings only (bench vco, schematic, outside CI): at ff, 125 °C and 0.665 V the lowest band reaches down to 2.452 GHz against at most 2.5, and at ss with −20% passives the least band overlap is 5.15% against at least 5%. Both hold with little margin, and the other crossings were not rerun with the scaled ring. The detector's reset overlap (53.9 ps at ss and −40 °C, 63.0 ps at ss with −20% passives) and the precharge time miss the plan's budgets at the crossings. No row covers either, and the sequencer's precharge of 160 cycles (640 ns) covers the longest precharge measured (618 ns).
+Two rows failed at a crossing and both were mended. Band 0 could not get below 2.5 GHz at ff and 125 °C, first at 0.665 V until its capacitor element was enlarged, and then at 0.70 and 0.735 V until the V-to-I's floor resistor was raised to 3.45 kΩ. Row range_low_fast_hot keeps the fast process at 125 °C with both supplies in CI, where band 0 reaches down to 2.304 and 2.354 GHz against at most 2.5 (bench vco, schematic), and row drift_reach keeps 0.665 V. The first-cut monitor's fine steps missed ±20% at ss and −40 °C, and the redesigned monitor meets them there, kept by the rows fine_step_cold_low and fine_step_cold_high. Bench vco was rerun at every crossing with the ring as it is now (schematic, outside CI): band 0 reaches down to 2.248 GHz at ff, 125 °C and 0.665 V, and the least band overlap is 8.9% at ss with −20% passives. Apart from the monitor's rows at ss and −40 °C in CI, the monitor, divider, pump and bias benches have not been rerun at the crossings with the current blocks, nor at ff and 125 °C with 0.70 or 0.735 V. The detector's reset overlap (53.9 ps at ss and −40 °C, 63.0 ps at ss with −20% passives) and the precharge time miss the plan's budgets at the crossings. No row covers either, and the sequencer's precharge of 160 cycles (640 ns) covers the longest precharge measured (618 ns).
 
 ## Unmet figures
 
 These are the figures that CLAMON does not meet, as listed in signoff/pending.
 
-Every row of the specification is met at every corner it names in the run that the Results tables come from, the logic's stock-flow rows included. The jitter stretch goal (3 ps) is met at every corner. The DNL stretch goal (0.5 LSB) is missed at ss (0.677 and 0.682 LSB). The DNL comes from the fine-step pattern and the arbiters' input offsets over the phase-bus edge, which can't be made shorter without breaking the fine steps, so 0.5 LSB is not expected in this architecture.
+Every row of the specification is met at every corner it names in the run that the Results tables come from, the logic's stock-flow rows included, and row range_low_fast_hot holds band 0 under 2.5 GHz at ff and 125 °C with 0.70 and 0.735 V. With R0 at 3 kΩ band 0 read 2.521 and 2.586 GHz there, and at N = 10 the calibration failed with the out-of-reach flag. The jitter stretch goal (3 ps) is missed at ss (3.45 ps), because the ring makes 5 GHz on less current since R0 was raised, and met at tt and ff (2.82 and 2.71 ps). The DNL stretch goal (0.5 LSB) is missed at ss (0.720 and 0.671 LSB). The DNL comes from the fine-step pattern and the arbiters' input offsets over the phase-bus edge, which can't be made shorter without breaking the fine steps, so 0.5 LSB is not expected in this architecture.
 
 Three of the project's own rows miss under mismatch of the pump, bias and presets: the crossover after trim and its margin. The ratio of the pump unit to the presets' current moves the crossover after trim, and a copy whose bias current falls to 0.1 to 0.2 of the seed-free one needs a trim code above 15, which the logic reports as `cal_fail` with the clamp flag (at tt and ff in the model bench's 20 copies). The same rows are met without mismatch. The static phase error under mismatch meets its row at every corner, because the pump matches up to down by feedback on its output devices. The attempts and their figures are in doc/pump-mismatch.md and doc/attempts/.
 
-Between the rows' frequencies the monitor meets its fine steps and DNL as well. With the four-bit load table, bench interp gives steps of 0.855 to 1.181 at the rows' frequencies and at every point of the −40 and 125 °C sweeps whose load the table moved, the other points keep their load and steps within ±20%, and bench interp_mismatch at ss gives at most 0.722 LSB over N = 10 to 20, at N = 13 in row dnl_between of the CI run of d19d110 (schematic, 125 °C, seeds 1 to 20; the other N from the Phase monitor design note, section Finer load step). The monitor's zero pulse lasts half a ring period, so the load table keeps every bus edge at or below 2.31 phase spacings in those runs (doc/failures/monitor-zero-runt.md).
+Between the rows' frequencies the monitor meets its fine steps and DNL as well. With the ring as it is now and the four-bit load table, bench interp gives steps of 0.816 to 1.168 at every N from 10 to 20 at tt, ss and ff at −40 and 125 °C and at tt and 25 °C, and bench interp_mismatch at ss and 125 °C gives at most 0.722 LSB over N = 10 to 20, at N = 13 (schematic, seeds 1 to 20, the Phase monitor design note, sections Fine steps over N and DNL over N). The monitor's zero pulse lasts half a ring period, so the load table keeps every bus edge at or below 2.49 phase spacings in those runs (doc/failures/monitor-zero-runt.md).
 
 The plan's budgets that the blocks miss are listed too. None of them is a row: the detector's reset overlap at ff, the bias core under mismatch, the ring's gain spread and power, the monitor's bus edge, the jitter budget and the flow's CPU time. The rows that depend on them are met, except the bandwidth rows under mismatch, which the bias core's spread takes outside the trim's range.
 
 <!-- datasheet:pending begin -->
 | Item | Status |
 |---|---|
-| row `bandwidth_low_mismatch` | 4.11 MHz at ss over 20 mismatch copies of pump, bias and presets, and at tt and ff copies whose bias current falls to 0.1 to 0.2 of the seed-free one clamp their trim (11 and 17 N-and-copy pairs) while the others reach down to 3.45 and 4.01 MHz (bench model, schematic, pump of attempt 4); the ratio of the pump to the presets' mirrors sets the crossover after trim; tried: degeneration (attempts 1 to 3), feedback-matched pump (4), preset span made by the pump's own currents with the trim from the smaller half-span (6, which meets the rows at ss and clamps at tt and ff, not landed), codes equal in ratio on top of 6 (7, which still clamps copies with 0.09 to 0.16 of the seed-free current at every corner, not landed); attempts 8 (a bias core with less spread) and 9 (presets made by the pump's own steered currents, trim from the smaller half-span, fifteen legs equal in ratio placed with spare codes at both ends) meet the row at tt, ss and ff with seed 1 and on seeds 2 and 3 (but 13.03 MHz at ff on seed 2 for bandwidth_high_mismatch), and were not carried because their operating point misses model_agreement_settling at ff, see pump-up-acquisition-ff; records Pump under mismatch, attempts 1 to 9 |
-| row `bandwidth_high_mismatch` | 13.24 MHz at ss over 20 mismatch copies of pump, bias and presets, and at tt and ff copies clamp their trim while the others reach 14.68 and 16.98 MHz (bench model, schematic, pump of attempt 4); same causes and attempts as bandwidth_low_mismatch, attempts 8 and 9 included |
-| row `phase_margin_mismatch` | 56.6 deg at ss over 20 mismatch copies, and at tt and ff copies clamp their trim while the others reach down to 55.6 and 48.5 deg (bench model, schematic, pump of attempt 4); same causes and attempts as bandwidth_low_mismatch, attempts 8 and 9 included |
+| row `bandwidth_low_mismatch` | 4.13 MHz at ss over 20 mismatch copies of pump, bias and presets, and at tt and ff copies whose bias current falls to 0.1 to 0.2 of the seed-free one clamp their trim (11 N-and-copy pairs at each) while the others reach down to 3.95 and 4.03 MHz (bench model, schematic, pump of attempt 4, ring with R0 at 3.45 kOhm); the ratio of the pump to the presets' mirrors sets the crossover after trim; tried: degeneration (attempts 1 to 3), feedback-matched pump (4), preset span made by the pump's own currents with the trim from the smaller half-span (6, which meets the rows at ss and clamps at tt and ff, not landed), codes equal in ratio on top of 6 (7, which still clamps copies with 0.09 to 0.16 of the seed-free current at every corner, not landed); attempts 8 (a bias core with less spread) and 9 (presets made by the pump's own steered currents, trim from the smaller half-span, fifteen legs equal in ratio placed with spare codes at both ends) meet the row at tt, ss and ff with seed 1 and on seeds 2 and 3 (but 13.03 MHz at ff on seed 2 for bandwidth_high_mismatch), and were not carried because their operating point misses model_agreement_settling at ff, see pump-up-acquisition-ff; records Pump under mismatch, attempts 1 to 9 |
+| row `bandwidth_high_mismatch` | 12.90 MHz at ss over 20 mismatch copies of pump, bias and presets, and at tt and ff copies clamp their trim while the others reach 13.83 and 17.49 MHz (bench model, schematic, pump of attempt 4, ring with R0 at 3.45 kOhm); same causes and attempts as bandwidth_low_mismatch, attempts 8 and 9 included |
+| row `phase_margin_mismatch` | 57.1 deg at ss over 20 mismatch copies, and at tt and ff copies clamp their trim while the others reach down to 57.9 and 48.6 deg (bench model, schematic, pump of attempt 4, ring with R0 at 3.45 kOhm); same causes and attempts as bandwidth_low_mismatch, attempts 8 and 9 included |
 | `block-rows` | the divider, pump and bias benches print figures but have no rows of the project's own yet, so signoff run does not run them; the pump under mismatch has rows through bench pump_mismatch and the model bench |
 | `pump-reset-ff` | detector reset overlap 21.8 ps at ff against the planned 30 ps, with the transfer still linear (10-to-30 ps charge ratio 0.335, bench pump, schematic); 29.4 ps at tt and 40.6 ps at ss, within the planned 45 ps; the crossings were not rerun with this detector |
 | `bias-core-mismatch` | the constant-gm core moves I_b by 30% sigma at tt, 13% at ss and 55% at ff under 15 mV per device (one device at a time, linear sum), so copies with a low I_b need trim codes above 15 or in the pump's compressed range (doc/failures/bias-core-mismatch.md); the core of attempt 8 gives 9.6%, 5.0% and 11.9% sigma and a lowest copy of 0.77, 0.85 and 0.73 of the seed-free current over 60 copies (bias spread harness, schematic) and was not carried with attempt 9 |
-| `ring-gain-spread` | ring gain spread over the window 16.7% at tt, 24.8% at ss and 25.6% at ff against the planned 15% (bench vco, schematic, CI run of 10e8c79); the model takes the local slope at each lock voltage, so the bandwidth rows hold |
-| `ring-power` | ring power 0.71 mW at 5 GHz at tt against the planned 3 mW (bench vco, schematic, CI run of 10e8c79, ring scaled by 1.75); the jitter estimate meets 4 ps and the 3 ps stretch at every corner with it (2.40, 2.83 and 2.71 ps at tt, ss and ff, bench jitter, schematic, estimate) |
-| `monitor-edge` | arbiter-input edge 1.68 to 2.31 phase spacings over the points of make interp-sweep (tt, ss and ff at -40 and 125 C) that the four-bit load table moved and the rows' points, and 1.70 to 2.30 over the 33 points it kept (bench interp, schematic), against the planned 1.2 to 1.5; the capacitive interpolator needs about 1.6 or more for its fine steps (0.855 to 1.186 over those runs), and above about 2.6 at ss the half-period zero pulse shifts or is lost (doc/failures/monitor-zero-runt.md) |
-| `jitter-budget` | ring and V-to-I share of the jitter 2.31 ps at tt (2.76 at ss, 2.63 at ff) against the planned 1 ps, total 2.40 ps at tt against the planned 2 ps; pump, filter and bias 0.66 ps at tt against 1.5 ps (bench jitter, schematic, CI run of 10e8c79, estimate from simulated ISF and device noise); the row's 4 ps and its 3 ps stretch are met by the bench's figure, and see jitter-isf-sampling |
-| `jitter-isf-sampling` | the kick run of bench jitter times its kicks by the nominal 200 ps while the ring runs 0.18% fast at tt and 0.22% at ss, so the kicks on one node fall 0.008 to 0.105 cycle apart in place of 0.05 and the ISF's ring gain reads 4.26 against 5.31 GHz/V measured at tt; with kicks 1.017 cycles apart the gains agree (5.31 against 5.31 at tt, 4.01 against 3.93 at ss) and the estimate is 2.89 / 3.03 / 2.79 ps at tt / ss / ff (kick run alone at each corner's lock point, schematic, estimate), which meets the 4 ps row and misses the 3 ps stretch at ss; the bench still runs the old schedule |
+| `ring-gain-spread` | ring gain spread over the window 18.0% at tt, 22.2% at ss and 27.0% at ff against the planned 15% (bench vco, schematic, signoff sim on 27f4add, R0 at 3.45 kOhm); the model takes the local slope at each lock voltage, so the bandwidth rows hold |
+| `ring-power` | ring power 0.67 mW at 5 GHz at tt against the planned 3 mW (bench vco, schematic, signoff sim on 27f4add, ring scaled by 1.75, R0 at 3.45 kOhm); the jitter estimate meets 4 ps at every corner with it and misses the 3 ps stretch at ss (2.82, 3.45 and 2.71 ps at tt, ss and ff, bench jitter, schematic, estimate); with R0 at 3 kOhm the ring took 0.71 mW and the estimate was 2.40, 2.83 and 2.71 ps |
+| `monitor-edge` | arbiter-input edge 1.63 to 2.49 phase spacings over the 66 points of make interp-sweep (tt, ss and ff at -40 and 125 C) and the 11 of bench interp at tt and 25 C, on the ring with R0 at 3.45 kOhm (bench interp, schematic), against the planned 1.2 to 1.5; the capacitive interpolator needs about 1.6 or more for its fine steps (0.816 to 1.168 over those runs), and above about 2.6 at ss the half-period zero pulse shifts or is lost (doc/failures/monitor-zero-runt.md) |
+| `jitter-budget` | ring and V-to-I share of the jitter 2.71 ps at tt (3.37 at ss, 2.62 at ff) against the planned 1 ps, total 2.82 ps at tt against the planned 2 ps; pump, filter and bias 0.81 ps at tt against 1.5 ps (bench jitter, schematic, signoff sim on 27f4add, estimate from simulated ISF and device noise); the ring runs on less current at 5 GHz since R0 went from 3 to 3.45 kOhm, which raised the total from 2.40, 2.83 and 2.71 ps; the row's 4 ps is met by the bench's figure and its 3 ps stretch is missed at ss, and see jitter-isf-sampling |
+| `jitter-isf-sampling` | the kick run of bench jitter times its kicks by the nominal 200 ps while the ring runs 0.18% fast at tt and 0.22% at ss, so the kicks on one node fall 0.008 to 0.105 cycle apart in place of 0.05 and the ISF's ring gain reads 4.26 against 5.31 GHz/V measured at tt; with kicks 1.017 cycles apart the gains agree (5.31 against 5.31 at tt, 4.01 against 3.93 at ss) and the estimate is 2.89 / 3.03 / 2.79 ps at tt / ss / ff (kick run alone at each corner's lock point, schematic, estimate, ring with R0 at 3 kOhm), which meets the 4 ps row and misses the 3 ps stretch at ss; the bench still runs the old schedule |
 | `pump-up-acquisition-ff` | an acquisition with up pulses at ff misses model_agreement_settling: 30.5% against 20% with the landed pump when V_mid is raised by 14.5 mV so that N = 20 starts 1.8% slow (bench settle on a copy of e39eab5, schematic), and 33.6% with the pump of attempt 9 at its own operating point; the run follows the model with 0.8 to 0.9 of the pump current; the landed design meets the row only because N = 20 starts fast at every corner (doc/failures/pump-up-acquisition-ff.md) |
 | `flow-cpu` | bench flow took 5.95, 9.63 and 7.21 times bench vco at tt in the CI runs of 18d2233, c42f5c5 and d19d110 (18.3 and 20.9 CPU-minutes, vco at tt 1.9 and 2.9) against the 8 allowed a bench at one corner and the planned 4, which are the plan's 20 and 10 CPU-minutes over 2.5 CPU-minutes for vco at tt, between the 1.9 and 2.9 of those runs, because the plan gives no time for vco; in the CI run of 22d029e, which recorded vco only over its three corners, the flow took 2.02 times that sum against 2.38 and 1.97 in the other two (bench flow, routed layout); it reads Liberty copies without the unused cells, which took 17.0 against 19.6 CPU-minutes in runs made side by side (doc/flow.md); the detailed router takes most of the time; the planted SDC fault stops after the clock tree at 1.32 and 0.97 times vco at tt |
 | `review-lock-drift` | the lock detector holds the phase taken at lock, so a die calibrated cold at ss that warms to 125 C moves the reading by 4 to 5 codes and can lose lock and recalibrate; the held phase does not follow drift yet and no row holds the reading's move |
 | `review-output-gate` | clk_out runs through every calibration, up to 93% above the asked frequency at N = 10 at ff; no output gate holds it until lock yet |
-| `review-wire-study` | the wire-load study ran before the calibrated trim, the dump-node pump, the detector of attempt 5, the zero at lock and the four-bit load table, and rows dnl_between, fine_step_cold_typical_low and _high were never run at 0.30 fF; not rerun yet |
-| `review-crossings` | the crossings predate the dump-node pump, whose dump loop was never run with slow transistors and -20% passives or fast transistors and +20% passives; not rerun yet |
+| `review-wire-study` | the wire-load study ran before the calibrated trim, the dump-node pump, the detector of attempt 5, the zero at lock, the four-bit load table and R0 at 3.45 kOhm (with which bench vco alone was rerun at 0.30 fF: range_high 5.088 GHz at ss, schematic), and rows dnl_between, fine_step_cold_typical_low and _high and range_low_fast_hot were never run at 0.30 fF; not rerun yet |
+| `review-crossings` | the crossings predate the dump-node pump, whose dump loop was never run with slow transistors and -20% passives or fast transistors and +20% passives, and only bench vco has run at ff and 125 C with 0.70 and 0.735 V; not rerun yet |
 | `review-zero-check` | ZERO is stored from any word and the self-test captures a zero-mode word as its reference, so a lost zero pulse leaves PHASE near 0 with no flag and an early self-test fails a good die; not built yet |
 | `review-reach-factors` | the reach check of the end bands uses factors fixed at tt, so the window edge it tests moves at ff with a low supply or +20% passives; not shown at the crossings yet |
 | `review-dnl-population` | the DNL rows are judged on seeds 1 to 20 with 0.03 to 0.08 LSB of margin, and a second draw of 20 seeds reached 0.800 LSB at N = 13; the 60-seed distribution and the margin by design are not built yet |

@@ -17,69 +17,72 @@ A passive node is the weighted sum of two bus edges, so it only splits the phase
 
 Each capacitor has its top plate on the bus and its bottom plate grounded by an n-channel switch, so the switch sees the full supply on both edges (doc/failures/monitor-load-switch.md). The switches are wide enough that their resistance does not bend the bus edge (doc/failures/monitor-load-switch-size.md), and each is sized in proportion to its capacitor. The setting `ld3:ld0` counts steps of 1.85 fF, so setting s puts 1.85 s fF on every bus, from none to 27.75 fF.
 
-To first order the band fixes the ratio of bus edge to phase spacing, because the phase buffers and the ring both follow the transistors' speed. A band that is low for its N marks a fast corner, which needs more load. Temperature breaks that rule. At V_mid the ring is slower at −40 °C than at 125 °C, so a cold die lands one or two bands above a hot die of the same corner, while its phase buffers are faster and need more load, not less. A table on the index 2 × band + 10 − N alone therefore can't serve both ends (failure note "Fine steps over the limit at −40 °C between 3.5 and 4.5 GHz"). rtl/mon_load.sv looks the setting up in a table with one entry for each band and N, and every entry that `make interp-sweep` reaches at tt, ss and ff at −40 and 125 °C, or at tt at 25 °C, was set for the dies that land there.
+To first order the band fixes the ratio of bus edge to phase spacing, because the phase buffers and the ring both follow the transistors' speed. A band that is low for its N marks a fast corner, which needs more load. Temperature breaks that rule. At V_mid the ring is slower at −40 °C than at 125 °C, so a cold die lands one or two bands above a hot die of the same corner, while its phase buffers are faster and need more load, not less. A table on the index 2 × band + 10 − N alone therefore can't serve both ends (failure note "Fine steps over the limit at −40 °C between 3.5 and 4.5 GHz"). rtl/mon_load.sv looks the setting up in a table with one entry for each band and N, and every entry that `make interp-sweep` reaches at tt, ss and ff at −40 and 125 °C, or bench interp at tt and 25 °C, was set for the dies that land there and meets the fine steps with them on the ring as it is now.
 
 | N | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 10 | 14 | 12 | 8 | 8 | 6 | 4 | 2 | 3 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
-| 11 | 13 | 14 | 8 | 6 | 6 | 5 | 4 | 2 | 3 | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
-| 12 | 11 | 14 | 12 | 8 | 5 | 6 | 5 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
-| 13 | 10 | 11 | 12 | 8 | 8 | 5 | 4 | 5 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
-| 14 | 14 | 9 | 10 | 11 | 8 | 8 | 4 | 4 | 4 | 2 | 1 | 2 | 2 | 2 | 2 | 2 |
+| 10 | 14 | 12 | 8 | 8 | 6 | 8 | 2 | 3 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
+| 11 | 13 | 14 | 8 | 6 | 6 | 5 | 4 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
+| 12 | 11 | 14 | 12 | 8 | 5 | 6 | 5 | 5 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
+| 13 | 10 | 11 | 12 | 8 | 8 | 5 | 4 | 5 | 5 | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
+| 14 | 14 | 9 | 10 | 11 | 8 | 8 | 4 | 4 | 4 | 4 | 1 | 1 | 2 | 2 | 2 | 2 |
 | 15 | 14 | 14 | 8 | 8 | 8 | 8 | 6 | 4 | 4 | 3 | 2 | 1 | 2 | 2 | 2 | 2 |
 | 16 | 14 | 14 | 14 | 7 | 8 | 8 | 8 | 6 | 4 | 3 | 3 | 2 | 1 | 2 | 2 | 2 |
-| 17 | 14 | 14 | 14 | 14 | 7 | 8 | 8 | 6 | 4 | 3 | 3 | 2 | 1 | 2 | 2 | 2 |
+| 17 | 14 | 14 | 14 | 14 | 7 | 8 | 8 | 6 | 4 | 3 | 3 | 2 | 3 | 1 | 2 | 2 |
 | 18 | 14 | 14 | 14 | 14 | 14 | 6 | 7 | 8 | 6 | 4 | 2 | 3 | 2 | 0 | 2 | 2 |
-| 19 | 14 | 14 | 14 | 14 | 14 | 14 | 6 | 6 | 6 | 4 | 4 | 2 | 2 | 0 | 2 | 2 |
-| 20 | 14 | 14 | 14 | 14 | 14 | 14 | 12 | 5 | 6 | 6 | 4 | 2 | 2 | 2 | 0 | 0 |
+| 19 | 14 | 14 | 14 | 14 | 14 | 14 | 6 | 6 | 6 | 4 | 4 | 2 | 2 | 2 | 0 | 2 |
+| 20 | 14 | 14 | 14 | 14 | 14 | 14 | 12 | 5 | 6 | 6 | 4 | 2 | 2 | 2 | 2 | 0 |
 
 The columns are the band. Entries that no run reaches keep twice the setting of the three-bit table of attempt 4 (the "Load table" section), except that ff at 25 °C lands between ff at −40 and 125 °C, two bands apart, so the entries between them take a setting between theirs.
 
-Setting 0 is kept for ss at 125 °C from N = 18 up (bands 13, 13 and 14), where the DNL is met with the bare bus and a load would stretch the bus edge toward the point where the zero-mode pulse is lost in refpath's replica bus (doc/failures/monitor-zero-runt.md). Band 15 at N = 20 takes setting 0 too. A hot ss die lands there when the ring's wire load is doubled (doc/wire_load_study.md), and at −40 °C setting 0 there still gives 0.888 to 1.127 (bench interp, ss, −40 °C, 5.0 GHz, schematic).
+Setting 0 is kept for ss at 125 °C from N = 18 up (bands 13, 14 and 15), where the DNL is met with the bare bus and a load would stretch the bus edge toward the point where the zero-mode pulse is lost in refpath's replica bus (doc/failures/monitor-zero-runt.md). ss at −40 °C lands in band 15 at N = 20 as well, where setting 0 gives 0.898 to 1.109 (bench interp, ss, −40 °C, 5.0 GHz, schematic).
+
+The V-to-I's floor resistor R0 was raised from 3 to 3.45 kΩ after the table was first set (doc/failures/ring-floor-fast-hot-supply.md). The ring then runs 5.5 to 8.7% slower at V_mid (7.4% at tt, bench vco), so most dies land one band higher, and tt at −40 °C lands two bands higher at N = 10 and 17. With the earlier table, `make interp-sweep` on the new ring missed the fine steps at tt and −40 °C at N = 10, 12, 13, 14, 17, 19 and 20, and read 2.46 LSB off at ss, 125 °C and N = 19, where setting 2 stretched the bus edge to 2.64 spacings. `make dnl-sweep` missed 0.75 LSB at N = 14 and 17 (0.759 and 0.890 LSB) and reached 0.749 LSB at N = 11. Eleven entries were reset, each for the one die of the sweeps that lands on it. Every tt die at −40 °C that missed and every ss die at 125 °C whose DNL missed or came within 0.01 LSB takes the setting it had with the earlier ring, and ss at 125 °C and N = 19 takes setting 0 in band 14. Every other entry was kept, because the sweeps met their rows with it.
 
 `clamon.monitor.load_setting` holds the same table for the benches, and tests/test_monitor.py runs rtl/mon_load.sv in Icarus at every band and N against it. Bench interp and bench interp_mismatch run the band search first, as bench jitter does (the ring in every band at V_mid from one `clamon.tuning.sweep` run, then the search of rtl/band_search.sv on the counts, in `clamon.calibration.searched_band`), and load the monitor with the table's setting for that band and N. Bench loop takes the setting from the band it runs in.
 
-The bands that the search reaches with the ring stage and band elements scaled by 1.75 (doc/failures/ring-top-band-wire-load.md), and the settings that the table gives them, are these (band / setting).
+The bands that the search reaches with the ring as it is now (stage and band elements scaled by 1.75, R0 of 3.45 kΩ), and the settings that the table gives them, are these (band / setting).
 
 | N | tt, −40 °C | tt, 25 °C | tt, 125 °C | ss, −40 °C | ss, 125 °C | ff, −40 °C | ff, 125 °C |
 |---|---|---|---|---|---|---|---|
-| 10 | 3 / 8 | 3 / 8 | 2 / 8 | 7 / 3 | 6 / 2 | 0 / 14 | 0 / 14 |
-| 11 | 5 / 5 | 4 / 6 | 3 / 6 | 8 / 3 | 7 / 2 | 0 / 13 | 0 / 13 |
-| 12 | 6 / 5 | 5 / 6 | 4 / 5 | 9 / 2 | 8 / 2 | 1 / 14 | 0 / 11 |
-| 13 | 7 / 5 | 6 / 4 | 5 / 5 | 10 / 2 | 9 / 2 | 2 / 12 | 0 / 10 |
-| 14 | 8 / 4 | 7 / 4 | 6 / 4 | 11 / 2 | 10 / 1 | 3 / 11 | 1 / 9 |
-| 15 | 9 / 3 | 8 / 4 | 7 / 4 | 12 / 2 | 11 / 1 | 4 / 8 | 2 / 8 |
-| 16 | 10 / 3 | 9 / 3 | 8 / 4 | 12 / 1 | 12 / 1 | 5 / 8 | 3 / 7 |
-| 17 | 10 / 3 | 10 / 3 | 9 / 3 | 13 / 2 | 12 / 1 | 6 / 8 | 4 / 7 |
-| 18 | 11 / 3 | 11 / 3 | 10 / 2 | 14 / 2 | 13 / 0 | 7 / 8 | 5 / 6 |
-| 19 | 12 / 2 | 11 / 2 | 11 / 2 | 14 / 2 | 13 / 0 | 8 / 6 | 6 / 6 |
-| 20 | 13 / 2 | 12 / 2 | 11 / 2 | 15 / 0 | 14 / 0 | 9 / 6 | 7 / 5 |
+| 10 | 5 / 8 | 4 / 6 | 3 / 8 | 8 / 2 | 7 / 3 | 0 / 14 | 0 / 14 |
+| 11 | 6 / 4 | 5 / 5 | 4 / 6 | 9 / 2 | 8 / 2 | 1 / 14 | 0 / 13 |
+| 12 | 7 / 5 | 6 / 5 | 5 / 6 | 10 / 2 | 9 / 2 | 2 / 12 | 0 / 11 |
+| 13 | 8 / 5 | 7 / 5 | 6 / 4 | 11 / 2 | 10 / 2 | 3 / 8 | 1 / 11 |
+| 14 | 9 / 4 | 8 / 4 | 7 / 4 | 12 / 2 | 11 / 1 | 4 / 8 | 2 / 10 |
+| 15 | 10 / 2 | 9 / 3 | 8 / 4 | 13 / 2 | 11 / 1 | 5 / 8 | 3 / 8 |
+| 16 | 11 / 2 | 10 / 3 | 9 / 3 | 13 / 2 | 12 / 1 | 6 / 8 | 4 / 8 |
+| 17 | 12 / 3 | 11 / 2 | 10 / 3 | 14 / 2 | 13 / 1 | 7 / 6 | 5 / 8 |
+| 18 | 12 / 2 | 12 / 2 | 11 / 3 | 15 / 2 | 13 / 0 | 8 / 6 | 6 / 7 |
+| 19 | 13 / 2 | 12 / 2 | 11 / 2 | 15 / 2 | 14 / 0 | 9 / 4 | 7 / 6 |
+| 20 | 14 / 2 | 13 / 2 | 12 / 2 | 15 / 0 | 15 / 0 | 10 / 4 | 8 / 6 |
 
 The bands come from the search on the ring frequencies at V_mid that bench interp printed in `make interp-sweep`, at each corner's own temperature and again with `--at temp=-40` and `--at temp=125`. The band search loads every band with setting 14 whatever the table gives, so these bands hold for every table.
 
 ## Fine steps
 
-Bench interp (schematic, no mismatch) gives these fine steps over 1/(32 f_out) and bus edges with the ring stage and band elements scaled by 1.75 and the four-bit table of attempt 5. The rows fine_step_low and fine_step_high hold 2.5 and 5.0 GHz, and fine_step_load_low and fine_step_load_high hold 4.0 GHz.
+Bench interp (schematic, no mismatch, signoff sim on 27f4add) gives these fine steps over 1/(32 f_out) and bus edges with the ring stage and band elements scaled by 1.75, R0 at 3.45 kΩ and the four-bit table of "Bus load". The row at tt and −40 °C is fine_step_cold_typical. The rows fine_step_low and fine_step_high hold 2.5 and 5.0 GHz, and fine_step_load_low and fine_step_load_high hold 4.0 GHz.
 
 | Corner | f_out | Band | Setting | Steps | Edge (phase spacings) | Reading errors | sim_cpu_min |
 |---|---|---|---|---|---|---|---|
-| tt | 2.5 GHz | 3 | 8 | 0.890 to 1.059 | 2.13 | −0.02 to +0.48 LSB | 2.82 |
-| tt | 4.0 GHz | 9 | 3 | 0.922 to 1.078 | 1.88 | −0.29 to +0.21 LSB | 3.01 |
-| tt | 5.0 GHz | 12 | 2 | 0.948 to 1.060 | 1.94 | −0.97 to −0.07 LSB | 1.93 |
-| ss | 2.5 GHz | 6 | 2 | 0.884 to 1.181 | 1.74 | −0.09 to +0.41 LSB | 3.14 |
-| ss | 4.0 GHz | 12 | 1 | 0.948 to 1.075 | 1.94 | −1.09 to −0.39 LSB | 2.97 |
-| ss | 5.0 GHz | 14 | 0 | 0.938 to 1.119 | 1.83 | −0.19 to +0.71 LSB | 1.49 |
-| ff | 2.5 GHz | 0 | 14 | 0.860 to 1.090 | 1.94 | −0.45 to +0.45 LSB | 3.59 |
-| ff | 4.0 GHz | 5 | 8 | 0.883 to 1.061 | 2.05 | +0.12 to +0.82 LSB | 3.38 |
-| ff | 5.0 GHz | 9 | 6 | 0.895 to 1.056 | 2.08 | −0.04 to +0.66 LSB | 2.54 |
-| ss, −40 °C | 2.5 GHz | 7 | 3 | 0.905 to 1.135 | 1.70 | −1.14 to −0.64 LSB | 2.97 |
-| ss, −40 °C | 5.0 GHz | 15 | 0 | 0.899 to 1.110 | 1.72 | −1.30 to −0.40 LSB | 1.58 |
+| tt | 2.5 GHz | 4 | 6 | 0.875 to 1.099 | 1.82 | −0.72 to −0.02 LSB | 0.88 |
+| tt | 4.0 GHz | 10 | 3 | 0.922 to 1.078 | 1.89 | −0.29 to +0.21 LSB | 0.70 |
+| tt | 5.0 GHz | 13 | 2 | 0.947 to 1.060 | 1.94 | −0.97 to −0.07 LSB | 0.70 |
+| ss | 2.5 GHz | 7 | 3 | 0.934 to 1.054 | 1.95 | −0.69 to +0.21 LSB | 0.73 |
+| ss | 4.0 GHz | 12 | 1 | 0.949 to 1.075 | 1.95 | −1.09 to −0.39 LSB | 0.70 |
+| ss | 5.0 GHz | 15 | 0 | 0.938 to 1.117 | 1.83 | −0.09 to +0.81 LSB | 0.65 |
+| ff | 2.5 GHz | 0 | 14 | 0.860 to 1.090 | 1.94 | −0.45 to +0.45 LSB | 1.57 |
+| ff | 4.0 GHz | 6 | 8 | 0.883 to 1.062 | 2.05 | +0.12 to +0.82 LSB | 1.43 |
+| ff | 5.0 GHz | 10 | 4 | 0.853 to 1.151 | 1.77 | −0.34 to +0.16 LSB | 1.01 |
+| ss, −40 °C | 2.5 GHz | 8 | 2 | 0.848 to 1.124 | 1.63 | −0.14 to +0.36 LSB | 0.78 |
+| ss, −40 °C | 5.0 GHz | 15 | 0 | 0.898 to 1.109 | 1.72 | −1.30 to −0.40 LSB | 0.70 |
+| tt, −40 °C | 3.5 GHz | 9 | 4 | 0.902 to 1.089 | 1.82 | −0.23 to +0.27 LSB | 0.80 |
 
 These runs shared the machine with other simulations, so their CPU times are higher than those of a run alone.
 
 The reading errors are those of the four known delays of the bench, each a reading less the zero reading against the delay from ph0 to the reference edge. Each reading and the zero are the floor of a sampling instant, so a difference within ±1 LSB is quantisation. The rows at ss and −40 °C (0.665 V, passives +20%, the ss_cold crossing of `make crossings`) are fine_step_cold_low and fine_step_cold_high. The first cut had steps up to 1.325 and 1.250 there.
 
-The tightest point is ss at 2.5 GHz, 0.019 under the upper limit. A load of 7.4 fF there gave 0.921 to 1.052 at 2.2 spacings with the first-cut ring, but a DNL of 0.794 LSB on seed 1 of bench interp_mismatch, against 0.670 with 3.7 fF, so the table keeps the shorter edge. The project rows fine_step_load_low and fine_step_load_high hold N = 16 (4.0 GHz), where tt at 25 °C took the shortest edge of the three-bit table and ss the longest. With attempt 5, ss there takes the 1.85 fF step and tt 5.55 fF.
+The tightest points are ss at −40 °C and 2.5 GHz, 0.048 over the lower limit, and ff at 5.0 GHz, 0.049 under the upper one. With R0 at 3 kΩ ss at 2.5 GHz landed in band 6 with setting 2 and was the tightest, 0.019 under the upper limit. A load of 7.4 fF there gave 0.921 to 1.052 at 2.2 spacings with the first-cut ring, but a DNL of 0.794 LSB on seed 1 of bench interp_mismatch, against 0.670 with 3.7 fF, so the table keeps the shorter edge. The project rows fine_step_load_low and fine_step_load_high hold N = 16 (4.0 GHz), where tt at 25 °C took the shortest edge of the three-bit table and ss the longest. With attempt 5, ss there takes the 1.85 fF step and tt 5.55 fF.
 
 Bench interp drives the monitor from ideal trapezoidal sources and not from the ring, so its figures depend on the corner, temperature, f_out and setting alone. The runs with the first-cut ring gave the same steps wherever a corner and frequency kept their setting.
 
@@ -89,9 +92,27 @@ The plot below shows the step of every code at tt at 2.5 and 5.0 GHz, from bench
 
 ## Fine steps over N
 
-`make -j3 interp-sweep` runs bench interp at every N from 10 to 20 (f_out = N × 250 MHz) at tt, ss and ff, each at −40 °C and at 125 °C with the corner's own supply and passives, and keeps each printout in build/interp-sweep. Each run pins its temperature with `--at temp=`, because the target's command would otherwise add a −40 °C run for the cold rows to every one. `make sweep-tables` reads the printouts of this sweep and of the DNL sweep and writes them to doc/monitor_sweep.csv and doc/monitor_dnl_sweep.csv. The sweep ran with the three-bit table of attempt 4 (3.7 fF a step). The points that attempt 5 moved were rerun, and the section "Finer load step" gives them.
+`make -j3 interp-sweep` runs bench interp at every N from 10 to 20 (f_out = N × 250 MHz) at tt, ss and ff, each at −40 °C and at 125 °C with the corner's own supply and passives, and keeps each printout in build/interp-sweep. Each run pins its temperature with `--at temp=`, because the target's command would otherwise add a −40 °C run for the cold rows to every one. `make sweep-tables` reads the printouts of this sweep and of the DNL sweep and writes them to doc/monitor_sweep.csv and doc/monitor_dnl_sweep.csv. The first sweep ran with the three-bit table of attempt 4 (3.7 fF a step). The points that attempt 5 moved were rerun, and the section "Finer load step" gives them.
 
-The tables below come from that sweep (bench interp, schematic, no mismatch, scaled ring, the three-bit table of attempt 4). Each gives the band that the search found, the load setting, the smallest and largest fine step over 1/(32 f_out), the bus edge in phase spacings (the printed slew over 1/(8 f_out)) and the errors of the four known delays. A step below 0.8 or above 1.2 misses ±20% and is marked. The 66 runs took 217.2 CPU-minutes of simulation. They shared the machine with other simulations, so a run took 1.9 to 4.6 CPU-minutes, more than the figures under "CPU time".
+### With the ring as it is now
+
+`make -j8 interp-sweep` was run again after R0 was raised to 3.45 kΩ, with the table of "Bus load", and bench interp ran at tt and 25 °C at every N too (`signoff sim signoff/clamon.toml interp --corner tt --at fout_ghz=F --at temp=25`). All 77 points meet ±20% (bench interp, schematic, no mismatch, beside other simulations). Each line gives the range over N = 10 to 20.
+
+| Corner, temperature | Steps | Edge (spacings) | Largest reading error | sim_cpu_min, 11 runs |
+|---|---|---|---|---|
+| tt, −40 °C | 0.816 to 1.159 | 1.64 to 2.01 | 0.97 LSB | 11.0 |
+| tt, 25 °C | 0.875 to 1.152 | 1.76 to 2.03 | 1.13 LSB | 10.1 |
+| tt, 125 °C | 0.867 to 1.065 | 1.99 to 2.32 | 0.80 LSB | 9.9 |
+| ss, −40 °C | 0.848 to 1.160 | 1.63 to 2.28 | 1.59 LSB | 10.3 |
+| ss, 125 °C | 0.898 to 1.151 | 1.77 to 2.03 | 1.09 LSB | 9.0 |
+| ff, −40 °C | 0.831 to 1.168 | 1.72 to 2.09 | 0.97 LSB | 14.9 |
+| ff, 125 °C | 0.849 to 1.081 | 2.23 to 2.49 | 0.91 LSB | 8.6 |
+
+The longest edge, 2.49 spacings, is at ff, 125 °C and N = 17 (setting 8), and the largest reading error, 1.59 LSB, at ss, −40 °C and N = 18. The figures of each run are in its printout under build/interp-sweep and build/interp-25.
+
+### Earlier sweep
+
+The tables below come from the sweep on the ring with R0 at 3 kΩ (bench interp, schematic, no mismatch, scaled ring, the three-bit table of attempt 4). Each gives the band that the search found, the load setting, the smallest and largest fine step over 1/(32 f_out), the bus edge in phase spacings (the printed slew over 1/(8 f_out)) and the errors of the four known delays. A step below 0.8 or above 1.2 misses ±20% and is marked. The 66 runs took 217.2 CPU-minutes of simulation. They shared the machine with other simulations, so a run took 1.9 to 4.6 CPU-minutes, more than the figures under "CPU time".
 
 ### tt, −40 °C
 
@@ -468,7 +489,27 @@ Row dnl is met at both frequencies, by 0.078 and 0.079 LSB. Both frequencies kee
 
 ## DNL over N
 
-`make -j3 dnl-sweep` runs bench interp_mismatch at ss and 125 °C at every N from 10 to 20 and keeps each printout in build/dnl-sweep. The table below comes from that sweep (bench interp_mismatch, schematic, ss, 125 °C, seeds 1 to 20, the product's load table). The slew is that at the arbiter inputs, and the edge is the slew over 1/(8 f_out). A DNL above 0.75 LSB misses the specification and is marked. The 11 runs took 80.1 CPU-minutes of simulation beside other simulations on the machine.
+`make -j3 dnl-sweep` runs bench interp_mismatch at ss and 125 °C at every N from 10 to 20 and keeps each printout in build/dnl-sweep. With the ring as it is now (R0 at 3.45 kΩ) and the table of "Bus load", every N meets 0.75 LSB (bench interp_mismatch, schematic, ss, 125 °C, seeds 1 to 20, beside other simulations). The slew is that at the arbiter inputs, and the edge is the slew over 1/(8 f_out).
+
+| N | f_out (GHz) | Band | Setting | DNL (LSB) | INL (LSB) | Inputs alone (LSB) | Slew (ps) | Edge (spacings) | Missing codes | sim_cpu_min |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 10 | 2.50 | 7 | 3 | 0.720 | 0.624 | 0.300 | 97.9 | 1.96 | 0 | 4.17 |
+| 11 | 2.75 | 8 | 2 | 0.686 | 0.560 | 0.329 | 83.5 | 1.84 | 0 | 3.02 |
+| 12 | 3.00 | 9 | 2 | 0.702 | 0.597 | 0.312 | 80.7 | 1.94 | 0 | 4.35 |
+| 13 | 3.25 | 10 | 2 | 0.722 | 0.643 | 0.272 | 78.3 | 2.04 | 0 | 4.21 |
+| 14 | 3.50 | 11 | 1 | 0.674 | 0.556 | 0.316 | 65.0 | 1.82 | 0 | 3.04 |
+| 15 | 3.75 | 11 | 1 | 0.672 | 0.559 | 0.322 | 62.8 | 1.88 | 0 | 3.53 |
+| 16 | 4.00 | 12 | 1 | 0.684 | 0.583 | 0.310 | 61.0 | 1.95 | 0 | 3.42 |
+| 17 | 4.25 | 13 | 1 | 0.698 | 0.613 | 0.284 | 59.4 | 2.02 | 0 | 2.99 |
+| 18 | 4.50 | 13 | 0 | 0.692 | 0.544 | 0.410 | 49.2 | 1.77 | 0 | 3.39 |
+| 19 | 4.75 | 14 | 0 | 0.684 | 0.545 | 0.344 | 47.5 | 1.80 | 0 | 3.24 |
+| 20 | 5.00 | 15 | 0 | 0.671 | 0.561 | 0.288 | 45.9 | 1.84 | 0 | 3.17 |
+
+The tightest point is N = 13 (3.25 GHz, band 10, setting 2) with 0.722 LSB, 0.028 under the limit, which row dnl_between holds.
+
+### Earlier sweep
+
+On the ring with R0 at 3 kΩ the sweep gave the table below (bench interp_mismatch, schematic, ss, 125 °C, seeds 1 to 20, the three-bit load table of that time). The slew is that at the arbiter inputs, and the edge is the slew over 1/(8 f_out). A DNL above 0.75 LSB misses the specification and is marked. The 11 runs took 80.1 CPU-minutes of simulation beside other simulations on the machine.
 
 | N | f_out (GHz) | Band | Setting | DNL (LSB) | INL (LSB) | Inputs alone (LSB) | Slew (ps) | Edge (spacings) | Missing codes | sim_cpu_min |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -10,6 +10,8 @@ A clamped code fails the bench, because the logic ends such a calibration in its
 
 ## Band and code
 
+Since the V-to-I's floor resistor R0 went from 3 to 3.45 kΩ (doc/failures/ring-floor-fast-hot-supply.md), both benches find band 13, 15 and 10 with codes 3, 5 and 3 at tt, ss and ff, at 34.4, 43.1 and 44.1 µA (bench settle, signoff sim on 27f4add), and their rows there are those of the datasheet's Results tables. The tables of this note are of the ring with R0 at 3 kΩ.
+
 Both benches found the same band and code at every corner, and their ring frequencies agree within 0.04%. The figures below are from bench loop's reduced deck, and the pump currents are the mean of up and down from `clamon.blocks.pump_state` at the run's control voltage (bench loop, schematic).
 
 | Corner | V_lo, V_mid, V_hi (V) | Band | f(V_lo) (GHz) | f(V_mid) (GHz) | f(V_hi) (GHz) | Code | Icp at the code (µA) | Icp at code 8 (µA) |
