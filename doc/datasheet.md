@@ -346,7 +346,7 @@ The first study lost three margins, and the blocks were changed for them. range_
 
 The sign-off corners pair the slow process with the hot end and the low supply, and the fast process with the cold end and the high supply. Each block's shortest bench was also run once, outside CI, at four other pairings that the specification's ranges allow: ss at −40 °C, ff at 125 °C and 0.665 V, ff with +20% resistors and capacitors, and ss with −20%. doc/crossings.md gives every figure.
 
-Two rows failed at a crossing and both were mended. Band 0 could not get below 2.5 GHz at ff and 125 °C, first at 0.665 V until its capacitor element was enlarged, and then at 0.70 and 0.735 V until the V-to-I's floor resistor was raised to 3.45 kΩ. Row range_low_fast_hot keeps the fast process at 125 °C with both supplies in CI, where band 0 reaches down to 2.304 and 2.354 GHz against at most 2.5 (bench vco, schematic), and row drift_reach keeps 0.665 V. The first-cut monitor's fine steps missed ±20% at ss and −40 °C, and the redesigned monitor meets them there, kept by the rows fine_step_cold_low and fine_step_cold_high. Bench vco was rerun at every crossing with the ring as it is now (schematic, outside CI): band 0 reaches down to 2.248 GHz at ff, 125 °C and 0.665 V, and the least band overlap is 8.9% at ss with −20% passives. Apart from the monitor's rows at ss and −40 °C in CI, the monitor, divider, pump and bias benches have not been rerun at the crossings with the current blocks, nor at ff and 125 °C with 0.70 or 0.735 V. The detector's reset overlap (53.9 ps at ss and −40 °C, 63.0 ps at ss with −20% passives) and the precharge time miss the plan's budgets at the crossings. No row covers either, and the sequencer's precharge of 160 cycles (640 ns) covers the longest precharge measured (618 ns).
+Two rows failed at a crossing and both were mended. Band 0 could not get below 2.5 GHz at ff and 125 °C, first at 0.665 V until its capacitor element was enlarged, and then at 0.70 and 0.735 V until the V-to-I's floor resistor was raised to 3.45 kΩ. Row range_low_fast_hot keeps the fast process at 125 °C with both supplies in CI, where band 0 reaches down to 2.304 and 2.353 GHz against at most 2.5 (bench vco, schematic, signoff sim on 27f4add), and row drift_reach keeps 0.665 V. The first-cut monitor's fine steps missed ±20% at ss and −40 °C, and the redesigned monitor meets them there, kept by the rows fine_step_cold_low and fine_step_cold_high. Bench vco was rerun at every crossing with the ring as it is now (schematic, outside CI): band 0 reaches down to 2.248 GHz at ff, 125 °C and 0.665 V, and the least band overlap is 8.9% at ss with −20% passives. Apart from the monitor's rows at ss and −40 °C in CI, the monitor, divider, pump and bias benches have not been rerun at the crossings with the current blocks, nor at ff and 125 °C with 0.70 or 0.735 V. The detector's reset overlap (53.9 ps at ss and −40 °C, 63.0 ps at ss with −20% passives) and the precharge time miss the plan's budgets at the crossings. No row covers either, and the sequencer's precharge of 160 cycles (640 ns) covers the longest precharge measured (618 ns).
 
 ## Unmet figures
 
