@@ -13,7 +13,7 @@ ref_in ─► refbuf ─┬─► PFD ─► CP (4-bit trim) ─► filter (R + 
 
 ## Results
 
-The loop locks on transistors at all three corners, and the calibration logic locks every N from 10 to 20 around the sampled model at each corner. Every figure below comes from `signoff sim` of every bench that has rows, at each row's corners and points, on the schematic netlists (transistors, ideal R and C) of 27f4add, and each row names its bench. The whole `signoff run` of CI runs the same benches at the same points. The settling run has a behavioural ring and divider fitted at its corner, the transistor run has every block on transistors, monitor included, at N = 20, and the model bench runs the RTL sequencer in Icarus around a sampled plant of the blocks measured at its corner. The settling and the transistor run set their band and pump trim code as the calibration logic does at N = 20 (codes 3, 5 and 3 at tt, ss and ff since the ring's floor resistor R0 went from 3 to 3.45 kΩ, and 4, 6 and 3 before), and the design note “Calibrated operating point” compares every row of both benches at the earlier codes and at the fixed code 8. Bench flow runs the logic through the stock OpenROAD flow and times its slow and fast corners. Corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, −40 °C, passives −20%).
+The loop locks on transistors at all three corners, and the calibration logic locks every N from 10 to 20 around the sampled model at each corner. Every figure below comes from `signoff sim` of every bench that has rows, at each row's corners and points, on the schematic netlists (transistors, ideal R and C) of 27f4add, and each row names its bench. The whole `signoff run` of CI runs the same benches at the same points, and its run on a clean clone of 022eaa9 gave every figure of the tables within 0.1%. The settling run has a behavioural ring and divider fitted at its corner, the transistor run has every block on transistors, monitor included, at N = 20, and the model bench runs the RTL sequencer in Icarus around a sampled plant of the blocks measured at its corner. The settling and the transistor run set their band and pump trim code as the calibration logic does at N = 20 (codes 3, 5 and 3 at tt, ss and ff since the ring's floor resistor R0 went from 3 to 3.45 kΩ, and 4, 6 and 3 before), and the design note “Calibrated operating point” compares every row of both benches at the earlier codes and at the fixed code 8. Bench flow runs the logic through the stock OpenROAD flow and times its slow and fast corners. Corners are tt (0.700 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, −40 °C, passives −20%).
 
 <!-- datasheet:spec-rows begin -->
 Figures from signoff sim of every bench that has rows, at each row's corners and points, on the schematic netlists of 27f4add.
@@ -104,7 +104,7 @@ The rows that are not met, the parts still missing and the budgets of the plan t
 | `review-reach-factors` | the reach check of the end bands uses factors fixed at tt, so the window edge it tests moves at ff with a low supply or +20% passives; not shown at the crossings yet |
 | `review-dnl-population` | the DNL rows are judged on seeds 1 to 20 with 0.03 to 0.08 LSB of margin, and a second draw of 20 seeds reached 0.800 LSB at N = 13; the 60-seed distribution and the margin by design are not built yet |
 | `review-trim-headroom` | bench pump does not show the top trim code's headroom at ss at the top of the window, because the trim of attempt 9, for which it was built, was not carried |
-| `signoff-cpu` | the whole signoff run took 71.8 times bench vco at tt in the CI run of 18d2233 (spec 66.8, faults 5.01, vco at tt 1.263 CPU-minutes), 103.7 in the CI run of c42f5c5 (spec 98.1, faults 5.58) and 75.4 in that of d19d110 (spec 71.2, faults 4.21), with the same benches and figures, against the 80 allowed, which is the plan's 200 CPU-minutes over 2.5 CPU-minutes for vco at tt, between the 1.9 and 2.9 of those runs; bench loop at ff took 8.63 in the run of c42f5c5 against the 8 allowed a bench at one corner; the CI run of 22d029e recorded vco only over its three corners, and its whole run took 20.7 times that sum against 25.6 and 20.6 in the other two; the ratio moves by 37% between the hosts of c42f5c5 and d19d110, so the budget is not held with margin; two attempts are recorded (Sign-off CPU budget, attempts 1 and 2): a smaller logic for the flow, then one thread a ngspice run and fewer time points in every bench, which took the whole run from 25.4 to 20.6 times the sum of vco's three corners (CI runs of 69998c0 and d19d110); the fast corner costs most, because the ring's devices collapse the time step there at the coarser steps |
+| `signoff-cpu` | the whole signoff run took 86.2 times bench vco at tt in the CI run of 022eaa9 (spec 81.0, faults 5.24, vco at tt 1.231 CPU-minutes), with the two vco runs of row range_low_fast_hot at 1.03 and 1.04, 71.8 in the CI run of 18d2233 (spec 66.8, faults 5.01, vco at tt 1.263 CPU-minutes), 103.7 in the CI run of c42f5c5 (spec 98.1, faults 5.58) and 75.4 in that of d19d110 (spec 71.2, faults 4.21), with the same benches and figures, against the 80 allowed, which is the plan's 200 CPU-minutes over 2.5 CPU-minutes for vco at tt, between the 1.9 and 2.9 of those runs; bench loop at ff took 8.63 in the run of c42f5c5 against the 8 allowed a bench at one corner; the CI run of 22d029e recorded vco only over its three corners, and its whole run took 20.7 times that sum against 25.6 and 20.6 in the other two; the ratio moves by 37% between the hosts of c42f5c5 and d19d110, so the budget is not held with margin; two attempts are recorded (Sign-off CPU budget, attempts 1 and 2): a smaller logic for the flow, then one thread a ngspice run and fewer time points in every bench, which took the whole run from 25.4 to 20.6 times the sum of vco's three corners (CI runs of 69998c0 and d19d110); the fast corner costs most, because the ring's devices collapse the time step there at the coarser steps |
 <!-- datasheet:pending end -->
 
 `make datasheet` writes the three tables above, here and in doc/datasheet.md, from the values of a `signoff run` or `signoff sim`. Every row of the specification is met at every corner it names, and row range_low_fast_hot adds the fast process at 125 °C with the nominal and high supply, where band 0 missed 2.5 GHz until R0 was raised (doc/failures/ring-floor-fast-hot-supply.md). The lower floor current costs jitter, because the ring makes 5 GHz on less current: the estimate rose from 2.40, 2.83 and 2.71 ps to 2.82, 3.45 and 2.71 ps at tt, ss and ff, which meets the 4 ps row and misses the 3 ps stretch at ss. Under mismatch (15 mV sigma on every device, fixed seeds), the monitor meets the DNL row (doc/monitor.md), and the pump's static error meets its own row, because the pump matches its up current to its down current on the output devices and the detector's reset overlap follows the pump. The loop's bandwidth and margin under pump, bias and presets mismatch still miss the project's own rows, which stay pending after the attempts recorded in doc/attempts/ (doc/pump-mismatch.md). Attempts 8 and 9, a bias core with less spread and presets made by the pump's own steered currents with an equal-ratio trim, meet them at every corner, and were not carried because their operating point exposes a shortfall of the pump in up-pulse acquisition at ff (doc/failures/pump-up-acquisition-ff.md). Benches settle and loop run the band and trim code that the calibration logic's own arithmetic gives at their corner (doc/trim-point.md). The jitter is an estimate from the ring's simulated impulse sensitivity and device noise through the sampled model (doc/jitter.md), because ngspice has no periodic noise analysis and its devices are silent in transient. The ring stage and band elements were scaled by 1.75 so that the top band holds 5 GHz at ss with the ring's wire load doubled, and `make wire-study` reruns the benches at 0.30 fF (doc/wire_load_study.md). That study was made before the calibrated trim, the dump-node pump and the raised R0, so `signoff/pending` lists its rerun as review-wire-study. Bench vco alone was rerun at 0.30 fF with R0 at 3.45 kΩ, and range_high at ss reads 5.088 GHz there. Outside CI, `make crossings` runs each block's shortest bench at the crossings of process, temperature, supply and passives (doc/crossings.md), and `make interp-sweep` and `make dnl-sweep` run the monitor at every N and both temperature ends. The plots below come from the `signoff sim` runs of 27f4add that the tables come from, drawn by `clamon.plots` from their run folders (`make plots` draws them from your own `make bench` runs).
@@ -144,7 +144,7 @@ Every bench prints the CPU-minutes of the simulators and tools that it starts (`
 
 The table is written by `python -m clamon.cost tests/cases/cost/recorded_18d2233.csv --markdown --beside tests/cases/cost/recorded_c42f5c5.csv` from the recorded CPU-minutes, and tests/test_cost.py compares it with its generator within 0.1%. The run of 18d2233 took 17.4 minutes of wall time for the sign-off (spec 777 s, faults 268 s) and the run of c42f5c5 37 minutes (spec 1838 s, faults 361 s). Against the run of c42f5c5, bench model rose from 2.84 to 3.44 times vco at tt and from 3.10 to 3.48 at ss, and the pump fault, which reruns it at tt, from 3.05 to 3.46, because bench model now measures the pump's charge against pulse width at its own corner for the acquisition of the lock-time run (Loop model, Pump charge during acquisition). Every other ratio fell or held. The run of d19d110 took 75.4 times vco at tt for the whole run. The design review's run of e39eab5 on its own host took 83 times bench vco at tt (90 CPU-minutes, with bench vco at 1.08). The CI run of 22d029e recorded bench vco only as the sum of its three corners (8.3 CPU-minutes), so no ratio to vco at tt can be formed for it. Its whole run took 20.7 times that sum, against 25.6 and 20.6 in the runs of c42f5c5 and d19d110 and 25.4 in the CI run of 69998c0, which came before every ngspice run was given one thread and each bench fewer time points ("Sign-off CPU budget, attempt 2" has each bench before and after). The ratio of the whole run still moves by 37% between the hosts of c42f5c5 and d19d110, and that of a single bench by up to a factor of 2 (bench settle at tt took 3.00 and 1.52 times vco), so the benches do not slow down alike from one host to another.
 
-The plan's budget is 20 CPU-minutes for a bench at one corner and 200 for the whole run, and it gives no time for bench vco. Taking vco at tt as 2.5 CPU-minutes, between the 1.9 and 2.9 of the runs above, the budget is 8 and 80 times vco at tt. The run of 18d2233 meets both (bench flow at 5.95, bench loop at ff at 5.26 and the whole run at 71.8), as did that of d19d110 (75.4), and the run of c42f5c5 misses both (bench flow at 9.63, bench loop at ff at 8.63 and the whole run at 103.7), so `signoff/pending` keeps them open as `signoff-cpu` and `flow-cpu`. The fast corner costs most, because the ring's devices collapse the time step there at the coarser steps, so the ring sweeps, bench loop and two interp points run at a finer step at ff. The interp and pump faults rerun the cold typical row and the typical-corner copy of bandwidth_high, and the SDC fault stops the flow after the clock tree. The divider, pump and bias benches have no rows and are run by hand with `make bench`. Row range_low_fast_hot, which came after the run of 18d2233, adds two runs of bench vco at ff and 125 °C, at 0.70 and 0.735 V. They took 0.55 and 0.47 times vco at tt in the `signoff sim` of 27f4add, beside other simulations, so the whole run grows by about one vco at tt, 1.4% of the 71.8 above. The recorded runs have no figures for them, so the table leaves the sum over vco's points blank, the baseline has no such item, and `make cost` in CI lists the two points as not compared.
+The plan's budget is 20 CPU-minutes for a bench at one corner and 200 for the whole run, and it gives no time for bench vco. Taking vco at tt as 2.5 CPU-minutes, between the 1.9 and 2.9 of the runs above, the budget is 8 and 80 times vco at tt. The run of 18d2233 meets both (bench flow at 5.95, bench loop at ff at 5.26 and the whole run at 71.8), as did that of d19d110 (75.4), and the run of c42f5c5 misses both (bench flow at 9.63, bench loop at ff at 8.63 and the whole run at 103.7), so `signoff/pending` keeps them open as `signoff-cpu` and `flow-cpu`. The fast corner costs most, because the ring's devices collapse the time step there at the coarser steps, so the ring sweeps, bench loop and two interp points run at a finer step at ff. The interp and pump faults rerun the cold typical row and the typical-corner copy of bandwidth_high, and the SDC fault stops the flow after the clock tree. The divider, pump and bias benches have no rows and are run by hand with `make bench`. Row range_low_fast_hot, which came after the run of 18d2233, adds two runs of bench vco at ff and 125 °C, at 0.70 and 0.735 V. They took 0.55 and 0.47 times vco at tt in the `signoff sim` of 27f4add, beside other simulations, so the whole run grows by about one vco at tt, 1.4% of the 71.8 above. The recorded runs have no figures for them, so the table leaves the sum over vco's points blank, the baseline has no such item, and `make cost` in CI lists the two points as not compared. In the CI run of a clean clone of 022eaa9 the whole run took 86.2 times bench vco at tt (spec 81.0, faults 5.24, vco at tt 1.231 CPU-minutes), and the two runs took 1.03 and 1.04. Bench settle at ss rose from 1.95 to 3.00, because at band 15 and trim 5 its run lasts 185 reference cycles, and bench drift at ss from 0.53 to 0.89, because at N = 10 it keeps bands 7 and 8 and runs both at the hot end. Most other ratios rose by 10 to 30%, where the change set no longer run, as the whole run did between the CI runs of 18d2233 and 2370bdc (71.8 and 84.7 with the same tree), so the host's spread is the likely cause. No run was repeated to separate the two.
 
 `make cost` prints the ratio of every bench at every corner and point, of each fault and of the whole run (spec part, faults part and total) from the folder of the last whole `signoff run`, build/signoff/clamon. It fails, and prints no ratio, where the folder is missing, bench vco has no run at tt, a run has no `sim_cpu_min` or a file is garbled. In CI only `make test` gates: its unit tests (tests/test_cost.py among them) and the verdict of `signoff run` give the exit status of `.ci/run`. After it, `.ci/run` prints the ratio table and every ratio that rose by more than a tenth over `signoff/cost_baseline.csv` (`python -m clamon.cost build/signoff/clamon --compare signoff/cost_baseline.csv`). That step only prints. If it can't run, CI prints a line that starts `ci: FAILED to print the sign-off cost`, and the exit status is still that of `make test`. A change that raises a ratio by more than a tenth must state its reason. The baseline was written from the cost table of the CI run of 18d2233, and its first line names that run. You can renew it from a whole run with `python -m clamon.cost build/signoff/clamon --write-baseline signoff/cost_baseline.csv --source "the CI run of COMMIT"`.
 

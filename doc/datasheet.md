@@ -384,5 +384,5 @@ The plan's budgets that the blocks miss are listed too. None of them is a row: t
 | `review-reach-factors` | the reach check of the end bands uses factors fixed at tt, so the window edge it tests moves at ff with a low supply or +20% passives; not shown at the crossings yet |
 | `review-dnl-population` | the DNL rows are judged on seeds 1 to 20 with 0.03 to 0.08 LSB of margin, and a second draw of 20 seeds reached 0.800 LSB at N = 13; the 60-seed distribution and the margin by design are not built yet |
 | `review-trim-headroom` | bench pump does not show the top trim code's headroom at ss at the top of the window, because the trim of attempt 9, for which it was built, was not carried |
-| `signoff-cpu` | the whole signoff run took 71.8 times bench vco at tt in the CI run of 18d2233 (spec 66.8, faults 5.01, vco at tt 1.263 CPU-minutes), 103.7 in the CI run of c42f5c5 (spec 98.1, faults 5.58) and 75.4 in that of d19d110 (spec 71.2, faults 4.21), with the same benches and figures, against the 80 allowed, which is the plan's 200 CPU-minutes over 2.5 CPU-minutes for vco at tt, between the 1.9 and 2.9 of those runs; bench loop at ff took 8.63 in the run of c42f5c5 against the 8 allowed a bench at one corner; the CI run of 22d029e recorded vco only over its three corners, and its whole run took 20.7 times that sum against 25.6 and 20.6 in the other two; the ratio moves by 37% between the hosts of c42f5c5 and d19d110, so the budget is not held with margin; two attempts are recorded (Sign-off CPU budget, attempts 1 and 2): a smaller logic for the flow, then one thread a ngspice run and fewer time points in every bench, which took the whole run from 25.4 to 20.6 times the sum of vco's three corners (CI runs of 69998c0 and d19d110); the fast corner costs most, because the ring's devices collapse the time step there at the coarser steps |
+| `signoff-cpu` | the whole signoff run took 86.2 times bench vco at tt in the CI run of 022eaa9 (spec 81.0, faults 5.24, vco at tt 1.231 CPU-minutes), with the two vco runs of row range_low_fast_hot at 1.03 and 1.04, 71.8 in the CI run of 18d2233 (spec 66.8, faults 5.01, vco at tt 1.263 CPU-minutes), 103.7 in the CI run of c42f5c5 (spec 98.1, faults 5.58) and 75.4 in that of d19d110 (spec 71.2, faults 4.21), with the same benches and figures, against the 80 allowed, which is the plan's 200 CPU-minutes over 2.5 CPU-minutes for vco at tt, between the 1.9 and 2.9 of those runs; bench loop at ff took 8.63 in the run of c42f5c5 against the 8 allowed a bench at one corner; the CI run of 22d029e recorded vco only over its three corners, and its whole run took 20.7 times that sum against 25.6 and 20.6 in the other two; the ratio moves by 37% between the hosts of c42f5c5 and d19d110, so the budget is not held with margin; two attempts are recorded (Sign-off CPU budget, attempts 1 and 2): a smaller logic for the flow, then one thread a ngspice run and fewer time points in every bench, which took the whole run from 25.4 to 20.6 times the sum of vco's three corners (CI runs of 69998c0 and d19d110); the fast corner costs most, because the ring's devices collapse the time step there at the coarser steps |
 <!-- datasheet:pending end -->
