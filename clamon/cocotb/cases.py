@@ -458,3 +458,53 @@ async def selftest_pass(dut):
 @cocotb.test()
 async def selftest_count_fail(dut):
     await selftest_case(dut, "selftest_count_fail", True, 0b01101)
+
+
+SELFTEST_RUNS = 24
+EDGE_JITTER_PS = 2
+
+
+def count_windows(harness, windows):
+    """Add the count of a window that ended in the last period to windows; never stops a run."""
+    dut = harness.dut
+    if int(dut.u_freq_count.done.value):
+        windows.append(int(dut.u_freq_count.count.value))
+    return False
+
+
+@cocotb.test()
+async def selftest_edge_on_reference(dut):
+    """Self-tests of a locked loop whose divided edge reaches the logic within 2 ps of the ref_clk edge."""
+    name = "selftest_edge_on_reference"
+    harness = await start(dut, n=20)
+    problems = []
+    if not await lock(harness):
+        problems.append("no lock")
+    await harness.run(16)
+
+    # The plant's locked divided edge lies on the reference edge; the jitter puts it on either side
+    harness.jitter_ps = EDGE_JITTER_PS
+    first = len(harness.div_offsets)
+    windows = []
+    results = []
+    for _ in range(SELFTEST_RUNS):
+        await harness.write(CTRL, ctrl_word(enable=1, n=20, selftest=1))
+        await harness.run(1100, until=lambda h: count_windows(h, windows) or not int(h.dut.u_selftest.running.value))
+        results.append(await harness.read(SELFTEST))
+    offsets = harness.div_offsets[first:]
+    spread = max(abs(offset) for offset in offsets) if offsets else None
+    if spread is None or spread > EDGE_JITTER_PS + 1:
+        problems.append(f"divided edges up to {spread} ps from the reference edge")
+    uneven = [count for count in windows if count != 64]
+    if not uneven:
+        problems.append("every window read 64, so no count changed on the sampling edge")
+    if any(abs(count - 64) > 1 for count in windows):
+        problems.append(f"window counts {sorted(set(windows))} beyond one count of 64")
+    count_clear = sum(1 for result in results if not result & 0b00010)
+    others = [result for result in results if result | 0b00010 != 0b01111]
+    if count_clear:
+        problems.append(f"{count_clear} of {SELFTEST_RUNS} self-tests with the count bit clear")
+    if others:
+        problems.append(f"SELFTEST {', '.join(f'{result:#07b}' for result in others)} beyond the count bit")
+    check(name, problems, windows=len(windows), windows_not_64=len(uneven), counts=sorted(set(windows)),
+          count_clear=count_clear, spread_ps=spread, selftest=sorted(set(results)))

@@ -1,4 +1,6 @@
 """Closes the logic's loops around the plant"""
+import random
+
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
@@ -26,11 +28,19 @@ class HarnessError(RuntimeError):
 
 
 class Harness:
-    """Drives ref_clk, div_clk and mon of clamon_logic from the plant, one reference period at a time."""
+    """Drives ref_clk, div_clk and mon of clamon_logic from the plant, one reference period at a time.
 
-    def __init__(self, dut, plant: Plant):
+    jitter_ps moves each divided pulse at the logic's pin by a whole number of picoseconds drawn
+    uniformly from -jitter_ps to jitter_ps with a fixed seed, as jitter between the logic's two clocks
+    would. It is 0 unless a case sets it.
+    """
+
+    def __init__(self, dut, plant: Plant, seed=1):
         self.dut = dut
         self.plant = plant
+        self.jitter_ps = 0
+        self.random = random.Random(seed)
+        self.div_offsets = []
         self.cycle_index = 0
         self.origin_ps = None
         self.mon = 0
@@ -112,6 +122,11 @@ class Harness:
                   (start_ps + PERIOD_PS // 2, "bus", None)]
         for edge in result.edges:
             rise = start_ps + round((edge - (self.plant.time - self.plant.period)) * 1e12)
+            if self.jitter_ps:
+                rise += self.random.randint(-self.jitter_ps, self.jitter_ps)
+
+            # Offset of the pulse from the nearest reference edge, before the settling rule below
+            self.div_offsets.append((rise - self.origin_ps + PERIOD_PS // 2) % PERIOD_PS - PERIOD_PS // 2)
             self.queue.append((rise, "div", 1))
             self.queue.append((rise + DIV_HIGH_PS, "div", 0))
         self.queue.sort()

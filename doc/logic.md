@@ -137,6 +137,7 @@ You run the bench with `signoff sim signoff/clamon.toml logic --corner tt`, or w
 | `load_table` | Band override stepped over every band at N = 10, 16 and 20: `mon_load` equals `clamon.monitor.load_setting`; load overrides 10 and 5 reach the pins and read back from CTRL |
 | `bad_write` | N = 9 and 21, CTRL bit 15, unknown address, read-only register, TRIM 0: each flagged, lock and N kept |
 | `selftest_pass`, `selftest_count_fail` | SELFTEST 0b01111, and 0b01101 with one extra pulse on `div_clk` in the checked window |
+| `selftest_edge_on_reference` | Locked at N = 20 with the divided edge within 2 ps of the `ref_clk` edge (seeded jitter): 24 self-tests, each SELFTEST 0b01111, with windows that read 63 and 65 among them |
 | `decoder_known_answers` | `mon_decode` against `tests/cases/monitor_decode.json` |
 
 ## Results
