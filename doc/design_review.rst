@@ -254,3 +254,8 @@ Review of the fifth to seventh landings
      - Breaks range_low
      - The V-to-I's floor resistor R0 is 3.45 kΩ in place of 3 kΩ.
      - Row ``range_low_fast_hot`` (bench ``vco``).
+   * - L23
+     - The self-test asked for exactly 64 counts, so a locked loop whose divided edge meets the ``ref_clk`` edge, reading 63 or 65, failed.
+     - Fails good dies
+     - The count check takes 63 to 65.
+     - Case ``selftest_edge_on_reference`` (row logic_bench).

@@ -25,6 +25,10 @@ module selftest #(
     logic [4:0]  phase;
     logic [4:0]  offset;
     logic [4:0]  distance;
+    logic        count_good;
+
+    // A window reads one count either side of TARGET when the divided edge meets the sampling edge
+    assign count_good = (count >= 8'(TARGET - 1)) && (count <= 8'(TARGET + 1));
 
     assign offset = reading - phase;
     assign distance = offset[4] ? 5'd0 - offset : offset;
@@ -52,12 +56,12 @@ module selftest #(
                 end
             end
         end else begin
-            // Check the first window that starts after the self-test for an exact count
+            // Check the first window that starts after the self-test, to the counter's one count
             if (count_start)
                 armed <= 1'b1;
             if (armed && count_done && !count_seen) begin
                 count_seen <= 1'b1;
-                count_pass <= (count == 8'(TARGET));
+                count_pass <= count_good;
             end
 
             // Check every reading against the first one

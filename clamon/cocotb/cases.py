@@ -429,7 +429,7 @@ async def bad_write(dut):
     check(name, problems)
 
 
-async def selftest_case(dut, name, extra_pulse, expected):
+async def selftest_case(dut, name, extra_pulses, expected):
     harness = await start(dut, n=20)
     problems = []
     if not await lock(harness):
@@ -437,10 +437,11 @@ async def selftest_case(dut, name, extra_pulse, expected):
     await harness.run(16)
     await harness.write(CTRL, ctrl_word(enable=1, n=20, selftest=1))
 
-    # Add one glitch pulse on div_clk inside the window that the self-test checks
-    if extra_pulse:
+    # Add glitch pulses on div_clk inside the window that the self-test checks, 1 ns apart
+    if extra_pulses:
         if await harness.run(80, until=lambda h: int(h.dut.u_selftest.armed.value)):
-            harness.plant.add_pulse(harness.plant.time + 1.5e-9)
+            for pulse in range(extra_pulses):
+                harness.plant.add_pulse(harness.plant.time + 1.5e-9 + pulse * 1e-9)
         else:
             problems.append("self-test window not seen")
     await harness.run(1100, until=lambda h: not int(h.dut.u_selftest.running.value))
@@ -452,12 +453,14 @@ async def selftest_case(dut, name, extra_pulse, expected):
 
 @cocotb.test()
 async def selftest_pass(dut):
-    await selftest_case(dut, "selftest_pass", False, 0b01111)
+    await selftest_case(dut, "selftest_pass", 0, 0b01111)
 
 
 @cocotb.test()
 async def selftest_count_fail(dut):
-    await selftest_case(dut, "selftest_count_fail", True, 0b01101)
+    # Two extra pulses, since one count either side of 64 is within the counter's resolution. The lock
+    # detector reads the same window with the same tolerance, so lock ends with it.
+    await selftest_case(dut, "selftest_count_fail", 2, 0b01001)
 
 
 SELFTEST_RUNS = 24

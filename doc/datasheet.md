@@ -144,7 +144,7 @@ Bits 4 to 7 are cleared when the next calibration starts. A write of 1 to bit 8 
 | Bits | Name | Function |
 |---|---|---|
 | 0 | done | The last self-test has finished |
-| 1 | count pass | The first count window after the request counted exactly 64 |
+| 1 | count pass | The first count window after the request counted 64 to within one count (63 to 65) |
 | 2 | lock pass | Lock held through the whole test |
 | 3 | phase pass | Every reading stayed valid and within ±2 codes of the first one |
 | 4 | running | The self-test is running |
@@ -214,7 +214,7 @@ In the fail state the bias stays on, the detector is off and the ring runs at V_
 
 The self-test checks the frequency, the lock and the monitored phase while the IP is locked. To run it, write CTRL with `selftest` set, `enable` set and the N in use (0x00A9 at N = 20). A write that changes N would restart the calibration and end the test.
 
-The test lasts 1024 reference cycles (4.1 µs). SELFTEST bit 4 is set while it runs, and bits 3:0 hold the result when it ends. It checks that the first count window that starts after the request counts exactly 64, that lock holds throughout, and that every monitor reading stays valid and within ±2 codes of the first one. A loss of lock ends the test at once with the lock bit clear. A request while the IP is not locked returns at once with only the done bit set (0x0001).
+The test lasts 1024 reference cycles (4.1 µs). SELFTEST bit 4 is set while it runs, and bits 3:0 hold the result when it ends. It checks that the first count window that starts after the request counts 64 to within the counter's one count (63 to 65, 1.6%), that lock holds throughout, and that every monitor reading stays valid and within ±2 codes of the first one. A loss of lock ends the test at once with the lock bit clear. The lock detector reads the same windows with the same tolerance, so a count fail also ends the lock and clears both bits. A request while the IP is not locked returns at once with only the done bit set (0x0001).
 
 ## Monitor readings
 

@@ -87,7 +87,7 @@ Acquisition has 512 cycles. After a first time-out vctrl is precharged again for
 
 ### Self-test
 
-You start the self-test by writing CTRL with the `selftest` bit set and N unchanged. It runs only while locked, for 1024 cycles. It checks that the first count window started after the request counts exactly 64, that lock holds throughout, and that every reading stays within ±2 codes of the first one. The results go to SELFTEST. A request while unlocked returns at once with only the done bit set.
+You start the self-test by writing CTRL with the `selftest` bit set and N unchanged. It runs only while locked, for 1024 cycles. It checks that the first count window started after the request counts 64 to within the counter's one count (63 to 65), that lock holds throughout, and that every reading stays within ±2 codes of the first one. A window reads 63 or 65 on a locked loop when the divided edge reaches the logic on the `ref_clk` edge, since the Gray count then changes on the sampling edge. The lock detector reads the same windows with the same tolerance, so a window off by more also ends the lock. The results go to SELFTEST. A request while unlocked returns at once with only the done bit set.
 
 ### Bad writes
 
@@ -136,13 +136,13 @@ You run the bench with `signoff sim signoff/clamon.toml logic --corner tt`, or w
 | `n_write_calibrating` | N written during the band search and again during the trim: lock at the last N |
 | `load_table` | Band override stepped over every band at N = 10, 16 and 20: `mon_load` equals `clamon.monitor.load_setting`; load overrides 10 and 5 reach the pins and read back from CTRL |
 | `bad_write` | N = 9 and 21, CTRL bit 15, unknown address, read-only register, TRIM 0: each flagged, lock and N kept |
-| `selftest_pass`, `selftest_count_fail` | SELFTEST 0b01111, and 0b01101 with one extra pulse on `div_clk` in the checked window |
+| `selftest_pass`, `selftest_count_fail` | SELFTEST 0b01111, and 0b01001 with two extra pulses on `div_clk` in the checked window (count 66, which also ends the lock) |
 | `selftest_edge_on_reference` | Locked at N = 20 with the divided edge within 2 ps of the `ref_clk` edge (seeded jitter): 24 self-tests, each SELFTEST 0b01111, with windows that read 63 and 65 among them |
 | `decoder_known_answers` | `mon_decode` against `tests/cases/monitor_decode.json` |
 
 ## Results
 
-Bench `logic` at tt with the planned figures (logic around the plant): 0 failed cases and 0 unknown outputs, at about 0.3 CPU-minutes of simulation (sim_cpu_min 0.27 to 0.32 over the runs made). The planted fault `tests/faults/band_search_direction.patch` makes 11 cases fail.
+Bench `logic` at tt with the planned figures (logic around the plant): 0 failed cases and 0 unknown outputs, at about 0.3 CPU-minutes of simulation (sim_cpu_min 0.27 to 0.32 over the runs made). The planted fault `tests/faults/band_search_direction.patch` makes 13 of the 24 cases fail (`python -m clamon logic` on a patched copy of the tree with the self-test's count check taking 63 to 65).
 
 Cold start from `run_calibration` at every N with the planned tt figures (logic around the plant):
 
