@@ -144,7 +144,7 @@ Every bench prints the CPU-minutes of the simulators and tools that it starts (`
 
 The table is written by `python -m clamon.cost tests/cases/cost/recorded_18d2233.csv --markdown --beside tests/cases/cost/recorded_c42f5c5.csv` from the recorded CPU-minutes, and tests/test_cost.py compares it with its generator within 0.1%. The run of 18d2233 took 17.4 minutes of wall time for the sign-off (spec 777 s, faults 268 s) and the run of c42f5c5 37 minutes (spec 1838 s, faults 361 s). Against the run of c42f5c5, bench model rose from 2.84 to 3.44 times vco at tt and from 3.10 to 3.48 at ss, and the pump fault, which reruns it at tt, from 3.05 to 3.46, because bench model now measures the pump's charge against pulse width at its own corner for the acquisition of the lock-time run (Loop model, Pump charge during acquisition). Every other ratio fell or held. The run of d19d110 took 75.4 times vco at tt for the whole run. The design review's run of e39eab5 on its own host took 83 times bench vco at tt (90 CPU-minutes, with bench vco at 1.08). The CI run of 22d029e recorded bench vco only as the sum of its three corners (8.3 CPU-minutes), so no ratio to vco at tt can be formed for it. Its whole run took 20.7 times that sum, against 25.6 and 20.6 in the runs of c42f5c5 and d19d110 and 25.4 in the CI run of 69998c0, which came before every ngspice run was given one thread and each bench fewer time points ("Sign-off CPU budget, attempt 2" has each bench before and after). The ratio of the whole run still moves by 37% between the hosts of c42f5c5 and d19d110, and that of a single bench by up to a factor of 2 (bench settle at tt took 3.00 and 1.52 times vco), so the benches do not slow down alike from one host to another.
 
-The plan's budget is 20 CPU-minutes for a bench at one corner and 200 for the whole run, and it gives no time for bench vco. Taking vco at tt as 2.5 CPU-minutes, between the 1.9 and 2.9 of the runs above, the budget is 8 and 80 times vco at tt. The run of 18d2233 meets both (bench flow at 5.95, bench loop at ff at 5.26 and the whole run at 71.8), as did that of d19d110 (75.4), and the run of c42f5c5 misses both (bench flow at 9.63, bench loop at ff at 8.63 and the whole run at 103.7), so `signoff/pending` keeps them open as `signoff-cpu` and `flow-cpu`. The fast corner costs most, because the ring's devices collapse the time step there at the coarser steps, so the ring sweeps, bench loop and two interp points run at a finer step at ff. The interp and pump faults rerun the cold typical row and the typical-corner copy of bandwidth_high, and the SDC fault stops the flow after the clock tree. The divider, pump and bias benches have no rows and are run by hand with `make bench`. Row range_low_fast_hot, which came after the run of 18d2233, adds two runs of bench vco at ff and 125 °C, at 0.70 and 0.735 V. They took 0.55 and 0.47 times vco at tt in the `signoff sim` of 27f4add, beside other simulations, so the whole run grows by about one vco at tt, 1.4% of the 71.8 above. The recorded runs have no figures for them, so the table leaves the sum over vco's points blank, the baseline has no such item, and `make cost` in CI lists the two points as not compared. In the CI run of a clean clone of 022eaa9 the whole run took 86.2 times bench vco at tt (spec 81.0, faults 5.24, vco at tt 1.231 CPU-minutes), and the two runs took 1.03 and 1.04. Bench settle at ss rose from 1.95 to 3.00, because at band 15 and trim 5 its run lasts 185 reference cycles, and bench drift at ss from 0.53 to 0.89, because at N = 10 it keeps bands 7 and 8 and runs both at the hot end. Most other ratios rose by 10 to 30%, where the change set no longer run, as the whole run did between the CI runs of 18d2233 and 2370bdc (71.8 and 84.7 with the same tree), so the host's spread is the likely cause. No run was repeated to separate the two.
+The plan's budget is 20 CPU-minutes for a bench at one corner and 200 for the whole run, and it gives no time for bench vco. Taking vco at tt as 2.5 CPU-minutes, between the 1.9 and 2.9 of the runs above, the budget is 8 and 80 times vco at tt. The run of 18d2233 meets both (bench flow at 5.95, bench loop at ff at 5.26 and the whole run at 71.8), as did that of d19d110 (75.4), and the run of c42f5c5 misses both (bench flow at 9.63, bench loop at ff at 8.63 and the whole run at 103.7), so `signoff/pending` keeps them open as `signoff-cpu` and `flow-cpu`. The fast corner costs most, because the ring's devices collapse the time step there at the coarser steps, so the ring sweeps, bench loop and two interp points run at a finer step at ff. The interp and pump faults rerun the cold typical row and the typical-corner copy of bandwidth_high, and the SDC fault stops the flow after the clock tree. The divider, pump and bias benches have no rows and are run by hand with `make bench`. Row range_low_fast_hot, which came after the run of 18d2233, adds two runs of bench vco at ff and 125 °C, at 0.70 and 0.735 V. They took 0.55 and 0.47 times vco at tt in the `signoff sim` of 27f4add, beside other simulations, so the whole run grows by about one vco at tt, 1.4% of the 71.8 above. The recorded runs have no figures for them, so the table leaves the sum over vco's points blank, the baseline has no such item, and `make cost` in CI lists the two points as not compared. In the CI run of a clean clone of 022eaa9 the whole run took 86.2 times bench vco at tt (spec 81.0, faults 5.24, vco at tt 1.231 CPU-minutes), and the two runs took 1.03 and 1.04. Bench settle at ss rose from 1.95 to 3.00, because at band 15 and trim 5 its run lasts 185 reference cycles, and bench drift at ss from 0.53 to 0.89, because at N = 10 it keeps bands 7 and 8 and runs both at the hot end. Most other ratios rose by 10 to 30%, where the change set no longer run, as the whole run did between the CI runs of 18d2233 and 2370bdc (71.8 and 84.7 with the same tree), so the host's spread is the likely cause. No run was repeated to separate the two. In the CI run of a clean clone of fc1ee4f the whole run took 88.8 times bench vco at tt (spec 83.8, faults 4.91, vco at tt 1.357 CPU-minutes), and bench logic rose from 0.10 to 0.26, because its case selftest_edge_on_reference runs the self-test 24 times, about 26,000 reference cycles, more than its other cases together.
 
 `make cost` prints the ratio of every bench at every corner and point, of each fault and of the whole run (spec part, faults part and total) from the folder of the last whole `signoff run`, build/signoff/clamon. It fails, and prints no ratio, where the folder is missing, bench vco has no run at tt, a run has no `sim_cpu_min` or a file is garbled. In CI only `make test` gates: its unit tests (tests/test_cost.py among them) and the verdict of `signoff run` give the exit status of `.ci/run`. After it, `.ci/run` prints the ratio table and every ratio that rose by more than a tenth over `signoff/cost_baseline.csv` (`python -m clamon.cost build/signoff/clamon --compare signoff/cost_baseline.csv`). That step only prints. If it can't run, CI prints a line that starts `ci: FAILED to print the sign-off cost`, and the exit status is still that of `make test`. A change that raises a ratio by more than a tenth must state its reason. The baseline was written from the cost table of the CI run of 18d2233, and its first line names that run. You can renew it from a whole run with `python -m clamon.cost build/signoff/clamon --write-baseline signoff/cost_baseline.csv --source "the CI run of COMMIT"`.
 
