@@ -35,6 +35,12 @@ RUNS = {
     "flow": ("stock flow", "configured"),
 }
 
+# Words that the datasheet adds to a row's description, where the description leaves a node unnamed
+NOTES = {
+    "monitor_accuracy": "; the reference edge is the one at the detector and monitor input (the buffered "
+                        "reference, one reference-buffer delay after `ref_in`)",
+}
+
 UNITS = {"deg": "°", "us": "µs", "%": "%"}
 KEYS = {"fout_ghz": "{} GHz", "temp": "{} °C", "vdd": "{} V"}
 
@@ -282,7 +288,7 @@ def row_line(row, corners, values, pending):
     if notes:
         label += " (" + ", ".join(notes) + ")"
     run = f"{row.bench}, {RUNS[row.bench][0]}"
-    line = f"| {label} | {escape(row.about)} | {limit_text(row)} | " + " | ".join(cells) + f" | {run} | {status} |"
+    line = f"| {label} | {escape(row.about + NOTES.get(row.name, ''))} | {limit_text(row)} | " + " | ".join(cells) + f" | {run} | {status} |"
     return line, status
 
 

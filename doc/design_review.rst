@@ -259,3 +259,8 @@ Review of the fifth to seventh landings
      - Fails good dies
      - The count check takes 63 to 65.
      - Case ``selftest_edge_on_reference`` (row logic_bench).
+   * - L24
+     - PHASE and monitor_accuracy named no reference node, and the datasheet claimed the jitter stretch met with figures that read low.
+     - Misleads users
+     - Both name the buffered reference; the stretch is stated missed at ss.
+     - Datasheet; pending ring-power, jitter-budget.

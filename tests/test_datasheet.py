@@ -77,6 +77,14 @@ def test_limits_and_runs(case):
     assert table_line(case, "power")[6] == "loop, transistor schematic"
 
 
+def test_monitor_row_names_the_buffered_reference(case):
+    generate(case)
+    assert table_line(case, "monitor_accuracy")[1] == (
+        "largest monitor reading error; the reference edge is the one at the detector and monitor input (the "
+        "buffered reference, one reference-buffer delay after `ref_in`)")
+    assert table_line(case, "range_high")[1] == "highest frequency of the highest band"
+
+
 def test_minimum_row_missed_below_and_met_above(case):
     low = write_values(case, replace_value("drift_reach", "ss", "-0.5"))
     with pytest.raises(DatasheetError, match="drift_reach misses"):

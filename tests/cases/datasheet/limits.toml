@@ -52,6 +52,13 @@ reason = "typical corner only"
 about = "supply power"
 
 [[spec]]
+name = "monitor_accuracy"
+figure = "loop.monitor_error_lsb"
+max = 2.0
+unit = "LSB"
+about = "largest monitor reading error"
+
+[[spec]]
 name = "fine_step_high"
 figure = "interp.step_max_ratio"
 max = 1.2

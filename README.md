@@ -32,7 +32,7 @@ Figures from signoff sim of every bench that has rows, at each row's corners and
 | `power` | supply power of the whole transistor loop at 5 GHz | ≤ 20 mW | 1.111 |  |  | loop, transistor schematic | met |
 | `reference_spur` | sideband at the reference offset from the 5 GHz carrier, from the settled control ripple through the fitted gain | ≤ −35 dBc | −71.25 | −71.38 | −80.40 | settle, settling run | met |
 | `static_phase_error` | magnitude of the untrimmed static phase error at the detector inputs, settled | ≤ 20 ps | 1.700 | 0.9554 | 1.749 | settle, settling run | met |
-| `monitor_accuracy` | largest difference, modulo one output period, between the monitor reading and the reference-to-phase-0 delay that ngspice measures | ≤ 2 LSB | 1.130 | 0.6837 | 0.6915 | loop, transistor schematic | met |
+| `monitor_accuracy` | largest difference, modulo one output period, between the monitor reading and the reference-to-phase-0 delay that ngspice measures; the reference edge is the one at the detector and monitor input (the buffered reference, one reference-buffer delay after `ref_in`) | ≤ 2 LSB | 1.130 | 0.6837 | 0.6915 | loop, transistor schematic | met |
 | `loop_start` | frequency error of the transistor run at its start, which the model is given | ≤ 300 ppm | 79.10 | 249.5 | 2.304 | loop, transistor schematic | met |
 | `lock_typical_start` | phase error at the start of the settling run | ≥ 100 ps | 195.7 |  |  | settle, settling run | met |
 | `lock_typical_held` | largest phase error over the last 20 reference cycles of the settling run | ≤ 25 ps | 2.381 |  |  | settle, settling run | met |
@@ -90,9 +90,9 @@ The rows that are not met, the parts still missing and the budgets of the plan t
 | `pump-reset-ff` | detector reset overlap 21.8 ps at ff against the planned 30 ps, with the transfer still linear (10-to-30 ps charge ratio 0.335, bench pump, schematic); 29.4 ps at tt and 40.6 ps at ss, within the planned 45 ps; the crossings were not rerun with this detector |
 | `bias-core-mismatch` | the constant-gm core moves I_b by 30% sigma at tt, 13% at ss and 55% at ff under 15 mV per device (one device at a time, linear sum), so copies with a low I_b need trim codes above 15 or in the pump's compressed range (doc/failures/bias-core-mismatch.md); the core of attempt 8 gives 9.6%, 5.0% and 11.9% sigma and a lowest copy of 0.77, 0.85 and 0.73 of the seed-free current over 60 copies (bias spread harness, schematic) and was not carried with attempt 9 |
 | `ring-gain-spread` | ring gain spread over the window 18.0% at tt, 22.2% at ss and 27.0% at ff against the planned 15% (bench vco, schematic, signoff sim on 27f4add, R0 at 3.45 kOhm); the model takes the local slope at each lock voltage, so the bandwidth rows hold |
-| `ring-power` | ring power 0.67 mW at 5 GHz at tt against the planned 3 mW (bench vco, schematic, signoff sim on 27f4add, ring scaled by 1.75, R0 at 3.45 kOhm); the jitter estimate meets 4 ps at every corner with it and misses the 3 ps stretch at ss (2.82, 3.45 and 2.71 ps at tt, ss and ff, bench jitter, schematic, estimate); with R0 at 3 kOhm the ring took 0.71 mW and the estimate was 2.40, 2.83 and 2.71 ps |
+| `ring-power` | ring power 0.67 mW at 5 GHz at tt against the planned 3 mW (bench vco, schematic, signoff sim on 27f4add, ring scaled by 1.75, R0 at 3.45 kOhm); the jitter estimate meets 4 ps at every corner with it (2.82, 3.45 and 2.71 ps at tt, ss and ff, bench jitter, schematic, estimate, figures that read low, see jitter-isf-sampling) and misses the 3 ps stretch at ss, where kicks placed by the ring's measured period gave 3.03 ps already on the ring with R0 at 3 kOhm; with R0 at 3 kOhm the ring took 0.71 mW and the estimate was 2.40, 2.83 and 2.71 ps |
 | `monitor-edge` | arbiter-input edge 1.63 to 2.49 phase spacings over the 66 points of make interp-sweep (tt, ss and ff at -40 and 125 C) and the 11 of bench interp at tt and 25 C, on the ring with R0 at 3.45 kOhm (bench interp, schematic), against the planned 1.2 to 1.5; the capacitive interpolator needs about 1.6 or more for its fine steps (0.816 to 1.168 over those runs), and above about 2.6 at ss the half-period zero pulse shifts or is lost (doc/failures/monitor-zero-runt.md) |
-| `jitter-budget` | ring and V-to-I share of the jitter 2.71 ps at tt (3.37 at ss, 2.62 at ff) against the planned 1 ps, total 2.82 ps at tt against the planned 2 ps; pump, filter and bias 0.81 ps at tt against 1.5 ps (bench jitter, schematic, signoff sim on 27f4add, estimate from simulated ISF and device noise); the ring runs on less current at 5 GHz since R0 went from 3 to 3.45 kOhm, which raised the total from 2.40, 2.83 and 2.71 ps; the row's 4 ps is met by the bench's figure and its 3 ps stretch is missed at ss, and see jitter-isf-sampling |
+| `jitter-budget` | ring and V-to-I share of the jitter 2.71 ps at tt (3.37 at ss, 2.62 at ff) against the planned 1 ps, total 2.82 ps at tt against the planned 2 ps; pump, filter and bias 0.81 ps at tt against 1.5 ps (bench jitter, schematic, signoff sim on 27f4add, estimate from simulated ISF and device noise); the ring runs on less current at 5 GHz since R0 went from 3 to 3.45 kOhm, which raised the total from 2.40, 2.83 and 2.71 ps; the row's 4 ps is met by the bench's figure; its 3 ps stretch is missed at ss, by the bench's 3.45 ps and by the 3.03 ps that kicks placed by the ring's measured period gave on the ring with R0 at 3 kOhm, and is not shown met at tt and ff, because the bench's figures read low (jitter-isf-sampling) |
 | `jitter-isf-sampling` | the kick run of bench jitter times its kicks by the nominal 200 ps while the ring runs 0.18% fast at tt and 0.22% at ss, so the kicks on one node fall 0.008 to 0.105 cycle apart in place of 0.05 and the ISF's ring gain reads 4.26 against 5.31 GHz/V measured at tt; with kicks 1.017 cycles apart the gains agree (5.31 against 5.31 at tt, 4.01 against 3.93 at ss) and the estimate is 2.89 / 3.03 / 2.79 ps at tt / ss / ff (kick run alone at each corner's lock point, schematic, estimate, ring with R0 at 3 kOhm), which meets the 4 ps row and misses the 3 ps stretch at ss; the bench still runs the old schedule |
 | `pump-up-acquisition-ff` | an acquisition with up pulses at ff misses model_agreement_settling: 30.5% against 20% with the landed pump when V_mid is raised by 14.5 mV so that N = 20 starts 1.8% slow (bench settle on a copy of e39eab5, schematic), and 33.6% with the pump of attempt 9 at its own operating point; the run follows the model with 0.8 to 0.9 of the pump current; the landed design meets the row only because N = 20 starts fast at every corner (doc/failures/pump-up-acquisition-ff.md) |
 | `flow-cpu` | bench flow took 5.95, 9.63 and 7.21 times bench vco at tt in the CI runs of 18d2233, c42f5c5 and d19d110 (18.3 and 20.9 CPU-minutes, vco at tt 1.9 and 2.9) against the 8 allowed a bench at one corner and the planned 4, which are the plan's 20 and 10 CPU-minutes over 2.5 CPU-minutes for vco at tt, between the 1.9 and 2.9 of those runs, because the plan gives no time for vco; in the CI run of 22d029e, which recorded vco only over its three corners, the flow took 2.02 times that sum against 2.38 and 1.97 in the other two (bench flow, routed layout); it reads Liberty copies without the unused cells, which took 17.0 against 19.6 CPU-minutes in runs made side by side (doc/flow.md); the detailed router takes most of the time; the planted SDC fault stops after the clock tree at 1.32 and 0.97 times vco at tt |

@@ -131,7 +131,7 @@ Every figure below is an estimate from simulated sensitivities and device noise,
 | vctrl leakage with the pump idle, nA | 0.08 | 0.07 | 0.09 |
 | `sim_cpu_min` | 4.20 | 3.97 | 5.72 |
 
-The row jitter is met at every corner, and the worst corner is ss at 2.84 ps. The bound on the pump term in the control path section raises it to 2.86 ps at most. The stretch row (at most 3 ps) is met at every corner. It is printed and gates nothing. At ff the V_hi ring run reruns at a 2 ps step (doc/failures/jitter-fast-corner-step.md).
+The row jitter is met at every corner, and the worst corner is ss at 2.84 ps. The bound on the pump term in the control path section raises it to 2.86 ps at most. The stretch row (at most 3 ps) is under 3 ps at every corner in this run, but these figures read low (Kick schedule below), and with evenly sampled kicks ss reads 3.03 ps, so the stretch is missed at ss. It is printed and gates nothing. At ff the V_hi ring run reruns at a 2 ps step (doc/failures/jitter-fast-corner-step.md).
 
 The figure of merit is 10·log10((σ_t/1 s)²·(P/1 mW)), with P the ring's power and the control path's power as this bench measures them. The ring's power is the mean supply power of the ring, its V-to-I and its band switches over the quiet cycles of the kick run. The control path's power is the supply power of the pump, bias cell and presets at the control deck's idle point. The divider, buffers and monitor are not in P, so the figure is not the whole IP's.
 
@@ -147,7 +147,7 @@ Within the V-to-I, a `.noise` run of the probe with a per-device summary, made o
 
 ### Levers
 
-The row and its stretch are met with the ring as it is, so the ring was not changed. The control path is a small share, so the pump's noise is not a lever. The V-to-I is the one source worth working on, through its diode-connected devices and its mirror.
+The row is met with the ring as it is, so the ring was not changed for it; the stretch is missed at ss (Kick schedule below). The control path is a small share, so the pump's noise is not a lever. The V-to-I is the one source worth working on, through its diode-connected devices and its mirror.
 
 ## Checks of the method
 

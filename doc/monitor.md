@@ -562,9 +562,9 @@ Attempt 5 is the product. It adds a fourth bit of 1.85 fF and sets the load for 
 
 ## Monitor accuracy in the loop
 
-Bench loop runs the whole IP on transistors at N = 20 and compares each monitor reading, less the zero reading, with the delay from the ring phase to the reference edge in the same run (row monitor_accuracy, at most 2 LSB). It loads the monitor with the setting of the band it runs in.
+Bench loop runs the whole IP on transistors at N = 20 and compares each monitor reading, less the zero reading, with the delay from ring phase 0 to the buffered reference edge (node `ref` after refbuf, the reference at the detector and monitor input) in the same run (row monitor_accuracy, at most 2 LSB). It loads the monitor with the setting of the band it runs in.
 
-The zero is taken as the product takes it. The logic stores the zero after the acquisition, with the loop locked at N·f_ref and the detector on, and bench loop does the same: the whole IP starts in lock, the detector runs, the zero pin is high for two reference cycles and the second zero-mode word is stored. The zero-mode reading is the reference path's delay in codes of the ring's period, about 33 codes at ss and 5 GHz, so a zero taken with the ring free at V_mid of the found band, up to 5% off N·f_ref as the logic took it before, would move every reading by up to 1.6 codes. The logic bench's case zero_at_lock runs the sequence around a plant with a 206 ps path offset and a band 5% slow at V_mid, and PHASE reads within one code of the ring phase.
+The zero is taken as the product takes it. The logic stores the zero after the acquisition, with the loop locked at N·f_ref and the detector on, and bench loop does the same: the whole IP starts in lock, the detector runs, the zero pin is high for two reference cycles and the second zero-mode word is stored. The zero-mode reading is refpath's delay to the arbiters' clock in codes of the ring's period, about 33 codes at ss and 5 GHz. Subtracting it refers PHASE to the reference edge at refpath's input, which is the buffered reference at the detector and monitor input (node `ref`), one reference-buffer delay after `ref_in`; the zero does not remove the reference buffer's own delay. A zero taken with the ring free at V_mid of the found band, up to 5% off N·f_ref as the logic took it before, would move every reading by up to 1.6 codes. The logic bench's case zero_at_lock runs the sequence around a plant with a 206 ps path offset and a band 5% slow at V_mid, and PHASE reads within one code of the ring phase.
 
 | Corner | Band | Setting | monitor_error_lsb | Errors by cycle | sim_cpu_min |
 |---|---|---|---|---|---|
