@@ -142,7 +142,7 @@ You run the bench with `signoff sim signoff/clamon.toml logic --corner tt`, or w
 
 ## Results
 
-Bench `logic` at tt with the planned figures (logic around the plant): 0 failed cases and 0 unknown outputs, at about 0.3 CPU-minutes of simulation (sim_cpu_min 0.27 to 0.32 over the runs made). The planted fault `tests/faults/band_search_direction.patch` makes 13 of the 24 cases fail (`python -m clamon logic` on a patched copy of the tree with the self-test's count check taking 63 to 65).
+Bench `logic` at tt with the planned figures (logic around the plant): 0 failed cases and 0 unknown outputs, at 0.37 CPU-minutes in the CI run of f093553 (0.29 times bench vco at tt), and the case selftest_edge_on_reference, with its 24 self-tests, took 12.5 of the 20.9 s that the cases ran in that run. The planted fault `tests/faults/band_search_direction.patch` makes 13 of the 24 cases fail (`python -m clamon logic` on a patched copy of the tree with the self-test's count check taking 63 to 65).
 
 Cold start from `run_calibration` at every N with the planned tt figures (logic around the plant):
 
